@@ -88,7 +88,9 @@ impl Cell {
     pub fn pin(&mut self, layer: Layer, r: Rect, name: &str) {
         self.rect(layer, r);
         self.shapes.push(Shape { layer, purpose: Purpose::Pin, geom: Geom::Rect(r) });
-        self.labels.push(Label { layer, text: name.into(), at: r.center(), pin: true });
+        let c = r.center();
+        let at = Point::new(c.x / GRID * GRID, c.y / GRID * GRID);
+        self.labels.push(Label { layer, text: name.into(), at, pin: true });
     }
     pub fn place(&mut self, name: impl Into<String>, cell: &str, at: Point, orient: Orient) {
         self.instances.push(Instance { name: name.into(), cell: cell.into(), at, orient });
@@ -107,6 +109,11 @@ impl Cell {
                 if p.x % GRID != 0 || p.y % GRID != 0 {
                     out.push((s.layer, p));
                 }
+            }
+        }
+        for l in &self.labels {
+            if l.at.x % GRID != 0 || l.at.y % GRID != 0 {
+                out.push((l.layer, l.at));
             }
         }
         out

@@ -63,12 +63,13 @@ pub struct Wells {
 pub struct Bands {
     pub ndiff: Span,
     pub pdiff: Span,
-    pub gate_contact_y: i64,
+    pub gate_contact_y: [i64; 2],
 }
 
 #[derive(Clone, Debug, Deserialize, Serialize)]
 pub struct Tap {
     pub sites: i64,
+    pub tap_x: Span,
     pub ptap: Span,
     pub ntap: Span,
     pub psdm: Span,
