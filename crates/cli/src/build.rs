@@ -13,8 +13,12 @@ pub fn run(out: &Path) -> Result<()> {
     olrow_geom::gds::write(&lib, &out.join("gds").join(format!("{}.gds", t.library.name)))?;
     olrow_geom::mag::write(&lib, &out.join("mag"))?;
     for c in &cells {
+        // Flattened, so that the cell's pin labels name the nets of the whole placement.
         let tb = arrays::between_taps(&t, &lib, c)?;
+        let name = tb.name.clone();
         lib.add(tb);
+        let flat = lib.flatten(&name)?;
+        lib.add(flat);
     }
     let arr = arrays::abutment_array(&t, &lib, &cells, "abut_array")?;
     lib.add(arr);
