@@ -1,25 +1,38 @@
 //! `olrow`: builds the library and runs its checks.
 
-use anyhow::{bail, Result};
+use anyhow::Result;
 use std::path::PathBuf;
 
 mod build;
 
-fn usage() -> ! {
-    eprintln!("usage: olrow build [--out DIR]");
-    std::process::exit(2)
-}
+const USAGE: &str = "usage: olrow <command> [--out DIR]
+commands:
+  build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
+  signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
+             simulation of every cell, and the damaged copies of tests/cases/; writes
+             DIR/signoff.json, prints a summary, exits 1 on any failure";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    let out = out_dir(args.get(1..).unwrap_or(&[]));
     let r = match args.first().map(String::as_str) {
-        Some("build") => build::run(&out_dir(&args[1..])),
+        Some("build") => build::run(&out).map(|_| true),
+        Some("signoff") => signoff(&out),
         _ => usage(),
     };
-    if let Err(e) = r {
-        eprintln!("olrow: error: {e:#}");
-        std::process::exit(1);
+    match r {
+        Ok(true) => {}
+        Ok(false) => std::process::exit(1),
+        Err(e) => {
+            eprintln!("olrow: error: {e:#}");
+            std::process::exit(1);
+        }
     }
+}
+
+fn usage() -> ! {
+    eprintln!("{USAGE}");
+    std::process::exit(2)
 }
 
 fn out_dir(args: &[String]) -> PathBuf {
@@ -30,7 +43,12 @@ fn out_dir(args: &[String]) -> PathBuf {
     }
 }
 
-#[allow(dead_code)]
-fn fail(msg: String) -> Result<()> {
-    bail!(msg)
+fn signoff(out: &std::path::Path) -> Result<bool> {
+    let t0 = std::time::Instant::now();
+    let mut all = olrow_signoff::run(out)?;
+    all.extend(olrow_signoff::damaged(out)?);
+    olrow_signoff::write_json(&all, &out.join("signoff.json"))?;
+    print!("{}", olrow_signoff::summary(&all));
+    println!("signoff: {:.0} s, report {}", t0.elapsed().as_secs_f64(), out.join("signoff.json").display());
+    Ok(all.iter().all(|o| o.pass))
 }

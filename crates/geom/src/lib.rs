@@ -2,6 +2,7 @@
 //! integer nanometres, cells with labels and instances in the eight orientations.
 //! Writes and reads GDS (via gds21) and writes Magic `.mag`.
 
+pub mod edit;
 pub mod gds;
 pub mod layer;
 pub mod mag;

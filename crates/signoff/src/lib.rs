@@ -1,0 +1,153 @@
+//! Sign-off of the library: every cell placed between taps and an abutment array through
+//! Magic DRC (full) and the kit's KLayout deck; netgen LVS of every cell with devices
+//! against its hand-written CDL; ngspice on the RC-extracted placements at tt and ss;
+//! and the damaged copies of tests/cases/, each of which its check must catch.
+
+pub mod jobs;
+pub mod layout;
+pub mod sims;
+
+use anyhow::{Context, Result};
+use layout::Written;
+use olrow_flow::ExtractMode;
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// One check's outcome.
+#[derive(Clone, Debug, Serialize)]
+pub struct Outcome {
+    pub check: String,
+    pub target: String,
+    pub pass: bool,
+    pub detail: String,
+    #[serde(skip_serializing_if = "BTreeMap::is_empty")]
+    pub values: BTreeMap<String, f64>,
+}
+
+impl Outcome {
+    pub fn new(check: &str, target: &str, pass: bool, detail: String) -> Self {
+        Outcome { check: check.into(), target: target.into(), pass, detail, values: BTreeMap::new() }
+    }
+    fn from_result(check: &str, target: &str, r: Result<Outcome>) -> Outcome {
+        r.unwrap_or_else(|e| Outcome::new(check, target, false, format!("{e:#}")))
+    }
+}
+
+fn drc_detail(r: &olrow_flow::DrcResult) -> String {
+    let mut by_rule: BTreeMap<&str, usize> = BTreeMap::new();
+    for e in &r.errors {
+        *by_rule.entry(e.rule.as_str()).or_default() += 1;
+    }
+    let first = r.errors.first().map(|e| format!("; first: {} at {:?} um", e.rule, e.box_um)).unwrap_or_default();
+    format!("{} errors {by_rule:?}{first}", r.count)
+}
+
+pub fn magic_drc(gds: &Path, top: &str, work: &Path) -> Result<Outcome> {
+    let r = olrow_flow::magic_drc(gds, top, work)?;
+    Ok(Outcome::new("drc_magic", top, r.is_clean(), drc_detail(&r)))
+}
+
+pub fn klayout_drc(gds: &Path, top: &str, work: &Path) -> Result<Outcome> {
+    let r = olrow_flow::klayout_drc(gds, top, work)?;
+    Ok(Outcome::new("drc_klayout", top, r.is_clean(), drc_detail(&r)))
+}
+
+/// LVS of the placement `top` (a cell between taps, flattened) against the cell's CDL.
+pub fn lvs(gds: &Path, top: &str, cdl: &Path, cell: &str, work: &Path) -> Result<Outcome> {
+    let net = olrow_flow::extract(gds, top, work, ExtractMode::Lvs, false)?;
+    let r = olrow_flow::lvs(&net, top, cdl, cell, work)?;
+    let first = r.summary.lines().next().unwrap_or("").to_string();
+    Ok(Outcome::new("lvs", cell, r.matched_uniquely, format!("{first} (report {})", r.report.display())))
+}
+
+/// The hand-written schematic of a cell: cells/<stem>/<cell>.cdl.
+pub fn cdl_path(root: &Path, t: &olrow_tech::Template, cell: &str) -> PathBuf {
+    let stem = cell.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(cell);
+    root.join("cells").join(stem).join(format!("{cell}.cdl"))
+}
+
+/// Does the CDL of `cell` hold any device?
+pub fn has_devices(cdl: &Path) -> Result<bool> {
+    let text = std::fs::read_to_string(cdl).with_context(|| format!("reading schematic {}", cdl.display()))?;
+    Ok(text.lines().any(|l| l.trim_start().starts_with(['X', 'x', 'M', 'm'])))
+}
+
+/// The whole sign-off of the library built into `build`.
+pub fn run(build: &Path) -> Result<Vec<Outcome>> {
+    let (t, r) = olrow_tech::ours()?;
+    let root = olrow_tech::root();
+    let w = layout::write_all(&t, &r, build)?;
+    let work = build.join("signoff");
+    let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
+    let mut tops: Vec<String> = w.cells.iter().map(|c| format!("tb_{c}")).collect();
+    tops.push(layout::ARRAY.to_string());
+    for top in &tops {
+        let (g, wk, tp) = (w.placements.clone(), work.join("drc_magic"), top.clone());
+        jobs.push((format!("magic drc {top}"), Box::new(move || Outcome::from_result("drc_magic", &tp, magic_drc(&g, &tp, &wk)))));
+        let (g, wk, tp) = (w.placements.clone(), work.join("drc_klayout"), top.clone());
+        jobs.push((format!("klayout drc {top}"), Box::new(move || Outcome::from_result("drc_klayout", &tp, klayout_drc(&g, &tp, &wk)))));
+    }
+    for cell in &w.cells {
+        let cdl = cdl_path(&root, &t, cell);
+        if !has_devices(&cdl)? {
+            continue;
+        }
+        let (g, wk, c) = (w.placements.clone(), work.join("lvs"), cell.clone());
+        jobs.push((format!("lvs {cell}"), Box::new(move || Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &cdl, &c, &wk)))));
+    }
+    jobs.extend(sims::jobs(&t, &w, &work.join("sim")));
+    Ok(jobs::run_all("signoff", jobs).into_iter().map(|(_, o)| o).collect())
+}
+
+/// Damaged copies of tests/cases/ whose `caught_by` is drc or lvs: each must fail its check.
+pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
+    let (t, r) = olrow_tech::ours()?;
+    let root = olrow_tech::root();
+    let built = olrow_gen::build(&t, &r);
+    let work = build.join("cases");
+    let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
+    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs"])? {
+        let (gds, top) = layout::write_damaged(&t, &built.lib, &case, &name, &work)?;
+        let wk = work.join(&name);
+        let cdl = cdl_path(&root, &t, &case.cell);
+        jobs.push((
+            format!("damaged {name}"),
+            Box::new(move || {
+                let r = match case.caught_by.as_str() {
+                    "drc" => magic_drc(&gds, &top, &wk).and_then(|m| {
+                        let k = klayout_drc(&gds, &top, &wk)?;
+                        let caught = !m.pass && !k.pass;
+                        Ok(Outcome::new("damaged", &name, caught, format!("magic: {}; klayout: {}", m.detail, k.detail)))
+                    }),
+                    _ => lvs(&gds, &top, &cdl, &case.cell, &wk)
+                        .map(|o| Outcome::new("damaged", &name, !o.pass, format!("lvs: {}", o.detail))),
+                };
+                Outcome::from_result("damaged", &name, r)
+            }),
+        ));
+    }
+    Ok(jobs::run_all("damaged", jobs).into_iter().map(|(_, o)| o).collect())
+}
+
+/// A short summary table and the closing count line.
+pub fn summary(outcomes: &[Outcome]) -> String {
+    let mut s = String::new();
+    for o in outcomes {
+        s.push_str(&format!("{:<5} {:<12} {:<32} {}\n", if o.pass { "PASS" } else { "FAIL" }, o.check, o.target, o.detail));
+    }
+    let failed = outcomes.iter().filter(|o| !o.pass).count();
+    s.push_str(&format!("{} passed, {} failed\n", outcomes.len() - failed, failed));
+    s
+}
+
+/// Writes the outcomes as JSON through a temporary file.
+pub fn write_json(outcomes: &[Outcome], path: &Path) -> Result<()> {
+    let tmp = path.with_extension("json.part");
+    std::fs::write(&tmp, serde_json::to_string_pretty(outcomes)?)?;
+    std::fs::rename(&tmp, path)?;
+    Ok(())
+}
+
+pub use layout::ARRAY;
+pub type Placements = Written;

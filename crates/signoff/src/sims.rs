@@ -1,0 +1,184 @@
+//! ngspice on the RC-extracted placements at the tt and ss corners.
+
+use crate::{jobs::Job, layout::Written, Outcome};
+use anyhow::{anyhow, Context, Result};
+use olrow_flow::ExtractMode;
+use olrow_tech::Template;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// (corner, temperature C, supply V)
+pub const CORNERS: [(&str, f64, f64); 2] = [("tt", 25.0, 1.8), ("ss", 100.0, 1.6)];
+
+/// What a cell's simulation is and what it must show.
+#[derive(Clone, Copy, Debug)]
+pub enum Test {
+    /// Static logic: input pin, output pin, output inverted?
+    Logic { input: &'static str, output: &'static str, inverting: bool },
+    /// Tie cell: output pin and its level (true = high).
+    Tie { output: &'static str, high: bool },
+    /// Decap: measured capacitance must exceed `min_ff`.
+    Decap { min_ff: f64 },
+    /// No logic: supply current must stay under `max_na`.
+    Leak { max_na: f64 },
+}
+
+/// The test of each helper cell, by name stem.
+pub const TESTS: &[(&str, Test)] = &[
+    ("inv_1", Test::Logic { input: "A", output: "Y", inverting: true }),
+    ("buf_1", Test::Logic { input: "A", output: "X", inverting: false }),
+    ("tiehi_1", Test::Tie { output: "HI", high: true }),
+    ("tielo_1", Test::Tie { output: "LO", high: false }),
+    ("decap_4", Test::Decap { min_ff: 1.0 }),
+    ("tap_2", Test::Leak { max_na: 1.0 }),
+    ("fill_1", Test::Leak { max_na: 1.0 }),
+    ("fill_2", Test::Leak { max_na: 1.0 }),
+];
+
+/// Logic levels: asserted output beyond 90 % of the supply, the other under 10 %.
+const SWING: f64 = 0.9;
+/// Tie levels: unloaded within 1 % of the rail; under a 10 uA DC load towards the other
+/// rail within 5 % of it (the pull-up's on-resistance, ~5 kohm at ss, drops ~60 mV).
+const TIE_UNLOADED: f64 = 0.99;
+const TIE_LOADED: f64 = 0.95;
+const VSTEP: f64 = 0.05;
+
+fn template(name: &str) -> Result<String> {
+    let p = olrow_tech::root().join("bench").join(name);
+    std::fs::read_to_string(&p).with_context(|| format!("reading bench template {}", p.display()))
+}
+
+/// Fills `{{KEY}}` placeholders; a placeholder left unfilled is an error.
+pub fn render(text: &str, vars: &BTreeMap<&str, String>) -> Result<String> {
+    let mut s = text.to_string();
+    for (k, v) in vars {
+        s = s.replace(&format!("{{{{{k}}}}}"), v);
+    }
+    if let Some(i) = s.find("{{") {
+        return Err(anyhow!("unfilled placeholder near `{}`", &s[i..(i + 20).min(s.len())]));
+    }
+    Ok(s)
+}
+
+fn deck_name(t: Test) -> &'static str {
+    match t {
+        Test::Logic { .. } => "static_tran.sp",
+        Test::Tie { .. } => "tie_dc.sp",
+        Test::Decap { .. } => "decap_c.sp",
+        Test::Leak { .. } => "leak_dc.sp",
+    }
+}
+
+fn pins(t: Test) -> Vec<(&'static str, &'static str)> {
+    let mut p = vec![("VPWR", "VPWR"), ("VGND", "VGND"), ("VPC", "VPC")];
+    match t {
+        Test::Logic { input, output, .. } => p.extend([(input, "IN"), (output, "OUT")]),
+        Test::Tie { output, .. } => p.push((output, "OUT")),
+        _ => {}
+    }
+    p
+}
+
+/// Judges one corner's measurements: (pass, detail).
+fn judge(t: Test, vdd: f64, m: &BTreeMap<String, f64>) -> Result<(bool, String)> {
+    let g = |k: &str| m.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
+    Ok(match t {
+        Test::Logic { inverting, .. } => {
+            let (hi_in, lo_in) = (g("v_in_high")?.min(g("v_in_high2")?), g("v_in_low")?.max(g("v_in_low2")?));
+            let (hi_in_max, lo_in_min) = (g("v_in_high")?.max(g("v_in_high2")?), g("v_in_low")?.min(g("v_in_low2")?));
+            let ok = if inverting {
+                hi_in_max < (1.0 - SWING) * vdd && lo_in_min > SWING * vdd
+            } else {
+                hi_in > SWING * vdd && lo_in < (1.0 - SWING) * vdd
+            };
+            let d = format!(
+                "out {:.3}/{:.3} V with input high, {:.3}/{:.3} V low; tpd {:.1}/{:.1} ps",
+                g("v_in_high")?, g("v_in_high2")?, g("v_in_low")?, g("v_in_low2")?,
+                g("tpd_in_rise")? * 1e12, g("tpd_in_fall")? * 1e12
+            );
+            (ok, d)
+        }
+        Test::Tie { high, .. } => {
+            let (v0, v1) = (g("v_unloaded")?, g("v_out")?);
+            let within = |v: f64, k: f64| if high { v > k * vdd } else { v < (1.0 - k) * vdd };
+            let ok = within(v0, TIE_UNLOADED) && within(v1, TIE_LOADED);
+            (ok, format!("output {v0:.4} V unloaded (bound 1 % of the rail), {v1:.4} V at 10 uA (bound 5 %)"))
+        }
+        Test::Decap { min_ff } => {
+            let c = -g("q_step")? / VSTEP * 1e15;
+            (c > min_ff, format!("C = {c:.2} fF (bound > {min_ff} fF)"))
+        }
+        Test::Leak { max_na } => {
+            let i = g("i_vpwr")?.abs() * 1e9;
+            (i < max_na, format!("|I(VPWR)| = {i:.4} nA (bound < {max_na} nA)"))
+        }
+    })
+}
+
+/// Extracts the placement with R and C, then simulates it at every corner.
+fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<Vec<Outcome>> {
+    let top = format!("tb_{cell}");
+    let net = olrow_flow::extract(placements, &top, work, ExtractMode::Rc, false)?;
+    let dut = olrow_flow::instance_by_pins("Xdut", &net, &top, &pins(t))?;
+    let mut out = vec![];
+    for (corner, temp, vdd) in CORNERS {
+        let vars: BTreeMap<&str, String> = [
+            ("CELL", cell.to_string()),
+            ("CORNER", corner.to_string()),
+            ("LIB", olrow_flow::combined_lib().display().to_string()),
+            ("NETLIST", net.display().to_string()),
+            ("TEMP", temp.to_string()),
+            ("VDD", vdd.to_string()),
+            ("VHALF", (vdd / 2.0).to_string()),
+            ("VSTEP", (vdd + VSTEP).to_string()),
+            // The load pulls towards the other rail: out of a high output, into a low one.
+            ("ILOAD", if matches!(t, Test::Tie { high: true, .. }) { "OUT 0".into() } else { "0 OUT".into() }),
+            ("DUT", dut.clone()),
+        ]
+        .into_iter()
+        .collect();
+        let deck = render(&template(deck_name(t))?, &vars).with_context(|| format!("bench {} for {cell}", deck_name(t)))?;
+        let dir = work.join(format!("{cell}_{corner}"));
+        std::fs::create_dir_all(&dir)?;
+        let path = dir.join(deck_name(t));
+        std::fs::write(&path, deck)?;
+        let m = olrow_flow::ngspice(&path, &dir)?;
+        let (pass, detail) = judge(t, vdd, &m).with_context(|| format!("{}", path.display()))?;
+        let mut o = Outcome::new(&format!("sim_{corner}"), cell, pass, detail);
+        o.values = m.into_iter().collect();
+        out.push(o);
+    }
+    Ok(out)
+}
+
+/// One job per simulated cell (extraction, then both corners).
+pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Outcome>> {
+    let mut out: Vec<Job<Outcome>> = vec![];
+    for (stem, test) in TESTS {
+        let cell = olrow_gen::cell_name(t, stem);
+        if !w.cells.contains(&cell) {
+            continue;
+        }
+        let (g, wk): (PathBuf, PathBuf) = (w.placements.clone(), work.to_path_buf());
+        let test = *test;
+        out.push((
+            format!("sim {cell}"),
+            Box::new(move || {
+                // Corner outcomes are joined into one so a job yields one outcome.
+                match simulate(&g, &cell, test, &wk) {
+                    Ok(v) => {
+                        let pass = v.iter().all(|o| o.pass);
+                        let detail = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join(" | ");
+                        let mut o = Outcome::new("sim", &cell, pass, detail);
+                        for c in v {
+                            o.values.extend(c.values.into_iter().map(|(k, x)| (format!("{}.{k}", c.check), x)));
+                        }
+                        o
+                    }
+                    Err(e) => Outcome::new("sim", &cell, false, format!("{e:#}")),
+                }
+            }),
+        ));
+    }
+    out
+}
