@@ -6,9 +6,12 @@
 #   OLROW_TOP      top cell name
 #   OLROW_OUT      netlist to write (written as OLROW_OUT.tmp, then renamed)
 #   OLROW_MODE     lvs | c | rc
-#   OLROW_FLATTEN  1 = flatten the top cell into one cell named OLROW_TOP before extraction
-#                  (labels kept), so wells/substrate of abutting tap cells join the cell's nets
-# The extracted subcircuit is always named OLROW_TOP. Exits 2 with "OLROW-ERROR: ..." on failure.
+# Also writes OLROW_OUT.warnings: Magic's extraction feedback (one `feedback add "..."` per
+# warning, e.g. 'Label "A" attached to more than one unconnected node').
+# Flattening is done BEFORE this script, with flow/klayout/flatten.rb: Magic's own `flatten`
+# renames every sub-cell label to "inst/NAME" and drops the port flags (and -dotoplabels drops
+# them all), so a flattened composite would extract without ports.
+# Exits 2 with "OLROW-ERROR: ..." on failure.
 
 proc olrow_fail {msg} {
     puts stderr "OLROW-ERROR: $msg"
@@ -23,7 +26,6 @@ if {[catch {
     set top  $::env(OLROW_TOP)
     set out  $::env(OLROW_OUT)
     set mode $::env(OLROW_MODE)
-    set flat [expr {[info exists ::env(OLROW_FLATTEN)] && $::env(OLROW_FLATTEN) eq "1"}]
     if {[lsearch -exact {lvs c rc} $mode] < 0} { error "unknown OLROW_MODE $mode" }
     if {![file readable $gds]} { error "cannot read GDS $gds" }
 
@@ -34,24 +36,16 @@ if {[catch {
         error "cell $top not found in $gds"
     }
     load $top
-    if {$flat} {
-        # Flatten into a temporary cell, then give it the top cell's name so the
-        # netlist's subcircuit keeps the expected name.
-        set tmpname "${top}__olrow_flat"
-        select top cell
-        expand
-        flatten $tmpname
-        load $tmpname
-        cellname delete $top
-        cellname rename $tmpname $top
-        load $top
-    }
     select top cell
 
     if {$mode eq "rc"} {
         extract do resistance
     }
     extract all
+    file delete -force "$out.warnings.tmp"
+    feedback save "$out.warnings.tmp"
+    if {![file exists "$out.warnings.tmp"]} { close [open "$out.warnings.tmp" w] }
+    file rename -force "$out.warnings.tmp" "$out.warnings"
     ext2spice lvs
     if {$mode eq "c" || $mode eq "rc"} {
         ext2spice cthresh 0
