@@ -4,22 +4,41 @@ use anyhow::Result;
 use std::path::PathBuf;
 
 mod build;
+mod report;
+mod tool;
+mod views;
 
 const USAGE: &str = "usage: olrow <command> [--out DIR]
 commands:
   build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
+  views      write the committed views (lef/, cells/*/*.lef) from the generated layout;
+             `views --check` lists committed views that differ from regenerated ones
+  tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
+             extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let out = out_dir(args.get(1..).unwrap_or(&[]));
     let r = match args.first().map(String::as_str) {
+        Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
+        Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
+        _ => run_with_out(&args),
+    };
+    finish(r)
+}
+
+fn run_with_out(args: &[String]) -> Result<bool> {
+    let out = out_dir(args.get(1..).unwrap_or(&[]));
+    match args.first().map(String::as_str) {
         Some("build") => build::run(&out).map(|_| true),
         Some("signoff") => signoff(&out),
         _ => usage(),
-    };
+    }
+}
+
+fn finish(r: Result<bool>) {
     match r {
         Ok(true) => {}
         Ok(false) => std::process::exit(1),

@@ -45,7 +45,6 @@ impl<'a> Drawer<'a> {
         let (t, w) = (self.t, self.width);
         let b = Rect::new(0, 0, w, t.site.height);
         self.cell.boundary = Some(b);
-        self.cell.rect(Layer::prBoundary, b);
         let hw = t.rails.width / 2;
         for (name, y) in [("VGND", t.rails.VGND), ("VPWR", t.rails.VPWR), ("VPC", t.rails.VPC)] {
             self.cell.pin(Layer::met1, Rect::new(0, y - hw, w, y + hw), name);

@@ -29,6 +29,10 @@ fn strans(o: Orient) -> Option<GdsStrans> {
 
 fn to_struct(cell: &Cell) -> Result<GdsStruct> {
     let mut s = GdsStruct::new(&cell.name);
+    // The placement boundary travels as the kit's prBoundary shape.
+    if let Some(b) = cell.boundary {
+        s.elems.push(boundary(Layer::prBoundary.gds(Purpose::Drawing).expect("prBoundary"), &b.corners())?);
+    }
     for sh in &cell.shapes {
         let lp = sh.layer.gds(sh.purpose).ok_or_else(|| {
             anyhow!("cell {}: layer {} has no {:?} purpose in the kit", cell.name, sh.layer, sh.purpose)
@@ -97,8 +101,9 @@ fn from_struct(s: &GdsStruct, scale: f64) -> Result<Cell> {
                 }
                 let poly = Polygon(pts);
                 let geom = poly.as_rect().map(Geom::Rect).unwrap_or(Geom::Poly(poly));
-                if layer == Layer::prBoundary && cell.boundary.is_none() {
-                    cell.boundary = Some(geom.bbox());
+                if layer == Layer::prBoundary {
+                    cell.boundary = Some(cell.boundary.map_or(geom.bbox(), |b| b.union(&geom.bbox())));
+                    continue;
                 }
                 cell.shapes.push(Shape { layer, purpose, geom });
             }

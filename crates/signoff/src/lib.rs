@@ -5,6 +5,7 @@
 
 pub mod jobs;
 pub mod layout;
+pub mod pfal;
 pub mod sims;
 
 use anyhow::{Context, Result};

@@ -159,9 +159,10 @@ impl Template {
 
 /// The repository root: $OLROW_ROOT, else two levels above this crate.
 pub fn root() -> PathBuf {
-    std::env::var_os("OLROW_ROOT")
+    let p = std::env::var_os("OLROW_ROOT")
         .map(PathBuf::from)
-        .unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("../.."))
+        .unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("../.."));
+    p.canonicalize().unwrap_or(p)
 }
 
 fn load<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {

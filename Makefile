@@ -1,0 +1,52 @@
+# olrowaudit: the library and its QA kit.
+#   make        build every cell and run the whole sign-off, printing a summary
+#   make test   run every test (cargo test over the workspace), closing with "N passed, N failed"
+# One-tool targets on any GDS: make drc-magic|drc-klayout GDS=... TOP=...,
+#   make extract GDS=... TOP=... MODE=lvs|c|rc, make lvs LAYOUT=... LCELL=... SCH=... SCELL=...,
+#   make spice DECK=...
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+OLROW := target/release/olrow
+NPROC := $(shell nproc)
+SHELL := /bin/bash
+
+.PHONY: all setup olrow build views signoff test drc-magic drc-klayout extract lvs spice clean
+
+all: signoff
+
+# Everything this project needs that a fresh machine of this kind may lack.
+setup:
+	@for t in magic netgen klayout ngspice cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "no PDK at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+
+olrow: setup
+	cargo build --release -q -p olrow
+
+build: olrow
+	$(OLROW) build
+
+views: olrow
+	$(OLROW) views
+
+signoff: olrow
+	$(OLROW) signoff
+
+test: setup
+	@mkdir -p build
+	cargo test --workspace --release -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
+	awk '/^test result:/ { p += $$4; f += $$6 } END { printf "%d passed, %d failed\n", p, f }' build/test.log; exit $$rc
+
+drc-magic: olrow
+	$(OLROW) tool magic-drc $(GDS) $(TOP)
+drc-klayout: olrow
+	$(OLROW) tool klayout-drc $(GDS) $(TOP)
+extract: olrow
+	$(OLROW) tool extract $(GDS) $(TOP) $(MODE)
+lvs: olrow
+	$(OLROW) tool lvs $(LAYOUT) $(LCELL) $(SCH) $(SCELL)
+spice: olrow
+	$(OLROW) tool spice $(DECK)
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+SITE olrow_pfal_site
+    CLASS CORE ;
+    SYMMETRY X Y ;
+    SIZE 0.460 BY 5.440 ;
+END olrow_pfal_site
+MACRO olrow_pfal__tap_2
+    CLASS CORE WELLTAP ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 0.920 BY 5.440 ;
+    SYMMETRY X Y ;
+    SITE olrow_pfal_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 -0.240 0.920 0.240 ;
+        END
+    END VGND
+    PIN VPC
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 2.480 0.920 2.960 ;
+        END
+    END VPC
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 5.200 0.920 5.680 ;
+        END
+    END VPWR
+    OBS
+        LAYER li1 ;
+            RECT 0.000 -0.170 0.920 0.170 ;
+            RECT 0.000 5.270 0.920 5.610 ;
+            RECT 0.375 0.000 0.545 0.825 ;
+            RECT 0.375 4.615 0.545 5.440 ;
+    END
+END olrow_pfal__tap_2
+END LIBRARY
+

@@ -1,0 +1,394 @@
+//! Truth-table simulation of the dual-rail PFAL cells under a four-phase power clock
+//! (bench/pfal_tran.sp): every input vector, at the tt and ss corners, on any netlist holding
+//! the cell (the hand-written schematic now, an RC-extracted layout netlist later).
+//!
+//! Bench (numbers stated here, used by the template):
+//! - power clock period T = 10 ns; ramp up, hold, ramp down, idle, each T/4 = 2.5 ns; the DUT's
+//!   VPC on phase 1; the dual-rail inputs are ideal phase-0 trapezoids (the asserted rail follows
+//!   the phase-0 clock, the other stays at 0);
+//! - every input vector once per cycle, in binary counting order (first input = most
+//!   significant bit), the whole sequence run twice; both passes are judged, the energy is the
+//!   mean over the second pass;
+//! - each output rail loaded by one input rail of a PFAL buffer on phase 2 plus 5 fF;
+//! - both output rails sampled at 90 % of the DUT's hold (the inputs are already ramping down
+//!   then: the latch alone holds the outputs);
+//! - pass: the asserted rail >= 90 % of the measured VPC peak and the other <= 10 % of it, for
+//!   every vector of both passes.
+
+use crate::{jobs::Job, sims::CORNERS, Outcome};
+use anyhow::{anyhow, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Power-clock period (ns).
+pub const PERIOD_NS: f64 = 10.0;
+/// Transient time step (ps).
+pub const TSTEP_PS: f64 = 10.0;
+/// Where in the DUT's hold (fraction of T/4) the outputs are sampled.
+pub const SAMPLE_IN_HOLD: f64 = 0.9;
+/// Asserted rail: at least this fraction of the VPC peak.
+pub const HIGH_FRAC: f64 = 0.9;
+/// Non-asserted rail: at most this fraction of the VPC peak.
+pub const LOW_FRAC: f64 = 0.1;
+/// How many times the whole vector sequence is run.
+pub const PASSES: usize = 2;
+/// The bench template under bench/.
+pub const TEMPLATE: &str = "pfal_tran.sp";
+
+/// A PFAL cell of the library: stem, dual-rail input names (port order), output name, truth
+/// function (inputs in the order of `inputs`).
+#[derive(Clone, Copy, Debug)]
+pub struct Cell {
+    pub stem: &'static str,
+    pub inputs: &'static [&'static str],
+    pub output: &'static str,
+    pub f: fn(&[bool]) -> bool,
+}
+
+fn maj(a: bool, b: bool, c: bool) -> bool {
+    (a && b) || (c && (a || b))
+}
+
+/// The phase-1 PFAL cells.
+pub const CELLS: &[Cell] = &[
+    Cell { stem: "pbuf_1", inputs: &["A"], output: "Y", f: |v| v[0] },
+    Cell { stem: "pbuf_2", inputs: &["A"], output: "Y", f: |v| v[0] },
+    Cell { stem: "pbuf_4", inputs: &["A"], output: "Y", f: |v| v[0] },
+    Cell { stem: "pand2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1] },
+    Cell { stem: "por2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1] },
+    Cell { stem: "pxor2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1] },
+    Cell { stem: "pandxor_1", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2] },
+    Cell { stem: "pmaj3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]) },
+    Cell { stem: "pxor3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2] },
+];
+
+/// The cell of a stem.
+pub fn find(stem: &str) -> Option<&'static Cell> {
+    CELLS.iter().find(|c| c.stem == stem)
+}
+
+impl Cell {
+    /// Every input vector in binary counting order (first input = most significant bit).
+    pub fn vectors(&self) -> Vec<Vec<bool>> {
+        let n = self.inputs.len();
+        (0..1usize << n).map(|k| (0..n).map(|i| k >> (n - 1 - i) & 1 == 1).collect()).collect()
+    }
+    pub fn eval(&self, v: &[bool]) -> bool {
+        (self.f)(v)
+    }
+    /// "A=1 B=0" for a vector.
+    pub fn show(&self, v: &[bool]) -> String {
+        self.inputs.iter().zip(v).map(|(n, b)| format!("{n}={}", *b as u8)).collect::<Vec<_>>().join(" ")
+    }
+}
+
+/// The hand-written schematic of a PFAL cell: cells/<stem>/<lib>__<stem>.cdl.
+pub fn schematic(root: &Path, lib: &str, stem: &str) -> PathBuf {
+    root.join("cells").join(stem).join(format!("{lib}__{stem}.cdl"))
+}
+
+fn ns(x: f64) -> String {
+    format!("{}n", (x * 1e6).round() / 1e6)
+}
+
+/// Number of simulated cycles: every vector, `PASSES` times.
+pub fn cycles(cell: &Cell) -> usize {
+    cell.vectors().len() * PASSES
+}
+
+/// Sample time (ns) of cycle `n`: the DUT (phase 1) holds from n*T + T/2 to n*T + 3T/4.
+pub fn sample_ns(n: usize) -> f64 {
+    let q = PERIOD_NS / 4.0;
+    n as f64 * PERIOD_NS + 2.0 * q + SAMPLE_IN_HOLD * q
+}
+
+/// The PWL source of one input rail, asserted in the cycles where `on(n)`.
+fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
+    let q = PERIOD_NS / 4.0;
+    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0)];
+    for n in (0..ncyc).filter(|&n| on(n)) {
+        let t0 = n as f64 * PERIOD_NS;
+        for (t, v) in [(t0, 0.0), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, 0.0)] {
+            if t > pts.last().unwrap().0 {
+                pts.push((t, v));
+            }
+        }
+    }
+    if tstop > pts.last().unwrap().0 {
+        pts.push((tstop, 0.0));
+    }
+    let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();
+    format!("V{rail} {rail} 0 PWL({})", p.join(" "))
+}
+
+/// The deck for `cell` as subcircuit `subckt` of `netlist` at `corner` (name, temp C, supply V).
+pub fn render_deck(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64)) -> Result<String> {
+    let (cname, temp, vdd) = corner;
+    let vecs = cell.vectors();
+    let ncyc = cycles(cell);
+    let q = PERIOD_NS / 4.0;
+    let tstop = ncyc as f64 * PERIOD_NS + 2.0 * q;
+    let mut inputs = vec![];
+    for (i, inp) in cell.inputs.iter().enumerate() {
+        let v = &vecs;
+        inputs.push(rail_source(&format!("{inp}_H"), vdd, ncyc, tstop, |n| v[n % v.len()][i]));
+        inputs.push(rail_source(&format!("{inp}_L"), vdd, ncyc, tstop, |n| !v[n % v.len()][i]));
+    }
+    let mut meas = vec![];
+    for n in 0..ncyc {
+        for r in ["H", "L"] {
+            meas.push(format!(".meas tran v{}_{n} FIND v({}_{r}) AT={}", r.to_lowercase(), cell.output, ns(sample_ns(n))));
+        }
+    }
+    let mut pins: Vec<(String, String)> = vec![];
+    for inp in cell.inputs {
+        for r in ["H", "L"] {
+            pins.push((format!("{inp}_{r}"), format!("{inp}_{r}")));
+        }
+    }
+    pins.push((format!("{}_H", cell.output), "Y_H".into()));
+    pins.push((format!("{}_L", cell.output), "Y_L".into()));
+    for (p, n) in [("VPC", "VPC1"), ("VPWR", "VPWR"), ("VGND", "VGND")] {
+        pins.push((p.into(), n.into()));
+    }
+    let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+    let dut = olrow_flow::instance_by_pins("Xdut", netlist, subckt, &pr)?;
+    let first_measured = (ncyc - vecs.len()) as f64 * PERIOD_NS + q;
+    let vars: BTreeMap<&str, String> = [
+        ("CELL", subckt.to_string()),
+        ("NETLIST", netlist.display().to_string()),
+        ("CORNER", cname.to_string()),
+        ("LIB", olrow_flow::combined_lib().display().to_string()),
+        ("TEMP", temp.to_string()),
+        ("VDD", vdd.to_string()),
+        ("PERIOD", ns(PERIOD_NS)),
+        ("QUARTER", ns(q)),
+        ("HALF", ns(2.0 * q)),
+        ("NCYCLES", ncyc.to_string()),
+        ("TSTEP", format!("{TSTEP_PS}p")),
+        ("TSTOP", ns(tstop)),
+        ("E_FROM", ns(first_measured)),
+        ("E_TO", ns(ncyc as f64 * PERIOD_NS + q)),
+        ("INPUTS", inputs.join("\n")),
+        ("MEAS", meas.join("\n")),
+        ("DUT", dut),
+    ]
+    .into_iter()
+    .collect();
+    let p = olrow_tech::root().join("bench").join(TEMPLATE);
+    let text = std::fs::read_to_string(&p).with_context(|| format!("reading bench template {}", p.display()))?;
+    crate::sims::render(&text, &vars)
+}
+
+/// One vector that failed.
+#[derive(Clone, Debug)]
+pub struct VectorFail {
+    pub cycle: usize,
+    pub vector: Vec<bool>,
+    /// The expected output value.
+    pub expect: bool,
+    pub y_h: f64,
+    pub y_l: f64,
+    /// The wrong rail is asserted (the rail that should be high is under 50 % of the peak and
+    /// the other over 50 %): a logic error, not a weak level.
+    pub wrong: bool,
+}
+
+/// One corner's run.
+#[derive(Clone, Debug)]
+pub struct CornerRun {
+    pub corner: String,
+    pub vpc_peak: f64,
+    /// Mean energy drawn from VPC per cycle over the second pass (fJ).
+    pub energy_fj: f64,
+    /// Lowest asserted rail and highest non-asserted rail over all vectors (V).
+    pub high_min: f64,
+    pub low_max: f64,
+    pub fails: Vec<VectorFail>,
+    /// Every measurement of the deck.
+    pub meas: BTreeMap<String, f64>,
+}
+
+impl CornerRun {
+    pub fn pass(&self) -> bool {
+        self.fails.is_empty()
+    }
+    pub fn detail(&self, cell: &Cell) -> String {
+        let n = cycles(cell);
+        let mut s = format!(
+            "{}: {}/{n} vectors ok (asserted >= {:.0} %, other <= {:.0} % of VPC peak {:.3} V); asserted min {:.3} V, other max {:.3} V; {:.2} fJ/cycle from VPC",
+            self.corner,
+            n - self.fails.len(),
+            HIGH_FRAC * 100.0,
+            LOW_FRAC * 100.0,
+            self.vpc_peak,
+            self.high_min,
+            self.low_max,
+            self.energy_fj
+        );
+        for f in self.fails.iter().take(4) {
+            s.push_str(&format!(
+                "; FAIL cycle {} {} expect {}={}: {o}_H {:.3} V, {o}_L {:.3} V{}",
+                f.cycle,
+                cell.show(&f.vector),
+                cell.output,
+                f.expect as u8,
+                f.y_h,
+                f.y_l,
+                if f.wrong { " (wrong output)" } else { " (weak level)" },
+                o = cell.output
+            ));
+        }
+        if self.fails.len() > 4 {
+            s.push_str(&format!("; {} more failing vectors", self.fails.len() - 4));
+        }
+        s
+    }
+}
+
+/// Judges a corner's measurements (as named by `render_deck`).
+pub fn judge(cell: &Cell, corner: &str, m: &BTreeMap<String, f64>) -> Result<CornerRun> {
+    let g = |k: &str| m.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
+    let peak = g("vpc_peak")?;
+    let vecs = cell.vectors();
+    let (mut high_min, mut low_max) = (f64::INFINITY, f64::NEG_INFINITY);
+    let mut fails = vec![];
+    for n in 0..cycles(cell) {
+        let v = &vecs[n % vecs.len()];
+        let expect = cell.eval(v);
+        let (y_h, y_l) = (g(&format!("vh_{n}"))?, g(&format!("vl_{n}"))?);
+        let (hi, lo) = if expect { (y_h, y_l) } else { (y_l, y_h) };
+        high_min = high_min.min(hi);
+        low_max = low_max.max(lo);
+        if hi < HIGH_FRAC * peak || lo > LOW_FRAC * peak {
+            let wrong = hi < 0.5 * peak && lo > 0.5 * peak;
+            fails.push(VectorFail { cycle: n, vector: v.clone(), expect, y_h, y_l, wrong });
+        }
+    }
+    let energy_fj = g("e_vpc")? / vecs.len() as f64 * 1e15;
+    Ok(CornerRun { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, fails, meas: m.clone() })
+}
+
+/// Renders, runs and judges one corner in `work/<label>_<corner>/`.
+pub fn run_corner(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), label: &str, work: &Path) -> Result<CornerRun> {
+    let deck = render_deck(cell, netlist, subckt, corner).with_context(|| format!("PFAL bench for {label}"))?;
+    let dir = work.join(format!("{label}_{}", corner.0));
+    std::fs::create_dir_all(&dir).with_context(|| format!("creating {}", dir.display()))?;
+    let path = dir.join(TEMPLATE);
+    std::fs::write(&path, deck)?;
+    let m = olrow_flow::ngspice(&path, &dir)?;
+    judge(cell, corner.0, &m).with_context(|| format!("{}", path.display()))
+}
+
+/// A job running one corner (for `crate::jobs::run_all`).
+pub fn corner_job<'a>(cell: &'static Cell, netlist: PathBuf, subckt: String, corner: (&'static str, f64, f64), label: String, work: PathBuf) -> Job<'a, Result<CornerRun>> {
+    (
+        format!("pfal {label} {}", corner.0),
+        Box::new(move || run_corner(cell, &netlist, &subckt, corner, &label, &work)),
+    )
+}
+
+/// Runs `cell` as `subckt` of `netlist` at every corner of `sims::CORNERS` (in parallel).
+pub fn check(cell: &'static Cell, netlist: &Path, subckt: &str, label: &str, work: &Path) -> Vec<Result<CornerRun>> {
+    let jobs = CORNERS
+        .iter()
+        .map(|&c| corner_job(cell, netlist.to_path_buf(), subckt.to_string(), c, label.to_string(), work.to_path_buf()))
+        .collect();
+    crate::jobs::run_all("pfal", jobs).into_iter().map(|(_, r)| r).collect()
+}
+
+/// One outcome from a cell's corner runs: passes when every corner ran and passed.
+pub fn outcome(cell: &Cell, target: &str, runs: &[Result<CornerRun>]) -> Outcome {
+    let mut parts = vec![];
+    let mut pass = !runs.is_empty();
+    let mut values = BTreeMap::new();
+    for r in runs {
+        match r {
+            Ok(c) => {
+                pass &= c.pass();
+                parts.push(c.detail(cell));
+                values.insert(format!("{}.energy_fj", c.corner), c.energy_fj);
+                values.insert(format!("{}.vpc_peak", c.corner), c.vpc_peak);
+                values.insert(format!("{}.high_min", c.corner), c.high_min);
+                values.insert(format!("{}.low_max", c.corner), c.low_max);
+            }
+            Err(e) => {
+                pass = false;
+                parts.push(format!("{e:#}"));
+            }
+        }
+    }
+    let mut o = Outcome::new("pfal_truth", target, pass, parts.join(" | "));
+    o.values = values;
+    o
+}
+
+/// Every PFAL cell's hand-written schematic at every corner, all corners of all cells run in
+/// parallel; one outcome per cell.
+pub fn schematic_outcomes(t: &olrow_tech::Template, work: &Path) -> Vec<Outcome> {
+    let root = olrow_tech::root();
+    let lib = t.library.name.clone();
+    let mut jobs = vec![];
+    for cell in CELLS {
+        let name = format!("{lib}__{}", cell.stem);
+        for &c in CORNERS.iter() {
+            jobs.push(corner_job(cell, schematic(&root, &lib, cell.stem), name.clone(), c, name.clone(), work.to_path_buf()));
+        }
+    }
+    let mut res = crate::jobs::run_all("pfal schematic", jobs).into_iter().map(|(_, r)| r);
+    CELLS
+        .iter()
+        .map(|cell| {
+            let runs: Vec<_> = CORNERS.iter().map(|_| res.next().unwrap()).collect();
+            outcome(cell, &format!("{lib}__{}", cell.stem), &runs)
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn truth_tables() {
+        let c = find("pandxor_1").unwrap();
+        let v = c.vectors();
+        assert_eq!(v.len(), 8);
+        assert_eq!(v[4], [true, false, false]);
+        let ones: Vec<bool> = v.iter().map(|x| c.eval(x)).collect();
+        // (A.B) xor C over ABC = 000..111
+        assert_eq!(ones, [false, true, false, true, false, true, true, false]);
+        let m = find("pmaj3_1").unwrap();
+        assert_eq!(m.vectors().iter().filter(|x| m.eval(x)).count(), 4);
+        let x = find("pxor3_1").unwrap();
+        assert_eq!(x.vectors().iter().filter(|v| x.eval(v)).count(), 4);
+    }
+
+    #[test]
+    fn judging() {
+        let c = find("pand2_1").unwrap();
+        let mut m: BTreeMap<String, f64> = [("vpc_peak".to_string(), 1.8), ("e_vpc".to_string(), 4e-14)].into_iter().collect();
+        for n in 0..cycles(c) {
+            let e = c.eval(&c.vectors()[n % 4]);
+            m.insert(format!("vh_{n}"), if e { 1.79 } else { 0.01 });
+            m.insert(format!("vl_{n}"), if e { 0.01 } else { 1.79 });
+        }
+        let r = judge(c, "tt", &m).unwrap();
+        assert!(r.pass(), "{}", r.detail(c));
+        assert!((r.energy_fj - 10.0).abs() < 1e-9);
+        // A weak level fails without being a wrong output; swapped rails are a wrong output.
+        m.insert("vh_3".into(), 1.5);
+        m.insert("vl_1".into(), 1.5);
+        let r = judge(c, "tt", &m).unwrap();
+        assert_eq!(r.fails.len(), 2);
+        assert!(!r.fails[0].wrong && !r.fails[1].wrong);
+        m.insert("vl_1".into(), 0.0);
+        m.insert("vh_1".into(), 1.7);
+        m.insert("vh_3".into(), 1.79);
+        let r = judge(c, "tt", &m).unwrap();
+        assert_eq!(r.fails.len(), 1);
+        assert!(r.fails[0].wrong && r.fails[0].cycle == 1);
+        m.remove("vl_0");
+        assert!(judge(c, "tt", &m).is_err());
+    }
+}
