@@ -1,0 +1,109 @@
+//! Same-net geometry rules of one search: a path may leave its own tree only by moving
+//! straight away from it, and may approach its target only by moving straight towards
+//! it. This keeps same-net pieces either merged cleanly or at least the layer spacing
+//! apart: no notches, no half-overlapping slivers (which Magic reports as width errors).
+
+use crate::geo::covered;
+use crate::grid::pad;
+use crate::router::Router;
+use olrow_geom::Rect;
+
+/// Level of a covered rectangle.
+pub(crate) const COVERED: i64 = i64::MIN / 4;
+
+/// Signed distance of `r` from `s`: the gap (rounded up) when apart, minus the depth
+/// `r` would have to move to clear `s` when they overlap, 0 when they touch.
+fn signed(s: &Rect, r: &Rect) -> i64 {
+    if s.intersect(r).is_some() {
+        let depth = (r.x1 - s.x0).min(s.x1 - r.x0).min(r.y1 - s.y0).min(s.y1 - r.y0);
+        -depth
+    } else {
+        s.distance(r).ceil() as i64
+    }
+}
+
+/// "Level" of a rectangle against a shape set: COVERED when inside the set's union, else
+/// the smallest signed distance to a shape, capped at `far` (the layer spacing).
+pub(crate) fn level(set: &[Rect], r: &Rect, far: i64) -> i64 {
+    let near: Vec<Rect> = set.iter().filter(|s| s.distance(r) < far as f64).copied().collect();
+    if near.is_empty() {
+        return far;
+    }
+    if covered(r, &near) {
+        return COVERED;
+    }
+    near.iter().map(|s| signed(s, r)).min().unwrap_or(far).min(far)
+}
+
+pub(crate) struct Own {
+    /// Per routing layer: the net's own shapes except the target's.
+    pub o: Vec<Vec<Rect>>,
+    /// Per routing layer: the target terminal's shapes.
+    pub t: Vec<Vec<Rect>>,
+    lo: Vec<i64>,
+    lt: Vec<i64>,
+}
+
+const UNKNOWN: i64 = i64::MIN;
+
+impl Own {
+    pub fn new(o: Vec<Vec<Rect>>, t: Vec<Vec<Rect>>, n: usize) -> Own {
+        Own { o, t, lo: vec![UNKNOWN; n], lt: vec![UNKNOWN; n] }
+    }
+}
+
+impl Router {
+    fn square(&self, v: usize) -> (usize, Rect, i64) {
+        let li = self.c.info[v].0 as usize;
+        let l = &self.grid.layers[li];
+        let (x, y) = self.c.xy(v);
+        (li, Rect::centered(x, y, l.width, l.width), l.space)
+    }
+
+    /// Level of node `v`'s wire square against the own shapes (`tgt` false) or the target.
+    pub(crate) fn node_level(&self, own: &mut Own, v: usize, tgt: bool) -> i64 {
+        let cache = if tgt { &own.lt } else { &own.lo };
+        if cache[v] != UNKNOWN {
+            return cache[v];
+        }
+        let (li, sq, far) = self.square(v);
+        let set = if tgt { &own.t[li] } else { &own.o[li] };
+        let lv = level(set, &sq, far);
+        if tgt {
+            own.lt[v] = lv;
+        } else {
+            own.lo[v] = lv;
+        }
+        lv
+    }
+
+    /// May the path step from `u` to `v` (via variant `var` if the layers differ)?
+    pub(crate) fn own_ok(&self, own: &mut Own, u: usize, v: usize, var: u8) -> bool {
+        let (lu, lv) = (self.c.info[u].0 as usize, self.c.info[v].0 as usize);
+        let (a, b) = (self.node_level(own, u, false), self.node_level(own, v, false));
+        let (c, e) = (self.node_level(own, u, true), self.node_level(own, v, true));
+        if lu == lv {
+            let far = self.grid.layers[lu].space;
+            let r = self.wire(u, v);
+            // Own tree: never approach; leave strictly.
+            let ok_o = if b >= far { a < far || level(&own.o[lu], &r, far) >= far } else { b > a };
+            // Target: approach strictly; never pass by or leave.
+            let ok_t = if e >= far { c >= far && level(&own.t[lu], &r, far) >= far } else { e < c };
+            return ok_o && ok_t;
+        }
+        // A via: each pad is covered, clear, or a bulge around a covered node square.
+        let (lo_i, up) = if lu < lv { (lu, true) } else { (lv, false) };
+        let (x, y) = self.c.xy(u);
+        let spec = &self.grid.vias[lo_i];
+        let (o0, o1) = self.variants[lo_i][var as usize];
+        let cut = Rect::centered(x, y, spec.size, spec.size);
+        let (pad_lo, pad_hi) = (pad(&cut, spec.below, o0), pad(&cut, spec.above, o1));
+        let (pu, pv) = if up { (pad_lo, pad_hi) } else { (pad_hi, pad_lo) };
+        let fine = |set: &[Rect], p: &Rect, far: i64, node: i64| {
+            let l = level(set, p, far);
+            l == COVERED || l >= far || (l <= 0 && node == COVERED)
+        };
+        let (fu, fv) = (self.grid.layers[lu].space, self.grid.layers[lv].space);
+        fine(&own.o[lu], &pu, fu, a) && fine(&own.o[lv], &pv, fv, b) && fine(&own.t[lu], &pu, fu, c) && fine(&own.t[lv], &pv, fv, e)
+    }
+}
