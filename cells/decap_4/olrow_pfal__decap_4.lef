@@ -40,10 +40,22 @@ MACRO olrow_pfal__decap_4
         LAYER li1 ;
             RECT 0.000 -0.170 1.840 0.170 ;
             RECT 0.000 5.270 1.840 5.610 ;
-            RECT 0.375 0.000 0.545 1.110 ;
-            RECT 0.375 1.875 0.545 4.845 ;
-            RECT 1.475 0.420 1.645 3.565 ;
-            RECT 1.475 4.155 1.645 5.440 ;
+            RECT 0.375 0.000 0.545 0.595 ;
+            RECT 0.375 0.420 0.545 1.110 ;
+            RECT 0.375 4.155 0.545 4.845 ;
+            RECT 0.375 4.675 0.545 5.440 ;
+            RECT 0.835 0.935 1.465 1.105 ;
+            RECT 0.835 1.450 1.005 1.780 ;
+            RECT 0.835 1.530 1.465 1.700 ;
+            RECT 0.835 2.040 1.005 3.740 ;
+            RECT 0.835 3.495 1.005 3.825 ;
+            RECT 1.295 0.420 1.465 1.110 ;
+            RECT 1.295 1.530 1.465 4.335 ;
+            RECT 1.295 4.155 1.465 4.845 ;
+        LAYER met1 ;
+            RECT 0.775 0.905 1.065 1.135 ;
+            RECT 0.775 2.010 1.065 2.240 ;
+            RECT 0.850 0.950 0.990 2.195 ;
     END
 END olrow_pfal__decap_4
 END LIBRARY

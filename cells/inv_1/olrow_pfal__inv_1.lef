@@ -17,7 +17,7 @@ MACRO olrow_pfal__inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.145 1.785 0.545 2.295 ;
+                RECT 0.145 1.445 0.775 1.615 ;
         END
     END A
     PIN VGND
@@ -49,17 +49,26 @@ MACRO olrow_pfal__inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.835 3.145 1.320 3.655 ;
+                RECT 0.605 3.485 1.235 3.655 ;
         END
     END Y
     OBS
         LAYER li1 ;
             RECT 0.000 -0.170 1.380 0.170 ;
             RECT 0.000 5.270 1.380 5.610 ;
-            RECT 0.375 0.000 0.545 1.110 ;
-            RECT 0.375 4.155 0.545 5.440 ;
-            RECT 0.835 0.420 1.005 3.145 ;
-            RECT 0.835 3.655 1.005 4.845 ;
+            RECT 0.375 0.000 0.545 0.595 ;
+            RECT 0.375 0.420 0.545 1.110 ;
+            RECT 0.375 4.155 0.545 4.845 ;
+            RECT 0.375 4.675 0.545 5.440 ;
+            RECT 0.605 1.615 0.775 1.780 ;
+            RECT 0.835 0.420 1.005 1.110 ;
+            RECT 0.835 0.935 1.235 1.105 ;
+            RECT 0.835 4.155 1.005 4.845 ;
+            RECT 0.835 4.165 1.235 4.335 ;
+            RECT 1.005 0.935 1.065 1.110 ;
+            RECT 1.005 4.155 1.065 4.335 ;
+            RECT 1.065 0.935 1.235 3.485 ;
+            RECT 1.065 3.655 1.235 4.335 ;
     END
 END olrow_pfal__inv_1
 END LIBRARY

@@ -40,8 +40,8 @@ MACRO olrow_pfal__tap_2
         LAYER li1 ;
             RECT 0.000 -0.170 0.920 0.170 ;
             RECT 0.000 5.270 0.920 5.610 ;
-            RECT 0.375 0.000 0.545 0.825 ;
-            RECT 0.375 4.615 0.545 5.440 ;
+            RECT 0.375 0.000 0.545 0.990 ;
+            RECT 0.375 4.450 0.545 5.440 ;
     END
 END olrow_pfal__tap_2
 END LIBRARY

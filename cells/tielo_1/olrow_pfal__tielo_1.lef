@@ -17,7 +17,7 @@ MACRO olrow_pfal__tielo_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.835 1.785 1.235 2.295 ;
+                RECT 0.605 3.485 1.235 3.655 ;
         END
     END LO
     PIN VGND
@@ -48,11 +48,25 @@ MACRO olrow_pfal__tielo_1
         LAYER li1 ;
             RECT 0.000 -0.170 1.380 0.170 ;
             RECT 0.000 5.270 1.380 5.610 ;
-            RECT 0.375 0.000 0.545 1.110 ;
-            RECT 0.375 1.875 0.545 4.845 ;
-            RECT 0.835 0.420 1.005 1.785 ;
-            RECT 0.835 2.295 1.005 3.565 ;
-            RECT 0.835 4.155 1.005 5.440 ;
+            RECT 0.145 1.530 0.315 3.400 ;
+            RECT 0.145 1.530 0.775 1.700 ;
+            RECT 0.375 0.000 0.545 0.595 ;
+            RECT 0.375 0.420 0.545 1.110 ;
+            RECT 0.375 4.155 0.545 4.845 ;
+            RECT 0.375 4.675 0.545 5.440 ;
+            RECT 0.605 1.450 0.775 1.780 ;
+            RECT 0.605 3.655 0.775 3.825 ;
+            RECT 0.605 3.655 1.235 3.740 ;
+            RECT 0.835 0.420 1.005 1.110 ;
+            RECT 0.835 0.935 1.235 1.105 ;
+            RECT 0.835 4.155 1.005 4.845 ;
+            RECT 1.005 0.935 1.065 1.110 ;
+            RECT 1.065 0.935 1.235 3.485 ;
+        LAYER met1 ;
+            RECT 0.115 3.170 0.345 3.460 ;
+            RECT 0.160 3.245 0.990 3.385 ;
+            RECT 0.775 4.135 1.065 4.365 ;
+            RECT 0.850 3.245 0.990 4.320 ;
     END
 END olrow_pfal__tielo_1
 END LIBRARY

@@ -4,4 +4,4 @@ note = "The only licon of the input gate removed: the gate floats, A connects to
 [[edits]]
 op = "delete"
 layer = "licon1"
-at = [460, 2040]
+at = [690, 1615]

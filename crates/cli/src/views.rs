@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 /// Every committed view: (path under the repository root, text).
 pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     let (t, r) = olrow_tech::ours()?;
-    let lib = olrow_gen::build(&t, &r).lib;
+    let lib = olrow_gen::build(&t, &r)?.lib;
     let names: Vec<&str> = lib.cells.iter().map(|c| c.name.as_str()).collect();
     let mut out = vec![(root.join("lef").join(format!("{}.lef", t.library.name)), olrow_views::lef(&lib, &t, &names)?)];
     let prefix = format!("{}__", t.library.name);

@@ -20,7 +20,7 @@ fn a_stale_view_is_reported() {
     }
     let lef = scratch.join("cells/inv_1/olrow_pfal__inv_1.lef");
     let text = std::fs::read_to_string(&lef).unwrap();
-    let damaged = text.replacen("RECT 0.145 1.785 0.545 2.295", "RECT 0.145 2.125 0.545 2.635", 1);
+    let damaged = text.replacen("RECT 0.145 1.445 0.775 1.615", "RECT 0.145 1.785 0.775 1.955", 1);
     assert_ne!(text, damaged, "the test's pin rectangle is no longer in the LEF");
     std::fs::write(&lef, damaged).unwrap();
     let out = std::process::Command::new(env!("CARGO_BIN_EXE_olrow"))

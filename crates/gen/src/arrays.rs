@@ -39,18 +39,39 @@ pub fn between_taps(t: &Template, lib: &Library, cell: &str) -> anyhow::Result<C
     Ok(top)
 }
 
-/// Four rows sharing edges as in a block (N, FS, N, FS): every cell in each, between
-/// taps, the order rotated from row to row and rows 2 and 3 mirrored in x, so that
-/// many different pairs and orientations meet.
+/// `names` with tap cells inserted so that no run of other cells between two taps is
+/// wider than the template's maximum tap spacing (and a tap at each end).
+pub fn with_taps(t: &Template, lib: &Library, names: &[String]) -> anyhow::Result<Vec<String>> {
+    let tap = tap_name(t);
+    let mut out = vec![tap.clone()];
+    let mut run = 0;
+    for n in names {
+        let w = width(lib, n)?;
+        if w > t.tap.max_spacing {
+            anyhow::bail!("cell {n} ({w} nm) is wider than the maximum tap spacing {} nm", t.tap.max_spacing);
+        }
+        if run + w > t.tap.max_spacing {
+            out.push(tap.clone());
+            run = 0;
+        }
+        out.push(n.clone());
+        run += w;
+    }
+    out.push(tap);
+    Ok(out)
+}
+
+/// Four rows sharing edges as in a block (N, FS, N, FS): every cell in each, with taps
+/// at the template's spacing, the order rotated from row to row and rows 2 and 3
+/// mirrored in x, so that many different pairs and orientations meet.
 pub fn abutment_array(t: &Template, lib: &Library, cells: &[String], name: &str) -> anyhow::Result<Cell> {
     let mut top = Cell::new(name);
     let h = t.site.height;
     let mut wmax = 0;
     for row in 0..4usize {
-        let mut names = vec![tap_name(t)];
         let k = row * cells.len() / 4;
-        names.extend(cells[k..].iter().chain(cells[..k].iter()).cloned());
-        names.push(tap_name(t));
+        let rotated: Vec<String> = cells[k..].iter().chain(cells[..k].iter()).cloned().collect();
+        let names = with_taps(t, lib, &rotated)?;
         let w = place_row(&mut top, lib, &names, row as i64 * h, row % 2 == 1, row >= 2, h)?;
         wmax = wmax.max(w);
     }

@@ -123,8 +123,9 @@ fn from_struct(s: &GdsStruct, scale: f64) -> Result<Cell> {
                 cell.instances.push(Instance { name: format!("i{n}"), cell: r.name.clone(), at: point(&r.xy, scale), orient });
             }
             GdsElement::GdsPath(p) => {
-                if Layer::from_gds(p.layer, p.datatype).is_some() {
-                    bail!("element {n}: GDS paths are not supported on kit layers")
+                let Some((layer, purpose)) = Layer::from_gds(p.layer, p.datatype) else { continue };
+                for r in path_rects(p, scale).with_context(|| format!("element {n}: path on {layer}"))? {
+                    cell.shapes.push(Shape { layer, purpose, geom: Geom::Rect(r) });
                 }
             }
             GdsElement::GdsArrayRef(a) => bail!("element {n}: array of {} is not supported", a.name),
@@ -132,6 +133,39 @@ fn from_struct(s: &GdsStruct, scale: f64) -> Result<Cell> {
         }
     }
     Ok(cell)
+}
+
+/// A Manhattan path as one rectangle per segment. Square ends (type 0) stop at the end
+/// points; extended ends (type 2) and explicit extensions (type 4) reach beyond them.
+fn path_rects(p: &gds21::GdsPath, scale: f64) -> Result<Vec<Rect>> {
+    let w = (p.width.unwrap_or(0) as f64 * scale).round() as i64;
+    let (b, e) = match p.path_type.unwrap_or(0) {
+        0 => (0, 0),
+        2 => (w / 2, w / 2),
+        4 => ((p.begin_extn.unwrap_or(0) as f64 * scale).round() as i64, (p.end_extn.unwrap_or(0) as f64 * scale).round() as i64),
+        t => bail!("path type {t} (round ends) is not supported"),
+    };
+    let pts: Vec<Point> = p.xy.iter().map(|q| point(q, scale)).collect();
+    let last = pts.len().saturating_sub(2);
+    let mut out = vec![];
+    for (i, s) in pts.windows(2).enumerate() {
+        let (a, c) = (s[0], s[1]);
+        if a.x != c.x && a.y != c.y {
+            bail!("non-Manhattan path segment {a:?}-{c:?}");
+        }
+        // Inner joints get half the width so that consecutive segments overlap.
+        let ea = if i == 0 { b } else { w / 2 };
+        let ec = if i == last { e } else { w / 2 };
+        let r = if a.y == c.y {
+            let (x0, x1) = if a.x <= c.x { (a.x - ea, c.x + ec) } else { (c.x - ec, a.x + ea) };
+            Rect::new(x0, a.y - w / 2, x1, a.y + w / 2)
+        } else {
+            let (y0, y1) = if a.y <= c.y { (a.y - ea, c.y + ec) } else { (c.y - ec, a.y + ea) };
+            Rect::new(a.x - w / 2, y0, a.x + w / 2, y1)
+        };
+        out.push(r);
+    }
+    Ok(out)
 }
 
 /// The placement boundary of a cell read from the kit, which marks it on prBoundary or

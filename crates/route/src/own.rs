@@ -1,7 +1,7 @@
-//! Same-net geometry rules of one search: a path may leave its own tree only by moving
-//! straight away from it, and may approach its target only by moving straight towards
-//! it. This keeps same-net pieces either merged cleanly or at least the layer spacing
-//! apart: no notches, no half-overlapping slivers (which Magic reports as width errors).
+//! Same-net geometry rules of one search, for vias: each via pad is covered by the net's
+//! own shapes, clear of them, or a bulge around a covered node (no half-overlapping
+//! slivers, which Magic reports as width errors). Wires are free: same-net gaps are
+//! closed after routing (`Router::close_gaps`).
 
 use crate::geo::covered;
 use crate::grid::pad;
@@ -83,13 +83,9 @@ impl Router {
         let (a, b) = (self.node_level(own, u, false), self.node_level(own, v, false));
         let (c, e) = (self.node_level(own, u, true), self.node_level(own, v, true));
         if lu == lv {
-            let far = self.grid.layers[lu].space;
-            let r = self.wire(u, v);
-            // Own tree: never approach; leave strictly.
-            let ok_o = if b >= far { a < far || level(&own.o[lu], &r, far) >= far } else { b > a };
-            // Target: approach strictly; never pass by or leave.
-            let ok_t = if e >= far { c >= far && level(&own.t[lu], &r, far) >= far } else { e < c };
-            return ok_o && ok_t;
+            // Wires may approach their own net freely: gaps narrower than the spacing are
+            // closed after routing (`close_gaps`), which refuses when it cannot.
+            return true;
         }
         // A via: each pad is covered, clear, or a bulge around a covered node square.
         let (lo_i, up) = if lu < lv { (lu, true) } else { (lv, false) };

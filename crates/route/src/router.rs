@@ -636,19 +636,48 @@ impl Router {
         }
         out.shapes = merged;
         self.fix_area(db, net, &spec.name, &mut out.shapes)?;
+        self.close_gaps(db, net, &spec.name, &mut out.shapes)?;
+        Ok(out)
+    }
+
+    /// Closes every gap narrower than the spacing between a new shape of the net and any
+    /// shape of the same net (a notch DRC would flag) with the rectangle spanning it, when
+    /// that bridge keeps the spacing from every other net; otherwise fails.
+    fn close_gaps(&self, db: &mut ShapeDb, net: u32, name: &str, shapes: &mut Vec<(Layer, Rect)>) -> Result<(), RouteError> {
         for l in &self.grid.layers {
-            let mine: Vec<Rect> = out.shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
-            let all: Vec<Rect> = db.of_net(l.layer, net).collect();
-            for a in &mine {
-                if let Some(b) = all.iter().find(|b| {
-                    let d = a.distance(b);
-                    d > 0.0 && d < l.space as f64
-                }) {
-                    return Err(RouteError::SameNetGap { net: spec.name.clone(), layer: l.layer, a: *a, b: *b });
+            let mut bridged: HashSet<(Rect, Rect)> = HashSet::new();
+            for _round in 0..16 {
+                let mine: Vec<Rect> = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
+                let all: Vec<Rect> = db.of_net(l.layer, net).chain(mine.iter().copied()).collect();
+                let gaps: Vec<(Rect, Rect)> = mine
+                    .iter()
+                    .flat_map(|a| all.iter().map(move |b| (*a, *b)))
+                    .filter(|(a, b)| {
+                        let d = a.distance(b);
+                        d > 0.0 && d < l.space as f64 && !bridged.contains(&(*a, *b)) && !bridged.contains(&(*b, *a))
+                    })
+                    .collect();
+                if gaps.is_empty() {
+                    break;
+                }
+                for (a, b) in gaps {
+                    if bridged.contains(&(b, a)) {
+                        continue;
+                    }
+                    let bridge = bridge(&a, &b, l.width);
+                    if db.conflict(l.layer, &bridge, net, l.space).is_some() {
+                        return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a, b });
+                    }
+                    bridged.insert((a, b));
+                    // The bridge touches both; it needs no bridge to either.
+                    bridged.insert((bridge, a));
+                    bridged.insert((bridge, b));
+                    db.add(l.layer, bridge, net);
+                    shapes.push((l.layer, bridge));
                 }
             }
         }
-        Ok(out)
+        Ok(())
     }
 
     /// The owner of the first via on `path` whose cut comes too close to an earlier cut
@@ -887,4 +916,22 @@ fn ceil_grid(v: i64) -> i64 {
 
 fn is_congestion(e: &RouteError) -> bool {
     matches!(e, RouteError::Blocked { .. } | RouteError::MinArea { .. })
+}
+
+/// The rectangle filling the gap between two disjoint rectangles: across the facing
+/// edges where their projections overlap (at least `w` wide where they only touch at a
+/// corner line), else the box joining them.
+fn bridge(a: &Rect, b: &Rect, w: i64) -> Rect {
+    let span = |lo: i64, hi: i64| if lo < hi { (lo, hi) } else { (lo - w / 2, lo + w / 2) };
+    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if ox0 <= ox1 {
+        let (x0, x1) = span(ox0, ox1);
+        Rect::new(x0, oy1, x1, oy0)
+    } else if oy0 <= oy1 {
+        let (y0, y1) = span(oy0, oy1);
+        Rect::new(ox1, y0, ox0, y1)
+    } else {
+        a.union(b)
+    }
 }

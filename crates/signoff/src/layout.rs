@@ -31,7 +31,7 @@ fn add_between_taps(t: &Template, lib: &mut Library, cell: &str) -> Result<Strin
 }
 
 pub fn write_all(t: &Template, r: &Rules, out: &Path) -> Result<Written> {
-    let built = olrow_gen::build(t, r);
+    let built = olrow_gen::build(t, r)?;
     let mut lib = built.lib;
     let cells: Vec<String> = lib.cells.iter().map(|c| c.name.clone()).collect();
     let dir = out.join("gds");

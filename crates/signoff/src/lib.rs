@@ -101,14 +101,15 @@ pub fn run(build: &Path) -> Result<Vec<Outcome>> {
     Ok(jobs::run_all("signoff", jobs).into_iter().map(|(_, o)| o).collect())
 }
 
-/// Damaged copies of tests/cases/ whose `caught_by` is drc or lvs: each must fail its check.
+/// Damaged copies of tests/cases/ whose `caught_by` is drc, lvs or sim: each must fail
+/// its check.
 pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let (t, r) = olrow_tech::ours()?;
     let root = olrow_tech::root();
-    let built = olrow_gen::build(&t, &r);
+    let built = olrow_gen::build(&t, &r)?;
     let work = build.join("cases");
     let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
-    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs"])? {
+    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "sim"])? {
         let (gds, top) = layout::write_damaged(&t, &built.lib, &case, &name, &work)?;
         let wk = work.join(&name);
         let cdl = cdl_path(&root, &t, &case.cell);

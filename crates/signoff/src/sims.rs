@@ -151,9 +151,36 @@ fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<Vec<O
     Ok(out)
 }
 
+/// The PFAL truth-table bench on the RC-extracted placement of `cell`, both corners.
+fn pfal_on_layout(placements: &Path, cell: &'static crate::pfal::Cell, name: &str, work: &Path) -> Outcome {
+    let top = format!("tb_{name}");
+    let runs = match olrow_flow::extract(placements, &top, work, ExtractMode::Rc, false) {
+        Ok(net) => CORNERS
+            .iter()
+            .map(|&c| crate::pfal::run_corner(cell, &net, &top, c, name, work))
+            .collect(),
+        Err(e) => vec![Err(e)],
+    };
+    crate::pfal::outcome(cell, name, &runs)
+}
+
+/// The PFAL bench on a damaged copy of `name` (written between taps into `placements`).
+pub fn pfal_damaged(placements: &Path, name: &str, work: &Path) -> Result<Outcome> {
+    let stem = name.rsplit("__").next().unwrap_or(name);
+    let cell = crate::pfal::find(stem).ok_or_else(|| anyhow!("{name} is not a PFAL cell with a bench"))?;
+    Ok(pfal_on_layout(placements, cell, name, work))
+}
+
 /// One job per simulated cell (extraction, then both corners).
 pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Outcome>> {
     let mut out: Vec<Job<Outcome>> = vec![];
+    for cell in crate::pfal::CELLS {
+        let name = olrow_gen::cell_name(t, cell.stem);
+        if w.cells.contains(&name) {
+            let (g, wk) = (w.placements.clone(), work.to_path_buf());
+            out.push((format!("pfal {name}"), Box::new(move || pfal_on_layout(&g, cell, &name, &wk))));
+        }
+    }
     for (stem, test) in TESTS {
         let cell = olrow_gen::cell_name(t, stem);
         if !w.cells.contains(&cell) {

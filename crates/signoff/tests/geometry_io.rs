@@ -14,7 +14,7 @@ fn work(name: &str) -> PathBuf {
 fn gds_round_trip_is_exact() {
     let (t, r) = olrow_tech::ours().unwrap();
     let w = work("roundtrip");
-    let mut lib = olrow_gen::build(&t, &r).lib;
+    let mut lib = olrow_gen::build(&t, &r).unwrap().lib;
     let tb = olrow_gen::arrays::between_taps(&t, &lib, "olrow_pfal__inv_1").unwrap();
     lib.add(tb);
     let path = w.join("lib.gds");
@@ -35,7 +35,7 @@ fn gds_round_trip_is_exact() {
 fn truncated_gds_is_refused() {
     let (t, r) = olrow_tech::ours().unwrap();
     let w = work("truncated");
-    let lib = olrow_gen::build(&t, &r).lib;
+    let lib = olrow_gen::build(&t, &r).unwrap().lib;
     let path = w.join("lib.gds");
     gds::write(&lib, &path).unwrap();
     let bytes = std::fs::read(&path).unwrap();
@@ -50,7 +50,7 @@ fn truncated_gds_is_refused() {
 fn magic_loads_gds_and_mag_alike() {
     let (t, r) = olrow_tech::ours().unwrap();
     let w = work("magic_load");
-    let mut lib = olrow_gen::build(&t, &r).lib;
+    let mut lib = olrow_gen::build(&t, &r).unwrap().lib;
     let tb = olrow_gen::arrays::between_taps(&t, &lib, "olrow_pfal__inv_1").unwrap();
     let name = tb.name.clone();
     lib.add(tb);

@@ -9,7 +9,7 @@ fn tmp(name: &str) -> PathBuf {
 
 fn ours() -> (olrow_geom::Library, olrow_tech::Template) {
     let (t, r) = olrow_tech::ours().unwrap();
-    (olrow_gen::build(&t, &r).lib, t)
+    (olrow_gen::build(&t, &r).unwrap().lib, t)
 }
 
 fn kit_lef() -> PathBuf {

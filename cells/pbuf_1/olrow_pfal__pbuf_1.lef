@@ -1,0 +1,112 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+SITE olrow_pfal_site
+    CLASS CORE ;
+    SYMMETRY X Y ;
+    SIZE 0.460 BY 5.440 ;
+END olrow_pfal_site
+MACRO olrow_pfal__pbuf_1
+    CLASS CORE ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 3.680 BY 5.440 ;
+    SYMMETRY X Y ;
+    SITE olrow_pfal_site ;
+    PIN A_H
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 2.905 3.825 3.075 4.335 ;
+        END
+    END A_H
+    PIN A_L
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.985 3.825 2.615 3.995 ;
+        END
+    END A_L
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 -0.240 3.680 0.240 ;
+        END
+    END VGND
+    PIN VPC
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 2.480 3.680 2.960 ;
+        END
+    END VPC
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 5.200 3.680 5.680 ;
+        END
+    END VPWR
+    PIN Y_H
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 2.905 0.765 3.075 1.275 ;
+        END
+    END Y_H
+    PIN Y_L
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.145 1.445 0.775 1.615 ;
+        END
+    END Y_L
+    OBS
+        LAYER li1 ;
+            RECT 0.000 -0.170 3.680 0.170 ;
+            RECT 0.000 5.270 3.680 5.610 ;
+            RECT 0.375 0.515 0.545 1.205 ;
+            RECT 0.375 2.040 0.545 4.420 ;
+            RECT 0.375 2.040 1.235 2.210 ;
+            RECT 0.375 4.235 0.545 4.925 ;
+            RECT 0.605 1.615 0.775 1.780 ;
+            RECT 0.775 1.445 1.695 1.615 ;
+            RECT 0.835 0.000 1.005 0.765 ;
+            RECT 0.835 0.515 1.005 1.205 ;
+            RECT 0.835 4.235 1.005 4.925 ;
+            RECT 1.065 2.040 1.235 2.370 ;
+            RECT 1.295 0.515 1.465 1.205 ;
+            RECT 1.295 0.595 2.155 0.765 ;
+            RECT 1.295 1.020 1.465 1.615 ;
+            RECT 1.295 4.235 1.465 4.925 ;
+            RECT 1.295 4.250 1.695 4.420 ;
+            RECT 1.465 4.235 1.525 4.420 ;
+            RECT 1.525 1.445 1.695 4.420 ;
+            RECT 1.985 0.515 2.155 1.205 ;
+            RECT 2.215 3.660 2.385 3.825 ;
+            RECT 2.445 0.515 2.615 1.205 ;
+            RECT 2.445 1.020 2.615 2.635 ;
+            RECT 2.675 3.070 2.845 3.400 ;
+            RECT 2.675 3.230 3.075 3.400 ;
+            RECT 2.905 0.515 3.075 0.765 ;
+            RECT 2.905 3.230 3.075 3.825 ;
+        LAYER met1 ;
+            RECT 0.315 0.990 0.605 1.220 ;
+            RECT 0.315 2.010 0.605 2.240 ;
+            RECT 0.390 1.035 0.530 2.195 ;
+            RECT 0.390 1.035 3.060 1.175 ;
+            RECT 0.775 4.220 1.065 4.450 ;
+            RECT 0.850 2.960 0.990 4.405 ;
+            RECT 2.385 2.435 2.675 2.480 ;
+            RECT 2.845 0.990 3.135 1.220 ;
+    END
+END olrow_pfal__pbuf_1
+END LIBRARY
+

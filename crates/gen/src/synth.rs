@@ -1,0 +1,413 @@
+//! Symbolic source -> layout: diffusion chains on a 230 nm contact/gate column grid,
+//! poly gates with their contacts on two staggered levels per row, contacts to the
+//! template's bands, pin stubs on the access grid, and every connection routed on
+//! li1/met1 by the maze router.
+
+use crate::draw::{Drawer, Frame, Row};
+use crate::symbolic::{Device, Source};
+use anyhow::{anyhow, bail, Context, Result};
+use olrow_geom::{Layer, Rect};
+use olrow_route::{Grid, RouteOptions, Router, Terminal};
+use olrow_tech::{Rules, Template};
+use std::collections::BTreeMap;
+
+/// Column pitch: a contact column and the gate beside it.
+const COL: i64 = 230;
+/// Steps from the last column of a chain to the first of the next (diffusion break:
+/// 690 - 2 x 125 = 440 >= the relaxed diff spacing).
+const BREAK: i64 = 3;
+/// First column of a row.
+const X0: i64 = 460;
+/// Router node pitch in x and y: every column and track lies on it.
+const STEP_X: i64 = 115;
+const STEP_Y: i64 = 85;
+
+pub const RAILS: [&str; 3] = ["VGND", "VPC", "VPWR"];
+
+#[derive(Clone, Debug)]
+enum Col {
+    Net(String),
+    Gate { net: String, l: i64 },
+}
+
+#[derive(Clone, Debug)]
+struct Chain {
+    row: Row,
+    w: i64,
+    /// (x, column) left to right.
+    cols: Vec<(i64, Col)>,
+    lvt: bool,
+}
+
+/// The source/drain sequence of a device laid left to right, starting with net `left`.
+fn finger_nets(d: &Device, left: &str) -> Option<Vec<String>> {
+    let right = if left == d.s { &d.d } else if left == d.d { &d.s } else { return None };
+    Some((0..=d.nf).map(|k| if k % 2 == 0 { left.to_string() } else { right.clone() }).collect())
+}
+
+/// Orients the devices of a chain so that neighbours share a net (depth-first over the
+/// two orientations of each device).
+fn orient(src: &Source, chain: &[String], left: Option<&str>) -> Option<Vec<Vec<String>>> {
+    let Some((first, rest)) = chain.split_first() else { return Some(vec![]) };
+    let d = &src.devices[first];
+    let starts: Vec<&str> = match left {
+        Some(l) => vec![l],
+        None => vec![d.s.as_str(), d.d.as_str()],
+    };
+    for s in starts {
+        if let Some(nets) = finger_nets(d, s) {
+            if let Some(mut tail) = orient(src, rest, nets.last().map(String::as_str)) {
+                tail.insert(0, nets);
+                return Some(tail);
+            }
+        }
+    }
+    None
+}
+
+fn gate_length(t: &Template, d: &Device) -> i64 {
+    d.l.unwrap_or(if d.kind == "pullup" && t.devices.pfal_pullup == "pfet_lvt" { t.devices.l_lvt } else { t.devices.l_min })
+}
+
+/// Distance from a contact column to the centre of a gate of length `l` beside it, on
+/// the router's x pitch.
+fn gate_step(r: &Rules, l: i64) -> i64 {
+    let need = r.width("licon") / 2 + r.space("licon_gate") + l / 2;
+    ((need + STEP_X - 1) / STEP_X * STEP_X).max(COL)
+}
+
+fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<String>]) -> Result<Vec<Chain>> {
+    let mut out = vec![];
+    let mut x = X0;
+    for (k, chain) in chains.iter().enumerate() {
+        let fingers = orient(src, chain, None)
+            .ok_or_else(|| anyhow!("row {row:?} chain {k} {chain:?}: neighbouring devices share no source/drain net"))?;
+        let ws: Vec<i64> = chain.iter().map(|n| src.devices[n].w).collect();
+        if ws.iter().any(|w| *w != ws[0]) {
+            bail!("row {row:?} chain {k} {chain:?}: devices of one chain must have one width, got {ws:?}");
+        }
+        let mut cols = vec![];
+        for (dev, nets) in chain.iter().zip(&fingers) {
+            let d = &src.devices[dev];
+            let l = gate_length(t, d);
+            for (i, n) in nets.iter().enumerate() {
+                if i > 0 {
+                    x += gate_step(r, l) - COL;
+                    cols.push((x, Col::Gate { net: d.g.clone(), l }));
+                    x += gate_step(r, l);
+                }
+                if i > 0 || cols.is_empty() {
+                    cols.push((x, Col::Net(n.clone())));
+                    x += COL;
+                }
+            }
+        }
+        x += (BREAK - 1) * COL;
+        let lvt = chain.iter().any(|n| src.devices[n].kind == "pullup") && t.devices.pfal_pullup == "pfet_lvt";
+        out.push(Chain { row, w: ws[0], cols, lvt });
+    }
+    Ok(out)
+}
+
+/// Nets that need a contact: rails, pins, gate nets, and nets on more than one column.
+fn external_nets(src: &Source, chains: &[Chain]) -> BTreeMap<String, usize> {
+    let mut uses: BTreeMap<String, usize> = BTreeMap::new();
+    for c in chains {
+        for (_, col) in &c.cols {
+            match col {
+                Col::Net(n) => *uses.entry(n.clone()).or_default() += 1,
+                Col::Gate { net, .. } => *uses.entry(net.clone()).or_default() += 2,
+            }
+        }
+    }
+    for n in src.pins.iter().map(String::as_str).chain(RAILS) {
+        *uses.entry(n.to_string()).or_default() += 2;
+    }
+    uses
+}
+
+/// A gate line: one poly at x for one net, in the n row, the p row or both.
+#[derive(Debug)]
+struct GateLine {
+    x: i64,
+    net: String,
+    l: i64,
+    n: Option<i64>,
+    p: Option<i64>,
+}
+
+fn gate_lines(chains: &[Chain]) -> Vec<GateLine> {
+    let mut lines: Vec<GateLine> = vec![];
+    for c in chains {
+        for (x, col) in &c.cols {
+            let Col::Gate { net, l } = col else { continue };
+            let slot = lines.iter_mut().find(|g| g.x == *x && g.net == *net && g.l == *l);
+            let g = match slot {
+                Some(g) => g,
+                None => {
+                    lines.push(GateLine { x: *x, net: net.clone(), l: *l, n: None, p: None });
+                    lines.last_mut().unwrap()
+                }
+            };
+            match c.row {
+                Row::N => g.n = Some(c.w),
+                Row::P => g.p = Some(c.w),
+            }
+        }
+    }
+    lines.sort_by_key(|g| g.x);
+    lines
+}
+
+
+pub struct Synth {
+    pub cell: olrow_geom::Cell,
+    pub single: Vec<crate::draw::SingleContact>,
+    pub routing: olrow_route::Routing,
+}
+
+/// Draws and routes the cell `name` from its symbolic source.
+pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<Synth> {
+    let mut chains = place_row(t, r, src, Row::N, &src.rows.n)?;
+    chains.extend(place_row(t, r, src, Row::P, &src.rows.p)?);
+    let right = chains.iter().flat_map(|c| c.cols.iter().map(|(x, _)| *x)).max().unwrap_or(X0);
+    let edge = r.width("licon") / 2 + r.enc("diff_licon") + r.space("diff") / 2;
+    let sites = ((right + edge) + t.site.width - 1) / t.site.width;
+    let mut d = Drawer::new(t, r, name, sites, Frame::Logic);
+    let ext = external_nets(src, &chains);
+    let mut terms: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+
+    for c in &chains {
+        let (x0, x1) = (c.cols[0].0, c.cols.last().unwrap().0);
+        d.diff(c.row, c.w, x0, x1);
+        let (y0, y1) = d.span(c.row, c.w);
+        if c.lvt {
+            // Clipped to the cell so that lvt neighbours merge and others never meet it.
+            let lv = Rect::new(x0 - 125, y0, x1 + 125, y1).grow(r.enc("lvtn_gate"));
+            d.cell.rect(Layer::lvtn, Rect::new(lv.x0.max(0), lv.y0, lv.x1.min(d.width), lv.y1));
+        }
+        for (x, col) in &c.cols {
+            if let Col::Net(n) = col {
+                if ext.get(n).copied().unwrap_or(0) > 1 {
+                    let pad = d.contact_stack(*x, y0, y1);
+                    terms.entry(n.clone()).or_default().push(pad);
+                }
+            }
+        }
+    }
+
+    let (nl, pl) = (t.bands.contact_levels_low, t.bands.contact_levels_high);
+    // Diffusion edges facing the contact band near x: contacts keep the poly-licon to
+    // diffusion spacing from the tallest device there.
+    let reach = |x: i64, row: Row| -> Option<i64> {
+        chains
+            .iter()
+            .filter(|c| c.row == row && x > c.cols[0].0 - 2 * COL && x < c.cols.last().unwrap().0 + 2 * COL)
+            .map(|c| match row {
+                Row::N => t.bands.ndiff[0] + c.w,
+                Row::P => t.bands.pdiff[1] - c.w,
+            })
+            .reduce(|a, b| if row == Row::N { a.max(b) } else { a.min(b) })
+    };
+    let clear_n = r.space("poly_licon_diff") + r.width("licon") / 2;
+    let clear_p = r.space("poly_licon_pdiff") + r.width("licon") / 2;
+    let pitch = (nl[1] - nl[0]).abs();
+    let (mut k_low, mut k_high) = (0, 0);
+    let (mut lows, mut highs) = (vec![], vec![]);
+    let cap = r.ext("poly_endcap");
+    for g in gate_lines(&chains) {
+        let low = g.p.is_some() && g.n.is_some() || g.n.is_some() && reach(g.x, Row::P).is_some();
+        let level = if low {
+            k_low += 1;
+            let a = reach(g.x, Row::N).map_or(nl[0], |top| nl[0].max(top + clear_n));
+            if k_low % 2 == 1 { a } else { a + pitch }
+        } else {
+            k_high += 1;
+            let a = reach(g.x, Row::P).map_or(pl[0], |bottom| pl[0].min(bottom - clear_p));
+            if k_high % 2 == 1 { a } else { a - pitch }
+        };
+        if low { lows.push(level) } else { highs.push(level) }
+        let lo = g.n.map(|w| d.span(Row::N, w).0 - cap).unwrap_or(level);
+        let hi = g.p.map(|w| d.span(Row::P, w).1 + cap).unwrap_or(level);
+        d.cell.rect(Layer::poly, Rect::new(g.x - g.l / 2, lo.min(level), g.x - g.l / 2 + g.l, hi.max(level)));
+        let pad = gate_contact(&mut d, g.x, level, g.l);
+        terms.entry(g.net.clone()).or_default().push(pad);
+    }
+    // One npc band over each set of contact levels, across the cell, so pads never meet
+    // an npc edge of their neighbour.
+    let npc = r.enc("npc_licon") + r.width("licon") / 2;
+    for lv in [lows, highs] {
+        if let (Some(a), Some(b)) = (lv.iter().min(), lv.iter().max()) {
+            d.cell.rect(Layer::npc, Rect::new(0, a - npc, d.width, b + npc));
+        }
+    }
+
+    // Pins: first route the nets alone and look for stubs that overlap each pin's own
+    // li1; where that fails, place stubs first and route them in as terminals.
+    let first = route(&d, &terms, &[]);
+    let overlapping = first.as_ref().ok().and_then(|rt| {
+        let mut shapes = terms.clone();
+        for n in &rt.nets {
+            shapes.entry(n.name.clone()).or_default().extend(n.shapes.iter().filter(|s| s.0 == Layer::li1).map(|s| s.1));
+        }
+        pin_stubs(&d, src, &shapes, true).ok()
+    });
+    let (routing, stubs) = match (first, overlapping) {
+        (Ok(rt), Some(stubs)) => (rt, stubs),
+        (first, _) => {
+            let stubs = pin_stubs(&d, src, &terms, false)?;
+            let rt = route(&d, &terms, &stubs).map_err(|e| match first {
+                Err(f) => anyhow!("{e:#} (and without pin stubs: {f:#})"),
+                Ok(_) => e,
+            });
+            (rt.with_context(|| format!("routing cell {name}"))?, stubs)
+        }
+    };
+    routing.add_to(&mut d.cell);
+    for (pin, stub) in &stubs {
+        d.li_pin(*stub, pin);
+    }
+    Ok(Synth { cell: d.cell, single: d.single, routing })
+}
+
+/// A poly contact on the gate line at (x, y): poly pad, licon, li1 pad. Returns the li1 pad.
+fn gate_contact(d: &mut Drawer, x: i64, y: i64, l: i64) -> Rect {
+    let c = d.r.width("licon");
+    let licon = Rect::centered(x, y, c, c);
+    d.cell.rect(Layer::licon1, licon);
+    let pad = licon.grow_xy(d.r.enc("poly_licon"), d.r.enc("poly_licon_end"));
+    d.cell.rect(Layer::poly, pad.union(&Rect::new(x - l / 2, pad.y0, x - l / 2 + l, pad.y1)));
+    let li = licon.grow_xy(0, d.r.enc("li1_licon_end"));
+    d.li(li);
+    li
+}
+
+/// Every li1 shape of the cell that belongs to another net than `net` (the pads and
+/// rails drawn so far), for placing pin stubs.
+fn foreign_li1<'a>(d: &'a Drawer, terms: &'a BTreeMap<String, Vec<Rect>>, net: &'a str) -> impl Iterator<Item = Rect> + 'a {
+    let hl = d.t.rails.li1_width / 2;
+    let straps = [Rect::new(0, -hl, d.width, hl), Rect::new(0, d.t.site.height - hl, d.width, d.t.site.height + hl)];
+    terms.iter().filter(move |(n, _)| n.as_str() != net).flat_map(|(_, v)| v.iter().copied()).chain(straps)
+}
+
+/// Pin stubs: an li1 bar on an li1 x track covering two met1 y tracks clear of the rails,
+/// keeping the li1 spacing from every other net's shape and from other stubs, and either
+/// overlapping the pin's own li1 (`overlap`) or as near to it as possible.
+fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, overlap: bool) -> Result<Vec<(String, Rect)>> {
+    let (t, r) = (d.t, d.r);
+    let h = r.width("mcon") / 2;
+    let keep = t.rails.width / 2 + r.space("met1") + h + r.enc("met1_mcon_end");
+    let ys: Vec<i64> = Template::tracks_in(t.tracks.met1_y, 0, t.site.height)
+        .into_iter()
+        .filter(|y| [t.rails.VGND, t.rails.VPC, t.rails.VPWR].iter().all(|r| (y - r).abs() >= keep))
+        .collect();
+    let xs = Template::tracks_in(t.tracks.li1_x, r.space("li1") / 2 + h, d.width - r.space("li1") / 2 - h);
+    let mut out: Vec<(String, Rect)> = vec![];
+    for pin in &src.pins {
+        let own = terms.get(pin).ok_or_else(|| anyhow!("pin {pin} connects to nothing in the layout"))?;
+        let mut best: Option<(f64, Rect)> = None;
+        // Vertical bars (one x track, two y tracks) and horizontal ones (one y track,
+        // two x tracks): either gives two access points.
+        let pitch_y = t.tracks.met1_y[0];
+        let pitch_x = t.tracks.li1_x[0];
+        let mut candidates = vec![];
+        for &x in &xs {
+            for &y in &ys {
+                if ys.contains(&(y + pitch_y)) {
+                    candidates.push(Rect::new(x - h, y - h, x + h, y + pitch_y + h));
+                }
+                if xs.contains(&(x + pitch_x)) {
+                    candidates.push(Rect::new(x - h, y - h, x + pitch_x + h, y + h));
+                }
+            }
+        }
+        for stub in candidates {
+            let space = r.space("li1") as f64;
+            // Own shapes may overlap the stub but not come near it (a notch).
+            let clear = foreign_li1(d, terms, pin).chain(out.iter().map(|(_, s)| *s)).all(|o| o.distance(&stub) >= space)
+                && own.iter().all(|o| o.intersect(&stub).is_some() || o.distance(&stub) >= space);
+            if !clear || overlap && !own.iter().any(|o| o.intersect(&stub).is_some()) {
+                continue;
+            }
+            let dist = own.iter().map(|p| p.distance(&stub)).fold(f64::MAX, f64::min);
+            if best.is_none_or(|(b, _)| dist < b) {
+                best = Some((dist, stub));
+            }
+        }
+        let (_, stub) = best.ok_or_else(|| anyhow!("pin {pin}: no room for a pin stub on the access grid"))?;
+        out.push((pin.clone(), stub));
+    }
+    Ok(out)
+}
+
+/// Routes every net; when an order fails, tries other net orders (a fixed sequence of
+/// shuffles, so the result is reproducible) before giving up with the first error.
+fn route(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String, Rect)]) -> Result<olrow_route::Routing> {
+    let mut first_err = None;
+    for attempt in 0..ATTEMPTS {
+        match route_once(d, terms, stubs, attempt) {
+            Ok(r) => return Ok(r),
+            Err(e) => {
+                first_err.get_or_insert(e);
+            }
+        }
+    }
+    Err(first_err.expect("at least one attempt"))
+}
+
+/// Net orders tried by [`route`].
+const ATTEMPTS: u64 = 24;
+
+fn route_once(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String, Rect)], attempt: u64) -> Result<olrow_route::Routing> {
+    let (t, r) = (d.t, d.r);
+    let (w, h) = (d.width, t.site.height);
+    let xs: Vec<i64> = (1..).map(|k| k * STEP_X).take_while(|x| *x <= w - 2 * STEP_X + 30).filter(|x| *x >= 2 * STEP_X).collect();
+    let ys: Vec<i64> = (0..).map(|k| k * STEP_Y).take_while(|y| *y <= h).collect();
+    let mut router = Router::new(Grid::in_cell(r, xs, ys)).map_err(|e| anyhow!("{e}"))?;
+    router.set_bounds(Rect::new(r.space("li1") / 2, -t.rails.li1_width / 2, w - r.space("li1") / 2, h + t.rails.li1_width / 2));
+    let hw = t.rails.width / 2;
+    let hl = t.rails.li1_width / 2;
+    let rail = |y: i64| Rect::new(0, y - hw, w, y + hw);
+    let strap = |y: i64| Rect::new(0, y - hl, w, y + hl);
+    let mut nets: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
+    for (n, pads) in terms {
+        for (k, p) in pads.iter().enumerate() {
+            nets.entry(n.clone()).or_default().push(Terminal::new(format!("{n}#{k}"), vec![(Layer::li1, *p)]));
+        }
+    }
+    for (pin, stub) in stubs {
+        nets.entry(pin.clone()).or_default().push(Terminal::new(format!("{pin}.stub"), vec![(Layer::li1, *stub)]));
+    }
+    // Rails: the met1 rails and li1 straps are terminals of their nets when a device
+    // connects to them, obstacles of their nets otherwise.
+    for (n, y, with_strap) in [("VGND", t.rails.VGND, true), ("VPC", t.rails.VPC, false), ("VPWR", t.rails.VPWR, true)] {
+        let mut shapes = vec![(Layer::met1, rail(y))];
+        if with_strap {
+            shapes.push((Layer::li1, strap(y)));
+        }
+        match nets.get_mut(n) {
+            Some(v) => v.push(Terminal::new(format!("{n}.rail"), shapes)),
+            None => shapes.into_iter().for_each(|(l, s)| router.add_obstacle(l, s, Some(n))),
+        }
+    }
+    let mut order: Vec<(String, Vec<Terminal>)> = nets.into_iter().collect();
+    shuffle(&mut order, attempt);
+    for (n, ts) in order {
+        router.add_net(&n, ts);
+    }
+    router.route_all(&RouteOptions { max_reorders: 12 }).map_err(|e| anyhow!("{e}"))
+}
+
+/// A deterministic shuffle (attempt 0 keeps the order).
+fn shuffle<T>(v: &mut [T], seed: u64) {
+    let mut x = seed.wrapping_mul(0x9E37_79B9_7F4A_7C15) | 1;
+    for i in (1..v.len()).rev() {
+        if seed == 0 {
+            break;
+        }
+        x ^= x << 13;
+        x ^= x >> 7;
+        x ^= x << 17;
+        v.swap(i, (x % (i as u64 + 1)) as usize);
+    }
+}

@@ -31,7 +31,7 @@ Other entry points: `olrow build` (cells and test placements into build/), `olro
 | li1 straps | 0.34 um under VGND and VPWR, mcons every 0.46 um |
 | tracks (pitch/offset) | li1 x 0.46/0.23, met1 y 0.34/0.17, met2 x 0.46/0.23 |
 | n-well | y 2.99 .. 5.63 (0.19 over the top edge: flipped rows merge it) |
-| implants | nsdm y 0 .. 2.72, psdm y 2.72 .. 5.44, full cell width, ending at the cell edges |
+| implants | nsdm y 0.195 .. 2.72, psdm y 2.72 .. 5.245, full cell width, 0.195 inside the row edges (rows never touch them) |
 | device bands | n diffusion y 0.44 .. 2.26, p diffusion y 3.30 .. 5.00; poly contacts at y 2.04 and 3.40 |
 | taps | separate `tap_2` cell: p-tap under VGND, n-tap under VPWR, 0.185 um from the sides |
 | tap spacing | at most 27.6 um between tap cells: any diffusion is within 13.8 um of a tap, under LU.2/LU.3 (15 um) in a row of any length with taps at both ends |
