@@ -3,10 +3,10 @@
 * F: Y_H to VPC via A_H-B_H in series, or via (A_H | B_H) in parallel then C_H;
 * !F: the same with the _L rails (MAJ is self-dual), from Y_L.
 * Plus cross-coupled pfet pull-ups (sources VPC, bulk VPWR) and nfet pair to VGND.
-* 14 devices (2 pfet, 12 nfet; 10 in the trees), all W 0.84 / L 0.15. Hand-written schematic.
+* 14 devices (2 pfet, 12 nfet; 10 in the trees), all W 0.84; nfets L 0.15, pull-ups pfet_01v8_lvt L 0.35. Hand-written schematic.
 .subckt olrow_pfal__pmaj3_1 A_H A_L B_H B_L C_H C_L Y_H Y_L VPC VPWR VGND
-XPH Y_H Y_L VPC VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPL Y_L Y_H VPC VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPH Y_H Y_L VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XPL Y_L Y_H VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XNH Y_H Y_L VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNL Y_L Y_H VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XTA_H1 Y_H A_H nh1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -73,7 +73,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.445 0.765 2.615 1.275 ;
+                RECT 0.145 4.505 0.775 4.675 ;
         END
     END Y_H
     PIN Y_L
@@ -88,25 +88,36 @@ MACRO olrow_pfal__pxor2_1
         LAYER li1 ;
             RECT 0.000 -0.170 5.520 0.170 ;
             RECT 0.000 5.270 5.520 5.610 ;
+            RECT 0.260 3.145 0.430 4.420 ;
+            RECT 0.260 3.145 1.580 3.315 ;
+            RECT 0.260 4.250 0.545 4.420 ;
+            RECT 0.260 4.420 0.545 4.505 ;
             RECT 0.375 0.515 0.545 1.205 ;
-            RECT 0.375 2.040 0.545 4.420 ;
             RECT 0.375 2.040 2.615 2.210 ;
-            RECT 0.375 4.235 0.545 4.925 ;
+            RECT 0.375 4.235 0.545 4.505 ;
+            RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
+            RECT 0.720 3.655 0.890 3.985 ;
+            RECT 0.720 3.740 1.695 3.910 ;
             RECT 0.775 1.445 2.155 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
-            RECT 0.835 4.235 1.005 4.925 ;
             RECT 1.065 2.040 1.235 2.370 ;
+            RECT 1.065 2.125 1.235 3.315 ;
+            RECT 1.065 4.235 1.235 4.925 ;
+            RECT 1.235 3.065 1.410 3.315 ;
             RECT 1.295 0.515 1.465 1.205 ;
             RECT 1.295 1.020 1.465 1.615 ;
-            RECT 1.295 4.235 1.465 4.925 ;
-            RECT 1.295 4.675 5.375 4.845 ;
+            RECT 1.410 3.065 1.580 3.395 ;
+            RECT 1.525 3.740 1.695 4.845 ;
+            RECT 1.525 4.675 5.375 4.845 ;
+            RECT 1.695 4.235 1.755 4.845 ;
+            RECT 1.755 4.235 1.925 4.925 ;
             RECT 1.985 0.515 2.155 1.205 ;
             RECT 2.215 2.635 2.385 3.825 ;
             RECT 2.215 2.635 4.685 2.805 ;
-            RECT 2.445 0.515 2.615 0.765 ;
-            RECT 2.445 1.275 2.615 2.210 ;
+            RECT 2.445 0.515 2.615 1.205 ;
+            RECT 2.445 1.020 2.615 2.210 ;
             RECT 2.675 3.070 2.845 3.400 ;
             RECT 2.675 3.230 3.305 3.400 ;
             RECT 2.905 0.515 3.075 1.205 ;
@@ -128,8 +139,8 @@ MACRO olrow_pfal__pxor2_1
             RECT 0.315 0.990 0.605 1.220 ;
             RECT 0.315 2.010 0.605 2.240 ;
             RECT 0.390 1.035 0.530 2.195 ;
-            RECT 0.775 4.220 1.065 4.450 ;
-            RECT 0.850 2.960 0.990 4.405 ;
+            RECT 1.005 4.220 1.295 4.450 ;
+            RECT 1.080 2.960 1.220 4.405 ;
             RECT 1.925 0.990 2.215 1.220 ;
             RECT 1.925 1.415 2.215 1.645 ;
             RECT 2.000 1.035 3.980 1.175 ;

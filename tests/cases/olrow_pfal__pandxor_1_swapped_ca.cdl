@@ -3,8 +3,8 @@
 * so it computes (C.B) xor A instead of (A.B) xor C. Differs e.g. at A=1 B=0 C=0 (correct 0, damaged 1).
 * The PFAL truth-table simulation (crates/signoff/src/pfal.rs) must reject it. Hand-written.
 .subckt olrow_pfal__pandxor_1 A_H A_L B_H B_L C_H C_L Y_H Y_L VPC VPWR VGND
-XPH Y_H Y_L VPC VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XPL Y_L Y_H VPC VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XPH Y_H Y_L VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XPL Y_L Y_H VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XNH Y_H Y_L VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNL Y_L Y_H VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XTC_H nc1 A_H VPC VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

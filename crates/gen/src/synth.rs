@@ -345,7 +345,12 @@ fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, over
 fn route(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String, Rect)]) -> Result<olrow_route::Routing> {
     let mut first_err = None;
     for attempt in 0..ATTEMPTS {
-        match route_once(d, terms, stubs, attempt) {
+        let t0 = std::time::Instant::now();
+        let r = route_once(d, terms, stubs, attempt);
+        if std::env::var_os("OLROW_ROUTE_DEBUG").is_some() {
+            eprintln!("{}: attempt {attempt} {:.2} s: {}", d.cell.name, t0.elapsed().as_secs_f64(), r.as_ref().map(|_| "ok".to_string()).unwrap_or_else(|e| format!("{e:#}")));
+        }
+        match r {
             Ok(r) => return Ok(r),
             Err(e) => {
                 first_err.get_or_insert(e);

@@ -28,6 +28,9 @@ fn strans(o: Orient) -> Option<GdsStrans> {
 }
 
 fn to_struct(cell: &Cell) -> Result<GdsStruct> {
+    if let Some((layer, p)) = cell.offgrid().first() {
+        bail!("cell {}: {layer} vertex ({:.3}, {:.3}) um is off the {} nm grid", cell.name, p.x as f64 / 1000.0, p.y as f64 / 1000.0, crate::GRID);
+    }
     let mut s = GdsStruct::new(&cell.name);
     // The placement boundary travels as the kit's prBoundary shape.
     if let Some(b) = cell.boundary {

@@ -645,35 +645,34 @@ impl Router {
     /// that bridge keeps the spacing from every other net; otherwise fails.
     fn close_gaps(&self, db: &mut ShapeDb, net: u32, name: &str, shapes: &mut Vec<(Layer, Rect)>) -> Result<(), RouteError> {
         for l in &self.grid.layers {
-            let mut bridged: HashSet<(Rect, Rect)> = HashSet::new();
-            for _round in 0..16 {
-                let mine: Vec<Rect> = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
-                let all: Vec<Rect> = db.of_net(l.layer, net).chain(mine.iter().copied()).collect();
-                let gaps: Vec<(Rect, Rect)> = mine
-                    .iter()
-                    .flat_map(|a| all.iter().map(move |b| (*a, *b)))
-                    .filter(|(a, b)| {
-                        let d = a.distance(b);
-                        d > 0.0 && d < l.space as f64 && !bridged.contains(&(*a, *b)) && !bridged.contains(&(*b, *a))
-                    })
-                    .collect();
-                if gaps.is_empty() {
-                    break;
-                }
-                for (a, b) in gaps {
-                    if bridged.contains(&(b, a)) {
+            let near = |a: &Rect, b: &Rect| {
+                let d = a.distance(b);
+                d > 0.0 && d < l.space as f64
+            };
+            let mine: Vec<Rect> = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
+            let all: Vec<Rect> = db.of_net(l.layer, net).collect();
+            let mut bridged: Vec<(Rect, Rect, Rect)> = vec![];
+            for a in &mine {
+                for b in all.iter().filter(|b| near(a, b)) {
+                    if bridged.iter().any(|(x, y, _)| (x == b && y == a) || (x == a && y == b)) {
                         continue;
                     }
-                    let bridge = bridge(&a, &b, l.width);
-                    if db.conflict(l.layer, &bridge, net, l.space).is_some() {
-                        return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a, b });
+                    let br = bridge(a, b, l.width);
+                    if db.conflict(l.layer, &br, net, l.space).is_some() {
+                        return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a: *a, b: *b });
                     }
-                    bridged.insert((a, b));
-                    // The bridge touches both; it needs no bridge to either.
-                    bridged.insert((bridge, a));
-                    bridged.insert((bridge, b));
-                    db.add(l.layer, bridge, net);
-                    shapes.push((l.layer, bridge));
+                    bridged.push((*a, *b, br));
+                }
+            }
+            for (_, _, br) in &bridged {
+                db.add(l.layer, *br, net);
+                shapes.push((l.layer, *br));
+            }
+            // A bridge must not open a gap of its own.
+            let all: Vec<Rect> = db.of_net(l.layer, net).collect();
+            for (a, b, br) in &bridged {
+                if let Some(c) = all.iter().find(|c| *c != a && *c != b && near(br, c) && !bridged.iter().any(|(_, _, o)| o == *c)) {
+                    return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a: *br, b: *c });
                 }
             }
         }
@@ -778,7 +777,11 @@ impl Router {
             if l.min_area <= 0 {
                 continue;
             }
-            loop {
+            for round in 0.. {
+                if round > 4 * shapes.len() + 16 {
+                    let bbox = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).reduce(|a, b| a.union(&b)).unwrap_or(Rect::new(0, 0, 0, 0));
+                    return Err(RouteError::MinArea { net: name.into(), layer: l.layer, rect: bbox, area: 0, need: l.min_area });
+                }
                 let routed: Vec<usize> = (0..shapes.len()).filter(|i| shapes[*i].0 == l.layer).collect();
                 if routed.is_empty() {
                     break;
@@ -919,10 +922,14 @@ fn is_congestion(e: &RouteError) -> bool {
 }
 
 /// The rectangle filling the gap between two disjoint rectangles: across the facing
-/// edges where their projections overlap (at least `w` wide where they only touch at a
-/// corner line), else the box joining them.
+/// edges where their projections overlap (widened to `w` where that overlap is
+/// narrower), else the box joining them.
 fn bridge(a: &Rect, b: &Rect, w: i64) -> Rect {
-    let span = |lo: i64, hi: i64| if lo < hi { (lo, hi) } else { (lo - w / 2, lo + w / 2) };
+    // At least the layer width across, so that a bridge is never a sliver.
+    let span = |lo: i64, hi: i64| {
+        let c = (lo + hi).div_euclid(2 * GRID) * GRID;
+        if hi - lo >= w { (lo, hi) } else { (c - w / 2, c - w / 2 + w) }
+    };
     let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
     let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
     if ox0 <= ox1 {

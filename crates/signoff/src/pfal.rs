@@ -33,6 +33,8 @@ pub const LOW_FRAC: f64 = 0.1;
 /// How many times the whole vector sequence is run.
 pub const PASSES: usize = 2;
 /// The bench template under bench/.
+/// The library whose x1 buffer loads the outputs.
+const LIB: &str = "olrow_pfal";
 pub const TEMPLATE: &str = "pfal_tran.sp";
 
 /// A PFAL cell of the library: stem, dual-rail input names (port order), output name, truth
@@ -154,8 +156,13 @@ pub fn render_deck(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64
     let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
     let dut = olrow_flow::instance_by_pins("Xdut", netlist, subckt, &pr)?;
     let first_measured = (ncyc - vecs.len()) as f64 * PERIOD_NS + q;
+    // The load is the library's own x1 buffer schematic (included once if it is the DUT).
+    let load = schematic(&olrow_tech::root(), LIB, "pbuf_1");
+    let same = netlist.canonicalize().ok() == load.canonicalize().ok();
+    let load_include = if same { "* (the load's schematic is the DUT's netlist)".to_string() } else { format!(".include \"{}\"", load.display()) };
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
+        ("LOAD_INCLUDE", load_include),
         ("NETLIST", netlist.display().to_string()),
         ("CORNER", cname.to_string()),
         ("LIB", olrow_flow::combined_lib().display().to_string()),

@@ -96,3 +96,129 @@ lef21 3.0.0-pre.2 (the version crates.io serves) writes `MACRO name ;`, `SITE na
 shapes. `olrow_views::to_lef_text` refuses PATH/ITERATE before calling lef21 (we only write
 RECT and POLYGON) and post-processes lef21's text line by line (drops the stray ` ;`, separates
 a glued `;`). Details: `crates/views/LEF_WORKAROUND.md`.
+
+## QA kit
+
+`olrow qa <check>|all` runs the QA kit (crate `olrow-qa`, one module per check) on a library
+given as GDS + LEF + template description, writes one JSON report per check to
+`build/qa/<library>/<check>.json`, prints a one-line summary per check and exits 1 on any
+finding (or error).
+
+```sh
+olrow qa all                  # ours: build/gds/olrow_pfal.gds (olrow build), lef/olrow_pfal.lef, tech/olrow_pfal.toml
+olrow qa grid --lib hd        # the kit's sky130_fd_sc_hd where it lies under $PDK_ROOT, tech/sky130_fd_sc_hd.toml
+olrow qa abut --cells olrow_pfal__inv_1,olrow_pfal__pbuf_1
+olrow qa all --gds X.gds --lef X.lef --template X.toml --out DIR --md F.md --summary F.json
+```
+
+| check | what it checks |
+|---|---|
+| `yield` | every licon connection (diffusion, tap or poly) made by one licon where the shape would hold two (room measured inside the shape, clear of gates by licon.11 / of diffusion by licon.14, with the licon.5a/5c or licon.8/8a enclosures), and every spacing between separate diff, poly, li1 or met1 pieces under the relaxed table (`tech/rules.toml`) with the measured value, the kit minimum and the relaxed value (error under the minimum, warning under the margin) |
+| `abut` | every ordered pair of cells, in every orientation pair rows produce, through Magic DRC (`drc(full)`) and the kit's KLayout deck (feol, beol, offgrid); see below |
+| `grid` | boundary at the origin, width in whole sites, height = row, LEF SITE, every vertex (and label) on the 5 nm grid, each signal pin (GDS pin shape and LEF pin) holding a whole via on some li1 x / met1 x track crossing a met1 y track, VGND/VPWR rails 0.48 um across the cell at the stated y |
+| `well` | the n-well covers the template's n-well band over the whole width (no gap at any abutment); for every pair of cell edges that can meet, the merged nsdm / psdm leave no gap under 0.38 um; tap reach: a row `tap, copies of the cell, tap` with the taps' facing edges at the stated maximum spacing, every n-diffusion within LU.2 and every p-diffusion within LU.3 (15 um) of a p-/n-tap (implants decide n/p) |
+| `lefgds` | LEF SIZE = GDS boundary and origin 0,0; each LEF pin shape inside a same-named GDS pin shape on the same layer and inside the drawn metal of its net; every GDS pin in the LEF; LEF pins + OBS cover all drawn li1/met1/met2 |
+| `vpc` | VPC's met1 covers its 0.48 um rail at mid-height across the cell, no VPC metal reaches an edge rail band, VPC joined to no other rail, LEF pin VPC inside the rail band; "not applicable" when the template has no VPC |
+| `access` | the maze router (`olrow-route`) over the symbolic track grid, every cell shape an obstacle of its net: each signal pin (LEF li1 shapes) needs >= 2 distinct access points (a legal via stack and a legal wire step; met1, and met2 once the rule table has met2/via rows); the report lists the points per pin |
+
+The library must load before anything runs: a missing or truncated GDS, a LEF that lef21
+cannot parse, or a LEF cell missing from the GDS stops with an error naming the file (and
+the cells); reports are written only after every requested check has finished, each through
+a temporary file and a rename, and a failed run removes the reports a previous run left for
+those checks. Generated files (arrays, tool logs) go under `build/qa/<library>/work/`.
+
+### Report schema (`olrow-qa/1`)
+
+```json
+{ "schema": "olrow-qa/1", "check": "grid", "library": "olrow_pfal",
+  "status": "pass | fail | not_applicable",
+  "inputs": { "gds": "...", "lef": "...", "template": "..." },
+  "cells": ["olrow_pfal__inv_1", "..."],
+  "counts": { "grid.pin_track": 1 },
+  "findings": [ { "check": "grid", "library": "olrow_pfal", "cells": ["olrow_pfal__inv_1"],
+                  "rule": "grid.pin_track", "severity": "error | warning", "layer": "li1",
+                  "box_um": [0.145, 1.545, 0.775, 1.715],
+                  "message": "GDS pin A ...: no track crossing holds a via inside it",
+                  "values": { "pin": "A" } } ],
+  "notes": ["what was checked, limits, why not applicable"],
+  "details": { }, "elapsed_s": 0.01 }
+```
+
+`cells` of a finding is the cell, or for `abut` the pair (left, right); `box_um` is
+`[x0, y0, x1, y1]` in um in the cell's coordinates (for `abut` in the placement's, origin at
+the lower left corner of its left tap cell; `values.array_box_um` in the array's); `layer`
+and `box_um` are null when the finding has no single place; `values` holds measured values
+and limits (um). `details` is check-specific: access points per pin (`access`), LU distances
+per cell (`well`), tool runs and errors per pair (`abut`). Rule names: `yield.space.<layer>`,
+`yield.single_contact`, `abut.<magic|klayout>.<kit rule>`, `grid.<origin|width|height|site|
+offgrid|pin_track|pin_track_lef|rail>`, `well.<nwell_gap|implant_gap|tap_reach.LU.2|
+tap_reach.LU.3>`, `lefgds.<size|origin|pin_shape|pin_metal|pin_missing|obs>`,
+`vpc.<missing|rail|edge_rail|shared_rail|lef>`, `access.points`.
+
+### Template description
+
+A check takes the row facts from one TOML file. Ours is `tech/olrow_pfal.toml` (the kit reads
+`[library] name`, `[site]`, `[tracks]`, `[rails]`, `[wells]`, `[tap] max_spacing / lu_limit`
+and ignores the rest). `tech/sky130_fd_sc_hd.toml` describes the kit's library: 2.72 um row,
+site `unithd` 0.46 x 2.72, met1 rails 0.48 at y 0 / 2.72, tracks li1 x 0.46/0.23, met1 x and y
+0.34/0.17, met2 x 0.46/0.23, n-well y 1.305..2.91, tap `tapvpwrvgnd_1` with facing edges at
+most 27.54 um apart (OpenROAD's `tapcell -distance 14` checkerboard: one tap every 28 um in a
+row), no VPC; a `[qa]` section gives its GDS/LEF under `${PDK_ROOT}`, `drawn_to = "min"` (the
+router uses the rule table's kit-minimum column), the abutment subset and notes for its
+findings report.
+
+### Abutment, batched
+
+Each ordered pair (A, B) gets four placements ("blocks"). A block is two rows that share their
+VPWR edge as a block's rows do: the bottom row `tap A B tap` with A and B in N or FN, the top
+row flipped about x (FS / S), so the four blocks hold all eight orientation pairs
+(N/FN x N/FN and FS/S x FS/S). Each cell also gets a block alone between taps, which tells
+errors a cell has on its own from errors of the abutment. Blocks sit 3 um apart in shelves;
+they are split into one array per worker for Magic (single-threaded) and one per four
+workers for KLayout (whose deck is multi-threaded), each array one tool run, all runs on the
+job pool at once. Every error box is mapped back to its block by location and reported
+with the pair, the orientations, the row and where in the row (which cell, or which
+abutment). Our library: all 17 cells (289 pairs, 1173 placements). The kit: a stated subset of
+48 cells (`abut_cells` in `tech/sky130_fd_sc_hd.toml`: inv, buf, clkbuf, nand2-4, nor2-4,
+and2-4, or2-4, xor2/3, xnor2/3, maj3, fa, ha, mux2, mux2i, AOI/OAI, dfxtp, dlxtp, einvp, the
+taps tapvpwrvgnd_1 and tap_1, fill_1/2, decap_3/4, conb_1): 2304 pairs, 9264 placements.
+
+### Damaged copies
+
+`tests/cases/qa_*.toml` (format of `olrow_geom::edit::Case`, `caught_by = "qa.<check>"`),
+each on `olrow_pfal__inv_1`: one of two licons removed (yield), VPC moved onto the shared top
+rail (vpc), pin A moved 0.10 um off the met1 tracks (grid), the n-well shifted to open a gap
+at the left edge (well), the VPC rail moved over pin Y's via sites (access), the GDS pin Y
+moved one track while the LEF stays (lefgds), Y's li1 stub moved 0.045 um from the right edge
+so that beside a flipped copy li.3 fails (abut). The test `damaged_cases_are_caught` applies
+each, runs its check on that cell (must fail, naming only that cell) and on the clean cell
+(must pass); `our_library_passes_every_check` runs all seven on a freshly generated library;
+`bad_inputs_give_clear_errors_and_no_report` covers the bad inputs; `kit_library_runs` runs
+the six fast checks on sky130_fd_sc_hd.
+
+### Committed summaries
+
+`reports/qa/olrow_pfal.{md,json}` and `reports/qa/sky130_fd_sc_hd.{md,json}`: per check the
+status and the findings per rule (`olrow qa all [--lib hd] --md ... --summary ...`). The kit's
+report is a findings report and need not be clean.
+
+### Benchmark (measured, not a timed test)
+
+8-core machine of this kind, release build, `OLROW_JOBS` unset (8 workers):
+
+| run | wall time |
+|---|---|
+| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 24 - 26 s (abut 24 s, the other six checks 0.1 s together) |
+| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 112 - 151 s (abut all but 0.6 s of it) |
+
+Batched against one tool process per pair (`cargo run --release -p olrow-qa --example
+bench_abut -- ours|hd N`): the same N sample pairs (4 blocks each) once as one array (one Magic
+and one KLayout run, so only 2 of the 8 workers busy) and once as one Magic and one KLayout
+process per pair, all on the 8-worker pool:
+
+| library, sample | batched | one process per pair | ratio |
+|---|---|---|---|
+| ours, 32 pairs | 7.9 s | 26.0 s (0.81 s per pair) | 3.3 |
+| sky130_fd_sc_hd, 32 pairs | 7.7 s | 27.3 s (0.85 s per pair) | 3.6 |
+| ours, all 289 pairs | 24 s (default split) | ~235 s (extrapolated) | ~10 |
+| sky130_fd_sc_hd subset, 2304 pairs | 112 - 139 s | ~1970 s (extrapolated) | ~15 |
