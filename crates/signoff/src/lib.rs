@@ -122,8 +122,11 @@ pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
                         let caught = !m.pass && !k.pass;
                         Ok(Outcome::new("damaged", &name, caught, format!("magic: {}; klayout: {}", m.detail, k.detail)))
                     }),
-                    _ => lvs(&gds, &top, &cdl, &case.cell, &wk)
+                    "lvs" => lvs(&gds, &top, &cdl, &case.cell, &wk)
                         .map(|o| Outcome::new("damaged", &name, !o.pass, format!("lvs: {}", o.detail))),
+                    "sim" => sims::pfal_damaged(&gds, &case.cell, &wk)
+                        .map(|o| Outcome::new("damaged", &name, !o.pass, format!("sim: {}", o.detail))),
+                    other => Err(anyhow::anyhow!("test case {name}: unknown caught_by `{other}`")),
                 };
                 Outcome::from_result("damaged", &name, r)
             }),
