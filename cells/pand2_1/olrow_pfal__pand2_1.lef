@@ -139,6 +139,7 @@ MACRO olrow_pfal__pand2_1
             RECT 1.310 1.460 2.600 1.600 ;
             RECT 1.695 4.220 1.985 4.450 ;
             RECT 1.770 3.670 1.910 4.405 ;
+            RECT 1.790 3.515 1.930 3.670 ;
             RECT 1.810 3.285 2.100 3.515 ;
             RECT 1.810 3.515 2.025 3.670 ;
             RECT 1.885 3.330 2.025 3.810 ;

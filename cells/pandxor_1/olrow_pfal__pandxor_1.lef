@@ -132,6 +132,7 @@ MACRO olrow_pfal__pandxor_1
             RECT 1.985 1.020 2.155 2.040 ;
             RECT 1.985 1.870 5.835 2.040 ;
             RECT 2.215 3.660 2.385 3.825 ;
+            RECT 2.385 3.820 2.445 3.825 ;
             RECT 2.445 0.515 2.615 1.205 ;
             RECT 2.675 3.070 2.845 3.400 ;
             RECT 2.675 3.230 3.305 3.400 ;

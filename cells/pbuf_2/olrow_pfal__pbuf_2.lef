@@ -115,6 +115,7 @@ MACRO olrow_pfal__pbuf_2
             RECT 4.055 3.230 4.225 3.910 ;
             RECT 4.055 3.740 4.685 3.825 ;
             RECT 4.055 3.825 4.285 3.910 ;
+            RECT 4.225 3.780 4.285 3.950 ;
             RECT 4.285 0.515 4.455 1.205 ;
             RECT 4.285 1.020 4.455 1.615 ;
             RECT 4.285 1.445 4.685 1.615 ;

@@ -115,6 +115,7 @@ MACRO olrow_pfal__pbuf_4
             RECT 3.480 3.655 3.650 3.985 ;
             RECT 3.480 3.655 5.030 3.825 ;
             RECT 3.595 0.515 3.765 1.205 ;
+            RECT 3.650 3.695 3.825 3.865 ;
             RECT 3.825 2.040 3.995 2.370 ;
             RECT 3.825 2.125 3.995 3.825 ;
             RECT 3.825 3.145 5.720 3.315 ;

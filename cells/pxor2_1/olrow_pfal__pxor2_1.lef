@@ -129,6 +129,7 @@ MACRO olrow_pfal__pxor2_1
             RECT 3.595 3.230 4.225 3.400 ;
             RECT 3.825 0.515 3.995 1.205 ;
             RECT 3.825 3.995 3.995 4.420 ;
+            RECT 3.995 3.820 4.055 3.825 ;
             RECT 4.055 3.660 4.225 3.825 ;
             RECT 4.285 0.515 4.455 1.205 ;
             RECT 4.515 2.635 4.685 3.315 ;

@@ -144,11 +144,13 @@ MACRO olrow_pfal__pxor3_1
             RECT 3.595 3.070 3.765 3.400 ;
             RECT 3.825 0.515 3.995 1.205 ;
             RECT 4.055 3.660 4.225 3.825 ;
+            RECT 4.225 3.820 4.285 3.825 ;
             RECT 4.285 0.515 4.455 1.205 ;
             RECT 4.515 3.070 4.685 3.400 ;
             RECT 4.745 0.515 4.915 1.205 ;
             RECT 4.745 1.020 4.915 1.615 ;
             RECT 4.975 3.660 5.145 3.825 ;
+            RECT 5.145 3.820 5.205 3.825 ;
             RECT 5.205 0.515 5.375 1.205 ;
             RECT 5.205 3.995 5.375 4.420 ;
             RECT 5.205 4.250 6.755 4.420 ;

@@ -5,6 +5,7 @@ use std::path::PathBuf;
 
 mod build;
 mod report;
+mod routebench;
 mod tool;
 mod views;
 
@@ -13,6 +14,7 @@ commands:
   build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
   views      write the committed views (lef/, cells/*/*.lef) from the generated layout;
              `views --check` lists committed views that differ from regenerated ones
+  route-bench  draw every symbolic cell, report the router's time per cell and in all
   tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
@@ -23,6 +25,7 @@ fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(String::as_str) {
         Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
+        Some("route-bench") => routebench::run(),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
         _ => run_with_out(&args),
     };

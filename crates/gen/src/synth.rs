@@ -231,6 +231,8 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
         let hi = g.p.map(|w| d.span(Row::P, w).1 + cap).unwrap_or(level);
         d.cell.rect(Layer::poly, Rect::new(g.x - g.l / 2, lo.min(level), g.x - g.l / 2 + g.l, hi.max(level)));
         let pad = gate_contact(&mut d, g.x, level, g.l);
+        // A gate line is narrower than one licon: its contact is single by necessity.
+        d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)", at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
         terms.entry(g.net.clone()).or_default().push(pad);
     }
     // One npc band over each set of contact levels, across the cell, so pads never meet
