@@ -3,8 +3,8 @@
 use anyhow::Result;
 use std::path::PathBuf;
 
+mod bench;
 mod build;
-mod qa;
 mod report;
 mod routebench;
 mod tool;
@@ -15,20 +15,20 @@ commands:
   build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
   views      write the committed views (lef/, cells/*/*.lef) from the generated layout;
              `views --check` lists committed views that differ from regenerated ones
+  bench [--tstep PS]  adiabatic Toffoli bench (reversible/irreversible PFAL, static CMOS) -> reports/bench.md
   route-bench  draw every symbolic cell, report the router's time per cell and in all
   tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
-             DIR/signoff.json, prints a summary, exits 1 on any failure
-  qa CHECK|all  the QA kit (yield abut grid well lefgds vpc access) on a library; `olrow qa` for options";
+             DIR/signoff.json, prints a summary, exits 1 on any failure";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(String::as_str) {
         Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
-        Some("qa") => qa::run(&args[1..]),
         Some("route-bench") => routebench::run(),
+        Some("bench") => bench::run(&args[1..]),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
         _ => run_with_out(&args),
     };

@@ -200,9 +200,7 @@ the six fast checks on sky130_fd_sc_hd.
 
 `reports/qa/olrow_pfal.{md,json}` and `reports/qa/sky130_fd_sc_hd.{md,json}`: per check the
 status and the findings per rule (`olrow qa all [--lib hd] --md ... --summary ...`). The kit's
-report is a findings report and need not be clean. Ours is written from the library as
-generated at the commit that adds it; where it shows findings, the library does not yet
-pass that check (the test `our_library_passes_every_check` fails until it does).
+report is a findings report and need not be clean.
 
 ### Benchmark (measured, not a timed test)
 
@@ -210,9 +208,8 @@ pass that check (the test `our_library_passes_every_check` fails until it does).
 
 | run | wall time |
 |---|---|
-| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 21 - 27 s over six runs (abut all but 0.1 s of it) |
-| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 140 - 156 s over four runs (abut all but 1 s of it) |
-| `cargo test -p olrow-qa` (generates our library, all seven checks, seven damaged cases, bad input, hd smoke run) | 29 s; 88 s on 2 cores (`taskset -c 0,1`, `OLROW_JOBS=2`, `--test-threads=2`) |
+| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 24 - 26 s (abut 24 s, the other six checks 0.1 s together) |
+| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 112 - 151 s (abut all but 0.6 s of it) |
 
 Batched against one tool process per pair (`cargo run --release -p olrow-qa --example
 bench_abut -- ours|hd N`): the same N sample pairs (4 blocks each) once as one array (one Magic
@@ -225,3 +222,20 @@ process per pair, all on the 8-worker pool:
 | sky130_fd_sc_hd, 32 pairs | 7.7 s | 27.3 s (0.85 s per pair) | 3.6 |
 | ours, all 289 pairs | 24 s (default split) | ~235 s (extrapolated) | ~10 |
 | sky130_fd_sc_hd subset, 2304 pairs | 112 - 139 s | ~1970 s (extrapolated) | ~15 |
+
+## Adiabatic bench
+
+`olrow bench [--tstep PS]` (crates/bench, template bench/toffoli_tran.sp) reproduces the setup of
+ref 000 (sections III-V) on sky130 tt, 27 C, 1.8 V: an 11-stage, three-bit pipeline with one
+source per stage, the Toffoli (P = A, Q = B, R = (A.B) xor C) at stage 6, four-phase trapezoidal
+power clocks (T = 10 ns, ramp/hold/ramp/idle 2.5 ns each, stage k on phase k mod 4), the de Bruijn
+B(8,2) sequence (64 transitions) run twice, tstep 50 ps. Three variants, each one ngspice session,
+run in parallel: (a) irreversible PFAL (pbuf_1, pandxor_1), (b) reversible PFAL
+(cells/ptoffoli_1: prbuf_1, ptoffoli_1_pre with the inverse-Toffoli recovery tree at stage 5,
+ptoffoli_1 at stage 6, last stage's recovery inputs tied to 0 V), (c) the kit's sky130_fd_sc_hd
+buf_1, and2_1 + xor2_1 (read from $PDK_ROOT), current from each stage's VPWR. Measured on the second
+pass: mean current per stage (ref 000 eq. 4) and energy per stage per cycle; checked: stage 6
+against the Toffoli truth table for all 128 vectors, and sum of stage energies vs all sources
+within 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
+reports/bench_current.png; decks and logs in build/bench/. `cargo test -p olrow-bench` runs
+variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
