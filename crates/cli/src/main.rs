@@ -5,6 +5,7 @@ use std::path::PathBuf;
 
 mod bench;
 mod build;
+mod qa;
 mod report;
 mod routebench;
 mod tool;
@@ -21,12 +22,14 @@ commands:
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
-             DIR/signoff.json, prints a summary, exits 1 on any failure";
+             DIR/signoff.json, prints a summary, exits 1 on any failure
+  qa CHECK|all  the QA kit (yield abut grid well lefgds vpc access) on a library; `olrow qa` for options";
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(String::as_str) {
         Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
+        Some("qa") => qa::run(&args[1..]),
         Some("route-bench") => routebench::run(),
         Some("bench") => bench::run(&args[1..]),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),

@@ -200,7 +200,9 @@ the six fast checks on sky130_fd_sc_hd.
 
 `reports/qa/olrow_pfal.{md,json}` and `reports/qa/sky130_fd_sc_hd.{md,json}`: per check the
 status and the findings per rule (`olrow qa all [--lib hd] --md ... --summary ...`). The kit's
-report is a findings report and need not be clean.
+report is a findings report and need not be clean. Ours is written from the library as
+generated at the commit that adds it; where it shows findings, the library does not yet
+pass that check (the test `our_library_passes_every_check` fails until it does).
 
 ### Benchmark (measured, not a timed test)
 
@@ -208,8 +210,9 @@ report is a findings report and need not be clean.
 
 | run | wall time |
 |---|---|
-| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 24 - 26 s (abut 24 s, the other six checks 0.1 s together) |
-| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 112 - 151 s (abut all but 0.6 s of it) |
+| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 21 - 27 s over six runs (abut all but 0.1 s of it) |
+| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 140 - 156 s over four runs (abut all but 1 s of it) |
+| `cargo test -p olrow-qa` (generates our library, all seven checks, seven damaged cases, bad input, hd smoke run) | 29 s; 88 s on 2 cores (`taskset -c 0,1`, `OLROW_JOBS=2`, `--test-threads=2`) |
 
 Batched against one tool process per pair (`cargo run --release -p olrow-qa --example
 bench_abut -- ours|hd N`): the same N sample pairs (4 blocks each) once as one array (one Magic
