@@ -5,6 +5,7 @@ use std::path::PathBuf;
 
 mod bench;
 mod build;
+mod char;
 mod qa;
 mod report;
 mod routebench;
@@ -20,6 +21,7 @@ commands:
   route-bench  draw every symbolic cell, report the router's time per cell and in all
   tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
+  char [--check]  characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib; --check: Liberty vs data, one arc re-simulated per cell, damaged copies
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure
@@ -30,6 +32,7 @@ fn main() {
     let r = match args.first().map(String::as_str) {
         Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
         Some("qa") => qa::run(&args[1..]),
+        Some("char") => char::run(&args[1..]),
         Some("route-bench") => routebench::run(),
         Some("bench") => bench::run(&args[1..]),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),

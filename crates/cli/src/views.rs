@@ -16,6 +16,16 @@ pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
         let stem = n.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(n);
         out.push((root.join("cells").join(stem).join(format!("{n}.lef")), olrow_views::lef(&lib, &t, &[n])?));
     }
+    // Verilog models: from each cell's symbolic source (cells without one: no logic).
+    let sources: std::collections::BTreeMap<String, olrow_gen::symbolic::Source> = olrow_gen::library::load_all(root)?.into_iter().collect();
+    for n in &names {
+        let stem = n.strip_prefix(&prefix).unwrap_or(n);
+        let text = match sources.get(*n) {
+            Some(s) => olrow_views::verilog::model(n, &s.kind, Some(&s.function), &s.pins, crate::char::spec_delay(root, n)?)?,
+            None => olrow_views::verilog::model(n, "cmos", None, &[], None)?,
+        };
+        out.push((root.join("cells").join(stem).join(format!("{n}.v")), text));
+    }
     Ok(out)
 }
 

@@ -8,6 +8,7 @@
 //!   [`diff`] lists the differences between two of them.
 
 mod read;
+pub mod verilog;
 mod write;
 
 pub use read::{diff, read_lef, LayerGeoms, LefLib, MacroView, PinView, SiteView};

@@ -1,0 +1,400 @@
+//! Characterization of the library with ngspice on the RC-extracted placements (`tb_<cell>`,
+//! the cell between taps) at tt (25 C, 1.8 V) and ss (100 C, 1.6 V), and the Liberty written
+//! from the measurements.
+//!
+//! * PFAL cells: arcs from VPC (50 %) to each output rail (50 %), over VPC ramp time x output
+//!   load ([`PFAL_RAMPS_NS`] x [`LOADS_FF`]); the Liberty index is the VPC transition at the
+//!   library's 20/80 % thresholds (0.6 x the 0-100 % ramp). Energy drawn from VPC per cycle, per
+//!   vector class (f = 1, f = 0). Input rail capacitance from the charge of a step with VPC low.
+//! * CMOS logic cells (inv, buf): NLDM over input slew (20-80 %) x load ([`CMOS_SLEWS_PS`] x
+//!   [`LOADS_FF`]).
+//! * One deck per cell and corner, one DUT instance per grid point; jobs over cells on `nproc`.
+
+pub mod liberty;
+
+use anyhow::{anyhow, bail, Context, Result};
+use olrow_flow::ExtractMode;
+use olrow_signoff::{jobs, pfal, sims};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const PFAL_RAMPS_NS: [f64; 3] = [1.0, 2.5, 5.0];
+pub const CMOS_SLEWS_PS: [f64; 3] = [50.0, 200.0, 800.0];
+pub const LOADS_FF: [f64; 3] = [2.0, 5.0, 15.0];
+/// PFAL clock: period and hold (ns); VPC starts rising at 2 ns.
+pub const PFAL_PERIOD_NS: f64 = 20.0;
+pub const PFAL_HOLD_NS: f64 = 2.5;
+pub const TSTEP_PS: f64 = 10.0;
+/// Slew thresholds (fraction of the supply) and the delay threshold.
+pub const SLEW_LO: f64 = 0.2;
+pub const SLEW_HI: f64 = 0.8;
+/// Re-simulation tolerance of the check (relative).
+pub const RESIM_TOL: f64 = 0.10;
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Arc {
+    pub related: String,
+    pub output: String,
+    /// "rising_edge" (PFAL, from VPC), "positive_unate" or "negative_unate" (CMOS).
+    pub sense: String,
+    /// [index1][index2], ns.
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_tr: Vec<Vec<f64>>,
+    pub fall_tr: Vec<Vec<f64>>,
+    /// Energy per cycle from VPC (fJ) of the vector class that asserts this output (PFAL).
+    #[serde(default)]
+    pub energy_fj: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct CellData {
+    pub cell: String,
+    pub kind: String,
+    /// Index 1: VPC transition (PFAL) or input slew (CMOS) at 20/80 %, ns; index 2: load, pF.
+    pub index1_ns: Vec<f64>,
+    pub index2_pf: Vec<f64>,
+    pub arcs: Vec<Arc>,
+    /// Input pin capacitance, pF.
+    pub pin_cap_pf: BTreeMap<String, f64>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct CornerData {
+    pub corner: String,
+    pub temp: f64,
+    pub vdd: f64,
+    pub cells: Vec<CellData>,
+}
+
+/// The committed measurement data: lib/<lib>.char.json.
+pub fn data_path(root: &Path, lib: &str) -> PathBuf {
+    root.join("lib").join(format!("{lib}.char.json"))
+}
+
+pub fn load(root: &Path, lib: &str) -> Result<Vec<CornerData>> {
+    let p = data_path(root, lib);
+    let t = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+    Ok(serde_json::from_str(&t)?)
+}
+
+/// What a simulated cell is.
+#[derive(Clone, Copy)]
+pub enum Kind {
+    Pfal(&'static pfal::Cell),
+    Cmos { input: &'static str, output: &'static str, inverting: bool },
+}
+
+/// The characterized cells (stem, kind).
+pub fn cells() -> Vec<(&'static str, Kind)> {
+    let mut v: Vec<(&str, Kind)> = pfal::CELLS.iter().map(|c| (c.stem, Kind::Pfal(c))).collect();
+    for (stem, t) in sims::TESTS {
+        if let sims::Test::Logic { input, output, inverting } = t {
+            v.push((stem, Kind::Cmos { input, output, inverting: *inverting }));
+        }
+    }
+    v
+}
+
+fn n(x: f64) -> String {
+    format!("{}n", (x * 1e6).round() / 1e6)
+}
+
+/// A grid point: (index1 value in the source's own terms: ramp ns or slew ps, load fF).
+pub type Point = (f64, f64);
+
+/// The deck of `kind` on `netlist` (subckt `top`) over `points`.
+pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point]) -> Result<String> {
+    let (cname, temp, vdd) = corner;
+    let vh = vdd / 2.0;
+    let mut body = vec![];
+    let mut meas = vec![];
+    let tstop;
+    let tmpl;
+    match kind {
+        Kind::Pfal(c) => {
+            tmpl = "char_pfal.sp";
+            let vecs = c.vectors();
+            let v1 = vecs.iter().find(|v| c.eval(v)).ok_or_else(|| anyhow!("{cell}: no vector with f = 1"))?.clone();
+            let v0 = vecs.iter().find(|v| !c.eval(v)).ok_or_else(|| anyhow!("{cell}: no vector with f = 0"))?.clone();
+            let sw = PFAL_PERIOD_NS - 3.0;
+            tstop = 2.0 * PFAL_PERIOD_NS;
+            // Shared input rails: v1 in cycle 1, v0 in cycle 2.
+            for (i, inp) in c.inputs.iter().enumerate() {
+                for (r, pol) in [("H", true), ("L", false)] {
+                    let a = if v1[i] == pol { vdd } else { 0.0 };
+                    let b = if v0[i] == pol { vdd } else { 0.0 };
+                    body.push(format!("V{inp}_{r} {inp}_{r} 0 PWL(0 {a} {} {a} {} {b})", n(sw), n(sw + 0.1)));
+                }
+            }
+            for (k, &(ramp, load)) in points.iter().enumerate() {
+                body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} 2n {r} {r} {} {})", n(PFAL_HOLD_NS), n(PFAL_PERIOD_NS), r = n(ramp)));
+                let mut pins: Vec<(String, String)> = vec![];
+                for inp in c.inputs {
+                    for r in ["H", "L"] {
+                        pins.push((format!("{inp}_{r}"), format!("{inp}_{r}")));
+                    }
+                }
+                for r in ["H", "L"] {
+                    pins.push((format!("{}_{r}", c.output), format!("Y{r}{k}")));
+                    body.push(format!("C{r}{k} Y{r}{k} 0 {load}f"));
+                }
+                for (p, q) in [("VPC", format!("VPC{k}")), ("VPWR", "VPWR".into()), ("VGND", "VGND".into())] {
+                    pins.push((p.into(), q));
+                }
+                let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+                body.push(olrow_flow::instance_by_pins(&format!("Xd{k}"), netlist, top, &pr)?);
+                for (r, cyc) in [("h", 1), ("l", 2)] {
+                    let y = format!("v(Y{}{k})", r.to_uppercase());
+                    meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE={cyc} TARG {y} VAL={vh} RISE=1"));
+                    meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL={cyc} TARG {y} VAL={vh} FALL=1"));
+                    meas.push(format!(".meas tran tr{r}_{k} TRIG {y} VAL={} RISE=1 TARG {y} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
+                    meas.push(format!(".meas tran tf{r}_{k} TRIG {y} VAL={} FALL=1 TARG {y} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
+                    let (a, b) = ((cyc - 1) as f64 * PFAL_PERIOD_NS, cyc as f64 * PFAL_PERIOD_NS);
+                    meas.push(format!(".meas tran e{r}_{k} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(a), n(b)));
+                }
+            }
+            // Probe: VPC low, each input rail stepped alone.
+            let mut pins: Vec<(String, String)> = vec![];
+            for inp in c.inputs {
+                for r in ["H", "L"] {
+                    let p = format!("{inp}_{r}");
+                    body.push(format!("Vp_{p} P_{p} 0 PWL(0 0 1n 0 1.1n {vdd})"));
+                    meas.push(format!(".meas tran q_{} INTEG i(Vp_{p}) FROM=0.9n TO=4n", p.to_lowercase()));
+                    pins.push((p.clone(), format!("P_{p}")));
+                }
+            }
+            for r in ["H", "L"] {
+                pins.push((format!("{}_{r}", c.output), format!("PY{r}")));
+                body.push(format!("CP{r} PY{r} 0 1f"));
+            }
+            body.push("Vpcp PVPC 0 0".into());
+            for (p, q) in [("VPC", "PVPC"), ("VPWR", "VPWR"), ("VGND", "VGND")] {
+                pins.push((p.into(), q.into()));
+            }
+            let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+            body.push(olrow_flow::instance_by_pins("Xprobe", netlist, top, &pr)?);
+        }
+        Kind::Cmos { input, output, .. } => {
+            tmpl = "char_cmos.sp";
+            tstop = 11.0;
+            for (k, &(slew_ps, load)) in points.iter().enumerate() {
+                let r = slew_ps / 1000.0 / (SLEW_HI - SLEW_LO);
+                body.push(format!("Vin{k} IN{k} 0 PWL(0 0 1n 0 {} {vdd} 6n {vdd} {} 0)", n(1.0 + r), n(6.0 + r)));
+                body.push(format!("Cl{k} OUT{k} 0 {load}f"));
+                let pins = [(input, format!("IN{k}")), (output, format!("OUT{k}")), ("VPWR", "VPWR".into()), ("VGND", "VGND".into()), ("VPC", "VPC".into())];
+                let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (*a, b.as_str())).collect();
+                body.push(olrow_flow::instance_by_pins(&format!("Xd{k}"), netlist, top, &pr)?);
+                let o = format!("v(OUT{k})");
+                meas.push(format!(".meas tran din_r_{k} TRIG v(IN{k}) VAL={vh} RISE=1 TARG {o} VAL={vh} CROSS=1"));
+                meas.push(format!(".meas tran din_f_{k} TRIG v(IN{k}) VAL={vh} FALL=1 TARG {o} VAL={vh} CROSS=2"));
+                meas.push(format!(".meas tran tr_{k} TRIG {o} VAL={} RISE=1 TARG {o} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
+                meas.push(format!(".meas tran tf_{k} TRIG {o} VAL={} FALL=1 TARG {o} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
+            }
+            body.push(format!("Vp_in PIN 0 PWL(0 0 1n 0 1.1n {vdd})"));
+            let pins = [(input, "PIN"), (output, "POUT"), ("VPWR", "VPWR"), ("VGND", "VGND"), ("VPC", "VPC")];
+            body.push(olrow_flow::instance_by_pins("Xprobe", netlist, top, &pins)?);
+            meas.push(".meas tran q_in INTEG i(Vp_in) FROM=0.9n TO=4n".into());
+        }
+    }
+    let vars: BTreeMap<&str, String> = [
+        ("CELL", cell.to_string()),
+        ("NETLIST", netlist.display().to_string()),
+        ("CORNER", cname.to_string()),
+        ("LIB", olrow_flow::combined_lib().display().to_string()),
+        ("TEMP", temp.to_string()),
+        ("VDD", vdd.to_string()),
+        ("PERIOD", n(PFAL_PERIOD_NS)),
+        ("HOLD", n(PFAL_HOLD_NS)),
+        ("TSTEP", format!("{TSTEP_PS}p")),
+        ("TSTOP", n(tstop)),
+        ("BODY", body.join("\n")),
+        ("MEAS", meas.join("\n")),
+    ]
+    .into_iter()
+    .collect();
+    let p = olrow_tech::root().join("bench").join(tmpl);
+    let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+    sims::render(&text, &vars)
+}
+
+/// The full grid of a kind (row-major: index1 outer, load inner).
+pub fn grid(kind: Kind) -> Vec<Point> {
+    let i1: &[f64] = match kind {
+        Kind::Pfal(_) => &PFAL_RAMPS_NS,
+        Kind::Cmos { .. } => &CMOS_SLEWS_PS,
+    };
+    i1.iter().flat_map(|&a| LOADS_FF.iter().map(move |&l| (a, l))).collect()
+}
+
+fn table(m: &BTreeMap<String, f64>, key: &str, k0: usize, rows: usize, cols: usize, scale: f64) -> Result<Vec<Vec<f64>>> {
+    (0..rows)
+        .map(|i| (0..cols).map(|j| m.get(&format!("{key}_{}", k0 + i * cols + j)).map(|x| x * scale).ok_or_else(|| anyhow!("no measurement {key}_{}", i * cols + j))).collect())
+        .collect()
+}
+
+/// Runs `kind` over `points` (rows x cols) on an extracted netlist; returns the cell's data.
+pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point], rows: usize, work: &Path) -> Result<CellData> {
+    let cols = points.len() / rows;
+    let text = deck(kind, cell, netlist, top, corner, points)?;
+    let dir = work.join(format!("{cell}_{}", corner.0));
+    std::fs::create_dir_all(&dir)?;
+    let path = dir.join("char.sp");
+    std::fs::write(&path, text)?;
+    let m = olrow_flow::ngspice(&path, &dir)?;
+    let vdd = corner.2;
+    let i2: Vec<f64> = points.iter().take(cols).map(|p| round(p.1 / 1000.0)).collect();
+    let mut pin_cap = BTreeMap::new();
+    let (i1, arcs) = match kind {
+        Kind::Pfal(c) => {
+            let i1: Vec<f64> = points.iter().step_by(cols).map(|p| round(p.0 * (SLEW_HI - SLEW_LO))).collect();
+            for inp in c.inputs {
+                for r in ["H", "L"] {
+                    let q = m.get(&format!("q_{}_{}", inp.to_lowercase(), r.to_lowercase())).ok_or_else(|| anyhow!("no q_{inp}_{r}"))?;
+                    pin_cap.insert(format!("{inp}_{r}"), round(-q / vdd * 1e12));
+                }
+            }
+            let mut arcs = vec![];
+            for r in ["h", "l"] {
+                arcs.push(Arc {
+                    related: "VPC".into(),
+                    output: format!("{}_{}", c.output, r.to_uppercase()),
+                    sense: "rising_edge".into(),
+                    cell_rise: table(&m, &format!("dr{r}"), 0, rows, cols, 1e9)?,
+                    cell_fall: table(&m, &format!("df{r}"), 0, rows, cols, 1e9)?,
+                    rise_tr: table(&m, &format!("tr{r}"), 0, rows, cols, 1e9)?,
+                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9)?,
+                    energy_fj: table(&m, &format!("e{r}"), 0, rows, cols, 1e15)?,
+                });
+            }
+            (i1, arcs)
+        }
+        Kind::Cmos { input, output, inverting } => {
+            let i1: Vec<f64> = points.iter().step_by(cols).map(|p| round(p.0 / 1000.0)).collect();
+            let q = m.get("q_in").ok_or_else(|| anyhow!("no q_in"))?;
+            pin_cap.insert(input.to_string(), round(-q / vdd * 1e12));
+            // Input rise gives the output's fall when inverting.
+            let (rise_key, fall_key) = if inverting { ("din_f", "din_r") } else { ("din_r", "din_f") };
+            let arc = Arc {
+                related: input.into(),
+                output: output.into(),
+                sense: if inverting { "negative_unate" } else { "positive_unate" }.into(),
+                cell_rise: table(&m, rise_key, 0, rows, cols, 1e9)?,
+                cell_fall: table(&m, fall_key, 0, rows, cols, 1e9)?,
+                rise_tr: table(&m, "tr", 0, rows, cols, 1e9)?,
+                fall_tr: table(&m, "tf", 0, rows, cols, 1e9)?,
+                energy_fj: vec![],
+            };
+            (i1, vec![arc])
+        }
+    };
+    let kname = if matches!(kind, Kind::Pfal(_)) { "pfal" } else { "cmos" };
+    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap };
+    for a in &mut d.arcs {
+        for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_tr, &mut a.fall_tr, &mut a.energy_fj] {
+            for row in t.iter_mut() {
+                for x in row.iter_mut() {
+                    *x = round(*x);
+                }
+            }
+        }
+    }
+    Ok(d)
+}
+
+/// Rounds to 5 significant digits (stable committed text).
+pub fn round(x: f64) -> f64 {
+    if x == 0.0 {
+        return 0.0;
+    }
+    let e = 4 - x.abs().log10().floor() as i32;
+    let f = 10f64.powi(e);
+    (x * f).round() / f
+}
+
+/// Extracts every characterized cell from the placements and runs the full grid at both
+/// corners; jobs over cells on `nproc`. Returns the data per corner.
+pub fn characterize(build: &Path) -> Result<Vec<CornerData>> {
+    let (t, r) = olrow_tech::ours()?;
+    let w = olrow_signoff::layout::write_all(&t, &r, build)?;
+    let work = build.join("char");
+    let mut js: Vec<jobs::Job<Result<Vec<CellData>>>> = vec![];
+    for (stem, kind) in cells() {
+        let name = olrow_gen::cell_name(&t, stem);
+        if !w.cells.contains(&name) {
+            continue;
+        }
+        let (g, wk) = (w.placements.clone(), work.clone());
+        js.push((
+            format!("char {name}"),
+            Box::new(move || {
+                let top = format!("tb_{name}");
+                let net = olrow_flow::extract(&g, &top, &wk.join("extract"), ExtractMode::Rc, false)?;
+                let pts = grid(kind);
+                sims::CORNERS.iter().map(|&c| run_points(kind, &name, &net, &top, c, &pts, 3, &wk)).collect()
+            }),
+        ));
+    }
+    let res = jobs::run_all("char", js);
+    let mut out: Vec<CornerData> = sims::CORNERS.iter().map(|&(c, t, v)| CornerData { corner: c.into(), temp: t, vdd: v, cells: vec![] }).collect();
+    for (name, r) in res {
+        let v = r.with_context(|| name.clone())?;
+        for (i, d) in v.into_iter().enumerate() {
+            out[i].cells.push(d);
+        }
+    }
+    Ok(out)
+}
+
+/// The re-simulation check: one arc per cell (tt, the middle grid point, first arc's
+/// cell_rise) re-simulated and compared with the Liberty text's table. Returns per cell
+/// (cell, table value, simulated value, pass).
+pub fn resim_check(build: &Path, lib_text: &str) -> Result<Vec<(String, f64, f64, bool)>> {
+    let (t, r) = olrow_tech::ours()?;
+    let w = olrow_signoff::layout::write_all(&t, &r, build)?;
+    let work = build.join("char_resim");
+    let mut js: Vec<jobs::Job<Result<(String, f64, f64, bool)>>> = vec![];
+    for (stem, kind) in cells() {
+        let name = olrow_gen::cell_name(&t, stem);
+        if !w.cells.contains(&name) {
+            continue;
+        }
+        let (g, wk) = (w.placements.clone(), work.clone());
+        let lib = lib_text.to_string();
+        js.push((
+            format!("resim {name}"),
+            Box::new(move || {
+                let top = format!("tb_{name}");
+                let net = olrow_flow::extract(&g, &top, &wk.join("extract"), ExtractMode::Rc, false)?;
+                let full = grid(kind);
+                let mid = full[full.len() / 2];
+                let d = run_points(kind, &name, &net, &top, sims::CORNERS[0], &[mid], 1, &wk)?;
+                let a = &d.arcs[0];
+                let sim = a.cell_rise[0][0];
+                let tab = liberty::table_value(&lib, &name, &a.output, "cell_rise", 1, 1)?;
+                Ok((name, tab, sim, ((tab - sim) / sim).abs() <= RESIM_TOL))
+            }),
+        ));
+    }
+    jobs::run_all("resim", js).into_iter().map(|(n, r)| r.with_context(|| n)).collect()
+}
+
+/// Fails unless `text` has a value to halve (used by the damaged copy).
+pub fn halve_first(text: &str, cell: &str, pin: &str, table: &str) -> Result<String> {
+    let v = liberty::table_value(text, cell, pin, table, 1, 1)?;
+    let (s, e) = liberty::table_span(text, cell, pin, table)?;
+    let block = &text[s..e];
+    let old = liberty::fmt(v);
+    let i = block.find(&old).ok_or_else(|| anyhow!("value {old} not in table"))?;
+    // The middle entry: the 5th number of a 3x3 table; replace its occurrence in row 2.
+    let rows: Vec<&str> = block.split("\"").collect();
+    if rows.len() < 6 {
+        bail!("table {table} of {cell}/{pin}: unexpected shape");
+    }
+    let _ = i;
+    let row = rows[3];
+    let new_row = row.replacen(&old, &liberty::fmt(v / 2.0), 1);
+    let nb = block.replacen(row, &new_row, 1);
+    Ok(format!("{}{}{}", &text[..s], nb, &text[e..]))
+}

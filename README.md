@@ -242,3 +242,40 @@ against the Toffoli truth table for all 128 vectors, and sum of stage energies v
 within 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
 reports/bench_current.png; decks and logs in build/bench/. `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
+
+## Views and characterization
+
+- **Verilog** (`cells/*/<cell>.v`, written by `olrow views`, checked by `olrow views --check`):
+  generated from each symbolic source's `function` and `pins` (`crates/views/src/verilog.rs`).
+  PFAL: when VPC rises the outputs take the function of the inputs (`Y_H = f`, `Y_L = !f`; an
+  input pair with equal rails gives x); when VPC falls both rails return low. Specify paths
+  VPC -> each rail, (rise, fall) = the tt Liberty's middle grid point (VPC rising / falling to
+  the rail's 50 %). CMOS: continuous assignments, input -> output paths. Tap, fill, decap: empty
+  modules; power pins under `USE_POWER_PINS`. Test: iverilog `-gspecify` compiles every model
+  (with and without power pins) and the AND-XOR model follows its truth table.
+- **Characterization** (`olrow char`, crate `olrow-char`, decks `bench/char_pfal.sp`,
+  `bench/char_cmos.sp`): each cell between taps, Magic RC extraction, ngspice at tt (25 C,
+  1.8 V) and ss (100 C, 1.6 V); one deck per cell and corner with one DUT instance per grid
+  point; jobs over cells on `nproc` (`OLROW_JOBS`). Writes `lib/olrow_pfal.char.json` (the
+  measurements) and `lib/olrow_pfal__tt_025C_1v80.lib`, `lib/olrow_pfal__ss_100C_1v60.lib`.
+  - Thresholds: delay 50 %/50 %, transitions 20-80 %.
+  - PFAL: VPC ramp 1, 2.5, 5 ns (Liberty index = VPC transition 20-80 % = 0.6 x ramp) x load
+    2, 5, 15 fF; period 20 ns, hold 2.5 ns; arcs VPC -> Y_H and VPC -> Y_L (`rising_edge`,
+    cell_rise on VPC rising, cell_fall on VPC falling); VPC is the clock pin of an `ff` group
+    (next_state = the function on the _H rails); energy per power-clock cycle from VPC per
+    vector class (f = 1 on Y_H's, f = 0 on Y_L's `internal_power`); input rail capacitance from
+    the charge of a step with VPC at 0. Setup/hold are the protocol's and written as 0 (not
+    measured).
+  - CMOS inv/buf: NLDM over input slew 50, 200, 800 ps (20-80 %) x load 2, 5, 15 fF; input
+    capacitance measured. Tie cells: function only; tap/fill/decap: area, dont_use.
+  - Wall time of the full characterization (8-core machine, 8 workers): 612 s (25 min of CPU);
+    the slowest single cell (pxor3_1, both corners) took 526 s, so 2 CI cores would need about
+    13 min or more: the full run is not in CI.
+- **CI check** (`olrow char --check`): the Liberty text regenerated from the committed data equals
+  the committed files; one arc per cell (tt, middle grid point, first output's cell_rise)
+  re-simulated on the RC-extracted layout within 10 % of the committed table; damaged copies
+  `tests/cases/char_*.toml` (a Liberty delay halved) must fail that comparison.
+- **OpenSTA** (test `crates/char/tests/sta.rs`): `sta` reads each Liberty file and reports the
+  path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
+  Test `crates/cli/tests/char.rs`. Measured: 109 s wall (3 min 40 s CPU) on 8 workers; the
+  slowest single re-simulation (pandxor_1) 44 s, so about 2 min on 2 cores.
