@@ -42,20 +42,21 @@ MACRO olrow_pfal__decap_4
             RECT 0.000 5.270 1.840 5.610 ;
             RECT 0.375 0.000 0.545 0.595 ;
             RECT 0.375 0.420 0.545 1.110 ;
+            RECT 0.375 1.530 0.545 3.315 ;
+            RECT 0.375 3.145 1.005 3.315 ;
             RECT 0.375 4.155 0.545 4.845 ;
             RECT 0.375 4.675 0.545 5.440 ;
-            RECT 0.835 0.935 1.465 1.105 ;
-            RECT 0.835 1.450 1.005 1.780 ;
-            RECT 0.835 1.530 1.465 1.700 ;
-            RECT 0.835 2.040 1.005 3.740 ;
-            RECT 0.835 3.495 1.005 3.825 ;
+            RECT 0.835 1.450 1.005 2.140 ;
+            RECT 0.835 1.955 1.465 2.125 ;
+            RECT 0.835 3.135 1.005 3.825 ;
             RECT 1.295 0.420 1.465 1.110 ;
-            RECT 1.295 1.530 1.465 4.335 ;
+            RECT 1.295 0.935 1.465 1.700 ;
+            RECT 1.295 1.955 1.465 4.335 ;
             RECT 1.295 4.155 1.465 4.845 ;
         LAYER met1 ;
-            RECT 0.775 0.905 1.065 1.135 ;
-            RECT 0.775 2.010 1.065 2.240 ;
-            RECT 0.850 0.950 0.990 2.195 ;
+            RECT 0.315 1.500 0.605 1.730 ;
+            RECT 0.390 1.545 1.450 1.685 ;
+            RECT 1.235 1.500 1.525 1.730 ;
     END
 END olrow_pfal__decap_4
 END LIBRARY

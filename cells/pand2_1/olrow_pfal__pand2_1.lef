@@ -9,7 +9,7 @@ END olrow_pfal_site
 MACRO olrow_pfal__pand2_1
     CLASS CORE ;
     ORIGIN 0.000 0.000 ;
-    SIZE 4.600 BY 5.440 ;
+    SIZE 5.520 BY 5.440 ;
     SYMMETRY X Y ;
     SITE olrow_pfal_site ;
     PIN A_H
@@ -17,7 +17,7 @@ MACRO olrow_pfal__pand2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.985 3.825 2.615 3.995 ;
+                RECT 2.445 3.825 3.075 3.995 ;
         END
     END A_H
     PIN A_L
@@ -25,7 +25,7 @@ MACRO olrow_pfal__pand2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.535 3.995 ;
+                RECT 3.365 3.825 3.995 3.995 ;
         END
     END A_L
     PIN B_H
@@ -33,7 +33,7 @@ MACRO olrow_pfal__pand2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.825 3.825 3.995 4.335 ;
+                RECT 1.985 3.485 2.155 3.995 ;
         END
     END B_H
     PIN B_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__pand2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.285 3.485 4.455 3.995 ;
+                RECT 4.285 3.825 4.455 4.335 ;
         END
     END B_L
     PIN VGND
@@ -49,7 +49,7 @@ MACRO olrow_pfal__pand2_1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 4.600 0.240 ;
+                RECT 0.000 -0.240 5.520 0.240 ;
         END
     END VGND
     PIN VPC
@@ -57,7 +57,7 @@ MACRO olrow_pfal__pand2_1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 4.600 2.960 ;
+                RECT 0.000 2.480 5.520 2.960 ;
         END
     END VPC
     PIN VPWR
@@ -65,7 +65,7 @@ MACRO olrow_pfal__pand2_1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 5.200 4.600 5.680 ;
+                RECT 0.000 5.200 5.520 5.680 ;
         END
     END VPWR
     PIN Y_H
@@ -86,72 +86,61 @@ MACRO olrow_pfal__pand2_1
     END Y_L
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.170 4.600 0.170 ;
-            RECT 0.000 5.270 4.600 5.610 ;
-            RECT 0.260 3.145 0.430 4.420 ;
-            RECT 0.260 3.145 1.580 3.315 ;
+            RECT 0.000 -0.170 5.520 0.170 ;
+            RECT 0.000 5.270 5.520 5.610 ;
+            RECT 0.260 2.720 0.430 4.420 ;
+            RECT 0.260 2.720 1.580 2.890 ;
             RECT 0.260 4.250 0.545 4.420 ;
             RECT 0.260 4.420 0.545 4.505 ;
             RECT 0.375 0.515 0.545 1.205 ;
-            RECT 0.375 2.040 2.155 2.210 ;
             RECT 0.375 4.235 0.545 4.505 ;
             RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
-            RECT 0.720 3.655 0.890 3.985 ;
-            RECT 0.775 1.445 1.465 1.615 ;
+            RECT 0.720 3.295 0.890 3.985 ;
+            RECT 0.720 3.740 1.695 3.910 ;
+            RECT 0.775 1.445 3.075 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
-            RECT 1.065 2.040 1.235 2.370 ;
-            RECT 1.065 2.125 1.235 3.315 ;
+            RECT 1.065 2.040 1.235 2.890 ;
             RECT 1.065 4.235 1.235 4.925 ;
-            RECT 1.235 3.065 1.410 3.315 ;
+            RECT 1.235 2.705 1.410 2.890 ;
             RECT 1.295 0.515 1.465 1.205 ;
             RECT 1.295 1.020 1.465 1.615 ;
-            RECT 1.410 3.065 1.580 3.395 ;
+            RECT 1.410 2.705 1.580 3.395 ;
+            RECT 1.525 3.740 1.695 4.760 ;
+            RECT 1.525 4.590 4.915 4.760 ;
+            RECT 1.695 4.235 1.755 4.760 ;
             RECT 1.755 4.235 1.925 4.925 ;
-            RECT 1.870 2.635 2.040 3.485 ;
-            RECT 1.870 2.635 2.615 2.805 ;
-            RECT 1.985 0.515 2.155 1.205 ;
-            RECT 1.985 1.020 2.155 2.210 ;
-            RECT 2.215 3.660 2.385 3.825 ;
-            RECT 2.445 1.445 2.615 2.805 ;
-            RECT 2.445 1.445 3.535 1.615 ;
-            RECT 2.675 3.070 2.845 3.400 ;
-            RECT 2.675 3.230 3.305 3.400 ;
-            RECT 2.905 0.515 3.075 1.205 ;
-            RECT 3.135 3.660 3.305 3.825 ;
+            RECT 1.985 3.230 2.155 3.485 ;
+            RECT 1.985 3.230 3.305 3.400 ;
+            RECT 2.445 0.515 2.615 1.205 ;
+            RECT 2.675 3.660 2.845 3.825 ;
+            RECT 3.135 3.070 3.305 3.400 ;
             RECT 3.365 0.515 3.535 1.205 ;
-            RECT 3.365 1.020 3.535 1.615 ;
-            RECT 3.595 3.070 3.765 3.400 ;
-            RECT 3.595 3.230 4.455 3.400 ;
+            RECT 3.365 1.020 3.535 2.635 ;
+            RECT 3.365 1.445 4.455 1.615 ;
+            RECT 3.595 3.660 3.765 3.825 ;
             RECT 3.825 0.515 3.995 1.205 ;
-            RECT 4.285 3.230 4.455 3.485 ;
+            RECT 4.055 3.070 4.225 3.400 ;
+            RECT 4.055 3.230 4.455 3.400 ;
+            RECT 4.285 0.515 4.455 1.205 ;
+            RECT 4.285 1.020 4.455 1.615 ;
+            RECT 4.285 3.230 4.455 3.825 ;
+            RECT 4.745 1.445 4.915 4.760 ;
         LAYER met1 ;
-            RECT 0.275 2.960 0.415 4.405 ;
-            RECT 0.275 4.265 1.220 4.405 ;
-            RECT 0.315 0.990 0.605 1.220 ;
-            RECT 0.315 2.010 0.605 2.240 ;
-            RECT 0.390 1.035 0.530 2.195 ;
-            RECT 0.660 3.625 0.950 3.855 ;
-            RECT 0.735 3.670 2.025 3.810 ;
+            RECT 0.315 0.905 0.605 1.135 ;
+            RECT 0.390 0.950 2.600 1.090 ;
+            RECT 1.005 2.010 1.295 2.240 ;
             RECT 1.005 4.220 1.295 4.450 ;
-            RECT 1.235 1.415 1.525 1.645 ;
-            RECT 1.310 1.460 2.600 1.600 ;
-            RECT 1.695 4.220 1.985 4.450 ;
-            RECT 1.770 3.670 1.910 4.405 ;
-            RECT 1.790 3.515 1.930 3.670 ;
-            RECT 1.810 3.285 2.100 3.515 ;
-            RECT 1.810 3.515 2.025 3.670 ;
-            RECT 1.885 3.330 2.025 3.810 ;
-            RECT 2.385 1.415 2.675 1.645 ;
-            RECT 2.845 0.565 3.135 0.795 ;
-            RECT 2.920 0.610 3.060 2.480 ;
-            RECT 2.920 0.610 3.980 0.750 ;
-            RECT 3.075 3.200 3.365 3.430 ;
-            RECT 3.150 3.245 3.290 3.980 ;
-            RECT 3.150 3.840 3.980 3.980 ;
-            RECT 3.765 0.565 4.055 0.795 ;
-            RECT 3.765 3.795 4.055 4.025 ;
+            RECT 1.080 0.950 1.220 2.195 ;
+            RECT 1.080 2.960 1.220 4.405 ;
+            RECT 2.385 0.905 2.675 1.135 ;
+            RECT 2.845 1.415 3.135 1.645 ;
+            RECT 2.920 1.460 4.900 1.600 ;
+            RECT 3.305 2.435 3.595 2.480 ;
+            RECT 3.765 0.990 4.055 1.220 ;
+            RECT 3.840 1.035 3.980 1.600 ;
+            RECT 4.685 1.415 4.975 1.645 ;
     END
 END olrow_pfal__pand2_1
 END LIBRARY

@@ -72,28 +72,26 @@ MACRO olrow_pfal__pbuf_1
         LAYER li1 ;
             RECT 0.000 -0.170 3.680 0.170 ;
             RECT 0.000 5.270 3.680 5.610 ;
-            RECT 0.260 3.145 0.430 4.420 ;
-            RECT 0.260 3.145 1.580 3.315 ;
+            RECT 0.260 2.720 0.430 4.420 ;
+            RECT 0.260 2.720 1.580 2.890 ;
             RECT 0.260 4.250 0.545 4.420 ;
             RECT 0.260 4.420 0.545 4.505 ;
             RECT 0.375 0.515 0.545 1.205 ;
-            RECT 0.375 2.040 1.235 2.210 ;
             RECT 0.375 4.235 0.545 4.505 ;
             RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
-            RECT 0.720 3.655 0.890 3.985 ;
+            RECT 0.720 3.295 0.890 3.985 ;
             RECT 0.720 3.655 1.695 3.825 ;
             RECT 0.775 1.445 1.465 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
-            RECT 1.065 2.040 1.235 2.370 ;
-            RECT 1.065 2.125 1.235 3.315 ;
+            RECT 1.065 2.040 1.235 2.890 ;
             RECT 1.065 4.235 1.235 4.925 ;
-            RECT 1.235 3.065 1.410 3.315 ;
+            RECT 1.235 2.705 1.410 2.890 ;
             RECT 1.295 0.515 1.465 1.205 ;
             RECT 1.295 0.595 2.155 0.765 ;
             RECT 1.295 1.020 1.465 1.615 ;
-            RECT 1.410 3.065 1.580 3.395 ;
+            RECT 1.410 2.705 1.580 3.395 ;
             RECT 1.525 3.655 1.695 4.420 ;
             RECT 1.525 4.250 1.925 4.420 ;
             RECT 1.695 4.235 1.755 4.420 ;
@@ -108,18 +106,18 @@ MACRO olrow_pfal__pbuf_1
             RECT 2.905 0.515 3.075 1.205 ;
             RECT 2.905 3.230 3.075 3.825 ;
         LAYER met1 ;
-            RECT 0.315 0.990 0.605 1.220 ;
-            RECT 0.315 2.010 0.605 2.240 ;
-            RECT 0.390 1.035 0.530 2.195 ;
-            RECT 0.390 1.035 3.060 1.175 ;
+            RECT 0.315 0.905 0.605 1.135 ;
+            RECT 0.390 0.950 3.060 1.090 ;
+            RECT 1.005 2.010 1.295 2.240 ;
             RECT 1.005 4.220 1.295 4.450 ;
+            RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 2.960 1.220 4.405 ;
             RECT 1.465 3.625 1.755 3.855 ;
-            RECT 1.540 3.670 2.140 3.810 ;
+            RECT 1.540 3.245 1.680 3.810 ;
+            RECT 1.540 3.245 2.140 3.385 ;
             RECT 1.925 3.200 2.215 3.430 ;
-            RECT 2.000 3.245 2.140 3.810 ;
             RECT 2.385 2.435 2.675 2.480 ;
-            RECT 2.845 0.990 3.135 1.220 ;
+            RECT 2.845 0.905 3.135 1.135 ;
     END
 END olrow_pfal__pbuf_1
 END LIBRARY

@@ -104,96 +104,91 @@ MACRO olrow_pfal__pmaj3_1
         LAYER li1 ;
             RECT 0.000 -0.170 7.820 0.170 ;
             RECT 0.000 5.270 7.820 5.610 ;
-            RECT 0.260 3.145 0.430 4.420 ;
-            RECT 0.260 3.145 1.580 3.315 ;
+            RECT 0.260 2.720 0.430 4.420 ;
+            RECT 0.260 2.720 1.580 2.890 ;
             RECT 0.260 4.250 0.545 4.420 ;
             RECT 0.260 4.420 0.545 4.505 ;
             RECT 0.375 0.515 0.545 1.205 ;
-            RECT 0.375 2.040 2.155 2.210 ;
             RECT 0.375 4.235 0.545 4.505 ;
             RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
-            RECT 0.720 3.655 0.890 3.985 ;
-            RECT 0.720 3.655 1.695 3.825 ;
-            RECT 0.775 1.445 1.465 1.615 ;
+            RECT 0.720 3.295 0.890 3.985 ;
+            RECT 0.720 3.740 1.695 3.910 ;
+            RECT 0.775 1.445 2.155 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
-            RECT 1.065 2.040 1.235 2.370 ;
-            RECT 1.065 2.125 1.235 3.315 ;
+            RECT 1.065 2.040 1.235 2.890 ;
             RECT 1.065 4.235 1.235 4.925 ;
-            RECT 1.235 3.065 1.410 3.315 ;
+            RECT 1.235 2.705 1.410 2.890 ;
             RECT 1.295 0.515 1.465 1.205 ;
             RECT 1.295 1.020 1.465 1.615 ;
-            RECT 1.410 3.065 1.580 3.395 ;
-            RECT 1.525 3.655 1.695 4.420 ;
-            RECT 1.525 4.250 1.925 4.420 ;
+            RECT 1.410 2.705 1.580 3.395 ;
+            RECT 1.525 3.740 1.695 4.420 ;
+            RECT 1.525 4.250 7.215 4.420 ;
             RECT 1.695 4.235 1.755 4.420 ;
             RECT 1.755 4.235 1.925 4.925 ;
             RECT 1.985 0.515 2.155 1.205 ;
-            RECT 1.985 1.020 2.155 2.210 ;
-            RECT 1.985 1.445 3.075 1.615 ;
+            RECT 1.985 1.445 2.155 2.805 ;
+            RECT 1.985 2.635 6.410 2.805 ;
             RECT 2.215 3.230 2.385 3.825 ;
             RECT 2.445 0.515 2.615 1.205 ;
+            RECT 2.445 1.020 2.615 1.615 ;
+            RECT 2.445 1.445 6.525 1.615 ;
             RECT 2.675 3.070 2.845 3.400 ;
             RECT 2.675 3.230 3.305 3.400 ;
             RECT 2.905 0.515 3.075 1.205 ;
-            RECT 2.905 1.020 3.075 1.615 ;
             RECT 3.135 3.230 3.305 3.825 ;
             RECT 3.595 3.070 3.765 3.400 ;
             RECT 3.825 0.515 3.995 1.205 ;
-            RECT 3.825 1.020 3.995 2.635 ;
             RECT 4.055 3.230 4.225 3.825 ;
             RECT 4.515 3.070 4.685 3.400 ;
             RECT 4.515 3.230 5.145 3.400 ;
             RECT 4.745 0.515 4.915 1.205 ;
+            RECT 4.745 1.870 4.915 2.805 ;
             RECT 4.975 3.230 5.145 3.825 ;
             RECT 5.205 0.515 5.375 1.205 ;
             RECT 5.435 3.070 5.605 3.400 ;
             RECT 5.665 0.515 5.835 1.205 ;
-            RECT 5.665 1.020 6.065 1.190 ;
-            RECT 5.835 1.020 5.895 1.205 ;
-            RECT 5.895 1.020 6.065 3.570 ;
+            RECT 6.240 2.635 6.410 3.485 ;
             RECT 6.355 0.515 6.525 1.205 ;
-            RECT 6.355 1.445 7.445 1.615 ;
+            RECT 6.355 1.020 6.525 1.615 ;
             RECT 6.585 3.660 6.755 3.825 ;
             RECT 6.815 0.515 6.985 1.205 ;
             RECT 7.045 3.070 7.215 3.400 ;
             RECT 7.045 3.230 7.215 3.655 ;
             RECT 7.045 3.485 7.505 3.655 ;
             RECT 7.275 0.515 7.445 1.205 ;
-            RECT 7.275 1.020 7.445 1.615 ;
         LAYER met1 ;
-            RECT 0.315 0.990 0.605 1.220 ;
-            RECT 0.315 2.010 0.605 2.240 ;
-            RECT 0.390 1.035 0.530 2.195 ;
+            RECT 0.315 0.905 0.605 1.135 ;
+            RECT 0.390 0.950 3.060 1.090 ;
+            RECT 1.005 2.010 1.295 2.240 ;
             RECT 1.005 4.220 1.295 4.450 ;
+            RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 2.960 1.220 4.405 ;
-            RECT 1.235 1.415 1.525 1.645 ;
-            RECT 1.310 1.460 6.050 1.600 ;
-            RECT 1.465 3.625 1.755 3.855 ;
-            RECT 1.540 3.670 6.050 3.810 ;
+            RECT 1.925 0.905 2.215 1.135 ;
             RECT 2.155 3.200 2.445 3.430 ;
             RECT 2.230 3.245 3.750 3.385 ;
-            RECT 2.385 0.565 2.675 0.795 ;
-            RECT 2.460 0.610 6.510 0.750 ;
+            RECT 2.845 0.905 3.135 1.135 ;
             RECT 3.535 3.200 3.825 3.430 ;
-            RECT 3.765 2.435 4.055 2.480 ;
+            RECT 3.765 0.990 4.055 1.220 ;
+            RECT 3.840 1.035 3.980 2.480 ;
             RECT 3.995 3.200 4.285 3.430 ;
             RECT 4.070 3.245 5.590 3.385 ;
             RECT 4.685 0.990 4.975 1.220 ;
-            RECT 4.760 1.035 4.900 1.600 ;
-            RECT 5.145 0.990 5.435 1.220 ;
-            RECT 5.220 1.035 6.510 1.175 ;
+            RECT 4.685 1.840 4.975 2.070 ;
+            RECT 4.760 1.035 4.900 2.025 ;
+            RECT 4.760 1.035 5.820 1.175 ;
+            RECT 5.145 0.565 5.435 0.795 ;
+            RECT 5.220 0.610 7.430 0.750 ;
             RECT 5.375 3.200 5.665 3.430 ;
-            RECT 5.835 1.415 6.125 1.645 ;
-            RECT 5.835 3.370 6.125 3.600 ;
-            RECT 5.835 3.600 6.050 3.670 ;
-            RECT 5.910 3.415 6.050 3.810 ;
-            RECT 6.295 0.565 6.585 0.795 ;
-            RECT 6.295 1.415 6.585 1.645 ;
-            RECT 6.370 1.035 6.510 1.600 ;
+            RECT 5.605 0.990 5.895 1.220 ;
+            RECT 6.180 3.285 6.470 3.515 ;
+            RECT 6.255 3.330 7.200 3.470 ;
             RECT 6.755 0.990 7.045 1.220 ;
             RECT 6.830 1.035 6.970 2.480 ;
+            RECT 6.985 4.220 7.275 4.450 ;
+            RECT 7.060 3.330 7.200 4.405 ;
+            RECT 7.215 0.565 7.505 0.795 ;
     END
 END olrow_pfal__pmaj3_1
 END LIBRARY

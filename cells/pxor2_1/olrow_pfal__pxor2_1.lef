@@ -9,7 +9,7 @@ END olrow_pfal_site
 MACRO olrow_pfal__pxor2_1
     CLASS CORE ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.520 BY 5.440 ;
+    SIZE 6.440 BY 5.440 ;
     SYMMETRY X Y ;
     SITE olrow_pfal_site ;
     PIN A_H
@@ -17,7 +17,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.825 3.825 4.455 3.995 ;
+                RECT 4.285 3.825 4.915 3.995 ;
         END
     END A_H
     PIN A_L
@@ -25,7 +25,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.985 3.825 2.615 3.995 ;
+                RECT 2.445 3.825 3.075 3.995 ;
         END
     END A_L
     PIN B_H
@@ -33,7 +33,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.745 3.825 4.915 4.335 ;
+                RECT 5.205 3.825 5.375 4.335 ;
         END
     END B_H
     PIN B_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.535 3.995 ;
+                RECT 3.365 3.825 3.995 3.995 ;
         END
     END B_L
     PIN VGND
@@ -49,7 +49,7 @@ MACRO olrow_pfal__pxor2_1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 5.520 0.240 ;
+                RECT 0.000 -0.240 6.440 0.240 ;
         END
     END VGND
     PIN VPC
@@ -57,7 +57,7 @@ MACRO olrow_pfal__pxor2_1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 5.520 2.960 ;
+                RECT 0.000 2.480 6.440 2.960 ;
         END
     END VPC
     PIN VPWR
@@ -65,7 +65,7 @@ MACRO olrow_pfal__pxor2_1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 5.200 5.520 5.680 ;
+                RECT 0.000 5.200 6.440 5.680 ;
         END
     END VPWR
     PIN Y_H
@@ -86,82 +86,79 @@ MACRO olrow_pfal__pxor2_1
     END Y_L
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.170 5.520 0.170 ;
-            RECT 0.000 5.270 5.520 5.610 ;
-            RECT 0.260 3.145 0.430 4.420 ;
-            RECT 0.260 3.145 1.580 3.315 ;
+            RECT 0.000 -0.170 6.440 0.170 ;
+            RECT 0.000 5.270 6.440 5.610 ;
+            RECT 0.260 2.720 0.430 4.420 ;
+            RECT 0.260 2.720 1.580 2.890 ;
             RECT 0.260 4.250 0.545 4.420 ;
             RECT 0.260 4.420 0.545 4.505 ;
             RECT 0.375 0.515 0.545 1.205 ;
-            RECT 0.375 2.040 2.615 2.210 ;
             RECT 0.375 4.235 0.545 4.505 ;
             RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
-            RECT 0.720 3.655 0.890 3.985 ;
-            RECT 0.720 3.740 1.695 3.910 ;
-            RECT 0.775 1.445 2.155 1.615 ;
+            RECT 0.720 3.295 0.890 3.985 ;
+            RECT 0.720 3.655 2.040 3.825 ;
+            RECT 0.775 1.445 2.040 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
-            RECT 1.065 2.040 1.235 2.370 ;
-            RECT 1.065 2.125 1.235 3.315 ;
+            RECT 1.065 2.040 1.235 2.890 ;
             RECT 1.065 4.235 1.235 4.925 ;
-            RECT 1.235 3.065 1.410 3.315 ;
+            RECT 1.235 2.705 1.410 2.890 ;
             RECT 1.295 0.515 1.465 1.205 ;
             RECT 1.295 1.020 1.465 1.615 ;
-            RECT 1.410 3.065 1.580 3.395 ;
-            RECT 1.525 3.740 1.695 4.845 ;
-            RECT 1.525 4.675 5.375 4.845 ;
-            RECT 1.695 4.235 1.755 4.845 ;
+            RECT 1.410 2.705 1.580 3.395 ;
+            RECT 1.755 3.655 1.925 4.420 ;
             RECT 1.755 4.235 1.925 4.925 ;
-            RECT 1.985 0.515 2.155 1.205 ;
-            RECT 2.215 2.635 2.385 3.825 ;
-            RECT 2.215 2.635 4.685 2.805 ;
+            RECT 1.870 1.445 2.040 3.825 ;
+            RECT 1.870 1.870 4.915 2.040 ;
             RECT 2.445 0.515 2.615 1.205 ;
-            RECT 2.445 1.020 2.615 2.210 ;
-            RECT 2.675 3.070 2.845 3.400 ;
-            RECT 2.675 3.230 3.305 3.400 ;
+            RECT 2.675 3.660 2.845 3.825 ;
+            RECT 2.845 3.820 2.905 3.825 ;
             RECT 2.905 0.515 3.075 1.205 ;
-            RECT 3.135 3.660 3.305 3.825 ;
-            RECT 3.135 4.250 3.995 4.420 ;
+            RECT 2.905 3.995 3.075 4.760 ;
+            RECT 3.135 3.070 3.305 3.400 ;
+            RECT 3.135 3.230 3.765 3.400 ;
             RECT 3.365 0.515 3.535 1.205 ;
-            RECT 3.365 1.020 3.535 2.210 ;
-            RECT 3.595 3.070 3.765 3.400 ;
-            RECT 3.595 3.230 4.225 3.400 ;
+            RECT 3.365 1.020 3.535 1.615 ;
+            RECT 3.365 1.445 5.375 1.615 ;
+            RECT 3.595 3.660 3.765 3.825 ;
             RECT 3.825 0.515 3.995 1.205 ;
-            RECT 3.825 3.995 3.995 4.420 ;
-            RECT 3.995 3.820 4.055 3.825 ;
-            RECT 4.055 3.660 4.225 3.825 ;
+            RECT 4.055 2.635 4.225 3.315 ;
+            RECT 4.055 2.635 5.605 2.805 ;
+            RECT 4.055 3.070 4.225 3.400 ;
             RECT 4.285 0.515 4.455 1.205 ;
-            RECT 4.515 2.635 4.685 3.315 ;
-            RECT 4.515 3.070 4.685 3.400 ;
+            RECT 4.515 3.230 4.685 3.825 ;
             RECT 4.745 0.515 4.915 1.205 ;
-            RECT 5.205 1.445 5.375 4.845 ;
+            RECT 4.975 3.070 5.145 3.400 ;
+            RECT 5.205 0.515 5.375 1.205 ;
+            RECT 5.205 1.020 5.375 1.615 ;
+            RECT 5.375 3.825 5.605 3.995 ;
+            RECT 5.435 2.635 5.605 3.995 ;
         LAYER met1 ;
-            RECT 0.315 0.990 0.605 1.220 ;
-            RECT 0.315 2.010 0.605 2.240 ;
-            RECT 0.390 1.035 0.530 2.195 ;
+            RECT 0.315 0.905 0.605 1.135 ;
+            RECT 0.390 0.950 1.220 1.090 ;
+            RECT 1.005 2.010 1.295 2.240 ;
             RECT 1.005 4.220 1.295 4.450 ;
+            RECT 1.080 0.950 1.220 2.195 ;
+            RECT 1.080 1.035 3.060 1.175 ;
             RECT 1.080 2.960 1.220 4.405 ;
-            RECT 1.925 0.990 2.215 1.220 ;
-            RECT 1.925 1.415 2.215 1.645 ;
-            RECT 2.000 1.035 3.980 1.175 ;
-            RECT 2.000 1.460 5.360 1.600 ;
-            RECT 2.845 0.565 3.135 0.795 ;
-            RECT 2.920 0.610 4.900 0.750 ;
-            RECT 3.075 3.200 3.365 3.430 ;
-            RECT 3.075 4.220 3.365 4.450 ;
-            RECT 3.150 3.245 3.290 4.405 ;
-            RECT 3.305 2.010 3.595 2.240 ;
-            RECT 3.380 2.055 3.520 2.480 ;
+            RECT 2.385 0.565 2.675 0.795 ;
+            RECT 2.460 0.610 4.440 0.750 ;
+            RECT 2.845 0.990 3.135 1.220 ;
+            RECT 2.845 4.560 3.135 4.790 ;
+            RECT 2.920 4.605 5.820 4.745 ;
+            RECT 3.535 3.200 3.825 3.430 ;
+            RECT 3.610 3.245 4.670 3.385 ;
             RECT 3.765 0.990 4.055 1.220 ;
-            RECT 3.995 3.200 4.285 3.430 ;
-            RECT 4.070 3.245 4.210 3.980 ;
-            RECT 4.070 3.840 4.900 3.980 ;
-            RECT 4.225 0.990 4.515 1.220 ;
-            RECT 4.300 1.035 4.440 1.600 ;
-            RECT 4.685 0.565 4.975 0.795 ;
-            RECT 4.685 3.795 4.975 4.025 ;
-            RECT 5.175 1.385 5.405 1.675 ;
+            RECT 3.840 1.035 3.980 2.480 ;
+            RECT 4.225 0.565 4.515 0.795 ;
+            RECT 4.455 3.200 4.745 3.430 ;
+            RECT 4.685 0.990 4.975 1.220 ;
+            RECT 4.685 1.840 4.975 2.070 ;
+            RECT 4.760 1.035 4.900 2.025 ;
+            RECT 4.915 3.200 5.205 3.430 ;
+            RECT 4.990 3.245 5.820 3.385 ;
+            RECT 5.680 3.245 5.820 4.745 ;
     END
 END olrow_pfal__pxor2_1
 END LIBRARY

@@ -64,10 +64,11 @@ MACRO olrow_pfal__tiehi_1
             RECT 1.065 1.530 1.235 4.335 ;
         LAYER met1 ;
             RECT 0.545 2.010 0.835 2.240 ;
-            RECT 0.620 2.055 0.990 2.195 ;
+            RECT 0.620 2.055 1.220 2.195 ;
             RECT 0.775 0.905 1.065 1.135 ;
-            RECT 0.835 2.010 0.850 2.195 ;
-            RECT 0.850 0.950 0.990 2.195 ;
+            RECT 0.850 0.950 1.220 1.090 ;
+            RECT 1.065 0.950 1.080 1.135 ;
+            RECT 1.080 0.950 1.220 2.195 ;
     END
 END olrow_pfal__tiehi_1
 END LIBRARY

@@ -17,7 +17,7 @@ MACRO olrow_pfal__tielo_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.605 3.485 1.235 3.655 ;
+                RECT 1.065 1.445 1.235 1.955 ;
         END
     END LO
     PIN VGND
@@ -55,13 +55,14 @@ MACRO olrow_pfal__tielo_1
             RECT 0.375 4.155 0.545 4.845 ;
             RECT 0.375 4.675 0.545 5.440 ;
             RECT 0.605 1.450 0.775 1.780 ;
-            RECT 0.605 3.655 0.775 3.825 ;
-            RECT 0.605 3.655 1.235 3.740 ;
+            RECT 0.605 3.495 0.775 3.825 ;
+            RECT 0.605 3.570 1.235 3.740 ;
             RECT 0.835 0.420 1.005 1.110 ;
             RECT 0.835 0.935 1.235 1.105 ;
             RECT 0.835 4.155 1.005 4.845 ;
             RECT 1.005 0.935 1.065 1.110 ;
-            RECT 1.065 0.935 1.235 3.485 ;
+            RECT 1.065 0.935 1.235 1.445 ;
+            RECT 1.065 1.955 1.235 3.740 ;
         LAYER met1 ;
             RECT 0.115 3.170 0.345 3.460 ;
             RECT 0.160 3.245 0.990 3.385 ;

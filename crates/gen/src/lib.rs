@@ -27,10 +27,27 @@ pub fn build(t: &Template, r: &Rules) -> anyhow::Result<Built> {
 }
 
 pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Result<Built> {
+    let sources = library::load_all(root)?;
+    // Cells are independent: draw them on all cores.
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let done: std::sync::Mutex<Vec<(usize, anyhow::Result<synth::Synth>)>> = std::sync::Mutex::new(vec![]);
+    let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2).min(sources.len().max(1));
+    std::thread::scope(|s| {
+        for _ in 0..workers {
+            s.spawn(|| loop {
+                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some((name, src)) = sources.get(i) else { break };
+                let r = synth::synthesize(t, r, name, src).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"));
+                done.lock().unwrap().push((i, r));
+            });
+        }
+    });
+    let mut done = done.into_inner().unwrap();
+    done.sort_by_key(|x| x.0);
     let mut lib = Library::new(&t.library.name);
     let mut single = vec![];
-    for (name, src) in library::load_all(root)? {
-        let mut s = synth::synthesize(t, r, &name, &src).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
+    for (_, r) in done {
+        let mut s = r?;
         single.append(&mut s.single);
         lib.add(s.cell);
     }

@@ -5,7 +5,7 @@
 
 use crate::draw::{Drawer, Frame, Row};
 use crate::symbolic::{Device, Source};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use olrow_geom::{Layer, Rect};
 use olrow_route::{Grid, RouteOptions, Router, Terminal};
 use olrow_tech::{Rules, Template};
@@ -76,7 +76,7 @@ fn gate_step(r: &Rules, l: i64) -> i64 {
     ((need + STEP_X - 1) / STEP_X * STEP_X).max(COL)
 }
 
-fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<String>]) -> Result<Vec<Chain>> {
+fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<String>], spread: i64) -> Result<Vec<Chain>> {
     let mut out = vec![];
     let mut x = X0;
     for (k, chain) in chains.iter().enumerate() {
@@ -102,7 +102,7 @@ fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<Stri
                 }
             }
         }
-        x += (BREAK - 1) * COL;
+        x += (BREAK - 1 + 2 * spread) * COL;
         let lvt = chain.iter().any(|n| src.devices[n].kind == "pullup") && t.devices.pfal_pullup == "pfet_lvt";
         out.push(Chain { row, w: ws[0], cols, lvt });
     }
@@ -167,12 +167,31 @@ pub struct Synth {
 }
 
 /// Draws and routes the cell `name` from its symbolic source.
+/// Most extra room tried: each step widens every diffusion break by two columns and the
+/// cell by one more site.
+const MAX_SPREAD: i64 = 6;
+
+/// Draws and routes the cell `name` from its symbolic source: as dense as it routes with
+/// every pin reachable, widening the cell step by step when it does not.
 pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<Synth> {
-    let mut chains = place_row(t, r, src, Row::N, &src.rows.n)?;
-    chains.extend(place_row(t, r, src, Row::P, &src.rows.p)?);
+    let mut first = None;
+    for spread in 0..=MAX_SPREAD {
+        match synthesize_spread(t, r, name, src, spread) {
+            Ok(s) => return Ok(s),
+            Err(e) => {
+                first.get_or_insert(e);
+            }
+        }
+    }
+    Err(first.expect("one try at least"))
+}
+
+fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: i64) -> Result<Synth> {
+    let mut chains = place_row(t, r, src, Row::N, &src.rows.n, spread)?;
+    chains.extend(place_row(t, r, src, Row::P, &src.rows.p, spread)?);
     let right = chains.iter().flat_map(|c| c.cols.iter().map(|(x, _)| *x)).max().unwrap_or(X0);
     let edge = r.width("licon") / 2 + r.enc("diff_licon") + r.space("diff") / 2;
-    let sites = ((right + edge) + t.site.width - 1) / t.site.width;
+    let sites = ((right + edge) + t.site.width - 1) / t.site.width + spread;
     let mut d = Drawer::new(t, r, name, sites, Frame::Logic);
     let ext = external_nets(src, &chains);
     let mut terms: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
@@ -182,9 +201,12 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
         d.diff(c.row, c.w, x0, x1);
         let (y0, y1) = d.span(c.row, c.w);
         if c.lvt {
-            // Clipped to the cell so that lvt neighbours merge and others never meet it.
+            // Near a cell edge it runs to the edge, so that lvt neighbours (in any
+            // orientation) merge with it and others never come closer than lvtn.2.
             let lv = Rect::new(x0 - 125, y0, x1 + 125, y1).grow(r.enc("lvtn_gate"));
-            d.cell.rect(Layer::lvtn, Rect::new(lv.x0.max(0), lv.y0, lv.x1.min(d.width), lv.y1));
+            let near = r.space("lvtn") / 2;
+            let (a, b) = (if lv.x0 < near { 0 } else { lv.x0 }, if d.width - lv.x1 < near { d.width } else { lv.x1 });
+            d.cell.rect(Layer::lvtn, Rect::new(a, lv.y0, b, lv.y1));
         }
         for (x, col) in &c.cols {
             if let Col::Net(n) = col {
@@ -226,13 +248,16 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
             let a = reach(g.x, Row::P).map_or(pl[0], |bottom| pl[0].min(bottom - clear_p));
             if k_high % 2 == 1 { a } else { a - pitch }
         };
-        if low { lows.push(level) } else { highs.push(level) }
         let lo = g.n.map(|w| d.span(Row::N, w).0 - cap).unwrap_or(level);
         let hi = g.p.map(|w| d.span(Row::P, w).1 + cap).unwrap_or(level);
         d.cell.rect(Layer::poly, Rect::new(g.x - g.l / 2, lo.min(level), g.x - g.l / 2 + g.l, hi.max(level)));
-        let pad = gate_contact(&mut d, g.x, level, g.l);
-        // A gate line is narrower than one licon: its contact is single by necessity.
-        d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)", at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
+        // Low contacts have their diffusion below, high ones above.
+        let (pad, ys) = gate_contact(&mut d, g.x, level, g.l, if low { 1 } else { -1 });
+        if ys.len() == 1 {
+            // A gate line narrower than a licon with its enclosure: single by necessity.
+            d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)", at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
+        }
+        if low { lows.extend(ys) } else { highs.extend(ys) }
         terms.entry(g.net.clone()).or_default().push(pad);
     }
     // One npc band over each set of contact levels, across the cell, so pads never meet
@@ -244,26 +269,25 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
         }
     }
 
-    // Pins: first route the nets alone and look for stubs that overlap each pin's own
-    // li1; where that fails, place stubs first and route them in as terminals.
-    let first = route(&d, &terms, &[]);
-    let overlapping = first.as_ref().ok().and_then(|rt| {
+    // Pins: route the nets alone and seek stubs that overlap each pin's own li1 with their
+    // met1 access clear of the routing; failing that, place stubs first and route them in
+    // as terminals with their access kept free.
+    let alone = route(&d, &terms, &[]);
+    let overlapping = alone.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|rt| {
         let mut shapes = terms.clone();
         for n in &rt.nets {
             shapes.entry(n.name.clone()).or_default().extend(n.shapes.iter().filter(|s| s.0 == Layer::li1).map(|s| s.1));
         }
-        pin_stubs(&d, src, &shapes, true).ok()
+        pin_stubs(&d, src, &shapes, Some(rt))
     });
-    let (routing, stubs) = match (first, overlapping) {
-        (Ok(rt), Some(stubs)) => (rt, stubs),
-        (first, _) => {
-            let stubs = pin_stubs(&d, src, &terms, false)?;
-            let rt = route(&d, &terms, &stubs).map_err(|e| match first {
-                Err(f) => anyhow!("{e:#} (and without pin stubs: {f:#})"),
-                Ok(_) => e,
-            });
-            (rt.with_context(|| format!("routing cell {name}"))?, stubs)
+    let (routing, stubs) = match (alone, overlapping) {
+        (Ok(rt), Ok(stubs)) => (rt, stubs),
+        (_, Err(e_alone)) => {
+            let stubs = pin_stubs(&d, src, &terms, None)?;
+            let rt = route(&d, &terms, &stubs).map_err(|e| anyhow!("routing cell {name}: {e:#} (routed without stubs first: {e_alone:#})"))?;
+            (rt, stubs)
         }
+        (Err(_), Ok(_)) => unreachable!("stubs are sought only on a routing"),
     };
     routing.add_to(&mut d.cell);
     for (pin, stub) in &stubs {
@@ -273,15 +297,24 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
 }
 
 /// A poly contact on the gate line at (x, y): poly pad, licon, li1 pad. Returns the li1 pad.
-fn gate_contact(d: &mut Drawer, x: i64, y: i64, l: i64) -> Rect {
+/// A poly contact on the gate line at (x, y): poly pad, licon(s), li1 pad. A gate wide
+/// enough for a licon with its poly enclosure gets a second licon stacked along it, on
+/// the side `away` (+1 up, -1 down) from its diffusion. Returns the li1 pad and the y of
+/// every licon.
+fn gate_contact(d: &mut Drawer, x: i64, y: i64, l: i64, away: i64) -> (Rect, Vec<i64>) {
     let c = d.r.width("licon");
-    let licon = Rect::centered(x, y, c, c);
-    d.cell.rect(Layer::licon1, licon);
-    let pad = licon.grow_xy(d.r.enc("poly_licon"), d.r.enc("poly_licon_end"));
+    let two = l >= c + 2 * d.r.enc("poly_licon");
+    let ys: Vec<i64> = if two { vec![y, y + away * (c + d.r.space("licon"))] } else { vec![y] };
+    let licons: Vec<Rect> = ys.iter().map(|&cy| Rect::centered(x, cy, c, c)).collect();
+    for lc in &licons {
+        d.cell.rect(Layer::licon1, *lc);
+    }
+    let span = licons.iter().skip(1).fold(licons[0], |a, b| a.union(b));
+    let pad = span.grow_xy(d.r.enc("poly_licon"), d.r.enc("poly_licon_end"));
     d.cell.rect(Layer::poly, pad.union(&Rect::new(x - l / 2, pad.y0, x - l / 2 + l, pad.y1)));
-    let li = licon.grow_xy(0, d.r.enc("li1_licon_end"));
+    let li = span.grow_xy(0, d.r.enc("li1_licon_end"));
     d.li(li);
-    li
+    (li, ys)
 }
 
 /// Every li1 shape of the cell that belongs to another net than `net` (the pads and
@@ -294,8 +327,10 @@ fn foreign_li1<'a>(d: &'a Drawer, terms: &'a BTreeMap<String, Vec<Rect>>, net: &
 
 /// Pin stubs: an li1 bar on an li1 x track covering two met1 y tracks clear of the rails,
 /// keeping the li1 spacing from every other net's shape and from other stubs, and either
-/// overlapping the pin's own li1 (`overlap`) or as near to it as possible.
-fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, overlap: bool) -> Result<Vec<(String, Rect)>> {
+/// (given a routing) overlapping the pin's own li1 with its met1 access clear of the
+/// routed met1 and mcons, or (before routing) as near to the pin's pads as possible.
+fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, routed: Option<&olrow_route::Routing>) -> Result<Vec<(String, Rect)>> {
+    let overlap = routed.is_some();
     let (t, r) = (d.t, d.r);
     let h = r.width("mcon") / 2;
     let keep = t.rails.width / 2 + r.space("met1") + h + r.enc("met1_mcon_end");
@@ -331,6 +366,11 @@ fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, over
             if !clear || overlap && !own.iter().any(|o| o.intersect(&stub).is_some()) {
                 continue;
             }
+            if let Some(rt) = routed {
+                if !access_clear(d, rt, pin, &stub) {
+                    continue;
+                }
+            }
             let dist = own.iter().map(|p| p.distance(&stub)).fold(f64::MAX, f64::min);
             if best.is_none_or(|(b, _)| dist < b) {
                 best = Some((dist, stub));
@@ -340,6 +380,36 @@ fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, over
         out.push((pin.clone(), stub));
     }
     Ok(out)
+}
+
+/// What the pin-access check needs free at each track crossing of a stub: the mcon and
+/// its met1 pad in either orientation.
+fn access_keepouts(t: &Template, r: &Rules, stub: &Rect) -> Vec<(Layer, Rect)> {
+    let (c, e) = (r.width("mcon"), r.enc("met1_mcon_end"));
+    let mut out = vec![];
+    for x in Template::tracks_in(t.tracks.li1_x, stub.x0 + c / 2, stub.x1 - c / 2) {
+        for y in Template::tracks_in(t.tracks.met1_y, stub.y0 + c / 2, stub.y1 - c / 2) {
+            out.push((Layer::mcon, Rect::centered(x, y, c, c)));
+            out.push((Layer::met1, Rect::centered(x, y, c + 2 * e, c + 2 * e)));
+        }
+    }
+    out
+}
+
+/// Are the stub's access keep-outs clear of the routing: met1 of other nets at the met1
+/// spacing, every routed mcon at the mcon spacing?
+fn access_clear(d: &Drawer, rt: &olrow_route::Routing, pin: &str, stub: &Rect) -> bool {
+    let (t, r) = (d.t, d.r);
+    let keeps = access_keepouts(t, r, stub);
+    let hw = t.rails.width / 2;
+    let rails = [t.rails.VGND, t.rails.VPC, t.rails.VPWR].map(|y| Rect::new(0, y - hw, d.width, y + hw));
+    keeps.iter().all(|(l, k)| match l {
+        Layer::met1 => {
+            rails.iter().all(|m| m.distance(k) >= r.space("met1") as f64)
+                && rt.nets.iter().filter(|n| n.name != pin).flat_map(|n| n.shapes.iter()).filter(|s| s.0 == Layer::met1).all(|s| s.1.distance(k) >= r.space("met1") as f64)
+        }
+        _ => rt.nets.iter().flat_map(|n| n.shapes.iter()).filter(|s| s.0 == Layer::mcon).all(|s| s.1 == *k || s.1.distance(k) >= r.space("mcon") as f64),
+    })
 }
 
 /// Routes every net; when an order fails, tries other net orders (a fixed sequence of
@@ -384,6 +454,9 @@ fn route_once(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String,
     }
     for (pin, stub) in stubs {
         nets.entry(pin.clone()).or_default().push(Terminal::new(format!("{pin}.stub"), vec![(Layer::li1, *stub)]));
+        for (l, keep) in access_keepouts(t, r, stub) {
+            router.add_obstacle(l, keep, None);
+        }
     }
     // Rails: the met1 rails and li1 straps are terminals of their nets when a device
     // connects to them, obstacles of their nets otherwise.

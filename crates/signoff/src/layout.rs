@@ -60,10 +60,17 @@ pub fn cases(dir: &Path, kinds: &[&str]) -> Result<Vec<(String, Case)>> {
         .filter(|p| p.extension().is_some_and(|x| x == "toml"))
         .collect();
     paths.sort();
+    // Other checks keep their own case formats in the same folder: only `caught_by` is
+    // read first, and layout edits only for the kinds asked for.
+    #[derive(serde::Deserialize)]
+    struct Kind {
+        caught_by: String,
+    }
     for p in paths {
-        let case = Case::load(&p)?;
-        if kinds.contains(&case.caught_by.as_str()) {
-            out.push((p.file_stem().unwrap().to_string_lossy().into_owned(), case));
+        let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+        let kind: Kind = toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", p.display()))?;
+        if kinds.contains(&kind.caught_by.as_str()) {
+            out.push((p.file_stem().unwrap().to_string_lossy().into_owned(), Case::load(&p)?));
         }
     }
     Ok(out)

@@ -32,10 +32,10 @@ Other entry points: `olrow build` (cells and test placements into build/), `olro
 | tracks (pitch/offset) | li1 x 0.46/0.23, met1 y 0.34/0.17, met2 x 0.46/0.23 |
 | n-well | y 2.99 .. 5.63 (0.19 over the top edge: flipped rows merge it) |
 | implants | nsdm y 0.195 .. 2.72, psdm y 2.72 .. 5.245, full cell width, 0.195 inside the row edges (rows never touch them) |
-| device bands | n diffusion y 0.44 .. 2.26, p diffusion y 3.30 .. 5.00; poly contacts at y 2.04 and 3.40 |
+| device bands | n diffusion from y 0.44 up, p diffusion down to y 5.00; poly contacts on levels y 1.615/2.205 (low) and 3.825/3.235 (high), kept clear of the diffusion |
 | taps | separate `tap_2` cell: p-tap under VGND, n-tap under VPWR, 0.185 um from the sides |
 | tap spacing | at most 27.6 um between tap cells: any diffusion is within 13.8 um of a tap, under LU.2/LU.3 (15 um) in a row of any length with taps at both ends |
-| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`; option `pfal_pullup = "pfet_lvt"` (`sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um) |
+| devices | `sky130_fd_pr__nfet_01v8` (trees, latch, CMOS), `sky130_fd_pr__pfet_01v8` (CMOS), PFAL pull-ups `pfal_pullup = "pfet_lvt"`: `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (or `"pfet"`) |
 
 ## Relaxed rules at a glance (`tech/rules.toml`; the generator draws to "relaxed")
 
@@ -56,12 +56,84 @@ licons wherever the width allows; where it does not, the generator records the s
 
 ## Cells
 
-One folder each under `cells/`: the hand-written CDL schematic (X instances of full model
-names) and the committed LEF. `lef/olrow_pfal.lef` holds the whole library. Sizes, areas and
-device counts beside the kit's nearest cells: `reports/cells.md` (generated).
+One folder each under `cells/`: the symbolic source (`<cell>.toml`), the hand-written CDL
+schematic (X instances of full model names), and the committed LEF. `lef/olrow_pfal.lef` holds
+the whole library. Sizes, areas and transistor counts beside the kit's nearest cells:
+`reports/cells.md` (generated).
 
-CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
-rail directly), `decap_4` (the same pair with 0.79 um gates), `tap_2`, `fill_1`, `fill_2`.
+- PFAL (dual-rail, power-clocked; pins `X_H`/`X_L` on li1, plus VPC, VPWR, VGND): `pbuf_1`,
+  `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
+  (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
+  Toffoli target), `pmaj3_1` (majority, also the full-adder carry), `pxor3_1` (the full-adder
+  sum). Cross-coupled pull-ups with sources on VPC and n-well on VPWR, cross-coupled nfet pair to
+  VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W 0.84 um everywhere, x2/x4 as
+  fingers.
+- The pull-ups are `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (`pfal_pullup = "pfet_lvt"` in the
+  template; `"pfet"` draws `pfet_01v8` at L = 0.15). Why: with pfet_01v8 the evaluated rail keeps
+  ~0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the RC-extracted
+  layout the 3-deep trees (pandxor, pmaj3, pxor3) lost vectors to that residual and to charge
+  trapped on inner tree nodes (the schematics passed). With lvt pull-ups every cell passes at tt
+  and ss.
+- CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
+  rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
+  the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+
+### Symbolic source
+
+```toml
+kind = "pfal"                      # or "cmos"
+function = "Y = A & B"
+pins = ["A_H", "A_L", "B_H", "B_L", "Y_H", "Y_L"]
+kit_nearest = ["sky130_fd_sc_hd__and2_1"]
+[devices]                          # type nfet | pfet | pullup, w (nm), optional l, nf
+NH = { type = "nfet", w = 840, g = "Y_L", s = "VGND", d = "Y_H" }
+...
+[rows]                             # diffusion order: each list is one unbroken strip
+p = [["PH", "PL"]]
+n = [["NH", "NL"], ["TA_H", "TB_H", "TA_L", "TB_L"]]
+```
+
+The generator (`crates/gen/src/synth.rs`) orients each strip's devices so neighbours share a
+net, puts contact and gate columns on a 230 nm grid (long gates on wider steps), draws two
+licons per contact wherever the width allows (single sites, including every gate contact, go
+to `build/single_contacts.json`), staggers poly contacts on two levels (low band: gates
+crossing both rows and n gates under p diffusion; high band, above the VPC rail: other n gates),
+places one pin stub per pin on the access grid (an li1 bar covering two li1-x/met1-y track
+crossings), and routes every net on li1 and met1 with the maze router.
+
+### Router (`crates/route`)
+
+Lee/A* on a grid graph (wire length, wrong-way, bend and via costs), correct by construction
+on spacing to other nets; same-net gaps under the spacing are bridged after routing (refused
+when a bridge would come near another net); minimum area by extension. A failure names the
+net, the terminal and the blocking shape. The same router answers the QA kit's pin-access
+question (access points per pin on the track grid). The generator tries up to 24 fixed net
+orders, and widens the cell (every diffusion break two columns wider, one more site) when
+no order routes with every pin reachable from met1 (the pin stubs' access kept clear).
+`olrow route-bench` (8-core machine, one thread, measured): the whole library draws and routes
+in 33.41 s; slowest pandxor_1 21.6 s, pxor3_1 5.6 s, pbuf_4 3.9 s. `olrow build` draws the cells
+in parallel.
+
+### PFAL bench
+
+`bench/pfal_tran.sp`: a four-phase trapezoidal power clock, T = 10 ns (ramp, hold, ramp, idle of
+2.5 ns each), DUT on phase 1, dual-rail inputs as ideal trapezoids on phase 0, every input
+vector in turn, the sequence twice; each output rail loads one input of the library's pbuf_1
+(phase 2) plus 5 fF. Pass: in every cycle the asserted rail reaches at least 90 % of the VPC peak
+and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from VPC per cycle
+(second pass), RC-extracted layout:
+
+| cell | tt (fJ/cycle) | ss (fJ/cycle) |
+|---|---|---|
+| pbuf_1 | 7.09 | 8.31 |
+| pbuf_2 | 10.28 | 10.98 |
+| pbuf_4 | 18.72 | 18.80 |
+| pand2_1 | 9.16 | 9.74 |
+| por2_1 | 8.63 | 9.26 |
+| pxor2_1 | 10.58 | 11.70 |
+| pandxor_1 | 15.81 | 17.79 |
+| pmaj3_1 | 16.93 | 17.50 |
+| pxor3_1 | 16.76 | 19.22 |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -73,13 +145,15 @@ rail directly), `decap_4` (the same pair with 0.79 um gates), `tap_2`, `fill_1`,
   placement between taps (the taps tie the n-well to VPWR and the substrate to VGND). Pass:
   "Circuits match uniquely".
 - ngspice on the RC-extracted placements, tt (25 C, 1.8 V) and ss (100 C, 1.6 V), benches in
-  `bench/`: inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
+  `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
   every half period, 5 fF load); tie cells after a power-up ramp (within 1 % of their rail
   unloaded, within 5 % under a 10 uA load); the decap's capacitance (from the charge of a
   50 mV supply step; must exceed 1 fF, reported); tap and fill (supply current under 1 nA).
 - Damaged copies in `tests/cases/*.toml` (a cell, the check that must catch it, and the edits):
-  a li1 spacing cut below li.3 (both DRC tools must flag it) and the only contact of the
-  inverter's gate removed (LVS must fail).
+  a li1 spacing cut below li.3 (both DRC tools must flag it), the only contact of the
+  inverter's gate removed (LVS must fail), and the AND-XOR's C and A pins exchanged (the
+  extracted PFAL bench must find a wrong output). `tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl`
+  is the same swap in a schematic, caught by the schematic-level PFAL test.
 
 `build/signoff.json` is a list of `{check, target, pass, detail, values}`.
 
