@@ -1,5 +1,5 @@
 # olrowaudit: the library and its QA kit.
-#   make        build every cell and run the whole sign-off, printing a summary
+#   make        build every cell, run the whole sign-off and the QA kit, printing summaries
 #   make test   run every test (cargo test over the workspace), closing with "N passed, N failed"
 # One-tool targets on any GDS: make drc-magic|drc-klayout GDS=... TOP=...,
 #   make extract GDS=... TOP=... MODE=lvs|c|rc, make lvs LAYOUT=... LCELL=... SCH=... SCELL=...,
@@ -11,9 +11,9 @@ OLROW := target/release/olrow
 NPROC := $(shell nproc)
 SHELL := /bin/bash
 
-.PHONY: all setup olrow build views signoff test drc-magic drc-klayout extract lvs spice clean
+.PHONY: all setup olrow build views signoff qa test drc-magic drc-klayout extract lvs spice clean
 
-all: signoff
+all: signoff qa
 
 # Everything this project needs that a fresh machine of this kind may lack.
 setup:
@@ -31,6 +31,10 @@ views: olrow
 
 signoff: olrow
 	$(OLROW) signoff
+
+# The QA kit on our library (build/gds from `signoff` or `build`).
+qa: build
+	$(OLROW) qa all
 
 test: setup
 	@mkdir -p build

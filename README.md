@@ -8,8 +8,9 @@ kit's own cells are used only for comparison, read where they lie under `$PDK_RO
 ## The two commands
 
 ```sh
-make        # build every cell and run the whole sign-off (DRC, LVS, extracted simulation,
-            # damaged copies), printing a summary; report in build/signoff.json
+make        # build every cell, run the whole sign-off (DRC, LVS, extracted simulation,
+            # damaged copies) and the QA kit (olrow qa all), printing summaries;
+            # reports in build/signoff.json and build/qa/
 make test   # every test (cargo test over the workspace); closes with "N passed, N failed"
 ```
 
