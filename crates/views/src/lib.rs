@@ -8,6 +8,7 @@
 //!   [`diff`] lists the differences between two of them.
 
 mod read;
+pub mod datasheet;
 pub mod verilog;
 mod write;
 
