@@ -26,6 +26,8 @@ pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
         };
         out.push((root.join("cells").join(stem).join(format!("{n}.v")), text));
     }
+    // Datasheets and the PFAL-vs-static table (olrow_views::datasheet).
+    out.extend(datasheets(root, &lib, &prefix, &sources)?);
     Ok(out)
 }
 
@@ -55,4 +57,107 @@ pub fn run(check: bool) -> Result<bool> {
         eprintln!("olrow views: committed views equal the regenerated ones");
     }
     Ok(stale.is_empty())
+}
+
+/// The kit's Liberty file for one of our corners (tt 25 C 1.8 V, ss 100 C 1.6 V), read where it lies.
+fn kit_liberty(corner: &str) -> Result<std::path::PathBuf> {
+    let k = crate::report::KIT;
+    let f = match corner {
+        "tt" => "tt_025C_1v80",
+        "ss" => "ss_100C_1v60",
+        c => anyhow::bail!("no kit Liberty for corner {c}"),
+    };
+    Ok(olrow_flow::pdk_dir().join(format!("libs.ref/{k}/lib/{k}__{f}.lib")))
+}
+
+/// cells/<stem>/<cell>.md for every cell and reports/pfal_vs_static.md.
+fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &std::collections::BTreeMap<String, olrow_gen::symbolic::Source>) -> Result<Vec<(PathBuf, String)>> {
+    use olrow_views::datasheet::{self as ds, Figures, Sheet};
+    let k = crate::report::KIT;
+    let kit_lef = olrow_views::read_lef(&olrow_flow::pdk_dir().join(format!("libs.ref/{k}/lef/{k}.lef")))?;
+    let (t, _) = olrow_tech::ours()?;
+    let data = olrow_char::load(root, &t.library.name)?;
+    let want: Vec<String> = sources.values().flat_map(|s| s.kit_nearest.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let mut kit_cells = std::collections::BTreeMap::new();
+    for c in &data {
+        let text = std::fs::read_to_string(kit_liberty(&c.corner)?)?;
+        kit_cells.insert(c.corner.clone(), ds::liberty_cells(&text, &want)?);
+    }
+    let mut sheets = vec![];
+    let mut out = vec![];
+    for c in &lib.cells {
+        let b = c.boundary.ok_or_else(|| anyhow::anyhow!("cell {} has no boundary", c.name))?;
+        let stem = c.name.strip_prefix(prefix).unwrap_or(&c.name).to_string();
+        let src = sources.get(&c.name);
+        let kind = src.map(|s| s.kind.clone()).unwrap_or_else(|| "physical".into());
+        let mut pins: Vec<(String, String)> = vec![];
+        if let Some(s) = src {
+            let outp = olrow_views::verilog::split_function(&s.function).map(|x| x.0).unwrap_or_default();
+            let names: Vec<String> = if s.pins.is_empty() { olrow_views::verilog::split_function(&s.function).map(|(o, r)| { let mut v = olrow_views::verilog::identifiers(&r); v.push(o); v }).unwrap_or_default() } else { s.pins.clone() };
+            for p in names {
+                let base = p.trim_end_matches("_H").trim_end_matches("_L");
+                let role = if base == outp { "output" } else { "input" };
+                let rail = if p.ends_with("_H") { " (true rail)" } else if p.ends_with("_L") { " (complement rail)" } else { "" };
+                pins.push((p.clone(), format!("{role}{rail}, li1")));
+            }
+            if s.kind == "pfal" {
+                pins.push(("VPC".into(), "power clock (trapezoidal supply of the outputs)".into()));
+            }
+        }
+        pins.push(("VPWR".into(), "power (n-well)".into()));
+        pins.push(("VGND".into(), "ground".into()));
+        let near = src.map(|s| s.kit_nearest.clone()).unwrap_or_default();
+        let areas: Option<Vec<f64>> = near.iter().map(|n| kit_lef.get(n).and_then(|m| m.size).map(|(x, y)| x as f64 * y as f64 / 1e6)).collect();
+        let kit_area = areas.filter(|a| !a.is_empty()).map(|a| a.iter().sum());
+        let mut figures = vec![];
+        for corner in &data {
+            let Some(d) = corner.cells.iter().find(|d| d.cell == c.name) else { continue };
+            if d.arcs.is_empty() {
+                continue;
+            }
+            // The stated point: the middle of the characterization grid.
+            let (i, j) = (d.index1_ns.len() / 2, d.index2_pf.len() / 2);
+            let (tr, load) = (d.index1_ns[i], d.index2_pf[j]);
+            let pfal = d.kind == "pfal";
+            let mut delays = vec![];
+            let mut energies = vec![];
+            for a in &d.arcs {
+                if pfal {
+                    delays.push((format!("VPC rise -> {} rise (evaluate)", a.output), a.cell_rise[i][j]));
+                    if let Some(e) = a.energy_fj.get(i).and_then(|r| r.get(j)) {
+                        energies.push((format!("per VPC cycle, vectors with {} asserted", a.output), *e));
+                    }
+                } else {
+                    delays.push((format!("{} -> {} (mean of rise and fall)", a.related, a.output), (a.cell_rise[i][j] + a.cell_fall[i][j]) / 2.0));
+                    if let Some(e) = a.energy_fj.get(i).and_then(|r| r.get(j)) {
+                        energies.push((format!("{} -> {} per output transition", a.related, a.output), *e));
+                    }
+                }
+            }
+            let kc = kit_cells.get(&corner.corner);
+            let kit = if near.is_empty() { None } else {
+                let mut sum = (0.0, 0.0);
+                let mut ok = true;
+                for n in &near {
+                    match kc.and_then(|m| m.get(n)) {
+                        Some(g) => { let (dl, e) = ds::kit_figures(g, tr, load, corner.vdd)?; sum.0 += dl; sum.1 += e; }
+                        None => ok = false,
+                    }
+                }
+                ok.then_some(sum)
+            };
+            figures.push(Figures { corner: format!("{} ({} C, {} V)", corner.corner, corner.temp, corner.vdd), tr_ns: tr, load_pf: load, delays, energies, kit });
+        }
+        let note = if kind == "pfal" {
+            "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid: VPC transition (20-80 %) and output load as tabulated; delay 50 % VPC to 50 % output; energy drawn from VPC per power-clock cycle, per vector class; ours = the worse delay and the mean energy of the two classes. Kit: its Liberty (tt_025C_1v80 / ss_100C_1v60) at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2; several kit cells are summed."
+        } else {
+            "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid (input transition 20-80 %, output load). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
+        };
+        let sheet = Sheet { cell: c.name.clone(), kind, function: src.map(|s| s.function.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
+        out.push((root.join("cells").join(&stem).join(format!("{}.md", c.name)), ds::datasheet(&sheet)?));
+        sheets.push(sheet);
+    }
+    let header = "PFAL: delay = VPC rising (50 %) to the evaluated output rail (50 %), the worse of Y_H and Y_L; energy = drawn from VPC per power-clock cycle, mean of the two vector classes (f = 1, f = 0); RC-extracted layout, `lib/olrow_pfal.char.json`, at the middle point of its grid (VPC transition 20-80 % and load as listed). Kit static equivalent (sky130_fd_sc_hd, from its Liberty at the same corner: tt_025C_1v80, ss_100C_1v60), at an input transition equal to the VPC transition and the same load: delay = worst input-to-output arc's mean of cell_rise and cell_fall; energy per operation = mean of the output arcs' internal_power (rise_power, fall_power) + 1/2 C_load V^2 (the load's share per output transition); several kit cells (AND-XOR) are summed. Ratio = PFAL / kit.";
+    out.push((root.join("reports").join("pfal_vs_static.md"), ds::pfal_vs_static(&sheets, header)?));
+    Ok(out)
 }
