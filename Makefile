@@ -38,7 +38,7 @@ qa: build
 
 test: setup
 	@mkdir -p build
-	cargo test --workspace --release -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
+	cargo test --workspace --release --no-fail-fast -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
 	awk '/^test result:/ { p += $$4; f += $$6 } END { printf "%d passed, %d failed\n", p, f }' build/test.log; exit $$rc
 
 drc-magic: olrow
