@@ -354,3 +354,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
   Test `crates/cli/tests/char.rs`. Measured: 109 s wall (3 min 40 s CPU) on 8 workers; the
   slowest single re-simulation (pandxor_1) 44 s, so about 2 min on 2 cores.
+- **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
+  `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
+  lie), checked by `olrow views --check`. Caution: the characterized PFAL energy (pbuf_1
+  2.7 fJ/cycle at tt) differs from the sign-off bench's (7.1 fJ/cycle, with a buffer load and
+  the four-phase input drive); until the two definitions are reconciled the energy ratios in
+  that report understate PFAL's energy.
+- **KLayout XOR** (`flow/klayout/xor.rb`, test `crates/views/tests/xor.rs`): diff, poly and met1
+  of every cell of ours against every sky130_fd_sc_hd cell, origins aligned, in one batch run;
+  no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
+  is found.
