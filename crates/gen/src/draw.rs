@@ -122,21 +122,6 @@ impl<'a> Drawer<'a> {
         self.cell.rect(Layer::poly, Rect::new(x - l / 2, a, x - l / 2 + l, b));
     }
 
-    /// A poly contact with its licon centred at (x, y), the poly pad reaching over to a
-    /// gate at `gate_x` (length `l`), the npc over it. Returns the li1 pad.
-    pub fn poly_contact(&mut self, x: i64, y: i64, gate_x: i64, l: i64) -> Rect {
-        let c = self.r.width("licon");
-        let licon = Rect::centered(x, y, c, c);
-        self.cell.rect(Layer::licon1, licon);
-        let mut pad = licon.grow_xy(self.r.enc("poly_licon_end"), self.r.enc("poly_licon"));
-        pad = pad.union(&Rect::new(gate_x - l / 2, pad.y0, gate_x - l / 2 + l, pad.y1));
-        self.cell.rect(Layer::poly, pad);
-        self.cell.rect(Layer::npc, licon.grow(self.r.enc("npc_licon")));
-        let li = licon.grow_xy(0, self.r.enc("li1_licon_end"));
-        self.li(li);
-        li
-    }
-
     /// A pin on li1: `r` drawn, with the pin shape and the port label.
     pub fn li_pin(&mut self, r: Rect, name: &str) {
         self.cell.pin(Layer::li1, r, name);
@@ -148,10 +133,5 @@ impl<'a> Drawer<'a> {
             Row::N => self.li(Rect::new(pad.x0, self.t.rails.VGND, pad.x1, pad.y1)),
             Row::P => self.li(Rect::new(pad.x0, pad.y0, pad.x1, self.t.rails.VPWR)),
         }
-    }
-
-    /// The y centres of met1 tracks in [lo, hi].
-    pub fn met1_tracks(&self, lo: i64, hi: i64) -> Vec<i64> {
-        olrow_tech::Template::tracks_in(self.t.tracks.met1_y, lo, hi)
     }
 }

@@ -63,7 +63,6 @@ pub struct Wells {
 pub struct Bands {
     pub ndiff: Span,
     pub pdiff: Span,
-    pub gate_contact_y: [i64; 2],
     pub contact_levels_low: [i64; 2],
     pub contact_levels_high: [i64; 2],
 }
