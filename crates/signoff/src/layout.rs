@@ -69,7 +69,7 @@ pub fn cases(dir: &Path, kinds: &[&str]) -> Result<Vec<(String, Case)>> {
     for p in paths {
         let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
         let kind: Kind = toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", p.display()))?;
-        if kinds.contains(&kind.caught_by.as_str()) {
+        if kind.caught_by.split('+').all(|k| kinds.contains(&k)) {
             out.push((p.file_stem().unwrap().to_string_lossy().into_owned(), Case::load(&p)?));
         }
     }

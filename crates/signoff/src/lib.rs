@@ -5,6 +5,7 @@
 
 pub mod jobs;
 pub mod layout;
+pub mod model;
 pub mod pfal;
 pub mod sims;
 
@@ -80,14 +81,14 @@ pub fn run(build: &Path) -> Result<Vec<Outcome>> {
     let root = olrow_tech::root();
     let w = layout::write_all(&t, &r, build)?;
     let work = build.join("signoff");
-    let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
+    let mut jobs: Vec<jobs::Job<Vec<Outcome>>> = vec![];
     let mut tops: Vec<String> = w.cells.iter().map(|c| format!("tb_{c}")).collect();
     tops.push(layout::ARRAY.to_string());
     for top in &tops {
         let (g, wk, tp) = (w.placements.clone(), work.join("drc_magic"), top.clone());
-        jobs.push((format!("magic drc {top}"), Box::new(move || Outcome::from_result("drc_magic", &tp, magic_drc(&g, &tp, &wk)))));
+        jobs.push((format!("magic drc {top}"), Box::new(move || vec![Outcome::from_result("drc_magic", &tp, magic_drc(&g, &tp, &wk))])));
         let (g, wk, tp) = (w.placements.clone(), work.join("drc_klayout"), top.clone());
-        jobs.push((format!("klayout drc {top}"), Box::new(move || Outcome::from_result("drc_klayout", &tp, klayout_drc(&g, &tp, &wk)))));
+        jobs.push((format!("klayout drc {top}"), Box::new(move || vec![Outcome::from_result("drc_klayout", &tp, klayout_drc(&g, &tp, &wk))])));
     }
     for cell in &w.cells {
         let cdl = cdl_path(&root, &t, cell);
@@ -95,14 +96,34 @@ pub fn run(build: &Path) -> Result<Vec<Outcome>> {
             continue;
         }
         let (g, wk, c) = (w.placements.clone(), work.join("lvs"), cell.clone());
-        jobs.push((format!("lvs {cell}"), Box::new(move || Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &cdl, &c, &wk)))));
+        jobs.push((format!("lvs {cell}"), Box::new(move || vec![Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &cdl, &c, &wk))])));
     }
     jobs.extend(sims::jobs(&t, &w, &work.join("sim")));
-    Ok(jobs::run_all("signoff", jobs).into_iter().map(|(_, o)| o).collect())
+    Ok(jobs::run_all("signoff", jobs).into_iter().flat_map(|(_, o)| o).collect())
 }
 
-/// Damaged copies of tests/cases/ whose `caught_by` is drc, lvs or sim: each must fail
-/// its check.
+/// Does check `kind` catch the damaged placement `top` of `cell`? (caught, detail)
+fn catches(kind: &str, gds: &Path, top: &str, cdl: &Path, cell: &str, wk: &Path) -> Result<(bool, String)> {
+    match kind {
+        "drc" => {
+            let m = magic_drc(gds, top, wk)?;
+            let k = klayout_drc(gds, top, wk)?;
+            Ok((!m.pass && !k.pass, format!("magic: {}; klayout: {}", m.detail, k.detail)))
+        }
+        "lvs" => lvs(gds, top, cdl, cell, wk).map(|o| (!o.pass, format!("lvs: {}", o.detail))),
+        // Caught only by the comparison with the Verilog model (the levels check is reported).
+        "sim" => {
+            let v = sims::pfal_damaged(gds, cell, wk)?;
+            let m = v.iter().find(|o| o.check == "sim_model").ok_or_else(|| anyhow::anyhow!("no sim_model outcome"))?;
+            let d = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join("; ");
+            Ok((!m.pass, d))
+        }
+        other => Err(anyhow::anyhow!("unknown caught_by `{other}`")),
+    }
+}
+
+/// Damaged copies of tests/cases/ whose `caught_by` is drc, lvs or sim, or several joined by
+/// `+` (each must catch it): each must fail its check(s).
 pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let (t, r) = olrow_tech::ours()?;
     let root = olrow_tech::root();
@@ -116,18 +137,12 @@ pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
         jobs.push((
             format!("damaged {name}"),
             Box::new(move || {
-                let r = match case.caught_by.as_str() {
-                    "drc" => magic_drc(&gds, &top, &wk).and_then(|m| {
-                        let k = klayout_drc(&gds, &top, &wk)?;
-                        let caught = !m.pass && !k.pass;
-                        Ok(Outcome::new("damaged", &name, caught, format!("magic: {}; klayout: {}", m.detail, k.detail)))
-                    }),
-                    "lvs" => lvs(&gds, &top, &cdl, &case.cell, &wk)
-                        .map(|o| Outcome::new("damaged", &name, !o.pass, format!("lvs: {}", o.detail))),
-                    "sim" => sims::pfal_damaged(&gds, &case.cell, &wk)
-                        .map(|o| Outcome::new("damaged", &name, !o.pass, format!("sim: {}", o.detail))),
-                    other => Err(anyhow::anyhow!("test case {name}: unknown caught_by `{other}`")),
-                };
+                let r = case.caught_by.split('+').try_fold((true, vec![]), |(all, mut ds), k| {
+                    let (c, d) = catches(k, &gds, &top, &cdl, &case.cell, &wk).with_context(|| format!("test case {name}"))?;
+                    ds.push(format!("[{k}: {}] {d}", if c { "caught" } else { "NOT caught" }));
+                    Ok::<_, anyhow::Error>((all && c, ds))
+                });
+                let r = r.map(|(caught, ds)| Outcome::new("damaged", &name, caught, ds.join(" ")));
                 Outcome::from_result("damaged", &name, r)
             }),
         ));

@@ -187,6 +187,54 @@ pub fn render_deck(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64
     crate::sims::render(&text, &vars)
 }
 
+/// The digital twin of `render_deck`'s sources for the Verilog model, at the 50 % crossings:
+/// an asserted input rail of cycle n rises at nT + T/8 and falls at nT + 5T/8 (the phase-0
+/// trapezoid), VPC rises at nT + 3T/8 and falls at nT + 7T/8 (phase 1); the outputs are
+/// sampled at `sample_ns(n)`.
+pub fn stimulus(cell: &Cell) -> crate::model::Stimulus {
+    let q = PERIOD_NS / 4.0;
+    let vecs = cell.vectors();
+    let mut s = crate::model::Stimulus::default();
+    for inp in cell.inputs {
+        s.inputs.extend([format!("{inp}_H"), format!("{inp}_L")]);
+    }
+    s.inputs.push("VPC".into());
+    s.outputs = vec![format!("{}_H", cell.output), format!("{}_L", cell.output)];
+    for n in 0..cycles(cell) {
+        let t0 = n as f64 * PERIOD_NS;
+        let v = &vecs[n % vecs.len()];
+        for (i, inp) in cell.inputs.iter().enumerate() {
+            let rail = format!("{inp}_{}", if v[i] { "H" } else { "L" });
+            s.events.push((t0 + 0.5 * q, rail.clone(), true));
+            s.events.push((t0 + 2.5 * q, rail, false));
+        }
+        s.events.push((t0 + 1.5 * q, "VPC".into(), true));
+        s.events.push((t0 + 3.5 * q, "VPC".into(), false));
+        s.samples.push(sample_ns(n));
+    }
+    s
+}
+
+/// The ngspice outputs of a corner run, digitized against the VPC peak (Y_H, Y_L per cycle).
+pub fn spice_levels(cell: &Cell, run: &CornerRun) -> Result<crate::model::Levels> {
+    let g = |k: &str| run.meas.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
+    (0..cycles(cell))
+        .map(|n| Ok(vec![crate::model::digitize(g(&format!("vh_{n}"))?, run.vpc_peak), crate::model::digitize(g(&format!("vl_{n}"))?, run.vpc_peak)]))
+        .collect()
+}
+
+/// Runs the committed Verilog model of `name` on the bench's vectors (in `dir`) and compares
+/// it with a corner run: (pass, detail).
+pub fn model_check(cell: &Cell, name: &str, run: &CornerRun, dir: &Path) -> Result<(bool, String)> {
+    let s = stimulus(cell);
+    let model = crate::model::model_path(&olrow_tech::root(), name);
+    let m = crate::model::simulate(&model, name, &s, dir)?;
+    let c = crate::model::compare(&spice_levels(cell, run)?, &m)?;
+    let vecs = cell.vectors();
+    let labels: Vec<String> = (0..cycles(cell)).map(|n| format!("cycle {n} {}", cell.show(&vecs[n % vecs.len()]))).collect();
+    Ok((c.pass(), format!("{}: {}", run.corner, c.detail(&s.outputs, &labels))))
+}
+
 /// One vector that failed.
 #[derive(Clone, Debug)]
 pub struct VectorFail {

@@ -115,12 +115,53 @@ fn judge(t: Test, vdd: f64, m: &BTreeMap<String, f64>) -> Result<(bool, String)>
     })
 }
 
-/// Extracts the placement with R and C, then simulates it at every corner.
-fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<Vec<Outcome>> {
+/// The digital twin of bench/static_tran.sp for the Verilog model: the input's 50 % crossings
+/// (ns, level) of `PULSE(0 VDD 1n 100p 100p 4.9n 10n)` and the sampled measurements (name, ns).
+const STATIC_EDGES: [(f64, bool); 4] = [(1.05, true), (6.05, false), (11.05, true), (16.05, false)];
+const STATIC_SAMPLES: [(&str, f64); 4] = [("v_in_high", 5.5), ("v_in_low", 10.5), ("v_in_high2", 15.5), ("v_in_low2", 20.5)];
+/// bench/tie_dc.sp: the output unloaded and under the DC load.
+const TIE_SAMPLES: [(&str, f64); 2] = [("v_unloaded", 9.0), ("v_out", 20.0)];
+
+/// The model stimulus of a cell with logic and the measurement behind each sample.
+fn model_stimulus(t: Test) -> Option<(crate::model::Stimulus, Vec<&'static str>)> {
+    let mut s = crate::model::Stimulus::default();
+    let samples: &[(&str, f64)] = match t {
+        Test::Logic { input, output, .. } => {
+            s.inputs.push(input.into());
+            s.outputs.push(output.into());
+            s.events = STATIC_EDGES.iter().map(|&(t, v)| (t, input.to_string(), v)).collect();
+            &STATIC_SAMPLES
+        }
+        Test::Tie { output, .. } => {
+            s.outputs.push(output.into());
+            &TIE_SAMPLES
+        }
+        _ => return None,
+    };
+    s.samples = samples.iter().map(|x| x.1).collect();
+    Some((s, samples.iter().map(|x| x.0).collect()))
+}
+
+/// Runs the committed Verilog model of `cell` on the bench's input events and compares it
+/// with one corner's measurements (digitized against the supply): None for cells without logic.
+fn static_model_check(t: Test, cell: &str, vdd: f64, m: &BTreeMap<String, f64>, dir: &Path) -> Option<Result<(bool, String)>> {
+    let (s, keys) = model_stimulus(t)?;
+    Some((|| {
+        let spice = keys.iter().map(|k| m.get(*k).map(|v| vec![crate::model::digitize(*v, vdd)]).ok_or_else(|| anyhow!("no measurement {k}"))).collect::<Result<Vec<_>>>()?;
+        let model = crate::model::simulate(&crate::model::model_path(&olrow_tech::root(), cell), cell, &s, dir)?;
+        let c = crate::model::compare(&spice, &model)?;
+        let labels: Vec<String> = keys.iter().map(|k| k.to_string()).collect();
+        Ok((c.pass(), c.detail(&s.outputs, &labels)))
+    })())
+}
+
+/// Extracts the placement with R and C, then simulates it at every corner; returns the
+/// corner outcomes and, for cells with logic, the comparisons with the Verilog model.
+fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<(Vec<Outcome>, Vec<Result<(bool, String)>>)> {
     let top = format!("tb_{cell}");
     let net = olrow_flow::extract(placements, &top, work, ExtractMode::Rc, false)?;
     let dut = olrow_flow::instance_by_pins("Xdut", &net, &top, &pins(t))?;
-    let mut out = vec![];
+    let (mut out, mut models) = (vec![], vec![]);
     for (corner, temp, vdd) in CORNERS {
         let vars: BTreeMap<&str, String> = [
             ("CELL", cell.to_string()),
@@ -144,36 +185,54 @@ fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<Vec<O
         std::fs::write(&path, deck)?;
         let m = olrow_flow::ngspice(&path, &dir)?;
         let (pass, detail) = judge(t, vdd, &m).with_context(|| format!("{}", path.display()))?;
+        if let Some(r) = static_model_check(t, cell, vdd, &m, &dir.join("model")) {
+            models.push(r.map(|(p, d)| (p, format!("{corner}: {d}"))));
+        }
         let mut o = Outcome::new(&format!("sim_{corner}"), cell, pass, detail);
         o.values = m.into_iter().collect();
         out.push(o);
     }
-    Ok(out)
+    Ok((out, models))
 }
 
-/// The PFAL truth-table bench on the RC-extracted placement of `cell`, both corners.
-fn pfal_on_layout(placements: &Path, cell: &'static crate::pfal::Cell, name: &str, work: &Path) -> Outcome {
+/// The PFAL truth-table bench on the RC-extracted placement of `cell`, both corners, and the
+/// same runs against the Verilog model: outcomes `pfal_truth` and `sim_model`.
+fn pfal_on_layout(placements: &Path, cell: &'static crate::pfal::Cell, name: &str, work: &Path) -> Vec<Outcome> {
     let top = format!("tb_{name}");
-    let runs = match olrow_flow::extract(placements, &top, work, ExtractMode::Rc, false) {
+    let runs: Vec<Result<crate::pfal::CornerRun>> = match olrow_flow::extract(placements, &top, work, ExtractMode::Rc, false) {
         Ok(net) => CORNERS
             .iter()
             .map(|&c| crate::pfal::run_corner(cell, &net, &top, c, name, work))
             .collect(),
         Err(e) => vec![Err(e)],
     };
-    crate::pfal::outcome(cell, name, &runs)
+    let model = runs.iter().map(|r| match r {
+        Ok(c) => crate::pfal::model_check(cell, name, c, &work.join(format!("{name}_{}_model", c.corner))),
+        Err(e) => Err(anyhow!("no ngspice run to compare: {e:#}")),
+    });
+    let model = model_outcome(name, model.collect());
+    vec![crate::pfal::outcome(cell, name, &runs), model]
 }
 
-/// The PFAL bench on a damaged copy of `name` (written between taps into `placements`).
-pub fn pfal_damaged(placements: &Path, name: &str, work: &Path) -> Result<Outcome> {
+/// One `sim_model` outcome from the per-corner comparisons: passes when every corner compared
+/// equal.
+fn model_outcome(name: &str, corners: Vec<Result<(bool, String)>>) -> Outcome {
+    let pass = !corners.is_empty() && corners.iter().all(|c| matches!(c, Ok((true, _))));
+    let parts: Vec<String> = corners.into_iter().map(|c| c.map(|x| x.1).unwrap_or_else(|e| format!("{e:#}"))).collect();
+    Outcome::new("sim_model", name, pass, parts.join(" | "))
+}
+
+/// The PFAL bench on a damaged copy of `name` (written between taps into `placements`):
+/// the `pfal_truth` and `sim_model` outcomes.
+pub fn pfal_damaged(placements: &Path, name: &str, work: &Path) -> Result<Vec<Outcome>> {
     let stem = name.rsplit("__").next().unwrap_or(name);
     let cell = crate::pfal::find(stem).ok_or_else(|| anyhow!("{name} is not a PFAL cell with a bench"))?;
     Ok(pfal_on_layout(placements, cell, name, work))
 }
 
 /// One job per simulated cell (extraction, then both corners).
-pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Outcome>> {
-    let mut out: Vec<Job<Outcome>> = vec![];
+pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Vec<Outcome>>> {
+    let mut out: Vec<Job<Vec<Outcome>>> = vec![];
     for cell in crate::pfal::CELLS {
         let name = olrow_gen::cell_name(t, cell.stem);
         if w.cells.contains(&name) {
@@ -191,21 +250,44 @@ pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Outcome>>
         out.push((
             format!("sim {cell}"),
             Box::new(move || {
-                // Corner outcomes are joined into one so a job yields one outcome.
+                // Corner outcomes are joined into one per check.
                 match simulate(&g, &cell, test, &wk) {
-                    Ok(v) => {
+                    Ok((v, models)) => {
                         let pass = v.iter().all(|o| o.pass);
                         let detail = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join(" | ");
                         let mut o = Outcome::new("sim", &cell, pass, detail);
                         for c in v {
                             o.values.extend(c.values.into_iter().map(|(k, x)| (format!("{}.{k}", c.check), x)));
                         }
-                        o
+                        let model = (!models.is_empty()).then(|| model_outcome(&cell, models));
+                        std::iter::once(o).chain(model).collect()
                     }
-                    Err(e) => Outcome::new("sim", &cell, false, format!("{e:#}")),
+                    Err(e) => vec![Outcome::new("sim", &cell, false, format!("{e:#}"))],
                 }
             }),
         ));
     }
     out
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    /// The model stimulus mirrors the bench text: a changed deck must change the twin too.
+    #[test]
+    fn model_twins_match_the_benches() {
+        let st = template("static_tran.sp").unwrap();
+        assert!(st.contains("Vin IN 0 PULSE(0 {{VDD}} 1n 100p 100p 4.9n 10n)"), "static_tran.sp input changed");
+        for (k, t) in STATIC_SAMPLES {
+            assert!(st.contains(&format!(".meas tran {k} FIND v(OUT) AT={t}n")), "{k} at {t} ns");
+        }
+        let tie = template("tie_dc.sp").unwrap();
+        for (k, t) in TIE_SAMPLES {
+            assert!(tie.contains(&format!(".meas tran {k} FIND v(OUT) AT={t}n")), "{k} at {t} ns");
+        }
+        let (s, keys) = model_stimulus(Test::Logic { input: "A", output: "Y", inverting: true }).unwrap();
+        assert_eq!((s.events.len(), s.samples.len(), keys.len()), (4, 4, 4));
+        assert!(model_stimulus(Test::Leak { max_na: 1.0 }).is_none());
+    }
 }

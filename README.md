@@ -150,10 +150,19 @@ and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn fro
   every half period, 5 fF load); tie cells after a power-up ramp (within 1 % of their rail
   unloaded, within 5 % under a 10 uA load); the decap's capacitance (from the charge of a
   50 mV supply step; must exceed 1 fF, reported); tap and fill (supply current under 1 nA).
+- The same ngspice runs against the Verilog models (check `sim_model`, `crates/signoff/src/model.rs`):
+  for every cell with logic (PFAL cells, inv, buf, ties) a testbench instantiates the committed
+  `cells/<stem>/<cell>.v` and applies the bench's input events at their 50 % crossings (PFAL:
+  each cycle's asserted input rails, then VPC rising, outputs printed at the bench's sample time
+  in the DUT's hold); iverilog `-gspecify` + vvp run it, and its printed outputs must equal the
+  ngspice outputs digitized (>= 90 % of the VPC peak / supply reads 1, <= 10 % reads 0, else x)
+  sample by sample, at tt and at ss.
 - Damaged copies in `tests/cases/*.toml` (a cell, the check that must catch it, and the edits):
   a li1 spacing cut below li.3 (both DRC tools must flag it), the only contact of the
-  inverter's gate removed (LVS must fail), and the AND-XOR's C and A pins exchanged (the
-  extracted PFAL bench must find a wrong output). `tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl`
+  inverter's gate removed (LVS must fail), the AND-XOR's C and A pins exchanged (the extracted
+  simulation must disagree with the Verilog model at tt and ss), and an inner tree node of the
+  AND-XOR cut (li1 bar of node nbn deleted; `caught_by = "lvs+sim"`: LVS and the model
+  comparison must both fail). `tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl`
   is the same swap in a schematic, caught by the schematic-level PFAL test.
 
 `build/signoff.json` is a list of `{check, target, pass, detail, values}`.
