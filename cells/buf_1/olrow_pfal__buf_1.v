@@ -5,13 +5,13 @@
 module olrow_pfal__buf_1 (
   A, X
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPC
 `endif
 );
   input A;
   output X;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPC;
 `endif
   assign X = A;
   specify

@@ -4,11 +4,11 @@
 `celldefine
 module olrow_pfal__decap_4 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND
+  VPWR, VGND, VPC
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPC;
 `endif
 endmodule
 `endcelldefine

@@ -5,13 +5,13 @@
 module olrow_pfal__inv_1 (
   A, Y
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPC
 `endif
 );
   input A;
   output Y;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPC;
 `endif
   assign Y = ~A;
   specify

@@ -5,12 +5,12 @@
 module olrow_pfal__tiehi_1 (
   HI
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPC
 `endif
 );
   output HI;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPC;
 `endif
   assign HI = 1'b1;
 endmodule

@@ -5,12 +5,12 @@
 module olrow_pfal__tielo_1 (
   LO
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPC
 `endif
 );
   output LO;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPC;
 `endif
   assign LO = 1'b0;
 endmodule

@@ -4,6 +4,7 @@ use anyhow::Result;
 use std::path::PathBuf;
 
 mod bench;
+mod block;
 mod build;
 mod char;
 mod qa;
@@ -25,6 +26,9 @@ commands:
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure
+  block      build, then place and route the PFAL adder block with OpenROAD and check it (VPC
+             phases, merged-GDS DRC and LVS, OpenSTA, gate-level and extracted simulation);
+             DIR/block/, reports/block.md
   qa CHECK|all  the QA kit (yield abut grid well lefgds vpc access) on a library; `olrow qa` for options";
 
 fn main() {
@@ -46,6 +50,7 @@ fn run_with_out(args: &[String]) -> Result<bool> {
     match args.first().map(String::as_str) {
         Some("build") => build::run(&out).map(|_| true),
         Some("signoff") => signoff(&out),
+        Some("block") => block::run(&out),
         _ => usage(),
     }
 }

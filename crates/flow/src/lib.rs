@@ -117,7 +117,8 @@ fn absolute(p: &Path) -> PathBuf {
     }
 }
 
-fn make_dir(p: &Path) -> Result<PathBuf> {
+/// Creates a folder and its parents; returns its absolute path.
+pub fn make_dir(p: &Path) -> Result<PathBuf> {
     fs::create_dir_all(p).with_context(|| format!("cannot create work folder {}", p.display()))?;
     Ok(absolute(p))
 }
@@ -136,7 +137,7 @@ fn stem(s: &str) -> String {
 }
 
 /// Write `data` to `path` through `path.tmp` and a rename.
-fn write_atomic(path: &Path, data: &[u8]) -> Result<()> {
+pub fn write_atomic(path: &Path, data: &[u8]) -> Result<()> {
     let tmp = tmp_name(path);
     fs::write(&tmp, data).with_context(|| format!("cannot write {}", tmp.display()))?;
     fs::rename(&tmp, path)
@@ -199,6 +200,19 @@ fn run(mut cmd: Command, cwd: &Path, log: &Path, what: &str) -> Result<Run> {
     })
 }
 
+/// Runs `cmd` in `cwd`, logging its output to `log`; fails naming `what`, the exit status and
+/// the log's tail. Returns the output text.
+pub fn run_checked(cmd: Command, cwd: &Path, log: &Path, what: &str) -> Result<String> {
+    let r = run(cmd, cwd, log, what)?;
+    check(&r, what, log)?;
+    Ok(r.text)
+}
+
+/// The kit's technology LEF (sky130_fd_sc_hd, nominal), which OpenROAD and Magic's DEF reader use.
+pub fn tech_lef() -> PathBuf {
+    pdk_dir().join("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+}
+
 fn check(r: &Run, what: &str, log: &Path) -> Result<()> {
     if !r.ok {
         bail!(
@@ -211,7 +225,8 @@ fn check(r: &Run, what: &str, log: &Path) -> Result<()> {
     Ok(())
 }
 
-fn magic_cmd(script: &Path) -> Command {
+/// A Magic batch command (kit rc file) running `script`.
+pub fn magic_cmd(script: &Path) -> Command {
     let mut c = Command::new("magic");
     c.arg("-dnull")
         .arg("-noconsole")

@@ -1,0 +1,381 @@
+//! `olrow block`: the whole run, stage by stage, into `<out>/block/`:
+//! netlist -> OpenROAD (flow/openroad/block.tcl) -> merged GDS (flow/magic/def2gds.tcl) ->
+//! VPC phase check -> Magic and KLayout DRC -> extraction and netgen LVS against the routed
+//! netlist with the cells' CDL -> OpenSTA at tt and ss -> gate-level simulation (iverilog) ->
+//! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
+
+use crate::netlist::{adder4, Design, Power, LIB, PHASES};
+use crate::{def, phase, routed, sim};
+use anyhow::{anyhow, bail, Context, Result};
+use olrow_flow as fl;
+use serde::Serialize;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+/// Rows of the block: two per phase.
+pub const ROWS: usize = 2 * PHASES;
+/// Target placement density of the core (cell area / core area).
+pub const DENSITY: f64 = 0.5;
+/// met4 strap pitch of the PDN (um): six nets side by side (VPWR, VGND, VPC0..3).
+pub const STRAP_PITCH: f64 = 20.24;
+/// Loads on the primary outputs for STA (pF), as in the extracted simulation.
+pub const STA_LOAD_PF: f64 = 0.005;
+pub const CORNERS: [(&str, f64, f64, &str); 2] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60")];
+/// Every input pair for the gate-level simulation; a few carry chains for ngspice.
+pub const SPICE_VECTORS: [(u32, u32); 4] = [(15, 1), (5, 10), (9, 7), (6, 3)];
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Stage {
+    pub name: String,
+    pub seconds: f64,
+    pub pass: bool,
+    pub detail: String,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Sta {
+    pub corner: String,
+    pub setup_slack_ns: f64,
+    pub hold_slack_ns: f64,
+    pub worst_path: String,
+}
+
+#[derive(Clone, Debug, Default, Serialize)]
+pub struct BlockReport {
+    pub design: String,
+    pub instances: usize,
+    pub cells_used: Vec<String>,
+    pub die_um: [f64; 2],
+    pub core_area_um2: f64,
+    pub utilisation: f64,
+    pub wire_length_um: f64,
+    pub signal_nets: usize,
+    pub router_drc: usize,
+    pub magic_drc: usize,
+    pub klayout_drc: usize,
+    pub lvs: String,
+    pub phase: Option<phase::PhaseReport>,
+    pub sta: Vec<Sta>,
+    pub gate_vectors: usize,
+    pub spice_vectors: usize,
+    pub stages: Vec<Stage>,
+    pub pass: bool,
+}
+
+pub struct Ctx {
+    pub root: PathBuf,
+    pub lib_gds: PathBuf,
+    pub dir: PathBuf,
+    pub design: Design,
+}
+
+impl Ctx {
+    pub fn new(lib_gds: &Path, out: &Path) -> Result<Ctx> {
+        let dir = fl::make_dir(&out.join("block"))?;
+        Ok(Ctx { root: olrow_tech::root(), lib_gds: lib_gds.to_path_buf(), dir, design: adder4() })
+    }
+    fn top(&self) -> &str {
+        &self.design.name
+    }
+    pub fn file(&self, ext: &str) -> PathBuf {
+        self.dir.join(format!("{}.{ext}", self.top()))
+    }
+    fn lef(&self) -> PathBuf {
+        self.root.join("lef").join(format!("{LIB}.lef"))
+    }
+    fn liberty(&self, corner: &str) -> PathBuf {
+        self.root.join("lib").join(format!("{LIB}__{corner}.lib"))
+    }
+}
+
+fn stage<T>(rep: &mut BlockReport, name: &str, f: impl FnOnce() -> Result<(bool, String, T)>) -> Result<T> {
+    eprintln!("olrow block: {name} ...");
+    let t0 = Instant::now();
+    let (pass, detail, v) = f().with_context(|| format!("block stage `{name}`"))?;
+    let seconds = t0.elapsed().as_secs_f64();
+    eprintln!("olrow block: {name}: {} ({seconds:.1} s) {detail}", if pass { "pass" } else { "FAIL" });
+    rep.stages.push(Stage { name: name.into(), seconds, pass, detail });
+    Ok(v)
+}
+
+/// Core width (um, whole sites) for the widest phase at DENSITY over its two rows, plus taps.
+fn core_width(c: &Ctx) -> Result<f64> {
+    let lef = olrow_views::read_lef(c.lef())?;
+    let mut per = [0.0f64; PHASES];
+    for i in &c.design.insts {
+        let m = lef.get(&i.cell).ok_or_else(|| anyhow!("cell {} not in {}", i.cell, c.lef().display()))?;
+        per[i.phase] += m.size_um().map(|s| s.0).unwrap_or(0.0);
+    }
+    let widest = per.iter().cloned().fold(0.0, f64::max);
+    let rows = (ROWS / PHASES) as f64;
+    let w = widest / rows / DENSITY;
+    let taps = (w / 27.6).ceil() + 2.0;
+    Ok(((w + taps * 0.92) / 0.46).ceil() * 0.46)
+}
+
+/// Place and route; returns the parsed DEF.
+pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
+    fl::write_atomic(&c.file("v"), c.design.verilog(Power::None).as_bytes())?;
+    fl::write_atomic(&c.file("clk.v"), c.design.verilog(Power::Clocks).as_bytes())?;
+    let pnr = fl::make_dir(&c.dir.join("pnr"))?;
+    for f in ["def", "v", "odb"] {
+        let _ = std::fs::remove_file(pnr.join(format!("{}.{f}", c.top())));
+    }
+    let (t, _) = olrow_tech::ours()?;
+    let w = core_width(c)?;
+    let script = fl::script("openroad/block.tcl")?;
+    let mut cmd = Command::new("openroad");
+    cmd.args(["-exit", "-no_init"]).arg(&script);
+    let env: Vec<(&str, String)> = vec![
+        ("TECH_LEF", fl::tech_lef().display().to_string()),
+        ("CELL_LEF", c.lef().display().to_string()),
+        ("LIB", c.liberty("tt_025C_1v80").display().to_string()),
+        ("NETLIST", c.file("v").display().to_string()),
+        ("TOP", c.top().into()),
+        ("OUT", pnr.display().to_string()),
+        ("ROWS", ROWS.to_string()),
+        ("CORE_W", format!("{w:.2}")),
+        ("ROW_H", format!("{}", t.site.height as f64 / 1000.0)),
+        // pdngen offsets horizontal stripes from the core's lower edge: row 0's mid-height.
+        ("VPC_Y", format!("{}", t.site.height as f64 / 2000.0)),
+        ("TAP_CELL", format!("{LIB}__tap_2")),
+        ("TAP_DIST", format!("{}", t.tap.max_spacing as f64 / 2000.0)),
+        ("FILL_CELLS", format!("{LIB}__fill_2 {LIB}__fill_1")),
+        ("STRAP_PITCH", STRAP_PITCH.to_string()),
+        ("DENSITY", DENSITY.to_string()),
+    ];
+    for (k, v) in &env {
+        cmd.env(k, v);
+    }
+    let log = pnr.join("openroad.log");
+    fl::run_checked(cmd, &pnr, &log, &format!("OpenROAD ({})", script.display()))?;
+    let defp = pnr.join(format!("{}.def", c.top()));
+    let d = def::parse(&std::fs::read_to_string(&defp).with_context(|| format!("OpenROAD wrote no {} (log {})", defp.display(), log.display()))?)
+        .with_context(|| format!("reading {}", defp.display()))?;
+    Ok(d)
+}
+
+/// Count of violations in the detailed router's report (empty when clean).
+fn drt_violations(p: &Path) -> Result<usize> {
+    let t = std::fs::read_to_string(p).with_context(|| format!("no router DRC report {}", p.display()))?;
+    Ok(t.lines().filter(|l| l.trim_start().starts_with("violation type")).count())
+}
+
+/// The merged GDS of the routed DEF and our cells.
+pub fn merge_gds(c: &Ctx, defp: &Path, out: &Path) -> Result<()> {
+    let script = fl::script("magic/def2gds.tcl")?;
+    let mut cmd = fl::magic_cmd(&script);
+    cmd.env("OLROW_LIB_GDS", &c.lib_gds)
+        .env("OLROW_TECH_LEF", fl::tech_lef())
+        .env("OLROW_DEF", defp)
+        .env("OLROW_TOP", c.top())
+        .env("OLROW_OUT", out);
+    let work = fl::make_dir(&c.dir.join("merge"))?;
+    fl::run_checked(cmd, &work, &work.join("def2gds.log"), &format!("Magic DEF to GDS of {}", defp.display()))?;
+    if !out.is_file() {
+        bail!("Magic wrote no {}", out.display());
+    }
+    Ok(())
+}
+
+pub fn phase_check(c: &Ctx, defp: &Path) -> Result<phase::PhaseReport> {
+    let d = def::parse(&std::fs::read_to_string(defp).with_context(|| format!("reading {}", defp.display()))?)?;
+    phase::check(&d, &olrow_views::read_lef(c.lef())?, PHASES)
+}
+
+fn sta(c: &Ctx, corner: &str) -> Result<Sta> {
+    let mut cmd = Command::new("sta");
+    cmd.arg("-exit").arg(fl::script("openroad/sta.tcl")?);
+    cmd.env("LIB", c.liberty(corner))
+        .env("NETLIST", c.file("clk.v"))
+        .env("TOP", c.top())
+        .env("PERIOD", sim::PERIOD_NS.to_string())
+        .env("LOAD", STA_LOAD_PF.to_string());
+    let work = fl::make_dir(&c.dir.join("sta"))?;
+    let log = work.join(format!("sta_{corner}.log"));
+    let text = fl::run_checked(cmd, &work, &log, &format!("OpenSTA at {corner}"))?;
+    let val = |key: &str| -> Result<f64> {
+        let l = text.lines().find(|l| l.contains(key)).ok_or_else(|| anyhow!("OpenSTA at {corner}: no `{key}` (log {})", log.display()))?;
+        l.split_whitespace().last().unwrap_or("").parse().with_context(|| format!("OpenSTA: `{l}`"))
+    };
+    let start = text.lines().find(|l| l.starts_with("Startpoint:")).unwrap_or("").trim_start_matches("Startpoint: ").to_string();
+    let end = text.lines().find(|l| l.starts_with("Endpoint:")).unwrap_or("").trim_start_matches("Endpoint: ").to_string();
+    Ok(Sta { corner: corner.into(), setup_slack_ns: val("worst_setup_slack")?, hold_slack_ns: val("worst_hold_slack")?, worst_path: format!("{start} -> {end}") })
+}
+
+/// Gate-level simulation of the routed netlist with the cells' models (all 256 input pairs).
+fn gate_sim(c: &Ctx, routed_v: &Path) -> Result<Vec<String>> {
+    let r = routed::parse(&std::fs::read_to_string(routed_v)?)?;
+    let vectors: Vec<(u32, u32)> = (0..256).map(|x| (x & 15, x >> 4)).collect();
+    let work = fl::make_dir(&c.dir.join("gate"))?;
+    let tb = work.join("tb.v");
+    fl::write_atomic(&tb, sim::testbench(c.top(), &r.ports, &vectors).as_bytes())?;
+    let mut models: Vec<PathBuf> = vec![];
+    for cell in r.insts.iter().map(|i| i.cell.clone()).collect::<std::collections::BTreeSet<_>>() {
+        let stem = cell.trim_start_matches(&format!("{LIB}__")).to_string();
+        models.push(c.root.join("cells").join(stem).join(format!("{cell}.v")));
+    }
+    let mut cmd = Command::new("iverilog");
+    cmd.args(["-g2012", "-DUSE_POWER_PINS", "-o"]).arg(work.join("tb.vvp")).arg(&tb).arg(routed_v).args(&models);
+    fl::run_checked(cmd, &work, &work.join("iverilog.log"), "iverilog on the routed netlist")?;
+    let mut run = Command::new("vvp");
+    run.arg("-n").arg(work.join("tb.vvp"));
+    let text = fl::run_checked(run, &work, &work.join("vvp.log"), "vvp (gate-level simulation)")?;
+    Ok(sim::judge(&vectors, &sim::parse_gate(&text)))
+}
+
+/// ngspice on the C-extracted block, tt.
+fn spice_sim(c: &Ctx, gds: &Path) -> Result<Vec<String>> {
+    let work = fl::make_dir(&c.dir.join("spice"))?;
+    let netlist = fl::extract(gds, c.top(), &work, fl::ExtractMode::C, false)?;
+    let ports = fl::subckt_ports(&netlist, c.top())?;
+    let (cname, temp, vdd, _) = CORNERS[0];
+    let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), c.top(), &ports, (cname, temp, vdd), &SPICE_VECTORS)?;
+    let dp = work.join("block_tt.sp");
+    fl::write_atomic(&dp, deck.as_bytes())?;
+    let meas = fl::ngspice(&dp, &work)?;
+    Ok(sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd)))
+}
+
+fn listed(bad: &[String]) -> String {
+    match bad.len() {
+        0 => String::new(),
+        n => format!("{n} mismatches, first: {}", bad[0]),
+    }
+}
+
+/// The whole run. Errors (a tool that did not run) end it; failed checks are in the report.
+pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
+    let c = Ctx::new(lib_gds, out)?;
+    let mut rep = BlockReport { design: c.top().into(), instances: c.design.insts.len(), cells_used: c.design.cells_used(), ..Default::default() };
+    let d = stage(&mut rep, "place and route (OpenROAD)", || {
+        let d = place_and_route(&c)?;
+        Ok((true, format!("{} components, {} signal nets", d.components.len(), d.signal_nets), d))
+    })?;
+    let defp = c.dir.join("pnr").join(format!("{}.def", c.top()));
+    let pnr_v = c.dir.join("pnr").join(format!("{}.v", c.top()));
+    place_stats(&c, &d, &mut rep)?;
+    let gds = c.file("gds");
+    stage(&mut rep, "merged GDS (Magic)", || merge_gds(&c, &defp, &gds).map(|_| (true, gds.display().to_string(), ())))?;
+    let ph = stage(&mut rep, "VPC phase check", || {
+        let p = phase_check(&c, &defp)?;
+        Ok((p.pass, format!("{} instances, per phase {:?}; {}", p.instances, p.per_phase, p.errors.first().cloned().unwrap_or_default()), p))
+    })?;
+    rep.phase = Some(ph);
+    let drc = fl::make_dir(&c.dir.join("drc"))?;
+    rep.magic_drc = stage(&mut rep, "DRC (Magic, drc(full))", || {
+        let r = fl::magic_drc(&gds, c.top(), &drc)?;
+        Ok((r.is_clean(), first_error(&r), r.count))
+    })?;
+    rep.klayout_drc = stage(&mut rep, "DRC (KLayout, feol beol offgrid)", || {
+        let r = fl::klayout_drc(&gds, c.top(), &drc)?;
+        Ok((r.is_clean(), first_error(&r), r.count))
+    })?;
+    rep.lvs = stage(&mut rep, "LVS (netgen)", || {
+        let r = lvs(&c, &gds, &pnr_v)?;
+        Ok((r.matched_uniquely, r.report.display().to_string(), r.summary.lines().next().unwrap_or("").to_string()))
+    })?;
+    for (corner, _, _, lib) in CORNERS {
+        let s = stage(&mut rep, &format!("STA (OpenSTA, {corner})"), || {
+            let s = sta(&c, lib)?;
+            Ok((s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns), s))
+        })?;
+        rep.sta.push(s);
+    }
+    rep.gate_vectors = 256;
+    stage(&mut rep, "gate-level simulation (iverilog)", || {
+        let bad = gate_sim(&c, &pnr_v)?;
+        Ok((bad.is_empty(), listed(&bad), ()))
+    })?;
+    rep.spice_vectors = SPICE_VECTORS.len();
+    stage(&mut rep, "extracted simulation (ngspice, tt)", || {
+        let bad = spice_sim(&c, &gds)?;
+        Ok((bad.is_empty(), listed(&bad), ()))
+    })?;
+    rep.pass = rep.stages.iter().all(|s| s.pass) && rep.router_drc == 0;
+    Ok(rep)
+}
+
+/// Die size, wire length and router DRC from the DEF and the router report; utilisation from
+/// OpenROAD's closing `Design area <a> um^2 <u>% utilization.`
+fn place_stats(c: &Ctx, d: &def::Def, rep: &mut BlockReport) -> Result<()> {
+    let um = |v: i64| v as f64 / d.dbu as f64;
+    rep.die_um = [um(d.die[2] - d.die[0]), um(d.die[3] - d.die[1])];
+    rep.wire_length_um = um(d.signal_length);
+    rep.signal_nets = d.signal_nets;
+    rep.router_drc = drt_violations(&c.dir.join("pnr").join("drt.rpt"))?;
+    let log = std::fs::read_to_string(c.dir.join("pnr").join("openroad.log"))?;
+    if let Some(l) = log.lines().rev().find(|l| l.starts_with("Design area")) {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        let area: f64 = t.get(2).and_then(|v| v.parse().ok()).ok_or_else(|| anyhow!("OpenROAD log: `{l}`"))?;
+        let util: f64 = t.iter().find_map(|v| v.strip_suffix('%')?.parse().ok()).ok_or_else(|| anyhow!("OpenROAD log: `{l}`"))?;
+        rep.utilisation = util / 100.0;
+        rep.core_area_um2 = area / rep.utilisation.max(1e-9);
+    }
+    Ok(())
+}
+
+fn first_error(r: &fl::DrcResult) -> String {
+    match r.errors.first() {
+        None => format!("{} errors", r.count),
+        Some(e) => format!("{} errors, first {} at {:?} um", r.count, e.rule, e.box_um),
+    }
+}
+
+/// Extraction (LVS mode) of the merged block against the routed netlist with the cells' CDL.
+pub fn lvs(c: &Ctx, gds: &Path, routed_v: &Path) -> Result<fl::LvsResult> {
+    let work = fl::make_dir(&c.dir.join("lvs"))?;
+    let r = routed::parse(&std::fs::read_to_string(routed_v).with_context(|| format!("reading {}", routed_v.display()))?)?;
+    let sch = work.join(format!("{}.sch.spice", c.top()));
+    fl::write_atomic(&sch, routed::schematic(&r, &c.root.join("cells"), LIB)?.as_bytes())?;
+    let lay = fl::extract(gds, c.top(), &work, fl::ExtractMode::Lvs, false)?;
+    fl::lvs(&lay, c.top(), &sch, c.top(), &work)
+}
+
+/// reports/block.md: short, generated.
+pub fn markdown(r: &BlockReport) -> String {
+    let mut s = format!(
+        "# Routed block: {} (generated by `olrow block`)\n\n\
+         A four-phase PFAL 4-bit ripple-carry adder (carry-in 0 from tie cells, bit i on phase i, \
+         phase-balancing buffers, bit-0 flags, CMOS helpers), placed and routed by plain OpenROAD \
+         (flow/openroad/block.tcl) on `olrow_pfal_site`, {} rows, row r on VPC(r mod 4).\n\n\
+         | item | value |\n|---|---|\n",
+        r.design, ROWS
+    );
+    let rows: Vec<(&str, String)> = vec![
+        ("instances (netlist)", r.instances.to_string()),
+        ("cells used", r.cells_used.len().to_string()),
+        ("die (um)", format!("{:.2} x {:.2}", r.die_um[0], r.die_um[1])),
+        ("core area (um^2)", format!("{:.0}", r.core_area_um2)),
+        ("utilisation", format!("{:.0} %", r.utilisation * 100.0)),
+        ("signal nets / routed wire length", format!("{} / {:.0} um", r.signal_nets, r.wire_length_um)),
+        ("detailed-router DRC", r.router_drc.to_string()),
+        ("Magic DRC (full) on the merged GDS", r.magic_drc.to_string()),
+        ("KLayout DRC (feol, beol, offgrid)", r.klayout_drc.to_string()),
+        ("netgen LVS (extracted vs routed netlist + CDL)", r.lvs.clone()),
+        (
+            "VPC phase check",
+            r.phase.as_ref().map(|p| format!("{} instances, per phase {:?}, {} errors", p.instances, p.per_phase, p.errors.len())).unwrap_or_default(),
+        ),
+        ("gate-level simulation (iverilog, routed netlist)", format!("{} vectors", r.gate_vectors)),
+        ("extracted simulation (ngspice, C-extracted, tt)", format!("{} vectors", r.spice_vectors)),
+    ];
+    for (k, v) in rows {
+        s.push_str(&format!("| {k} | {v} |\n"));
+    }
+    s.push_str(&format!(
+        "\nOpenSTA, power-clocks VPC0..3 as clocks, period {} ns, {} pF on outputs:\n\n| corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |\n|---|---|---|---|\n",
+        sim::PERIOD_NS,
+        STA_LOAD_PF
+    ));
+    for t in &r.sta {
+        s.push_str(&format!("| {} | {:.3} | {:.3} | {} |\n", t.corner, t.setup_slack_ns, t.hold_slack_ns, t.worst_path));
+    }
+    s.push_str("\n| stage | result | time (s) | detail |\n|---|---|---|---|\n");
+    for st in &r.stages {
+        s.push_str(&format!("| {} | {} | {:.1} | {} |\n", st.name, if st.pass { "pass" } else { "FAIL" }, st.seconds, st.detail.replace('|', "/")));
+    }
+    s.push_str(&format!("\nOverall: {}\n", if r.pass { "pass" } else { "FAIL" }));
+    s
+}

@@ -1,0 +1,7 @@
+//! `olrow-block`: the routed block (see [`netlist`] for the design, [`flow`] for the run).
+pub mod def;
+pub mod flow;
+pub mod netlist;
+pub mod phase;
+pub mod routed;
+pub mod sim;

@@ -1,0 +1,256 @@
+//! Simulations of the routed block on one four-phase timeline (period T, quarter q = T/4):
+//! phase k's VPC ramps up from (k+1)q + nT, holds, ramps down, idles (each q); the primary
+//! inputs of vector n are the phase before phase 0 (asserted rail ramping up from nT).
+//! Phase-0 outputs of vector n are sampled at nT + 2.9q, phase-3 outputs (and the CMOS
+//! outputs that follow them) at nT + 5.9q: 90 % into the hold of their phase.
+//!
+//! * gate level: iverilog on the routed netlist with the cells' Verilog models
+//!   ([`testbench`]), the 50 % crossings of the same waveforms as events;
+//! * transistor level: ngspice on the Magic-extracted block with parasitic capacitance
+//!   ([`spice_deck`]).
+//!
+//! Both report, per vector, every output's rails; [`judge`] compares with the adder's sums.
+
+use crate::netlist::{expected, BITS, PHASES};
+use anyhow::{anyhow, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+pub const PERIOD_NS: f64 = 10.0;
+pub const TSTEP_PS: f64 = 20.0;
+pub const HIGH_FRAC: f64 = 0.9;
+pub const LOW_FRAC: f64 = 0.1;
+
+/// Dual-rail outputs by the phase that drives them, and the static (CMOS) ones of phase 3.
+pub fn phase_outputs() -> (Vec<String>, Vec<String>, Vec<String>) {
+    let p0 = ["G0", "T0", "P0", "X0"].map(String::from).to_vec();
+    let mut p3: Vec<String> = (0..BITS).map(|i| format!("S{i}")).collect();
+    p3.push("COUT".into());
+    (p0, p3, vec!["COUTN".into(), "S3B".into()])
+}
+
+fn sample_ns(n: usize, phase: usize) -> f64 {
+    let q = PERIOD_NS / 4.0;
+    n as f64 * PERIOD_NS + (phase as f64 + 2.9) * q
+}
+
+/// The expected value of every output for vector (a, b), static outputs included.
+pub fn want(a: u32, b: u32) -> BTreeMap<String, bool> {
+    let mut m: BTreeMap<String, bool> = expected(a, b).into_iter().collect();
+    m.insert("COUTN".into(), !m["COUT"]);
+    m.insert("S3B".into(), m["S3"]);
+    m
+}
+
+/// Observed levels: vector index -> output -> (H, L) (static outputs: (v, !v)), as text
+/// `0`, `1` or `x` per rail.
+pub type Seen = BTreeMap<usize, BTreeMap<String, (char, char)>>;
+
+/// Every mismatch, named by vector, inputs and output.
+pub fn judge(vectors: &[(u32, u32)], seen: &Seen) -> Vec<String> {
+    let mut bad = vec![];
+    for (n, &(a, b)) in vectors.iter().enumerate() {
+        for (out, v) in want(a, b) {
+            let w = if v { ('1', '0') } else { ('0', '1') };
+            match seen.get(&n).and_then(|m| m.get(&out)) {
+                Some(got) if *got == w => {}
+                got => bad.push(format!("vector {n} (A={a}, B={b}): {out} = {got:?}, want (H, L) = {w:?}")),
+            }
+        }
+    }
+    bad
+}
+
+/// The iverilog testbench for `top` (ports as the routed netlist: dual-rail inputs, VPC0..3,
+/// VPWR, VGND).
+pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)]) -> String {
+    let q = PERIOD_NS / 4.0;
+    let (p0, p3, st) = phase_outputs();
+    let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", BITS - 1);
+    // The routed netlist has VPC<k> as inout (a supply net): drive it through a wire.
+    for k in 0..PHASES {
+        let _ = writeln!(v, "  reg vpc{k}_r;\n  wire vpc{k} = vpc{k}_r;");
+    }
+    let mut conns = vec![];
+    for p in ports {
+        let c = if let Some(rest) = p.strip_prefix(['A', 'B']).and_then(|r| r.split_once('_')) {
+            let (bit, rail) = rest;
+            let src = if p.starts_with('A') { "a" } else { "b" };
+            if rail == "H" { format!("on & {src}[{bit}]") } else { format!("on & ~{src}[{bit}]") }
+        } else if let Some(k) = p.strip_prefix("VPC") {
+            format!("vpc{k}")
+        } else if p == "VPWR" {
+            "vpwr".into()
+        } else if p == "VGND" {
+            "vgnd".into()
+        } else {
+            let _ = writeln!(v, "  wire {p};");
+            p.clone()
+        };
+        conns.push(format!(".{p}({c})"));
+    }
+    let _ = writeln!(v, "  {top} dut ({});", conns.join(", "));
+    for k in 0..PHASES {
+        let _ = writeln!(v, "  initial begin vpc{k}_r = 0; #{:.3}; forever begin vpc{k}_r = 1; #{:.3}; vpc{k}_r = 0; #{:.3}; end end", (k as f64 + 1.5) * q, 2.0 * q, 2.0 * q);
+    }
+    v.push_str("  initial begin\n    on = 0; a = 0; b = 0;\n");
+    for (n, (a, b)) in vectors.iter().enumerate() {
+        let t0 = n as f64 * PERIOD_NS;
+        let _ = writeln!(v, "    #({:.3} - $realtime) a = {a}; b = {b}; on = 1;", t0 + 0.5 * q);
+        let _ = writeln!(v, "    #({:.3} - $realtime) on = 0;", t0 + 2.5 * q);
+    }
+    v.push_str("  end\n");
+    for (n, _) in vectors.iter().enumerate() {
+        for (phase, names) in [(0usize, &p0), (3, &p3)] {
+            let mut shows = vec![];
+            for s in names {
+                shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}_H, {s}_L);"));
+            }
+            if phase == 3 {
+                for s in &st {
+                    shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}, ~{s});"));
+                }
+            }
+            let _ = writeln!(v, "  initial begin #{:.3}; {} end", sample_ns(n, phase), shows.join(" "));
+        }
+    }
+    let _ = writeln!(v, "  initial begin #{:.3}; $finish; end\nendmodule", sample_ns(vectors.len(), 3));
+    v
+}
+
+/// Reads the testbench's `OUT <n> <name> <h> <l>` lines.
+pub fn parse_gate(text: &str) -> Seen {
+    let mut seen = Seen::new();
+    for l in text.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if let ["OUT", n, name, h, lo] = t[..] {
+            if let Ok(n) = n.parse() {
+                let c = |s: &str| s.chars().next().unwrap_or('?');
+                seen.entry(n).or_default().insert(name.to_string(), (c(h), c(lo)));
+            }
+        }
+    }
+    seen
+}
+
+fn ns(x: f64) -> String {
+    format!("{}n", (x * 1e6).round() / 1e6)
+}
+
+/// The PWL source of one input rail, asserted (trapezoid nT .. nT+3q) in the vectors where `on`.
+fn rail_pwl(rail: &str, vdd: f64, on: &[bool], tstop: f64) -> String {
+    let q = PERIOD_NS / 4.0;
+    let mut pts = vec![(0.0, 0.0)];
+    for (n, _) in on.iter().enumerate().filter(|(_, o)| **o) {
+        let t0 = n as f64 * PERIOD_NS;
+        for (t, v) in [(t0, 0.0), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, 0.0)] {
+            if t > pts.last().unwrap().0 {
+                pts.push((t, v));
+            }
+        }
+    }
+    pts.push((tstop, 0.0));
+    let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();
+    format!("V{rail} {rail} 0 PWL({})", p.join(" "))
+}
+
+/// The ngspice deck: `netlist` (subcircuit `top`, ports `ports`) at corner (name, temp, vdd),
+/// 5 fF on every output, measurements `<out>_<h|l>_<n>`.
+pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)]) -> Result<String> {
+    let (cname, temp, vdd) = corner;
+    let q = PERIOD_NS / 4.0;
+    let tstop = sample_ns(vectors.len().saturating_sub(1), 3) + q;
+    let mut d = format!(
+        "* {top}: four-phase transient of the extracted block, corner {cname}, {temp} C, {vdd} V; generated by `olrow block`.\n\
+         .lib \"{lib}\" {cname}\n.include \"{netlist}\"\n.temp {temp}\n.option method=gear\n\
+         Vpwr VPWR 0 {vdd}\nVgnd VGND 0 0\n"
+    );
+    for k in 0..PHASES {
+        let _ = writeln!(d, "Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {} {} {} {})", ns((k as f64 + 1.0) * q), ns(q), ns(q), ns(q), ns(PERIOD_NS));
+    }
+    for i in 0..BITS {
+        for (x, name) in [(0, "A"), (1, "B")] {
+            let bits: Vec<bool> = vectors.iter().map(|v| ((if x == 0 { v.0 } else { v.1 }) >> i) & 1 == 1).collect();
+            let inv: Vec<bool> = bits.iter().map(|b| !b).collect();
+            d.push_str(&rail_pwl(&format!("{name}{i}_H"), vdd, &bits, tstop));
+            d.push('\n');
+            d.push_str(&rail_pwl(&format!("{name}{i}_L"), vdd, &inv, tstop));
+            d.push('\n');
+        }
+    }
+    let _ = writeln!(d, "Xblock {} {top}", ports.join(" "));
+    let (p0, p3, st) = phase_outputs();
+    let mut outs: Vec<String> = vec![];
+    for s in p0.iter().chain(&p3) {
+        outs.push(format!("{s}_H"));
+        outs.push(format!("{s}_L"));
+    }
+    outs.extend(st.iter().cloned());
+    for o in &outs {
+        if !ports.contains(o) {
+            return Err(anyhow!("block netlist {netlist}: no port {o}"));
+        }
+        let _ = writeln!(d, "C{o} {o} 0 5f");
+    }
+    let _ = writeln!(d, ".tran {TSTEP_PS}p {}", ns(tstop));
+    for n in 0..vectors.len() {
+        for (phase, names) in [(0usize, &p0), (3, &p3)] {
+            for s in names.iter() {
+                for r in ["H", "L"] {
+                    let _ = writeln!(d, ".meas tran {}_{}_{n} FIND v({s}_{r}) AT={}", s.to_lowercase(), r.to_lowercase(), ns(sample_ns(n, phase)));
+                }
+            }
+        }
+        for s in &st {
+            let _ = writeln!(d, ".meas tran {}_h_{n} FIND v({s}) AT={}", s.to_lowercase(), ns(sample_ns(n, 3)));
+        }
+    }
+    d.push_str(".end\n");
+    Ok(d)
+}
+
+/// Levels from the ngspice measurements: a rail is `1` at or above HIGH_FRAC x vdd, `0` at or
+/// below LOW_FRAC x vdd, else `x`.
+pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64) -> Seen {
+    let level = |v: Option<&f64>| match v {
+        Some(v) if *v >= HIGH_FRAC * vdd => '1',
+        Some(v) if *v <= LOW_FRAC * vdd => '0',
+        _ => 'x',
+    };
+    let flip = |c: char| match c {
+        '1' => '0',
+        '0' => '1',
+        c => c,
+    };
+    let (p0, p3, st) = phase_outputs();
+    let mut seen = Seen::new();
+    for n in 0..vectors {
+        let m = seen.entry(n).or_default();
+        for s in p0.iter().chain(&p3) {
+            let l = s.to_lowercase();
+            m.insert(s.clone(), (level(meas.get(&format!("{l}_h_{n}"))), level(meas.get(&format!("{l}_l_{n}")))));
+        }
+        for s in &st {
+            let h = level(meas.get(&format!("{}_h_{n}", s.to_lowercase())));
+            m.insert(s.clone(), (h, flip(h)));
+        }
+    }
+    seen
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn judge_catches_a_wrong_sum() {
+        let vecs = [(3u32, 5u32)];
+        let mut seen = Seen::new();
+        for (o, v) in want(3, 5) {
+            seen.entry(0).or_default().insert(o, if v { ('1', '0') } else { ('0', '1') });
+        }
+        assert!(judge(&vecs, &seen).is_empty());
+        seen.get_mut(&0).unwrap().insert("S3".into(), ('0', '1'));
+        assert_eq!(judge(&vecs, &seen).len(), 1);
+    }
+}
