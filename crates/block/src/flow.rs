@@ -59,6 +59,7 @@ pub struct BlockReport {
     pub sta: Vec<Sta>,
     pub gate_vectors: usize,
     pub spice_vectors: usize,
+    pub damaged: Vec<Damaged>,
     pub stages: Vec<Stage>,
     pub pass: bool,
 }
@@ -184,13 +185,13 @@ pub fn phase_check(c: &Ctx, defp: &Path) -> Result<phase::PhaseReport> {
     phase::check(&d, &olrow_views::read_lef(c.lef())?, PHASES)
 }
 
-fn sta(c: &Ctx, corner: &str) -> Result<Sta> {
+fn sta(c: &Ctx, corner: &str, period_ns: f64) -> Result<Sta> {
     let mut cmd = Command::new("sta");
     cmd.arg("-exit").arg(fl::script("openroad/sta.tcl")?);
     cmd.env("LIB", c.liberty(corner))
         .env("NETLIST", c.file("clk.v"))
         .env("TOP", c.top())
-        .env("PERIOD", sim::PERIOD_NS.to_string())
+        .env("PERIOD", period_ns.to_string())
         .env("LOAD", STA_LOAD_PF.to_string());
     let work = fl::make_dir(&c.dir.join("sta"))?;
     let log = work.join(format!("sta_{corner}.log"));
@@ -205,10 +206,10 @@ fn sta(c: &Ctx, corner: &str) -> Result<Sta> {
 }
 
 /// Gate-level simulation of the routed netlist with the cells' models (all 256 input pairs).
-fn gate_sim(c: &Ctx, routed_v: &Path) -> Result<Vec<String>> {
+fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     let r = routed::parse(&std::fs::read_to_string(routed_v)?)?;
     let vectors: Vec<(u32, u32)> = (0..256).map(|x| (x & 15, x >> 4)).collect();
-    let work = fl::make_dir(&c.dir.join("gate"))?;
+    let work = fl::make_dir(work)?;
     let tb = work.join("tb.v");
     fl::write_atomic(&tb, sim::testbench(c.top(), &r.ports, &vectors).as_bytes())?;
     let mut models: Vec<PathBuf> = vec![];
@@ -278,14 +279,14 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
     })?;
     for (corner, _, _, lib) in CORNERS {
         let s = stage(&mut rep, &format!("STA (OpenSTA, {corner})"), || {
-            let s = sta(&c, lib)?;
+            let s = sta(&c, lib, sim::PERIOD_NS)?;
             Ok((s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns), s))
         })?;
         rep.sta.push(s);
     }
     rep.gate_vectors = 256;
     stage(&mut rep, "gate-level simulation (iverilog)", || {
-        let bad = gate_sim(&c, &pnr_v)?;
+        let bad = gate_sim(&c, &pnr_v, &c.dir.join("gate"))?;
         Ok((bad.is_empty(), listed(&bad), ()))
     })?;
     rep.spice_vectors = SPICE_VECTORS.len();
@@ -293,8 +294,90 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
         let bad = spice_sim(&c, &gds)?;
         Ok((bad.is_empty(), listed(&bad), ()))
     })?;
+    let cases = stage(&mut rep, "damaged copies (tests/cases/block_*.toml)", || {
+        let v = damaged(&c)?;
+        let missed: Vec<String> = v.iter().filter(|d| !d.caught).map(|d| d.case.clone()).collect();
+        Ok((missed.is_empty() && !v.is_empty(), format!("{} cases, missed: {missed:?}", v.len()), v))
+    })?;
+    rep.damaged = cases;
     rep.pass = rep.stages.iter().all(|s| s.pass) && rep.router_drc == 0;
     Ok(rep)
+}
+
+/// A damaged copy of the routed block (tests/cases/block_*.toml) and the check that must catch it.
+#[derive(Clone, Debug, serde::Deserialize)]
+pub struct Case {
+    /// `block.phase`, `block.gate` or `block.sta`
+    pub caught_by: String,
+    pub note: String,
+    /// block.phase: this instance moved by `rows` rows in the DEF
+    pub instance: Option<String>,
+    pub rows: Option<i64>,
+    /// block.gate: the nets on these two pins of `instance` exchanged in the routed netlist
+    pub swap: Option<[String; 2]>,
+    /// block.sta: the power-clock period used instead of the block's
+    pub period_ns: Option<f64>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Damaged {
+    pub case: String,
+    pub caught_by: String,
+    pub caught: bool,
+    pub detail: String,
+}
+
+fn need<T: Clone>(v: &Option<T>, what: &str, case: &str) -> Result<T> {
+    v.clone().ok_or_else(|| anyhow!("{case}: `{what}` missing"))
+}
+
+/// Runs one damaged copy against the routed block in `c.dir`.
+pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
+    let work = fl::make_dir(&c.dir.join("damaged").join(name))?;
+    let pnr = c.dir.join("pnr");
+    let (caught, detail) = match k.caught_by.as_str() {
+        "block.phase" => {
+            let text = std::fs::read_to_string(pnr.join(format!("{}.def", c.top())))?;
+            let (t, _) = olrow_tech::ours()?;
+            let moved = def::move_component(&text, &need(&k.instance, "instance", name)?, need(&k.rows, "rows", name)?, t.site.height)?;
+            let p = work.join(format!("{}.def", c.top()));
+            fl::write_atomic(&p, moved.as_bytes())?;
+            let r = phase_check(c, &p)?;
+            (!r.pass, r.errors.first().cloned().unwrap_or_default())
+        }
+        "block.gate" => {
+            let text = std::fs::read_to_string(pnr.join(format!("{}.v", c.top())))?;
+            let [a, b] = need(&k.swap, "swap", name)?;
+            let p = work.join(format!("{}.v", c.top()));
+            fl::write_atomic(&p, routed::swap_pins(&text, &need(&k.instance, "instance", name)?, &a, &b)?.as_bytes())?;
+            let bad = gate_sim(c, &p, &work)?;
+            (!bad.is_empty(), listed(&bad))
+        }
+        "block.sta" => {
+            let s = sta(c, CORNERS[0].3, need(&k.period_ns, "period_ns", name)?)?;
+            (s.setup_slack_ns < 0.0 || s.hold_slack_ns < 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns))
+        }
+        o => bail!("{name}: unknown caught_by `{o}`"),
+    };
+    Ok(Damaged { case: name.into(), caught_by: k.caught_by.clone(), caught, detail })
+}
+
+/// Every tests/cases/block_*.toml against the routed block.
+pub fn damaged(c: &Ctx) -> Result<Vec<Damaged>> {
+    let dir = c.root.join("tests/cases");
+    let mut names: Vec<PathBuf> = std::fs::read_dir(&dir)
+        .with_context(|| format!("reading {}", dir.display()))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("block_") && n.ends_with(".toml")))
+        .collect();
+    names.sort();
+    let mut out = vec![];
+    for p in names {
+        let name = p.file_stem().unwrap().to_string_lossy().to_string();
+        let k: Case = toml::from_str(&std::fs::read_to_string(&p)?).with_context(|| format!("reading {}", p.display()))?;
+        out.push(run_case(c, &name, &k)?);
+    }
+    Ok(out)
 }
 
 /// Die size, wire length and router DRC from the DEF and the router report; utilisation from
@@ -372,9 +455,14 @@ pub fn markdown(r: &BlockReport) -> String {
     for t in &r.sta {
         s.push_str(&format!("| {} | {:.3} | {:.3} | {} |\n", t.corner, t.setup_slack_ns, t.hold_slack_ns, t.worst_path));
     }
+    s.push_str("\nDamaged copies (tests/cases/block_*.toml), each must be caught:\n\n| case | check | caught | detail |\n|---|---|---|---|\n");
+    for d in &r.damaged {
+        s.push_str(&format!("| {} | {} | {} | {} |\n", d.case, d.caught_by, if d.caught { "yes" } else { "NO" }, d.detail.replace('|', "/")));
+    }
     s.push_str("\n| stage | result | time (s) | detail |\n|---|---|---|---|\n");
     for st in &r.stages {
-        s.push_str(&format!("| {} | {} | {:.1} | {} |\n", st.name, if st.pass { "pass" } else { "FAIL" }, st.seconds, st.detail.replace('|', "/")));
+        let root = format!("{}/", olrow_tech::root().display());
+        s.push_str(&format!("| {} | {} | {:.1} | {} |\n", st.name, if st.pass { "pass" } else { "FAIL" }, st.seconds, st.detail.replace(&root, "").replace('|', "/")));
     }
     s.push_str(&format!("\nOverall: {}\n", if r.pass { "pass" } else { "FAIL" }));
     s

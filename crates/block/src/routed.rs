@@ -115,3 +115,17 @@ mod unit {
         assert_eq!(r.insts[1].pins["VPWR"], "VPWR");
     }
 }
+
+/// The netlist text with the nets on pins `a` and `b` of instance `inst` exchanged.
+pub fn swap_pins(text: &str, inst: &str, a: &str, b: &str) -> Result<String> {
+    let re_start = text.find(&format!(" {inst} (")).ok_or_else(|| anyhow!("routed netlist: no instance {inst}"))?;
+    let end = re_start + text[re_start..].find(';').ok_or_else(|| anyhow!("instance {inst} not closed"))?;
+    let body = &text[re_start..end];
+    let net = |p: &str| -> Result<String> {
+        let k = body.find(&format!(".{p}(")).ok_or_else(|| anyhow!("instance {inst}: no pin {p}"))?;
+        Ok(body[k + p.len() + 2..].split(')').next().unwrap_or("").to_string())
+    };
+    let (na, nb) = (net(a)?, net(b)?);
+    let new = body.replace(&format!(".{a}({na})"), "\u{0}A").replace(&format!(".{b}({nb})"), &format!(".{b}({na})")).replace("\u{0}A", &format!(".{a}({nb})"));
+    Ok(format!("{}{}{}", &text[..re_start], new, &text[end..]))
+}
