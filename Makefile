@@ -1,5 +1,5 @@
 # olrowaudit: the library and its QA kit.
-#   make        build every cell, run the whole sign-off and the QA kit, printing summaries
+#   make        build every cell, run the whole sign-off, the QA kit and the routed block, printing summaries
 #   make test   run every test (cargo test over the workspace), closing with "N passed, N failed"
 # One-tool targets on any GDS: make drc-magic|drc-klayout GDS=... TOP=...,
 #   make extract GDS=... TOP=... MODE=lvs|c|rc, make lvs LAYOUT=... LCELL=... SCH=... SCELL=...,
@@ -11,9 +11,9 @@ OLROW := target/release/olrow
 NPROC := $(shell nproc)
 SHELL := /bin/bash
 
-.PHONY: all setup olrow build views signoff qa test drc-magic drc-klayout extract lvs spice clean
+.PHONY: all setup olrow build views signoff qa block test drc-magic drc-klayout extract lvs spice clean
 
-all: signoff qa
+all: signoff qa block
 
 # Everything this project needs that a fresh machine of this kind may lack.
 setup:
@@ -32,6 +32,11 @@ views: olrow
 signoff: olrow
 	$(OLROW) signoff
 
+# The routed block: OpenROAD place and route of the PFAL adder, merged-GDS DRC/LVS, STA,
+# simulations (build/block/, reports/block.md).
+block: olrow
+	$(OLROW) block
+
 # The QA kit on our library (build/gds from `signoff` or `build`).
 qa: build
 	$(OLROW) qa all
@@ -39,6 +44,7 @@ qa: build
 test: setup
 	@mkdir -p build
 	cargo test --workspace --release --no-fail-fast -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
+	echo "time per test binary (over 1 s):"; awk '/Running / { t = $$3; sub(/-[0-9a-f]+\)$$/, "", t); sub(/.*\//, "", t); t = $$2 " (" t ")" } /^test result:/ { sub(/s$$/, "", $$NF); if ($$NF > 1) printf "  %-45s %7.1f s\n", t, $$NF }' build/test.log; \
 	awk '/^test result:/ { p += $$4; f += $$6 } END { printf "%d passed, %d failed\n", p, f }' build/test.log; exit $$rc
 
 drc-magic: olrow

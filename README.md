@@ -9,9 +9,10 @@ kit's own cells are used only for comparison, read where they lie under `$PDK_RO
 
 ```sh
 make        # build every cell, run the whole sign-off (DRC, LVS, extracted simulation,
-            # damaged copies) and the QA kit (olrow qa all), printing summaries;
-            # reports in build/signoff.json and build/qa/
-make test   # every test (cargo test over the workspace); closes with "N passed, N failed"
+            # damaged copies), the QA kit (olrow qa all) and the routed block (olrow block),
+            # printing summaries; reports in build/signoff.json, build/qa/, reports/block.md
+make test   # every test (cargo test over the workspace); prints the time of each test
+            # binary over 1 s, closes with "N passed, N failed"
 ```
 
 Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice on
@@ -373,3 +374,36 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   of every cell of ours against every sky130_fd_sc_hd cell, origins aligned, in one batch run;
   no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
   is found.
+
+## Routed block (`olrow block`, `make block`, also a test)
+
+A four-phase PFAL 4-bit ripple-carry adder (`crates/block/src/netlist.rs`): bit i's full adder
+(`pmaj3_1` carry, `pxor3_1` sum) on phase i, A/B delayed by phase-balancing buffers, sums delayed
+to phase 3, carry-in 0 from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`,
+`pandxor_1`, CMOS `inv_1`/`buf_1` on the phase-3 outputs, one `decap_4` per phase; taps and fill
+are added by the flow, so every cell of the library is in it. Instance names start with
+`p<phase>_`.
+
+Flow: plain OpenROAD (no ORFS), `flow/openroad/block.tcl`, with the kit's tech LEF
+(`sky130_fd_sc_hd__nom.tlef`, read where it lies) and our `lef/olrow_pfal.lef`,
+`lib/olrow_pfal__tt_025C_1v80.lib`. Eight rows on `olrow_pfal_site`; row r belongs to phase
+r mod 4: ODB regions + groups keep `p<k>_` instances in rows of phase k; `tapcell` with taps at
+both row ends and every 27.6 um (template `tap.max_spacing`); PDN: VPWR/VGND follow-pins, one
+met1 VPC stripe per row at mid-height (VPC0..VPC3 in turn), met4 straps per net with block pins;
+taps and fillers get the VPC net of their row. Then global/detailed placement, global and
+detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF + routed Verilog
+(`write_verilog -include_pwr_gnd`). Checks, each a stage in `reports/block.md` with its time:
+
+- merged GDS: Magic reads our cells' GDS, then the DEF (`flow/magic/def2gds.tcl`);
+- VPC phase check (`crates/block/src/phase.rs`): each instance's VPC pin in the band of a met1
+  rail of the net it is connected to, and that net its own phase's;
+- Magic DRC (full) and the kit's KLayout deck (feol, beol, offgrid) on the merged GDS;
+- netgen LVS: Magic extraction of the block against a schematic made from the routed netlist and
+  every cell's hand-written CDL;
+- OpenSTA (`flow/openroad/sta.tcl`) at tt and ss with VPC0..3 as clocks (period 10 ns, phase k
+  rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0);
+- gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
+  pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
+- damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
+  a cell's input rails swapped in the routed netlist (gate-level simulation), a period too short
+  (STA).
