@@ -5,10 +5,10 @@ use olrow_geom::{Cell, Layer, Rect};
 use olrow_tech::{Rules, Template};
 
 /// A place where a connection got one contact because the shape was too narrow for two.
-#[derive(Clone, Debug, serde::Serialize)]
+#[derive(Clone, Debug, serde::Serialize, serde::Deserialize)]
 pub struct SingleContact {
     pub cell: String,
-    pub layer: &'static str,
+    pub layer: String,
     pub at: Rect,
 }
 
@@ -82,7 +82,7 @@ impl<'a> Drawer<'a> {
         let ys = y0 + (y1 - y0 - stack) / 2 / 5 * 5;
         if n == 1 && room >= c {
             // one fits; two would not
-            self.single.push(SingleContact { cell: self.cell.name.clone(), layer: "licon1", at: Rect::centered(x, (y0 + y1) / 2, c, c) });
+            self.single.push(SingleContact { cell: self.cell.name.clone(), layer: "licon1".into(), at: Rect::centered(x, (y0 + y1) / 2, c, c) });
         }
         for k in 0..n {
             let yb = ys + k * (c + s);

@@ -1,6 +1,7 @@
 //! The cell generator: every cell of the library, drawn from code on the template.
 
 pub mod arrays;
+pub mod cache;
 pub mod structural;
 pub mod draw;
 pub mod symbolic;
@@ -28,16 +29,18 @@ pub fn build(t: &Template, r: &Rules) -> anyhow::Result<Built> {
 
 pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Result<Built> {
     let sources = library::load_all(root)?;
+    let texts: Vec<String> = library::sources(root)?.iter().map(|(_, p)| std::fs::read_to_string(p).unwrap_or_default()).collect();
+    let cache = cache::dir(root);
     // Cells are independent: draw them on all cores.
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let done: std::sync::Mutex<Vec<(usize, anyhow::Result<synth::Synth>)>> = std::sync::Mutex::new(vec![]);
+    let done: std::sync::Mutex<Vec<(usize, anyhow::Result<(olrow_geom::Cell, Vec<SingleContact>)>)>> = std::sync::Mutex::new(vec![]);
     let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2).min(sources.len().max(1));
     std::thread::scope(|s| {
         for _ in 0..workers {
             s.spawn(|| loop {
                 let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some((name, src)) = sources.get(i) else { break };
-                let r = synth::synthesize(t, r, name, src).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"));
+                let r = draw_cached(t, r, name, src, cache.as_deref(), &texts[i]);
                 done.lock().unwrap().push((i, r));
             });
         }
@@ -47,9 +50,9 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
     let mut lib = Library::new(&t.library.name);
     let mut single = vec![];
     for (_, r) in done {
-        let mut s = r?;
-        single.append(&mut s.single);
-        lib.add(s.cell);
+        let (cell, mut s) = r?;
+        single.append(&mut s);
+        lib.add(cell);
     }
     let mut s = build_structural(t, r);
     single.append(&mut s.single_contacts);
@@ -57,6 +60,19 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
         lib.add(c);
     }
     Ok(Built { lib, single_contacts: single })
+}
+
+/// One cell from its symbolic source, or from the cache when nothing it depends on changed.
+fn draw_cached(t: &Template, r: &Rules, name: &str, src: &symbolic::Source, cache: Option<&std::path::Path>, text: &str) -> anyhow::Result<(olrow_geom::Cell, Vec<SingleContact>)> {
+    let entry = cache.map(|d| cache::path(d, t, r, name, text));
+    if let Some(hit) = entry.as_deref().and_then(cache::load) {
+        return Ok(hit);
+    }
+    let s = synth::synthesize(t, r, name, src).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
+    if let Some(p) = &entry {
+        cache::store(p, &s.cell, &s.single);
+    }
+    Ok((s.cell, s.single))
 }
 
 /// The cells without devices to route (tap, fillers).

@@ -255,7 +255,7 @@ fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: 
         let (pad, ys) = gate_contact(&mut d, g.x, level, g.l, if low { 1 } else { -1 });
         if ys.len() == 1 {
             // A gate line narrower than a licon with its enclosure: single by necessity.
-            d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)", at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
+            d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)".into(), at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
         }
         if low { lows.extend(ys) } else { highs.extend(ys) }
         terms.entry(g.net.clone()).or_default().push(pad);

@@ -11,12 +11,12 @@ pub mod shape;
 pub use layer::{Layer, Purpose};
 pub use shape::{Orient, Point, Polygon, Rect};
 
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
 /// The manufacturing grid of sky130, in nm.
 pub const GRID: i64 = 5;
 
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Geom {
     Rect(Rect),
     Poly(Polygon),
@@ -43,7 +43,7 @@ impl Geom {
     }
 }
 
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Shape {
     pub layer: Layer,
     pub purpose: Purpose,
@@ -52,7 +52,7 @@ pub struct Shape {
 
 /// A text label. Pin labels are written on the layer's pin purpose so that Magic makes
 /// them ports; `pin` false writes it as plain text on the label purpose.
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Label {
     pub layer: Layer,
     pub text: String,
@@ -60,7 +60,7 @@ pub struct Label {
     pub pin: bool,
 }
 
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Instance {
     pub name: String,
     pub cell: String,
@@ -68,7 +68,7 @@ pub struct Instance {
     pub orient: Orient,
 }
 
-#[derive(Clone, Debug, Default, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Cell {
     pub name: String,
     /// The placement boundary (LEF SIZE), origin at (0, 0) for library cells.
@@ -122,7 +122,7 @@ impl Cell {
 }
 
 /// A set of cells written together (a GDS library or a folder of .mag files).
-#[derive(Clone, Debug, Default, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Library {
     pub name: String,
     pub cells: Vec<Cell>,

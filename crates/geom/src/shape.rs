@@ -1,8 +1,8 @@
 //! Points, rectangles, polygons and the eight orientations, in integer nm.
 
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct Point {
     pub x: i64,
     pub y: i64,
@@ -30,7 +30,7 @@ impl Point {
 }
 
 /// An axis-parallel rectangle, (x0, y0) lower left, (x1, y1) upper right.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct Rect {
     pub x0: i64,
     pub y0: i64,
@@ -127,7 +127,7 @@ impl std::fmt::Display for Rect {
 }
 
 /// A simple polygon as its vertex list (not repeated at the end).
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Polygon(pub Vec<Point>);
 
 impl Polygon {
@@ -152,7 +152,7 @@ impl Polygon {
 }
 
 /// The eight orientations, named as in LEF/DEF (N = R0, FS = MX, FN = MY, S = R180).
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
 pub enum Orient {
     N,
     W,
