@@ -17,7 +17,9 @@ make test   # every test (cargo test over the workspace); prints the time of eac
 
 Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice on
 PATH, the kit in `$PDK_ROOT`, default `/opt/pdk`). `.ci/run` calls `make test`. Generated
-files (GDS, .mag, extraction, simulation) go under `build/`, which git ignores.
+files (GDS, .mag, extraction, simulation) go under `build/`, which git ignores. Drawn cells are
+cached in `build/cache/gen`, keyed on the generator's code, the template, the rules and the cell's
+source (a clean clone draws every cell from source once; `OLROW_GEN_CACHE=off` disables it).
 
 Other entry points: `olrow build` (cells and test placements into build/), `olrow views`
 (rewrites the committed LEF and `reports/cells.md`; `olrow views --check` compares them),
