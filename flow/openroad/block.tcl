@@ -4,7 +4,8 @@
 # routing to the li1 pins, filler. Inputs come from the environment (set by `olrow block`):
 #   TECH_LEF CELL_LEF LIB NETLIST TOP OUT  ROWS CORE_W  TAP_CELL TAP_DIST  FILL_CELLS
 #   ROW_H VPC_Y  STRAP_PITCH
-# Outputs in OUT: <TOP>.def, <TOP>.odb, <TOP>.v (with power pins), report files.
+# Outputs in OUT: <TOP>.def, <TOP>.odb, <TOP>.v (with power pins), <TOP>.spef (estimated
+# from the global routes), drt.rpt (detailed-router violations).
 
 proc env {name} { return $::env($name) }
 set out [env OUT]
@@ -108,6 +109,9 @@ detailed_placement
 check_placement -verbose
 
 global_route -congestion_iterations 30
+# Wire parasitics for OpenSTA: the global routes with met2's RC from the tech LEF.
+set_wire_rc -signal -layer met2
+estimate_parasitics -global_routing -spef_file $out/$top.spef
 detailed_route -output_drc $out/drt.rpt -verbose 0
 filler_placement [split [env FILL_CELLS]]
 global_connect

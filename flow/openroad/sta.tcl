@@ -1,10 +1,12 @@
 # OpenSTA on the block netlist with the power-clocks as clocks (run: sta -exit sta.tcl).
-# Environment: LIB (Liberty), NETLIST (Verilog with VPC0..VPC3 ports), TOP, PERIOD (ns), LOAD (pF).
+# Environment: LIB (Liberty), NETLIST (Verilog with VPC0..VPC3 ports), TOP, PERIOD (ns), LOAD (pF),
+# SPEF (wire parasitics of the routed block; optional).
 # Phase k's VPC rises at k*T/4 and falls half a period later; primary inputs are phase-3
 # signals (launched by VPC3), primary outputs are captured by the next stage's VPC0.
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
+if {[info exists ::env(SPEF)] && $::env(SPEF) ne ""} { read_spef $::env(SPEF) }
 set T $::env(PERIOD)
 for {set k 0} {$k < 4} {incr k} {
   set r [expr {$k * $T / 4.0}]

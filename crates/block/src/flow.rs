@@ -120,7 +120,7 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
     fl::write_atomic(&c.file("v"), c.design.verilog(Power::None).as_bytes())?;
     fl::write_atomic(&c.file("clk.v"), c.design.verilog(Power::Clocks).as_bytes())?;
     let pnr = fl::make_dir(&c.dir.join("pnr"))?;
-    for f in ["def", "v", "odb"] {
+    for f in ["def", "v", "odb", "spef"] {
         let _ = std::fs::remove_file(pnr.join(format!("{}.{f}", c.top())));
     }
     let (t, _) = olrow_tech::ours()?;
@@ -192,7 +192,8 @@ fn sta(c: &Ctx, corner: &str, period_ns: f64) -> Result<Sta> {
         .env("NETLIST", c.file("clk.v"))
         .env("TOP", c.top())
         .env("PERIOD", period_ns.to_string())
-        .env("LOAD", STA_LOAD_PF.to_string());
+        .env("LOAD", STA_LOAD_PF.to_string())
+        .env("SPEF", c.dir.join("pnr").join(format!("{}.spef", c.top())));
     let work = fl::make_dir(&c.dir.join("sta"))?;
     let log = work.join(format!("sta_{corner}.log"));
     let text = fl::run_checked(cmd, &work, &log, &format!("OpenSTA at {corner}"))?;
@@ -448,7 +449,7 @@ pub fn markdown(r: &BlockReport) -> String {
         s.push_str(&format!("| {k} | {v} |\n"));
     }
     s.push_str(&format!(
-        "\nOpenSTA, power-clocks VPC0..3 as clocks, period {} ns, {} pF on outputs:\n\n| corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |\n|---|---|---|---|\n",
+        "\nOpenSTA, power-clocks VPC0..3 as clocks, period {} ns, {} pF on outputs, wire RC from the global routes (SPEF by OpenROAD):\n\n| corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |\n|---|---|---|---|\n",
         sim::PERIOD_NS,
         STA_LOAD_PF
     ));
