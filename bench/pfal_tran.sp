@@ -6,7 +6,10 @@
 * Loads: each output rail drives one input rail of the library's PFAL x1 buffer (its hand-written
 * schematic, olrow_pfal__pbuf_1, on phase 2) plus 5 fF of wiring to ground.
 * Each output rail is sampled at 90 % of the DUT's hold (inputs already ramping down: the latch holds).
-* Energy: integral of -v(VPC1)*i(Vvpc1) over the {{NCYCLES}} DUT cycles (divided per cycle by the caller).
+* Energy: integral of -v(VPC1)*i(Vvpc1) over the second pass ({{E_FROM}} to {{E_TO}}), divided per
+* cycle by the caller: the DUT's VPC source alone; the input sources, VPWR (n-well), VGND and the load's
+* VPC2 are not counted. The load's gates couple back into the DUT's outputs while VPC2 ramps, so
+* part of the DUT's energy moves to VPC2: with capacitors only (as in the Liberty) the figure is higher.
 .lib "{{LIB}}" {{CORNER}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -24,7 +27,7 @@ Vvpc2 VPC2 0 PULSE(0 {{VDD}} {{HALF}} {{QUARTER}} {{QUARTER}} {{QUARTER}} {{PERI
 {{INPUTS}}
 
 {{DUT}}
-Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND olrow_pfal__pbuf_1
+{{XLOAD}}
 Cwh Y_H 0 5f
 Cwl Y_L 0 5f
 

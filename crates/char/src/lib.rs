@@ -10,7 +10,9 @@
 //!   [`LOADS_FF`]).
 //! * One deck per cell and corner, one DUT instance per grid point; jobs over cells on `nproc`.
 
+pub mod constraint;
 pub mod liberty;
+pub mod report;
 
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow::ExtractMode;
@@ -22,9 +24,15 @@ use std::path::{Path, PathBuf};
 pub const PFAL_RAMPS_NS: [f64; 3] = [1.0, 2.5, 5.0];
 pub const CMOS_SLEWS_PS: [f64; 3] = [50.0, 200.0, 800.0];
 pub const LOADS_FF: [f64; 3] = [2.0, 5.0, 15.0];
-/// PFAL clock: period and hold (ns); VPC starts rising at 2 ns.
+/// PFAL clock: period and hold (ns); VPC starts rising this long into each cycle, leaving
+/// room for the inputs' rise (one ramp, at most 5 ns) before it.
 pub const PFAL_PERIOD_NS: f64 = 20.0;
 pub const PFAL_HOLD_NS: f64 = 2.5;
+pub const PFAL_VPC_START_NS: f64 = 6.0;
+/// PFAL fall transition: the 80 % -> 50 % time times this, the 20-80 % time of a linear fall
+/// (the output follows the VPC ramp down to the residual it keeps, near |Vtp|, once the
+/// four-phase inputs have left).
+pub const PFAL_FALL_TR_SCALE: f64 = (SLEW_HI - SLEW_LO) / (SLEW_HI - 0.5);
 pub const TSTEP_PS: f64 = 10.0;
 /// Slew thresholds (fraction of the supply) and the delay threshold.
 pub const SLEW_LO: f64 = 0.2;
@@ -58,6 +66,12 @@ pub struct CellData {
     pub arcs: Vec<Arc>,
     /// Input pin capacitance, pF.
     pub pin_cap_pf: BTreeMap<String, f64>,
+    /// PFAL: setup and hold (ns) of each input rail against VPC rising, measured at
+    /// `constraint::POINT` only.
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub setup_ns: BTreeMap<String, f64>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub hold_ns: BTreeMap<String, f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -97,6 +111,30 @@ pub fn cells() -> Vec<(&'static str, Kind)> {
     v
 }
 
+/// A vector with f = 0 and one with f = 1 (the first of each in counting order).
+pub fn class_vectors(c: &pfal::Cell) -> Option<(Vec<bool>, Vec<bool>)> {
+    let vecs = c.vectors();
+    Some((vecs.iter().find(|v| !c.eval(v))?.clone(), vecs.iter().find(|v| c.eval(v))?.clone()))
+}
+
+/// The four-phase input protocol (the input is the previous phase's output): in a cycle where
+/// it is asserted, a rail rises over `ramp` ending as VPC starts to rise, holds through VPC's
+/// rise, and falls during VPC's hold; (time ns, V) of one cycle starting at `t0`.
+pub fn input_pulse(t0: f64, ramp: f64, vdd: f64) -> [(f64, f64); 4] {
+    let d = t0 + PFAL_VPC_START_NS;
+    [(d - ramp, 0.0), (d, vdd), (d + ramp, vdd), (d + ramp + PFAL_HOLD_NS, 0.0)]
+}
+
+/// PWL points of a rail asserted in the cycles where `on`.
+fn rail_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
+    let mut pts = vec![(0.0, 0.0)];
+    for (i, _) in on.iter().enumerate().filter(|x| *x.1) {
+        pts.extend(input_pulse(i as f64 * PFAL_PERIOD_NS, ramp, vdd));
+    }
+    pts.push((on.len() as f64 * PFAL_PERIOD_NS, 0.0));
+    pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
+}
+
 fn n(x: f64) -> String {
     format!("{}n", (x * 1e6).round() / 1e6)
 }
@@ -115,25 +153,31 @@ pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f6
     match kind {
         Kind::Pfal(c) => {
             tmpl = "char_pfal.sp";
-            let vecs = c.vectors();
-            let v1 = vecs.iter().find(|v| c.eval(v)).ok_or_else(|| anyhow!("{cell}: no vector with f = 1"))?.clone();
-            let v0 = vecs.iter().find(|v| !c.eval(v)).ok_or_else(|| anyhow!("{cell}: no vector with f = 0"))?.clone();
-            let sw = PFAL_PERIOD_NS - 3.0;
-            tstop = 2.0 * PFAL_PERIOD_NS;
-            // Shared input rails: v1 in cycle 1, v0 in cycle 2.
-            for (i, inp) in c.inputs.iter().enumerate() {
-                for (r, pol) in [("H", true), ("L", false)] {
-                    let a = if v1[i] == pol { vdd } else { 0.0 };
-                    let b = if v0[i] == pol { vdd } else { 0.0 };
-                    body.push(format!("V{inp}_{r} {inp}_{r} 0 PWL(0 {a} {} {a} {} {b})", n(sw), n(sw + 0.1)));
+            let (v0, v1) = class_vectors(c).ok_or_else(|| anyhow!("{cell}: needs vectors with f = 1 and f = 0"))?;
+            let seq = [&v0, &v1, &v0];
+            tstop = seq.len() as f64 * PFAL_PERIOD_NS;
+            // Input rails per distinct ramp (the four-phase input rises over the same ramp).
+            let mut ramps: Vec<f64> = vec![];
+            for &(r, _) in points {
+                if !ramps.contains(&r) {
+                    ramps.push(r);
+                }
+            }
+            for (ri, &ramp) in ramps.iter().enumerate() {
+                for (i, inp) in c.inputs.iter().enumerate() {
+                    for (r, pol) in [("H", true), ("L", false)] {
+                        let on: Vec<bool> = seq.iter().map(|v| v[i] == pol).collect();
+                        body.push(format!("V{inp}_{r}_{ri} {inp}_{r}_{ri} 0 PWL({})", rail_pwl(&on, ramp, vdd)));
+                    }
                 }
             }
             for (k, &(ramp, load)) in points.iter().enumerate() {
-                body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} 2n {r} {r} {} {})", n(PFAL_HOLD_NS), n(PFAL_PERIOD_NS), r = n(ramp)));
+                let ri = ramps.iter().position(|&r| r == ramp).unwrap();
+                body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {r} {r} {} {})", n(PFAL_VPC_START_NS), n(PFAL_HOLD_NS), n(PFAL_PERIOD_NS), r = n(ramp)));
                 let mut pins: Vec<(String, String)> = vec![];
                 for inp in c.inputs {
                     for r in ["H", "L"] {
-                        pins.push((format!("{inp}_{r}"), format!("{inp}_{r}")));
+                        pins.push((format!("{inp}_{r}"), format!("{inp}_{r}_{ri}")));
                     }
                 }
                 for r in ["H", "L"] {
@@ -145,12 +189,18 @@ pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f6
                 }
                 let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
                 body.push(olrow_flow::instance_by_pins(&format!("Xd{k}"), netlist, top, &pr)?);
-                for (r, cyc) in [("h", 1), ("l", 2)] {
+                // Cycle 2 asserts Y_H, cycle 3 Y_L (cycle 1 warms up: the residual state of a
+                // previous cycle is part of the energy).
+                for (r, cyc, f) in [("h", 2usize, true), ("l", 3, false)] {
                     let y = format!("v(Y{}{k})", r.to_uppercase());
-                    meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE={cyc} TARG {y} VAL={vh} RISE=1"));
-                    meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL={cyc} TARG {y} VAL={vh} FALL=1"));
-                    meas.push(format!(".meas tran tr{r}_{k} TRIG {y} VAL={} RISE=1 TARG {y} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
-                    meas.push(format!(".meas tran tf{r}_{k} TRIG {y} VAL={} FALL=1 TARG {y} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
+                    // Which rise of this rail is cycle `cyc`'s.
+                    let nth = seq[..cyc].iter().filter(|v| c.eval(v) == f).count();
+                    meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE={cyc} TARG {y} VAL={vh} RISE={nth}"));
+                    meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL={cyc} TARG {y} VAL={vh} FALL={nth}"));
+                    meas.push(format!(".meas tran tr{r}_{k} TRIG {y} VAL={} RISE={nth} TARG {y} VAL={} RISE={nth}", SLEW_LO * vdd, SLEW_HI * vdd));
+                    // The rail stops near |Vtp| once the inputs have left (above 20 %): its
+                    // fall is timed 80 % -> 50 % and doubled (see PFAL_FALL_TR_SCALE).
+                    meas.push(format!(".meas tran tf{r}_{k} TRIG {y} VAL={} FALL={nth} TARG {y} VAL={} FALL={nth}", SLEW_HI * vdd, 0.5 * vdd));
                     let (a, b) = ((cyc - 1) as f64 * PFAL_PERIOD_NS, cyc as f64 * PFAL_PERIOD_NS);
                     meas.push(format!(".meas tran e{r}_{k} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(a), n(b)));
                 }
@@ -264,7 +314,7 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
                     cell_rise: table(&m, &format!("dr{r}"), 0, rows, cols, 1e9)?,
                     cell_fall: table(&m, &format!("df{r}"), 0, rows, cols, 1e9)?,
                     rise_tr: table(&m, &format!("tr{r}"), 0, rows, cols, 1e9)?,
-                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9)?,
+                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9 * PFAL_FALL_TR_SCALE)?,
                     energy_fj: table(&m, &format!("e{r}"), 0, rows, cols, 1e15)?,
                 });
             }
@@ -290,7 +340,7 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
         }
     };
     let kname = if matches!(kind, Kind::Pfal(_)) { "pfal" } else { "cmos" };
-    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap };
+    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap, setup_ns: BTreeMap::new(), hold_ns: BTreeMap::new() };
     for a in &mut d.arcs {
         for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_tr, &mut a.fall_tr, &mut a.energy_fj] {
             for row in t.iter_mut() {
@@ -313,35 +363,96 @@ pub fn round(x: f64) -> f64 {
     (x * f).round() / f
 }
 
-/// Extracts every characterized cell from the placements and runs the full grid at both
-/// corners; jobs over cells on `nproc`. Returns the data per corner.
+/// One simulation job's result.
+enum Part {
+    Grid(CellData),
+    Constraints(BTreeMap<String, constraint::SetupHold>),
+}
+
+/// Relative cost of a cell's simulations (its input count): the pool takes the costliest first.
+fn weight(kind: Kind) -> usize {
+    match kind {
+        Kind::Pfal(c) => c.inputs.len() + 1,
+        Kind::Cmos { .. } => 0,
+    }
+}
+
+/// Extracts every characterized cell from the placements (one job per cell), then runs the
+/// full grid and, for PFAL cells, the setup/hold searches at both corners (one job per cell,
+/// corner and kind of run, costliest first); both stages on `nproc` workers. Returns the data
+/// per corner.
 pub fn characterize(build: &Path) -> Result<Vec<CornerData>> {
+    characterize_timed(build).map(|(d, _)| d)
+}
+
+/// Wall time of each job of a characterization run (name, s), in the order they ended.
+pub type JobTimes = Vec<(String, f64)>;
+
+fn timed<T>(times: &std::sync::Mutex<JobTimes>, name: String, f: impl FnOnce() -> T) -> T {
+    let t0 = std::time::Instant::now();
+    let r = f();
+    times.lock().unwrap().push((name, t0.elapsed().as_secs_f64()));
+    r
+}
+
+/// `characterize`, also returning each job's wall time.
+pub fn characterize_timed(build: &Path) -> Result<(Vec<CornerData>, JobTimes)> {
+    let times = std::sync::Mutex::new(vec![]);
+    let d = run_all_cells(build, &times)?;
+    Ok((d, times.into_inner().unwrap()))
+}
+
+fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>) -> Result<Vec<CornerData>> {
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char");
-    let mut js: Vec<jobs::Job<Result<Vec<CellData>>>> = vec![];
-    for (stem, kind) in cells() {
-        let name = olrow_gen::cell_name(&t, stem);
-        if !w.cells.contains(&name) {
-            continue;
+    let mut todo: Vec<(String, Kind)> = cells().into_iter().map(|(stem, k)| (olrow_gen::cell_name(&t, stem), k)).filter(|(n, _)| w.cells.contains(n)).collect();
+    todo.sort_by_key(|(_, k)| weight(*k));
+    let ex: Vec<jobs::Job<Result<PathBuf>>> = todo
+        .iter()
+        .map(|(name, _)| {
+            let (g, wk, top) = (w.placements.clone(), work.join("extract"), format!("tb_{name}"));
+            let label = format!("extract {name}");
+            (label.clone(), Box::new(move || timed(times, label, || olrow_flow::extract(&g, &top, &wk, ExtractMode::Rc, false))) as Box<dyn FnOnce() -> _ + Send>)
+        })
+        .collect();
+    let nets: Vec<PathBuf> = jobs::run_all("char extract", ex).into_iter().map(|(n, r)| r.with_context(|| n)).collect::<Result<_>>()?;
+    let mut js: Vec<jobs::Job<Result<(usize, usize, Part)>>> = vec![];
+    for (i, ((name, kind), net)) in todo.iter().zip(&nets).enumerate() {
+        for (ci, &corner) in sims::CORNERS.iter().enumerate() {
+            let (name, kind, net, wk, top) = (name.clone(), *kind, net.clone(), work.clone(), format!("tb_{name}"));
+            if let Kind::Pfal(c) = kind {
+                let (name, net, wk, top) = (name.clone(), net.clone(), wk.clone(), top.clone());
+                let label = format!("setup/hold {name} {}", corner.0);
+                js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Constraints(constraint::measure(c, &name, &net, &top, corner, &wk)?)))))));
+            }
+            let label = format!("grid {name} {}", corner.0);
+            js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Grid(run_points(kind, &name, &net, &top, corner, &grid(kind), 3, &wk)?)))))));
         }
-        let (g, wk) = (w.placements.clone(), work.clone());
-        js.push((
-            format!("char {name}"),
-            Box::new(move || {
-                let top = format!("tb_{name}");
-                let net = olrow_flow::extract(&g, &top, &wk.join("extract"), ExtractMode::Rc, false)?;
-                let pts = grid(kind);
-                sims::CORNERS.iter().map(|&c| run_points(kind, &name, &net, &top, c, &pts, 3, &wk)).collect()
-            }),
-        ));
     }
-    let res = jobs::run_all("char", js);
+    let mut grid_data: BTreeMap<(usize, usize), CellData> = BTreeMap::new();
+    let mut sh: BTreeMap<(usize, usize), BTreeMap<String, constraint::SetupHold>> = BTreeMap::new();
+    for (name, r) in jobs::run_all("char", js) {
+        match r.with_context(|| name.clone())? {
+            (i, ci, Part::Grid(d)) => {
+                grid_data.insert((i, ci), d);
+            }
+            (i, ci, Part::Constraints(m)) => {
+                sh.insert((i, ci), m);
+            }
+        }
+    }
     let mut out: Vec<CornerData> = sims::CORNERS.iter().map(|&(c, t, v)| CornerData { corner: c.into(), temp: t, vdd: v, cells: vec![] }).collect();
-    for (name, r) in res {
-        let v = r.with_context(|| name.clone())?;
-        for (i, d) in v.into_iter().enumerate() {
-            out[i].cells.push(d);
+    // Library order (cells()), not the cost order of the jobs.
+    for (stem, _) in cells() {
+        let Some(i) = todo.iter().position(|(n, _)| *n == olrow_gen::cell_name(&t, stem)) else { continue };
+        for (ci, o) in out.iter_mut().enumerate() {
+            let mut d = grid_data.remove(&(i, ci)).ok_or_else(|| anyhow!("{}: no grid data", todo[i].0))?;
+            for (rail, x) in sh.remove(&(i, ci)).unwrap_or_default() {
+                d.setup_ns.insert(rail.clone(), x.setup_ns);
+                d.hold_ns.insert(rail, x.hold_ns);
+            }
+            o.cells.push(d);
         }
     }
     Ok(out)

@@ -1,7 +1,7 @@
 //! The Liberty text of one corner, written from the measurement data, and a small reader of
 //! table values for the re-simulation check.
 
-use crate::{CellData, CornerData, CMOS_SLEWS_PS, LOADS_FF, PFAL_HOLD_NS, PFAL_PERIOD_NS, PFAL_RAMPS_NS, SLEW_HI, SLEW_LO};
+use crate::{CellData, CornerData, CMOS_SLEWS_PS, LOADS_FF, PFAL_FALL_TR_SCALE, PFAL_HOLD_NS, PFAL_PERIOD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, SLEW_HI, SLEW_LO};
 use anyhow::{anyhow, Context, Result};
 use std::fmt::Write;
 use std::path::Path;
@@ -59,13 +59,25 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     writeln!(s, "   between tap cells, sky130A combined models, corner {}, {} C, {} V); do not edit.", c.corner, c.temp, c.vdd)?;
     writeln!(s, "   Thresholds: delays 50 % to 50 % of the supply; transitions {:.0} % to {:.0} %.", SLEW_LO * 100.0, SLEW_HI * 100.0)?;
     writeln!(s, "   CMOS cells (NLDM): index_1 input transition {:?} ps (20-80 %), index_2 load {:?} fF.", CMOS_SLEWS_PS, LOADS_FF)?;
-    writeln!(s, "   PFAL cells: VPC is the clock pin (trapezoid, period {PFAL_PERIOD_NS} ns, hold {PFAL_HOLD_NS} ns); arcs from VPC (50 %) to each")?;
-    writeln!(s, "   output rail (50 %): cell_rise on VPC rising, cell_fall on VPC falling (the rails return low).")?;
-    writeln!(s, "   index_1 = VPC transition at 20-80 % = 0.6 x ramp, ramps {:?} ns; index_2 load {:?} fF.", PFAL_RAMPS_NS, LOADS_FF)?;
-    writeln!(s, "   internal_power of Y_H (Y_L): energy per power-clock cycle drawn from VPC (pJ) with a vector")?;
-    writeln!(s, "   asserting Y_H (Y_L). Pin capacitance: charge of a 0 -> VDD step on the pin with VPC at 0.")?;
-    writeln!(s, "   Setup/hold against VPC are the four-phase protocol's (inputs valid before VPC starts to rise,")?;
-    writeln!(s, "   held until it has fallen): stated as 0, not measured. The ff group models the evaluation at")?;
+    writeln!(s, "   PFAL cells: VPC is the clock pin (trapezoid, period {PFAL_PERIOD_NS} ns, rising {PFAL_VPC_START_NS} ns into the cycle, hold")?;
+    writeln!(s, "   {PFAL_HOLD_NS} ns). Inputs follow the four-phase protocol (each rail is the previous phase's output): an asserted")?;
+    writeln!(s, "   rail rises over the VPC ramp ending as VPC starts to rise and falls during VPC's hold, so the")?;
+    writeln!(s, "   tree is off while VPC ramps down. Three cycles: a warm-up vector with f = 0, then f = 1, then f = 0.")?;
+    writeln!(s, "   Arcs from VPC (50 %) to each output rail (50 %): cell_rise on VPC rising, cell_fall on VPC falling.")?;
+    writeln!(s, "   index_1 = VPC transition at 20-80 % = 0.6 x ramp, ramps {:?} ns; index_2 load {:?} fF (capacitors).", PFAL_RAMPS_NS, LOADS_FF)?;
+    writeln!(s, "   fall_transition of a PFAL rail: its 80 % -> 50 % time x {:.0} (the rail keeps a residual near |Vtp|, above", PFAL_FALL_TR_SCALE)?;
+    writeln!(s, "   20 %, once the inputs have left).")?;
+    writeln!(s, "   internal_power of Y_H (Y_L): energy per power-clock cycle drawn from VPC alone (pJ; integral of")?;
+    writeln!(s, "   -v(VPC) i(VPC) over the cycle asserting Y_H (Y_L), after the previous cycle's vector); input drivers,")?;
+    writeln!(s, "   VPWR (n-well) and VGND currents are not counted. Pin capacitance: charge of a 0 -> VDD step on the pin")?;
+    writeln!(s, "   with VPC at 0.")?;
+    let (r, l) = crate::constraint::POINT;
+    writeln!(s, "   Setup/hold of each input rail against VPC rising, measured (bisection, ngspice) at one point only,")?;
+    writeln!(s, "   VPC ramp {r} ns and load {l} fF, and written as scalars: setup_rising rise_constraint = VPC 50 %")?;
+    writeln!(s, "   rising - the rail's 50 % rising, hold_rising fall_constraint = the rail's 50 % falling - VPC 50 %")?;
+    writeln!(s, "   rising, at the limit where the asserted output still reaches 90 % (the other rail under 10 %) with")?;
+    writeln!(s, "   its VPC -> output delay at most {:.0} % longer than with the nominal input (on a vector that", crate::constraint::PUSHOUT * 100.0)?;
+    writeln!(s, "   asserts the rail and makes the output depend on it). The ff group models the evaluation at")?;
     writeln!(s, "   VPC rising only; the return to zero at VPC falling is not modelled logically. */")?;
     writeln!(s, "library ({name}) {{")?;
     for l in [
@@ -107,9 +119,10 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
                 writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : 0; }}")?;
                 for (p, cap) in &d.pin_cap_pf {
                     writeln!(s, "    pin ({p}) {{\n      direction : input;\n      capacitance : {cap};")?;
-                    for ty in ["setup_rising", "hold_rising"] {
-                        writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : {ty}; rise_constraint (scalar) {{ values (\"0\"); }} fall_constraint (scalar) {{ values (\"0\"); }} }}")?;
-                    }
+                    let g = |m: &std::collections::BTreeMap<String, f64>, what: &str| m.get(p).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {p}"));
+                    let (su, ho) = (g(&d.setup_ns, "setup")?, g(&d.hold_ns, "hold")?);
+                    writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : setup_rising; rise_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(su))?;
+                    writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : hold_rising; fall_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(ho))?;
                     writeln!(s, "    }}")?;
                 }
                 for a in &d.arcs {

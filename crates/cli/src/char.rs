@@ -89,8 +89,10 @@ pub fn run(args: &[String]) -> Result<bool> {
         println!("char --check: {:.0} s", t0.elapsed().as_secs_f64());
         return Ok(ok);
     }
-    let data = olrow_char::characterize(&build)?;
+    let machine = olrow_char::report::Machine::here(olrow_signoff::jobs::workers());
+    let (data, times) = olrow_char::characterize_timed(&build)?;
     let wall = t0.elapsed().as_secs_f64();
+    std::fs::write(root.join("reports/char_bench.md"), olrow_char::report::render(&machine, wall, &times))?;
     std::fs::create_dir_all(root.join("lib"))?;
     std::fs::write(olrow_char::data_path(&root, &lib), serde_json::to_string_pretty(&data)? + "\n")?;
     for (p, text) in liberty_files(&root)? {

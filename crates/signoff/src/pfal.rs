@@ -125,6 +125,12 @@ fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize)
 
 /// The deck for `cell` as subcircuit `subckt` of `netlist` at `corner` (name, temp C, supply V).
 pub fn render_deck(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64)) -> Result<String> {
+    render_deck_with(cell, netlist, subckt, corner, true)
+}
+
+/// `render_deck`, with (`pfal_load`) or without the x1 buffer loading each output rail (the
+/// 5 fF stay): without it the energy is defined as in the Liberty (capacitive load).
+pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), pfal_load: bool) -> Result<String> {
     let (cname, temp, vdd) = corner;
     let vecs = cell.vectors();
     let ncyc = cycles(cell);
@@ -160,9 +166,11 @@ pub fn render_deck(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64
     let load = schematic(&olrow_tech::root(), LIB, "pbuf_1");
     let same = netlist.canonicalize().ok() == load.canonicalize().ok();
     let load_include = if same { "* (the load's schematic is the DUT's netlist)".to_string() } else { format!(".include \"{}\"", load.display()) };
+    let xload = if pfal_load { "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND olrow_pfal__pbuf_1" } else { "* no PFAL load: capacitors only" };
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
         ("LOAD_INCLUDE", load_include),
+        ("XLOAD", xload.to_string()),
         ("NETLIST", netlist.display().to_string()),
         ("CORNER", cname.to_string()),
         ("LIB", olrow_flow::combined_lib().display().to_string()),
@@ -326,7 +334,12 @@ pub fn judge(cell: &Cell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Cor
 
 /// Renders, runs and judges one corner in `work/<label>_<corner>/`.
 pub fn run_corner(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), label: &str, work: &Path) -> Result<CornerRun> {
-    let deck = render_deck(cell, netlist, subckt, corner).with_context(|| format!("PFAL bench for {label}"))?;
+    run_corner_with(cell, netlist, subckt, corner, label, work, true)
+}
+
+/// `run_corner` with or without the PFAL load (see `render_deck_with`).
+pub fn run_corner_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), label: &str, work: &Path, pfal_load: bool) -> Result<CornerRun> {
+    let deck = render_deck_with(cell, netlist, subckt, corner, pfal_load).with_context(|| format!("PFAL bench for {label}"))?;
     let dir = work.join(format!("{label}_{}", corner.0));
     std::fs::create_dir_all(&dir).with_context(|| format!("creating {}", dir.display()))?;
     let path = dir.join(TEMPLATE);

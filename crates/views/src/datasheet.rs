@@ -270,6 +270,8 @@ pub struct Figures {
     pub energies: Vec<(String, f64)>,
     /// The kit equivalent's (delay ns, energy per operation fJ) at the same point.
     pub kit: Option<(f64, f64)>,
+    /// PFAL: (input rail, setup ns, hold ns) against VPC rising.
+    pub constraints: Vec<(String, f64, f64)>,
 }
 
 impl Figures {
@@ -334,6 +336,14 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
         for f in &s.figures {
             for (a, e) in &f.energies {
                 writeln!(o, "| {} | {a} | {e:.3} |", f.corner)?;
+            }
+        }
+        if s.figures.iter().any(|f| !f.constraints.is_empty()) {
+            writeln!(o, "\n| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |\n|---|---|---|---|")?;
+            for f in &s.figures {
+                for (p, su, ho) in &f.constraints {
+                    writeln!(o, "| {} | {p} | {su:.3} | {ho:.3} |", f.corner)?;
+                }
             }
         }
         writeln!(o, "\n| corner | ours: delay (ns) | ours: energy (fJ) | kit {kn}: delay (ns) | kit: energy / op (fJ) |\n|---|---|---|---|---|")?;

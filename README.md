@@ -124,8 +124,11 @@ in parallel.
 2.5 ns each), DUT on phase 1, dual-rail inputs as ideal trapezoids on phase 0, every input
 vector in turn, the sequence twice; each output rail loads one input of the library's pbuf_1
 (phase 2) plus 5 fF. Pass: in every cycle the asserted rail reaches at least 90 % of the VPC peak
-and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from VPC per cycle
-(second pass), RC-extracted layout:
+and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from the DUT's VPC
+source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
+counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
+VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
+Characterization):
 
 | cell | tt (fJ/cycle) | ss (fJ/cycle) |
 |---|---|---|
@@ -347,31 +350,52 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   measurements) and `lib/olrow_pfal__tt_025C_1v80.lib`, `lib/olrow_pfal__ss_100C_1v60.lib`.
   - Thresholds: delay 50 %/50 %, transitions 20-80 %.
   - PFAL: VPC ramp 1, 2.5, 5 ns (Liberty index = VPC transition 20-80 % = 0.6 x ramp) x load
-    2, 5, 15 fF; period 20 ns, hold 2.5 ns; arcs VPC -> Y_H and VPC -> Y_L (`rising_edge`,
-    cell_rise on VPC rising, cell_fall on VPC falling); VPC is the clock pin of an `ff` group
-    (next_state = the function on the _H rails); energy per power-clock cycle from VPC per
-    vector class (f = 1 on Y_H's, f = 0 on Y_L's `internal_power`); input rail capacitance from
-    the charge of a step with VPC at 0. Setup/hold are the protocol's and written as 0 (not
-    measured).
+    2, 5, 15 fF (capacitors); period 20 ns, VPC rising 6 ns into the cycle, hold 2.5 ns. Inputs
+    in the four-phase protocol (each rail is the previous phase's output): an asserted rail
+    rises over the VPC ramp, ending as VPC starts to rise, and falls during VPC's hold, so the
+    tree is off while VPC ramps down. Three cycles: a warm-up vector with f = 0, then f = 1
+    (Y_H's arcs and energy), then f = 0 (Y_L's). Arcs VPC -> Y_H and VPC -> Y_L (`rising_edge`,
+    cell_rise on VPC rising, cell_fall on VPC falling); a rail's fall_transition is its
+    80 -> 50 % time x 2 (it keeps a residual near |Vtp|, above 20 %, once the inputs have left);
+    VPC is the clock pin of an `ff` group (next_state = the function on the _H rails); energy
+    per power-clock cycle drawn from VPC alone per vector class (f = 1 on Y_H's, f = 0 on Y_L's
+    `internal_power`); input rail capacitance from the charge of a step with VPC at 0.
+  - PFAL setup/hold (`crates/char/src/constraint.rs`): per input rail, at one grid point only
+    (ramp 2.5 ns, 5 fF), at tt and ss, on a vector that asserts the rail and makes the output
+    depend on it. Bisection (9 steps, < 10 ps) inside one ngspice session per cell and corner
+    (`.control` loop, `alter` on DC sources that shift behavioural input rails): setup = VPC
+    50 % rising - the rail's 50 % rising at the latest input that still gives the asserted
+    output >= 90 %, the other <= 10 % and a VPC -> output delay at most 10 % longer than
+    nominal; hold = the rail's 50 % falling - VPC 50 % rising at the earliest such fall.
+    Written as scalar `setup_rising` rise_constraint and `hold_rising` fall_constraint (about
+    1.0 - 1.25 ns setup and 0.9 - 1.4 ns hold). A search whose far bound still passes is an error.
   - CMOS inv/buf: NLDM over input slew 50, 200, 800 ps (20-80 %) x load 2, 5, 15 fF; input
     capacitance measured. Tie cells: function only; tap/fill/decap: area, dont_use.
-  - Wall time of the full characterization (8-core machine, 8 workers): 612 s (25 min of CPU);
-    the slowest single cell (pxor3_1, both corners) took 526 s, so 2 CI cores would need about
-    13 min or more: the full run is not in CI.
+  - Jobs: Magic RC extraction per cell, then per cell and corner one grid run and (PFAL) one
+    setup/hold session, all on one pool of `OLROW_JOBS` (default nproc) workers, costliest
+    first. Each full run writes `reports/char_bench.md` (wall time, nproc, workers, the load
+    on the machine at the start, slowest jobs). The full run is not in CI (`--check` is).
+- **Energy, reconciled**: the characterization's PFAL energy used to hold the inputs until VPC
+  had fallen, so the tree returned the charge and pbuf_1 read 2.7 fJ/cycle at tt against the
+  sign-off bench's 7.1. With the four-phase inputs (the bench's) the characterization gives
+  8.13 fJ for pbuf_1 at tt (middle point), the bench with capacitors only 8.37 fJ (period
+  10 ns vs 20 ns, all vectors), and the bench with its pbuf_1 load 7.09 fJ (the load's VPC2
+  supplies part of the charge through the gate coupling). Test
+  `crates/char/tests/energy.rs` (`char_and_bench_energy_agree`) checks characterization vs
+  capacitive-load bench within 10 % and that the old held-input definition (2.6 fJ) is told
+  apart.
 - **CI check** (`olrow char --check`): the Liberty text regenerated from the committed data equals
   the committed files; one arc per cell (tt, middle grid point, first output's cell_rise)
   re-simulated on the RC-extracted layout within 10 % of the committed table; damaged copies
   `tests/cases/char_*.toml` (a Liberty delay halved) must fail that comparison.
 - **OpenSTA** (test `crates/char/tests/sta.rs`): `sta` reads each Liberty file and reports the
   path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
-  Test `crates/cli/tests/char.rs`. Measured: 109 s wall (3 min 40 s CPU) on 8 workers; the
-  slowest single re-simulation (pandxor_1) 44 s, so about 2 min on 2 cores.
+  Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 24 s wall (2 min 36 s CPU)
+  on 8 workers.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
-  lie), checked by `olrow views --check`. Caution: the characterized PFAL energy (pbuf_1
-  2.7 fJ/cycle at tt) differs from the sign-off bench's (7.1 fJ/cycle, with a buffer load and
-  the four-phase input drive); until the two definitions are reconciled the energy ratios in
-  that report understate PFAL's energy.
+  lie), checked by `olrow views --check`. PFAL datasheets also list each input rail's
+  setup/hold at tt and ss.
 - **KLayout XOR** (`flow/klayout/xor.rb`, test `crates/views/tests/xor.rs`): diff, poly and met1
   of every cell of ours against every sky130_fd_sc_hd cell, origins aligned, in one batch run;
   no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
