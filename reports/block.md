@@ -22,29 +22,29 @@ OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 1.885 | 0.087 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
-| ss_100C_1v60 | 1.624 | 0.191 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| tt_025C_1v80 | 0.815 | 0.120 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| ss_100C_1v60 | 0.473 | 0.307 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | case | check | caught | detail |
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
-| block_sta_period_too_short | block.sta | yes | setup -0.235 ns, hold 0.075 ns |
+| block_sta_period_too_short | block.sta | yes | setup -1.399 ns, hold -0.895 ns |
 | block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (41.860, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 20.4 | 545 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.6 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 34.5 | 545 components, 80 signal nets |
+| merged GDS (Magic) | pass | 1.0 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 545 instances, per phase [111, 142, 144, 148];  |
-| DRC (Magic, drc(full)) | pass | 1.5 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 3.4 | 0 errors |
-| LVS (netgen) | pass | 7.0 | build/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 1.885 ns, hold 0.087 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 1.624 ns, hold 0.191 ns |
-| gate-level simulation (iverilog) | pass | 0.1 |  |
-| extracted simulation (ngspice, tt) | pass | 24.0 |  |
+| DRC (Magic, drc(full)) | pass | 2.3 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 5.3 | 0 errors |
+| LVS (netgen) | pass | 10.3 | build/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.815 ns, hold 0.120 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.473 ns, hold 0.307 ns |
+| gate-level simulation (iverilog) | pass | 0.2 |  |
+| extracted simulation (ngspice, tt) | pass | 33.0 |  |
 | damaged copies (tests/cases/block_*.toml) | pass | 0.2 | 3 cases, missed: [] |
 
 Overall: pass
