@@ -179,8 +179,8 @@ pub fn parse(out: &str, rails: &[String]) -> Result<BTreeMap<String, SetupHold>>
 /// Runs the deck of `c` in `work/<name>_<corner>_sh/`.
 pub fn measure(c: &pfal::Cell, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), work: &Path) -> Result<BTreeMap<String, SetupHold>> {
     let (text, rails) = deck(c, netlist, top, corner)?;
-    let dir = olrow_flow::make_dir(&work.join(format!("{name}_{}_sh", corner.0)))?;
-    std::fs::copy(olrow_flow::spinit(), dir.join(".spiceinit")).context("copying the kit's spinit")?;
+    let dir = work.join(format!("{name}_{}_sh", corner.0));
+    olrow_signoff::sims::spice_dir(&dir)?;
     let path = dir.join("setup_hold.sp");
     std::fs::write(&path, text)?;
     let mut cmd = std::process::Command::new("ngspice");

@@ -374,7 +374,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   - Jobs: Magic RC extraction per cell, then per cell and corner one grid run and (PFAL) one
     setup/hold session, all on one pool of `OLROW_JOBS` (default nproc) workers, costliest
     first. Each full run writes `reports/char_bench.md` (wall time, nproc, workers, the load
-    on the machine at the start, slowest jobs). The full run is not in CI (`--check` is).
+    on the machine at the start, slowest jobs). Measured on the 8-core machine while other work
+    kept its load average near 10: 124 s on 8 workers (the committed report), 317 s with
+    `OLROW_JOBS=2 taskset -c 0,1` (a 2-core CI machine). Every ngspice run gets
+    `set num_threads=1` in its `.spiceinit` (`olrow_signoff::sims::spice_dir`): ngspice's default
+    two OpenMP threads spin at their barriers, and with one run per core they were descheduled
+    mid-barrier (a setup/hold session that takes 17 s alone took 855 s on 2 busy cores). The
+    full run is not in CI (`--check` is).
 - **Energy, reconciled**: the characterization's PFAL energy used to hold the inputs until VPC
   had fallen, so the tree returned the charge and pbuf_1 read 2.7 fJ/cycle at tt against the
   sign-off bench's 7.1. With the four-phase inputs (the bench's) the characterization gives
@@ -390,8 +396,8 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   `tests/cases/char_*.toml` (a Liberty delay halved) must fail that comparison.
 - **OpenSTA** (test `crates/char/tests/sta.rs`): `sta` reads each Liberty file and reports the
   path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
-  Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 24 s wall (2 min 36 s CPU)
-  on 8 workers.
+  Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
+  workers, load average near 10.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
   lie), checked by `olrow views --check`. PFAL datasheets also list each input rail's
