@@ -180,7 +180,7 @@ pub fn parse(out: &str, rails: &[String]) -> Result<BTreeMap<String, SetupHold>>
 pub fn measure(c: &pfal::Cell, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), work: &Path) -> Result<BTreeMap<String, SetupHold>> {
     let (text, rails) = deck(c, netlist, top, corner)?;
     let dir = work.join(format!("{name}_{}_sh", corner.0));
-    olrow_signoff::sims::spice_dir(&dir)?;
+    olrow_flow::spice_init(&dir)?;
     let path = dir.join("setup_hold.sp");
     std::fs::write(&path, text)?;
     let mut cmd = std::process::Command::new("ngspice");

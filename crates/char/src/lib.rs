@@ -289,7 +289,7 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
     let cols = points.len() / rows;
     let text = deck(kind, cell, netlist, top, corner, points)?;
     let dir = work.join(format!("{cell}_{}", corner.0));
-    sims::spice_dir(&dir)?;
+    olrow_flow::spice_init(&dir)?;
     let path = dir.join("char.sp");
     std::fs::write(&path, text)?;
     let m = olrow_flow::ngspice(&path, &dir)?;

@@ -66,7 +66,7 @@ fn char_and_bench_energy_agree() {
     let held = held_inputs(&deck, start + point.0, start + 2.0 * point.0 + olrow_char::PFAL_HOLD_NS + 2.5);
     assert_ne!(held, deck, "no input rail was moved");
     let dir = build.join("held");
-    olrow_signoff::sims::spice_dir(&dir).unwrap();
+    olrow_flow::spice_init(&dir).unwrap();
     std::fs::write(dir.join("char.sp"), &held).unwrap();
     let m = olrow_flow::ngspice(&dir.join("char.sp"), &dir).unwrap();
     let bad = (m["eh_0"] + m["el_0"]) / 2.0 * 1e15;

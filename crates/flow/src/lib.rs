@@ -835,19 +835,26 @@ fn summary_matches(summary: &str) -> bool {
 // ngspice
 // ---------------------------------------------------------------------------------------------
 
-/// Run `deck` with `ngspice -b` in `work` (copying the kit's `combined/spinit` to
-/// `work/.spiceinit` if there is none) and return every `.meas` / `meas` result of the deck
+/// Prepares `dir` for ngspice runs: the kit's spinit as `.spiceinit` plus one OpenMP thread.
+/// ngspice defaults to two threads that spin at their barriers; with a run per worker on
+/// every core they are descheduled mid-barrier and a run takes many times longer.
+pub fn spice_init(dir: &Path) -> Result<()> {
+    let dir = make_dir(dir)?;
+    let src = need_file(&spinit(), "kit spinit")?;
+    let kit = fs::read_to_string(&src).with_context(|| format!("cannot read {}", src.display()))?;
+    write_atomic(&dir.join(".spiceinit"), format!("{kit}\n* olrow: one thread per ngspice run\nset num_threads=1\n").as_bytes())
+}
+
+/// Run `deck` with `ngspice -b` in `work` (preparing `work` with [`spice_init`] if it
+/// has no `.spiceinit`) and return every `.meas` / `meas` result of the deck
 /// (names lower-case, as ngspice prints them). Fails, naming the deck, when ngspice exits
 /// non-zero, prints an `Error` line, a measurement fails, or a declared measurement has no
 /// value. Log: `work/<deck stem>.ngspice.log`.
 pub fn ngspice(deck: &Path, work: &Path) -> Result<BTreeMap<String, f64>> {
     let deck = need_file(deck, "ngspice deck")?;
     let work = make_dir(work)?;
-    let init = work.join(".spiceinit");
-    if !init.exists() {
-        let src = need_file(&spinit(), "kit spinit")?;
-        let data = fs::read(&src).with_context(|| format!("cannot read {}", src.display()))?;
-        write_atomic(&init, &data)?;
+    if !work.join(".spiceinit").exists() {
+        spice_init(&work)?;
     }
     let deck_text =
         fs::read_to_string(&deck).with_context(|| format!("cannot read {}", deck.display()))?;

@@ -341,7 +341,7 @@ pub fn run_corner(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64,
 pub fn run_corner_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), label: &str, work: &Path, pfal_load: bool) -> Result<CornerRun> {
     let deck = render_deck_with(cell, netlist, subckt, corner, pfal_load).with_context(|| format!("PFAL bench for {label}"))?;
     let dir = work.join(format!("{label}_{}", corner.0));
-    crate::sims::spice_dir(&dir).with_context(|| format!("creating {}", dir.display()))?;
+    olrow_flow::spice_init(&dir).with_context(|| format!("creating {}", dir.display()))?;
     let path = dir.join(TEMPLATE);
     std::fs::write(&path, deck)?;
     let m = olrow_flow::ngspice(&path, &dir)?;

@@ -43,14 +43,6 @@ const TIE_UNLOADED: f64 = 0.99;
 const TIE_LOADED: f64 = 0.95;
 const VSTEP: f64 = 0.05;
 
-/// Prepares `dir` for ngspice runs: the kit's spinit as `.spiceinit` plus one OpenMP thread.
-/// ngspice defaults to two threads that spin at their barriers; with a run per worker on
-/// every core they are descheduled mid-barrier and a run takes many times longer.
-pub fn spice_dir(dir: &Path) -> Result<()> {
-    let dir = olrow_flow::make_dir(dir)?;
-    let kit = std::fs::read_to_string(olrow_flow::spinit()).context("reading the kit's spinit")?;
-    olrow_flow::write_atomic(&dir.join(".spiceinit"), format!("{kit}\n* olrow: one thread per ngspice run\nset num_threads=1\n").as_bytes())
-}
 
 fn template(name: &str) -> Result<String> {
     let p = olrow_tech::root().join("bench").join(name);
@@ -189,7 +181,7 @@ fn simulate(placements: &Path, cell: &str, t: Test, work: &Path) -> Result<(Vec<
         .collect();
         let deck = render(&template(deck_name(t))?, &vars).with_context(|| format!("bench {} for {cell}", deck_name(t)))?;
         let dir = work.join(format!("{cell}_{corner}"));
-        spice_dir(&dir)?;
+        olrow_flow::spice_init(&dir)?;
         let path = dir.join(deck_name(t));
         std::fs::write(&path, deck)?;
         let m = olrow_flow::ngspice(&path, &dir)?;
