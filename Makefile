@@ -43,7 +43,7 @@ qa: build
 
 test: setup
 	@mkdir -p build
-	cargo test --workspace --release --no-fail-fast -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
+	@cargo test --workspace --release --no-fail-fast -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
 	echo "time per test binary (over 1 s):"; awk '/Running / { t = $$3; sub(/-[0-9a-f]+\)$$/, "", t); sub(/.*\//, "", t); t = $$2 " (" t ")" } /^test result:/ { sub(/s$$/, "", $$NF); if ($$NF > 1) printf "  %-45s %7.1f s\n", t, $$NF }' build/test.log; \
 	awk '/^test result:/ { p += $$4; f += $$6 } END { printf "%d passed, %d failed\n", p, f }' build/test.log; exit $$rc
 

@@ -1,0 +1,23 @@
+# CI time on 2 cores (measured)
+
+`.ci/run` (= `make test`) on a clean clone of main at ec857b9, with `../shared` beside it, pinned to two cores
+(`taskset -c 4,5`, so `nproc` = 2 inside) on a machine of this kind, 2026-12-16. Other work ran
+on the remaining cores meanwhile. Result: 88 passed, 0 failed; **589 s wall** (limit 3600 s).
+
+| stage | wall (s) |
+|---|---|
+| cargo build of the workspace and its crates.io dependencies (release) | 146 |
+| crates/signoff tests/signoff.rs: library sign-off (DRC both tools, LVS, RC-extracted simulations at tt/ss vs the Verilog models) and damaged copies | 127 |
+| crates/qa tests/qa.rs: QA kit on our library and on sky130_fd_sc_hd, damaged cases | 67 |
+| crates/block tests/block.rs: routed block (OpenROAD, merged GDS, phase check, DRC, LVS, STA, gate-level and extracted simulation, damaged copies) | 62 |
+| crates/cli tests/char.rs: Liberty current, one arc per cell re-simulated, delay-halved copy | 48 |
+| crates/bench tests/functional.rs: Toffoli bench and its damaged copy | 46 |
+| crates/signoff tests/pfal_schematic.rs | 40 |
+| crates/cli tests/views.rs: committed LEF/Verilog/datasheets current | 17 |
+| crates/flow tests/flow.rs | 16 |
+| crates/char tests/energy.rs | 14 |
+| all other test binaries (each under 4 s) | 5 |
+
+The first test binary to need the library draws every cell from source; the others reuse the
+drawn cells from `build/cache/gen`. `make test` prints this
+split (time per test binary over 1 s) before its closing `N passed, N failed` line.
