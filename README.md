@@ -15,6 +15,7 @@ make test   # every test (cargo test over the workspace); prints the time of eac
             # binary over 1 s, closes with "N passed, N failed"
 ```
 
+`.ci/run` on a clean clone took 589 s on 2 cores (88 tests; split by stage in `reports/ci.md`).
 Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice on
 PATH, the kit in `$PDK_ROOT`, default `/opt/pdk`). `.ci/run` calls `make test`. Generated
 files (GDS, .mag, extraction, simulation) go under `build/`, which git ignores. Drawn cells are
