@@ -17,7 +17,7 @@ all: signoff qa block
 
 # Everything this project needs that a fresh machine of this kind may lack.
 setup:
-	@for t in magic netgen klayout ngspice cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in magic netgen klayout ngspice openroad sta iverilog vvp cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "no PDK at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
 olrow: setup

@@ -16,7 +16,8 @@ make test   # every test (cargo test over the workspace); prints the time of eac
 ```
 
 `.ci/run` on a clean clone took 589 s on 2 cores (88 tests; split by stage in `reports/ci.md`).
-Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice on
+Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice,
+OpenROAD, OpenSTA, Icarus Verilog on
 PATH, the kit in `$PDK_ROOT`, default `/opt/pdk`). `.ci/run` calls `make test`. Generated
 files (GDS, .mag, extraction, simulation) go under `build/`, which git ignores. Drawn cells are
 cached in `build/cache/gen`, keyed on the generator's code, the template, the rules and the cell's
