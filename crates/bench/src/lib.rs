@@ -24,6 +24,7 @@
 //!   state (cycles 66..130); the input stream is periodic there, so they agree within 1 %
 //!   unless a stage's window misses part of its work or a source is left out.
 
+use olrow_flow::ns as n;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -141,9 +142,6 @@ const BITS: [&str; 3] = ["A", "B", "C"];
 fn q_ns() -> f64 {
     PERIOD_NS / 4.0
 }
-fn n(x: f64) -> String {
-    format!("{}n", (x * 1e6).round() / 1e6)
-}
 /// Phase of PFAL stage k.
 pub fn phase(k: usize) -> usize {
     k % 4
@@ -197,20 +195,7 @@ fn pwl(name: &str, node: &str, pts: &[(f64, f64)]) -> String {
 
 /// A dual-rail input rail on phase 0, asserted in the cycles where `on(c)`.
 fn rail(name: &str, node: &str, tstop: f64, on: impl Fn(usize) -> bool) -> String {
-    let q = q_ns();
-    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0)];
-    for c in (0..NIN).filter(|&c| on(c)) {
-        let t0 = c as f64 * PERIOD_NS;
-        for (t, v) in [(t0, 0.0), (t0 + q, VDD), (t0 + 2.0 * q, VDD), (t0 + 3.0 * q, 0.0)] {
-            if t > pts.last().unwrap().0 {
-                pts.push((t, v));
-            }
-        }
-    }
-    if tstop > pts.last().unwrap().0 {
-        pts.push((tstop, 0.0));
-    }
-    pwl(name, node, &pts)
+    pwl(name, node, &olrow_flow::phase0_rail(PERIOD_NS, VDD, (0..NIN).filter(|&c| on(c)), tstop))
 }
 
 /// A single-rail static input: steps with 100 ps edges at each cycle start.

@@ -14,6 +14,7 @@
 use crate::netlist::{expected, BITS, PHASES};
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
+use olrow_flow::ns;
 use std::fmt::Write;
 
 pub const PERIOD_NS: f64 = 10.0;
@@ -133,27 +134,6 @@ pub fn parse_gate(text: &str) -> Seen {
     seen
 }
 
-fn ns(x: f64) -> String {
-    format!("{}n", (x * 1e6).round() / 1e6)
-}
-
-/// The PWL source of one input rail, asserted (trapezoid nT .. nT+3q) in the vectors where `on`.
-fn rail_pwl(rail: &str, vdd: f64, on: &[bool], tstop: f64) -> String {
-    let q = PERIOD_NS / 4.0;
-    let mut pts = vec![(0.0, 0.0)];
-    for (n, _) in on.iter().enumerate().filter(|(_, o)| **o) {
-        let t0 = n as f64 * PERIOD_NS;
-        for (t, v) in [(t0, 0.0), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, 0.0)] {
-            if t > pts.last().unwrap().0 {
-                pts.push((t, v));
-            }
-        }
-    }
-    pts.push((tstop, 0.0));
-    let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();
-    format!("V{rail} {rail} 0 PWL({})", p.join(" "))
-}
-
 /// The ngspice deck: `netlist` (subcircuit `top`, ports `ports`) at corner (name, temp, vdd),
 /// 5 fF on every output, measurements `<out>_<h|l>_<n>`.
 pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)]) -> Result<String> {
@@ -172,10 +152,10 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
         for (x, name) in [(0, "A"), (1, "B")] {
             let bits: Vec<bool> = vectors.iter().map(|v| ((if x == 0 { v.0 } else { v.1 }) >> i) & 1 == 1).collect();
             let inv: Vec<bool> = bits.iter().map(|b| !b).collect();
-            d.push_str(&rail_pwl(&format!("{name}{i}_H"), vdd, &bits, tstop));
-            d.push('\n');
-            d.push_str(&rail_pwl(&format!("{name}{i}_L"), vdd, &inv, tstop));
-            d.push('\n');
+            for (rail, on) in [("H", &bits), ("L", &inv)] {
+                let pts = olrow_flow::phase0_rail(PERIOD_NS, vdd, on.iter().enumerate().filter(|(_, o)| **o).map(|(n, _)| n), tstop);
+                let _ = writeln!(d, "{}", olrow_flow::pwl_source(&format!("{name}{i}_{rail}"), &pts));
+            }
         }
     }
     let _ = writeln!(d, "Xblock {} {top}", ports.join(" "));

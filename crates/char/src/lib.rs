@@ -14,6 +14,7 @@ pub mod constraint;
 pub mod liberty;
 pub mod report;
 
+use olrow_flow::ns as n;
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow::ExtractMode;
 use olrow_signoff::{jobs, pfal, sims};
@@ -135,9 +136,6 @@ fn rail_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
     pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
 }
 
-fn n(x: f64) -> String {
-    format!("{}n", (x * 1e6).round() / 1e6)
-}
 
 /// A grid point: (index1 value in the source's own terms: ramp ns or slew ps, load fF).
 pub type Point = (f64, f64);

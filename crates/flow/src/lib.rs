@@ -835,6 +835,37 @@ fn summary_matches(summary: &str) -> bool {
 // ngspice
 // ---------------------------------------------------------------------------------------------
 
+/// A time in ns as SPICE text (`1.25n`), rounded to the femtosecond.
+pub fn ns(x: f64) -> String {
+    format!("{}n", (x * 1e6).round() / 1e6)
+}
+
+/// Breakpoints (ns, V) of a dual-rail input rail driven like a phase-0 power clock of period
+/// `period`: in each `asserted` cycle n it ramps up over [nT, nT + T/4], holds for T/4 and ramps
+/// down over the next T/4; it is 0 otherwise, up to `tstop`.
+pub fn phase0_rail(period: f64, vdd: f64, asserted: impl IntoIterator<Item = usize>, tstop: f64) -> Vec<(f64, f64)> {
+    let q = period / 4.0;
+    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0)];
+    for n in asserted {
+        let t0 = n as f64 * period;
+        for (t, v) in [(t0, 0.0), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, 0.0)] {
+            if t > pts.last().unwrap().0 {
+                pts.push((t, v));
+            }
+        }
+    }
+    if tstop > pts.last().unwrap().0 {
+        pts.push((tstop, 0.0));
+    }
+    pts
+}
+
+/// A PWL voltage source `V<node> <node> 0 PWL(...)` through `pts` (ns, V).
+pub fn pwl_source(node: &str, pts: &[(f64, f64)]) -> String {
+    let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();
+    format!("V{node} {node} 0 PWL({})", p.join(" "))
+}
+
 /// Prepares `dir` for ngspice runs: the kit's spinit as `.spiceinit` plus one OpenMP thread.
 /// ngspice defaults to two threads that spin at their barriers; with a run per worker on
 /// every core they are descheduled mid-barrier and a run takes many times longer.

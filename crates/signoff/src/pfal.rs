@@ -17,6 +17,7 @@
 
 use crate::{jobs::Job, sims::CORNERS, Outcome};
 use anyhow::{anyhow, Context, Result};
+use olrow_flow::ns;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -89,9 +90,6 @@ pub fn schematic(root: &Path, lib: &str, stem: &str) -> PathBuf {
     root.join("cells").join(stem).join(format!("{lib}__{stem}.cdl"))
 }
 
-fn ns(x: f64) -> String {
-    format!("{}n", (x * 1e6).round() / 1e6)
-}
 
 /// Number of simulated cycles: every vector, `PASSES` times.
 pub fn cycles(cell: &Cell) -> usize {
@@ -106,21 +104,7 @@ pub fn sample_ns(n: usize) -> f64 {
 
 /// The PWL source of one input rail, asserted in the cycles where `on(n)`.
 fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
-    let q = PERIOD_NS / 4.0;
-    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0)];
-    for n in (0..ncyc).filter(|&n| on(n)) {
-        let t0 = n as f64 * PERIOD_NS;
-        for (t, v) in [(t0, 0.0), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, 0.0)] {
-            if t > pts.last().unwrap().0 {
-                pts.push((t, v));
-            }
-        }
-    }
-    if tstop > pts.last().unwrap().0 {
-        pts.push((tstop, 0.0));
-    }
-    let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();
-    format!("V{rail} {rail} 0 PWL({})", p.join(" "))
+    olrow_flow::pwl_source(rail, &olrow_flow::phase0_rail(PERIOD_NS, vdd, (0..ncyc).filter(|&n| on(n)), tstop))
 }
 
 /// The deck for `cell` as subcircuit `subckt` of `netlist` at `corner` (name, temp C, supply V).
