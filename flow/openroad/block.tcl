@@ -21,7 +21,8 @@ link_design $top
 set rows [env ROWS]
 set row_h [env ROW_H]
 set core_w [env CORE_W]
-set m 5.44
+# One row height of margin for the pins; the core origin then sits on a row boundary.
+set m $row_h
 set core_h [expr {$rows * $row_h}]
 initialize_floorplan -site olrow_pfal_site \
   -die_area  [list 0 0 [expr {$core_w + 2*$m}] [expr {$core_h + 2*$m}]] \
@@ -29,10 +30,8 @@ initialize_floorplan -site olrow_pfal_site \
 source [file join [file dirname [info script]] make_tracks.tcl]
 
 set block [ord::get_db_block]
-set dbu [$block getDbUnitsPerMicron]
 
 # --- phase regions: rows r with r mod 4 == k form region PHASE<k>; phase-k instances in it ---
-set nrow 0
 foreach row [$block getRows] {
   set bb [$row getBBox]
   lappend row_boxes [list [$bb yMin] [$bb xMin] [$bb xMax] [$bb yMax]]

@@ -121,9 +121,8 @@ fn special_net(st: &str, d: &mut Def) {
     let wires = d.special_wires.entry(net).or_default();
     // `ROUTED|NEW <layer> <width> + SHAPE <s> ( x y ) ( x|* y|* )`
     for (k, w) in t.iter().enumerate() {
-        if (*w == "ROUTED" || *w == "NEW") && k + 14 < t.len() + 1 {
-            let seg = &t[k + 1..(k + 15).min(t.len())];
-            if let Some(wire) = stripe(seg) {
+        if *w == "ROUTED" || *w == "NEW" {
+            if let Some(wire) = stripe(&t[k + 1..]) {
                 wires.push(wire);
             }
         }

@@ -100,8 +100,9 @@ fn stage<T>(rep: &mut BlockReport, name: &str, f: impl FnOnce() -> Result<(bool,
     Ok(v)
 }
 
-/// Core width (um, whole sites) for the widest phase at DENSITY over its two rows, plus taps.
-fn core_width(c: &Ctx) -> Result<f64> {
+/// Core width (um, whole sites) for the widest phase at DENSITY over its two rows, plus taps
+/// (one per template tap spacing and one at each row end).
+fn core_width(c: &Ctx, t: &olrow_tech::Template) -> Result<f64> {
     let lef = olrow_views::read_lef(c.lef())?;
     let mut per = [0.0f64; PHASES];
     for i in &c.design.insts {
@@ -111,8 +112,10 @@ fn core_width(c: &Ctx) -> Result<f64> {
     let widest = per.iter().cloned().fold(0.0, f64::max);
     let rows = (ROWS / PHASES) as f64;
     let w = widest / rows / DENSITY;
-    let taps = (w / 27.6).ceil() + 2.0;
-    Ok(((w + taps * 0.92) / 0.46).ceil() * 0.46)
+    let um = |nm: i64| nm as f64 / 1000.0;
+    let site = um(t.site.width);
+    let taps = (w / um(t.tap.max_spacing)).ceil() + 2.0;
+    Ok(((w + taps * t.tap.sites as f64 * site) / site).ceil() * site)
 }
 
 /// Place and route; returns the parsed DEF.
@@ -124,7 +127,7 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         let _ = std::fs::remove_file(pnr.join(format!("{}.{f}", c.top())));
     }
     let (t, _) = olrow_tech::ours()?;
-    let w = core_width(c)?;
+    let w = core_width(c, &t)?;
     let script = fl::script("openroad/block.tcl")?;
     let mut cmd = Command::new("openroad");
     cmd.args(["-exit", "-no_init"]).arg(&script);

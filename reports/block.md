@@ -35,16 +35,16 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 22.4 | 545 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.6 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 23.9 | 545 components, 80 signal nets |
+| merged GDS (Magic) | pass | 0.7 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 545 instances, per phase [111, 142, 144, 148];  |
-| DRC (Magic, drc(full)) | pass | 1.9 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 3.7 | 0 errors |
-| LVS (netgen) | pass | 7.9 | build/block/lvs/olrow_adder4.lvs.txt |
+| DRC (Magic, drc(full)) | pass | 1.6 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 3.8 | 0 errors |
+| LVS (netgen) | pass | 7.0 | build/block/lvs/olrow_adder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.815 ns, hold 0.120 ns |
-| STA (OpenSTA, ss) | pass | 0.0 | setup 0.473 ns, hold 0.307 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.473 ns, hold 0.307 ns |
 | gate-level simulation (iverilog) | pass | 0.1 |  |
-| extracted simulation (ngspice, tt) | pass | 27.5 |  |
+| extracted simulation (ngspice, tt) | pass | 29.0 |  |
 | damaged copies (tests/cases/block_*.toml) | pass | 0.2 | 3 cases, missed: [] |
 
 Overall: pass
