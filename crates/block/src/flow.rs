@@ -231,10 +231,16 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
 }
 
 /// ngspice on the C-extracted block, tt.
-fn spice_sim(c: &Ctx, gds: &Path) -> Result<Vec<String>> {
-    let work = fl::make_dir(&c.dir.join("spice"))?;
+/// With `swap`, the block is instantiated with the nets of those two ports exchanged.
+fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Result<Vec<String>> {
+    let work = fl::make_dir(work)?;
     let netlist = fl::extract(gds, c.top(), &work, fl::ExtractMode::C, false)?;
-    let ports = fl::subckt_ports(&netlist, c.top())?;
+    let mut ports = fl::subckt_ports(&netlist, c.top())?;
+    if let Some([a, b]) = swap {
+        let find = |p: &str| ports.iter().position(|x| x == p).ok_or_else(|| anyhow!("block netlist {}: no port {p}", netlist.display()));
+        let (i, j) = (find(a)?, find(b)?);
+        ports.swap(i, j);
+    }
     let (cname, temp, vdd, _) = CORNERS[0];
     let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), c.top(), &ports, (cname, temp, vdd), &SPICE_VECTORS)?;
     let dp = work.join("block_tt.sp");
@@ -295,7 +301,7 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
     })?;
     rep.spice_vectors = SPICE_VECTORS.len();
     stage(&mut rep, "extracted simulation (ngspice, tt)", || {
-        let bad = spice_sim(&c, &gds)?;
+        let bad = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
         Ok((bad.is_empty(), listed(&bad), ()))
     })?;
     let cases = stage(&mut rep, "damaged copies (tests/cases/block_*.toml)", || {
@@ -311,13 +317,14 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
 /// A damaged copy of the routed block (tests/cases/block_*.toml) and the check that must catch it.
 #[derive(Clone, Debug, serde::Deserialize)]
 pub struct Case {
-    /// `block.phase`, `block.gate` or `block.sta`
+    /// `block.phase`, `block.gate`, `block.spice` or `block.sta`
     pub caught_by: String,
     pub note: String,
     /// block.phase: this instance moved by `rows` rows in the DEF
     pub instance: Option<String>,
     pub rows: Option<i64>,
-    /// block.gate: the nets on these two pins of `instance` exchanged in the routed netlist
+    /// block.gate: the nets on these two pins of `instance` exchanged in the routed netlist;
+    /// block.spice: the nets on these two ports of the extracted block exchanged in the deck
     pub swap: Option<[String; 2]>,
     /// block.sta: the power-clock period used instead of the block's
     pub period_ns: Option<f64>,
@@ -355,6 +362,10 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             let p = work.join(format!("{}.v", c.top()));
             fl::write_atomic(&p, routed::swap_pins(&text, &need(&k.instance, "instance", name)?, &a, &b)?.as_bytes())?;
             let bad = gate_sim(c, &p, &work)?;
+            (!bad.is_empty(), listed(&bad))
+        }
+        "block.spice" => {
+            let bad = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?))?;
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {

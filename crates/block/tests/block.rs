@@ -18,7 +18,7 @@ fn adder_block_routes_and_passes_every_check() {
         assert!(rep.cells_used.iter().any(|u| u.ends_with(c)), "{c} not in the block");
     }
     let kinds: Vec<&str> = rep.damaged.iter().map(|d| d.caught_by.as_str()).collect();
-    for k in ["block.phase", "block.gate", "block.sta"] {
+    for k in ["block.phase", "block.gate", "block.spice", "block.sta"] {
         assert!(kinds.contains(&k), "no damaged copy for {k}");
     }
     for d in &rep.damaged {

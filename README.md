@@ -439,5 +439,5 @@ detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF +
 - gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
   pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
 - damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
-  a cell's input rails swapped in the routed netlist (gate-level simulation), a period too short
-  (STA).
+  a cell's input rails swapped in the routed netlist (gate-level simulation), an input's rails
+  swapped at the extracted block's ports (ngspice), a period too short (STA).

@@ -30,21 +30,22 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 | case | check | caught | detail |
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
+| block_spice_input_rails_swapped | block.spice | yes | 10 mismatches, first: vector 0 (A=15, B=1): COUT = Some(('0', '1')), want (H, L) = ('1', '0') |
 | block_sta_period_too_short | block.sta | yes | setup -1.399 ns, hold -0.895 ns |
 | block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (41.860, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 23.9 | 545 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.7 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 28.9 | 545 components, 80 signal nets |
+| merged GDS (Magic) | pass | 0.8 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 545 instances, per phase [111, 142, 144, 148];  |
-| DRC (Magic, drc(full)) | pass | 1.6 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 3.8 | 0 errors |
-| LVS (netgen) | pass | 7.0 | build/block/lvs/olrow_adder4.lvs.txt |
+| DRC (Magic, drc(full)) | pass | 1.9 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 4.6 | 0 errors |
+| LVS (netgen) | pass | 8.9 | build/block/lvs/olrow_adder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.815 ns, hold 0.120 ns |
 | STA (OpenSTA, ss) | pass | 0.1 | setup 0.473 ns, hold 0.307 ns |
-| gate-level simulation (iverilog) | pass | 0.1 |  |
-| extracted simulation (ngspice, tt) | pass | 29.0 |  |
-| damaged copies (tests/cases/block_*.toml) | pass | 0.2 | 3 cases, missed: [] |
+| gate-level simulation (iverilog) | pass | 0.2 |  |
+| extracted simulation (ngspice, tt) | pass | 32.2 |  |
+| damaged copies (tests/cases/block_*.toml) | pass | 33.2 | 4 cases, missed: [] |
 
 Overall: pass
