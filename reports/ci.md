@@ -21,3 +21,7 @@ on the remaining cores meanwhile. Result: 88 passed, 0 failed; **589 s wall** (l
 The first test binary to need the library draws every cell from source; the others reuse the
 drawn cells from `build/cache/gen`. `make test` prints this
 split (time per test binary over 1 s) before its closing `N passed, N failed` line.
+
+Re-run at 7ba60e7 (block ngspice check with its damaged copy, one more extraction and
+simulation), same pinning, other work on the remaining cores: 88 passed, 0 failed, **803 s**;
+the block test took 114 s and the sign-off test 186 s.
