@@ -1,6 +1,7 @@
 # olrowaudit: the library and its QA kit.
 #   make        build every cell, run the whole sign-off, the QA kit and the routed block, printing summaries
 #   make test   run every test (cargo test over the workspace), closing with "N passed, N failed"
+#   make unmet  the figures not met yet (UNMET.md); make release refuses while it has a row
 # One-tool targets on any GDS: make drc-magic|drc-klayout GDS=... TOP=...,
 #   make extract GDS=... TOP=... MODE=lvs|c|rc, make lvs LAYOUT=... LCELL=... SCH=... SCELL=...,
 #   make spice DECK=...
@@ -11,14 +12,14 @@ OLROW := target/release/olrow
 NPROC := $(shell nproc)
 SHELL := /bin/bash
 
-.PHONY: all setup olrow build views signoff qa block test drc-magic drc-klayout extract lvs spice clean
+.PHONY: all setup olrow build views signoff qa block test release unmet drc-magic drc-klayout extract lvs spice clean
 
 all: signoff qa block
 
 # Everything this project needs that a fresh machine of this kind may lack.
 setup:
 	@for t in magic netgen klayout ngspice openroad sta iverilog vvp cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
-	@test -d $(PDK_ROOT)/$(PDK) || { echo "no PDK at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing process kit: no $(PDK) at $(PDK_ROOT)/$(PDK); install sky130A there or set PDK_ROOT to the folder that holds it" >&2; exit 1; }
 
 olrow: setup
 	cargo build --release -q -p olrow
@@ -46,6 +47,15 @@ test: setup
 	@cargo test --workspace --release --no-fail-fast -- --test-threads=$(NPROC) 2>&1 | tee build/test.log; rc=$${PIPESTATUS[0]}; \
 	echo "time per test binary (over 1 s):"; awk '/Running / { t = $$3; sub(/-[0-9a-f]+\)$$/, "", t); sub(/.*\//, "", t); t = $$2 " (" t ")" } /^test result:/ { sub(/s$$/, "", $$NF); if ($$NF > 1) printf "  %-45s %7.1f s\n", t, $$NF }' build/test.log; \
 	awk '/^test result:/ { p += $$4; f += $$6 } END { printf "%d passed, %d failed\n", p, f }' build/test.log; exit $$rc
+
+# The figures the library does not meet yet (UNMET.md).
+unmet: olrow
+	@$(OLROW) unmet
+
+# Tag a release with notes from the reports; refused while UNMET.md holds a row.
+release: olrow
+	@mkdir -p build
+	@flow/release.sh $(OLROW)
 
 drc-magic: olrow
 	$(OLROW) tool magic-drc $(GDS) $(TOP)

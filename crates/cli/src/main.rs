@@ -11,6 +11,7 @@ mod qa;
 mod report;
 mod routebench;
 mod tool;
+mod unmet;
 mod views;
 
 const USAGE: &str = "usage: olrow <command> [--out DIR]
@@ -29,6 +30,8 @@ commands:
   block      build, then place and route the PFAL adder block with OpenROAD and check it (VPC
              phases, merged-GDS DRC and LVS, OpenSTA, gate-level and extracted simulation);
              DIR/block/, reports/block.md
+  unmet      print UNMET.md, the figures the library does not meet yet
+  probe cells STEM,.. | corner NAME  measure one figure (exit 0 met, 1 not met)
   qa CHECK|all  the QA kit (yield abut grid well lefgds vpc access) on a library; `olrow qa` for options";
 
 fn main() {
@@ -39,6 +42,8 @@ fn main() {
         Some("char") => char::run(&args[1..]),
         Some("route-bench") => routebench::run(),
         Some("bench") => bench::run(&args[1..]),
+        Some("unmet") => unmet::run(&olrow_tech::root()),
+        Some("probe") => unmet::probe(&olrow_tech::root(), &args[1..]),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
         _ => run_with_out(&args),
     };

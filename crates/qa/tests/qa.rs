@@ -208,13 +208,10 @@ fn report_schema() {
 /// README's benchmark) runs and reports; VPC is not applicable.
 #[test]
 fn kit_library_runs() {
-    let p = match Paths::hd() {
-        Ok(p) if p.gds.is_file() && p.lef.is_file() => p,
-        _ => {
-            eprintln!("skipped: the kit's sky130_fd_sc_hd not found (PDK_ROOT)");
-            return;
-        }
-    };
+    let p = Paths::hd().unwrap_or_else(|e| panic!("the kit's sky130_fd_sc_hd: {e} (install sky130A under $PDK_ROOT, default /opt/pdk)"));
+    for f in [&p.gds, &p.lef] {
+        assert!(f.is_file(), "the kit's sky130_fd_sc_hd file {} is missing: install sky130A under $PDK_ROOT (default /opt/pdk) or set PDK_ROOT to it", f.display());
+    }
     let lib = Lib::load(&p).unwrap();
     assert!(lib.cells().len() > 400);
     let checks = ["yield", "grid", "well", "lefgds", "vpc", "access"];

@@ -115,10 +115,11 @@ fn pin_access(cell: &Cell) -> Vec<(String, usize, usize)> {
 #[test]
 fn kit_cells_pin_access() {
     let path = kit_gds();
-    if !path.exists() {
-        eprintln!("skipped: {} not found (set PDK_ROOT)", path.display());
-        return;
-    }
+    assert!(
+        path.is_file(),
+        "the kit's sky130_fd_sc_hd GDS {} is missing: install sky130A under $PDK_ROOT (default /opt/pdk) or set PDK_ROOT to it",
+        path.display()
+    );
     let names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1"];
     let cells = read_kit(&path, &names);
     for cell in &cells {

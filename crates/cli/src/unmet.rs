@@ -1,0 +1,183 @@
+//! The list of figures not yet met (`UNMET.md`) and the probes that measure them.
+//!
+//! `olrow unmet` prints the list. Each row names a command; `olrow probe ...` commands measure
+//! one figure, print `measured: <value>` as their last line and exit 0 when the figure is met,
+//! 1 when it is not. The test `crates/cli/tests/unmet.rs` runs every row's command: a row whose
+//! figure is met, or whose measured value changed, fails it, so the list stays true.
+
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+/// One row of UNMET.md.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub figure: String,
+    pub target: String,
+    pub measured: String,
+    pub command: String,
+    pub issue: String,
+}
+
+const HEADER: [&str; 5] = ["figure", "target", "measured", "command", "issue"];
+
+/// Reads the one table of `path`; a malformed table is an error naming the file and line.
+pub fn read(path: &Path) -> Result<Vec<Row>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
+    parse(&text).with_context(|| path.display().to_string())
+}
+
+pub fn parse(text: &str) -> Result<Vec<Row>> {
+    let mut rows = vec![];
+    let mut header_seen = false;
+    for (i, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if !line.starts_with('|') {
+            continue;
+        }
+        let cells = split_row(line);
+        if !header_seen {
+            let names: Vec<String> = cells.iter().map(|c| c.to_lowercase()).collect();
+            if names != HEADER {
+                bail!("line {}: the table header must be | {} |", i + 1, HEADER.join(" | "));
+            }
+            header_seen = true;
+            continue;
+        }
+        if cells.iter().all(|c| c.chars().all(|ch| ch == '-' || ch == ':')) {
+            continue;
+        }
+        if cells.len() != HEADER.len() || cells.iter().any(|c| c.is_empty()) {
+            bail!("line {}: a row needs {} non-empty columns ({})", i + 1, HEADER.len(), HEADER.join(", "));
+        }
+        let command = cells[3].trim_matches('`').to_string();
+        rows.push(Row { figure: cells[0].clone(), target: cells[1].clone(), measured: cells[2].clone(), command, issue: cells[4].clone() });
+    }
+    if !header_seen {
+        bail!("no table (header | {} |)", HEADER.join(" | "));
+    }
+    Ok(rows)
+}
+
+fn split_row(line: &str) -> Vec<String> {
+    let inner = line.trim_matches('|');
+    inner.split('|').map(|c| c.trim().to_string()).collect()
+}
+
+/// `olrow unmet`: prints the list (or "UNMET: none").
+pub fn run(root: &Path) -> Result<bool> {
+    print!("{}", render(&read(&root.join("UNMET.md"))?));
+    Ok(true)
+}
+
+pub fn render(rows: &[Row]) -> String {
+    if rows.is_empty() {
+        return "UNMET: none\n".into();
+    }
+    let mut s = format!("UNMET: {} figure(s) not met yet (UNMET.md)\n", rows.len());
+    for r in rows {
+        s += &format!("  - {} [{}]: target {}; measured {}\n      measure: {}\n", r.figure, r.issue, r.target, r.measured, r.command);
+    }
+    s
+}
+
+/// `olrow probe KIND ARGS`: measures one figure. Ok(true) = met.
+pub fn probe(root: &Path, args: &[String]) -> Result<bool> {
+    let (measured, met) = match args {
+        [k, cells] if k == "cells" => probe_cells(root, &list(cells))?,
+        [k, corner] if k == "corner" => probe_corner(root, corner)?,
+        _ => bail!("usage: olrow probe cells STEM[,STEM..] | corner NAME (e.g. ff_n40C_1v95)"),
+    };
+    println!("measured: {measured}");
+    Ok(met)
+}
+
+fn list(s: &str) -> Vec<String> {
+    s.split(',').filter(|x| !x.is_empty()).map(str::to_string).collect()
+}
+
+/// Every view a cell ships: its folder's CDL, LEF, Verilog and datasheet, the library LEF and
+/// every corner's Liberty (the symbolic source is behind the library LEF: cells without
+/// devices are drawn directly). Measured: the cells that lack any of them; what each lacks
+/// goes to stderr.
+fn probe_cells(root: &Path, stems: &[String]) -> Result<(String, bool)> {
+    let lib = library_name(root)?;
+    let lef = std::fs::read_to_string(root.join("lef").join(format!("{lib}.lef"))).unwrap_or_default();
+    let libs = liberty_files(root, &lib)?;
+    let mut lacking = vec![];
+    for stem in stems {
+        let name = format!("{lib}__{stem}");
+        let mut miss: Vec<String> = ["cdl", "lef", "v", "md"]
+            .iter()
+            .filter(|e| !root.join("cells").join(stem).join(format!("{name}.{e}")).is_file())
+            .map(|e| e.to_string())
+            .collect();
+        if !lef.contains(&format!("MACRO {name}\n")) {
+            miss.push("library LEF".into());
+        }
+        for (corner, text) in &libs {
+            if !text.contains(&format!("cell ({name})")) && !text.contains(&format!("cell (\"{name}\")")) {
+                miss.push(format!("Liberty {corner}"));
+            }
+        }
+        if !miss.is_empty() {
+            eprintln!("{name} lacks: {}", miss.join(", "));
+            lacking.push(stem.clone());
+        }
+    }
+    let met = lacking.is_empty();
+    let m = if met { format!("all {} cells have every view", stems.len()) } else { format!("{} of {} lack views: {}", lacking.len(), stems.len(), lacking.join(", ")) };
+    Ok((m, met))
+}
+
+/// The corner's Liberty file exists and names every cell the library LEF has.
+fn probe_corner(root: &Path, corner: &str) -> Result<(String, bool)> {
+    let lib = library_name(root)?;
+    let path = root.join("lib").join(format!("{lib}__{corner}.lib"));
+    let Ok(text) = std::fs::read_to_string(&path) else {
+        return Ok((format!("no Liberty {}", path.strip_prefix(root).unwrap_or(&path).display()), false));
+    };
+    let lef = std::fs::read_to_string(root.join("lef").join(format!("{lib}.lef"))).with_context(|| format!("lef/{lib}.lef"))?;
+    let missing: Vec<&str> = lef
+        .lines()
+        .filter_map(|l| l.strip_prefix("MACRO "))
+        .map(str::trim)
+        .filter(|n| !text.contains(&format!("cell ({n})")) && !text.contains(&format!("cell (\"{n}\")")))
+        .collect();
+    let met = missing.is_empty();
+    Ok((if met { format!("{corner}: every cell characterized") } else { format!("{corner}: {} cells missing: {}", missing.len(), missing.join(", ")) }, met))
+}
+
+fn library_name(root: &Path) -> Result<String> {
+    Ok(olrow_tech::load_template(&root.join("tech/olrow_pfal.toml"))?.library.name)
+}
+
+fn liberty_files(root: &Path, lib: &str) -> Result<Vec<(String, String)>> {
+    let mut out = vec![];
+    let prefix = format!("{lib}__");
+    for e in std::fs::read_dir(root.join("lib")).context("lib/")? {
+        let p = e?.path();
+        let name = p.file_name().unwrap_or_default().to_string_lossy().to_string();
+        if let Some(corner) = name.strip_prefix(&prefix).and_then(|n| n.strip_suffix(".lib")) {
+            out.push((corner.to_string(), std::fs::read_to_string(&p)?));
+        }
+    }
+    out.sort();
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn parses_rows_and_rejects_bad_tables() {
+        let t = "# x\n| Figure | Target | Measured | Command | Issue |\n|---|---|---|---|---|\n| a | b | c | `olrow probe corner ff` | #12 |\n";
+        let rows = parse(t).unwrap();
+        assert_eq!(rows.len(), 1);
+        assert_eq!(rows[0].command, "olrow probe corner ff");
+        assert!(parse("| a | b |\n").is_err());
+        assert!(parse("no table\n").is_err());
+        assert!(parse(&format!("{t}| a | | c | d | e |\n")).is_err());
+        assert_eq!(render(&[]), "UNMET: none\n");
+    }
+}
