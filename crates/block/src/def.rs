@@ -33,6 +33,10 @@ pub struct Def {
     pub special_wires: BTreeMap<String, Vec<Wire>>,
     /// Sum over signal nets of routed segment lengths, DEF units.
     pub signal_length: i64,
+    /// The same per routing layer.
+    pub length_by_layer: BTreeMap<String, i64>,
+    /// Vias placed on signal nets.
+    pub signal_vias: usize,
     pub signal_nets: usize,
 }
 
@@ -80,7 +84,7 @@ pub fn parse(text: &str) -> Result<Def> {
         for st in nets.split(';').skip(1) {
             if st.trim_start().starts_with('-') {
                 d.signal_nets += 1;
-                d.signal_length += routed_length(st);
+                routed(st, &mut d);
             }
         }
     }
@@ -150,24 +154,46 @@ fn stripe(seg: &[&str]) -> Option<Wire> {
     Some(Wire { layer, rect })
 }
 
-/// Length of the straight segments `( x y ) ( x' y' )` of one routed net (vias count 0).
-fn routed_length(st: &str) -> i64 {
+/// Adds one routed net's segments (`ROUTED|NEW <layer> ( x y [ext] ) ( x'|* y'|* ) [via]`) to
+/// the per-layer lengths, and counts its vias (a name after a point). `RECT ( .. )` patches
+/// and `VIRTUAL` points add no length.
+fn routed(st: &str, d: &mut Def) {
     let t: Vec<&str> = st.split_whitespace().collect();
-    let mut len = 0;
+    let mut layer = String::new();
+    let mut last: Option<(i64, i64)> = None;
     let mut k = 0;
-    while k + 7 < t.len() {
-        if t[k] == "(" && t[k + 3] == ")" && t[k + 4] == "(" && t[k + 7] == ")" {
-            if let (Ok(x1), Ok(y1)) = (t[k + 1].parse::<i64>(), t[k + 2].parse::<i64>()) {
-                let x2 = if t[k + 5] == "*" { x1 } else { t[k + 5].parse().unwrap_or(x1) };
-                let y2 = if t[k + 6] == "*" { y1 } else { t[k + 6].parse().unwrap_or(y1) };
-                len += (x2 - x1).abs() + (y2 - y1).abs();
-                k += 4;
-                continue;
+    while k < t.len() {
+        match t[k] {
+            "ROUTED" | "NEW" => {
+                layer = t.get(k + 1).unwrap_or(&"").to_string();
+                last = None;
+                k += 2;
             }
+            "RECT" | "VIRTUAL" => {
+                k = t[k..].iter().position(|w| *w == ")").map_or(t.len(), |p| k + p + 1);
+            }
+            "(" => {
+                let close = t[k..].iter().position(|w| *w == ")").map_or(t.len(), |p| k + p);
+                let coord = |i: usize, prev: Option<i64>| t.get(k + i).filter(|_| k + i < close).and_then(|v| if *v == "*" { prev } else { v.parse().ok() });
+                if let (Some(x), Some(y)) = (coord(1, last.map(|p| p.0)), coord(2, last.map(|p| p.1))) {
+                    if let Some((x0, y0)) = last {
+                        let len = (x - x0).abs() + (y - y0).abs();
+                        d.signal_length += len;
+                        *d.length_by_layer.entry(layer.clone()).or_default() += len;
+                    }
+                    last = Some((x, y));
+                }
+                k = close + 1;
+                if let Some(v) = t.get(k).filter(|v| !matches!(**v, "(" | "NEW" | "+" | "RECT" | "VIRTUAL" | "ROUTED")) {
+                    if v.chars().next().is_some_and(|c| c.is_ascii_alphabetic()) {
+                        d.signal_vias += 1;
+                        k += 1;
+                    }
+                }
+            }
+            _ => k += 1,
         }
-        k += 1;
     }
-    len
 }
 
 /// The DEF text with one component moved by `rows` rows (row height `row_h`, DEF units) and
@@ -200,7 +226,7 @@ mod unit {
     const DEF: &str = "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 100 200 ) ;\n\
 COMPONENTS 2 ;\n    - u1 cellA + PLACED ( 10 0 ) N ;\n    - u2 cellB + FIXED ( 20 5440 ) FS ;\nEND COMPONENTS\n\
 SPECIALNETS 1 ;\n    - VPC0 ( u1 VPC ) ( u2 VPC ) + USE POWER\n      + ROUTED met1 480 + SHAPE STRIPE ( 0 2720 ) ( 100 2720 )\n      NEW met4 1600 + SHAPE STRIPE ( 50 0 ) ( * 200 ) ;\nEND SPECIALNETS\n\
-NETS 1 ;\n    - n1 ( u1 A ) ( u2 B )\n      + ROUTED met1 ( 0 0 ) ( 30 * )\n      NEW met2 ( 30 0 ) ( * 40 ) ;\nEND NETS\nEND DESIGN\n";
+NETS 1 ;\n    - n1 ( u1 A ) ( u2 B )\n      + ROUTED met1 ( 0 0 ) ( 30 * )\n      NEW met2 ( 30 0 ) ( * 40 )\n      NEW met2 ( 30 40 0 ) ( * 45 ) M1M2_PR\n      NEW met1 ( 0 0 ) RECT ( -5 -5 5 5 )\n      NEW met1 ( 30 0 ) M1M2_PR ;\nEND NETS\nEND DESIGN\n";
 
     #[test]
     fn reads_components_specials_and_lengths() {
@@ -212,7 +238,9 @@ NETS 1 ;\n    - n1 ( u1 A ) ( u2 B )\n      + ROUTED met1 ( 0 0 ) ( 30 * )\n    
         let w = &d.special_wires["VPC0"];
         assert_eq!(w[0], Wire { layer: "met1".into(), rect: [0, 2480, 100, 2960] });
         assert_eq!(w[1].rect, [-750, 0, 850, 200]);
-        assert_eq!(d.signal_length, 70);
+        assert_eq!(d.signal_length, 75);
+        assert_eq!((d.length_by_layer["met1"], d.length_by_layer["met2"]), (30, 45));
+        assert_eq!(d.signal_vias, 2);
     }
 
     #[test]

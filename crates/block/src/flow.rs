@@ -4,7 +4,7 @@
 //! netlist with the cells' CDL -> OpenSTA at tt and ss -> gate-level simulation (iverilog) ->
 //! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
 
-use crate::netlist::{adder4, Design, Power, LIB, PHASES};
+use crate::netlist::{adder, Design, Power, LIB, PHASES};
 use crate::{def, phase, routed, sim};
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow as fl;
@@ -13,10 +13,14 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-/// Rows of the block: two per phase.
-pub const ROWS: usize = 2 * PHASES;
-/// Target placement density of the core (cell area / core area).
+/// At least two rows per phase.
+pub const MIN_ROWS_PER_PHASE: usize = 2;
+/// The CI block's target utilisation (cell area / core area).
 pub const DENSITY: f64 = 0.5;
+/// Share of a phase's row length its cells may fill at most: detailed placement needs room.
+pub const ROW_FILL_MAX: f64 = 0.92;
+/// Random input pairs of the gate-level simulation of blocks too wide to run every pair.
+pub const RANDOM_VECTORS: usize = 400;
 /// met4 strap pitch of the PDN (um): six nets side by side (VPWR, VGND, VPC0..3).
 pub const STRAP_PITCH: f64 = 20.24;
 /// Loads on the primary outputs for STA (pF), as in the extracted simulation.
@@ -24,6 +28,29 @@ pub const STA_LOAD_PF: f64 = 0.005;
 pub const CORNERS: [(&str, f64, f64, &str); 2] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60")];
 /// Every input pair for the gate-level simulation; a few carry chains for ngspice.
 pub const SPICE_VECTORS: [(u32, u32); 4] = [(15, 1), (5, 10), (9, 7), (6, 3)];
+
+/// What `olrow block` builds: the adder width and the target utilisation; the seed of the
+/// random vectors of wide blocks (printed in the report).
+#[derive(Clone, Debug, Serialize)]
+pub struct Params {
+    pub bits: usize,
+    pub utilisation: f64,
+    pub seed: u64,
+}
+
+impl Default for Params {
+    fn default() -> Self {
+        Params { bits: 4, utilisation: DENSITY, seed: 1 }
+    }
+}
+
+impl Params {
+    /// The CI block runs every check, damaged copies and the extracted simulation included;
+    /// wider blocks run every check that scales (the transistor-level run does not).
+    pub fn is_ci_block(&self) -> bool {
+        self.bits == 4
+    }
+}
 
 #[derive(Clone, Debug, Serialize)]
 pub struct Stage {
@@ -44,12 +71,19 @@ pub struct Sta {
 #[derive(Clone, Debug, Default, Serialize)]
 pub struct BlockReport {
     pub design: String,
+    pub bits: usize,
+    pub target_utilisation: f64,
+    pub rows: usize,
+    pub seed: u64,
     pub instances: usize,
+    pub components: usize,
     pub cells_used: Vec<String>,
     pub die_um: [f64; 2],
     pub core_area_um2: f64,
     pub utilisation: f64,
     pub wire_length_um: f64,
+    pub wire_um_by_layer: std::collections::BTreeMap<String, f64>,
+    pub vias: usize,
     pub signal_nets: usize,
     pub router_drc: usize,
     pub magic_drc: usize,
@@ -69,12 +103,19 @@ pub struct Ctx {
     pub lib_gds: PathBuf,
     pub dir: PathBuf,
     pub design: Design,
+    pub params: Params,
 }
 
 impl Ctx {
-    pub fn new(lib_gds: &Path, out: &Path) -> Result<Ctx> {
-        let dir = fl::make_dir(&out.join("block"))?;
-        Ok(Ctx { root: olrow_tech::root(), lib_gds: lib_gds.to_path_buf(), dir, design: adder4() })
+    /// The CI block (4 bits) in `<out>/block`, wider ones in `<out>/block<bits>`.
+    pub fn new(lib_gds: &Path, out: &Path, params: &Params) -> Result<Ctx> {
+        let design = adder(params.bits)?;
+        if !(0.05..=0.95).contains(&params.utilisation) {
+            bail!("target utilisation {}: must be between 0.05 and 0.95", params.utilisation);
+        }
+        let sub = if params.is_ci_block() { "block".to_string() } else { format!("block{}", params.bits) };
+        let dir = fl::make_dir(&out.join(sub))?;
+        Ok(Ctx { root: olrow_tech::root(), lib_gds: lib_gds.to_path_buf(), dir, design, params: params.clone() })
     }
     fn top(&self) -> &str {
         &self.design.name
@@ -100,22 +141,32 @@ fn stage<T>(rep: &mut BlockReport, name: &str, f: impl FnOnce() -> Result<(bool,
     Ok(v)
 }
 
-/// Core width (um, whole sites) for the widest phase at DENSITY over its two rows, plus taps
-/// (one per template tap spacing and one at each row end).
-fn core_width(c: &Ctx, t: &olrow_tech::Template) -> Result<f64> {
+/// The floorplan: rows (a multiple of the phase count) and core width (um, whole sites).
+/// Rows per phase make the core about square; the width gives the target utilisation over
+/// all cells and taps, but never less than the widest phase needs in its own rows.
+fn floorplan(c: &Ctx, t: &olrow_tech::Template) -> Result<(usize, f64)> {
     let lef = olrow_views::read_lef(c.lef())?;
     let mut per = [0.0f64; PHASES];
     for i in &c.design.insts {
         let m = lef.get(&i.cell).ok_or_else(|| anyhow!("cell {} not in {}", i.cell, c.lef().display()))?;
         per[i.phase] += m.size_um().map(|s| s.0).unwrap_or(0.0);
     }
-    let widest = per.iter().cloned().fold(0.0, f64::max);
-    let rows = (ROWS / PHASES) as f64;
-    let w = widest / rows / DENSITY;
     let um = |nm: i64| nm as f64 / 1000.0;
-    let site = um(t.site.width);
-    let taps = (w / um(t.tap.max_spacing)).ceil() + 2.0;
-    Ok(((w + taps * t.tap.sites as f64 * site) / site).ceil() * site)
+    let (site, row_h, util) = (um(t.site.width), um(t.site.height), c.params.utilisation);
+    let widest = per.iter().cloned().fold(0.0, f64::max);
+    let rpp = ((widest / (PHASES as f64 * row_h * util)).sqrt().round() as usize).max(MIN_ROWS_PER_PHASE);
+    let rows = rpp * PHASES;
+    let tap_w = t.tap.sites as f64 * site;
+    let taps_per_row = |w: f64| (w / um(t.tap.max_spacing)).ceil() + 2.0;
+    // Cells and taps at the target utilisation; taps depend on the width, so iterate.
+    let total: f64 = per.iter().sum();
+    let mut w = total / rows as f64 / util;
+    for _ in 0..4 {
+        w = (total / rows as f64 + taps_per_row(w) * tap_w) / util;
+    }
+    let fit = widest / rpp as f64 / ROW_FILL_MAX;
+    let w = w.max(fit + taps_per_row(fit) * tap_w);
+    Ok((rows, (w / site).ceil() * site))
 }
 
 /// Place and route; returns the parsed DEF.
@@ -127,7 +178,7 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         let _ = std::fs::remove_file(pnr.join(format!("{}.{f}", c.top())));
     }
     let (t, _) = olrow_tech::ours()?;
-    let w = core_width(c, &t)?;
+    let (rows, w) = floorplan(c, &t)?;
     let script = fl::script("openroad/block.tcl")?;
     let mut cmd = Command::new("openroad");
     cmd.args(["-exit", "-no_init"]).arg(&script);
@@ -138,7 +189,7 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         ("NETLIST", c.file("v").display().to_string()),
         ("TOP", c.top().into()),
         ("OUT", pnr.display().to_string()),
-        ("ROWS", ROWS.to_string()),
+        ("ROWS", rows.to_string()),
         ("CORE_W", format!("{w:.2}")),
         ("ROW_H", format!("{}", t.site.height as f64 / 1000.0)),
         // pdngen offsets horizontal stripes from the core's lower edge: row 0's mid-height.
@@ -147,7 +198,8 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         ("TAP_DIST", format!("{}", t.tap.max_spacing as f64 / 2000.0)),
         ("FILL_CELLS", format!("{LIB}__fill_2 {LIB}__fill_1")),
         ("STRAP_PITCH", STRAP_PITCH.to_string()),
-        ("DENSITY", DENSITY.to_string()),
+        // Global placement's target density: the phases' own rows are fuller than the core.
+        ("DENSITY", format!("{:.2}", (c.params.utilisation + 0.1).min(0.95))),
     ];
     for (k, v) in &env {
         cmd.env(k, v);
@@ -209,13 +261,30 @@ fn sta(c: &Ctx, corner: &str, period_ns: f64) -> Result<Sta> {
     Ok(Sta { corner: corner.into(), setup_slack_ns: val("worst_setup_slack")?, hold_slack_ns: val("worst_hold_slack")?, worst_path: format!("{start} -> {end}") })
 }
 
-/// Gate-level simulation of the routed netlist with the cells' models (all 256 input pairs).
+/// The gate-level simulation's input pairs: every pair up to 4 bits, else RANDOM_VECTORS drawn
+/// from the seed (xorshift64*, so a seed reproduces its vectors anywhere).
+pub fn gate_vectors(p: &Params) -> Vec<(u32, u32)> {
+    if p.bits <= 4 {
+        let n = 1u32 << p.bits;
+        return (0..n * n).map(|x| (x % n, x / n)).collect();
+    }
+    let mut s = p.seed.max(1);
+    let mut next = || {
+        s ^= s >> 12;
+        s ^= s << 25;
+        s ^= s >> 27;
+        (s.wrapping_mul(0x2545_f491_4f6c_dd1d) >> 32) as u32 & ((1u32 << p.bits) - 1)
+    };
+    (0..RANDOM_VECTORS).map(|_| (next(), next())).collect()
+}
+
+/// Gate-level simulation of the routed netlist with the cells' models.
 fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     let r = routed::parse(&std::fs::read_to_string(routed_v)?)?;
-    let vectors: Vec<(u32, u32)> = (0..256).map(|x| (x & 15, x >> 4)).collect();
+    let vectors = gate_vectors(&c.params);
     let work = fl::make_dir(work)?;
     let tb = work.join("tb.v");
-    fl::write_atomic(&tb, sim::testbench(c.top(), &r.ports, &vectors).as_bytes())?;
+    fl::write_atomic(&tb, sim::testbench(c.top(), &r.ports, &vectors, c.design.bits).as_bytes())?;
     let mut models: Vec<PathBuf> = vec![];
     for cell in r.insts.iter().map(|i| i.cell.clone()).collect::<std::collections::BTreeSet<_>>() {
         let stem = cell.trim_start_matches(&format!("{LIB}__")).to_string();
@@ -227,7 +296,7 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     let mut run = Command::new("vvp");
     run.arg("-n").arg(work.join("tb.vvp"));
     let text = fl::run_checked(run, &work, &work.join("vvp.log"), "vvp (gate-level simulation)")?;
-    Ok(sim::judge(&vectors, &sim::parse_gate(&text)))
+    Ok(sim::judge(&vectors, &sim::parse_gate(&text), c.design.bits))
 }
 
 /// ngspice on the C-extracted block, tt.
@@ -242,11 +311,11 @@ fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Re
         ports.swap(i, j);
     }
     let (cname, temp, vdd, _) = CORNERS[0];
-    let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), c.top(), &ports, (cname, temp, vdd), &SPICE_VECTORS)?;
+    let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), c.top(), &ports, (cname, temp, vdd), &SPICE_VECTORS, c.design.bits)?;
     let dp = work.join("block_tt.sp");
     fl::write_atomic(&dp, deck.as_bytes())?;
     let meas = fl::ngspice(&dp, &work)?;
-    Ok(sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd)))
+    Ok(sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd, c.design.bits), c.design.bits))
 }
 
 fn listed(bad: &[String]) -> String {
@@ -257,9 +326,17 @@ fn listed(bad: &[String]) -> String {
 }
 
 /// The whole run. Errors (a tool that did not run) end it; failed checks are in the report.
-pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
-    let c = Ctx::new(lib_gds, out)?;
-    let mut rep = BlockReport { design: c.top().into(), instances: c.design.insts.len(), cells_used: c.design.cells_used(), ..Default::default() };
+pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
+    let c = Ctx::new(lib_gds, out, params)?;
+    let mut rep = BlockReport {
+        design: c.top().into(),
+        bits: params.bits,
+        target_utilisation: params.utilisation,
+        seed: params.seed,
+        instances: c.design.insts.len(),
+        cells_used: c.design.cells_used(),
+        ..Default::default()
+    };
     let d = stage(&mut rep, "place and route (OpenROAD)", || {
         let d = place_and_route(&c)?;
         Ok((true, format!("{} components, {} signal nets", d.components.len(), d.signal_nets), d))
@@ -294,11 +371,16 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
         })?;
         rep.sta.push(s);
     }
-    rep.gate_vectors = 256;
+    rep.gate_vectors = gate_vectors(params).len();
+    let how = if params.bits <= 4 { "every input pair".to_string() } else { format!("{} random pairs, seed {}", rep.gate_vectors, params.seed) };
     stage(&mut rep, "gate-level simulation (iverilog)", || {
         let bad = gate_sim(&c, &pnr_v, &c.dir.join("gate"))?;
-        Ok((bad.is_empty(), listed(&bad), ()))
+        Ok((bad.is_empty(), format!("{how}; {}", listed(&bad)), ()))
     })?;
+    if !params.is_ci_block() {
+        rep.pass = rep.stages.iter().all(|s| s.pass) && rep.router_drc == 0;
+        return Ok(rep);
+    }
     rep.spice_vectors = SPICE_VECTORS.len();
     stage(&mut rep, "extracted simulation (ngspice, tt)", || {
         let bad = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
@@ -401,6 +483,12 @@ fn place_stats(c: &Ctx, d: &def::Def, rep: &mut BlockReport) -> Result<()> {
     let um = |v: i64| v as f64 / d.dbu as f64;
     rep.die_um = [um(d.die[2] - d.die[0]), um(d.die[3] - d.die[1])];
     rep.wire_length_um = um(d.signal_length);
+    rep.wire_um_by_layer = d.length_by_layer.iter().map(|(l, v)| (l.clone(), um(*v))).collect();
+    rep.vias = d.signal_vias;
+    rep.components = d.components.len();
+    // The die is the core plus one row of margin above and below (block.tcl).
+    let row_h = olrow_tech::ours()?.0.site.height as f64 / 1000.0;
+    rep.rows = (rep.die_um[1] / row_h).round() as usize - 2;
     rep.signal_nets = d.signal_nets;
     rep.router_drc = drt_violations(&c.dir.join("pnr").join("drt.rpt"))?;
     let log = std::fs::read_to_string(c.dir.join("pnr").join("openroad.log"))?;
@@ -431,23 +519,52 @@ pub fn lvs(c: &Ctx, gds: &Path, routed_v: &Path) -> Result<fl::LvsResult> {
     fl::lvs(&lay, c.top(), &sch, c.top(), &work)
 }
 
-/// reports/block.md: short, generated.
+const REPORT_HEAD: &str = "# Routed blocks (generated by `olrow block`)\n\n\
+One section per block, each replaced by its own run: `olrow block` (the 4-bit CI block) and \
+`olrow block --bits 16 --util 0.65` (run by `make`).\n";
+
+/// reports/block.md with this block's section put in place of its previous one (other blocks'
+/// sections kept, in design order).
+pub fn merge_report(old: &str, r: &BlockReport) -> String {
+    let mut sections: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
+    for part in old.split("\n<!-- block ").skip(1) {
+        if let Some((name, rest)) = part.split_once(" -->\n") {
+            sections.insert(name.to_string(), rest.trim_end().to_string() + "\n");
+        }
+    }
+    sections.insert(r.design.clone(), markdown(r));
+    let mut by_width: Vec<(&String, &String)> = sections.iter().collect();
+    by_width.sort_by_key(|(n, _)| (n.len(), n.to_string()));
+    let mut s = REPORT_HEAD.to_string();
+    for (name, text) in by_width {
+        s.push_str(&format!("\n<!-- block {name} -->\n{text}"));
+    }
+    s
+}
+
+/// One block's section of reports/block.md.
 pub fn markdown(r: &BlockReport) -> String {
     let mut s = format!(
-        "# Routed block: {} (generated by `olrow block`)\n\n\
-         A four-phase PFAL 4-bit ripple-carry adder (carry-in 0 from tie cells, bit i on phase i, \
-         phase-balancing buffers, bit-0 flags, CMOS helpers), placed and routed by plain OpenROAD \
-         (flow/openroad/block.tcl) on `olrow_pfal_site`, {} rows, row r on VPC(r mod 4).\n\n\
+        "## {}\n\n\
+         A four-phase PFAL {}-bit ripple-carry adder pipeline (carry-in 0 from tie cells, bit i on stage i, \
+         phase i mod 4, phase-balancing buffers, bit-0 flags, CMOS helpers), placed and routed by plain OpenROAD \
+         (flow/openroad/block.tcl) on `olrow_pfal_site`, {} rows, row r on VPC(r mod 4), target utilisation {:.0} %.\n\n\
          | item | value |\n|---|---|\n",
-        r.design, ROWS
+        r.design,
+        r.bits,
+        r.rows,
+        r.target_utilisation * 100.0
     );
+    let layers: Vec<String> = r.wire_um_by_layer.iter().map(|(l, v)| format!("{l} {v:.0}")).collect();
     let rows: Vec<(&str, String)> = vec![
-        ("instances (netlist)", r.instances.to_string()),
+        ("instances (netlist) / placed components (with taps, fill)", format!("{} / {}", r.instances, r.components)),
         ("cells used", r.cells_used.len().to_string()),
         ("die (um)", format!("{:.2} x {:.2}", r.die_um[0], r.die_um[1])),
         ("core area (um^2)", format!("{:.0}", r.core_area_um2)),
-        ("utilisation", format!("{:.0} %", r.utilisation * 100.0)),
+        ("utilisation", format!("{:.1} %", r.utilisation * 100.0)),
         ("signal nets / routed wire length", format!("{} / {:.0} um", r.signal_nets, r.wire_length_um)),
+        ("wire length per layer (um)", layers.join(", ")),
+        ("vias (signal nets)", r.vias.to_string()),
         ("detailed-router DRC", r.router_drc.to_string()),
         ("Magic DRC (full) on the merged GDS", r.magic_drc.to_string()),
         ("KLayout DRC (feol, beol, offgrid)", r.klayout_drc.to_string()),
@@ -456,8 +573,11 @@ pub fn markdown(r: &BlockReport) -> String {
             "VPC phase check",
             r.phase.as_ref().map(|p| format!("{} instances, per phase {:?}, {} errors", p.instances, p.per_phase, p.errors.len())).unwrap_or_default(),
         ),
-        ("gate-level simulation (iverilog, routed netlist)", format!("{} vectors", r.gate_vectors)),
-        ("extracted simulation (ngspice, C-extracted, tt)", format!("{} vectors", r.spice_vectors)),
+        (
+            "gate-level simulation (iverilog, routed netlist)",
+            if r.bits <= 4 { format!("{} vectors (every pair)", r.gate_vectors) } else { format!("{} random vectors, seed {}", r.gate_vectors, r.seed) },
+        ),
+        ("extracted simulation (ngspice, C-extracted, tt)", if r.spice_vectors > 0 { format!("{} vectors", r.spice_vectors) } else { "not run (CI block only)".into() }),
     ];
     for (k, v) in rows {
         s.push_str(&format!("| {k} | {v} |\n"));
@@ -470,7 +590,9 @@ pub fn markdown(r: &BlockReport) -> String {
     for t in &r.sta {
         s.push_str(&format!("| {} | {:.3} | {:.3} | {} |\n", t.corner, t.setup_slack_ns, t.hold_slack_ns, t.worst_path));
     }
-    s.push_str("\nDamaged copies (tests/cases/block_*.toml), each must be caught:\n\n| case | check | caught | detail |\n|---|---|---|---|\n");
+    if !r.damaged.is_empty() {
+        s.push_str("\nDamaged copies (tests/cases/block_*.toml), each must be caught:\n\n| case | check | caught | detail |\n|---|---|---|---|\n");
+    }
     for d in &r.damaged {
         s.push_str(&format!("| {} | {} | {} | {} |\n", d.case, d.caught_by, if d.caught { "yes" } else { "NO" }, d.detail.replace('|', "/")));
     }

@@ -1,8 +1,9 @@
-//! The block's structural netlist: a four-phase PFAL 4-bit ripple-carry adder.
+//! The block's structural netlist: a four-phase PFAL ripple-carry adder of `bits` bits (a
+//! multiple of four; 4 for CI, 16 for the realistic block).
 //!
-//! Bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) sits on phase i; A[i], B[i] reach it
-//! through i phase-balancing buffers (phases 0..i-1) and the sums S[0..2] are delayed to phase 3,
-//! so every output (S, COUT) is a phase-3 signal. The carry-in is 0 from tie cells. Phase 0 also
+//! Bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) sits on pipeline stage i (phase i mod 4);
+//! A[i], B[i] reach it through i phase-balancing buffers (stages 0..i-1) and each sum is delayed
+//! to the last stage `bits - 1` (phase 3), so every output (S, COUT) is a phase-3 signal. The carry-in is 0 from tie cells. Phase 0 also
 //! computes bit-0 flags with the two-input cells (G0 = A0.B0, T0 = A0+B0, P0 = A0^B0,
 //! X0 = (A0.B0)^CIN) and phase 3 has the CMOS helpers (COUTN = !COUT_H, S3B = S3_H): so every
 //! logic cell of the library is used; each phase holds one `decap_4`, and
@@ -12,7 +13,6 @@
 use std::fmt::Write;
 
 pub const PHASES: usize = 4;
-pub const BITS: usize = 4;
 pub const LIB: &str = "olrow_pfal";
 
 #[derive(Clone, Debug)]
@@ -27,6 +27,8 @@ pub struct Inst {
 #[derive(Clone, Debug, Default)]
 pub struct Design {
     pub name: String,
+    /// Adder width; the outputs are on pipeline stage `bits - 1`.
+    pub bits: usize,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub insts: Vec<Inst>,
@@ -119,34 +121,44 @@ impl Design {
     }
 }
 
-/// The four-phase PFAL 4-bit adder.
+/// The four-phase PFAL 4-bit adder (the CI block).
 pub fn adder4() -> Design {
-    let mut d = Design { name: "olrow_adder4".into(), ..Default::default() };
-    for i in 0..BITS {
+    adder(4).expect("4 is a valid width")
+}
+
+/// The four-phase PFAL adder of `bits` bits (a positive multiple of the phase count, so the
+/// outputs land on phase 3 like the 4-bit block's).
+pub fn adder(bits: usize) -> anyhow::Result<Design> {
+    if bits == 0 || bits % PHASES != 0 || bits > 28 {
+        anyhow::bail!("adder width {bits}: must be a multiple of {PHASES} from {PHASES} to 28");
+    }
+    let mut d = Design { name: format!("olrow_adder{bits}"), bits, ..Default::default() };
+    for i in 0..bits {
         d.inputs.extend(rails(&format!("A{i}")));
         d.inputs.extend(rails(&format!("B{i}")));
     }
     d.add("tielo_1", 0, "tielo", Design::pin_conns(&[("LO", "CIN_H")]));
     d.add("tiehi_1", 0, "tiehi", Design::pin_conns(&[("HI", "CIN_L")]));
     let mut carry = "CIN".to_string();
-    for i in 0..BITS {
+    for i in 0..bits {
         let mut ab = [format!("A{i}"), format!("B{i}")];
         for k in 0..i {
             let cell = if k + 1 == i { "pbuf_2" } else { "pbuf_1" };
             for s in ab.iter_mut() {
-                let out = format!("{}_D{k}", &s[..2]);
-                d.pfal(cell, k, &[s], &out);
+                let base = s.split('_').next().unwrap_or(s).to_string();
+                let out = format!("{base}_D{k}");
+                d.pfal(cell, k % PHASES, &[s], &out);
                 *s = out;
             }
         }
-        let next = if i + 1 == BITS { "COUT".to_string() } else { format!("C{}", i + 1) };
-        let mut sum = if i + 1 == BITS { format!("S{i}") } else { format!("S{i}_D{i}") };
-        d.pfal("pmaj3_1", i, &[&ab[0], &ab[1], &carry], &next);
-        d.pfal("pxor3_1", i, &[&ab[0], &ab[1], &carry], &sum);
-        for k in i + 1..PHASES {
-            let out = if k + 1 == PHASES { format!("S{i}") } else { format!("S{i}_D{k}") };
-            let cell = if i == 0 && k + 1 == PHASES { "pbuf_4" } else { "pbuf_1" };
-            d.pfal(cell, k, &[&sum], &out);
+        let next = if i + 1 == bits { "COUT".to_string() } else { format!("C{}", i + 1) };
+        let mut sum = if i + 1 == bits { format!("S{i}") } else { format!("S{i}_D{i}") };
+        d.pfal("pmaj3_1", i % PHASES, &[&ab[0], &ab[1], &carry], &next);
+        d.pfal("pxor3_1", i % PHASES, &[&ab[0], &ab[1], &carry], &sum);
+        for k in i + 1..bits {
+            let out = if k + 1 == bits { format!("S{i}") } else { format!("S{i}_D{k}") };
+            let cell = if i == 0 && k + 1 == bits { "pbuf_4" } else { "pbuf_1" };
+            d.pfal(cell, k % PHASES, &[&sum], &out);
             sum = out;
         }
         carry = next;
@@ -161,7 +173,7 @@ pub fn adder4() -> Design {
     for k in 0..PHASES {
         d.add("decap_4", k, "decap", vec![]);
     }
-    for i in 0..BITS {
+    for i in 0..bits {
         d.outputs.extend(rails(&format!("S{i}")));
     }
     d.outputs.extend(rails("COUT"));
@@ -169,19 +181,19 @@ pub fn adder4() -> Design {
         d.outputs.extend(rails(f));
     }
     d.outputs.extend(["COUTN".to_string(), "S3B".to_string()]);
-    d
+    Ok(d)
 }
 
-/// What the block's outputs must be for inputs a, b (4 bits each): name -> value, for the
+/// What the block's outputs must be for inputs a, b (`bits` bits each): name -> value, for the
 /// asserted rails (`_H`; the `_L` rail is the complement) and the static outputs.
-pub fn expected(a: u32, b: u32) -> Vec<(String, bool)> {
+pub fn expected(a: u32, b: u32, bits: usize) -> Vec<(String, bool)> {
     let s = a + b;
     let bit = |x: u32, i: usize| (x >> i) & 1 == 1;
     let mut v = vec![];
-    for i in 0..BITS {
+    for i in 0..bits {
         v.push((format!("S{i}"), bit(s, i)));
     }
-    v.push(("COUT".into(), bit(s, 4)));
+    v.push(("COUT".into(), bit(s, bits)));
     let (a0, b0) = (bit(a, 0), bit(b, 0));
     v.push(("G0".into(), a0 & b0));
     v.push(("T0".into(), a0 | b0));
@@ -196,7 +208,13 @@ mod unit {
 
     #[test]
     fn every_phase_input_comes_from_the_previous_phase() {
-        let d = adder4();
+        for bits in [4, 16] {
+            check_phases(&adder(bits).unwrap());
+        }
+        assert!(adder(6).is_err());
+    }
+
+    fn check_phases(d: &Design) {
         let mut driver = std::collections::HashMap::new();
         for i in &d.insts {
             for (p, n) in &i.conns {

@@ -1,8 +1,9 @@
 //! Simulations of the routed block on one four-phase timeline (period T, quarter q = T/4):
 //! phase k's VPC ramps up from (k+1)q + nT, holds, ramps down, idles (each q); the primary
 //! inputs of vector n are the phase before phase 0 (asserted rail ramping up from nT).
-//! Phase-0 outputs of vector n are sampled at nT + 2.9q, phase-3 outputs (and the CMOS
-//! outputs that follow them) at nT + 5.9q: 90 % into the hold of their phase.
+//! Stage-s outputs of vector n (stage s on phase s mod 4) are sampled at nT + (s + 2.9)q, 90 %
+//! into the hold of their phase: the stage-0 flags at nT + 2.9q, the sums (stage bits - 1, and
+//! the CMOS outputs that follow them) at nT + (bits + 1.9)q.
 //!
 //! * gate level: iverilog on the routed netlist with the cells' Verilog models
 //!   ([`testbench`]), the 50 % crossings of the same waveforms as events;
@@ -11,7 +12,7 @@
 //!
 //! Both report, per vector, every output's rails; [`judge`] compares with the adder's sums.
 
-use crate::netlist::{expected, BITS, PHASES};
+use crate::netlist::{expected, PHASES};
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
 use olrow_flow::ns;
@@ -22,22 +23,23 @@ pub const TSTEP_PS: f64 = 20.0;
 pub const HIGH_FRAC: f64 = 0.9;
 pub const LOW_FRAC: f64 = 0.1;
 
-/// Dual-rail outputs by the phase that drives them, and the static (CMOS) ones of phase 3.
-pub fn phase_outputs() -> (Vec<String>, Vec<String>, Vec<String>) {
+/// Dual-rail outputs of stage 0 and of the last stage, and the static (CMOS) ones that follow
+/// the last stage.
+pub fn phase_outputs(bits: usize) -> (Vec<String>, Vec<String>, Vec<String>) {
     let p0 = ["G0", "T0", "P0", "X0"].map(String::from).to_vec();
-    let mut p3: Vec<String> = (0..BITS).map(|i| format!("S{i}")).collect();
+    let mut p3: Vec<String> = (0..bits).map(|i| format!("S{i}")).collect();
     p3.push("COUT".into());
     (p0, p3, vec!["COUTN".into(), "S3B".into()])
 }
 
-fn sample_ns(n: usize, phase: usize) -> f64 {
+fn sample_ns(n: usize, stage: usize) -> f64 {
     let q = PERIOD_NS / 4.0;
-    n as f64 * PERIOD_NS + (phase as f64 + 2.9) * q
+    n as f64 * PERIOD_NS + (stage as f64 + 2.9) * q
 }
 
 /// The expected value of every output for vector (a, b), static outputs included.
-pub fn want(a: u32, b: u32) -> BTreeMap<String, bool> {
-    let mut m: BTreeMap<String, bool> = expected(a, b).into_iter().collect();
+pub fn want(a: u32, b: u32, bits: usize) -> BTreeMap<String, bool> {
+    let mut m: BTreeMap<String, bool> = expected(a, b, bits).into_iter().collect();
     m.insert("COUTN".into(), !m["COUT"]);
     m.insert("S3B".into(), m["S3"]);
     m
@@ -48,10 +50,10 @@ pub fn want(a: u32, b: u32) -> BTreeMap<String, bool> {
 pub type Seen = BTreeMap<usize, BTreeMap<String, (char, char)>>;
 
 /// Every mismatch, named by vector, inputs and output.
-pub fn judge(vectors: &[(u32, u32)], seen: &Seen) -> Vec<String> {
+pub fn judge(vectors: &[(u32, u32)], seen: &Seen, bits: usize) -> Vec<String> {
     let mut bad = vec![];
     for (n, &(a, b)) in vectors.iter().enumerate() {
-        for (out, v) in want(a, b) {
+        for (out, v) in want(a, b, bits) {
             let w = if v { ('1', '0') } else { ('0', '1') };
             match seen.get(&n).and_then(|m| m.get(&out)) {
                 Some(got) if *got == w => {}
@@ -64,10 +66,11 @@ pub fn judge(vectors: &[(u32, u32)], seen: &Seen) -> Vec<String> {
 
 /// The iverilog testbench for `top` (ports as the routed netlist: dual-rail inputs, VPC0..3,
 /// VPWR, VGND).
-pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)]) -> String {
+pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)], bits: usize) -> String {
     let q = PERIOD_NS / 4.0;
-    let (p0, p3, st) = phase_outputs();
-    let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", BITS - 1);
+    let (p0, p3, st) = phase_outputs(bits);
+    let last = bits - 1;
+    let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", bits - 1);
     // The routed netlist has VPC<k> as inout (a supply net): drive it through a wire.
     for k in 0..PHASES {
         let _ = writeln!(v, "  reg vpc{k}_r;\n  wire vpc{k} = vpc{k}_r;");
@@ -102,20 +105,20 @@ pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)]) -> String 
     }
     v.push_str("  end\n");
     for (n, _) in vectors.iter().enumerate() {
-        for (phase, names) in [(0usize, &p0), (3, &p3)] {
+        for (stage, names) in [(0usize, &p0), (last, &p3)] {
             let mut shows = vec![];
             for s in names {
                 shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}_H, {s}_L);"));
             }
-            if phase == 3 {
+            if stage == last {
                 for s in &st {
                     shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}, ~{s});"));
                 }
             }
-            let _ = writeln!(v, "  initial begin #{:.3}; {} end", sample_ns(n, phase), shows.join(" "));
+            let _ = writeln!(v, "  initial begin #{:.3}; {} end", sample_ns(n, stage), shows.join(" "));
         }
     }
-    let _ = writeln!(v, "  initial begin #{:.3}; $finish; end\nendmodule", sample_ns(vectors.len(), 3));
+    let _ = writeln!(v, "  initial begin #{:.3}; $finish; end\nendmodule", sample_ns(vectors.len(), last));
     v
 }
 
@@ -136,10 +139,11 @@ pub fn parse_gate(text: &str) -> Seen {
 
 /// The ngspice deck: `netlist` (subcircuit `top`, ports `ports`) at corner (name, temp, vdd),
 /// 5 fF on every output, measurements `<out>_<h|l>_<n>`.
-pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)]) -> Result<String> {
+pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)], bits: usize) -> Result<String> {
     let (cname, temp, vdd) = corner;
     let q = PERIOD_NS / 4.0;
-    let tstop = sample_ns(vectors.len().saturating_sub(1), 3) + q;
+    let last = bits - 1;
+    let tstop = sample_ns(vectors.len().saturating_sub(1), last) + q;
     let mut d = format!(
         "* {top}: four-phase transient of the extracted block, corner {cname}, {temp} C, {vdd} V; generated by `olrow block`.\n\
          .lib \"{lib}\" {cname}\n.include \"{netlist}\"\n.temp {temp}\n.option method=gear\n\
@@ -148,7 +152,7 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
     for k in 0..PHASES {
         let _ = writeln!(d, "Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {} {} {} {})", ns((k as f64 + 1.0) * q), ns(q), ns(q), ns(q), ns(PERIOD_NS));
     }
-    for i in 0..BITS {
+    for i in 0..bits {
         for (x, name) in [(0, "A"), (1, "B")] {
             let bits: Vec<bool> = vectors.iter().map(|v| ((if x == 0 { v.0 } else { v.1 }) >> i) & 1 == 1).collect();
             let inv: Vec<bool> = bits.iter().map(|b| !b).collect();
@@ -159,7 +163,7 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
         }
     }
     let _ = writeln!(d, "Xblock {} {top}", ports.join(" "));
-    let (p0, p3, st) = phase_outputs();
+    let (p0, p3, st) = phase_outputs(bits);
     let mut outs: Vec<String> = vec![];
     for s in p0.iter().chain(&p3) {
         outs.push(format!("{s}_H"));
@@ -174,15 +178,15 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
     }
     let _ = writeln!(d, ".tran {TSTEP_PS}p {}", ns(tstop));
     for n in 0..vectors.len() {
-        for (phase, names) in [(0usize, &p0), (3, &p3)] {
+        for (stage, names) in [(0usize, &p0), (last, &p3)] {
             for s in names.iter() {
                 for r in ["H", "L"] {
-                    let _ = writeln!(d, ".meas tran {}_{}_{n} FIND v({s}_{r}) AT={}", s.to_lowercase(), r.to_lowercase(), ns(sample_ns(n, phase)));
+                    let _ = writeln!(d, ".meas tran {}_{}_{n} FIND v({s}_{r}) AT={}", s.to_lowercase(), r.to_lowercase(), ns(sample_ns(n, stage)));
                 }
             }
         }
         for s in &st {
-            let _ = writeln!(d, ".meas tran {}_h_{n} FIND v({s}) AT={}", s.to_lowercase(), ns(sample_ns(n, 3)));
+            let _ = writeln!(d, ".meas tran {}_h_{n} FIND v({s}) AT={}", s.to_lowercase(), ns(sample_ns(n, last)));
         }
     }
     d.push_str(".end\n");
@@ -191,7 +195,7 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
 
 /// Levels from the ngspice measurements: a rail is `1` at or above HIGH_FRAC x vdd, `0` at or
 /// below LOW_FRAC x vdd, else `x`.
-pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64) -> Seen {
+pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64, bits: usize) -> Seen {
     let level = |v: Option<&f64>| match v {
         Some(v) if *v >= HIGH_FRAC * vdd => '1',
         Some(v) if *v <= LOW_FRAC * vdd => '0',
@@ -202,7 +206,7 @@ pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64) -> Se
         '0' => '1',
         c => c,
     };
-    let (p0, p3, st) = phase_outputs();
+    let (p0, p3, st) = phase_outputs(bits);
     let mut seen = Seen::new();
     for n in 0..vectors {
         let m = seen.entry(n).or_default();
@@ -226,11 +230,11 @@ mod unit {
     fn judge_catches_a_wrong_sum() {
         let vecs = [(3u32, 5u32)];
         let mut seen = Seen::new();
-        for (o, v) in want(3, 5) {
+        for (o, v) in want(3, 5, 4) {
             seen.entry(0).or_default().insert(o, if v { ('1', '0') } else { ('0', '1') });
         }
-        assert!(judge(&vecs, &seen).is_empty());
+        assert!(judge(&vecs, &seen, 4).is_empty());
         seen.get_mut(&0).unwrap().insert("S3".into(), ('0', '1'));
-        assert_eq!(judge(&vecs, &seen).len(), 1);
+        assert_eq!(judge(&vecs, &seen, 4).len(), 1);
     }
 }

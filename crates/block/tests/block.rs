@@ -6,7 +6,7 @@ fn adder_block_routes_and_passes_every_check() {
     let out = olrow_tech::root().join("build/test/block");
     let (t, r) = olrow_tech::ours().unwrap();
     let w = olrow_signoff::layout::write_all(&t, &r, &out).unwrap();
-    let rep = olrow_block::flow::run(&w.gds, &out).unwrap();
+    let rep = olrow_block::flow::run(&w.gds, &out, &olrow_block::flow::Params::default()).unwrap();
     for s in &rep.stages {
         assert!(s.pass, "stage `{}` failed: {}", s.name, s.detail);
     }

@@ -27,7 +27,8 @@ commands:
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure
-  block      build, then place and route the PFAL adder block with OpenROAD and check it (VPC
+  block [--bits N] [--util U] [--seed S] [--out DIR]
+             build, then place and route the PFAL adder block (default 4 bits at 50 %) with OpenROAD and check it (VPC
              phases, merged-GDS DRC and LVS, OpenSTA, gate-level and extracted simulation);
              DIR/block/, reports/block.md
   unmet      print UNMET.md, the figures the library does not meet yet
@@ -44,6 +45,7 @@ fn main() {
         Some("bench") => bench::run(&args[1..]),
         Some("unmet") => unmet::run(&olrow_tech::root()),
         Some("probe") => unmet::probe(&olrow_tech::root(), &args[1..]),
+        Some("block") => block::run(&args[1..]),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
         _ => run_with_out(&args),
     };
@@ -55,7 +57,6 @@ fn run_with_out(args: &[String]) -> Result<bool> {
     match args.first().map(String::as_str) {
         Some("build") => build::run(&out).map(|_| true),
         Some("signoff") => signoff(&out),
-        Some("block") => block::run(&out),
         _ => usage(),
     }
 }
