@@ -33,10 +33,11 @@ views: olrow
 signoff: olrow
 	$(OLROW) signoff
 
-# The routed block: OpenROAD place and route of the PFAL adder, merged-GDS DRC/LVS, STA,
-# simulations (build/block/, reports/block.md).
+# The routed blocks: OpenROAD place and route of the PFAL adders (4-bit CI block, 16-bit at
+# 65 %), merged-GDS DRC/LVS, STA, simulations (build/block*/, reports/block.md).
 block: olrow
 	$(OLROW) block
+	$(OLROW) block --bits 16 --util 0.65
 
 # The QA kit on our library (build/gds from `signoff` or `build`).
 qa: build

@@ -7,6 +7,7 @@ if {[catch {
     foreach v {OLROW_LIB_GDS OLROW_TECH_LEF OLROW_DEF OLROW_TOP OLROW_OUT} {
         if {![info exists ::env($v)]} { error "environment variable $v not set" }
     }
+    if {![file isfile $::env(OLROW_LIB_GDS)]} { error "no cell GDS $::env(OLROW_LIB_GDS)" }
     gds readonly true
     gds read $::env(OLROW_LIB_GDS)
     # The tech LEF gives the fixed vias (M1M2_PR, ...) that the DEF routing names.

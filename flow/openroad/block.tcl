@@ -3,7 +3,7 @@
 # PDN with VPWR/VGND follow-pins and one mid-row met1 VPC rail per row, global and detailed
 # routing to the li1 pins, filler. Inputs come from the environment (set by `olrow block`):
 #   TECH_LEF CELL_LEF LIB NETLIST TOP OUT  ROWS CORE_W  TAP_CELL TAP_DIST  FILL_CELLS
-#   ROW_H VPC_Y  STRAP_PITCH
+#   ROW_H VPC_Y  STRAP_PITCH  PLACEMENT (a Tcl of `olrow_place inst row x` lines)
 # Outputs in OUT: <TOP>.def, <TOP>.odb, <TOP>.v (with power pins), <TOP>.spef (estimated
 # from the global routes), drt.rpt (detailed-router violations).
 
@@ -93,8 +93,11 @@ set_voltage_domain -name CORE -power VPWR -ground VGND -secondary_power {VPC0 VP
 define_pdn_grid -name core -voltage_domains CORE -pins {met4}
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins -nets {VPWR VGND}
 # One mid-row met1 rail per row, VPC<k> on rows r mod 4 == k: four nets, spaced a row apart.
+# Full core width: pdngen otherwise ends a stripe at its outermost strap, the router then
+# crossed the free rail band beyond it, and the fillers' VPC rail shorted that wire (LVS of
+# the 16-bit block caught it; no DRC sees metal overlapping metal).
 add_pdn_stripe -grid core -layer met1 -width 0.48 -pitch [expr {4 * $row_h}] \
-  -offset [env VPC_Y] -spacing [expr {$row_h - 0.48}] -nets {VPC0 VPC1 VPC2 VPC3}
+  -offset [env VPC_Y] -spacing [expr {$row_h - 0.48}] -nets {VPC0 VPC1 VPC2 VPC3} -extend_to_boundary
 add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch [env STRAP_PITCH] -offset 2.0 \
   -spacing 1.6 -nets {VPWR VGND VPC0 VPC1 VPC2 VPC3}
 add_pdn_connect -grid core -layers {met1 met4}
@@ -103,7 +106,21 @@ pdngen
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 0.92
 
 set_routing_layers -signal met1-met4
-global_placement -density [env DENSITY] -skip_initial_place
+# Layered placement from `olrow block` (crates/block/src/place.rs): each pipeline stage in a
+# row of its phase; detailed placement legalizes around the taps, inside the phase regions.
+proc olrow_place {name row x} {
+  set block [ord::get_db_block]
+  set inst [$block findInst $name]
+  if {$inst == "NULL"} { error "placement: no instance $name" }
+  set r [lindex $::rows_by_y $row]
+  if {$r == ""} { error "placement: $name in row $row, the core has [llength $::rows_by_y] rows" }
+  set bb [$r getBBox]
+  $inst setOrient [$r getOrient]
+  $inst setLocation [expr {[$bb xMin] + round($x * [$block getDbUnitsPerMicron])}] [$bb yMin]
+  $inst setPlacementStatus PLACED
+}
+set rows_by_y [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
+source [env PLACEMENT]
 detailed_placement
 check_placement -verbose
 

@@ -5,7 +5,7 @@
 //! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
 
 use crate::netlist::{adder, Design, Power, LIB, PHASES};
-use crate::{def, phase, routed, sim};
+use crate::{def, phase, place, routed, sim};
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow as fl;
 use serde::Serialize;
@@ -93,6 +93,13 @@ pub struct BlockReport {
     pub sta: Vec<Sta>,
     pub gate_vectors: usize,
     pub spice_vectors: usize,
+    /// Energy per addition from the extracted simulation (fJ; CI block only).
+    pub spice_energy_fj: Option<f64>,
+    /// Energy per addition from the characterization: every cell's energy per cycle (tt,
+    /// middle grid point, mean of its outputs' tables), one cycle per addition.
+    pub char_energy_fj: Option<f64>,
+    /// The kit's static adder of the same width, same flow and clock.
+    pub kit: Option<crate::kit::KitReport>,
     pub damaged: Vec<Damaged>,
     pub stages: Vec<Stage>,
     pub pass: bool,
@@ -141,15 +148,26 @@ fn stage<T>(rep: &mut BlockReport, name: &str, f: impl FnOnce() -> Result<(bool,
     Ok(v)
 }
 
+/// Every instance's width (um) from the library LEF.
+fn widths(c: &Ctx) -> Result<Vec<f64>> {
+    let lef = olrow_views::read_lef(c.lef())?;
+    c.design
+        .insts
+        .iter()
+        .map(|i| {
+            let m = lef.get(&i.cell).ok_or_else(|| anyhow!("cell {} not in {}", i.cell, c.lef().display()))?;
+            Ok(m.size_um().map(|s| s.0).unwrap_or(0.0))
+        })
+        .collect()
+}
+
 /// The floorplan: rows (a multiple of the phase count) and core width (um, whole sites).
 /// Rows per phase make the core about square; the width gives the target utilisation over
 /// all cells and taps, but never less than the widest phase needs in its own rows.
-fn floorplan(c: &Ctx, t: &olrow_tech::Template) -> Result<(usize, f64)> {
-    let lef = olrow_views::read_lef(c.lef())?;
+fn floorplan(c: &Ctx, t: &olrow_tech::Template, widths: &[f64]) -> (usize, f64) {
     let mut per = [0.0f64; PHASES];
-    for i in &c.design.insts {
-        let m = lef.get(&i.cell).ok_or_else(|| anyhow!("cell {} not in {}", i.cell, c.lef().display()))?;
-        per[i.phase] += m.size_um().map(|s| s.0).unwrap_or(0.0);
+    for (i, w) in c.design.insts.iter().zip(widths) {
+        per[i.phase] += w;
     }
     let um = |nm: i64| nm as f64 / 1000.0;
     let (site, row_h, util) = (um(t.site.width), um(t.site.height), c.params.utilisation);
@@ -166,7 +184,7 @@ fn floorplan(c: &Ctx, t: &olrow_tech::Template) -> Result<(usize, f64)> {
     }
     let fit = widest / rpp as f64 / ROW_FILL_MAX;
     let w = w.max(fit + taps_per_row(fit) * tap_w);
-    Ok((rows, (w / site).ceil() * site))
+    (rows, (w / site).ceil() * site)
 }
 
 /// Place and route; returns the parsed DEF.
@@ -178,7 +196,13 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         let _ = std::fs::remove_file(pnr.join(format!("{}.{f}", c.top())));
     }
     let (t, _) = olrow_tech::ours()?;
-    let (rows, w) = floorplan(c, &t)?;
+    let widths = widths(c)?;
+    let (rows, w) = floorplan(c, &t, &widths);
+    let site = t.site.width as f64 / 1000.0;
+    let tap_share = t.tap.sites as f64 * site / (t.tap.max_spacing as f64 / 1000.0);
+    let spots = place::layered(&c.design, &widths, rows, w, ROW_FILL_MAX - tap_share, site);
+    let placement = pnr.join("placement.tcl");
+    fl::write_atomic(&placement, place::tcl(&spots).as_bytes())?;
     let script = fl::script("openroad/block.tcl")?;
     let mut cmd = Command::new("openroad");
     cmd.args(["-exit", "-no_init"]).arg(&script);
@@ -198,8 +222,7 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
         ("TAP_DIST", format!("{}", t.tap.max_spacing as f64 / 2000.0)),
         ("FILL_CELLS", format!("{LIB}__fill_2 {LIB}__fill_1")),
         ("STRAP_PITCH", STRAP_PITCH.to_string()),
-        // Global placement's target density: the phases' own rows are fuller than the core.
-        ("DENSITY", format!("{:.2}", (c.params.utilisation + 0.1).min(0.95))),
+        ("PLACEMENT", placement.display().to_string()),
     ];
     for (k, v) in &env {
         cmd.env(k, v);
@@ -210,6 +233,28 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
     let d = def::parse(&std::fs::read_to_string(&defp).with_context(|| format!("OpenROAD wrote no {} (log {})", defp.display(), log.display()))?)
         .with_context(|| format!("reading {}", defp.display()))?;
     Ok(d)
+}
+
+/// Energy per addition from the characterization data (lib/<lib>.char.json, tt): each PFAL
+/// instance's energy per power-clock cycle at the middle grid point, the mean over its output
+/// tables; every instance cycles once per addition. CMOS helpers carry no energy table and
+/// are left out (their share is the static outputs' toggles only).
+pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
+    let p = c.root.join("lib").join(format!("{LIB}.char.json"));
+    let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?)?;
+    let tt = v.as_array().and_then(|a| a.iter().find(|c| c["corner"] == "tt")).ok_or_else(|| anyhow!("{}: no tt corner", p.display()))?;
+    let mut per_cell = std::collections::BTreeMap::new();
+    for cell in tt["cells"].as_array().into_iter().flatten() {
+        let e: Vec<f64> = cell["arcs"].as_array().into_iter().flatten().filter_map(|a| a["energy_fj"][1][1].as_f64()).collect();
+        if !e.is_empty() {
+            per_cell.insert(cell["cell"].as_str().unwrap_or("").to_string(), e.iter().sum::<f64>() / e.len() as f64);
+        }
+    }
+    let mut total = 0.0;
+    for i in c.design.insts.iter().filter(|i| i.cell.contains("__p")) {
+        total += per_cell.get(&i.cell).ok_or_else(|| anyhow!("{}: no energy table for {}", p.display(), i.cell))?;
+    }
+    Ok(total)
 }
 
 /// Count of violations in the detailed router's report (empty when clean).
@@ -228,7 +273,14 @@ pub fn merge_gds(c: &Ctx, defp: &Path, out: &Path) -> Result<()> {
         .env("OLROW_TOP", c.top())
         .env("OLROW_OUT", out);
     let work = fl::make_dir(&c.dir.join("merge"))?;
-    fl::run_checked(cmd, &work, &work.join("def2gds.log"), &format!("Magic DEF to GDS of {}", defp.display()))?;
+    let log = work.join("def2gds.log");
+    let text = fl::run_checked(cmd, &work, &log, &format!("Magic DEF to GDS of {}", defp.display()))?;
+    // Magic reads a DEF with unknown cells and writes a GDS without them: refuse that.
+    if let Some(l) = text.lines().find(|l| l.contains("encountered") && l.contains("errors total")) {
+        let first = text.lines().find(|l| l.starts_with("DEF read") && l.contains("(Error)")).unwrap_or("");
+        let _ = std::fs::remove_file(out);
+        bail!("Magic DEF read of {}: {} ({first}; log {})", defp.display(), l.trim(), log.display());
+    }
     if !out.is_file() {
         bail!("Magic wrote no {}", out.display());
     }
@@ -301,7 +353,8 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
 
 /// ngspice on the C-extracted block, tt.
 /// With `swap`, the block is instantiated with the nets of those two ports exchanged.
-fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Result<Vec<String>> {
+/// Returns the mismatches and the energy per addition (fJ).
+fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Result<(Vec<String>, f64)> {
     let work = fl::make_dir(work)?;
     let netlist = fl::extract(gds, c.top(), &work, fl::ExtractMode::C, false)?;
     let mut ports = fl::subckt_ports(&netlist, c.top())?;
@@ -315,7 +368,8 @@ fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Re
     let dp = work.join("block_tt.sp");
     fl::write_atomic(&dp, deck.as_bytes())?;
     let meas = fl::ngspice(&dp, &work)?;
-    Ok(sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd, c.design.bits), c.design.bits))
+    let e = sim::energy_per_add_fj(&meas, SPICE_VECTORS.len()).ok_or_else(|| anyhow!("ngspice on {}: no energy measurements", dp.display()))?;
+    Ok((sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd, c.design.bits), c.design.bits), e))
 }
 
 fn listed(bad: &[String]) -> String {
@@ -344,6 +398,7 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     let defp = c.dir.join("pnr").join(format!("{}.def", c.top()));
     let pnr_v = c.dir.join("pnr").join(format!("{}.v", c.top()));
     place_stats(&c, &d, &mut rep)?;
+    rep.char_energy_fj = Some(char_energy_fj(&c)?);
     let gds = c.file("gds");
     stage(&mut rep, "merged GDS (Magic)", || merge_gds(&c, &defp, &gds).map(|_| (true, gds.display().to_string(), ())))?;
     let ph = stage(&mut rep, "VPC phase check", || {
@@ -377,15 +432,21 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
         let bad = gate_sim(&c, &pnr_v, &c.dir.join("gate"))?;
         Ok((bad.is_empty(), format!("{how}; {}", listed(&bad)), ()))
     })?;
+    let kit = stage(&mut rep, "reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD)", || {
+        let k = crate::kit::run(&c.dir.join("kit"), params.bits, params.utilisation, sim::PERIOD_NS)?;
+        Ok((k.router_drc == 0, format!("{} cells, {:.0} um^2 core, {:.0} fJ per addition", k.cells, k.core_area_um2, k.energy_per_add_fj), k))
+    })?;
+    rep.kit = Some(kit);
     if !params.is_ci_block() {
         rep.pass = rep.stages.iter().all(|s| s.pass) && rep.router_drc == 0;
         return Ok(rep);
     }
     rep.spice_vectors = SPICE_VECTORS.len();
-    stage(&mut rep, "extracted simulation (ngspice, tt)", || {
-        let bad = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
-        Ok((bad.is_empty(), listed(&bad), ()))
+    let rep_energy = stage(&mut rep, "extracted simulation (ngspice, tt)", || {
+        let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
+        Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
     })?;
+    rep.spice_energy_fj = Some(rep_energy);
     let cases = stage(&mut rep, "damaged copies (tests/cases/block_*.toml)", || {
         let v = damaged(&c)?;
         let missed: Vec<String> = v.iter().filter(|d| !d.caught).map(|d| d.case.clone()).collect();
@@ -447,7 +508,7 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             (!bad.is_empty(), listed(&bad))
         }
         "block.spice" => {
-            let bad = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?))?;
+            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?))?;
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {
@@ -542,6 +603,37 @@ pub fn merge_report(old: &str, r: &BlockReport) -> String {
     s
 }
 
+/// The PFAL block beside the kit's static adder of the same width.
+fn kit_comparison(r: &BlockReport, k: &crate::kit::KitReport) -> String {
+    let e = |v: Option<f64>| v.map(|e| format!("{e:.0}")).unwrap_or_else(|| "-".into());
+    format!(
+        "\nBeside `{}`: the kit's sky130_fd_sc_hd, a registered {}-bit adder (inputs and sums in flip-flops, \
+         one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy \
+         from the kit's tt Liberty (OpenROAD report_power, clock {} ns, input activity {}), times the period:\n\n\
+         | figure | PFAL block | hd static |\n|---|---|---|\n\
+         | cells (without taps, fill) | {} | {} |\n| core area (um^2) | {:.0} | {:.0} |\n| utilisation | {:.1} % | {:.1} % |\n\
+         | routed wire length (um) | {:.0} | {:.0} |\n| vias | {} | {} |\n\
+         | energy per addition (fJ) | {} (extracted sim.), {} (characterization) | {:.0} (Liberty) |\n",
+        k.design,
+        r.bits,
+        sim::PERIOD_NS,
+        crate::kit::ACTIVITY,
+        r.instances,
+        k.cells,
+        r.core_area_um2,
+        k.core_area_um2,
+        r.utilisation * 100.0,
+        k.utilisation * 100.0,
+        r.wire_length_um,
+        k.wire_length_um,
+        r.vias,
+        k.vias,
+        e(r.spice_energy_fj),
+        e(r.char_energy_fj),
+        k.energy_per_add_fj
+    )
+}
+
 /// One block's section of reports/block.md.
 pub fn markdown(r: &BlockReport) -> String {
     let mut s = format!(
@@ -578,9 +670,14 @@ pub fn markdown(r: &BlockReport) -> String {
             if r.bits <= 4 { format!("{} vectors (every pair)", r.gate_vectors) } else { format!("{} random vectors, seed {}", r.gate_vectors, r.seed) },
         ),
         ("extracted simulation (ngspice, C-extracted, tt)", if r.spice_vectors > 0 { format!("{} vectors", r.spice_vectors) } else { "not run (CI block only)".into() }),
+        ("energy per addition, extracted simulation (tt, T = 10 ns, all supplies)", r.spice_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "not run".into())),
+        ("energy per addition, characterization (tt, ramp 2.5 ns, 5 fF)", r.char_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "no data".into())),
     ];
     for (k, v) in rows {
         s.push_str(&format!("| {k} | {v} |\n"));
+    }
+    if let Some(k) = &r.kit {
+        s.push_str(&kit_comparison(r, k));
     }
     s.push_str(&format!(
         "\nOpenSTA, power-clocks VPC0..3 as clocks, period {} ns, {} pF on outputs, wire RC from the global routes (SPEF by OpenROAD):\n\n| corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |\n|---|---|---|---|\n",

@@ -1,7 +1,9 @@
 //! `olrow-block`: the routed block (see [`netlist`] for the design, [`flow`] for the run).
 pub mod def;
 pub mod flow;
+pub mod kit;
 pub mod netlist;
 pub mod phase;
+pub mod place;
 pub mod routed;
 pub mod sim;

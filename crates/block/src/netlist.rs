@@ -20,6 +20,8 @@ pub struct Inst {
     pub name: String,
     pub cell: String,
     pub phase: usize,
+    /// Pipeline stage (phase = stage mod 4): where the layered placement wants it.
+    pub stage: usize,
     /// (pin, net)
     pub conns: Vec<(String, String)>,
 }
@@ -52,12 +54,13 @@ fn rails(sig: &str) -> [String; 2] {
 }
 
 impl Design {
-    fn add(&mut self, cell: &str, phase: usize, tag: &str, conns: Vec<(String, String)>) {
-        self.insts.push(Inst { name: format!("p{phase}_{tag}"), cell: format!("{LIB}__{cell}"), phase, conns });
+    fn add(&mut self, cell: &str, stage: usize, tag: &str, conns: Vec<(String, String)>) {
+        let phase = stage % PHASES;
+        self.insts.push(Inst { name: format!("p{phase}_{tag}"), cell: format!("{LIB}__{cell}"), phase, stage, conns });
     }
 
     /// A PFAL gate: inputs A, B, C... in order, output Y; `out` names the dual-rail signal.
-    fn pfal(&mut self, cell: &str, phase: usize, ins: &[&str], out: &str) {
+    fn pfal(&mut self, cell: &str, stage: usize, ins: &[&str], out: &str) {
         let mut conns = vec![];
         for (pin, sig) in ["A", "B", "C"].iter().zip(ins) {
             for (r, net) in ["H", "L"].iter().zip(rails(sig)) {
@@ -67,7 +70,7 @@ impl Design {
         for (r, net) in ["H", "L"].iter().zip(rails(out)) {
             conns.push((format!("Y_{r}"), net));
         }
-        self.add(cell, phase, &out.to_lowercase(), conns);
+        self.add(cell, stage, &out.to_lowercase(), conns);
     }
 
     fn pin_conns(pairs: &[(&str, &str)]) -> Vec<(String, String)> {
@@ -147,18 +150,18 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
             for s in ab.iter_mut() {
                 let base = s.split('_').next().unwrap_or(s).to_string();
                 let out = format!("{base}_D{k}");
-                d.pfal(cell, k % PHASES, &[s], &out);
+                d.pfal(cell, k, &[s], &out);
                 *s = out;
             }
         }
         let next = if i + 1 == bits { "COUT".to_string() } else { format!("C{}", i + 1) };
         let mut sum = if i + 1 == bits { format!("S{i}") } else { format!("S{i}_D{i}") };
-        d.pfal("pmaj3_1", i % PHASES, &[&ab[0], &ab[1], &carry], &next);
-        d.pfal("pxor3_1", i % PHASES, &[&ab[0], &ab[1], &carry], &sum);
+        d.pfal("pmaj3_1", i, &[&ab[0], &ab[1], &carry], &next);
+        d.pfal("pxor3_1", i, &[&ab[0], &ab[1], &carry], &sum);
         for k in i + 1..bits {
             let out = if k + 1 == bits { format!("S{i}") } else { format!("S{i}_D{k}") };
             let cell = if i == 0 && k + 1 == bits { "pbuf_4" } else { "pbuf_1" };
-            d.pfal(cell, k % PHASES, &[&sum], &out);
+            d.pfal(cell, k, &[&sum], &out);
             sum = out;
         }
         carry = next;
@@ -167,11 +170,12 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
         d.pfal(cell, 0, &["A0", "B0"], out);
     }
     d.pfal("pandxor_1", 0, &["A0", "B0", "CIN"], "X0");
-    d.add("inv_1", 3, "coutn", Design::pin_conns(&[("A", "COUT_H"), ("Y", "COUTN")]));
-    d.add("buf_1", 3, "s3b", Design::pin_conns(&[("A", "S3_H"), ("X", "S3B")]));
+    d.add("inv_1", bits - 1, "coutn", Design::pin_conns(&[("A", "COUT_H"), ("Y", "COUTN")]));
+    d.add("buf_1", bits - 1, "s3b", Design::pin_conns(&[("A", "S3_H"), ("X", "S3B")]));
     // A decap per phase, placed and routed around like any cell (its met1 is not a filler's).
+    let mid_band = (bits / PHASES - 1) / 2 * PHASES;
     for k in 0..PHASES {
-        d.add("decap_4", k, "decap", vec![]);
+        d.add("decap_4", mid_band + k, "decap", vec![]);
     }
     for i in 0..bits {
         d.outputs.extend(rails(&format!("S{i}")));

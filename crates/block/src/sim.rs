@@ -177,6 +177,12 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
         let _ = writeln!(d, "C{o} {o} 0 5f");
     }
     let _ = writeln!(d, ".tran {TSTEP_PS}p {}", ns(tstop));
+    // Energy per addition: every supply over periods 1..n, where every stage works on a vector
+    // (period 0 fills the pipeline of a 4-bit block; wider blocks are not simulated here).
+    let (from, to) = (PERIOD_NS, vectors.len() as f64 * PERIOD_NS);
+    for (m, node, src) in (0..PHASES).map(|k| (format!("e_vpc{k}"), format!("VPC{k}"), format!("Vvpc{k}"))).chain([("e_vpwr".to_string(), "VPWR".to_string(), "Vpwr".to_string())]) {
+        let _ = writeln!(d, ".meas tran {m} INTEG par('-v({node})*i({src})') FROM={} TO={}", ns(from), ns(to));
+    }
     for n in 0..vectors.len() {
         for (stage, names) in [(0usize, &p0), (last, &p3)] {
             for s in names.iter() {
@@ -191,6 +197,14 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
     }
     d.push_str(".end\n");
     Ok(d)
+}
+
+/// Energy drawn per addition (fJ): power-clocks and VPWR over the deck's window of
+/// `vectors - 1` periods, one addition per period. None when a measurement is missing.
+pub fn energy_per_add_fj(meas: &BTreeMap<String, f64>, vectors: usize) -> Option<f64> {
+    let names = (0..PHASES).map(|k| format!("e_vpc{k}")).chain(["e_vpwr".to_string()]);
+    let total: Option<f64> = names.map(|n| meas.get(&n).copied()).sum();
+    Some(total? * 1e15 / (vectors.saturating_sub(1).max(1)) as f64)
 }
 
 /// Levels from the ngspice measurements: a rail is `1` at or above HIGH_FRAC x vdd, `0` at or

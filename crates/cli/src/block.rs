@@ -19,7 +19,8 @@ fn parse(args: &[String]) -> Result<(Params, PathBuf)> {
                 p.seed = val.parse().with_context(|| format!("--seed {val}"))?;
                 seed_given = true;
             }
-            "--out" => out = PathBuf::from(val),
+            // Absolute: the tools run in folders of their own.
+            "--out" => out = std::env::current_dir()?.join(val),
             f => bail!("olrow block: unknown option {f} (--bits N, --util U, --seed S, --out DIR)"),
         }
     }

@@ -409,14 +409,36 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
   is found.
 
-## Routed block (`olrow block`, `make block`, also a test)
+## Routed blocks (`olrow block [--bits N] [--util U] [--seed S]`, `make block`, CI: the 4-bit block)
 
-A four-phase PFAL 4-bit ripple-carry adder (`crates/block/src/netlist.rs`): bit i's full adder
-(`pmaj3_1` carry, `pxor3_1` sum) on phase i, A/B delayed by phase-balancing buffers, sums delayed
-to phase 3, carry-in 0 from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`,
-`pandxor_1`, CMOS `inv_1`/`buf_1` on the phase-3 outputs, one `decap_4` per phase; taps and fill
-are added by the flow, so every cell of the library is in it. Instance names start with
-`p<phase>_`.
+A four-phase PFAL N-bit ripple-carry adder pipeline (`crates/block/src/netlist.rs`, N a multiple
+of 4): bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage i (phase i mod 4),
+A/B delayed by phase-balancing buffers, sums delayed to the last stage (phase 3), carry-in 0
+from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`, `pandxor_1`, CMOS
+`inv_1`/`buf_1` on the outputs, one `decap_4` per phase; taps and fill are added by the flow, so
+every cell of the library is in it. Instance names start with `p<phase>_`. `olrow block` builds
+the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); `make` also runs
+`olrow block --bits 16 --util 0.65` (every check that scales; 400 random vectors, seed printed).
+Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1777 components with taps
+and fill, 32.3 mm routed, 0 router / Magic / KLayout DRC, LVS unique match, 292 s in all, 223 s of
+it OpenROAD (mostly detailed routing).
+
+Placement (`crates/block/src/place.rs`): a PFAL pipeline is a layered graph, so each stage gets
+its own row of its phase (stage s+1 in the row above stage s), a full row spills to the nearest
+row of the same phase, and barycentre sweeps order each row; OpenROAD's detailed placement
+legalizes around the taps. OpenROAD's global placement with the interleaved phase regions
+spread the 16-bit adder over the core and legalization took its HPWL to 4.6x: it did not route.
+The VPC met1 stripes run the full width (`-extend_to_boundary`): pdngen ends a stripe at its last
+strap, the router crossed the free rail band beyond it and the fillers' VPC rail then shorted
+that wire (caught by LVS, invisible to DRC).
+
+Each block's section of `reports/block.md` sits beside the kit's static adder of the same width
+(`crates/block/src/kit.rs`): a registered sky130_fd_sc_hd adder, Yosys (`flow/yosys/kit_synth.tcl`)
+and the same plain OpenROAD steps (`flow/openroad/kit_block.tcl`), with area, wire length, vias and
+energy per addition (kit Liberty, `report_power` at the 10 ns clock, input activity 0.5, times the
+period). The PFAL energy per addition is given from the extracted simulation (4-bit block: all
+supplies over three periods in which every stage works on a vector) and from the
+characterization (every PFAL instance's energy per cycle, tt, middle grid point).
 
 Flow: plain OpenROAD (no ORFS), `flow/openroad/block.tcl`, with the kit's tech LEF
 (`sky130_fd_sc_hd__nom.tlef`, read where it lies) and our `lef/olrow_pfal.lef`,

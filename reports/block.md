@@ -9,28 +9,41 @@ A four-phase PFAL 4-bit ripple-carry adder pipeline (carry-in 0 from tie cells, 
 
 | item | value |
 |---|---|
-| instances (netlist) / placed components (with taps, fill) | 38 / 367 |
+| instances (netlist) / placed components (with taps, fill) | 38 / 366 |
 | cells used | 14 |
 | die (um) | 53.20 x 76.16 |
 | core area (um^2) | 2721 |
 | utilisation | 47.0 % |
-| signal nets / routed wire length | 80 / 2919 um |
-| wire length per layer (um) | met1 634, met2 1227, met3 1054, met4 3 |
-| vias (signal nets) | 535 |
+| signal nets / routed wire length | 80 / 3088 um |
+| wire length per layer (um) | met1 564, met2 1394, met3 1108, met4 22 |
+| vias (signal nets) | 539 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
-| VPC phase check | 367 instances, per phase [67, 98, 100, 102], 0 errors |
+| VPC phase check | 366 instances, per phase [67, 97, 100, 102], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
 | extracted simulation (ngspice, C-extracted, tt) | 4 vectors |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 528 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 370 fJ |
+
+Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
+
+| figure | PFAL block | hd static |
+|---|---|---|
+| cells (without taps, fill) | 38 | 26 |
+| core area (um^2) | 2721 | 646 |
+| utilisation | 47.0 % | 56.0 % |
+| routed wire length (um) | 3088 | 598 |
+| vias | 539 | 166 |
+| energy per addition (fJ) | 528 (extracted sim.), 370 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.816 | 0.119 | p3_cout (rising edge-triggered flip-flop clocked by VPC3) -> COUTN (output port clocked by VPC0) |
-| ss_100C_1v60 | 0.475 | 0.306 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| tt_025C_1v80 | 0.779 | 0.122 | p3_cout (rising edge-triggered flip-flop clocked by VPC3) -> COUTN (output port clocked by VPC0) |
+| ss_100C_1v60 | 0.437 | 0.312 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
@@ -38,21 +51,80 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
 | block_spice_input_rails_swapped | block.spice | yes | 10 mismatches, first: vector 0 (A=15, B=1): COUT = Some(('0', '1')), want (H, L) = ('1', '0') |
-| block_sta_period_too_short | block.sta | yes | setup -1.399 ns, hold -0.886 ns |
-| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (11.040, 38.080) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
+| block_sta_period_too_short | block.sta | yes | setup -1.407 ns, hold -0.898 ns |
+| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (8.740, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 30.8 | 367 components, 80 signal nets |
-| merged GDS (Magic) | pass | 1.0 | build/block/olrow_adder4.gds |
-| VPC phase check | pass | 0.0 | 367 instances, per phase [67, 98, 100, 102];  |
-| DRC (Magic, drc(full)) | pass | 2.5 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 6.2 | 0 errors |
-| LVS (netgen) | pass | 28.2 | build/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.2 | setup 0.816 ns, hold 0.119 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 0.475 ns, hold 0.306 ns |
-| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
-| extracted simulation (ngspice, tt) | pass | 190.0 |  |
-| damaged copies (tests/cases/block_*.toml) | pass | 66.5 | 4 cases, missed: [] |
+| place and route (OpenROAD) | pass | 7.5 | 366 components, 80 signal nets |
+| merged GDS (Magic) | pass | 0.5 | build/block/olrow_adder4.gds |
+| VPC phase check | pass | 0.0 | 366 instances, per phase [67, 97, 100, 102];  |
+| DRC (Magic, drc(full)) | pass | 1.3 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 2.7 | 0 errors |
+| LVS (netgen) | pass | 4.9 | build/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.0 | setup 0.779 ns, hold 0.122 ns |
+| STA (OpenSTA, ss) | pass | 0.0 | setup 0.437 ns, hold 0.312 ns |
+| gate-level simulation (iverilog) | pass | 0.1 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 3.0 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 21.7 | 528 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 22.0 | 4 cases, missed: [] |
+
+Overall: pass
+
+<!-- block olrow_adder16 -->
+## olrow_adder16
+
+A four-phase PFAL 16-bit ripple-carry adder pipeline (carry-in 0 from tie cells, bit i on stage i, phase i mod 4, phase-balancing buffers, bit-0 flags, CMOS helpers), placed and routed by plain OpenROAD (flow/openroad/block.tcl) on `olrow_pfal_site`, 24 rows, row r on VPC(r mod 4), target utilisation 65 %.
+
+| item | value |
+|---|---|
+| instances (netlist) / placed components (with taps, fill) | 404 / 1777 |
+| cells used | 14 |
+| die (um) | 134.62 x 141.44 |
+| core area (um^2) | 16167 |
+| utilisation | 64.0 % |
+| signal nets / routed wire length | 860 / 32269 um |
+| wire length per layer (um) | met1 5338, met2 13132, met3 11017, met4 2782 |
+| vias (signal nets) | 5368 |
+| detailed-router DRC | 0 |
+| Magic DRC (full) on the merged GDS | 0 |
+| KLayout DRC (feol, beol, offgrid) | 0 |
+| netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
+| VPC phase check | 1777 instances, per phase [401, 444, 458, 474], 0 errors |
+| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 42 |
+| extracted simulation (ngspice, C-extracted, tt) | not run (CI block only) |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 3657 fJ |
+
+Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
+
+| figure | PFAL block | hd static |
+|---|---|---|
+| cells (without taps, fill) | 404 | 121 |
+| core area (um^2) | 16167 | 2174 |
+| utilisation | 64.0 % | 68.0 % |
+| routed wire length (um) | 32269 | 3107 |
+| vias | 5368 | 831 |
+| energy per addition (fJ) | - (extracted sim.), 3657 (characterization) | 4220 (Liberty) |
+
+OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
+
+| corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
+|---|---|---|---|
+| tt_025C_1v80 | 0.770 | 0.155 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.428 | 0.394 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+
+| stage | result | time (s) | detail |
+|---|---|---|---|
+| place and route (OpenROAD) | pass | 222.9 | 1777 components, 860 signal nets |
+| merged GDS (Magic) | pass | 5.0 | build/b16/block16/olrow_adder16.gds |
+| VPC phase check | pass | 0.0 | 1777 instances, per phase [401, 444, 458, 474];  |
+| DRC (Magic, drc(full)) | pass | 5.2 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 7.4 | 0 errors |
+| LVS (netgen) | pass | 40.8 | build/b16/block16/lvs/olrow_adder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.770 ns, hold 0.155 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.428 ns, hold 0.394 ns |
+| gate-level simulation (iverilog) | pass | 0.4 | 400 random pairs, seed 42;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 10.0 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
 
 Overall: pass
