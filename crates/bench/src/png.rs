@@ -1,54 +1,16 @@
-//! A tiny dependency-free PNG writer (RGB, zlib stored blocks) and a log-scale line plot.
-
-fn crc32(data: &[u8]) -> u32 {
-    let mut c = 0xffff_ffffu32;
-    for &b in data {
-        c ^= b as u32;
-        for _ in 0..8 {
-            c = if c & 1 != 0 { 0xedb8_8320 ^ (c >> 1) } else { c >> 1 };
-        }
-    }
-    !c
-}
-
-fn chunk(out: &mut Vec<u8>, kind: &[u8], data: &[u8]) {
-    out.extend_from_slice(&(data.len() as u32).to_be_bytes());
-    let mut c = kind.to_vec();
-    c.extend_from_slice(data);
-    out.extend_from_slice(&c);
-    out.extend_from_slice(&crc32(&c).to_be_bytes());
-}
+//! PNG of the bench's current plot: a log-scale line plot rasterized here, encoded by the
+//! `png` crate.
 
 /// Encode an RGB image (w*h*3 bytes) as PNG.
 pub fn encode(w: u32, h: u32, rgb: &[u8]) -> Vec<u8> {
-    let mut raw = Vec::with_capacity((w * 3 + 1) as usize * h as usize);
-    for y in 0..h as usize {
-        raw.push(0);
-        raw.extend_from_slice(&rgb[y * w as usize * 3..(y + 1) * w as usize * 3]);
-    }
-    let mut z = vec![0x78, 0x01];
-    for (i, blk) in raw.chunks(65535).enumerate() {
-        let last = (i + 1) * 65535 >= raw.len();
-        z.push(last as u8);
-        let n = blk.len() as u16;
-        z.extend_from_slice(&n.to_le_bytes());
-        z.extend_from_slice(&(!n).to_le_bytes());
-        z.extend_from_slice(blk);
-    }
-    let (mut a, mut b) = (1u32, 0u32);
-    for &x in &raw {
-        a = (a + x as u32) % 65521;
-        b = (b + a) % 65521;
-    }
-    z.extend_from_slice(&((b << 16) | a).to_be_bytes());
-    let mut out = b"\x89PNG\r\n\x1a\n".to_vec();
-    let mut ihdr = Vec::new();
-    ihdr.extend_from_slice(&w.to_be_bytes());
-    ihdr.extend_from_slice(&h.to_be_bytes());
-    ihdr.extend_from_slice(&[8, 2, 0, 0, 0]);
-    chunk(&mut out, b"IHDR", &ihdr);
-    chunk(&mut out, b"IDAT", &z);
-    chunk(&mut out, b"IEND", &[]);
+    let mut out = Vec::new();
+    let mut enc = png::Encoder::new(&mut out, w, h);
+    enc.set_color(png::ColorType::Rgb);
+    enc.set_depth(png::BitDepth::Eight);
+    // Writing to a Vec fails only on a size mismatch, which is this module's own bug.
+    let mut wr = enc.write_header().expect("PNG header");
+    wr.write_image_data(rgb).expect("PNG data: w*h*3 bytes");
+    wr.finish().expect("PNG end");
     out
 }
 
@@ -112,4 +74,26 @@ pub fn plot(series: &[([u8; 3], &[f64])]) -> Vec<u8> {
         }
     }
     encode(w, h, &img)
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    fn decode(bytes: &[u8]) -> (u32, u32, Vec<u8>) {
+        let mut r = png::Decoder::new(std::io::Cursor::new(bytes)).read_info().unwrap();
+        let mut buf = vec![0; r.output_buffer_size().unwrap()];
+        let info = r.next_frame(&mut buf).unwrap();
+        buf.truncate(info.buffer_size());
+        (info.width, info.height, buf)
+    }
+
+    #[test]
+    fn encodes_what_it_is_given() {
+        let rgb = [255, 0, 0, 0, 0, 255];
+        assert_eq!(decode(&encode(2, 1, &rgb)), (2, 1, rgb.to_vec()));
+        let (w, h, px) = decode(&plot(&[([200, 0, 0], &[1.0, 10.0, 100.0])]));
+        assert_eq!((w, h), (440, 260));
+        assert!(px.chunks(3).any(|p| p == [200, 0, 0]), "the series is drawn");
+    }
 }

@@ -5,5 +5,6 @@ pub mod kit;
 pub mod netlist;
 pub mod phase;
 pub mod place;
+pub mod report;
 pub mod routed;
 pub mod sim;

@@ -41,7 +41,7 @@ pub fn run(args: &[String]) -> Result<bool> {
     olrow_flow::write_atomic(&dir.join("block.json"), serde_json::to_string_pretty(&r)?.as_bytes())?;
     let md = root.join("reports").join("block.md");
     let old = std::fs::read_to_string(&md).unwrap_or_default();
-    olrow_flow::write_atomic(&md, olrow_block::flow::merge_report(&old, &r).as_bytes())?;
+    olrow_flow::write_atomic(&md, olrow_block::report::merge_report(&old, &r).as_bytes())?;
     for s in &r.stages {
         println!("{:<40} {:<5} {:>7.1} s  {}", s.name, if s.pass { "pass" } else { "FAIL" }, s.seconds, s.detail);
     }

@@ -91,9 +91,12 @@ mod access;
 mod db;
 pub mod geo;
 mod grid;
+mod net;
 mod own;
+mod repair;
 mod router;
 
 pub use access::{distinct_positions, AccessOptions, AccessPoint};
 pub use grid::{kit_min_area, Dir, Enclosure, Grid, RouteLayer, TrackGrid, ViaSpec, DEFAULT_BEND_COST, DEFAULT_VIA_COST, KIT_MIN_AREA};
-pub use router::{Obstacle, RouteError, RouteOptions, RoutedNet, Router, Routing, Terminal};
+pub use net::{Obstacle, RouteError, RouteOptions, RoutedNet, Routing, Terminal};
+pub use router::Router;

@@ -4,9 +4,17 @@
 //! closed after routing (`Router::close_gaps`).
 
 use crate::geo::covered;
-use crate::grid::pad;
-use crate::router::Router;
+use crate::grid::{pad, Compiled, Grid};
 use olrow_geom::Rect;
+
+/// What the own-shape rules read of a search space: the grid, its compiled nodes and the via
+/// pad variants (the router's; kept here as plain references so this module depends only on
+/// the grid).
+pub(crate) struct Space<'a> {
+    pub grid: &'a Grid,
+    pub c: &'a Compiled,
+    pub variants: &'a [Vec<(u8, u8)>],
+}
 
 /// Level of a covered rectangle.
 pub(crate) const COVERED: i64 = i64::MIN / 4;
@@ -52,36 +60,36 @@ impl Own {
     }
 }
 
-impl Router {
-    fn square(&self, v: usize) -> (usize, Rect, i64) {
-        let li = self.c.info[v].0 as usize;
-        let l = &self.grid.layers[li];
-        let (x, y) = self.c.xy(v);
+impl Own {
+    fn square(sp: &Space, v: usize) -> (usize, Rect, i64) {
+        let li = sp.c.info[v].0 as usize;
+        let l = &sp.grid.layers[li];
+        let (x, y) = sp.c.xy(v);
         (li, Rect::centered(x, y, l.width, l.width), l.space)
     }
 
     /// Level of node `v`'s wire square against the own shapes (`tgt` false) or the target.
-    pub(crate) fn node_level(&self, own: &mut Own, v: usize, tgt: bool) -> i64 {
-        let cache = if tgt { &own.lt } else { &own.lo };
+    pub(crate) fn node_level(&mut self, sp: &Space, v: usize, tgt: bool) -> i64 {
+        let cache = if tgt { &self.lt } else { &self.lo };
         if cache[v] != UNKNOWN {
             return cache[v];
         }
-        let (li, sq, far) = self.square(v);
-        let set = if tgt { &own.t[li] } else { &own.o[li] };
+        let (li, sq, far) = Own::square(sp, v);
+        let set = if tgt { &self.t[li] } else { &self.o[li] };
         let lv = level(set, &sq, far);
         if tgt {
-            own.lt[v] = lv;
+            self.lt[v] = lv;
         } else {
-            own.lo[v] = lv;
+            self.lo[v] = lv;
         }
         lv
     }
 
     /// May the path step from `u` to `v` (via variant `var` if the layers differ)?
-    pub(crate) fn own_ok(&self, own: &mut Own, u: usize, v: usize, var: u8) -> bool {
-        let (lu, lv) = (self.c.info[u].0 as usize, self.c.info[v].0 as usize);
-        let (a, b) = (self.node_level(own, u, false), self.node_level(own, v, false));
-        let (c, e) = (self.node_level(own, u, true), self.node_level(own, v, true));
+    pub(crate) fn step_ok(&mut self, sp: &Space, u: usize, v: usize, var: u8) -> bool {
+        let (lu, lv) = (sp.c.info[u].0 as usize, sp.c.info[v].0 as usize);
+        let (a, b) = (self.node_level(sp, u, false), self.node_level(sp, v, false));
+        let (c, e) = (self.node_level(sp, u, true), self.node_level(sp, v, true));
         if lu == lv {
             // Wires may approach their own net freely: gaps narrower than the spacing are
             // closed after routing (`close_gaps`), which refuses when it cannot.
@@ -89,9 +97,9 @@ impl Router {
         }
         // A via: each pad is covered, clear, or a bulge around a covered node square.
         let (lo_i, up) = if lu < lv { (lu, true) } else { (lv, false) };
-        let (x, y) = self.c.xy(u);
-        let spec = &self.grid.vias[lo_i];
-        let (o0, o1) = self.variants[lo_i][var as usize];
+        let (x, y) = sp.c.xy(u);
+        let spec = &sp.grid.vias[lo_i];
+        let (o0, o1) = sp.variants[lo_i][var as usize];
         let cut = Rect::centered(x, y, spec.size, spec.size);
         let (pad_lo, pad_hi) = (pad(&cut, spec.below, o0), pad(&cut, spec.above, o1));
         let (pu, pv) = if up { (pad_lo, pad_hi) } else { (pad_hi, pad_lo) };
@@ -99,7 +107,7 @@ impl Router {
             let l = level(set, p, far);
             l == COVERED || l >= far || (l <= 0 && node == COVERED)
         };
-        let (fu, fv) = (self.grid.layers[lu].space, self.grid.layers[lv].space);
-        fine(&own.o[lu], &pu, fu, a) && fine(&own.o[lv], &pv, fv, b) && fine(&own.t[lu], &pu, fu, c) && fine(&own.t[lv], &pv, fv, e)
+        let (fu, fv) = (sp.grid.layers[lu].space, sp.grid.layers[lv].space);
+        fine(&self.o[lu], &pu, fu, a) && fine(&self.o[lv], &pv, fv, b) && fine(&self.t[lu], &pu, fu, c) && fine(&self.t[lv], &pv, fv, e)
     }
 }

@@ -2,148 +2,13 @@
 //! failure diagnosis, min-area repair.
 
 use crate::db::{ShapeDb, NO_NET};
-use crate::geo::{components, joined, merge_rects, union_area};
+use crate::geo::{joined, merge_rects};
 use crate::grid::{pad, Compiled, Dir, Grid, NONE};
-use crate::own::{Own, COVERED};
-use olrow_geom::{Cell, Layer, Rect, GRID};
-use serde::Serialize;
+use crate::net::{NetSpec, RouteError, RouteOptions, RoutedNet, Routing, Terminal, Obstacle};
+use crate::own::{Own, Space, COVERED};
+use olrow_geom::{Layer, Rect};
 use std::cmp::Reverse;
 use std::collections::{BinaryHeap, HashSet};
-
-/// One terminal of a net: a set of shapes already drawn (e.g. li1 pads over licons).
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
-pub struct Terminal {
-    pub name: String,
-    pub shapes: Vec<(Layer, Rect)>,
-}
-
-impl Terminal {
-    pub fn new(name: impl Into<String>, shapes: Vec<(Layer, Rect)>) -> Terminal {
-        Terminal { name: name.into(), shapes }
-    }
-}
-
-/// A shape that blocks routing: its layer, rectangle and owning net (None blocks all).
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
-pub struct Obstacle {
-    pub layer: Layer,
-    pub rect: Rect,
-    pub net: Option<String>,
-}
-
-impl std::fmt::Display for Obstacle {
-    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        match &self.net {
-            Some(n) => write!(f, "{} {} of net {n}", self.layer, self.rect),
-            None => write!(f, "{} {} (no net)", self.layer, self.rect),
-        }
-    }
-}
-
-/// Why a problem could not be routed.
-#[derive(Clone, Debug, PartialEq, Serialize)]
-pub enum RouteError {
-    /// The grid is malformed (off the 5 nm grid, missing layers, ...).
-    Grid(String),
-    UnknownNet(String),
-    /// No grid node of the terminal's layers lies inside any of its shapes.
-    OffGrid { net: String, terminal: String },
-    /// The terminal is reachable on the grid only through other nets' shapes: `blocker`
-    /// is the first one met on the least-conflicting path (from the net's tree towards
-    /// the terminal), `blockers` all of them on that path, in order.
-    Blocked { net: String, terminal: String, blocker: Obstacle, blockers: Vec<Obstacle> },
-    /// No path on the grid at all, even through other nets' shapes.
-    Unreachable { net: String, terminal: String },
-    /// Two pieces of the net's own metal (routed or its own shapes) end up closer than the
-    /// spacing without touching (a same-net notch the search rules did not prevent).
-    SameNetGap { net: String, layer: Layer, a: Rect, b: Rect },
-    /// A routed piece is under the layer's minimum area and no legal extension exists.
-    MinArea { net: String, layer: Layer, rect: Rect, area: i64, need: i64 },
-}
-
-impl std::fmt::Display for RouteError {
-    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        match self {
-            RouteError::Grid(s) => write!(f, "bad routing grid: {s}"),
-            RouteError::UnknownNet(n) => write!(f, "unknown net {n}"),
-            RouteError::OffGrid { net, terminal } => {
-                write!(f, "net {net}: terminal {terminal} has no routing-grid node inside its shapes")
-            }
-            RouteError::Blocked { net, terminal, blocker, blockers } => write!(
-                f,
-                "net {net}: terminal {terminal} cannot be reached; blocked by {blocker} ({} blocking shape(s) on the best path)",
-                blockers.len()
-            ),
-            RouteError::Unreachable { net, terminal } => {
-                write!(f, "net {net}: terminal {terminal} is unreachable on the grid (even ignoring other nets)")
-            }
-            RouteError::SameNetGap { net, layer, a, b } => {
-                write!(f, "net {net}: {layer} pieces {a} and {b} are closer than the spacing without touching")
-            }
-            RouteError::MinArea { net, layer, rect, area, need } => write!(
-                f,
-                "net {net}: {layer} piece around {rect} has area {area} nm^2 < {need} nm^2 and cannot be extended legally"
-            ),
-        }
-    }
-}
-
-impl std::error::Error for RouteError {}
-
-/// Options of `Router::route_all`.
-#[derive(Clone, Debug)]
-pub struct RouteOptions {
-    /// When a net fails, move it to the front of the order and start again, at most this
-    /// many times (0 = route once in the given order).
-    pub max_reorders: usize,
-}
-
-impl Default for RouteOptions {
-    fn default() -> Self {
-        RouteOptions { max_reorders: 8 }
-    }
-}
-
-/// The routed shapes of one net (new shapes only: terminals are not repeated).
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
-pub struct RoutedNet {
-    pub name: String,
-    /// Wires, via cuts and via pads, merged where collinear, at the layer widths, with
-    /// min-area extensions applied.
-    pub shapes: Vec<(Layer, Rect)>,
-    /// Centre-line wire length in nm (sum of the grid steps taken).
-    pub wirelength: i64,
-    pub vias: usize,
-}
-
-#[derive(Clone, Debug, PartialEq, Eq, Serialize)]
-pub struct Routing {
-    pub nets: Vec<RoutedNet>,
-    /// The net order that succeeded.
-    pub order: Vec<String>,
-    pub reorders: usize,
-}
-
-impl Routing {
-    pub fn net(&self, name: &str) -> Option<&RoutedNet> {
-        self.nets.iter().find(|n| n.name == name)
-    }
-    /// Draws every routed shape into `cell` (drawing purpose).
-    pub fn add_to(&self, cell: &mut Cell) {
-        for n in &self.nets {
-            for (l, r) in &n.shapes {
-                cell.rect(*l, *r);
-            }
-        }
-    }
-}
-
-#[derive(Clone, Debug)]
-pub(crate) struct NetSpec {
-    pub name: String,
-    pub id: u32,
-    pub terminals: Vec<Terminal>,
-}
 
 /// Result of checking one grid step for a net.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -254,7 +119,7 @@ impl Router {
         Obstacle { layer: s.layer, rect: s.rect, net: self.names.get(s.net as usize).cloned() }
     }
 
-    fn in_bounds(&self, r: &Rect) -> bool {
+    pub(crate) fn in_bounds(&self, r: &Rect) -> bool {
         self.bounds.is_none_or(|b| b.contains(r))
     }
 
@@ -442,7 +307,7 @@ impl Router {
                         None => continue,
                     }
                 };
-                if !self.own_ok(own, u, v, var) {
+                if !own.step_ok(&self.space(), u, v, var) {
                     continue;
                 }
                 let cv = if slot == 2 { 0 } else { slot as usize + 1 };
@@ -460,6 +325,10 @@ impl Router {
     }
 
     /// Own-shape sets of `net` for a search towards the terminal `tshapes`.
+    fn space(&self) -> Space<'_> {
+        Space { grid: &self.grid, c: &self.c, variants: &self.variants }
+    }
+
     pub(crate) fn own_for(&self, db: &ShapeDb, net: u32, tshapes: &[(Layer, Rect)]) -> Own {
         let mut o = vec![];
         let mut t = vec![];
@@ -588,15 +457,16 @@ impl Router {
                 }
                 let tbox = tbox.expect("terminal has nodes");
                 let mut own = self.own_for(db, net, &term.shapes);
+                let sp = self.space();
                 // Start and end only where a wire square lies wholly inside the tree or the
                 // terminal (clean junctions), unless there is no such node.
-                let mut sources: Vec<usize> = (0..self.c.n).filter(|v| tree[*v] && self.node_level(&mut own, *v, false) == COVERED).collect();
+                let mut sources: Vec<usize> = (0..self.c.n).filter(|v| tree[*v] && own.node_level(&sp, *v, false) == COVERED).collect();
                 if sources.is_empty() {
                     sources = (0..self.c.n).filter(|v| tree[*v]).collect();
                 }
-                if tnodes[k].iter().any(|v| self.node_level(&mut own, *v, true) == COVERED) {
+                if tnodes[k].iter().any(|v| own.node_level(&sp, *v, true) == COVERED) {
                     for &v in &tnodes[k] {
-                        target[v] = self.node_level(&mut own, v, true) == COVERED;
+                        target[v] = own.node_level(&sp, v, true) == COVERED;
                     }
                 }
                 let mut banned = HashSet::new();
@@ -638,45 +508,6 @@ impl Router {
         self.fix_area(db, net, &spec.name, &mut out.shapes)?;
         self.close_gaps(db, net, &spec.name, &mut out.shapes)?;
         Ok(out)
-    }
-
-    /// Closes every gap narrower than the spacing between a new shape of the net and any
-    /// shape of the same net (a notch DRC would flag) with the rectangle spanning it, when
-    /// that bridge keeps the spacing from every other net; otherwise fails.
-    fn close_gaps(&self, db: &mut ShapeDb, net: u32, name: &str, shapes: &mut Vec<(Layer, Rect)>) -> Result<(), RouteError> {
-        for l in &self.grid.layers {
-            let near = |a: &Rect, b: &Rect| {
-                let d = a.distance(b);
-                d > 0.0 && d < l.space as f64
-            };
-            let mine: Vec<Rect> = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
-            let all: Vec<Rect> = db.of_net(l.layer, net).collect();
-            let mut bridged: Vec<(Rect, Rect, Rect)> = vec![];
-            for a in &mine {
-                for b in all.iter().filter(|b| near(a, b)) {
-                    if bridged.iter().any(|(x, y, _)| (x == b && y == a) || (x == a && y == b)) {
-                        continue;
-                    }
-                    let br = bridge(a, b, l.width);
-                    if db.conflict(l.layer, &br, net, l.space).is_some() {
-                        return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a: *a, b: *b });
-                    }
-                    bridged.push((*a, *b, br));
-                }
-            }
-            for (_, _, br) in &bridged {
-                db.add(l.layer, *br, net);
-                shapes.push((l.layer, *br));
-            }
-            // A bridge must not open a gap of its own.
-            let all: Vec<Rect> = db.of_net(l.layer, net).collect();
-            for (a, b, br) in &bridged {
-                if let Some(c) = all.iter().find(|c| *c != a && *c != b && near(br, c) && !bridged.iter().any(|(_, _, o)| o == *c)) {
-                    return Err(RouteError::SameNetGap { net: name.to_string(), layer: l.layer, a: *br, b: *c });
-                }
-            }
-        }
-        Ok(())
     }
 
     /// The owner of the first via on `path` whose cut comes too close to an earlier cut
@@ -770,175 +601,8 @@ impl Router {
             None => RouteError::Unreachable { net: name.into(), terminal: term.into() },
         }
     }
-
-    /// Extends routed pieces under the minimum area of their layer, or refuses.
-    fn fix_area(&self, db: &mut ShapeDb, net: u32, name: &str, shapes: &mut [(Layer, Rect)]) -> Result<(), RouteError> {
-        for l in &self.grid.layers {
-            if l.min_area <= 0 {
-                continue;
-            }
-            for round in 0.. {
-                if round > 4 * shapes.len() + 16 {
-                    let bbox = shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).reduce(|a, b| a.union(&b)).unwrap_or(Rect::new(0, 0, 0, 0));
-                    return Err(RouteError::MinArea { net: name.into(), layer: l.layer, rect: bbox, area: 0, need: l.min_area });
-                }
-                let routed: Vec<usize> = (0..shapes.len()).filter(|i| shapes[*i].0 == l.layer).collect();
-                if routed.is_empty() {
-                    break;
-                }
-                let mut all: Vec<Rect> = routed.iter().map(|i| shapes[*i].1).collect();
-                all.extend(db.of_net(l.layer, net));
-                let comps = components(&all);
-                let short = comps.iter().find_map(|c| {
-                    let rs: Vec<Rect> = c.iter().map(|i| all[*i]).collect();
-                    let a = union_area(&rs);
-                    (a < l.min_area && c.iter().any(|i| *i < routed.len())).then(|| (c.clone(), a))
-                });
-                let Some((comp, area)) = short else { break };
-                let mut done = false;
-                'cand: for &ci in comp.iter().filter(|i| **i < routed.len()) {
-                    let r = all[ci];
-                    let dirs: [u8; 4] = if r.width() >= r.height() { [0, 1, 2, 3] } else { [2, 3, 0, 1] };
-                    for dir in dirs {
-                        let perp = if dir < 2 { r.height() } else { r.width() };
-                        let mut d = 0;
-                        let mut a = area;
-                        for _ in 0..8 {
-                            d += ceil_grid((l.min_area - a + perp - 1) / perp);
-                            let cand = match dir {
-                                0 => Rect::new(r.x0, r.y0, r.x1 + d, r.y1),
-                                1 => Rect::new(r.x0 - d, r.y0, r.x1, r.y1),
-                                2 => Rect::new(r.x0, r.y0, r.x1, r.y1 + d),
-                                _ => Rect::new(r.x0, r.y0 - d, r.x1, r.y1),
-                            };
-                            if !self.in_bounds(&cand) || db.conflict(l.layer, &cand, net, l.space).is_some() {
-                                break;
-                            }
-                            // The added strip must not come near an own shape it is not
-                            // already merged with (no same-net notch).
-                            let strip = match dir {
-                                0 => Rect::new(r.x1, r.y0, cand.x1, r.y1),
-                                1 => Rect::new(cand.x0, r.y0, r.x0, r.y1),
-                                2 => Rect::new(r.x0, r.y1, r.x1, cand.y1),
-                                _ => Rect::new(r.x0, cand.y0, r.x1, r.y0),
-                            };
-                            if db.of_net(l.layer, net).any(|s| s.intersect(&r).is_none() && s.distance(&strip) < l.space as f64) {
-                                break;
-                            }
-                            let mut rs: Vec<Rect> = comp.iter().map(|i| all[*i]).collect();
-                            rs.push(cand);
-                            a = union_area(&rs);
-                            if a >= l.min_area {
-                                shapes[routed[ci]].1 = cand;
-                                db.add(l.layer, cand, net);
-                                done = true;
-                                break 'cand;
-                            }
-                        }
-                    }
-                }
-                if !done {
-                    let bbox = comp.iter().map(|i| all[*i]).reduce(|a, b| a.union(&b)).expect("component");
-                    return Err(RouteError::MinArea { net: name.into(), layer: l.layer, rect: bbox, area, need: l.min_area });
-                }
-            }
-        }
-        Ok(())
-    }
-}
-
-impl Router {
-    /// Independent check of a routing against this problem: every routed shape against
-    /// every obstacle and every other net's routed shape (layer spacing on routing layers,
-    /// cut spacing between distinct cuts of any net, same-net metal either touching or a
-    /// spacing apart), every routed piece (with the net's
-    /// own obstacles it touches) against the layer's minimum area, every vertex on the
-    /// 5 nm grid. Returns one line per violation.
-    pub fn verify(&self, routing: &Routing) -> Vec<String> {
-        let mut space: std::collections::HashMap<Layer, (i64, bool)> = Default::default();
-        for l in &self.grid.layers {
-            space.insert(l.layer, (l.space, false));
-        }
-        for v in &self.grid.vias {
-            space.insert(v.cut, (v.space, true));
-        }
-        let mut all: Vec<(Layer, Rect, u32, bool)> =
-            self.db.shapes.iter().map(|s| (s.layer, s.rect, s.net, false)).collect();
-        for n in &routing.nets {
-            let id = self.net_id(&n.name).unwrap_or(NO_NET);
-            all.extend(n.shapes.iter().map(|(l, r)| (*l, *r, id, true)));
-        }
-        let mut out = vec![];
-        for n in &routing.nets {
-            let id = self.net_id(&n.name).unwrap_or(NO_NET);
-            for (l, r) in &n.shapes {
-                if [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v % GRID != 0) {
-                    out.push(format!("net {}: {l} {r} is off the {GRID} nm grid", n.name));
-                }
-            }
-            for l in self.grid.layers.iter().filter(|l| l.min_area > 0) {
-                let own: Vec<Rect> = n.shapes.iter().filter(|s| s.0 == l.layer).map(|s| s.1).collect();
-                let k = own.len();
-                let mut rs = own;
-                rs.extend(self.db.of_net(l.layer, id));
-                for c in components(&rs) {
-                    let piece: Vec<Rect> = c.iter().map(|i| rs[*i]).collect();
-                    let a = union_area(&piece);
-                    if c.iter().any(|i| *i < k) && a < l.min_area {
-                        out.push(format!("net {}: {} piece of {a} nm^2 < {}", n.name, l.layer, l.min_area));
-                    }
-                }
-            }
-        }
-        for (i, a) in all.iter().enumerate() {
-            if !a.3 {
-                continue;
-            }
-            let Some(&(sp, cut)) = space.get(&a.0) else { continue };
-            for (j, b) in all.iter().enumerate() {
-                if i == j || b.0 != a.0 || (b.3 && j < i) {
-                    continue;
-                }
-                let same = a.2 == b.2 && a.2 != NO_NET;
-                // Same-net metal: merged (touching) or a full spacing apart (no notch).
-                let bad = if cut { !(same && a.1 == b.1) } else { !same || a.1.distance(&b.1) > 0.0 };
-                let d = a.1.distance(&b.1);
-                if bad && d < sp as f64 {
-                    let name = |k: u32| self.names.get(k as usize).cloned().unwrap_or_else(|| "-".into());
-                    out.push(format!("{} {} ({}) and {} ({}): {d:.0} < {sp}", a.0, a.1, name(a.2), b.1, name(b.2)));
-                }
-            }
-        }
-        out
-    }
-}
-
-fn ceil_grid(v: i64) -> i64 {
-    (v.max(1) + GRID - 1) / GRID * GRID
 }
 
 fn is_congestion(e: &RouteError) -> bool {
     matches!(e, RouteError::Blocked { .. } | RouteError::MinArea { .. })
-}
-
-/// The rectangle filling the gap between two disjoint rectangles: across the facing
-/// edges where their projections overlap (widened to `w` where that overlap is
-/// narrower), else the box joining them.
-fn bridge(a: &Rect, b: &Rect, w: i64) -> Rect {
-    // At least the layer width across, so that a bridge is never a sliver.
-    let span = |lo: i64, hi: i64| {
-        let c = (lo + hi).div_euclid(2 * GRID) * GRID;
-        if hi - lo >= w { (lo, hi) } else { (c - w / 2, c - w / 2 + w) }
-    };
-    let (ox0, ox1) = (a.x0.max(b.x0), a.x1.min(b.x1));
-    let (oy0, oy1) = (a.y0.max(b.y0), a.y1.min(b.y1));
-    if ox0 <= ox1 {
-        let (x0, x1) = span(ox0, ox1);
-        Rect::new(x0, oy1, x1, oy0)
-    } else if oy0 <= oy1 {
-        let (y0, y1) = span(oy0, oy1);
-        Rect::new(ox1, y0, ox0, y1)
-    } else {
-        a.union(b)
-    }
 }

@@ -1,0 +1,290 @@
+//! Magic: DRC (full style) and extraction (LVS, C and RC netlists), scripts `flow/magic/*.tcl`.
+
+use crate::*;
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// A Magic batch command (kit rc file) running `script`.
+pub fn magic_cmd(script: &Path) -> Command {
+    let mut c = Command::new("magic");
+    c.arg("-dnull")
+        .arg("-noconsole")
+        .arg("-rcfile")
+        .arg(magicrc())
+        .arg(script);
+    c
+}
+
+/// Magic DRC (style `drc(full)`, euclidean on) of `top` read from `gds`; the top cell is
+/// flattened so every interaction across the hierarchy is checked. Outputs in `work`:
+/// `<top>.magic_drc.txt` (raw result) and `<top>.magic_drc.log`.
+pub fn magic_drc(gds: &Path, top: &str, work: &Path) -> Result<DrcResult> {
+    let gds = need_file(gds, "GDS")?;
+    run_magic_drc(
+        ("OLROW_GDS", &gds),
+        top,
+        work,
+        &format!("Magic DRC of cell `{top}` in {}", gds.display()),
+    )
+}
+
+/// As [`magic_drc`], loading `<mag_dir>/<top>.mag` (and its sub-cells from `mag_dir`).
+pub fn magic_drc_mag(mag_dir: &Path, top: &str, work: &Path) -> Result<DrcResult> {
+    let mag = mag_dir.join(format!("{top}.mag"));
+    need_file(&mag, "Magic cell")?;
+    let dir = absolute(mag_dir);
+    run_magic_drc(
+        ("OLROW_MAG", &dir),
+        top,
+        work,
+        &format!("Magic DRC of cell `{top}` in {}", mag.display()),
+    )
+}
+
+pub(crate) fn run_magic_drc(input: (&str, &Path), top: &str, work: &Path, what: &str) -> Result<DrcResult> {
+    let work = make_dir(work)?;
+    let script = script("magic/drc.tcl")?;
+    let out = work.join(format!("{}.magic_drc.txt", stem(top)));
+    let log = work.join(format!("{}.magic_drc.log", stem(top)));
+    let _ = fs::remove_file(&out);
+    let mut cmd = magic_cmd(&script);
+    cmd.env(input.0, input.1)
+        .env("OLROW_TOP", top)
+        .env("OLROW_OUT", &out);
+    let r = run(cmd, &work, &log, what)?;
+    check(&r, what, &log)?;
+    let text = fs::read_to_string(&out).map_err(|e| {
+        anyhow!(
+            "{what}: no result file {} ({e}); log {}:\n{}",
+            out.display(),
+            log.display(),
+            tail(&r.text, 25)
+        )
+    })?;
+    parse_magic_drc(&text).with_context(|| format!("{what}: bad result file {}", out.display()))
+}
+
+/// Parse the result file written by `flow/magic/drc.tcl`.
+pub fn parse_magic_drc(text: &str) -> Result<DrcResult> {
+    let mut count = None;
+    let mut errors = Vec::new();
+    let mut done = false;
+    for (i, line) in text.lines().enumerate() {
+        let line = line.trim_end();
+        if line.is_empty() {
+            continue;
+        }
+        if let Some(rest) = line.strip_prefix("count ") {
+            count = Some(
+                rest.trim()
+                    .parse::<usize>()
+                    .with_context(|| format!("line {}: bad count", i + 1))?,
+            );
+        } else if let Some(rest) = line.strip_prefix("error ") {
+            let mut it = rest.splitn(5, ' ');
+            let mut b = [0.0; 4];
+            for v in b.iter_mut() {
+                let t = it
+                    .next()
+                    .ok_or_else(|| anyhow!("line {}: short error line", i + 1))?;
+                *v = t
+                    .parse()
+                    .with_context(|| format!("line {}: bad coordinate `{t}`", i + 1))?;
+            }
+            let rule = it.next().unwrap_or("").trim().to_string();
+            errors.push(DrcError { rule, box_um: b });
+        } else if line == "done" {
+            done = true;
+        } else {
+            bail!("line {}: unexpected `{line}`", i + 1);
+        }
+    }
+    if !done {
+        bail!("result file incomplete (no `done` line)");
+    }
+    let count = count.ok_or_else(|| anyhow!("no `count` line"))?;
+    Ok(DrcResult { count, errors })
+}
+
+/// Extraction modes of `flow/magic/extract.tcl`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum ExtractMode {
+    /// `ext2spice lvs`: devices only, for netgen.
+    Lvs,
+    /// `ext2spice lvs` + `cthresh 0`: devices and every parasitic capacitor (netgen with
+    /// [`LvsSetup::IgnoreC`], or simulation).
+    C,
+    /// `extract do resistance` + `extresist`: R and C, for simulation only (resistors split
+    /// nets into `NET.tN`/`NET.nN` pieces; LVS cannot compare it).
+    Rc,
+}
+
+impl ExtractMode {
+    fn tag(self) -> &'static str {
+        match self {
+            ExtractMode::Lvs => "lvs",
+            ExtractMode::C => "c",
+            ExtractMode::Rc => "rc",
+        }
+    }
+}
+
+/// An extraction: the netlist (subcircuit named like the top cell), Magic's extraction
+/// warnings (feedback texts, e.g. `Label "A" attached to more than one unconnected node: ...`)
+/// and the folder holding the .ext files and logs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Extraction {
+    pub netlist: PathBuf,
+    pub warnings: Vec<String>,
+    pub dir: PathBuf,
+}
+
+/// Marker of the Magic warning about same-named labels on unconnected nodes. ext2spice then
+/// writes ONE net of that name, silently joining the pieces: an open becomes invisible to LVS.
+pub const OPEN_LABEL_WARNING: &str = "attached to more than one unconnected node";
+
+/// Extract `top` from `gds` into a SPICE netlist in the folder
+/// `work/extract_<top>_<mode>[_flat]` (emptied first; Magic writes its files to the cwd).
+/// With `flatten`, a flattened one-cell copy (`<top>.flat.gds`, made by KLayout so labels and
+/// pin layers survive) is extracted instead: use it for a composite "tap + cell + tap" top so
+/// the wells and substrate take their ties from the taps. Returns warnings without judging.
+pub fn extract_full(
+    gds: &Path,
+    top: &str,
+    work: &Path,
+    mode: ExtractMode,
+    flatten: bool,
+) -> Result<Extraction> {
+    let gds = need_file(gds, "GDS")?;
+    let work = make_dir(work)?;
+    let script = script("magic/extract.tcl")?;
+    let dir = work.join(format!(
+        "extract_{}_{}{}",
+        stem(top),
+        mode.tag(),
+        if flatten { "_flat" } else { "" }
+    ));
+    if dir.exists() {
+        fs::remove_dir_all(&dir).with_context(|| format!("cannot empty {}", dir.display()))?;
+    }
+    let dir = make_dir(&dir)?;
+    let input = if flatten {
+        let flat = dir.join(format!("{}.flat.gds", stem(top)));
+        klayout_flatten(&gds, top, &flat)?;
+        flat
+    } else {
+        gds.clone()
+    };
+    let out = dir.join(format!("{}.spice", stem(top)));
+    let log = dir.join(format!("{}.extract.log", stem(top)));
+    let what = format!(
+        "Magic extraction ({}{}) of cell `{top}` in {}",
+        mode.tag(),
+        if flatten { ", flattened" } else { "" },
+        gds.display()
+    );
+    let mut cmd = magic_cmd(&script);
+    cmd.env("OLROW_GDS", &input)
+        .env("OLROW_TOP", top)
+        .env("OLROW_OUT", &out)
+        .env("OLROW_MODE", mode.tag());
+    let r = run(cmd, &dir, &log, &what)?;
+    check(&r, &what, &log)?;
+    if !out.is_file() {
+        bail!(
+            "{what}: no netlist {}; log {}:\n{}",
+            out.display(),
+            log.display(),
+            tail(&r.text, 25)
+        );
+    }
+    let wfile = dir.join(format!("{}.spice.warnings", stem(top)));
+    let warnings = match fs::read_to_string(&wfile) {
+        Ok(t) => parse_feedback(&t),
+        Err(e) => bail!("{what}: no warnings file {} ({e})", wfile.display()),
+    };
+    Ok(Extraction {
+        netlist: out,
+        warnings,
+        dir,
+    })
+}
+
+/// As [`extract_full`], but fails when Magic reports a label on more than one unconnected
+/// node (which ext2spice would silently short). Returns the netlist path.
+pub fn extract(
+    gds: &Path,
+    top: &str,
+    work: &Path,
+    mode: ExtractMode,
+    flatten: bool,
+) -> Result<PathBuf> {
+    let x = extract_full(gds, top, work, mode, flatten)?;
+    let opens: Vec<&String> = x
+        .warnings
+        .iter()
+        .filter(|w| w.contains(OPEN_LABEL_WARNING))
+        .collect();
+    if !opens.is_empty() {
+        bail!(
+            "Magic extraction of cell `{top}` in {}: same-named labels on unconnected nodes (an open \
+             that the netlist {} hides):\n{}",
+            gds.display(),
+            x.netlist.display(),
+            opens.iter().map(|s| s.as_str()).collect::<Vec<_>>().join("\n")
+        );
+    }
+    Ok(x.netlist)
+}
+
+/// Texts of `feedback add "..."` lines written by Magic's `feedback save`.
+pub(crate) fn parse_feedback(text: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    for line in text.lines() {
+        let Some(rest) = line.trim_start().strip_prefix("feedback add \"") else {
+            continue;
+        };
+        let mut s = String::new();
+        let mut chars = rest.chars();
+        while let Some(c) = chars.next() {
+            match c {
+                '\\' => {
+                    if let Some(n) = chars.next() {
+                        s.push(n);
+                    }
+                }
+                '"' => break,
+                _ => s.push(c),
+            }
+        }
+        out.push(s);
+    }
+    out
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn magic_result() {
+        let r =
+            parse_magic_drc("count 2\nerror 1.1 0 1.14 1 Metal1 spacing < 0.14 (met1.2)\ndone\n")
+                .unwrap();
+        assert_eq!(r.count, 2);
+        assert_eq!(r.errors[0].rule, "Metal1 spacing < 0.14 (met1.2)");
+        assert!(parse_magic_drc("count 2\n").is_err());
+    }
+
+    #[test]
+    fn feedback() {
+        let w = parse_feedback("box 1 2 3 4\nfeedback add \"Label \\\"A\\\" attached to more than one unconnected node: li_1#\" pale\n");
+        assert_eq!(
+            w,
+            ["Label \"A\" attached to more than one unconnected node: li_1#"]
+        );
+    }
+}
