@@ -178,8 +178,24 @@ Characterization):
 ## Crates
 
 `geom` (layers, rects, polygons, cells, instances; GDS via gds21, Magic .mag), `tech` (template
-and rules), `gen` (cell generator), `views` (LEF via lef21), `flow` (Magic, KLayout, netgen,
-ngspice runners and parsers; scripts in `flow/`), `signoff`, `cli` (the `olrow` binary).
+and rules), `route` (the maze router: `router.rs` search and net order, `net.rs` problem terms and
+results, `own.rs` same-net via rules, `repair.rs` gap bridges, minimum area, verification,
+`access.rs` pin access), `gen` (cell generator), `views` (LEF via lef21, Verilog, datasheets),
+`signoff`, `char` (characterization, Liberty), `qa` (the QA kit), `bench` (adiabatic bench),
+`block` (routed blocks), `cli` (the `olrow` binary), and `flow`, the peer tools, one module each
+(scripts in `flow/`):
+
+| module | what it holds |
+|---|---|
+| `pdk` | where the kit, its tool set-ups and our scripts lie (`$PDK_ROOT/$PDK`, `flow/`) |
+| `fsutil` | folders on demand, absolute paths, atomic writes (temporary name, rename) |
+| `run` | running a tool with its log; failures name the tool, status and log tail |
+| `drc` | the DRC result types both runners return |
+| `magic` | Magic DRC (full style) and extraction (LVS, C, RC netlists) |
+| `klayout` | the kit's KLayout deck on a flattened copy; `.lyrdb` read with roxmltree |
+| `netgen` | netgen LVS with the kit's set-up or the C-netlist one |
+| `ngspice` | batch runs and their `.meas` results |
+| `spice` | netlist text: times, PWL sources, subcircuit ports and instances |
 
 ### lef21 workaround
 
