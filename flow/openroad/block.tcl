@@ -7,15 +7,7 @@
 # Outputs in OUT: <TOP>.def, <TOP>.odb, <TOP>.v (with power pins), <TOP>.spef (estimated
 # from the global routes), drt.rpt (detailed-router violations).
 
-proc env {name} { return $::env($name) }
-set out [env OUT]
-set top [env TOP]
-
-read_lef [env TECH_LEF]
-read_lef [env CELL_LEF]
-read_liberty [env LIB]
-read_verilog [env NETLIST]
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 
 # --- floorplan: ROWS rows of CORE_W on our site, margins for the pins and straps -------------
 set rows [env ROWS]

@@ -3,14 +3,7 @@
 # routing on met1-met4, fill), then its power from the kit's Liberty at the given clock.
 # Environment: TECH_LEF CELL_LEF LIB NETLIST TOP OUT UTIL PERIOD ACTIVITY
 # Outputs in OUT: <TOP>.def, drt.rpt; the log has `Design area` and report_power's `Total` row.
-proc env {name} { return $::env($name) }
-set out [env OUT]
-set top [env TOP]
-read_lef [env TECH_LEF]
-read_lef [env CELL_LEF]
-read_liberty [env LIB]
-read_verilog [env NETLIST]
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 
 initialize_floorplan -site unithd -utilization [expr {[env UTIL] * 100}] -aspect_ratio 1 -core_space 5.44
 source [file join [file dirname [info script]] make_tracks.tcl]

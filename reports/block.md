@@ -56,18 +56,18 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 7.5 | 366 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.5 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 20.1 | 366 components, 80 signal nets |
+| merged GDS (Magic) | pass | 1.4 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 366 instances, per phase [67, 97, 100, 102];  |
-| DRC (Magic, drc(full)) | pass | 1.3 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 2.7 | 0 errors |
-| LVS (netgen) | pass | 4.9 | build/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.0 | setup 0.779 ns, hold 0.122 ns |
-| STA (OpenSTA, ss) | pass | 0.0 | setup 0.437 ns, hold 0.312 ns |
-| gate-level simulation (iverilog) | pass | 0.1 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 3.0 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 21.7 | 528 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 22.0 | 4 cases, missed: [] |
+| DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 13.1 | 0 errors |
+| LVS (netgen) | pass | 15.0 | build/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.779 ns, hold 0.122 ns |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.437 ns, hold 0.312 ns |
+| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 8.3 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 98.6 | 528 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 85.5 | 4 cases, missed: [] |
 
 Overall: pass
 
