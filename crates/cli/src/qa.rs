@@ -9,7 +9,7 @@ use std::path::PathBuf;
 
 pub const USAGE: &str = "usage: olrow qa <check>|all [--lib ours|hd|DESC.toml] [--gds F] [--lef F] [--template F]
                 [--cells A,B,..] [--out DIR] [--md FILE] [--summary FILE]
-checks: yield abut grid well lefgds vpc access (all = every one)
+checks: yield drc abut grid well lefgds pins vpc access (all = every one)
   --lib ours (default): tech/olrow_pfal.toml, build/gds/olrow_pfal.gds, lef/olrow_pfal.lef
   --lib hd: tech/sky130_fd_sc_hd.toml, the kit's GDS and LEF where they lie under $PDK_ROOT
   --gds/--lef/--template override the description's files; --cells limits the cells

@@ -39,7 +39,7 @@ pub fn flip_x(o: Orient) -> Orient {
     }
 }
 
-fn oname(o: Orient) -> &'static str {
+pub(crate) fn oname(o: Orient) -> &'static str {
     match o {
         Orient::N => "N",
         Orient::FN => "FN",
@@ -81,7 +81,7 @@ pub struct Plan {
 }
 
 /// Places one instance so that its transformed boundary's lower left lands on (x, y).
-fn place(lib: &Lib, cell: &str, o: Orient, x: i64, y: i64) -> Inst {
+pub(crate) fn place(lib: &Lib, cell: &str, o: Orient, x: i64, y: i64) -> Inst {
     let tb = lib.boundary(cell).transformed(o, olrow_geom::Point::new(0, 0));
     Inst { cell: cell.to_string(), orient: o, at: (x - tb.x0, y - tb.y0) }
 }
@@ -234,6 +234,12 @@ pub struct Mapped {
     pub err: DrcError,
 }
 
+/// A tool's error box in nm.
+pub fn err_rect(e: &DrcError) -> Rect {
+    let n = |v: f64| (v * 1000.0).round() as i64;
+    Rect::new(n(e.box_um[0]), n(e.box_um[1]), n(e.box_um[2]), n(e.box_um[3]))
+}
+
 pub fn map_errors(blocks: &[Block], tool: &'static str, errs: &[DrcError], offset: (i64, i64)) -> Vec<Mapped> {
     errs.iter()
         .map(|e| {
@@ -320,7 +326,7 @@ pub fn run_tools(lib: &Lib, plan: &Plan, magic_chunks: usize, klayout_chunks: us
             }
         }
     }
-    let results = olrow_signoff::jobs::run_all("qa abut", jobs);
+    let results = olrow_signoff::jobs::run_all(&format!("qa {tag}"), jobs);
     let mut mapped = vec![];
     let mut runs = vec![];
     for (name, r) in results {
@@ -361,12 +367,7 @@ pub fn run(lib: &Lib, cells: &[String], work: &Path) -> Result<Report> {
     let mut per_pair: BTreeMap<String, usize> = BTreeMap::new();
     for m in &rr.mapped {
         let rule = format!("abut.{}.{}", m.tool, rule_name(m.tool, &m.err.rule));
-        let ab = Rect::new(
-            (m.err.box_um[0] * 1000.0).round() as i64,
-            (m.err.box_um[1] * 1000.0).round() as i64,
-            (m.err.box_um[2] * 1000.0).round() as i64,
-            (m.err.box_um[3] * 1000.0).round() as i64,
-        );
+        let ab = err_rect(&m.err);
         match m.block {
             None => s.add(&[], &rule, Severity::Error, None, Some(ab), format!("{}: {} at {ab} of the array, outside every placement", m.tool, m.err.rule), vec![]),
             Some(k) => {

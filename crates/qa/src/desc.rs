@@ -99,9 +99,28 @@ pub struct Qa {
     /// Minimum spacing of nsdm / psdm (kit rules nsd.1 / psd.1, KLayout nsdm.1 / psdm.1).
     #[serde(default)]
     pub implant_space: Option<i64>,
+    /// Cut layers the yield check covers (licon, mcon, via); default all three.
+    #[serde(default)]
+    pub cuts: Option<Vec<String>>,
+    /// Pin access stub the library draws (ours: an li1 bar over two track crossings);
+    /// absent: the grid check's stub test does not apply.
+    #[serde(default)]
+    pub stub: Option<Stub>,
     /// Lines printed at the top of the Markdown findings report (how to read it).
     #[serde(default)]
     pub report_notes: Vec<String>,
+}
+
+/// The pin access stub: a `layer` bar centred on a crossing of its tracks, or between
+/// `along` crossings of neighbouring tracks (x or y), `width` across; the via sites it
+/// holds are the crossings it covers.
+#[derive(Clone, Debug, Deserialize, Serialize)]
+pub struct Stub {
+    pub layer: String,
+    /// Bar width across its length, nm.
+    pub width: i64,
+    /// Track crossings a stub covers along its length.
+    pub crossings: i64,
 }
 
 /// `${PDK_ROOT}` / `$PDK_ROOT` expanded (default /opt/pdk); relative paths from `root`.
@@ -145,6 +164,10 @@ impl Desc {
 
     pub fn drawn_to_min(&self) -> bool {
         self.qa.drawn_to.as_deref() == Some("min")
+    }
+
+    pub fn cuts(&self) -> Vec<String> {
+        self.qa.cuts.clone().unwrap_or_else(|| ["licon", "mcon", "via"].map(String::from).to_vec())
     }
 
     pub fn implant_space(&self) -> i64 {

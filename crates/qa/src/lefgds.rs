@@ -15,7 +15,7 @@ use std::collections::BTreeSet;
 
 pub const NAME: &str = "lefgds";
 
-fn lef_rects(g: &olrow_views::LayerGeoms) -> Vec<Rect> {
+pub fn lef_rects(g: &olrow_views::LayerGeoms) -> Vec<Rect> {
     let mut v = g.rects.clone();
     for p in &g.polys {
         v.extend(polygon_rects(p));

@@ -19,11 +19,14 @@
 
 pub mod abut;
 pub mod access;
+pub mod cuts;
 pub mod desc;
+pub mod drc;
 pub mod geo;
 pub mod grid;
 pub mod input;
 pub mod lefgds;
+pub mod pins;
 pub mod report;
 pub mod vpc;
 pub mod well;
@@ -35,16 +38,18 @@ pub use report::{Finding, Report, Severity, Status};
 use anyhow::{bail, Result};
 use std::path::Path;
 
-pub const CHECKS: [&str; 7] = ["yield", "abut", "grid", "well", "lefgds", "vpc", "access"];
+pub const CHECKS: [&str; 9] = ["yield", "drc", "abut", "grid", "well", "lefgds", "pins", "vpc", "access"];
 
 /// Runs one check on `cells` of `lib` (`work`: folder for tool runs, used by `abut`).
 pub fn run_check(check: &str, lib: &Lib, cells: &[String], work: &Path) -> Result<Report> {
     match check {
         "yield" => yield_::run(lib, cells),
+        "drc" => drc::run(lib, cells, &work.join("drc")),
         "abut" => abut::run(lib, cells, &work.join("abut")),
         "grid" => grid::run(lib, cells),
         "well" => well::run(lib, cells),
         "lefgds" => lefgds::run(lib, cells),
+        "pins" => pins::run(lib, cells),
         "vpc" => vpc::run(lib, cells),
         "access" => access::run(lib, cells),
         _ => bail!("unknown check `{check}` (one of {}, or all)", CHECKS.join(", ")),

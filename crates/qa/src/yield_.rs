@@ -14,7 +14,7 @@
 use crate::geo::{clip_keep, components, drawn, grow_in};
 use crate::report::{um, Report, Severity, Sink};
 use crate::Lib;
-use anyhow::Result;
+use anyhow::{bail, Result};
 use olrow_geom::{Cell, Layer, Rect};
 use olrow_tech::Rules;
 use serde_json::json;
@@ -78,7 +78,7 @@ fn spacing(s: &mut Sink, cell: &Cell, rules: &Rules) {
 /// Whether `room` (where the licons' outer edges may lie, i.e. the shape shrunk by the
 /// side enclosure) holds two licons of size `c` at spacing `sp`, with `extra` = end - side
 /// enclosure on one pair of opposite sides.
-fn holds_two(room: &Rect, c: i64, sp: i64, extra: i64) -> bool {
+pub fn holds_two(room: &Rect, c: i64, sp: i64, extra: i64) -> bool {
     let (w, h) = (room.width(), room.height());
     let two = 2 * c + sp;
     // stacked along y, the end enclosure on the y ends or on the x sides; likewise along x
@@ -181,15 +181,52 @@ fn singles(s: &mut Sink, cell: &Cell, rules: &Rules) {
     }
 }
 
+/// A cut between two conductors and its rule-table entries: width / spacing `<key>`,
+/// enclosures `<below>_<key>[_end]` and `<above>_<key>[_end]` (absent: 0, as li1 around
+/// mcon in the kit).
+pub struct CutSpec {
+    pub key: &'static str,
+    pub cut: Layer,
+    pub below: Layer,
+    pub above: Layer,
+}
+
+/// The stacked cuts the check knows; `licon` (to diffusion, tap or poly) has its own rules.
+pub const STACKED: [CutSpec; 2] = [
+    CutSpec { key: "mcon", cut: Layer::mcon, below: Layer::li1, above: Layer::met1 },
+    CutSpec { key: "via", cut: Layer::via, below: Layer::met1, above: Layer::met2 },
+];
+
+/// The cut layers the template lists, checked against what the kit knows and the rule
+/// table holds.
+pub fn listed_cuts(lib: &Lib) -> Result<Vec<&'static str>> {
+    let mut out = vec![];
+    for c in lib.desc.cuts() {
+        let known = std::iter::once("licon").chain(STACKED.iter().map(|s| s.key)).find(|k| *k == c);
+        let Some(k) = known else { bail!("{}: qa.cuts lists `{c}`; the yield check knows licon, mcon and via", lib.desc_path.display()) };
+        if !lib.rules.width.contains_key(k) || !lib.rules.spacing.contains_key(k) {
+            bail!("{}: qa.cuts lists `{k}` but the rule table {} has no width / spacing `{k}`", lib.desc_path.display(), lib.desc.rules_path(&olrow_tech::root()).display());
+        }
+        out.push(k);
+    }
+    Ok(out)
+}
+
 pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
     let t0 = std::time::Instant::now();
     let mut s = Sink::new(NAME, &lib.name);
+    let cuts = listed_cuts(lib)?;
     for name in cells {
         let cell = lib.cell(name);
         spacing(&mut s, cell, &lib.rules);
-        singles(&mut s, cell, &lib.rules);
+        if cuts.contains(&"licon") {
+            singles(&mut s, cell, &lib.rules);
+        }
+        for spec in STACKED.iter().filter(|c| cuts.contains(&c.key)) {
+            crate::cuts::singles(&mut s, cell, &lib.rules, spec);
+        }
     }
-    let mut notes = vec![];
+    let mut notes = vec![format!("single cuts checked on: {} (the template's list)", cuts.join(", "))];
     for (key, _) in SPACED {
         let r = lib.rules.spacing_rule(key);
         notes.push(format!("{key}: {} kit minimum {:.3} um, relaxed {:.3} um", r.rule, um(r.min), um(r.relaxed)));
