@@ -49,7 +49,7 @@ MACRO olrow_pfal__pandxor_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 8.425 3.825 8.595 4.335 ;
+                RECT 8.425 3.825 8.595 4.675 ;
         END
     END C_H
     PIN C_L
@@ -153,6 +153,7 @@ MACRO olrow_pfal__pandxor_1
             RECT 6.355 2.635 6.525 3.315 ;
             RECT 6.355 3.070 6.525 3.400 ;
             RECT 6.585 0.515 6.755 1.205 ;
+            RECT 6.585 1.020 6.755 1.615 ;
             RECT 6.815 3.660 6.985 3.825 ;
             RECT 7.045 0.515 7.215 1.205 ;
             RECT 7.045 1.020 7.215 2.635 ;
@@ -168,7 +169,6 @@ MACRO olrow_pfal__pandxor_1
             RECT 7.965 1.020 8.135 2.040 ;
             RECT 8.195 3.070 8.365 3.400 ;
             RECT 8.425 0.515 8.595 1.205 ;
-            RECT 8.425 1.020 8.595 1.615 ;
             RECT 8.595 3.825 8.825 3.995 ;
             RECT 8.655 2.635 8.825 3.995 ;
         LAYER met1 ;
@@ -179,22 +179,21 @@ MACRO olrow_pfal__pandxor_1
             RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 1.885 8.120 2.025 ;
             RECT 1.080 2.960 1.220 4.405 ;
-            RECT 3.840 0.610 3.980 1.600 ;
-            RECT 3.840 0.610 4.900 0.750 ;
-            RECT 3.840 1.460 8.580 1.600 ;
             RECT 4.225 0.990 4.515 1.220 ;
-            RECT 4.300 1.035 6.740 1.175 ;
+            RECT 4.300 1.035 4.440 1.600 ;
+            RECT 4.300 1.460 6.740 1.600 ;
             RECT 4.685 0.565 4.975 0.795 ;
-            RECT 5.145 0.565 5.435 0.795 ;
-            RECT 5.220 0.610 7.660 0.750 ;
+            RECT 4.760 0.610 8.580 0.750 ;
+            RECT 5.145 0.990 5.435 1.220 ;
+            RECT 5.220 1.035 7.660 1.175 ;
             RECT 5.835 3.200 6.125 3.430 ;
             RECT 5.910 3.245 8.350 3.385 ;
-            RECT 6.525 0.990 6.815 1.220 ;
+            RECT 6.525 1.415 6.815 1.645 ;
             RECT 6.985 2.435 7.275 2.480 ;
-            RECT 7.445 0.565 7.735 0.795 ;
+            RECT 7.445 0.990 7.735 1.220 ;
             RECT 7.905 1.840 8.195 2.070 ;
             RECT 8.135 3.200 8.425 3.430 ;
-            RECT 8.365 1.415 8.655 1.645 ;
+            RECT 8.365 0.565 8.655 0.795 ;
     END
 END olrow_pfal__pandxor_1
 END LIBRARY

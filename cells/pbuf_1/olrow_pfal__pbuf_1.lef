@@ -17,7 +17,7 @@ MACRO olrow_pfal__pbuf_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 2.905 3.825 3.075 4.675 ;
         END
     END A_H
     PIN A_L

@@ -57,7 +57,7 @@ MACRO olrow_pfal__pmaj3_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 7.505 3.485 7.675 3.995 ;
+                RECT 7.505 3.485 7.675 4.335 ;
         END
     END C_L
     PIN VGND

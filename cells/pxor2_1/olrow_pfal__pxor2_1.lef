@@ -33,7 +33,7 @@ MACRO olrow_pfal__pxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 5.205 3.825 5.375 4.335 ;
+                RECT 5.205 3.825 5.375 4.675 ;
         END
     END B_H
     PIN B_L
@@ -112,28 +112,28 @@ MACRO olrow_pfal__pxor2_1
             RECT 1.870 1.445 2.040 3.825 ;
             RECT 1.870 1.870 4.915 2.040 ;
             RECT 2.445 0.515 2.615 1.205 ;
-            RECT 2.675 3.660 2.845 3.825 ;
-            RECT 2.845 3.820 2.905 3.825 ;
+            RECT 2.675 2.635 2.845 3.825 ;
+            RECT 2.675 2.635 5.145 2.805 ;
             RECT 2.905 0.515 3.075 1.205 ;
-            RECT 2.905 3.995 3.075 4.760 ;
             RECT 3.135 3.070 3.305 3.400 ;
-            RECT 3.135 3.230 3.765 3.400 ;
             RECT 3.365 0.515 3.535 1.205 ;
             RECT 3.365 1.020 3.535 1.615 ;
             RECT 3.365 1.445 5.375 1.615 ;
             RECT 3.595 3.660 3.765 3.825 ;
             RECT 3.825 0.515 3.995 1.205 ;
-            RECT 4.055 2.635 4.225 3.315 ;
-            RECT 4.055 2.635 5.605 2.805 ;
             RECT 4.055 3.070 4.225 3.400 ;
+            RECT 4.055 3.230 4.685 3.400 ;
             RECT 4.285 0.515 4.455 1.205 ;
-            RECT 4.515 3.230 4.685 3.825 ;
+            RECT 4.285 3.995 4.455 4.505 ;
+            RECT 4.455 3.820 4.515 3.825 ;
+            RECT 4.515 3.660 4.685 3.825 ;
             RECT 4.745 0.515 4.915 1.205 ;
+            RECT 4.975 2.635 5.145 3.315 ;
             RECT 4.975 3.070 5.145 3.400 ;
             RECT 5.205 0.515 5.375 1.205 ;
             RECT 5.205 1.020 5.375 1.615 ;
             RECT 5.375 3.825 5.605 3.995 ;
-            RECT 5.435 2.635 5.605 3.995 ;
+            RECT 5.435 3.230 5.605 3.995 ;
         LAYER met1 ;
             RECT 0.315 0.905 0.605 1.135 ;
             RECT 0.390 0.950 1.220 1.090 ;
@@ -142,23 +142,23 @@ MACRO olrow_pfal__pxor2_1
             RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 1.035 3.060 1.175 ;
             RECT 1.080 2.960 1.220 4.405 ;
+            RECT 2.000 3.245 2.140 4.490 ;
+            RECT 2.000 3.245 3.290 3.385 ;
+            RECT 2.000 4.350 4.440 4.490 ;
             RECT 2.385 0.565 2.675 0.795 ;
             RECT 2.460 0.610 4.440 0.750 ;
             RECT 2.845 0.990 3.135 1.220 ;
-            RECT 2.845 4.560 3.135 4.790 ;
-            RECT 2.920 4.605 5.820 4.745 ;
-            RECT 3.535 3.200 3.825 3.430 ;
-            RECT 3.610 3.245 4.670 3.385 ;
+            RECT 3.075 3.200 3.365 3.430 ;
             RECT 3.765 0.990 4.055 1.220 ;
             RECT 3.840 1.035 3.980 2.480 ;
             RECT 4.225 0.565 4.515 0.795 ;
+            RECT 4.225 4.305 4.515 4.535 ;
             RECT 4.455 3.200 4.745 3.430 ;
+            RECT 4.530 3.245 5.590 3.385 ;
             RECT 4.685 0.990 4.975 1.220 ;
             RECT 4.685 1.840 4.975 2.070 ;
             RECT 4.760 1.035 4.900 2.025 ;
-            RECT 4.915 3.200 5.205 3.430 ;
-            RECT 4.990 3.245 5.820 3.385 ;
-            RECT 5.680 3.245 5.820 4.745 ;
+            RECT 5.375 3.200 5.665 3.430 ;
     END
 END olrow_pfal__pxor2_1
 END LIBRARY

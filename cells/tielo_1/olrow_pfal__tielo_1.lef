@@ -17,7 +17,7 @@ MACRO olrow_pfal__tielo_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.065 1.445 1.235 1.955 ;
+                RECT 0.145 3.485 0.775 3.655 ;
         END
     END LO
     PIN VGND
@@ -48,26 +48,25 @@ MACRO olrow_pfal__tielo_1
         LAYER li1 ;
             RECT 0.000 -0.170 1.380 0.170 ;
             RECT 0.000 5.270 1.380 5.610 ;
-            RECT 0.145 1.530 0.315 3.400 ;
-            RECT 0.145 1.530 0.775 1.700 ;
             RECT 0.375 0.000 0.545 0.595 ;
             RECT 0.375 0.420 0.545 1.110 ;
             RECT 0.375 4.155 0.545 4.845 ;
             RECT 0.375 4.675 0.545 5.440 ;
             RECT 0.605 1.450 0.775 1.780 ;
-            RECT 0.605 3.495 0.775 3.825 ;
-            RECT 0.605 3.570 1.235 3.740 ;
+            RECT 0.605 1.530 1.235 1.700 ;
+            RECT 0.605 2.040 0.775 3.485 ;
+            RECT 0.605 3.655 0.775 3.825 ;
             RECT 0.835 0.420 1.005 1.110 ;
-            RECT 0.835 0.935 1.235 1.105 ;
             RECT 0.835 4.155 1.005 4.845 ;
-            RECT 1.005 0.935 1.065 1.110 ;
-            RECT 1.065 0.935 1.235 1.445 ;
-            RECT 1.065 1.955 1.235 3.740 ;
+            RECT 0.835 4.165 1.235 4.335 ;
+            RECT 1.005 4.155 1.065 4.335 ;
+            RECT 1.065 1.530 1.235 4.335 ;
         LAYER met1 ;
-            RECT 0.115 3.170 0.345 3.460 ;
-            RECT 0.160 3.245 0.990 3.385 ;
-            RECT 0.775 4.135 1.065 4.365 ;
-            RECT 0.850 3.245 0.990 4.320 ;
+            RECT 0.545 2.010 0.835 2.240 ;
+            RECT 0.620 2.055 0.990 2.195 ;
+            RECT 0.775 0.905 1.065 1.135 ;
+            RECT 0.835 2.010 0.850 2.195 ;
+            RECT 0.850 0.950 0.990 2.195 ;
     END
 END olrow_pfal__tielo_1
 END LIBRARY

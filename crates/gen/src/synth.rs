@@ -325,7 +325,8 @@ fn foreign_li1<'a>(d: &'a Drawer, terms: &'a BTreeMap<String, Vec<Rect>>, net: &
     terms.iter().filter(move |(n, _)| n.as_str() != net).flat_map(|(_, v)| v.iter().copied()).chain(straps)
 }
 
-/// Pin stubs: an li1 bar on an li1 x track covering two met1 y tracks clear of the rails,
+/// Pin stubs: an li1 bar on an li1 x track covering two met1 y tracks a via pitch apart
+/// (or on a met1 y track covering two li1 x tracks) clear of the rails,
 /// keeping the li1 spacing from every other net's shape and from other stubs, and either
 /// (given a routing) overlapping the pin's own li1 with its met1 access clear of the
 /// routed met1 and mcons, or (before routing) as near to the pin's pads as possible.
@@ -343,10 +344,12 @@ fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, rout
     for pin in &src.pins {
         let own = terms.get(pin).ok_or_else(|| anyhow!("pin {pin} connects to nothing in the layout"))?;
         let mut best: Option<(f64, Rect)> = None;
-        // Vertical bars (one x track, two y tracks) and horizontal ones (one y track,
-        // two x tracks): either gives two access points.
-        let pitch_y = t.tracks.met1_y[0];
-        let pitch_x = t.tracks.li1_x[0];
+        // Vertical bars (one x track) and horizontal ones (one y track) whose end
+        // crossings are far enough apart for two vias to be placed at once (cut width +
+        // cut spacing): two access points the QA kit counts as distinct.
+        let apart = |pitch: i64| pitch * ((r.width("mcon") + r.space("mcon") + pitch - 1) / pitch);
+        let pitch_y = apart(t.tracks.met1_y[0]);
+        let pitch_x = apart(t.tracks.li1_x[0]);
         let mut candidates = vec![];
         for &x in &xs {
             for &y in &ys {

@@ -16,6 +16,10 @@ pub enum Edit {
     SwapLabels { a: String, b: String },
     /// Moves the label `text` and its pin shapes by (dx, dy).
     MovePin { text: String, dx: i64, dy: i64 },
+    /// Moves the label `text` alone (its pin shapes stay) by (dx, dy).
+    MoveLabel { text: String, dx: i64, dy: i64 },
+    /// Adds a drawing rectangle [x0, y0, x1, y1] on `layer`.
+    Add { layer: String, rect: [i64; 4] },
 }
 
 fn layer(name: &str) -> Result<Layer> {
@@ -71,6 +75,15 @@ impl Edit {
                     s.geom = s.geom.transformed(crate::Orient::N, d);
                 }
                 cell.labels[i].at = Point::new(at.x + dx, at.y + dy);
+                1
+            }
+            Edit::MoveLabel { text, dx, dy } => {
+                let l = cell.labels.iter_mut().find(|l| &l.text == text).ok_or_else(|| anyhow!("cell {}: no label {text}", cell.name))?;
+                l.at = Point::new(l.at.x + dx, l.at.y + dy);
+                1
+            }
+            Edit::Add { layer: l, rect } => {
+                cell.rect(layer(l)?, crate::Rect::new(rect[0], rect[1], rect[2], rect[3]));
                 1
             }
         };

@@ -9,15 +9,15 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
-| olrow_pfal__pand2_1 | 5.52 x 5.44 | 30.03 | 8 | and2_1 | 6.26 | 4.80 |
+| olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
 | olrow_pfal__pbuf_2 | 8.28 x 5.44 | 45.04 | 12 | buf_2 | 5.00 | 9.00 |
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
-| olrow_pfal__por2_1 | 4.60 x 5.44 | 25.02 | 8 | or2_1 | 6.26 | 4.00 |
+| olrow_pfal__por2_1 | 7.36 x 5.44 | 40.04 | 8 | or2_1 | 6.26 | 6.40 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
-| olrow_pfal__pxor3_1 | 8.28 x 5.44 | 45.04 | 14 | xor3_1 | 23.77 | 1.89 |
+| olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
