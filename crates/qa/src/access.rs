@@ -1,20 +1,71 @@
-//! `access`: pin access with the maze router (`olrow-route`) over the symbolic track grid
-//! (li1 x / met1 x tracks and met1 y tracks; met2 when the rule table has met2 and via
-//! entries). Every shape of the cell on li1, mcon, met1, via and met2 is an obstacle
-//! owned by its net (labels name the nets; unlabelled pieces block every net). Each
-//! signal pin (the LEF pin's li1 shapes) needs at least two distinct access points: grid
-//! positions where the via stack up from the pin is legal and a wire can leave.
+//! `access`: pin access with the maze router (`olrow-route`) over the template's
+//! placement-independent track grid ([`crate::desc::Desc::track_grid`]: li1 x / met1 x
+//! tracks and met1 y tracks that land on the same cell coordinates wherever the cell is
+//! placed or flipped; met2 when the rule table has met2 and via entries). Every shape of
+//! the cell on li1, mcon, met1, via and met2 is an obstacle owned by its net (labels
+//! name the nets; unlabelled pieces block every net). Each signal pin (the LEF pin's li1
+//! shapes) needs at least two distinct access points: grid positions where the via stack
+//! up from the pin is legal and a wire can leave, and whose vias can both be placed at
+//! once (every cut of one stack at least the cut spacing from every cut of the other).
 
 use crate::geo::Nets;
 use crate::report::{um, Report, Severity, Sink};
 use crate::Lib;
 use anyhow::{anyhow, Result};
 use olrow_geom::{Layer, Rect};
-use olrow_route::{distinct_positions, AccessOptions, Grid, Router};
+use olrow_route::{AccessOptions, AccessPoint, Grid, Router};
 use serde_json::json;
+use std::collections::BTreeMap;
 
 pub const NAME: &str = "access";
 pub const MIN_POINTS: usize = 2;
+
+/// One access position: the lowest stack reaching it (a met2 point above a met1 point
+/// is the same position).
+fn positions(aps: &[AccessPoint]) -> Vec<&AccessPoint> {
+    let mut by: BTreeMap<(i64, i64), &AccessPoint> = BTreeMap::new();
+    for a in aps {
+        by.entry((a.x, a.y)).and_modify(|b| if a.stack.len() < b.stack.len() { *b = a }).or_insert(a);
+    }
+    by.into_values().collect()
+}
+
+/// Can both stacks be placed: every pair of their cuts on one cut layer at least that
+/// layer's spacing apart (`space` per cut layer, from the router's grid).
+fn compatible(a: &AccessPoint, b: &AccessPoint, space: &BTreeMap<Layer, i64>) -> bool {
+    a.stack.iter().all(|(la, ra)| {
+        let Some(sp) = space.get(la) else { return true };
+        b.stack.iter().filter(|(lb, _)| lb == la).all(|(_, rb)| ra.distance(rb) >= *sp as f64)
+    })
+}
+
+/// The largest set of positions whose vias can all be placed together, found greedily
+/// from every starting position (exact for the pass mark of two: it finds any
+/// compatible pair).
+pub fn distinct<'a>(pos: &[&'a AccessPoint], space: &BTreeMap<Layer, i64>) -> Vec<&'a AccessPoint> {
+    let mut best: Vec<&AccessPoint> = vec![];
+    for start in 0..pos.len() {
+        let mut set = vec![pos[start]];
+        for p in pos.iter().cycle().skip(start + 1).take(pos.len() - 1) {
+            if set.iter().all(|q| compatible(p, q, space)) {
+                set.push(p);
+            }
+        }
+        if set.len() > best.len() {
+            best = set;
+        }
+    }
+    best
+}
+
+/// Cut spacing per cut layer of the router's grid.
+fn cut_spacing(g: &Grid) -> BTreeMap<Layer, i64> {
+    g.vias.iter().map(|v| (v.cut, v.space)).collect()
+}
+
+fn pt(a: &AccessPoint) -> serde_json::Value {
+    json!([a.layer.name(), um(a.x), um(a.y)])
+}
 
 pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
     let t0 = std::time::Instant::now();
@@ -32,6 +83,7 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
         for l in &grid.layers {
             layers_used.insert(l.layer.name());
         }
+        let space = cut_spacing(&grid);
         let mut rt = Router::new(grid).map_err(|e| anyhow!("cell {name}: {e}"))?;
         let nets = Nets::of(cell);
         for (l, r, id) in &nets.shapes {
@@ -47,9 +99,14 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
                 continue;
             }
             let aps = rt.access_points(&pin.name, &shapes, &AccessOptions::default());
-            let n = distinct_positions(&aps);
-            let pts: Vec<serde_json::Value> = aps.iter().map(|a| json!([a.layer.name(), um(a.x), um(a.y)])).collect();
-            per_pin.insert(pin.name.clone(), json!({ "distinct": n, "points": pts }));
+            let pos = positions(&aps);
+            let set = distinct(&pos, &space);
+            let n = set.len();
+            let spacing: BTreeMap<&str, f64> = space.iter().map(|(l, v)| (l.name(), um(*v))).collect();
+            per_pin.insert(
+                pin.name.clone(),
+                json!({ "distinct": n, "points": aps.iter().map(pt).collect::<Vec<_>>(), "distinct_set": set.iter().map(|a| pt(a)).collect::<Vec<_>>(), "cut_spacing_um": spacing }),
+            );
             if n < MIN_POINTS {
                 let bb = shapes.iter().map(|s| s.1).reduce(|a, b| a.union(&b)).unwrap();
                 let why = blockers(lib, &nets, &pin.name, &shapes.iter().map(|s| s.1).collect::<Vec<_>>(), &aps);
@@ -60,9 +117,9 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
                     Some("li1"),
                     Some(bb),
                     format!(
-                        "pin {} {bb}: {n} distinct access point(s), {MIN_POINTS} needed{}{why}",
+                        "pin {} {bb}: {n} distinct access point(s) (vias placeable together), {MIN_POINTS} needed{}{why}",
                         pin.name,
-                        if n == 0 { String::new() } else { format!(" ({})", aps.iter().map(|a| format!("{} ({}, {})", a.layer, um(a.x), um(a.y))).collect::<Vec<_>>().join(", ")) }
+                        if aps.is_empty() { String::new() } else { format!("; points {} too close for both vias", pos.iter().map(|a| format!("({}, {})", um(a.x), um(a.y))).collect::<Vec<_>>().join(", ")) }
                     ),
                     vec![("pin", json!(pin.name)), ("distinct", json!(n)), ("min", json!(MIN_POINTS))],
                 );
@@ -80,9 +137,23 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
             layers_used.into_iter().collect::<Vec<_>>().join(", "),
             if lib.desc.drawn_to_min() { "kit minimum column of the rule table" } else { "relaxed column of the rule table" }
         ),
-        format!("a pin passes with >= {MIN_POINTS} distinct access points (x, y)"),
+        format!("a pin passes with >= {MIN_POINTS} distinct access points: positions whose via stacks can both be placed (each cut >= the cut spacing from the other's: {})", tg_spacing(lib)),
+        "placement-independent grid: a track set is used when its pitch divides the site width (x) or row height (y) and twice its offset is a multiple of the pitch, so whole-site placement and row/cell flips keep it on the same cell coordinates".into(),
     ];
+    let mut notes = notes;
+    for (n, po) in lib.desc.unstable_tracks() {
+        notes.push(format!("{n} tracks {po:?} are not placement-independent: {}", if n == "met1_x" { "not used" } else { "kept (the router needs them); points on them depend on placement" }));
+    }
     Ok(Report::new(NAME, lib, cells.to_vec(), s.findings, notes, json!({ "access_points": details }), t0))
+}
+
+/// The cut spacings the router uses, for the notes.
+fn tg_spacing(lib: &Lib) -> String {
+    let mut g = Grid::tracks(&lib.desc.track_grid(), &lib.rules, Rect::new(0, 0, 1, 1));
+    if lib.desc.drawn_to_min() {
+        g = g.at_kit_minimum(&lib.rules);
+    }
+    g.vias.iter().map(|v| format!("{} {} um", v.cut, um(v.space))).collect::<Vec<_>>().join(", ")
 }
 
 /// A hint for the report: the track crossings inside the pin that hold a via cut but gave

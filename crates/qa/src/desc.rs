@@ -102,7 +102,7 @@ pub struct Qa {
     /// Cut layers the yield check covers (licon, mcon, via); default all three.
     #[serde(default)]
     pub cuts: Option<Vec<String>>,
-    /// Pin access stub the library draws (ours: an li1 bar over two track crossings);
+    /// Pin access stub the library draws (ours: an li1 bar between two track crossings);
     /// absent: the grid check's stub test does not apply.
     #[serde(default)]
     pub stub: Option<Stub>,
@@ -111,16 +111,21 @@ pub struct Qa {
     pub report_notes: Vec<String>,
 }
 
-/// The pin access stub: a `layer` bar centred on a crossing of its tracks, or between
-/// `along` crossings of neighbouring tracks (x or y), `width` across; the via sites it
-/// holds are the crossings it covers.
+/// The pin access stub: a bar of `layer`, `width` across, lying along one track (an
+/// li1 / met1 x track for a vertical bar, a met1 y track for a horizontal one) from one
+/// track crossing to another, `end` beyond each end crossing. Centred on its tracks: the
+/// bar's centre line on its track and both ends `end` past a crossing, to the grid.
 #[derive(Clone, Debug, Deserialize, Serialize)]
 pub struct Stub {
     pub layer: String,
-    /// Bar width across its length, nm.
     pub width: i64,
-    /// Track crossings a stub covers along its length.
-    pub crossings: i64,
+    pub end: i64,
+}
+
+/// Whether tracks (pitch, offset) keep their positions in a cell's coordinates under
+/// placement steps of `step` and flips (see [`Desc::track_grid`]).
+pub fn stable(po: [i64; 2], step: i64) -> bool {
+    po[0] > 0 && step % po[0] == 0 && (2 * po[1]) % po[0] == 0
 }
 
 /// `${PDK_ROOT}` / `$PDK_ROOT` expanded (default /opt/pdk); relative paths from `root`.
@@ -195,19 +200,40 @@ impl Desc {
         }
     }
 
+    /// The placement-independent routing grid: the template's tracks that fall on the
+    /// same positions in a cell's own coordinates wherever a placer puts the cell. Cells
+    /// are placed at whole sites and rows at whole row heights, and flipped (FN about
+    /// x = width / 2, FS about the row's middle), so a track set (pitch p, offset o) is
+    /// kept in x when p divides the site width and 2o is a multiple of p (the flip maps
+    /// the set onto itself), in y likewise with the row height. The kit's met1 x tracks
+    /// (0.34 um against a 0.46 um site) fail this and are dropped; li1 x, met2 x (0.46)
+    /// and met1 y (0.34 against a 2.72 / 5.44 um row) pass. A set the router cannot do
+    /// without (li1 x, met1 y, met2 x) that fails is kept and named in `unstable_tracks`.
     pub fn track_grid(&self) -> olrow_route::TrackGrid {
         olrow_route::TrackGrid {
             li1_x: self.tracks.li1_x,
-            met1_x: self.tracks.met1_x,
+            met1_x: self.tracks.met1_x.filter(|m| stable(*m, self.site.width)),
             met1_y: self.tracks.met1_y,
             met2_x: self.tracks.met2_x,
         }
     }
 
-    /// x positions of the tracks a via to li1 may sit on (li1 x and met1 x tracks).
+    /// Track sets that are not placement-independent (name, pitch, offset).
+    pub fn unstable_tracks(&self) -> Vec<(&'static str, [i64; 2])> {
+        let t = &self.tracks;
+        let (w, h) = (self.site.width, self.site.height);
+        let mut v: Vec<(&'static str, [i64; 2], i64)> = vec![("li1_x", t.li1_x, w), ("met1_y", t.met1_y, h), ("met2_x", t.met2_x, w)];
+        if let Some(m) = t.met1_x {
+            v.push(("met1_x", m, w));
+        }
+        v.into_iter().filter(|(_, po, step)| !stable(*po, *step)).map(|(n, po, _)| (n, po)).collect()
+    }
+
+    /// x positions of the placement-independent tracks a via to li1 may sit on (li1 x,
+    /// and met1 x when it is placement-independent).
     pub fn via_xs(&self, lo: i64, hi: i64) -> Vec<i64> {
         let mut v = olrow_tech::Template::tracks_in(self.tracks.li1_x, lo, hi);
-        if let Some(m) = self.tracks.met1_x {
+        if let Some(m) = self.track_grid().met1_x {
             v.extend(olrow_tech::Template::tracks_in(m, lo, hi));
         }
         v.sort_unstable();

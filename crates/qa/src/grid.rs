@@ -53,6 +53,21 @@ pub fn on_track_sites(lib: &Lib, pin: &[Rect], cut: i64) -> Vec<(i64, i64)> {
     out
 }
 
+/// The template's stub test on a pin's LEF rects and GDS pin shapes (on the stub layer).
+fn stubs(s: &mut Sink, lib: &Lib, cell: &str, pin: &str, lef: &[Rect], gds: Option<&[Rect]>) {
+    let Some(st) = &lib.desc.qa.stub else { return };
+    let layer = Layer::by_name(&st.layer).map_or("li1", |l| l.name());
+    let bb = |rs: &[Rect]| rs.iter().copied().reduce(|a, b| a.union(&b));
+    for (rule, what, rs) in [("grid.stub_lef", "LEF pin", Some(lef)), ("grid.stub", "GDS pin", gds)] {
+        let rs = rs.unwrap_or(&[]);
+        let why: Vec<String> = rs.iter().filter_map(|r| crate::stub::check(&lib.desc, st, r)).collect();
+        if rs.is_empty() || !why.is_empty() {
+            let msg = if rs.is_empty() { format!("{what} {pin}: no {layer} shape to hold the access stub") } else { format!("{what} {pin}: {}", why.join("; ")) };
+            s.add(&[cell], rule, Severity::Error, Some(layer), bb(rs), msg, vec![("pin", json!(pin))]);
+        }
+    }
+}
+
 pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
     let t0 = std::time::Instant::now();
     let d = &lib.desc;
@@ -112,6 +127,7 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
             if on_track_sites(lib, lef_rects, cut).is_empty() {
                 s.add(&c, "grid.pin_track_lef", Severity::Error, Some("li1"), Some(bb), format!("LEF pin {}: no track crossing holds a via inside it", pin.name), vec![("pin", json!(pin.name))]);
             }
+            stubs(&mut s, lib, name, &pin.name, lef_rects, gpins.iter().find(|(n, _)| *n == pin.name).map(|g| &g.1[..]));
             match gpins.iter().find(|(n, _)| *n == pin.name) {
                 None => s.add(&c, "grid.pin_track", Severity::Error, Some("li1"), Some(bb), format!("pin {}: no li1 pin shape with its label in the GDS", pin.name), vec![("pin", json!(pin.name))]),
                 Some((_, rs)) => {
@@ -132,6 +148,10 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
             }
         }
     }
+    notes.push(match &d.qa.stub {
+        Some(st) => format!("access stubs: each signal pin's LEF rect and GDS pin shape is an {} bar {} um across along one track (centre line on it), its ends {} um past a track crossing, within half the {} um grid: a pin shifted by any grid step is a finding, with or without its LEF", st.layer, um(st.width), um(st.end), um(GRID)),
+        None => format!("access stubs: not tested, the template {} defines no [qa] stub", lib.desc_path.display()),
+    });
     if !skipped_layers.is_empty() {
         notes.push(format!("signal pin shapes on layers other than li1 not track-checked: {}", skipped_layers.into_iter().collect::<Vec<_>>().join(", ")));
     }

@@ -28,6 +28,7 @@ pub mod input;
 pub mod lefgds;
 pub mod pins;
 pub mod report;
+pub mod stub;
 pub mod vpc;
 pub mod well;
 pub mod yield_;
