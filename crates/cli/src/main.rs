@@ -1,6 +1,7 @@
 //! `olrow`: builds the library and runs its checks.
 
 use anyhow::Result;
+use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
 mod bench;
@@ -13,46 +14,79 @@ mod routebench;
 mod tool;
 mod views;
 
-const USAGE: &str = "usage: olrow <command> [--out DIR]
-commands:
-  build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
-  views      write the committed views (lef/, cells/*/*.lef) from the generated layout;
-             `views --check` lists committed views that differ from regenerated ones
-  bench [--tstep PS]  adiabatic Toffoli bench (reversible/irreversible PFAL, static CMOS) -> reports/bench.md
-  route-bench  draw every symbolic cell, report the router's time per cell and in all
-  tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
-             extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
-  char [--check]  characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib; --check: Liberty vs data, one arc re-simulated per cell, damaged copies
-  signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
-             simulation of every cell, and the damaged copies of tests/cases/; writes
-             DIR/signoff.json, prints a summary, exits 1 on any failure
-  block      build, then place and route the PFAL adder block with OpenROAD and check it (VPC
-             phases, merged-GDS DRC and LVS, OpenSTA, gate-level and extracted simulation);
-             DIR/block/, reports/block.md
-  qa CHECK|all  the QA kit (yield abut grid well lefgds vpc access) on a library; `olrow qa` for options";
-
-fn main() {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let r = match args.first().map(String::as_str) {
-        Some("views") => views::run(args.get(1).is_some_and(|a| a == "--check")),
-        Some("qa") => qa::run(&args[1..]),
-        Some("char") => char::run(&args[1..]),
-        Some("route-bench") => routebench::run(),
-        Some("bench") => bench::run(&args[1..]),
-        Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
-        _ => run_with_out(&args),
-    };
-    finish(r)
+/// Exit codes: 0 pass, 1 findings or a failed check, 2 an error (bad input, a tool that
+/// could not run) or a usage error (clap's own code).
+#[derive(Parser)]
+#[command(name = "olrow", about = "Build the olrow_pfal library and run its checks", version)]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
 }
 
-fn run_with_out(args: &[String]) -> Result<bool> {
-    let out = out_dir(args.get(1..).unwrap_or(&[]));
-    match args.first().map(String::as_str) {
-        Some("build") => build::run(&out).map(|_| true),
-        Some("signoff") => signoff(&out),
-        Some("block") => block::run(&out),
-        _ => usage(),
+#[derive(Subcommand)]
+enum Cmd {
+    /// Generate every cell (GDS, .mag) and the test placements into OUT
+    Build(OutDir),
+    /// Write the committed views (lef/, cells/*/*.lef, reports/cells.md) from the generated layout
+    Views {
+        /// List committed views that differ from regenerated ones instead of writing them
+        #[arg(long)]
+        check: bool,
+    },
+    /// Adiabatic Toffoli bench (reversible/irreversible PFAL, static CMOS) -> reports/bench.md
+    Bench {
+        /// Simulation time step, ps
+        #[arg(long)]
+        tstep: Option<String>,
+    },
+    /// Draw every symbolic cell, report the router's time per cell and in all
+    RouteBench,
+    /// One tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP | extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
+    Tool {
+        #[arg(required = true, num_args = 1.., allow_hyphen_values = true)]
+        args: Vec<String>,
+    },
+    /// Characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib
+    Char {
+        /// Liberty vs data, one arc re-simulated per cell, damaged copies
+        #[arg(long)]
+        check: bool,
+    },
+    /// Build, then DRC, LVS and extracted simulation of every cell and the damaged copies; OUT/signoff.json
+    Signoff(OutDir),
+    /// Build, then place and route the PFAL adder block with OpenROAD and check it; OUT/block/, reports/block.md
+    Block(OutDir),
+    /// The QA kit on a library (GDS + LEF + template description); `olrow qa --help`
+    Qa(qa::QaArgs),
+}
+
+#[derive(clap::Args)]
+struct OutDir {
+    /// Output folder (default build/)
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+impl OutDir {
+    fn dir(&self) -> PathBuf {
+        self.out.clone().unwrap_or_else(|| olrow_tech::root().join("build"))
     }
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let r = match cli.cmd {
+        Cmd::Views { check } => views::run(check),
+        Cmd::Qa(a) => qa::run(&a),
+        Cmd::Char { check } => char::run(&if check { vec!["--check".to_string()] } else { vec![] }),
+        Cmd::RouteBench => routebench::run(),
+        Cmd::Bench { tstep } => bench::run(&tstep.map(|t| vec!["--tstep".to_string(), t]).unwrap_or_default()),
+        Cmd::Tool { args } => tool::run(&args, &olrow_tech::root().join("build/tool")),
+        Cmd::Build(o) => build::run(&o.dir()).map(|_| true),
+        Cmd::Signoff(o) => signoff(&o.dir()),
+        Cmd::Block(o) => block::run(&o.dir()),
+    };
+    finish(r)
 }
 
 fn finish(r: Result<bool>) {
@@ -61,21 +95,8 @@ fn finish(r: Result<bool>) {
         Ok(false) => std::process::exit(1),
         Err(e) => {
             eprintln!("olrow: error: {e:#}");
-            std::process::exit(1);
+            std::process::exit(2);
         }
-    }
-}
-
-fn usage() -> ! {
-    eprintln!("{USAGE}");
-    std::process::exit(2)
-}
-
-fn out_dir(args: &[String]) -> PathBuf {
-    match args {
-        [flag, dir] if flag == "--out" => PathBuf::from(dir),
-        [] => olrow_tech::root().join("build"),
-        _ => usage(),
     }
 }
 

@@ -1,86 +1,85 @@
 //! `olrow qa <check>|all [options]`: the QA kit on a library given as GDS + LEF + template
 //! description. Writes DIR/<library>/<check>.json (default DIR = build/qa) only after
 //! every requested check has run, prints one summary line per check, and returns false
-//! (exit 1) on any finding.
+//! (exit 1) on any finding. Any error (exit 2) leaves no report, Markdown or summary of
+//! the requested checks behind.
 
-use anyhow::{anyhow, bail, Result};
-use olrow_qa::{report, Paths, CHECKS};
+use anyhow::Result;
+use olrow_qa::{Outputs, Paths, CHECKS};
 use std::path::PathBuf;
 
-pub const USAGE: &str = "usage: olrow qa <check>|all [--lib ours|hd|DESC.toml] [--gds F] [--lef F] [--template F]
-                [--cells A,B,..] [--out DIR] [--md FILE] [--summary FILE]
-checks: yield drc abut grid well lefgds pins vpc access (all = every one)
-  --lib ours (default): tech/olrow_pfal.toml, build/gds/olrow_pfal.gds, lef/olrow_pfal.lef
-  --lib hd: tech/sky130_fd_sc_hd.toml, the kit's GDS and LEF where they lie under $PDK_ROOT
-  --gds/--lef/--template override the description's files; --cells limits the cells
-  --md FILE: also a Markdown findings summary (counts per check and rule, examples);
-  --summary FILE: also a short JSON summary (status and counts per rule per check)
-reports: DIR/<library>/<check>.json (DIR default build/qa); exit 1 on findings or errors";
+/// Checks: yield drc abut grid well lefgds pins vpc access, or all. Exit 0 pass, 1 findings, 2 error.
+#[derive(clap::Args)]
+#[command(after_help = "--lib ours (default): tech/olrow_pfal.toml, build/gds/olrow_pfal.gds, lef/olrow_pfal.lef\n--lib hd: tech/sky130_fd_sc_hd.toml, the kit's GDS and LEF where they lie under $PDK_ROOT\nreports: DIR/<library>/<check>.json (DIR default build/qa)")]
+pub struct QaArgs {
+    /// The check to run, or all
+    #[arg(value_parser = clap::builder::PossibleValuesParser::new(CHECKS.iter().copied().chain(["all"])))]
+    check: String,
+    /// ours | hd | a template description (TOML)
+    #[arg(long)]
+    lib: Option<String>,
+    /// GDS file (overrides the description's)
+    #[arg(long)]
+    gds: Option<PathBuf>,
+    /// LEF file (overrides the description's)
+    #[arg(long)]
+    lef: Option<PathBuf>,
+    /// Template description (overrides --lib's)
+    #[arg(long)]
+    template: Option<PathBuf>,
+    /// Only these cells (comma-separated); drc: single cells, abut: their pairs
+    #[arg(long, value_delimiter = ',')]
+    cells: Option<Vec<String>>,
+    /// Report folder (default build/qa)
+    #[arg(long)]
+    out: Option<PathBuf>,
+    /// Also a Markdown findings summary (counts per check and rule, examples)
+    #[arg(long)]
+    md: Option<PathBuf>,
+    /// Also a short JSON summary (status and counts per rule per check)
+    #[arg(long)]
+    summary: Option<PathBuf>,
+}
 
-pub fn run(args: &[String]) -> Result<bool> {
-    let Some(what) = args.first() else { bail!("{USAGE}") };
-    let checks: Vec<&str> = if what == "all" {
-        CHECKS.to_vec()
-    } else if let Some(c) = CHECKS.iter().find(|c| **c == what.as_str()) {
-        vec![*c]
-    } else {
-        bail!("unknown check `{what}`\n{USAGE}")
-    };
+/// The library's files: --lib's (default ours), then --template / --gds / --lef over them.
+/// A description that does not load is left for `run_and_write` to report (after it has
+/// removed the stale outputs).
+fn paths(a: &QaArgs) -> Paths {
     let root = olrow_tech::root();
-    let mut paths: Option<Paths> = None;
-    let (mut gds, mut lef, mut template, mut cells, mut out) = (None, None, None, None, root.join("build/qa"));
-    let (mut md, mut summary): (Option<PathBuf>, Option<PathBuf>) = (None, None);
-    let mut it = args[1..].iter();
-    while let Some(a) = it.next() {
-        let mut val = || it.next().cloned().ok_or_else(|| anyhow!("{a} needs a value\n{USAGE}"));
-        match a.as_str() {
-            "--lib" => {
-                let v = val()?;
-                paths = Some(match v.as_str() {
-                    "ours" => Paths::ours()?,
-                    "hd" => Paths::hd()?,
-                    p => Paths::from_desc(&PathBuf::from(p))?,
-                });
-            }
-            "--gds" => gds = Some(PathBuf::from(val()?)),
-            "--lef" => lef = Some(PathBuf::from(val()?)),
-            "--template" => template = Some(PathBuf::from(val()?)),
-            "--cells" => cells = Some(val()?.split(',').filter(|s| !s.is_empty()).map(str::to_string).collect::<Vec<_>>()),
-            "--out" => out = PathBuf::from(val()?),
-            "--md" => md = Some(PathBuf::from(val()?)),
-            "--summary" => summary = Some(PathBuf::from(val()?)),
-            o => bail!("unknown option `{o}`\n{USAGE}"),
-        }
-    }
-    let mut p = match (paths, &template) {
-        (Some(p), None) => p,
-        (None, Some(t)) => Paths::from_desc(t)?,
-        (Some(mut p), Some(t)) => {
-            p.desc = t.clone();
-            p
-        }
-        (None, None) => Paths::ours()?,
+    let lib_desc = match (a.lib.as_deref(), &a.template) {
+        (None, Some(t)) => t.clone(),
+        (None | Some("ours"), _) => root.join("tech/olrow_pfal.toml"),
+        (Some("hd"), _) => root.join("tech/sky130_fd_sc_hd.toml"),
+        (Some(p), _) => PathBuf::from(p),
     };
-    if let Some(g) = gds {
-        p.gds = g;
+    // The files the library's description names (when it loads); the template given with
+    // --template is the one checked against.
+    let mut p = Paths::from_desc(&lib_desc).unwrap_or_else(|_| Paths { gds: PathBuf::new(), lef: PathBuf::new(), desc: lib_desc.clone() });
+    p.desc = a.template.clone().unwrap_or(lib_desc);
+    if let Some(g) = &a.gds {
+        p.gds = g.clone();
     }
-    if let Some(l) = lef {
-        p.lef = l;
+    if let Some(l) = &a.lef {
+        p.lef = l.clone();
     }
+    p
+}
+
+pub fn run(a: &QaArgs) -> Result<bool> {
+    let checks: Vec<&str> = if a.check == "all" { CHECKS.to_vec() } else { CHECKS.iter().copied().filter(|c| *c == a.check).collect() };
+    let p = paths(a);
+    let outs = Outputs { dir: a.out.clone().unwrap_or_else(|| olrow_tech::root().join("build/qa")), md: a.md.clone(), summary: a.summary.clone() };
     let t0 = std::time::Instant::now();
-    let done = olrow_qa::run_and_write(&p, &checks, cells.as_deref(), &out)?;
+    let done = olrow_qa::run_and_write(&p, &checks, a.cells.as_deref(), &outs)?;
     for (r, path) in &done {
         println!("{}  -> {}", r.summary(), path.display());
     }
+    for (what, f) in [("findings summary", &outs.md), ("short summary", &outs.summary)] {
+        if let Some(f) = f {
+            println!("{what} -> {}", f.display());
+        }
+    }
     let reports: Vec<&olrow_qa::Report> = done.iter().map(|d| &d.0).collect();
-    if let Some(m) = &md {
-        report::write_atomic(m, &report::markdown(&reports, &olrow_qa::desc::Desc::load(&p.desc)?.qa.report_notes, 3))?;
-        println!("findings summary -> {}", m.display());
-    }
-    if let Some(m) = &summary {
-        report::write_atomic(m, &(serde_json::to_string_pretty(&report::summary_json(&reports))? + "\n"))?;
-        println!("short summary -> {}", m.display());
-    }
     let ok = reports.iter().all(|r| r.passed());
     if checks.len() > 1 {
         let bad: Vec<&str> = reports.iter().filter(|r| !r.passed()).map(|r| r.check.as_str()).collect();

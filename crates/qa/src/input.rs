@@ -61,6 +61,24 @@ pub fn read_gds(path: &Path) -> Result<Library> {
     Ok(lib)
 }
 
+/// A LEF whose cells have VPC pins needs a template that states the VPC rail: without
+/// it the VPC check would have nothing to check against.
+fn vpc_rail_stated(desc: &Desc, lef: &LefLib, p: &Paths) -> Result<()> {
+    if desc.rails.VPC.is_some() {
+        return Ok(());
+    }
+    let with: Vec<&str> = lef.macros.iter().filter(|m| m.pin("VPC").is_some()).map(|m| m.name.as_str()).collect();
+    if let Some(first) = with.first() {
+        bail!(
+            "{}: {} cell(s) have a VPC pin (first {first}), but the template {} states no VPC rail ([rails] VPC)",
+            p.lef.display(),
+            with.len(),
+            p.desc.display()
+        );
+    }
+    Ok(())
+}
+
 impl Lib {
     pub fn load(p: &Paths) -> Result<Lib> {
         let desc = Desc::load(&p.desc)?;
@@ -72,6 +90,7 @@ impl Lib {
         if lef.macros.is_empty() {
             bail!("{}: the LEF holds no MACRO", p.lef.display());
         }
+        vpc_rail_stated(&desc, &lef, p)?;
         let missing: Vec<&str> = lef.macros.iter().filter(|m| gds.cell(&m.name).is_none()).map(|m| m.name.as_str()).collect();
         if !missing.is_empty() {
             bail!(

@@ -13,9 +13,10 @@
 //! | `access` | [`access`]: >= 2 distinct met1/met2 access points per signal pin (maze router) |
 //!
 //! Inputs are validated before any check runs ([`Lib::load`]: missing or truncated GDS,
-//! LEF that does not parse, LEF cell missing from the GDS are errors naming the file);
-//! reports are written only when every requested check has finished, each through a
-//! temporary file and a rename.
+//! LEF that does not parse, LEF cell missing from the GDS, VPC pins without a VPC rail
+//! in the template are errors naming the files); a run first removes what an earlier
+//! run left for its checks, and writes reports and summaries only when every requested
+//! check has finished, each through a temporary file and a rename.
 
 pub mod abut;
 pub mod access;
@@ -34,10 +35,11 @@ pub mod well;
 pub mod yield_;
 
 pub use input::{Lib, Paths};
+
 pub use report::{Finding, Report, Severity, Status};
 
 use anyhow::{bail, Result};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const CHECKS: [&str; 9] = ["yield", "drc", "abut", "grid", "well", "lefgds", "pins", "vpc", "access"];
 
@@ -92,20 +94,73 @@ pub fn run_checks(checks: &[&str], lib: &Lib, only: Option<&[String]>, work: &Pa
     Ok(out)
 }
 
-/// What `olrow qa` does: validates the inputs, removes the reports a previous run left for
-/// these checks, runs every check, and only then writes the reports (each through a
-/// temporary file and a rename). Any error leaves no report of these checks behind.
-/// Returns each report with its path (`out/<library>/<check>.json`).
-pub fn run_and_write(p: &Paths, checks: &[&str], only: Option<&[String]>, out: &Path) -> Result<Vec<(Report, std::path::PathBuf)>> {
-    let desc = desc::Desc::load(&p.desc)?;
-    for c in checks {
-        let old = Report::path(out, &desc.library.name, c);
-        if old.exists() {
-            std::fs::remove_file(&old).map_err(|e| anyhow::anyhow!("cannot remove the old report {}: {e}", old.display()))?;
+/// Where `olrow qa` writes: the reports' folder, and optionally a Markdown findings
+/// summary and a short JSON summary.
+#[derive(Clone, Debug, Default)]
+pub struct Outputs {
+    pub dir: PathBuf,
+    pub md: Option<PathBuf>,
+    pub summary: Option<PathBuf>,
+}
+
+fn remove(p: &Path) -> Result<()> {
+    if p.exists() {
+        std::fs::remove_file(p).map_err(|e| anyhow::anyhow!("cannot remove the old output {}: {e}", p.display()))?;
+    }
+    Ok(())
+}
+
+/// The library name a description states, read leniently (any TOML with
+/// `[library] name`), for removing old reports before the description is validated.
+fn library_name(desc: &Path) -> Option<String> {
+    let v: toml::Value = toml::from_str(&std::fs::read_to_string(desc).ok()?).ok()?;
+    v.get("library")?.get("name")?.as_str().map(str::to_string)
+}
+
+/// Removes what an earlier run left for these checks: the Markdown and JSON summaries,
+/// the reports under the library's name and any report in `dir` written from the same
+/// template (by its `inputs.template`); for a template too broken to name its library,
+/// these checks' reports of every library in `dir`.
+pub fn remove_stale(p: &Paths, checks: &[&str], out: &Outputs) -> Result<()> {
+    for f in out.md.iter().chain(out.summary.iter()) {
+        remove(f)?;
+    }
+    let name = library_name(&p.desc);
+    let Ok(libs) = std::fs::read_dir(&out.dir) else { return Ok(()) };
+    for d in libs.flatten().filter(|d| d.path().is_dir()) {
+        let this_lib = name.as_deref().is_none_or(|n| d.file_name().to_string_lossy() == n);
+        for c in checks {
+            let f = d.path().join(format!("{c}.json"));
+            if this_lib || same_template(&f, &p.desc) {
+                remove(&f)?;
+            }
         }
     }
+    Ok(())
+}
+
+/// Whether the report `f` was written from the template `desc`.
+fn same_template(f: &Path, desc: &Path) -> bool {
+    let v = std::fs::read_to_string(f).ok().and_then(|t| serde_json::from_str::<serde_json::Value>(&t).ok());
+    v.is_some_and(|v| v["inputs"]["template"].as_str() == Some(&desc.to_string_lossy()))
+}
+
+/// What `olrow qa` does: removes what a previous run left for these checks (reports,
+/// Markdown and JSON summaries), validates the inputs, runs every check, and only then
+/// writes the reports and summaries (each through a temporary file and a rename). Any
+/// error leaves none of them behind. Returns each report with its path
+/// (`dir/<library>/<check>.json`).
+pub fn run_and_write(p: &Paths, checks: &[&str], only: Option<&[String]>, out: &Outputs) -> Result<Vec<(Report, PathBuf)>> {
+    remove_stale(p, checks, out)?;
     let lib = Lib::load(p)?;
-    let reports = run_checks(checks, &lib, only, &out.join(&lib.name).join("work"))?;
-    let paths = report::write_all(out, &reports)?;
+    let reports = run_checks(checks, &lib, only, &out.dir.join(&lib.name).join("work"))?;
+    let paths = report::write_all(&out.dir, &reports)?;
+    let refs: Vec<&Report> = reports.iter().collect();
+    if let Some(m) = &out.md {
+        report::write_atomic(m, &report::markdown(&refs, &lib.desc.qa.report_notes, 3))?;
+    }
+    if let Some(m) = &out.summary {
+        report::write_atomic(m, &(serde_json::to_string_pretty(&report::summary_json(&refs))? + "\n"))?;
+    }
     Ok(reports.into_iter().zip(paths).collect())
 }
