@@ -101,6 +101,10 @@ pub struct Case {
     pub caught_by: String,
     #[serde(default)]
     pub note: String,
+    /// The LEF view follows the GDS edits (`move_pin` moves the LEF pin too); applied by
+    /// the QA tests, which hold the LEF.
+    #[serde(default)]
+    pub lef_too: bool,
     pub edits: Vec<Edit>,
 }
 

@@ -157,6 +157,17 @@ impl Lib {
         Ok(())
     }
 
+    /// Moves a LEF pin's shapes by (dx, dy) (a damaged copy whose LEF follows the GDS).
+    pub fn move_lef_pin(&mut self, cell: &str, pin: &str, dx: i64, dy: i64) -> Result<()> {
+        let m = self.lef.macros.iter_mut().find(|m| m.name == cell).ok_or_else(|| anyhow!("{}: no cell {cell}", self.lef_path.display()))?;
+        let p = m.pins.iter_mut().find(|p| p.name == pin).ok_or_else(|| anyhow!("{}: cell {cell} has no pin {pin}", self.lef_path.display()))?;
+        for g in &mut p.layers {
+            g.rects.iter_mut().for_each(|r| *r = r.translated(dx, dy));
+            g.polys.iter_mut().for_each(|q| *q = q.transformed(olrow_geom::Orient::N, olrow_geom::Point::new(dx, dy)));
+        }
+        Ok(())
+    }
+
     /// Tap cells: the description's tap cell, else every LEF macro of class WELLTAP.
     pub fn tap_cells(&self) -> Vec<String> {
         let mut v: Vec<String> = self

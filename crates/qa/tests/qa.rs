@@ -1,12 +1,13 @@
 //! The QA kit on our library (every check passes), on every damaged copy in
 //! tests/cases/qa_*.toml (caught by its check, the clean cell not), on bad input (a clear
-//! error, no report), and a smoke run on the kit's sky130_fd_sc_hd (where it lies).
+//! error, no report or summary), and a run on the kit's sky130_fd_sc_hd (where it lies;
+//! a missing kit fails the test, naming what is missing).
 //!
 //! Our library is generated afresh (olrow-gen) into build/qa_test/ as GDS + LEF. Dev aid:
 //! OLROW_QA_OURS_GDS / OLROW_QA_OURS_LEF point the tests at other files instead.
 
-use olrow_geom::edit::Case;
-use olrow_qa::{Lib, Paths, Report, Status, CHECKS};
+use olrow_geom::edit::{Case, Edit};
+use olrow_qa::{Lib, Outputs, Paths, Report, Status, CHECKS};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
@@ -101,10 +102,7 @@ fn damaged_cases_are_caught() {
         let stem = path.file_stem().unwrap().to_string_lossy().into_owned();
         let cells = vec![case.cell.clone()];
         // Damaged.
-        let mut lib = Lib::load(&paths).unwrap();
-        let mut cell = lib.cell(&case.cell).clone();
-        case.apply(&mut cell).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
-        lib.replace(cell).unwrap();
+        let lib = damaged(&paths, &case, &path);
         let r = olrow_qa::run_check(check, &lib, &cells, &work(&stem)).unwrap();
         eprintln!("{stem}: damaged: {}", r.summary());
         if r.status != Status::Fail {
@@ -123,9 +121,29 @@ fn damaged_cases_are_caught() {
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
-fn expect_error(p: &Paths, needle: &Path, what: &str) {
+/// The library with the case's damage applied (to the LEF too when the case says so).
+fn damaged(paths: &Paths, case: &Case, path: &Path) -> Lib {
+    let mut lib = Lib::load(paths).unwrap();
+    let mut cell = lib.cell(&case.cell).clone();
+    case.apply(&mut cell).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+    lib.replace(cell).unwrap();
+    if case.lef_too {
+        for e in &case.edits {
+            if let Edit::MovePin { text, dx, dy } = e {
+                lib.move_lef_pin(&case.cell, text, *dx, *dy).unwrap();
+            }
+        }
+    }
+    lib
+}
+
+fn outs(dir: &Path) -> Outputs {
+    Outputs { dir: dir.to_path_buf(), md: Some(dir.join("summary.md")), summary: Some(dir.join("summary.json")) }
+}
+
+fn expect_error(p: &Paths, needle: &Path, what: &str) -> String {
     let out = work(&format!("bad_{what}"));
-    let err = match olrow_qa::run_and_write(p, &["grid", "lefgds"], None, &out) {
+    let err = match olrow_qa::run_and_write(p, &["grid", "lefgds"], None, &outs(&out)) {
         Ok(_) => panic!("{what}: accepted"),
         Err(e) => format!("{e:#}"),
     };
@@ -133,6 +151,7 @@ fn expect_error(p: &Paths, needle: &Path, what: &str) {
     assert!(err.contains(&needle.display().to_string()), "{what}: the error does not name {}: {err}", needle.display());
     let left: Vec<_> = walk(&out);
     assert!(left.is_empty(), "{what}: files left behind: {left:?}");
+    err
 }
 
 fn walk(d: &Path) -> Vec<PathBuf> {
@@ -175,12 +194,29 @@ fn bad_inputs_give_clear_errors_and_no_report() {
     expect_error(&Paths { lef: extra.clone(), ..good.clone() }, &extra, "lef_cell_not_in_gds");
     let lib_err = Lib::load(&Paths { lef: extra, ..good.clone() }).err().unwrap();
     assert!(format!("{lib_err:#}").contains("olrow_pfal__nonesuch_1"), "{lib_err:#}");
-    // A good run writes its reports, and a failed run afterwards removes them.
+    // A LEF with VPC pins and a template without a VPC rail: an error naming both.
+    let no_vpc = root().join("tests/cases/tpl_olrow_pfal_no_vpc.toml");
+    let err = expect_error(&Paths { desc: no_vpc.clone(), ..good.clone() }, &no_vpc, "template_without_vpc");
+    assert!(err.contains(&good.lef.display().to_string()), "the error does not name the LEF: {err}");
+    // A good run writes its reports and summaries; a failed run afterwards (missing GDS,
+    // then a template that no longer parses) removes them.
     let out = work("bad_after_good");
-    let done = olrow_qa::run_and_write(&good, &["grid"], None, &out).unwrap();
-    assert!(done[0].1.is_file());
-    assert!(olrow_qa::run_and_write(&Paths { gds: missing, ..good }, &["grid"], None, &out).is_err());
-    assert!(!done[0].1.exists(), "a failed run left the previous report in place");
+    let tpl = out.join("template.toml");
+    std::fs::copy(root().join("tech/olrow_pfal.toml"), &tpl).unwrap();
+    let at = Paths { desc: tpl.clone(), ..good.clone() };
+    let checks = ["grid", "pins"];
+    for (what, bad) in [("missing GDS", Paths { gds: missing, ..at.clone() }), ("unparsable template", at.clone())] {
+        let done = olrow_qa::run_and_write(&at, &checks, None, &outs(&out)).unwrap();
+        assert!(done.iter().all(|d| d.1.is_file()) && out.join("summary.md").is_file() && out.join("summary.json").is_file());
+        if what == "unparsable template" {
+            std::fs::copy(root().join("tests/cases/tpl_olrow_pfal_unparsable.toml"), &tpl).unwrap();
+        }
+        let err = olrow_qa::run_and_write(&bad, &checks, None, &outs(&out)).err().unwrap_or_else(|| panic!("{what}: accepted"));
+        eprintln!("{what}: {err:#}");
+        let left: Vec<_> = walk(&out).into_iter().filter(|p| p != &tpl).collect();
+        assert!(left.is_empty(), "{what}: a failed run left the previous outputs: {left:?}");
+        std::fs::copy(root().join("tech/olrow_pfal.toml"), &tpl).unwrap();
+    }
 }
 
 /// The report's schema: fields every consumer relies on.
@@ -205,29 +241,36 @@ fn report_schema() {
 }
 
 /// The kit's sky130_fd_sc_hd, read where it lies: every check but abut (slow; see the
-/// README's benchmark) runs and reports; VPC is not applicable.
+/// README's benchmark) runs and reports; VPC is not applicable. A missing kit fails.
 #[test]
 fn kit_library_runs() {
-    let p = match Paths::hd() {
-        Ok(p) if p.gds.is_file() && p.lef.is_file() => p,
-        _ => {
-            eprintln!("skipped: the kit's sky130_fd_sc_hd not found (PDK_ROOT)");
-            return;
-        }
-    };
+    let p = Paths::hd().unwrap_or_else(|e| panic!("tech/sky130_fd_sc_hd.toml: {e:#}"));
+    for (what, f) in [("GDS", &p.gds), ("LEF", &p.lef)] {
+        assert!(f.is_file(), "the kit's sky130_fd_sc_hd {what} is missing: {} (set PDK_ROOT)", f.display());
+    }
     let lib = Lib::load(&p).unwrap();
-    assert!(lib.cells().len() > 400);
-    let checks = ["yield", "grid", "well", "lefgds", "vpc", "access"];
+    assert_eq!(lib.cells().len(), 437);
+    let checks = ["yield", "drc", "grid", "well", "lefgds", "pins", "vpc", "access"];
     let reports = olrow_qa::run_checks(&checks, &lib, None, &work("hd")).unwrap();
     for r in &reports {
         eprintln!("{}", r.summary());
     }
     let get = |c: &str| reports.iter().find(|r| r.check == c).unwrap();
     assert_eq!(get("vpc").status, Status::NotApplicable);
-    // inv_1: A has one access point only (worked by hand in crates/route/tests/kit.rs).
+    // drc: all 437 cells alone; the VGND-only taps break met1.6 (area) in both tools.
+    assert_eq!(get("drc").cells.len(), 437);
+    for tap in ["sky130_fd_sc_hd__tapvgnd_1", "sky130_fd_sc_hd__tapvgnd2_1"] {
+        for rule in ["drc.magic.met1.6", "drc.klayout.m1.6"] {
+            assert!(get("drc").findings.iter().any(|f| f.cells == [tap] && f.rule == rule), "{tap}: no {rule}");
+        }
+    }
+    // inv_1: A (x 0.32..0.65 um) holds no via on the placement-independent tracks (li1 x
+    // at 0.23 + k 0.46; the 0.34 um met1 x tracks move with placement and are not used).
     let acc = &get("access").details["access_points"]["sky130_fd_sc_hd__inv_1"];
-    assert_eq!(acc["A"]["distinct"], 1);
-    assert!(get("access").findings.iter().any(|f| f.cells == ["sky130_fd_sc_hd__inv_1"]));
+    assert_eq!(acc["A"]["distinct"], 0);
+    // pins: labels outside their pins are reported with cell, net, layer and point.
+    let lab: Vec<_> = get("pins").findings.iter().filter(|f| f.rule == "pins.label_outside").collect();
+    assert!(!lab.is_empty() && lab.iter().all(|f| f.values.contains_key("net") && f.values.contains_key("point_um") && f.layer.is_some()));
     // The double-height isolation cells are not on the 2.72 um row.
     assert!(get("grid").findings.iter().any(|f| f.rule == "grid.height"));
 }
