@@ -105,6 +105,9 @@ pub struct Case {
     /// the QA tests, which hold the LEF.
     #[serde(default)]
     pub lef_too: bool,
+    /// The finding rule the check must report (when stated), e.g. `yield.single_mcon`.
+    #[serde(default)]
+    pub rule: Option<String>,
     pub edits: Vec<Edit>,
 }
 

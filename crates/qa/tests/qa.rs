@@ -104,9 +104,11 @@ fn damaged_cases_are_caught() {
         // Damaged.
         let lib = damaged(&paths, &case, &path);
         let r = olrow_qa::run_check(check, &lib, &cells, &work(&stem)).unwrap();
-        eprintln!("{stem}: damaged: {}", r.summary());
+        eprintln!("{stem}: damaged: {}", show(&r));
         if r.status != Status::Fail {
             bad.push(format!("{}: {check} misses the damage ({})", path.display(), case.note));
+        } else if case.rule.as_ref().is_some_and(|want| !r.findings.iter().any(|f| &f.rule == want)) {
+            bad.push(format!("{}: no {} finding:\n{}", path.display(), case.rule.as_deref().unwrap_or_default(), show(&r)));
         } else if !r.findings.iter().all(|f| f.cells.contains(&case.cell)) {
             bad.push(format!("{}: findings name other cells:\n{}", path.display(), show(&r)));
         }
