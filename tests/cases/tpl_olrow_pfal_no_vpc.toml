@@ -1,6 +1,8 @@
 # Damaged template description (QA kit): our library's row facts with the VPC rail left
 # out. Run against lef/olrow_pfal.lef, whose PFAL cells have VPC pins, the kit must stop
 # with an error naming this file and the LEF (not report `vpc` as not applicable).
+caught_by = "qa.inputs"   # read by the QA tests (bad_inputs_give_clear_errors_and_no_report)
+
 [library]
 name = "olrow_pfal"
 

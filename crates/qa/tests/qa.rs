@@ -211,7 +211,7 @@ fn bad_inputs_give_clear_errors_and_no_report() {
         let done = olrow_qa::run_and_write(&at, &checks, None, &outs(&out)).unwrap();
         assert!(done.iter().all(|d| d.1.is_file()) && out.join("summary.md").is_file() && out.join("summary.json").is_file());
         if what == "unparsable template" {
-            std::fs::copy(root().join("tests/cases/tpl_olrow_pfal_unparsable.toml"), &tpl).unwrap();
+            std::fs::copy(root().join("tests/cases/tpl_olrow_pfal_unparsable.txt"), &tpl).unwrap();
         }
         let err = olrow_qa::run_and_write(&bad, &checks, None, &outs(&out)).err().unwrap_or_else(|| panic!("{what}: accepted"));
         eprintln!("{what}: {err:#}");
