@@ -56,7 +56,7 @@ enum Cmd {
     Signoff(OutDir),
     /// Build, then place and route the PFAL adder block with OpenROAD and check it; OUT/block/, reports/block.md
     Block(OutDir),
-    /// The QA kit on a library (GDS + LEF + template description); `olrow qa --help`
+    /// The QA kit on a library (GDS + LEF + template description)
     Qa(qa::QaArgs),
 }
 
