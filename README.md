@@ -104,8 +104,9 @@ net, puts contact and gate columns on a 230 nm grid (long gates on wider steps),
 licons per contact wherever the width allows (single sites, including every gate contact, go
 to `build/single_contacts.json`), staggers poly contacts on two levels (low band: gates
 crossing both rows and n gates under p diffusion; high band, above the VPC rail: other n gates),
-places one pin stub per pin on the access grid (an li1 bar covering two li1-x/met1-y track
-crossings), and routes every net on li1 and met1 with the maze router.
+places one pin stub per pin on the access grid (an li1 bar along one track covering two
+li1-x/met1-y track crossings at least a via pitch apart — cut + cut spacing, 0.36 um — so both
+vias can be placed: two x tracks 0.46 um apart, or y tracks 0.68 um apart), and routes every net on li1 and met1 with the maze router.
 
 ### Router (`crates/route`)
 
@@ -193,31 +194,51 @@ a glued `;`). Details: `crates/views/LEF_WORKAROUND.md`.
 
 `olrow qa <check>|all` runs the QA kit (crate `olrow-qa`, one module per check) on a library
 given as GDS + LEF + template description, writes one JSON report per check to
-`build/qa/<library>/<check>.json`, prints a one-line summary per check and exits 1 on any
-finding (or error).
+`build/qa/<library>/<check>.json`, prints a one-line summary per check and exits 0 when
+every check passes, 1 on any finding, 2 on an error (an input that does not load, a tool
+that cannot run) or a usage error. The command line is `clap`'s: `olrow --help`, `olrow
+<command> --help` on every subcommand (`olrow qa --help` lists the checks and options).
 
 ```sh
 olrow qa all                  # ours: build/gds/olrow_pfal.gds (olrow build), lef/olrow_pfal.lef, tech/olrow_pfal.toml
 olrow qa grid --lib hd        # the kit's sky130_fd_sc_hd where it lies under $PDK_ROOT, tech/sky130_fd_sc_hd.toml
-olrow qa abut --cells olrow_pfal__inv_1,olrow_pfal__pbuf_1
+olrow qa drc --lib hd         # every kit cell alone between taps (437 cells, 4 tool runs)
+olrow qa drc --cells olrow_pfal__inv_1        # single cells only (no pairs)
+olrow qa abut --cells olrow_pfal__inv_1,olrow_pfal__pbuf_1   # their ordered pairs
 olrow qa all --gds X.gds --lef X.lef --template X.toml --out DIR --md F.md --summary F.json
 ```
 
 | check | what it checks |
 |---|---|
-| `yield` | every licon connection (diffusion, tap or poly) made by one licon where the shape would hold two (room measured inside the shape, clear of gates by licon.11 / of diffusion by licon.14, with the licon.5a/5c or licon.8/8a enclosures), and every spacing between separate diff, poly, li1 or met1 pieces under the relaxed table (`tech/rules.toml`) with the measured value, the kit minimum and the relaxed value (error under the minimum, warning under the margin) |
+| `yield` | single cuts on every cut layer the template lists (`[qa] cuts`, default licon, mcon, via): every licon connection (diffusion, tap or poly) made by one licon where the shape would hold two (room measured inside the shape, clear of gates by licon.11 / of diffusion by licon.14, with the licon.5a/5c or licon.8/8a enclosures, `yield.single_contact`); every mcon (li1 to met1) and via (met1 to met2) connection — the cuts joining one piece below to one piece above — made by one cut where the overlap of the two pieces, less each layer's side enclosure and clear of other cuts by the cut spacing, holds two at the cut spacing with the end enclosure (`yield.single_mcon`, `yield.single_via`; widths, spacings and enclosures from the rule table, which now has the kit's via rows); and every spacing between separate diff, poly, li1 or met1 pieces under the relaxed table (`tech/rules.toml`) with the measured value, the kit minimum and the relaxed value (error under the minimum, warning under the margin) |
+| `drc` | every cell alone between the library's tap cells (a row `tap cell tap` in N with its flipped row above in FS; a cell k rows tall once in N beside a column of k taps on each side) through Magic DRC (`drc(full)`) and the kit's KLayout deck (feol, beol, offgrid), batched like `abut` (all placements in arrays, one tool run per array); each finding names the cell, the tool's rule and the box in the cell's coordinates (`values.placement_box_um` / `array_box_um` in the placement's / array's) |
 | `abut` | every ordered pair of cells, in every orientation pair rows produce, through Magic DRC (`drc(full)`) and the kit's KLayout deck (feol, beol, offgrid); see below |
-| `grid` | boundary at the origin, width in whole sites, height = row, LEF SITE, every vertex (and label) on the 5 nm grid, each signal pin (GDS pin shape and LEF pin) holding a whole via on some li1 x / met1 x track crossing a met1 y track, VGND/VPWR rails 0.48 um across the cell at the stated y |
+| `grid` | boundary at the origin, width in whole sites, height = row, LEF SITE, every vertex (and label) on the 5 nm grid, each signal pin (GDS pin shape and LEF pin) holding a whole via on some track crossing of the placement-independent grid (below), each signal pin's access stub (the template's `[qa] stub`: ours an li1 bar 0.17 um across along one track, its ends 0.085 um past a track crossing) centred on its tracks to half the 5 nm grid, in the GDS (`grid.stub`) and in the LEF (`grid.stub_lef`), so a pin shifted by any grid step is a finding whether or not the LEF moved with it; VGND/VPWR rails 0.48 um across the cell at the stated y |
 | `well` | the n-well covers the template's n-well band over the whole width (no gap at any abutment); for every pair of cell edges that can meet, the merged nsdm / psdm leave no gap under 0.38 um; tap reach: a row `tap, copies of the cell, tap` with the taps' facing edges at the stated maximum spacing, every n-diffusion within LU.2 and every p-diffusion within LU.3 (15 um) of a p-/n-tap (implants decide n/p) |
 | `lefgds` | LEF SIZE = GDS boundary and origin 0,0; each LEF pin shape inside a same-named GDS pin shape on the same layer and inside the drawn metal of its net; every GDS pin in the LEF; LEF pins + OBS cover all drawn li1/met1/met2 |
+| `pins` | every label of the cell itself (not of its subcells) on a layer with a pin purpose lies inside a LEF shape of the pin it names on that layer (`pins.label_outside`) and inside a GDS pin-purpose shape (`pins.label_outside_gds`), names a LEF pin (`pins.label_unknown`); every LEF pin — signal, power, ground and body (VPB on nwell) pins alike — has a label of its name inside one of its shapes (`pins.unlabelled`); findings name the cell, net, layer and point. LEF layers the GDS reader does not map (the kit's pwell, VNB) are listed in the notes |
 | `vpc` | VPC's met1 covers its 0.48 um rail at mid-height across the cell, no VPC metal reaches an edge rail band, VPC joined to no other rail, LEF pin VPC inside the rail band; "not applicable" when the template has no VPC |
-| `access` | the maze router (`olrow-route`) over the symbolic track grid, every cell shape an obstacle of its net: each signal pin (LEF li1 shapes) needs >= 2 distinct access points (a legal via stack and a legal wire step; met1, and met2 once the rule table has met2/via rows); the report lists the points per pin |
+| `access` | the maze router (`olrow-route`) over the placement-independent track grid, every cell shape an obstacle of its net: each signal pin (LEF li1 shapes) needs >= 2 distinct access points — positions with a legal via stack and a legal wire step (met1, and met2 once the rule table has met2 rows) whose via stacks can both be placed, every cut of one at least the cut spacing (mcon 0.19 um, via 0.17 um) from every cut of the other, so two points on one track 0.34 um apart count once; the report lists per pin every point, the largest set of placeable-together points (greedy from every start, exact for the pass mark of two) and the cut spacing used |
 
-The library must load before anything runs: a missing or truncated GDS, a LEF that lef21
-cannot parse, or a LEF cell missing from the GDS stops with an error naming the file (and
-the cells); reports are written only after every requested check has finished, each through
-a temporary file and a rename, and a failed run removes the reports a previous run left for
-those checks. Generated files (arrays, tool logs) go under `build/qa/<library>/work/`.
+Placement-independent grid: a placer puts cells at whole sites and rows at whole row
+heights and flips them (FN about the cell's middle, FS about the row's), so a track set
+(pitch p, offset o) falls on the same cell coordinates in every placement when p divides
+the site width (x tracks) or the row height (y tracks) and 2o is a multiple of p. `access`
+and `grid` use only such sets: ours all pass (li1 x / met2 x 0.46/0.23 on a 0.46 site, met1
+y 0.34/0.17 on a 5.44 row); the kit's met1 x tracks (0.34/0.17 on a 0.46 site) do not and
+are dropped, which leaves hd's pins the li1 x tracks (0.23 + k 0.46) across the met1 y
+tracks. A required set that fails is kept and named in the report's notes.
+
+A run first removes what an earlier run left for the checks asked for: the `--md` and
+`--summary` files, the reports under the library's name, and any report in the folder
+written from the same template (its `inputs.template`); a template too broken to name its
+library removes those checks' reports of every library in the folder. Then the library must
+load before anything runs: a template that does not parse or validate, a missing or
+truncated GDS, a LEF that lef21 cannot parse, a LEF cell missing from the GDS, or a LEF with
+VPC pins against a template without a VPC rail (an error naming the LEF and the template)
+stops with exit 2 and an error naming the file (and the cells). Reports, the Markdown and
+the JSON summary are written only after every requested check has finished, each through a
+temporary file and a rename. Generated files (arrays, tool logs) go under `build/qa/<library>/work/`.
 
 ### Report schema (`olrow-qa/1`)
 
@@ -238,12 +259,15 @@ those checks. Generated files (arrays, tool logs) go under `build/qa/<library>/w
 
 `cells` of a finding is the cell, or for `abut` the pair (left, right); `box_um` is
 `[x0, y0, x1, y1]` in um in the cell's coordinates (for `abut` in the placement's, origin at
-the lower left corner of its left tap cell; `values.array_box_um` in the array's); `layer`
+the lower left corner of its left tap cell; `values.array_box_um` in the array's; `pins`:
+the label's point as a box of zero size); `layer`
 and `box_um` are null when the finding has no single place; `values` holds measured values
 and limits (um). `details` is check-specific: access points per pin (`access`), LU distances
-per cell (`well`), tool runs and errors per pair (`abut`). Rule names: `yield.space.<layer>`,
-`yield.single_contact`, `abut.<magic|klayout>.<kit rule>`, `grid.<origin|width|height|site|
-offgrid|pin_track|pin_track_lef|rail>`, `well.<nwell_gap|implant_gap|tap_reach.LU.2|
+per cell (`well`), tool runs and errors per pair (`abut`) or per cell (`drc`). Rule names:
+`yield.space.<layer>`, `yield.single_contact`, `yield.single_mcon`, `yield.single_via`,
+`drc.<magic|klayout>.<kit rule>`, `abut.<magic|klayout>.<kit rule>`, `grid.<origin|width|
+height|site|offgrid|pin_track|pin_track_lef|stub|stub_lef|rail>`,
+`pins.<label_outside|label_outside_gds|label_unknown|unlabelled>`, `well.<nwell_gap|implant_gap|tap_reach.LU.2|
 tap_reach.LU.3>`, `lefgds.<size|origin|pin_shape|pin_metal|pin_missing|obs>`,
 `vpc.<missing|rail|edge_rail|shared_rail|lef>`, `access.points`.
 
@@ -257,7 +281,10 @@ site `unithd` 0.46 x 2.72, met1 rails 0.48 at y 0 / 2.72, tracks li1 x 0.46/0.23
 most 27.54 um apart (OpenROAD's `tapcell -distance 14` checkerboard: one tap every 28 um in a
 row), no VPC; a `[qa]` section gives its GDS/LEF under `${PDK_ROOT}`, `drawn_to = "min"` (the
 router uses the rule table's kit-minimum column), the abutment subset and notes for its
-findings report.
+findings report. The QA kit also reads `[qa] cuts` (cut layers `yield` covers) and `[qa]
+stub` (the pin access stub `grid` requires centred on its tracks); ours states the li1 stub
+the generator draws (0.17 um across, ends 0.085 um past a crossing), hd none (its pins have
+no stub, so the stub test does not apply there).
 
 ### Abutment, batched
 
@@ -277,16 +304,29 @@ taps tapvpwrvgnd_1 and tap_1, fill_1/2, decap_3/4, conb_1): 2304 pairs, 9264 pla
 
 ### Damaged copies
 
-`tests/cases/qa_*.toml` (format of `olrow_geom::edit::Case`, `caught_by = "qa.<check>"`),
-each on `olrow_pfal__inv_1`: one of two licons removed (yield), VPC moved onto the shared top
-rail (vpc), pin A moved 0.10 um off the met1 tracks (grid), the n-well shifted to open a gap
-at the left edge (well), the VPC rail moved over pin Y's via sites (access), the GDS pin Y
-moved one track while the LEF stays (lefgds), Y's li1 stub moved 0.045 um from the right edge
-so that beside a flipped copy li.3 fails (abut). The test `damaged_cases_are_caught` applies
-each, runs its check on that cell (must fail, naming only that cell) and on the clean cell
-(must pass); `our_library_passes_every_check` runs all seven on a freshly generated library;
-`bad_inputs_give_clear_errors_and_no_report` covers the bad inputs; `kit_library_runs` runs
-the six fast checks on sky130_fd_sc_hd.
+`tests/cases/qa_*.toml` (format of `olrow_geom::edit::Case`, `caught_by = "qa.<check>"`,
+optionally the `rule` that must fire and `lef_too` when the LEF pin moves with the GDS):
+on `olrow_pfal__inv_1` unless named: one of two licons removed (yield); one of the two mcons
+joining `tap_2`'s li1 strap to VGND removed (yield, `yield.single_mcon`); a 0.14 x 0.30 um met1
+island added, under met1.6 (drc: Magic met1.6 and KLayout m1.6); VPC moved onto the shared
+top rail (vpc); pin A moved 0.10 um off the met1 tracks (grid); pin A and its LEF pin moved
+0.07 um right together (grid, `grid.stub_lef`: the stub still holds a via on a track, the LEF
+still sits in the GDS pin); label A moved 0.30 um off its pin (pins, `pins.label_outside`); the
+n-well shifted to open a gap at the left edge (well); the VPC rail moved over pin Y's via
+sites (access); a met1 obstruction over the top crossing of `pbuf_1`'s vertical A_H stub,
+leaving two crossings 0.34 um apart whose mcons cannot both be placed (access, one distinct
+point); the GDS pin Y moved one track while the LEF stays (lefgds); Y's li1 stub moved 0.045
+um from the right edge so that beside a flipped copy li.3 fails (abut). Template damage:
+`tests/cases/tpl_olrow_pfal_no_vpc.toml` (our row without the VPC rail, against our LEF with VPC
+pins: an error naming both) and `tpl_olrow_pfal_unparsable.txt` (written over a template after
+a passing run: the failed run leaves no report, Markdown or JSON summary). The test
+`damaged_cases_are_caught` applies each cell case, runs its check on that cell (must fail
+with the stated rule, naming only that cell) and on the clean cell (must pass);
+`our_library_passes_every_check` runs all nine on a freshly generated library;
+`bad_inputs_give_clear_errors_and_no_report` covers the bad inputs and templates;
+`kit_library_runs` runs every check but abut on sky130_fd_sc_hd (drc on all 437 cells) and
+fails, naming the file, when the kit is missing; `crates/cli/tests/cli.rs` checks `--help` on
+every subcommand and the exit codes.
 
 ### Committed summaries
 
