@@ -230,6 +230,7 @@ pub fn markdown(reports: &[&Report], intro: &[String], examples: usize) -> Strin
             let sev = if fs.iter().any(|f| f.severity == Severity::Error) { "error" } else { "warning" };
             s.push_str(&format!("| `{rule}` | {n} | {} | {sev} |\n", cells.len()));
         }
+        s.push_str(&listed(r));
         if examples > 0 {
             // Every finding when there are few, else `examples` per rule.
             let take = if r.findings.len() <= 40 { usize::MAX } else { examples };
@@ -239,6 +240,34 @@ pub fn markdown(reports: &[&Report], intro: &[String], examples: usize) -> Strin
                     s.push_str(&format!("- `{rule}` {}: {}\n", f.cells.join(" | "), f.message));
                 }
             }
+        }
+    }
+    s
+}
+
+/// What a findings report must name in full: for `drc` every failing cell (its rules and
+/// counts), for `pins` every label outside its pin (cell, net, layer, point).
+fn listed(r: &Report) -> String {
+    let mut s = String::new();
+    if r.check == "drc" {
+        let mut per: BTreeMap<&str, BTreeMap<&str, usize>> = BTreeMap::new();
+        for f in &r.findings {
+            *per.entry(f.cells.first().map_or("(none)", String::as_str)).or_default().entry(f.rule.as_str()).or_insert(0) += 1;
+        }
+        s.push_str("\nEvery cell failing DRC alone between taps:\n\n| cell | findings per rule |\n|---|---|\n");
+        for (c, rules) in per {
+            let v: Vec<String> = rules.iter().map(|(k, n)| format!("`{k}` {n}")).collect();
+            s.push_str(&format!("| {c} | {} |\n", v.join(", ")));
+        }
+    }
+    if r.check == "pins" {
+        let labels: Vec<&Finding> = r.findings.iter().filter(|f| f.rule.starts_with("pins.label_outside")).collect();
+        if !labels.is_empty() {
+            s.push_str("\nEvery label outside its pin:\n\n| cell | net | layer | point (um) | rule |\n|---|---|---|---|---|\n");
+        }
+        for f in labels {
+            let v = |k: &str| f.values.get(k).map(|x| x.to_string().trim_matches('"').to_string()).unwrap_or_default();
+            s.push_str(&format!("| {} | {} | {} | {} | `{}` |\n", f.cells.join(" "), v("net"), v("layer"), v("point_um"), f.rule));
         }
     }
     s
