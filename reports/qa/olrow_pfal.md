@@ -5,15 +5,18 @@ Inputs: GDS `build/gds/olrow_pfal.gds`, LEF `lef/olrow_pfal.lef`, template `tech
 | check | status | cells | findings |
 |---|---|---|---|
 | yield | pass | 17 | 0 |
+| drc | pass | 17 | 0 |
 | abut | pass | 17 | 0 |
 | grid | pass | 17 | 0 |
 | well | pass | 17 | 0 |
 | lefgds | pass | 17 | 0 |
+| pins | pass | 17 | 0 |
 | vpc | pass | 17 | 0 |
 | access | pass | 17 | 0 |
 
 ## yield — pass
 
+- single cuts checked on: licon, mcon, via (the template's list)
 - diff: difftap.3 kit minimum 0.270 um, relaxed 0.310 um
 - poly: poly.2 kit minimum 0.210 um, relaxed 0.250 um
 - li1: li.3 kit minimum 0.170 um, relaxed 0.200 um
@@ -22,9 +25,16 @@ Inputs: GDS `build/gds/olrow_pfal.gds`, LEF `lef/olrow_pfal.lef`, template `tech
 
 No findings.
 
+## drc — pass
+
+- 17 cells, each alone between olrow_pfal__tap_2 cells in a row (N) and its flipped row above (FS); 17 placements, gap 3 um, in 1 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
+- box_um: in the cell's coordinates (the row's orientation undone); placement_box_um: in the placement's (origin at the lower left of its left tap cell); array_box_um: in the array's
+
+No findings.
+
 ## abut — pass
 
-- 17 cells, 289 ordered pairs x 4 blocks (bottom row N/FN x N/FN, top row flipped FS/S x FS/S) + 17 single-cell blocks = 1173 placements between olrow_pfal__tap_2 cells, gap 3 um, in 4 Magic drc(full) array run(s) and 2 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
+- 17 cells, 289 ordered pairs x 4 blocks (bottom row N/FN x N/FN, top row flipped FS/S x FS/S) + 17 single-cell blocks = 1173 placements between olrow_pfal__tap_2 cells, gap 3 um, in 3 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
 - box_um: in the placement's coordinates (origin at the lower left of its left tap cell); array_box_um: in the array's
 
 No findings.
@@ -32,6 +42,7 @@ No findings.
 ## grid — pass
 
 - site olrow_pfal_site 0.46 x 5.44 um; pins on tracks: some li1 x / met1 x track crossing a met1 y track holds a whole 0.17 um via cut inside the pin (GDS pin shapes and LEF pin rects); rails centred at y = 0 (VGND) and 5.44 (VPWR), 0.48 um wide, across the cell
+- access stubs: each signal pin's LEF rect and GDS pin shape is an li1 bar 0.17 um across along one track (centre line on it), its ends 0.085 um past a track crossing, within half the 0.005 um grid: a pin shifted by any grid step is a finding, with or without its LEF
 
 No findings.
 
@@ -49,6 +60,12 @@ No findings.
 
 No findings.
 
+## pins — pass
+
+- 111 labels of the cells themselves (a subcell's labels name its own nets) on layers with a pin purpose: each inside a LEF shape of the pin it names (same layer) and inside a GDS pin-purpose shape of that layer; every LEF pin (power, ground and body pins too) has a label of its name inside one of its shapes
+
+No findings.
+
 ## vpc — pass
 
 - VPC rail: met1, 0.48 um wide, centred at y = 2.72 um (mid-height of the 5.44 um row)
@@ -58,6 +75,7 @@ No findings.
 ## access — pass
 
 - track grid: li1 x [460, 230], met1 y [340, 170], met2 x [460, 230] (pitch, offset nm); routing layers li1, met1; rules: relaxed column of the rule table
-- a pin passes with >= 2 distinct access points (x, y)
+- a pin passes with >= 2 distinct access points: positions whose via stacks can both be placed (each cut >= the cut spacing from the other's: mcon 0.19 um)
+- placement-independent grid: a track set is used when its pitch divides the site width (x) or row height (y) and twice its offset is a multiple of the pitch, so whole-site placement and row/cell flips keep it on the same cell coordinates
 
 No findings.
