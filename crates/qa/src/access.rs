@@ -197,3 +197,23 @@ fn blockers(lib: &Lib, nets: &Nets, pin: &str, rects: &[Rect], aps: &[olrow_rout
         format!("; blocked via sites: {}", out.join("; "))
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ap(x: i64, y: i64) -> AccessPoint {
+        AccessPoint { layer: Layer::met1, x, y, stack: vec![(Layer::mcon, Rect::centered(x, y, 170, 170))] }
+    }
+
+    #[test]
+    fn points_count_when_both_vias_fit() {
+        let sp: BTreeMap<Layer, i64> = [(Layer::mcon, 190)].into_iter().collect();
+        let same_track = [ap(2990, 3910), ap(2990, 4250)];
+        assert_eq!(distinct(&same_track.iter().collect::<Vec<_>>(), &sp).len(), 1, "0.34 um apart: mcons 0.17 apart");
+        let apart = [ap(230, 1530), ap(690, 1530)];
+        assert_eq!(distinct(&apart.iter().collect::<Vec<_>>(), &sp).len(), 2);
+        let three = [ap(2990, 3910), ap(2990, 4250), ap(2990, 4590)];
+        assert_eq!(distinct(&three.iter().collect::<Vec<_>>(), &sp).len(), 2, "the two ends of a 0.68 um stub");
+    }
+}

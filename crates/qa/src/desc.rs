@@ -241,3 +241,16 @@ impl Desc {
         v
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::stable;
+
+    #[test]
+    fn placement_independent_tracks() {
+        assert!(stable([460, 230], 460), "li1 x on a 0.46 site");
+        assert!(stable([340, 170], 5440) && stable([340, 170], 2720), "met1 y on our row and hd's");
+        assert!(!stable([340, 170], 460), "hd's met1 x moves with whole-site placement");
+        assert!(!stable([460, 100], 460), "an offset the FN flip does not map onto itself");
+    }
+}

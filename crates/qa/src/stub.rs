@@ -59,3 +59,28 @@ pub fn check(d: &Desc, s: &Stub, r: &Rect) -> Option<String> {
         s.end as f64 / 1000.0
     ))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ours() -> Desc {
+        Desc::load(&olrow_tech::root().join("tech/olrow_pfal.toml")).unwrap()
+    }
+
+    #[test]
+    fn centred_stubs_pass_and_any_grid_step_off_fails() {
+        let d = ours();
+        let s = d.qa.stub.clone().expect("our template states the stub");
+        // Horizontal: tracks x 0.23 / 0.69, y 1.53; vertical: x 2.99, y 3.91 .. 4.59.
+        let h = Rect::new(145, 1445, 775, 1615);
+        let v = Rect::new(2905, 3825, 3075, 4675);
+        assert_eq!(check(&d, &s, &h), None);
+        assert_eq!(check(&d, &s, &v), None);
+        for (dx, dy) in [(5, 0), (0, 5), (70, 0), (0, -70)] {
+            assert!(check(&d, &s, &h.translated(dx, dy)).is_some(), "horizontal stub moved by ({dx}, {dy})");
+            assert!(check(&d, &s, &v.translated(dx, dy)).is_some(), "vertical stub moved by ({dx}, {dy})");
+        }
+        assert!(check(&d, &s, &Rect::new(145, 1445, 775, 1715)).is_some(), "not 0.17 um across");
+    }
+}

@@ -55,8 +55,11 @@ Other entry points: `olrow build` (cells and test placements into build/), `olro
 | licon to gate | licon.11 | 0.055 | 0.07 | +0.015 |
 | poly licon to diff | licon.14 | 0.19 | 0.21 | +0.02 |
 | poly to diff | poly.4 | 0.075 | 0.10 | +0.025 |
+| mcon | ct.2 | 0.19 | 0.19 | 0 |
+| via (QA yield and access only) | via.2 | 0.17 | 0.17 | 0 |
 
-Widths and enclosures are in the same file. Every diffusion and poly connection gets two
+Widths and enclosures are in the same file (via: via.1a 0.15 um, met1 via.4a / via.5a 0.055 /
+0.085, met2 m2.4 / m2.5 0.055 / 0.085, the kit's values, read by the QA kit's single-cut check). Every diffusion and poly connection gets two
 licons wherever the width allows; where it does not, the generator records the site in
 `build/single_contacts.json`.
 
