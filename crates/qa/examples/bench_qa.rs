@@ -30,6 +30,11 @@ fn time_checks(lib: &Lib, work: &std::path::Path) -> anyhow::Result<Vec<(String,
     Ok(out)
 }
 
+/// The machine's load averages (1, 5, 15 min): other work shares the cores.
+fn loadavg() -> String {
+    std::fs::read_to_string("/proc/loadavg").unwrap_or_default().split_whitespace().take(3).collect::<Vec<_>>().join(" ")
+}
+
 /// A spread sample of `n` ordered pairs of the abutment's cells.
 fn sample(lib: &Lib, n: usize) -> anyhow::Result<Vec<(String, String)>> {
     let cells = olrow_qa::cells_for("abut", lib, None)?;
@@ -48,7 +53,7 @@ fn bench_lib(name: &str, p: &Paths, n: usize) -> anyhow::Result<(String, String)
     for (c, k, f, t) in &times {
         writeln!(md, "| {c} | {k} | {f} | {t:.2} |")?;
     }
-    writeln!(md, "| all | | | {total:.1} |\n")?;
+    writeln!(md, "| all | | | {total:.1} |\n\nLoad average after these checks: {}.\n", loadavg())?;
     let s = sample(&lib, n)?;
     let (tb, eb) = abut::batched(&lib, &s, &work.join("batched"))?;
     let (tp, ep) = abut::per_pair(&lib, &s, &work.join("per_pair"))?;
@@ -59,13 +64,12 @@ fn bench_lib(name: &str, p: &Paths, n: usize) -> anyhow::Result<(String, String)
 fn main() -> anyhow::Result<()> {
     let n: usize = std::env::args().nth(1).and_then(|v| v.parse().ok()).unwrap_or(16);
     let workers = olrow_signoff::jobs::workers();
-    let load = std::fs::read_to_string("/proc/loadavg").unwrap_or_default();
     let mut md = String::from("# QA kit benchmark\n\n");
     writeln!(
         md,
         "Written by `cargo run --release -p olrow-qa --example bench_qa -- {n}` (one run: every check on each library, then batched against per-pair tool runs on the same sample). Machine: {} cores, {workers} workers (`OLROW_JOBS`), load average at the start {}.\n",
         std::thread::available_parallelism().map(|v| v.get()).unwrap_or(0),
-        load.split_whitespace().take(3).collect::<Vec<_>>().join(" ")
+        loadavg()
     )?;
     let mut ratios = String::from("| library | sample pairs (4 placements each) | batched: 1 Magic + 1 KLayout run | per pair: 1 Magic + 1 KLayout run each | ratio per-pair / batched | DRC errors batched / per pair |\n|---|---|---|---|---|---|\n");
     for (name, p) in [("ours", ours()?), ("hd", Paths::hd()?)] {
@@ -75,6 +79,7 @@ fn main() -> anyhow::Result<()> {
     }
     md.push_str("## Abutment: batched against one process per pair, same pairs, same run\n\n");
     md.push_str(&ratios);
+    writeln!(md, "\nLoad average at the end: {}.", loadavg())?;
     md.push_str("\nBatched: the sample's placements in one array, one Magic and one KLayout run (so at most 2 workers busy). Per pair: each pair's four placements its own array, one Magic and one KLayout process each, all on the same worker pool.\n");
     let path = olrow_tech::root().join("reports/qa_bench.md");
     std::fs::write(&path, &md)?;
