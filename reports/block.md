@@ -6,15 +6,15 @@ A four-phase PFAL 4-bit ripple-carry adder (carry-in 0 from tie cells, bit i on 
 |---|---|
 | instances (netlist) | 38 |
 | cells used | 14 |
-| die (um) | 95.06 x 54.40 |
-| core area (um^2) | 3594 |
-| utilisation | 36 % |
-| signal nets / routed wire length | 80 / 2269 um |
+| die (um) | 101.50 x 54.40 |
+| core area (um^2) | 3897 |
+| utilisation | 35 % |
+| signal nets / routed wire length | 80 / 2214 um |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
-| VPC phase check | 545 instances, per phase [111, 142, 144, 148], 0 errors |
+| VPC phase check | 596 instances, per phase [122, 154, 158, 162], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors |
 | extracted simulation (ngspice, C-extracted, tt) | 4 vectors |
 
@@ -22,8 +22,8 @@ OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.815 | 0.120 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
-| ss_100C_1v60 | 0.473 | 0.307 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| tt_025C_1v80 | 0.806 | 0.120 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| ss_100C_1v60 | 0.466 | 0.307 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
@@ -31,21 +31,21 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
 | block_spice_input_rails_swapped | block.spice | yes | 10 mismatches, first: vector 0 (A=15, B=1): COUT = Some(('0', '1')), want (H, L) = ('1', '0') |
-| block_sta_period_too_short | block.sta | yes | setup -1.399 ns, hold -0.895 ns |
-| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (41.860, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
+| block_sta_period_too_short | block.sta | yes | setup -1.401 ns, hold -0.891 ns |
+| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (43.700, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 28.9 | 545 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.8 | build/block/olrow_adder4.gds |
-| VPC phase check | pass | 0.0 | 545 instances, per phase [111, 142, 144, 148];  |
-| DRC (Magic, drc(full)) | pass | 1.9 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 4.6 | 0 errors |
-| LVS (netgen) | pass | 8.9 | build/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.815 ns, hold 0.120 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 0.473 ns, hold 0.307 ns |
-| gate-level simulation (iverilog) | pass | 0.2 |  |
-| extracted simulation (ngspice, tt) | pass | 32.2 |  |
-| damaged copies (tests/cases/block_*.toml) | pass | 33.2 | 4 cases, missed: [] |
+| place and route (OpenROAD) | pass | 18.8 | 596 components, 80 signal nets |
+| merged GDS (Magic) | pass | 1.8 | build/block/olrow_adder4.gds |
+| VPC phase check | pass | 0.0 | 596 instances, per phase [122, 154, 158, 162];  |
+| DRC (Magic, drc(full)) | pass | 4.1 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 12.2 | 0 errors |
+| LVS (netgen) | pass | 18.1 | build/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.806 ns, hold 0.120 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.466 ns, hold 0.307 ns |
+| gate-level simulation (iverilog) | pass | 0.3 |  |
+| extracted simulation (ngspice, tt) | pass | 99.6 |  |
+| damaged copies (tests/cases/block_*.toml) | pass | 95.0 | 4 cases, missed: [] |
 
 Overall: pass
