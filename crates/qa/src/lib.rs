@@ -1,16 +1,18 @@
-//! `olrow-qa`: the QA kit. Seven checks, each run on a library given as GDS + LEF +
+//! `olrow-qa`: the QA kit. Nine checks, each run on a library given as GDS + LEF +
 //! template description ([`Paths`] / [`Lib`]), each producing one JSON [`Report`]
 //! (schema `olrow-qa/1`, see the README section "QA kit"):
 //!
 //! | check | module |
 //! |---|---|
-//! | `yield`  | [`yield_`]: single contacts where two fit, spacings under the relaxed table |
+//! | `yield`  | [`yield_`], [`cuts`]: single cuts (licon, mcon, via) where two fit, spacings under the relaxed table |
+//! | `drc`    | [`drc`]: every cell alone between taps, Magic + KLayout DRC, batched |
 //! | `abut`   | [`abut`]: every ordered pair in every row orientation pair, Magic + KLayout DRC, batched |
-//! | `grid`   | [`grid`]: whole sites, row height, 5 nm grid, pins on tracks, rails |
+//! | `grid`   | [`grid`], [`stub`]: whole sites, row height, 5 nm grid, pins on tracks, stubs centred on them, rails |
 //! | `well`   | [`well`]: n-well and implant continuity across abutments, tap reach (LU.2/LU.3) |
 //! | `lefgds` | [`lefgds`]: LEF size, pins inside same-named GDS pin shapes, OBS covers metal |
+//! | `pins`   | [`pins`]: every label inside a pin shape of its net, every LEF pin labelled |
 //! | `vpc`    | [`vpc`]: VPC alone on its mid-height 0.48 um met1 rail (n/a without VPC) |
-//! | `access` | [`access`]: >= 2 distinct met1/met2 access points per signal pin (maze router) |
+//! | `access` | [`access`]: >= 2 access points per signal pin whose vias fit together (maze router, placement-independent grid) |
 //!
 //! Inputs are validated before any check runs ([`Lib::load`]: missing or truncated GDS,
 //! LEF that does not parse, LEF cell missing from the GDS, VPC pins without a VPC rail
@@ -35,7 +37,6 @@ pub mod well;
 pub mod yield_;
 
 pub use input::{Lib, Paths};
-
 pub use report::{Finding, Report, Severity, Status};
 
 use anyhow::{bail, Result};
