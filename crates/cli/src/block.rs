@@ -1,38 +1,38 @@
 //! `olrow block [--bits N] [--util U] [--seed S] [--out DIR]`: build the library, then place,
 //! route and check the PFAL adder block (default: the 4-bit CI block at 50 %).
 
-use anyhow::{bail, Context, Result};
+use anyhow::Result;
 use olrow_block::flow::Params;
 use std::path::PathBuf;
 
-fn parse(args: &[String]) -> Result<(Params, PathBuf)> {
-    let mut p = Params::default();
-    let mut out = olrow_tech::root().join("build");
-    let mut seed_given = false;
-    let mut it = args.iter();
-    while let Some(flag) = it.next() {
-        let val = it.next().with_context(|| format!("olrow block: {flag} needs a value"))?;
-        match flag.as_str() {
-            "--bits" => p.bits = val.parse().with_context(|| format!("--bits {val}"))?,
-            "--util" => p.utilisation = val.parse().with_context(|| format!("--util {val}"))?,
-            "--seed" => {
-                p.seed = val.parse().with_context(|| format!("--seed {val}"))?;
-                seed_given = true;
-            }
-            // Absolute: the tools run in folders of their own.
-            "--out" => out = std::env::current_dir()?.join(val),
-            f => bail!("olrow block: unknown option {f} (--bits N, --util U, --seed S, --out DIR)"),
-        }
-    }
-    if !seed_given {
-        p.seed = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs();
-    }
-    Ok((p, out))
+#[derive(clap::Args)]
+pub struct BlockArgs {
+    /// Adder width, a multiple of 4 (4: the CI block)
+    #[arg(long, default_value_t = 4)]
+    bits: usize,
+    /// Target core utilisation (cell area / core area)
+    #[arg(long, default_value_t = olrow_block::flow::DENSITY)]
+    util: f64,
+    /// Seed of the random gate-level vectors of wide blocks (default: the clock)
+    #[arg(long)]
+    seed: Option<u64>,
+    /// Output folder (default build/)
+    #[arg(long)]
+    out: Option<PathBuf>,
 }
 
-pub fn run(args: &[String]) -> Result<bool> {
+pub fn run(a: &BlockArgs) -> Result<bool> {
     let t0 = std::time::Instant::now();
-    let (params, out) = parse(args)?;
+    let seed = match a.seed {
+        Some(s) => s,
+        None => std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs(),
+    };
+    let params = Params { bits: a.bits, utilisation: a.util, seed };
+    // Absolute: the tools run in folders of their own.
+    let out = match &a.out {
+        Some(o) => std::env::current_dir()?.join(o),
+        None => olrow_tech::root().join("build"),
+    };
     eprintln!("olrow block: {} bits, target utilisation {:.0} %, seed {}", params.bits, params.utilisation * 100.0, params.seed);
     crate::build::run(&out)?;
     let r = olrow_block::flow::run(&out.join("gds").join("olrow_pfal.gds"), &out, &params)?;

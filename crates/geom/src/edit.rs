@@ -16,6 +16,10 @@ pub enum Edit {
     SwapLabels { a: String, b: String },
     /// Moves the label `text` and its pin shapes by (dx, dy).
     MovePin { text: String, dx: i64, dy: i64 },
+    /// Moves the label `text` alone (its pin shapes stay) by (dx, dy).
+    MoveLabel { text: String, dx: i64, dy: i64 },
+    /// Adds a drawing rectangle [x0, y0, x1, y1] on `layer`.
+    Add { layer: String, rect: [i64; 4] },
 }
 
 fn layer(name: &str) -> Result<Layer> {
@@ -73,6 +77,15 @@ impl Edit {
                 cell.labels[i].at = Point::new(at.x + dx, at.y + dy);
                 1
             }
+            Edit::MoveLabel { text, dx, dy } => {
+                let l = cell.labels.iter_mut().find(|l| &l.text == text).ok_or_else(|| anyhow!("cell {}: no label {text}", cell.name))?;
+                l.at = Point::new(l.at.x + dx, l.at.y + dy);
+                1
+            }
+            Edit::Add { layer: l, rect } => {
+                cell.rect(layer(l)?, crate::Rect::new(rect[0], rect[1], rect[2], rect[3]));
+                1
+            }
         };
         if touched == 0 {
             bail!("cell {}: edit {self:?} touched no shape", cell.name)
@@ -88,6 +101,13 @@ pub struct Case {
     pub caught_by: String,
     #[serde(default)]
     pub note: String,
+    /// The LEF view follows the GDS edits (`move_pin` moves the LEF pin too); applied by
+    /// the QA tests, which hold the LEF.
+    #[serde(default)]
+    pub lef_too: bool,
+    /// The finding rule the check must report (when stated), e.g. `yield.single_mcon`.
+    #[serde(default)]
+    pub rule: Option<String>,
     pub edits: Vec<Edit>,
 }
 

@@ -99,9 +99,33 @@ pub struct Qa {
     /// Minimum spacing of nsdm / psdm (kit rules nsd.1 / psd.1, KLayout nsdm.1 / psdm.1).
     #[serde(default)]
     pub implant_space: Option<i64>,
+    /// Cut layers the yield check covers (licon, mcon, via); default all three.
+    #[serde(default)]
+    pub cuts: Option<Vec<String>>,
+    /// Pin access stub the library draws (ours: an li1 bar between two track crossings);
+    /// absent: the grid check's stub test does not apply.
+    #[serde(default)]
+    pub stub: Option<Stub>,
     /// Lines printed at the top of the Markdown findings report (how to read it).
     #[serde(default)]
     pub report_notes: Vec<String>,
+}
+
+/// The pin access stub: a bar of `layer`, `width` across, lying along one track (an
+/// li1 / met1 x track for a vertical bar, a met1 y track for a horizontal one) from one
+/// track crossing to another, `end` beyond each end crossing. Centred on its tracks: the
+/// bar's centre line on its track and both ends `end` past a crossing, to the grid.
+#[derive(Clone, Debug, Deserialize, Serialize)]
+pub struct Stub {
+    pub layer: String,
+    pub width: i64,
+    pub end: i64,
+}
+
+/// Whether tracks (pitch, offset) keep their positions in a cell's coordinates under
+/// placement steps of `step` and flips (see [`Desc::track_grid`]).
+pub fn stable(po: [i64; 2], step: i64) -> bool {
+    po[0] > 0 && step % po[0] == 0 && (2 * po[1]) % po[0] == 0
 }
 
 /// `${PDK_ROOT}` / `$PDK_ROOT` expanded (default /opt/pdk); relative paths from `root`.
@@ -147,6 +171,10 @@ impl Desc {
         self.qa.drawn_to.as_deref() == Some("min")
     }
 
+    pub fn cuts(&self) -> Vec<String> {
+        self.qa.cuts.clone().unwrap_or_else(|| ["licon", "mcon", "via"].map(String::from).to_vec())
+    }
+
     pub fn implant_space(&self) -> i64 {
         self.qa.implant_space.unwrap_or(380)
     }
@@ -172,23 +200,57 @@ impl Desc {
         }
     }
 
+    /// The placement-independent routing grid: the template's tracks that fall on the
+    /// same positions in a cell's own coordinates wherever a placer puts the cell. Cells
+    /// are placed at whole sites and rows at whole row heights, and flipped (FN about
+    /// x = width / 2, FS about the row's middle), so a track set (pitch p, offset o) is
+    /// kept in x when p divides the site width and 2o is a multiple of p (the flip maps
+    /// the set onto itself), in y likewise with the row height. The kit's met1 x tracks
+    /// (0.34 um against a 0.46 um site) fail this and are dropped; li1 x, met2 x (0.46)
+    /// and met1 y (0.34 against a 2.72 / 5.44 um row) pass. A set the router cannot do
+    /// without (li1 x, met1 y, met2 x) that fails is kept and named in `unstable_tracks`.
     pub fn track_grid(&self) -> olrow_route::TrackGrid {
         olrow_route::TrackGrid {
             li1_x: self.tracks.li1_x,
-            met1_x: self.tracks.met1_x,
+            met1_x: self.tracks.met1_x.filter(|m| stable(*m, self.site.width)),
             met1_y: self.tracks.met1_y,
             met2_x: self.tracks.met2_x,
         }
     }
 
-    /// x positions of the tracks a via to li1 may sit on (li1 x and met1 x tracks).
+    /// Track sets that are not placement-independent (name, pitch, offset).
+    pub fn unstable_tracks(&self) -> Vec<(&'static str, [i64; 2])> {
+        let t = &self.tracks;
+        let (w, h) = (self.site.width, self.site.height);
+        let mut v: Vec<(&'static str, [i64; 2], i64)> = vec![("li1_x", t.li1_x, w), ("met1_y", t.met1_y, h), ("met2_x", t.met2_x, w)];
+        if let Some(m) = t.met1_x {
+            v.push(("met1_x", m, w));
+        }
+        v.into_iter().filter(|(_, po, step)| !stable(*po, *step)).map(|(n, po, _)| (n, po)).collect()
+    }
+
+    /// x positions of the placement-independent tracks a via to li1 may sit on (li1 x,
+    /// and met1 x when it is placement-independent).
     pub fn via_xs(&self, lo: i64, hi: i64) -> Vec<i64> {
         let mut v = olrow_tech::Template::tracks_in(self.tracks.li1_x, lo, hi);
-        if let Some(m) = self.tracks.met1_x {
+        if let Some(m) = self.track_grid().met1_x {
             v.extend(olrow_tech::Template::tracks_in(m, lo, hi));
         }
         v.sort_unstable();
         v.dedup();
         v
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::stable;
+
+    #[test]
+    fn placement_independent_tracks() {
+        assert!(stable([460, 230], 460), "li1 x on a 0.46 site");
+        assert!(stable([340, 170], 5440) && stable([340, 170], 2720), "met1 y on our row and hd's");
+        assert!(!stable([340, 170], 460), "hd's met1 x moves with whole-site placement");
+        assert!(!stable([460, 100], 460), "an offset the FN flip does not map onto itself");
     }
 }

@@ -61,6 +61,24 @@ pub fn read_gds(path: &Path) -> Result<Library> {
     Ok(lib)
 }
 
+/// A LEF whose cells have VPC pins needs a template that states the VPC rail: without
+/// it the VPC check would have nothing to check against.
+fn vpc_rail_stated(desc: &Desc, lef: &LefLib, p: &Paths) -> Result<()> {
+    if desc.rails.VPC.is_some() {
+        return Ok(());
+    }
+    let with: Vec<&str> = lef.macros.iter().filter(|m| m.pin("VPC").is_some()).map(|m| m.name.as_str()).collect();
+    if let Some(first) = with.first() {
+        bail!(
+            "{}: {} cell(s) have a VPC pin (first {first}), but the template {} states no VPC rail ([rails] VPC)",
+            p.lef.display(),
+            with.len(),
+            p.desc.display()
+        );
+    }
+    Ok(())
+}
+
 impl Lib {
     pub fn load(p: &Paths) -> Result<Lib> {
         let desc = Desc::load(&p.desc)?;
@@ -72,6 +90,7 @@ impl Lib {
         if lef.macros.is_empty() {
             bail!("{}: the LEF holds no MACRO", p.lef.display());
         }
+        vpc_rail_stated(&desc, &lef, p)?;
         let missing: Vec<&str> = lef.macros.iter().filter(|m| gds.cell(&m.name).is_none()).map(|m| m.name.as_str()).collect();
         if !missing.is_empty() {
             bail!(
@@ -135,6 +154,17 @@ impl Lib {
         self.gds.add(cell.clone());
         self.replaced.push(cell.name.clone());
         self.flat.insert(cell.name.clone(), cell);
+        Ok(())
+    }
+
+    /// Moves a LEF pin's shapes by (dx, dy) (a damaged copy whose LEF follows the GDS).
+    pub fn move_lef_pin(&mut self, cell: &str, pin: &str, dx: i64, dy: i64) -> Result<()> {
+        let m = self.lef.macros.iter_mut().find(|m| m.name == cell).ok_or_else(|| anyhow!("{}: no cell {cell}", self.lef_path.display()))?;
+        let p = m.pins.iter_mut().find(|p| p.name == pin).ok_or_else(|| anyhow!("{}: cell {cell} has no pin {pin}", self.lef_path.display()))?;
+        for g in &mut p.layers {
+            g.rects.iter_mut().for_each(|r| *r = r.translated(dx, dy));
+            g.polys.iter_mut().for_each(|q| *q = q.transformed(olrow_geom::Orient::N, olrow_geom::Point::new(dx, dy)));
+        }
         Ok(())
     }
 
