@@ -10,6 +10,11 @@ Vpwr VPWR 0 {{VDD}}
 Vgnd VGND 0 0
 Vpc VPC 0 0
 {{BODY}}
-.tran {{TSTEP}} {{TSTOP}}
 {{MEAS}}
+.control
+set noaskquit
+tran {{TSTEP}} {{TSTOP}}
+{{CONTROL}}
+quit
+.endc
 .end

@@ -1,9 +1,12 @@
 * PFAL characterization of {{CELL}} ({{NETLIST}}), corner {{CORNER}}, {{TEMP}} C, {{VDD}} V.
 * One DUT instance per grid point (VPC ramp time x output load), each with its own trapezoidal
-* power clock (period {{PERIOD}}, ramp up, hold {{HOLD}}, ramp down, idle): cycle 1 holds an input
-* vector with f = 1, cycle 2 one with f = 0 (ideal dual-rail DC levels, switched in VPC's idle).
-* Each output rail loaded by the grid's capacitance to ground. A probe instance with VPC at 0
-* measures the input rails' capacitance from the charge of a 0 -> VDD step.
+* power clock (ramp up, hold {{HOLD}}, ramp down, idle; period {{PERIOD}} on the Liberty grid,
+* longer for ramps that do not fit in it). Three cycles: a warm-up vector with f = 0, one with
+* f = 1, one with f = 0; the inputs follow the four-phase protocol (an asserted rail rises over
+* the ramp ending as VPC starts to rise and falls during VPC's hold). Each output rail loaded by
+* the grid's capacitance to ground. A probe instance with VPC at 0 measures the input rails'
+* capacitance from the charge of a 0 -> VDD step. Transitions are measured in the .control
+* block (their thresholds depend on the rail's own low level, measured first).
 .lib "{{LIB}}" {{CORNER}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -11,6 +14,11 @@
 Vpwr VPWR 0 {{VDD}}
 Vgnd VGND 0 0
 {{BODY}}
-.tran {{TSTEP}} {{TSTOP}}
 {{MEAS}}
+.control
+set noaskquit
+tran {{TSTEP}} {{TSTOP}}
+{{CONTROL}}
+quit
+.endc
 .end

@@ -1,6 +1,6 @@
 //! One cell's characterization outside the full run, for looking into a cell: one grid point
 //! (`cargo run --release -p olrow-char --example point -- pbuf_1 2.5 5`), the whole tt grid
-//! (`... -- pbuf_1 grid 0`) or the setup/hold searches (`... -- pbuf_1 sh [tt|ss]`); decks and
+//! (`... -- pbuf_1 grid 0`), the energy-vs-ramp sweep (`... -- pbuf_1 sweep`) or the setup/hold searches (`... -- pbuf_1 sh [tt|ss|ff]`); decks and
 //! logs under build/point/.
 use olrow_char::*;
 fn main() -> anyhow::Result<()> {
@@ -15,9 +15,14 @@ fn main() -> anyhow::Result<()> {
     let t0 = std::time::Instant::now();
     if a[2] == "sh" {
         let Kind::Pfal(c) = kind else { panic!() };
-        let corner = olrow_signoff::sims::CORNERS[if a.get(3).is_some_and(|x| x == "ss") { 1 } else { 0 }];
+        let corner = *olrow_signoff::sims::CORNERS.iter().find(|c| a.get(3).is_some_and(|x| x == c.0)).unwrap_or(&olrow_signoff::sims::CORNERS[0]);
         let r = constraint::measure(c, &name, &net, &top, corner, &build)?;
         eprintln!("sh {:.1} s: {r:?}", t0.elapsed().as_secs_f64());
+        return Ok(());
+    }
+    if a[2] == "sweep" {
+        let v = energy_sweep(kind, &name, &net, &top, olrow_signoff::sims::CORNERS[0], &build)?;
+        eprintln!("sweep {:.1} s: {v:?}", t0.elapsed().as_secs_f64());
         return Ok(());
     }
     let d = if a[2] == "grid" {

@@ -25,15 +25,18 @@ use std::path::{Path, PathBuf};
 pub const PFAL_RAMPS_NS: [f64; 3] = [1.0, 2.5, 5.0];
 pub const CMOS_SLEWS_PS: [f64; 3] = [50.0, 200.0, 800.0];
 pub const LOADS_FF: [f64; 3] = [2.0, 5.0, 15.0];
+/// The energy-vs-ramp sweep (PFAL, tt): VPC ramps (ns) at the grid's middle load.
+pub const SWEEP_RAMPS_NS: [f64; 7] = [0.5, 1.0, 2.5, 5.0, 10.0, 20.0, 50.0];
+pub const SWEEP_LOAD_FF: f64 = LOADS_FF[1];
 /// PFAL clock: period and hold (ns); VPC starts rising this long into each cycle, leaving
 /// room for the inputs' rise (one ramp, at most 5 ns) before it.
 pub const PFAL_PERIOD_NS: f64 = 20.0;
 pub const PFAL_HOLD_NS: f64 = 2.5;
 pub const PFAL_VPC_START_NS: f64 = 6.0;
-/// PFAL fall transition: the 80 % -> 50 % time times this, the 20-80 % time of a linear fall
-/// (the output follows the VPC ramp down to the residual it keeps, near |Vtp|, once the
-/// four-phase inputs have left).
-pub const PFAL_FALL_TR_SCALE: f64 = (SLEW_HI - SLEW_LO) / (SLEW_HI - 0.5);
+/// What a PFAL transition's 0 % is (the Liberty header states it): a rail that keeps a
+/// residual near |Vtp| after VPC has fallen never crosses 20 % of the supply, so counting
+/// crossings from 0 V would pair crossings of different cycles.
+pub const PFAL_TR_REF: &str = "20-80 % of the swing between the supply (100 %) and the rail's own low level (0 %), both crossings in the same cycle: rising, the level the rail holds when VPC starts to rise (the previous cycle's residual, near 0 V when it was discharged); falling, the level it keeps just after VPC has fallen (its residual)";
 pub const TSTEP_PS: f64 = 10.0;
 /// Slew thresholds (fraction of the supply) and the delay threshold.
 pub const SLEW_LO: f64 = 0.2;
@@ -67,6 +70,15 @@ pub struct CellData {
     pub arcs: Vec<Arc>,
     /// Input pin capacitance, pF.
     pub pin_cap_pf: BTreeMap<String, f64>,
+    /// PFAL: the power-clock load (pF) per grid point [ramp][load]: VPC's charge over its
+    /// rising ramp / the swing (mean of the two vector classes). The Liberty's VPC
+    /// capacitance is the middle point's.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub vpc_cap_pf: Vec<Vec<f64>>,
+    /// PFAL, tt only: (VPC ramp ns, energy per cycle fJ) at load [`SWEEP_LOAD_FF`] over
+    /// [`SWEEP_RAMPS_NS`], the mean of the two vector classes (the datasheet's curve).
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub energy_vs_ramp: Vec<(f64, f64)>,
     /// PFAL: setup and hold (ns) of each input rail against VPC rising, measured at
     /// `constraint::POINT` only.
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
@@ -118,11 +130,26 @@ pub fn class_vectors(c: &pfal::Cell) -> Option<(Vec<bool>, Vec<bool>)> {
     Some((vecs.iter().find(|v| !c.eval(v))?.clone(), vecs.iter().find(|v| c.eval(v))?.clone()))
 }
 
+/// VPC starts rising this long into each cycle at VPC ramp `ramp` (ns): room for the inputs'
+/// rise (one ramp) before it.
+pub fn vpc_start(ramp: f64) -> f64 {
+    PFAL_VPC_START_NS.max(ramp + 1.0)
+}
+
+/// Idle time left after VPC has fallen, before the next cycle (ns).
+const PFAL_MIN_IDLE_NS: f64 = 1.5;
+
+/// The power-clock period at VPC ramp `ramp` (ns): [`PFAL_PERIOD_NS`] on the Liberty grid,
+/// longer where ramp up, hold, ramp down and the idle would not fit (the energy sweep).
+pub fn period(ramp: f64) -> f64 {
+    PFAL_PERIOD_NS.max(vpc_start(ramp) + 2.0 * ramp + PFAL_HOLD_NS + PFAL_MIN_IDLE_NS)
+}
+
 /// The four-phase input protocol (the input is the previous phase's output): in a cycle where
 /// it is asserted, a rail rises over `ramp` ending as VPC starts to rise, holds through VPC's
 /// rise, and falls during VPC's hold; (time ns, V) of one cycle starting at `t0`.
 pub fn input_pulse(t0: f64, ramp: f64, vdd: f64) -> [(f64, f64); 4] {
-    let d = t0 + PFAL_VPC_START_NS;
+    let d = t0 + vpc_start(ramp);
     [(d - ramp, 0.0), (d, vdd), (d + ramp, vdd), (d + ramp + PFAL_HOLD_NS, 0.0)]
 }
 
@@ -130,122 +157,158 @@ pub fn input_pulse(t0: f64, ramp: f64, vdd: f64) -> [(f64, f64); 4] {
 fn rail_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
     let mut pts = vec![(0.0, 0.0)];
     for (i, _) in on.iter().enumerate().filter(|x| *x.1) {
-        pts.extend(input_pulse(i as f64 * PFAL_PERIOD_NS, ramp, vdd));
+        pts.extend(input_pulse(i as f64 * period(ramp), ramp, vdd));
     }
-    pts.push((on.len() as f64 * PFAL_PERIOD_NS, 0.0));
+    pts.push((on.len() as f64 * period(ramp), 0.0));
     pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
 }
-
 
 /// A grid point: (index1 value in the source's own terms: ramp ns or slew ps, load fF).
 pub type Point = (f64, f64);
 
-/// The deck of `kind` on `netlist` (subckt `top`) over `points`.
-pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point]) -> Result<String> {
-    let (cname, temp, vdd) = corner;
-    let vh = vdd / 2.0;
-    let mut body = vec![];
-    let mut meas = vec![];
-    let tstop;
-    let tmpl;
-    match kind {
-        Kind::Pfal(c) => {
-            tmpl = "char_pfal.sp";
-            let (v0, v1) = class_vectors(c).ok_or_else(|| anyhow!("{cell}: needs vectors with f = 1 and f = 0"))?;
-            let seq = [&v0, &v1, &v0];
-            tstop = seq.len() as f64 * PFAL_PERIOD_NS;
-            // Input rails per distinct ramp (the four-phase input rises over the same ramp).
-            let mut ramps: Vec<f64> = vec![];
-            for &(r, _) in points {
-                if !ramps.contains(&r) {
-                    ramps.push(r);
-                }
-            }
-            for (ri, &ramp) in ramps.iter().enumerate() {
-                for (i, inp) in c.inputs.iter().enumerate() {
-                    for (r, pol) in [("H", true), ("L", false)] {
-                        let on: Vec<bool> = seq.iter().map(|v| v[i] == pol).collect();
-                        body.push(format!("V{inp}_{r}_{ri} {inp}_{r}_{ri} 0 PWL({})", rail_pwl(&on, ramp, vdd)));
-                    }
-                }
-            }
-            for (k, &(ramp, load)) in points.iter().enumerate() {
-                let ri = ramps.iter().position(|&r| r == ramp).unwrap();
-                body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {r} {r} {} {})", n(PFAL_VPC_START_NS), n(PFAL_HOLD_NS), n(PFAL_PERIOD_NS), r = n(ramp)));
-                let mut pins: Vec<(String, String)> = vec![];
-                for inp in c.inputs {
-                    for r in ["H", "L"] {
-                        pins.push((format!("{inp}_{r}"), format!("{inp}_{r}_{ri}")));
-                    }
-                }
-                for r in ["H", "L"] {
-                    pins.push((format!("{}_{r}", c.output), format!("Y{r}{k}")));
-                    body.push(format!("C{r}{k} Y{r}{k} 0 {load}f"));
-                }
-                for (p, q) in [("VPC", format!("VPC{k}")), ("VPWR", "VPWR".into()), ("VGND", "VGND".into())] {
-                    pins.push((p.into(), q));
-                }
-                let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
-                body.push(olrow_flow::instance_by_pins(&format!("Xd{k}"), netlist, top, &pr)?);
-                // Cycle 2 asserts Y_H, cycle 3 Y_L (cycle 1 warms up: the residual state of a
-                // previous cycle is part of the energy).
-                for (r, cyc, f) in [("h", 2usize, true), ("l", 3, false)] {
-                    let y = format!("v(Y{}{k})", r.to_uppercase());
-                    // Which rise of this rail is cycle `cyc`'s.
-                    let nth = seq[..cyc].iter().filter(|v| c.eval(v) == f).count();
-                    meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE={cyc} TARG {y} VAL={vh} RISE={nth}"));
-                    meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL={cyc} TARG {y} VAL={vh} FALL={nth}"));
-                    meas.push(format!(".meas tran tr{r}_{k} TRIG {y} VAL={} RISE={nth} TARG {y} VAL={} RISE={nth}", SLEW_LO * vdd, SLEW_HI * vdd));
-                    // The rail stops near |Vtp| once the inputs have left (above 20 %): its
-                    // fall is timed 80 % -> 50 % and doubled (see PFAL_FALL_TR_SCALE).
-                    meas.push(format!(".meas tran tf{r}_{k} TRIG {y} VAL={} FALL={nth} TARG {y} VAL={} FALL={nth}", SLEW_HI * vdd, 0.5 * vdd));
-                    let (a, b) = ((cyc - 1) as f64 * PFAL_PERIOD_NS, cyc as f64 * PFAL_PERIOD_NS);
-                    meas.push(format!(".meas tran e{r}_{k} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(a), n(b)));
-                }
-            }
-            // Probe: VPC low, each input rail stepped alone.
-            let mut pins: Vec<(String, String)> = vec![];
-            for inp in c.inputs {
-                for r in ["H", "L"] {
-                    let p = format!("{inp}_{r}");
-                    body.push(format!("Vp_{p} P_{p} 0 PWL(0 0 1n 0 1.1n {vdd})"));
-                    meas.push(format!(".meas tran q_{} INTEG i(Vp_{p}) FROM=0.9n TO=4n", p.to_lowercase()));
-                    pins.push((p.clone(), format!("P_{p}")));
-                }
-            }
-            for r in ["H", "L"] {
-                pins.push((format!("{}_{r}", c.output), format!("PY{r}")));
-                body.push(format!("CP{r} PY{r} 0 1f"));
-            }
-            body.push("Vpcp PVPC 0 0".into());
-            for (p, q) in [("VPC", "PVPC"), ("VPWR", "VPWR"), ("VGND", "VGND")] {
-                pins.push((p.into(), q.into()));
-            }
-            let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
-            body.push(olrow_flow::instance_by_pins("Xprobe", netlist, top, &pr)?);
-        }
-        Kind::Cmos { input, output, .. } => {
-            tmpl = "char_cmos.sp";
-            tstop = 11.0;
-            for (k, &(slew_ps, load)) in points.iter().enumerate() {
-                let r = slew_ps / 1000.0 / (SLEW_HI - SLEW_LO);
-                body.push(format!("Vin{k} IN{k} 0 PWL(0 0 1n 0 {} {vdd} 6n {vdd} {} 0)", n(1.0 + r), n(6.0 + r)));
-                body.push(format!("Cl{k} OUT{k} 0 {load}f"));
-                let pins = [(input, format!("IN{k}")), (output, format!("OUT{k}")), ("VPWR", "VPWR".into()), ("VGND", "VGND".into()), ("VPC", "VPC".into())];
-                let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (*a, b.as_str())).collect();
-                body.push(olrow_flow::instance_by_pins(&format!("Xd{k}"), netlist, top, &pr)?);
-                let o = format!("v(OUT{k})");
-                meas.push(format!(".meas tran din_r_{k} TRIG v(IN{k}) VAL={vh} RISE=1 TARG {o} VAL={vh} CROSS=1"));
-                meas.push(format!(".meas tran din_f_{k} TRIG v(IN{k}) VAL={vh} FALL=1 TARG {o} VAL={vh} CROSS=2"));
-                meas.push(format!(".meas tran tr_{k} TRIG {o} VAL={} RISE=1 TARG {o} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
-                meas.push(format!(".meas tran tf_{k} TRIG {o} VAL={} FALL=1 TARG {o} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
-            }
-            body.push(format!("Vp_in PIN 0 PWL(0 0 1n 0 1.1n {vdd})"));
-            let pins = [(input, "PIN"), (output, "POUT"), ("VPWR", "VPWR"), ("VGND", "VGND"), ("VPC", "VPC")];
-            body.push(olrow_flow::instance_by_pins("Xprobe", netlist, top, &pins)?);
-            meas.push(".meas tran q_in INTEG i(Vp_in) FROM=0.9n TO=4n".into());
+/// A deck's parts: instance lines, `.meas` lines, `.control` measurement lines and tstop (ns).
+#[derive(Default)]
+struct Parts {
+    body: Vec<String>,
+    meas: Vec<String>,
+    control: Vec<String>,
+    tstop: f64,
+}
+
+/// Distinct ramps of `points`, in order.
+fn ramps_of(points: &[Point]) -> Vec<f64> {
+    let mut ramps: Vec<f64> = vec![];
+    for &(r, _) in points {
+        if !ramps.contains(&r) {
+            ramps.push(r);
         }
     }
+    ramps
+}
+
+/// The measurements of one output rail `y` of DUT `k` in cycle `cyc` (1-based) at `ramp`.
+/// Delays 50 % -> 50 % inside the cycle (TD = its start). Transitions inside the same cycle,
+/// 20-80 % of the swing between the supply and the rail's own low level (see [`PFAL_TR_REF`]):
+/// on the way up the level the rail holds when VPC starts rising, on the way down the level it
+/// keeps once VPC has fallen. VPC's charge over its rising ramp gives the power-clock load.
+fn pfal_rail_meas(p: &mut Parts, k: usize, r: &str, cyc: usize, ramp: f64, vdd: f64) {
+    let (vh, y, per) = (vdd / 2.0, format!("v(Y{}{k})", r.to_uppercase()), period(ramp));
+    let c0 = (cyc - 1) as f64 * per;
+    let (up, down, low) = (c0 + vpc_start(ramp), c0 + vpc_start(ramp) + ramp + PFAL_HOLD_NS, c0 + vpc_start(ramp) + 2.0 * ramp + PFAL_HOLD_NS);
+    p.meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE=1 TD={} TARG {y} VAL={vh} RISE=1 TD={}", n(c0), n(c0)));
+    p.meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL=1 TD={} TARG {y} VAL={vh} FALL=1 TD={}", n(up), n(up)));
+    p.meas.push(format!(".meas tran e{r}_{k} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(c0), n(c0 + per)));
+    p.meas.push(format!(".meas tran q{r}_{k} INTEG i(Vvpc{k}) FROM={} TO={}", n(up), n(up + ramp)));
+    let c = &mut p.control;
+    c.push(format!("meas tran b{r}_{k} FIND {y} AT={}", n(up)));
+    c.push(format!("meas tran z{r}_{k} FIND {y} AT={}", n((low + PFAL_MIN_IDLE_NS / 2.0).min(c0 + per))));
+    for (nm, base) in [("r", format!("b{r}_{k}")), ("f", format!("z{r}_{k}"))] {
+        c.push(format!("let lo{nm} = {base} + {SLEW_LO} * ({vdd} - {base})"));
+        c.push(format!("let hi{nm} = {base} + {SLEW_HI} * ({vdd} - {base})"));
+    }
+    c.push(format!("meas tran tr{r}_{k} TRIG {y} VAL=$&lor RISE=1 TD={} TARG {y} VAL=$&hir RISE=1 TD={}", n(up), n(up)));
+    c.push(format!("meas tran tf{r}_{k} TRIG {y} VAL=$&hif FALL=1 TD={} TARG {y} VAL=$&lof FALL=1 TD={}", n(down), n(down)));
+}
+
+/// The PFAL deck parts: per grid point a DUT with its own power clock, the input rails per
+/// ramp (three cycles: f = 0 warm-up, f = 1, f = 0), and the input-capacitance probe.
+fn pfal_parts(c: &pfal::Cell, cell: &str, netlist: &Path, top: &str, vdd: f64, points: &[Point]) -> Result<Parts> {
+    let (v0, v1) = class_vectors(c).ok_or_else(|| anyhow!("{cell}: needs vectors with f = 1 and f = 0"))?;
+    let seq = [&v0, &v1, &v0];
+    let ramps = ramps_of(points);
+    let mut p = Parts { tstop: ramps.iter().map(|&r| seq.len() as f64 * period(r)).fold(0.0, f64::max), ..Default::default() };
+    for (ri, &ramp) in ramps.iter().enumerate() {
+        for (i, inp) in c.inputs.iter().enumerate() {
+            for (r, pol) in [("H", true), ("L", false)] {
+                let on: Vec<bool> = seq.iter().map(|v| v[i] == pol).collect();
+                p.body.push(format!("V{inp}_{r}_{ri} {inp}_{r}_{ri} 0 PWL({})", rail_pwl(&on, ramp, vdd)));
+            }
+        }
+    }
+    for (k, &(ramp, load)) in points.iter().enumerate() {
+        let ri = ramps.iter().position(|&r| r == ramp).unwrap();
+        p.body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {r} {r} {} {})", n(vpc_start(ramp)), n(PFAL_HOLD_NS), n(period(ramp)), r = n(ramp)));
+        let mut pins: Vec<(String, String)> = c.inputs.iter().flat_map(|inp| ["H", "L"].map(|r| (format!("{inp}_{r}"), format!("{inp}_{r}_{ri}")))).collect();
+        for r in ["H", "L"] {
+            pins.push((format!("{}_{r}", c.output), format!("Y{r}{k}")));
+            p.body.push(format!("C{r}{k} Y{r}{k} 0 {load}f"));
+        }
+        p.body.push(dut(&format!("Xd{k}"), netlist, top, pins, &format!("VPC{k}"))?);
+        // Cycle 2 asserts Y_H, cycle 3 Y_L (cycle 1 warms up: the residual state of a
+        // previous cycle is part of the energy).
+        for (r, cyc) in [("h", 2usize), ("l", 3)] {
+            pfal_rail_meas(&mut p, k, r, cyc, ramp, vdd);
+        }
+    }
+    pfal_probe(&mut p, c, netlist, top, vdd)?;
+    Ok(p)
+}
+
+/// A DUT instance: `pins` plus VPC on `vpc` and the supplies.
+fn dut(name: &str, netlist: &Path, top: &str, mut pins: Vec<(String, String)>, vpc: &str) -> Result<String> {
+    for (p, q) in [("VPC", vpc), ("VPWR", "VPWR"), ("VGND", "VGND")] {
+        pins.push((p.into(), q.into()));
+    }
+    let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+    olrow_flow::instance_by_pins(name, netlist, top, &pr)
+}
+
+/// Probe: VPC low, each input rail stepped alone (its charge gives the pin capacitance).
+fn pfal_probe(p: &mut Parts, c: &pfal::Cell, netlist: &Path, top: &str, vdd: f64) -> Result<()> {
+    let mut pins: Vec<(String, String)> = vec![];
+    for inp in c.inputs {
+        for r in ["H", "L"] {
+            let q = format!("{inp}_{r}");
+            p.body.push(format!("Vp_{q} P_{q} 0 PWL(0 0 1n 0 1.1n {vdd})"));
+            p.meas.push(format!(".meas tran q_{} INTEG i(Vp_{q}) FROM=0.9n TO=4n", q.to_lowercase()));
+            pins.push((q.clone(), format!("P_{q}")));
+        }
+    }
+    for r in ["H", "L"] {
+        pins.push((format!("{}_{r}", c.output), format!("PY{r}")));
+        p.body.push(format!("CP{r} PY{r} 0 1f"));
+    }
+    p.body.push("Vpcp PVPC 0 0".into());
+    p.body.push(dut("Xprobe", netlist, top, pins, "PVPC")?);
+    Ok(())
+}
+
+/// The CMOS deck parts: per grid point an input ramp up and down, the output loaded.
+fn cmos_parts(input: &str, output: &str, netlist: &Path, top: &str, vdd: f64, points: &[Point]) -> Result<Parts> {
+    let vh = vdd / 2.0;
+    let mut p = Parts { tstop: 11.0, ..Default::default() };
+    for (k, &(slew_ps, load)) in points.iter().enumerate() {
+        let r = slew_ps / 1000.0 / (SLEW_HI - SLEW_LO);
+        p.body.push(format!("Vin{k} IN{k} 0 PWL(0 0 1n 0 {} {vdd} 6n {vdd} {} 0)", n(1.0 + r), n(6.0 + r)));
+        p.body.push(format!("Cl{k} OUT{k} 0 {load}f"));
+        let pins = vec![(input.to_string(), format!("IN{k}")), (output.to_string(), format!("OUT{k}"))];
+        p.body.push(dut(&format!("Xd{k}"), netlist, top, pins, "VPC")?);
+        let o = format!("v(OUT{k})");
+        p.meas.push(format!(".meas tran din_r_{k} TRIG v(IN{k}) VAL={vh} RISE=1 TARG {o} VAL={vh} CROSS=1"));
+        p.meas.push(format!(".meas tran din_f_{k} TRIG v(IN{k}) VAL={vh} FALL=1 TARG {o} VAL={vh} CROSS=2"));
+        p.meas.push(format!(".meas tran tr_{k} TRIG {o} VAL={} RISE=1 TARG {o} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
+        p.meas.push(format!(".meas tran tf_{k} TRIG {o} VAL={} FALL=1 TARG {o} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
+    }
+    p.body.push(format!("Vp_in PIN 0 PWL(0 0 1n 0 1.1n {vdd})"));
+    p.body.push(dut("Xprobe", netlist, top, vec![(input.into(), "PIN".into()), (output.into(), "POUT".into())], "VPC")?);
+    p.meas.push(".meas tran q_in INTEG i(Vp_in) FROM=0.9n TO=4n".into());
+    Ok(p)
+}
+
+/// The deck of `kind` on `netlist` (subckt `top`) over `points`. `extra_control`: lines run
+/// after the transient (the re-measurement writes waveforms with them).
+pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point]) -> Result<String> {
+    deck_with(kind, cell, netlist, top, corner, points, &[])
+}
+
+pub fn deck_with(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point], extra_control: &[String]) -> Result<String> {
+    let (cname, temp, vdd) = corner;
+    let (p, tmpl) = match kind {
+        Kind::Pfal(c) => (pfal_parts(c, cell, netlist, top, vdd, points)?, "char_pfal.sp"),
+        Kind::Cmos { input, output, .. } => (cmos_parts(input, output, netlist, top, vdd, points)?, "char_cmos.sp"),
+    };
+    let mut control = p.control;
+    control.extend(extra_control.iter().cloned());
     let vars: BTreeMap<&str, String> = [
         ("CELL", cell.to_string()),
         ("NETLIST", netlist.display().to_string()),
@@ -256,14 +319,15 @@ pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f6
         ("PERIOD", n(PFAL_PERIOD_NS)),
         ("HOLD", n(PFAL_HOLD_NS)),
         ("TSTEP", format!("{TSTEP_PS}p")),
-        ("TSTOP", n(tstop)),
-        ("BODY", body.join("\n")),
-        ("MEAS", meas.join("\n")),
+        ("TSTOP", n(p.tstop)),
+        ("BODY", p.body.join("\n")),
+        ("MEAS", p.meas.join("\n")),
+        ("CONTROL", control.join("\n")),
     ]
     .into_iter()
     .collect();
-    let p = olrow_tech::root().join("bench").join(tmpl);
-    let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+    let path = olrow_tech::root().join("bench").join(tmpl);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
     sims::render(&text, &vars)
 }
 
@@ -294,6 +358,7 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
     let vdd = corner.2;
     let i2: Vec<f64> = points.iter().take(cols).map(|p| round(p.1 / 1000.0)).collect();
     let mut pin_cap = BTreeMap::new();
+    let mut vpc_cap = vec![];
     let (i1, arcs) = match kind {
         Kind::Pfal(c) => {
             let i1: Vec<f64> = points.iter().step_by(cols).map(|p| round(p.0 * (SLEW_HI - SLEW_LO))).collect();
@@ -312,10 +377,11 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
                     cell_rise: table(&m, &format!("dr{r}"), 0, rows, cols, 1e9)?,
                     cell_fall: table(&m, &format!("df{r}"), 0, rows, cols, 1e9)?,
                     rise_tr: table(&m, &format!("tr{r}"), 0, rows, cols, 1e9)?,
-                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9 * PFAL_FALL_TR_SCALE)?,
+                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9)?,
                     energy_fj: table(&m, &format!("e{r}"), 0, rows, cols, 1e15)?,
                 });
             }
+            vpc_cap = vpc_load(&m, rows, cols, vdd)?;
             (i1, arcs)
         }
         Kind::Cmos { input, output, inverting } => {
@@ -338,7 +404,7 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
         }
     };
     let kname = if matches!(kind, Kind::Pfal(_)) { "pfal" } else { "cmos" };
-    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap, setup_ns: BTreeMap::new(), hold_ns: BTreeMap::new() };
+    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap, vpc_cap_pf: vpc_cap, energy_vs_ramp: vec![], setup_ns: BTreeMap::new(), hold_ns: BTreeMap::new() };
     for a in &mut d.arcs {
         for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_tr, &mut a.fall_tr, &mut a.energy_fj] {
             for row in t.iter_mut() {
@@ -349,6 +415,21 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
         }
     }
     Ok(d)
+}
+
+/// Energy per cycle (fJ, mean of the two vector classes) over [`SWEEP_RAMPS_NS`] at
+/// [`SWEEP_LOAD_FF`]: the same deck and measurements as the grid, one DUT per ramp.
+pub fn energy_sweep(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), work: &Path) -> Result<Vec<(f64, f64)>> {
+    let pts: Vec<Point> = SWEEP_RAMPS_NS.iter().map(|&r| (r, SWEEP_LOAD_FF)).collect();
+    let d = run_points(kind, cell, netlist, top, corner, &pts, pts.len(), &work.join("sweep"))?;
+    Ok(SWEEP_RAMPS_NS.iter().enumerate().map(|(i, &r)| (r, round(d.arcs.iter().map(|a| a.energy_fj[i][0]).sum::<f64>() / d.arcs.len() as f64))).collect())
+}
+
+/// The power-clock load (pF) per grid point: VPC's charge over its rising ramp / the swing, the
+/// mean of the cycle asserting Y_H and the one asserting Y_L.
+fn vpc_load(m: &BTreeMap<String, f64>, rows: usize, cols: usize, vdd: f64) -> Result<Vec<Vec<f64>>> {
+    let (h, l) = (table(m, "qh", 0, rows, cols, 1e12)?, table(m, "ql", 0, rows, cols, 1e12)?);
+    Ok(h.iter().zip(&l).map(|(a, b)| a.iter().zip(b).map(|(x, y)| round(-(x + y) / 2.0 / vdd)).collect()).collect())
 }
 
 /// Rounds to 5 significant digits (stable committed text).
@@ -364,6 +445,7 @@ pub fn round(x: f64) -> f64 {
 /// One simulation job's result.
 enum Part {
     Grid(CellData),
+    Sweep(Vec<(f64, f64)>),
     Constraints(BTreeMap<String, constraint::SetupHold>),
 }
 
@@ -424,16 +506,25 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>) -> Result<Vec
                 let label = format!("setup/hold {name} {}", corner.0);
                 js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Constraints(constraint::measure(c, &name, &net, &top, corner, &wk)?)))))));
             }
+            if let (Kind::Pfal(_), 0) = (kind, ci) {
+                let (name, net, wk, top) = (name.clone(), net.clone(), wk.clone(), top.clone());
+                let label = format!("sweep {name}");
+                js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Sweep(energy_sweep(kind, &name, &net, &top, corner, &wk)?)))))));
+            }
             let label = format!("grid {name} {}", corner.0);
             js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Grid(run_points(kind, &name, &net, &top, corner, &grid(kind), 3, &wk)?)))))));
         }
     }
     let mut grid_data: BTreeMap<(usize, usize), CellData> = BTreeMap::new();
     let mut sh: BTreeMap<(usize, usize), BTreeMap<String, constraint::SetupHold>> = BTreeMap::new();
+    let mut sweeps: BTreeMap<(usize, usize), Vec<(f64, f64)>> = BTreeMap::new();
     for (name, r) in jobs::run_all("char", js) {
         match r.with_context(|| name.clone())? {
             (i, ci, Part::Grid(d)) => {
                 grid_data.insert((i, ci), d);
+            }
+            (i, ci, Part::Sweep(v)) => {
+                sweeps.insert((i, ci), v);
             }
             (i, ci, Part::Constraints(m)) => {
                 sh.insert((i, ci), m);
@@ -446,6 +537,7 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>) -> Result<Vec
         let Some(i) = todo.iter().position(|(n, _)| *n == olrow_gen::cell_name(&t, stem)) else { continue };
         for (ci, o) in out.iter_mut().enumerate() {
             let mut d = grid_data.remove(&(i, ci)).ok_or_else(|| anyhow!("{}: no grid data", todo[i].0))?;
+            d.energy_vs_ramp = sweeps.remove(&(i, ci)).unwrap_or_default();
             for (rail, x) in sh.remove(&(i, ci)).unwrap_or_default() {
                 d.setup_ns.insert(rail.clone(), x.setup_ns);
                 d.hold_ns.insert(rail, x.hold_ns);

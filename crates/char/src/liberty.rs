@@ -1,14 +1,23 @@
 //! The Liberty text of one corner, written from the measurement data, and a small reader of
 //! table values for the re-simulation check.
 
-use crate::{CellData, CornerData, CMOS_SLEWS_PS, LOADS_FF, PFAL_FALL_TR_SCALE, PFAL_HOLD_NS, PFAL_PERIOD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, SLEW_HI, SLEW_LO};
-use anyhow::{anyhow, Context, Result};
+use crate::{CellData, CornerData, CMOS_SLEWS_PS, LOADS_FF, PFAL_TR_REF, PFAL_HOLD_NS, PFAL_PERIOD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, SLEW_HI, SLEW_LO};
+use anyhow::{anyhow, Result};
 use std::fmt::Write;
 use std::path::Path;
 
 /// lib/<lib>__tt_025C_1v80.lib style name.
 pub fn file_name(lib: &str, c: &CornerData) -> String {
-    format!("{lib}__{}_{:03}C_{}v{:02}.lib", c.corner, c.temp.round() as i64, c.vdd.trunc() as i64, ((c.vdd.fract() * 100.0).round()) as i64)
+    format!("{lib}__{}.lib", corner_tag(&c.corner, c.temp, c.vdd))
+}
+
+/// The kit's corner naming: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (n for a negative
+/// temperature).
+pub fn corner_tag(corner: &str, temp: f64, vdd: f64) -> String {
+    let t = temp.round() as i64;
+    let sign = if t < 0 { "n" } else { "" };
+    let mv = (vdd * 100.0).round() as i64;
+    format!("{corner}_{sign}{:03}C_{}v{:02}", t.abs(), mv / 100, mv % 100)
 }
 
 pub fn fmt(x: f64) -> String {
@@ -24,14 +33,22 @@ fn idx(v: &[f64]) -> String {
     v.iter().map(|x| fmt(*x)).collect::<Vec<_>>().join(", ")
 }
 
-/// Area (um^2) from the committed cell LEF's SIZE.
+/// Area (um^2) from the committed cell LEF's MACRO SIZE (read with the LEF reader: the file's
+/// first SIZE line is its SITE's).
 pub fn area(root: &Path, lib: &str, cell: &str) -> Result<f64> {
     let stem = cell.strip_prefix(&format!("{lib}__")).unwrap_or(cell);
     let p = root.join("cells").join(stem).join(format!("{cell}.lef"));
-    let t = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
-    let l = t.lines().find(|l| l.trim_start().starts_with("SIZE")).ok_or_else(|| anyhow!("{}: no SIZE", p.display()))?;
-    let w: Vec<&str> = l.split_whitespace().collect();
-    Ok(crate::round(w[1].parse::<f64>()? * w[3].parse::<f64>()?))
+    let l = olrow_views::read_lef(&p)?;
+    let (w, h) = l.get(cell).and_then(|m| m.size_um()).ok_or_else(|| anyhow!("{}: no MACRO {cell} with a SIZE", p.display()))?;
+    Ok(crate::round(w * h))
+}
+
+/// The cell's footprint class (the kit's convention: the name without its drive suffix),
+/// written only where two or more cells share it.
+pub fn footprint(cell: &str, all: &[String]) -> Option<String> {
+    let base = |n: &str| n.rsplit_once('_').filter(|(_, d)| d.chars().all(|c| c.is_ascii_digit())).map(|(b, _)| b.to_string());
+    let b = base(cell)?;
+    (all.iter().filter(|n| base(n).as_deref() == Some(b.as_str())).count() > 1).then_some(b)
 }
 
 /// Liberty function of a PFAL cell's next state from its symbolic `function` (inputs on _H).
@@ -65,8 +82,10 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     writeln!(s, "   tree is off while VPC ramps down. Three cycles: a warm-up vector with f = 0, then f = 1, then f = 0.")?;
     writeln!(s, "   Arcs from VPC (50 %) to each output rail (50 %): cell_rise on VPC rising, cell_fall on VPC falling.")?;
     writeln!(s, "   index_1 = VPC transition at 20-80 % = 0.6 x ramp, ramps {:?} ns; index_2 load {:?} fF (capacitors).", PFAL_RAMPS_NS, LOADS_FF)?;
-    writeln!(s, "   fall_transition of a PFAL rail: its 80 % -> 50 % time x {:.0} (the rail keeps a residual near |Vtp|, above", PFAL_FALL_TR_SCALE)?;
-    writeln!(s, "   20 %, once the inputs have left).")?;
+    writeln!(s, "   rise_transition / fall_transition of a PFAL rail: {PFAL_TR_REF}.")?;
+    writeln!(s, "   VPC capacitance: the power-clock load, VPC's charge over its rising ramp / the swing (mean of the")?;
+    writeln!(s, "   cycles asserting Y_H and Y_L) at the grid's middle point (ramp {} ns, load {} fF); the whole table", PFAL_RAMPS_NS[1], LOADS_FF[1])?;
+    writeln!(s, "   (ramp x load) is vpc_cap_pf in lib/{lib}.char.json.")?;
     writeln!(s, "   internal_power of Y_H (Y_L): energy per power-clock cycle drawn from VPC alone (pJ; integral of")?;
     writeln!(s, "   -v(VPC) i(VPC) over the cycle asserting Y_H (Y_L), after the previous cycle's vector); input drivers,")?;
     writeln!(s, "   VPWR (n-well) and VGND currents are not counted. Pin capacitance: charge of a 0 -> VDD step on the pin")?;
@@ -108,15 +127,20 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
         writeln!(s, "  lu_table_template ({t}) {{ variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 (\"{}\"); index_2 (\"{}\"); }}", idx(&i1), idx(&i2))?;
         writeln!(s, "  power_lut_template ({t}_e) {{ variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; index_1 (\"{}\"); index_2 (\"{}\"); }}", idx(&i1), idx(&i2))?;
     }
+    let names: Vec<String> = cells.iter().map(|c| c.0.clone()).collect();
     for (cell, kind, function) in cells {
         let a = area(root, lib, cell)?;
         writeln!(s, "  cell ({cell}) {{\n    area : {a};")?;
+        if let Some(f) = footprint(cell, &names) {
+            writeln!(s, "    cell_footprint : \"{f}\";")?;
+        }
         let d: Option<&CellData> = c.cells.iter().find(|d| &d.cell == cell);
         match (kind.as_str(), d) {
             ("pfal", Some(d)) => {
                 let f = function.as_deref().unwrap_or("");
                 writeln!(s, "    ff (IQ, IQN) {{ clocked_on : \"VPC\"; next_state : \"{}\"; }}", next_state(f))?;
-                writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : 0; }}")?;
+                let vc = d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).ok_or_else(|| anyhow!("{cell}: no power-clock load measured"))?;
+                writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : {}; }}", fmt(*vc))?;
                 for (p, cap) in &d.pin_cap_pf {
                     writeln!(s, "    pin ({p}) {{\n      direction : input;\n      capacitance : {cap};")?;
                     let g = |m: &std::collections::BTreeMap<String, f64>, what: &str| m.get(p).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {p}"));

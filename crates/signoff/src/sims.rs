@@ -1,4 +1,4 @@
-//! ngspice on the RC-extracted placements at the tt and ss corners.
+//! ngspice on the RC-extracted placements at the tt, ss and ff corners.
 
 use crate::{jobs::Job, layout::Written, Outcome};
 use anyhow::{anyhow, Context, Result};
@@ -8,7 +8,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// (corner, temperature C, supply V)
-pub const CORNERS: [(&str, f64, f64); 2] = [("tt", 25.0, 1.8), ("ss", 100.0, 1.6)];
+/// ff at -40 C, 1.95 V is the kit's fast corner (sky130_fd_sc_hd__ff_n40C_1v95).
+pub const CORNERS: [(&str, f64, f64); 3] = [("tt", 25.0, 1.8), ("ss", 100.0, 1.6), ("ff", -40.0, 1.95)];
 
 /// What a cell's simulation is and what it must show.
 #[derive(Clone, Copy, Debug)]
