@@ -1,23 +1,24 @@
-# Renders one cell of a GDS to a PNG (datasheets, reviews).
-# klayout -zz -r png.py -rd input=X.gds -rd top_cell=NAME -rd output=X.png [-rd width=800]
+# Renders cells of a GDS to PNGs (datasheets) in the kit's layer colours (its .lyp), with the
+# pin labels drawn: klayout -b -r png.py -rd input=X.gds -rd lyp=KIT.lyp
+#   -rd cells=A,B,... -rd outdir=DIR [-rd ppu=90]
+# writes DIR/<cell>.png per cell, ppu pixels per um.
 import pya
 
-colors = {(64, 20): 0x88aa88, (65, 20): 0x22aa22, (65, 44): 0x229922, (66, 20): 0xdd2222,
-          (66, 44): 0x222222, (67, 20): 0x6666ff, (67, 44): 0x000000, (68, 20): 0xaa66cc,
-          (93, 44): 0xffff88, (94, 20): 0xffcc88, (95, 20): 0xcccccc}
 view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.set_config("text-font", "0")
+view.set_config("text-color", "#000000")
+view.set_config("apply-text-trans", "false")
+view.set_config("bitmap-oversampling", "1")
 view.load_layout(input, 0)
+view.load_layer_props(lyp)
 view.max_hier()
 lay = view.cellview(0).layout()
-view.select_cell(lay.cell(top_cell).cell_index(), 0)
-view.clear_layers()
-for (l, d), c in colors.items():
-    p = pya.LayerPropertiesNode()
-    p.source = f"{l}/{d}@1"
-    p.fill_color = c
-    p.frame_color = c
-    p.dither_pattern = 5 if l in (64, 93, 94, 95) else 1
-    view.insert_layer(view.end_layers(), p)
-view.zoom_fit()
-w = int(globals().get("width", 800))
-view.save_image(output, w, int(w * 1.0))
+ppu = float(globals().get("ppu", "90"))
+for name in cells.split(","):
+    view.select_cell(lay.cell(name).cell_index(), 0)
+    view.zoom_fit()
+    b = lay.cell(name).dbbox()
+    view.save_image(f"{outdir}/{name}.png", int(b.width() * ppu), int(b.height() * ppu))

@@ -1,7 +1,7 @@
 //! `olrow block`: the whole run, stage by stage, into `<out>/block/`:
 //! netlist -> OpenROAD (flow/openroad/block.tcl) -> merged GDS (flow/magic/def2gds.tcl) ->
 //! VPC phase check -> Magic and KLayout DRC -> extraction and netgen LVS against the routed
-//! netlist with the cells' CDL -> OpenSTA at tt and ss -> gate-level simulation (iverilog) ->
+//! netlist with the cells' CDL -> OpenSTA at tt, ss and ff -> gate-level simulation (iverilog) ->
 //! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
 
 use crate::netlist::{adder4, Design, Power, LIB, PHASES};
@@ -21,7 +21,7 @@ pub const DENSITY: f64 = 0.5;
 pub const STRAP_PITCH: f64 = 20.24;
 /// Loads on the primary outputs for STA (pF), as in the extracted simulation.
 pub const STA_LOAD_PF: f64 = 0.005;
-pub const CORNERS: [(&str, f64, f64, &str); 2] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60")];
+pub const CORNERS: [(&str, f64, f64, &str); 3] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60"), ("ff", -40.0, 1.95, "ff_n40C_1v95")];
 /// Every input pair for the gate-level simulation; a few carry chains for ngspice.
 pub const SPICE_VECTORS: [(u32, u32); 4] = [(15, 1), (5, 10), (9, 7), (6, 3)];
 
@@ -41,6 +41,34 @@ pub struct Sta {
     pub worst_path: String,
 }
 
+/// The load one power-clock sees: the sum of its PFAL cells' power-clock load (the Liberty's VPC
+/// capacitance, the characterization's middle grid point) per corner, pF.
+#[derive(Clone, Debug, Default, Serialize)]
+pub struct PhaseLoad {
+    pub net: String,
+    pub cells: usize,
+    pub load_pf: Vec<(String, f64)>,
+}
+
+/// Sums each phase's power-clock load from the characterization data (lib/<lib>.char.json):
+/// every instance whose cell has a power-clock load table (the PFAL cells; the CMOS helpers'
+/// VPC is a rail they only pass through).
+pub fn vpc_loads(design: &crate::netlist::Design, data: &[olrow_char::CornerData]) -> Result<Vec<PhaseLoad>> {
+    let load = |c: &olrow_char::CornerData, cell: &str| c.cells.iter().find(|d| d.cell == cell).and_then(|d| d.vpc_cap_pf.get(1)).and_then(|r| r.get(1)).copied();
+    let tt = data.first().ok_or_else(|| anyhow!("no characterization data"))?;
+    (0..PHASES)
+        .map(|ph| {
+            let insts: Vec<&crate::netlist::Inst> = design.insts.iter().filter(|i| i.phase == ph && load(tt, &i.cell).is_some()).collect();
+            let mut load_pf = vec![];
+            for c in data {
+                let each: Vec<f64> = insts.iter().map(|i| load(c, &i.cell).ok_or_else(|| anyhow!("{}: no power-clock load of {} at {}", i.name, i.cell, c.corner))).collect::<Result<_>>()?;
+                load_pf.push((c.corner.clone(), olrow_char::round(each.iter().sum())));
+            }
+            Ok(PhaseLoad { net: crate::netlist::vpc_net(ph), cells: insts.len(), load_pf })
+        })
+        .collect()
+}
+
 #[derive(Clone, Debug, Default, Serialize)]
 pub struct BlockReport {
     pub design: String,
@@ -56,6 +84,7 @@ pub struct BlockReport {
     pub klayout_drc: usize,
     pub lvs: String,
     pub phase: Option<phase::PhaseReport>,
+    pub vpc_load: Vec<PhaseLoad>,
     pub sta: Vec<Sta>,
     pub gate_vectors: usize,
     pub spice_vectors: usize,
@@ -274,6 +303,7 @@ pub fn run(lib_gds: &Path, out: &Path) -> Result<BlockReport> {
         Ok((p.pass, format!("{} instances, per phase {:?}; {}", p.instances, p.per_phase, p.errors.first().cloned().unwrap_or_default()), p))
     })?;
     rep.phase = Some(ph);
+    rep.vpc_load = vpc_loads(&c.design, &olrow_char::load(&c.root, LIB)?)?;
     let drc = fl::make_dir(&c.dir.join("drc"))?;
     rep.magic_drc = stage(&mut rep, "DRC (Magic, drc(full))", || {
         let r = fl::magic_drc(&gds, c.top(), &drc)?;
@@ -431,6 +461,22 @@ pub fn lvs(c: &Ctx, gds: &Path, routed_v: &Path) -> Result<fl::LvsResult> {
     fl::lvs(&lay, c.top(), &sch, c.top(), &work)
 }
 
+/// The power-clock load per phase, as a Markdown table.
+fn vpc_load_table(loads: &[PhaseLoad]) -> String {
+    let corners: Vec<&str> = loads.first().map(|l| l.load_pf.iter().map(|x| x.0.as_str()).collect()).unwrap_or_default();
+    let mut s = format!(
+        "\nPower-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp {} ns, {} fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.\n\n| power-clock | PFAL cells | {} |\n|---|---|{}\n",
+        olrow_char::PFAL_RAMPS_NS[1],
+        olrow_char::LOADS_FF[1],
+        corners.iter().map(|c| format!("{c} (fF)")).collect::<Vec<_>>().join(" | "),
+        "---|".repeat(corners.len())
+    );
+    for l in loads {
+        s.push_str(&format!("| {} | {} | {} |\n", l.net, l.cells, l.load_pf.iter().map(|x| format!("{:.1}", x.1 * 1000.0)).collect::<Vec<_>>().join(" | ")));
+    }
+    s
+}
+
 /// reports/block.md: short, generated.
 pub fn markdown(r: &BlockReport) -> String {
     let mut s = format!(
@@ -470,6 +516,7 @@ pub fn markdown(r: &BlockReport) -> String {
     for t in &r.sta {
         s.push_str(&format!("| {} | {:.3} | {:.3} | {} |\n", t.corner, t.setup_slack_ns, t.hold_slack_ns, t.worst_path));
     }
+    s.push_str(&vpc_load_table(&r.vpc_load));
     s.push_str("\nDamaged copies (tests/cases/block_*.toml), each must be caught:\n\n| case | check | caught | detail |\n|---|---|---|---|\n");
     for d in &r.damaged {
         s.push_str(&format!("| {} | {} | {} | {} |\n", d.case, d.caught_by, if d.caught { "yes" } else { "NO" }, d.detail.replace('|', "/")));

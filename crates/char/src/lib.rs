@@ -13,9 +13,10 @@
 pub mod constraint;
 pub mod liberty;
 pub mod report;
+pub mod resim;
 
 use olrow_flow::ns as n;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, Context, Result};
 use olrow_flow::ExtractMode;
 use olrow_signoff::{jobs, pfal, sims};
 use serde::{Deserialize, Serialize};
@@ -350,7 +351,7 @@ fn table(m: &BTreeMap<String, f64>, key: &str, k0: usize, rows: usize, cols: usi
 pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point], rows: usize, work: &Path) -> Result<CellData> {
     let cols = points.len() / rows;
     let text = deck(kind, cell, netlist, top, corner, points)?;
-    let dir = work.join(format!("{cell}_{}", corner.0));
+    let dir = run_dir(work, cell, corner.0);
     olrow_flow::spice_init(&dir)?;
     let path = dir.join("char.sp");
     std::fs::write(&path, text)?;
@@ -548,54 +549,53 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>) -> Result<Vec
     Ok(out)
 }
 
-/// The re-simulation check: one arc per cell (tt, the middle grid point, first arc's
-/// cell_rise) re-simulated and compared with the Liberty text's table. Returns per cell
-/// (cell, table value, simulated value, pass).
-pub fn resim_check(build: &Path, lib_text: &str) -> Result<Vec<(String, f64, f64, bool)>> {
+/// The run folder of one cell and corner under `work` (with its `.spiceinit`).
+pub fn run_dir(work: &Path, cell: &str, corner: &str) -> PathBuf {
+    work.join(format!("{cell}_{corner}"))
+}
+
+/// The re-measurement of every characterized cell at every corner (`resim`): per cell and
+/// corner a grid point and an arc chosen by `Rng::new(seed)` (cells in library order, corners
+/// in `sims::CORNERS` order), re-simulated on the RC-extracted layout.
+pub fn resim_all(build: &Path, seed: u64) -> Result<Vec<resim::Resim>> {
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char_resim");
-    let mut js: Vec<jobs::Job<Result<(String, f64, f64, bool)>>> = vec![];
+    let mut rng = resim::Rng::new(seed);
+    let mut js: Vec<jobs::Job<Result<resim::Resim>>> = vec![];
     for (stem, kind) in cells() {
         let name = olrow_gen::cell_name(&t, stem);
         if !w.cells.contains(&name) {
             continue;
         }
-        let (g, wk) = (w.placements.clone(), work.clone());
-        let lib = lib_text.to_string();
-        js.push((
-            format!("resim {name}"),
-            Box::new(move || {
-                let top = format!("tb_{name}");
-                let net = olrow_flow::extract(&g, &top, &wk.join("extract"), ExtractMode::Rc, false)?;
-                let full = grid(kind);
-                let mid = full[full.len() / 2];
-                let d = run_points(kind, &name, &net, &top, sims::CORNERS[0], &[mid], 1, &wk)?;
-                let a = &d.arcs[0];
-                let sim = a.cell_rise[0][0];
-                let tab = liberty::table_value(&lib, &name, &a.output, "cell_rise", 1, 1)?;
-                Ok((name, tab, sim, ((tab - sim) / sim).abs() <= RESIM_TOL))
-            }),
-        ));
+        for corner in sims::CORNERS {
+            let (ij, point, out, tab) = resim::choose(kind, &mut rng);
+            let (g, wk, name) = (w.placements.clone(), work.clone(), name.clone());
+            js.push((
+                format!("resim {name} {}", corner.0),
+                Box::new(move || {
+                    let top = format!("tb_{name}");
+                    let net = olrow_flow::extract(&g, &top, &wk.join("extract").join(corner.0), ExtractMode::Rc, false)?;
+                    let values = resim::remeasure(kind, &name, &net, &top, corner, point, &wk)?;
+                    let outs: Vec<&String> = values.keys().map(|k| &k.0).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+                    let chosen = (outs[out.min(outs.len() - 1)].clone(), resim::TABLES[tab].to_string());
+                    Ok(resim::Resim { cell: name, corner: corner.0.into(), ij, point, values, chosen })
+                }),
+            ));
+        }
     }
     jobs::run_all("resim", js).into_iter().map(|(n, r)| r.with_context(|| n)).collect()
 }
 
-/// Fails unless `text` has a value to halve (used by the damaged copy).
-pub fn halve_first(text: &str, cell: &str, pin: &str, table: &str) -> Result<String> {
-    let v = liberty::table_value(text, cell, pin, table, 1, 1)?;
+/// `text` with entry (i, j) of table `table` of `cell`/`pin` halved (the damaged copy).
+pub fn halve_at(text: &str, cell: &str, pin: &str, table: &str, i: usize, j: usize) -> Result<String> {
+    let v = liberty::table_value(text, cell, pin, table, i, j)?;
     let (s, e) = liberty::table_span(text, cell, pin, table)?;
-    let block = &text[s..e];
-    let old = liberty::fmt(v);
-    let i = block.find(&old).ok_or_else(|| anyhow!("value {old} not in table"))?;
-    // The middle entry: the 5th number of a 3x3 table; replace its occurrence in row 2.
-    let rows: Vec<&str> = block.split("\"").collect();
-    if rows.len() < 6 {
-        bail!("table {table} of {cell}/{pin}: unexpected shape");
-    }
-    let _ = i;
-    let row = rows[3];
-    let new_row = row.replacen(&old, &liberty::fmt(v / 2.0), 1);
-    let nb = block.replacen(row, &new_row, 1);
-    Ok(format!("{}{}{}", &text[..s], nb, &text[e..]))
+    // Quoted pieces are the rows: the (2i+1)-th piece of the split is row i.
+    let mut parts: Vec<String> = text[s..e].split('"').map(String::from).collect();
+    let row = parts.get_mut(2 * i + 1).ok_or_else(|| anyhow!("{cell}/{pin} {table}: no row {i}"))?;
+    let mut xs: Vec<String> = row.split(',').map(|x| x.trim().to_string()).collect();
+    *xs.get_mut(j).ok_or_else(|| anyhow!("{cell}/{pin} {table}: no column {j}"))? = liberty::fmt(v / 2.0);
+    *row = xs.join(", ");
+    Ok(format!("{}{}{}", &text[..s], parts.join("\""), &text[e..]))
 }

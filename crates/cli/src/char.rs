@@ -1,9 +1,10 @@
 //! `olrow char`: characterization of every cell with ngspice on its RC-extracted netlist,
-//! Liberty at tt and ss (lib/), and the checks that keep the committed Liberty honest:
+//! Liberty at tt, ss and ff (lib/), and the checks that keep the committed Liberty honest:
 //! `olrow char --check` regenerates the Liberty text from the committed measurement data
-//! (lib/<lib>.char.json) and compares it with the committed files, re-simulates one arc per
-//! cell at tt (within 10 % of its table), and runs the damaged copies tests/cases/char_*.toml
-//! (a Liberty delay halved), each of which the re-simulation comparison must catch.
+//! (lib/<lib>.char.json) and compares it with the committed files, re-measures one arc per
+//! cell and corner at a grid point chosen by a printed seed (within 10 % of its table; see
+//! `olrow_char::resim`), and runs the damaged copies tests/cases/char_*.toml (a Liberty delay
+//! halved), each of which the re-measurement comparison must catch.
 
 use anyhow::{anyhow, Context, Result};
 use std::path::Path;
@@ -62,30 +63,7 @@ pub fn run(args: &[String]) -> Result<bool> {
             ok &= same;
             println!("{} liberty {} {}", if same { "PASS" } else { "FAIL" }, p.display(), if same { "equals the text regenerated from the committed data" } else { "differs from the regenerated text" });
         }
-        let tt = &liberty_files(&root)?[0];
-        let committed = std::fs::read_to_string(&tt.0)?;
-        let res = olrow_char::resim_check(&build, &committed)?;
-        for (cell, tab, sim, pass) in &res {
-            ok &= pass;
-            println!("{} resim {cell}: table {tab} ns, re-simulated {sim} ns ({:+.1} %, bound {:.0} %)", if *pass { "PASS" } else { "FAIL" }, (tab - sim) / sim * 100.0, olrow_char::RESIM_TOL * 100.0);
-        }
-        // Damaged copies: the same comparison against a Liberty with one delay halved.
-        let dir = root.join("tests/cases");
-        let mut cases: Vec<_> = std::fs::read_dir(&dir)?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("char_")) && p.extension().is_some_and(|x| x == "toml")).collect();
-        cases.sort();
-        if cases.is_empty() {
-            ok = false;
-            println!("FAIL damaged: no tests/cases/char_*.toml");
-        }
-        for p in cases {
-            let c: Case = toml_lite(&p)?;
-            let bad = olrow_char::halve_first(&committed, &c.cell, &c.pin, &c.table)?;
-            let tab = olrow_char::liberty::table_value(&bad, &c.cell, &c.pin, &c.table, 1, 1)?;
-            let (_, _, sim, _) = res.iter().find(|r| r.0 == c.cell).ok_or_else(|| anyhow!("{}: cell {} not re-simulated", p.display(), c.cell))?;
-            let caught = ((tab - sim) / sim).abs() > olrow_char::RESIM_TOL;
-            ok &= caught;
-            println!("{} damaged {}: halved table {tab} ns vs re-simulated {sim} ns: {}", if caught { "PASS" } else { "FAIL" }, p.display(), if caught { "caught" } else { "NOT caught" });
-        }
+        ok &= resim_and_damaged(&root, &build)?;
         println!("char --check: {:.0} s", t0.elapsed().as_secs_f64());
         return Ok(ok);
     }
@@ -101,6 +79,49 @@ pub fn run(args: &[String]) -> Result<bool> {
     }
     println!("char: full characterization {wall:.0} s on {} workers", olrow_signoff::jobs::workers());
     Ok(true)
+}
+
+/// The committed Liberty text of each corner.
+fn committed_by_corner(root: &Path) -> Result<std::collections::BTreeMap<String, String>> {
+    let (t, _) = olrow_tech::ours()?;
+    let data = olrow_char::load(root, &t.library.name)?;
+    data.iter().map(|c| Ok((c.corner.clone(), std::fs::read_to_string(root.join("lib").join(olrow_char::liberty::file_name(&t.library.name, c)))?))).collect()
+}
+
+/// The re-measurement (one arc per cell and corner, grid point and arc chosen by a printed
+/// seed) against the committed tables, then the damaged copies tests/cases/char_*.toml: each
+/// halves its table at the point its cell was re-measured at (tt) and must fail the comparison.
+fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
+    let seed = olrow_char::resim::seed();
+    println!("resim seed {seed} (OLROW_RESIM_SEED={seed} replays the same choices)");
+    let libs = committed_by_corner(root)?;
+    let res = olrow_char::resim_all(build, seed)?;
+    let mut ok = true;
+    for r in &res {
+        let (pin, table) = &r.chosen;
+        let tab = olrow_char::liberty::table_value(&libs[&r.corner], &r.cell, pin, table, r.ij.0, r.ij.1)?;
+        let sim = r.values[&r.chosen];
+        let pass = ((tab - sim) / sim).abs() <= olrow_char::RESIM_TOL;
+        ok &= pass;
+        println!("{} resim {} {} {pin} {table} at ({}, {} fF): table {tab} ns, re-measured {sim:.5} ns ({:+.1} %, bound {:.0} %)", if pass { "PASS" } else { "FAIL" }, r.corner, r.cell, r.point.0, r.point.1, (tab - sim) / sim * 100.0, olrow_char::RESIM_TOL * 100.0);
+    }
+    let mut cases: Vec<_> = std::fs::read_dir(root.join("tests/cases"))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("char_")) && p.extension().is_some_and(|x| x == "toml")).collect();
+    cases.sort();
+    if cases.is_empty() {
+        println!("FAIL damaged: no tests/cases/char_*.toml");
+        return Ok(false);
+    }
+    for p in cases {
+        let c: Case = toml_lite(&p)?;
+        let r = res.iter().find(|r| r.cell == c.cell && r.corner == "tt").ok_or_else(|| anyhow!("{}: cell {} not re-measured", p.display(), c.cell))?;
+        let bad = olrow_char::halve_at(&libs["tt"], &c.cell, &c.pin, &c.table, r.ij.0, r.ij.1)?;
+        let tab = olrow_char::liberty::table_value(&bad, &c.cell, &c.pin, &c.table, r.ij.0, r.ij.1)?;
+        let sim = *r.values.get(&(c.pin.clone(), c.table.clone())).ok_or_else(|| anyhow!("{}: {} {} not re-measured", p.display(), c.pin, c.table))?;
+        let caught = ((tab - sim) / sim).abs() > olrow_char::RESIM_TOL;
+        ok &= caught;
+        println!("{} damaged {}: halved table {tab} ns vs re-measured {sim:.5} ns: {}", if caught { "PASS" } else { "FAIL" }, p.display(), if caught { "caught" } else { "NOT caught" });
+    }
+    Ok(ok)
 }
 
 fn toml_lite(p: &Path) -> Result<Case> {

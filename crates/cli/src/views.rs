@@ -4,8 +4,13 @@
 use anyhow::{Context, Result};
 use std::path::{Path, PathBuf};
 
-/// Every committed view: (path under the repository root, text).
-pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
+/// Every committed view: (path under the repository root, contents).
+pub fn generate(root: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>> {
+    Ok(generate_text(root)?.into_iter().map(|(p, t)| (p, t.into_bytes())).chain(pictures(root)?).collect())
+}
+
+/// The text views.
+fn generate_text(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     let (t, r) = olrow_tech::ours()?;
     let lib = olrow_gen::build(&t, &r)?.lib;
     let names: Vec<&str> = lib.cells.iter().map(|c| c.name.as_str()).collect();
@@ -37,7 +42,7 @@ pub fn run(check: bool) -> Result<bool> {
     let root = olrow_tech::root();
     let mut stale = vec![];
     for (path, text) in generate(&root)? {
-        let old = std::fs::read_to_string(&path).unwrap_or_default();
+        let old = std::fs::read(&path).unwrap_or_default();
         if old == text {
             continue;
         }
@@ -46,7 +51,7 @@ pub fn run(check: bool) -> Result<bool> {
         } else {
             std::fs::create_dir_all(path.parent().unwrap())?;
             // write_lef is a plain atomic text write, used for every view.
-            olrow_views::write_lef(&path, &text).with_context(|| format!("writing {}", path.display()))?;
+            olrow_flow::write_atomic(&path, &text).with_context(|| format!("writing {}", path.display()))?;
             eprintln!("olrow views: wrote {}", path.display());
         }
     }
@@ -59,19 +64,83 @@ pub fn run(check: bool) -> Result<bool> {
     Ok(stale.is_empty())
 }
 
-/// The kit's Liberty file for one of our corners (tt 25 C 1.8 V, ss 100 C 1.6 V), read where it lies.
+/// The kit's Liberty file for one of our corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C
+/// 1.95 V), read where it lies.
 fn kit_liberty(corner: &str) -> Result<std::path::PathBuf> {
     let k = crate::report::KIT;
     let f = match corner {
         "tt" => "tt_025C_1v80",
         "ss" => "ss_100C_1v60",
+        "ff" => "ff_n40C_1v95",
         c => anyhow::bail!("no kit Liberty for corner {c}"),
     };
     Ok(olrow_flow::pdk_dir().join(format!("libs.ref/{k}/lib/{k}__{f}.lib")))
 }
 
+/// A PFAL cell's energy-vs-ramp curve beside its kit cells (summed), each driven by its own kind.
+fn energy_curve(d: &olrow_char::CellData, corner: &olrow_char::CornerData, near: &[String], kit: &std::collections::BTreeMap<String, olrow_views::datasheet::Group>, cell: &str) -> Result<olrow_views::datasheet::EnergyCurve> {
+    let load = olrow_char::SWEEP_LOAD_FF / 1000.0;
+    let (mut e, mut trs) = (0.0, vec![]);
+    for n in near {
+        let g = kit.get(n).ok_or_else(|| anyhow::anyhow!("kit cell {n} not read"))?;
+        let (tr, x) = olrow_views::datasheet::kit_self_driven(g, load, corner.vdd)?;
+        e += x;
+        trs.push(tr);
+    }
+    if near.is_empty() {
+        anyhow::bail!("{cell}: no kit cell to compare with");
+    }
+    let corner_label = format!("{} ({} C, {} V)", corner.corner, corner.temp, corner.vdd);
+    Ok(olrow_views::datasheet::EnergyCurve { corner: corner_label, load_pf: load, hold_ns: olrow_char::PFAL_HOLD_NS, points: d.energy_vs_ramp.clone(), static_fj: e, static_tr_ns: trs, png: format!("{cell}_energy.png") })
+}
+
+/// The pictures beside the datasheets: each cell's layout (KLayout, the kit's layer colours)
+/// and each PFAL cell's energy-vs-ramp plot.
+fn pictures(root: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>> {
+    let (t, r) = olrow_tech::ours()?;
+    let prefix = format!("{}__", t.library.name);
+    let dir = root.join("build/views");
+    let w = olrow_signoff::layout::write_all(&t, &r, &dir)?;
+    let names: Vec<String> = w.cells.clone();
+    let png_dir = olrow_flow::make_dir(&dir.join("png"))?;
+    olrow_flow::klayout_png(&w.gds, &names, &png_dir)?;
+    let mut out = vec![];
+    for n in &names {
+        let stem = n.strip_prefix(&prefix).unwrap_or(n);
+        let p = png_dir.join(format!("{n}.png"));
+        out.push((root.join("cells").join(stem).join(format!("{n}.png")), std::fs::read(&p).with_context(|| format!("reading {}", p.display()))?));
+    }
+    for (n, e) in curves(root)? {
+        let stem = n.strip_prefix(&prefix).unwrap_or(&n).to_string();
+        let plot = olrow_views::plot::EnergyPlot { title: format!("{n}, {}, {:.0} fF", e.corner, e.load_pf * 1000.0), curve: &e.points, static_fj: e.static_fj, static_label: "static (kit), per toggle".into() };
+        out.push((root.join("cells").join(stem).join(&e.png), olrow_views::plot::energy_png(&plot)?));
+    }
+    Ok(out)
+}
+
+/// (cell, curve) of every PFAL cell with an energy sweep.
+fn curves(root: &Path) -> Result<Vec<(String, olrow_views::datasheet::EnergyCurve)>> {
+    let (t, r) = olrow_tech::ours()?;
+    let lib = olrow_gen::build(&t, &r)?.lib;
+    let sources: std::collections::BTreeMap<String, olrow_gen::symbolic::Source> = olrow_gen::library::load_all(root)?.into_iter().collect();
+    Ok(datasheet_sheets(root, &lib, &sources)?.into_iter().filter_map(|s| s.energy_curve.map(|e| (s.cell, e))).collect())
+}
+
 /// cells/<stem>/<cell>.md for every cell and reports/pfal_vs_static.md.
 fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &std::collections::BTreeMap<String, olrow_gen::symbolic::Source>) -> Result<Vec<(PathBuf, String)>> {
+    use olrow_views::datasheet as ds;
+    let sheets = datasheet_sheets(root, lib, sources)?;
+    let mut out = vec![];
+    for s in &sheets {
+        let stem = s.cell.strip_prefix(prefix).unwrap_or(&s.cell);
+        out.push((root.join("cells").join(stem).join(format!("{}.md", s.cell)), ds::datasheet(s)?));
+    }
+    out.push((root.join("reports").join("pfal_vs_static.md"), ds::pfal_vs_static(&sheets, PFAL_VS_STATIC)?));
+    Ok(out)
+}
+
+/// Every cell's datasheet contents.
+fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::collections::BTreeMap<String, olrow_gen::symbolic::Source>) -> Result<Vec<olrow_views::datasheet::Sheet>> {
     use olrow_views::datasheet::{self as ds, Figures, Sheet};
     let k = crate::report::KIT;
     let kit_lef = olrow_views::read_lef(&olrow_flow::pdk_dir().join(format!("libs.ref/{k}/lef/{k}.lef")))?;
@@ -84,10 +153,8 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
         kit_cells.insert(c.corner.clone(), ds::liberty_cells(&text, &want)?);
     }
     let mut sheets = vec![];
-    let mut out = vec![];
     for c in &lib.cells {
         let b = c.boundary.ok_or_else(|| anyhow::anyhow!("cell {} has no boundary", c.name))?;
-        let stem = c.name.strip_prefix(prefix).unwrap_or(&c.name).to_string();
         let src = sources.get(&c.name);
         let kind = src.map(|s| s.kind.clone()).unwrap_or_else(|| "physical".into());
         let mut pins: Vec<(String, String)> = vec![];
@@ -154,11 +221,19 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
         } else {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid (input transition 20-80 %, output load). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
         };
-        let sheet = Sheet { cell: c.name.clone(), kind, function: src.map(|s| s.function.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
-        out.push((root.join("cells").join(&stem).join(format!("{}.md", c.name)), ds::datasheet(&sheet)?));
+        let pfal_data = |corner: &olrow_char::CornerData| corner.cells.iter().find(|d| d.cell == c.name && !d.vpc_cap_pf.is_empty()).cloned();
+        let vpc_load = data.iter().filter_map(|k| pfal_data(k).map(|d| (k.corner.clone(), d.vpc_cap_pf[1][1]))).collect();
+        let tt = data.first().and_then(pfal_data);
+        let vpc_table = tt.as_ref().map(|d| (olrow_char::PFAL_RAMPS_NS.to_vec(), d.index2_pf.clone(), d.vpc_cap_pf.clone()));
+        let energy_curve = match (&tt, kit_cells.get("tt")) {
+            (Some(d), Some(kc)) if !d.energy_vs_ramp.is_empty() => Some(energy_curve(d, &data[0], &near, kc, &c.name)?),
+            _ => None,
+        };
+        let sheet = Sheet { cell: c.name.clone(), layout_png: Some(format!("{}.png", c.name)), vpc_load, vpc_table, energy_curve, kind, function: src.map(|s| s.function.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
         sheets.push(sheet);
     }
-    let header = "PFAL: delay = VPC rising (50 %) to the evaluated output rail (50 %), the worse of Y_H and Y_L; energy = drawn from VPC alone per power-clock cycle with capacitive loads and four-phase inputs (each rail rises before VPC and falls during its hold, so the tree is off while VPC ramps down; the previous cycle's residual included), mean of the two vector classes (f = 1, f = 0); the sign-off bench (bench/pfal_tran.sp, period 10 ns, all vectors) agrees within 10 % for pbuf_1 at tt when it too has only capacitive loads (test `char_and_bench_energy_agree`), and reports less with its PFAL buffer load, part of whose gate charge its own power clock supplies; RC-extracted layout, `lib/olrow_pfal.char.json`, at the middle point of its grid (VPC transition 20-80 % and load as listed). Kit static equivalent (sky130_fd_sc_hd, from its Liberty at the same corner: tt_025C_1v80, ss_100C_1v60), at an input transition equal to the VPC transition and the same load: delay = worst input-to-output arc's mean of cell_rise and cell_fall; energy per operation = mean of the output arcs' internal_power (rise_power, fall_power) + 1/2 C_load V^2 (the load's share per output transition); several kit cells (AND-XOR) are summed. Ratio = PFAL / kit.";
-    out.push((root.join("reports").join("pfal_vs_static.md"), ds::pfal_vs_static(&sheets, header)?));
-    Ok(out)
+    Ok(sheets)
 }
+
+/// The header of reports/pfal_vs_static.md.
+const PFAL_VS_STATIC: &str = "PFAL: delay = VPC rising (50 %) to the evaluated output rail (50 %), the worse of Y_H and Y_L; energy = drawn from VPC alone per power-clock cycle with capacitive loads and four-phase inputs (each rail rises before VPC and falls during its hold, so the tree is off while VPC ramps down; the previous cycle's residual included), mean of the two vector classes (f = 1, f = 0); the sign-off bench (bench/pfal_tran.sp, period 10 ns, all vectors) agrees within 10 % for pbuf_1 at tt when it too has only capacitive loads (test `char_and_bench_energy_agree`), and reports less with its PFAL buffer load, part of whose gate charge its own power clock supplies; RC-extracted layout, `lib/olrow_pfal.char.json`, at the middle point of its grid (VPC transition 20-80 % and load as listed). Kit static equivalent (sky130_fd_sc_hd, from its Liberty at the same corner: tt_025C_1v80, ss_100C_1v60), at an input transition equal to the VPC transition and the same load: delay = worst input-to-output arc's mean of cell_rise and cell_fall; energy per operation = mean of the output arcs' internal_power (rise_power, fall_power) + 1/2 C_load V^2 (the load's share per output transition); several kit cells (AND-XOR) are summed. Ratio = PFAL / kit.";

@@ -393,6 +393,30 @@ fn tmp_log(out: &Path, tag: &str) -> PathBuf {
     PathBuf::from(s)
 }
 
+/// Pixels per um of the datasheets' layout pictures.
+pub const PNG_PIXELS_PER_UM: f64 = 90.0;
+
+/// Renders `cells` of `gds` to `<out>/<cell>.png` in one KLayout run (`flow/klayout/png.py`):
+/// the kit's layer colours (its `.lyp`, read where it lies), pin labels drawn.
+pub fn klayout_png(gds: &Path, cells: &[String], out: &Path) -> Result<()> {
+    let gds = need_file(gds, "GDS")?;
+    let out = make_dir(out)?;
+    let lyp = need_file(&pdk_dir().join("libs.tech/klayout/tech").join(format!("{}.lyp", pdk())), "kit layer properties")?;
+    let log = out.join("png.klayout.log");
+    let what = format!("KLayout pictures of {} cells of {}", cells.len(), gds.display());
+    let mut cmd = Command::new("klayout");
+    cmd.arg("-b").arg("-r").arg(script("klayout/png.py")?);
+    for (k, v) in [("input", gds.display().to_string()), ("lyp", lyp.display().to_string()), ("cells", cells.join(",")), ("outdir", out.display().to_string()), ("ppu", PNG_PIXELS_PER_UM.to_string())] {
+        cmd.arg("-rd").arg(format!("{k}={v}"));
+    }
+    let r = run(cmd, &out, &log, &what)?;
+    check(&r, &what, &log)?;
+    for c in cells {
+        need_file(&out.join(format!("{c}.png")), "layout picture")?;
+    }
+    Ok(())
+}
+
 /// KLayout DRC with the kit deck (`feol=1 beol=1 offgrid=1`, absolute paths) of `top` in
 /// `gds`, run on a flattened copy so that every error is reported once per occurrence in
 /// top-cell coordinates (the deck runs in deep mode: on a hierarchy it would report an error

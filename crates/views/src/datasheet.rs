@@ -255,6 +255,34 @@ pub fn kit_figures(cell: &Group, tr_ns: f64, load_pf: f64, vdd: f64) -> Result<(
     Ok((delay, internal_fj + 0.5 * load_pf * 1000.0 * vdd * vdd))
 }
 
+/// The kit cell's output transition (ns, the worst arc's mean of rise_transition and
+/// fall_transition) at input transition `tr_ns` and load `load_pf`.
+fn kit_transition(cell: &Group, tr_ns: f64, load_pf: f64) -> Result<f64> {
+    let mut worst: f64 = 0.0;
+    for t in cell.groups("pin").filter(|p| p.attr("direction") == Some("output")).flat_map(|p| p.groups("timing")) {
+        let x: Vec<f64> = ["rise_transition", "fall_transition"].iter().filter_map(|k| t.groups(k).next()).map(|g| g.lookup(tr_ns, load_pf)).collect::<Result<_>>()?;
+        if !x.is_empty() {
+            worst = worst.max(x.iter().sum::<f64>() / x.len() as f64);
+        }
+    }
+    Ok(worst)
+}
+
+/// The kit cell driven by its own kind (a chain of such cells): the input transition (ns) at
+/// which its output transition into `load_pf` equals its input's (fixed point, from 0.1 ns),
+/// and the energy per operation (fJ, as [`kit_figures`]) there.
+pub fn kit_self_driven(cell: &Group, load_pf: f64, vdd: f64) -> Result<(f64, f64)> {
+    let mut tr = 0.1;
+    for _ in 0..20 {
+        let next = kit_transition(cell, tr, load_pf)?;
+        if (next - tr).abs() < 1e-6 {
+            break;
+        }
+        tr = next;
+    }
+    Ok((tr, kit_figures(cell, tr, load_pf, vdd)?.1))
+}
+
 // ---------------------------------------------------------------- Rendering
 
 /// Our measured figures of one cell at one corner, at the stated point.
@@ -283,8 +311,38 @@ impl Figures {
     }
 }
 
+/// A PFAL cell's energy against its VPC ramp time (tt), beside the kit's static cell.
+#[derive(Debug, Clone)]
+pub struct EnergyCurve {
+    pub corner: String,
+    pub load_pf: f64,
+    pub hold_ns: f64,
+    /// (VPC ramp ns, fJ per cycle)
+    pub points: Vec<(f64, f64)>,
+    /// The kit's static cell(s): energy per toggle (fJ) at the same load, driven by its own
+    /// kind (the input transitions in ns, one per kit cell).
+    pub static_fj: f64,
+    pub static_tr_ns: Vec<f64>,
+    /// The plot's file name beside the datasheet.
+    pub png: String,
+}
+
+impl EnergyCurve {
+    /// The ramp (ns) where PFAL reaches 1/`n` of the static cell's energy.
+    pub fn crossover(&self, n: f64) -> Option<f64> {
+        crate::plot::crossover(&self.points, self.static_fj / n)
+    }
+}
+
 pub struct Sheet {
     pub cell: String,
+    /// The layout picture's file name beside the datasheet.
+    pub layout_png: Option<String>,
+    /// PFAL: the power-clock load (VPC capacitance, pF) at the grid's middle point per corner,
+    /// and the tt table [ramp ns][load pF].
+    pub vpc_load: Vec<(String, f64)>,
+    pub vpc_table: Option<(Vec<f64>, Vec<f64>, Vec<Vec<f64>>)>,
+    pub energy_curve: Option<EnergyCurve>,
     pub kind: String,
     pub function: Option<String>,
     pub pins: Vec<(String, String)>,
@@ -304,6 +362,9 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
         k => k,
     };
     writeln!(o, "**Kind:** {kind}  ")?;
+    if let Some(p) = &s.layout_png {
+        writeln!(o, "\n![layout of {} (KLayout, the kit's layer colours, pins labelled)]({p})\n", s.cell)?;
+    }
     match &s.function {
         Some(f) if f.contains('=') => {
             writeln!(o, "**Function:** `{f}`{}\n", if s.kind == "pfal" { " (on each _H rail; the _L rails carry the complement)" } else { "" })?;
@@ -324,6 +385,8 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
     let ka = s.kit_area_um2.map(|a| format!("{a:.2}")).unwrap_or("-".into());
     writeln!(o, "| area (um^2) | {:.2} | {ka} (kit LEF SIZE) |", w * h)?;
     writeln!(o, "| transistors | {} | |", s.transistors)?;
+    power_clock_section(&mut o, s)?;
+    energy_curve_section(&mut o, s)?;
     if !s.figures.is_empty() {
         writeln!(o, "\n## Delay and energy\n\n{}\n", s.note)?;
         writeln!(o, "| corner | transition (ns) | load (fF) | arc | delay (ns) |\n|---|---|---|---|---|")?;
@@ -353,6 +416,44 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
         }
     }
     Ok(o)
+}
+
+/// PFAL: the power-clock load, middle point per corner and the tt table.
+fn power_clock_section(o: &mut String, s: &Sheet) -> Result<()> {
+    let Some((ramps, loads, t)) = &s.vpc_table else { return Ok(()) };
+    writeln!(o, "\n## Power-clock load\n\nVPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H and Y_L), RC-extracted layout; the Liberty's VPC `capacitance` is the middle point's. Sum it per phase for the power-clock driver (`olrow block` does).\n")?;
+    writeln!(o, "| corner | VPC capacitance at the middle point (fF) |\n|---|---|")?;
+    for (c, x) in &s.vpc_load {
+        writeln!(o, "| {c} | {:.2} |", x * 1000.0)?;
+    }
+    let lh: Vec<String> = loads.iter().map(|l| format!("load {:.0} fF", l * 1000.0)).collect();
+    writeln!(o, "\ntt, VPC capacitance (fF) per VPC ramp and output load:\n\n| VPC ramp (ns) | {} |\n|---|{}", lh.join(" | "), "---|".repeat(loads.len()))?;
+    for (r, row) in ramps.iter().zip(t) {
+        writeln!(o, "| {r} | {} |", row.iter().map(|x| format!("{:.2}", x * 1000.0)).collect::<Vec<_>>().join(" | "))?;
+    }
+    Ok(())
+}
+
+/// PFAL: energy per cycle against VPC ramp time, the plot, and the crossover ramps.
+fn energy_curve_section(o: &mut String, s: &Sheet) -> Result<()> {
+    let Some(e) = &s.energy_curve else { return Ok(()) };
+    let kn = s.kit_nearest.join(" + ");
+    let trs: Vec<String> = e.static_tr_ns.iter().map(|t| format!("{t:.3}")).collect();
+    writeln!(o, "\n## Energy against VPC ramp time\n\n{}, {:.0} fF on each output rail: energy drawn from VPC per power-clock cycle (mean of the two vector classes, the characterization's deck and definition, hold {} ns), against the kit's {kn} energy per toggle at the same load (its Liberty: mean internal_power + 1/2 C V^2), driven by its own kind (input transition = its output transition: {} ns).\n", e.corner, e.load_pf * 1000.0, e.hold_ns, trs.join(", "))?;
+    writeln!(o, "![energy per cycle against VPC ramp time]({})\n", e.png)?;
+    writeln!(o, "| VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |\n|---|---|---|")?;
+    for (r, x) in &e.points {
+        writeln!(o, "| {r} | {x:.3} | {:.3} |", x / e.static_fj)?;
+    }
+    writeln!(o, "\nStatic ({kn}): {:.3} fJ per toggle.", e.static_fj)?;
+    let floor = e.points.iter().map(|p| p.1).fold(f64::MAX, f64::min);
+    for n in [3.0, 10.0] {
+        match e.crossover(n) {
+            Some(r) => writeln!(o, "PFAL reaches 1/{n} of the static cell ({:.3} fJ) at a VPC ramp of {r:.2} ns (log-log interpolation).", e.static_fj / n)?,
+            None => writeln!(o, "PFAL does not reach 1/{n} of the static cell ({:.3} fJ) up to {} ns: its floor there is {floor:.3} fJ ({:.2} of static).", e.static_fj / n, e.points.last().map_or(0.0, |p| p.0), floor / e.static_fj)?,
+        }
+    }
+    Ok(())
 }
 
 /// reports/pfal_vs_static.md from every PFAL cell's sheet.

@@ -7,6 +7,7 @@
 //! * [`read_lef`]: reads any cell LEF (ours or the kit's) into nm-integer views for the QA kit;
 //!   [`diff`] lists the differences between two of them.
 
+pub mod plot;
 mod read;
 pub mod datasheet;
 pub mod verilog;

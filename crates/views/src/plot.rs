@@ -1,0 +1,87 @@
+//! The datasheet's energy-vs-ramp plot: a PFAL cell's energy per power-clock cycle against the
+//! VPC ramp time (log-log), beside the kit's static cell's energy per toggle at the same load
+//! and the 1/3 and 1/10 levels of it. Drawn with `plotters` into an RGB buffer, encoded with
+//! `png`; text in DejaVu Sans read from the system's fonts (a fixed font keeps the bytes the
+//! same on every machine, so `olrow views --check` can compare them).
+
+use anyhow::{anyhow, Context, Result};
+use plotters::prelude::*;
+use std::sync::OnceLock;
+
+/// The font file (Debian's fonts-dejavu-core).
+pub const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
+pub const SIZE: (u32, u32) = (560, 360);
+
+fn font() -> Result<()> {
+    static DONE: OnceLock<Result<(), String>> = OnceLock::new();
+    DONE.get_or_init(|| {
+        let bytes: &'static [u8] = Box::leak(std::fs::read(FONT).map_err(|e| format!("{FONT}: {e}"))?.into_boxed_slice());
+        plotters::style::register_font("sans-serif", FontStyle::Normal, bytes).map_err(|_| format!("{FONT}: not a font"))
+    })
+    .clone()
+    .map_err(|e| anyhow!(e))
+}
+
+/// The first ramp (ns) at which the curve (ramp, fJ), interpolated log-log between its points,
+/// falls to `target` fJ; None when it stays above.
+pub fn crossover(curve: &[(f64, f64)], target: f64) -> Option<f64> {
+    if curve.first()?.1 <= target {
+        return Some(curve[0].0);
+    }
+    curve.windows(2).find(|w| w[1].1 <= target).map(|w| {
+        let (x0, x1, y0, y1) = (w[0].0.ln(), w[1].0.ln(), w[0].1.ln(), w[1].1.ln());
+        (x0 + (target.ln() - y0) / (y1 - y0) * (x1 - x0)).exp()
+    })
+}
+
+/// What one plot shows.
+pub struct EnergyPlot<'a> {
+    pub title: String,
+    /// (VPC ramp ns, fJ per cycle)
+    pub curve: &'a [(f64, f64)],
+    /// The static cell's energy per toggle (fJ) and its label.
+    pub static_fj: f64,
+    pub static_label: String,
+}
+
+/// The PNG bytes of the plot.
+pub fn energy_png(p: &EnergyPlot) -> Result<Vec<u8>> {
+    font()?;
+    let (w, h) = SIZE;
+    let mut buf = vec![255u8; (w * h * 3) as usize];
+    draw(p, &mut buf).map_err(|e| anyhow!("plot {}: {e}", p.title))?;
+    let mut out = vec![];
+    let mut enc = png::Encoder::new(&mut out, w, h);
+    enc.set_color(png::ColorType::Rgb);
+    enc.set_depth(png::BitDepth::Eight);
+    enc.set_compression(png::Compression::High);
+    let mut wr = enc.write_header().context("png header")?;
+    wr.write_image_data(&buf).context("png data")?;
+    wr.finish().context("png end")?;
+    Ok(out)
+}
+
+fn draw(p: &EnergyPlot, buf: &mut [u8]) -> Result<(), Box<dyn std::error::Error>> {
+    let root = BitMapBackend::with_buffer(buf, SIZE).into_drawing_area();
+    root.fill(&WHITE)?;
+    let ys = p.curve.iter().map(|c| c.1).chain([p.static_fj, p.static_fj / 10.0]);
+    let (lo, hi) = ys.fold((f64::MAX, 0.0f64), |(a, b), y| (a.min(y), b.max(y)));
+    let (x0, x1) = (p.curve.first().map_or(0.1, |c| c.0), p.curve.last().map_or(100.0, |c| c.0));
+    let mut ch = ChartBuilder::on(&root)
+        .caption(&p.title, ("sans-serif", 16))
+        .margin(10)
+        .x_label_area_size(40)
+        .y_label_area_size(55)
+        .build_cartesian_2d((x0 * 0.9..x1 * 1.1).log_scale(), (lo * 0.7..hi * 1.4).log_scale())?;
+    ch.configure_mesh().x_desc("VPC ramp time (ns)").y_desc("energy (fJ)").label_style(("sans-serif", 12)).draw()?;
+    let blue = RGBColor(31, 90, 180);
+    ch.draw_series(LineSeries::new(p.curve.iter().copied(), blue.stroke_width(2)))?.label("PFAL, energy per VPC cycle").legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 18, y)], blue.stroke_width(2)));
+    ch.draw_series(p.curve.iter().map(|&c| Circle::new(c, 3, blue.filled())))?;
+    for (f, label, color) in [(1.0, p.static_label.clone(), RGBColor(200, 40, 40)), (1.0 / 3.0, "1/3 of static".to_string(), RGBColor(120, 120, 120)), (0.1, "1/10 of static".to_string(), RGBColor(170, 170, 170))] {
+        let y = p.static_fj * f;
+        ch.draw_series(LineSeries::new([(x0 * 0.9, y), (x1 * 1.1, y)], color.stroke_width(1 + (f == 1.0) as u32)))?.label(label).legend(move |(x, yy)| PathElement::new(vec![(x, yy), (x + 18, yy)], color));
+    }
+    ch.configure_series_labels().background_style(WHITE.mix(0.9)).border_style(BLACK).label_font(("sans-serif", 11)).position(SeriesLabelPosition::UpperRight).draw()?;
+    root.present()?;
+    Ok(())
+}
