@@ -1,7 +1,7 @@
 * olrow_pfal__buf_1: static buffer, X = A (two inverters). Hand-written schematic.
-.subckt olrow_pfal__buf_1 A X VPWR VGND VPC
-XMN1 n1 A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP1 n1 A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMN2 X n1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP2 X n1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.subckt olrow_pfal__buf_1 A X VPWR VGND VPC VPB VNB
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ends

@@ -1,3 +1,3 @@
 * olrow_pfal__fill_1: no devices (rails, well and implants only). Hand-written schematic.
-.subckt olrow_pfal__fill_1 VPWR VGND VPC
+.subckt olrow_pfal__fill_1 VPWR VGND VPC VPB VNB
 .ends

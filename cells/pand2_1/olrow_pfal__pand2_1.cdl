@@ -1,14 +1,14 @@
 * olrow_pfal__pand2_1: dual-rail PFAL AND2, Y = A.B (read with Y_H/Y_L exchanged it is NAND2).
 * Trees (DCVSL): F = series A_H-B_H from Y_H to VPC; !F = parallel A_L, B_L from Y_L to VPC.
-* Plus cross-coupled pfet pull-ups (sources VPC, bulk VPWR) and nfet pair to VGND.
+* Plus cross-coupled pfet pull-ups (sources VPC, bulk VPB, the n-well pin, tied to VPWR by the row's taps) and nfet pair to VGND; nfet bodies on VNB (the substrate pin).
 * 8 devices (2 pfet, 6 nfet), all W 0.84; nfets L 0.15, pull-ups pfet_01v8_lvt L 0.35. Hand-written schematic.
-.subckt olrow_pfal__pand2_1 A_H A_L B_H B_L Y_H Y_L VPC VPWR VGND
-XPH Y_H Y_L VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-XPL Y_L Y_H VPC VPWR sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-XNH Y_H Y_L VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XNL Y_L Y_H VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTA_H Y_H A_H n1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTB_H n1 B_H VPC VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTA_L Y_L A_L VPC VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTB_L Y_L B_L VPC VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+.subckt olrow_pfal__pand2_1 A_H A_L B_H B_L Y_H Y_L VPC VPWR VGND VPB VNB
+XPH Y_H Y_L VPC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XPL Y_L Y_H VPC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XNH Y_H Y_L VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XNL Y_L Y_H VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTA_H Y_H A_H n1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTB_H n1 B_H VPC VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTA_L Y_L A_L VPC VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XTB_L Y_L B_L VPC VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends

@@ -60,6 +60,9 @@ tapcell -distance [env TAP_DIST] -tapcell_master [env TAP_CELL] -endcap_master [
 # Taps and endcaps take the phase of their row: bound after placement, by row.
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+# Body pins: the taps tie the n-well to VPWR and the substrate to VGND.
+add_global_connection -net VPWR -pin_pattern {^VPB$} -power
+add_global_connection -net VGND -pin_pattern {^VNB$} -ground
 for {set k 0} {$k < 4} {incr k} {
   add_global_connection -net VPC$k -inst_pattern "^p${k}_.*" -pin_pattern {^VPC$} -power
 }

@@ -289,18 +289,21 @@ pub fn deck(v: Variant, setup: &Setup) -> Result<String> {
         }
         for k in 1..=STAGES {
             let sup = format!("VPC{k} VPWR VGND");
+            // The library's cells end with their body pins VPB VNB, tied to the rails as a
+            // row's taps tie them (the phase-2 schematics have none).
+            let lib_sup = format!("{sup} VPWR VGND");
             writeln!(body, "* stage {k}, phase {}", phase(k))?;
             for b in BITS {
                 let inst = match (v, k, b) {
                     (Variant::Irreversible, GATE_STAGE, "C") => format!(
-                        "Xs{k}{b} {} {} {} {} {sup} olrow_pfal__pandxor_1",
+                        "Xs{k}{b} {} {} {} {} {lib_sup} olrow_pfal__pandxor_1",
                         pair(k - 1, "A"),
                         pair(k - 1, "B"),
                         pair(k - 1, "C"),
                         pair(k, "C")
                     ),
                     (Variant::Irreversible, _, _) => {
-                        format!("Xs{k}{b} {} {} {sup} olrow_pfal__pbuf_1", pair(k - 1, b), pair(k, b))
+                        format!("Xs{k}{b} {} {} {lib_sup} olrow_pfal__pbuf_1", pair(k - 1, b), pair(k, b))
                     }
                     (_, k, _) if k == GATE_STAGE - 1 || k == GATE_STAGE => {
                         if b != "A" {

@@ -26,14 +26,19 @@ fn generate_text(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     for n in &names {
         let stem = n.strip_prefix(&prefix).unwrap_or(n);
         let text = match sources.get(*n) {
-            Some(s) => olrow_views::verilog::model(n, &s.kind, Some(&s.function), &s.pins, crate::char::spec_delay(root, n)?)?,
-            None => olrow_views::verilog::model(n, "cmos", None, &[], None)?,
+            Some(s) => olrow_views::verilog::model_with(n, &s.kind, Some(&s.function), &s.pins, crate::char::spec_delay(root, n)?, has_body(&lib, n))?,
+            None => olrow_views::verilog::model_with(n, "cmos", None, &[], None, has_body(&lib, n))?,
         };
         out.push((root.join("cells").join(stem).join(format!("{n}.v")), text));
     }
     // Datasheets and the PFAL-vs-static table (olrow_views::datasheet).
     out.extend(datasheets(root, &lib, &prefix, &sources)?);
     Ok(out)
+}
+
+/// Does the generated cell carry the body pins (VPB, VNB)?
+fn has_body(lib: &olrow_geom::Library, cell: &str) -> bool {
+    lib.cell(cell).is_some_and(|c| c.labels.iter().any(|l| l.pin && l.text == "VPB"))
 }
 
 /// Writes the views, or with `check` lists every committed view that differs from its

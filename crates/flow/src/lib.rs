@@ -1039,9 +1039,14 @@ pub fn subckt_ports_in(text: &str, name: &str) -> Result<Vec<String>> {
     )
 }
 
+/// Body pins and the rails a row's taps tie them to.
+pub const BODY_TIES: [(&str, &str); 2] = [("VPB", "VPWR"), ("VNB", "VGND")];
+
 /// An `X` instance line of subcircuit `subckt` from `netlist`, with its connections given by
 /// pin NAME (`conns`: pin -> net) and written in the subcircuit's own port order. Every port
-/// must be connected and every named pin must be a port.
+/// must be connected and every named pin must be a port; body pins (VPB, VNB) left out go
+/// to the nets given for VPWR and VGND ([`BODY_TIES`]).
+
 pub fn instance_by_pins(
     inst: &str,
     netlist: &Path,
@@ -1050,7 +1055,15 @@ pub fn instance_by_pins(
 ) -> Result<String> {
     let ports = subckt_ports(netlist, subckt)?;
     let what = || format!("instance {inst} of `{subckt}` ({})", netlist.display());
-    let map: BTreeMap<&str, &str> = conns.iter().copied().collect();
+    let mut map: BTreeMap<&str, &str> = conns.iter().copied().collect();
+    // Body pins not given go where a row's taps put them: VPB on VPWR's net, VNB on VGND's.
+    for (body, rail) in BODY_TIES {
+        if ports.iter().any(|q| q == body) && !map.contains_key(body) {
+            if let Some(n) = map.get(rail).copied() {
+                map.insert(body, n);
+            }
+        }
+    }
     for p in map.keys() {
         if !ports.iter().any(|q| q == p) {
             bail!(

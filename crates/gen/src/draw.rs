@@ -27,6 +27,9 @@ pub enum Row {
 }
 
 /// What sits in a cell: logic draws both implant bands; taps draw their own.
+/// Side of a body-pin mark (nm), as the kit's.
+const BODY_PIN: i64 = 170;
+
 #[derive(Clone, Copy, PartialEq, Eq)]
 pub enum Frame {
     Logic,
@@ -60,11 +63,23 @@ impl<'a> Drawer<'a> {
         let [n0, n1] = t.wells.nwell;
         self.cell.rect(Layer::nwell, Rect::new(0, n0, w, n1));
         if frame == Frame::Logic {
+            self.body_pins();
             let [a, b] = t.wells.nsdm;
             self.cell.rect(Layer::nsdm, Rect::new(0, a, w, b));
             let [a, b] = t.wells.psdm;
             self.cell.rect(Layer::psdm, Rect::new(0, a, w, b));
         }
+    }
+
+    /// Body pins as the kit's cells carry them: VPB on the n-well at the VPWR edge, VNB on
+    /// the substrate at the VGND edge (0.17 um marks on the first li1 track), so a cell
+    /// extracted alone has its bodies named; in a row the taps tie them to VPWR / VGND. Every
+    /// logic frame gets them, so every generated cell does.
+    fn body_pins(&mut self) {
+        let (t, s) = (self.t, BODY_PIN);
+        let x = t.tracks.li1_x[1];
+        self.cell.pin_mark(Layer::nwell, Rect::centered(x, t.rails.VPWR, s, s), "VPB");
+        self.cell.pin_mark(Layer::pwell, Rect::centered(x, t.rails.VGND, s, s), "VNB");
     }
 
     pub fn li(&mut self, r: Rect) {

@@ -6,6 +6,9 @@ use serde::{Deserialize, Serialize};
 #[allow(non_camel_case_types)]
 pub enum Layer {
     nwell,
+    /// The substrate's body pin (VNB): pin shapes on 122/16, labels on 64/59, as the kit's
+    /// cells carry it; never drawn (64/44 is the kit's pwell drawing, unused here).
+    pwell,
     diff,
     tap,
     poly,
@@ -34,6 +37,7 @@ pub enum Purpose {
 /// (layer, drawing datatype, pin datatype or -1, label datatype or -1)
 const TABLE: &[(Layer, &str, i16, i16, i16, i16)] = &[
     (Layer::nwell, "nwell", 64, 20, 16, 5),
+    (Layer::pwell, "pwell", 64, 44, 16, 59),
     (Layer::diff, "diff", 65, 20, 16, 6),
     (Layer::tap, "tap", 65, 44, -1, -1),
     (Layer::poly, "poly", 66, 20, 16, 5),
@@ -53,8 +57,9 @@ const TABLE: &[(Layer, &str, i16, i16, i16, i16)] = &[
 ];
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 18] = [
         Layer::nwell,
+        Layer::pwell,
         Layer::diff,
         Layer::tap,
         Layer::poly,
@@ -90,6 +95,10 @@ impl Layer {
             Purpose::Pin => r.4,
             Purpose::Label => r.5,
         };
+        // The kit's pwell pin is a layer of its own (122/16).
+        if self == Layer::pwell && purpose == Purpose::Pin {
+            return Some((122, 16));
+        }
         (dt >= 0).then_some((r.2, dt))
     }
     pub fn from_gds(layer: i16, datatype: i16) -> Option<(Layer, Purpose)> {

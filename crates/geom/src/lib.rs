@@ -93,6 +93,13 @@ impl Cell {
         let at = Point::new(c.x / GRID * GRID, c.y / GRID * GRID);
         self.labels.push(Label { layer, text: name.into(), at, pin: true });
     }
+    /// A pin shape and its port label without a drawn shape (a body pin on a well or the
+    /// substrate, which the cell's own well or substrate already is).
+    pub fn pin_mark(&mut self, layer: Layer, r: Rect, name: &str) {
+        self.shapes.push(Shape { layer, purpose: Purpose::Pin, geom: Geom::Rect(r) });
+        let c = r.center();
+        self.labels.push(Label { layer, text: name.into(), at: Point::new(c.x / GRID * GRID, c.y / GRID * GRID), pin: true });
+    }
     pub fn place(&mut self, name: impl Into<String>, cell: &str, at: Point, orient: Orient) {
         self.instances.push(Instance { name: name.into(), cell: cell.into(), at, orient });
     }

@@ -72,6 +72,7 @@ fn magic_type(l: Layer) -> &'static str {
         Layer::met2 => "metal2",
         Layer::poly => "poly",
         Layer::nwell => "nwell",
+        Layer::pwell => "pwell",
         _ => "space",
     }
 }

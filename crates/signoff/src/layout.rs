@@ -20,12 +20,15 @@ pub struct Written {
 }
 
 /// Adds `tb_<cell>`: the cell between two taps, flattened so that its pin labels name the
-/// nets of the whole placement (the taps tie the n-well and substrate).
+/// nets of the whole placement (the taps tie the n-well and substrate). The cell's body-pin
+/// labels (VPB, VNB) are dropped: the taps join those nets to VPWR and VGND, and the
+/// placement's nets keep the rails' names.
 fn add_between_taps(t: &Template, lib: &mut Library, cell: &str) -> Result<String> {
     let tb = arrays::between_taps(t, lib, cell)?;
     let name = tb.name.clone();
     lib.add(tb);
-    let flat = lib.flatten(&name)?;
+    let mut flat = lib.flatten(&name)?;
+    flat.labels.retain(|l| !olrow_flow::BODY_TIES.iter().any(|(b, _)| l.text == *b));
     lib.add(flat);
     Ok(name)
 }

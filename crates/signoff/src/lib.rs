@@ -55,12 +55,27 @@ pub fn klayout_drc(gds: &Path, top: &str, work: &Path) -> Result<Outcome> {
     Ok(Outcome::new("drc_klayout", top, r.is_clean(), drc_detail(&r)))
 }
 
-/// LVS of the placement `top` (a cell between taps, flattened) against the cell's CDL.
+/// LVS of the placement `top` against the cell's CDL: the cell alone (`top` = `cell`, check
+/// `lvs_alone`: its body pins VPB/VNB name the n-well and substrate), or the cell between taps
+/// (flattened; against the CDL with its body pins tied to VPWR/VGND as the taps tie them).
 pub fn lvs(gds: &Path, top: &str, cdl: &Path, cell: &str, work: &Path) -> Result<Outcome> {
     let net = olrow_flow::extract(gds, top, work, ExtractMode::Lvs, false)?;
-    let r = olrow_flow::lvs(&net, top, cdl, cell, work)?;
+    let (sch, check) = if top == cell { (cdl.to_path_buf(), "lvs_alone") } else { (tied_schematic(cdl, cell, top, work)?, "lvs") };
+    let r = olrow_flow::lvs(&net, top, &sch, top, work)?;
     let first = r.summary.lines().next().unwrap_or("").to_string();
-    Ok(Outcome::new("lvs", cell, r.matched_uniquely, format!("{first} (report {})", r.report.display())))
+    Ok(Outcome::new(check, cell, r.matched_uniquely, format!("{first} (report {})", r.report.display())))
+}
+
+/// `<work>/<top>.cdl`: the cell's CDL plus subckt `top` holding one instance of it, its body
+/// pins on VPWR and VGND (`olrow_flow::BODY_TIES`), its other pins the placement's ports.
+pub fn tied_schematic(cdl: &Path, cell: &str, top: &str, work: &Path) -> Result<PathBuf> {
+    let ports: Vec<String> = olrow_flow::subckt_ports(cdl, cell)?.into_iter().filter(|p| !olrow_flow::BODY_TIES.iter().any(|(b, _)| p == b)).collect();
+    let conns: Vec<(&str, &str)> = ports.iter().map(|p| (p.as_str(), p.as_str())).collect();
+    let x = olrow_flow::instance_by_pins("Xcell", cdl, cell, &conns)?;
+    let text = std::fs::read_to_string(cdl).with_context(|| format!("reading {}", cdl.display()))?;
+    let p = olrow_flow::make_dir(work)?.join(format!("{top}.cdl"));
+    std::fs::write(&p, format!("{text}\n* {top}: {cell} with its bodies tied to the rails (the taps' job).\n.subckt {top} {}\n{x}\n.ends\n", ports.join(" ")))?;
+    Ok(p)
 }
 
 /// The hand-written schematic of a cell: cells/<stem>/<cell>.cdl.
@@ -95,8 +110,10 @@ pub fn run(build: &Path) -> Result<Vec<Outcome>> {
         if !has_devices(&cdl)? {
             continue;
         }
-        let (g, wk, c) = (w.placements.clone(), work.join("lvs"), cell.clone());
-        jobs.push((format!("lvs {cell}"), Box::new(move || vec![Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &cdl, &c, &wk))])));
+        let (g, wk, c, sch) = (w.placements.clone(), work.join("lvs"), cell.clone(), cdl.clone());
+        jobs.push((format!("lvs {cell}"), Box::new(move || vec![Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &sch, &c, &wk))])));
+        let (g, wk, c) = (w.gds.clone(), work.join("lvs_alone"), cell.clone());
+        jobs.push((format!("lvs alone {cell}"), Box::new(move || vec![Outcome::from_result("lvs_alone", &c, lvs(&g, &c, &cdl, &c, &wk))])));
     }
     jobs.extend(sims::jobs(&t, &w, &work.join("sim")));
     Ok(jobs::run_all("signoff", jobs).into_iter().flat_map(|(_, o)| o).collect())
@@ -111,6 +128,7 @@ fn catches(kind: &str, gds: &Path, top: &str, cdl: &Path, cell: &str, wk: &Path)
             Ok((!m.pass && !k.pass, format!("magic: {}; klayout: {}", m.detail, k.detail)))
         }
         "lvs" => lvs(gds, top, cdl, cell, wk).map(|o| (!o.pass, format!("lvs: {}", o.detail))),
+        "lvs_alone" => lvs(gds, cell, cdl, cell, wk).map(|o| (!o.pass, format!("lvs_alone: {}", o.detail))),
         // Caught only by the comparison with the Verilog model (the levels check is reported).
         "sim" => {
             let v = sims::pfal_damaged(gds, cell, wk)?;
@@ -122,7 +140,7 @@ fn catches(kind: &str, gds: &Path, top: &str, cdl: &Path, cell: &str, wk: &Path)
     }
 }
 
-/// Damaged copies of tests/cases/ whose `caught_by` is drc, lvs or sim, or several joined by
+/// Damaged copies of tests/cases/ whose `caught_by` is drc, lvs, lvs_alone or sim, or several joined by
 /// `+` (each must catch it): each must fail its check(s).
 pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let (t, r) = olrow_tech::ours()?;
@@ -130,7 +148,7 @@ pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let built = olrow_gen::build(&t, &r)?;
     let work = build.join("cases");
     let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
-    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "sim"])? {
+    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "lvs_alone", "sim"])? {
         let (gds, top) = layout::write_damaged(&t, &built.lib, &case, &name, &work)?;
         let wk = work.join(&name);
         let cdl = cdl_path(&root, &t, &case.cell);

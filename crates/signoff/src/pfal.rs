@@ -150,7 +150,7 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     let load = schematic(&olrow_tech::root(), LIB, "pbuf_1");
     let same = netlist.canonicalize().ok() == load.canonicalize().ok();
     let load_include = if same { "* (the load's schematic is the DUT's netlist)".to_string() } else { format!(".include \"{}\"", load.display()) };
-    let xload = if pfal_load { "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND olrow_pfal__pbuf_1" } else { "* no PFAL load: capacitors only" };
+    let xload = if pfal_load { "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND VPWR VGND olrow_pfal__pbuf_1" } else { "* no PFAL load: capacitors only" };
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
         ("LOAD_INCLUDE", load_include),

@@ -10,9 +10,12 @@ fn library_signs_off() {
     print!("{}", olrow_signoff::summary(&out));
     let failed: Vec<_> = out.iter().filter(|o| !o.pass).collect();
     assert!(failed.is_empty(), "failing checks: {failed:#?}");
-    for check in ["drc_magic", "drc_klayout", "lvs", "sim", "pfal_truth", "sim_model"] {
+    for check in ["drc_magic", "drc_klayout", "lvs", "lvs_alone", "sim", "pfal_truth", "sim_model"] {
         assert!(out.iter().any(|o| o.check == check), "no {check} check ran");
     }
+    // Every cell with devices passes LVS between taps and extracted alone (its body pins).
+    let count = |c: &str| out.iter().filter(|o| o.check == c).count();
+    assert_eq!(count("lvs_alone"), count("lvs"), "cells checked alone and between taps");
     // Every cell with logic is compared with its Verilog model: the PFAL cells, inv, buf, ties.
     let models = out.iter().filter(|o| o.check == "sim_model").count();
     assert_eq!(models, olrow_signoff::pfal::CELLS.len() + 4, "cells compared with their Verilog model");
@@ -23,7 +26,7 @@ fn damaged_copies_are_caught() {
     let out = olrow_signoff::damaged(&build_dir("damaged")).unwrap();
     print!("{}", olrow_signoff::summary(&out));
     assert!(out.len() >= 2, "expected the DRC and LVS damaged cases, found {}", out.len());
-    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut"] {
+    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut", "lvs_alone_body_pins_swapped"] {
         assert!(out.iter().any(|o| o.target == case), "damaged case {case} did not run");
     }
     let missed: Vec<_> = out.iter().filter(|o| !o.pass).collect();
