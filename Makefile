@@ -11,7 +11,9 @@ OLROW := target/release/olrow
 NPROC := $(shell nproc)
 SHELL := /bin/bash
 
-.PHONY: all setup olrow build views signoff qa block test drc-magic drc-klayout extract lvs spice clean
+# Liberty sanity check (olrow-libcheck, its own program: liberty-io is AGPL) on the committed
+# Liberty and, as the control, on the kit's own.
+.PHONY: all setup olrow build views signoff qa block libcheck test drc-magic drc-klayout extract lvs spice clean
 
 all: signoff qa block
 
@@ -19,6 +21,7 @@ all: signoff qa block
 setup:
 	@for t in magic netgen klayout ngspice openroad sta iverilog vvp cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "no PDK at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+	@test -f /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf || { echo "missing font for the datasheet plots: apt-get install fonts-dejavu-core" >&2; exit 1; }
 
 olrow: setup
 	cargo build --release -q -p olrow
@@ -36,6 +39,12 @@ signoff: olrow
 # simulations (build/block/, reports/block.md).
 block: olrow
 	$(OLROW) block
+
+KIT_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+libcheck: setup
+	cargo build --release -q -p olrow-libcheck
+	target/release/olrow-libcheck --power-clock VPC --lef lef/olrow_pfal.lef lib/*.lib
+	-target/release/olrow-libcheck --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The QA kit on our library (build/gds from `signoff` or `build`).
 qa: build

@@ -11,13 +11,13 @@ pub fn file_name(lib: &str, c: &CornerData) -> String {
     format!("{lib}__{}.lib", corner_tag(&c.corner, c.temp, c.vdd))
 }
 
-/// The kit's corner naming: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (n for a negative
-/// temperature).
+/// The kit's corner naming: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (n and two digits for a
+/// negative temperature).
 pub fn corner_tag(corner: &str, temp: f64, vdd: f64) -> String {
     let t = temp.round() as i64;
-    let sign = if t < 0 { "n" } else { "" };
+    let temp = if t < 0 { format!("n{:02}", -t) } else { format!("{t:03}") };
     let mv = (vdd * 100.0).round() as i64;
-    format!("{corner}_{sign}{:03}C_{}v{:02}", t.abs(), mv / 100, mv % 100)
+    format!("{corner}_{temp}C_{}v{:02}", mv / 100, mv % 100)
 }
 
 pub fn fmt(x: f64) -> String {
@@ -210,4 +210,14 @@ pub fn table_value(text: &str, cell: &str, pin: &str, table: &str, i: usize, j: 
     let row = rows.get(i).ok_or_else(|| anyhow!("{cell}/{pin} {table}: no row {i}"))?;
     let v = row.split(',').nth(j).ok_or_else(|| anyhow!("{cell}/{pin} {table}: no column {j}"))?;
     Ok(v.trim().parse()?)
+}
+
+#[cfg(test)]
+mod unit {
+    #[test]
+    fn corner_tags_follow_the_kit() {
+        assert_eq!(super::corner_tag("tt", 25.0, 1.8), "tt_025C_1v80");
+        assert_eq!(super::corner_tag("ss", 100.0, 1.6), "ss_100C_1v60");
+        assert_eq!(super::corner_tag("ff", -40.0, 1.95), "ff_n40C_1v95");
+    }
 }

@@ -24,7 +24,7 @@ impl Machine {
 pub fn render(m: &Machine, wall_s: f64, times: &JobTimes) -> String {
     let sum: f64 = times.iter().map(|t| t.1).sum();
     let count = |p: &str| times.iter().filter(|t| t.0.starts_with(p)).count();
-    let mut s = String::from("# Characterization benchmark\n\nWritten by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL cells, one ngspice session of the setup/hold searches, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.\n\n");
+    let mut s = String::from("# Characterization benchmark\n\nWritten by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL cells, one ngspice session of the setup/hold searches and (tt) one energy-vs-ramp sweep, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.\n\n");
     let _ = writeln!(s, "| item | value |\n|---|---|");
     let _ = writeln!(s, "| machine | {} |", m.cpu);
     let _ = writeln!(s, "| nproc | {} |", m.nproc);
@@ -32,7 +32,7 @@ pub fn render(m: &Machine, wall_s: f64, times: &JobTimes) -> String {
     let _ = writeln!(s, "| load average (1 min) at start | {} |", m.load_at_start);
     let _ = writeln!(s, "| wall time of the full run | {wall_s:.0} s |");
     let _ = writeln!(s, "| sum of the jobs' wall times | {sum:.0} s ({:.1} x the run's wall time) |", sum / wall_s.max(1e-9));
-    let _ = writeln!(s, "| jobs | {} extractions, {} grid runs, {} setup/hold runs |", count("extract"), count("grid"), count("setup/hold"));
+    let _ = writeln!(s, "| jobs | {} extractions, {} grid runs, {} setup/hold runs, {} energy sweeps |", count("extract"), count("grid"), count("setup/hold"), count("sweep"));
     let mut slow: Vec<&(String, f64)> = times.iter().collect();
     slow.sort_by(|a, b| b.1.total_cmp(&a.1));
     let _ = writeln!(s, "\nSlowest jobs (wall time inside the pool, so including contention with the other workers):\n\n| job | s |\n|---|---|");

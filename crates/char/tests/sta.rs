@@ -22,7 +22,7 @@ fn sta_reads_every_liberty_and_times_a_pfal_chain() {
     std::fs::write(dir.join("chain.v"), CHAIN).unwrap();
     let mut libs: Vec<PathBuf> = std::fs::read_dir(root.join("lib")).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().is_some_and(|x| x == "lib")).collect();
     libs.sort();
-    assert_eq!(libs.len(), 2, "expected tt and ss Liberty files: {libs:?}");
+    assert_eq!(libs.len(), 3, "expected tt, ss and ff Liberty files: {libs:?}");
     for lib in libs {
         let tcl = format!(
             "read_liberty {}\nread_verilog {}\nlink_design chain\n\

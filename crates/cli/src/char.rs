@@ -67,6 +67,14 @@ pub fn run(args: &[String]) -> Result<bool> {
         println!("char --check: {:.0} s", t0.elapsed().as_secs_f64());
         return Ok(ok);
     }
+    if args.first().is_some_and(|a| a == "--liberty") {
+        // The Liberty text again from the committed data (after a change to the writer).
+        for (p, text) in liberty_files(&root)? {
+            std::fs::write(&p, text).with_context(|| format!("writing {}", p.display()))?;
+            eprintln!("olrow char: wrote {}", p.display());
+        }
+        return Ok(true);
+    }
     let machine = olrow_char::report::Machine::here(olrow_signoff::jobs::workers());
     let (data, times) = olrow_char::characterize_timed(&build)?;
     let wall = t0.elapsed().as_secs_f64();

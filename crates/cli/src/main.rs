@@ -22,7 +22,7 @@ commands:
   route-bench  draw every symbolic cell, report the router's time per cell and in all
   tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
-  char [--check]  characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib; --check: Liberty vs data, one arc re-simulated per cell, damaged copies
+  char [--check|--liberty]  characterize every cell (ngspice, RC-extracted, tt, ss and ff) -> lib/*.lib; --check: Liberty vs data, one arc per cell and corner re-measured at a seeded grid point, damaged copies; --liberty: rewrite lib/*.lib from the committed data
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure

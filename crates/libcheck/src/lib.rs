@@ -11,7 +11,9 @@
 //!   kit's own tables have 11 transitions that fall with load by up to 4.6 %, fahcon_1 at ff;
 //!   a PFAL rail's fall spans supply -> its residual, and the residual rises with load);
 //! * `transition`: on power-clocked arcs (the output follows the power clock's ramp), no
-//!   transition above [`TR_FACTOR`] x the table's power-clock transition (index_1);
+//!   transition above [`TR_FACTOR`] x the table's power-clock ramp: the 0-100 % ramp time of
+//!   the (linear) power clock, index_1 (its transition between the library's slew thresholds)
+//!   divided by the thresholds' span;
 //! * `capacitance`: every input or inout pin has a capacitance above zero (a missing one is zero);
 //! * `corners`: every cell of any corner is present in every corner.
 
@@ -24,8 +26,8 @@ use std::path::{Path, PathBuf};
 
 /// Relative tolerance of the area comparison: our Liberty rounds to 5 significant digits.
 pub const AREA_TOL_REL: f64 = 1e-4;
-/// A power-clocked output's transition may be at most this times the power clock's (both
-/// 20-80 %): the rail follows the ramp, slowed only by its load and the pull-up's resistance.
+/// A power-clocked output's transition may be at most this times the power clock's ramp time:
+/// the rail follows the ramp, slowed only by its load and the tree's and pull-up's resistance.
 pub const TR_FACTOR: f64 = 2.0;
 
 /// One Liberty file, parsed.
@@ -147,6 +149,8 @@ fn load_runs(t: &Table) -> Vec<Vec<f64>> {
 
 /// The per-file context of one cell's check.
 struct Ctx<'a> {
+    /// The library's slew thresholds' span (fraction of the swing), if it states them.
+    slew_span: Option<f64>,
     file: &'a str,
     cell: &'a str,
     out: &'a mut Report,
@@ -172,10 +176,15 @@ fn check_transition(c: &mut Ctx, what: &str, t: &Table) {
         c.find("transition", format!("{what} {}: index_1 is not the power clock's transition", t.kind));
         return;
     }
+    let Some(span) = c.slew_span else {
+        c.find("transition", "the library states no slew thresholds: the power clock's ramp is unknown".into());
+        return;
+    };
     for (i, row) in t.values.iter().enumerate() {
-        let bound = TR_FACTOR * t.index[0][i];
+        let ramp = t.index[0][i] / span;
+        let bound = TR_FACTOR * ramp;
         if let Some(v) = row.iter().find(|&&v| v > bound) {
-            c.find("transition", format!("{what} {}: {v} above {TR_FACTOR} x power-clock transition {} = {bound}", t.kind, t.index[0][i]));
+            c.find("transition", format!("{what} {}: {v} above {TR_FACTOR} x power-clock ramp {ramp} (transition {}) = {bound}", t.kind, t.index[0][i]));
         }
     }
 }
@@ -228,6 +237,12 @@ fn check_cell(c: &mut Ctx, cell: &Group, lef_area: &BTreeMap<String, f64>, tmpls
     Ok(())
 }
 
+/// The span of the library's rising slew thresholds (fraction), e.g. 0.6 for 20-80 %.
+fn slew_span(lib: &Group) -> Option<f64> {
+    let (lo, hi) = (float(lib, "slew_lower_threshold_pct_rise")?, float(lib, "slew_upper_threshold_pct_rise")?);
+    (hi > lo).then_some((hi - lo) / 100.0)
+}
+
 /// Checks the corners `libs` of one library against the LEF areas (cell -> um^2).
 /// `power_clock`: the name of the power-clock pin, if the library has one.
 pub fn check(libs: &[Lib], lef_area: &BTreeMap<String, f64>, power_clock: Option<&str>) -> Result<Report> {
@@ -239,7 +254,7 @@ pub fn check(libs: &[Lib], lef_area: &BTreeMap<String, f64>, power_clock: Option
         let mut set = BTreeSet::new();
         for cell in cells(&l.group) {
             let name = arg(cell).ok_or_else(|| anyhow!("{file}: cell without a name"))?.to_string();
-            let mut c = Ctx { file: &file, cell: &name, out: &mut out };
+            let mut c = Ctx { slew_span: slew_span(&l.group), file: &file, cell: &name, out: &mut out };
             check_cell(&mut c, cell, lef_area, &tmpls, power_clock).with_context(|| format!("{file}: cell {name}"))?;
             out.counts.cells += 1;
             set.insert(name);

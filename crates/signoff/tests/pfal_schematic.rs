@@ -1,4 +1,4 @@
-//! Every PFAL cell's hand-written schematic passes its truth table at tt and ss under the
+//! Every PFAL cell's hand-written schematic passes its truth table at tt, ss and ff under the
 //! four-phase bench; the AND-XOR with its C and A input rails exchanged
 //! (tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl) fails it with a wrong output.
 //! All runs (cells x corners, plus the damaged copy) go through one parallel job pool.

@@ -73,15 +73,41 @@ fn draw(p: &EnergyPlot, buf: &mut [u8]) -> Result<(), Box<dyn std::error::Error>
         .x_label_area_size(40)
         .y_label_area_size(55)
         .build_cartesian_2d((x0 * 0.9..x1 * 1.1).log_scale(), (lo * 0.7..hi * 1.4).log_scale())?;
-    ch.configure_mesh().x_desc("VPC ramp time (ns)").y_desc("energy (fJ)").label_style(("sans-serif", 12)).draw()?;
+    ch.configure_mesh().x_desc("VPC ramp time (ns)").y_desc("energy (fJ)").y_labels(12).y_label_formatter(&|y| format!("{y:.1}")).x_label_formatter(&|x| format!("{x}")).label_style(("sans-serif", 12)).light_line_style(RGBColor(235, 235, 235)).draw()?;
     let blue = RGBColor(31, 90, 180);
     ch.draw_series(LineSeries::new(p.curve.iter().copied(), blue.stroke_width(2)))?.label("PFAL, energy per VPC cycle").legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 18, y)], blue.stroke_width(2)));
     ch.draw_series(p.curve.iter().map(|&c| Circle::new(c, 3, blue.filled())))?;
-    for (f, label, color) in [(1.0, p.static_label.clone(), RGBColor(200, 40, 40)), (1.0 / 3.0, "1/3 of static".to_string(), RGBColor(120, 120, 120)), (0.1, "1/10 of static".to_string(), RGBColor(170, 170, 170))] {
+    for (f, label, color) in [(1.0, p.static_label.clone(), RGBColor(200, 40, 40)), (1.0 / 3.0, "1/3 of static".to_string(), RGBColor(230, 140, 20)), (0.1, "1/10 of static".to_string(), RGBColor(40, 150, 60))] {
         let y = p.static_fj * f;
-        ch.draw_series(LineSeries::new([(x0 * 0.9, y), (x1 * 1.1, y)], color.stroke_width(1 + (f == 1.0) as u32)))?.label(label).legend(move |(x, yy)| PathElement::new(vec![(x, yy), (x + 18, yy)], color));
+        ch.draw_series(LineSeries::new([(x0 * 0.9, y), (x1 * 1.1, y)], color.stroke_width(2)))?.label(label).legend(move |(x, yy)| PathElement::new(vec![(x, yy), (x + 18, yy)], color));
     }
     ch.configure_series_labels().background_style(WHITE.mix(0.9)).border_style(BLACK).label_font(("sans-serif", 11)).position(SeriesLabelPosition::UpperRight).draw()?;
     root.present()?;
     Ok(())
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn crossover_interpolates_log_log() {
+        let c = [(1.0, 10.0), (10.0, 1.0), (100.0, 0.5)];
+        assert!((crossover(&c, 10.0f64.sqrt()).unwrap() - 10.0f64.sqrt()).abs() < 1e-9);
+        assert_eq!(crossover(&c, 0.1), None);
+        assert_eq!(crossover(&c, 20.0), Some(1.0));
+    }
+
+    #[test]
+    fn plot_is_a_png_of_its_size_and_repeatable() {
+        let curve = [(0.5, 18.6), (1.0, 12.8), (2.5, 8.1), (5.0, 6.3), (10.0, 5.2), (20.0, 4.5), (50.0, 3.9)];
+        let p = EnergyPlot { title: "test".into(), curve: &curve, static_fj: 18.0, static_label: "static".into() };
+        let a = energy_png(&p).unwrap();
+        let dec = png::Decoder::new(std::io::Cursor::new(&a)).read_info().unwrap();
+        assert_eq!((dec.info().width, dec.info().height), SIZE);
+        assert_eq!(a, energy_png(&p).unwrap());
+        let dir = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../build/test");
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("energy_plot.png"), &a).unwrap();
+    }
 }

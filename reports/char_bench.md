@@ -6,21 +6,21 @@ Written by `olrow char` (the full run that writes lib/); a measurement, not a ch
 |---|---|
 | machine | Intel(R) Xeon(R) Processor |
 | nproc | 8 |
-| workers | 8 |
-| load average (1 min) at start | 9.81 |
-| wall time of the full run | 124 s |
-| sum of the jobs' wall times | 886 s (7.1 x the run's wall time) |
-| jobs | 11 extractions, 22 grid runs, 18 setup/hold runs |
+| workers | 3 |
+| load average (1 min) at start | 15.73 |
+| wall time of the full run | 1427 s |
+| sum of the jobs' wall times | 4133 s (2.9 x the run's wall time) |
+| jobs | 11 extractions, 33 grid runs, 27 setup/hold runs, 9 energy sweeps |
 
 Slowest jobs (wall time inside the pool, so including contention with the other workers):
 
 | job | s |
 |---|---|
-| grid olrow_pfal__pbuf_4 ss | 56.3 |
-| grid olrow_pfal__pbuf_4 tt | 55.1 |
-| grid olrow_pfal__pmaj3_1 tt | 48.2 |
-| setup/hold olrow_pfal__pxor3_1 ss | 39.2 |
-| grid olrow_pfal__pandxor_1 tt | 36.7 |
-| grid olrow_pfal__pbuf_2 tt | 35.8 |
-| setup/hold olrow_pfal__pmaj3_1 ss | 35.0 |
-| setup/hold olrow_pfal__pxor3_1 tt | 32.7 |
+| sweep olrow_pfal__pmaj3_1 | 428.1 |
+| sweep olrow_pfal__pxor3_1 | 363.5 |
+| sweep olrow_pfal__pandxor_1 | 348.6 |
+| sweep olrow_pfal__pbuf_4 | 294.7 |
+| grid olrow_pfal__pbuf_4 ff | 158.1 |
+| sweep olrow_pfal__pand2_1 | 146.0 |
+| grid olrow_pfal__pandxor_1 ss | 140.2 |
+| grid olrow_pfal__pandxor_1 tt | 133.2 |
