@@ -5,13 +5,13 @@
 module olrow_pfal__buf_1 (
   A, X
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPC
+  , VPWR, VGND, VPC, VPB, VNB
 `endif
 );
   input A;
   output X;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPC;
+  inout VPWR, VGND, VPC, VPB, VNB;
 `endif
   assign X = A;
   specify

@@ -4,11 +4,11 @@
 `celldefine
 module olrow_pfal__fill_1 (
 `ifdef USE_POWER_PINS
-  VPWR, VGND, VPC
+  VPWR, VGND, VPC, VPB, VNB
 `endif
 );
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPC;
+  inout VPWR, VGND, VPC, VPB, VNB;
 `endif
 endmodule
 `endcelldefine

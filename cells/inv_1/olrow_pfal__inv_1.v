@@ -5,13 +5,13 @@
 module olrow_pfal__inv_1 (
   A, Y
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPC
+  , VPWR, VGND, VPC, VPB, VNB
 `endif
 );
   input A;
   output Y;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPC;
+  inout VPWR, VGND, VPC, VPB, VNB;
 `endif
   assign Y = ~A;
   specify

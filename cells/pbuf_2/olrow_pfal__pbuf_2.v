@@ -9,13 +9,13 @@
 module olrow_pfal__pbuf_2 (
   A_H, A_L, Y_H, Y_L, VPC
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPB, VNB
 `endif
 );
   input A_H, A_L, VPC;
   output Y_H, Y_L;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPB, VNB;
 `endif
   reg Y_H, Y_L;
   wire f = A_H;

@@ -5,12 +5,12 @@
 module olrow_pfal__tiehi_1 (
   HI
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPC
+  , VPWR, VGND, VPC, VPB, VNB
 `endif
 );
   output HI;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPC;
+  inout VPWR, VGND, VPC, VPB, VNB;
 `endif
   assign HI = 1'b1;
 endmodule

@@ -5,12 +5,12 @@
 module olrow_pfal__tielo_1 (
   LO
 `ifdef USE_POWER_PINS
-  , VPWR, VGND, VPC
+  , VPWR, VGND, VPC, VPB, VNB
 `endif
 );
   output LO;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND, VPC;
+  inout VPWR, VGND, VPC, VPB, VNB;
 `endif
   assign LO = 1'b0;
 endmodule
