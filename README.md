@@ -67,6 +67,15 @@ schematic (X instances of full model names), and the committed LEF. `lef/olrow_p
 the whole library. Sizes, areas and transistor counts beside the kit's nearest cells:
 `reports/cells.md` (generated).
 
+- Body pins, as the kit's cells carry them: every cell drawn in the logic frame (all but
+  `tap_2`) has VPB (pin mark 64/16 + label 64/5 on the n-well, at the VPWR edge) and VNB (pin
+  mark 122/16 + label 64/59 on the substrate, at the VGND edge); LEF pins VPB `USE POWER` on
+  `nwell`, VNB `USE GROUND` on `pwell`; the CDL puts pfet bodies on VPB and nfet bodies on
+  VNB; the Verilog models list them under `USE_POWER_PINS`. In a row the taps tie them to
+  VPWR/VGND; a deck that leaves them out gets them on the nets of VPWR/VGND
+  (`olrow_flow::BODY_TIES`). The generator's frame draws them, so a new cell gets them; its
+  hand-written CDL must name them (LVS alone fails otherwise). `cells/ptoffoli_1` (schematics
+  only, used by the adiabatic bench) has none yet.
 - PFAL (dual-rail, power-clocked; pins `X_H`/`X_L` on li1, plus VPC, VPWR, VGND): `pbuf_1`,
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
@@ -150,10 +159,15 @@ Characterization):
   abutment array of every cell in four rows (N, FS, N, FS; the upper two mirrored in x, cell
   order rotated) through Magic DRC (`drc(full)`) and the kit's KLayout deck `sky130A_mr.drc`
   with feol=1 beol=1 offgrid=1. Pass: zero errors in both.
-- netgen LVS (kit setup) of every cell with devices against its CDL, extracted from the
-  placement between taps (the taps tie the n-well to VPWR and the substrate to VGND). Pass:
-  "Circuits match uniquely".
-- ngspice on the RC-extracted placements, tt (25 C, 1.8 V) and ss (100 C, 1.6 V), benches in
+- netgen LVS (kit setup) of every cell with devices against its CDL, twice: extracted alone
+  (check `lvs_alone`: the body pins VPB/VNB name the n-well and the substrate, as in the kit's
+  cells) and extracted from the placement between taps (check `lvs`: the taps tie the n-well
+  to VPWR and the substrate to VGND; the placement drops the cell's body labels and is
+  compared with a wrapper of the CDL whose VPB/VNB are tied to VPWR/VGND,
+  `olrow_signoff::tied_schematic`). Pass: "Circuits match uniquely". All 14 cells with devices
+  match alone and between taps.
+- ngspice on the RC-extracted placements, tt (25 C, 1.8 V), ss (100 C, 1.6 V) and ff (-40 C,
+  1.95 V, the kit's `ff_n40C_1v95`), benches in
   `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
   every half period, 5 fF load); tie cells after a power-up ramp (within 1 % of their rail
   unloaded, within 5 % under a 10 uA load); the decap's capacitance (from the charge of a
@@ -164,11 +178,12 @@ Characterization):
   each cycle's asserted input rails, then VPC rising, outputs printed at the bench's sample time
   in the DUT's hold); iverilog `-gspecify` + vvp run it, and its printed outputs must equal the
   ngspice outputs digitized (>= 90 % of the VPC peak / supply reads 1, <= 10 % reads 0, else x)
-  sample by sample, at tt and at ss.
+  sample by sample, at tt, ss and ff.
 - Damaged copies in `tests/cases/*.toml` (a cell, the check that must catch it, and the edits):
   a li1 spacing cut below li.3 (both DRC tools must flag it), the only contact of the
-  inverter's gate removed (LVS must fail), the AND-XOR's C and A pins exchanged (the extracted
-  simulation must disagree with the Verilog model at tt and ss), and an inner tree node of the
+  inverter's gate removed (LVS must fail), the inverter's body labels exchanged (VPB at the
+  substrate mark, VNB at the n-well's: `lvs_alone` must fail), the AND-XOR's C and A pins exchanged (the extracted
+  simulation must disagree with the Verilog model at every corner), and an inner tree node of the
   AND-XOR cut (li1 bar of node nbn deleted; `caught_by = "lvs+sim"`: LVS and the model
   comparison must both fail). `tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl`
   is the same swap in a schematic, caught by the schematic-level PFAL test.
@@ -179,7 +194,9 @@ Characterization):
 
 `geom` (layers, rects, polygons, cells, instances; GDS via gds21, Magic .mag), `tech` (template
 and rules), `gen` (cell generator), `views` (LEF via lef21), `flow` (Magic, KLayout, netgen,
-ngspice runners and parsers; scripts in `flow/`), `signoff`, `cli` (the `olrow` binary).
+ngspice runners and parsers; scripts in `flow/`), `signoff`, `char` (characterization and
+Liberty), `block`, `cli` (the `olrow` binary), `libcheck` (the Liberty sanity check, its own
+binary `olrow-libcheck`, AGPL-3.0-or-later because its Liberty reader `liberty-io` is).
 
 ### lef21 workaround
 
@@ -347,9 +364,14 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   (with and without power pins) and the AND-XOR model follows its truth table.
 - **Characterization** (`olrow char`, crate `olrow-char`, decks `bench/char_pfal.sp`,
   `bench/char_cmos.sp`): each cell between taps, Magic RC extraction, ngspice at tt (25 C,
-  1.8 V) and ss (100 C, 1.6 V); one deck per cell and corner with one DUT instance per grid
-  point; jobs over cells on `nproc` (`OLROW_JOBS`). Writes `lib/olrow_pfal.char.json` (the
-  measurements) and `lib/olrow_pfal__tt_025C_1v80.lib`, `lib/olrow_pfal__ss_100C_1v60.lib`.
+  1.8 V), ss (100 C, 1.6 V) and ff (-40 C, 1.95 V); one deck per cell and corner with one DUT
+  instance per grid point; jobs over cells on `nproc` (`OLROW_JOBS`). Writes
+  `lib/olrow_pfal.char.json` (the measurements) and `lib/olrow_pfal__tt_025C_1v80.lib`,
+  `lib/olrow_pfal__ss_100C_1v60.lib`, `lib/olrow_pfal__ff_n40C_1v95.lib` (the kit's corner
+  names). `olrow char --liberty` rewrites the Liberty from the committed data.
+  - Liberty `area`: the cell's own LEF MACRO SIZE (read with the LEF reader; the committed
+    Liberty used to carry the SITE's 2.5024 um^2 for every cell); `cell_footprint` (the name
+    without its drive suffix, the kit's convention) where cells share one (pbuf_1/2/4, fill_1/2).
   - Thresholds: delay 50 %/50 %, transitions 20-80 %.
   - PFAL: VPC ramp 1, 2.5, 5 ns (Liberty index = VPC transition 20-80 % = 0.6 x ramp) x load
     2, 5, 15 fF (capacitors); period 20 ns, VPC rising 6 ns into the cycle, hold 2.5 ns. Inputs
@@ -357,13 +379,28 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     rises over the VPC ramp, ending as VPC starts to rise, and falls during VPC's hold, so the
     tree is off while VPC ramps down. Three cycles: a warm-up vector with f = 0, then f = 1
     (Y_H's arcs and energy), then f = 0 (Y_L's). Arcs VPC -> Y_H and VPC -> Y_L (`rising_edge`,
-    cell_rise on VPC rising, cell_fall on VPC falling); a rail's fall_transition is its
-    80 -> 50 % time x 2 (it keeps a residual near |Vtp|, above 20 %, once the inputs have left);
+    cell_rise on VPC rising, cell_fall on VPC falling). Every measurement of a rail is taken
+    inside its own cycle (`TD` = the cycle's start): the old ones counted crossings from the
+    start of the run, and the previous cycle's residual (~0.47 V, above 20 %) made the 20 % and
+    80 % crossings of a rise come from different cycles (20-27 ns rise transitions). A PFAL
+    transition is 20-80 % of the swing between the supply (100 %) and the rail's own low level
+    (0 %): rising, the level it holds when VPC starts to rise (near 0 V when it was
+    discharged); falling, the level it keeps 0.75 ns after VPC has fallen (its residual,
+    0.44-0.64 V at tt); the Liberty header says so (`olrow_char::PFAL_TR_REF`), measured in the
+    deck's `.control` block. pbuf_1 Y_L at ramp 1 ns, 2 fF: 0.676 ns (was 20.8 ns);
     VPC is the clock pin of an `ff` group (next_state = the function on the _H rails); energy
     per power-clock cycle drawn from VPC alone per vector class (f = 1 on Y_H's, f = 0 on Y_L's
     `internal_power`); input rail capacitance from the charge of a step with VPC at 0.
+  - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
+    charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
+    `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
+    pbuf_4 46.1, pand2_1 19.5, por2_1 18.8, pxor2_1 20.1, pandxor_1 24.6, pmaj3_1 25.2,
+    pxor3_1 24.3 fF); `olrow block` sums it per phase.
+  - PFAL energy vs ramp (`energy_vs_ramp`, tt, 5 fF): the same deck and definition over VPC
+    ramps 0.5, 1, 2.5, 5, 10, 20, 50 ns (period stretched where ramp up, hold, ramp down and a
+    1.5 ns idle would not fit in 20 ns). pbuf_1: 18.6, 12.8, 8.1, 6.3, 5.2, 4.5, 3.9 fJ.
   - PFAL setup/hold (`crates/char/src/constraint.rs`): per input rail, at one grid point only
-    (ramp 2.5 ns, 5 fF), at tt and ss, on a vector that asserts the rail and makes the output
+    (ramp 2.5 ns, 5 fF), at tt, ss and ff, on a vector that asserts the rail and makes the output
     depend on it. Bisection (9 steps, < 10 ps) inside one ngspice session per cell and corner
     (`.control` loop, `alter` on DC sources that shift behavioural input rails): setup = VPC
     50 % rising - the rail's 50 % rising at the latest input that still gives the asserted
@@ -374,15 +411,17 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   - CMOS inv/buf: NLDM over input slew 50, 200, 800 ps (20-80 %) x load 2, 5, 15 fF; input
     capacitance measured. Tie cells: function only; tap/fill/decap: area, dont_use.
   - Jobs: Magic RC extraction per cell, then per cell and corner one grid run and (PFAL) one
-    setup/hold session, all on one pool of `OLROW_JOBS` (default nproc) workers, costliest
+    setup/hold session, and per PFAL cell one energy sweep (tt), all on one pool of `OLROW_JOBS` (default nproc) workers, costliest
     first. Each full run writes `reports/char_bench.md` (wall time, nproc, workers, the load
     on the machine at the start, slowest jobs). Measured on the 8-core machine while other work
     kept its load average near 10: 124 s on 8 workers (the committed report), 317 s with
     `OLROW_JOBS=2 taskset -c 0,1` (a 2-core CI machine). Every ngspice run gets
     `set num_threads=1` in its `.spiceinit` (`olrow_signoff::sims::spice_dir`): ngspice's default
     two OpenMP threads spin at their barriers, and with one run per core they were descheduled
-    mid-barrier (a setup/hold session that takes 17 s alone took 855 s on 2 busy cores). The
-    full run is not in CI (`--check` is).
+    mid-barrier (a setup/hold session that takes 17 s alone took 855 s on 2 busy cores). With
+    ff and the energy sweeps: 1427 s on 3 workers, load average near 16 (the committed
+    `reports/char_bench.md`; the sweeps of pmaj3_1 and pxor3_1 take 6-7 min each). The full
+    run is not in CI (`--check` is).
 - **Energy, reconciled**: the characterization's PFAL energy used to hold the inputs until VPC
   had fallen, so the tree returned the charge and pbuf_1 read 2.7 fJ/cycle at tt against the
   sign-off bench's 7.1. With the four-phase inputs (the bench's) the characterization gives
@@ -393,17 +432,51 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   capacitive-load bench within 10 % and that the old held-input definition (2.6 fJ) is told
   apart.
 - **CI check** (`olrow char --check`): the Liberty text regenerated from the committed data equals
-  the committed files; one arc per cell (tt, middle grid point, first output's cell_rise)
-  re-simulated on the RC-extracted layout within 10 % of the committed table; damaged copies
-  `tests/cases/char_*.toml` (a Liberty delay halved) must fail that comparison.
+  the committed files; an independent re-measurement (`crates/char/src/resim.rs`): per cell
+  and corner (tt, ss, ff) a grid point and an arc (output rail x cell_rise / cell_fall /
+  rise_transition / fall_transition) chosen by a seeded generator (splitmix64; the seed is
+  printed, `OLROW_RESIM_SEED` replays it), the cell re-simulated alone at that point with its
+  waveforms written (`wrdata`), the delay or transition measured from the waveforms by Rust code
+  that shares nothing with the deck's `.meas` lines, within 10 % of the committed table;
+  damaged copies `tests/cases/char_*.toml` (a Liberty delay halved at the point its cell was
+  re-measured) must fail that comparison.
+- **Liberty sanity check** (crate `olrow-libcheck`, its own program, `make libcheck`; test
+  `crates/libcheck/tests/libcheck.rs` in `make test`): every committed Liberty read with
+  `liberty-io` (crates.io; AGPL-3.0-or-later, so this crate is AGPL too and the `olrow` binary
+  does not link it). Rules: `area` = the LEF MACRO SIZE (within 1e-4, the writer's 5 digits);
+  `monotonic`: every `cell_rise`/`cell_fall` non-decreasing in load, and a power-clocked arc's
+  energy (transitions are not held to it: a 20-80 % time depends on the waveform's shape;
+  the kit has 11 transition tables that fall with load, and a PFAL rail's falling swing ends
+  at a residual that rises with load); `transition`: on arcs from the power clock (VPC) no
+  transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
+  span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
+  pin above zero (VPC included); `corners`: every cell in every corner file. Ours: 3 files, 51
+  cells, 282 tables, 270 power-clocked arcs, no finding. Damaged copies
+  `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
+  nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
+  the AND-XOR's VPC capacitance 0, pmaj3_1 missing from the ff file. The control, the kit's
+  sky130_fd_sc_hd tt/ss/ff against its LEF (1284 cells, 8052 tables): one finding, a defect
+  of the kit's Liberty: dfsbp_2's area is 30.0152 (11.035 x 2.72) in all three corners while
+  its LEF and GDS are 11.04 um wide; the test accepts an area finding only where the Liberty
+  area is not a whole number of sites and the LEF's is.
 - **OpenSTA** (test `crates/char/tests/sta.rs`): `sta` reads each Liberty file and reports the
   path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
   Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
   workers, load average near 10.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
-  lie), checked by `olrow views --check`. PFAL datasheets also list each input rail's
-  setup/hold at tt and ss.
+  lie), checked by `olrow views --check` (byte for byte, pictures included). PFAL datasheets
+  also list each input rail's setup/hold at every corner, the power-clock load (middle point
+  per corner, the tt table), and the energy per cycle against VPC ramp time beside the kit
+  cell's energy per toggle at the same load, driven by its own kind (input transition = its
+  output transition, a fixed point; the kit cells of the AND-XOR summed), with the ramps
+  where PFAL reaches 1/3 and 1/10 of it (log-log interpolation) or "not reached" with the
+  floor. pbuf_1 vs buf_1 (16.1 fJ): 1/3 at 8.7 ns, 1/10 not reached (floor 3.9 fJ at 50 ns).
+  Pictures beside each datasheet: `<cell>.png`, the layout rendered by KLayout
+  (`flow/klayout/png.py`) with the kit's layer colours (`sky130A.lyp`, read where it lies)
+  and the pin labels, 90 px/um (16-46 kB); `<cell>_energy.png`, the energy plot, drawn with
+  `plotters` into a buffer and encoded with `png`, text in DejaVu Sans read from
+  `/usr/share/fonts` (Debian's fonts-dejavu-core; `make setup` checks it).
 - **KLayout XOR** (`flow/klayout/xor.rb`, test `crates/views/tests/xor.rs`): diff, poly and met1
   of every cell of ours against every sky130_fd_sc_hd cell, origins aligned, in one batch run;
   no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
@@ -424,7 +497,8 @@ Flow: plain OpenROAD (no ORFS), `flow/openroad/block.tcl`, with the kit's tech L
 r mod 4: ODB regions + groups keep `p<k>_` instances in rows of phase k; `tapcell` with taps at
 both row ends and every 27.6 um (template `tap.max_spacing`); PDN: VPWR/VGND follow-pins, one
 met1 VPC stripe per row at mid-height (VPC0..VPC3 in turn), met4 straps per net with block pins;
-taps and fillers get the VPC net of their row. Then global/detailed placement, global and
+taps and fillers get the VPC net of their row; the cells' body pins VPB/VNB are tied to
+VPWR/VGND by global connections (the taps tie the wells). Then global/detailed placement, global and
 detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF + routed Verilog
 (`write_verilog -include_pwr_gnd`). Checks, each a stage in `reports/block.md` with its time:
 
@@ -434,8 +508,11 @@ detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF +
 - Magic DRC (full) and the kit's KLayout deck (feol, beol, offgrid) on the merged GDS;
 - netgen LVS: Magic extraction of the block against a schematic made from the routed netlist and
   every cell's hand-written CDL;
-- OpenSTA (`flow/openroad/sta.tcl`) at tt and ss with VPC0..3 as clocks (period 10 ns, phase k
+- OpenSTA (`flow/openroad/sta.tcl`) at tt, ss and ff with VPC0..3 as clocks (period 10 ns, phase k
   rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0);
+- power-clock load per phase (`olrow_block::flow::vpc_loads`, in the report at tt, ss and
+  ff): the sum of the phase's PFAL cells' VPC capacitance (the characterization's middle
+  point); the test checks it against the committed Liberty's VPC capacitances;
 - gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
   pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
 - damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
