@@ -21,4 +21,4 @@ for name in cells.split(","):
     view.select_cell(lay.cell(name).cell_index(), 0)
     view.zoom_fit()
     b = lay.cell(name).dbbox()
-    view.save_image(f"{outdir}/{name}.png", int(b.width() * ppu), int(b.height() * ppu))
+    view.save_image(f"{outdir}/{name}.png", round(b.width() * ppu), round(b.height() * ppu))

@@ -1,0 +1,136 @@
+//! The numbers and pictures the datasheets carry, against their sources: the VPC capacitance
+//! per corner against the committed Liberty text, the energy-vs-ramp table against the
+//! characterization data, the stated 1/3 crossover against the table it interpolates, and
+//! the pictures (valid PNGs, the layout at 90 px/um of the cell's drawn extent, under 60 kB).
+//! Damaged copies tests/cases/datasheet_*.toml (a datasheet with one number changed) must be
+//! caught.
+
+use std::path::Path;
+
+fn liberty_vpc_cap(lib: &str, cell: &str) -> f64 {
+    let c = lib.find(&format!("cell ({cell})")).unwrap();
+    let p = c + lib[c..].find("pin (VPC)").unwrap();
+    let k = p + lib[p..].find("capacitance : ").unwrap() + "capacitance : ".len();
+    lib[k..].split(';').next().unwrap().trim().parse().unwrap()
+}
+
+fn png_size(p: &Path) -> (u32, u32, usize) {
+    let bytes = std::fs::read(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
+    let d = png::Decoder::new(std::io::Cursor::new(&bytes)).read_info().unwrap();
+    (d.info().width, d.info().height, bytes.len())
+}
+
+/// Rows `| a | b | ... |` of the section starting at `head` (up to the next heading).
+fn rows<'a>(md: &'a str, head: &str) -> Vec<Vec<&'a str>> {
+    let Some(i) = md.find(head) else { return vec![] };
+    let s = &md[i..];
+    let s = &s[..s[3..].find("\n## ").map_or(s.len(), |e| e + 3)];
+    s.lines().filter(|l| l.starts_with("| ") && !l.contains("---")).map(|l| l.trim_matches('|').split('|').map(str::trim).collect()).collect()
+}
+
+struct Sources {
+    data: Vec<olrow_char::CornerData>,
+    libs: Vec<(String, String)>,
+}
+
+fn sources() -> Sources {
+    let root = olrow_tech::root();
+    let data = olrow_char::load(&root, "olrow_pfal").unwrap();
+    let libs = data.iter().map(|c| (c.corner.clone(), std::fs::read_to_string(root.join("lib").join(olrow_char::liberty::file_name("olrow_pfal", c))).unwrap())).collect();
+    Sources { data, libs }
+}
+
+/// What is wrong with the PFAL datasheet `md` of `cell` against the sources.
+fn pfal_sheet_errors(md: &str, cell: &str, s: &Sources) -> Vec<String> {
+    let mut err = vec![];
+    let Some(tt) = s.data[0].cells.iter().find(|d| d.cell == cell && !d.energy_vs_ramp.is_empty()) else { return vec![format!("{cell}: no energy sweep")] };
+    let caps: Vec<Vec<&str>> = rows(md, "## Power-clock load").into_iter().filter(|r| r.len() == 2 && r[0] != "corner").collect();
+    if caps.len() != s.libs.len() {
+        err.push(format!("{cell}: {} VPC capacitance rows", caps.len()));
+    }
+    for r in caps {
+        let want = s.libs.iter().find(|l| l.0 == r[0]).map(|l| format!("{:.2}", liberty_vpc_cap(&l.1, cell) * 1000.0));
+        if want.as_deref() != Some(r[1]) {
+            err.push(format!("{cell} {}: VPC capacitance {} fF, Liberty {want:?}", r[0], r[1]));
+        }
+    }
+    let table: Vec<(f64, f64)> = rows(md, "## Energy against").iter().filter(|r| r.len() == 3 && r[0] != "VPC ramp (ns)").filter_map(|r| Some((r[0].parse().ok()?, r[1].parse().ok()?))).collect();
+    if table.len() != tt.energy_vs_ramp.len() || table.iter().zip(&tt.energy_vs_ramp).any(|((r, e), (dr, de))| r != dr || (e - de).abs() > 0.0005) {
+        err.push(format!("{cell}: energy table {table:?} vs data {:?}", tt.energy_vs_ramp));
+    }
+    let stat: Option<f64> = md.split("Static (").nth(1).and_then(|x| x.split("): ").nth(1)).and_then(|x| x.split(' ').next()).and_then(|x| x.parse().ok());
+    let line = md.lines().find(|l| l.contains("1/3 of the static cell")).unwrap_or("");
+    if let (Some(stat), false) = (stat, table.is_empty()) {
+        let reached = table.iter().position(|&(_, e)| e <= stat / 3.0);
+        let x: Option<f64> = line.split("VPC ramp of ").nth(1).and_then(|x| x.split(' ').next()).and_then(|x| x.parse().ok());
+        let ok = match (reached, x) {
+            (None, None) => line.contains("does not reach"),
+            (Some(0), Some(x)) => x == table[0].0,
+            (Some(k), Some(x)) => table[k - 1].0 < x && x <= table[k].0,
+            _ => false,
+        };
+        if !ok {
+            err.push(format!("{cell}: `{line}` disagrees with the table (static {stat} fJ)"));
+        }
+    } else {
+        err.push(format!("{cell}: no static energy or no table"));
+    }
+    err
+}
+
+#[test]
+fn datasheet_numbers_and_pictures_match_their_sources() {
+    let root = olrow_tech::root();
+    let s = sources();
+    let lef = olrow_views::read_lef(root.join("lef/olrow_pfal.lef")).unwrap();
+    let mut pfal = 0;
+    for m in &lef.macros {
+        let dir = root.join("cells").join(m.name.strip_prefix("olrow_pfal__").unwrap());
+        let md = std::fs::read_to_string(dir.join(format!("{}.md", m.name))).unwrap();
+        let (w, h, n) = png_size(&dir.join(format!("{}.png", m.name)));
+        let (lw, lh) = m.size_um().unwrap();
+        // 90 px/um of the drawn extent: the LEF width, and the height plus the n-well and rail
+        // overhangs past the row edges.
+        assert!(w == (lw * 90.0).round() as u32 && h >= (lh * 90.0).round() as u32 && h <= ((lh + 0.5) * 90.0) as u32, "{}: layout picture {w} x {h}", m.name);
+        assert!(n < 60_000 && md.contains(&format!("]({}.png)", m.name)), "{}: picture {n} bytes or not linked", m.name);
+        if !md.contains("## Energy against") {
+            continue;
+        }
+        pfal += 1;
+        let e = pfal_sheet_errors(&md, &m.name, &s);
+        assert!(e.is_empty(), "{e:#?}");
+        let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
+        assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
+    }
+    assert_eq!(pfal, 9, "PFAL datasheets with an energy curve");
+}
+
+#[derive(serde::Deserialize)]
+struct Case {
+    cell: String,
+    find: String,
+    replace: String,
+}
+
+#[test]
+fn damaged_datasheets_are_caught() {
+    let root = olrow_tech::root();
+    let s = sources();
+    let mut n = 0;
+    for e in std::fs::read_dir(root.join("tests/cases")).unwrap() {
+        let p = e.unwrap().path();
+        if !p.file_name().unwrap().to_string_lossy().starts_with("datasheet_") {
+            continue;
+        }
+        let c: Case = toml::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+        let md = std::fs::read_to_string(root.join("cells").join(c.cell.strip_prefix("olrow_pfal__").unwrap()).join(format!("{}.md", c.cell))).unwrap();
+        assert!(md.contains(&c.find), "{}: `{}` not in the datasheet", p.display(), c.find);
+        let bad = md.replacen(&c.find, &c.replace, 1);
+        assert!(pfal_sheet_errors(&md, &c.cell, &s).is_empty());
+        let e = pfal_sheet_errors(&bad, &c.cell, &s);
+        println!("{}: {e:?}", p.display());
+        assert!(!e.is_empty(), "{} not caught", p.display());
+        n += 1;
+    }
+    assert!(n >= 2, "damaged datasheets: {n}");
+}
