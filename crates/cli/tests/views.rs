@@ -15,7 +15,7 @@ fn a_stale_view_is_reported() {
     let root = olrow_tech::root();
     let scratch = root.join("build/test/stale_views");
     let _ = std::fs::remove_dir_all(&scratch);
-    for d in ["tech", "cells", "lef", "lib", "reports", "bench"] {
+    for d in ["tech", "cells", "lef", "lib", "reports", "bench", "flow"] {
         copy_dir(&root.join(d), &scratch.join(d));
     }
     let lef = scratch.join("cells/inv_1/olrow_pfal__inv_1.lef");
