@@ -37,7 +37,7 @@ pub const PFAL_VPC_START_NS: f64 = 6.0;
 /// What a PFAL transition's 0 % is (the Liberty header states it): a rail that keeps a
 /// residual near |Vtp| after VPC has fallen never crosses 20 % of the supply, so counting
 /// crossings from 0 V would pair crossings of different cycles.
-pub const PFAL_TR_REF: &str = "20-80 % of the swing between the supply (100 %) and the rail's own low level (0 %), both crossings in the same cycle: rising, the level the rail holds when VPC starts to rise (the previous cycle's residual, near 0 V when it was discharged); falling, the level it keeps just after VPC has fallen (its residual)";
+pub const PFAL_TR_REF: &str = "20-80 % of the swing between the supply (100 %) and the rail's own low level (0 %), both crossings in the same cycle: rising, the level the rail holds when VPC starts to rise (the previous cycle's residual, near 0 V when it was discharged); falling, the level it keeps 0.75 ns after VPC has fallen to 0 (its residual)";
 pub const TSTEP_PS: f64 = 10.0;
 /// Slew thresholds (fraction of the supply) and the delay threshold.
 pub const SLEW_LO: f64 = 0.2;
@@ -598,4 +598,13 @@ pub fn halve_at(text: &str, cell: &str, pin: &str, table: &str, i: usize, j: usi
     *xs.get_mut(j).ok_or_else(|| anyhow!("{cell}/{pin} {table}: no column {j}"))? = liberty::fmt(v / 2.0);
     *row = xs.join(", ");
     Ok(format!("{}{}{}", &text[..s], parts.join("\""), &text[e..]))
+}
+
+#[cfg(test)]
+mod unit {
+    /// The Liberty header states where the falling transition's low level is taken.
+    #[test]
+    fn transition_reference_text_matches_the_deck() {
+        assert!(super::PFAL_TR_REF.contains(&format!("{} ns after VPC has fallen", super::PFAL_MIN_IDLE_NS / 2.0)));
+    }
 }
