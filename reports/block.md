@@ -24,6 +24,16 @@ OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire
 |---|---|---|---|
 | tt_025C_1v80 | 0.815 | 0.120 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
 | ss_100C_1v60 | 0.473 | 0.307 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| ff_n40C_1v95 | 1.051 | 0.054 | p3_cout (rising edge-triggered flip-flop clocked by VPC3) -> COUTN (output port clocked by VPC0) |
+
+Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+
+| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+|---|---|---|---|---|
+| VPC0 | 12 | 254.8 | 253.9 | 252.5 |
+| VPC1 | 7 | 155.0 | 154.5 | 153.6 |
+| VPC2 | 6 | 138.2 | 137.7 | 137.0 |
+| VPC3 | 5 | 129.1 | 128.5 | 127.8 |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
@@ -36,16 +46,17 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 28.9 | 545 components, 80 signal nets |
-| merged GDS (Magic) | pass | 0.8 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 51.6 | 545 components, 80 signal nets |
+| merged GDS (Magic) | pass | 1.6 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 545 instances, per phase [111, 142, 144, 148];  |
-| DRC (Magic, drc(full)) | pass | 1.9 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 4.6 | 0 errors |
-| LVS (netgen) | pass | 8.9 | build/block/lvs/olrow_adder4.lvs.txt |
+| DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 10.0 | 0 errors |
+| LVS (netgen) | pass | 15.0 | build/block/lvs/olrow_adder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.815 ns, hold 0.120 ns |
 | STA (OpenSTA, ss) | pass | 0.1 | setup 0.473 ns, hold 0.307 ns |
-| gate-level simulation (iverilog) | pass | 0.2 |  |
-| extracted simulation (ngspice, tt) | pass | 32.2 |  |
-| damaged copies (tests/cases/block_*.toml) | pass | 33.2 | 4 cases, missed: [] |
+| STA (OpenSTA, ff) | pass | 0.1 | setup 1.051 ns, hold 0.054 ns |
+| gate-level simulation (iverilog) | pass | 0.4 |  |
+| extracted simulation (ngspice, tt) | pass | 96.5 |  |
+| damaged copies (tests/cases/block_*.toml) | pass | 112.6 | 4 cases, missed: [] |
 
 Overall: pass
