@@ -178,6 +178,10 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
         }
         pins.push(("VPWR".into(), "power (n-well)".into()));
         pins.push(("VGND".into(), "ground".into()));
+        if has_body(lib, &c.name) {
+            pins.push(("VPB".into(), "n-well (pfet bodies); a row's taps tie it to VPWR".into()));
+            pins.push(("VNB".into(), "substrate (nfet bodies); a row's taps tie it to VGND".into()));
+        }
         let near = src.map(|s| s.kit_nearest.clone()).unwrap_or_default();
         let areas: Option<Vec<f64>> = near.iter().map(|n| kit_lef.get(n).and_then(|m| m.size).map(|(x, y)| x as f64 * y as f64 / 1e6)).collect();
         let kit_area = areas.filter(|a| !a.is_empty()).map(|a| a.iter().sum());
