@@ -12,7 +12,9 @@ OLROW := target/release/olrow
 NPROC := $(shell nproc)
 SHELL := /bin/bash
 
-.PHONY: all setup olrow build views signoff qa block test release unmet drc-magic drc-klayout extract lvs spice clean
+# Liberty sanity check (olrow-libcheck, its own program: liberty-io is AGPL) on the committed
+# Liberty and, as the control, on the kit's own.
+.PHONY: all setup olrow build views signoff qa block libcheck test release unmet drc-magic drc-klayout extract lvs spice clean
 
 all: signoff qa block
 
@@ -20,6 +22,7 @@ all: signoff qa block
 setup:
 	@for t in magic netgen klayout ngspice openroad sta iverilog vvp cargo; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing process kit: no $(PDK) at $(PDK_ROOT)/$(PDK); install sky130A there or set PDK_ROOT to the folder that holds it" >&2; exit 1; }
+	@test -f /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf || { apt-get update -qq && apt-get install -y -qq fonts-dejavu-core >/dev/null; } || { echo "missing font for the datasheet plots: apt-get install fonts-dejavu-core" >&2; exit 1; }
 
 olrow: setup
 	cargo build --release -q -p olrow
@@ -38,6 +41,12 @@ signoff: olrow
 block: olrow
 	$(OLROW) block
 	$(OLROW) block --bits 16 --util 0.65
+
+KIT_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+libcheck: setup
+	cargo build --release -q -p olrow-libcheck
+	target/release/olrow-libcheck --power-clock VPC --lef lef/olrow_pfal.lef lib/*.lib
+	-target/release/olrow-libcheck --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The QA kit on our library (build/gds from `signoff` or `build`).
 qa: build

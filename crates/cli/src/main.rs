@@ -47,11 +47,14 @@ enum Cmd {
         #[arg(required = true, num_args = 1.., allow_hyphen_values = true)]
         args: Vec<String>,
     },
-    /// Characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib
+    /// Characterize every cell (ngspice, RC-extracted, tt, ss and ff) -> lib/*.lib
     Char {
-        /// Liberty vs data, one arc re-simulated per cell, damaged copies
-        #[arg(long)]
+        /// Liberty vs data, one arc per cell and corner re-measured at a seeded grid point, damaged copies
+        #[arg(long, conflicts_with = "liberty")]
         check: bool,
+        /// Rewrite lib/*.lib from the committed data
+        #[arg(long)]
+        liberty: bool,
     },
     /// Build, then DRC, LVS and extracted simulation of every cell and the damaged copies; OUT/signoff.json
     Signoff(OutDir),
@@ -87,7 +90,7 @@ fn main() {
     let r = match cli.cmd {
         Cmd::Views { check } => views::run(check),
         Cmd::Qa(a) => qa::run(&a),
-        Cmd::Char { check } => char::run(&if check { vec!["--check".to_string()] } else { vec![] }),
+        Cmd::Char { check, liberty } => char::run(&[(check, "--check"), (liberty, "--liberty")].iter().filter(|f| f.0).map(|f| f.1.to_string()).collect::<Vec<_>>()),
         Cmd::RouteBench => routebench::run(),
         Cmd::Bench { tstep } => bench::run(&tstep.map(|t| vec!["--tstep".to_string(), t]).unwrap_or_default()),
         Cmd::Tool { args } => tool::run(&args, &olrow_tech::root().join("build/tool")),
