@@ -478,16 +478,49 @@ fn timed<T>(times: &std::sync::Mutex<JobTimes>, name: String, f: impl FnOnce() -
 
 /// `characterize`, also returning each job's wall time.
 pub fn characterize_timed(build: &Path) -> Result<(Vec<CornerData>, JobTimes)> {
+    characterize_only(build, None)
+}
+
+/// `characterize_timed` of the named cells only (all when `only` is None).
+pub fn characterize_only(build: &Path, only: Option<&[String]>) -> Result<(Vec<CornerData>, JobTimes)> {
     let times = std::sync::Mutex::new(vec![]);
-    let d = run_all_cells(build, &times)?;
+    let d = run_all_cells(build, &times, only)?;
     Ok((d, times.into_inner().unwrap()))
 }
 
-fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>) -> Result<Vec<CornerData>> {
+/// `old` with every cell of `new` put in (replacing its earlier data), in library order.
+pub fn merge_data(old: Vec<CornerData>, new: Vec<CornerData>) -> Result<Vec<CornerData>> {
+    let order: Vec<String> = {
+        let (t, _) = olrow_tech::ours()?;
+        cells().into_iter().map(|(stem, _)| olrow_gen::cell_name(&t, stem)).collect()
+    };
+    let rank = |n: &str| order.iter().position(|o| o == n).unwrap_or(usize::MAX);
+    let mut out = old;
+    for n in new {
+        let Some(o) = out.iter_mut().find(|o| o.corner == n.corner) else {
+            out.push(n);
+            continue;
+        };
+        for d in n.cells {
+            o.cells.retain(|x| x.cell != d.cell);
+            o.cells.push(d);
+        }
+        o.cells.sort_by_key(|d| rank(&d.cell));
+    }
+    Ok(out)
+}
+
+fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>, only: Option<&[String]>) -> Result<Vec<CornerData>> {
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char");
-    let mut todo: Vec<(String, Kind)> = cells().into_iter().map(|(stem, k)| (olrow_gen::cell_name(&t, stem), k)).filter(|(n, _)| w.cells.contains(n)).collect();
+    let wanted = |n: &String| only.is_none_or(|o| o.iter().any(|x| x == n || olrow_gen::cell_name(&t, x) == *n));
+    let mut todo: Vec<(String, Kind)> = cells().into_iter().map(|(stem, k)| (olrow_gen::cell_name(&t, stem), k)).filter(|(n, _)| w.cells.contains(n) && wanted(n)).collect();
+    if let Some(o) = only {
+        if todo.is_empty() {
+            anyhow::bail!("olrow char --cells {}: none of them is a characterized cell", o.join(","));
+        }
+    }
     todo.sort_by_key(|(_, k)| weight(*k));
     let ex: Vec<jobs::Job<Result<PathBuf>>> = todo
         .iter()

@@ -75,6 +75,19 @@ pub fn run(args: &[String]) -> Result<bool> {
         }
         return Ok(true);
     }
+    if let Some(list) = args.iter().position(|a| a == "--cells").and_then(|i| args.get(i + 1)) {
+        // Some cells again (after a layout change), merged into the committed data.
+        let only: Vec<String> = list.split(',').map(str::to_string).collect();
+        let (new, _) = olrow_char::characterize_only(&build, Some(&only))?;
+        let data = olrow_char::merge_data(olrow_char::load(&root, &lib)?, new)?;
+        olrow_flow::write_atomic(&olrow_char::data_path(&root, &lib), (serde_json::to_string_pretty(&data)? + "\n").as_bytes())?;
+        for (p, text) in liberty_files(&root)? {
+            olrow_flow::write_atomic(&p, text.as_bytes())?;
+            eprintln!("olrow char: wrote {}", p.display());
+        }
+        println!("char: {} cells in {:.0} s", only.len(), t0.elapsed().as_secs_f64());
+        return Ok(true);
+    }
     let machine = olrow_char::report::Machine::here(olrow_signoff::jobs::workers());
     let (data, times) = olrow_char::characterize_timed(&build)?;
     let wall = t0.elapsed().as_secs_f64();

@@ -55,6 +55,9 @@ enum Cmd {
         /// Rewrite lib/*.lib from the committed data
         #[arg(long)]
         liberty: bool,
+        /// Characterize only these cells (names or stems, comma-separated), merged into the committed data
+        #[arg(long, conflicts_with_all = ["check", "liberty"])]
+        cells: Option<String>,
     },
     /// Build, then DRC, LVS and extracted simulation of every cell and the damaged copies; OUT/signoff.json
     Signoff(OutDir),
@@ -90,7 +93,11 @@ fn main() {
     let r = match cli.cmd {
         Cmd::Views { check } => views::run(check),
         Cmd::Qa(a) => qa::run(&a),
-        Cmd::Char { check, liberty } => char::run(&[(check, "--check"), (liberty, "--liberty")].iter().filter(|f| f.0).map(|f| f.1.to_string()).collect::<Vec<_>>()),
+        Cmd::Char { check, liberty, cells } => {
+            let mut a: Vec<String> = [(check, "--check"), (liberty, "--liberty")].iter().filter(|f| f.0).map(|f| f.1.to_string()).collect();
+            a.extend(cells.map(|c| vec!["--cells".to_string(), c]).unwrap_or_default());
+            char::run(&a)
+        }
         Cmd::RouteBench => routebench::run(),
         Cmd::Bench { tstep } => bench::run(&tstep.map(|t| vec!["--tstep".to_string(), t]).unwrap_or_default()),
         Cmd::Tool { args } => tool::run(&args, &olrow_tech::root().join("build/tool")),
