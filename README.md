@@ -341,25 +341,24 @@ pass that check (the test `our_library_passes_every_check` fails until it does).
 
 ### Benchmark (measured, not a timed test)
 
-8-core machine of this kind, release build, `OLROW_JOBS` unset (8 workers):
+`cargo run --release -p olrow-qa --example bench_qa -- 16` times every check on our library and
+on sky130_fd_sc_hd (every cell; abut on the pair subset) and then, in the same run, the
+abutment batched (one array, one Magic and one KLayout run) against one Magic and one KLayout
+process per pair on the same 16 sample pairs (4 placements each), all on one worker pool;
+it writes `reports/qa_bench.md`. The committed run: 8-core machine, `OLROW_JOBS=3`, while
+other work kept the load average between 16 and 29 (so the times are long against an idle
+machine; the ratios compare runs made side by side under the same load):
 
-| run | wall time |
+| run | time |
 |---|---|
-| `olrow qa all` on ours (17 cells; abut: 1173 placements in 4 + 2 tool runs) | 21 - 27 s over six runs (abut all but 0.1 s of it) |
-| `olrow qa all --lib hd` (437 cells; abut on the 48-cell subset, 9264 placements in 8 + 2 runs) | 140 - 156 s over four runs (abut all but 1 s of it) |
-| `cargo test -p olrow-qa` (generates our library, all seven checks, seven damaged cases, bad input, hd smoke run) | 29 s; 88 s on 2 cores (`taskset -c 0,1`, `OLROW_JOBS=2`, `--test-threads=2`) |
+| ours, all nine checks (17 cells; abut 1173 placements; drc 17 placements) | 150 s (abut 137 s, drc 12.7 s, the rest under 0.1 s) |
+| hd, all nine checks (437 cells; drc 437 placements in 3 tool runs; abut 9264 placements) | 1176 s (abut 1122 s, drc 52.9 s, the rest under 1 s) |
+| ours, 16 pairs: batched / one process per pair | 18.3 s / 116.1 s: ratio 6.3 |
+| hd, 16 pairs: batched / one process per pair | 15.5 s / 144.2 s: ratio 9.3 |
+| `cargo test -p olrow-qa -p olrow` (`--test-threads=3`, `OLROW_JOBS=3`, load ~20) | 532 s (the QA tests 243 s of it) |
 
-Batched against one tool process per pair (`cargo run --release -p olrow-qa --example
-bench_abut -- ours|hd N`): the same N sample pairs (4 blocks each) once as one array (one Magic
-and one KLayout run, so only 2 of the 8 workers busy) and once as one Magic and one KLayout
-process per pair, all on the 8-worker pool:
-
-| library, sample | batched | one process per pair | ratio |
-|---|---|---|---|
-| ours, 32 pairs | 7.9 s | 26.0 s (0.81 s per pair) | 3.3 |
-| sky130_fd_sc_hd, 32 pairs | 7.7 s | 27.3 s (0.85 s per pair) | 3.6 |
-| ours, all 289 pairs | 24 s (default split) | ~235 s (extrapolated) | ~10 |
-| sky130_fd_sc_hd subset, 2304 pairs | 112 - 139 s | ~1970 s (extrapolated) | ~15 |
+On a quiet moment of the same machine (load ~11, `OLROW_JOBS=3`): `olrow qa all` on ours
+52 - 86 s, hd drc alone 26 s, `olrow qa all --lib hd` 277 s (abut 265 s).
 
 ## Adiabatic bench
 
