@@ -15,7 +15,10 @@ make test   # every test (cargo test over the workspace); prints the time of eac
             # binary over 1 s, closes with "N passed, N failed"
 ```
 
-`.ci/run` on a clean clone took 589 s on 2 cores (88 tests; split by stage in `reports/ci.md`).
+`.ci/run` on a clean clone took 589 s on 2 cores (88 tests; split by stage in `reports/ci.md`),
+before the ff corner and the body pins; `OLROW_JOBS=3 make test NPROC=3` now runs 97 tests in
+about 40 min on the 8-core machine shared with other work (load average near 29; signoff 553 s,
+`olrow char --check` 466 s, PFAL schematics 343 s, block 336 s).
 Both set themselves up on a fresh machine of this kind (Rust, Magic, netgen, KLayout, ngspice,
 OpenROAD, OpenSTA, Icarus Verilog on
 PATH, the kit in `$PDK_ROOT`, default `/opt/pdk`). `.ci/run` calls `make test`. Generated
