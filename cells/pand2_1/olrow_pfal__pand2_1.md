@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 19.49 |
-| ss | 19.57 |
-| ff | 19.31 |
+| tt | 19.39 |
+| ss | 19.48 |
+| ff | 19.20 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 16.07 | 18.38 | 24.09 |
-| 2.5 | 16.68 | 19.49 | 28.42 |
-| 5 | 16.88 | 19.80 | 29.33 |
+| 1 | 16.00 | 18.34 | 24.16 |
+| 2.5 | 16.56 | 19.39 | 28.37 |
+| 5 | 16.75 | 19.68 | 29.24 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 22.511 | 1.256 |
-| 1 | 16.014 | 0.894 |
-| 2.5 | 10.715 | 0.598 |
-| 5 | 8.650 | 0.483 |
-| 10 | 7.389 | 0.412 |
-| 20 | 6.638 | 0.370 |
-| 50 | 6.055 | 0.338 |
+| 0.5 | 21.806 | 1.217 |
+| 1 | 15.401 | 0.859 |
+| 2.5 | 10.253 | 0.572 |
+| 5 | 8.264 | 0.461 |
+| 10 | 7.045 | 0.393 |
+| 20 | 6.319 | 0.353 |
+| 50 | 5.755 | 0.321 |
 
 Static (sky130_fd_sc_hd__and2_1): 17.919 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (5.973 fJ) up to 50 ns: its floor there is 6.055 fJ (0.34 of static).
-PFAL does not reach 1/10 of the static cell (1.792 fJ) up to 50 ns: its floor there is 6.055 fJ (0.34 of static).
+PFAL reaches 1/3 of the static cell (5.973 fJ) at a VPC ramp of 34.71 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.792 fJ) up to 50 ns: its floor there is 5.755 fJ (0.32 of static).
 
 ## Delay and energy
 
@@ -86,32 +86,32 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2504 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1067 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5063 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2749 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1170 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0486 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2514 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1046 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5052 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2683 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1174 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0487 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 10.165 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 11.266 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.814 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.961 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.946 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 11.600 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 10.160 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.346 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.832 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.102 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.914 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 10.641 |
 
 | corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.162 | 1.299 |
-| tt (25 C, 1.8 V) | A_L | 1.240 | 1.338 |
+| tt (25 C, 1.8 V) | A_H | 1.162 | 1.289 |
+| tt (25 C, 1.8 V) | A_L | 1.230 | 1.328 |
 | tt (25 C, 1.8 V) | B_H | 1.221 | 1.289 |
-| tt (25 C, 1.8 V) | B_L | 1.240 | 1.348 |
-| ss (100 C, 1.6 V) | A_H | 1.143 | 1.230 |
+| tt (25 C, 1.8 V) | B_L | 1.230 | 1.348 |
+| ss (100 C, 1.6 V) | A_H | 1.143 | 1.221 |
 | ss (100 C, 1.6 V) | A_L | 1.240 | 1.338 |
 | ss (100 C, 1.6 V) | B_H | 1.211 | 1.260 |
-| ss (100 C, 1.6 V) | B_L | 1.240 | 1.377 |
+| ss (100 C, 1.6 V) | B_L | 1.240 | 1.367 |
 | ff (-40 C, 1.95 V) | A_H | 1.172 | 1.270 |
 | ff (-40 C, 1.95 V) | A_L | 1.230 | 1.279 |
 | ff (-40 C, 1.95 V) | B_H | 1.211 | 1.260 |
@@ -119,6 +119,6 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2504 | 10.715 | 0.4544 | 18.472 |
-| ss (100 C, 1.6 V) | 0.5063 | 10.887 | 0.8031 | 14.231 |
-| ff (-40 C, 1.95 V) | 0.1170 | 10.773 | 0.2603 | 26.106 |
+| tt (25 C, 1.8 V) | 0.2514 | 10.253 | 0.4544 | 18.472 |
+| ss (100 C, 1.6 V) | 0.5052 | 10.467 | 0.8031 | 14.231 |
+| ff (-40 C, 1.95 V) | 0.1174 | 10.278 | 0.2603 | 26.106 |

@@ -54,17 +54,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 24.27 |
-| ss | 23.28 |
-| ff | 24.10 |
+| tt | 24.48 |
+| ss | 23.45 |
+| ff | 24.31 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 19.31 | 20.39 | 24.07 |
-| 2.5 | 21.60 | 24.27 | 32.63 |
-| 5 | 21.84 | 24.68 | 34.05 |
+| 1 | 19.47 | 20.54 | 24.23 |
+| 2.5 | 21.82 | 24.48 | 32.81 |
+| 5 | 22.06 | 24.90 | 34.26 |
 
 ## Energy against VPC ramp time
 
@@ -74,17 +74,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 39.649 | 0.963 |
-| 1 | 29.126 | 0.707 |
-| 2.5 | 18.419 | 0.447 |
-| 5 | 14.558 | 0.354 |
-| 10 | 12.415 | 0.302 |
-| 20 | 11.294 | 0.274 |
-| 50 | 10.561 | 0.256 |
+| 0.5 | 39.906 | 0.969 |
+| 1 | 29.310 | 0.712 |
+| 2.5 | 18.507 | 0.449 |
+| 5 | 14.605 | 0.355 |
+| 10 | 12.438 | 0.302 |
+| 20 | 11.304 | 0.275 |
+| 50 | 10.563 | 0.257 |
 
 Static (sky130_fd_sc_hd__xor3_1): 41.174 fJ per toggle.
-PFAL reaches 1/3 of the static cell (13.725 fJ) at a VPC ramp of 6.46 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (4.117 fJ) up to 50 ns: its floor there is 10.561 fJ (0.26 of static).
+PFAL reaches 1/3 of the static cell (13.725 fJ) at a VPC ramp of 6.54 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (4.117 fJ) up to 50 ns: its floor there is 10.563 fJ (0.26 of static).
 
 ## Delay and energy
 
@@ -92,21 +92,21 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4496 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4686 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.7728 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.8002 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2145 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2268 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4505 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4712 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.7732 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.8033 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2152 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2287 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 17.011 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.824 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 19.021 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 22.019 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.402 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 19.217 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 17.017 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.994 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 19.049 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 22.237 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.390 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 19.362 |
 
 | corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
 |---|---|---|---|
@@ -114,7 +114,7 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | tt (25 C, 1.8 V) | A_L | 1.045 | 1.240 |
 | tt (25 C, 1.8 V) | B_H | 1.133 | 1.279 |
 | tt (25 C, 1.8 V) | B_L | 1.123 | 1.309 |
-| tt (25 C, 1.8 V) | C_H | 1.201 | 1.289 |
+| tt (25 C, 1.8 V) | C_H | 1.201 | 1.279 |
 | tt (25 C, 1.8 V) | C_L | 1.201 | 1.309 |
 | ss (100 C, 1.6 V) | A_H | 0.957 | 0.938 |
 | ss (100 C, 1.6 V) | A_L | 0.947 | 0.967 |
@@ -122,15 +122,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ss (100 C, 1.6 V) | B_L | 1.055 | 1.182 |
 | ss (100 C, 1.6 V) | C_H | 1.162 | 1.240 |
 | ss (100 C, 1.6 V) | C_L | 1.152 | 1.250 |
-| ff (-40 C, 1.95 V) | A_H | 1.084 | 1.270 |
-| ff (-40 C, 1.95 V) | A_L | 1.084 | 1.279 |
-| ff (-40 C, 1.95 V) | B_H | 1.152 | 1.279 |
-| ff (-40 C, 1.95 V) | B_L | 1.143 | 1.289 |
+| ff (-40 C, 1.95 V) | A_H | 1.084 | 1.279 |
+| ff (-40 C, 1.95 V) | A_L | 1.084 | 1.270 |
+| ff (-40 C, 1.95 V) | B_H | 1.152 | 1.289 |
+| ff (-40 C, 1.95 V) | B_L | 1.143 | 1.279 |
 | ff (-40 C, 1.95 V) | C_H | 1.201 | 1.279 |
-| ff (-40 C, 1.95 V) | C_L | 1.201 | 1.289 |
+| ff (-40 C, 1.95 V) | C_L | 1.201 | 1.279 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.4686 | 18.418 | 0.7462 | 46.519 |
-| ss (100 C, 1.6 V) | 0.8002 | 20.520 | 1.2796 | 34.544 |
-| ff (-40 C, 1.95 V) | 0.2268 | 17.809 | 0.4487 | 63.596 |
+| tt (25 C, 1.8 V) | 0.4712 | 18.505 | 0.7462 | 46.519 |
+| ss (100 C, 1.6 V) | 0.8033 | 20.643 | 1.2796 | 34.544 |
+| ff (-40 C, 1.95 V) | 0.2287 | 17.876 | 0.4487 | 63.596 |
