@@ -9,10 +9,15 @@ use std::path::Path;
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Source {
-    /// "pfal" (dual-rail, power-clocked) or "cmos" (static helper).
+    /// "pfal" (dual-rail, power-clocked), "rpfal" (reversible PFAL: forward trees from the
+    /// previous stage and recovery trees from the next) or "cmos" (static helper).
     pub kind: String,
     /// The function in words, for datasheets and models, e.g. "Y = (A & B) ^ C".
     pub function: String,
+    /// Reversible cells: each output as a function of the recovery inputs (the next stage's
+    /// outputs), e.g. "Y = P"; several outputs separated by `;` as in `function`.
+    #[serde(default)]
+    pub recovery: Option<String>,
     /// Signal pins, in the schematic's order.
     pub pins: Vec<String>,
     pub devices: BTreeMap<String, Device>,
@@ -54,6 +59,11 @@ pub struct Rows {
     pub n: Vec<Vec<String>>,
     #[serde(default)]
     pub p: Vec<Vec<String>>,
+    /// Start each p chain no further left than the first n column carrying one of its
+    /// signal nets (a wide cell with one latch per output keeps each latch above its own
+    /// trees, so only shared inputs cross the cell). Off: p chains are packed from the left.
+    #[serde(default)]
+    pub align_p: bool,
 }
 
 impl Source {
@@ -65,8 +75,11 @@ impl Source {
     }
 
     fn validate(&self) -> Result<()> {
-        if !["pfal", "cmos"].contains(&self.kind.as_str()) {
-            bail!("kind `{}`: expected pfal or cmos", self.kind);
+        if !["pfal", "rpfal", "cmos"].contains(&self.kind.as_str()) {
+            bail!("kind `{}`: expected pfal, rpfal or cmos", self.kind);
+        }
+        if (self.kind == "rpfal") != self.recovery.is_some() {
+            bail!("kind `{}`: `recovery` is given for rpfal cells and only for them", self.kind);
         }
         let mut placed: BTreeMap<&str, usize> = BTreeMap::new();
         for (row, chains, types) in [("n", &self.rows.n, &["nfet"][..]), ("p", &self.rows.p, &["pfet", "pullup"][..])] {

@@ -76,12 +76,26 @@ fn gate_step(r: &Rules, l: i64) -> i64 {
     ((need + STEP_X - 1) / STEP_X * STEP_X).max(COL)
 }
 
-fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<String>], spread: i64) -> Result<Vec<Chain>> {
+/// The leftmost column of `below` carrying one of the signal (non-rail) nets of `nets`.
+fn first_column_of(below: &[Chain], nets: &[Vec<String>]) -> Option<i64> {
+    let signal = |n: &String| !RAILS.contains(&n.as_str());
+    below
+        .iter()
+        .flat_map(|c| c.cols.iter())
+        .filter(|(_, col)| matches!(col, Col::Net(n) if signal(n) && nets.iter().flatten().any(|m| m == n)))
+        .map(|(x, _)| *x)
+        .min()
+}
+
+fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<String>], spread: i64, align: &[Chain]) -> Result<Vec<Chain>> {
     let mut out = vec![];
     let mut x = X0;
     for (k, chain) in chains.iter().enumerate() {
         let fingers = orient(src, chain, None)
             .ok_or_else(|| anyhow!("row {row:?} chain {k} {chain:?}: neighbouring devices share no source/drain net"))?;
+        if let Some(at) = first_column_of(align, &fingers) {
+            x = x.max(at);
+        }
         let ws: Vec<i64> = chain.iter().map(|n| src.devices[n].w).collect();
         if ws.iter().any(|w| *w != ws[0]) {
             bail!("row {row:?} chain {k} {chain:?}: devices of one chain must have one width, got {ws:?}");
@@ -187,8 +201,9 @@ pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<S
 }
 
 fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: i64) -> Result<Synth> {
-    let mut chains = place_row(t, r, src, Row::N, &src.rows.n, spread)?;
-    chains.extend(place_row(t, r, src, Row::P, &src.rows.p, spread)?);
+    let mut chains = place_row(t, r, src, Row::N, &src.rows.n, spread, &[])?;
+    let align = if src.rows.align_p { chains.clone() } else { vec![] };
+    chains.extend(place_row(t, r, src, Row::P, &src.rows.p, spread, &align)?);
     let right = chains.iter().flat_map(|c| c.cols.iter().map(|(x, _)| *x)).max().unwrap_or(X0);
     let edge = r.width("licon") / 2 + r.enc("diff_licon") + r.space("diff") / 2;
     let sites = ((right + edge) + t.site.width - 1) / t.site.width + spread;

@@ -5,8 +5,10 @@
 
 pub mod jobs;
 pub mod layout;
+pub mod logic;
 pub mod model;
 pub mod pfal;
+pub mod rpfal;
 pub mod sims;
 
 use anyhow::{Context, Result};
@@ -118,6 +120,12 @@ fn catches(kind: &str, gds: &Path, top: &str, cdl: &Path, cell: &str, wk: &Path)
             let d = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join("; ");
             Ok((!m.pass, d))
         }
+        // The reversible bench (forward levels, recovery to under 0.1 V) or its model check.
+        "rsim" => {
+            let v = sims::rpfal_damaged(gds, cell, wk)?;
+            let d = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join("; ");
+            Ok((v.iter().any(|o| !o.pass), d))
+        }
         other => Err(anyhow::anyhow!("unknown caught_by `{other}`")),
     }
 }
@@ -130,7 +138,7 @@ pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let built = olrow_gen::build(&t, &r)?;
     let work = build.join("cases");
     let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
-    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "sim"])? {
+    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "sim", "rsim"])? {
         let (gds, top) = layout::write_damaged(&t, &built.lib, &case, &name, &work)?;
         let wk = work.join(&name);
         let cdl = cdl_path(&root, &t, &case.cell);

@@ -217,7 +217,7 @@ fn pfal_on_layout(placements: &Path, cell: &'static crate::pfal::Cell, name: &st
 
 /// One `sim_model` outcome from the per-corner comparisons: passes when every corner compared
 /// equal.
-fn model_outcome(name: &str, corners: Vec<Result<(bool, String)>>) -> Outcome {
+pub fn model_outcome(name: &str, corners: Vec<Result<(bool, String)>>) -> Outcome {
     let pass = !corners.is_empty() && corners.iter().all(|c| matches!(c, Ok((true, _))));
     let parts: Vec<String> = corners.into_iter().map(|c| c.map(|x| x.1).unwrap_or_else(|e| format!("{e:#}"))).collect();
     Outcome::new("sim_model", name, pass, parts.join(" | "))
@@ -231,9 +231,25 @@ pub fn pfal_damaged(placements: &Path, name: &str, work: &Path) -> Result<Vec<Ou
     Ok(pfal_on_layout(placements, cell, name, work))
 }
 
+/// The reversible bench on a damaged copy of `name` (written between taps into `placements`).
+pub fn rpfal_damaged(placements: &Path, name: &str, work: &Path) -> Result<Vec<Outcome>> {
+    let (t, _) = olrow_tech::ours()?;
+    let cell = crate::rpfal::cells(&t)?.into_iter().find(|c| c.name == name).ok_or_else(|| anyhow!("{name} is not a reversible PFAL cell"))?;
+    Ok(crate::rpfal::on_layout(placements, &cell, work))
+}
+
 /// One job per simulated cell (extraction, then both corners).
 pub fn jobs<'a>(t: &Template, w: &Written, work: &Path) -> Vec<Job<'a, Vec<Outcome>>> {
     let mut out: Vec<Job<Vec<Outcome>>> = vec![];
+    match crate::rpfal::cells(t) {
+        Ok(cells) => {
+            for cell in cells.into_iter().filter(|c| w.cells.contains(&c.name)) {
+                let (g, wk) = (w.placements.clone(), work.to_path_buf());
+                out.push((format!("rpfal {}", cell.name), Box::new(move || crate::rpfal::on_layout(&g, &cell, &wk))));
+            }
+        }
+        Err(e) => out.push(("rpfal sources".into(), Box::new(move || vec![Outcome::new("rpfal_truth", "sources", false, format!("{e:#}"))]))),
+    }
     for cell in crate::pfal::CELLS {
         let name = olrow_gen::cell_name(t, cell.stem);
         if w.cells.contains(&name) {
