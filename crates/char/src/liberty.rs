@@ -155,6 +155,8 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
                 s.push_str(&tab("fall_transition", "cmos_tmpl", &a.fall_tr, "        "));
                 writeln!(s, "      }}\n    }}")?;
             }
+            // Reversible cells are not characterized yet: area only, kept out of synthesis.
+            ("rpfal", _) => writeln!(s, "    /* reversible PFAL cell: not characterized yet (no arcs) */\n    dont_touch : true;\n    dont_use : true;")?,
             (_, None) => {
                 if let Some((out, rhs)) = function.as_deref().and_then(|f| f.split_once('=')) {
                     writeln!(s, "    pin ({}) {{ direction : output; function : \"{}\"; }}", out.trim(), rhs.trim())?;

@@ -21,6 +21,7 @@ pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     for n in &names {
         let stem = n.strip_prefix(&prefix).unwrap_or(n);
         let text = match sources.get(*n) {
+            Some(s) if s.kind == "rpfal" => olrow_views::verilog_rev::model(n, &s.function, s.recovery.as_deref().unwrap_or_default(), &s.pins, crate::char::spec_delay(root, n)?)?,
             Some(s) => olrow_views::verilog::model(n, &s.kind, Some(&s.function), &s.pins, crate::char::spec_delay(root, n)?)?,
             None => olrow_views::verilog::model(n, "cmos", None, &[], None)?,
         };
@@ -96,11 +97,12 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
             let names: Vec<String> = if s.pins.is_empty() { olrow_views::verilog::split_function(&s.function).map(|(o, r)| { let mut v = olrow_views::verilog::identifiers(&r); v.push(o); v }).unwrap_or_default() } else { s.pins.clone() };
             for p in names {
                 let base = p.trim_end_matches("_H").trim_end_matches("_L");
-                let role = if base == outp { "output" } else { "input" };
+                let recovery = s.recovery.as_deref().and_then(|r| olrow_views::verilog::split_function(r).ok()).map(|x| olrow_views::verilog::identifiers(&x.1)).unwrap_or_default();
+                let role = if base == outp { "output" } else if recovery.iter().any(|r| r == base) { "recovery input (the next stage's output)" } else { "input" };
                 let rail = if p.ends_with("_H") { " (true rail)" } else if p.ends_with("_L") { " (complement rail)" } else { "" };
                 pins.push((p.clone(), format!("{role}{rail}, li1")));
             }
-            if s.kind == "pfal" {
+            if s.kind == "pfal" || s.kind == "rpfal" {
                 pins.push(("VPC".into(), "power clock (trapezoidal supply of the outputs)".into()));
             }
         }

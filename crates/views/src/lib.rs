@@ -10,6 +10,7 @@
 mod read;
 pub mod datasheet;
 pub mod verilog;
+pub mod verilog_rev;
 mod write;
 
 pub use read::{diff, read_lef, LayerGeoms, LefLib, MacroView, PinView, SiteView};

@@ -61,7 +61,7 @@ fn tokens(expr: &str) -> Vec<String> {
 }
 
 /// The expression in Verilog, every identifier renamed by `map` and `!` written `~`.
-fn translate(expr: &str, map: impl Fn(&str) -> String) -> Result<String> {
+pub(crate) fn translate(expr: &str, map: impl Fn(&str) -> String) -> Result<String> {
     let mut s = String::new();
     for t in tokens(expr) {
         let c = t.chars().next().unwrap();
@@ -81,7 +81,7 @@ fn translate(expr: &str, map: impl Fn(&str) -> String) -> Result<String> {
     Ok(s.trim().replace("( ", "(").replace(" )", ")").replace("~ ", "~"))
 }
 
-fn specify(paths: &[(String, String)], d: Option<PathDelay>, what: &str) -> String {
+pub(crate) fn specify(paths: &[(String, String)], d: Option<PathDelay>, what: &str) -> String {
     let mut s = String::from("  specify\n");
     match d {
         Some(d) => s.push_str(&format!("    // {what}: (rise, fall) in ns, from the tt Liberty\n    specparam t_rise = {:.4}, t_fall = {:.4};\n", d.rise_ns, d.fall_ns)),
