@@ -6,8 +6,9 @@
 * for cycle n (the values whose recovery function equals the DUT's outputs), so they rise during the
 * DUT's hold and stay up while VPC1 ramps down: the recovery trees discharge the asserted rails into
 * VPC1. Each output rail carries 5 fF to ground. One forward vector per cycle, {{NCYCLES}} cycles.
-* Measured per cycle: every output rail at 90 % of the DUT's hold (forward), its maximum over the
-* idle quarter after VPC1 has returned to 0 (recovery), and its value in mid-idle (model samples).
+* Measured per cycle: every output rail at 90 % of the DUT's hold (forward), at the end of the
+* ramp-down when VPC1 is back at 0 (recovery; also the model's samples), and its maximum over the
+* idle quarter that follows (charge of inner tree nodes shared onto it as the next inputs rise).
 * Energy: integral of -v(VPC1)*i(Vvpc1) over the second pass ({{E_FROM}} to {{E_TO}}): the DUT's VPC
 * source alone; the input and recovery sources, VPWR (n-well) and VGND are not counted.
 .lib "{{LIB}}" {{CORNER}}

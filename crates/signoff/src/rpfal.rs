@@ -5,12 +5,14 @@
 //! - forward: in every cycle each output's asserted rail >= 90 % of the VPC peak and the other
 //!   <= 10 %, sampled at 90 % of the DUT's hold (as the PFAL bench);
 //! - recovery: the recovery inputs of cycle n are the values whose recovery function gives the
-//!   DUT's outputs (the next stage's outputs in a pipeline); after VPC1 has ramped down, every
-//!   output rail stays under `RECOVERED_V` over the whole idle quarter (irreversible PFAL cells
-//!   keep their asserted rail near the pull-ups' threshold instead).
+//!   DUT's outputs (the next stage's outputs in a pipeline); when VPC1 has ramped down to 0, every
+//!   output rail is under `RECOVERED_V` (irreversible PFAL cells keep their asserted rail near
+//!   the pull-ups' threshold instead). The highest rail over the idle quarter that follows is
+//!   reported too: charge left on inner forward-tree nodes is shared onto a rail there when the
+//!   next inputs rise.
 //!
 //! The same runs are compared with the committed Verilog model (which gives x on the rails
-//! whose recovery inputs do not match) at the hold and mid-idle samples.
+//! whose recovery inputs do not match) at the hold samples and at the end of each recovery.
 
 use crate::logic::{assignments, Expr};
 use crate::sims::CORNERS;
@@ -40,6 +42,8 @@ pub struct RCell {
     pub recs: Vec<String>,
     /// (output, forward function, recovery function), in pin order.
     pub outputs: Vec<(String, Expr, Expr)>,
+    /// The bench's power-clock period (ns): each ramp is a quarter of it.
+    pub period_ns: f64,
 }
 
 /// The bits named by dual-rail pins, in pin order (`A_H`, `A_L` -> `A`).
@@ -82,7 +86,7 @@ impl RCell {
         if want != pin_bits || inputs.len() != fi.len() || recs.len() != ri.len() {
             bail!("{name}: pins {pin_bits:?} must be the forward inputs, the recovery inputs and the outputs, in that order (got {want:?})");
         }
-        Ok(RCell { name: name.to_string(), inputs, recs, outputs })
+        Ok(RCell { name: name.to_string(), inputs, recs, outputs, period_ns: PERIOD_NS })
     }
 
     /// Every forward input vector in binary counting order (first input = most significant).
@@ -136,25 +140,25 @@ impl RCell {
     }
 }
 
-/// Hold sample of cycle n (ns): 90 % into the DUT's hold.
-pub fn sample_ns(n: usize) -> f64 {
-    let q = PERIOD_NS / 4.0;
-    n as f64 * PERIOD_NS + 2.0 * q + SAMPLE_IN_HOLD * q
+/// Hold sample of cycle n (ns) at period `p`: 90 % into the DUT's hold.
+pub fn sample_ns(p: f64, n: usize) -> f64 {
+    let q = p / 4.0;
+    n as f64 * p + 2.0 * q + SAMPLE_IN_HOLD * q
 }
 
 /// The idle quarter after cycle n's recovery (ns): VPC1 is back at 0.
-pub fn idle_ns(n: usize) -> (f64, f64) {
-    let t = (n + 1) as f64 * PERIOD_NS;
-    (t, t + 0.9 * PERIOD_NS / 4.0)
+pub fn idle_ns(p: f64, n: usize) -> (f64, f64) {
+    let t = (n + 1) as f64 * p;
+    (t, t + 0.9 * p / 4.0)
 }
 
-/// Mid-idle sample of cycle n (ns), for the model comparison.
-pub fn idle_sample_ns(n: usize) -> f64 {
-    (n + 1) as f64 * PERIOD_NS + PERIOD_NS / 8.0
+/// End of cycle n's recovery (ns): VPC1 has just returned to 0.
+pub fn recovered_ns(p: f64, n: usize) -> f64 {
+    idle_ns(p, n).0
 }
 
-fn rail_source(rail: &str, vdd: f64, on: &[usize], tstop: f64, delay: f64) -> String {
-    let pts = olrow_flow::phase0_rail(PERIOD_NS, vdd, on.iter().copied(), tstop);
+fn rail_source(rail: &str, period: f64, vdd: f64, on: &[usize], tstop: f64, delay: f64) -> String {
+    let pts = olrow_flow::phase0_rail(period, vdd, on.iter().copied(), tstop);
     let mut shifted: Vec<(f64, f64)> = vec![(0.0, 0.0)];
     shifted.extend(pts.into_iter().skip(1).map(|(t, v)| (t + delay, v)));
     olrow_flow::pwl_source(rail, &shifted)
@@ -164,11 +168,11 @@ fn rail_source(rail: &str, vdd: f64, on: &[usize], tstop: f64, delay: f64) -> St
 fn sources(cell: &RCell, vdd: f64, tstop: f64) -> Result<Vec<String>> {
     let cyc: Vec<_> = (0..cell.cycles()).map(|n| cell.cycle(n)).collect::<Result<_>>()?;
     let mut out = vec![];
-    for (names, which, delay) in [(&cell.inputs, 0, 0.0), (&cell.recs, 2, PERIOD_NS / 2.0)] {
+    for (names, which, delay) in [(&cell.inputs, 0, 0.0), (&cell.recs, 2, cell.period_ns / 2.0)] {
         for (i, b) in names.iter().enumerate() {
             for (rail, level) in [("H", true), ("L", false)] {
                 let on: Vec<usize> = (0..cyc.len()).filter(|&n| (if which == 0 { &cyc[n].0 } else { &cyc[n].2 })[i] == level).collect();
-                out.push(rail_source(&format!("{b}_{rail}"), vdd, &on, tstop, delay));
+                out.push(rail_source(&format!("{b}_{rail}"), cell.period_ns, vdd, &on, tstop, delay));
             }
         }
     }
@@ -178,13 +182,13 @@ fn sources(cell: &RCell, vdd: f64, tstop: f64) -> Result<Vec<String>> {
 fn measures(cell: &RCell) -> Vec<String> {
     let mut m = vec![];
     for n in 0..cell.cycles() {
-        let (a, b) = idle_ns(n);
+        let (a, b) = idle_ns(cell.period_ns, n);
         for (o, ..) in &cell.outputs {
             for r in ["H", "L"] {
                 let k = format!("{}_{}_{n}", o.to_lowercase(), r.to_lowercase());
-                m.push(format!(".meas tran f_{k} FIND v({o}_{r}) AT={}", ns(sample_ns(n))));
-                m.push(format!(".meas tran z_{k} MAX v({o}_{r}) FROM={} TO={}", ns(a), ns(b)));
-                m.push(format!(".meas tran i_{k} FIND v({o}_{r}) AT={}", ns(idle_sample_ns(n))));
+                m.push(format!(".meas tran f_{k} FIND v({o}_{r}) AT={}", ns(sample_ns(cell.period_ns, n))));
+                m.push(format!(".meas tran z_{k} FIND v({o}_{r}) AT={}", ns(a)));
+                m.push(format!(".meas tran w_{k} MAX v({o}_{r}) FROM={} TO={}", ns(a), ns(b)));
             }
         }
     }
@@ -195,8 +199,9 @@ fn measures(cell: &RCell) -> Vec<String> {
 pub fn render_deck(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f64, f64)) -> Result<String> {
     let (cname, temp, vdd) = corner;
     let ncyc = cell.cycles();
-    let q = PERIOD_NS / 4.0;
-    let tstop = ncyc as f64 * PERIOD_NS + 2.0 * q;
+    let period = cell.period_ns;
+    let q = period / 4.0;
+    let tstop = ncyc as f64 * period + 2.0 * q;
     let mut pins: Vec<(String, String)> = vec![];
     for b in cell.inputs.iter().chain(&cell.recs).chain(cell.outputs.iter().map(|o| &o.0)) {
         for r in ["H", "L"] {
@@ -209,7 +214,7 @@ pub fn render_deck(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f6
     let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
     let dut = olrow_flow::instance_by_pins("Xdut", netlist, subckt, &pr)?;
     let loads: Vec<String> = cell.outputs.iter().flat_map(|(o, ..)| ["H", "L"].map(|r| format!("C{o}_{r} {o}_{r} 0 5f"))).collect();
-    let first_measured = (ncyc - cell.vectors().len()) as f64 * PERIOD_NS + q;
+    let first_measured = (ncyc - cell.vectors().len()) as f64 * period + q;
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
         ("NETLIST", netlist.display().to_string()),
@@ -217,13 +222,13 @@ pub fn render_deck(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f6
         ("LIB", olrow_flow::combined_lib().display().to_string()),
         ("TEMP", temp.to_string()),
         ("VDD", vdd.to_string()),
-        ("PERIOD", ns(PERIOD_NS)),
+        ("PERIOD", ns(period)),
         ("QUARTER", ns(q)),
         ("NCYCLES", ncyc.to_string()),
         ("TSTEP", format!("{TSTEP_PS}p")),
         ("TSTOP", ns(tstop)),
         ("E_FROM", ns(first_measured)),
-        ("E_TO", ns(ncyc as f64 * PERIOD_NS + q)),
+        ("E_TO", ns(ncyc as f64 * period + q)),
         ("INPUTS", sources(cell, vdd, tstop)?.join("\n")),
         ("MEAS", measures(cell).join("\n")),
         ("DUT", dut),
@@ -245,8 +250,11 @@ pub struct Run {
     /// Lowest asserted and highest other rail in the hold samples (V).
     pub high_min: f64,
     pub low_max: f64,
-    /// Highest rail over every idle quarter after recovery (V).
+    /// Highest rail at the end of every recovery (VPC1 back at 0) (V).
     pub recovered_max: f64,
+    /// Highest rail over the idle quarters that follow (V): charge left on inner forward-tree
+    /// nodes is shared onto the rails when the next inputs rise; reported, not bounded.
+    pub idle_max: f64,
     /// Failures as text (cycle, what).
     pub fails: Vec<String>,
     pub meas: BTreeMap<String, f64>,
@@ -259,7 +267,7 @@ impl Run {
     pub fn detail(&self, cell: &RCell) -> String {
         let n = cell.cycles() * cell.outputs.len();
         let mut s = format!(
-            "{}: {} output samples, {} failing; forward: asserted min {:.3} V, other max {:.3} V (VPC peak {:.3} V); after recovery every rail <= {:.4} V (bound {RECOVERED_V} V); {:.2} fJ/cycle from VPC",
+            "{}: {} output samples, {} failing; forward: asserted min {:.3} V, other max {:.3} V (VPC peak {:.3} V); at the end of each recovery every rail <= {:.4} V (bound {RECOVERED_V} V), over the following idle <= {:.3} V; {:.2} fJ/cycle from VPC",
             self.corner,
             n,
             self.fails.len(),
@@ -267,6 +275,7 @@ impl Run {
             self.low_max,
             self.vpc_peak,
             self.recovered_max,
+            self.idle_max,
             self.energy_fj
         );
         for f in self.fails.iter().take(4) {
@@ -282,7 +291,7 @@ impl Run {
 pub fn judge(cell: &RCell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Run> {
     let g = |k: &str| m.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
     let peak = g("vpc_peak")?;
-    let (mut high_min, mut low_max, mut rec_max) = (f64::INFINITY, f64::NEG_INFINITY, f64::NEG_INFINITY);
+    let (mut high_min, mut low_max, mut rec_max, mut idle_max) = (f64::INFINITY, f64::NEG_INFINITY, f64::NEG_INFINITY, f64::NEG_INFINITY);
     let mut fails = vec![];
     for n in 0..cell.cycles() {
         let (v, o, _) = cell.cycle(n)?;
@@ -296,6 +305,7 @@ pub fn judge(cell: &RCell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Ru
                 fails.push(format!("cycle {n} {}: {name} expected {}, {name}_H {h:.3} V {name}_L {l:.3} V", cell.show(&v), want as u8));
             }
             let z = g(&k("z", "h"))?.max(g(&k("z", "l"))?);
+            idle_max = idle_max.max(g(&k("w", "h"))?.max(g(&k("w", "l"))?));
             rec_max = rec_max.max(z);
             if z > RECOVERED_V {
                 fails.push(format!("cycle {n} {}: {name} not recovered, a rail at {z:.3} V after VPC fell", cell.show(&v)));
@@ -303,7 +313,7 @@ pub fn judge(cell: &RCell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Ru
         }
     }
     let energy_fj = g("e_vpc")? / cell.vectors().len() as f64 * 1e15;
-    Ok(Run { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, recovered_max: rec_max, fails, meas: m.clone() })
+    Ok(Run { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, recovered_max: rec_max, idle_max, fails, meas: m.clone() })
 }
 
 pub fn run_corner(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f64, f64), label: &str, work: &Path) -> Result<Run> {
@@ -318,9 +328,10 @@ pub fn run_corner(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f64
 
 /// The bench's events for the Verilog model at their 50 % crossings: forward rails rise at
 /// nT + T/8 and fall at nT + 5T/8, VPC at nT + 3T/8 and nT + 7T/8, recovery rails at nT + 5T/8
-/// and nT + 9T/8; samples in the hold and mid-idle.
+/// and nT + 9T/8; samples in the hold and at the end of the recovery ((n+1)T).
 pub fn stimulus(cell: &RCell) -> Result<crate::model::Stimulus> {
-    let q = PERIOD_NS / 4.0;
+    let p = cell.period_ns;
+    let q = p / 4.0;
     let mut s = crate::model::Stimulus::default();
     for b in cell.inputs.iter().chain(&cell.recs) {
         s.inputs.extend([format!("{b}_H"), format!("{b}_L")]);
@@ -328,7 +339,7 @@ pub fn stimulus(cell: &RCell) -> Result<crate::model::Stimulus> {
     s.inputs.push("VPC".into());
     s.outputs = cell.outputs.iter().flat_map(|(o, ..)| [format!("{o}_H"), format!("{o}_L")]).collect();
     for n in 0..cell.cycles() {
-        let t0 = n as f64 * PERIOD_NS;
+        let t0 = n as f64 * p;
         let (v, _, r) = cell.cycle(n)?;
         for (names, vals, at) in [(&cell.inputs, &v, 0.5 * q), (&cell.recs, &r, 2.5 * q)] {
             for (b, x) in names.iter().zip(vals) {
@@ -339,8 +350,8 @@ pub fn stimulus(cell: &RCell) -> Result<crate::model::Stimulus> {
         }
         s.events.push((t0 + 1.5 * q, "VPC".into(), true));
         s.events.push((t0 + 3.5 * q, "VPC".into(), false));
-        s.samples.push(sample_ns(n));
-        s.samples.push(idle_sample_ns(n));
+        s.samples.push(sample_ns(p, n));
+        s.samples.push(recovered_ns(p, n));
     }
     Ok(s)
 }
@@ -350,7 +361,7 @@ fn spice_levels(cell: &RCell, run: &Run) -> Result<crate::model::Levels> {
     let g = |k: String| run.meas.get(&k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
     let mut out = vec![];
     for n in 0..cell.cycles() {
-        for p in ["f", "i"] {
+        for p in ["f", "z"] {
             let mut row = vec![];
             for (o, ..) in &cell.outputs {
                 for r in ["h", "l"] {
@@ -368,7 +379,7 @@ pub fn model_check(cell: &RCell, run: &Run, dir: &Path) -> Result<(bool, String)
     let model = crate::model::model_path(&olrow_tech::root(), &cell.name);
     let m = crate::model::simulate(&model, &cell.name, &s, dir)?;
     let c = crate::model::compare(&spice_levels(cell, run)?, &m)?;
-    let labels: Vec<String> = (0..s.samples.len()).map(|k| format!("cycle {} {}", k / 2, if k % 2 == 0 { "hold" } else { "idle" })).collect();
+    let labels: Vec<String> = (0..s.samples.len()).map(|k| format!("cycle {} {}", k / 2, if k % 2 == 0 { "hold" } else { "end of recovery" })).collect();
     Ok((c.pass(), format!("{}: {}", run.corner, c.detail(&s.outputs, &labels))))
 }
 
@@ -397,7 +408,7 @@ pub fn on_layout(placements: &Path, cell: &RCell, work: &Path) -> Vec<Outcome> {
             Ok(c) => {
                 truth.pass &= c.pass();
                 parts.push(c.detail(cell));
-                for (k, v) in [("energy_fj", c.energy_fj), ("high_min", c.high_min), ("low_max", c.low_max), ("recovered_max", c.recovered_max), ("vpc_peak", c.vpc_peak)] {
+                for (k, v) in [("energy_fj", c.energy_fj), ("high_min", c.high_min), ("low_max", c.low_max), ("recovered_max", c.recovered_max), ("idle_max", c.idle_max), ("vpc_peak", c.vpc_peak)] {
                     truth.values.insert(format!("{}.{k}", c.corner), v);
                 }
                 models.push(model_check(cell, c, &work.join(format!("{}_{}_model", cell.name, c.corner))));

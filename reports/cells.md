@@ -16,6 +16,11 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
 | olrow_pfal__por2_1 | 4.60 x 5.44 | 25.02 | 8 | or2_1 | 6.26 | 4.00 |
+| olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
+| olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
+| olrow_pfal__prxor2_1_pre | 6.90 x 5.44 | 37.54 | 12 | buf_1 | 3.75 | 10.00 |
+| olrow_pfal__ptoffoli_1 | 12.88 x 5.44 | 70.07 | 16 | and2_1 + xor2_1 | 15.01 | 4.67 |
+| olrow_pfal__ptoffoli_1_pre | 10.12 x 5.44 | 55.05 | 16 | buf_1 | 3.75 | 14.67 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
 | olrow_pfal__pxor3_1 | 8.28 x 5.44 | 45.04 | 14 | xor3_1 | 23.77 | 1.89 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
