@@ -53,19 +53,25 @@ pub const TEMPLATE: &str = "toffoli_tran.sp";
 pub enum Variant {
     /// (a) irreversible PFAL: pbuf_1 everywhere, pandxor_1 for R at stage 6.
     Irreversible,
-    /// (b) reversible PFAL: prbuf_1, ptoffoli_1_pre at stage 5, ptoffoli_1 at stage 6.
+    /// (b) reversible PFAL: prbuf_1 everywhere; the C bit is ptoffoli_1_pre (inverse-Toffoli
+    /// recovery) at stage 5 and ptoffoli_1 (Toffoli target) at stage 6.
     Reversible,
     /// (c) static CMOS: the kit's buf_1, and2_1 + xor2_1 at stage 6.
     Cmos,
+    /// (d) reversible PFAL Peres gate at stage 6 (P = A, Q = A xor B, R = (A.B) xor C):
+    /// prxor2_1 and ptoffoli_1 at stage 6, the inverse Peres (B = P xor Q: prxor2_1_pre;
+    /// C = (P.!Q) xor R: ptoffoli_1_pre with Q's rails exchanged) at stage 5.
+    Peres,
 }
 
 impl Variant {
-    pub const ALL: [Variant; 3] = [Variant::Irreversible, Variant::Reversible, Variant::Cmos];
+    pub const ALL: [Variant; 4] = [Variant::Irreversible, Variant::Reversible, Variant::Cmos, Variant::Peres];
     pub fn name(self) -> &'static str {
         match self {
             Variant::Irreversible => "irreversible",
             Variant::Reversible => "reversible",
             Variant::Cmos => "cmos",
+            Variant::Peres => "peres",
         }
     }
     pub fn label(self) -> &'static str {
@@ -73,10 +79,18 @@ impl Variant {
             Variant::Irreversible => "(a) irreversible PFAL",
             Variant::Reversible => "(b) reversible PFAL",
             Variant::Cmos => "(c) static CMOS sky130_fd_sc_hd",
+            Variant::Peres => "(d) reversible PFAL Peres",
         }
     }
     fn pfal(self) -> bool {
         self != Variant::Cmos
+    }
+    /// Stage 6's outputs for a three-bit input value.
+    pub fn gate(self, v: usize) -> [bool; 3] {
+        match self {
+            Variant::Peres => peres(v),
+            _ => toffoli(v),
+        }
     }
 }
 
@@ -87,11 +101,33 @@ pub struct Setup {
     /// The netlist holding olrow_pfal__pandxor_1 (the library's CDL, or a damaged copy).
     pub andxor: PathBuf,
     pub tstep_ps: f64,
+    /// PFAL cells by stem -> (netlist, subcircuit): the RC-extracted placement `tb_<cell>` of
+    /// the layout. A stem not listed uses its hand-written CDL (pandxor_1: `andxor`).
+    pub extracted: BTreeMap<String, (PathBuf, String)>,
 }
 
 impl Setup {
     pub fn new(root: &Path) -> Setup {
-        Setup { root: root.to_path_buf(), andxor: cdl(root, "pandxor_1"), tstep_ps: TSTEP_PS }
+        Setup { root: root.to_path_buf(), andxor: cdl(root, "pandxor_1"), tstep_ps: TSTEP_PS, extracted: BTreeMap::new() }
+    }
+
+    /// The netlist and subcircuit of the library's PFAL cell `stem`.
+    pub fn netlist(&self, stem: &str) -> (PathBuf, String) {
+        if let Some(x) = self.extracted.get(stem) {
+            return x.clone();
+        }
+        let path = if stem == "pandxor_1" { self.andxor.clone() } else { cdl(&self.root, stem) };
+        (path, format!("olrow_pfal__{stem}"))
+    }
+}
+
+/// The PFAL cells each variant instantiates.
+pub fn cells_of(v: Variant) -> &'static [&'static str] {
+    match v {
+        Variant::Irreversible => &["pbuf_1", "pandxor_1"],
+        Variant::Reversible => &["prbuf_1", "ptoffoli_1", "ptoffoli_1_pre"],
+        Variant::Peres => &["prbuf_1", "ptoffoli_1", "ptoffoli_1_pre", "prxor2_1", "prxor2_1_pre"],
+        Variant::Cmos => &[],
     }
 }
 
@@ -129,6 +165,12 @@ pub fn de_bruijn(k: usize, n: usize) -> Vec<usize> {
 /// Input vector of cycle `c` (A = bit 2, B = bit 1, C = bit 0).
 pub fn vector(seq: &[usize], c: usize) -> usize {
     seq[c % seq.len()]
+}
+
+/// Peres: (P, Q, R) = (A, A xor B, (A.B) xor C) of a three-bit value (ref 002).
+pub fn peres(v: usize) -> [bool; 3] {
+    let (a, b, c) = (v >> 2 & 1 == 1, v >> 1 & 1 == 1, v & 1 == 1);
+    [a, a ^ b, (a && b) ^ c]
 }
 
 /// Toffoli: (P, Q, R) of a three-bit value.
@@ -220,9 +262,6 @@ fn node(k: usize, bit: &str, r: &str) -> String {
         format!("s{k}_{bit}_{r}")
     }
 }
-fn pair(k: usize, bit: &str) -> String {
-    format!("{} {}", node(k, bit, "H"), node(k, bit, "L"))
-}
 
 /// The name of the supply of stage k.
 fn src(v: Variant, k: usize) -> (String, String) {
@@ -230,6 +269,35 @@ fn src(v: Variant, k: usize) -> (String, String) {
         (format!("Vvpc{k}"), format!("VPC{k}"))
     } else {
         (format!("Vdd{k}"), format!("VDD{k}"))
+    }
+}
+
+/// The dual-rail pin `pin` of a cell on stage k's rails of `bit` (`swap`: rails exchanged,
+/// the complement).
+fn rails(pin: &str, k: usize, bit: &str, swap: bool) -> [(String, String); 2] {
+    let (h, l) = if swap { ("L", "H") } else { ("H", "L") };
+    [(format!("{pin}_H"), node(k, bit, h)), (format!("{pin}_L"), node(k, bit, l))]
+}
+
+/// The PFAL cell of bit `b` at stage `k` of variant `v` and its signal connections (pin, net).
+/// Reversible cells take their recovery inputs from stage k + 1.
+fn pfal_cell(v: Variant, k: usize, b: &str) -> (&'static str, Vec<(String, String)>) {
+    let g = GATE_STAGE;
+    let fwd = |pins: &[(&str, &str)]| pins.iter().flat_map(|(p, bit)| rails(p, k - 1, bit, false)).collect::<Vec<_>>();
+    let rec = |pins: &[(&str, &str, bool)]| pins.iter().flat_map(|(p, bit, sw)| rails(p, k + 1, bit, *sw)).collect::<Vec<_>>();
+    let out = rails("Y", k, b, false);
+    let join = |a: Vec<(String, String)>, r: Vec<(String, String)>| a.into_iter().chain(r).chain(out.clone()).collect::<Vec<_>>();
+    match (v, k, b) {
+        (Variant::Irreversible, _, "C") if k == g => ("pandxor_1", join(fwd(&[("A", "A"), ("B", "B"), ("C", "C")]), vec![])),
+        (Variant::Irreversible, _, _) => ("pbuf_1", join(fwd(&[("A", b)]), vec![])),
+        (Variant::Reversible | Variant::Peres, _, "C") if k == g => ("ptoffoli_1", join(fwd(&[("A", "A"), ("B", "B"), ("C", "C")]), rec(&[("P", "C", false)]))),
+        (Variant::Reversible, _, "C") if k == g - 1 => ("ptoffoli_1_pre", join(fwd(&[("C", "C")]), rec(&[("P", "A", false), ("Q", "B", false), ("R", "C", false)]))),
+        // Inverse Peres: C = (P.B) xor R with B = P xor Q, i.e. (P.!Q) xor R: the inverse Toffoli
+        // tree with Q's rails exchanged.
+        (Variant::Peres, _, "C") if k == g - 1 => ("ptoffoli_1_pre", join(fwd(&[("C", "C")]), rec(&[("P", "A", false), ("Q", "B", true), ("R", "C", false)]))),
+        (Variant::Peres, _, "B") if k == g => ("prxor2_1", join(fwd(&[("A", "A"), ("B", "B")]), rec(&[("P", "B", false)]))),
+        (Variant::Peres, _, "B") if k == g - 1 => ("prxor2_1_pre", join(fwd(&[("B", "B")]), rec(&[("P", "A", false), ("Q", "B", false)]))),
+        _ => ("prbuf_1", join(fwd(&[("A", b)]), rec(&[("P", b, false)]))),
     }
 }
 
@@ -246,17 +314,16 @@ pub fn deck(v: Variant, setup: &Setup) -> Result<String> {
     let q = q_ns();
     let mut inc = String::new();
     let mut body = String::new();
-    match v {
-        Variant::Irreversible => {
-            writeln!(inc, ".include \"{}\"", cdl(&setup.root, "pbuf_1").display())?;
-            writeln!(inc, ".include \"{}\"", setup.andxor.display())?;
+    if v.pfal() {
+        let mut seen = std::collections::BTreeSet::new();
+        for stem in cells_of(v) {
+            let (path, _) = setup.netlist(stem);
+            if seen.insert(path.clone()) {
+                writeln!(inc, ".include \"{}\"", path.display())?;
+            }
         }
-        Variant::Reversible => {
-            writeln!(inc, ".include \"{}\"", cdl(&setup.root, "ptoffoli_1").display())?;
-        }
-        Variant::Cmos => {
-            writeln!(inc, ".include \"{}\"", kit_spice().display())?;
-        }
+    } else {
+        writeln!(inc, ".include \"{}\"", kit_spice().display())?;
     }
     if v.pfal() {
         writeln!(body, "Vpwr VPWR 0 {VDD}\nVgnd VGND 0 0")?;
@@ -288,43 +355,14 @@ pub fn deck(v: Variant, setup: &Setup) -> Result<String> {
             writeln!(body, "Vtie{b}h {} 0 0\nVtie{b}l {} 0 0", node(STAGES + 1, b, "H"), node(STAGES + 1, b, "L"))?;
         }
         for k in 1..=STAGES {
-            let sup = format!("VPC{k} VPWR VGND");
             writeln!(body, "* stage {k}, phase {}", phase(k))?;
             for b in BITS {
-                let inst = match (v, k, b) {
-                    (Variant::Irreversible, GATE_STAGE, "C") => format!(
-                        "Xs{k}{b} {} {} {} {} {sup} olrow_pfal__pandxor_1",
-                        pair(k - 1, "A"),
-                        pair(k - 1, "B"),
-                        pair(k - 1, "C"),
-                        pair(k, "C")
-                    ),
-                    (Variant::Irreversible, _, _) => {
-                        format!("Xs{k}{b} {} {} {sup} olrow_pfal__pbuf_1", pair(k - 1, b), pair(k, b))
-                    }
-                    (_, k, _) if k == GATE_STAGE - 1 || k == GATE_STAGE => {
-                        if b != "A" {
-                            continue;
-                        }
-                        let ins: Vec<String> = BITS.iter().map(|x| pair(k - 1, x)).collect();
-                        let rec: Vec<String> = BITS.iter().map(|x| pair(k + 1, x)).collect();
-                        let outs: Vec<String> = BITS.iter().map(|x| pair(k, x)).collect();
-                        let cell = if k == GATE_STAGE { "olrow_pfal__ptoffoli_1" } else { "olrow_pfal__ptoffoli_1_pre" };
-                        if k == GATE_STAGE {
-                            format!("Xs{k} {} {} {} {sup} {cell}", ins.join(" "), rec.join(" "), outs.join(" "))
-                        } else {
-                            // pre: A B C, P Q R (recovery, from the gate), YA YB YC
-                            format!("Xs{k} {} {} {} {sup} {cell}", ins.join(" "), rec.join(" "), outs.join(" "))
-                        }
-                    }
-                    _ => format!(
-                        "Xs{k}{b} {} {} {} {sup} olrow_pfal__prbuf_1",
-                        pair(k - 1, b),
-                        pair(k + 1, b),
-                        pair(k, b)
-                    ),
-                };
-                writeln!(body, "{inst}")?;
+                let (stem, conns) = pfal_cell(v, k, b);
+                let (path, subckt) = setup.netlist(stem);
+                let mut pins: Vec<(String, String)> = conns;
+                pins.extend([("VPC".to_string(), format!("VPC{k}")), ("VPWR".into(), "VPWR".into()), ("VGND".into(), "VGND".into())]);
+                let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
+                writeln!(body, "{}", olrow_flow::instance_by_pins(&format!("Xs{k}{b}"), &path, &subckt, &pr)?)?;
             }
             for b in BITS {
                 for r in ["H", "L"] {
@@ -441,7 +479,7 @@ pub fn check(v: Variant, m: &BTreeMap<String, f64>) -> Result<Vec<String>> {
     let mut bad = Vec::new();
     for vn in 0..2 * NSEQ {
         let x = vector(&seq, vn);
-        let want = toffoli(x);
+        let want = v.gate(x);
         for (i, b) in BITS.iter().enumerate() {
             let out = ["P", "Q", "R"][i];
             let ok = if v.pfal() {
@@ -520,9 +558,9 @@ fn saving(rev: f64, other: f64) -> f64 {
     100.0 * (other - rev) / other
 }
 
-/// reports/bench.md from the three runs (in the order of Variant::ALL).
+/// reports/bench.md from the four runs (in the order of Variant::ALL).
 pub fn report(runs: &[Run], png_note: &str) -> String {
-    let (a, b, c) = (&runs[0], &runs[1], &runs[2]);
+    let (a, b, c, d) = (&runs[0], &runs[1], &runs[2], &runs[3]);
     let mut s = String::new();
     let _ = writeln!(s, "# Adiabatic bench: reversible vs irreversible PFAL Toffoli, and static CMOS\n");
     let _ = writeln!(s, "Generated by `olrow bench` (crates/bench, bench/{TEMPLATE}); do not edit.\n");
@@ -536,28 +574,34 @@ one source per stage; de Bruijn B(8,2) sequence (64 transitions) run twice, meas
         q_ns(),
         TSTEP_PS
     );
-    let _ = writeln!(s, "Cells: (a) olrow_pfal__pbuf_1 + olrow_pfal__pandxor_1 (no recovery); (b) olrow_pfal__prbuf_1, \
-olrow_pfal__ptoffoli_1_pre (stage 5: inverse-Toffoli recovery tree) and olrow_pfal__ptoffoli_1 (stage 6), last stage's \
-recovery inputs tied to 0 V; (c) the kit's sky130_fd_sc_hd__buf_1, and2_1 + xor2_1 at stage 6 (read from $PDK_ROOT), current from each stage's VPWR.\n");
+    let _ = writeln!(s, "Cells (PFAL variants: each cell's RC-extracted layout, `tb_<cell>` placed between taps, Magic \
+`extract do resistance` + extresist; (a) has no recovery paths): (a) olrow_pfal__pbuf_1 + olrow_pfal__pandxor_1; (b) olrow_pfal__prbuf_1 for every \
+bit except C at stages 5 and 6: olrow_pfal__ptoffoli_1_pre (stage 5: forward buffer, inverse-Toffoli recovery tree on stage 6's \
+outputs) and olrow_pfal__ptoffoli_1 (stage 6: R = (A.B) xor C); last stage's recovery inputs tied to 0 V; (c) the kit's \
+sky130_fd_sc_hd__buf_1, and2_1 + xor2_1 at stage 6 (read from $PDK_ROOT), current from each stage's VPWR; (d) the Peres gate \
+(ref 002: P = A, Q = A xor B, R = (A.B) xor C) at stage 6 as (b) with olrow_pfal__prxor2_1 for Q, and the inverse Peres at \
+stage 5: olrow_pfal__prxor2_1_pre (B = P xor Q) and olrow_pfal__ptoffoli_1_pre with Q's rails exchanged (C = (P.!Q) xor R).\n");
     let _ = writeln!(s, "## Mean current per stage (ours)\n");
-    let _ = writeln!(s, "| stage | (b) reversible (A) | (a) irreversible (A) | saving b vs a (%) | (c) static CMOS (A) | saving b vs c (%) |");
-    let _ = writeln!(s, "|---|---|---|---|---|---|");
+    let _ = writeln!(s, "| stage | (b) reversible (A) | (a) irreversible (A) | saving b vs a (%) | (c) static CMOS (A) | saving b vs c (%) | (d) reversible Peres (A) |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
     for k in 0..STAGES {
         let st = if k + 1 == GATE_STAGE { format!("**{}**", k + 1) } else if k + 2 == GATE_STAGE { format!("*{}*", k + 1) } else { (k + 1).to_string() };
         let _ = writeln!(
             s,
-            "| {st} | {:.4e} | {:.4e} | {:.1} | {:.4e} | {:.1} |",
+            "| {st} | {:.4e} | {:.4e} | {:.1} | {:.4e} | {:.1} | {:.4e} |",
             b.current[k],
             a.current[k],
             saving(b.current[k], a.current[k]),
             c.current[k],
-            saving(b.current[k], c.current[k])
+            saving(b.current[k], c.current[k]),
+            d.current[k]
         );
     }
     let sa: f64 = a.current.iter().sum();
     let sb: f64 = b.current.iter().sum();
     let sc: f64 = c.current.iter().sum();
-    let _ = writeln!(s, "| all | {sb:.4e} | {sa:.4e} | {:.1} | {sc:.4e} | {:.1} |\n", saving(sb, sa), saving(sb, sc));
+    let sd: f64 = d.current.iter().sum();
+    let _ = writeln!(s, "| all | {sb:.4e} | {sa:.4e} | {:.1} | {sc:.4e} | {:.1} | {sd:.4e} |\n", saving(sb, sa), saving(sb, sc));
     let g = GATE_STAGE - 1;
     let _ = writeln!(
         s,
@@ -566,10 +610,20 @@ recovery inputs tied to 0 V; (c) the kit's sky130_fd_sc_hd__buf_1, and2_1 + xor2
         100.0 * b.current[g] / c.current[g],
         saving(b.current[g] + b.current[g - 1], a.current[g] + a.current[g - 1])
     );
+    let mean = |r: &Run| r.energy.iter().sum::<f64>() / STAGES as f64 * 1e15;
+    let _ = writeln!(
+        s,
+        "Mean stage energy per cycle: (b) {:.3} fJ against (a) {:.3} fJ ({:.1} % of it); (d) {:.3} fJ; (c) {:.3} fJ.\n",
+        mean(b),
+        mean(a),
+        100.0 * mean(b) / mean(a),
+        mean(d),
+        mean(c)
+    );
     let _ = writeln!(s, "## Energy per stage per cycle (ours, fJ)\n");
-    let _ = writeln!(s, "| stage | (b) reversible | (a) irreversible | (c) static CMOS |\n|---|---|---|---|");
+    let _ = writeln!(s, "| stage | (b) reversible | (a) irreversible | (c) static CMOS | (d) reversible Peres |\n|---|---|---|---|---|");
     for k in 0..STAGES {
-        let _ = writeln!(s, "| {} | {:.3} | {:.3} | {:.3} |", k + 1, b.energy[k] * 1e15, a.energy[k] * 1e15, c.energy[k] * 1e15);
+        let _ = writeln!(s, "| {} | {:.3} | {:.3} | {:.3} | {:.3} |", k + 1, b.energy[k] * 1e15, a.energy[k] * 1e15, c.energy[k] * 1e15, d.energy[k] * 1e15);
     }
     let _ = writeln!(s, "\n## The paper's figures (ref 000 Tables I and II; AMIS 0.35 um, 3.3 V, Eldo) — for comparison only, not pass marks\n");
     let _ = writeln!(s, "| stage | paper reversible (A) | paper irreversible (A) | paper saving (%) | paper static CMOS (A) | paper saving vs CMOS (%) |");
@@ -588,7 +642,7 @@ recovery inputs tied to 0 V; (c) the kit's sky130_fd_sc_hd__buf_1, and2_1 + xor2
     }
     let _ = writeln!(s, "\n(Table II of the paper prints stage 6 reversible as 6.1793e-15 where Table I has 6.1793e-16; Table I's value is used above.)\n");
     let _ = writeln!(s, "## Checks and wall time\n");
-    let _ = writeln!(s, "| variant | stage-6 Toffoli truth table (128 vectors, 64 transitions x 2 passes) | energy accounting: sum of stages / all sources (common window) | VPWR (bulk) energy per cycle | ngspice wall time (s) |");
+    let _ = writeln!(s, "| variant | stage-6 truth table (Toffoli; Peres for (d); 128 vectors, 64 transitions x 2 passes) | energy accounting: sum of stages / all sources (common window) | VPWR (bulk) energy per cycle | ngspice wall time (s) |");
     let _ = writeln!(s, "|---|---|---|---|---|");
     for r in runs {
         let _ = writeln!(
