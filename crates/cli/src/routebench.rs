@@ -8,7 +8,8 @@ pub fn run() -> Result<bool> {
     let root = olrow_tech::root();
     let t_all = std::time::Instant::now();
     println!("| cell | nets | reorders | wire length (um) | vias | time (s) |\n|---|---|---|---|---|---|");
-    for (name, src) in olrow_gen::library::load_all(&root)? {
+    // Blocks are not routed by the maze router cell-wide (olrow_gen::compose).
+    for (name, src) in olrow_gen::library::load_all(&root)?.into_iter().filter(|(_, s)| s.parts.is_empty()) {
         let t0 = std::time::Instant::now();
         let s = olrow_gen::synth::synthesize(&t, &r, &name, &src)?;
         let secs = t0.elapsed().as_secs_f64();

@@ -93,12 +93,12 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
         let kind = src.map(|s| s.kind.clone()).unwrap_or_else(|| "physical".into());
         let mut pins: Vec<(String, String)> = vec![];
         if let Some(s) = src {
-            let outp = olrow_views::verilog::split_function(&s.function).map(|x| x.0).unwrap_or_default();
+            let outs: Vec<String> = s.function.split(';').filter_map(|f| olrow_views::verilog::split_function(f).ok()).map(|x| x.0).collect();
             let names: Vec<String> = if s.pins.is_empty() { olrow_views::verilog::split_function(&s.function).map(|(o, r)| { let mut v = olrow_views::verilog::identifiers(&r); v.push(o); v }).unwrap_or_default() } else { s.pins.clone() };
             for p in names {
                 let base = p.trim_end_matches("_H").trim_end_matches("_L");
-                let recovery = s.recovery.as_deref().and_then(|r| olrow_views::verilog::split_function(r).ok()).map(|x| olrow_views::verilog::identifiers(&x.1)).unwrap_or_default();
-                let role = if base == outp { "output" } else if recovery.iter().any(|r| r == base) { "recovery input (the next stage's output)" } else { "input" };
+                let recovery: Vec<String> = s.recovery.as_deref().unwrap_or_default().split(';').filter_map(|r| olrow_views::verilog::split_function(r).ok()).flat_map(|x| olrow_views::verilog::identifiers(&x.1)).collect();
+                let role = if outs.iter().any(|o| o == base) { "output" } else if recovery.iter().any(|r| r == base) { "recovery input (the next stage's output)" } else { "input" };
                 let rail = if p.ends_with("_H") { " (true rail)" } else if p.ends_with("_L") { " (complement rail)" } else { "" };
                 pins.push((p.clone(), format!("{role}{rail}, li1")));
             }
@@ -156,7 +156,7 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
         } else {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid (input transition 20-80 %, output load). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
         };
-        let sheet = Sheet { cell: c.name.clone(), kind, function: src.map(|s| s.function.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
+        let sheet = Sheet { cell: c.name.clone(), kind, function: src.map(|s| s.function.clone()), recovery: src.and_then(|s| s.recovery.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
         out.push((root.join("cells").join(&stem).join(format!("{}.md", c.name)), ds::datasheet(&sheet)?));
         sheets.push(sheet);
     }

@@ -2,6 +2,7 @@
 
 pub mod arrays;
 pub mod cache;
+pub mod compose;
 pub mod structural;
 pub mod draw;
 pub mod symbolic;
@@ -28,8 +29,11 @@ pub fn build(t: &Template, r: &Rules) -> anyhow::Result<Built> {
 }
 
 pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Result<Built> {
-    let sources = library::load_all(root)?;
-    let texts: Vec<String> = library::sources(root)?.iter().map(|(_, p)| std::fs::read_to_string(p).unwrap_or_default()).collect();
+    let all = library::load_all(root)?;
+    let all_texts: Vec<String> = library::sources(root)?.iter().map(|(_, p)| std::fs::read_to_string(p).unwrap_or_default()).collect();
+    // Blocks are drawn from their parts once every other cell is drawn.
+    let (blocks, leaves): (Vec<_>, Vec<_>) = all.into_iter().zip(all_texts).partition(|((_, s), _)| !s.parts.is_empty());
+    let (sources, texts): (Vec<(String, symbolic::Source)>, Vec<String>) = leaves.into_iter().unzip();
     let cache = cache::dir(root);
     // Cells are independent: draw them on all cores.
     let next = std::sync::atomic::AtomicUsize::new(0);
@@ -52,6 +56,10 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
     for (_, r) in done {
         let (cell, mut s) = r?;
         single.append(&mut s);
+        lib.add(cell);
+    }
+    for ((name, src), _) in &blocks {
+        let cell = compose::compose(t, r, name, src, &lib).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
         lib.add(cell);
     }
     let mut s = build_structural(t, r);

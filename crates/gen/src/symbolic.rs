@@ -20,8 +20,14 @@ pub struct Source {
     pub recovery: Option<String>,
     /// Signal pins, in the schematic's order.
     pub pins: Vec<String>,
+    #[serde(default)]
     pub devices: BTreeMap<String, Device>,
+    #[serde(default)]
     pub rows: Rows,
+    /// A block (no devices of its own): cells of the library side by side, left to right,
+    /// drawn by [`crate::compose`].
+    #[serde(default)]
+    pub parts: Vec<Part>,
     /// The kit's nearest static cell(s) for the same function, for comparison.
     #[serde(default)]
     pub kit_nearest: Vec<String>,
@@ -50,9 +56,18 @@ fn one() -> i64 {
     1
 }
 
+/// One cell of a block: its stem and, for each of its dual-rail bits, the block's bit it is
+/// tied to (`"!Q"`: Q's rails exchanged, the complement).
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Part {
+    pub cell: String,
+    pub nets: BTreeMap<String, String>,
+}
+
 /// Devices in diffusion order: each inner list is one unbroken diffusion strip (a chain),
 /// neighbours sharing a source/drain net; chains are separated by diffusion breaks.
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Rows {
     #[serde(default)]
@@ -80,6 +95,9 @@ impl Source {
         }
         if (self.kind == "rpfal") != self.recovery.is_some() {
             bail!("kind `{}`: `recovery` is given for rpfal cells and only for them", self.kind);
+        }
+        if !self.parts.is_empty() && (!self.devices.is_empty() || !self.rows.n.is_empty() || !self.rows.p.is_empty()) {
+            bail!("a block (`parts`) has no devices or rows of its own");
         }
         let mut placed: BTreeMap<&str, usize> = BTreeMap::new();
         for (row, chains, types) in [("n", &self.rows.n, &["nfet"][..]), ("p", &self.rows.p, &["pfet", "pullup"][..])] {
