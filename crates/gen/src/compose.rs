@@ -2,14 +2,14 @@
 //! bits, each bit its own drawn cell), their pins renamed to the block's nets, and every net
 //! that several parts share joined on met2 above them. The maze router that draws the cells
 //! runs on li1 and met1 only, where a block's shared inputs would have to cross every part's
-//! own wiring; met2 is free inside the cells, so each shared net gets, at one access crossing
-//! of each part's pin stub (kept clear for exactly this by the generator: an mcon and its met1
-//! pad), an mcon and met1 pad and is routed from there on met1/met2.
+//! own wiring; met2 is free inside the cells, so the same router joins each shared net's pin
+//! stubs (whose access crossings the generator keeps clear) up through li1/met1 to met2, with
+//! every other shape of the parts an obstacle.
 
 use crate::symbolic::Source;
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_geom::{Cell, Geom, Label, Layer, Library, Point, Purpose, Rect, Shape};
-use olrow_route::{Grid, RouteLayer, RouteOptions, Router, Terminal, ViaSpec};
+use olrow_route::{Dir, Grid, RouteLayer, RouteOptions, Router, Terminal, ViaSpec};
 use olrow_tech::{Rules, Template};
 use std::collections::BTreeMap;
 
@@ -66,13 +66,16 @@ fn copy_part(cell: &mut Cell, leaf: &Cell, dx: i64, nets: &BTreeMap<String, Stri
     Ok(())
 }
 
-/// met1 and met2 on the access tracks (li1 x = met2 x, met1 y), joined by via, all from the
-/// rule table.
+/// met1 and met2 on a fine grid (a quarter of the li1 x and met1 y pitches), so that every
+/// via's met2 pad holds a node; met1 is costly, for stepping under another net's met2 only.
 fn grid(t: &Template, r: &Rules, width: i64) -> Result<Grid> {
-    let xs = Template::tracks_in(t.tracks.li1_x, 0, width);
-    let ys = Template::tracks_in(t.tracks.met1_y, 0, t.site.height);
+    let (px, py) = (t.tracks.li1_x[0] / 4, t.tracks.met1_y[0] / 4);
+    let xs: Vec<i64> = (1..).map(|k| k * px).take_while(|x| *x < width).collect();
+    let ys: Vec<i64> = (1..).map(|k| k * py).take_while(|y| *y < t.site.height).collect();
     let via = ViaSpec::via_from_rules(r).ok_or_else(|| anyhow!("tech/rules.toml has no via/met2 rows"))?;
-    Ok(Grid { layers: vec![RouteLayer::from_rules(r, Layer::met1, xs.clone(), ys.clone()), RouteLayer::from_rules(r, Layer::met2, xs, ys)], vias: vec![via] })
+    let met1 = RouteLayer::from_rules(r, Layer::met1, xs.clone(), ys.clone()).with_pref(Dir::Vertical, 20);
+    let met2 = RouteLayer::from_rules(r, Layer::met2, xs, ys).with_pref(Dir::Horizontal, 4);
+    Ok(Grid { layers: vec![met1, met2], vias: vec![via] })
 }
 
 /// The access crossings of a pin stub (li1 x track x met1 y track inside it).
@@ -83,46 +86,105 @@ fn crossings(t: &Template, r: &Rules, stub: &Rect) -> Vec<Point> {
     xs.iter().flat_map(|x| ys.iter().map(move |y| Point::new(*x, *y))).collect()
 }
 
-/// Joins the stubs of every shared net; `which` picks each stub's crossing (0 = first).
-fn join(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>, which: usize) -> Result<Vec<(Layer, Rect)>> {
+/// A via stack on a stub: mcon and its met1 pad at p, the via at p + d with its met1 and met2
+/// enclosures (the longer enclosure along x or along y), met1 bridging pad and enclosure.
+fn stack(r: &Rules, p: Point, d: (i64, i64), along_x: bool) -> Vec<(Layer, Rect)> {
+    let (c, e) = (r.width("mcon"), r.enc("met1_mcon_end"));
+    let v = r.width("via");
+    let q = Point::new(p.x + d.0, p.y + d.1);
+    let enc = |side: i64, end: i64| if along_x { Rect::centered(q.x, q.y, v + 2 * end, v + 2 * side) } else { Rect::centered(q.x, q.y, v + 2 * side, v + 2 * end) };
+    let pad = Rect::centered(p.x, p.y, c + 2 * e, c + 2 * e);
+    let m1 = enc(r.enc("met1_via"), r.enc("met1_via_end"));
+    vec![
+        (Layer::mcon, Rect::centered(p.x, p.y, c, c)),
+        (Layer::met1, pad.union(&m1)),
+        (Layer::via, Rect::centered(q.x, q.y, v, v)),
+        (Layer::met2, enc(r.enc("met2_via"), r.enc("met2_via_end"))),
+    ]
+}
+
+/// Via offsets from the mcon tried, nearest first (nm).
+const OFFSETS: [(i64, i64); 9] = [(0, 0), (0, 85), (0, -85), (115, 0), (-115, 0), (0, 170), (0, -170), (230, 0), (-230, 0)];
+
+/// met1 of the block on the stub's net: touching an mcon on li1 that touches the stub (the
+/// part's own wiring of the pin), which a stack may overlap.
+fn own_met1(cell: &Cell, stub: &Rect) -> Vec<Rect> {
+    let li: Vec<Rect> = cell.drawn(Layer::li1).filter(|l| l.distance(stub) == 0.0).collect();
+    let cuts: Vec<Rect> = cell.drawn(Layer::mcon).filter(|c| li.iter().any(|l| l.intersect(c).is_some())).collect();
+    cell.drawn(Layer::met1).filter(|m| cuts.iter().any(|c| m.intersect(c).is_some())).collect()
+}
+
+/// Does a stack keep the spacing from every other net's shape (`others`: layer, rect)?
+fn clear(r: &Rules, st: &[(Layer, Rect)], others: &[(Layer, Rect)]) -> bool {
+    st.iter().all(|(l, s)| others.iter().filter(|o| o.0 == *l).all(|o| o.1.distance(s) >= r.space(l.name()) as f64))
+}
+
+/// One stack per stub of every shared net, at the first crossing where it keeps the spacings
+/// (narrow along x first: neighbouring stubs sit one li1 x track apart)
+/// from the parts and from the stacks of other nets.
+fn stacks(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>) -> Result<BTreeMap<String, Vec<Vec<(Layer, Rect)>>>> {
+    let hw = t.rails.width / 2;
+    let w = cell.boundary.expect("block boundary").width();
+    let rails: Vec<(Layer, Rect)> = [t.rails.VGND, t.rails.VPC, t.rails.VPWR].iter().map(|y| (Layer::met1, Rect::new(0, y - hw, w, y + hw))).collect();
+    let mut placed: Vec<(String, Vec<(Layer, Rect)>)> = vec![];
+    let mut out: BTreeMap<String, Vec<Vec<(Layer, Rect)>>> = BTreeMap::new();
+    for (net, stubs) in shared {
+        for s in stubs {
+            let own = own_met1(cell, s);
+            let mut others: Vec<(Layer, Rect)> = [Layer::mcon, Layer::met1, Layer::via].iter().flat_map(|l| cell.drawn(*l).map(move |x| (*l, x))).filter(|(l, x)| !(*l == Layer::met1 && own.contains(x))).collect();
+            others.extend(rails.iter().copied());
+            others.extend(placed.iter().filter(|(n, _)| n != net).flat_map(|(_, v)| v.iter().copied()));
+            let mcon_ok = |st: &[(Layer, Rect)]| st.iter().filter(|x| x.0 == Layer::mcon).all(|(_, c)| cell.drawn(Layer::mcon).all(|o| o == *c || o.distance(c) >= r.space("mcon") as f64));
+            let st = crossings(t, r, s)
+                .into_iter()
+                .flat_map(|p| OFFSETS.iter().flat_map(move |d| [false, true].map(|ax| (p, *d, ax))))
+                .map(|(p, d, ax)| stack(r, p, d, ax))
+                .find(|st| mcon_ok(st) && clear(r, &st.iter().copied().filter(|x| x.0 != Layer::mcon).collect::<Vec<_>>(), &others))
+                .ok_or_else(|| {
+                    let near: Vec<String> = crossings(t, r, s).iter().flat_map(|p| stack(r, *p, (0, 0), true)).flat_map(|(l, x)| others.iter().filter(move |o| o.0 == l && o.1.distance(&x) < r.space(l.name()) as f64).map(move |o| format!("{} {}", l.name(), o.1))).collect();
+                    anyhow!("net {net}: no via stack fits on the pin stub {s} (at the mcon: {})", near.join(", "))
+                })?;
+            placed.push((net.clone(), st.clone()));
+            out.entry(net.clone()).or_default().push(st);
+        }
+    }
+    Ok(out)
+}
+
+/// Joins the stubs of every shared net: a via stack on each, then met2 (and met1 where two
+/// nets cross) between them.
+fn join(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>) -> Result<Vec<(Layer, Rect)>> {
     let w = cell.boundary.expect("block boundary").width();
     let mut rt = Router::new(grid(t, r, w)?).map_err(|e| anyhow!("{e}"))?;
     let half = r.space("met2") / 2;
     rt.set_bounds(Rect::new(half, half, w - half, t.site.height - half));
-    let (c, e) = (r.width("mcon"), r.enc("met1_mcon_end"));
-    let mut added = vec![];
-    let mut terms: Vec<(String, Vec<Terminal>)> = vec![];
-    let mut mine: Vec<Rect> = vec![];
+    let mut own: Vec<Rect> = vec![];
     for (net, stubs) in shared {
-        let mut ts = vec![];
-        for (k, s) in stubs.iter().enumerate() {
-            let xs = crossings(t, r, s);
-            let p = *xs.get(which % xs.len().max(1)).ok_or_else(|| anyhow!("net {net}: a stub with no access crossing"))?;
-            let pad = Rect::centered(p.x, p.y, c + 2 * e, c + 2 * e);
-            added.push((Layer::mcon, Rect::centered(p.x, p.y, c, c)));
-            added.push((Layer::met1, pad));
-            mine.push(pad);
-            ts.push(Terminal::new(format!("{net}#{k}"), vec![(Layer::met1, pad)]));
-        }
-        terms.push((net.clone(), ts));
-    }
-    // The parts' met1 is another net's (the pads' crossings keep the spacing from every other
-    // net's met1 by construction); met1 touching a pad is the pad's own net and left out.
-    for m in cell.drawn(Layer::met1) {
-        if !mine.iter().any(|p| p.distance(&m) == 0.0) {
-            rt.add_obstacle(Layer::met1, m, None);
+        for s in stubs {
+            for m in own_met1(cell, s) {
+                rt.add_obstacle(Layer::met1, m, Some(net));
+                own.push(m);
+            }
         }
     }
-    for v in cell.drawn(Layer::via) {
-        rt.add_obstacle(Layer::via, v, None);
+    let hw = t.rails.width / 2;
+    for y in [t.rails.VGND, t.rails.VPC, t.rails.VPWR] {
+        rt.add_obstacle(Layer::met1, Rect::new(0, y - hw, w, y + hw), None);
     }
-    for (net, ts) in terms {
+    for m in cell.drawn(Layer::met1).filter(|m| !own.contains(m)) {
+        rt.add_obstacle(Layer::met1, m, None);
+    }
+    let mut added = vec![];
+    for (net, sts) in stacks(t, r, cell, shared)? {
+        for (l, x) in sts.iter().flatten().filter(|x| x.0 == Layer::met1 || x.0 == Layer::via) {
+            rt.add_obstacle(*l, *x, Some(&net));
+        }
+        let ts = sts.iter().enumerate().map(|(k, st)| Terminal::new(format!("{net}#{k}"), st.iter().filter(|x| x.0 == Layer::met2).copied().collect())).collect();
+        added.extend(sts.into_iter().flatten());
         rt.add_net(&net, ts);
     }
-    let routing = rt.route_all(&RouteOptions { max_reorders: 12 }).map_err(|e| anyhow!("{e}"))?;
-    for n in &routing.nets {
-        added.extend(n.shapes.iter().copied());
-    }
+    let routing = rt.route_all(&RouteOptions { max_reorders: 48 }).map_err(|e| anyhow!("{e}"))?;
+    added.extend(routing.nets.iter().flat_map(|n| n.shapes.iter().copied()));
     Ok(added)
 }
 
@@ -148,20 +210,9 @@ pub fn compose(t: &Template, r: &Rules, name: &str, src: &Source, lib: &Library)
         bail!("block {name}: part pin {extra} is not a pin of the block");
     }
     let shared: BTreeMap<String, Vec<Rect>> = stubs.into_iter().filter(|(_, v)| v.len() > 1).collect();
-    // Each stub has two crossings: try the first of each, then the second.
-    let mut first = None;
-    for which in 0..2 {
-        match join(t, r, &cell, &shared, which) {
-            Ok(shapes) => {
-                for (l, s) in shapes {
-                    cell.rect(l, s);
-                }
-                return Ok(cell);
-            }
-            Err(e) => {
-                first.get_or_insert(e);
-            }
-        }
+    let shapes = join(t, r, &cell, &shared).with_context(|| format!("block {name}: joining the shared nets on met2"))?;
+    for (l, s) in shapes {
+        cell.rect(l, s);
     }
-    Err(first.unwrap()).with_context(|| format!("block {name}: joining the shared nets on met2"))
+    Ok(cell)
 }
