@@ -17,6 +17,10 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
 | olrow_pfal__por2_1 | 4.60 x 5.44 | 25.02 | 8 | or2_1 | 6.26 | 4.00 |
 | olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
+| olrow_pfal__prmaj3_1 | 9.66 x 5.44 | 52.55 | 16 | maj3_1 | 10.01 | 5.25 |
+| olrow_pfal__prmaj3_1_pre | 9.66 x 5.44 | 52.55 | 16 | buf_1 | 3.75 | 14.00 |
+| olrow_pfal__prmux2_1 | 7.82 x 5.44 | 42.54 | 12 | mux2_1 | 11.26 | 3.78 |
+| olrow_pfal__prmux2_1_pre | 7.82 x 5.44 | 42.54 | 12 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
 | olrow_pfal__prxor2_1_pre | 6.90 x 5.44 | 37.54 | 12 | buf_1 | 3.75 | 10.00 |
 | olrow_pfal__ptoffoli_1 | 12.88 x 5.44 | 70.07 | 16 | and2_1 + xor2_1 | 15.01 | 4.67 |
@@ -25,6 +29,12 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__pxor3_1 | 8.28 x 5.44 | 45.04 | 14 | xor3_1 | 23.77 | 1.89 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
+| olrow_pfal__pperes_1 | 26.22 x 5.44 | 142.64 | 36 | and2_1 + xor2_1 + xor2_1 | 23.77 | 6.00 |
+| olrow_pfal__pperes_1_pre | 22.08 x 5.44 | 120.12 | 36 | buf_1 + buf_1 + buf_1 | 11.26 | 10.67 |
+| olrow_pfal__prmaj_1 | 27.60 x 5.44 | 150.14 | 44 | xor2_1 + maj3_1 + maj3_1 | 28.78 | 5.22 |
+| olrow_pfal__prmaj_1_pre | 23.46 x 5.44 | 127.62 | 36 | buf_1 + buf_1 + buf_1 | 11.26 | 11.33 |
+| olrow_pfal__pruma_1 | 23.46 x 5.44 | 127.62 | 36 | mux2_1 + mux2_1 + mux2_1 | 33.78 | 3.78 |
+| olrow_pfal__pruma_1_pre | 26.22 x 5.44 | 142.64 | 44 | buf_1 + buf_1 + buf_1 | 11.26 | 12.67 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
