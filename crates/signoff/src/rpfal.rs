@@ -109,29 +109,45 @@ impl RCell {
         self.outputs.iter().map(|o| o.2.eval(&e)).collect()
     }
 
-    /// The recovery inputs whose recovery function gives `out` (the next stage's outputs):
-    /// the first in counting order; an error when none does.
-    pub fn recovery_inputs(&self, out: &[bool]) -> Result<Vec<bool>> {
+    /// Every recovery input vector whose recovery function gives `out` (the next stage's
+    /// outputs that recover it), in counting order; an error when none does.
+    pub fn recovery_inputs(&self, out: &[bool]) -> Result<Vec<Vec<bool>>> {
         let n = self.recs.len();
+        let mut all = vec![];
         for k in 0..1usize << n {
             let r: Vec<bool> = (0..n).map(|i| k >> (n - 1 - i) & 1 == 1).collect();
             if self.recover(&r)? == out {
-                return Ok(r);
+                all.push(r);
             }
         }
-        bail!("{}: no recovery input gives the outputs {out:?}", self.name)
+        if all.is_empty() {
+            bail!("{}: no recovery input gives the outputs {out:?}", self.name);
+        }
+        Ok(all)
+    }
+
+    /// The bench's cases: every forward input vector with every recovery input vector that
+    /// recovers its outputs (a one-bit companion such as ptoffoli_1_pre is recovered by
+    /// several next-stage values), forward vectors in counting order.
+    pub fn cases(&self) -> Result<Vec<(Vec<bool>, Vec<bool>)>> {
+        let mut out = vec![];
+        for v in self.vectors() {
+            for r in self.recovery_inputs(&self.forward(&v)?)? {
+                out.push((v.clone(), r));
+            }
+        }
+        Ok(out)
     }
 
     pub fn cycles(&self) -> usize {
-        self.vectors().len() * PASSES
+        self.cases().map(|c| c.len()).unwrap_or(0) * PASSES
     }
 
     /// (forward inputs, outputs, recovery inputs) of cycle n.
     pub fn cycle(&self, n: usize) -> Result<(Vec<bool>, Vec<bool>, Vec<bool>)> {
-        let vs = self.vectors();
-        let v = vs[n % vs.len()].clone();
+        let cs = self.cases()?;
+        let (v, r) = cs[n % cs.len()].clone();
         let o = self.forward(&v)?;
-        let r = self.recovery_inputs(&o)?;
         Ok((v, o, r))
     }
 
@@ -214,7 +230,7 @@ pub fn render_deck(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f6
     let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
     let dut = olrow_flow::instance_by_pins("Xdut", netlist, subckt, &pr)?;
     let loads: Vec<String> = cell.outputs.iter().flat_map(|(o, ..)| ["H", "L"].map(|r| format!("C{o}_{r} {o}_{r} 0 5f"))).collect();
-    let first_measured = (ncyc - cell.vectors().len()) as f64 * period + q;
+    let first_measured = (ncyc - ncyc / PASSES) as f64 * period + q;
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
         ("NETLIST", netlist.display().to_string()),
@@ -312,7 +328,7 @@ pub fn judge(cell: &RCell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Ru
             }
         }
     }
-    let energy_fj = g("e_vpc")? / cell.vectors().len() as f64 * 1e15;
+    let energy_fj = g("e_vpc")? / (cell.cycles() / PASSES) as f64 * 1e15;
     Ok(Run { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, recovered_max: rec_max, idle_max, fails, meas: m.clone() })
 }
 
@@ -436,12 +452,13 @@ mod unit {
     #[test]
     fn recovery_inputs_invert_the_next_stage() {
         let c = toffoli_pre();
-        assert_eq!((c.inputs.len(), c.recs.len(), c.outputs.len()), (3, 3, 3));
-        for v in c.vectors() {
-            let o = c.forward(&v).unwrap();
-            let r = c.recovery_inputs(&o).unwrap();
-            // The next stage is the Toffoli: P = A, Q = B, R = (A & B) ^ C of our outputs.
-            assert_eq!(r, vec![o[0], o[1], (o[0] && o[1]) ^ o[2]]);
+        assert_eq!((c.inputs.len(), c.recs.len(), c.outputs.len()), (1, 3, 1));
+        let cases = c.cases().unwrap();
+        // Y = C is recovered by every (P, Q, R) of the next stage with (P & Q) ^ R = C: four each.
+        assert_eq!(cases.len(), 8);
+        for (v, r) in &cases {
+            assert_eq!((r[0] && r[1]) ^ r[2], v[0]);
         }
+        assert_eq!(c.cycles(), 8 * PASSES);
     }
 }

@@ -10,12 +10,16 @@ fn library_signs_off() {
     print!("{}", olrow_signoff::summary(&out));
     let failed: Vec<_> = out.iter().filter(|o| !o.pass).collect();
     assert!(failed.is_empty(), "failing checks: {failed:#?}");
-    for check in ["drc_magic", "drc_klayout", "lvs", "sim", "pfal_truth", "sim_model"] {
+    for check in ["drc_magic", "drc_klayout", "lvs", "sim", "pfal_truth", "rpfal_truth", "sim_model"] {
         assert!(out.iter().any(|o| o.check == check), "no {check} check ran");
     }
-    // Every cell with logic is compared with its Verilog model: the PFAL cells, inv, buf, ties.
+    // Every cell with logic is compared with its Verilog model: the PFAL cells, the reversible
+    // cells and blocks, inv, buf, ties.
+    let (t, _) = olrow_tech::ours().unwrap();
+    let reversible = olrow_signoff::rpfal::cells(&t).unwrap().len();
+    assert!(reversible >= 15, "expected the reversible cells and blocks, found {reversible}");
     let models = out.iter().filter(|o| o.check == "sim_model").count();
-    assert_eq!(models, olrow_signoff::pfal::CELLS.len() + 4, "cells compared with their Verilog model");
+    assert_eq!(models, olrow_signoff::pfal::CELLS.len() + reversible + 4, "cells compared with their Verilog model");
 }
 
 #[test]
@@ -23,7 +27,7 @@ fn damaged_copies_are_caught() {
     let out = olrow_signoff::damaged(&build_dir("damaged")).unwrap();
     print!("{}", olrow_signoff::summary(&out));
     assert!(out.len() >= 2, "expected the DRC and LVS damaged cases, found {}", out.len());
-    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut"] {
+    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut", "rsim_prbuf_1_recovery_rails_swapped", "rsim_ptoffoli_1_pre_wrong_next_stage_rails"] {
         assert!(out.iter().any(|o| o.target == case), "damaged case {case} did not run");
     }
     let missed: Vec<_> = out.iter().filter(|o| !o.pass).collect();
