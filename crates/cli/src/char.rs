@@ -89,6 +89,14 @@ pub fn run(args: &[String]) -> Result<bool> {
         println!("char --check: {:.0} s", t0.elapsed().as_secs_f64());
         return Ok(ok);
     }
+    // The Liberty text rewritten from the committed data alone (after the cell list changed).
+    if args.first().is_some_and(|a| a == "--liberty") {
+        for (p, text) in liberty_files(&root)? {
+            std::fs::write(&p, text).with_context(|| format!("writing {}", p.display()))?;
+            eprintln!("olrow char: wrote {}", p.display());
+        }
+        return Ok(true);
+    }
     let machine = olrow_char::report::Machine::here(olrow_signoff::jobs::workers());
     let (data, times) = olrow_char::characterize_timed(&build)?;
     let wall = t0.elapsed().as_secs_f64();

@@ -10,6 +10,7 @@ mod char;
 mod qa;
 mod report;
 mod routebench;
+mod rpfal;
 mod tool;
 mod views;
 
@@ -18,11 +19,12 @@ commands:
   build      generate every cell (GDS, .mag) and the test placements into DIR (default build/)
   views      write the committed views (lef/, cells/*/*.lef) from the generated layout;
              `views --check` lists committed views that differ from regenerated ones
-  bench [--tstep PS]  adiabatic Toffoli bench (reversible/irreversible PFAL, static CMOS) -> reports/bench.md
+  bench [--tstep PS]  adiabatic bench (irreversible/reversible PFAL Toffoli, static CMOS, reversible Peres; PFAL on extracted layout) -> reports/bench.md
+  rpfal        reversible bench of every reversible cell at tt/ss and two ramp times -> lib/olrow_pfal.rpfal.json
   route-bench  draw every symbolic cell, report the router's time per cell and in all
   tool ...   one tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP |
              extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
-  char [--check]  characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib; --check: Liberty vs data, one arc re-simulated per cell, damaged copies
+  char [--check|--liberty]  characterize every cell (ngspice, RC-extracted, tt and ss) -> lib/*.lib; --check: Liberty vs data, one arc re-simulated per cell, damaged copies; --liberty: rewrite the Liberty from the committed data
   signoff    build, then DRC (Magic full, KLayout feol/beol/offgrid), LVS and extracted
              simulation of every cell, and the damaged copies of tests/cases/; writes
              DIR/signoff.json, prints a summary, exits 1 on any failure
@@ -39,6 +41,7 @@ fn main() {
         Some("char") => char::run(&args[1..]),
         Some("route-bench") => routebench::run(),
         Some("bench") => bench::run(&args[1..]),
+        Some("rpfal") => rpfal::run(),
         Some("tool") => tool::run(&args[1..], &olrow_tech::root().join("build/tool")),
         _ => run_with_out(&args),
     };

@@ -11,7 +11,12 @@ pub fn generate(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     let names: Vec<&str> = lib.cells.iter().map(|c| c.name.as_str()).collect();
     let mut out = vec![(root.join("lef").join(format!("{}.lef", t.library.name)), olrow_views::lef(&lib, &t, &names)?)];
     let prefix = format!("{}__", t.library.name);
-    out.push((root.join("reports").join("cells.md"), crate::report::cells_md(&lib, &prefix)?));
+    let rev = crate::rpfal::load(root, &t.library.name)?;
+    let mut cells_md = crate::report::cells_md(&lib, &prefix)?;
+    if !rev.is_empty() {
+        cells_md.push_str(&crate::rpfal::cells_md(&rev));
+    }
+    out.push((root.join("reports").join("cells.md"), cells_md));
     for n in &names {
         let stem = n.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(n);
         out.push((root.join("cells").join(stem).join(format!("{n}.lef")), olrow_views::lef(&lib, &t, &[n])?));
@@ -78,6 +83,7 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
     let kit_lef = olrow_views::read_lef(&olrow_flow::pdk_dir().join(format!("libs.ref/{k}/lef/{k}.lef")))?;
     let (t, _) = olrow_tech::ours()?;
     let data = olrow_char::load(root, &t.library.name)?;
+    let rev = crate::rpfal::load(root, &t.library.name)?;
     let want: Vec<String> = sources.values().flat_map(|s| s.kit_nearest.clone()).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
     let mut kit_cells = std::collections::BTreeMap::new();
     for c in &data {
@@ -157,7 +163,11 @@ fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &st
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid (input transition 20-80 %, output load). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
         };
         let sheet = Sheet { cell: c.name.clone(), kind, function: src.map(|s| s.function.clone()), recovery: src.and_then(|s| s.recovery.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
-        out.push((root.join("cells").join(&stem).join(format!("{}.md", c.name)), ds::datasheet(&sheet)?));
+        let mut text = ds::datasheet(&sheet)?;
+        if let Some(sec) = crate::rpfal::section(&rev, &c.name) {
+            text.push_str(&sec);
+        }
+        out.push((root.join("cells").join(&stem).join(format!("{}.md", c.name)), text));
         sheets.push(sheet);
     }
     let header = "PFAL: delay = VPC rising (50 %) to the evaluated output rail (50 %), the worse of Y_H and Y_L; energy = drawn from VPC alone per power-clock cycle with capacitive loads and four-phase inputs (each rail rises before VPC and falls during its hold, so the tree is off while VPC ramps down; the previous cycle's residual included), mean of the two vector classes (f = 1, f = 0); the sign-off bench (bench/pfal_tran.sp, period 10 ns, all vectors) agrees within 10 % for pbuf_1 at tt when it too has only capacitive loads (test `char_and_bench_energy_agree`), and reports less with its PFAL buffer load, part of whose gate charge its own power clock supplies; RC-extracted layout, `lib/olrow_pfal.char.json`, at the middle point of its grid (VPC transition 20-80 % and load as listed). Kit static equivalent (sky130_fd_sc_hd, from its Liberty at the same corner: tt_025C_1v80, ss_100C_1v60), at an input transition equal to the VPC transition and the same load: delay = worst input-to-output arc's mean of cell_rise and cell_fall; energy per operation = mean of the output arcs' internal_power (rise_power, fall_power) + 1/2 C_load V^2 (the load's share per output transition); several kit cells (AND-XOR) are summed. Ratio = PFAL / kit.";
