@@ -83,6 +83,26 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
   rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
   the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+- Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
+  forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
+  stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
+  0 V instead of stopping at the pull-ups' threshold. A reversible gate lies between two
+  power-clocks (ref 000 V): the gate's forward trees are in stage k, its inverse (which recovers
+  stage k-1 from stage k's outputs) in stage k-1. So every gate comes as a pair: the gate
+  (forward function, recovery = buffer from the next stage) and its recovery-side companion
+  `_pre` (forward = buffer, recovery = the inverse function of the next stage's outputs); a
+  pipeline `... _pre, gate, _pre, gate ...` is then complete. Bits: `prbuf_1` (Y = A; Y = P,
+  ref 000 Fig. 1), `prxor2_1` (Feynman target Y = A xor B; Y = P) / `prxor2_1_pre` (Y = B;
+  Y = P xor Q), `ptoffoli_1` (Toffoli target Y = (A.B) xor C; Y = P) / `ptoffoli_1_pre` (Y = C;
+  inverse Toffoli Y = (P.Q) xor R), `prmaj3_1` / `prmaj3_1_pre` (majority), `prmux2_1` /
+  `prmux2_1_pre` (Y = A ? B : C). Blocks (several bits in one cell, pass-through bits are
+  reversible buffers inside it): `pperes_1` (Peres, ref 002: P = A, Q = A xor B, R = (A.B) xor C)
+  / `pperes_1_pre` (inverse Peres: A = P, B = P xor Q, C = (P.!Q) xor R); `prmaj_1` (ref 003
+  Fig. 1 MAJ: P = a xor b, Q = (a xor b) ? a : cin = MAJ(a, !b, cin), R = MAJ(a, b, cin)) /
+  `prmaj_1_pre` (inverse MAJ); `pruma_1` (ref 003 Fig. 2 UMA: Cout = A ? C : B, S = A ? !C : B,
+  A = A ? B : C) / `pruma_1_pre` (inverse UMA: Pint = S xor Cout, Qint = MAJ(A, S, Cout),
+  Cint' = MAJ(Cout, !S, A)). A block's recovery
+  inputs are `NP`, `NQ`, `NR` (the next stage's copies of P, Q, R).
 
 ### Symbolic source
 
@@ -106,6 +126,26 @@ to `build/single_contacts.json`), staggers poly contacts on two levels (low band
 crossing both rows and n gates under p diffusion; high band, above the VPC rail: other n gates),
 places one pin stub per pin on the access grid (an li1 bar covering two li1-x/met1-y track
 crossings), and routes every net on li1 and met1 with the maze router.
+
+Reversible cells add `recovery = "Y = P"` (each output as a function of the recovery inputs, the
+next stage's outputs; several outputs separated by `;`, also in `function`). `[rows] align_p =
+true` starts each p chain above the first n column of one of its nets (off by default: the
+phase-1 cells are unchanged). A block has no devices of its own but `[[parts]]`:
+
+```toml
+[[parts]]
+cell = "ptoffoli_1_pre"                               # a cell of the library, placed left to right
+nets = { C = "C", P = "P", Q = "!Q", R = "R", Y = "YC" }   # its bits -> the block's ("!": rails exchanged)
+```
+
+`olrow_gen::compose` draws blocks after the other cells: the parts side by side, their pins
+renamed, and each net that several parts share joined above them: on each of its pin stubs a via
+stack (mcon, met1 pad, via with its met1/met2 enclosures, the via moved off the mcon by up to two
+grid steps where a neighbour's met1 is too close), then met2 (met1 costly, where two nets cross)
+with the maze router; met2/via widths, spacings and enclosures are rows of `tech/rules.toml`
+(m2.1/m2.2, via.1a/via.2, via.4a/via.5a, m2.4/m2.5). The router's li1/met1 in-cell routing could
+not route a 32-device three-bit cell in one piece (every order and spread failed), which is why
+blocks are composed of bit cells.
 
 ### Router (`crates/route`)
 
@@ -172,6 +212,22 @@ Characterization):
   AND-XOR cut (li1 bar of node nbn deleted; `caught_by = "lvs+sim"`: LVS and the model
   comparison must both fail). `tests/cases/olrow_pfal__pandxor_1_swapped_ca.cdl`
   is the same swap in a schematic, caught by the schematic-level PFAL test.
+  Reversible cells (`caught_by = "rsim"`: the reversible bench or its model comparison must
+  fail): `rsim_prbuf_1_recovery_rails_swapped` (P_H/P_L exchanged on prbuf_1) and
+  `rsim_ptoffoli_1_pre_wrong_next_stage_rails` (the inverse-Toffoli recovery tree fed the next
+  stage's P and R exchanged); both caught (rails left at 0.74 / 0.80 V after recovery, wrong
+  outputs).
+- Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
+  cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
+  on phase 1, recovery inputs as ideal phase-2 trapezoids carrying, for every forward vector,
+  every next-stage value that recovers the outputs (one per vector for a bijective block, four
+  for a one-bit companion such as ptoffoli_1_pre); 5 fF per output rail; two passes. Pass: every
+  output's asserted rail >= 90 % of the VPC peak and the other <= 10 % at 90 % of the hold, and
+  every output rail under 0.1 V when VPC is back at 0 after each recovery (check
+  `rpfal_truth`; the highest rail over the following idle quarter, where charge left on inner
+  forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.21 V for
+  ptoffoli_1); the same runs against the Verilog model at the hold and end-of-recovery samples
+  (`sim_model`; the model gives x on an output whose recovery inputs do not give it back).
 
 `build/signoff.json` is a list of `{check, target, pass, detail, values}`.
 
@@ -324,15 +380,23 @@ process per pair, all on the 8-worker pool:
 ref 000 (sections III-V) on sky130 tt, 27 C, 1.8 V: an 11-stage, three-bit pipeline with one
 source per stage, the Toffoli (P = A, Q = B, R = (A.B) xor C) at stage 6, four-phase trapezoidal
 power clocks (T = 10 ns, ramp/hold/ramp/idle 2.5 ns each, stage k on phase k mod 4), the de Bruijn
-B(8,2) sequence (64 transitions) run twice, tstep 50 ps. Three variants, each one ngspice session,
-run in parallel: (a) irreversible PFAL (pbuf_1, pandxor_1), (b) reversible PFAL
-(cells/ptoffoli_1: prbuf_1, ptoffoli_1_pre with the inverse-Toffoli recovery tree at stage 5,
-ptoffoli_1 at stage 6, last stage's recovery inputs tied to 0 V), (c) the kit's sky130_fd_sc_hd
-buf_1, and2_1 + xor2_1 (read from $PDK_ROOT), current from each stage's VPWR. Measured on the second
-pass: mean current per stage (ref 000 eq. 4) and energy per stage per cycle; checked: stage 6
-against the Toffoli truth table for all 128 vectors, and sum of stage energies vs all sources
-within 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
-reports/bench_current.png; decks and logs in build/bench/. `cargo test -p olrow-bench` runs
+B(8,2) sequence (64 transitions) run twice, tstep 50 ps. Four variants, each one ngspice session,
+on the job pool (`OLROW_JOBS`): (a) irreversible PFAL (pbuf_1, pandxor_1), (b) reversible PFAL
+(prbuf_1 for every bit, except the C bit: ptoffoli_1_pre with the inverse-Toffoli recovery tree at
+stage 5, ptoffoli_1 at stage 6; last stage's recovery inputs tied to 0 V), (c) the kit's
+sky130_fd_sc_hd buf_1, and2_1 + xor2_1 (read from $PDK_ROOT), current from each stage's VPWR,
+(d) the Peres gate at stage 6 (prxor2_1 for Q, ptoffoli_1 for R) with the inverse Peres at stage 5
+(prxor2_1_pre, ptoffoli_1_pre on Q's complement). The PFAL variants run on the RC-extracted
+layout of their cells (the library is drawn, each cell placed between taps and extracted with R
+and C into build/bench/layout; the schematic path is kept only for the CI test of (a) and its
+damaged CDL). Measured on the second pass: mean current per stage (ref 000 eq. 4) and energy per
+stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 against the Toffoli
+(Peres for (d)) truth table for all 128 vectors, and sum of stage energies vs all sources within
+1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
+reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md): mean stage
+energy (b) 17.40 fJ per cycle against (a) 21.36 fJ (81.5 %), (d) 18.77 fJ, (c) 25.46 fJ; on the
+extracted netlists one PFAL variant took 1400 s (a) to 3250 s (d) of ngspice on a machine loaded
+to ~11-23 (schematics: 66-83 s). `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
