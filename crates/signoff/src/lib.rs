@@ -5,7 +5,6 @@
 
 pub mod jobs;
 pub mod layout;
-pub mod logic;
 pub mod model;
 pub mod pfal;
 pub mod rpfal;

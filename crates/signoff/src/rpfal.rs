@@ -14,7 +14,8 @@
 //! The same runs are compared with the committed Verilog model (which gives x on the rails
 //! whose recovery inputs do not match) at the hold samples and at the end of each recovery.
 
-use crate::logic::{assignments, Expr};
+use olrow_views::datasheet::eval;
+use olrow_views::verilog::{identifiers, split_function};
 use crate::sims::CORNERS;
 use crate::Outcome;
 use anyhow::{anyhow, bail, Context, Result};
@@ -40,8 +41,8 @@ pub struct RCell {
     pub inputs: Vec<String>,
     /// Recovery input bits (the next stage's outputs), in pin order.
     pub recs: Vec<String>,
-    /// (output, forward function, recovery function), in pin order.
-    pub outputs: Vec<(String, Expr, Expr)>,
+    /// (output, forward function, recovery function) as right-hand sides, in pin order.
+    pub outputs: Vec<(String, String, String)>,
     /// The bench's power-clock period (ns): each ramp is a quarter of it.
     pub period_ns: f64,
 }
@@ -58,6 +59,11 @@ fn bits(pins: &[String]) -> Vec<String> {
     out
 }
 
+/// `"P = A; Q = A ^ B"` -> [("P", "A"), ("Q", "A ^ B")].
+fn assignments(s: &str) -> Result<Vec<(String, String)>> {
+    s.split(';').map(split_function).collect()
+}
+
 impl RCell {
     pub fn from_source(name: &str, src: &olrow_gen::symbolic::Source) -> Result<RCell> {
         let rec = src.recovery.as_deref().ok_or_else(|| anyhow!("{name}: no `recovery`"))?;
@@ -72,9 +78,13 @@ impl RCell {
             bail!("{name}: `recovery` names outputs that `function` does not");
         }
         let uses = |k: usize| {
-            let mut v = vec![];
+            let mut v: Vec<String> = vec![];
             for o in &outputs {
-                if k == 1 { &o.1 } else { &o.2 }.vars(&mut v);
+                for i in identifiers(if k == 1 { &o.1 } else { &o.2 }) {
+                    if !v.contains(&i) {
+                        v.push(i);
+                    }
+                }
             }
             v
         };
@@ -101,12 +111,12 @@ impl RCell {
 
     pub fn forward(&self, v: &[bool]) -> Result<Vec<bool>> {
         let e = Self::env(&self.inputs, v);
-        self.outputs.iter().map(|o| o.1.eval(&e)).collect()
+        self.outputs.iter().map(|o| eval(&o.1, &e)).collect()
     }
 
     pub fn recover(&self, r: &[bool]) -> Result<Vec<bool>> {
         let e = Self::env(&self.recs, r);
-        self.outputs.iter().map(|o| o.2.eval(&e)).collect()
+        self.outputs.iter().map(|o| eval(&o.2, &e)).collect()
     }
 
     /// Every recovery input vector whose recovery function gives `out` (the next stage's
