@@ -190,7 +190,9 @@ fn access_points_counted_and_blocked_one_drops() {
         if let Some(o) = extra {
             rt.add_obstacle(Layer::met1, o, None);
         }
-        rt.access_points("A", &pin, &AccessOptions::default())
+        // The rule table has met2/via rows: every via site reaches met2 too; the met1 points
+        // are the ones this test counts.
+        rt.access_points("A", &pin, &AccessOptions::default()).into_iter().filter(|a| a.layer == Layer::met1).collect::<Vec<_>>()
     };
     let aps = count(None);
     // The pin lies on li1 track x = 690 and covers met1 tracks 170 to 1190, but the mcon at
@@ -205,7 +207,10 @@ fn access_points_counted_and_blocked_one_drops() {
     // Landing may stick out of the pin when allowed.
     let mut rt = Router::new(Grid::tracks(&(&t.tracks).into(), &r, area)).unwrap();
     rt.add_obstacle(Layer::li1, pin[0].1, Some("A"));
-    assert_eq!(rt.access_points("A", &pin, &AccessOptions { landing_inside_pin: false }).len(), 4);
+    let outside = rt.access_points("A", &pin, &AccessOptions { landing_inside_pin: false });
+    assert_eq!(outside.iter().filter(|a| a.layer == Layer::met1).count(), 4);
+    // With met2 in the rule table, each met1 point has its met2 point above it.
+    assert_eq!(distinct_positions(&outside), 4);
 }
 
 #[test]
@@ -214,12 +219,15 @@ fn access_point_needs_a_way_out() {
     let area = Rect::new(0, 0, 1380, 700);
     let pin = vec![(Layer::li1, Rect::new(605, 400, 775, 620))];
     let mut rt = Router::new(Grid::tracks(&(&t.tracks).into(), &r, area)).unwrap();
-    assert_eq!(rt.access_points("A", &pin, &AccessOptions::default()).len(), 1);
+    let met1 = |rt: &Router| rt.access_points("A", &pin, &AccessOptions::default()).into_iter().filter(|a| a.layer == Layer::met1).count();
+    assert_eq!(met1(&rt), 1);
     // Foreign met1 left and right of the via pad, leaving room for the pad but not for
     // a wire step to either neighbouring node (230 / 1150) or up/down.
     rt.add_obstacle(Layer::met1, Rect::new(0, 0, 400, 700), Some("B"));
     rt.add_obstacle(Layer::met1, Rect::new(980, 0, 1380, 700), Some("B"));
     rt.add_obstacle(Layer::met1, Rect::new(0, 0, 1380, 100), Some("B"));
+    assert_eq!(met1(&rt), 0);
+    // Without a way out on met1 there is none on met2 either: the via stack starts on met1.
     assert_eq!(rt.access_points("A", &pin, &AccessOptions::default()).len(), 0);
 }
 
