@@ -55,8 +55,12 @@ Other entry points: `olrow build` (cells and test placements into build/), `olro
 | licon to gate | licon.11 | 0.055 | 0.07 | +0.015 |
 | poly licon to diff | licon.14 | 0.19 | 0.21 | +0.02 |
 | poly to diff | poly.4 | 0.075 | 0.10 | +0.025 |
+| met2 | m2.2 | 0.14 | 0.17 | +0.03 |
+| via | via.2 | 0.17 | 0.17 | 0 |
 
-Widths and enclosures are in the same file. Every diffusion and poly connection gets two
+Widths and enclosures are in the same file. The met2/via rows (with m2.1, via.1a, via.4a/5a,
+m2.4/5) serve the blocks' met2 joins; with them the pin-access grid (`Grid::tracks`, QA `access`)
+also has met2 above every via site. Every diffusion and poly connection gets two
 licons wherever the width allows; where it does not, the generator records the site in
 `build/single_contacts.json`.
 
