@@ -324,8 +324,8 @@ MACRO olrow_pfal__pperes_1_pre
             RECT 13.715 3.655 13.885 4.420 ;
             RECT 13.715 4.235 13.885 4.925 ;
             RECT 13.830 0.595 14.000 3.825 ;
+            RECT 13.830 1.615 14.575 1.785 ;
             RECT 14.405 0.515 14.575 1.205 ;
-            RECT 14.405 1.020 14.575 1.615 ;
             RECT 14.635 3.660 14.805 3.825 ;
             RECT 14.865 0.515 15.035 1.205 ;
             RECT 14.865 1.020 15.035 2.635 ;
@@ -335,46 +335,46 @@ MACRO olrow_pfal__pperes_1_pre
             RECT 15.325 1.020 15.955 1.190 ;
             RECT 15.325 3.230 15.495 3.825 ;
             RECT 15.785 1.020 15.955 4.845 ;
-            RECT 16.475 0.515 16.645 1.205 ;
+            RECT 16.475 0.725 16.645 1.415 ;
             RECT 16.705 3.660 16.875 3.825 ;
             RECT 16.705 3.995 16.875 4.760 ;
             RECT 16.705 4.590 17.795 4.760 ;
-            RECT 16.935 0.515 17.105 1.205 ;
+            RECT 16.935 0.725 17.105 1.415 ;
             RECT 17.165 3.070 17.335 3.400 ;
             RECT 17.165 3.145 18.255 3.315 ;
             RECT 17.165 3.230 17.335 3.825 ;
-            RECT 17.395 0.515 17.565 1.205 ;
-            RECT 17.395 1.020 17.565 2.040 ;
-            RECT 17.395 1.870 21.245 2.040 ;
+            RECT 17.395 0.725 17.565 1.415 ;
+            RECT 17.395 1.190 17.565 2.210 ;
+            RECT 17.395 2.040 21.245 2.210 ;
             RECT 17.625 3.660 17.795 3.990 ;
             RECT 17.625 3.740 17.795 4.760 ;
-            RECT 17.855 0.515 18.025 1.205 ;
-            RECT 17.855 1.020 18.025 1.615 ;
-            RECT 17.855 1.445 20.325 1.615 ;
+            RECT 17.855 0.725 18.025 1.415 ;
+            RECT 17.855 1.190 18.025 1.785 ;
+            RECT 17.855 1.615 20.325 1.785 ;
             RECT 18.085 3.070 18.255 3.400 ;
-            RECT 18.315 0.515 18.485 1.205 ;
+            RECT 18.315 0.725 18.485 1.415 ;
             RECT 18.545 3.660 18.715 3.825 ;
             RECT 18.545 3.995 18.715 4.845 ;
             RECT 18.545 4.675 21.475 4.845 ;
-            RECT 18.775 0.515 18.945 1.205 ;
+            RECT 18.775 0.725 18.945 1.415 ;
             RECT 19.005 2.635 19.175 3.315 ;
             RECT 19.005 2.635 20.555 2.805 ;
             RECT 19.005 3.070 19.175 3.400 ;
             RECT 19.005 4.335 21.015 4.420 ;
             RECT 19.175 4.250 21.015 4.335 ;
-            RECT 19.235 0.515 19.405 1.205 ;
-            RECT 19.695 0.515 19.865 1.205 ;
+            RECT 19.235 0.725 19.405 1.415 ;
+            RECT 19.695 0.725 19.865 1.415 ;
             RECT 19.925 3.070 20.095 3.400 ;
-            RECT 20.155 0.515 20.325 1.205 ;
-            RECT 20.155 1.020 20.325 1.615 ;
+            RECT 20.155 0.725 20.325 1.415 ;
+            RECT 20.155 1.190 20.325 1.785 ;
             RECT 20.385 2.635 20.555 3.825 ;
-            RECT 20.615 0.515 20.785 1.205 ;
+            RECT 20.615 0.725 20.785 1.415 ;
             RECT 20.845 3.070 21.015 3.400 ;
             RECT 20.845 3.230 21.475 3.400 ;
-            RECT 21.075 0.515 21.245 1.205 ;
-            RECT 21.075 1.020 21.245 2.040 ;
+            RECT 21.075 0.725 21.245 1.415 ;
+            RECT 21.075 1.190 21.245 2.210 ;
             RECT 21.305 3.230 21.475 4.845 ;
-            RECT 21.765 1.020 21.935 4.845 ;
+            RECT 21.765 1.190 21.935 4.845 ;
         LAYER met1 ;
             RECT 0.315 0.905 0.605 1.135 ;
             RECT 0.390 0.950 3.060 1.090 ;
@@ -430,8 +430,8 @@ MACRO olrow_pfal__pperes_1_pre
             RECT 12.965 4.220 13.255 4.450 ;
             RECT 13.040 0.950 13.180 2.195 ;
             RECT 13.040 2.960 13.180 4.405 ;
-            RECT 14.345 1.415 14.635 1.645 ;
-            RECT 14.420 1.460 18.930 1.600 ;
+            RECT 14.345 1.585 14.635 1.815 ;
+            RECT 14.420 1.630 18.930 1.770 ;
             RECT 14.805 2.435 15.095 2.480 ;
             RECT 15.265 0.905 15.555 1.135 ;
             RECT 15.725 4.645 16.015 4.875 ;
@@ -439,29 +439,29 @@ MACRO olrow_pfal__pperes_1_pre
             RECT 15.800 3.415 16.860 3.555 ;
             RECT 15.800 4.690 21.920 4.830 ;
             RECT 16.185 3.750 16.475 4.070 ;
-            RECT 16.415 0.990 16.705 1.220 ;
-            RECT 16.490 1.035 18.470 1.175 ;
+            RECT 16.415 1.160 16.705 1.390 ;
+            RECT 16.490 1.205 18.470 1.345 ;
             RECT 16.660 3.555 16.860 3.665 ;
             RECT 16.660 3.665 16.920 3.985 ;
             RECT 16.720 3.415 16.860 3.895 ;
-            RECT 16.875 0.565 17.165 0.795 ;
-            RECT 16.950 0.610 19.390 0.750 ;
+            RECT 16.875 0.735 17.165 0.965 ;
+            RECT 16.950 0.780 19.390 0.920 ;
             RECT 17.105 3.750 17.395 4.070 ;
             RECT 18.025 3.750 18.315 4.070 ;
-            RECT 18.255 0.990 18.545 1.220 ;
-            RECT 18.715 0.990 19.005 1.220 ;
-            RECT 18.790 1.035 18.930 1.600 ;
-            RECT 19.175 0.565 19.465 0.795 ;
-            RECT 19.635 0.990 19.925 1.220 ;
-            RECT 19.710 1.035 19.850 2.480 ;
+            RECT 18.255 1.160 18.545 1.390 ;
+            RECT 18.715 1.160 19.005 1.390 ;
+            RECT 18.790 1.205 18.930 1.770 ;
+            RECT 19.175 0.735 19.465 0.965 ;
+            RECT 19.635 1.160 19.925 1.390 ;
+            RECT 19.710 1.205 19.850 2.480 ;
             RECT 19.865 3.200 20.155 3.430 ;
             RECT 19.865 3.750 20.155 4.070 ;
             RECT 19.940 3.245 21.000 3.385 ;
-            RECT 20.555 0.990 20.845 1.220 ;
-            RECT 20.630 1.035 21.920 1.175 ;
+            RECT 20.555 1.160 20.845 1.390 ;
+            RECT 20.630 1.205 21.920 1.345 ;
             RECT 20.785 4.220 21.075 4.450 ;
             RECT 20.860 3.245 21.000 4.405 ;
-            RECT 21.735 0.960 21.965 1.250 ;
+            RECT 21.735 1.130 21.965 1.420 ;
             RECT 21.735 4.615 21.965 4.905 ;
         LAYER met2 ;
             RECT 3.320 3.750 3.580 4.070 ;
