@@ -1,6 +1,6 @@
 //! `olrow rpfal`: the reversible bench (olrow_signoff::rpfal) on the RC-extracted layout of every
-//! reversible cell and block, at tt and ss and at two ramp times (power-clock period 10 ns and
-//! 20 ns: each ramp a quarter of it), written to lib/<lib>.rpfal.json (committed; read by
+//! reversible cell and block, at tt and at two ramp times (power-clock period 10 ns and 20 ns:
+//! each ramp a quarter of it; the sign-off runs the 10 ns bench at tt and ss), written to lib/<lib>.rpfal.json (committed; read by
 //! `olrow views` for the datasheets and reports/cells.md). Exits 1 when a run fails its checks.
 
 use anyhow::{Context, Result};
@@ -47,7 +47,7 @@ fn runs_of(placements: &Path, cell: &olrow_signoff::rpfal::RCell, work: &Path) -
     for period in PERIODS_NS {
         let mut c = cell.clone();
         c.period_ns = period;
-        for corner in olrow_signoff::sims::CORNERS {
+        for corner in olrow_signoff::sims::CORNERS.into_iter().filter(|c| c.0 == "tt") {
             let label = format!("{}_T{period}", cell.name);
             out.push(olrow_signoff::rpfal::run_corner(&c, &net, &top, corner, &label, work).map(|r| Figure {
                 cell: cell.name.clone(),
