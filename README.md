@@ -398,9 +398,9 @@ stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 agai
 (Peres for (d)) truth table for all 128 vectors, and sum of stage energies vs all sources within
 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
 reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md): mean stage
-energy (b) 17.40 fJ per cycle against (a) 21.36 fJ (81.5 %), (d) 18.77 fJ, (c) 25.46 fJ; on the
-extracted netlists one PFAL variant took 1400 s (a) to 3250 s (d) of ngspice on a machine loaded
-to ~11-23 (schematics: 66-83 s). `cargo test -p olrow-bench` runs
+energy (b) 17.72 fJ per cycle against (a) 21.36 fJ (83.0 %), (d) 19.10 fJ, (c) 25.46 fJ; on the
+extracted netlists one PFAL variant took 1437 s (a) to 2197 s (d) of ngspice on a machine loaded
+to ~8-23 (schematics: 66-83 s). `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
