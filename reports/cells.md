@@ -38,3 +38,23 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
+
+## Reversible cells: energy per cycle (tt, `olrow rpfal`)
+
+| cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
+|---|---|---|
+| olrow_pfal__pperes_1 | 24.69 | 18.03 |
+| olrow_pfal__pperes_1_pre | 16.28 | 10.10 |
+| olrow_pfal__prbuf_1 | 3.19 | 1.77 |
+| olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
+| olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
+| olrow_pfal__prmaj_1 | 34.52 | 27.76 |
+| olrow_pfal__prmaj_1_pre | 15.93 | 9.69 |
+| olrow_pfal__prmux2_1 | 7.43 | 5.49 |
+| olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
+| olrow_pfal__pruma_1 | 28.43 | 22.04 |
+| olrow_pfal__pruma_1_pre | 12.05 | 5.44 |
+| olrow_pfal__prxor2_1 | 7.35 | 5.43 |
+| olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
+| olrow_pfal__ptoffoli_1 | 11.53 | 8.54 |
+| olrow_pfal__ptoffoli_1_pre | 10.27 | 7.92 |
