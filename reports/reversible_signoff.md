@@ -36,4 +36,5 @@ the end of the ramp. The tree's nfets were widened to 1.26 um (commit "ptoffoli_
 tree nfets 1.26 um wide"); re-measured on its extracted layout (`rpfal_on` example): tt 10.27 fJ,
 rails after recovery <= 0.0610 V; ss 11.26 fJ, <= 0.0772 V; 32/32 model samples equal at tt and
 ss; Magic/KLayout 0 errors, LVS unique match. pperes_1_pre rebuilt with it: Magic/KLayout 0
-errors, LVS unique match.
+errors, LVS unique match; tt 16.28 fJ, rails after recovery <= 0.0625 V; ss 20.35 fJ, <= 0.0794 V;
+model 32/32 equal at tt and ss.
