@@ -232,6 +232,14 @@ Characterization):
   forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.21 V for
   ptoffoli_1); the same runs against the Verilog model at the hold and end-of-recovery samples
   (`sim_model`; the model gives x on an output whose recovery inputs do not give it back).
+  Measured for every reversible cell and block, and the abutment array with them:
+  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.08 V at ss
+  after widening ptoffoli_1_pre's recovery tree; example `signoff_reversible` runs just these).
+  `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
+  `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
+  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 11.53 / 8.54 fJ, pperes_1 24.69 / 18.03 fJ).
+  The reversible cells are in the Liberty as `dont_use` without arcs (not characterized yet);
+  `olrow char --liberty` rewrites the Liberty from the committed data when the cell list changes.
 
 `build/signoff.json` is a list of `{check, target, pass, detail, values}`.
 
