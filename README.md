@@ -219,7 +219,7 @@ Characterization):
   Reversible cells (`caught_by = "rsim"`: the reversible bench or its model comparison must
   fail): `rsim_prbuf_1_recovery_rails_swapped` (P_H/P_L exchanged on prbuf_1) and
   `rsim_ptoffoli_1_pre_wrong_next_stage_rails` (the inverse-Toffoli recovery tree fed the next
-  stage's P and R exchanged); both caught (rails left at 0.74 / 0.80 V after recovery, wrong
+  stage's P and R exchanged); both caught (rails left at 0.74 / 0.82 V after recovery, wrong
   outputs).
 - Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
   cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
