@@ -11,6 +11,7 @@ mod char;
 mod qa;
 mod report;
 mod routebench;
+mod rpfal;
 mod tool;
 mod unmet;
 mod views;
@@ -34,7 +35,9 @@ enum Cmd {
         #[arg(long)]
         check: bool,
     },
-    /// Adiabatic Toffoli bench (reversible/irreversible PFAL, static CMOS) -> reports/bench.md
+    /// Reversible bench of every reversible cell at tt/ss and two ramp times -> lib/olrow_pfal.rpfal.json
+    Rpfal,
+    /// Adiabatic bench (irreversible/reversible PFAL Toffoli, static CMOS, reversible Peres; PFAL on extracted layout) -> reports/bench.md
     Bench {
         /// Simulation time step, ps
         #[arg(long)]
@@ -99,6 +102,7 @@ fn main() {
             char::run(&a)
         }
         Cmd::RouteBench => routebench::run(),
+        Cmd::Rpfal => rpfal::run(),
         Cmd::Bench { tstep } => bench::run(&tstep.map(|t| vec!["--tstep".to_string(), t]).unwrap_or_default()),
         Cmd::Tool { args } => tool::run(&args, &olrow_tech::root().join("build/tool")),
         Cmd::Build(o) => build::run(&o.dir()).map(|_| true),

@@ -16,7 +16,12 @@ fn generate_text(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     let names: Vec<&str> = lib.cells.iter().map(|c| c.name.as_str()).collect();
     let mut out = vec![(root.join("lef").join(format!("{}.lef", t.library.name)), olrow_views::lef(&lib, &t, &names)?)];
     let prefix = format!("{}__", t.library.name);
-    out.push((root.join("reports").join("cells.md"), crate::report::cells_md(&lib, &prefix)?));
+    let rev = crate::rpfal::load(root, &t.library.name)?;
+    let mut cells_md = crate::report::cells_md(&lib, &prefix)?;
+    if !rev.is_empty() {
+        cells_md.push_str(&crate::rpfal::cells_md(&rev));
+    }
+    out.push((root.join("reports").join("cells.md"), cells_md));
     for n in &names {
         let stem = n.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(n);
         out.push((root.join("cells").join(stem).join(format!("{n}.lef")), olrow_views::lef(&lib, &t, &[n])?));
@@ -26,6 +31,7 @@ fn generate_text(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     for n in &names {
         let stem = n.strip_prefix(&prefix).unwrap_or(n);
         let text = match sources.get(*n) {
+            Some(s) if s.kind == "rpfal" => olrow_views::verilog_rev::model(n, &s.function, s.recovery.as_deref().unwrap_or_default(), &s.pins, crate::char::spec_delay(root, n)?, has_body(&lib, n))?,
             Some(s) => olrow_views::verilog::model_with(n, &s.kind, Some(&s.function), &s.pins, crate::char::spec_delay(root, n)?, has_body(&lib, n))?,
             None => olrow_views::verilog::model_with(n, "cmos", None, &[], None, has_body(&lib, n))?,
         };
@@ -135,10 +141,15 @@ fn curves(root: &Path) -> Result<Vec<(String, olrow_views::datasheet::EnergyCurv
 fn datasheets(root: &Path, lib: &olrow_geom::Library, prefix: &str, sources: &std::collections::BTreeMap<String, olrow_gen::symbolic::Source>) -> Result<Vec<(PathBuf, String)>> {
     use olrow_views::datasheet as ds;
     let sheets = datasheet_sheets(root, lib, sources)?;
+    let rev = crate::rpfal::load(root, &olrow_tech::ours()?.0.library.name)?;
     let mut out = vec![];
     for s in &sheets {
         let stem = s.cell.strip_prefix(prefix).unwrap_or(&s.cell);
-        out.push((root.join("cells").join(stem).join(format!("{}.md", s.cell)), ds::datasheet(s)?));
+        let mut text = ds::datasheet(s)?;
+        if let Some(sec) = crate::rpfal::section(&rev, &s.cell) {
+            text.push_str(&sec);
+        }
+        out.push((root.join("cells").join(stem).join(format!("{}.md", s.cell)), text));
     }
     out.push((root.join("reports").join("pfal_vs_static.md"), ds::pfal_vs_static(&sheets, PFAL_VS_STATIC)?));
     Ok(out)
@@ -164,15 +175,16 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
         let kind = src.map(|s| s.kind.clone()).unwrap_or_else(|| "physical".into());
         let mut pins: Vec<(String, String)> = vec![];
         if let Some(s) = src {
-            let outp = olrow_views::verilog::split_function(&s.function).map(|x| x.0).unwrap_or_default();
+            let outs: Vec<String> = s.function.split(';').filter_map(|f| olrow_views::verilog::split_function(f).ok()).map(|x| x.0).collect();
             let names: Vec<String> = if s.pins.is_empty() { olrow_views::verilog::split_function(&s.function).map(|(o, r)| { let mut v = olrow_views::verilog::identifiers(&r); v.push(o); v }).unwrap_or_default() } else { s.pins.clone() };
             for p in names {
                 let base = p.trim_end_matches("_H").trim_end_matches("_L");
-                let role = if base == outp { "output" } else { "input" };
+                let recovery: Vec<String> = s.recovery.as_deref().unwrap_or_default().split(';').filter_map(|r| olrow_views::verilog::split_function(r).ok()).flat_map(|x| olrow_views::verilog::identifiers(&x.1)).collect();
+                let role = if outs.iter().any(|o| o == base) { "output" } else if recovery.iter().any(|r| r == base) { "recovery input (the next stage's output)" } else { "input" };
                 let rail = if p.ends_with("_H") { " (true rail)" } else if p.ends_with("_L") { " (complement rail)" } else { "" };
                 pins.push((p.clone(), format!("{role}{rail}, li1")));
             }
-            if s.kind == "pfal" {
+            if s.kind == "pfal" || s.kind == "rpfal" {
                 pins.push(("VPC".into(), "power clock (trapezoidal supply of the outputs)".into()));
             }
         }
@@ -238,7 +250,7 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
             (Some(d), Some(kc)) if !d.energy_vs_ramp.is_empty() => Some(energy_curve(d, &data[0], &near, kc, &c.name)?),
             _ => None,
         };
-        let sheet = Sheet { cell: c.name.clone(), layout_png: Some(format!("{}.png", c.name)), vpc_load, vpc_table, energy_curve, kind, function: src.map(|s| s.function.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
+        let sheet = Sheet { cell: c.name.clone(), layout_png: Some(format!("{}.png", c.name)), vpc_load, vpc_table, energy_curve, kind, function: src.map(|s| s.function.clone()), recovery: src.and_then(|s| s.recovery.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
         sheets.push(sheet);
     }
     Ok(sheets)

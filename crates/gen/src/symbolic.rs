@@ -9,14 +9,25 @@ use std::path::Path;
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Source {
-    /// "pfal" (dual-rail, power-clocked) or "cmos" (static helper).
+    /// "pfal" (dual-rail, power-clocked), "rpfal" (reversible PFAL: forward trees from the
+    /// previous stage and recovery trees from the next) or "cmos" (static helper).
     pub kind: String,
     /// The function in words, for datasheets and models, e.g. "Y = (A & B) ^ C".
     pub function: String,
+    /// Reversible cells: each output as a function of the recovery inputs (the next stage's
+    /// outputs), e.g. "Y = P"; several outputs separated by `;` as in `function`.
+    #[serde(default)]
+    pub recovery: Option<String>,
     /// Signal pins, in the schematic's order.
     pub pins: Vec<String>,
+    #[serde(default)]
     pub devices: BTreeMap<String, Device>,
+    #[serde(default)]
     pub rows: Rows,
+    /// A block (no devices of its own): cells of the library side by side, left to right,
+    /// drawn by [`crate::compose`].
+    #[serde(default)]
+    pub parts: Vec<Part>,
     /// The kit's nearest static cell(s) for the same function, for comparison.
     #[serde(default)]
     pub kit_nearest: Vec<String>,
@@ -45,15 +56,29 @@ fn one() -> i64 {
     1
 }
 
+/// One cell of a block: its stem and, for each of its dual-rail bits, the block's bit it is
+/// tied to (`"!Q"`: Q's rails exchanged, the complement).
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Part {
+    pub cell: String,
+    pub nets: BTreeMap<String, String>,
+}
+
 /// Devices in diffusion order: each inner list is one unbroken diffusion strip (a chain),
 /// neighbours sharing a source/drain net; chains are separated by diffusion breaks.
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Rows {
     #[serde(default)]
     pub n: Vec<Vec<String>>,
     #[serde(default)]
     pub p: Vec<Vec<String>>,
+    /// Start each p chain no further left than the first n column carrying one of its
+    /// signal nets (a wide cell with one latch per output keeps each latch above its own
+    /// trees, so only shared inputs cross the cell). Off: p chains are packed from the left.
+    #[serde(default)]
+    pub align_p: bool,
 }
 
 impl Source {
@@ -65,8 +90,14 @@ impl Source {
     }
 
     fn validate(&self) -> Result<()> {
-        if !["pfal", "cmos"].contains(&self.kind.as_str()) {
-            bail!("kind `{}`: expected pfal or cmos", self.kind);
+        if !["pfal", "rpfal", "cmos"].contains(&self.kind.as_str()) {
+            bail!("kind `{}`: expected pfal, rpfal or cmos", self.kind);
+        }
+        if (self.kind == "rpfal") != self.recovery.is_some() {
+            bail!("kind `{}`: `recovery` is given for rpfal cells and only for them", self.kind);
+        }
+        if !self.parts.is_empty() && (!self.devices.is_empty() || !self.rows.n.is_empty() || !self.rows.p.is_empty()) {
+            bail!("a block (`parts`) has no devices or rows of its own");
         }
         let mut placed: BTreeMap<&str, usize> = BTreeMap::new();
         for (row, chains, types) in [("n", &self.rows.n, &["nfet"][..]), ("p", &self.rows.p, &["pfet", "pullup"][..])] {

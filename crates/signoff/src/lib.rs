@@ -7,6 +7,7 @@ pub mod jobs;
 pub mod layout;
 pub mod model;
 pub mod pfal;
+pub mod rpfal;
 pub mod sims;
 
 use anyhow::{Context, Result};
@@ -136,6 +137,12 @@ fn catches(kind: &str, gds: &Path, top: &str, cdl: &Path, cell: &str, wk: &Path)
             let d = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join("; ");
             Ok((!m.pass, d))
         }
+        // The reversible bench (forward levels, recovery to under 0.1 V) or its model check.
+        "rsim" => {
+            let v = sims::rpfal_damaged(gds, cell, wk)?;
+            let d = v.iter().map(|o| format!("{}: {}", o.check, o.detail)).collect::<Vec<_>>().join("; ");
+            Ok((v.iter().any(|o| !o.pass), d))
+        }
         other => Err(anyhow::anyhow!("unknown caught_by `{other}`")),
     }
 }
@@ -148,7 +155,7 @@ pub fn damaged(build: &Path) -> Result<Vec<Outcome>> {
     let built = olrow_gen::build(&t, &r)?;
     let work = build.join("cases");
     let mut jobs: Vec<jobs::Job<Outcome>> = vec![];
-    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "lvs_alone", "sim"])? {
+    for (name, case) in layout::cases(&root.join("tests/cases"), &["drc", "lvs", "lvs_alone", "sim", "rsim"])? {
         let (gds, top) = layout::write_damaged(&t, &built.lib, &case, &name, &work)?;
         let wk = work.join(&name);
         let cdl = cdl_path(&root, &t, &case.cell);
