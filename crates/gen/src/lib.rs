@@ -53,10 +53,19 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
     done.sort_by_key(|x| x.0);
     let mut lib = Library::new(&t.library.name);
     let mut single = vec![];
+    // Every cell that does not draw is named, not only the first.
+    let mut failed = vec![];
     for (_, r) in done {
-        let (cell, mut s) = r?;
-        single.append(&mut s);
-        lib.add(cell);
+        match r {
+            Ok((cell, mut s)) => {
+                single.append(&mut s);
+                lib.add(cell);
+            }
+            Err(e) => failed.push(format!("{e:#}")),
+        }
+    }
+    if !failed.is_empty() {
+        anyhow::bail!("{} of {} cells do not draw:\n  {}", failed.len(), sources.len(), failed.join("\n  "));
     }
     for ((name, src), _) in &blocks {
         let cell = compose::compose(t, r, name, src, &lib).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
