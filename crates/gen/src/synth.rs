@@ -187,17 +187,45 @@ const MAX_SPREAD: i64 = 6;
 
 /// Draws and routes the cell `name` from its symbolic source: as dense as it routes with
 /// every pin reachable, widening the cell step by step when it does not.
+/// Strip orders come before widening only after the source's own order has had every
+/// width: a cell that routes as written keeps its layout.
 pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<Synth> {
     let mut first = None;
-    for spread in 0..=MAX_SPREAD {
-        match synthesize_spread(t, r, name, src, spread) {
-            Ok(s) => return Ok(s),
-            Err(e) => {
-                first.get_or_insert(e);
+    for order in strip_orders(src) {
+        for spread in 0..=MAX_SPREAD {
+            match synthesize_spread(t, r, name, &order, spread) {
+                Ok(s) => return Ok(s),
+                Err(e) => {
+                    first.get_or_insert(e);
+                }
             }
         }
     }
     Err(first.expect("one try at least"))
+}
+
+/// The source as written, then with its strips of two or more devices mirrored, fewest
+/// mirrored first. A strip's order decides which net lies next to which pad; the device
+/// variant changes gate lengths and so the columns, so an order that routes under one
+/// pull-up may not under the other (pxor3_1's latch strip under pfet_01v8).
+pub fn strip_orders(src: &Source) -> Vec<Source> {
+    let slots: Vec<(bool, usize)> = [(false, &src.rows.n), (true, &src.rows.p)]
+        .into_iter()
+        .flat_map(|(p, rows)| rows.iter().enumerate().filter(|(_, c)| c.len() > 1).map(move |(k, _)| (p, k)))
+        .collect();
+    let mut masks: Vec<u32> = (0..1u32 << slots.len()).collect();
+    masks.sort_by_key(|m| m.count_ones());
+    masks
+        .into_iter()
+        .map(|m| {
+            let mut s = src.clone();
+            for (_, &(p, k)) in slots.iter().enumerate().filter(|(i, _)| m >> i & 1 == 1) {
+                let rows = if p { &mut s.rows.p } else { &mut s.rows.n };
+                rows[k].reverse();
+            }
+            s
+        })
+        .collect()
 }
 
 fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: i64) -> Result<Synth> {
@@ -507,5 +535,30 @@ fn shuffle<T>(v: &mut [T], seed: u64) {
         x ^= x >> 7;
         x ^= x << 17;
         v.swap(i, (x % (i as u64 + 1)) as usize);
+    }
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn strip_orders_start_as_written_and_mirror_multi_device_strips() {
+        let root = olrow_tech::root();
+        let src = Source::load(&root.join("cells/pxor3_1/olrow_pfal__pxor3_1.toml")).unwrap();
+        let orders = strip_orders(&src);
+        // Strips of two or more devices: NH/NL, the tree, PH/PL.
+        assert_eq!(orders.len(), 8);
+        assert_eq!(orders[0].rows.n, src.rows.n);
+        assert_eq!(orders[0].rows.p, src.rows.p);
+        // The first single mirror is the latch strip.
+        assert_eq!(orders[1].rows.n[0], ["NL", "NH"]);
+        assert_eq!(orders[1].rows.n[1], src.rows.n[1]);
+        let last = orders.last().unwrap();
+        assert_eq!(last.rows.p[0], ["PL", "PH"]);
+        assert!(last.rows.n[1].iter().eq(src.rows.n[1].iter().rev()));
+        // A one-device strip is never mirrored (orient already tries both ways).
+        let inv = Source::load(&root.join("cells/inv_1/olrow_pfal__inv_1.toml")).unwrap();
+        assert_eq!(strip_orders(&inv).len(), 1);
     }
 }
