@@ -17,7 +17,7 @@ MACRO olrow_pfal__prbuf_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 2.905 3.825 3.075 4.675 ;
         END
     END A_H
     PIN A_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__prbuf_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.745 3.485 4.915 3.995 ;
+                RECT 4.745 3.485 4.915 4.335 ;
         END
     END P_L
     PIN VGND
@@ -52,6 +52,22 @@ MACRO olrow_pfal__prbuf_1
                 RECT 0.000 -0.240 5.060 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;

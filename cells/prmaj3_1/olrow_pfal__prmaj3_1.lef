@@ -57,7 +57,7 @@ MACRO olrow_pfal__prmaj3_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 8.885 3.825 9.055 4.335 ;
+                RECT 8.885 3.825 9.055 4.675 ;
         END
     END C_L
     PIN P_H
@@ -65,7 +65,7 @@ MACRO olrow_pfal__prmaj3_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 2.905 3.825 3.075 4.675 ;
         END
     END P_H
     PIN P_L
@@ -84,6 +84,22 @@ MACRO olrow_pfal__prmaj3_1
                 RECT 0.000 -0.240 9.660 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;

@@ -17,7 +17,7 @@ MACRO olrow_pfal__prmaj3_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 2.905 3.825 3.075 4.675 ;
         END
     END D_H
     PIN D_L
@@ -73,7 +73,7 @@ MACRO olrow_pfal__prmaj3_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 8.885 3.825 9.055 4.335 ;
+                RECT 8.885 3.825 9.055 4.675 ;
         END
     END R_L
     PIN VGND
@@ -84,6 +84,22 @@ MACRO olrow_pfal__prmaj3_1_pre
                 RECT 0.000 -0.240 9.660 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;

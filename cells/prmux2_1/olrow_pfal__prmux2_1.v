@@ -8,13 +8,13 @@
 module olrow_pfal__prmux2_1 (
   A_H, A_L, B_H, B_L, C_H, C_L, P_H, P_L, Y_H, Y_L, VPC
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPB, VNB
 `endif
 );
   input A_H, A_L, B_H, B_L, C_H, C_L, P_H, P_L, VPC;
   output Y_H, Y_L;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPB, VNB;
 `endif
   reg Y_H, Y_L;
   wire f_Y = (A_H & B_H) | (~A_H & C_H);

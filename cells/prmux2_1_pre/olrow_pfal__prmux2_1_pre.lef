@@ -17,7 +17,7 @@ MACRO olrow_pfal__prmux2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 2.905 3.825 3.075 4.675 ;
         END
     END D_H
     PIN D_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__prmux2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 7.045 3.825 7.215 4.335 ;
+                RECT 7.045 3.825 7.215 4.675 ;
         END
     END P_L
     PIN Q_H
@@ -49,7 +49,7 @@ MACRO olrow_pfal__prmux2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.285 3.825 4.455 4.335 ;
+                RECT 4.285 3.825 4.455 4.675 ;
         END
     END Q_H
     PIN Q_L
@@ -65,7 +65,7 @@ MACRO olrow_pfal__prmux2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.745 3.485 4.915 3.995 ;
+                RECT 4.745 3.485 4.915 4.335 ;
         END
     END R_H
     PIN R_L
@@ -73,7 +73,7 @@ MACRO olrow_pfal__prmux2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 5.665 3.485 5.835 3.995 ;
+                RECT 5.665 3.485 5.835 4.335 ;
         END
     END R_L
     PIN VGND
@@ -84,6 +84,22 @@ MACRO olrow_pfal__prmux2_1_pre
                 RECT 0.000 -0.240 7.820 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;

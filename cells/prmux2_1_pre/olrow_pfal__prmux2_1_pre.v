@@ -8,13 +8,13 @@
 module olrow_pfal__prmux2_1_pre (
   D_H, D_L, P_H, P_L, Q_H, Q_L, R_H, R_L, Y_H, Y_L, VPC
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPB, VNB
 `endif
 );
   input D_H, D_L, P_H, P_L, Q_H, Q_L, R_H, R_L, VPC;
   output Y_H, Y_L;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPB, VNB;
 `endif
   reg Y_H, Y_L;
   wire f_Y = D_H;

@@ -33,7 +33,7 @@ MACRO olrow_pfal__prxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 5.205 3.825 5.375 4.335 ;
+                RECT 5.205 3.825 5.375 4.675 ;
         END
     END B_H
     PIN B_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__prxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 5.665 3.485 5.835 3.995 ;
+                RECT 5.665 3.485 5.835 4.335 ;
         END
     END B_L
     PIN P_H
@@ -49,7 +49,7 @@ MACRO olrow_pfal__prxor2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.365 3.825 3.535 4.335 ;
+                RECT 3.365 3.825 3.535 4.675 ;
         END
     END P_H
     PIN P_L
@@ -68,6 +68,22 @@ MACRO olrow_pfal__prxor2_1
                 RECT 0.000 -0.240 8.280 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;
@@ -136,33 +152,28 @@ MACRO olrow_pfal__prxor2_1
             RECT 3.135 3.230 3.535 3.400 ;
             RECT 3.365 0.515 3.535 1.205 ;
             RECT 3.365 3.230 3.535 3.825 ;
-            RECT 3.825 1.020 3.995 4.845 ;
-            RECT 3.825 1.020 4.685 1.190 ;
-            RECT 3.825 4.675 8.135 4.845 ;
-            RECT 4.285 2.210 4.455 3.400 ;
-            RECT 4.285 2.210 7.675 2.380 ;
             RECT 4.515 0.515 4.685 1.205 ;
-            RECT 4.745 2.635 4.915 3.825 ;
-            RECT 4.745 2.635 7.215 2.805 ;
+            RECT 4.515 1.020 4.685 1.615 ;
+            RECT 4.515 1.445 6.525 1.615 ;
+            RECT 4.745 2.210 4.915 3.825 ;
+            RECT 4.745 2.210 7.215 2.380 ;
             RECT 4.975 0.515 5.145 1.205 ;
+            RECT 5.205 2.635 5.375 3.315 ;
+            RECT 5.205 2.635 6.755 2.805 ;
             RECT 5.205 3.070 5.375 3.400 ;
-            RECT 5.205 4.335 7.215 4.420 ;
-            RECT 5.375 4.250 7.215 4.335 ;
+            RECT 5.205 4.675 7.215 4.760 ;
+            RECT 5.375 4.590 7.215 4.675 ;
             RECT 5.435 0.515 5.605 1.205 ;
-            RECT 5.435 1.445 6.985 1.615 ;
             RECT 5.895 0.515 6.065 1.205 ;
             RECT 6.125 3.070 6.295 3.400 ;
-            RECT 6.125 3.230 6.755 3.400 ;
             RECT 6.355 0.515 6.525 1.205 ;
-            RECT 6.585 3.660 6.755 3.825 ;
-            RECT 6.755 3.825 7.675 3.995 ;
+            RECT 6.355 1.020 6.525 1.615 ;
+            RECT 6.585 2.635 6.755 3.825 ;
             RECT 6.815 0.515 6.985 1.205 ;
             RECT 6.815 1.020 6.985 1.615 ;
-            RECT 7.045 2.635 7.215 3.315 ;
+            RECT 7.045 2.210 7.215 3.315 ;
             RECT 7.045 3.070 7.215 3.400 ;
             RECT 7.275 0.515 7.445 1.205 ;
-            RECT 7.505 2.210 7.675 3.995 ;
-            RECT 7.965 1.020 8.135 4.845 ;
         LAYER met1 ;
             RECT 0.315 0.905 0.605 1.135 ;
             RECT 0.390 0.950 5.130 1.090 ;
@@ -171,26 +182,21 @@ MACRO olrow_pfal__prxor2_1
             RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 2.960 1.220 4.405 ;
             RECT 2.385 1.415 2.675 1.645 ;
-            RECT 2.460 1.460 5.590 1.600 ;
+            RECT 2.460 1.460 6.970 1.600 ;
             RECT 2.845 2.435 3.135 2.480 ;
             RECT 3.305 0.905 3.595 1.135 ;
-            RECT 4.225 3.200 4.515 3.430 ;
-            RECT 4.300 3.245 5.360 3.385 ;
             RECT 4.915 0.905 5.205 1.135 ;
-            RECT 5.145 3.200 5.435 3.430 ;
             RECT 5.375 0.565 5.665 0.795 ;
-            RECT 5.375 1.415 5.665 1.645 ;
             RECT 5.450 0.610 7.430 0.750 ;
             RECT 5.835 0.990 6.125 1.220 ;
-            RECT 5.910 1.035 6.050 2.480 ;
-            RECT 6.295 0.990 6.585 1.220 ;
-            RECT 6.370 1.035 8.120 1.175 ;
-            RECT 6.525 3.200 6.815 3.430 ;
-            RECT 6.600 3.245 7.200 3.385 ;
-            RECT 6.985 4.220 7.275 4.450 ;
-            RECT 7.060 3.245 7.200 4.405 ;
+            RECT 5.910 1.035 7.430 1.175 ;
+            RECT 6.065 3.200 6.355 3.430 ;
+            RECT 6.140 3.245 7.200 3.385 ;
+            RECT 6.755 1.415 7.045 1.645 ;
+            RECT 6.985 4.560 7.275 4.790 ;
+            RECT 7.060 3.245 7.200 4.745 ;
             RECT 7.215 0.565 7.505 0.795 ;
-            RECT 7.935 0.960 8.165 1.250 ;
+            RECT 7.290 1.035 7.430 2.480 ;
     END
 END olrow_pfal__prxor2_1
 END LIBRARY

@@ -9,7 +9,7 @@ END olrow_pfal_site
 MACRO olrow_pfal__prxor2_1_pre
     CLASS CORE ;
     ORIGIN 0.000 0.000 ;
-    SIZE 6.900 BY 5.440 ;
+    SIZE 8.280 BY 5.440 ;
     SYMMETRY X Y ;
     SITE olrow_pfal_site ;
     PIN B_H
@@ -17,7 +17,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 3.825 3.075 4.335 ;
+                RECT 3.365 3.825 3.535 4.675 ;
         END
     END B_H
     PIN B_L
@@ -25,7 +25,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.985 3.825 2.615 3.995 ;
+                RECT 2.445 3.825 3.075 3.995 ;
         END
     END B_L
     PIN P_H
@@ -33,7 +33,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 5.205 3.825 5.835 3.995 ;
+                RECT 6.125 3.825 6.755 3.995 ;
         END
     END P_H
     PIN P_L
@@ -41,7 +41,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.365 3.825 3.995 3.995 ;
+                RECT 4.285 3.825 4.915 3.995 ;
         END
     END P_L
     PIN Q_H
@@ -49,7 +49,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.285 3.825 4.455 4.335 ;
+                RECT 5.205 3.825 5.375 4.675 ;
         END
     END Q_H
     PIN Q_L
@@ -57,7 +57,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.745 3.485 4.915 3.995 ;
+                RECT 5.665 3.485 5.835 4.335 ;
         END
     END Q_L
     PIN VGND
@@ -65,15 +65,31 @@ MACRO olrow_pfal__prxor2_1_pre
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 6.900 0.240 ;
+                RECT 0.000 -0.240 8.280 0.240 ;
         END
     END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.145 -0.085 0.315 0.085 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.145 5.355 0.315 5.525 ;
+        END
+    END VPB
     PIN VPC
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 6.900 2.960 ;
+                RECT 0.000 2.480 8.280 2.960 ;
         END
     END VPC
     PIN VPWR
@@ -81,7 +97,7 @@ MACRO olrow_pfal__prxor2_1_pre
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 5.200 6.900 5.680 ;
+                RECT 0.000 5.200 8.280 5.680 ;
         END
     END VPWR
     PIN Y_H
@@ -102,8 +118,8 @@ MACRO olrow_pfal__prxor2_1_pre
     END Y_L
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.170 6.900 0.170 ;
-            RECT 0.000 5.270 6.900 5.610 ;
+            RECT 0.000 -0.170 8.280 0.170 ;
+            RECT 0.000 5.270 8.280 5.610 ;
             RECT 0.260 2.720 0.430 4.420 ;
             RECT 0.260 2.720 1.580 2.890 ;
             RECT 0.260 4.250 0.545 4.420 ;
@@ -113,7 +129,7 @@ MACRO olrow_pfal__prxor2_1_pre
             RECT 0.375 4.675 0.545 4.925 ;
             RECT 0.605 1.615 0.775 1.780 ;
             RECT 0.720 3.295 0.890 3.985 ;
-            RECT 0.720 3.655 1.695 3.825 ;
+            RECT 0.720 3.655 2.040 3.825 ;
             RECT 0.775 1.445 1.465 1.615 ;
             RECT 0.835 0.000 1.005 0.765 ;
             RECT 0.835 0.515 1.005 1.205 ;
@@ -121,70 +137,72 @@ MACRO olrow_pfal__prxor2_1_pre
             RECT 1.065 4.235 1.235 4.925 ;
             RECT 1.235 2.705 1.410 2.890 ;
             RECT 1.295 0.515 1.465 1.205 ;
-            RECT 1.295 0.595 2.155 0.765 ;
+            RECT 1.295 0.595 2.615 0.765 ;
             RECT 1.295 1.020 1.465 1.615 ;
             RECT 1.410 2.705 1.580 3.395 ;
-            RECT 1.525 3.655 1.695 4.420 ;
-            RECT 1.525 4.250 1.925 4.420 ;
-            RECT 1.695 4.235 1.755 4.420 ;
+            RECT 1.755 3.655 1.925 4.420 ;
             RECT 1.755 4.235 1.925 4.925 ;
-            RECT 1.755 4.675 6.755 4.845 ;
-            RECT 1.985 0.515 2.155 1.205 ;
-            RECT 1.985 1.020 2.155 3.400 ;
-            RECT 2.215 3.660 2.385 3.825 ;
+            RECT 1.870 0.595 2.040 3.825 ;
             RECT 2.445 0.515 2.615 1.205 ;
-            RECT 2.445 1.020 2.615 2.635 ;
-            RECT 2.675 3.070 2.845 3.400 ;
-            RECT 2.675 3.230 3.075 3.400 ;
+            RECT 2.445 1.020 2.615 1.615 ;
+            RECT 2.675 3.660 2.845 3.825 ;
             RECT 2.905 0.515 3.075 1.205 ;
-            RECT 2.905 3.230 3.075 3.825 ;
-            RECT 3.595 0.515 3.765 1.205 ;
-            RECT 3.595 1.020 3.765 1.615 ;
-            RECT 3.595 1.445 5.605 1.615 ;
-            RECT 3.825 2.210 3.995 3.825 ;
-            RECT 3.825 2.210 6.295 2.380 ;
-            RECT 4.055 0.515 4.225 1.205 ;
-            RECT 4.285 2.635 4.455 3.315 ;
-            RECT 4.285 2.635 5.835 2.805 ;
-            RECT 4.285 3.070 4.455 3.400 ;
-            RECT 4.285 4.335 6.295 4.420 ;
-            RECT 4.455 4.250 6.295 4.335 ;
+            RECT 2.905 1.020 3.075 2.635 ;
+            RECT 3.135 3.070 3.305 3.400 ;
+            RECT 3.135 3.230 3.535 3.400 ;
+            RECT 3.365 0.515 3.535 1.205 ;
+            RECT 3.365 3.230 3.535 3.825 ;
+            RECT 4.285 2.210 4.455 3.400 ;
+            RECT 4.285 2.210 7.675 2.380 ;
             RECT 4.515 0.515 4.685 1.205 ;
+            RECT 4.515 1.020 4.685 1.615 ;
+            RECT 4.515 1.445 6.525 1.615 ;
+            RECT 4.745 2.635 4.915 3.825 ;
+            RECT 4.745 2.635 7.215 2.805 ;
             RECT 4.975 0.515 5.145 1.205 ;
             RECT 5.205 3.070 5.375 3.400 ;
+            RECT 5.205 4.675 7.215 4.760 ;
+            RECT 5.375 4.590 7.215 4.675 ;
             RECT 5.435 0.515 5.605 1.205 ;
-            RECT 5.435 1.020 5.605 1.615 ;
-            RECT 5.665 2.635 5.835 3.825 ;
             RECT 5.895 0.515 6.065 1.205 ;
-            RECT 5.895 1.020 6.065 1.615 ;
-            RECT 5.895 1.445 6.755 1.615 ;
-            RECT 6.125 2.210 6.295 3.315 ;
             RECT 6.125 3.070 6.295 3.400 ;
+            RECT 6.125 3.230 6.755 3.400 ;
             RECT 6.355 0.515 6.525 1.205 ;
-            RECT 6.585 1.445 6.755 4.845 ;
+            RECT 6.355 1.020 6.525 1.615 ;
+            RECT 6.585 3.660 6.755 3.825 ;
+            RECT 6.755 3.825 7.675 3.995 ;
+            RECT 6.815 0.515 6.985 1.205 ;
+            RECT 6.815 1.020 6.985 1.615 ;
+            RECT 7.045 2.635 7.215 3.315 ;
+            RECT 7.045 3.070 7.215 3.400 ;
+            RECT 7.275 0.515 7.445 1.205 ;
+            RECT 7.505 2.210 7.675 3.995 ;
         LAYER met1 ;
             RECT 0.315 0.905 0.605 1.135 ;
-            RECT 0.390 0.950 4.210 1.090 ;
+            RECT 0.390 0.950 5.130 1.090 ;
             RECT 1.005 2.010 1.295 2.240 ;
             RECT 1.005 4.220 1.295 4.450 ;
             RECT 1.080 0.950 1.220 2.195 ;
             RECT 1.080 2.960 1.220 4.405 ;
-            RECT 1.465 3.625 1.755 3.855 ;
-            RECT 1.540 3.245 1.680 3.810 ;
-            RECT 1.540 3.245 2.140 3.385 ;
-            RECT 1.925 3.200 2.215 3.430 ;
-            RECT 2.385 2.435 2.675 2.480 ;
-            RECT 2.845 0.905 3.135 1.135 ;
-            RECT 3.995 0.905 4.285 1.135 ;
-            RECT 4.455 0.565 4.745 0.795 ;
-            RECT 4.530 0.610 6.510 0.750 ;
-            RECT 4.915 0.990 5.205 1.220 ;
-            RECT 4.990 1.035 5.130 2.480 ;
+            RECT 2.385 1.415 2.675 1.645 ;
+            RECT 2.460 1.460 6.970 1.600 ;
+            RECT 2.845 2.435 3.135 2.480 ;
+            RECT 3.305 0.905 3.595 1.135 ;
+            RECT 4.225 3.200 4.515 3.430 ;
+            RECT 4.300 3.245 5.360 3.385 ;
+            RECT 4.915 0.905 5.205 1.135 ;
             RECT 5.145 3.200 5.435 3.430 ;
-            RECT 5.220 3.245 6.280 3.385 ;
-            RECT 6.065 4.220 6.355 4.450 ;
-            RECT 6.140 3.245 6.280 4.405 ;
-            RECT 6.295 0.565 6.585 0.795 ;
+            RECT 5.375 0.565 5.665 0.795 ;
+            RECT 5.450 0.610 7.430 0.750 ;
+            RECT 5.835 0.990 6.125 1.220 ;
+            RECT 5.910 1.035 7.430 1.175 ;
+            RECT 6.525 3.200 6.815 3.430 ;
+            RECT 6.600 3.245 7.200 3.385 ;
+            RECT 6.755 1.415 7.045 1.645 ;
+            RECT 6.985 4.560 7.275 4.790 ;
+            RECT 7.060 3.245 7.200 4.745 ;
+            RECT 7.215 0.565 7.505 0.795 ;
+            RECT 7.290 1.035 7.430 2.480 ;
     END
 END olrow_pfal__prxor2_1_pre
 END LIBRARY

@@ -8,13 +8,13 @@
 module olrow_pfal__prxor2_1_pre (
   B_H, B_L, P_H, P_L, Q_H, Q_L, Y_H, Y_L, VPC
 `ifdef USE_POWER_PINS
-  , VPWR, VGND
+  , VPWR, VGND, VPB, VNB
 `endif
 );
   input B_H, B_L, P_H, P_L, Q_H, Q_L, VPC;
   output Y_H, Y_L;
 `ifdef USE_POWER_PINS
-  inout VPWR, VGND;
+  inout VPWR, VGND, VPB, VNB;
 `endif
   reg Y_H, Y_L;
   wire f_Y = B_H;

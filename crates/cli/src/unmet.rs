@@ -85,7 +85,10 @@ pub fn probe(root: &Path, args: &[String]) -> Result<bool> {
     let (measured, met) = match args {
         [k, cells] if k == "cells" => probe_cells(root, &list(cells))?,
         [k, corner] if k == "corner" => probe_corner(root, corner)?,
-        _ => bail!("usage: olrow probe cells STEM[,STEM..] | corner NAME (e.g. ff_n40C_1v95)"),
+        [k, cells] if k == "arcs" => probe_arcs(root, &list(cells))?,
+        [k, want] if k == "pullup" => probe_pullup(root, want)?,
+        [k, name] if k == "design" => probe_design(name),
+        _ => bail!("usage: olrow probe cells STEM[,STEM..] | corner NAME (e.g. ff_n40C_1v95) | arcs STEM[,STEM..] | pullup DEVICE | design NAME"),
     };
     println!("measured: {measured}");
     Ok(met)
@@ -145,6 +148,54 @@ fn probe_corner(root: &Path, corner: &str) -> Result<(String, bool)> {
         .collect();
     let met = missing.is_empty();
     Ok((if met { format!("{corner}: every cell characterized") } else { format!("{corner}: {} cells missing: {}", missing.len(), missing.join(", ")) }, met))
+}
+
+/// Every named cell has timing arcs in every corner's Liberty (not only a dont_use entry).
+fn probe_arcs(root: &Path, stems: &[String]) -> Result<(String, bool)> {
+    let lib = library_name(root)?;
+    let libs = liberty_files(root, &lib)?;
+    let mut lacking = vec![];
+    for stem in stems {
+        let name = format!("{lib}__{stem}");
+        let has = |text: &str| cell_block(text, &name).is_some_and(|b| b.contains("timing ("));
+        if libs.is_empty() || !libs.iter().all(|(_, t)| has(t)) {
+            lacking.push(stem.clone());
+        }
+    }
+    let met = lacking.is_empty();
+    Ok((if met { format!("all {} cells have arcs at every corner", stems.len()) } else { format!("{} of {} without arcs: {}", lacking.len(), stems.len(), lacking.join(", ")) }, met))
+}
+
+/// The text of `cell (name) { ... }` in a Liberty file (braces balanced).
+fn cell_block<'a>(text: &'a str, name: &str) -> Option<&'a str> {
+    let start = text.find(&format!("cell ({name})")).or_else(|| text.find(&format!("cell (\"{name}\")")))?;
+    let mut depth = 0i32;
+    for (i, ch) in text[start..].char_indices() {
+        match ch {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return Some(&text[start..start + i]);
+                }
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+/// The shipped library's PFAL pull-up device (the template's `pfal_pullup`).
+fn probe_pullup(root: &Path, want: &str) -> Result<(String, bool)> {
+    let t = olrow_tech::load_template(&root.join("tech/olrow_pfal.toml"))?;
+    let have = &t.devices.pfal_pullup;
+    Ok((format!("{} ships pfal_pullup = \"{have}\"", t.library.name), have == want))
+}
+
+/// Whether `olrow block` can build the design `name`.
+fn probe_design(name: &str) -> (String, bool) {
+    let known = name.strip_prefix("olrow_adder").and_then(|b| b.parse().ok()).is_some_and(|b| olrow_block::netlist::adder(b).is_ok());
+    (if known { format!("olrow block builds {name}") } else { format!("olrow block has no design {name}") }, known)
 }
 
 fn library_name(root: &Path) -> Result<String> {

@@ -454,20 +454,20 @@ pub fn on_layout(placements: &Path, cell: &RCell, work: &Path) -> Vec<Outcome> {
 mod unit {
     use super::*;
 
-    fn toffoli_pre() -> RCell {
-        let p = olrow_tech::root().join("cells/ptoffoli_1_pre/olrow_pfal__ptoffoli_1_pre.toml");
-        RCell::from_source("x__ptoffoli_1_pre", &olrow_gen::symbolic::Source::load(&p).unwrap()).unwrap()
+    fn maj_pre() -> RCell {
+        let p = olrow_tech::root().join("cells/prmaj3_1_pre/olrow_pfal__prmaj3_1_pre.toml");
+        RCell::from_source("x__prmaj3_1_pre", &olrow_gen::symbolic::Source::load(&p).unwrap()).unwrap()
     }
 
     #[test]
     fn recovery_inputs_invert_the_next_stage() {
-        let c = toffoli_pre();
+        let c = maj_pre();
         assert_eq!((c.inputs.len(), c.recs.len(), c.outputs.len()), (1, 3, 1));
         let cases = c.cases().unwrap();
-        // Y = C is recovered by every (P, Q, R) of the next stage with (P & Q) ^ R = C: four each.
+        // Y = D is recovered by every (P, Q, R) of the next stage with MAJ(P, Q, R) = D: four each.
         assert_eq!(cases.len(), 8);
         for (v, r) in &cases {
-            assert_eq!((r[0] && r[1]) ^ r[2], v[0]);
+            assert_eq!((r[0] && r[1]) || (r[0] && r[2]) || (r[1] && r[2]), v[0]);
         }
         assert_eq!(c.cycles(), 8 * PASSES);
     }

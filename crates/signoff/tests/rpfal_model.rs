@@ -42,7 +42,7 @@ fn reversible_models_follow_the_bench() {
 #[test]
 fn wrong_recovery_rails_give_x() {
     let root = olrow_tech::root();
-    let cell = cells().into_iter().find(|c| c.name == "olrow_pfal__ptoffoli_1_pre").unwrap();
+    let cell = cells().into_iter().find(|c| c.name == "olrow_pfal__prmaj3_1_pre").unwrap();
     let mut s = rpfal::stimulus(&cell).unwrap();
     // The next stage's rails exchanged: every recovery event moves to the other rail.
     for (_, port, _) in s.events.iter_mut() {
@@ -56,8 +56,8 @@ fn wrong_recovery_rails_give_x() {
         }
     }
     let m = model::simulate(&model::model_path(&root, &cell.name), &cell.name, &s, &work("wrong")).unwrap();
-    // On the complements the tree computes (!P.!Q) xor !R = (P | Q) xor R, which differs from
-    // the held output (P.Q) xor R wherever P != Q: those recoveries must be x.
+    // On the complements the tree computes MAJ(!P, !Q, !R) = !MAJ(P, Q, R), never the held
+    // output: those recoveries must be x.
     let recovered: Vec<&Vec<char>> = m.iter().skip(1).step_by(2).collect();
     assert!(recovered.iter().any(|v| v.iter().all(|c| *c == 'x')), "no recovery gave x: {m:?}");
     assert!(!model::compare(&expected(&cell), &m).unwrap().pass());

@@ -9,32 +9,24 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
-| olrow_pfal__pand2_1 | 5.52 x 5.44 | 30.03 | 8 | and2_1 | 6.26 | 4.80 |
+| olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
 | olrow_pfal__pbuf_2 | 8.28 x 5.44 | 45.04 | 12 | buf_2 | 5.00 | 9.00 |
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
-| olrow_pfal__por2_1 | 4.60 x 5.44 | 25.02 | 8 | or2_1 | 6.26 | 4.00 |
+| olrow_pfal__por2_1 | 7.36 x 5.44 | 40.04 | 8 | or2_1 | 6.26 | 6.40 |
 | olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
 | olrow_pfal__prmaj3_1 | 9.66 x 5.44 | 52.55 | 16 | maj3_1 | 10.01 | 5.25 |
 | olrow_pfal__prmaj3_1_pre | 9.66 x 5.44 | 52.55 | 16 | buf_1 | 3.75 | 14.00 |
 | olrow_pfal__prmux2_1 | 7.82 x 5.44 | 42.54 | 12 | mux2_1 | 11.26 | 3.78 |
 | olrow_pfal__prmux2_1_pre | 7.82 x 5.44 | 42.54 | 12 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
-| olrow_pfal__prxor2_1_pre | 6.90 x 5.44 | 37.54 | 12 | buf_1 | 3.75 | 10.00 |
-| olrow_pfal__ptoffoli_1 | 12.88 x 5.44 | 70.07 | 16 | and2_1 + xor2_1 | 15.01 | 4.67 |
-| olrow_pfal__ptoffoli_1_pre | 10.12 x 5.44 | 55.05 | 16 | buf_1 | 3.75 | 14.67 |
+| olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
-| olrow_pfal__pxor3_1 | 8.28 x 5.44 | 45.04 | 14 | xor3_1 | 23.77 | 1.89 |
+| olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
-| olrow_pfal__pperes_1 | 26.22 x 5.44 | 142.64 | 36 | and2_1 + xor2_1 + xor2_1 | 23.77 | 6.00 |
-| olrow_pfal__pperes_1_pre | 22.08 x 5.44 | 120.12 | 36 | buf_1 + buf_1 + buf_1 | 11.26 | 10.67 |
-| olrow_pfal__prmaj_1 | 27.60 x 5.44 | 150.14 | 44 | xor2_1 + maj3_1 + maj3_1 | 28.78 | 5.22 |
-| olrow_pfal__prmaj_1_pre | 23.46 x 5.44 | 127.62 | 36 | buf_1 + buf_1 + buf_1 | 11.26 | 11.33 |
-| olrow_pfal__pruma_1 | 23.46 x 5.44 | 127.62 | 36 | mux2_1 + mux2_1 + mux2_1 | 33.78 | 3.78 |
-| olrow_pfal__pruma_1_pre | 26.22 x 5.44 | 142.64 | 44 | buf_1 + buf_1 + buf_1 | 11.26 | 12.67 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
@@ -43,18 +35,10 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 
 | cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
 |---|---|---|
-| olrow_pfal__pperes_1 | 24.69 | 18.03 |
-| olrow_pfal__pperes_1_pre | 16.28 | 10.10 |
 | olrow_pfal__prbuf_1 | 3.19 | 1.77 |
 | olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
 | olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
-| olrow_pfal__prmaj_1 | 34.52 | 27.76 |
-| olrow_pfal__prmaj_1_pre | 15.93 | 9.69 |
 | olrow_pfal__prmux2_1 | 7.43 | 5.49 |
 | olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
-| olrow_pfal__pruma_1 | 28.43 | 22.04 |
-| olrow_pfal__pruma_1_pre | 12.05 | 5.44 |
 | olrow_pfal__prxor2_1 | 7.35 | 5.43 |
 | olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
-| olrow_pfal__ptoffoli_1 | 11.53 | 8.54 |
-| olrow_pfal__ptoffoli_1_pre | 10.27 | 7.92 |
