@@ -30,6 +30,16 @@ Other entry points: `olrow build` (cells and test placements into build/), `olro
 (rewrites the committed LEF and `reports/cells.md`; `olrow views --check` compares them),
 `olrow tool ...` / `make drc-magic|drc-klayout|extract|lvs|spice` (one tool on any GDS).
 
+## Figures not yet met
+
+`UNMET.md` is the one list of figures the library does not meet yet: figure, target, measured
+value, the command that measures it (`olrow probe cells|arcs|corner|pullup|design ...`, exit 0 met,
+1 not met) and the issue. `make unmet` (and `.ci/run`, before the tests) prints it; `make release`
+refuses while it holds a row. The test `crates/cli/tests/unmet.rs` runs every row's command and
+fails when a figure is met (remove the row) or its measured value changed; damaged lists in
+`tests/cases/unmet_*.md` must be caught. No test skips: a missing kit or tool fails, naming it.
+Phase-2 cells that do not pass yet keep their sources in `cells_pending/` (its README says why).
+
 ## The template at a glance (`tech/olrow_pfal.toml`, read by all code)
 
 | item | value |
