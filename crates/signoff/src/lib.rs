@@ -3,6 +3,7 @@
 //! against its hand-written CDL; ngspice on the RC-extracted placements at tt and ss;
 //! and the damaged copies of tests/cases/, each of which its check must catch.
 
+pub mod deck;
 pub mod jobs;
 pub mod layout;
 pub mod model;

@@ -15,7 +15,7 @@
 //! - pass: the asserted rail >= 90 % of the measured VPC peak and the other <= 10 % of it, for
 //!   every vector of both passes.
 
-use crate::{jobs::Job, sims::CORNERS, Outcome};
+use crate::{deck::CORNERS, jobs::Job, Outcome};
 use anyhow::{anyhow, Context, Result};
 use olrow_flow::ns;
 use std::collections::BTreeMap;
@@ -176,7 +176,7 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     .collect();
     let p = olrow_tech::root().join("bench").join(TEMPLATE);
     let text = std::fs::read_to_string(&p).with_context(|| format!("reading bench template {}", p.display()))?;
-    crate::sims::render(&text, &vars)
+    crate::deck::render(&text, &vars)
 }
 
 /// The digital twin of `render_deck`'s sources for the Verilog model, at the 50 % crossings:
@@ -340,7 +340,7 @@ pub fn corner_job<'a>(cell: &'static Cell, netlist: PathBuf, subckt: String, cor
     )
 }
 
-/// Runs `cell` as `subckt` of `netlist` at every corner of `sims::CORNERS` (in parallel).
+/// Runs `cell` as `subckt` of `netlist` at every corner of `deck::CORNERS` (in parallel).
 pub fn check(cell: &'static Cell, netlist: &Path, subckt: &str, label: &str, work: &Path) -> Vec<Result<CornerRun>> {
     let jobs = CORNERS
         .iter()

@@ -16,7 +16,7 @@
 
 use olrow_views::datasheet::eval;
 use olrow_views::verilog::{identifiers, split_function};
-use crate::sims::CORNERS;
+use crate::deck::CORNERS;
 use crate::Outcome;
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow::ns;
@@ -264,7 +264,7 @@ pub fn render_deck(cell: &RCell, netlist: &Path, subckt: &str, corner: (&str, f6
     .collect();
     let p = olrow_tech::root().join("bench").join(TEMPLATE);
     let text = std::fs::read_to_string(&p).with_context(|| format!("reading bench template {}", p.display()))?;
-    crate::sims::render(&text, &vars)
+    crate::deck::render(&text, &vars)
 }
 
 /// One corner's run, judged.
@@ -447,7 +447,7 @@ pub fn on_layout(placements: &Path, cell: &RCell, work: &Path) -> Vec<Outcome> {
         }
     }
     truth.detail = parts.join(" | ");
-    vec![truth, crate::sims::model_outcome(&cell.name, models)]
+    vec![truth, crate::deck::model_outcome(&cell.name, models)]
 }
 
 #[cfg(test)]

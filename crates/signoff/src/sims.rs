@@ -1,5 +1,6 @@
 //! ngspice on the RC-extracted placements at the tt, ss and ff corners.
 
+pub use crate::deck::{model_outcome, render, CORNERS};
 use crate::{jobs::Job, layout::Written, Outcome};
 use anyhow::{anyhow, Context, Result};
 use olrow_flow::ExtractMode;
@@ -7,9 +8,6 @@ use olrow_tech::Template;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// (corner, temperature C, supply V)
-/// ff at -40 C, 1.95 V is the kit's fast corner (sky130_fd_sc_hd__ff_n40C_1v95).
-pub const CORNERS: [(&str, f64, f64); 3] = [("tt", 25.0, 1.8), ("ss", 100.0, 1.6), ("ff", -40.0, 1.95)];
 
 /// What a cell's simulation is and what it must show.
 #[derive(Clone, Copy, Debug)]
@@ -50,17 +48,6 @@ fn template(name: &str) -> Result<String> {
     std::fs::read_to_string(&p).with_context(|| format!("reading bench template {}", p.display()))
 }
 
-/// Fills `{{KEY}}` placeholders; a placeholder left unfilled is an error.
-pub fn render(text: &str, vars: &BTreeMap<&str, String>) -> Result<String> {
-    let mut s = text.to_string();
-    for (k, v) in vars {
-        s = s.replace(&format!("{{{{{k}}}}}"), v);
-    }
-    if let Some(i) = s.find("{{") {
-        return Err(anyhow!("unfilled placeholder near `{}`", &s[i..(i + 20).min(s.len())]));
-    }
-    Ok(s)
-}
 
 fn deck_name(t: Test) -> &'static str {
     match t {
@@ -216,13 +203,6 @@ fn pfal_on_layout(placements: &Path, cell: &'static crate::pfal::Cell, name: &st
     vec![crate::pfal::outcome(cell, name, &runs), model]
 }
 
-/// One `sim_model` outcome from the per-corner comparisons: passes when every corner compared
-/// equal.
-pub fn model_outcome(name: &str, corners: Vec<Result<(bool, String)>>) -> Outcome {
-    let pass = !corners.is_empty() && corners.iter().all(|c| matches!(c, Ok((true, _))));
-    let parts: Vec<String> = corners.into_iter().map(|c| c.map(|x| x.1).unwrap_or_else(|e| format!("{e:#}"))).collect();
-    Outcome::new("sim_model", name, pass, parts.join(" | "))
-}
 
 /// The PFAL bench on a damaged copy of `name` (written between taps into `placements`):
 /// the `pfal_truth` and `sim_model` outcomes.
