@@ -16,10 +16,12 @@ fn ours() -> (Vec<Lib>, PathBuf) {
 #[test]
 fn committed_liberty_passes() {
     let (libs, lef) = ours();
-    let r = check(&libs, &lef_areas(&[lef]).unwrap(), Some("VPC")).unwrap();
+    let areas = lef_areas(&[lef]).unwrap();
+    let r = check(&libs, &areas, Some("VPC")).unwrap();
     println!("{}", summary(&r));
     assert!(r.findings.is_empty(), "{}", summary(&r));
-    assert!(r.counts.power_clocked_arcs > 0 && r.counts.tables > 0 && r.counts.cells == 3 * 17, "{:?}", r.counts);
+    // Every cell of the library LEF in each of the three corners.
+    assert!(r.counts.power_clocked_arcs > 0 && r.counts.tables > 0 && r.counts.cells == 3 * areas.len(), "{:?} for {} LEF cells", r.counts, areas.len());
 }
 
 #[test]

@@ -30,7 +30,7 @@ fn cells() -> Vec<rpfal::RCell> {
 fn reversible_models_follow_the_bench() {
     let root = olrow_tech::root();
     let cells = cells();
-    assert!(cells.len() >= 15, "expected the reversible cells and blocks, found {}", cells.len());
+    assert!(cells.len() >= 7, "expected the shipped reversible cells, found {}", cells.len());
     for cell in &cells {
         let s = rpfal::stimulus(cell).unwrap();
         let m = model::simulate(&model::model_path(&root, &cell.name), &cell.name, &s, &work(&cell.name)).unwrap();

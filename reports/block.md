@@ -9,41 +9,51 @@ A four-phase PFAL 4-bit ripple-carry adder pipeline (carry-in 0 from tie cells, 
 
 | item | value |
 |---|---|
-| instances (netlist) / placed components (with taps, fill) | 38 / 366 |
+| instances (netlist) / placed components (with taps, fill) | 38 / 374 |
 | cells used | 14 |
-| die (um) | 53.20 x 76.16 |
-| core area (um^2) | 2721 |
-| utilisation | 47.0 % |
-| signal nets / routed wire length | 80 / 3088 um |
-| wire length per layer (um) | met1 564, met2 1394, met3 1108, met4 22 |
-| vias (signal nets) | 539 |
+| die (um) | 54.58 x 76.16 |
+| core area (um^2) | 2831 |
+| utilisation | 48.0 % |
+| signal nets / routed wire length | 80 / 3174 um |
+| wire length per layer (um) | met1 630, met2 1501, met3 1043 |
+| vias (signal nets) | 554 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
-| VPC phase check | 366 instances, per phase [67, 97, 100, 102], 0 errors |
+| VPC phase check | 374 instances, per phase [64, 100, 104, 106], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
 | extracted simulation (ngspice, C-extracted, tt) | 4 vectors |
-| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 528 fJ |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 370 fJ |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 534 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 369 fJ |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
 | figure | PFAL block | hd static |
 |---|---|---|
 | cells (without taps, fill) | 38 | 26 |
-| core area (um^2) | 2721 | 646 |
-| utilisation | 47.0 % | 56.0 % |
-| routed wire length (um) | 3088 | 598 |
-| vias | 539 | 166 |
-| energy per addition (fJ) | 528 (extracted sim.), 370 (characterization) | 1010 (Liberty) |
+| core area (um^2) | 2831 | 646 |
+| utilisation | 48.0 % | 56.0 % |
+| routed wire length (um) | 3174 | 598 |
+| vias | 554 | 166 |
+| energy per addition (fJ) | 534 (extracted sim.), 369 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.779 | 0.122 | p3_cout (rising edge-triggered flip-flop clocked by VPC3) -> COUTN (output port clocked by VPC0) |
-| ss_100C_1v60 | 0.437 | 0.312 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| tt_025C_1v80 | 0.800 | 0.120 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| ss_100C_1v60 | 0.459 | 0.306 | p3_s3 (rising edge-triggered flip-flop clocked by VPC3) -> S3B (output port clocked by VPC0) |
+| ff_n40C_1v95 | 1.041 | 0.055 | p3_cout (rising edge-triggered flip-flop clocked by VPC3) -> COUTN (output port clocked by VPC0) |
+
+Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+
+| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+|---|---|---|---|---|
+| VPC0 | 12 | 255.1 | 254.2 | 252.9 |
+| VPC1 | 7 | 155.2 | 154.7 | 153.8 |
+| VPC2 | 6 | 138.4 | 137.8 | 137.2 |
+| VPC3 | 5 | 129.3 | 128.7 | 128.1 |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
@@ -51,23 +61,24 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
 | block_spice_input_rails_swapped | block.spice | yes | 10 mismatches, first: vector 0 (A=15, B=1): COUT = Some(('0', '1')), want (H, L) = ('1', '0') |
-| block_sta_period_too_short | block.sta | yes | setup -1.407 ns, hold -0.898 ns |
-| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (8.740, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
+| block_sta_period_too_short | block.sta | yes | setup -1.402 ns, hold -0.899 ns |
+| block_wrong_phase | block.phase | yes | p1_c2 (olrow_pfal__pmaj3_1) at (11.500, 16.320) um: VPC pin connected to VPC1 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 20.1 | 366 components, 80 signal nets |
-| merged GDS (Magic) | pass | 1.4 | build/block/olrow_adder4.gds |
-| VPC phase check | pass | 0.0 | 366 instances, per phase [67, 97, 100, 102];  |
-| DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 13.1 | 0 errors |
-| LVS (netgen) | pass | 15.0 | build/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.779 ns, hold 0.122 ns |
-| STA (OpenSTA, ss) | pass | 0.2 | setup 0.437 ns, hold 0.312 ns |
-| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 8.3 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 98.6 | 528 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 85.5 | 4 cases, missed: [] |
+| place and route (OpenROAD) | pass | 33.5 | 374 components, 80 signal nets |
+| merged GDS (Magic) | pass | 3.9 | build/rep/block/olrow_adder4.gds |
+| VPC phase check | pass | 0.0 | 374 instances, per phase [64, 100, 104, 106];  |
+| DRC (Magic, drc(full)) | pass | 12.9 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 30.6 | 0 errors |
+| LVS (netgen) | pass | 42.2 | build/rep/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.800 ns, hold 0.120 ns |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.459 ns, hold 0.306 ns |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 1.041 ns, hold 0.055 ns |
+| gate-level simulation (iverilog) | pass | 0.7 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 18.1 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 219.9 | 534 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 87.6 | 4 cases, missed: [] |
 
 Overall: pass
 
