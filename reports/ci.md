@@ -25,3 +25,13 @@ split (time per test binary over 1 s) before its closing `N passed, N failed` li
 Re-run at 7ba60e7 (block ngspice check with its damaged copy, one more extraction and
 simulation), same pinning, other work on the remaining cores: 88 passed, 0 failed, **803 s**;
 the block test took 114 s and the sign-off test 186 s.
+
+## 8 cores, main after the third session's merges (measured, not a 2-core run)
+
+`make test` on this machine (8 cores, 8 test threads, OpenROAD block runs beside it), 2026-12-16:
+112 passed and 3 failed before the last fixes (the libcheck cell count, the reversible model count
+and the reversible cells' body pins in their CDL; each re-run alone then passed: libcheck 3/3,
+rpfal_model 2/2, signoff 2/2). Test binaries over 1 s: signoff 249 s, block 238 s, char 211 s,
+qa 126 s, views 114 s, functional 104 s, pfal_schematic 51 s, energy 44 s, flow 15 s, geometry_io
+9 s, xor 4 s, libcheck 2 s. The 2-core figure above predates the ff corner, the body pins and the
+new checks; it has not been measured again.
