@@ -35,3 +35,4 @@ rpfal_model 2/2, signoff 2/2). Test binaries over 1 s: signoff 249 s, block 238 
 qa 126 s, views 114 s, functional 104 s, pfal_schematic 51 s, energy 44 s, flow 15 s, geometry_io
 9 s, xor 4 s, libcheck 2 s. The 2-core figure above predates the ff corner, the body pins and the
 new checks; it has not been measured again.
+The full `make test` at the final commit of the session: 115 passed, 0 failed.
