@@ -287,7 +287,7 @@ pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
 }
 
 /// Count of violations in the detailed router's report (empty when clean).
-fn drt_violations(p: &Path) -> Result<usize> {
+pub(crate) fn drt_violations(p: &Path) -> Result<usize> {
     let t = std::fs::read_to_string(p).with_context(|| format!("no router DRC report {}", p.display()))?;
     Ok(t.lines().filter(|l| l.trim_start().starts_with("violation type")).count())
 }
@@ -583,11 +583,9 @@ fn place_stats(c: &Ctx, d: &def::Def, rep: &mut BlockReport) -> Result<()> {
     rep.signal_nets = d.signal_nets;
     rep.router_drc = drt_violations(&c.dir.join("pnr").join("drt.rpt"))?;
     let log = std::fs::read_to_string(c.dir.join("pnr").join("openroad.log"))?;
-    if let Some(l) = log.lines().rev().find(|l| l.starts_with("Design area")) {
-        let t: Vec<&str> = l.split_whitespace().collect();
-        let area: f64 = t.get(2).and_then(|v| v.parse().ok()).ok_or_else(|| anyhow!("OpenROAD log: `{l}`"))?;
-        let util: f64 = t.iter().find_map(|v| v.strip_suffix('%')?.parse().ok()).ok_or_else(|| anyhow!("OpenROAD log: `{l}`"))?;
-        rep.utilisation = util / 100.0;
+    if log.lines().any(|l| l.starts_with("Design area")) {
+        let (area, util) = crate::kit::design_area(&log).ok_or_else(|| anyhow!("OpenROAD log: unreadable `Design area` line"))?;
+        rep.utilisation = util;
         rep.core_area_um2 = area / rep.utilisation.max(1e-9);
     }
     Ok(())

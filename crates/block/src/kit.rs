@@ -79,7 +79,7 @@ pub fn run(dir: &Path, bits: usize, util: f64, period_ns: f64) -> Result<KitRepo
     r.wire_length_um = um(d.signal_length);
     r.vias = d.signal_vias;
     r.cells = d.components.iter().filter(|c| !c.cell.contains("__fill") && !c.cell.contains("__tap")).count();
-    r.router_drc = std::fs::read_to_string(dir.join("drt.rpt")).unwrap_or_default().lines().filter(|l| l.trim_start().starts_with("violation type")).count();
+    r.router_drc = crate::flow::drt_violations(&dir.join("drt.rpt"))?;
     let (area, u) = design_area(&text).ok_or_else(|| anyhow!("{}: no `Design area` line", log.display()))?;
     (r.cell_area_um2, r.utilisation, r.core_area_um2) = (area, u, area / u.max(1e-9));
     r.power_w = total_power(&text).with_context(|| format!("{}: no report_power Total row", log.display()))?;

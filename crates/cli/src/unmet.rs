@@ -118,7 +118,7 @@ fn probe_cells(root: &Path, stems: &[String]) -> Result<(String, bool)> {
             miss.push("library LEF".into());
         }
         for (corner, text) in &libs {
-            if !text.contains(&format!("cell ({name})")) && !text.contains(&format!("cell (\"{name}\")")) {
+            if cell_block(text, &name).is_none() {
                 miss.push(format!("Liberty {corner}"));
             }
         }
@@ -144,7 +144,7 @@ fn probe_corner(root: &Path, corner: &str) -> Result<(String, bool)> {
         .lines()
         .filter_map(|l| l.strip_prefix("MACRO "))
         .map(str::trim)
-        .filter(|n| !text.contains(&format!("cell ({n})")) && !text.contains(&format!("cell (\"{n}\")")))
+        .filter(|n| cell_block(&text, n).is_none())
         .collect();
     let met = missing.is_empty();
     Ok((if met { format!("{corner}: every cell characterized") } else { format!("{corner}: {} cells missing: {}", missing.len(), missing.join(", ")) }, met))
