@@ -4,7 +4,7 @@
 //! netlist with the cells' CDL -> OpenSTA at tt, ss and ff -> gate-level simulation (iverilog) ->
 //! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
 
-use crate::netlist::{adder, Design, Power, LIB, PHASES};
+use crate::netlist::{adder, Design, Kind, Power, LIB, PHASES};
 use crate::{def, phase, place, routed, sim};
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_flow as fl;
@@ -26,13 +26,23 @@ pub const STRAP_PITCH: f64 = 20.24;
 /// Loads on the primary outputs for STA (pF), as in the extracted simulation.
 pub const STA_LOAD_PF: f64 = 0.005;
 pub const CORNERS: [(&str, f64, f64, &str); 3] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60"), ("ff", -40.0, 1.95, "ff_n40C_1v95")];
-/// Every input pair for the gate-level simulation; a few carry chains for ngspice.
-pub const SPICE_VECTORS: [(u32, u32); 4] = [(15, 1), (5, 10), (9, 7), (6, 3)];
+/// Input pairs for ngspice: carry chains first; a design takes as many as it needs for two
+/// additions after its pipeline is full, at least four.
+pub const SPICE_VECTORS: [(u32, u32); 8] = [(15, 1), (5, 10), (9, 7), (6, 3), (12, 12), (3, 0), (10, 6), (0, 15)];
+
+/// The ngspice input pairs of design `d`.
+pub fn spice_vectors(d: &Design) -> Vec<(u32, u32)> {
+    let n = (sim::fill_periods(d) + 2).max(4).min(SPICE_VECTORS.len());
+    SPICE_VECTORS[..n].to_vec()
+}
 
 /// What `olrow block` builds: the adder width and the target utilisation; the seed of the
 /// random vectors of wide blocks (printed in the report).
 #[derive(Clone, Debug, Serialize)]
 pub struct Params {
+    /// The irreversible adder or the reversible MAJ/UMA adder.
+    #[serde(skip)]
+    pub kind: Kind,
     pub bits: usize,
     pub utilisation: f64,
     pub seed: u64,
@@ -40,7 +50,7 @@ pub struct Params {
 
 impl Default for Params {
     fn default() -> Self {
-        Params { bits: 4, utilisation: DENSITY, seed: 1 }
+        Params { kind: Kind::Adder, bits: 4, utilisation: DENSITY, seed: 1 }
     }
 }
 
@@ -49,6 +59,32 @@ impl Params {
     /// wider blocks run every check that scales (the transistor-level run does not).
     pub fn is_ci_block(&self) -> bool {
         self.bits == 4
+    }
+
+    /// The name prefix of the design's damaged copies in tests/cases.
+    pub fn case_prefix(&self) -> &'static str {
+        match self.kind {
+            Kind::Adder => "block",
+            Kind::Reversible => "rblock",
+        }
+    }
+
+    /// The design these parameters build.
+    pub fn design(&self) -> Result<Design> {
+        match self.kind {
+            Kind::Adder => adder(self.bits),
+            Kind::Reversible => crate::radder::radder(&olrow_tech::root(), self.bits),
+        }
+    }
+
+    /// The run's folder under the output folder: `block` for the irreversible CI block,
+    /// `block<bits>` for wider ones, `rblock<bits>` for the reversible adders.
+    pub fn folder(&self) -> String {
+        match self.kind {
+            Kind::Adder if self.is_ci_block() => "block".into(),
+            Kind::Adder => format!("block{}", self.bits),
+            Kind::Reversible => format!("rblock{}", self.bits),
+        }
     }
 }
 
@@ -145,12 +181,11 @@ pub struct Ctx {
 impl Ctx {
     /// The CI block (4 bits) in `<out>/block`, wider ones in `<out>/block<bits>`.
     pub fn new(lib_gds: &Path, out: &Path, params: &Params) -> Result<Ctx> {
-        let design = adder(params.bits)?;
+        let design = params.design()?;
         if !(0.05..=0.95).contains(&params.utilisation) {
             bail!("target utilisation {}: must be between 0.05 and 0.95", params.utilisation);
         }
-        let sub = if params.is_ci_block() { "block".to_string() } else { format!("block{}", params.bits) };
-        let dir = fl::make_dir(&out.join(sub))?;
+        let dir = fl::make_dir(&out.join(params.folder()))?;
         Ok(Ctx { root: olrow_tech::root(), lib_gds: lib_gds.to_path_buf(), dir, design, params: params.clone() })
     }
     fn top(&self) -> &str {
@@ -365,7 +400,7 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     let vectors = gate_vectors(&c.params);
     let work = fl::make_dir(work)?;
     let tb = work.join("tb.v");
-    fl::write_atomic(&tb, sim::testbench(c.top(), &r.ports, &vectors, c.design.bits).as_bytes())?;
+    fl::write_atomic(&tb, sim::testbench(&c.design, &r.ports, &vectors).as_bytes())?;
     let mut models: Vec<PathBuf> = vec![];
     for cell in r.insts.iter().map(|i| i.cell.clone()).collect::<std::collections::BTreeSet<_>>() {
         let stem = cell.trim_start_matches(&format!("{LIB}__")).to_string();
@@ -377,7 +412,7 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     let mut run = Command::new("vvp");
     run.arg("-n").arg(work.join("tb.vvp"));
     let text = fl::run_checked(run, &work, &work.join("vvp.log"), "vvp (gate-level simulation)")?;
-    Ok(sim::judge(&vectors, &sim::parse_gate(&text), c.design.bits))
+    Ok(sim::judge(&vectors, &sim::parse_gate(&text), &c.design))
 }
 
 /// ngspice on the C-extracted block, tt.
@@ -393,12 +428,13 @@ fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Re
         ports.swap(i, j);
     }
     let (cname, temp, vdd, _) = CORNERS[0];
-    let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), c.top(), &ports, (cname, temp, vdd), &SPICE_VECTORS, c.design.bits)?;
+    let vectors = spice_vectors(&c.design);
+    let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), &c.design, &ports, (cname, temp, vdd), &vectors)?;
     let dp = work.join("block_tt.sp");
     fl::write_atomic(&dp, deck.as_bytes())?;
     let meas = fl::ngspice(&dp, &work)?;
-    let e = sim::energy_per_add_fj(&meas, SPICE_VECTORS.len()).ok_or_else(|| anyhow!("ngspice on {}: no energy measurements", dp.display()))?;
-    Ok((sim::judge(&SPICE_VECTORS, &sim::parse_spice(&meas, SPICE_VECTORS.len(), vdd, c.design.bits), c.design.bits), e))
+    let e = sim::energy_per_add_fj(&meas, vectors.len(), &c.design).ok_or_else(|| anyhow!("ngspice on {}: no energy measurements", dp.display()))?;
+    Ok((sim::judge(&vectors, &sim::parse_spice(&meas, vectors.len(), vdd, &c.design), &c.design), e))
 }
 
 fn listed(bad: &[String]) -> String {
@@ -452,7 +488,9 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     for (corner, _, _, lib) in CORNERS {
         let s = stage(&mut rep, &format!("STA (OpenSTA, {corner})"), || {
             let s = sta(&c, lib, sim::PERIOD_NS)?;
-            Ok((s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns), s))
+            // An infinite slack is a block without a timed path: nothing was checked.
+            let timed = s.setup_slack_ns.is_finite() && s.hold_slack_ns.is_finite();
+            Ok((timed && s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns{}", s.setup_slack_ns, s.hold_slack_ns, if timed { "" } else { " (no timed path)" }), s))
         })?;
         rep.sta.push(s);
     }
@@ -471,13 +509,13 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
         rep.pass = rep.stages.iter().all(|s| s.pass) && rep.router_drc == 0;
         return Ok(rep);
     }
-    rep.spice_vectors = SPICE_VECTORS.len();
+    rep.spice_vectors = spice_vectors(&c.design).len();
     let rep_energy = stage(&mut rep, "extracted simulation (ngspice, tt)", || {
         let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
         Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
     })?;
     rep.spice_energy_fj = Some(rep_energy);
-    let cases = stage(&mut rep, "damaged copies (tests/cases/block_*.toml)", || {
+    let cases = stage(&mut rep, &format!("damaged copies (tests/cases/{}_*.toml)", params.case_prefix()), || {
         let v = damaged(&c)?;
         let missed: Vec<String> = v.iter().filter(|d| !d.caught).map(|d| d.case.clone()).collect();
         Ok((missed.is_empty() && !v.is_empty(), format!("{} cases, missed: {missed:?}", v.len()), v))
@@ -550,13 +588,15 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
     Ok(Damaged { case: name.into(), caught_by: k.caught_by.clone(), caught, detail })
 }
 
-/// Every tests/cases/block_*.toml against the routed block.
+/// Every tests/cases/<prefix>_*.toml against the routed block (the prefix names the design:
+/// `block` for the irreversible adder, `rblock` for the reversible one).
 pub fn damaged(c: &Ctx) -> Result<Vec<Damaged>> {
     let dir = c.root.join("tests/cases");
+    let prefix = format!("{}_", c.params.case_prefix());
     let mut names: Vec<PathBuf> = std::fs::read_dir(&dir)
         .with_context(|| format!("reading {}", dir.display()))?
         .filter_map(|e| e.ok().map(|e| e.path()))
-        .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("block_") && n.ends_with(".toml")))
+        .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&prefix) && n.ends_with(".toml")))
         .collect();
     names.sort();
     let mut out = vec![];

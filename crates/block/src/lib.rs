@@ -5,6 +5,7 @@ pub mod kit;
 pub mod netlist;
 pub mod phase;
 pub mod place;
+pub mod radder;
 pub mod report;
 pub mod routed;
 pub mod sim;

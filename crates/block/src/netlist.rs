@@ -26,11 +26,25 @@ pub struct Inst {
     pub conns: Vec<(String, String)>,
 }
 
+/// What a design computes from its inputs A and B.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub enum Kind {
+    /// The irreversible PFAL adder: sums and carry on the last stage, bit-0 flags on stage 0,
+    /// two static outputs after the last stage.
+    #[default]
+    Adder,
+    /// The reversible MAJ/UMA adder (crate::radder): sums and carry on the last stage.
+    Reversible,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Design {
     pub name: String,
-    /// Adder width; the outputs are on pipeline stage `bits - 1`.
+    pub kind: Kind,
+    /// Adder width.
     pub bits: usize,
+    /// Pipeline stage of the sums and the carry out.
+    pub last_stage: usize,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub insts: Vec<Inst>,
@@ -49,12 +63,12 @@ pub fn vpc_net(phase: usize) -> String {
     format!("VPC{phase}")
 }
 
-fn rails(sig: &str) -> [String; 2] {
+pub(crate) fn rails(sig: &str) -> [String; 2] {
     [format!("{sig}_H"), format!("{sig}_L")]
 }
 
 impl Design {
-    fn add(&mut self, cell: &str, stage: usize, tag: &str, conns: Vec<(String, String)>) {
+    pub(crate) fn add(&mut self, cell: &str, stage: usize, tag: &str, conns: Vec<(String, String)>) {
         let phase = stage % PHASES;
         self.insts.push(Inst { name: format!("p{phase}_{tag}"), cell: format!("{LIB}__{cell}"), phase, stage, conns });
     }
@@ -73,7 +87,7 @@ impl Design {
         self.add(cell, stage, &out.to_lowercase(), conns);
     }
 
-    fn pin_conns(pairs: &[(&str, &str)]) -> Vec<(String, String)> {
+    pub(crate) fn pin_conns(pairs: &[(&str, &str)]) -> Vec<(String, String)> {
         pairs.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect()
     }
 
@@ -135,7 +149,7 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
     if bits == 0 || bits % PHASES != 0 || bits > 28 {
         anyhow::bail!("adder width {bits}: must be a multiple of {PHASES} from {PHASES} to 28");
     }
-    let mut d = Design { name: format!("olrow_adder{bits}"), bits, ..Default::default() };
+    let mut d = Design { name: format!("olrow_adder{bits}"), bits, last_stage: bits - 1, ..Default::default() };
     for i in 0..bits {
         d.inputs.extend(rails(&format!("A{i}")));
         d.inputs.extend(rails(&format!("B{i}")));
@@ -188,22 +202,43 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
     Ok(d)
 }
 
-/// What the block's outputs must be for inputs a, b (`bits` bits each): name -> value, for the
-/// asserted rails (`_H`; the `_L` rail is the complement) and the static outputs.
-pub fn expected(a: u32, b: u32, bits: usize) -> Vec<(String, bool)> {
-    let s = a + b;
-    let bit = |x: u32, i: usize| (x >> i) & 1 == 1;
-    let mut v = vec![];
-    for i in 0..bits {
-        v.push((format!("S{i}"), bit(s, i)));
+impl Design {
+    /// Dual-rail outputs sampled in the hold of their stage: (stage, names).
+    pub fn sampled(&self) -> Vec<(usize, Vec<String>)> {
+        let mut last: Vec<String> = (0..self.bits).map(|i| format!("S{i}")).collect();
+        last.push("COUT".into());
+        match self.kind {
+            Kind::Adder => vec![(0, ["G0", "T0", "P0", "X0"].map(String::from).to_vec()), (self.last_stage, last)],
+            Kind::Reversible => vec![(self.last_stage, last)],
+        }
     }
-    v.push(("COUT".into(), bit(s, bits)));
-    let (a0, b0) = (bit(a, 0), bit(b, 0));
-    v.push(("G0".into(), a0 & b0));
-    v.push(("T0".into(), a0 | b0));
-    v.push(("P0".into(), a0 ^ b0));
-    v.push(("X0".into(), a0 & b0));
-    v
+
+    /// Static (CMOS) outputs, sampled with the last stage.
+    pub fn statics(&self) -> Vec<String> {
+        match self.kind {
+            Kind::Adder => vec!["COUTN".into(), "S3B".into()],
+            Kind::Reversible => vec![],
+        }
+    }
+
+    /// What every output must be for inputs a, b: name -> value of the asserted rail (`_H`;
+    /// `_L` is the complement) or of the static output.
+    pub fn want(&self, a: u32, b: u32) -> std::collections::BTreeMap<String, bool> {
+        let s = a + b;
+        let bit = |x: u32, i: usize| (x >> i) & 1 == 1;
+        let mut m = std::collections::BTreeMap::new();
+        for i in 0..self.bits {
+            m.insert(format!("S{i}"), bit(s, i));
+        }
+        m.insert("COUT".into(), bit(s, self.bits));
+        if self.kind == Kind::Adder {
+            let (a0, b0) = (bit(a, 0), bit(b, 0));
+            for (k, v) in [("G0", a0 & b0), ("T0", a0 | b0), ("P0", a0 ^ b0), ("X0", a0 & b0), ("COUTN", !bit(s, self.bits)), ("S3B", bit(s, 3))] {
+                m.insert(k.into(), v);
+            }
+        }
+        m
+    }
 }
 
 #[cfg(test)]

@@ -2,8 +2,8 @@
 //! phase k's VPC ramps up from (k+1)q + nT, holds, ramps down, idles (each q); the primary
 //! inputs of vector n are the phase before phase 0 (asserted rail ramping up from nT).
 //! Stage-s outputs of vector n (stage s on phase s mod 4) are sampled at nT + (s + 2.9)q, 90 %
-//! into the hold of their phase: the stage-0 flags at nT + 2.9q, the sums (stage bits - 1, and
-//! the CMOS outputs that follow them) at nT + (bits + 1.9)q.
+//! into the hold of their phase (the design says which outputs each stage has; static outputs
+//! follow the last stage).
 //!
 //! * gate level: iverilog on the routed netlist with the cells' Verilog models
 //!   ([`testbench`]), the 50 % crossings of the same waveforms as events;
@@ -12,7 +12,7 @@
 //!
 //! Both report, per vector, every output's rails; [`judge`] compares with the adder's sums.
 
-use crate::netlist::{expected, PHASES};
+use crate::netlist::{Design, PHASES};
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
 use olrow_flow::ns;
@@ -23,26 +23,9 @@ pub const TSTEP_PS: f64 = 20.0;
 pub const HIGH_FRAC: f64 = 0.9;
 pub const LOW_FRAC: f64 = 0.1;
 
-/// Dual-rail outputs of stage 0 and of the last stage, and the static (CMOS) ones that follow
-/// the last stage.
-pub fn phase_outputs(bits: usize) -> (Vec<String>, Vec<String>, Vec<String>) {
-    let p0 = ["G0", "T0", "P0", "X0"].map(String::from).to_vec();
-    let mut p3: Vec<String> = (0..bits).map(|i| format!("S{i}")).collect();
-    p3.push("COUT".into());
-    (p0, p3, vec!["COUTN".into(), "S3B".into()])
-}
-
 fn sample_ns(n: usize, stage: usize) -> f64 {
     let q = PERIOD_NS / 4.0;
     n as f64 * PERIOD_NS + (stage as f64 + 2.9) * q
-}
-
-/// The expected value of every output for vector (a, b), static outputs included.
-pub fn want(a: u32, b: u32, bits: usize) -> BTreeMap<String, bool> {
-    let mut m: BTreeMap<String, bool> = expected(a, b, bits).into_iter().collect();
-    m.insert("COUTN".into(), !m["COUT"]);
-    m.insert("S3B".into(), m["S3"]);
-    m
 }
 
 /// Observed levels: vector index -> output -> (H, L) (static outputs: (v, !v)), as text
@@ -50,10 +33,10 @@ pub fn want(a: u32, b: u32, bits: usize) -> BTreeMap<String, bool> {
 pub type Seen = BTreeMap<usize, BTreeMap<String, (char, char)>>;
 
 /// Every mismatch, named by vector, inputs and output.
-pub fn judge(vectors: &[(u32, u32)], seen: &Seen, bits: usize) -> Vec<String> {
+pub fn judge(vectors: &[(u32, u32)], seen: &Seen, d: &Design) -> Vec<String> {
     let mut bad = vec![];
     for (n, &(a, b)) in vectors.iter().enumerate() {
-        for (out, v) in want(a, b, bits) {
+        for (out, v) in d.want(a, b) {
             let w = if v { ('1', '0') } else { ('0', '1') };
             match seen.get(&n).and_then(|m| m.get(&out)) {
                 Some(got) if *got == w => {}
@@ -66,11 +49,10 @@ pub fn judge(vectors: &[(u32, u32)], seen: &Seen, bits: usize) -> Vec<String> {
 
 /// The iverilog testbench for `top` (ports as the routed netlist: dual-rail inputs, VPC0..3,
 /// VPWR, VGND).
-pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)], bits: usize) -> String {
+pub fn testbench(d: &Design, ports: &[String], vectors: &[(u32, u32)]) -> String {
     let q = PERIOD_NS / 4.0;
-    let (p0, p3, st) = phase_outputs(bits);
-    let last = bits - 1;
-    let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", bits - 1);
+    let (top, last, st) = (&d.name, d.last_stage, d.statics());
+    let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", d.bits - 1);
     // The routed netlist has VPC<k> as inout (a supply net): drive it through a wire.
     for k in 0..PHASES {
         let _ = writeln!(v, "  reg vpc{k}_r;\n  wire vpc{k} = vpc{k}_r;");
@@ -105,7 +87,7 @@ pub fn testbench(top: &str, ports: &[String], vectors: &[(u32, u32)], bits: usiz
     }
     v.push_str("  end\n");
     for (n, _) in vectors.iter().enumerate() {
-        for (stage, names) in [(0usize, &p0), (last, &p3)] {
+        for (stage, names) in d.sampled() {
             let mut shows = vec![];
             for s in names {
                 shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}_H, {s}_L);"));
@@ -139,10 +121,10 @@ pub fn parse_gate(text: &str) -> Seen {
 
 /// The ngspice deck: `netlist` (subcircuit `top`, ports `ports`) at corner (name, temp, vdd),
 /// 5 fF on every output, measurements `<out>_<h|l>_<n>`.
-pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)], bits: usize) -> Result<String> {
+pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)]) -> Result<String> {
     let (cname, temp, vdd) = corner;
     let q = PERIOD_NS / 4.0;
-    let last = bits - 1;
+    let (top, last, bits) = (&design.name, design.last_stage, design.bits);
     let tstop = sample_ns(vectors.len().saturating_sub(1), last) + q;
     let mut d = format!(
         "* {top}: four-phase transient of the extracted block, corner {cname}, {temp} C, {vdd} V; generated by `olrow block`.\n\
@@ -163,9 +145,9 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
         }
     }
     let _ = writeln!(d, "Xblock {} {top}", ports.join(" "));
-    let (p0, p3, st) = phase_outputs(bits);
+    let (sampled, st) = (design.sampled(), design.statics());
     let mut outs: Vec<String> = vec![];
-    for s in p0.iter().chain(&p3) {
+    for s in sampled.iter().flat_map(|x| &x.1) {
         outs.push(format!("{s}_H"));
         outs.push(format!("{s}_L"));
     }
@@ -177,17 +159,17 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
         let _ = writeln!(d, "C{o} {o} 0 5f");
     }
     let _ = writeln!(d, ".tran {TSTEP_PS}p {}", ns(tstop));
-    // Energy per addition: every supply over periods 1..n, where every stage works on a vector
-    // (period 0 fills the pipeline of a 4-bit block; wider blocks are not simulated here).
-    let (from, to) = (PERIOD_NS, vectors.len() as f64 * PERIOD_NS);
+    // Energy per addition: every supply over the periods in which every stage works on a
+    // vector (the first ones fill the pipeline).
+    let (from, to) = (fill_periods(design) as f64 * PERIOD_NS, vectors.len() as f64 * PERIOD_NS);
     for (m, node, src) in (0..PHASES).map(|k| (format!("e_vpc{k}"), format!("VPC{k}"), format!("Vvpc{k}"))).chain([("e_vpwr".to_string(), "VPWR".to_string(), "Vpwr".to_string())]) {
         let _ = writeln!(d, ".meas tran {m} INTEG par('-v({node})*i({src})') FROM={} TO={}", ns(from), ns(to));
     }
     for n in 0..vectors.len() {
-        for (stage, names) in [(0usize, &p0), (last, &p3)] {
+        for (stage, names) in &sampled {
             for s in names.iter() {
                 for r in ["H", "L"] {
-                    let _ = writeln!(d, ".meas tran {}_{}_{n} FIND v({s}_{r}) AT={}", s.to_lowercase(), r.to_lowercase(), ns(sample_ns(n, stage)));
+                    let _ = writeln!(d, ".meas tran {}_{}_{n} FIND v({s}_{r}) AT={}", s.to_lowercase(), r.to_lowercase(), ns(sample_ns(n, *stage)));
                 }
             }
         }
@@ -199,17 +181,22 @@ pub fn spice_deck(lib: &str, netlist: &str, top: &str, ports: &[String], corner:
     Ok(d)
 }
 
-/// Energy drawn per addition (fJ): power-clocks and VPWR over the deck's window of
-/// `vectors - 1` periods, one addition per period. None when a measurement is missing.
-pub fn energy_per_add_fj(meas: &BTreeMap<String, f64>, vectors: usize) -> Option<f64> {
+/// Periods before every stage of the pipeline works on a vector.
+pub fn fill_periods(d: &Design) -> usize {
+    d.last_stage / PHASES + 1
+}
+
+/// Energy drawn per addition (fJ): power-clocks and VPWR over the deck's window (periods
+/// `fill_periods` to `vectors`), one addition per period. None when a measurement is missing.
+pub fn energy_per_add_fj(meas: &BTreeMap<String, f64>, vectors: usize, d: &Design) -> Option<f64> {
     let names = (0..PHASES).map(|k| format!("e_vpc{k}")).chain(["e_vpwr".to_string()]);
     let total: Option<f64> = names.map(|n| meas.get(&n).copied()).sum();
-    Some(total? * 1e15 / (vectors.saturating_sub(1).max(1)) as f64)
+    Some(total? * 1e15 / (vectors.saturating_sub(fill_periods(d)).max(1)) as f64)
 }
 
 /// Levels from the ngspice measurements: a rail is `1` at or above HIGH_FRAC x vdd, `0` at or
 /// below LOW_FRAC x vdd, else `x`.
-pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64, bits: usize) -> Seen {
+pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64, d: &Design) -> Seen {
     let level = |v: Option<&f64>| match v {
         Some(v) if *v >= HIGH_FRAC * vdd => '1',
         Some(v) if *v <= LOW_FRAC * vdd => '0',
@@ -220,11 +207,11 @@ pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64, bits:
         '0' => '1',
         c => c,
     };
-    let (p0, p3, st) = phase_outputs(bits);
+    let (sampled, st) = (d.sampled(), d.statics());
     let mut seen = Seen::new();
     for n in 0..vectors {
         let m = seen.entry(n).or_default();
-        for s in p0.iter().chain(&p3) {
+        for s in sampled.iter().flat_map(|x| &x.1) {
             let l = s.to_lowercase();
             m.insert(s.clone(), (level(meas.get(&format!("{l}_h_{n}"))), level(meas.get(&format!("{l}_l_{n}")))));
         }
@@ -243,12 +230,13 @@ mod unit {
     #[test]
     fn judge_catches_a_wrong_sum() {
         let vecs = [(3u32, 5u32)];
+        let d = crate::netlist::adder4();
         let mut seen = Seen::new();
-        for (o, v) in want(3, 5, 4) {
+        for (o, v) in d.want(3, 5) {
             seen.entry(0).or_default().insert(o, if v { ('1', '0') } else { ('0', '1') });
         }
-        assert!(judge(&vecs, &seen, 4).is_empty());
+        assert!(judge(&vecs, &seen, &d).is_empty());
         seen.get_mut(&0).unwrap().insert("S3".into(), ('0', '1'));
-        assert_eq!(judge(&vecs, &seen, 4).len(), 1);
+        assert_eq!(judge(&vecs, &seen, &d).len(), 1);
     }
 }

@@ -1,5 +1,6 @@
-//! `olrow block [--bits N] [--util U] [--seed S] [--out DIR]`: build the library, then place,
-//! route and check the PFAL adder block (default: the 4-bit CI block at 50 %).
+//! `olrow block [--design adder|radder] [--bits N] [--util U] [--seed S] [--out DIR]`: build the
+//! library, then place, route and check an adder block (default: the irreversible 4-bit CI
+//! block at 50 %).
 
 use anyhow::Result;
 use olrow_block::flow::Params;
@@ -7,6 +8,10 @@ use std::path::PathBuf;
 
 #[derive(clap::Args)]
 pub struct BlockArgs {
+    /// The design: `adder` (irreversible PFAL ripple-carry adder) or `radder` (the reversible
+    /// MAJ/UMA adder of ref 003)
+    #[arg(long, default_value = "adder", value_parser = ["adder", "radder"])]
+    design: String,
     /// Adder width, a multiple of 4 (4: the CI block)
     #[arg(long, default_value_t = 4)]
     bits: usize,
@@ -27,17 +32,18 @@ pub fn run(a: &BlockArgs) -> Result<bool> {
         Some(s) => s,
         None => std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs(),
     };
-    let params = Params { bits: a.bits, utilisation: a.util, seed };
+    let kind = if a.design == "radder" { olrow_block::netlist::Kind::Reversible } else { olrow_block::netlist::Kind::Adder };
+    let params = Params { kind, bits: a.bits, utilisation: a.util, seed };
     // Absolute: the tools run in folders of their own.
     let out = match &a.out {
         Some(o) => std::env::current_dir()?.join(o),
         None => olrow_tech::root().join("build"),
     };
-    eprintln!("olrow block: {} bits, target utilisation {:.0} %, seed {}", params.bits, params.utilisation * 100.0, params.seed);
+    eprintln!("olrow block: {} {} bits, target utilisation {:.0} %, seed {}", a.design, params.bits, params.utilisation * 100.0, params.seed);
     crate::build::run(&out)?;
     let r = olrow_block::flow::run(&out.join("gds").join("olrow_pfal.gds"), &out, &params)?;
     let root = olrow_tech::root();
-    let dir = out.join(if params.is_ci_block() { "block".to_string() } else { format!("block{}", params.bits) });
+    let dir = out.join(params.folder());
     olrow_flow::write_atomic(&dir.join("block.json"), serde_json::to_string_pretty(&r)?.as_bytes())?;
     let md = root.join("reports").join("block.md");
     let old = std::fs::read_to_string(&md).unwrap_or_default();
