@@ -135,6 +135,10 @@ pub fn vpc_loads(design: &crate::netlist::Design, data: &[olrow_char::CornerData
 #[derive(Clone, Debug, Default, Serialize)]
 pub struct BlockReport {
     pub design: String,
+    /// What the design is, in a sentence.
+    pub description: String,
+    /// Name prefix of its damaged copies in tests/cases.
+    pub case_prefix: String,
     pub bits: usize,
     pub target_utilisation: f64,
     pub rows: usize,
@@ -449,6 +453,8 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     let c = Ctx::new(lib_gds, out, params)?;
     let mut rep = BlockReport {
         design: c.top().into(),
+        description: c.design.description(),
+        case_prefix: params.case_prefix().into(),
         bits: params.bits,
         target_utilisation: params.utilisation,
         seed: params.seed,

@@ -203,6 +203,25 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
 }
 
 impl Design {
+    /// What the design is, in a sentence (for reports).
+    pub fn description(&self) -> String {
+        match self.kind {
+            Kind::Adder => format!(
+                "A four-phase PFAL {}-bit ripple-carry adder pipeline (carry-in 0 from tie cells, bit i on stage i, phase i mod 4, \
+                 phase-balancing buffers, bit-0 flags, CMOS helpers)",
+                self.bits
+            ),
+            Kind::Reversible => format!(
+                "The reversible {}-bit ripple-carry adder of ref 003 in four-phase reversible PFAL: a MAJ block per bit down the \
+                 carry chain (bit i on stage 2i + 1), a UMA block per bit back up it (bit i on stage {} - 2i), each block behind \
+                 its recovery companion (prmaj_1_pre, pruma_1_pre) and expanded into its reversible gates, operands, waiting MAJ \
+                 outputs, sums and carry carried by reversible buffers; every rail recovers from its copy on the next stage, the \
+                 last stage and the unused restored bits from a tie-low net; carry-in 0 from tie cells",
+                self.bits, self.last_stage
+            ),
+        }
+    }
+
     /// Dual-rail outputs sampled in the hold of their stage: (stage, names).
     pub fn sampled(&self) -> Vec<(usize, Vec<String>)> {
         let mut last: Vec<String> = (0..self.bits).map(|i| format!("S{i}")).collect();

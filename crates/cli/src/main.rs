@@ -71,7 +71,7 @@ enum Cmd {
     Unmet,
     /// Measure one figure of UNMET.md: `cells STEM,..` or `corner NAME`; exit 0 met, 1 not met
     Probe {
-        #[arg(required = true, num_args = 2)]
+        #[arg(required = true, num_args = 2..=3)]
         args: Vec<String>,
     },
     /// The QA kit on a library (GDS + LEF + template description)

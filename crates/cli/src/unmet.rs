@@ -87,8 +87,9 @@ pub fn probe(root: &Path, args: &[String]) -> Result<bool> {
         [k, corner] if k == "corner" => probe_corner(root, corner)?,
         [k, cells] if k == "arcs" => probe_arcs(root, &list(cells))?,
         [k, want] if k == "pullup" => probe_pullup(root, want)?,
-        [k, name] if k == "design" => probe_design(name),
-        _ => bail!("usage: olrow probe cells STEM[,STEM..] | corner NAME (e.g. ff_n40C_1v95) | arcs STEM[,STEM..] | pullup DEVICE | design NAME"),
+        [k, name] if k == "design" => probe_design(root, name)?,
+        [k, name, pairs] if k == "spice" => probe_spice(root, name, pairs)?,
+        _ => bail!("usage: olrow probe cells STEM[,STEM..] | corner NAME (e.g. ff_n40C_1v95) | arcs STEM[,STEM..] | pullup DEVICE | design NAME | spice NAME PAIRS"),
     };
     println!("measured: {measured}");
     Ok(met)
@@ -192,10 +193,45 @@ fn probe_pullup(root: &Path, want: &str) -> Result<(String, bool)> {
     Ok((format!("{} ships pfal_pullup = \"{have}\"", t.library.name), have == want))
 }
 
-/// Whether `olrow block` can build the design `name`.
-fn probe_design(name: &str) -> (String, bool) {
-    let known = name.strip_prefix("olrow_adder").and_then(|b| b.parse().ok()).is_some_and(|b| olrow_block::netlist::adder(b).is_ok());
-    (if known { format!("olrow block builds {name}") } else { format!("olrow block has no design {name}") }, known)
+/// The section of design `name` in reports/block.md (written by `olrow block`), if any.
+fn block_section(root: &Path, name: &str) -> Result<Option<String>> {
+    let p = root.join("reports/block.md");
+    let text = std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?;
+    let start = format!("<!-- block {name} -->\n");
+    Ok(text.split_once(&start).map(|(_, rest)| rest.split("\n<!-- block ").next().unwrap_or("").to_string()))
+}
+
+/// Whether the routed block `name` passed every stage of `olrow block`, as its section of
+/// reports/block.md says.
+fn probe_design(root: &Path, name: &str) -> Result<(String, bool)> {
+    Ok(match block_section(root, name)? {
+        None => (format!("reports/block.md has no block {name}"), false),
+        Some(s) => {
+            let failed: Vec<&str> = s.lines().filter(|l| l.contains("| FAIL |")).filter_map(|l| l.split('|').nth(1).map(str::trim)).collect();
+            let pass = s.contains("\nOverall: pass") && failed.is_empty();
+            (if pass { format!("{name} passes every stage") } else { format!("{name} fails: {}", failed.join(", ")) }, pass)
+        }
+    })
+}
+
+/// Input pairs of the extracted simulation of block `name` (reports/block.md), against `want`
+/// pairs at tt and ss.
+fn probe_spice(root: &Path, name: &str, want: &str) -> Result<(String, bool)> {
+    let want: usize = want.parse().with_context(|| format!("pairs `{want}`: not a number"))?;
+    let Some(s) = block_section(root, name)? else { return Ok((format!("reports/block.md has no block {name}"), false)) };
+    let mut runs = vec![];
+    for l in s.lines().filter(|l| l.starts_with("| extracted simulation (ngspice")) {
+        let cells: Vec<&str> = l.split('|').map(str::trim).collect();
+        let corner = cells[1].rsplit(", ").next().unwrap_or("").trim_end_matches(')').to_string();
+        // The figures table says "<n> vectors"; the stage table's row of the same name does not.
+        if let Some(n) = cells[2].strip_suffix(" vectors").and_then(|x| x.parse::<usize>().ok()) {
+            runs.push((corner, n));
+        }
+    }
+    let corners = ["tt", "ss"];
+    let met = corners.iter().all(|c| runs.iter().any(|(rc, n)| rc == c && *n >= want));
+    let said: Vec<String> = runs.iter().map(|(c, n)| format!("{n} pairs at {c}")).collect();
+    Ok((format!("{name}: {}", if said.is_empty() { "no extracted simulation".into() } else { said.join(", ") }), met))
 }
 
 fn library_name(root: &Path) -> Result<String> {
