@@ -627,7 +627,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   no cell of ours equals a kit cell, and a shifted kit cell planted among ours (in memory only)
   is found.
 
-## Routed blocks (`olrow block [--bits N] [--util U] [--seed S]`, `make block`, CI: the 4-bit block)
+## Routed blocks (`olrow block [--design adder|radder] [--bits N] [--util U] [--seed S]`, `make block`, CI: the 4-bit block)
 
 A four-phase PFAL N-bit ripple-carry adder pipeline (`crates/block/src/netlist.rs`, N a multiple
 of 4): bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage i (phase i mod 4),
@@ -640,6 +640,20 @@ the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); 
 Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1777 components with taps
 and fill, 32.3 mm routed, 0 router / Magic / KLayout DRC, LVS unique match, 292 s in all, 223 s of
 it OpenROAD (mostly detailed routing).
+
+The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
+ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its
+UMA block on stage L - 2i back up it (L = 4N - 1, the last stage, phase 3), each block behind its
+recovery companion (`prmaj_1_pre`, `pruma_1_pre`: buffers forward, the block's inverse as
+recovery) so every rail has an nfet discharge path; operands, MAJ outputs waiting for their UMA
+block, sums and carry ride on `prbuf_1`. Blocks are expanded into their parts (the reversible
+gates each block's source lists) so the placer sees gates, not 27.6 um blocks. Each signal's
+driver recovers from the signal's copy on the next stage; the last stage and the unused restored
+bits (a, carry-in) recover from a tie-low net, as the bench's last stage. The 4-bit block: 146
+instances over 16 stages; gate-level simulation of all 256 pairs; ngspice on the C-extracted
+block with six pairs (four periods fill the pipeline, energy over the last two) takes about
+18 min on one core for four pairs, so every pair at tt and ss is an `UNMET.md` row. Its damaged
+copies are `tests/cases/rblock_*.toml`.
 
 Placement (`crates/block/src/place.rs`): a PFAL pipeline is a layered graph, so each stage gets
 its own row of its phase (stage s+1 in the row above stage s), a full row spills to the nearest
