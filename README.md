@@ -637,9 +637,11 @@ from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`, `pand
 every cell of the library is in it. Instance names start with `p<phase>_`. `olrow block` builds
 the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); `make` also runs
 `olrow block --bits 16 --util 0.65` (every check that scales; 400 random vectors, seed printed).
-Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1777 components with taps
-and fill, 32.3 mm routed, 0 router / Magic / KLayout DRC, LVS unique match, 292 s in all, 223 s of
-it OpenROAD (mostly detailed routing).
+Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1770 components with taps
+and fill, 34.0 mm routed, 0 router / Magic / KLayout DRC, LVS unique match; 292 s in all (223 s of
+it OpenROAD, mostly detailed routing) on a machine with a load near 8, 1578 s (1413 s OpenROAD)
+with a load of 16-20 (four other flows running): the time is OpenROAD's detailed router, and it
+grows with the machine's load.
 
 The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
 ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its

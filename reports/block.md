@@ -89,20 +89,20 @@ A four-phase PFAL 16-bit ripple-carry adder pipeline (carry-in 0 from tie cells,
 
 | item | value |
 |---|---|
-| instances (netlist) / placed components (with taps, fill) | 404 / 1777 |
+| instances (netlist) / placed components (with taps, fill) | 404 / 1770 |
 | cells used | 14 |
-| die (um) | 134.62 x 141.44 |
-| core area (um^2) | 16167 |
+| die (um) | 135.54 x 141.44 |
+| core area (um^2) | 16333 |
 | utilisation | 64.0 % |
-| signal nets / routed wire length | 860 / 32269 um |
-| wire length per layer (um) | met1 5338, met2 13132, met3 11017, met4 2782 |
-| vias (signal nets) | 5368 |
+| signal nets / routed wire length | 860 / 33965 um |
+| wire length per layer (um) | met1 6102, met2 13657, met3 11209, met4 2996 |
+| vias (signal nets) | 5675 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
-| VPC phase check | 1777 instances, per phase [401, 444, 458, 474], 0 errors |
-| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 42 |
+| VPC phase check | 1770 instances, per phase [399, 445, 456, 470], 0 errors |
+| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 7 |
 | extracted simulation (ngspice, C-extracted, tt) | not run (CI block only) |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
 | energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 3657 fJ |
@@ -112,30 +112,41 @@ Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (input
 | figure | PFAL block | hd static |
 |---|---|---|
 | cells (without taps, fill) | 404 | 121 |
-| core area (um^2) | 16167 | 2174 |
+| core area (um^2) | 16333 | 2174 |
 | utilisation | 64.0 % | 68.0 % |
-| routed wire length (um) | 32269 | 3107 |
-| vias | 5368 | 831 |
+| routed wire length (um) | 33965 | 3107 |
+| vias | 5675 | 831 |
 | energy per addition (fJ) | - (extracted sim.), 3657 (characterization) | 4220 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.770 | 0.155 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.428 | 0.394 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.768 | 0.138 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.425 | 0.352 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 1.019 | 0.063 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+
+Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+
+| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+|---|---|---|---|---|
+| VPC0 | 108 | 1980.7 | 1980.7 | 1965.1 |
+| VPC1 | 100 | 1830.5 | 1830.6 | 1816.1 |
+| VPC2 | 96 | 1763.3 | 1763.3 | 1749.4 |
+| VPC3 | 92 | 1703.7 | 1703.6 | 1690.2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 222.9 | 1777 components, 860 signal nets |
-| merged GDS (Magic) | pass | 5.0 | build/b16/block16/olrow_adder16.gds |
-| VPC phase check | pass | 0.0 | 1777 instances, per phase [401, 444, 458, 474];  |
-| DRC (Magic, drc(full)) | pass | 5.2 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 7.4 | 0 errors |
-| LVS (netgen) | pass | 40.8 | build/b16/block16/lvs/olrow_adder16.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.770 ns, hold 0.155 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 0.428 ns, hold 0.394 ns |
-| gate-level simulation (iverilog) | pass | 0.4 | 400 random pairs, seed 42;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 10.0 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
+| place and route (OpenROAD) | pass | 1413.3 | 1770 components, 860 signal nets |
+| merged GDS (Magic) | pass | 22.1 | build/block16/olrow_adder16.gds |
+| VPC phase check | pass | 0.0 | 1770 instances, per phase [399, 445, 456, 470];  |
+| DRC (Magic, drc(full)) | pass | 12.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 13.5 | 0 errors |
+| LVS (netgen) | pass | 94.8 | build/block16/lvs/olrow_adder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.768 ns, hold 0.138 ns |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.425 ns, hold 0.352 ns |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 1.019 ns, hold 0.063 ns |
+| gate-level simulation (iverilog) | pass | 1.0 | 400 random pairs, seed 7;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 19.9 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
 
 Overall: pass
