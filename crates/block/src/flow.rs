@@ -26,13 +26,13 @@ pub const STRAP_PITCH: f64 = 20.24;
 /// Loads on the primary outputs for STA (pF), as in the extracted simulation.
 pub const STA_LOAD_PF: f64 = 0.005;
 pub const CORNERS: [(&str, f64, f64, &str); 3] = [("tt", 25.0, 1.8, "tt_025C_1v80"), ("ss", 100.0, 1.6, "ss_100C_1v60"), ("ff", -40.0, 1.95, "ff_n40C_1v95")];
-/// Input pairs for ngspice: carry chains first; a design takes as many as it needs for two
-/// additions after its pipeline is full, at least four.
+/// Input pairs for ngspice: carry chains first; a design takes as many as it needs for one
+/// addition after its pipeline is full, at least four.
 pub const SPICE_VECTORS: [(u32, u32); 8] = [(15, 1), (5, 10), (9, 7), (6, 3), (12, 12), (3, 0), (10, 6), (0, 15)];
 
 /// The ngspice input pairs of design `d`.
 pub fn spice_vectors(d: &Design) -> Vec<(u32, u32)> {
-    let n = (sim::fill_periods(d) + 2).max(4).min(SPICE_VECTORS.len());
+    let n = (sim::fill_periods(d) + 1).max(4).min(SPICE_VECTORS.len());
     SPICE_VECTORS[..n].to_vec()
 }
 

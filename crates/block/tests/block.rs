@@ -1,12 +1,16 @@
 //! The routed block end to end: library built from source, OpenROAD place and route, merged
 //! GDS, and every check of `olrow block`, each with its damaged copy (tests/cases/block_*.toml).
 
-#[test]
-fn adder_block_routes_and_passes_every_check() {
-    let out = olrow_tech::root().join("build/test/block");
+use olrow_block::flow::{BlockReport, Params};
+use olrow_block::netlist::Kind;
+
+/// The library built from source into `build/test/<sub>`, then `olrow block` with `params`;
+/// every stage must pass, every damaged copy of the check kinds `kinds` be caught.
+fn routed(sub: &str, params: &Params, kinds: &[&str]) -> BlockReport {
+    let out = olrow_tech::root().join("build/test").join(sub);
     let (t, r) = olrow_tech::ours().unwrap();
     let w = olrow_signoff::layout::write_all(&t, &r, &out).unwrap();
-    let rep = olrow_block::flow::run(&w.gds, &out, &olrow_block::flow::Params::default()).unwrap();
+    let rep = olrow_block::flow::run(&w.gds, &out, params).unwrap();
     for s in &rep.stages {
         assert!(s.pass, "stage `{}` failed: {}", s.name, s.detail);
     }
@@ -14,27 +18,43 @@ fn adder_block_routes_and_passes_every_check() {
     assert!(rep.lvs.contains("match uniquely"), "LVS: {}", rep.lvs);
     let ph = rep.phase.as_ref().unwrap();
     assert!(ph.per_phase.iter().all(|n| *n > 0), "a phase without instances: {:?}", ph.per_phase);
-    for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4"] {
-        assert!(rep.cells_used.iter().any(|u| u.ends_with(c)), "{c} not in the block");
-    }
-    let kinds: Vec<&str> = rep.damaged.iter().map(|d| d.caught_by.as_str()).collect();
-    for k in ["block.phase", "block.gate", "block.spice", "block.sta"] {
-        assert!(kinds.contains(&k), "no damaged copy for {k}");
+    let seen: Vec<&str> = rep.damaged.iter().map(|d| d.caught_by.as_str()).collect();
+    for k in kinds {
+        assert!(seen.contains(k), "no damaged copy for {k}");
     }
     for d in &rep.damaged {
         assert!(d.caught, "damaged copy {} not caught by {}: {}", d.case, d.caught_by, d.detail);
     }
-    check_vpc_load(&rep);
     assert_eq!(rep.sta.len(), 3, "STA at tt, ss and ff: {:?}", rep.sta);
+    check_vpc_load(&rep, &params.design().unwrap());
     assert!(rep.pass);
+    rep
+}
+
+/// The reversible MAJ/UMA adder: every check, the sums of the extracted block included.
+#[test]
+fn reversible_adder_block_routes_and_passes_every_check() {
+    let params = Params { kind: Kind::Reversible, ..Params::default() };
+    let rep = routed("rblock", &params, &["block.phase", "block.gate", "block.sta"]);
+    assert_eq!(rep.design, "olrow_radder4");
+    assert!(rep.spice_vectors >= 5, "extracted simulation: {} pairs", rep.spice_vectors);
+    let e = rep.spice_energy_fj.unwrap();
+    assert!(e > 0.0, "energy per addition {e} fJ");
+}
+
+#[test]
+fn adder_block_routes_and_passes_every_check() {
+    let rep = routed("block", &Params::default(), &["block.phase", "block.gate", "block.spice", "block.sta"]);
+    for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4"] {
+        assert!(rep.cells_used.iter().any(|u| u.ends_with(c)), "{c} not in the block");
+    }
 }
 
 /// The power-clock load of each phase equals, per corner, the sum over that phase's PFAL
 /// instances (counted here from the netlist's cell names) of the Liberty's VPC capacitance
 /// (read from the committed Liberty text, not the characterization data).
-fn check_vpc_load(rep: &olrow_block::flow::BlockReport) {
+fn check_vpc_load(rep: &BlockReport, design: &olrow_block::netlist::Design) {
     let root = olrow_tech::root();
-    let design = olrow_block::netlist::adder4();
     assert_eq!(rep.vpc_load.len(), olrow_block::netlist::PHASES);
     for (ph, l) in rep.vpc_load.iter().enumerate() {
         let pfal: Vec<&olrow_block::netlist::Inst> = design.insts.iter().filter(|i| i.phase == ph && i.cell.starts_with("olrow_pfal__p")).collect();

@@ -653,7 +653,7 @@ gates each block's source lists) so the placer sees gates, not 27.6 um blocks. E
 driver recovers from the signal's copy on the next stage; the last stage and the unused restored
 bits (a, carry-in) recover from a tie-low net, as the bench's last stage. The 4-bit block: 146
 instances over 16 stages; gate-level simulation of all 256 pairs; ngspice on the C-extracted
-block with six pairs (four periods fill the pipeline, energy over the last two) takes about
+block with five pairs (four periods fill the pipeline, energy over the fifth) takes about
 18 min on one core for four pairs, so every pair at tt and ss is an `UNMET.md` row. Its damaged
 copies are `tests/cases/rblock_*.toml`.
 
