@@ -1,6 +1,6 @@
 //! One cell's characterization outside the full run, for looking into a cell: one grid point
 //! (`cargo run --release -p olrow-char --example point -- pbuf_1 2.5 5`), the whole tt grid
-//! (`... -- pbuf_1 grid 0`), the energy-vs-ramp sweep (`... -- pbuf_1 sweep`) or the setup/hold searches (`... -- pbuf_1 sh [tt|ss|ff]`); decks and
+//! (`... -- pbuf_1 grid 0`), the energy-vs-ramp sweep (`... -- pbuf_1 sweep`) or the setup/hold searches and their check (`... -- pbuf_1 sh [tt|ss|ff]`); decks and
 //! logs under build/point/.
 use olrow_char::*;
 fn main() -> anyhow::Result<()> {
@@ -9,15 +9,19 @@ fn main() -> anyhow::Result<()> {
     let build = olrow_tech::root().join("build/point");
     let w = olrow_signoff::layout::write_all(&t, &r, &build)?;
     let name = olrow_gen::cell_name(&t, &a[1]);
-    let (_, kind) = cells().into_iter().find(|c| c.0 == a[1]).unwrap();
+    let (_, kind) = cells()?.into_iter().find(|c| c.0 == a[1]).unwrap();
     let top = format!("tb_{name}");
     let net = olrow_flow::extract(&w.placements, &top, &build.join("extract"), olrow_flow::ExtractMode::Rc, false)?;
     let t0 = std::time::Instant::now();
     if a[2] == "sh" {
-        let Kind::Pfal(c) = kind else { panic!() };
+        let c = kind.clocked()?.expect("a power-clocked cell");
         let corner = *olrow_signoff::sims::CORNERS.iter().find(|c| a.get(3).is_some_and(|x| x == c.0)).unwrap_or(&olrow_signoff::sims::CORNERS[0]);
-        let r = constraint::measure(c, &name, &net, &top, corner, &build)?;
+        let r = constraint::measure(&c, &name, &net, &top, corner, &build)?;
         eprintln!("sh {:.1} s: {r:?}", t0.elapsed().as_secs_f64());
+        // The stated values checked again, as `olrow char --check` does.
+        for v in constraint::verify(&c, &name, &net, &top, corner, &r, &build)? {
+            eprintln!("check {}: {v:?}", if v.pass() { "PASS" } else { "FAIL" });
+        }
         return Ok(());
     }
     if a[2] == "sweep" {

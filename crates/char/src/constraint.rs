@@ -1,25 +1,32 @@
-//! Setup and hold of each PFAL input rail against VPC rising, measured by bisection with
-//! ngspice on the RC-extracted netlist at one grid point ([`POINT`]).
+//! Setup and hold of each input rail of a power-clocked cell, measured by bisection with
+//! ngspice on the RC-extracted netlist at one grid point ([`POINT`]), and the check of stated
+//! values against a fresh simulation ([`verify`]).
 //!
-//! Inputs follow the four-phase protocol of the characterization (`crate::input_pulse`). For
-//! each rail, a vector that asserts it and on which the output depends on that input (the
-//! first such vector in counting order); the other inputs keep their nominal waveforms. A run
-//! passes when, sampled at 90 % of the VPC hold, the asserted output rail is at least 90 % of
-//! the supply and the other at most 10 %, and the asserted rail's 50 % crossing comes no more
-//! than [`PUSHOUT`] later after VPC's 50 % than with the nominal input (the usual pushout
-//! criterion: a later input may still give the right level, but then the VPC arc no longer
-//! holds).
-//! - setup: the whole input pulse shifted later by s; setup = VPC 50 % rising - rail 50 %
-//!   rising at the latest passing s (= ramp - s);
-//! - hold: the rail's fall moved earlier by s; hold = rail 50 % falling - VPC 50 % rising at the
-//!   largest passing s (= ramp / 2 + hold / 2 - s).
+//! Forward rails follow the four-phase protocol of the characterization (`crate::input_pulse`)
+//! and are timed against VPC rising; recovery rails of reversible cells (the next stage's
+//! outputs) follow the mirrored protocol (`crate::recovery_pulse`) and are timed against VPC
+//! falling. For each rail, the vectors of [`Clocked::sensitized`] (the rail asserted, an output
+//! depending on it, every other rail at its nominal waveform). A run passes when:
+//! - forward rail: sampled at 90 % of the VPC hold, the asserted output rail is at least 90 % of
+//!   the supply and the other at most 10 %, and the asserted rail's 50 % crossing comes no more
+//!   than [`PUSHOUT`] later after VPC's 50 % rising than with the nominal input (the usual
+//!   pushout criterion: a later input may still give the right level, but then the VPC arc no
+//!   longer holds);
+//! - recovery rail: the asserted output rail reached 90 % in the hold, both rails of that output
+//!   are at most `rpfal::RECOVERED_V` when VPC has fallen to 0 (the recovery completed), and the
+//!   asserted rail's 50 % fall comes no more than [`PUSHOUT`] later after VPC's 50 % falling than
+//!   with the nominal input.
 //!
-//! Both searches run inside one ngspice session per cell and corner (a `.control` loop with
-//! `alter` on DC sources that shift behavioural input sources), so the models load once.
+//! Shifts: setup, the whole pulse later by s; hold, the rail's fall earlier by s. Written as
+//! setup = VPC 50 % edge - rail 50 % rising, hold = rail 50 % falling - VPC 50 % edge, at the
+//! largest passing s ([`Edges`]). Both searches run inside one ngspice session per cell and
+//! corner (a `.control` loop with `alter` on DC sources that shift behavioural input sources),
+//! so the models load once.
 
-use crate::{PFAL_HOLD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, LOADS_FF};
+use crate::clocked::{Clocked, Sensitized};
+use crate::{LOADS_FF, PFAL_HOLD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, RESIM_TOL};
 use anyhow::{anyhow, bail, Context, Result};
-use olrow_signoff::pfal;
+use olrow_signoff::rpfal::RECOVERED_V;
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -30,6 +37,9 @@ pub const POINT: (f64, f64) = (PFAL_RAMPS_NS[1], LOADS_FF[1]);
 pub const PUSHOUT: f64 = 0.10;
 /// Bisection steps (the search spans ramp + hold: 5 ns / 2^9 < 10 ps).
 pub const STEPS: usize = 9;
+/// The check of a stated value runs this far (at least) on either side of it: the larger of
+/// this and [`RESIM_TOL`] of the value (ns).
+pub const MIN_MARGIN_NS: f64 = 0.05;
 const TSTEP: &str = "10p";
 const TMAX: &str = "20p";
 
@@ -40,13 +50,38 @@ pub struct SetupHold {
     pub hold_ns: f64,
 }
 
-/// The vector measuring rail `inp`_`rail` of `c`: asserts it, and flipping the input flips f.
-pub fn sensitizing(c: &pfal::Cell, i: usize, high: bool) -> Option<Vec<bool>> {
-    c.vectors().into_iter().find(|v| {
-        let mut w = v.clone();
-        w[i] = !v[i];
-        v[i] == high && c.eval(v) != c.eval(&w)
-    })
+/// A rail's nominal pulse and its VPC edge at [`POINT`] (ns from the deck's start).
+#[derive(Clone, Copy, Debug)]
+pub struct Edges {
+    pub rise: (f64, f64),
+    pub fall: (f64, f64),
+    /// VPC's 50 % crossing the rail is timed against (rising for forward, falling for recovery).
+    pub vpc_50: f64,
+}
+
+impl Edges {
+    pub fn of(recovery: bool) -> Edges {
+        let (d, r, h) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS);
+        if recovery {
+            Edges { rise: (d + r, d + r + h), fall: (d + 2.0 * r + h, d + 3.0 * r + h), vpc_50: d + 1.5 * r + h }
+        } else {
+            Edges { rise: (d - r, d), fall: (d + r, d + r + h), vpc_50: d + r / 2.0 }
+        }
+    }
+    fn mid(x: (f64, f64)) -> f64 {
+        (x.0 + x.1) / 2.0
+    }
+    /// The setup at shift `s` and the shift of a setup (inverse).
+    pub fn setup(&self, s: f64) -> f64 {
+        self.vpc_50 - Self::mid(self.rise) - s
+    }
+    pub fn hold(&self, s: f64) -> f64 {
+        Self::mid(self.fall) - self.vpc_50 - s
+    }
+    /// The largest shift either search tries (its bound must fail): ramp + hold.
+    pub fn span() -> f64 {
+        POINT.0 + PFAL_HOLD_NS
+    }
 }
 
 fn src(rail: &str) -> String {
@@ -55,158 +90,237 @@ fn src(rail: &str) -> String {
 
 /// Behavioural rail: enable x rising edge (shifted later by SR ns) x falling edge (moved
 /// earlier by SF ns). ngspice's pwl() extrapolates its end segments, hence the flat far points.
-fn rail_source(rail: &str, ramp: f64, vdd: f64) -> String {
-    let d = PFAL_VPC_START_NS;
+fn rail_source(rail: &str, e: Edges, vdd: f64) -> String {
     let s = src(rail);
     format!(
         "Ven_{s} EN_{s} 0 0\nVsr_{s} SR_{s} 0 0\nVsf_{s} SF_{s} 0 0\n\
-         B_{s} {rail} 0 V = {vdd} * v(EN_{s}) * pwl(time*1e9 - v(SR_{s}), -1e3,0, {},0, {d},1, 1e3,1) * pwl(time*1e9 + v(SF_{s}), -1e3,1, {},1, {},0, 1e3,0)",
-        d - ramp,
-        d + ramp,
-        d + ramp + PFAL_HOLD_NS
+         B_{s} {rail} 0 V = {vdd} * v(EN_{s}) * pwl(time*1e9 - v(SR_{s}), -1e3,0, {},0, {},1, 1e3,1) * pwl(time*1e9 + v(SF_{s}), -1e3,1, {},1, {},0, 1e3,0)",
+        e.rise.0, e.rise.1, e.fall.0, e.fall.1
     )
 }
 
-/// Control lines: one run; `d`, `va`, `vo` measured (d = 1 s when the crossing is missing).
-fn run_lines(ya: &str, yo: &str, vdd: f64, sample: f64) -> String {
-    format!(
-        "  tran {TSTEP} {} 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={h} rise=1 targ v({ya}) val={h} rise=1\n  meas tran va find v({ya}) at={sample}n\n  meas tran vo find v({yo}) at={sample}n\n  let ok = (va >= {}) & (vo <= {}) & (d <= {} * $d0)\n",
-        format!("{}n", PFAL_VPC_START_NS + POINT.0 + PFAL_HOLD_NS),
-        0.9 * vdd,
-        0.1 * vdd,
-        1.0 + PUSHOUT,
-        h = vdd / 2.0
-    )
+/// Control lines of one run judging output `out` (its rails `ya` asserted, `yo` the other);
+/// `ok` set as the module's criteria say, `d` the delay (1 s when the crossing is missing).
+fn run_lines(recovery: bool, ya: &str, yo: &str, vdd: f64) -> String {
+    let (d, r, h) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS);
+    let hold_sample = d + r + 0.9 * h;
+    let (edge, tstop) = if recovery { ("fall", d + 3.0 * r + h) } else { ("rise", d + r + h) };
+    let mut s = format!("  tran {TSTEP} {tstop}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} {edge}=1 targ v({ya}) val={m} {edge}=1\n  meas tran vh find v({ya}) at={hold_sample}n\n", m = vdd / 2.0);
+    if recovery {
+        let end = d + 2.0 * r + h;
+        let _ = write!(s, "  meas tran va find v({ya}) at={end}n\n  meas tran vo find v({yo}) at={end}n\n  let ok = (vh >= {}) & (va <= {RECOVERED_V}) & (vo <= {RECOVERED_V}) & (d <= {} * $d0)\n", 0.9 * vdd, 1.0 + PUSHOUT);
+    } else {
+        let _ = write!(s, "  let va = vh\n  meas tran vo find v({yo}) at={hold_sample}n\n  let ok = (va >= {}) & (vo <= {}) & (d <= {} * $d0)\n", 0.9 * vdd, 0.1 * vdd, 1.0 + PUSHOUT);
+    }
+    s
 }
 
-/// The bisection of `what` (SETUP or HOLD) for measurement `k` on the shift applied by `alters`
-/// (`{}` = the shift); prints `<what> k ok_at_hi lo hi`.
-fn search(what: &str, k: usize, alters: &str, hi: f64, run: &str) -> String {
-    let set = |v: &str| alters.replace("{}", v);
+/// The bisection of `what` (SETUP or HOLD) of `rail` for measurement `k`; prints
+/// `<what> k ok_at_hi lo hi`.
+fn search(what: &str, k: usize, rail: &str, hi: f64, run: &str) -> String {
     let mut b = String::new();
-    let _ = write!(b, "{}{run}  set okhi = \"$&ok\"\n  destroy all\n", set(&hi.to_string()));
-    let _ = write!(b, "  set lo = 0\n  set hi = {hi}\n  repeat {STEPS}\n    let tmp = ($lo + $hi) / 2\n    set mid = \"$&tmp\"\n");
-    let _ = write!(b, "{}", set("$mid").lines().map(|l| format!("  {l}\n")).collect::<String>());
+    let _ = write!(b, "{}{run}  set okhi = \"$&ok\"\n  destroy all\n", alters_at(rail, what, hi));
+    let _ = write!(b, "  set lo = 0\n  set hi = {hi}\n  repeat {STEPS}\n    let tmp = ($lo + $hi) / 2\n    set mid = \"$&tmp\"\n    let ntmp = 0 - tmp\n    set nmid = \"$&ntmp\"\n");
+    let _ = write!(b, "{}", alters(rail, what, "$mid", "$nmid").lines().map(|l| format!("  {l}\n")).collect::<String>());
     let _ = write!(b, "{}", run.lines().map(|l| format!("  {l}\n")).collect::<String>());
     let _ = write!(b, "    if ok\n      set lo = $mid\n    else\n      set hi = $mid\n    end\n    destroy all\n  end\n");
-    let _ = writeln!(b, "  echo \"{what} {k} $okhi $lo $hi\"\n{}", set("0"));
+    let _ = writeln!(b, "  echo \"{what} {k} $okhi $lo $hi\"\n{}", alters_at(rail, what, 0.0));
     b
 }
 
-/// The deck for every input rail of `c` (subckt `top` of `netlist`) at `corner`; returns the
-/// deck and the rails in measurement order.
-pub fn deck(c: &pfal::Cell, netlist: &Path, top: &str, corner: (&str, f64, f64)) -> Result<(String, Vec<String>)> {
+/// The alters of shift `v` (its negative `nv`, as ngspice's alter takes a value, not an
+/// expression): setup moves the whole pulse later, hold the fall earlier.
+fn alters(rail: &str, what: &str, v: &str, nv: &str) -> String {
+    let s = src(rail);
+    if what == "SETUP" { format!("alter vsr_{s} dc = {v}\nalter vsf_{s} dc = {nv}\n") } else { format!("alter vsf_{s} dc = {v}\n") }
+}
+
+/// [`alters`] of a number.
+fn alters_at(rail: &str, what: &str, v: f64) -> String {
+    alters(rail, what, &v.to_string(), &(-v).to_string())
+}
+
+/// The deck's head (sources, DUT, loads) and, per measured rail, the lines that set its
+/// vectors, run the nominal input (echo `NOM k ok d va vo`) and define `run` for the rail.
+fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), body: impl Fn(usize, &Sensitized, &str) -> String) -> Result<(String, Vec<Sensitized>)> {
     let (cname, temp, vdd) = corner;
     let (ramp, load) = POINT;
-    let mut rails = vec![];
-    for inp in c.inputs {
-        rails.extend([format!("{inp}_H"), format!("{inp}_L")]);
-    }
+    let sz = c.sensitized()?;
     let mut d = String::new();
     writeln!(d, "* Setup/hold of {top} ({}), corner {cname}, {temp} C, {vdd} V: see crates/char/src/constraint.rs.", netlist.display())?;
     writeln!(d, ".lib \"{}\" {cname}\n.include \"{}\"\n.temp {temp}\n.option method=gear", olrow_flow::combined_lib().display(), netlist.display())?;
     writeln!(d, "Vpwr VPWR 0 {vdd}\nVgnd VGND 0 0")?;
     writeln!(d, "Vvpc VPC 0 PULSE(0 {vdd} {}n {ramp}n {ramp}n {}n 100n)", PFAL_VPC_START_NS, PFAL_HOLD_NS)?;
-    for r in &rails {
-        writeln!(d, "{}", rail_source(r, ramp, vdd))?;
+    let all: Vec<(String, bool)> = crate::clocked::rails(&c.inputs).into_iter().map(|r| (r, false)).chain(crate::clocked::rails(&c.recs).into_iter().map(|r| (r, true))).collect();
+    for (r, rec) in &all {
+        writeln!(d, "{}", rail_source(r, Edges::of(*rec), vdd))?;
     }
-    let mut pins: Vec<(String, String)> = rails.iter().map(|r| (r.clone(), r.clone())).collect();
-    for r in ["H", "L"] {
-        pins.push((format!("{}_{r}", c.output), format!("Y_{r}")));
-        writeln!(d, "C{r} Y_{r} 0 {load}f")?;
+    let mut pins: Vec<(String, String)> = all.iter().map(|(r, _)| (r.clone(), r.clone())).collect();
+    for out in &c.outputs {
+        for r in ["H", "L"] {
+            pins.push((format!("{out}_{r}"), format!("{out}_{r}")));
+            writeln!(d, "C{out}{r} {out}_{r} 0 {load}f")?;
+        }
     }
     for p in ["VPC", "VPWR", "VGND"] {
         pins.push((p.into(), p.into()));
     }
     let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
     writeln!(d, "{}", olrow_flow::instance_by_pins("Xdut", netlist, top, &pr)?)?;
-    let sample = PFAL_VPC_START_NS + ramp + 0.9 * PFAL_HOLD_NS;
     writeln!(d, ".control\nset noaskquit")?;
-    for (k, rail) in rails.iter().enumerate() {
-        let (inp, high) = (k / 2, k % 2 == 0);
-        let v = sensitizing(c, inp, high).ok_or_else(|| anyhow!("{top}: no vector sensitizes {rail}"))?;
-        for (j, other) in rails.iter().enumerate() {
-            writeln!(d, "alter ven_{} dc = {}", src(other), (v[j / 2] == (j % 2 == 0)) as u8)?;
+    let (ni, nr) = (c.inputs.len(), c.recs.len());
+    for (k, s) in sz.iter().enumerate() {
+        for (j, (other, _)) in all.iter().enumerate() {
+            let bit = if j < 2 * ni { s.fwd[j / 2] } else { s.rec[(j - 2 * ni) / 2] };
+            writeln!(d, "alter ven_{} dc = {}", src(other), (bit == (j % 2 == 0)) as u8)?;
         }
-        let (ya, yo) = if c.eval(&v) { ("Y_H", "Y_L") } else { ("Y_L", "Y_H") };
-        writeln!(d, "set d0 = 1")?;
-        let run = run_lines(ya, yo, vdd, sample);
-        writeln!(d, "{run}set d0 = \"$&d\"\necho \"NOM {k} $&ok $&d $&va $&vo\"\ndestroy all")?;
-        let s = src(rail);
-        d.push_str(&search("SETUP", k, &format!("alter vsr_{s} dc = {{}}\nalter vsf_{s} dc = -{{}}\n"), ramp + PFAL_HOLD_NS, &run));
-        d.push_str(&search("HOLD", k, &format!("alter vsf_{s} dc = {{}}\n"), ramp + PFAL_HOLD_NS, &run));
+        debug_assert!(all.len() == 2 * (ni + nr));
+        let out = &c.outputs[s.output];
+        let (ya, yo) = if c.forward(&s.fwd)[s.output] { (format!("{out}_H"), format!("{out}_L")) } else { (format!("{out}_L"), format!("{out}_H")) };
+        let run = run_lines(s.recovery, &ya, &yo, vdd);
+        writeln!(d, "set d0 = 1\n{run}set d0 = \"$&d\"\necho \"NOM {k} $&ok $&d $&va $&vo\"\ndestroy all")?;
+        d.push_str(&body(k, s, &run));
     }
     writeln!(d, ".endc\n.end")?;
-    Ok((d, rails))
+    Ok((d, sz))
 }
 
-/// Parses the echo lines of the deck into per-rail constraints; fails when a nominal run
-/// fails or a search bound passes (the search did not bracket the limit).
-pub fn parse(out: &str, rails: &[String]) -> Result<BTreeMap<String, SetupHold>> {
-    let (ramp, hold) = (POINT.0, PFAL_HOLD_NS);
+/// The search deck for every input rail of `c` (subckt `top` of `netlist`) at `corner`;
+/// returns the deck and the rails in measurement order.
+pub fn deck(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64)) -> Result<(String, Vec<Sensitized>)> {
+    deck_with(c, netlist, top, corner, |k, s, run| ["SETUP", "HOLD"].iter().map(|w| search(w, k, &s.rail, Edges::span(), run)).collect())
+}
+
+/// Nominal runs: (ok, delay) per measurement index; an error when one fails.
+fn nominal(out: &str, rails: &[Sensitized]) -> Result<BTreeMap<usize, f64>> {
     let mut nom = BTreeMap::new();
+    for l in out.lines() {
+        if let ["NOM", k, ok, d, ..] = l.split_whitespace().collect::<Vec<_>>().as_slice() {
+            let (k, ok, d): (usize, f64, f64) = (k.parse()?, ok.parse()?, d.parse()?);
+            if ok != 1.0 || d >= 1.0 {
+                bail!("{}: the nominal input fails (delay {d} s)", rails[k].rail);
+            }
+            nom.insert(k, d);
+        }
+    }
+    Ok(nom)
+}
+
+/// Parses the echo lines of the search deck into per-rail constraints; fails when a nominal
+/// run fails or a search bound passes (the search did not bracket the limit).
+pub fn parse(out: &str, rails: &[Sensitized]) -> Result<BTreeMap<String, SetupHold>> {
+    let nom = nominal(out, rails)?;
     let mut found: BTreeMap<(String, usize), f64> = BTreeMap::new();
     for l in out.lines() {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        match w.as_slice() {
-            ["NOM", k, ok, d, ..] => {
-                nom.insert(k.parse::<usize>()?, (ok.parse::<f64>()? == 1.0, d.parse::<f64>()?));
+        if let [what @ ("SETUP" | "HOLD"), k, okhi, lo, _hi] = l.split_whitespace().collect::<Vec<_>>().as_slice() {
+            let k: usize = k.parse()?;
+            if okhi.parse::<f64>()? == 1.0 {
+                bail!("{what} of {}: the search bound still passes", rails[k].rail);
             }
-            [what @ ("SETUP" | "HOLD"), k, okhi, lo, _hi] => {
-                let k: usize = k.parse()?;
-                if okhi.parse::<f64>()? == 1.0 {
-                    bail!("{what} of {}: the search bound still passes", rails[k]);
-                }
-                found.insert((what.to_string(), k), lo.parse()?);
-            }
-            _ => {}
+            found.insert((what.to_string(), k), lo.parse()?);
         }
     }
     let mut res = BTreeMap::new();
-    for (k, rail) in rails.iter().enumerate() {
-        let (ok, d0) = nom.get(&k).copied().ok_or_else(|| anyhow!("no nominal run for {rail}"))?;
-        if !ok || d0 >= 1.0 {
-            bail!("{rail}: the nominal four-phase input fails (delay {d0} s)");
-        }
-        let g = |w: &str| found.get(&(w.to_string(), k)).copied().ok_or_else(|| anyhow!("no {w} result for {rail}"));
-        let setup_ns = crate::round(ramp - g("SETUP")?);
-        let hold_ns = crate::round(ramp / 2.0 + hold / 2.0 - g("HOLD")?);
-        res.insert(rail.clone(), SetupHold { setup_ns, hold_ns });
+    for (k, s) in rails.iter().enumerate() {
+        nom.get(&k).ok_or_else(|| anyhow!("no nominal run for {}", s.rail))?;
+        let g = |w: &str| found.get(&(w.to_string(), k)).copied().ok_or_else(|| anyhow!("no {w} result for {}", s.rail));
+        let e = Edges::of(s.recovery);
+        res.insert(s.rail.clone(), SetupHold { setup_ns: crate::round(e.setup(g("SETUP")?)), hold_ns: crate::round(e.hold(g("HOLD")?)) });
     }
     Ok(res)
 }
 
-/// Runs the deck of `c` in `work/<name>_<corner>_sh/`.
-pub fn measure(c: &pfal::Cell, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), work: &Path) -> Result<BTreeMap<String, SetupHold>> {
-    let (text, rails) = deck(c, netlist, top, corner)?;
-    let dir = work.join(format!("{name}_{}_sh", corner.0));
-    olrow_flow::spice_init(&dir)?;
-    let path = dir.join("setup_hold.sp");
+fn run_deck(text: &str, dir: &Path, name: &str, what: &str) -> Result<String> {
+    olrow_flow::spice_init(dir)?;
+    let path = dir.join(format!("{what}.sp"));
     std::fs::write(&path, text)?;
     let mut cmd = std::process::Command::new("ngspice");
     cmd.arg("-b").arg(&path);
-    let out = olrow_flow::run_checked(cmd, &dir, &dir.join("setup_hold.log"), &format!("ngspice setup/hold of {name}"))?;
-    parse(&out, &rails).with_context(|| format!("{}", path.display()))
+    olrow_flow::run_checked(cmd, dir, &dir.join(format!("{what}.log")), &format!("ngspice {what} of {name}")).with_context(|| format!("{}", path.display()))
+}
+
+/// Runs the search deck of `c` in `work/<name>_<corner>_sh/`.
+pub fn measure(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), work: &Path) -> Result<BTreeMap<String, SetupHold>> {
+    let (text, rails) = deck(c, netlist, top, corner)?;
+    let out = run_deck(&text, &work.join(format!("{name}_{}_sh", corner.0)), name, "setup_hold")?;
+    parse(&out, &rails)
+}
+
+/// How far from a stated value the check runs (ns).
+pub fn margin(v: f64) -> f64 {
+    (RESIM_TOL * v.abs()).max(MIN_MARGIN_NS)
+}
+
+/// The check of one rail's stated setup and hold: each must pass a margin looser than stated
+/// and fail a margin tighter (so a value off by more than [`margin`] either way is caught).
+#[derive(Clone, Debug)]
+pub struct Verdict {
+    pub rail: String,
+    /// (stated, passes at stated + margin, fails at stated - margin) for setup, then hold.
+    pub setup: (f64, bool, bool),
+    pub hold: (f64, bool, bool),
+}
+
+impl Verdict {
+    pub fn pass(&self) -> bool {
+        self.setup.1 && self.setup.2 && self.hold.1 && self.hold.2
+    }
+}
+
+/// Checks the stated constraints `claims` (rail -> setup/hold) of `c` by simulation: per rail
+/// four runs, at stated +/- [`margin`] for setup and for hold.
+pub fn verify(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), claims: &BTreeMap<String, SetupHold>, work: &Path) -> Result<Vec<Verdict>> {
+    let body = |k: usize, s: &Sensitized, run: &str| {
+        let Some(v) = claims.get(&s.rail) else { return String::new() };
+        let e = Edges::of(s.recovery);
+        let mut b = String::new();
+        for (what, stated, shift) in [("SETUP", v.setup_ns, e.setup(0.0)), ("HOLD", v.hold_ns, e.hold(0.0))] {
+            for (side, val) in [("loose", stated + margin(stated)), ("tight", stated - margin(stated))] {
+                let _ = write!(b, "{}{run}echo \"CHECK {k} {what} {side} $&ok\"\ndestroy all\n{}", alters_at(&s.rail, what, shift - val), alters_at(&s.rail, what, 0.0));
+            }
+        }
+        b
+    };
+    let (text, rails) = deck_with(c, netlist, top, corner, body)?;
+    let out = run_deck(&text, &work.join(format!("{name}_{}_check", corner.0)), name, "constraint_check")?;
+    nominal(&out, &rails)?;
+    let mut ok: BTreeMap<(usize, String, String), bool> = BTreeMap::new();
+    for l in out.lines() {
+        if let ["CHECK", k, what, side, v] = l.split_whitespace().collect::<Vec<_>>().as_slice() {
+            ok.insert((k.parse()?, what.to_string(), side.to_string()), v.parse::<f64>()? == 1.0);
+        }
+    }
+    let mut res = vec![];
+    for (k, s) in rails.iter().enumerate() {
+        let Some(v) = claims.get(&s.rail) else { continue };
+        let g = |w: &str, side: &str| ok.get(&(k, w.to_string(), side.to_string())).copied().ok_or_else(|| anyhow!("{}: no {w} {side} run", s.rail));
+        res.push(Verdict { rail: s.rail.clone(), setup: (v.setup_ns, g("SETUP", "loose")?, !g("SETUP", "tight")?), hold: (v.hold_ns, g("HOLD", "loose")?, !g("HOLD", "tight")?) });
+    }
+    if res.len() != claims.len() {
+        bail!("{name}: claims for rails the cell does not have: {:?}", claims.keys().collect::<Vec<_>>());
+    }
+    Ok(res)
 }
 
 #[cfg(test)]
 mod unit {
     use super::*;
+    use olrow_signoff::pfal;
 
     #[test]
-    fn sensitizing_vectors() {
-        let c = pfal::find("pandxor_1").unwrap();
-        // C_H: A=0 B=0 C=1 (f = C when A.B = 0).
-        assert_eq!(sensitizing(c, 2, true), Some(vec![false, false, true]));
-        // A_H needs B = 1.
-        assert_eq!(sensitizing(c, 0, true), Some(vec![true, true, false]));
-        assert_eq!(sensitizing(c, 0, false), Some(vec![false, true, false]));
-        let _ = crate::class_vectors(c).unwrap();
+    fn edges_give_the_old_forward_formulas_and_the_recovery_ones() {
+        let (r, h) = (POINT.0, PFAL_HOLD_NS);
+        let (f, b) = (Edges::of(false), Edges::of(true));
+        assert!((f.setup(0.3) - (r - 0.3)).abs() < 1e-12 && (f.hold(0.3) - (r / 2.0 + h / 2.0 - 0.3)).abs() < 1e-12);
+        // Recovery: VPC 50 % falling at d + 1.5 r + h; the rail rises during the hold and
+        // falls over one ramp after VPC reached 0.
+        assert!((b.setup(0.0) - (r / 2.0 + h / 2.0)).abs() < 1e-12 && (b.hold(0.0) - r).abs() < 1e-12);
     }
 
     #[test]
     fn parsing() {
-        let rails = vec!["A_H".to_string(), "A_L".to_string()];
+        let c = Clocked::of_pfal(pfal::find("pbuf_1").unwrap());
+        let rails = c.sensitized().unwrap();
         let out = "NOM 0 1 1.2e-10 1.8 0\nSETUP 0 0 1.25 1.26\nHOLD 0 0 1.2 1.21\nNOM 1 1 1.2e-10 1.8 0\nSETUP 1 0 1 1.1\nHOLD 1 0 1 1.1\n";
         let r = parse(out, &rails).unwrap();
         assert_eq!(r["A_H"], SetupHold { setup_ns: 1.25, hold_ns: 1.3 });

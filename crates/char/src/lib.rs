@@ -10,7 +10,9 @@
 //!   [`LOADS_FF`]).
 //! * One deck per cell and corner, one DUT instance per grid point; jobs over cells on `nproc`.
 
+pub mod clocked;
 pub mod constraint;
+pub mod deck;
 pub mod liberty;
 pub mod report;
 pub mod resim;
@@ -18,7 +20,9 @@ pub mod resim;
 use olrow_flow::ns as n;
 use anyhow::{anyhow, Context, Result};
 use olrow_flow::ExtractMode;
-use olrow_signoff::{jobs, pfal, sims};
+use olrow_signoff::{jobs, pfal, rpfal, sims};
+pub use clocked::Clocked;
+pub use deck::{input_pulse, recovery_pulse, Point};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -80,12 +84,16 @@ pub struct CellData {
     /// [`SWEEP_RAMPS_NS`], the mean of the two vector classes (the datasheet's curve).
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub energy_vs_ramp: Vec<(f64, f64)>,
-    /// PFAL: setup and hold (ns) of each input rail against VPC rising, measured at
-    /// `constraint::POINT` only.
+    /// PFAL and reversible PFAL: setup and hold (ns) of each input rail against VPC rising
+    /// (forward rails) or VPC falling (`recovery_pins`), measured at `constraint::POINT` only.
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub setup_ns: BTreeMap<String, f64>,
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub hold_ns: BTreeMap<String, f64>,
+    /// Reversible PFAL: the recovery input rails (the next stage's outputs), whose setup and
+    /// hold are against VPC falling.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub recovery_pins: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -111,24 +119,56 @@ pub fn load(root: &Path, lib: &str) -> Result<Vec<CornerData>> {
 #[derive(Clone, Copy)]
 pub enum Kind {
     Pfal(&'static pfal::Cell),
+    /// A reversible PFAL cell, read from its symbolic source ([`rpfal_cells`]).
+    Rpfal(&'static rpfal::RCell),
     Cmos { input: &'static str, output: &'static str, inverting: bool },
 }
 
-/// The characterized cells (stem, kind).
-pub fn cells() -> Vec<(&'static str, Kind)> {
-    let mut v: Vec<(&str, Kind)> = pfal::CELLS.iter().map(|c| (c.stem, Kind::Pfal(c))).collect();
-    for (stem, t) in sims::TESTS {
-        if let sims::Test::Logic { input, output, inverting } = t {
-            v.push((stem, Kind::Cmos { input, output, inverting: *inverting }));
+impl Kind {
+    /// The power-clocked description (PFAL and reversible PFAL), None for CMOS.
+    pub fn clocked(self) -> Result<Option<Clocked>> {
+        Ok(match self {
+            Kind::Pfal(c) => Some(Clocked::of_pfal(c)),
+            Kind::Rpfal(c) => Some(Clocked::of_rpfal(c)?),
+            Kind::Cmos { .. } => None,
+        })
+    }
+    /// The kind's name in the data and the Liberty writer ("pfal", "rpfal", "cmos").
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Pfal(_) => "pfal",
+            Kind::Rpfal(_) => "rpfal",
+            Kind::Cmos { .. } => "cmos",
         }
     }
-    v
 }
 
-/// A vector with f = 0 and one with f = 1 (the first of each in counting order).
-pub fn class_vectors(c: &pfal::Cell) -> Option<(Vec<bool>, Vec<bool>)> {
-    let vecs = c.vectors();
-    Some((vecs.iter().find(|v| !c.eval(v))?.clone(), vecs.iter().find(|v| c.eval(v))?.clone()))
+/// The reversible cells of the library's sources (`kind = "rpfal"`), read once per process:
+/// [`Kind`] is `Copy` with `'static` data because jobs move it into worker threads.
+pub fn rpfal_cells() -> Result<&'static [rpfal::RCell]> {
+    static CELLS: std::sync::OnceLock<Vec<rpfal::RCell>> = std::sync::OnceLock::new();
+    if let Some(v) = CELLS.get() {
+        return Ok(v);
+    }
+    let (t, _) = olrow_tech::ours()?;
+    let v = rpfal::cells(&t)?;
+    Ok(CELLS.get_or_init(|| v))
+}
+
+/// The characterized cells (stem, kind): PFAL, reversible PFAL (every `kind = "rpfal"` source),
+/// CMOS logic.
+pub fn cells() -> Result<Vec<(String, Kind)>> {
+    let mut v: Vec<(String, Kind)> = pfal::CELLS.iter().map(|c| (c.stem.to_string(), Kind::Pfal(c))).collect();
+    for c in rpfal_cells()? {
+        let stem = c.name.rsplit_once("__").map_or(c.name.as_str(), |x| x.1);
+        v.push((stem.to_string(), Kind::Rpfal(c)));
+    }
+    for (stem, t) in sims::TESTS {
+        if let sims::Test::Logic { input, output, inverting } = t {
+            v.push((stem.to_string(), Kind::Cmos { input, output, inverting: *inverting }));
+        }
+    }
+    Ok(v)
 }
 
 /// VPC starts rising this long into each cycle at VPC ramp `ramp` (ns): room for the inputs'
@@ -138,162 +178,12 @@ pub fn vpc_start(ramp: f64) -> f64 {
 }
 
 /// Idle time left after VPC has fallen, before the next cycle (ns).
-const PFAL_MIN_IDLE_NS: f64 = 1.5;
+pub(crate) const PFAL_MIN_IDLE_NS: f64 = 1.5;
 
 /// The power-clock period at VPC ramp `ramp` (ns): [`PFAL_PERIOD_NS`] on the Liberty grid,
 /// longer where ramp up, hold, ramp down and the idle would not fit (the energy sweep).
 pub fn period(ramp: f64) -> f64 {
     PFAL_PERIOD_NS.max(vpc_start(ramp) + 2.0 * ramp + PFAL_HOLD_NS + PFAL_MIN_IDLE_NS)
-}
-
-/// The four-phase input protocol (the input is the previous phase's output): in a cycle where
-/// it is asserted, a rail rises over `ramp` ending as VPC starts to rise, holds through VPC's
-/// rise, and falls during VPC's hold; (time ns, V) of one cycle starting at `t0`.
-pub fn input_pulse(t0: f64, ramp: f64, vdd: f64) -> [(f64, f64); 4] {
-    let d = t0 + vpc_start(ramp);
-    [(d - ramp, 0.0), (d, vdd), (d + ramp, vdd), (d + ramp + PFAL_HOLD_NS, 0.0)]
-}
-
-/// PWL points of a rail asserted in the cycles where `on`.
-fn rail_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
-    let mut pts = vec![(0.0, 0.0)];
-    for (i, _) in on.iter().enumerate().filter(|x| *x.1) {
-        pts.extend(input_pulse(i as f64 * period(ramp), ramp, vdd));
-    }
-    pts.push((on.len() as f64 * period(ramp), 0.0));
-    pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
-}
-
-/// A grid point: (index1 value in the source's own terms: ramp ns or slew ps, load fF).
-pub type Point = (f64, f64);
-
-/// A deck's parts: instance lines, `.meas` lines, `.control` measurement lines and tstop (ns).
-#[derive(Default)]
-struct Parts {
-    body: Vec<String>,
-    meas: Vec<String>,
-    control: Vec<String>,
-    tstop: f64,
-}
-
-/// Distinct ramps of `points`, in order.
-fn ramps_of(points: &[Point]) -> Vec<f64> {
-    let mut ramps: Vec<f64> = vec![];
-    for &(r, _) in points {
-        if !ramps.contains(&r) {
-            ramps.push(r);
-        }
-    }
-    ramps
-}
-
-/// The measurements of one output rail `y` of DUT `k` in cycle `cyc` (1-based) at `ramp`.
-/// Delays 50 % -> 50 % inside the cycle (TD = its start). Transitions inside the same cycle,
-/// 20-80 % of the swing between the supply and the rail's own low level (see [`PFAL_TR_REF`]):
-/// on the way up the level the rail holds when VPC starts rising, on the way down the level it
-/// keeps once VPC has fallen. VPC's charge over its rising ramp gives the power-clock load.
-fn pfal_rail_meas(p: &mut Parts, k: usize, r: &str, cyc: usize, ramp: f64, vdd: f64) {
-    let (vh, y, per) = (vdd / 2.0, format!("v(Y{}{k})", r.to_uppercase()), period(ramp));
-    let c0 = (cyc - 1) as f64 * per;
-    let (up, down, low) = (c0 + vpc_start(ramp), c0 + vpc_start(ramp) + ramp + PFAL_HOLD_NS, c0 + vpc_start(ramp) + 2.0 * ramp + PFAL_HOLD_NS);
-    p.meas.push(format!(".meas tran dr{r}_{k} TRIG v(VPC{k}) VAL={vh} RISE=1 TD={} TARG {y} VAL={vh} RISE=1 TD={}", n(c0), n(c0)));
-    p.meas.push(format!(".meas tran df{r}_{k} TRIG v(VPC{k}) VAL={vh} FALL=1 TD={} TARG {y} VAL={vh} FALL=1 TD={}", n(up), n(up)));
-    p.meas.push(format!(".meas tran e{r}_{k} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(c0), n(c0 + per)));
-    p.meas.push(format!(".meas tran q{r}_{k} INTEG i(Vvpc{k}) FROM={} TO={}", n(up), n(up + ramp)));
-    let c = &mut p.control;
-    c.push(format!("meas tran b{r}_{k} FIND {y} AT={}", n(up)));
-    c.push(format!("meas tran z{r}_{k} FIND {y} AT={}", n((low + PFAL_MIN_IDLE_NS / 2.0).min(c0 + per))));
-    for (nm, base) in [("r", format!("b{r}_{k}")), ("f", format!("z{r}_{k}"))] {
-        c.push(format!("let lo{nm} = {base} + {SLEW_LO} * ({vdd} - {base})"));
-        c.push(format!("let hi{nm} = {base} + {SLEW_HI} * ({vdd} - {base})"));
-    }
-    c.push(format!("meas tran tr{r}_{k} TRIG {y} VAL=$&lor RISE=1 TD={} TARG {y} VAL=$&hir RISE=1 TD={}", n(up), n(up)));
-    c.push(format!("meas tran tf{r}_{k} TRIG {y} VAL=$&hif FALL=1 TD={} TARG {y} VAL=$&lof FALL=1 TD={}", n(down), n(down)));
-}
-
-/// The PFAL deck parts: per grid point a DUT with its own power clock, the input rails per
-/// ramp (three cycles: f = 0 warm-up, f = 1, f = 0), and the input-capacitance probe.
-fn pfal_parts(c: &pfal::Cell, cell: &str, netlist: &Path, top: &str, vdd: f64, points: &[Point]) -> Result<Parts> {
-    let (v0, v1) = class_vectors(c).ok_or_else(|| anyhow!("{cell}: needs vectors with f = 1 and f = 0"))?;
-    let seq = [&v0, &v1, &v0];
-    let ramps = ramps_of(points);
-    let mut p = Parts { tstop: ramps.iter().map(|&r| seq.len() as f64 * period(r)).fold(0.0, f64::max), ..Default::default() };
-    for (ri, &ramp) in ramps.iter().enumerate() {
-        for (i, inp) in c.inputs.iter().enumerate() {
-            for (r, pol) in [("H", true), ("L", false)] {
-                let on: Vec<bool> = seq.iter().map(|v| v[i] == pol).collect();
-                p.body.push(format!("V{inp}_{r}_{ri} {inp}_{r}_{ri} 0 PWL({})", rail_pwl(&on, ramp, vdd)));
-            }
-        }
-    }
-    for (k, &(ramp, load)) in points.iter().enumerate() {
-        let ri = ramps.iter().position(|&r| r == ramp).unwrap();
-        p.body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {r} {r} {} {})", n(vpc_start(ramp)), n(PFAL_HOLD_NS), n(period(ramp)), r = n(ramp)));
-        let mut pins: Vec<(String, String)> = c.inputs.iter().flat_map(|inp| ["H", "L"].map(|r| (format!("{inp}_{r}"), format!("{inp}_{r}_{ri}")))).collect();
-        for r in ["H", "L"] {
-            pins.push((format!("{}_{r}", c.output), format!("Y{r}{k}")));
-            p.body.push(format!("C{r}{k} Y{r}{k} 0 {load}f"));
-        }
-        p.body.push(dut(&format!("Xd{k}"), netlist, top, pins, &format!("VPC{k}"))?);
-        // Cycle 2 asserts Y_H, cycle 3 Y_L (cycle 1 warms up: the residual state of a
-        // previous cycle is part of the energy).
-        for (r, cyc) in [("h", 2usize), ("l", 3)] {
-            pfal_rail_meas(&mut p, k, r, cyc, ramp, vdd);
-        }
-    }
-    pfal_probe(&mut p, c, netlist, top, vdd)?;
-    Ok(p)
-}
-
-/// A DUT instance: `pins` plus VPC on `vpc` and the supplies.
-fn dut(name: &str, netlist: &Path, top: &str, mut pins: Vec<(String, String)>, vpc: &str) -> Result<String> {
-    for (p, q) in [("VPC", vpc), ("VPWR", "VPWR"), ("VGND", "VGND")] {
-        pins.push((p.into(), q.into()));
-    }
-    let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
-    olrow_flow::instance_by_pins(name, netlist, top, &pr)
-}
-
-/// Probe: VPC low, each input rail stepped alone (its charge gives the pin capacitance).
-fn pfal_probe(p: &mut Parts, c: &pfal::Cell, netlist: &Path, top: &str, vdd: f64) -> Result<()> {
-    let mut pins: Vec<(String, String)> = vec![];
-    for inp in c.inputs {
-        for r in ["H", "L"] {
-            let q = format!("{inp}_{r}");
-            p.body.push(format!("Vp_{q} P_{q} 0 PWL(0 0 1n 0 1.1n {vdd})"));
-            p.meas.push(format!(".meas tran q_{} INTEG i(Vp_{q}) FROM=0.9n TO=4n", q.to_lowercase()));
-            pins.push((q.clone(), format!("P_{q}")));
-        }
-    }
-    for r in ["H", "L"] {
-        pins.push((format!("{}_{r}", c.output), format!("PY{r}")));
-        p.body.push(format!("CP{r} PY{r} 0 1f"));
-    }
-    p.body.push("Vpcp PVPC 0 0".into());
-    p.body.push(dut("Xprobe", netlist, top, pins, "PVPC")?);
-    Ok(())
-}
-
-/// The CMOS deck parts: per grid point an input ramp up and down, the output loaded.
-fn cmos_parts(input: &str, output: &str, netlist: &Path, top: &str, vdd: f64, points: &[Point]) -> Result<Parts> {
-    let vh = vdd / 2.0;
-    let mut p = Parts { tstop: 11.0, ..Default::default() };
-    for (k, &(slew_ps, load)) in points.iter().enumerate() {
-        let r = slew_ps / 1000.0 / (SLEW_HI - SLEW_LO);
-        p.body.push(format!("Vin{k} IN{k} 0 PWL(0 0 1n 0 {} {vdd} 6n {vdd} {} 0)", n(1.0 + r), n(6.0 + r)));
-        p.body.push(format!("Cl{k} OUT{k} 0 {load}f"));
-        let pins = vec![(input.to_string(), format!("IN{k}")), (output.to_string(), format!("OUT{k}"))];
-        p.body.push(dut(&format!("Xd{k}"), netlist, top, pins, "VPC")?);
-        let o = format!("v(OUT{k})");
-        p.meas.push(format!(".meas tran din_r_{k} TRIG v(IN{k}) VAL={vh} RISE=1 TARG {o} VAL={vh} CROSS=1"));
-        p.meas.push(format!(".meas tran din_f_{k} TRIG v(IN{k}) VAL={vh} FALL=1 TARG {o} VAL={vh} CROSS=2"));
-        p.meas.push(format!(".meas tran tr_{k} TRIG {o} VAL={} RISE=1 TARG {o} VAL={} RISE=1", SLEW_LO * vdd, SLEW_HI * vdd));
-        p.meas.push(format!(".meas tran tf_{k} TRIG {o} VAL={} FALL=1 TARG {o} VAL={} FALL=1", SLEW_HI * vdd, SLEW_LO * vdd));
-    }
-    p.body.push(format!("Vp_in PIN 0 PWL(0 0 1n 0 1.1n {vdd})"));
-    p.body.push(dut("Xprobe", netlist, top, vec![(input.into(), "PIN".into()), (output.into(), "POUT".into())], "VPC")?);
-    p.meas.push(".meas tran q_in INTEG i(Vp_in) FROM=0.9n TO=4n".into());
-    Ok(p)
 }
 
 /// The deck of `kind` on `netlist` (subckt `top`) over `points`. `extra_control`: lines run
@@ -304,9 +194,10 @@ pub fn deck(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f6
 
 pub fn deck_with(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), points: &[Point], extra_control: &[String]) -> Result<String> {
     let (cname, temp, vdd) = corner;
-    let (p, tmpl) = match kind {
-        Kind::Pfal(c) => (pfal_parts(c, cell, netlist, top, vdd, points)?, "char_pfal.sp"),
-        Kind::Cmos { input, output, .. } => (cmos_parts(input, output, netlist, top, vdd, points)?, "char_cmos.sp"),
+    let (p, tmpl) = match (kind, kind.clocked()?) {
+        (_, Some(c)) => (deck::clocked_parts(&c, netlist, top, vdd, points)?, "char_pfal.sp"),
+        (Kind::Cmos { input, output, .. }, None) => (deck::cmos_parts(input, output, netlist, top, vdd, points)?, "char_cmos.sp"),
+        _ => unreachable!("only CMOS cells are not power-clocked"),
     };
     let mut control = p.control;
     control.extend(extra_control.iter().cloned());
@@ -335,7 +226,7 @@ pub fn deck_with(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
 /// The full grid of a kind (row-major: index1 outer, load inner).
 pub fn grid(kind: Kind) -> Vec<Point> {
     let i1: &[f64] = match kind {
-        Kind::Pfal(_) => &PFAL_RAMPS_NS,
+        Kind::Pfal(_) | Kind::Rpfal(_) => &PFAL_RAMPS_NS,
         Kind::Cmos { .. } => &CMOS_SLEWS_PS,
     };
     i1.iter().flat_map(|&a| LOADS_FF.iter().map(move |&l| (a, l))).collect()
@@ -361,28 +252,15 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
     let mut pin_cap = BTreeMap::new();
     let mut vpc_cap = vec![];
     let (i1, arcs) = match kind {
-        Kind::Pfal(c) => {
+        Kind::Pfal(_) | Kind::Rpfal(_) => {
+            let c = kind.clocked()?.expect("power-clocked");
             let i1: Vec<f64> = points.iter().step_by(cols).map(|p| round(p.0 * (SLEW_HI - SLEW_LO))).collect();
-            for inp in c.inputs {
-                for r in ["H", "L"] {
-                    let q = m.get(&format!("q_{}_{}", inp.to_lowercase(), r.to_lowercase())).ok_or_else(|| anyhow!("no q_{inp}_{r}"))?;
-                    pin_cap.insert(format!("{inp}_{r}"), round(-q / vdd * 1e12));
-                }
+            for q in c.input_rails() {
+                let x = m.get(&format!("q_{}", q.to_lowercase())).ok_or_else(|| anyhow!("no q_{q}"))?;
+                pin_cap.insert(q, round(-x / vdd * 1e12));
             }
-            let mut arcs = vec![];
-            for r in ["h", "l"] {
-                arcs.push(Arc {
-                    related: "VPC".into(),
-                    output: format!("{}_{}", c.output, r.to_uppercase()),
-                    sense: "rising_edge".into(),
-                    cell_rise: table(&m, &format!("dr{r}"), 0, rows, cols, 1e9)?,
-                    cell_fall: table(&m, &format!("df{r}"), 0, rows, cols, 1e9)?,
-                    rise_tr: table(&m, &format!("tr{r}"), 0, rows, cols, 1e9)?,
-                    fall_tr: table(&m, &format!("tf{r}"), 0, rows, cols, 1e9)?,
-                    energy_fj: table(&m, &format!("e{r}"), 0, rows, cols, 1e15)?,
-                });
-            }
-            vpc_cap = vpc_load(&m, rows, cols, vdd)?;
+            let arcs = clocked_arcs(&c, &m, rows, cols)?;
+            vpc_cap = vpc_load(&m, &arcs, rows, cols, vdd)?;
             (i1, arcs)
         }
         Kind::Cmos { input, output, inverting } => {
@@ -404,8 +282,8 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
             (i1, vec![arc])
         }
     };
-    let kname = if matches!(kind, Kind::Pfal(_)) { "pfal" } else { "cmos" };
-    let mut d = CellData { cell: cell.into(), kind: kname.into(), index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap, vpc_cap_pf: vpc_cap, energy_vs_ramp: vec![], setup_ns: BTreeMap::new(), hold_ns: BTreeMap::new() };
+    let recovery_pins = kind.clocked()?.map(|c| clocked::rails(&c.recs)).unwrap_or_default();
+    let mut d = CellData { cell: cell.into(), kind: kind.name().into(), recovery_pins, index1_ns: i1, index2_pf: i2, arcs, pin_cap_pf: pin_cap, vpc_cap_pf: vpc_cap, energy_vs_ramp: vec![], setup_ns: BTreeMap::new(), hold_ns: BTreeMap::new() };
     for a in &mut d.arcs {
         for t in [&mut a.cell_rise, &mut a.cell_fall, &mut a.rise_tr, &mut a.fall_tr, &mut a.energy_fj] {
             for row in t.iter_mut() {
@@ -426,11 +304,32 @@ pub fn energy_sweep(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (
     Ok(SWEEP_RAMPS_NS.iter().enumerate().map(|(i, &r)| (r, round(d.arcs.iter().map(|a| a.energy_fj[i][0]).sum::<f64>() / d.arcs.len() as f64))).collect())
 }
 
+/// The arcs VPC -> each output rail; keys as `deck::rail_meas` writes them.
+fn clocked_arcs(c: &Clocked, m: &BTreeMap<String, f64>, rows: usize, cols: usize) -> Result<Vec<Arc>> {
+    let mut arcs = vec![];
+    for (o, out) in c.outputs.iter().enumerate() {
+        for r in ["h", "l"] {
+            let t = |what: &str, scale: f64| table(m, &format!("{what}{o}{r}"), 0, rows, cols, scale);
+            arcs.push(Arc {
+                related: "VPC".into(),
+                output: format!("{out}_{}", r.to_uppercase()),
+                sense: "rising_edge".into(),
+                cell_rise: t("dr", 1e9)?,
+                cell_fall: t("df", 1e9)?,
+                rise_tr: t("tr", 1e9)?,
+                fall_tr: t("tf", 1e9)?,
+                energy_fj: t("e", 1e15)?,
+            });
+        }
+    }
+    Ok(arcs)
+}
+
 /// The power-clock load (pF) per grid point: VPC's charge over its rising ramp / the swing, the
-/// mean of the cycle asserting Y_H and the one asserting Y_L.
-fn vpc_load(m: &BTreeMap<String, f64>, rows: usize, cols: usize, vdd: f64) -> Result<Vec<Vec<f64>>> {
-    let (h, l) = (table(m, "qh", 0, rows, cols, 1e12)?, table(m, "ql", 0, rows, cols, 1e12)?);
-    Ok(h.iter().zip(&l).map(|(a, b)| a.iter().zip(b).map(|(x, y)| round(-(x + y) / 2.0 / vdd)).collect()).collect())
+/// mean over the cycles asserting each output rail (Y_H and Y_L for one output).
+fn vpc_load(m: &BTreeMap<String, f64>, arcs: &[Arc], rows: usize, cols: usize, vdd: f64) -> Result<Vec<Vec<f64>>> {
+    let qs: Vec<Vec<Vec<f64>>> = (0..arcs.len()).map(|a| table(m, &format!("q{}{}", a / 2, if a % 2 == 0 { "h" } else { "l" }), 0, rows, cols, 1e12)).collect::<Result<_>>()?;
+    Ok((0..rows).map(|i| (0..cols).map(|j| round(-qs.iter().map(|q| q[i][j]).sum::<f64>() / qs.len() as f64 / vdd)).collect()).collect())
 }
 
 /// Rounds to 5 significant digits (stable committed text).
@@ -454,6 +353,7 @@ enum Part {
 fn weight(kind: Kind) -> usize {
     match kind {
         Kind::Pfal(c) => c.inputs.len() + 1,
+        Kind::Rpfal(c) => c.inputs.len() + c.recs.len() + c.outputs.len(),
         Kind::Cmos { .. } => 0,
     }
 }
@@ -492,7 +392,7 @@ pub fn characterize_only(build: &Path, only: Option<&[String]>) -> Result<(Vec<C
 pub fn merge_data(old: Vec<CornerData>, new: Vec<CornerData>) -> Result<Vec<CornerData>> {
     let order: Vec<String> = {
         let (t, _) = olrow_tech::ours()?;
-        cells().into_iter().map(|(stem, _)| olrow_gen::cell_name(&t, stem)).collect()
+        cells()?.into_iter().map(|(stem, _)| olrow_gen::cell_name(&t, &stem)).collect()
     };
     let rank = |n: &str| order.iter().position(|o| o == n).unwrap_or(usize::MAX);
     let mut out = old;
@@ -515,7 +415,7 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>, only: Option<
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char");
     let wanted = |n: &String| only.is_none_or(|o| o.iter().any(|x| x == n || olrow_gen::cell_name(&t, x) == *n));
-    let mut todo: Vec<(String, Kind)> = cells().into_iter().map(|(stem, k)| (olrow_gen::cell_name(&t, stem), k)).filter(|(n, _)| w.cells.contains(n) && wanted(n)).collect();
+    let mut todo: Vec<(String, Kind)> = cells()?.into_iter().map(|(stem, k)| (olrow_gen::cell_name(&t, &stem), k)).filter(|(n, _)| w.cells.contains(n) && wanted(n)).collect();
     if let Some(o) = only {
         if todo.is_empty() {
             anyhow::bail!("olrow char --cells {}: none of them is a characterized cell", o.join(","));
@@ -535,12 +435,12 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>, only: Option<
     for (i, ((name, kind), net)) in todo.iter().zip(&nets).enumerate() {
         for (ci, &corner) in sims::CORNERS.iter().enumerate() {
             let (name, kind, net, wk, top) = (name.clone(), *kind, net.clone(), work.clone(), format!("tb_{name}"));
-            if let Kind::Pfal(c) = kind {
+            if let Some(c) = kind.clocked()? {
                 let (name, net, wk, top) = (name.clone(), net.clone(), wk.clone(), top.clone());
                 let label = format!("setup/hold {name} {}", corner.0);
-                js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Constraints(constraint::measure(c, &name, &net, &top, corner, &wk)?)))))));
+                js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Constraints(constraint::measure(&c, &name, &net, &top, corner, &wk)?)))))));
             }
-            if let (Kind::Pfal(_), 0) = (kind, ci) {
+            if let (Some(_), 0) = (kind.clocked()?, ci) {
                 let (name, net, wk, top) = (name.clone(), net.clone(), wk.clone(), top.clone());
                 let label = format!("sweep {name}");
                 js.push((label.clone(), Box::new(move || timed(times, label, || Ok((i, ci, Part::Sweep(energy_sweep(kind, &name, &net, &top, corner, &wk)?)))))));
@@ -567,8 +467,8 @@ fn run_all_cells(build: &Path, times: &std::sync::Mutex<JobTimes>, only: Option<
     }
     let mut out: Vec<CornerData> = sims::CORNERS.iter().map(|&(c, t, v)| CornerData { corner: c.into(), temp: t, vdd: v, cells: vec![] }).collect();
     // Library order (cells()), not the cost order of the jobs.
-    for (stem, _) in cells() {
-        let Some(i) = todo.iter().position(|(n, _)| *n == olrow_gen::cell_name(&t, stem)) else { continue };
+    for (stem, _) in cells()? {
+        let Some(i) = todo.iter().position(|(n, _)| *n == olrow_gen::cell_name(&t, &stem)) else { continue };
         for (ci, o) in out.iter_mut().enumerate() {
             let mut d = grid_data.remove(&(i, ci)).ok_or_else(|| anyhow!("{}: no grid data", todo[i].0))?;
             d.energy_vs_ramp = sweeps.remove(&(i, ci)).unwrap_or_default();
@@ -596,13 +496,13 @@ pub fn resim_all(build: &Path, seed: u64) -> Result<Vec<resim::Resim>> {
     let work = build.join("char_resim");
     let mut rng = resim::Rng::new(seed);
     let mut js: Vec<jobs::Job<Result<resim::Resim>>> = vec![];
-    for (stem, kind) in cells() {
-        let name = olrow_gen::cell_name(&t, stem);
+    for (stem, kind) in cells()? {
+        let name = olrow_gen::cell_name(&t, &stem);
         if !w.cells.contains(&name) {
             continue;
         }
         for corner in sims::CORNERS {
-            let (ij, point, out, tab) = resim::choose(kind, &mut rng);
+            let (ij, point, out, tab) = resim::choose(kind, &mut rng)?;
             let (g, wk, name) = (w.placements.clone(), work.clone(), name.clone());
             js.push((
                 format!("resim {name} {}", corner.0),

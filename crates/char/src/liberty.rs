@@ -79,7 +79,7 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     writeln!(s, "   PFAL cells: VPC is the clock pin (trapezoid, period {PFAL_PERIOD_NS} ns, rising {PFAL_VPC_START_NS} ns into the cycle, hold")?;
     writeln!(s, "   {PFAL_HOLD_NS} ns). Inputs follow the four-phase protocol (each rail is the previous phase's output): an asserted")?;
     writeln!(s, "   rail rises over the VPC ramp ending as VPC starts to rise and falls during VPC's hold, so the")?;
-    writeln!(s, "   tree is off while VPC ramps down. Three cycles: a warm-up vector with f = 0, then f = 1, then f = 0.")?;
+    writeln!(s, "   tree is off while VPC ramps down. Cycles: a warm-up vector with f = 0, then per output f = 1, f = 0.")?;
     writeln!(s, "   Arcs from VPC (50 %) to each output rail (50 %): cell_rise on VPC rising, cell_fall on VPC falling.")?;
     writeln!(s, "   index_1 = VPC transition at 20-80 % = 0.6 x ramp, ramps {:?} ns; index_2 load {:?} fF (capacitors).", PFAL_RAMPS_NS, LOADS_FF)?;
     writeln!(s, "   rise_transition / fall_transition of a PFAL rail: {PFAL_TR_REF}.")?;
@@ -97,7 +97,15 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     writeln!(s, "   rising, at the limit where the asserted output still reaches 90 % (the other rail under 10 %) with")?;
     writeln!(s, "   its VPC -> output delay at most {:.0} % longer than with the nominal input (on a vector that", crate::constraint::PUSHOUT * 100.0)?;
     writeln!(s, "   asserts the rail and makes the output depend on it). The ff group models the evaluation at")?;
-    writeln!(s, "   VPC rising only; the return to zero at VPC falling is not modelled logically. */")?;
+    writeln!(s, "   VPC rising only; the return to zero at VPC falling is not modelled logically.")?;
+    writeln!(s, "   Reversible PFAL cells (one ff per output): the same forward protocol, arcs and energy; their recovery")?;
+    writeln!(s, "   input rails (the next stage's outputs) follow it mirrored in time: an asserted recovery rail rises")?;
+    writeln!(s, "   during VPC's hold, holds through VPC's fall and falls over one ramp after VPC is at 0, carrying the")?;
+    writeln!(s, "   values whose recovery function gives back the outputs. Their setup_falling rise_constraint = VPC 50 %")?;
+    writeln!(s, "   falling - the rail's 50 % rising, hold_falling fall_constraint = the rail's 50 % falling - VPC 50 %")?;
+    writeln!(s, "   falling, at the limit where, when VPC has fallen to 0, both rails of the output that depends on the")?;
+    writeln!(s, "   rail are at most {} V (the recovery completed) with the VPC -> output fall delay at most {:.0} % longer", olrow_signoff::rpfal::RECOVERED_V, crate::constraint::PUSHOUT * 100.0)?;
+    writeln!(s, "   than nominal; same point and bisection. A negative value allows the rail after the VPC edge. */")?;
     writeln!(s, "library ({name}) {{")?;
     for l in [
         "delay_model : table_lookup;",
@@ -136,34 +144,7 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
         }
         let d: Option<&CellData> = c.cells.iter().find(|d| &d.cell == cell);
         match (kind.as_str(), d) {
-            ("pfal", Some(d)) => {
-                let f = function.as_deref().unwrap_or("");
-                writeln!(s, "    ff (IQ, IQN) {{ clocked_on : \"VPC\"; next_state : \"{}\"; }}", next_state(f))?;
-                let vc = d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).ok_or_else(|| anyhow!("{cell}: no power-clock load measured"))?;
-                writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : {}; }}", fmt(*vc))?;
-                for (p, cap) in &d.pin_cap_pf {
-                    writeln!(s, "    pin ({p}) {{\n      direction : input;\n      capacitance : {cap};")?;
-                    let g = |m: &std::collections::BTreeMap<String, f64>, what: &str| m.get(p).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {p}"));
-                    let (su, ho) = (g(&d.setup_ns, "setup")?, g(&d.hold_ns, "hold")?);
-                    writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : setup_rising; rise_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(su))?;
-                    writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : hold_rising; fall_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(ho))?;
-                    writeln!(s, "    }}")?;
-                }
-                for a in &d.arcs {
-                    let func = if a.output.ends_with("_H") { "IQ" } else { "IQN" };
-                    writeln!(s, "    pin ({}) {{\n      direction : output;\n      function : \"{func}\";", a.output)?;
-                    writeln!(s, "      timing () {{\n        related_pin : \"VPC\";\n        timing_type : rising_edge;")?;
-                    s.push_str(&tab("cell_rise", "pfal_tmpl", &a.cell_rise, "        "));
-                    s.push_str(&tab("rise_transition", "pfal_tmpl", &a.rise_tr, "        "));
-                    s.push_str(&tab("cell_fall", "pfal_tmpl", &a.cell_fall, "        "));
-                    s.push_str(&tab("fall_transition", "pfal_tmpl", &a.fall_tr, "        "));
-                    writeln!(s, "      }}")?;
-                    let e: Vec<Vec<f64>> = a.energy_fj.iter().map(|r| r.iter().map(|x| crate::round(x / 1000.0)).collect()).collect();
-                    writeln!(s, "      internal_power () {{\n        related_pin : \"VPC\";")?;
-                    s.push_str(&tab("rise_power", "pfal_tmpl_e", &e, "        "));
-                    writeln!(s, "      }}\n    }}")?;
-                }
-            }
+            ("pfal" | "rpfal", Some(d)) => clocked_cell(&mut s, cell, d, function.as_deref().unwrap_or(""))?,
             ("cmos", Some(d)) => {
                 for (p, cap) in &d.pin_cap_pf {
                     writeln!(s, "    pin ({p}) {{ direction : input; capacitance : {cap}; }}")?;
@@ -179,8 +160,8 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
                 s.push_str(&tab("fall_transition", "cmos_tmpl", &a.fall_tr, "        "));
                 writeln!(s, "      }}\n    }}")?;
             }
-            // Reversible cells are not characterized yet: area only, kept out of synthesis.
-            ("rpfal", _) => writeln!(s, "    /* reversible PFAL cell: not characterized yet (no arcs) */\n    dont_touch : true;\n    dont_use : true;")?,
+            // A reversible cell without measurements: area only, kept out of synthesis.
+            ("rpfal", None) => writeln!(s, "    /* reversible PFAL cell: not characterized yet (no arcs) */\n    dont_touch : true;\n    dont_use : true;")?,
             (_, None) => {
                 if let Some((out, rhs)) = function.as_deref().and_then(|f| f.split_once('=')) {
                     writeln!(s, "    pin ({}) {{ direction : output; function : \"{}\"; }}", out.trim(), rhs.trim())?;
@@ -194,6 +175,76 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     }
     writeln!(s, "}}")?;
     Ok(s)
+}
+
+/// The state variables of each output of a power-clocked cell: IQ/IQN for one output,
+/// IQ_<out>/IQN_<out> for several.
+fn state_names(outputs: &[String]) -> Vec<(String, String)> {
+    outputs.iter().map(|o| if outputs.len() == 1 { ("IQ".into(), "IQN".into()) } else { (format!("IQ_{o}"), format!("IQN_{o}")) }).collect()
+}
+
+/// The body of a PFAL or reversible PFAL cell: one ff per output clocked on VPC (the forward
+/// function), VPC with its power-clock load, the input pins with their capacitance and
+/// setup/hold (forward rails to VPC rising, recovery rails to VPC falling), and the arcs
+/// VPC -> each output rail with their energy.
+fn clocked_cell(s: &mut String, cell: &str, d: &CellData, function: &str) -> Result<()> {
+    let outputs: Vec<String> = function.split(';').filter_map(|f| f.split_once('=')).map(|(o, _)| o.trim().to_string()).collect();
+    let names = state_names(&outputs);
+    for (f, (q, qn)) in function.split(';').zip(&names) {
+        writeln!(s, "    ff ({q}, {qn}) {{ clocked_on : \"VPC\"; next_state : \"{}\"; }}", next_state(f))?;
+    }
+    let vc = d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).ok_or_else(|| anyhow!("{cell}: no power-clock load measured"))?;
+    writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : {}; }}", fmt(*vc))?;
+    for (p, cap) in &d.pin_cap_pf {
+        writeln!(s, "    pin ({p}) {{\n      direction : input;\n      capacitance : {cap};")?;
+        let g = |m: &std::collections::BTreeMap<String, f64>, what: &str| m.get(p).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {p}"));
+        let (su, ho) = (g(&d.setup_ns, "setup")?, g(&d.hold_ns, "hold")?);
+        let edge = if d.recovery_pins.contains(p) { "falling" } else { "rising" };
+        writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : setup_{edge}; rise_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(su))?;
+        writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : hold_{edge}; fall_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(ho))?;
+        writeln!(s, "    }}")?;
+    }
+    for a in &d.arcs {
+        let (out, rail) = a.output.rsplit_once('_').ok_or_else(|| anyhow!("{cell}: output {} is not a rail", a.output))?;
+        let k = outputs.iter().position(|o| o == out).ok_or_else(|| anyhow!("{cell}: output {out} not in the function"))?;
+        let func = if rail == "H" { &names[k].0 } else { &names[k].1 };
+        writeln!(s, "    pin ({}) {{\n      direction : output;\n      function : \"{func}\";", a.output)?;
+        writeln!(s, "      timing () {{\n        related_pin : \"VPC\";\n        timing_type : rising_edge;")?;
+        s.push_str(&tab("cell_rise", "pfal_tmpl", &a.cell_rise, "        "));
+        s.push_str(&tab("rise_transition", "pfal_tmpl", &a.rise_tr, "        "));
+        s.push_str(&tab("cell_fall", "pfal_tmpl", &a.cell_fall, "        "));
+        s.push_str(&tab("fall_transition", "pfal_tmpl", &a.fall_tr, "        "));
+        writeln!(s, "      }}")?;
+        let e: Vec<Vec<f64>> = a.energy_fj.iter().map(|r| r.iter().map(|x| crate::round(x / 1000.0)).collect()).collect();
+        writeln!(s, "      internal_power () {{\n        related_pin : \"VPC\";")?;
+        s.push_str(&tab("rise_power", "pfal_tmpl_e", &e, "        "));
+        writeln!(s, "      }}\n    }}")?;
+    }
+    Ok(())
+}
+
+/// A scalar constraint `timing_type` (e.g. setup_falling) of `cell`/`pin`: the value of its
+/// `values ("x")`.
+pub fn constraint_value(text: &str, cell: &str, pin: &str, timing_type: &str) -> Result<f64> {
+    let c = text.find(&format!("cell ({cell})")).ok_or_else(|| anyhow!("no cell {cell}"))?;
+    let p = c + text[c..].find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
+    let end = p + text[p..].find("\n    }").ok_or_else(|| anyhow!("{cell}/{pin}: unterminated pin"))?;
+    let t = p + text[p..end].find(&format!("timing_type : {timing_type};")).ok_or_else(|| anyhow!("{cell}/{pin}: no {timing_type}"))?;
+    let v = t + text[t..].find("values (\"").ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: no values"))? + "values (\"".len();
+    let e = v + text[v..].find('"').ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: unterminated values"))?;
+    Ok(text[v..e].trim().parse()?)
+}
+
+/// `text` with the scalar constraint `timing_type` of `cell`/`pin` set to `value` (damaged
+/// copies).
+pub fn set_constraint(text: &str, cell: &str, pin: &str, timing_type: &str, value: f64) -> Result<String> {
+    let old = constraint_value(text, cell, pin, timing_type)?;
+    let c = text.find(&format!("cell ({cell})")).unwrap();
+    let p = c + text[c..].find(&format!("pin ({pin})")).unwrap();
+    let t = p + text[p..].find(&format!("timing_type : {timing_type};")).unwrap();
+    let v = t + text[t..].find(&format!("values (\"{}\")", fmt(old))).ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: value not found"))?;
+    let len = format!("values (\"{}\")", fmt(old)).len();
+    Ok(format!("{}values (\"{}\"){}", &text[..v], fmt(value), &text[v + len..]))
 }
 
 /// Byte span of table `table` of pin `pin` of cell `cell` (from its keyword to `);`).

@@ -86,7 +86,7 @@ impl Waves {
     }
 }
 
-/// PFAL: the four tables (ns) of rail column `k` (1 = Y_H, 2 = Y_L; 0 = VPC) in its cycle.
+/// PFAL and reversible PFAL: the four tables (ns) of rail column `k` (0 = VPC) in its cycle.
 fn pfal_tables(w: &Waves, k: usize, cyc: usize, ramp: f64, vdd: f64) -> Result<BTreeMap<&'static str, f64>> {
     let ns = 1e-9;
     let c0 = (cyc - 1) as f64 * period(ramp);
@@ -121,9 +121,10 @@ pub fn remeasure(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
     let dir = run_dir(work, cell, corner.0);
     olrow_flow::spice_init(&dir)?;
     let wave = dir.join("waves.txt");
-    let vecs = match kind {
-        Kind::Pfal(_) => "v(VPC0) v(YH0) v(YL0)",
-        Kind::Cmos { .. } => "v(IN0) v(OUT0)",
+    let clocked = kind.clocked()?;
+    let vecs = match &clocked {
+        Some(c) => std::iter::once("v(VPC0)".to_string()).chain(c.outputs.iter().flat_map(|o| ["H", "L"].map(|r| format!("v({})", crate::deck::out_node(o, r, 0))))).collect::<Vec<_>>().join(" "),
+        None => "v(IN0) v(OUT0)".into(),
     };
     let extra = vec!["set wr_singlescale".to_string(), format!("wrdata {} {vecs}", wave.display())];
     let text = crate::deck_with(kind, cell, netlist, top, corner, &[point], &extra)?;
@@ -131,19 +132,23 @@ pub fn remeasure(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
     olrow_flow::ngspice(&dir.join("resim.sp"), &dir)?;
     let w = read_waves(&wave)?;
     let mut out = BTreeMap::new();
-    match kind {
-        Kind::Pfal(c) => {
-            for (k, r, cyc) in [(1, "H", 2), (2, "L", 3)] {
-                for (t, x) in pfal_tables(&w, k, cyc, point.0, corner.2)? {
-                    out.insert((format!("{}_{r}", c.output), t.to_string()), x);
+    match (kind, clocked) {
+        // Column 1 + 2o is output o's _H rail, asserted in cycle 2 + 2o; its _L rail follows.
+        (_, Some(c)) => {
+            for (o, name) in c.outputs.iter().enumerate() {
+                for (d, r) in ["H", "L"].iter().enumerate() {
+                    for (t, x) in pfal_tables(&w, 1 + 2 * o + d, 2 + 2 * o + d, point.0, corner.2)? {
+                        out.insert((format!("{name}_{r}"), t.to_string()), x);
+                    }
                 }
             }
         }
-        Kind::Cmos { output, inverting, .. } => {
+        (Kind::Cmos { output, inverting, .. }, None) => {
             for (t, x) in cmos_tables(&w, inverting, corner.2)? {
                 out.insert((output.to_string(), t.to_string()), x);
             }
         }
+        _ => unreachable!("only CMOS cells are not power-clocked"),
     }
     Ok(out)
 }
@@ -161,10 +166,10 @@ pub struct Resim {
 }
 
 /// The choices of one cell and corner: grid point and arc, from `rng`.
-pub fn choose(kind: Kind, rng: &mut Rng) -> ((usize, usize), Point, usize, usize) {
+pub fn choose(kind: Kind, rng: &mut Rng) -> Result<((usize, usize), Point, usize, usize)> {
     let g = grid(kind);
     let k = rng.below(g.len());
     let cols = crate::LOADS_FF.len();
-    let outputs = if matches!(kind, Kind::Pfal(_)) { 2 } else { 1 };
-    ((k / cols, k % cols), g[k], rng.below(outputs), rng.below(TABLES.len()))
+    let outputs = kind.clocked()?.map_or(1, |c| 2 * c.outputs.len());
+    Ok(((k / cols, k % cols), g[k], rng.below(outputs), rng.below(TABLES.len())))
 }

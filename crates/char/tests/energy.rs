@@ -69,7 +69,7 @@ fn char_and_bench_energy_agree() {
     olrow_flow::spice_init(&dir).unwrap();
     std::fs::write(dir.join("char.sp"), &held).unwrap();
     let m = olrow_flow::ngspice(&dir.join("char.sp"), &dir).unwrap();
-    let bad = (m["eh_0"] + m["el_0"]) / 2.0 * 1e15;
+    let bad = (m["e0h_0"] + m["e0l_0"]) / 2.0 * 1e15;
     let rel = (bad - caps.energy_fj).abs() / caps.energy_fj;
     println!("damaged (inputs held until VPC has fallen): char {bad:.3} fJ, {:.0} % from the bench", rel * 100.0);
     assert!(rel > TOL, "the held-input definition ({bad} fJ) was not told apart from the bench ({} fJ)", caps.energy_fj);
