@@ -91,31 +91,29 @@ impl Clocked {
     /// The vectors measuring each input rail: a vector asserting the rail on which flipping its
     /// bit flips an output (the first in counting order), for forward rails with the recovery
     /// inputs that give back its outputs, for recovery rails with a forward vector whose
-    /// outputs they give back.
+    /// outputs they give back. Forward rails first.
     pub fn sensitized(&self) -> Result<Vec<Sensitized>> {
+        let mut out = self.sensitize(false)?;
+        out.extend(self.sensitize(true)?);
+        Ok(out)
+    }
+
+    fn sensitize(&self, recovery: bool) -> Result<Vec<Sensitized>> {
+        let (bits, table) = if recovery { (&self.recs, &self.rec) } else { (&self.inputs, &self.fwd) };
         let mut out = vec![];
-        for (i, b) in self.inputs.iter().enumerate() {
+        for (i, b) in bits.iter().enumerate() {
             for high in [true, false] {
-                let found = vectors(self.inputs.len()).into_iter().find_map(|v| {
+                let found = vectors(bits.len()).into_iter().find_map(|v| {
                     if v[i] != high {
                         return None;
                     }
-                    let k = flips(&self.fwd, &v, i)?;
-                    let rec = self.recovery_for(self.forward(&v))?;
-                    Some(Sensitized { rail: rail(b, high), recovery: false, fwd: v, rec, output: k })
-                });
-                out.push(found.ok_or_else(|| anyhow!("no vector sensitizes {}", rail(b, high)))?);
-            }
-        }
-        for (j, b) in self.recs.iter().enumerate() {
-            for high in [true, false] {
-                let found = vectors(self.recs.len()).into_iter().find_map(|r| {
-                    if r[j] != high {
-                        return None;
-                    }
-                    let k = flips(&self.rec, &r, j)?;
-                    let v = vectors(self.inputs.len()).into_iter().find(|v| self.forward(v) == self.rec[index(&r)].as_slice())?;
-                    Some(Sensitized { rail: rail(b, high), recovery: true, fwd: v, rec: r, output: k })
+                    let output = flips(table, &v, i)?;
+                    let (fwd, rec) = if recovery {
+                        (vectors(self.inputs.len()).into_iter().find(|f| self.forward(f) == table[index(&v)].as_slice())?, v)
+                    } else {
+                        (v.clone(), self.recovery_for(self.forward(&v))?)
+                    };
+                    Some(Sensitized { rail: rail(b, high), recovery, fwd, rec, output })
                 });
                 out.push(found.ok_or_else(|| anyhow!("no vector sensitizes {}", rail(b, high)))?);
             }

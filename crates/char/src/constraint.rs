@@ -142,10 +142,10 @@ fn alters_at(rail: &str, what: &str, v: f64) -> String {
 
 /// The deck's head (sources, DUT, loads) and, per measured rail, the lines that set its
 /// vectors, run the nominal input (echo `NOM k ok d va vo`) and define `run` for the rail.
-fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), body: impl Fn(usize, &Sensitized, &str) -> String) -> Result<(String, Vec<Sensitized>)> {
+fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), want: impl Fn(&str) -> bool, body: impl Fn(usize, &Sensitized, &str) -> String) -> Result<(String, Vec<Sensitized>)> {
     let (cname, temp, vdd) = corner;
     let (ramp, load) = POINT;
-    let sz = c.sensitized()?;
+    let sz: Vec<Sensitized> = c.sensitized()?.into_iter().filter(|s| want(&s.rail)).collect();
     let mut d = String::new();
     writeln!(d, "* Setup/hold of {top} ({}), corner {cname}, {temp} C, {vdd} V: see crates/char/src/constraint.rs.", netlist.display())?;
     writeln!(d, ".lib \"{}\" {cname}\n.include \"{}\"\n.temp {temp}\n.option method=gear", olrow_flow::combined_lib().display(), netlist.display())?;
@@ -188,7 +188,7 @@ fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), b
 /// The search deck for every input rail of `c` (subckt `top` of `netlist`) at `corner`;
 /// returns the deck and the rails in measurement order.
 pub fn deck(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64)) -> Result<(String, Vec<Sensitized>)> {
-    deck_with(c, netlist, top, corner, |k, s, run| ["SETUP", "HOLD"].iter().map(|w| search(w, k, &s.rail, Edges::span(), run)).collect())
+    deck_with(c, netlist, top, corner, |_| true, |k, s, run| ["SETUP", "HOLD"].iter().map(|w| search(w, k, &s.rail, Edges::span(), run)).collect())
 }
 
 /// Nominal runs: (ok, delay) per measurement index; an error when one fails.
@@ -281,7 +281,7 @@ pub fn verify(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str,
         }
         b
     };
-    let (text, rails) = deck_with(c, netlist, top, corner, body)?;
+    let (text, rails) = deck_with(c, netlist, top, corner, |r| claims.contains_key(r), body)?;
     let out = run_deck(&text, &work.join(format!("{name}_{}_check", corner.0)), name, "constraint_check")?;
     nominal(&out, &rails)?;
     let mut ok: BTreeMap<(usize, String, String), bool> = BTreeMap::new();
@@ -300,6 +300,22 @@ pub fn verify(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str,
         bail!("{name}: claims for rails the cell does not have: {:?}", claims.keys().collect::<Vec<_>>());
     }
     Ok(res)
+}
+
+/// The setup and hold a Liberty text states for `rail` of `cell`: against VPC falling for a
+/// recovery rail, rising otherwise.
+pub fn stated(text: &str, cell: &str, rail: &str, recovery: bool) -> Result<SetupHold> {
+    let edge = if recovery { "falling" } else { "rising" };
+    let g = |w: &str| crate::liberty::constraint_value(text, cell, rail, &format!("{w}_{edge}"));
+    Ok(SetupHold { setup_ns: g("setup")?, hold_ns: g("hold")? })
+}
+
+/// Checks what the Liberty `text` states for input rail number `k` (in [`Clocked::sensitized`]
+/// order) of `name` by simulation on its netlist.
+pub fn check_stated(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), text: &str, k: usize, work: &Path) -> Result<Verdict> {
+    let s = c.sensitized()?.into_iter().nth(k).ok_or_else(|| anyhow!("{name}: no input rail {k}"))?;
+    let claims = BTreeMap::from([(s.rail.clone(), stated(text, name, &s.rail, s.recovery)?)]);
+    verify(c, name, netlist, top, corner, &claims, work)?.pop().ok_or_else(|| anyhow!("{name}: no verdict"))
 }
 
 #[cfg(test)]

@@ -6,6 +6,11 @@
 //!   load ([`PFAL_RAMPS_NS`] x [`LOADS_FF`]); the Liberty index is the VPC transition at the
 //!   library's 20/80 % thresholds (0.6 x the 0-100 % ramp). Energy drawn from VPC per cycle, per
 //!   vector class (f = 1, f = 0). Input rail capacitance from the charge of a step with VPC low.
+//!   Setup/hold of each input rail to VPC rising (`constraint`).
+//! * Reversible PFAL cells (every source with `kind = "rpfal"`): the same, through one
+//!   description of a power-clocked cell ([`Clocked`]), with the recovery inputs driven as the
+//!   next stage's outputs (`recovery_pulse`); their capacitance, and their setup/hold to VPC
+//!   falling (the recovery completes below `rpfal::RECOVERED_V`).
 //! * CMOS logic cells (inv, buf): NLDM over input slew (20-80 %) x load ([`CMOS_SLEWS_PS`] x
 //!   [`LOADS_FF`]).
 //! * One deck per cell and corner, one DUT instance per grid point; jobs over cells on `nproc`.
@@ -489,8 +494,10 @@ pub fn run_dir(work: &Path, cell: &str, corner: &str) -> PathBuf {
 
 /// The re-measurement of every characterized cell at every corner (`resim`): per cell and
 /// corner a grid point and an arc chosen by `Rng::new(seed)` (cells in library order, corners
-/// in `sims::CORNERS` order), re-simulated on the RC-extracted layout.
-pub fn resim_all(build: &Path, seed: u64) -> Result<Vec<resim::Resim>> {
+/// in `sims::CORNERS` order), re-simulated on the RC-extracted layout; for power-clocked cells
+/// also one input rail, whose setup/hold as the Liberty text of that corner (`libs`, by corner)
+/// states them are checked by simulation.
+pub fn resim_all(build: &Path, seed: u64, libs: &BTreeMap<String, String>) -> Result<Vec<resim::Resim>> {
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char_resim");
@@ -503,6 +510,8 @@ pub fn resim_all(build: &Path, seed: u64) -> Result<Vec<resim::Resim>> {
         }
         for corner in sims::CORNERS {
             let (ij, point, out, tab) = resim::choose(kind, &mut rng)?;
+            let rail = kind.clocked()?.map(|c| rng.below(2 * (c.inputs.len() + c.recs.len())));
+            let text = libs.get(corner.0).cloned().ok_or_else(|| anyhow!("no {} Liberty", corner.0))?;
             let (g, wk, name) = (w.placements.clone(), work.clone(), name.clone());
             js.push((
                 format!("resim {name} {}", corner.0),
@@ -512,12 +521,29 @@ pub fn resim_all(build: &Path, seed: u64) -> Result<Vec<resim::Resim>> {
                     let values = resim::remeasure(kind, &name, &net, &top, corner, point, &wk)?;
                     let outs: Vec<&String> = values.keys().map(|k| &k.0).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
                     let chosen = (outs[out.min(outs.len() - 1)].clone(), resim::TABLES[tab].to_string());
-                    Ok(resim::Resim { cell: name, corner: corner.0.into(), ij, point, values, chosen })
+                    let constraint = match (kind.clocked()?, rail) {
+                        (Some(c), Some(k)) => Some(constraint::check_stated(&c, &name, &net, &top, corner, &text, k, &wk)?),
+                        _ => None,
+                    };
+                    Ok(resim::Resim { cell: name, corner: corner.0.into(), ij, point, values, chosen, constraint })
                 }),
             ));
         }
     }
     jobs::run_all("resim", js).into_iter().map(|(n, r)| r.with_context(|| n)).collect()
+}
+
+/// The check of the setup/hold that `text` (a Liberty of `corner`) states for `rail` of cell
+/// `name` (a damaged copy's check: the same simulation as the re-measurement's).
+pub fn check_constraint(build: &Path, name: &str, rail: &str, corner: (&str, f64, f64), text: &str) -> Result<constraint::Verdict> {
+    let (t, r) = olrow_tech::ours()?;
+    let (_, kind) = cells()?.into_iter().find(|(stem, _)| olrow_gen::cell_name(&t, stem) == name).ok_or_else(|| anyhow!("{name}: not a characterized cell"))?;
+    let c = kind.clocked()?.ok_or_else(|| anyhow!("{name}: not power-clocked"))?;
+    let k = c.sensitized()?.iter().position(|s| s.rail == rail).ok_or_else(|| anyhow!("{name}: no input rail {rail}"))?;
+    let w = olrow_signoff::layout::write_all(&t, &r, build)?;
+    let (work, top) = (build.join("char_resim").join("damaged"), format!("tb_{name}"));
+    let net = olrow_flow::extract(&w.placements, &top, &work.join("extract"), ExtractMode::Rc, false)?;
+    constraint::check_stated(&c, name, &net, &top, corner, text, k, &work)
 }
 
 /// `text` with entry (i, j) of table `table` of `cell`/`pin` halved (the damaged copy).

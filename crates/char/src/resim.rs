@@ -163,6 +163,9 @@ pub struct Resim {
     pub point: Point,
     pub values: BTreeMap<(String, String), f64>,
     pub chosen: (String, String),
+    /// Power-clocked cells: the check of the setup/hold the Liberty states for one input rail
+    /// (chosen by the seed too), `constraint::check_stated`.
+    pub constraint: Option<crate::constraint::Verdict>,
 }
 
 /// The choices of one cell and corner: grid point and arc, from `rng`.

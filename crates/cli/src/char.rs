@@ -3,8 +3,9 @@
 //! `olrow char --check` regenerates the Liberty text from the committed measurement data
 //! (lib/<lib>.char.json) and compares it with the committed files, re-measures one arc per
 //! cell and corner at a grid point chosen by a printed seed (within 10 % of its table; see
-//! `olrow_char::resim`), and runs the damaged copies tests/cases/char_*.toml (a Liberty delay
-//! halved), each of which the re-measurement comparison must catch.
+//! `olrow_char::resim`) and checks by simulation the setup/hold stated for one input rail of
+//! each power-clocked cell and corner, and runs the damaged copies tests/cases/char_*.toml (a
+//! Liberty delay halved, a constraint changed), each of which must be caught.
 
 use anyhow::{anyhow, Context, Result};
 use std::path::Path;
@@ -42,11 +43,12 @@ pub fn liberty_files(root: &Path) -> Result<Vec<(std::path::PathBuf, String)>> {
 
 #[derive(serde::Deserialize)]
 struct Case {
-    #[allow(dead_code)]
     caught_by: String,
     cell: String,
     pin: String,
     table: String,
+    /// char.constraint: the value the constraint is set to.
+    value: Option<f64>,
 }
 
 pub fn run(args: &[String]) -> Result<bool> {
@@ -116,7 +118,7 @@ fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
     let seed = olrow_char::resim::seed();
     println!("resim seed {seed} (OLROW_RESIM_SEED={seed} replays the same choices)");
     let libs = committed_by_corner(root)?;
-    let res = olrow_char::resim_all(build, seed)?;
+    let res = olrow_char::resim_all(build, seed, &libs)?;
     let mut ok = true;
     for r in &res {
         let (pin, table) = &r.chosen;
@@ -125,6 +127,10 @@ fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
         let pass = ((tab - sim) / sim).abs() <= olrow_char::RESIM_TOL;
         ok &= pass;
         println!("{} resim {} {} {pin} {table} at ({}, {} fF): table {tab} ns, re-measured {sim:.5} ns ({:+.1} %, bound {:.0} %)", if pass { "PASS" } else { "FAIL" }, r.corner, r.cell, r.point.0, r.point.1, (tab - sim) / sim * 100.0, olrow_char::RESIM_TOL * 100.0);
+        if let Some(v) = &r.constraint {
+            ok &= v.pass();
+            println!("{} constraint {} {} {}", if v.pass() { "PASS" } else { "FAIL" }, r.corner, r.cell, verdict_text(v));
+        }
     }
     let mut cases: Vec<_> = std::fs::read_dir(root.join("tests/cases"))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("char_")) && p.extension().is_some_and(|x| x == "toml")).collect();
     cases.sort();
@@ -134,6 +140,10 @@ fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
     }
     for p in cases {
         let c: Case = toml_lite(&p)?;
+        if c.caught_by == "char.constraint" {
+            ok &= damaged_constraint(build, &libs["tt"], &c, &p)?;
+            continue;
+        }
         let r = res.iter().find(|r| r.cell == c.cell && r.corner == "tt").ok_or_else(|| anyhow!("{}: cell {} not re-measured", p.display(), c.cell))?;
         let bad = olrow_char::halve_at(&libs["tt"], &c.cell, &c.pin, &c.table, r.ij.0, r.ij.1)?;
         let tab = olrow_char::liberty::table_value(&bad, &c.cell, &c.pin, &c.table, r.ij.0, r.ij.1)?;
@@ -143,6 +153,27 @@ fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
         println!("{} damaged {}: halved table {tab} ns vs re-measured {sim:.5} ns: {}", if caught { "PASS" } else { "FAIL" }, p.display(), if caught { "caught" } else { "NOT caught" });
     }
     Ok(ok)
+}
+
+/// What a constraint check found: per constraint the stated value and the two runs around it.
+fn verdict_text(v: &olrow_char::constraint::Verdict) -> String {
+    let side = |(x, loose, tight): (f64, bool, bool)| {
+        let m = olrow_char::constraint::margin(x);
+        format!("{x} ns (at {:.4} ns {}, at {:.4} ns {})", x + m, if loose { "passes" } else { "FAILS" }, x - m, if tight { "fails" } else { "PASSES" })
+    };
+    format!("{}: setup {}; hold {}", v.rail, side(v.setup), side(v.hold))
+}
+
+/// A damaged constraint (tests/cases/char_*.toml with caught_by = "char.constraint"): the tt
+/// Liberty with `table` (e.g. setup_falling) of `cell`/`pin` set to `value`; the check by
+/// simulation of the stated setup/hold must fail.
+fn damaged_constraint(build: &Path, tt: &str, c: &Case, p: &Path) -> Result<bool> {
+    let value = c.value.ok_or_else(|| anyhow!("{}: no value", p.display()))?;
+    let bad = olrow_char::liberty::set_constraint(tt, &c.cell, &c.pin, &c.table, value)?;
+    let v = olrow_char::check_constraint(build, &c.cell, &c.pin, olrow_signoff::sims::CORNERS[0], &bad)?;
+    let caught = !v.pass();
+    println!("{} damaged {}: {} {}: {}", if caught { "PASS" } else { "FAIL" }, p.display(), c.table, if caught { "caught" } else { "NOT caught" }, verdict_text(&v));
+    Ok(caught)
 }
 
 fn toml_lite(p: &Path) -> Result<Case> {
@@ -155,5 +186,6 @@ fn toml_lite(p: &Path) -> Result<Case> {
         }
     }
     let g = |k: &str| m.get(k).cloned().ok_or_else(|| anyhow!("{}: no {k}", p.display()));
-    Ok(Case { caught_by: g("caught_by")?, cell: g("cell")?, pin: g("pin")?, table: g("table")? })
+    let value = m.get("value").map(|v| v.parse()).transpose()?;
+    Ok(Case { caught_by: g("caught_by")?, cell: g("cell")?, pin: g("pin")?, table: g("table")?, value })
 }

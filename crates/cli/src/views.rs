@@ -206,7 +206,8 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
             // The stated point: the middle of the characterization grid.
             let (i, j) = (d.index1_ns.len() / 2, d.index2_pf.len() / 2);
             let (tr, load) = (d.index1_ns[i], d.index2_pf[j]);
-            let pfal = d.kind == "pfal";
+            // PFAL and reversible PFAL alike: arcs from VPC.
+            let pfal = d.kind != "cmos";
             let mut delays = vec![];
             let mut energies = vec![];
             for a in &d.arcs {
@@ -234,10 +235,13 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
                 }
                 ok.then_some(sum)
             };
-            let constraints = d.setup_ns.iter().map(|(p, su)| (p.clone(), *su, d.hold_ns.get(p).copied().unwrap_or(f64::NAN))).collect();
+            let edge = |p: &String| if d.recovery_pins.contains(p) { "falling" } else { "rising" };
+            let constraints = d.setup_ns.iter().map(|(p, su)| (format!("{p} (VPC {})", edge(p)), *su, d.hold_ns.get(p).copied().unwrap_or(f64::NAN))).collect();
             figures.push(Figures { corner: format!("{} ({} C, {} V)", corner.corner, corner.temp, corner.vdd), tr_ns: tr, load_pf: load, delays, energies, kit, constraints });
         }
-        let note = if kind == "pfal" {
+        let note = if kind == "rpfal" {
+            "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid, as for the PFAL cells: VPC transition (20-80 %) and output load (capacitors) as tabulated; delay 50 % VPC to 50 % output; energy drawn from VPC alone per power-clock cycle, per output rail asserted. Forward inputs in the four-phase protocol; recovery inputs (the next stage's outputs, carrying the values whose recovery function gives back the outputs) rise during VPC's hold and stay until VPC is at 0, so every rail returns into VPC. Setup/hold at the same point: forward rails against VPC rising (10 % delay pushout), recovery rails against VPC falling (both rails of the output at most 0.1 V when VPC reaches 0, 10 % pushout of the fall); see the Liberty header. Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
+        } else if kind == "pfal" {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid: VPC transition (20-80 %) and output load (capacitors) as tabulated; delay 50 % VPC to 50 % output; energy drawn from VPC alone per power-clock cycle (inputs in the four-phase protocol: gone while VPC ramps down), per vector class; ours = the worse delay and the mean energy of the two classes. Setup/hold of each input rail against VPC rising at the same point (10 % delay pushout; see the Liberty header). Kit: its Liberty (tt_025C_1v80 / ss_100C_1v60) at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2; several kit cells are summed."
         } else {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid (input transition 20-80 %, output load). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."

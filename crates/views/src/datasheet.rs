@@ -416,7 +416,7 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
             }
         }
         if s.figures.iter().any(|f| !f.constraints.is_empty()) {
-            writeln!(o, "\n| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |\n|---|---|---|---|")?;
+            writeln!(o, "\n| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |\n|---|---|---|---|")?;
             for f in &s.figures {
                 for (p, su, ho) in &f.constraints {
                     writeln!(o, "| {} | {p} | {su:.3} | {ho:.3} |", f.corner)?;

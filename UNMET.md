@@ -10,7 +10,6 @@ regression), so a row leaves the list only when a test shows the figure met.
 | figure | target | measured | command | issue |
 |---|---|---|---|---|
 | phase-2 reversible cells with every view | 6 of 6 named cells shipped (CDL, LEF, Verilog, datasheet, library LEF, Liberty at every corner) | 4 of 6 lack views: ptoffoli_1, pperes_1, prmaj_1, pruma_1 | `olrow probe cells prbuf_1,prxor2_1,ptoffoli_1,pperes_1,prmaj_1,pruma_1` | #11 (cells_pending/README.md: ptoffoli_1 does not draw with the a-via-pitch-apart pin stubs; prmaj_1/pruma_1 fail QA access and are as wide as the tap spacing) |
-| reversible cells characterized | arcs from VPC, recovery-pin capacitance, setup/hold at every corner | 7 of 7 without arcs: prbuf_1, prxor2_1, prxor2_1_pre, prmaj3_1, prmaj3_1_pre, prmux2_1, prmux2_1_pre | `olrow probe arcs prbuf_1,prxor2_1,prxor2_1_pre,prmaj3_1,prmaj3_1_pre,prmux2_1,prmux2_1_pre` | #11 (Liberty lists them dont_use; the reversible bench `olrow rpfal` measures them) |
 | reversible MAJ/UMA ripple adder (4 bits simulated on extracted cells; routed 4- and 16-bit blocks) | every input pair correct at tt and ss; routed with DRC/LVS clean | olrow block has no design olrow_radder4 | `olrow probe design olrow_radder4` | #11, #17 |
 | PFAL pull-ups on sky130_fd_pr__pfet_01v8 in the shipped library | olrow_pfal ships pfal_pullup = "pfet" (lvt as the olrow_pfal_lvt option) | olrow_pfal ships pfal_pullup = "pfet_lvt" | `olrow probe pullup pfet` | #15 |
 | x2 PFAL drives, CMOS drives, static/PFAL interface cells | 14 of 14 cells with every view | 14 of 14 lack views: pand2_2, por2_2, pxor2_2, pandxor_2, pmaj3_2, pxor3_2, inv_2, inv_4, buf_2, buf_4, decap_8, fill_4, s2p_1, p2s_1 | `olrow probe cells pand2_2,por2_2,pxor2_2,pandxor_2,pmaj3_2,pxor3_2,inv_2,inv_4,buf_2,buf_4,decap_8,fill_4,s2p_1,p2s_1` | #16 |
