@@ -40,9 +40,33 @@ fn sources() -> Sources {
     Sources { data, libs }
 }
 
+/// What is wrong with the setup/hold rows of `md` (every input rail at every corner, forward
+/// rails to VPC rising, recovery rails to VPC falling) against each corner's Liberty.
+fn constraint_errors(md: &str, cell: &str, s: &Sources) -> Vec<String> {
+    let mut err = vec![];
+    let rows: Vec<Vec<&str>> = rows(md, "## Delay and energy").into_iter().filter(|r| r.len() == 4 && r[1].contains(" (VPC ") && r[0] != "corner").collect();
+    let rails = s.data[0].cells.iter().find(|d| d.cell == cell).map_or(0, |d| d.pin_cap_pf.len());
+    if rows.len() != rails * s.libs.len() {
+        err.push(format!("{cell}: {} setup/hold rows for {rails} input rails at {} corners", rows.len(), s.libs.len()));
+    }
+    for r in rows {
+        let corner = r[0].split(' ').next().unwrap_or("");
+        let (rail, edge) = r[1].split_once(" (VPC ").unwrap();
+        let edge = edge.trim_end_matches(')');
+        let Some((_, lib)) = s.libs.iter().find(|l| l.0 == corner) else { err.push(format!("{cell}: corner {corner}?")); continue };
+        for (what, got) in [("setup", r[2]), ("hold", r[3])] {
+            let want = olrow_char::liberty::constraint_value(lib, cell, rail, &format!("{what}_{edge}")).map(|v| format!("{v:.3}"));
+            if want.as_deref().ok() != Some(got) {
+                err.push(format!("{cell} {corner} {rail}: {what} {got} ns, Liberty {want:?}"));
+            }
+        }
+    }
+    err
+}
+
 /// What is wrong with the PFAL datasheet `md` of `cell` against the sources.
 fn pfal_sheet_errors(md: &str, cell: &str, s: &Sources) -> Vec<String> {
-    let mut err = vec![];
+    let mut err = constraint_errors(md, cell, s);
     let Some(tt) = s.data[0].cells.iter().find(|d| d.cell == cell && !d.energy_vs_ramp.is_empty()) else { return vec![format!("{cell}: no energy sweep")] };
     let caps: Vec<Vec<&str>> = rows(md, "## Power-clock load").into_iter().filter(|r| r.len() == 2 && r[0] != "corner").collect();
     if caps.len() != s.libs.len() {

@@ -269,8 +269,11 @@ Characterization):
   `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
   `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
   (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 11.53 / 8.54 fJ, pperes_1 24.69 / 18.03 fJ).
-  The reversible cells are in the Liberty as `dont_use` without arcs (not characterized yet);
-  `olrow char --liberty` rewrites the Liberty from the committed data when the cell list changes.
+  `olrow char` characterizes the reversible cells as the PFAL cells (below: arcs from VPC,
+  energy, VPC load, pin capacitance of the recovery rails, setup/hold of the recovery rails to
+  VPC falling); a reversible cell without measurements stays in the Liberty as `dont_use`
+  without arcs. `olrow char --liberty` rewrites the Liberty from the committed data when the
+  cell list changes.
 
 `build/signoff.json` is a list of `{check, target, pass, detail, values}`.
 
@@ -536,6 +539,17 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     VPC is the clock pin of an `ff` group (next_state = the function on the _H rails); energy
     per power-clock cycle drawn from VPC alone per vector class (f = 1 on Y_H's, f = 0 on Y_L's
     `internal_power`); input rail capacitance from the charge of a step with VPC at 0.
+  - Reversible PFAL (every source with `kind = "rpfal"`, so a new reversible cell needs only
+    `olrow char --cells NAME`): one description of a power-clocked cell for both kinds
+    (`crates/char/src/clocked.rs`: forward bits, recovery bits, outputs, truth tables from the
+    source's `function` and `recovery`). The same grid, arcs, energy and VPC load; cycles: a
+    warm-up, then per output one cycle asserting _H and one asserting _L. The recovery rails
+    carry the values whose recovery function gives back the outputs, in the forward protocol
+    mirrored in time (`olrow_char::recovery_pulse`: an asserted rail rises during VPC's hold,
+    holds through VPC's fall, falls over one ramp once VPC is at 0), so cell_fall is the rail's
+    return into VPC through the recovery tree. One `ff` per output (IQ/IQN, or IQ_<out>/IQN_<out>
+    for several). Recovery rails' capacitance from the same VPC-low step. Setup/hold of the
+    recovery rails: `setup_falling` rise_constraint / `hold_falling` fall_constraint (below).
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
@@ -553,6 +567,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     nominal; hold = the rail's 50 % falling - VPC 50 % rising at the earliest such fall.
     Written as scalar `setup_rising` rise_constraint and `hold_rising` fall_constraint (about
     1.0 - 1.25 ns setup and 0.9 - 1.4 ns hold). A search whose far bound still passes is an error.
+    Recovery rails of reversible cells, the same searches against VPC falling: setup = VPC 50 %
+    falling - the rail's 50 % rising at the latest rail that, when VPC has fallen to 0, still
+    leaves both rails of the output depending on it at most 0.1 V (`rpfal::RECOVERED_V`, the
+    reversible bench's bound), after the asserted rail reached 90 % in the hold, with a VPC
+    fall -> output fall delay at most 10 % longer than nominal; hold = the rail's 50 % falling -
+    VPC 50 % falling at the earliest such removal.
   - CMOS inv/buf: NLDM over input slew 50, 200, 800 ps (20-80 %) x load 2, 5, 15 fF; input
     capacitance measured. Tie cells: function only; tap/fill/decap: area, dont_use.
   - Jobs: Magic RC extraction per cell, then per cell and corner one grid run and (PFAL) one
@@ -584,7 +604,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   waveforms written (`wrdata`), the delay or transition measured from the waveforms by Rust code
   that shares nothing with the deck's `.meas` lines, within 10 % of the committed table;
   damaged copies `tests/cases/char_*.toml` (a Liberty delay halved at the point its cell was
-  re-measured) must fail that comparison.
+  re-measured) must fail that comparison. Per power-clocked cell and corner the seed also picks
+  one input rail whose setup and hold, as the committed Liberty states them, are checked by
+  simulation (`constraint::check_stated`): each must pass at the stated value plus a margin and
+  fail at the stated value minus it (margin: 10 % of the value, at least 0.05 ns), so a value
+  off by more than the margin either way fails. Damaged copy: prbuf_1's P_H setup_falling set
+  to 0 (`char_prbuf_1_recovery_setup_zeroed.toml`, caught_by `char.constraint`).
 - **Liberty sanity check** (crate `olrow-libcheck`, its own program, `make libcheck`; test
   `crates/libcheck/tests/libcheck.rs` in `make test`): every committed Liberty read with
   `liberty-io` (crates.io; AGPL-3.0-or-later, so this crate is AGPL too and the `olrow` binary
@@ -605,7 +630,10 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   its LEF and GDS are 11.04 um wide; the test accepts an area finding only where the Liberty
   area is not a whole number of sites and the LEF's is.
 - **OpenSTA** (test `crates/char/tests/sta.rs`): `sta` reads each Liberty file and reports the
-  path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks.
+  path VPC0 -> pbuf_1 -> pand2_1 (VPC1) -> pbuf_1 (VPC2) with four-phase clocks; and, per
+  corner, `report_lib_cell` of prbuf_1 lists VPC -> P_H setup (v -> ^) and hold (v -> v), and
+  the recovery path pbuf_1 (VPC2) -> prbuf_1's P_H is checked against VPC1's fall edge (setup
+  and hold met).
   Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
   workers, load average near 10.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
