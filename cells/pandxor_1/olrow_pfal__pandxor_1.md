@@ -108,26 +108,26 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.575 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 16.863 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.055 | 1.191 |
-| tt (25 C, 1.8 V) | A_L | 1.113 | 1.338 |
-| tt (25 C, 1.8 V) | B_H | 1.143 | 1.270 |
-| tt (25 C, 1.8 V) | B_L | 1.133 | 1.299 |
-| tt (25 C, 1.8 V) | C_H | 1.230 | 1.318 |
-| tt (25 C, 1.8 V) | C_L | 1.221 | 1.338 |
-| ss (100 C, 1.6 V) | A_H | 0.967 | 0.928 |
-| ss (100 C, 1.6 V) | A_L | 1.045 | 1.182 |
-| ss (100 C, 1.6 V) | B_H | 1.084 | 1.162 |
-| ss (100 C, 1.6 V) | B_L | 1.074 | 1.182 |
-| ss (100 C, 1.6 V) | C_H | 1.211 | 1.309 |
-| ss (100 C, 1.6 V) | C_L | 1.201 | 1.309 |
-| ff (-40 C, 1.95 V) | A_H | 1.084 | 1.270 |
-| ff (-40 C, 1.95 V) | A_L | 1.133 | 1.309 |
-| ff (-40 C, 1.95 V) | B_H | 1.152 | 1.279 |
-| ff (-40 C, 1.95 V) | B_L | 1.143 | 1.279 |
-| ff (-40 C, 1.95 V) | C_H | 1.221 | 1.299 |
-| ff (-40 C, 1.95 V) | C_L | 1.211 | 1.299 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.055 | 1.191 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.113 | 1.338 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.143 | 1.270 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.133 | 1.299 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.230 | 1.318 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.338 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.967 | 0.928 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.045 | 1.182 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.084 | 1.162 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.074 | 1.182 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.211 | 1.309 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.309 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.084 | 1.270 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.133 | 1.309 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.279 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.143 | 1.279 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.221 | 1.299 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.211 | 1.299 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|

@@ -98,14 +98,14 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 11.692 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 11.315 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.230 | 1.318 |
-| tt (25 C, 1.8 V) | A_L | 1.230 | 1.309 |
-| ss (100 C, 1.6 V) | A_H | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | A_L | 1.240 | 1.338 |
-| ff (-40 C, 1.95 V) | A_H | 1.240 | 1.270 |
-| ff (-40 C, 1.95 V) | A_L | 1.240 | 1.270 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.318 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.309 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.240 | 1.270 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.240 | 1.270 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|

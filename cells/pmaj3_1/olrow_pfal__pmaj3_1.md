@@ -108,26 +108,26 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 15.360 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 20.061 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.123 | 1.357 |
-| tt (25 C, 1.8 V) | A_L | 1.143 | 1.367 |
-| tt (25 C, 1.8 V) | B_H | 1.152 | 1.348 |
-| tt (25 C, 1.8 V) | B_L | 1.201 | 1.357 |
-| tt (25 C, 1.8 V) | C_H | 1.221 | 1.328 |
-| tt (25 C, 1.8 V) | C_L | 1.221 | 1.338 |
-| ss (100 C, 1.6 V) | A_H | 1.074 | 1.250 |
-| ss (100 C, 1.6 V) | A_L | 1.103 | 1.289 |
-| ss (100 C, 1.6 V) | B_H | 1.103 | 1.270 |
-| ss (100 C, 1.6 V) | B_L | 1.182 | 1.318 |
-| ss (100 C, 1.6 V) | C_H | 1.191 | 1.309 |
-| ss (100 C, 1.6 V) | C_L | 1.201 | 1.289 |
-| ff (-40 C, 1.95 V) | A_H | 1.123 | 1.328 |
-| ff (-40 C, 1.95 V) | A_L | 1.152 | 1.318 |
-| ff (-40 C, 1.95 V) | B_H | 1.152 | 1.309 |
-| ff (-40 C, 1.95 V) | B_L | 1.201 | 1.318 |
-| ff (-40 C, 1.95 V) | C_H | 1.211 | 1.299 |
-| ff (-40 C, 1.95 V) | C_L | 1.221 | 1.299 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.123 | 1.357 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.143 | 1.367 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.348 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.201 | 1.357 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.221 | 1.328 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.338 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.074 | 1.250 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.103 | 1.289 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.103 | 1.270 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.182 | 1.318 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.191 | 1.309 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.289 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.123 | 1.328 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.318 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.309 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.201 | 1.318 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.211 | 1.299 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.221 | 1.299 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__maj3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|

@@ -102,20 +102,20 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 8.613 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 9.816 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.240 | 1.328 |
-| tt (25 C, 1.8 V) | A_L | 1.162 | 1.309 |
-| tt (25 C, 1.8 V) | B_H | 1.240 | 1.348 |
-| tt (25 C, 1.8 V) | B_L | 1.221 | 1.299 |
-| ss (100 C, 1.6 V) | A_H | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | A_L | 1.143 | 1.221 |
-| ss (100 C, 1.6 V) | B_H | 1.240 | 1.367 |
-| ss (100 C, 1.6 V) | B_L | 1.211 | 1.260 |
-| ff (-40 C, 1.95 V) | A_H | 1.240 | 1.279 |
-| ff (-40 C, 1.95 V) | A_L | 1.172 | 1.279 |
-| ff (-40 C, 1.95 V) | B_H | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | B_L | 1.211 | 1.270 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.240 | 1.328 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.162 | 1.309 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.240 | 1.348 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.299 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.143 | 1.221 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.240 | 1.367 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.260 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.240 | 1.279 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.172 | 1.279 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.230 | 1.289 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.211 | 1.270 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__or2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|

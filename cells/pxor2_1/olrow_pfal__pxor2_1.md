@@ -102,20 +102,20 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 11.879 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 12.014 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.152 | 1.309 |
-| tt (25 C, 1.8 V) | A_L | 1.152 | 1.328 |
-| tt (25 C, 1.8 V) | B_H | 1.221 | 1.299 |
-| tt (25 C, 1.8 V) | B_L | 1.221 | 1.318 |
-| ss (100 C, 1.6 V) | A_H | 1.113 | 1.191 |
-| ss (100 C, 1.6 V) | A_L | 1.113 | 1.201 |
-| ss (100 C, 1.6 V) | B_H | 1.211 | 1.279 |
-| ss (100 C, 1.6 V) | B_L | 1.211 | 1.279 |
-| ff (-40 C, 1.95 V) | A_H | 1.162 | 1.289 |
-| ff (-40 C, 1.95 V) | A_L | 1.152 | 1.289 |
-| ff (-40 C, 1.95 V) | B_H | 1.211 | 1.279 |
-| ff (-40 C, 1.95 V) | B_L | 1.211 | 1.279 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.152 | 1.309 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.328 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.299 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.318 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.191 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.201 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.279 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.279 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.162 | 1.289 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.289 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.279 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.211 | 1.279 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|

@@ -108,26 +108,26 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.390 |
 | ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 19.362 |
 
-| corner | input rail | setup to VPC rising (ns) | hold after VPC rising (ns) |
+| corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H | 1.045 | 1.201 |
-| tt (25 C, 1.8 V) | A_L | 1.045 | 1.240 |
-| tt (25 C, 1.8 V) | B_H | 1.133 | 1.279 |
-| tt (25 C, 1.8 V) | B_L | 1.123 | 1.309 |
-| tt (25 C, 1.8 V) | C_H | 1.201 | 1.279 |
-| tt (25 C, 1.8 V) | C_L | 1.201 | 1.309 |
-| ss (100 C, 1.6 V) | A_H | 0.957 | 0.938 |
-| ss (100 C, 1.6 V) | A_L | 0.947 | 0.967 |
-| ss (100 C, 1.6 V) | B_H | 1.074 | 1.172 |
-| ss (100 C, 1.6 V) | B_L | 1.055 | 1.182 |
-| ss (100 C, 1.6 V) | C_H | 1.162 | 1.240 |
-| ss (100 C, 1.6 V) | C_L | 1.152 | 1.250 |
-| ff (-40 C, 1.95 V) | A_H | 1.084 | 1.279 |
-| ff (-40 C, 1.95 V) | A_L | 1.084 | 1.270 |
-| ff (-40 C, 1.95 V) | B_H | 1.152 | 1.289 |
-| ff (-40 C, 1.95 V) | B_L | 1.143 | 1.279 |
-| ff (-40 C, 1.95 V) | C_H | 1.201 | 1.279 |
-| ff (-40 C, 1.95 V) | C_L | 1.201 | 1.279 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.045 | 1.201 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.045 | 1.240 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.133 | 1.279 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.123 | 1.309 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.201 | 1.279 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.201 | 1.309 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.957 | 0.938 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 0.947 | 0.967 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.074 | 1.172 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.055 | 1.182 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.162 | 1.240 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.152 | 1.250 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.084 | 1.279 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.084 | 1.270 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.289 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.143 | 1.279 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.201 | 1.279 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.201 | 1.279 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
