@@ -620,11 +620,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   at a residual that rises with load); `transition`: on arcs from the power clock (VPC) no
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
   span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
-  pin above zero (VPC included); `corners`: every cell in every corner file. Ours: 3 files, 51
-  cells, 282 tables, 270 power-clocked arcs, no finding. Damaged copies
+  pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
+  cell in every corner file. Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
+  input pins, no finding. Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
-  the AND-XOR's VPC capacitance 0, pmaj3_1 missing from the ff file. The control, the kit's
+  the AND-XOR's VPC capacitance 0, prxor2_1's recovery rail P_L with capacitance 0 (ss),
+  pmaj3_1 missing from the ff file. The control, the kit's
   sky130_fd_sc_hd tt/ss/ff against its LEF (1284 cells, 8052 tables): one finding, a defect
   of the kit's Liberty: dfsbp_2's area is 30.0152 (11.035 x 2.72) in all three corners while
   its LEF and GDS are 11.04 um wide; the test accepts an area finding only where the Liberty
