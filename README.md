@@ -550,6 +550,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     return into VPC through the recovery tree. One `ff` per output (IQ/IQN, or IQ_<out>/IQN_<out>
     for several). Recovery rails' capacitance from the same VPC-low step. Setup/hold of the
     recovery rails: `setup_falling` rise_constraint / `hold_falling` fall_constraint (below).
+    Measured (middle point, 2.5 ns, 5 fF): prbuf_1 at tt VPC -> Y_H 0.120 ns rising, 0.125 ns
+    falling (the return through the recovery tree), 3.16 / 3.29 fJ per cycle (Y_H / Y_L; the
+    reversible bench says 3.19), VPC load 19.3 fF, P_H 1.90 fF, P_H setup / hold to VPC falling
+    1.15 / 1.30 ns (ss 1.03 / 1.40, ff 1.24 / 1.25); over the seven cells and corners, recovery
+    setup 0.72 - 1.24 ns, hold 1.20 - 1.61 ns, recovery-pin capacitance 1.8 - 5.3 fF
+    (prxor2_1_pre's P_H, which gates four devices). `olrow char --cells` of the seven took
+    2785 s on 2 workers (machine load average near 10).
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
