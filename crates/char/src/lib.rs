@@ -364,7 +364,7 @@ fn weight(kind: Kind) -> usize {
 }
 
 /// Extracts every characterized cell from the placements (one job per cell), then runs the
-/// full grid and, for PFAL cells, the setup/hold searches at both corners (one job per cell,
+/// full grid and, for power-clocked cells, the setup/hold searches at every corner (one job per cell,
 /// corner and kind of run, costliest first); both stages on `nproc` workers. Returns the data
 /// per corner.
 pub fn characterize(build: &Path) -> Result<Vec<CornerData>> {

@@ -24,7 +24,7 @@ impl Machine {
 pub fn render(m: &Machine, wall_s: f64, times: &JobTimes) -> String {
     let sum: f64 = times.iter().map(|t| t.1).sum();
     let count = |p: &str| times.iter().filter(|t| t.0.starts_with(p)).count();
-    let mut s = String::from("# Characterization benchmark\n\nWritten by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL cells, one ngspice session of the setup/hold searches and (tt) one energy-vs-ramp sweep, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.\n\n");
+    let mut s = String::from("# Characterization benchmark\n\nWritten by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL and reversible PFAL cells, one ngspice session of the setup/hold searches and (tt) one energy-vs-ramp sweep, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.\n\n");
     let _ = writeln!(s, "| item | value |\n|---|---|");
     let _ = writeln!(s, "| machine | {} |", m.cpu);
     let _ = writeln!(s, "| nproc | {} |", m.nproc);
