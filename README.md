@@ -644,7 +644,9 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   the recovery path pbuf_1 (VPC2) -> prbuf_1's P_H is checked against VPC1's fall edge (setup
   and hold met).
   Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
-  workers, load average near 10.
+  workers, load average near 10, before the ff corner and the constraint check; with them and
+  the seven reversible cells (54 re-measured arcs, 48 constraint checks, 3 damaged copies)
+  739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10).
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
   lie), checked by `olrow views --check` (byte for byte, pictures included). PFAL datasheets
