@@ -152,6 +152,25 @@ mod unit {
         assert_eq!(sz[0], Sensitized { rail: "A_H".into(), recovery: false, fwd: vec![true, true], rec: vec![], output: 0 });
     }
 
+    /// A block with three outputs (the Peres gate, wherever its source lies now): a warm-up and
+    /// two cycles per output, every cycle's recovery inputs giving back its outputs.
+    #[test]
+    fn several_outputs_each_get_their_cycles() {
+        let root = olrow_tech::root();
+        let p = ["cells", "cells_pending"].iter().map(|d| root.join(format!("{d}/pperes_1/olrow_pfal__pperes_1.toml"))).find(|p| p.exists()).expect("pperes_1 source");
+        let c = Clocked::of_rpfal(&rpfal::RCell::from_source("pperes_1", &olrow_gen::symbolic::Source::load(&p).unwrap()).unwrap()).unwrap();
+        let s = c.sequence().unwrap();
+        assert_eq!((c.outputs.len(), s.len()), (3, 7));
+        for (k, (v, r)) in s.iter().enumerate().skip(1) {
+            assert_eq!(c.forward(v), c.rec[index(r)].as_slice());
+            // Cycle k (0-based) asserts output (k - 1) / 2's _H rail when k is odd.
+            assert_eq!(c.forward(v)[(k - 1) / 2], k % 2 == 1);
+        }
+        let sz = c.sensitized().unwrap();
+        assert_eq!(sz.len(), 6 + 6);
+        assert!(sz.iter().filter(|x| x.recovery).all(|x| x.rail.starts_with('N')));
+    }
+
     #[test]
     fn recovery_rails_come_with_matching_forward_vectors() {
         let c = Clocked::of_rpfal(&source("prmaj3_1_pre")).unwrap();

@@ -51,21 +51,25 @@ pub fn footprint(cell: &str, all: &[String]) -> Option<String> {
     (all.iter().filter(|n| base(n).as_deref() == Some(b.as_str())).count() > 1).then_some(b)
 }
 
-/// Liberty function of a PFAL cell's next state from its symbolic `function` (inputs on _H).
+/// Liberty function of a PFAL cell's next state from its symbolic `function` (inputs on _H):
+/// every identifier gets `_H`.
 fn next_state(function: &str) -> String {
     let (_, rhs) = function.split_once('=').unwrap();
     let mut s = String::new();
-    let mut prev_alpha = false;
-    for c in rhs.trim().chars() {
-        if c.is_ascii_alphabetic() && !prev_alpha {
-            s.push(c);
-            s.push_str("_H");
-        } else {
-            s.push(c);
+    let mut ident = String::new();
+    for c in rhs.trim().chars().chain(std::iter::once(' ')) {
+        if c.is_ascii_alphanumeric() || c == '_' {
+            ident.push(c);
+            continue;
         }
-        prev_alpha = c.is_ascii_alphanumeric();
+        if !ident.is_empty() {
+            s.push_str(&ident);
+            s.push_str("_H");
+            ident.clear();
+        }
+        s.push(c);
     }
-    s
+    s.trim_end().to_string()
 }
 
 /// The Liberty text for one corner. `cells`: every cell (name, kind, function) in library order.
@@ -267,6 +271,32 @@ pub fn table_value(text: &str, cell: &str, pin: &str, table: &str, i: usize, j: 
 
 #[cfg(test)]
 mod unit {
+    #[test]
+    fn next_state_puts_every_identifier_on_its_true_rail() {
+        assert_eq!(super::next_state("Y = (A & B) | (!A & C)"), "(A_H & B_H) | (!A_H & C_H)");
+        assert_eq!(super::next_state(" R = (AB & B) ^ C1"), "(AB_H & B_H) ^ C1_H");
+    }
+
+    /// A reversible block with two outputs: one ff each, its rails on that ff's state, the
+    /// recovery rail's constraints against VPC falling, the forward rail's against VPC rising.
+    #[test]
+    fn several_outputs_get_one_ff_each() {
+        let t = vec![vec![0.1; 3]; 3];
+        let arc = |o: &str| crate::Arc { related: "VPC".into(), output: o.into(), sense: "rising_edge".into(), cell_rise: t.clone(), cell_fall: t.clone(), rise_tr: t.clone(), fall_tr: t.clone(), energy_fj: t.clone() };
+        let m = |a: f64, b: f64| [("A_H".to_string(), a), ("NP_H".to_string(), b)].into_iter().collect();
+        let d = crate::CellData { cell: "x".into(), kind: "rpfal".into(), index1_ns: vec![], index2_pf: vec![], arcs: ["P_H", "P_L", "Q_H", "Q_L"].map(arc).to_vec(), pin_cap_pf: m(0.002, 0.003), vpc_cap_pf: t.clone(), energy_vs_ramp: vec![], setup_ns: m(1.2, 1.1), hold_ns: m(1.3, 1.4), recovery_pins: vec!["NP_H".into()] };
+        let mut s = String::new();
+        super::clocked_cell(&mut s, "x", &d, "P = A; Q = A ^ B").unwrap();
+        assert!(s.contains("ff (IQ_P, IQN_P) { clocked_on : \"VPC\"; next_state : \"A_H\"; }") && s.contains("ff (IQ_Q, IQN_Q) { clocked_on : \"VPC\"; next_state : \"A_H ^ B_H\"; }"), "{s}");
+        assert!(s.contains("pin (Q_L) {\n      direction : output;\n      function : \"IQN_Q\";"), "{s}");
+        let text = format!("cell (x) {{\n{s}");
+        assert_eq!(super::constraint_value(&text, "x", "NP_H", "setup_falling").unwrap(), 1.1);
+        assert_eq!(super::constraint_value(&text, "x", "A_H", "hold_rising").unwrap(), 1.3);
+        assert!(super::constraint_value(&text, "x", "NP_H", "setup_rising").is_err());
+        let bad = super::set_constraint(&text, "x", "NP_H", "setup_falling", 0.0).unwrap();
+        assert_eq!(super::constraint_value(&bad, "x", "NP_H", "setup_falling").unwrap(), 0.0);
+    }
+
     #[test]
     fn corner_tags_follow_the_kit() {
         assert_eq!(super::corner_tag("tt", 25.0, 1.8), "tt_025C_1v80");
