@@ -694,7 +694,14 @@ bits (a, carry-in) recover from a tie-low net, as the bench's last stage. The 4-
 instances over 16 stages; gate-level simulation of all 256 pairs; ngspice on the C-extracted
 block with five pairs (four periods fill the pipeline, energy over the fifth) takes about
 18 min on one core for four pairs, so every pair at tt and ss is an `UNMET.md` row. Its damaged
-copies are `tests/cases/rblock_*.toml`.
+copies are `tests/cases/rblock_*.toml`. Measured: the 4-bit block passes every stage (DRC 0/0/0,
+LVS unique, STA at tt/ss/ff, 256 pairs gate-level, 5 pairs on the extracted block) and draws
+1116 fJ per addition at T = 10 ns, more than the irreversible 4-bit adder (534 fJ; 38 instances
+against 146 over 16 stages) and about the hd static adder (1010 fJ): at this clock the
+reversible pipeline's four times as many stages cost more than its recovery saves. `make` also
+routes the 16-bit reversible adder (`--design radder --bits 16 --util 0.6`: 1922 instances,
+11166 with taps and fill, 60.0 %, DRC 0/0/0, LVS unique): 4032 s in all under a load of 12-20,
+of it OpenROAD 2649 s (detailed routing), netgen LVS 691 s and the Magic DEF-to-GDS merge 375 s.
 
 Placement (`crates/block/src/place.rs`): a PFAL pipeline is a layered graph, so each stage gets
 its own row of its phase (stage s+1 in the row above stage s), a full row spills to the nearest
