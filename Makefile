@@ -40,7 +40,7 @@ signoff: olrow
 # 65 %), merged-GDS DRC/LVS, STA, simulations (build/block*/, reports/block.md).
 block: olrow
 	$(OLROW) block
-	$(OLROW) block --design radder
+	$(OLROW) block --design radder --every-pair
 	$(OLROW) block --bits 16 --util 0.65
 	$(OLROW) block --design radder --bits 16 --util 0.6
 

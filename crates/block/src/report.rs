@@ -94,6 +94,8 @@ pub fn markdown(r: &BlockReport) -> String {
         ("energy per addition, extracted simulation (tt, T = 10 ns, all supplies)", r.spice_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "not run".into())),
         ("energy per addition, characterization (tt, ramp 2.5 ns, 5 fF)", r.char_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "no data".into())),
     ];
+    let every = r.every_pair.iter().map(|e| (format!("extracted simulation, every pair (ngspice, C-extracted, {})", e.corner), format!("{} of {} pairs correct", e.correct, e.pairs)));
+    let rows: Vec<(String, String)> = rows.into_iter().map(|(k, v)| (k.to_string(), v)).chain(every).collect();
     for (k, v) in rows {
         s.push_str(&format!("| {k} | {v} |\n"));
     }

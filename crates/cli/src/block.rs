@@ -1,4 +1,4 @@
-//! `olrow block [--design adder|radder] [--bits N] [--util U] [--seed S] [--out DIR]`: build the
+//! `olrow block [--design adder|radder] [--bits N] [--util U] [--seed S] [--every-pair] [--out DIR]`: build the
 //! library, then place, route and check an adder block (default: the irreversible 4-bit CI
 //! block at 50 %).
 
@@ -24,6 +24,10 @@ pub struct BlockArgs {
     /// Output folder (default build/)
     #[arg(long)]
     out: Option<PathBuf>,
+    /// Also simulate every input pair on the C-extracted 4-bit block at tt and ss, split over
+    /// $OLROW_JOBS (default nproc) ngspice runs (hours of CPU: `make block` runs it)
+    #[arg(long)]
+    every_pair: bool,
 }
 
 pub fn run(a: &BlockArgs) -> Result<bool> {
@@ -33,7 +37,7 @@ pub fn run(a: &BlockArgs) -> Result<bool> {
         None => std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs(),
     };
     let kind = if a.design == "radder" { olrow_block::netlist::Kind::Reversible } else { olrow_block::netlist::Kind::Adder };
-    let params = Params { kind, bits: a.bits, utilisation: a.util, seed };
+    let params = Params { kind, bits: a.bits, utilisation: a.util, seed, every_pair: a.every_pair };
     // Absolute: the tools run in folders of their own.
     let out = match &a.out {
         Some(o) => std::env::current_dir()?.join(o),

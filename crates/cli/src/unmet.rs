@@ -214,24 +214,41 @@ fn probe_design(root: &Path, name: &str) -> Result<(String, bool)> {
     })
 }
 
-/// Input pairs of the extracted simulation of block `name` (reports/block.md), against `want`
-/// pairs at tt and ss.
+/// Input pairs of the extracted simulation of block `name` (reports/block.md) found correct,
+/// against `want` pairs correct at tt and ss each.
 fn probe_spice(root: &Path, name: &str, want: &str) -> Result<(String, bool)> {
     let want: usize = want.parse().with_context(|| format!("pairs `{want}`: not a number"))?;
     let Some(s) = block_section(root, name)? else { return Ok((format!("reports/block.md has no block {name}"), false)) };
-    let mut runs = vec![];
-    for l in s.lines().filter(|l| l.starts_with("| extracted simulation (ngspice")) {
-        let cells: Vec<&str> = l.split('|').map(str::trim).collect();
-        let corner = cells[1].rsplit(", ").next().unwrap_or("").trim_end_matches(')').to_string();
-        // The figures table says "<n> vectors"; the stage table's row of the same name does not.
-        if let Some(n) = cells[2].strip_suffix(" vectors").and_then(|x| x.parse::<usize>().ok()) {
-            runs.push((corner, n));
-        }
-    }
-    let corners = ["tt", "ss"];
-    let met = corners.iter().all(|c| runs.iter().any(|(rc, n)| rc == c && *n >= want));
-    let said: Vec<String> = runs.iter().map(|(c, n)| format!("{n} pairs at {c}")).collect();
+    let runs = spice_runs(&s);
+    let met = ["tt", "ss"].iter().all(|c| runs.iter().any(|(rc, ok, _)| rc == c && *ok >= want));
+    let said: Vec<String> = runs.iter().map(|(c, ok, n)| format!("{ok} of {n} pairs correct at {c}")).collect();
     Ok((format!("{name}: {}", if said.is_empty() { "no extracted simulation".into() } else { said.join(", ") }), met))
+}
+
+/// (corner, pairs correct, pairs run) of each extracted simulation in a block's section: the
+/// every-pair rows ("<k> of <n> pairs correct"), else the CI run's row ("<n> vectors", which
+/// counts as correct only when its stage passed).
+fn spice_runs(section: &str) -> Vec<(String, usize, usize)> {
+    let corner = |label: &str| label.rsplit(", ").next().unwrap_or("").trim_end_matches(')').to_string();
+    let rows: Vec<Vec<&str>> = section.lines().filter(|l| l.starts_with("| extracted simulation")).map(|l| l.split('|').map(str::trim).collect()).collect();
+    let every: Vec<(String, usize, usize)> = rows
+        .iter()
+        .filter_map(|c| {
+            let (ok, n) = c[2].strip_suffix(" pairs correct")?.split_once(" of ")?;
+            Some((corner(c[1]), ok.parse().ok()?, n.parse().ok()?))
+        })
+        .collect();
+    if !every.is_empty() {
+        return every;
+    }
+    // The figures table says "<n> vectors"; the stage table's row of the same name says pass/FAIL.
+    let passed = rows.iter().any(|c| c[2] == "pass");
+    rows.iter()
+        .filter_map(|c| {
+            let n: usize = c[2].strip_suffix(" vectors")?.parse().ok()?;
+            Some((corner(c[1]), if passed { n } else { 0 }, n))
+        })
+        .collect()
 }
 
 fn library_name(root: &Path) -> Result<String> {
@@ -266,5 +283,17 @@ mod tests {
         assert!(parse("no table\n").is_err());
         assert!(parse(&format!("{t}| a | | c | d | e |\n")).is_err());
         assert_eq!(render(&[]), "UNMET: none\n");
+    }
+
+    #[test]
+    fn spice_runs_count_only_correct_pairs() {
+        let every = "| extracted simulation (ngspice, C-extracted, tt) | 5 vectors |\n\
+                     | extracted simulation, every pair (ngspice, C-extracted, tt) | 256 of 256 pairs correct |\n\
+                     | extracted simulation, every pair (ngspice, C-extracted, ss) | 250 of 256 pairs correct |\n";
+        assert_eq!(spice_runs(every), vec![("tt".into(), 256, 256), ("ss".into(), 250, 256)]);
+        let ci = "| extracted simulation (ngspice, C-extracted, tt) | 5 vectors |\n| extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ |\n";
+        assert_eq!(spice_runs(ci), vec![("tt".into(), 5, 5)]);
+        // A failed run counts no pair as correct.
+        assert_eq!(spice_runs(&ci.replace("| pass |", "| FAIL |")), vec![("tt".into(), 0, 5)]);
     }
 }

@@ -7,14 +7,18 @@ use std::fs;
 use std::path::Path;
 use std::process::Command;
 
-/// Prepares `dir` for ngspice runs: the kit's spinit as `.spiceinit` plus one OpenMP thread.
+/// Prepares `dir` for ngspice runs: the kit's spinit as `.spiceinit` plus one OpenMP thread
+/// and the KLU solver.
 /// ngspice defaults to two threads that spin at their barriers; with a run per worker on
 /// every core they are descheduled mid-barrier and a run takes many times longer.
+/// ngspice 45 is built with KLU but starts with Sparse 1.3: on the extracted 4-bit reversible
+/// adder (about 1500 devices, 12850 capacitors) KLU ran the transient 3 times faster with the
+/// same result (6 ns: 16.7 s against 49.6 s of CPU, measured 2026-12-16).
 pub fn spice_init(dir: &Path) -> Result<()> {
     let dir = make_dir(dir)?;
     let src = need_file(&spinit(), "kit spinit")?;
     let kit = fs::read_to_string(&src).with_context(|| format!("cannot read {}", src.display()))?;
-    write_atomic(&dir.join(".spiceinit"), format!("{kit}\n* olrow: one thread per ngspice run\nset num_threads=1\n").as_bytes())
+    write_atomic(&dir.join(".spiceinit"), format!("{kit}\n* olrow: one thread per ngspice run, KLU solver\nset num_threads=1\noption klu\n").as_bytes())
 }
 
 /// Run `deck` with `ngspice -b` in `work` (preparing `work` with [`spice_init`] if it
