@@ -588,9 +588,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     on the machine at the start, slowest jobs). Measured on the 8-core machine while other work
     kept its load average near 10: 124 s on 8 workers (the committed report), 317 s with
     `OLROW_JOBS=2 taskset -c 0,1` (a 2-core CI machine). Every ngspice run gets
-    `set num_threads=1` in its `.spiceinit` (`olrow_signoff::sims::spice_dir`): ngspice's default
+    `set num_threads=1` and `option klu` in its `.spiceinit` (`olrow_flow::spice_init`): ngspice's default
     two OpenMP threads spin at their barriers, and with one run per core they were descheduled
-    mid-barrier (a setup/hold session that takes 17 s alone took 855 s on 2 busy cores). With
+    mid-barrier (a setup/hold session that takes 17 s alone took 855 s on 2 busy cores); ngspice 45
+    is built with KLU but starts on Sparse 1.3, and KLU ran the extracted reversible adder's
+    transient 3 times faster with the same result (the CI block's 5-pair run: 1045 s before,
+    288 s after, both under load; the same 1116 fJ per addition). With
     ff and the energy sweeps: 1427 s on 3 workers, load average near 16 (the committed
     `reports/char_bench.md`; the sweeps of pmaj3_1 and pxor3_1 take 6-7 min each). The full
     run is not in CI (`--check` is).
