@@ -4,7 +4,9 @@
 * are ideal trapezoids on phase 0: in cycle n the asserted rail of each input follows the phase-0
 * clock (0 -> {{VDD}} V), the other rail stays at 0. One input vector per cycle, {{NCYCLES}} cycles.
 * Loads: each output rail drives one input rail of the library's PFAL x1 buffer (its hand-written
-* schematic, olrow_pfal__pbuf_1, on phase 2) plus 5 fF of wiring to ground.
+* schematic, olrow_pfal__pbuf_1, on phase 2) plus 5 fF of wiring to ground. Interface cells: a static
+* input changes while VPC1 is low (T/8 into the cycle); a static output has 5 fF only and is also sampled
+* just before VPC1 rises again (the held value), its input rails keeping a residual after each fall.
 * Each output rail is sampled at 90 % of the DUT's hold (inputs already ramping down: the latch holds).
 * Energy: integral of -v(VPC1)*i(Vvpc1) over the second pass ({{E_FROM}} to {{E_TO}}), divided per
 * cycle by the caller: the DUT's VPC source alone; the input sources, VPWR (n-well), VGND and the load's
@@ -28,11 +30,11 @@ Vvpc2 VPC2 0 PULSE(0 {{VDD}} {{HALF}} {{QUARTER}} {{QUARTER}} {{QUARTER}} {{PERI
 
 {{DUT}}
 {{XLOAD}}
-Cwh Y_H 0 5f
-Cwl Y_L 0 5f
+{{LOADS}}
 
 .tran {{TSTEP}} {{TSTOP}}
 .meas tran vpc_peak MAX v(VPC1) FROM=0 TO={{TSTOP}}
+.meas tran vpwr_level FIND v(VPWR) AT=1n
 .meas tran e_vpc INTEG par('-v(VPC1)*i(Vvpc1)') FROM={{E_FROM}} TO={{E_TO}}
 {{MEAS}}
 .end

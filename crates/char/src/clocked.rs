@@ -6,7 +6,8 @@
 //! reversible cell is characterized from its symbolic source with no code of its own.
 
 use anyhow::{anyhow, Result};
-use olrow_signoff::{pfal, rpfal};
+use olrow_signoff::pfal::{self, Io};
+use olrow_signoff::rpfal;
 
 #[derive(Clone, Debug)]
 pub struct Clocked {
@@ -18,6 +19,9 @@ pub struct Clocked {
     fwd: Vec<Vec<bool>>,
     /// Outputs the recovery inputs give back, per recovery vector (counting order).
     rec: Vec<Vec<bool>>,
+    /// Which side is static (the interface cells): a static bit is one pin, and its "rails"
+    /// `<X>_H` / `<X>_L` in the measurements name its values 1 / 0.
+    pub io: Io,
 }
 
 /// Every vector of `n` bits in counting order (first bit most significant).
@@ -44,18 +48,20 @@ pub struct Sensitized {
     pub rec: Vec<bool>,
     /// The output that depends on the rail.
     pub output: usize,
+    /// The rail is a value (1 for `_H`, 0 for `_L`) of a static input pin.
+    pub static_in: bool,
 }
 
 impl Clocked {
     pub fn of_pfal(c: &pfal::Cell) -> Clocked {
         let fwd = vectors(c.inputs.len()).iter().map(|v| vec![c.eval(v)]).collect();
-        Clocked { inputs: c.inputs.iter().map(|s| s.to_string()).collect(), recs: vec![], outputs: vec![c.output.to_string()], fwd, rec: vec![vec![]] }
+        Clocked { inputs: c.inputs.iter().map(|s| s.to_string()).collect(), recs: vec![], outputs: vec![c.output.to_string()], fwd, rec: vec![vec![]], io: c.io }
     }
 
     pub fn of_rpfal(c: &rpfal::RCell) -> Result<Clocked> {
         let fwd = vectors(c.inputs.len()).iter().map(|v| c.forward(v)).collect::<Result<_>>()?;
         let rec = vectors(c.recs.len()).iter().map(|r| c.recover(r)).collect::<Result<_>>()?;
-        Ok(Clocked { inputs: c.inputs.clone(), recs: c.recs.clone(), outputs: c.outputs.iter().map(|o| o.0.clone()).collect(), fwd, rec })
+        Ok(Clocked { inputs: c.inputs.clone(), recs: c.recs.clone(), outputs: c.outputs.iter().map(|o| o.0.clone()).collect(), fwd, rec, io: Io::DualRail })
     }
 
     pub fn forward(&self, v: &[bool]) -> &[bool] {
@@ -67,9 +73,27 @@ impl Clocked {
         vectors(self.recs.len()).into_iter().find(|r| self.recs.is_empty() || self.rec[index(r)] == out)
     }
 
-    /// Every input rail: forward, then recovery.
+    /// Every input rail: forward, then recovery (the values 1 / 0 of a static bit).
     pub fn input_rails(&self) -> Vec<String> {
         rails(&self.inputs).into_iter().chain(rails(&self.recs)).collect()
+    }
+
+    /// Every input pin: a static bit's one pin, or a dual-rail bit's two rails.
+    pub fn input_pins(&self) -> Vec<String> {
+        if self.io == Io::StaticIn {
+            return self.inputs.clone();
+        }
+        self.input_rails()
+    }
+
+    /// The pins of output `o`: its static pin, or its two rails.
+    pub fn output_pins(&self, o: usize) -> Vec<String> {
+        let out = &self.outputs[o];
+        if self.io == Io::StaticOut {
+            vec![out.clone()]
+        } else {
+            vec![format!("{out}_H"), format!("{out}_L")]
+        }
     }
 
     /// The characterization's cycles (forward vector, recovery vector): a warm-up, then per
@@ -113,7 +137,7 @@ impl Clocked {
                     } else {
                         (v.clone(), self.recovery_for(self.forward(&v))?)
                     };
-                    Some(Sensitized { rail: rail(b, high), recovery, fwd, rec, output })
+                    Some(Sensitized { rail: rail(b, high), recovery, fwd, rec, output, static_in: !recovery && self.io == Io::StaticIn })
                 });
                 out.push(found.ok_or_else(|| anyhow!("no vector sensitizes {}", rail(b, high)))?);
             }
@@ -149,7 +173,7 @@ mod unit {
         // f = 0 first (A=0 B=0), f = 1 first (A=1 B=1).
         assert_eq!(s.iter().map(|x| x.0.clone()).collect::<Vec<_>>(), vec![vec![false, false], vec![true, true], vec![false, false]]);
         let sz = c.sensitized().unwrap();
-        assert_eq!(sz[0], Sensitized { rail: "A_H".into(), recovery: false, fwd: vec![true, true], rec: vec![], output: 0 });
+        assert_eq!(sz[0], Sensitized { rail: "A_H".into(), recovery: false, fwd: vec![true, true], rec: vec![], output: 0, static_in: false });
     }
 
     /// A block with three outputs (the Peres gate, wherever its source lies now): a warm-up and

@@ -24,6 +24,7 @@
 //! so the models load once.
 
 use crate::clocked::{Clocked, Sensitized};
+use olrow_signoff::pfal::Io;
 use crate::{LOADS_FF, PFAL_HOLD_NS, PFAL_RAMPS_NS, PFAL_VPC_START_NS, RESIM_TOL};
 use anyhow::{anyhow, bail, Context, Result};
 use olrow_signoff::rpfal::RECOVERED_V;
@@ -59,7 +60,30 @@ pub struct Edges {
     pub vpc_50: f64,
 }
 
+/// A static input (interface cells) keeps its value this long after VPC has fallen to 0 in the
+/// nominal run, then changes over [`crate::deck::STATIC_EDGE_NS`] (ns).
+pub const STATIC_AFTER_NS: f64 = 0.5;
+
+/// The preset cycle of a static-output cell's deck, before the measured one (ns): VPC
+/// (0.6 - 1.1 up, 1.6 - 2.1 down) samples the opposite value, whose rails are up from 0.1 - 0.3
+/// to 2.2 - 2.7, so the measured value must flip the held output.
+const PRESET_VPC: &str = "0 0 0.6n 0 1.1n {V} 1.6n {V} 2.1n 0";
+const PRESET_RAIL: &str = "-1e3,0, 0.1,0, 0.3,1, 2.2,1, 2.7,0, 1e3,0";
+/// Delay measurements of a static-output deck start after the preset cycle (ns).
+const PRESET_END_NS: f64 = 3.0;
+
 impl Edges {
+    /// The edges of measured rail `s`: a static input's value is held from one ramp before VPC
+    /// rises until VPC has fallen ([`STATIC_AFTER_NS`]), a rail's as [`Edges::of`].
+    pub fn of_rail(s: &Sensitized) -> Edges {
+        if !s.static_in {
+            return Edges::of(s.recovery);
+        }
+        let (d, r, h, e) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS, crate::deck::STATIC_EDGE_NS);
+        let off = d + 2.0 * r + h + STATIC_AFTER_NS;
+        Edges { rise: (d - r, d - r + e), fall: (off, off + e), vpc_50: d + r / 2.0 }
+    }
+
     pub fn of(recovery: bool) -> Edges {
         let (d, r, h) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS);
         if recovery {
@@ -90,27 +114,57 @@ fn src(rail: &str) -> String {
 
 /// Behavioural rail: enable x rising edge (shifted later by SR ns) x falling edge (moved
 /// earlier by SF ns). ngspice's pwl() extrapolates its end segments, hence the flat far points.
-fn rail_source(rail: &str, e: Edges, vdd: f64) -> String {
+/// `preset`: plus the preset cycle's pulse ([`PRESET_RAIL`]) when PRE is set.
+fn rail_source(rail: &str, e: Edges, vdd: f64, preset: bool) -> String {
     let s = src(rail);
-    format!(
-        "Ven_{s} EN_{s} 0 0\nVsr_{s} SR_{s} 0 0\nVsf_{s} SF_{s} 0 0\n\
-         B_{s} {rail} 0 V = {vdd} * v(EN_{s}) * pwl(time*1e9 - v(SR_{s}), -1e3,0, {},0, {},1, 1e3,1) * pwl(time*1e9 + v(SF_{s}), -1e3,1, {},1, {},0, 1e3,0)",
-        e.rise.0, e.rise.1, e.fall.0, e.fall.1
-    )
+    let pre = if preset { format!(" + {vdd} * v(PRE_{s}) * pwl(time*1e9, {PRESET_RAIL})") } else { String::new() };
+    let pre_src = if preset { format!("Vpre_{s} PRE_{s} 0 0\n") } else { String::new() };
+    format!("{}{pre_src}B_{s} {rail} 0 V = {vdd} * {}{pre}", rail_controls(&s), pulse(&s, e))
+}
+
+/// The DC sources that enable and shift one measured rail (`alter`ed by the searches).
+fn rail_controls(s: &str) -> String {
+    format!("Ven_{s} EN_{s} 0 0\nVsr_{s} SR_{s} 0 0\nVsf_{s} SF_{s} 0 0\n")
+}
+
+/// The enabled, shifted pulse of rail `s` (0 or 1).
+fn pulse(s: &str, e: Edges) -> String {
+    format!("v(EN_{s}) * pwl(time*1e9 - v(SR_{s}), -1e3,0, {},0, {},1, 1e3,1) * pwl(time*1e9 + v(SF_{s}), -1e3,1, {},1, {},0, 1e3,0)", e.rise.0, e.rise.1, e.fall.0, e.fall.1)
+}
+
+/// A static input `pin`: its value 1 is the `_H` "rail" (0 outside the pulse), its value 0 the
+/// `_L` one (1 outside the pulse); one of the two is enabled per run.
+fn static_source(pin: &str, e: Edges, vdd: f64) -> String {
+    let (h, l) = (src(&format!("{pin}_H")), src(&format!("{pin}_L")));
+    format!("{}{}B_{} {pin} 0 V = {vdd} * ({} + v(EN_{l}) * (1 - {}))", rail_controls(&h), rail_controls(&l), src(pin), pulse(&h, e), pulse(&l, e))
 }
 
 /// Control lines of one run judging output `out` (its rails `ya` asserted, `yo` the other);
 /// `ok` set as the module's criteria say, `d` the delay (1 s when the crossing is missing).
-fn run_lines(recovery: bool, ya: &str, yo: &str, vdd: f64) -> String {
+/// A static input's run judges the other rail over the whole time VPC is up (the tree the
+/// input would turn on fights the latch until VPC is back at 0); a static output (`ya` the
+/// pin, `yo` "1" or "0", its expected value) is judged in the hold and again once VPC has
+/// fallen (the held value), its delay from VPC rising after the preset cycle.
+fn run_lines(rail: &Sensitized, io: Io, ya: &str, yo: &str, vdd: f64) -> String {
     let (d, r, h) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS);
+    let m = vdd / 2.0;
     let hold_sample = d + r + 0.9 * h;
-    let (edge, tstop) = if recovery { ("fall", d + 3.0 * r + h) } else { ("rise", d + r + h) };
-    let mut s = format!("  tran {TSTEP} {tstop}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} {edge}=1 targ v({ya}) val={m} {edge}=1\n  meas tran vh find v({ya}) at={hold_sample}n\n", m = vdd / 2.0);
-    if recovery {
-        let end = d + 2.0 * r + h;
-        let _ = write!(s, "  meas tran va find v({ya}) at={end}n\n  meas tran vo find v({yo}) at={end}n\n  let ok = (vh >= {}) & (va <= {RECOVERED_V}) & (vo <= {RECOVERED_V}) & (d <= {} * $d0)\n", 0.9 * vdd, 1.0 + PUSHOUT);
+    let down = d + 2.0 * r + h;
+    if io == Io::StaticOut && !rail.recovery {
+        let (edge, cmp) = if yo == "1" { ("rise", format!(">= {}", 0.9 * vdd)) } else { ("fall", format!("<= {}", 0.1 * vdd)) };
+        return format!(
+            "  tran {TSTEP} {down}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} rise=1 td={PRESET_END_NS}n targ v({ya}) val={m} {edge}=1 td={PRESET_END_NS}n\n  meas tran va find v({ya}) at={hold_sample}n\n  meas tran vo find v({ya}) at={down}n\n  let ok = (va {cmp}) & (vo {cmp}) & (d <= {} * $d0)\n",
+            1.0 + PUSHOUT
+        );
+    }
+    let (edge, tstop) = if rail.recovery { ("fall", d + 3.0 * r + h) } else if rail.static_in { ("rise", down) } else { ("rise", d + r + h) };
+    let mut s = format!("  tran {TSTEP} {tstop}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} {edge}=1 targ v({ya}) val={m} {edge}=1\n  meas tran vh find v({ya}) at={hold_sample}n\n");
+    if rail.recovery {
+        let _ = write!(s, "  meas tran va find v({ya}) at={down}n\n  meas tran vo find v({yo}) at={down}n\n  let ok = (vh >= {}) & (va <= {RECOVERED_V}) & (vo <= {RECOVERED_V}) & (d <= {} * $d0)\n", 0.9 * vdd, 1.0 + PUSHOUT);
     } else {
-        let _ = write!(s, "  let va = vh\n  meas tran vo find v({yo}) at={hold_sample}n\n  let ok = (va >= {}) & (vo <= {}) & (d <= {} * $d0)\n", 0.9 * vdd, 0.1 * vdd, 1.0 + PUSHOUT);
+        // The other rail at the sample, or (static input) its highest level while VPC is up.
+        let vo = if rail.static_in { format!("max v({yo}) from={d}n to={down}n") } else { format!("find v({yo}) at={hold_sample}n") };
+        let _ = write!(s, "  let va = vh\n  meas tran vo {vo}\n  let ok = (va >= {}) & (vo <= {}) & (d <= {} * $d0)\n", 0.9 * vdd, 0.1 * vdd, 1.0 + PUSHOUT);
     }
     s
 }
@@ -150,16 +204,33 @@ fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), w
     writeln!(d, "* Setup/hold of {top} ({}), corner {cname}, {temp} C, {vdd} V: see crates/char/src/constraint.rs.", netlist.display())?;
     writeln!(d, ".lib \"{}\" {cname}\n.include \"{}\"\n.temp {temp}\n.option method=gear", olrow_flow::combined_lib().display(), netlist.display())?;
     writeln!(d, "Vpwr VPWR 0 {vdd}\nVgnd VGND 0 0")?;
-    writeln!(d, "Vvpc VPC 0 PULSE(0 {vdd} {}n {ramp}n {ramp}n {}n 100n)", PFAL_VPC_START_NS, PFAL_HOLD_NS)?;
-    let all: Vec<(String, bool)> = crate::clocked::rails(&c.inputs).into_iter().map(|r| (r, false)).chain(crate::clocked::rails(&c.recs).into_iter().map(|r| (r, true))).collect();
-    for (r, rec) in &all {
-        writeln!(d, "{}", rail_source(r, Edges::of(*rec), vdd))?;
+    let preset = c.io == Io::StaticOut;
+    if preset {
+        let pre = PRESET_VPC.replace("{V}", &vdd.to_string());
+        let t0 = PFAL_VPC_START_NS;
+        writeln!(d, "Vvpc VPC 0 PWL({pre} {t0}n 0 {}n {vdd} {}n {vdd} {}n 0)", t0 + ramp, t0 + ramp + PFAL_HOLD_NS, t0 + 2.0 * ramp + PFAL_HOLD_NS)?;
+    } else {
+        writeln!(d, "Vvpc VPC 0 PULSE(0 {vdd} {}n {ramp}n {ramp}n {}n 100n)", PFAL_VPC_START_NS, PFAL_HOLD_NS)?;
     }
-    let mut pins: Vec<(String, String)> = all.iter().map(|(r, _)| (r.clone(), r.clone())).collect();
-    for out in &c.outputs {
-        for r in ["H", "L"] {
-            pins.push((format!("{out}_{r}"), format!("{out}_{r}")));
-            writeln!(d, "C{out}{r} {out}_{r} 0 {load}f")?;
+    let all: Vec<(String, bool)> = crate::clocked::rails(&c.inputs).into_iter().map(|r| (r, false)).chain(crate::clocked::rails(&c.recs).into_iter().map(|r| (r, true))).collect();
+    if c.io == Io::StaticIn {
+        let e = Edges::of_rail(&Sensitized { rail: String::new(), recovery: false, fwd: vec![], rec: vec![], output: 0, static_in: true });
+        for b in &c.inputs {
+            writeln!(d, "{}", static_source(b, e, vdd))?;
+        }
+        for (r, _) in all.iter().filter(|x| x.1) {
+            writeln!(d, "{}", rail_source(r, Edges::of(true), vdd, false))?;
+        }
+    } else {
+        for (r, rec) in &all {
+            writeln!(d, "{}", rail_source(r, Edges::of(*rec), vdd, preset && !rec))?;
+        }
+    }
+    let mut pins: Vec<(String, String)> = c.input_pins().into_iter().map(|r| (r.clone(), r)).collect();
+    for o in 0..c.outputs.len() {
+        for q in c.output_pins(o) {
+            pins.push((q.clone(), q.clone()));
+            writeln!(d, "C{} {q} 0 {load}f", q.replace('_', ""))?;
         }
     }
     for p in ["VPC", "VPWR", "VGND"] {
@@ -170,14 +241,25 @@ fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), w
     writeln!(d, ".control\nset noaskquit")?;
     let (ni, nr) = (c.inputs.len(), c.recs.len());
     for (k, s) in sz.iter().enumerate() {
+        // The preset cycle (static output) asserts the vector with the measured bit flipped.
+        let bit = s.rail.rsplit_once('_').map_or(s.rail.as_str(), |x| x.0);
+        let flipped: Vec<bool> = s.fwd.iter().zip(&c.inputs).map(|(&b, name)| b != (!s.recovery && name == bit)).collect();
         for (j, (other, _)) in all.iter().enumerate() {
             let bit = if j < 2 * ni { s.fwd[j / 2] } else { s.rec[(j - 2 * ni) / 2] };
             writeln!(d, "alter ven_{} dc = {}", src(other), (bit == (j % 2 == 0)) as u8)?;
+            if preset && j < 2 * ni {
+                writeln!(d, "alter vpre_{} dc = {}", src(other), (flipped[j / 2] == (j % 2 == 0)) as u8)?;
+            }
         }
         debug_assert!(all.len() == 2 * (ni + nr));
         let out = &c.outputs[s.output];
-        let (ya, yo) = if c.forward(&s.fwd)[s.output] { (format!("{out}_H"), format!("{out}_L")) } else { (format!("{out}_L"), format!("{out}_H")) };
-        let run = run_lines(s.recovery, &ya, &yo, vdd);
+        let f = c.forward(&s.fwd)[s.output];
+        let (ya, yo) = match (c.io, f) {
+            (Io::StaticOut, _) => (out.clone(), (f as u8).to_string()),
+            (_, true) => (format!("{out}_H"), format!("{out}_L")),
+            (_, false) => (format!("{out}_L"), format!("{out}_H")),
+        };
+        let run = run_lines(s, c.io, &ya, &yo, vdd);
         writeln!(d, "set d0 = 1\n{run}set d0 = \"$&d\"\necho \"NOM {k} $&ok $&d $&va $&vo\"\ndestroy all")?;
         d.push_str(&body(k, s, &run));
     }
@@ -224,7 +306,7 @@ pub fn parse(out: &str, rails: &[Sensitized]) -> Result<BTreeMap<String, SetupHo
     for (k, s) in rails.iter().enumerate() {
         nom.get(&k).ok_or_else(|| anyhow!("no nominal run for {}", s.rail))?;
         let g = |w: &str| found.get(&(w.to_string(), k)).copied().ok_or_else(|| anyhow!("no {w} result for {}", s.rail));
-        let e = Edges::of(s.recovery);
+        let e = Edges::of_rail(s);
         res.insert(s.rail.clone(), SetupHold { setup_ns: crate::round(e.setup(g("SETUP")?)), hold_ns: crate::round(e.hold(g("HOLD")?)) });
     }
     Ok(res)
@@ -272,7 +354,7 @@ impl Verdict {
 pub fn verify(c: &Clocked, name: &str, netlist: &Path, top: &str, corner: (&str, f64, f64), claims: &BTreeMap<String, SetupHold>, work: &Path) -> Result<Vec<Verdict>> {
     let body = |k: usize, s: &Sensitized, run: &str| {
         let Some(v) = claims.get(&s.rail) else { return String::new() };
-        let e = Edges::of(s.recovery);
+        let e = Edges::of_rail(s);
         let mut b = String::new();
         for (what, stated, shift) in [("SETUP", v.setup_ns, e.setup(0.0)), ("HOLD", v.hold_ns, e.hold(0.0))] {
             for (side, val) in [("loose", stated + margin(stated)), ("tight", stated - margin(stated))] {

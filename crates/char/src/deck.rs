@@ -2,6 +2,7 @@
 //! mechanism over [`Clocked`]) and the CMOS grid, each with its pin-capacitance probe.
 
 use crate::clocked::Clocked;
+use olrow_signoff::pfal::Io;
 use crate::{period, vpc_start, PFAL_HOLD_NS, PFAL_MIN_IDLE_NS, SLEW_HI, SLEW_LO};
 use anyhow::Result;
 use olrow_flow::ns as n;
@@ -37,6 +38,23 @@ fn rail_pwl(on: &[bool], ramp: f64, vdd: f64, pulse: fn(f64, f64, f64) -> [(f64,
     pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
 }
 
+/// A static input's edge (ns): it starts when an input rail would start rising (one ramp before
+/// VPC), so it changes while VPC is low.
+pub const STATIC_EDGE_NS: f64 = 0.1;
+
+/// PWL points of a static input at level `on[i]` in cycle i (0 V before the first).
+fn static_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
+    let mut pts = vec![(0.0, 0.0)];
+    for (i, &b) in on.iter().enumerate() {
+        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if b { vdd } else { 0.0 });
+        if was != now {
+            let t = i as f64 * period(ramp) + vpc_start(ramp) - ramp;
+            pts.extend([(t, was), (t + STATIC_EDGE_NS, now)]);
+        }
+    }
+    pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
+}
+
 /// A grid point: (index1 value in the source's own terms: ramp ns or slew ps, load fF).
 pub type Point = (f64, f64);
 
@@ -66,13 +84,13 @@ pub fn ramps_of(points: &[Point]) -> Vec<f64> {
 /// and the rail's own low level (see [`crate::PFAL_TR_REF`]): on the way up the level the rail
 /// holds when VPC starts rising, on the way down the level it keeps once VPC has fallen. VPC's
 /// charge over its rising ramp gives the power-clock load.
-fn rail_meas(p: &mut Parts, k: usize, (o, r): (usize, &str), y: &str, cyc: usize, ramp: f64, vdd: f64) {
+fn rail_meas(p: &mut Parts, k: usize, (o, r): (usize, &str), y: &str, cyc: usize, ramp: f64, vdd: f64, power: &str) {
     let (vh, y, per, key) = (vdd / 2.0, format!("v({y})"), period(ramp), format!("{o}{r}_{k}"));
     let c0 = (cyc - 1) as f64 * per;
     let (up, down, low) = (c0 + vpc_start(ramp), c0 + vpc_start(ramp) + ramp + PFAL_HOLD_NS, c0 + vpc_start(ramp) + 2.0 * ramp + PFAL_HOLD_NS);
     p.meas.push(format!(".meas tran dr{key} TRIG v(VPC{k}) VAL={vh} RISE=1 TD={} TARG {y} VAL={vh} RISE=1 TD={}", n(c0), n(c0)));
     p.meas.push(format!(".meas tran df{key} TRIG v(VPC{k}) VAL={vh} FALL=1 TD={} TARG {y} VAL={vh} FALL=1 TD={}", n(up), n(up)));
-    p.meas.push(format!(".meas tran e{key} INTEG par('-v(VPC{k})*i(Vvpc{k})') FROM={} TO={}", n(c0), n(c0 + per)));
+    p.meas.push(format!(".meas tran e{key} INTEG par('{power}') FROM={} TO={}", n(c0), n(c0 + per)));
     p.meas.push(format!(".meas tran q{key} INTEG i(Vvpc{k}) FROM={} TO={}", n(up), n(up + ramp)));
     let c = &mut p.control;
     c.push(format!("meas tran b{key} FIND {y} AT={}", n(up)));
@@ -83,6 +101,31 @@ fn rail_meas(p: &mut Parts, k: usize, (o, r): (usize, &str), y: &str, cyc: usize
     }
     c.push(format!("meas tran tr{key} TRIG {y} VAL=$&lor RISE=1 TD={} TARG {y} VAL=$&hir RISE=1 TD={}", n(up), n(up)));
     c.push(format!("meas tran tf{key} TRIG {y} VAL=$&hif FALL=1 TD={} TARG {y} VAL=$&lof FALL=1 TD={}", n(down), n(down)));
+}
+
+/// The measurements of static output `o` of DUT `k` (node `y`) at `ramp`: it rises (Y = 1)
+/// in cycle 2 + 2o and falls in cycle 3 + 2o, both while VPC rises; keys as [`rail_meas`]'s
+/// with "h" for the rising cycle and "l" for the falling one. Transitions 20-80 % of the
+/// supply; energy per cycle from VPC and the DUT's own VPWR (`VPWR<k>`).
+fn static_meas(p: &mut Parts, k: usize, o: usize, y: &str, ramp: f64, vdd: f64) {
+    let (vh, y, per) = (vdd / 2.0, format!("v({y})"), period(ramp));
+    for (r, edge) in [("h", "RISE"), ("l", "FALL")] {
+        let (cyc, key) = (2 + 2 * o + (r == "l") as usize, format!("{o}{r}_{k}"));
+        let c0 = (cyc - 1) as f64 * per;
+        let up = c0 + vpc_start(ramp);
+        let (d, t) = if r == "h" { ("dr", "tr") } else { ("df", "tf") };
+        let (a, b) = if r == "h" { (SLEW_LO, SLEW_HI) } else { (SLEW_HI, SLEW_LO) };
+        p.meas.push(format!(".meas tran {d}{key} TRIG v(VPC{k}) VAL={vh} RISE=1 TD={} TARG {y} VAL={vh} {edge}=1 TD={}", n(c0), n(c0)));
+        p.meas.push(format!(".meas tran {t}{key} TRIG {y} VAL={} {edge}=1 TD={} TARG {y} VAL={} {edge}=1 TD={}", a * vdd, n(c0), b * vdd, n(c0)));
+        p.meas.push(format!(".meas tran e{key} INTEG par('{}') FROM={} TO={}", power(k, true), n(c0), n(c0 + per)));
+        p.meas.push(format!(".meas tran q{key} INTEG i(Vvpc{k}) FROM={} TO={}", n(up), n(up + ramp)));
+    }
+}
+
+/// The power drawn by DUT `k`: from VPC, and (interface cells, `own_vpwr`) from its own VPWR.
+fn power(k: usize, own_vpwr: bool) -> String {
+    let vpc = format!("-v(VPC{k})*i(Vvpc{k})");
+    if own_vpwr { format!("{vpc}-v(VPWR{k})*i(Vpwr{k})") } else { vpc }
 }
 
 /// The node of rail `r` (H or L) of output `out` of DUT `k`.
@@ -103,6 +146,11 @@ pub fn clocked_parts(c: &Clocked, netlist: &Path, top: &str, vdd: f64, points: &
     for (ri, &ramp) in ramps.iter().enumerate() {
         for (bits, recovery) in [(&c.inputs, false), (&c.recs, true)] {
             for (i, inp) in bits.iter().enumerate() {
+                if c.io == Io::StaticIn && !recovery {
+                    let on: Vec<bool> = seq.iter().map(|(v, _)| v[i]).collect();
+                    p.body.push(format!("V{inp}_{ri} {inp}_{ri} 0 PWL({})", static_pwl(&on, ramp, vdd)));
+                    continue;
+                }
                 for (r, pol) in [("H", true), ("L", false)] {
                     let on: Vec<bool> = seq.iter().map(|(v, w)| if recovery { w[i] == pol } else { v[i] == pol }).collect();
                     let pulse = if recovery { recovery_pulse } else { input_pulse };
@@ -114,8 +162,20 @@ pub fn clocked_parts(c: &Clocked, netlist: &Path, top: &str, vdd: f64, points: &
     for (k, &(ramp, load)) in points.iter().enumerate() {
         let ri = ramps.iter().position(|&r| r == ramp).unwrap();
         p.body.push(format!("Vvpc{k} VPC{k} 0 PULSE(0 {vdd} {} {r} {r} {} {})", n(vpc_start(ramp)), n(PFAL_HOLD_NS), n(period(ramp)), r = n(ramp)));
-        let mut pins: Vec<(String, String)> = c.input_rails().into_iter().map(|q| (q.clone(), format!("{q}_{ri}"))).collect();
+        let mut pins: Vec<(String, String)> = c.input_pins().into_iter().map(|q| (q.clone(), format!("{q}_{ri}"))).collect();
+        // Interface cells: the DUT's own supply, whose energy counts (the static side's).
+        let vpwr = if c.io == Io::DualRail { "VPWR".to_string() } else { format!("VPWR{k}") };
+        if c.io != Io::DualRail {
+            p.body.push(format!("Vpwr{k} {vpwr} 0 {vdd}"));
+        }
         for (o, out) in c.outputs.iter().enumerate() {
+            if c.io == Io::StaticOut {
+                let y = out_node(out, "", k);
+                pins.push((out.clone(), y.clone()));
+                p.body.push(format!("C{y} {y} 0 {load}f"));
+                static_meas(&mut p, k, o, &y, ramp, vdd);
+                continue;
+            }
             for r in ["H", "L"] {
                 let y = out_node(out, r, k);
                 pins.push((format!("{out}_{r}"), y.clone()));
@@ -123,18 +183,23 @@ pub fn clocked_parts(c: &Clocked, netlist: &Path, top: &str, vdd: f64, points: &
                 // Output o's cycle 2 + 2o asserts its _H rail, 3 + 2o its _L (cycle 1 warms up:
                 // the residual state of a previous cycle is part of the energy).
                 let cyc = 2 + 2 * o + (r == "L") as usize;
-                rail_meas(&mut p, k, (o, &r.to_lowercase()), &y, cyc, ramp, vdd);
+                rail_meas(&mut p, k, (o, &r.to_lowercase()), &y, cyc, ramp, vdd, &power(k, c.io != Io::DualRail));
             }
         }
-        p.body.push(dut(&format!("Xd{k}"), netlist, top, pins, &format!("VPC{k}"))?);
+        p.body.push(dut_on(&format!("Xd{k}"), netlist, top, pins, &format!("VPC{k}"), &vpwr)?);
     }
     clocked_probe(&mut p, c, netlist, top, vdd)?;
     Ok(p)
 }
 
 /// A DUT instance: `pins` plus VPC on `vpc` and the supplies.
-fn dut(name: &str, netlist: &Path, top: &str, mut pins: Vec<(String, String)>, vpc: &str) -> Result<String> {
-    for (p, q) in [("VPC", vpc), ("VPWR", "VPWR"), ("VGND", "VGND")] {
+fn dut(name: &str, netlist: &Path, top: &str, pins: Vec<(String, String)>, vpc: &str) -> Result<String> {
+    dut_on(name, netlist, top, pins, vpc, "VPWR")
+}
+
+/// [`dut`] with VPWR on node `vpwr`.
+fn dut_on(name: &str, netlist: &Path, top: &str, mut pins: Vec<(String, String)>, vpc: &str, vpwr: &str) -> Result<String> {
+    for (p, q) in [("VPC", vpc), ("VPWR", vpwr), ("VGND", "VGND")] {
         pins.push((p.into(), q.into()));
     }
     let pr: Vec<(&str, &str)> = pins.iter().map(|(a, b)| (a.as_str(), b.as_str())).collect();
@@ -145,15 +210,15 @@ fn dut(name: &str, netlist: &Path, top: &str, mut pins: Vec<(String, String)>, v
 /// pin capacitance).
 fn clocked_probe(p: &mut Parts, c: &Clocked, netlist: &Path, top: &str, vdd: f64) -> Result<()> {
     let mut pins: Vec<(String, String)> = vec![];
-    for q in c.input_rails() {
+    for q in c.input_pins() {
         p.body.push(format!("Vp_{q} P_{q} 0 PWL(0 0 1n 0 1.1n {vdd})"));
         p.meas.push(format!(".meas tran q_{} INTEG i(Vp_{q}) FROM=0.9n TO=4n", q.to_lowercase()));
         pins.push((q.clone(), format!("P_{q}")));
     }
-    for out in &c.outputs {
-        for r in ["H", "L"] {
-            pins.push((format!("{out}_{r}"), format!("P{out}{r}")));
-            p.body.push(format!("CP{out}{r} P{out}{r} 0 1f"));
+    for o in 0..c.outputs.len() {
+        for q in c.output_pins(o) {
+            pins.push((q.clone(), format!("P{}", q.replace('_', ""))));
+            p.body.push(format!("CP{q} P{} 0 1f", q.replace('_', "")));
         }
     }
     p.body.push("Vpcp PVPC 0 0".into());

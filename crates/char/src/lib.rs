@@ -260,12 +260,12 @@ pub fn run_points(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&s
         Kind::Pfal(_) | Kind::Rpfal(_) => {
             let c = kind.clocked()?.expect("power-clocked");
             let i1: Vec<f64> = points.iter().step_by(cols).map(|p| round(p.0 * (SLEW_HI - SLEW_LO))).collect();
-            for q in c.input_rails() {
+            for q in c.input_pins() {
                 let x = m.get(&format!("q_{}", q.to_lowercase())).ok_or_else(|| anyhow!("no q_{q}"))?;
                 pin_cap.insert(q, round(-x / vdd * 1e12));
             }
             let arcs = clocked_arcs(&c, &m, rows, cols)?;
-            vpc_cap = vpc_load(&m, &arcs, rows, cols, vdd)?;
+            vpc_cap = vpc_load(&m, c.outputs.len(), rows, cols, vdd)?;
             (i1, arcs)
         }
         Kind::Cmos { input, output, inverting } => {
@@ -313,6 +313,15 @@ pub fn energy_sweep(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (
 fn clocked_arcs(c: &Clocked, m: &BTreeMap<String, f64>, rows: usize, cols: usize) -> Result<Vec<Arc>> {
     let mut arcs = vec![];
     for (o, out) in c.outputs.iter().enumerate() {
+        if c.io == olrow_signoff::pfal::Io::StaticOut {
+            // One arc: Y rises (cycle "h") and falls (cycle "l"), both on VPC rising; the
+            // energy is the mean of the two cycles.
+            let t = |what: &str, r: &str, scale: f64| table(m, &format!("{what}{o}{r}"), 0, rows, cols, scale);
+            let (eh, el) = (t("e", "h", 1e15)?, t("e", "l", 1e15)?);
+            let energy_fj = eh.iter().zip(&el).map(|(a, b)| a.iter().zip(b).map(|(x, y)| (x + y) / 2.0).collect()).collect();
+            arcs.push(Arc { related: "VPC".into(), output: out.clone(), sense: "rising_edge".into(), cell_rise: t("dr", "h", 1e9)?, cell_fall: t("df", "l", 1e9)?, rise_tr: t("tr", "h", 1e9)?, fall_tr: t("tf", "l", 1e9)?, energy_fj });
+            continue;
+        }
         for r in ["h", "l"] {
             let t = |what: &str, scale: f64| table(m, &format!("{what}{o}{r}"), 0, rows, cols, scale);
             arcs.push(Arc {
@@ -331,9 +340,10 @@ fn clocked_arcs(c: &Clocked, m: &BTreeMap<String, f64>, rows: usize, cols: usize
 }
 
 /// The power-clock load (pF) per grid point: VPC's charge over its rising ramp / the swing, the
-/// mean over the cycles asserting each output rail (Y_H and Y_L for one output).
-fn vpc_load(m: &BTreeMap<String, f64>, arcs: &[Arc], rows: usize, cols: usize, vdd: f64) -> Result<Vec<Vec<f64>>> {
-    let qs: Vec<Vec<Vec<f64>>> = (0..arcs.len()).map(|a| table(m, &format!("q{}{}", a / 2, if a % 2 == 0 { "h" } else { "l" }), 0, rows, cols, 1e12)).collect::<Result<_>>()?;
+/// mean over the cycles asserting each output rail (Y_H and Y_L for one output; a static
+/// output's rising and falling cycles).
+fn vpc_load(m: &BTreeMap<String, f64>, outputs: usize, rows: usize, cols: usize, vdd: f64) -> Result<Vec<Vec<f64>>> {
+    let qs: Vec<Vec<Vec<f64>>> = (0..2 * outputs).map(|a| table(m, &format!("q{}{}", a / 2, if a % 2 == 0 { "h" } else { "l" }), 0, rows, cols, 1e12)).collect::<Result<_>>()?;
     Ok((0..rows).map(|i| (0..cols).map(|j| round(-qs.iter().map(|q| q[i][j]).sum::<f64>() / qs.len() as f64 / vdd)).collect()).collect())
 }
 

@@ -90,8 +90,8 @@ impl Source {
     }
 
     fn validate(&self) -> Result<()> {
-        if !["pfal", "rpfal", "cmos"].contains(&self.kind.as_str()) {
-            bail!("kind `{}`: expected pfal, rpfal or cmos", self.kind);
+        if !["pfal", "rpfal", "cmos", "iface"].contains(&self.kind.as_str()) {
+            bail!("kind `{}`: expected pfal, rpfal, cmos or iface", self.kind);
         }
         if (self.kind == "rpfal") != self.recovery.is_some() {
             bail!("kind `{}`: `recovery` is given for rpfal cells and only for them", self.kind);

@@ -38,14 +38,29 @@ pub const PASSES: usize = 2;
 const LIB: &str = "olrow_pfal";
 pub const TEMPLATE: &str = "pfal_tran.sp";
 
-/// A PFAL cell of the library: stem, dual-rail input names (port order), output name, truth
-/// function (inputs in the order of `inputs`).
+/// Which side of a power-clocked cell is static (one pin per bit at VPWR/VGND levels) instead
+/// of a dual-rail pair: the interface cells between static logic and a PFAL pipeline.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Io {
+    /// Dual-rail inputs and output (every PFAL logic cell).
+    DualRail,
+    /// Static inputs (`s2p_1`): each changes while the cell's VPC is low; dual-rail output.
+    StaticIn,
+    /// Dual-rail inputs, static output (`p2s_1`): sampled while VPC rises, held until the next
+    /// rise.
+    StaticOut,
+}
+
+/// A PFAL cell of the library: stem, input names (port order; dual-rail pairs `<X>_H`/`<X>_L`
+/// unless `io` makes them static), output name, truth function (inputs in the order of
+/// `inputs`), which side is static.
 #[derive(Clone, Copy, Debug)]
 pub struct Cell {
     pub stem: &'static str,
     pub inputs: &'static [&'static str],
     pub output: &'static str,
     pub f: fn(&[bool]) -> bool,
+    pub io: Io,
 }
 
 fn maj(a: bool, b: bool, c: bool) -> bool {
@@ -54,15 +69,17 @@ fn maj(a: bool, b: bool, c: bool) -> bool {
 
 /// The phase-1 PFAL cells.
 pub const CELLS: &[Cell] = &[
-    Cell { stem: "pbuf_1", inputs: &["A"], output: "Y", f: |v| v[0] },
-    Cell { stem: "pbuf_2", inputs: &["A"], output: "Y", f: |v| v[0] },
-    Cell { stem: "pbuf_4", inputs: &["A"], output: "Y", f: |v| v[0] },
-    Cell { stem: "pand2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1] },
-    Cell { stem: "por2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1] },
-    Cell { stem: "pxor2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1] },
-    Cell { stem: "pandxor_1", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2] },
-    Cell { stem: "pmaj3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]) },
-    Cell { stem: "pxor3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2] },
+    Cell { stem: "pbuf_1", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::DualRail },
+    Cell { stem: "pbuf_2", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::DualRail },
+    Cell { stem: "pbuf_4", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::DualRail },
+    Cell { stem: "pand2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1], io: Io::DualRail },
+    Cell { stem: "por2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1], io: Io::DualRail },
+    Cell { stem: "pxor2_1", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1], io: Io::DualRail },
+    Cell { stem: "pandxor_1", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2], io: Io::DualRail },
+    Cell { stem: "pmaj3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]), io: Io::DualRail },
+    Cell { stem: "pxor3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2], io: Io::DualRail },
+    Cell { stem: "s2p_1", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::StaticIn },
+    Cell { stem: "p2s_1", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::StaticOut },
 ];
 
 /// The cell of a stem.
@@ -78,6 +95,18 @@ impl Cell {
     }
     pub fn eval(&self, v: &[bool]) -> bool {
         (self.f)(v)
+    }
+    /// The input pins: a pin per static bit, both rails of a dual-rail bit.
+    pub fn input_pins(&self) -> Vec<String> {
+        self.inputs.iter().flat_map(|i| if self.io == Io::StaticIn { vec![i.to_string()] } else { vec![format!("{i}_H"), format!("{i}_L")] }).collect()
+    }
+    /// The output pins: the static output, or its two rails.
+    pub fn output_pins(&self) -> Vec<String> {
+        if self.io == Io::StaticOut {
+            vec![self.output.to_string()]
+        } else {
+            vec![format!("{}_H", self.output), format!("{}_L", self.output)]
+        }
     }
     /// "A=1 B=0" for a vector.
     pub fn show(&self, v: &[bool]) -> String {
@@ -103,8 +132,59 @@ pub fn sample_ns(n: usize) -> f64 {
 }
 
 /// The PWL source of one input rail, asserted in the cycles where `on(n)`.
-fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
+fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: &dyn Fn(usize) -> bool) -> String {
     olrow_flow::pwl_source(rail, &olrow_flow::phase0_rail(PERIOD_NS, vdd, (0..ncyc).filter(|&n| on(n)), tstop))
+}
+
+/// The level a rail feeding a static-output cell keeps after each fall until it is asserted
+/// again (V). A PFAL rail keeps a residual after its ramp-down (0.44-0.64 V at tt, see the
+/// Liberty header); a real driver discharges it when its other rail rises, the bench keeps it
+/// (the worst case for the sampling stacks: the old rail still conducts while the new one is
+/// sampled, and between samples it gates a stack against the held value).
+pub const RESIDUAL_V: f64 = 0.7;
+
+/// A phase-0 rail that falls to [`RESIDUAL_V`] instead of 0 V and keeps it (from its first
+/// assertion on).
+fn residual_rail(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: &dyn Fn(usize) -> bool) -> String {
+    let q = PERIOD_NS / 4.0;
+    let mut pts: Vec<(f64, f64)> = vec![(0.0, 0.0)];
+    for n in (0..ncyc).filter(|&n| on(n)) {
+        let t0 = n as f64 * PERIOD_NS;
+        let lo = pts.last().map_or(0.0, |p| p.1);
+        pts.extend([(t0, lo), (t0 + q, vdd), (t0 + 2.0 * q, vdd), (t0 + 3.0 * q, RESIDUAL_V)]);
+    }
+    pts.retain(|p| p.0 <= tstop);
+    let last = pts.last().map_or(0.0, |p| p.1);
+    pts.dedup_by(|b, a| b.0 <= a.0);
+    pts.push((tstop, last));
+    olrow_flow::pwl_source(rail, &pts)
+}
+
+/// Edge time (ns) of a static input: its 50 % crossing lies where a phase-0 rail's does (T/8
+/// into the cycle, while the DUT's VPC is low).
+const STATIC_EDGE_NS: f64 = 0.1;
+
+/// The PWL source of a static input: in cycle n at level `on(n)`, each change centred on
+/// nT + T/8.
+fn static_source(pin: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
+    let mid = PERIOD_NS / 8.0;
+    let mut pts = vec![(0.0, 0.0)];
+    for n in 0..ncyc {
+        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if on(n) { vdd } else { 0.0 });
+        if was != now {
+            let t = n as f64 * PERIOD_NS + mid;
+            pts.extend([(t - STATIC_EDGE_NS / 2.0, was), (t + STATIC_EDGE_NS / 2.0, now)]);
+        }
+    }
+    let last = pts.last().unwrap().1;
+    pts.push((tstop, last));
+    olrow_flow::pwl_source(pin, &pts)
+}
+
+/// Sample time (ns) of a static output's held value in cycle `n`: just before VPC rises in
+/// cycle n + 1 (the next vector's rails are up, the sampling stacks still off).
+pub fn held_ns(n: usize) -> f64 {
+    (n + 1) as f64 * PERIOD_NS + PERIOD_NS / 4.0 - 0.1
 }
 
 /// The deck for `cell` as subcircuit `subckt` of `netlist` at `corner` (name, temp C, supply V).
@@ -121,25 +201,31 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     let q = PERIOD_NS / 4.0;
     let tstop = ncyc as f64 * PERIOD_NS + 2.0 * q;
     let mut inputs = vec![];
+    let rail = if cell.io == Io::StaticOut { residual_rail } else { rail_source };
     for (i, inp) in cell.inputs.iter().enumerate() {
         let v = &vecs;
-        inputs.push(rail_source(&format!("{inp}_H"), vdd, ncyc, tstop, |n| v[n % v.len()][i]));
-        inputs.push(rail_source(&format!("{inp}_L"), vdd, ncyc, tstop, |n| !v[n % v.len()][i]));
+        if cell.io == Io::StaticIn {
+            inputs.push(static_source(inp, vdd, ncyc, tstop, |n| v[n % v.len()][i]));
+            continue;
+        }
+        inputs.push(rail(&format!("{inp}_H"), vdd, ncyc, tstop, &|n: usize| v[n % v.len()][i]));
+        inputs.push(rail(&format!("{inp}_L"), vdd, ncyc, tstop, &|n: usize| !v[n % v.len()][i]));
     }
     let mut meas = vec![];
     for n in 0..ncyc {
+        if cell.io == Io::StaticOut {
+            meas.push(format!(".meas tran vy_{n} FIND v({}) AT={}", cell.output, ns(sample_ns(n))));
+            meas.push(format!(".meas tran vyh_{n} FIND v({}) AT={}", cell.output, ns(held_ns(n))));
+            continue;
+        }
         for r in ["H", "L"] {
             meas.push(format!(".meas tran v{}_{n} FIND v({}_{r}) AT={}", r.to_lowercase(), cell.output, ns(sample_ns(n))));
         }
     }
-    let mut pins: Vec<(String, String)> = vec![];
-    for inp in cell.inputs {
-        for r in ["H", "L"] {
-            pins.push((format!("{inp}_{r}"), format!("{inp}_{r}")));
-        }
-    }
-    pins.push((format!("{}_H", cell.output), "Y_H".into()));
-    pins.push((format!("{}_L", cell.output), "Y_L".into()));
+    let mut pins: Vec<(String, String)> = cell.input_pins().into_iter().map(|p| (p.clone(), p)).collect();
+    let outs = cell.output_pins();
+    let nodes: Vec<&str> = if cell.io == Io::StaticOut { vec!["Y"] } else { vec!["Y_H", "Y_L"] };
+    pins.extend(outs.iter().zip(&nodes).map(|(p, n)| (p.clone(), n.to_string())));
     for (p, n) in [("VPC", "VPC1"), ("VPWR", "VPWR"), ("VGND", "VGND")] {
         pins.push((p.into(), n.into()));
     }
@@ -150,11 +236,17 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     let load = schematic(&olrow_tech::root(), LIB, "pbuf_1");
     let same = netlist.canonicalize().ok() == load.canonicalize().ok();
     let load_include = if same { "* (the load's schematic is the DUT's netlist)".to_string() } else { format!(".include \"{}\"", load.display()) };
-    let xload = if pfal_load { "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND VPWR VGND olrow_pfal__pbuf_1" } else { "* no PFAL load: capacitors only" };
+    let xload = match (pfal_load, cell.io) {
+        (_, Io::StaticOut) => "* static output: 5 fF only",
+        (true, _) => "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND VPWR VGND olrow_pfal__pbuf_1",
+        (false, _) => "* no PFAL load: capacitors only",
+    };
+    let loads: Vec<String> = nodes.iter().map(|n| format!("Cw{} {n} 0 5f", n.to_lowercase().replace('_', ""))).collect();
     let vars: BTreeMap<&str, String> = [
         ("CELL", subckt.to_string()),
         ("LOAD_INCLUDE", load_include),
         ("XLOAD", xload.to_string()),
+        ("LOADS", loads.join("\n")),
         ("NETLIST", netlist.display().to_string()),
         ("CORNER", cname.to_string()),
         ("LIB", olrow_flow::combined_lib().display().to_string()),
@@ -187,15 +279,18 @@ pub fn stimulus(cell: &Cell) -> crate::model::Stimulus {
     let q = PERIOD_NS / 4.0;
     let vecs = cell.vectors();
     let mut s = crate::model::Stimulus::default();
-    for inp in cell.inputs {
-        s.inputs.extend([format!("{inp}_H"), format!("{inp}_L")]);
-    }
+    s.inputs = cell.input_pins();
     s.inputs.push("VPC".into());
-    s.outputs = vec![format!("{}_H", cell.output), format!("{}_L", cell.output)];
+    s.outputs = cell.output_pins();
     for n in 0..cycles(cell) {
         let t0 = n as f64 * PERIOD_NS;
         let v = &vecs[n % vecs.len()];
         for (i, inp) in cell.inputs.iter().enumerate() {
+            if cell.io == Io::StaticIn {
+                s.events.push((t0 + 0.5 * q, inp.to_string(), v[i]));
+                continue;
+            }
+            // A rail's residual (static-output bench) stays under 50 %: it reads 0.
             let rail = format!("{inp}_{}", if v[i] { "H" } else { "L" });
             s.events.push((t0 + 0.5 * q, rail.clone(), true));
             s.events.push((t0 + 2.5 * q, rail, false));
@@ -203,16 +298,28 @@ pub fn stimulus(cell: &Cell) -> crate::model::Stimulus {
         s.events.push((t0 + 1.5 * q, "VPC".into(), true));
         s.events.push((t0 + 3.5 * q, "VPC".into(), false));
         s.samples.push(sample_ns(n));
+        if cell.io == Io::StaticOut {
+            s.samples.push(held_ns(n));
+        }
     }
     s
 }
 
-/// The ngspice outputs of a corner run, digitized against the VPC peak (Y_H, Y_L per cycle).
+/// The ngspice outputs of a corner run, digitized against the VPC peak (Y_H, Y_L per cycle), or
+/// a static output against the supply (sampled and held, two samples per cycle).
 pub fn spice_levels(cell: &Cell, run: &CornerRun) -> Result<crate::model::Levels> {
     let g = |k: &str| run.meas.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
-    (0..cycles(cell))
-        .map(|n| Ok(vec![crate::model::digitize(g(&format!("vh_{n}"))?, run.vpc_peak), crate::model::digitize(g(&format!("vl_{n}"))?, run.vpc_peak)]))
-        .collect()
+    let d = crate::model::digitize;
+    let mut out = vec![];
+    for n in 0..cycles(cell) {
+        if cell.io == Io::StaticOut {
+            out.push(vec![d(g(&format!("vy_{n}"))?, run.vdd)]);
+            out.push(vec![d(g(&format!("vyh_{n}"))?, run.vdd)]);
+        } else {
+            out.push(vec![d(g(&format!("vh_{n}"))?, run.vpc_peak), d(g(&format!("vl_{n}"))?, run.vpc_peak)]);
+        }
+    }
+    Ok(out)
 }
 
 /// Runs the committed Verilog model of `name` on the bench's vectors (in `dir`) and compares
@@ -223,7 +330,8 @@ pub fn model_check(cell: &Cell, name: &str, run: &CornerRun, dir: &Path) -> Resu
     let m = crate::model::simulate(&model, name, &s, dir)?;
     let c = crate::model::compare(&spice_levels(cell, run)?, &m)?;
     let vecs = cell.vectors();
-    let labels: Vec<String> = (0..cycles(cell)).map(|n| format!("cycle {n} {}", cell.show(&vecs[n % vecs.len()]))).collect();
+    let per = if cell.io == Io::StaticOut { ["", " held"].as_slice() } else { [""].as_slice() };
+    let labels: Vec<String> = (0..cycles(cell)).flat_map(|n| per.iter().map(move |w| (n, w))).map(|(n, w)| format!("cycle {n}{w} {}", cell.show(&vecs[n % vecs.len()]))).collect();
     Ok((c.pass(), format!("{}: {}", run.corner, c.detail(&s.outputs, &labels))))
 }
 
@@ -246,6 +354,8 @@ pub struct VectorFail {
 pub struct CornerRun {
     pub corner: String,
     pub vpc_peak: f64,
+    /// The supply (VPWR), the reference of a static output's levels.
+    pub vdd: f64,
     /// Mean energy drawn from VPC per cycle over the second pass (fJ).
     pub energy_fj: f64,
     /// Lowest asserted rail and highest non-asserted rail over all vectors (V).
@@ -273,9 +383,10 @@ impl CornerRun {
             self.low_max,
             self.energy_fj
         );
+        let (a, b) = if cell.io == Io::StaticOut { ("sampled", "held") } else { ("_H", "_L") };
         for f in self.fails.iter().take(4) {
             s.push_str(&format!(
-                "; FAIL cycle {} {} expect {}={}: {o}_H {:.3} V, {o}_L {:.3} V{}",
+                "; FAIL cycle {} {} expect {}={}: {o}{a} {:.3} V, {o}{b} {:.3} V{}",
                 f.cycle,
                 cell.show(&f.vector),
                 cell.output,
@@ -297,23 +408,31 @@ impl CornerRun {
 pub fn judge(cell: &Cell, corner: &str, m: &BTreeMap<String, f64>) -> Result<CornerRun> {
     let g = |k: &str| m.get(k).copied().ok_or_else(|| anyhow!("no measurement {k}"));
     let peak = g("vpc_peak")?;
+    let vdd = if cell.io == Io::StaticOut { g("vpwr_level")? } else { peak };
     let vecs = cell.vectors();
     let (mut high_min, mut low_max) = (f64::INFINITY, f64::NEG_INFINITY);
     let mut fails = vec![];
     for n in 0..cycles(cell) {
         let v = &vecs[n % vecs.len()];
         let expect = cell.eval(v);
-        let (y_h, y_l) = (g(&format!("vh_{n}"))?, g(&format!("vl_{n}"))?);
-        let (hi, lo) = if expect { (y_h, y_l) } else { (y_l, y_h) };
+        let (y_h, y_l) = if cell.io == Io::StaticOut { (g(&format!("vy_{n}"))?, g(&format!("vyh_{n}"))?) } else { (g(&format!("vh_{n}"))?, g(&format!("vl_{n}"))?) };
+        // A static output: the sample (y_h) and the held value before the next sample (y_l)
+        // both at the expected level of the supply.
+        let (hi, lo, full) = match (cell.io, expect) {
+            (Io::StaticOut, true) => (y_h.min(y_l), 0.0, vdd),
+            (Io::StaticOut, false) => (vdd, y_h.max(y_l), vdd),
+            (_, true) => (y_h, y_l, peak),
+            (_, false) => (y_l, y_h, peak),
+        };
         high_min = high_min.min(hi);
         low_max = low_max.max(lo);
-        if hi < HIGH_FRAC * peak || lo > LOW_FRAC * peak {
-            let wrong = hi < 0.5 * peak && lo > 0.5 * peak;
+        if hi < HIGH_FRAC * full || lo > LOW_FRAC * full {
+            let wrong = if cell.io == Io::StaticOut { (y_h > 0.5 * full) != expect } else { hi < 0.5 * full && lo > 0.5 * full };
             fails.push(VectorFail { cycle: n, vector: v.clone(), expect, y_h, y_l, wrong });
         }
     }
     let energy_fj = g("e_vpc")? / vecs.len() as f64 * 1e15;
-    Ok(CornerRun { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, fails, meas: m.clone() })
+    Ok(CornerRun { corner: corner.into(), vpc_peak: peak, vdd, energy_fj, high_min, low_max, fails, meas: m.clone() })
 }
 
 /// Renders, runs and judges one corner in `work/<label>_<corner>/`.
