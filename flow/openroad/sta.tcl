@@ -2,7 +2,9 @@
 # Environment: LIB (Liberty), NETLIST (Verilog with VPC0..VPC3 ports), TOP, PERIOD (ns), LOAD (pF),
 # SPEF (wire parasitics of the routed block; optional).
 # Phase k's VPC rises at k*T/4 and falls half a period later; primary inputs are phase-3
-# signals (launched by VPC3), primary outputs are captured by the next stage's VPC0.
+# signals (launched by VPC3: dual-rail into phase-0 PFAL cells, or static into s2p_1 on
+# phase 0, whose setup/hold to VPC0 rising the Liberty states), primary outputs (dual-rail, or
+# static from p2s_1 and the CMOS cells behind it) are captured by VPC0.
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)

@@ -303,10 +303,11 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
     Ok(d)
 }
 
-/// Energy per addition from the characterization data (lib/<lib>.char.json, tt): each PFAL
-/// instance's energy per power-clock cycle at the middle grid point, the mean over its output
-/// tables; every instance cycles once per addition. CMOS helpers carry no energy table and
-/// are left out (their share is the static outputs' toggles only).
+/// Energy per addition from the characterization data (lib/<lib>.char.json, tt): each
+/// power-clocked instance's (PFAL and interface cells) energy per power-clock cycle at the
+/// middle grid point, the mean over its output tables; every instance cycles once per addition.
+/// CMOS helpers carry no energy table and are left out (their share is the static outputs'
+/// toggles only).
 pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
     let p = c.root.join("lib").join(format!("{LIB}.char.json"));
     let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?)?;
@@ -319,7 +320,7 @@ pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
         }
     }
     let mut total = 0.0;
-    for i in c.design.insts.iter().filter(|i| i.cell.contains("__p")) {
+    for i in c.design.insts.iter().filter(|i| crate::netlist::power_clocked(&i.cell)) {
         total += per_cell.get(&i.cell).ok_or_else(|| anyhow!("{}: no energy table for {}", p.display(), i.cell))?;
     }
     Ok(total)

@@ -1,15 +1,19 @@
 //! The block's structural netlist: a four-phase PFAL ripple-carry adder of `bits` bits (a
-//! multiple of four; 4 for CI, 16 for the realistic block).
+//! multiple of four; 4 for CI, 16 for the realistic block) between static inputs and outputs.
 //!
-//! Bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) sits on pipeline stage i (phase i mod 4);
-//! A[i], B[i] reach it through i phase-balancing buffers (stages 0..i-1) and each sum is delayed
-//! to the last stage `bits - 1` (phase 3), so every output (S, COUT) is a phase-3 signal. The carry-in is 0 from tie cells. Phase 0 also
-//! computes bit-0 flags with the two-input cells (G0 = A0.B0, T0 = A0+B0, P0 = A0^B0,
-//! X0 = (A0.B0)^CIN) and phase 3 has the CMOS helpers (COUTN = !COUT_H, S3B = S3_H): so every
-//! logic cell of the library is used; each phase holds one `decap_4`, and
-//! the flow adds taps and fill. Every instance name starts with `p<phase>_`, which is how the
-//! flow binds its VPC pin to that phase's rail.
+//! The static inputs A[i], B[i] enter through `s2p_1` on stage 0 (phase 0), which makes them
+//! dual-rail. Bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) sits on pipeline stage i + 1
+//! (phase (i + 1) mod 4); A[i], B[i] reach it through i phase-balancing buffers (stages
+//! 1..i) and each sum is delayed to the last PFAL stage `bits` (phase 0), where `p2s_1` on
+//! stage `bits + 1` (the phase after it) samples every sum and the carry out into a static
+//! output. The carry-in is 0 from tie cells. Stage 1 also computes bit-0 flags with the
+//! two-input cells (G0 = A0.B0, T0 = A0+B0, P0 = A0^B0, X0 = (A0.B0)^CIN), left static by
+//! `p2s_1` on stage 2, and the CMOS helpers read static outputs (COUTN = !COUT, S3B = S3): so
+//! every logic cell of the library is used; each phase holds one `decap_4`, and the flow adds
+//! taps and fill. Every instance name starts with `p<phase>_`, which is how the flow binds its
+//! VPC pin to that phase's rail.
 
+use std::collections::BTreeMap;
 use std::fmt::Write;
 
 pub const PHASES: usize = 4;
@@ -59,6 +63,17 @@ pub enum Power {
     Clocks,
 }
 
+/// Is `cell`'s VPC a power clock (PFAL, reversible PFAL and interface cells, by the kind of
+/// their symbolic sources)? The CMOS helpers only pass the rail through.
+pub fn power_clocked(cell: &str) -> bool {
+    static KINDS: std::sync::OnceLock<BTreeMap<String, String>> = std::sync::OnceLock::new();
+    let kinds = KINDS.get_or_init(|| {
+        let all = olrow_gen::library::load_all(&olrow_tech::root()).expect("the library's symbolic sources (cells/*/*.toml)");
+        all.into_iter().map(|(n, s)| (n, s.kind)).collect()
+    });
+    kinds.get(cell).is_some_and(|k| k != "cmos")
+}
+
 pub fn vpc_net(phase: usize) -> String {
     format!("VPC{phase}")
 }
@@ -85,6 +100,19 @@ impl Design {
             conns.push((format!("Y_{r}"), net));
         }
         self.add(cell, stage, &out.to_lowercase(), conns);
+    }
+
+    /// Static input `sig` made dual-rail (`<sig>_H`, `<sig>_L`) by `s2p_1` on `stage`.
+    fn iface_in(&mut self, sig: &str, stage: usize) {
+        let [h, l] = rails(sig);
+        self.add("s2p_1", stage, &format!("in_{}", sig.to_lowercase()), Design::pin_conns(&[("A", sig), ("Y_H", &h), ("Y_L", &l)]));
+    }
+
+    /// Dual-rail `sig` sampled into the static output `sig` by `p2s_1` on `stage` (the stage
+    /// after its driver).
+    fn iface_out(&mut self, sig: &str, stage: usize) {
+        let [h, l] = rails(sig);
+        self.add("p2s_1", stage, &format!("out_{}", sig.to_lowercase()), Design::pin_conns(&[("A_H", &h), ("A_L", &l), ("Y", sig)]));
     }
 
     pub(crate) fn pin_conns(pairs: &[(&str, &str)]) -> Vec<(String, String)> {
@@ -128,7 +156,7 @@ impl Design {
         }
         for i in &self.insts {
             let mut c: Vec<String> = i.conns.iter().map(|(p, n)| format!(".{p}({n})")).collect();
-            if power == Power::Clocks && i.cell.contains("__p") {
+            if power == Power::Clocks && power_clocked(&i.cell) {
                 c.push(format!(".VPC({})", vpc_net(i.phase)));
             }
             let _ = writeln!(v, "  {} {} ({});", i.cell, i.name, c.join(", "));
@@ -149,18 +177,21 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
     if bits == 0 || bits % PHASES != 0 || bits > 28 {
         anyhow::bail!("adder width {bits}: must be a multiple of {PHASES} from {PHASES} to 28");
     }
-    let mut d = Design { name: format!("olrow_adder{bits}"), bits, last_stage: bits - 1, ..Default::default() };
+    let mut d = Design { name: format!("olrow_adder{bits}"), bits, last_stage: bits, ..Default::default() };
     for i in 0..bits {
-        d.inputs.extend(rails(&format!("A{i}")));
-        d.inputs.extend(rails(&format!("B{i}")));
+        for x in ["A", "B"] {
+            let sig = format!("{x}{i}");
+            d.inputs.push(sig.clone());
+            d.iface_in(&sig, 0);
+        }
     }
-    d.add("tielo_1", 0, "tielo", Design::pin_conns(&[("LO", "CIN_H")]));
-    d.add("tiehi_1", 0, "tiehi", Design::pin_conns(&[("HI", "CIN_L")]));
+    d.add("tielo_1", 1, "tielo", Design::pin_conns(&[("LO", "CIN_H")]));
+    d.add("tiehi_1", 1, "tiehi", Design::pin_conns(&[("HI", "CIN_L")]));
     let mut carry = "CIN".to_string();
     for i in 0..bits {
         let mut ab = [format!("A{i}"), format!("B{i}")];
-        for k in 0..i {
-            let cell = if k + 1 == i { "pbuf_2" } else { "pbuf_1" };
+        for k in 1..=i {
+            let cell = if k == i { "pbuf_2" } else { "pbuf_1" };
             for s in ab.iter_mut() {
                 let base = s.split('_').next().unwrap_or(s).to_string();
                 let out = format!("{base}_D{k}");
@@ -169,36 +200,32 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
             }
         }
         let next = if i + 1 == bits { "COUT".to_string() } else { format!("C{}", i + 1) };
-        let mut sum = if i + 1 == bits { format!("S{i}") } else { format!("S{i}_D{i}") };
-        d.pfal("pmaj3_1", i, &[&ab[0], &ab[1], &carry], &next);
-        d.pfal("pxor3_1", i, &[&ab[0], &ab[1], &carry], &sum);
-        for k in i + 1..bits {
-            let out = if k + 1 == bits { format!("S{i}") } else { format!("S{i}_D{k}") };
-            let cell = if i == 0 && k + 1 == bits { "pbuf_4" } else { "pbuf_1" };
+        let mut sum = if i + 1 == bits { format!("S{i}") } else { format!("S{i}_D{}", i + 1) };
+        d.pfal("pmaj3_1", i + 1, &[&ab[0], &ab[1], &carry], &next);
+        d.pfal("pxor3_1", i + 1, &[&ab[0], &ab[1], &carry], &sum);
+        for k in i + 2..=bits {
+            let out = if k == bits { format!("S{i}") } else { format!("S{i}_D{k}") };
+            let cell = if i == 0 && k == bits { "pbuf_4" } else { "pbuf_1" };
             d.pfal(cell, k, &[&sum], &out);
             sum = out;
         }
         carry = next;
     }
     for (cell, out) in [("pand2_1", "G0"), ("por2_1", "T0"), ("pxor2_1", "P0")] {
-        d.pfal(cell, 0, &["A0", "B0"], out);
+        d.pfal(cell, 1, &["A0", "B0"], out);
     }
-    d.pfal("pandxor_1", 0, &["A0", "B0", "CIN"], "X0");
-    d.add("inv_1", bits - 1, "coutn", Design::pin_conns(&[("A", "COUT_H"), ("Y", "COUTN")]));
-    d.add("buf_1", bits - 1, "s3b", Design::pin_conns(&[("A", "S3_H"), ("X", "S3B")]));
+    d.pfal("pandxor_1", 1, &["A0", "B0", "CIN"], "X0");
+    for (stage, sig) in d.statics().into_iter().flat_map(|(s, v)| v.into_iter().map(move |x| (s, x))).filter(|(_, x)| x != "COUTN" && x != "S3B") {
+        d.iface_out(&sig, stage);
+    }
+    d.add("inv_1", bits + 1, "coutn", Design::pin_conns(&[("A", "COUT"), ("Y", "COUTN")]));
+    d.add("buf_1", bits + 1, "s3b", Design::pin_conns(&[("A", "S3"), ("X", "S3B")]));
     // A decap per phase, placed and routed around like any cell (its met1 is not a filler's).
     let mid_band = (bits / PHASES - 1) / 2 * PHASES;
     for k in 0..PHASES {
         d.add("decap_4", mid_band + k, "decap", vec![]);
     }
-    for i in 0..bits {
-        d.outputs.extend(rails(&format!("S{i}")));
-    }
-    d.outputs.extend(rails("COUT"));
-    for f in ["G0", "T0", "P0", "X0"] {
-        d.outputs.extend(rails(f));
-    }
-    d.outputs.extend(["COUTN".to_string(), "S3B".to_string()]);
+    d.outputs = d.statics().into_iter().flat_map(|x| x.1).collect();
     Ok(d)
 }
 
@@ -227,17 +254,30 @@ impl Design {
         let mut last: Vec<String> = (0..self.bits).map(|i| format!("S{i}")).collect();
         last.push("COUT".into());
         match self.kind {
-            Kind::Adder => vec![(0, ["G0", "T0", "P0", "X0"].map(String::from).to_vec()), (self.last_stage, last)],
+            Kind::Adder => vec![],
             Kind::Reversible => vec![(self.last_stage, last)],
         }
     }
 
-    /// Static (CMOS) outputs, sampled with the last stage.
-    pub fn statics(&self) -> Vec<String> {
+    /// Static outputs, sampled in the hold of the stage that makes them (the `p2s_1` after the
+    /// flags' stage and after the last stage; the CMOS helpers behind the latter): (stage, names).
+    pub fn statics(&self) -> Vec<(usize, Vec<String>)> {
+        let mut last: Vec<String> = (0..self.bits).map(|i| format!("S{i}")).collect();
+        last.extend(["COUT", "COUTN", "S3B"].map(String::from));
         match self.kind {
-            Kind::Adder => vec!["COUTN".into(), "S3B".into()],
+            Kind::Adder => vec![(2, ["G0", "T0", "P0", "X0"].map(String::from).to_vec()), (self.last_stage + 1, last)],
             Kind::Reversible => vec![],
         }
+    }
+
+    /// Are the primary inputs static (one port per bit, through `s2p_1`) rather than dual-rail?
+    pub fn static_inputs(&self) -> bool {
+        self.kind == Kind::Adder
+    }
+
+    /// The last stage any output is sampled on.
+    pub fn last_sample_stage(&self) -> usize {
+        self.sampled().into_iter().chain(self.statics()).map(|x| x.0).max().unwrap_or(self.last_stage)
     }
 
     /// What every output must be for inputs a, b: name -> value of the asserted rail (`_H`;
@@ -281,22 +321,29 @@ mod unit {
                 }
             }
         }
-        for i in d.insts.iter().filter(|i| i.cell.contains("__p")) {
+        for i in d.insts.iter().filter(|i| power_clocked(&i.cell)) {
             for (p, n) in i.conns.iter().filter(|c| !c.0.starts_with('Y')) {
                 let want = (i.phase + PHASES - 1) % PHASES;
                 if let Some(&ph) = driver.get(n) {
                     assert_eq!(ph, want, "{} pin {p} net {n}", i.name);
+                } else if d.inputs.contains(n) {
+                    assert!(i.phase == 0 && i.cell.ends_with("s2p_1"), "{} pin {p}: primary input {n} not into s2p_1 on phase 0", i.name);
                 } else {
-                    assert!(i.phase == 0, "{} pin {p}: primary input {n} off phase 0", i.name);
+                    assert!(n.starts_with("CIN"), "{} pin {p}: net {n} has no driver", i.name);
                 }
             }
+        }
+        // Every output is static, from p2s_1 or a CMOS helper behind it.
+        for o in &d.outputs {
+            let drv = d.insts.iter().find(|i| i.conns.iter().any(|(p, n)| n == o && (p == "Y" || p == "X"))).unwrap_or_else(|| panic!("output {o}: no driver"));
+            assert!(drv.cell.ends_with("p2s_1") || !power_clocked(&drv.cell), "output {o} driven by {}", drv.cell);
         }
     }
 
     #[test]
     fn uses_every_logic_cell() {
         let used = adder4().cells_used();
-        for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4"] {
+        for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4", "s2p_1", "p2s_1"] {
             assert!(used.contains(&format!("{LIB}__{c}")), "{c} unused");
         }
     }

@@ -136,9 +136,10 @@ mod unit {
             assert_eq!(p.row % PHASES, i.phase, "{} in row {}", i.name, p.row);
             assert!(p.x_um >= 0.0 && p.x_um + 3.68 <= 200.0 + 1e-9);
         }
-        // A FA's carry goes one row up: stage i in row i when nothing overflows.
+        // A FA's carry goes one row up: stage i in row i when nothing overflows (bit 1's FA
+        // on stage 2, behind the s2p_1 stage).
         let row = |n: &str| spots.iter().find(|s| s.inst == n).unwrap().row;
-        assert_eq!((row("p1_c2"), row("p2_c3")), (1, 2));
+        assert_eq!((row("p2_c2"), row("p3_c3")), (2, 3));
     }
 
     #[test]

@@ -1,9 +1,10 @@
 //! Simulations of the routed block on one four-phase timeline (period T, quarter q = T/4):
 //! phase k's VPC ramps up from (k+1)q + nT, holds, ramps down, idles (each q); the primary
-//! inputs of vector n are the phase before phase 0 (asserted rail ramping up from nT).
+//! inputs of vector n are the phase before phase 0 (a dual-rail input's asserted rail ramping
+//! up from nT; a static input changing at nT + q/2, while VPC0 is low).
 //! Stage-s outputs of vector n (stage s on phase s mod 4) are sampled at nT + (s + 2.9)q, 90 %
-//! into the hold of their phase (the design says which outputs each stage has; static outputs
-//! follow the last stage).
+//! into the hold of their phase (the design says which outputs each stage has, dual-rail or
+//! static).
 //!
 //! * gate level: iverilog on the routed netlist with the cells' Verilog models
 //!   ([`testbench`]), the 50 % crossings of the same waveforms as events;
@@ -22,6 +23,8 @@ pub const PERIOD_NS: f64 = 10.0;
 pub const TSTEP_PS: f64 = 20.0;
 pub const HIGH_FRAC: f64 = 0.9;
 pub const LOW_FRAC: f64 = 0.1;
+/// A static input's edge (ns), centred on nT + q/2.
+pub const STATIC_EDGE_NS: f64 = 0.1;
 
 fn sample_ns(n: usize, stage: usize) -> f64 {
     let q = PERIOD_NS / 4.0;
@@ -51,7 +54,7 @@ pub fn judge(vectors: &[(u32, u32)], seen: &Seen, d: &Design) -> Vec<String> {
 /// VPWR, VGND).
 pub fn testbench(d: &Design, ports: &[String], vectors: &[(u32, u32)]) -> String {
     let q = PERIOD_NS / 4.0;
-    let (top, last, st) = (&d.name, d.last_stage, d.statics());
+    let (top, last, st) = (&d.name, d.last_sample_stage(), d.statics());
     let mut v = format!("`timescale 1ns/1ps\nmodule tb;\n  reg [{}:0] a, b;\n  reg on;\n  supply1 vpwr;\n  supply0 vgnd;\n", d.bits - 1);
     // The routed netlist has VPC<k> as inout (a supply net): drive it through a wire.
     for k in 0..PHASES {
@@ -63,6 +66,8 @@ pub fn testbench(d: &Design, ports: &[String], vectors: &[(u32, u32)]) -> String
             let (bit, rail) = rest;
             let src = if p.starts_with('A') { "a" } else { "b" };
             if rail == "H" { format!("on & {src}[{bit}]") } else { format!("on & ~{src}[{bit}]") }
+        } else if let Some(bit) = static_input(d, p) {
+            format!("{}[{bit}]", p[..1].to_lowercase())
         } else if let Some(k) = p.strip_prefix("VPC") {
             format!("vpc{k}")
         } else if p == "VPWR" {
@@ -88,20 +93,38 @@ pub fn testbench(d: &Design, ports: &[String], vectors: &[(u32, u32)]) -> String
     v.push_str("  end\n");
     for (n, _) in vectors.iter().enumerate() {
         for (stage, names) in d.sampled() {
-            let mut shows = vec![];
-            for s in names {
-                shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}_H, {s}_L);"));
-            }
-            if stage == last {
-                for s in &st {
-                    shows.push(format!("$display(\"OUT {n} {s} %b %b\", {s}, ~{s});"));
-                }
-            }
+            let shows: Vec<String> = names.iter().map(|s| format!("$display(\"OUT {n} {s} %b %b\", {s}_H, {s}_L);")).collect();
             let _ = writeln!(v, "  initial begin #{:.3}; {} end", sample_ns(n, stage), shows.join(" "));
+        }
+        for (stage, names) in &st {
+            let shows: Vec<String> = names.iter().map(|s| format!("$display(\"OUT {n} {s} %b %b\", {s}, ~{s});")).collect();
+            let _ = writeln!(v, "  initial begin #{:.3}; {} end", sample_ns(n, *stage), shows.join(" "));
         }
     }
     let _ = writeln!(v, "  initial begin #{:.3}; $finish; end\nendmodule", sample_ns(vectors.len(), last));
     v
+}
+
+/// The bit of a static primary input port (`A3` -> 3), None for any other port.
+fn static_input<'a>(d: &Design, port: &'a str) -> Option<&'a str> {
+    let bit = port.strip_prefix(['A', 'B'])?;
+    (d.static_inputs() && d.inputs.iter().any(|i| i == port) && bit.chars().all(|c| c.is_ascii_digit())).then_some(bit)
+}
+
+/// PWL points (ns, V) of a static input at level `on[n]` in vector n (0 V before the first),
+/// each change centred on nT + q/2.
+fn static_pwl(on: &[bool], vdd: f64, tstop: f64) -> Vec<(f64, f64)> {
+    let mut pts = vec![(0.0, 0.0)];
+    for (n, &b) in on.iter().enumerate() {
+        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if b { vdd } else { 0.0 });
+        if was != now {
+            let t = n as f64 * PERIOD_NS + PERIOD_NS / 8.0;
+            pts.extend([(t - STATIC_EDGE_NS / 2.0, was), (t + STATIC_EDGE_NS / 2.0, now)]);
+        }
+    }
+    let last = pts.last().map_or(0.0, |p| p.1);
+    pts.push((tstop, last));
+    pts
 }
 
 /// Reads the testbench's `OUT <n> <name> <h> <l>` lines.
@@ -124,7 +147,7 @@ pub fn parse_gate(text: &str) -> Seen {
 pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], corner: (&str, f64, f64), vectors: &[(u32, u32)]) -> Result<String> {
     let (cname, temp, vdd) = corner;
     let q = PERIOD_NS / 4.0;
-    let (top, last, bits) = (&design.name, design.last_stage, design.bits);
+    let (top, last, bits) = (&design.name, design.last_sample_stage(), design.bits);
     let tstop = sample_ns(vectors.len().saturating_sub(1), last) + q;
     let mut d = format!(
         "* {top}: four-phase transient of the extracted block, corner {cname}, {temp} C, {vdd} V; generated by `olrow block`.\n\
@@ -137,6 +160,10 @@ pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], c
     for i in 0..bits {
         for (x, name) in [(0, "A"), (1, "B")] {
             let bits: Vec<bool> = vectors.iter().map(|v| ((if x == 0 { v.0 } else { v.1 }) >> i) & 1 == 1).collect();
+            if design.static_inputs() {
+                let _ = writeln!(d, "{}", olrow_flow::pwl_source(&format!("{name}{i}"), &static_pwl(&bits, vdd, tstop)));
+                continue;
+            }
             let inv: Vec<bool> = bits.iter().map(|b| !b).collect();
             for (rail, on) in [("H", &bits), ("L", &inv)] {
                 let pts = olrow_flow::phase0_rail(PERIOD_NS, vdd, on.iter().enumerate().filter(|(_, o)| **o).map(|(n, _)| n), tstop);
@@ -151,7 +178,7 @@ pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], c
         outs.push(format!("{s}_H"));
         outs.push(format!("{s}_L"));
     }
-    outs.extend(st.iter().cloned());
+    outs.extend(st.iter().flat_map(|x| x.1.iter().cloned()));
     for o in &outs {
         if !ports.contains(o) {
             return Err(anyhow!("block netlist {netlist}: no port {o}"));
@@ -173,8 +200,10 @@ pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], c
                 }
             }
         }
-        for s in &st {
-            let _ = writeln!(d, ".meas tran {}_h_{n} FIND v({s}) AT={}", s.to_lowercase(), ns(sample_ns(n, last)));
+        for (stage, names) in &st {
+            for s in names {
+                let _ = writeln!(d, ".meas tran {}_h_{n} FIND v({s}) AT={}", s.to_lowercase(), ns(sample_ns(n, *stage)));
+            }
         }
     }
     d.push_str(".end\n");
@@ -183,7 +212,7 @@ pub fn spice_deck(lib: &str, netlist: &str, design: &Design, ports: &[String], c
 
 /// Periods before every stage of the pipeline works on a vector.
 pub fn fill_periods(d: &Design) -> usize {
-    d.last_stage / PHASES + 1
+    d.last_sample_stage() / PHASES + 1
 }
 
 /// Energy drawn per addition (fJ): power-clocks and VPWR over the deck's window (periods
@@ -215,7 +244,7 @@ pub fn parse_spice(meas: &BTreeMap<String, f64>, vectors: usize, vdd: f64, d: &D
             let l = s.to_lowercase();
             m.insert(s.clone(), (level(meas.get(&format!("{l}_h_{n}"))), level(meas.get(&format!("{l}_l_{n}")))));
         }
-        for s in &st {
+        for s in st.iter().flat_map(|x| &x.1) {
             let h = level(meas.get(&format!("{}_h_{n}", s.to_lowercase())));
             m.insert(s.clone(), (h, flip(h)));
         }

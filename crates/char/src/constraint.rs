@@ -69,6 +69,9 @@ pub const STATIC_AFTER_NS: f64 = 0.5;
 /// to 2.2 - 2.7, so the measured value must flip the held output.
 const PRESET_VPC: &str = "0 0 0.6n 0 1.1n {V} 1.6n {V} 2.1n 0";
 const PRESET_RAIL: &str = "-1e3,0, 0.1,0, 0.3,1, 2.2,1, 2.7,0, 1e3,0";
+/// A run judged once VPC has fallen goes on this long after it (a measurement at the very end
+/// of a run fails) (ns).
+const TAIL_NS: f64 = 0.2;
 /// Delay measurements of a static-output deck start after the preset cycle (ns).
 const PRESET_END_NS: f64 = 3.0;
 
@@ -153,11 +156,12 @@ fn run_lines(rail: &Sensitized, io: Io, ya: &str, yo: &str, vdd: f64) -> String 
     if io == Io::StaticOut && !rail.recovery {
         let (edge, cmp) = if yo == "1" { ("rise", format!(">= {}", 0.9 * vdd)) } else { ("fall", format!("<= {}", 0.1 * vdd)) };
         return format!(
-            "  tran {TSTEP} {down}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} rise=1 td={PRESET_END_NS}n targ v({ya}) val={m} {edge}=1 td={PRESET_END_NS}n\n  meas tran va find v({ya}) at={hold_sample}n\n  meas tran vo find v({ya}) at={down}n\n  let ok = (va {cmp}) & (vo {cmp}) & (d <= {} * $d0)\n",
+            "  tran {TSTEP} {}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} rise=1 td={PRESET_END_NS}n targ v({ya}) val={m} {edge}=1 td={PRESET_END_NS}n\n  meas tran va find v({ya}) at={hold_sample}n\n  meas tran vo find v({ya}) at={down}n\n  let ok = (va {cmp}) & (vo {cmp}) & (d <= {} * $d0)\n",
+            down + TAIL_NS,
             1.0 + PUSHOUT
         );
     }
-    let (edge, tstop) = if rail.recovery { ("fall", d + 3.0 * r + h) } else if rail.static_in { ("rise", down) } else { ("rise", d + r + h) };
+    let (edge, tstop) = if rail.recovery { ("fall", d + 3.0 * r + h) } else if rail.static_in { ("rise", down + TAIL_NS) } else { ("rise", d + r + h) };
     let mut s = format!("  tran {TSTEP} {tstop}n 0 {TMAX}\n  let d = 1\n  meas tran d trig v(VPC) val={m} {edge}=1 targ v({ya}) val={m} {edge}=1\n  meas tran vh find v({ya}) at={hold_sample}n\n");
     if rail.recovery {
         let _ = write!(s, "  meas tran va find v({ya}) at={down}n\n  meas tran vo find v({yo}) at={down}n\n  let ok = (vh >= {}) & (va <= {RECOVERED_V}) & (vo <= {RECOVERED_V}) & (d <= {} * $d0)\n", 0.9 * vdd, 1.0 + PUSHOUT);

@@ -53,7 +53,14 @@ pub fn footprint(cell: &str, all: &[String]) -> Option<String> {
 
 /// Liberty function of a PFAL cell's next state from its symbolic `function` (inputs on _H):
 /// every identifier gets `_H`.
+#[cfg(test)]
 fn next_state(function: &str) -> String {
+    next_state_with(function, &[])
+}
+
+/// [`next_state`], identifiers in `static_pins` (an interface cell's static inputs) kept as
+/// they are.
+fn next_state_with(function: &str, static_pins: &[&String]) -> String {
     let (_, rhs) = function.split_once('=').unwrap();
     let mut s = String::new();
     let mut ident = String::new();
@@ -64,7 +71,9 @@ fn next_state(function: &str) -> String {
         }
         if !ident.is_empty() {
             s.push_str(&ident);
-            s.push_str("_H");
+            if !static_pins.iter().any(|p| **p == ident) {
+                s.push_str("_H");
+            }
             ident.clear();
         }
         s.push(c);
@@ -109,7 +118,19 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
     writeln!(s, "   falling - the rail's 50 % rising, hold_falling fall_constraint = the rail's 50 % falling - VPC 50 %")?;
     writeln!(s, "   falling, at the limit where, when VPC has fallen to 0, both rails of the output that depends on the")?;
     writeln!(s, "   rail are at most {} V (the recovery completed) with the VPC -> output fall delay at most {:.0} % longer", olrow_signoff::rpfal::RECOVERED_V, crate::constraint::PUSHOUT * 100.0)?;
-    writeln!(s, "   than nominal; same point and bisection. A negative value allows the rail after the VPC edge. */")?;
+    writeln!(s, "   than nominal; same point and bisection. A negative value allows the rail after the VPC edge.")?;
+    writeln!(s, "   Interface cells (static <-> PFAL, clocked by their own VPC; energy per cycle from VPC and the cell's")?;
+    writeln!(s, "   VPWR). Static -> PFAL: a static input (VPWR/VGND levels) changes while VPC is low, one ramp before it")?;
+    writeln!(s, "   rises; it is the next_state itself and its value 1 / 0 are timed like rails: setup_rising rise_constraint")?;
+    writeln!(s, "   (fall_constraint) = VPC 50 % rising - the input's 50 % rising (falling) edge to 1 (0); hold_rising")?;
+    writeln!(s, "   fall_constraint (rise_constraint) = the edge leaving 1 (0) - VPC 50 % rising, at the limit where the")?;
+    writeln!(s, "   other output rail stays under 10 % as long as VPC is up (the tree the changed input turns on would")?;
+    writeln!(s, "   fight the latch until VPC is back at 0), the asserted one reaches 90 % and the delay pushout is at")?;
+    writeln!(s, "   most {:.0} %. PFAL -> static: it samples its input rails while its VPC rises (place it on the phase", crate::constraint::PUSHOUT * 100.0)?;
+    writeln!(s, "   after its driver) and holds the static output until its VPC rises again: the output's arc from VPC is")?;
+    writeln!(s, "   rising_edge with cell_rise (sampling 1) and cell_fall (sampling 0) both measured from VPC 50 % rising,")?;
+    writeln!(s, "   transitions 20-80 % of the supply; its rails' setup/hold as above, the sampled value also held once VPC")?;
+    writeln!(s, "   has fallen (after a preset cycle that sampled the opposite value). */")?;
     writeln!(s, "library ({name}) {{")?;
     for l in [
         "delay_model : table_lookup;",
@@ -148,7 +169,7 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
         }
         let d: Option<&CellData> = c.cells.iter().find(|d| &d.cell == cell);
         match (kind.as_str(), d) {
-            ("pfal" | "rpfal", Some(d)) => clocked_cell(&mut s, cell, d, function.as_deref().unwrap_or(""))?,
+            ("pfal" | "rpfal" | "iface", Some(d)) => clocked_cell(&mut s, cell, d, function.as_deref().unwrap_or(""))?,
             ("cmos", Some(d)) => {
                 for (p, cap) in &d.pin_cap_pf {
                     writeln!(s, "    pin ({p}) {{ direction : input; capacitance : {cap}; }}")?;
@@ -194,22 +215,34 @@ fn state_names(outputs: &[String]) -> Vec<(String, String)> {
 fn clocked_cell(s: &mut String, cell: &str, d: &CellData, function: &str) -> Result<()> {
     let outputs: Vec<String> = function.split(';').filter_map(|f| f.split_once('=')).map(|(o, _)| o.trim().to_string()).collect();
     let names = state_names(&outputs);
+    // An interface cell's static inputs: pins measured as values (`A_H` / `A_L` constraints).
+    let static_pins: Vec<&String> = d.pin_cap_pf.keys().filter(|p| d.setup_ns.contains_key(&format!("{p}_H"))).collect();
     for (f, (q, qn)) in function.split(';').zip(&names) {
-        writeln!(s, "    ff ({q}, {qn}) {{ clocked_on : \"VPC\"; next_state : \"{}\"; }}", next_state(f))?;
+        writeln!(s, "    ff ({q}, {qn}) {{ clocked_on : \"VPC\"; next_state : \"{}\"; }}", next_state_with(f, &static_pins))?;
     }
     let vc = d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).ok_or_else(|| anyhow!("{cell}: no power-clock load measured"))?;
     writeln!(s, "    pin (VPC) {{ direction : input; clock : true; capacitance : {}; }}", fmt(*vc))?;
     for (p, cap) in &d.pin_cap_pf {
         writeln!(s, "    pin ({p}) {{\n      direction : input;\n      capacitance : {cap};")?;
-        let g = |m: &std::collections::BTreeMap<String, f64>, what: &str| m.get(p).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {p}"));
-        let (su, ho) = (g(&d.setup_ns, "setup")?, g(&d.hold_ns, "hold")?);
+        let g = |m: &std::collections::BTreeMap<String, f64>, what: &str, r: &str| m.get(r).copied().ok_or_else(|| anyhow!("{cell}: no {what} measured for {r}"));
+        if static_pins.contains(&p) {
+            // Value 1 (`_H`) arrives rising and leaves falling, value 0 (`_L`) the other way.
+            let (h, l) = (format!("{p}_H"), format!("{p}_L"));
+            let c = |what: &str, m, rise: &str, fall: &str| -> Result<String> {
+                Ok(format!("      timing () {{ related_pin : \"VPC\"; timing_type : {what}_rising; rise_constraint (scalar) {{ values (\"{}\"); }} fall_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(g(m, what, rise)?), fmt(g(m, what, fall)?)))
+            };
+            writeln!(s, "{}\n{}\n    }}", c("setup", &d.setup_ns, &h, &l)?, c("hold", &d.hold_ns, &l, &h)?)?;
+            continue;
+        }
+        let (su, ho) = (g(&d.setup_ns, "setup", p)?, g(&d.hold_ns, "hold", p)?);
         let edge = if d.recovery_pins.contains(p) { "falling" } else { "rising" };
         writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : setup_{edge}; rise_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(su))?;
         writeln!(s, "      timing () {{ related_pin : \"VPC\"; timing_type : hold_{edge}; fall_constraint (scalar) {{ values (\"{}\"); }} }}", fmt(ho))?;
         writeln!(s, "    }}")?;
     }
     for a in &d.arcs {
-        let (out, rail) = a.output.rsplit_once('_').ok_or_else(|| anyhow!("{cell}: output {} is not a rail", a.output))?;
+        // A static output (interface cell) is its own name; a rail is `<out>_H` / `<out>_L`.
+        let (out, rail) = if outputs.contains(&a.output) { (a.output.as_str(), "H") } else { a.output.rsplit_once('_').ok_or_else(|| anyhow!("{cell}: output {} is not a rail", a.output))? };
         let k = outputs.iter().position(|o| o == out).ok_or_else(|| anyhow!("{cell}: output {out} not in the function"))?;
         let func = if rail == "H" { &names[k].0 } else { &names[k].1 };
         writeln!(s, "    pin ({}) {{\n      direction : output;\n      function : \"{func}\";", a.output)?;
@@ -228,27 +261,36 @@ fn clocked_cell(s: &mut String, cell: &str, d: &CellData, function: &str) -> Res
 }
 
 /// A scalar constraint `timing_type` (e.g. setup_falling) of `cell`/`pin`: the value of its
-/// `values ("x")`.
+/// `values ("x")`. A static input's value rail (`A_H` = 1, `A_L` = 0 of pin `A`, interface
+/// cells) names pin A's rise or fall constraint: 1 arrives rising (setup) and leaves falling
+/// (hold), 0 the other way.
 pub fn constraint_value(text: &str, cell: &str, pin: &str, timing_type: &str) -> Result<f64> {
+    let (v, e) = constraint_span(text, cell, pin, timing_type)?;
+    Ok(text[v..e].trim().parse()?)
+}
+
+/// Where the value of [`constraint_value`] lies: (start, end) in `text`.
+fn constraint_span(text: &str, cell: &str, pin: &str, timing_type: &str) -> Result<(usize, usize)> {
     let c = text.find(&format!("cell ({cell})")).ok_or_else(|| anyhow!("no cell {cell}"))?;
+    let value_rail = pin.rsplit_once('_').filter(|(b, _)| !text[c..].contains(&format!("pin ({pin})")) && text[c..].contains(&format!("pin ({b})")));
+    let (pin, group) = match value_rail {
+        Some((base, r)) => (base, if (r == "H") == timing_type.starts_with("setup") { "rise_constraint" } else { "fall_constraint" }),
+        None => (pin, ""),
+    };
     let p = c + text[c..].find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
     let end = p + text[p..].find("\n    }").ok_or_else(|| anyhow!("{cell}/{pin}: unterminated pin"))?;
     let t = p + text[p..end].find(&format!("timing_type : {timing_type};")).ok_or_else(|| anyhow!("{cell}/{pin}: no {timing_type}"))?;
+    let t = t + text[t..end].find(group).ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: no {group}"))?;
     let v = t + text[t..].find("values (\"").ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: no values"))? + "values (\"".len();
     let e = v + text[v..].find('"').ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: unterminated values"))?;
-    Ok(text[v..e].trim().parse()?)
+    Ok((v, e))
 }
 
 /// `text` with the scalar constraint `timing_type` of `cell`/`pin` set to `value` (damaged
 /// copies).
 pub fn set_constraint(text: &str, cell: &str, pin: &str, timing_type: &str, value: f64) -> Result<String> {
-    let old = constraint_value(text, cell, pin, timing_type)?;
-    let c = text.find(&format!("cell ({cell})")).unwrap();
-    let p = c + text[c..].find(&format!("pin ({pin})")).unwrap();
-    let t = p + text[p..].find(&format!("timing_type : {timing_type};")).unwrap();
-    let v = t + text[t..].find(&format!("values (\"{}\")", fmt(old))).ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: value not found"))?;
-    let len = format!("values (\"{}\")", fmt(old)).len();
-    Ok(format!("{}values (\"{}\"){}", &text[..v], fmt(value), &text[v + len..]))
+    let (v, e) = constraint_span(text, cell, pin, timing_type)?;
+    Ok(format!("{}{}{}", &text[..v], fmt(value), &text[e..]))
 }
 
 /// Byte span of table `table` of pin `pin` of cell `cell` (from its keyword to `);`).

@@ -104,6 +104,21 @@ fn pfal_tables(w: &Waves, k: usize, cyc: usize, ramp: f64, vdd: f64) -> Result<B
     Ok(m.into_iter().map(|(a, x)| (a, x / ns)).collect())
 }
 
+/// A static output (PFAL -> static) in column `k` (0 = VPC): it rises in cycle `cyc` and falls
+/// in cycle `cyc + 1`, both after VPC rises; the four tables (ns), transitions 20-80 % of the
+/// supply.
+fn static_tables(w: &Waves, k: usize, cyc: usize, ramp: f64, vdd: f64) -> Result<BTreeMap<&'static str, f64>> {
+    let ns = 1e-9;
+    let (c1, c2) = ((cyc - 1) as f64 * period(ramp) * ns, cyc as f64 * period(ramp) * ns);
+    let vh = vdd / 2.0;
+    let mut m = BTreeMap::new();
+    m.insert("cell_rise", w.cross(k, vh, true, c1)? - w.cross(0, vh, true, c1)?);
+    m.insert("cell_fall", w.cross(k, vh, false, c2)? - w.cross(0, vh, true, c2)?);
+    m.insert("rise_transition", w.cross(k, SLEW_HI * vdd, true, c1)? - w.cross(k, SLEW_LO * vdd, true, c1)?);
+    m.insert("fall_transition", w.cross(k, SLEW_LO * vdd, false, c2)? - w.cross(k, SLEW_HI * vdd, false, c2)?);
+    Ok(m.into_iter().map(|(a, x)| (a, x / ns)).collect())
+}
+
 /// CMOS: the four tables (ns); columns 0 = input, 1 = output.
 fn cmos_tables(w: &Waves, inverting: bool, vdd: f64) -> Result<BTreeMap<&'static str, f64>> {
     let vh = vdd / 2.0;
@@ -123,7 +138,7 @@ pub fn remeasure(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
     let wave = dir.join("waves.txt");
     let clocked = kind.clocked()?;
     let vecs = match &clocked {
-        Some(c) => std::iter::once("v(VPC0)".to_string()).chain(c.outputs.iter().flat_map(|o| ["H", "L"].map(|r| format!("v({})", crate::deck::out_node(o, r, 0))))).collect::<Vec<_>>().join(" "),
+        Some(c) => std::iter::once("v(VPC0)".to_string()).chain((0..c.outputs.len()).flat_map(|o| output_nodes(c, o)).map(|n| format!("v({n})"))).collect::<Vec<_>>().join(" "),
         None => "v(IN0) v(OUT0)".into(),
     };
     let extra = vec!["set wr_singlescale".to_string(), format!("wrdata {} {vecs}", wave.display())];
@@ -133,6 +148,14 @@ pub fn remeasure(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
     let w = read_waves(&wave)?;
     let mut out = BTreeMap::new();
     match (kind, clocked) {
+        // A static output o is column 1 + o, rising in cycle 2 + 2o, falling in the next.
+        (_, Some(c)) if c.io == olrow_signoff::pfal::Io::StaticOut => {
+            for (o, name) in c.outputs.iter().enumerate() {
+                for (t, x) in static_tables(&w, 1 + o, 2 + 2 * o, point.0, corner.2)? {
+                    out.insert((name.clone(), t.to_string()), x);
+                }
+            }
+        }
         // Column 1 + 2o is output o's _H rail, asserted in cycle 2 + 2o; its _L rail follows.
         (_, Some(c)) => {
             for (o, name) in c.outputs.iter().enumerate() {
@@ -151,6 +174,15 @@ pub fn remeasure(kind: Kind, cell: &str, netlist: &Path, top: &str, corner: (&st
         _ => unreachable!("only CMOS cells are not power-clocked"),
     }
     Ok(out)
+}
+
+/// The deck's nodes of output `o` of DUT 0: its static node, or its two rails.
+fn output_nodes(c: &crate::Clocked, o: usize) -> Vec<String> {
+    if c.io == olrow_signoff::pfal::Io::StaticOut {
+        vec![crate::deck::out_node(&c.outputs[o], "", 0)]
+    } else {
+        ["H", "L"].iter().map(|r| crate::deck::out_node(&c.outputs[o], r, 0)).collect()
+    }
 }
 
 /// One re-measured cell and corner: the grid point (i, j), every table's re-measured value,
@@ -173,6 +205,6 @@ pub fn choose(kind: Kind, rng: &mut Rng) -> Result<((usize, usize), Point, usize
     let g = grid(kind);
     let k = rng.below(g.len());
     let cols = crate::LOADS_FF.len();
-    let outputs = kind.clocked()?.map_or(1, |c| 2 * c.outputs.len());
+    let outputs = kind.clocked()?.map_or(1, |c| (0..c.outputs.len()).map(|o| c.output_pins(o).len()).sum());
     Ok(((k / cols, k % cols), g[k], rng.below(outputs), rng.below(TABLES.len())))
 }

@@ -187,6 +187,9 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
             if s.kind == "pfal" || s.kind == "rpfal" {
                 pins.push(("VPC".into(), "power clock (trapezoidal supply of the outputs)".into()));
             }
+            if s.kind == "iface" {
+                pins.push(("VPC".into(), "power clock: supplies a dual-rail output, clocks a static one's sampling".into()));
+            }
         }
         pins.push(("VPWR".into(), "power (n-well)".into()));
         pins.push(("VGND".into(), "ground".into()));
@@ -210,8 +213,16 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
             let pfal = d.kind != "cmos";
             let mut delays = vec![];
             let mut energies = vec![];
+            let static_out = |a: &olrow_char::Arc| !a.output.ends_with("_H") && !a.output.ends_with("_L");
             for a in &d.arcs {
-                if pfal {
+                if pfal && static_out(a) {
+                    // A static output (PFAL -> static): both edges follow VPC rising.
+                    delays.push((format!("VPC rise -> {} rise (sample 1)", a.output), a.cell_rise[i][j]));
+                    delays.push((format!("VPC rise -> {} fall (sample 0)", a.output), a.cell_fall[i][j]));
+                    if let Some(e) = a.energy_fj.get(i).and_then(|r| r.get(j)) {
+                        energies.push((format!("per VPC cycle from VPC and VPWR, mean of {} rising and falling", a.output), *e));
+                    }
+                } else if pfal {
                     delays.push((format!("VPC rise -> {} rise (evaluate)", a.output), a.cell_rise[i][j]));
                     if let Some(e) = a.energy_fj.get(i).and_then(|r| r.get(j)) {
                         energies.push((format!("per VPC cycle, vectors with {} asserted", a.output), *e));
@@ -241,6 +252,8 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
         }
         let note = if kind == "rpfal" {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid, as for the PFAL cells: VPC transition (20-80 %) and output load (capacitors) as tabulated; delay 50 % VPC to 50 % output; energy drawn from VPC alone per power-clock cycle, per output rail asserted. Forward inputs in the four-phase protocol; recovery inputs (the next stage's outputs, carrying the values whose recovery function gives back the outputs) rise during VPC's hold and stay until VPC is at 0, so every rail returns into VPC. Setup/hold at the same point: forward rails against VPC rising (10 % delay pushout), recovery rails against VPC falling (both rails of the output at most 0.1 V when VPC reaches 0, 10 % pushout of the fall); see the Liberty header. Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
+        } else if kind == "iface" {
+            "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid, with the PFAL cells' deck: VPC transition (20-80 %) and output load (capacitors) as tabulated; delay 50 % VPC to 50 % output; a static input changes while VPC is low (one ramp before it rises), a static output is sampled while VPC rises and held. Energy per power-clock cycle drawn from VPC and from the cell's VPWR (its static side). Setup/hold against VPC rising at the same point: a static input's value 1 (`A_H`) and 0 (`A_L`) must hold until the other rail stays under 10 % while VPC is up; dual-rail inputs as PFAL rails, the held output also checked after VPC has fallen (see the Liberty header). Kit: its Liberty at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2."
         } else if kind == "pfal" {
             "Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle point of the characterization grid: VPC transition (20-80 %) and output load (capacitors) as tabulated; delay 50 % VPC to 50 % output; energy drawn from VPC alone per power-clock cycle (inputs in the four-phase protocol: gone while VPC ramps down), per vector class; ours = the worse delay and the mean energy of the two classes. Setup/hold of each input rail against VPC rising at the same point (10 % delay pushout; see the Liberty header). Kit: its Liberty (tt_025C_1v80 / ss_100C_1v60) at the same input transition and load; delay = worst arc's mean of cell_rise and cell_fall; energy per operation = mean internal_power (rise, fall) + 1/2 C_load V^2; several kit cells are summed."
         } else {
@@ -254,7 +267,7 @@ fn datasheet_sheets(root: &Path, lib: &olrow_geom::Library, sources: &std::colle
             (Some(d), Some(kc)) if !d.energy_vs_ramp.is_empty() => Some(energy_curve(d, &data[0], &near, kc, &c.name)?),
             _ => None,
         };
-        let sheet = Sheet { cell: c.name.clone(), layout_png: Some(format!("{}.png", c.name)), vpc_load, vpc_table, energy_curve, kind, function: src.map(|s| s.function.clone()), recovery: src.and_then(|s| s.recovery.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
+        let sheet = Sheet { cell: c.name.clone(), clocking: src.and_then(|s| s.clocking.clone()), layout_png: Some(format!("{}.png", c.name)), vpc_load, vpc_table, energy_curve, kind, function: src.map(|s| s.function.clone()), recovery: src.and_then(|s| s.recovery.clone()), pins, size_um: (b.width() as f64 / 1000.0, b.height() as f64 / 1000.0), transistors: crate::report::device_count(c), kit_nearest: near, kit_area_um2: kit_area, figures, note: note.into() };
         sheets.push(sheet);
     }
     Ok(sheets)

@@ -10,7 +10,8 @@ use std::path::Path;
 #[serde(deny_unknown_fields)]
 pub struct Source {
     /// "pfal" (dual-rail, power-clocked), "rpfal" (reversible PFAL: forward trees from the
-    /// previous stage and recovery trees from the next) or "cmos" (static helper).
+    /// previous stage and recovery trees from the next), "iface" (power-clocked, one side static:
+    /// the static <-> PFAL interface cells) or "cmos" (static helper).
     pub kind: String,
     /// The function in words, for datasheets and models, e.g. "Y = (A & B) ^ C".
     pub function: String,
@@ -31,6 +32,10 @@ pub struct Source {
     /// The kit's nearest static cell(s) for the same function, for comparison.
     #[serde(default)]
     pub kit_nearest: Vec<String>,
+    /// Interface cells (`kind = "iface"`): how the cell is clocked (which VPC, where it sits in
+    /// the pipeline, when its static side may change), stated in its datasheet.
+    #[serde(default)]
+    pub clocking: Option<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -92,6 +97,9 @@ impl Source {
     fn validate(&self) -> Result<()> {
         if !["pfal", "rpfal", "cmos", "iface"].contains(&self.kind.as_str()) {
             bail!("kind `{}`: expected pfal, rpfal, cmos or iface", self.kind);
+        }
+        if (self.kind == "iface") != self.clocking.is_some() {
+            bail!("kind `{}`: `clocking` is given for iface cells and only for them", self.kind);
         }
         if (self.kind == "rpfal") != self.recovery.is_some() {
             bail!("kind `{}`: `recovery` is given for rpfal cells and only for them", self.kind);

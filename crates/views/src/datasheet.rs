@@ -344,6 +344,8 @@ impl EnergyCurve {
 
 pub struct Sheet {
     pub cell: String,
+    /// Interface cells: how the cell is clocked (its symbolic source's `clocking`).
+    pub clocking: Option<String>,
     /// The layout picture's file name beside the datasheet.
     pub layout_png: Option<String>,
     /// PFAL: the power-clock load (VPC capacitance, pF) at the grid's middle point per corner,
@@ -370,6 +372,7 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
         "pfal" => "dual-rail PFAL, power-clocked by VPC",
         "rpfal" => "reversible dual-rail PFAL, power-clocked by VPC (forward trees from the previous stage, recovery trees from the next)",
         "cmos" => "static CMOS",
+        "iface" => "static <-> PFAL interface, clocked by VPC",
         k => k,
     };
     writeln!(o, "**Kind:** {kind}  ")?;
@@ -381,6 +384,9 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
             writeln!(o, "**Function:** `{f}`{}\n", if s.kind.ends_with("pfal") { " (on each _H rail; the _L rails carry the complement)" } else { "" })?;
             if let Some(r) = &s.recovery {
                 writeln!(o, "**Recovery:** `{r}` (while VPC falls, from the next stage's rails; the asserted rail is discharged into VPC through these nfets)\n")?;
+            }
+            if let Some(c) = &s.clocking {
+                writeln!(o, "**Clocking:** {c}\n")?;
             }
             writeln!(o, "## Truth table\n\n{}", truth_table(f)?)?;
         }
