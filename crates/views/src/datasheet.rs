@@ -459,7 +459,8 @@ fn energy_curve_section(o: &mut String, s: &Sheet) -> Result<()> {
     let Some(e) = &s.energy_curve else { return Ok(()) };
     let kn = s.kit_nearest.join(" + ");
     let trs: Vec<String> = e.static_tr_ns.iter().map(|t| format!("{t:.3}")).collect();
-    writeln!(o, "\n## Energy against VPC ramp time\n\n{}, {:.0} fF on each output rail: energy drawn from VPC per power-clock cycle (mean of the two vector classes, the characterization's deck and definition, hold {} ns), against the kit's {kn} energy per toggle at the same load (its Liberty: mean internal_power + 1/2 C V^2), driven by its own kind (input transition = its output transition: {} ns).\n", e.corner, e.load_pf * 1000.0, e.hold_ns, trs.join(", "))?;
+    let from = if s.kind == "iface" { "VPC and the cell's VPWR" } else { "VPC" };
+    writeln!(o, "\n## Energy against VPC ramp time\n\n{}, {:.0} fF on each output rail: energy drawn from {from} per power-clock cycle (mean of the two vector classes, the characterization's deck and definition, hold {} ns), against the kit's {kn} energy per toggle at the same load (its Liberty: mean internal_power + 1/2 C V^2), driven by its own kind (input transition = its output transition: {} ns).\n", e.corner, e.load_pf * 1000.0, e.hold_ns, trs.join(", "))?;
     writeln!(o, "![energy per cycle against VPC ramp time]({})\n", e.png)?;
     writeln!(o, "| VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |\n|---|---|---|")?;
     for (r, x) in &e.points {

@@ -9,6 +9,7 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
+| olrow_pfal__p2s_1 | 4.60 x 5.44 | 25.02 | 10 | dlxtp_1 | 15.01 | 1.67 |
 | olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
@@ -25,6 +26,7 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
+| olrow_pfal__s2p_1 | 4.60 x 5.44 | 25.02 | 8 | buf_1 | 3.75 | 6.67 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
