@@ -25,7 +25,7 @@ module olrow_pfal__p2s_1 (
   end
   specify
     // VPC rising to the output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.4747, t_fall = 0.5899;
+    specparam t_rise = 0.2752, t_fall = 0.4764;
     (VPC => Y) = (t_rise, t_fall);
   endspecify
 endmodule

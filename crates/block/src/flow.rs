@@ -361,10 +361,13 @@ pub fn phase_check(c: &Ctx, defp: &Path) -> Result<phase::PhaseReport> {
     phase::check(&d, &olrow_views::read_lef(c.lef())?, PHASES)
 }
 
-fn sta(c: &Ctx, corner: &str, period_ns: f64) -> Result<Sta> {
+/// OpenSTA at `corner` with the power-clock period `period_ns`, the primary inputs changing
+/// `input_delay_ns` after VPC3 rises.
+fn sta(c: &Ctx, corner: &str, period_ns: f64, input_delay_ns: f64) -> Result<Sta> {
     let mut cmd = Command::new("sta");
     cmd.arg("-exit").arg(fl::script("openroad/sta.tcl")?);
     cmd.env("LIB", c.liberty(corner))
+        .env("INPUT_DELAY", input_delay_ns.to_string())
         .env("NETLIST", c.file("clk.v"))
         .env("TOP", c.top())
         .env("PERIOD", period_ns.to_string())
@@ -494,7 +497,7 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     })?;
     for (corner, _, _, lib) in CORNERS {
         let s = stage(&mut rep, &format!("STA (OpenSTA, {corner})"), || {
-            let s = sta(&c, lib, sim::PERIOD_NS)?;
+            let s = sta(&c, lib, sim::PERIOD_NS, 0.0)?;
             // An infinite slack is a block without a timed path: nothing was checked.
             let timed = s.setup_slack_ns.is_finite() && s.hold_slack_ns.is_finite();
             Ok((timed && s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns{}", s.setup_slack_ns, s.hold_slack_ns, if timed { "" } else { " (no timed path)" }), s))
@@ -544,8 +547,10 @@ pub struct Case {
     /// block.gate: the nets on these two pins of `instance` exchanged in the routed netlist;
     /// block.spice: the nets on these two ports of the extracted block exchanged in the deck
     pub swap: Option<[String; 2]>,
-    /// block.sta: the power-clock period used instead of the block's
+    /// block.sta: the power-clock period used instead of the block's, or the primary inputs'
+    /// delay after VPC3 rising instead of 0 (either or both)
     pub period_ns: Option<f64>,
+    pub input_delay_ns: Option<f64>,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -587,7 +592,10 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {
-            let s = sta(c, CORNERS[0].3, need(&k.period_ns, "period_ns", name)?)?;
+            if k.period_ns.is_none() && k.input_delay_ns.is_none() {
+                bail!("{name}: `period_ns` or `input_delay_ns` missing");
+            }
+            let s = sta(c, CORNERS[0].3, k.period_ns.unwrap_or(sim::PERIOD_NS), k.input_delay_ns.unwrap_or(0.0))?;
             (s.setup_slack_ns < 0.0 || s.hold_slack_ns < 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns))
         }
         o => bail!("{name}: unknown caught_by `{o}`"),

@@ -234,8 +234,9 @@ impl Design {
     pub fn description(&self) -> String {
         match self.kind {
             Kind::Adder => format!(
-                "A four-phase PFAL {}-bit ripple-carry adder pipeline (carry-in 0 from tie cells, bit i on stage i, phase i mod 4, \
-                 phase-balancing buffers, bit-0 flags, CMOS helpers)",
+                "A four-phase PFAL {}-bit ripple-carry adder pipeline between static inputs and outputs (A, B through s2p_1 on \
+                 stage 0, bit i on stage i + 1, phase (i + 1) mod 4, phase-balancing buffers, carry-in 0 from tie cells, sums, \
+                 carry and bit-0 flags left static by p2s_1 on the stage after theirs, CMOS helpers on static outputs)",
                 self.bits
             ),
             Kind::Reversible => format!(

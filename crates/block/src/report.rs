@@ -130,7 +130,7 @@ pub fn markdown(r: &BlockReport) -> String {
 fn vpc_load_table(loads: &[PhaseLoad]) -> String {
     let corners: Vec<&str> = loads.first().map(|l| l.load_pf.iter().map(|x| x.0.as_str()).collect()).unwrap_or_default();
     let mut s = format!(
-        "\nPower-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp {} ns, {} fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.\n\n| power-clock | PFAL cells | {} |\n|---|---|{}\n",
+        "\nPower-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp {} ns, {} fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.\n\n| power-clock | clocked cells | {} |\n|---|---|{}\n",
         olrow_char::PFAL_RAMPS_NS[1],
         olrow_char::LOADS_FF[1],
         corners.iter().map(|c| format!("{c} (fF)")).collect::<Vec<_>>().join(" | "),

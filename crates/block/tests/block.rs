@@ -45,19 +45,23 @@ fn reversible_adder_block_routes_and_passes_every_check() {
 #[test]
 fn adder_block_routes_and_passes_every_check() {
     let rep = routed("block", &Params::default(), &["block.phase", "block.gate", "block.spice", "block.sta"]);
-    for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4"] {
+    // Static in, static out: every input port is an s2p_1's, every output a static pin.
+    let d = Params::default().design().unwrap();
+    assert!(d.static_inputs() && d.inputs.iter().all(|p| !p.ends_with("_H") && !p.ends_with("_L")), "{:?}", d.inputs);
+    assert!(d.sampled().is_empty() && !d.statics().is_empty(), "dual-rail outputs left: {:?}", d.sampled());
+    for c in ["pbuf_1", "pbuf_2", "pbuf_4", "pand2_1", "por2_1", "pxor2_1", "pandxor_1", "pmaj3_1", "pxor3_1", "inv_1", "buf_1", "tiehi_1", "tielo_1", "decap_4", "s2p_1", "p2s_1"] {
         assert!(rep.cells_used.iter().any(|u| u.ends_with(c)), "{c} not in the block");
     }
 }
 
-/// The power-clock load of each phase equals, per corner, the sum over that phase's PFAL
-/// instances (counted here from the netlist's cell names) of the Liberty's VPC capacitance
+/// The power-clock load of each phase equals, per corner, the sum over that phase's
+/// power-clocked instances (PFAL and interface cells, by their sources' kind) of the Liberty's VPC capacitance
 /// (read from the committed Liberty text, not the characterization data).
 fn check_vpc_load(rep: &BlockReport, design: &olrow_block::netlist::Design) {
     let root = olrow_tech::root();
     assert_eq!(rep.vpc_load.len(), olrow_block::netlist::PHASES);
     for (ph, l) in rep.vpc_load.iter().enumerate() {
-        let pfal: Vec<&olrow_block::netlist::Inst> = design.insts.iter().filter(|i| i.phase == ph && i.cell.starts_with("olrow_pfal__p")).collect();
+        let pfal: Vec<&olrow_block::netlist::Inst> = design.insts.iter().filter(|i| i.phase == ph && olrow_block::netlist::power_clocked(&i.cell)).collect();
         assert_eq!(l.cells, pfal.len(), "{}: PFAL cells", l.net);
         assert_eq!(l.load_pf.len(), 3, "{}: corners", l.net);
         for (corner, pf) in &l.load_pf {

@@ -138,9 +138,10 @@ impl Kind {
             Kind::Cmos { .. } => None,
         })
     }
-    /// The kind's name in the data and the Liberty writer ("pfal", "rpfal", "cmos").
+    /// The kind's name in the data and the Liberty writer ("pfal", "iface", "rpfal", "cmos").
     pub fn name(self) -> &'static str {
         match self {
+            Kind::Pfal(c) if c.io != olrow_signoff::pfal::Io::DualRail => "iface",
             Kind::Pfal(_) => "pfal",
             Kind::Rpfal(_) => "rpfal",
             Kind::Cmos { .. } => "cmos",

@@ -373,12 +373,13 @@ impl CornerRun {
     pub fn detail(&self, cell: &Cell) -> String {
         let n = cycles(cell);
         let mut s = format!(
-            "{}: {}/{n} vectors ok (asserted >= {:.0} %, other <= {:.0} % of VPC peak {:.3} V); asserted min {:.3} V, other max {:.3} V; {:.2} fJ/cycle from VPC",
+            "{}: {}/{n} vectors ok (asserted >= {:.0} %, other <= {:.0} % of {} {:.3} V); asserted min {:.3} V, other max {:.3} V; {:.2} fJ/cycle from VPC",
             self.corner,
             n - self.fails.len(),
             HIGH_FRAC * 100.0,
             LOW_FRAC * 100.0,
-            self.vpc_peak,
+            if cell.io == Io::StaticOut { "the supply (static output: sampled and held)" } else { "VPC peak" },
+            if cell.io == Io::StaticOut { self.vdd } else { self.vpc_peak },
             self.high_min,
             self.low_max,
             self.energy_fj
@@ -427,7 +428,7 @@ pub fn judge(cell: &Cell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Cor
         high_min = high_min.min(hi);
         low_max = low_max.max(lo);
         if hi < HIGH_FRAC * full || lo > LOW_FRAC * full {
-            let wrong = if cell.io == Io::StaticOut { (y_h > 0.5 * full) != expect } else { hi < 0.5 * full && lo > 0.5 * full };
+            let wrong = if cell.io == Io::StaticOut { [y_h, y_l].iter().any(|v| (*v > 0.5 * full) != expect) } else { hi < 0.5 * full && lo > 0.5 * full };
             fails.push(VectorFail { cycle: n, vector: v.clone(), expect, y_h, y_l, wrong });
         }
     }

@@ -111,6 +111,27 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
   rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
   the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+- Interface cells (`kind = "iface"`: power-clocked, one side static at VPWR/VGND levels; the
+  source's `clocking` states how each is clocked and goes into its datasheet), so a PFAL pipeline
+  can be fed from and read by static logic in one block:
+  - `s2p_1` (static -> PFAL, Y = A): a static inverter makes AN = !A, and A / AN gate the trees of
+    a PFAL buffer, so Y_H/Y_L are a dual-rail pair powered by the cell's own VPC (any phase; the
+    block puts it on phase 0). A is taken while VPC rises and must then stay until VPC is back at
+    0 (the tree the other value turns on would fight the latch): the Liberty's setup_rising /
+    hold_rising of A (tt: setup 1.13 / 1.10 ns, hold 5.90 / 5.93 ns for A = 1 / 0; change A while
+    VPC is low). With A held, the asserted rail follows VPC down to 0 V through its tree (no
+    residual).
+  - `p2s_1` (PFAL -> static, Y = A): clocked by its own VPC, placed on the phase after the cell
+    driving A_H/A_L (where a PFAL consumer of it sits). While its VPC rises (the driver's hold)
+    the stack A_H.VPC pulls qn low or A_L.VPC pulls q low, flipping a static latch; each latch
+    pull-up runs through a pfet gated by the rail that pulls its node down, so a sample does not
+    fight the latch (the first version without them drew 74 fJ per cycle at tt, mostly crowbar
+    current while VPC ramps); Y = !qn holds the sample at full swing until its VPC rises again
+    (arc VPC rising -> Y: `rising_edge`, cell_rise on sampling 1, cell_fall on sampling 0; both
+    rails low keep Y). A rail's residual after its ramp-down (0.44-0.64 V at tt) leaves the cut
+    pfets on and the stacks far under their flipping level: the bench keeps 0.7 V on every rail
+    between its assertions, and on the schematic up to 0.9 V passes at tt, ss and ff (1.1 V flips
+    a sample at ss).
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
@@ -135,7 +156,7 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
 ### Symbolic source
 
 ```toml
-kind = "pfal"                      # or "cmos"
+kind = "pfal"                      # or "cmos", "rpfal", "iface" (with `clocking = "..."`)
 function = "Y = A & B"
 pins = ["A_H", "A_L", "B_H", "B_L", "Y_H", "Y_L"]
 kit_nearest = ["sky130_fd_sc_hd__and2_1"]
@@ -195,7 +216,14 @@ in parallel.
 2.5 ns each), DUT on phase 1, dual-rail inputs as ideal trapezoids on phase 0, every input
 vector in turn, the sequence twice; each output rail loads one input of the library's pbuf_1
 (phase 2) plus 5 fF. Pass: in every cycle the asserted rail reaches at least 90 % of the VPC peak
-and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from the DUT's VPC
+and the other stays under 10 %, sampled late in the DUT's hold. Interface cells (`pfal::Io`): a
+static input changes T/8 into the cycle (while the DUT's VPC is low); a static output (5 fF) is
+sampled in the hold and again just before VPC rises in the next cycle (the held value, the next
+vector's rails already up), both beyond 90 % / under 10 % of the supply, its input rails keeping
+a residual of 0.7 V (`pfal::RESIDUAL_V`) after each fall until they are asserted again (the worst
+case: a real driver discharges it as its other rail rises). Damaged copy
+`tests/cases/olrow_pfal__p2s_1_unclocked.cdl` (the stacks' VPC devices gated by VPWR): its held
+samples show the next vector at every corner (schematic-level PFAL test). Energy drawn from the DUT's VPC
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
@@ -668,12 +696,17 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
 
 ## Routed blocks (`olrow block [--design adder|radder] [--bits N] [--util U] [--seed S]`, `make block`, CI: the 4-bit block)
 
-A four-phase PFAL N-bit ripple-carry adder pipeline (`crates/block/src/netlist.rs`, N a multiple
-of 4): bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage i (phase i mod 4),
-A/B delayed by phase-balancing buffers, sums delayed to the last stage (phase 3), carry-in 0
-from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`, `pandxor_1`, CMOS
-`inv_1`/`buf_1` on the outputs, one `decap_4` per phase; taps and fill are added by the flow, so
-every cell of the library is in it. Instance names start with `p<phase>_`. `olrow block` builds
+A four-phase PFAL N-bit ripple-carry adder pipeline between static inputs and outputs
+(`crates/block/src/netlist.rs`, N a multiple of 4): the static inputs A, B enter through `s2p_1`
+on stage 0 (phase 0); bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage
+i + 1 (phase (i + 1) mod 4), A/B delayed by phase-balancing buffers, sums delayed to the last
+PFAL stage N (phase 0), carry-in 0 from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`,
+`por2_1`, `pxor2_1`, `pandxor_1` on stage 1; `p2s_1` on the stage after each (N + 1 for the sums
+and carry, 2 for the flags) leaves every output static, and CMOS `inv_1`/`buf_1` make two more
+static outputs from them (COUTN = !COUT, S3B = S3); one `decap_4` per phase; taps and fill are
+added by the flow, so every cell of the library is in it. The gate-level and extracted
+simulations drive the static inputs (each changing at nT + T/8, while VPC0 is low) and read the
+static outputs in the hold of their `p2s_1`. Instance names start with `p<phase>_`. `olrow block` builds
 the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); `make` also runs
 `olrow block --bits 16 --util 0.65` (every check that scales; 400 random vectors, seed printed).
 Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1770 components with taps
@@ -738,12 +771,18 @@ detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF +
 - netgen LVS: Magic extraction of the block against a schematic made from the routed netlist and
   every cell's hand-written CDL;
 - OpenSTA (`flow/openroad/sta.tcl`) at tt, ss and ff with VPC0..3 as clocks (period 10 ns, phase k
-  rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0);
+  rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0). The inputs are every
+  non-clock input port (`all_inputs -no_clocks`; none is an error): the pattern `{[AB]*}` used
+  before matched no port in OpenSTA, so no input path was timed. Now the static inputs' path to
+  `s2p_1` checks its long hold (A may change only once VPC0 is back at 0: at tt 7.5 - 5.93 =
+  1.57 ns hold slack);
 - power-clock load per phase (`olrow_block::flow::vpc_loads`, in the report at tt, ss and
   ff): the sum of the phase's PFAL cells' VPC capacitance (the characterization's middle
   point); the test checks it against the committed Liberty's VPC capacitances;
 - gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
   pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
 - damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
-  a cell's input rails swapped in the routed netlist (gate-level simulation), an input's rails
-  swapped at the extracted block's ports (ngspice), a period too short (STA).
+  a cell's input rails swapped in the routed netlist (gate-level simulation), the static inputs
+  A1 and A2 exchanged at the extracted block's ports (ngspice), a period too short (STA), and the
+  static inputs changing 2 ns before VPC3 rises, while `s2p_1`'s VPC0 is still up (STA: its hold
+  of A, `block_sta_input_hold`).
