@@ -19,7 +19,7 @@ module olrow_pfal__p2s_1 (
   wire f = A_H;
   wire valid = (A_H ^ A_L);
   wire idle = ~A_H & ~A_L;
-  initial Y = 1'bx;
+  initial begin Y = 1'bx; end
   always @(posedge VPC) begin
     if (!idle) Y <= valid ? f : 1'bx;
   end

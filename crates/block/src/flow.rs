@@ -162,7 +162,7 @@ pub struct BlockReport {
     pub sta: Vec<Sta>,
     pub gate_vectors: usize,
     pub spice_vectors: usize,
-    /// Energy per addition from the extracted simulation (fJ; CI block only).
+    /// Energy per addition from the extracted simulation (fJ, tt; CI block only).
     pub spice_energy_fj: Option<f64>,
     /// Energy per addition from the characterization: every cell's energy per cycle (tt,
     /// middle grid point, mean of its outputs' tables), one cycle per addition.
@@ -423,10 +423,10 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     Ok(sim::judge(&vectors, &sim::parse_gate(&text), &c.design))
 }
 
-/// ngspice on the C-extracted block, tt.
+/// ngspice on the C-extracted block at `corner` (an entry of [`CORNERS`]).
 /// With `swap`, the block is instantiated with the nets of those two ports exchanged.
 /// Returns the mismatches and the energy per addition (fJ).
-fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Result<(Vec<String>, f64)> {
+fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>, corner: (&str, f64, f64, &str)) -> Result<(Vec<String>, f64)> {
     let work = fl::make_dir(work)?;
     let netlist = fl::extract(gds, c.top(), &work, fl::ExtractMode::C, false)?;
     let mut ports = fl::subckt_ports(&netlist, c.top())?;
@@ -435,10 +435,10 @@ fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Re
         let (i, j) = (find(a)?, find(b)?);
         ports.swap(i, j);
     }
-    let (cname, temp, vdd, _) = CORNERS[0];
+    let (cname, temp, vdd, _) = corner;
     let vectors = spice_vectors(&c.design);
     let deck = sim::spice_deck(&fl::combined_lib().display().to_string(), &netlist.display().to_string(), &c.design, &ports, (cname, temp, vdd), &vectors)?;
-    let dp = work.join("block_tt.sp");
+    let dp = work.join(format!("block_{cname}.sp"));
     fl::write_atomic(&dp, deck.as_bytes())?;
     let meas = fl::ngspice(&dp, &work)?;
     let e = sim::energy_per_add_fj(&meas, vectors.len(), &c.design).ok_or_else(|| anyhow!("ngspice on {}: no energy measurements", dp.display()))?;
@@ -520,11 +520,15 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
         return Ok(rep);
     }
     rep.spice_vectors = spice_vectors(&c.design).len();
-    let rep_energy = stage(&mut rep, "extracted simulation (ngspice, tt)", || {
-        let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
-        Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
-    })?;
-    rep.spice_energy_fj = Some(rep_energy);
+    // Every design at tt; the irreversible adder (static inputs and outputs) at ss too.
+    let corners = if params.kind == Kind::Adder { &CORNERS[..2] } else { &CORNERS[..1] };
+    for &corner in corners {
+        let e = stage(&mut rep, &format!("extracted simulation (ngspice, {})", corner.0), || {
+            let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice").join(corner.0), None, corner)?;
+            Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
+        })?;
+        rep.spice_energy_fj.get_or_insert(e);
+    }
     let cases = stage(&mut rep, &format!("damaged copies (tests/cases/{}_*.toml)", params.case_prefix()), || {
         let v = damaged(&c)?;
         let missed: Vec<String> = v.iter().filter(|d| !d.caught).map(|d| d.case.clone()).collect();
@@ -588,7 +592,7 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             (!bad.is_empty(), listed(&bad))
         }
         "block.spice" => {
-            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?))?;
+            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?), CORNERS[0])?;
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {

@@ -45,6 +45,10 @@ fn reversible_adder_block_routes_and_passes_every_check() {
 #[test]
 fn adder_block_routes_and_passes_every_check() {
     let rep = routed("block", &Params::default(), &["block.phase", "block.gate", "block.spice", "block.sta"]);
+    // The extracted block with static inputs and outputs passes at tt and ss.
+    for c in ["tt", "ss"] {
+        assert!(rep.stages.iter().any(|s| s.name == format!("extracted simulation (ngspice, {c})")), "no extracted simulation at {c}");
+    }
     // Static in, static out: every input port is an s2p_1's, every output a static pin.
     let d = Params::default().design().unwrap();
     assert!(d.static_inputs() && d.inputs.iter().all(|p| !p.ends_with("_H") && !p.ends_with("_L")), "{:?}", d.inputs);

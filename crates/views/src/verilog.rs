@@ -145,17 +145,10 @@ pub fn model_with(cell: &str, kind: &str, function: Option<&str>, pins: &[String
                  // Specify delays: VPC rising 50 % to the asserted rail's 50 % (rise), VPC falling\n\
                  // 50 % to the rail's 50 % (fall).\n"
             ));
-            v.push_str(&format!("`timescale 1ns/1ps\n`celldefine\nmodule {cell} (\n  {}, {oh}, {ol}, VPC\n{pp});\n", ports.join(", ")));
-            v.push_str(&format!("  input {}, VPC;\n  output {oh}, {ol};\n{power}", ports.join(", ")));
-            v.push_str(&format!("  reg {oh}, {ol};\n  wire f = {f};\n  wire valid = {};\n", valid.join(" & ")));
-            v.push_str(&format!("  initial begin {oh} = 1'b0; {ol} = 1'b0; end\n"));
-            v.push_str(&format!(
-                "  always @(posedge VPC) begin\n    {oh} <= valid ? f : 1'bx;\n    {ol} <= valid ? ~f : 1'bx;\n  end\n\
-                 \x20 always @(negedge VPC) begin\n    {oh} <= 1'b0;\n    {ol} <= 1'b0;\n  end\n"
-            ));
-            let paths = vec![("VPC".to_string(), oh.clone()), ("VPC".to_string(), ol.clone())];
-            v.push_str(&specify(&paths, delay, "VPC to each output rail"));
-            v.push_str("endmodule\n`endcelldefine\n");
+            let rise = [format!("{oh} <= valid ? f : 1'bx;"), format!("{ol} <= valid ? ~f : 1'bx;")];
+            let low = [format!("{oh} <= 1'b0;"), format!("{ol} <= 1'b0;")];
+            let m = ClockedModule { ports: &ports, outs: &[oh, ol], wires: &[("f", f), ("valid", valid.join(" & "))], init: "1'b0", rise: &rise, fall: Some(&low), what: "VPC to each output rail" };
+            v.push_str(&m.text(cell, delay, &pp, &power));
         }
         "iface" => v.push_str(&iface(cell, function, pins, &out, &rhs, &ins, delay, &pp, &power)?),
         "cmos" => {
@@ -196,43 +189,79 @@ fn iface(cell: &str, function: &str, pins: &[String], out: &str, rhs: &str, ins:
         bail!("{cell}: function `{function}` gives pins {:?}, the source lists {pins:?}", [ports.clone(), outs.clone()].concat());
     }
     let f = translate(rhs, |n| if static_in { n.to_string() } else { format!("{n}_H") })?;
-    let mut v = String::new();
     if static_in {
-        v.push_str(&format!(
+        let (oh, ol) = (&outs[0], &outs[1]);
+        let head = format!(
             "// Static -> PFAL interface, power-clocked by VPC: {function} (static inputs at VPWR/VGND levels).\n\
-             // When VPC rises the output rails take the function of the inputs ({0} = f, {1} = !f; an x input\n\
-             // gives x); when VPC falls both rails return low. The inputs must not change while VPC is up.\n",
-            outs[0], outs[1]
-        ));
-    } else {
-        let valid: Vec<String> = ins.iter().map(|i| format!("({i}_H ^ {i}_L)")).collect();
-        let low: Vec<String> = ins.iter().map(|i| format!("~{i}_H & ~{i}_L")).collect();
-        v.push_str(&format!(
-            "// PFAL -> static interface, clocked by its own VPC: {function} (static output at VPWR/VGND levels).\n\
-             // When VPC rises the output samples the function of the input rails and holds it through VPC\n\
-             // falling until the next rise; every pair low keeps it (no sample), any other invalid pair gives x.\n"
-        ));
-        v.push_str(&format!("`timescale 1ns/1ps\n`celldefine\nmodule {cell} (\n  {}, {out}, VPC\n{pp});\n", ports.join(", ")));
-        v.push_str(&format!("  input {}, VPC;\n  output {out};\n{power}", ports.join(", ")));
-        v.push_str(&format!("  reg {out};\n  wire f = {f};\n  wire valid = {};\n  wire idle = {};\n", valid.join(" & "), low.join(" & ")));
-        v.push_str(&format!("  initial {out} = 1'bx;\n  always @(posedge VPC) begin\n    if (!idle) {out} <= valid ? f : 1'bx;\n  end\n"));
-        v.push_str(&specify(&[("VPC".to_string(), out.to_string())], delay, "VPC rising to the output"));
-        v.push_str("endmodule\n`endcelldefine\n");
-        return Ok(v);
+             // When VPC rises the output rails take the function of the inputs ({oh} = f, {ol} = !f; an x input\n\
+             // gives x); when VPC falls both rails return low. The inputs must not change while VPC is up.\n"
+        );
+        let (rise, low) = ([format!("{oh} <= f;"), format!("{ol} <= ~f;")], [format!("{oh} <= 1'b0;"), format!("{ol} <= 1'b0;")]);
+        let m = ClockedModule { ports: &ports, outs: &outs, wires: &[("f", f)], init: "1'b0", rise: &rise, fall: Some(&low), what: "VPC to each output rail" };
+        return Ok(head + &m.text(cell, delay, pp, power));
     }
-    let (oh, ol) = (&outs[0], &outs[1]);
-    v.push_str(&format!("`timescale 1ns/1ps\n`celldefine\nmodule {cell} (\n  {}, {oh}, {ol}, VPC\n{pp});\n", ports.join(", ")));
-    v.push_str(&format!("  input {}, VPC;\n  output {oh}, {ol};\n{power}", ports.join(", ")));
-    v.push_str(&format!("  reg {oh}, {ol};\n  wire f = {f};\n  initial begin {oh} = 1'b0; {ol} = 1'b0; end\n"));
-    v.push_str(&format!("  always @(posedge VPC) begin\n    {oh} <= f;\n    {ol} <= ~f;\n  end\n  always @(negedge VPC) begin\n    {oh} <= 1'b0;\n    {ol} <= 1'b0;\n  end\n"));
-    v.push_str(&specify(&[("VPC".to_string(), oh.clone()), ("VPC".to_string(), ol.clone())], delay, "VPC to each output rail"));
-    v.push_str("endmodule\n`endcelldefine\n");
-    Ok(v)
+    let valid: Vec<String> = ins.iter().map(|i| format!("({i}_H ^ {i}_L)")).collect();
+    let low: Vec<String> = ins.iter().map(|i| format!("~{i}_H & ~{i}_L")).collect();
+    let head = format!(
+        "// PFAL -> static interface, clocked by its own VPC: {function} (static output at VPWR/VGND levels).\n\
+         // When VPC rises the output samples the function of the input rails and holds it through VPC\n\
+         // falling until the next rise; every pair low keeps it (no sample), any other invalid pair gives x.\n"
+    );
+    let rise = [format!("if (!idle) {out} <= valid ? f : 1'bx;")];
+    let m = ClockedModule { ports: &ports, outs: &outs, wires: &[("f", f), ("valid", valid.join(" & ")), ("idle", low.join(" & "))], init: "1'bx", rise: &rise, fall: None, what: "VPC rising to the output" };
+    Ok(head + &m.text(cell, delay, pp, power))
+}
+
+/// The module of a power-clocked model (PFAL and interface cells): `ports` and VPC in, `outs`
+/// regs starting at `init`, set by `rise` on VPC rising and by `fall` (if any) on VPC falling,
+/// `wires` declared first; specify paths VPC -> each output.
+struct ClockedModule<'a> {
+    ports: &'a [String],
+    outs: &'a [String],
+    wires: &'a [(&'a str, String)],
+    init: &'a str,
+    rise: &'a [String],
+    fall: Option<&'a [String]>,
+    what: &'a str,
+}
+
+impl ClockedModule<'_> {
+    fn text(&self, cell: &str, delay: Option<PathDelay>, pp: &str, power: &str) -> String {
+        let (ins, outs) = (self.ports.join(", "), self.outs.join(", "));
+        let mut v = format!("`timescale 1ns/1ps\n`celldefine\nmodule {cell} (\n  {ins}, {outs}, VPC\n{pp});\n  input {ins}, VPC;\n  output {outs};\n{power}  reg {outs};\n");
+        for (n, e) in self.wires {
+            v.push_str(&format!("  wire {n} = {e};\n"));
+        }
+        let init: Vec<String> = self.outs.iter().map(|o| format!("{o} = {};", self.init)).collect();
+        v.push_str(&format!("  initial begin {} end\n", init.join(" ")));
+        let block = |edge: &str, stmts: &[String]| format!("  always @({edge} VPC) begin\n{}  end\n", stmts.iter().map(|x| format!("    {x}\n")).collect::<String>());
+        v.push_str(&block("posedge", self.rise));
+        if let Some(f) = self.fall {
+            v.push_str(&block("negedge", f));
+        }
+        let paths: Vec<(String, String)> = self.outs.iter().map(|o| ("VPC".to_string(), o.clone())).collect();
+        v.push_str(&specify(&paths, delay, self.what));
+        v.push_str("endmodule\n`endcelldefine\n");
+        v
+    }
 }
 
 #[cfg(test)]
 mod unit {
     use super::*;
+
+    /// An interface cell is static on one side: the static input (s2p) or output (p2s) is the
+    /// pin named as in the function; both or neither static is refused.
+    #[test]
+    fn interface_cells_are_static_on_one_side() {
+        let p = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<String>>();
+        let s2p = model("x__s2p_1", "iface", Some("Y = A"), &p(&["A", "Y_H", "Y_L"]), None).unwrap();
+        assert!(s2p.contains("input A, VPC;") && s2p.contains("Y_H <= f;") && s2p.contains("always @(negedge VPC)"), "{s2p}");
+        let p2s = model("x__p2s_1", "iface", Some("Y = A"), &p(&["A_H", "A_L", "Y"]), None).unwrap();
+        assert!(p2s.contains("output Y;") && p2s.contains("if (!idle) Y <= valid ? f : 1'bx;") && !p2s.contains("negedge"), "{p2s}");
+        assert!(model("x", "iface", Some("Y = A"), &p(&["A", "Y"]), None).is_err());
+        assert!(model("x", "iface", Some("Y = A"), &p(&["A_H", "A_L", "Y_H", "Y_L"]), None).is_err());
+    }
 
     #[test]
     fn pfal_and_xor() {

@@ -656,7 +656,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
   span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
   pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
-  cell in every corner file. Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
+  cell in every corner file. Ours: 3 files, 78 cells, 537 tables, 627 power-clocked arcs, 321
   input pins, no finding. Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
