@@ -102,10 +102,11 @@ impl Design {
         self.add(cell, stage, &out.to_lowercase(), conns);
     }
 
-    /// Static input `sig` made dual-rail (`<sig>_H`, `<sig>_L`) by `s2p_1` on `stage`.
-    fn iface_in(&mut self, sig: &str, stage: usize) {
+    /// Static input port `port` made the dual-rail signal `sig` (`<sig>_H`, `<sig>_L`) by
+    /// `s2p_1` on `stage`.
+    fn iface_in(&mut self, port: &str, sig: &str, stage: usize) {
         let [h, l] = rails(sig);
-        self.add("s2p_1", stage, &format!("in_{}", sig.to_lowercase()), Design::pin_conns(&[("A", sig), ("Y_H", &h), ("Y_L", &l)]));
+        self.add("s2p_1", stage, &format!("in_{}", sig.to_lowercase()), Design::pin_conns(&[("A", port), ("Y_H", &h), ("Y_L", &l)]));
     }
 
     /// Dual-rail `sig` sampled into the static output `sig` by `p2s_1` on `stage` (the stage
@@ -182,8 +183,14 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
         for x in ["A", "B"] {
             let sig = format!("{x}{i}");
             d.inputs.push(sig.clone());
-            d.iface_in(&sig, 0);
+            d.iface_in(&sig, &sig, 0);
         }
+    }
+    // The bit-0 flags read A0 and B0 through their own s2p_1 (A0F, B0F): one s2p_1 driving the
+    // full adder and the four flag cells lagged VPC0 enough for the bit-0 sum (pxor3_1) to lose
+    // to its previous cycle's residual at ss.
+    for x in ["A", "B"] {
+        d.iface_in(&format!("{x}0"), &format!("{x}0F"), 0);
     }
     d.add("tielo_1", 1, "tielo", Design::pin_conns(&[("LO", "CIN_H")]));
     d.add("tiehi_1", 1, "tiehi", Design::pin_conns(&[("HI", "CIN_L")]));
@@ -212,9 +219,9 @@ pub fn adder(bits: usize) -> anyhow::Result<Design> {
         carry = next;
     }
     for (cell, out) in [("pand2_1", "G0"), ("por2_1", "T0"), ("pxor2_1", "P0")] {
-        d.pfal(cell, 1, &["A0", "B0"], out);
+        d.pfal(cell, 1, &["A0F", "B0F"], out);
     }
-    d.pfal("pandxor_1", 1, &["A0", "B0", "CIN"], "X0");
+    d.pfal("pandxor_1", 1, &["A0F", "B0F", "CIN"], "X0");
     for (stage, sig) in d.statics().into_iter().flat_map(|(s, v)| v.into_iter().map(move |x| (s, x))).filter(|(_, x)| x != "COUTN" && x != "S3B") {
         d.iface_out(&sig, stage);
     }

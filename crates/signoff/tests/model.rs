@@ -9,10 +9,19 @@ fn work(name: &str) -> std::path::PathBuf {
     olrow_tech::root().join("build/test/model").join(name)
 }
 
-/// The outputs the bench expects, as the model would print them.
+/// The outputs the bench expects, as the model would print them: both rails per cycle, or a
+/// static output sampled and held (two samples per cycle).
 fn expected(cell: &pfal::Cell) -> model::Levels {
     let v = cell.vectors();
-    (0..pfal::cycles(cell)).map(|n| if cell.eval(&v[n % v.len()]) { vec!['1', '0'] } else { vec!['0', '1'] }).collect()
+    let mut out = vec![];
+    for n in 0..pfal::cycles(cell) {
+        let y = cell.eval(&v[n % v.len()]);
+        match cell.io {
+            pfal::Io::StaticOut => out.extend(std::iter::repeat_n(vec![if y { '1' } else { '0' }], 2)),
+            _ => out.push(if y { vec!['1', '0'] } else { vec!['0', '1'] }),
+        }
+    }
+    out
 }
 
 #[test]

@@ -585,6 +585,21 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     setup 0.72 - 1.24 ns, hold 1.20 - 1.61 ns, recovery-pin capacitance 1.8 - 5.3 fF
     (prxor2_1_pre's P_H, which gates four devices). `olrow char --cells` of the seven took
     2785 s on 2 workers (machine load average near 10).
+  - Interface cells (`pfal::Io` on the cell, `Clocked::io`: one mechanism with the PFAL cells,
+    kind "iface" in the data): a static input is one pin, driven in the deck as a level per cycle
+    changing one ramp before VPC rises (0.1 ns edge); its values 1 / 0 are measured as the "rails"
+    `A_H` / `A_L` and written as pin A's `rise_constraint` / `fall_constraint` (setup: the edge into
+    the value; hold: the edge leaving it). Its hold search runs until VPC is back at 0 and passes
+    only while the other output rail stays under 10 % over the whole time VPC is up
+    (`constraint::Edges::of_rail`, `STATIC_AFTER_NS`). A static output is one arc VPC -> Y
+    (`rising_edge`): cell_rise in the cycle sampling 1, cell_fall in the one sampling 0, both from
+    VPC 50 % rising, transitions 20-80 % of the supply; its rails' constraint runs start with a
+    preset cycle sampling the opposite value and also require the sample held once VPC has
+    fallen. Energy per cycle from VPC and the DUT's own VPWR source. The re-measurement check
+    measures a static output the same way (`resim::static_tables`). Measured (tt, middle point):
+    s2p_1 VPC -> Y_H 0.094 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
+    5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.275 ns (sampling 1) / 0.476 ns (sampling 0),
+    37.3 fJ per cycle, VPC load 4.5 fF, A_H / A_L setup 0.66 / 0.35 ns, hold 0.80 / 0.46 ns.
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,

@@ -46,9 +46,9 @@ OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire
 | ss_100C_1v60 | 0.461 | 1.589 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
 | ff_n40C_1v95 | 1.043 | 1.550 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
 
-Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
-| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+| power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
 | VPC0 | 13 | 261.9 | 261.4 | 259.8 |
 | VPC1 | 17 | 277.7 | 276.4 | 275.8 |
@@ -67,21 +67,22 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 17.8 | 512 components, 97 signal nets |
-| merged GDS (Magic) | pass | 1.3 | build/blk/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 24.9 | 512 components, 97 signal nets |
+| merged GDS (Magic) | pass | 1.4 | build/blk/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 512 instances, per phase [129, 96, 134, 153];  |
-| DRC (Magic, drc(full)) | pass | 3.2 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 8.3 | 0 errors |
-| LVS (netgen) | pass | 16.6 | build/blk/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.802 ns, hold 1.569 ns |
+| DRC (Magic, drc(full)) | pass | 3.3 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 8.6 | 0 errors |
+| LVS (netgen) | pass | 15.9 | build/blk/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.802 ns, hold 1.569 ns |
 | STA (OpenSTA, ss) | pass | 0.1 | setup 0.461 ns, hold 1.589 ns |
 | STA (OpenSTA, ff) | pass | 0.1 | setup 1.043 ns, hold 1.550 ns |
-| gate-level simulation (iverilog) | pass | 0.4 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 9.0 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 162.6 | 948 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 140.0 | 5 cases, missed: [] |
+| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 7.1 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 130.3 | 948 fJ per addition;  |
+| extracted simulation (ngspice, ss) | FAIL | 157.5 | 855 fJ per addition; 1 mismatches, first: vector 1 (A=5, B=10): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
+| damaged copies (tests/cases/block_*.toml) | pass | 140.6 | 5 cases, missed: [] |
 
-Overall: pass
+Overall: FAIL
 
 <!-- block olrow_adder16 -->
 ## olrow_adder16
