@@ -90,7 +90,7 @@ pub fn markdown(r: &BlockReport) -> String {
             "gate-level simulation (iverilog, routed netlist)",
             if r.bits <= 4 { format!("{} vectors (every pair)", r.gate_vectors) } else { format!("{} random vectors, seed {}", r.gate_vectors, r.seed) },
         ),
-        ("extracted simulation (ngspice, C-extracted, tt)", if r.spice_vectors > 0 { format!("{} vectors", r.spice_vectors) } else { "not run (CI block only)".into() }),
+        ("extracted simulation (ngspice, C-extracted)", if r.spice_vectors > 0 { format!("{} vectors at {}", r.spice_vectors, spice_corners(r).join(" and ")) } else { "not run (CI block only)".into() }),
         ("energy per addition, extracted simulation (tt, T = 10 ns, all supplies)", r.spice_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "not run".into())),
         ("energy per addition, characterization (tt, ramp 2.5 ns, 5 fF)", r.char_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "no data".into())),
     ];
@@ -140,4 +140,9 @@ fn vpc_load_table(loads: &[PhaseLoad]) -> String {
         s.push_str(&format!("| {} | {} | {} |\n", l.net, l.cells, l.load_pf.iter().map(|x| format!("{:.1}", x.1 * 1000.0)).collect::<Vec<_>>().join(" | ")));
     }
     s
+}
+
+/// The corners the extracted simulation ran at (its stages' names).
+fn spice_corners(r: &BlockReport) -> Vec<&str> {
+    r.stages.iter().filter_map(|s| s.name.strip_prefix("extracted simulation (ngspice, ")?.strip_suffix(')')).collect()
 }

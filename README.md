@@ -252,8 +252,9 @@ Characterization):
   cells) and extracted from the placement between taps (check `lvs`: the taps tie the n-well
   to VPWR and the substrate to VGND; the placement drops the cell's body labels and is
   compared with a wrapper of the CDL whose VPB/VNB are tied to VPWR/VGND,
-  `olrow_signoff::tied_schematic`). Pass: "Circuits match uniquely". All 14 cells with devices
-  match alone and between taps.
+  `olrow_signoff::tied_schematic`). Pass: "Circuits match uniquely". All 23 cells with devices
+  (the interface cells `s2p_1` and `p2s_1` included) match alone and between taps; `olrow
+  signoff` with them: 155 checks passed, 0 failed (1125 s on 2 workers, load 25-30).
 - ngspice on the RC-extracted placements, tt (25 C, 1.8 V), ss (100 C, 1.6 V) and ff (-40 C,
   1.95 V, the kit's `ff_n40C_1v95`), benches in
   `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
