@@ -730,6 +730,16 @@ and fill, 34.0 mm routed, 0 router / Magic / KLayout DRC, LVS unique match; 292 
 it OpenROAD, mostly detailed routing) on a machine with a load near 8, 1578 s (1413 s OpenROAD)
 with a load of 16-20 (four other flows running): the time is OpenROAD's detailed router, and it
 grows with the machine's load.
+The 4-bit block with the interface cells (57 instances, 522 components with taps and fill, 12
+rows, 48.0 %): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold slack
+0.823 / 1.569 ns (tt), 0.481 / 1.589 (ss), 1.056 / 1.550 (ff), all 256 pairs gate-level,
+extracted simulation at tt and ss (4 pairs each) correct, 920 fJ per addition at tt (881 at ss;
+534 fJ before, with dual-rail ports: the eight `s2p_1` and nine `p2s_1` cost the difference),
+five damaged copies caught; 336 s in all on a machine with a load near 25. One `s2p_1` per input
+bit first drove both the full adder and the four bit-0 flag cells; at ss the bit-0 sum
+(`pxor3_1`) then lost one vector to its previous cycle's residual (S0 of A=5, B=10 read 0): the
+flags now take A0/B0 through their own `s2p_1` and every vector passes at tt and ss. The 16-bit
+adder was not rerun with the interface cells.
 
 The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
 ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its

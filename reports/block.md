@@ -23,7 +23,7 @@ A four-phase PFAL 4-bit ripple-carry adder pipeline between static inputs and ou
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 522 instances, per phase [124, 100, 138, 160], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
-| extracted simulation (ngspice, C-extracted, tt) | 4 vectors |
+| extracted simulation (ngspice, C-extracted) | 4 vectors at tt and ss |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 920 fJ |
 | energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 779 fJ |
 
@@ -67,20 +67,20 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 22.9 | 522 components, 101 signal nets |
+| place and route (OpenROAD) | pass | 19.7 | 522 components, 101 signal nets |
 | merged GDS (Magic) | pass | 1.6 | build/blk/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 522 instances, per phase [124, 100, 138, 160];  |
 | DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 7.4 | 0 errors |
-| LVS (netgen) | pass | 14.3 | build/blk/block/lvs/olrow_adder4.lvs.txt |
+| DRC (KLayout, feol beol offgrid) | pass | 9.0 | 0 errors |
+| LVS (netgen) | pass | 20.8 | build/blk/block/lvs/olrow_adder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.823 ns, hold 1.569 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 0.481 ns, hold 1.589 ns |
-| STA (OpenSTA, ff) | pass | 0.1 | setup 1.056 ns, hold 1.550 ns |
-| gate-level simulation (iverilog) | pass | 0.2 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 6.2 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 89.3 | 920 fJ per addition;  |
-| extracted simulation (ngspice, ss) | pass | 97.2 | 881 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 92.2 | 5 cases, missed: [] |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.481 ns, hold 1.589 ns |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 1.056 ns, hold 1.550 ns |
+| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 9.1 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 104.2 | 920 fJ per addition;  |
+| extracted simulation (ngspice, ss) | pass | 122.3 | 881 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 138.0 | 5 cases, missed: [] |
 
 Overall: pass
 
