@@ -659,8 +659,11 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   one input rail whose setup and hold, as the committed Liberty states them, are checked by
   simulation (`constraint::check_stated`): each must pass at the stated value plus a margin and
   fail at the stated value minus it (margin: 10 % of the value, at least 0.05 ns), so a value
-  off by more than the margin either way fails. Damaged copy: prbuf_1's P_H setup_falling set
-  to 0 (`char_prbuf_1_recovery_setup_zeroed.toml`, caught_by `char.constraint`).
+  off by more than the margin either way fails. Damaged copies: prbuf_1's P_H setup_falling set
+  to 0 (`char_prbuf_1_recovery_setup_zeroed.toml`, caught_by `char.constraint`); s2p_1's hold of
+  A = 1 cut to 4 ns (`char_s2p_1_static_hold_short.toml`: A would fall after the hold sample but
+  while VPC still ramps down; the static-input criterion fails at 4.4 ns). A static input's value
+  rail (`A_H` / `A_L`) names pin A's rise or fall constraint (`liberty::constraint_value`).
 - **Liberty sanity check** (crate `olrow-libcheck`, its own program, `make libcheck`; test
   `crates/libcheck/tests/libcheck.rs` in `make test`): every committed Liberty read with
   `liberty-io` (crates.io; AGPL-3.0-or-later, so this crate is AGPL too and the `olrow` binary
@@ -690,7 +693,9 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
   workers, load average near 10, before the ff corner and the constraint check; with them and
   the seven reversible cells (54 re-measured arcs, 48 constraint checks, 3 damaged copies)
-  739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10).
+  739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10); with the interface cells
+  (60 re-measured arcs, 54 constraint checks, 3 damaged copies; before the s2p_1 hold case)
+  831 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 25), every one passing.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
   lie), checked by `olrow views --check` (byte for byte, pictures included). PFAL datasheets
