@@ -14,6 +14,10 @@
 //!   then: the latch alone holds the outputs);
 //! - pass: the asserted rail >= 90 % of the measured VPC peak and the other <= 10 % of it, for
 //!   every vector of both passes.
+//! - interface cells ([`Io`]): a static input changes T/8 into the cycle (the DUT's VPC low); a
+//!   static output (5 fF) is sampled in the hold and again just before VPC rises in the next
+//!   cycle (held), both >= 90 % / <= 10 % of the supply, its input rails keeping
+//!   [`RESIDUAL_V`] after each fall until they are asserted again.
 
 use crate::{deck::CORNERS, jobs::Job, Outcome};
 use anyhow::{anyhow, Context, Result};
