@@ -112,16 +112,9 @@ fn static_input<'a>(d: &Design, port: &'a str) -> Option<&'a str> {
 }
 
 /// PWL points (ns, V) of a static input at level `on[n]` in vector n (0 V before the first),
-/// each change centred on nT + q/2.
+/// each change centred on nT + q/2, held to `tstop`.
 fn static_pwl(on: &[bool], vdd: f64, tstop: f64) -> Vec<(f64, f64)> {
-    let mut pts = vec![(0.0, 0.0)];
-    for (n, &b) in on.iter().enumerate() {
-        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if b { vdd } else { 0.0 });
-        if was != now {
-            let t = n as f64 * PERIOD_NS + PERIOD_NS / 8.0;
-            pts.extend([(t - STATIC_EDGE_NS / 2.0, was), (t + STATIC_EDGE_NS / 2.0, now)]);
-        }
-    }
+    let mut pts = olrow_flow::static_levels(on, vdd, STATIC_EDGE_NS, |n| n as f64 * PERIOD_NS + PERIOD_NS / 8.0 - STATIC_EDGE_NS / 2.0);
     let last = pts.last().map_or(0.0, |p| p.1);
     pts.push((tstop, last));
     pts

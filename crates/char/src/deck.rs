@@ -44,14 +44,7 @@ pub const STATIC_EDGE_NS: f64 = 0.1;
 
 /// PWL points of a static input at level `on[i]` in cycle i (0 V before the first).
 fn static_pwl(on: &[bool], ramp: f64, vdd: f64) -> String {
-    let mut pts = vec![(0.0, 0.0)];
-    for (i, &b) in on.iter().enumerate() {
-        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if b { vdd } else { 0.0 });
-        if was != now {
-            let t = i as f64 * period(ramp) + vpc_start(ramp) - ramp;
-            pts.extend([(t, was), (t + STATIC_EDGE_NS, now)]);
-        }
-    }
+    let pts = olrow_flow::static_levels(on, vdd, STATIC_EDGE_NS, |i| i as f64 * period(ramp) + vpc_start(ramp) - ramp);
     pts.iter().map(|(t, v)| format!("{} {v}", n(*t))).collect::<Vec<_>>().join(" ")
 }
 

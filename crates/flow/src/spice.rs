@@ -30,6 +30,19 @@ pub fn phase0_rail(period: f64, vdd: f64, asserted: impl IntoIterator<Item = usi
     pts
 }
 
+/// PWL points (ns, V) of a static (full-swing) signal at level `levels[n]` in cycle n, 0 V
+/// before the first: each change takes `edge` ns from `start(n)`.
+pub fn static_levels(levels: &[bool], vdd: f64, edge: f64, start: impl Fn(usize) -> f64) -> Vec<(f64, f64)> {
+    let mut pts = vec![(0.0, 0.0)];
+    for (n, &b) in levels.iter().enumerate() {
+        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if b { vdd } else { 0.0 });
+        if was != now {
+            pts.extend([(start(n), was), (start(n) + edge, now)]);
+        }
+    }
+    pts
+}
+
 /// A PWL voltage source `V<node> <node> 0 PWL(...)` through `pts` (ns, V).
 pub fn pwl_source(node: &str, pts: &[(f64, f64)]) -> String {
     let p: Vec<String> = pts.iter().map(|(t, v)| format!("{} {v}", ns(*t))).collect();

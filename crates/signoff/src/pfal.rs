@@ -171,16 +171,9 @@ const STATIC_EDGE_NS: f64 = 0.1;
 /// The PWL source of a static input: in cycle n at level `on(n)`, each change centred on
 /// nT + T/8.
 fn static_source(pin: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
-    let mid = PERIOD_NS / 8.0;
-    let mut pts = vec![(0.0, 0.0)];
-    for n in 0..ncyc {
-        let (was, now) = (pts.last().map_or(0.0, |p: &(f64, f64)| p.1), if on(n) { vdd } else { 0.0 });
-        if was != now {
-            let t = n as f64 * PERIOD_NS + mid;
-            pts.extend([(t - STATIC_EDGE_NS / 2.0, was), (t + STATIC_EDGE_NS / 2.0, now)]);
-        }
-    }
-    let last = pts.last().unwrap().1;
+    let levels: Vec<bool> = (0..ncyc).map(on).collect();
+    let mut pts = olrow_flow::static_levels(&levels, vdd, STATIC_EDGE_NS, |n| n as f64 * PERIOD_NS + PERIOD_NS / 8.0 - STATIC_EDGE_NS / 2.0);
+    let last = pts.last().map_or(0.0, |p| p.1);
     pts.push((tstop, last));
     olrow_flow::pwl_source(pin, &pts)
 }
