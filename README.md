@@ -536,8 +536,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   PFAL: when VPC rises the outputs take the function of the inputs (`Y_H = f`, `Y_L = !f`; an
   input pair with equal rails gives x); when VPC falls both rails return low. Specify paths
   VPC -> each rail, (rise, fall) = the tt Liberty's middle grid point (VPC rising / falling to
-  the rail's 50 %). CMOS: continuous assignments, input -> output paths. Tap, fill, decap: empty
-  modules; power pins under `USE_POWER_PINS`. Test: iverilog `-gspecify` compiles every model
+  the rail's 50 %). Interface cells (one module writer with PFAL, `ClockedModule`): `s2p_1`
+  takes its static input on VPC rising and returns both rails low on VPC falling; `p2s_1`
+  samples on VPC rising (a valid pair sets Y, both rails low keep it, both high give x) and
+  holds Y through VPC falling (starts at x: a latch at power-up); specify VPC -> Y (rise =
+  sampling 1, fall = sampling 0, both from VPC rising). CMOS: continuous assignments, input ->
+  output paths. Tap, fill, decap: empty modules; power pins under `USE_POWER_PINS`. Test: iverilog `-gspecify` compiles every model
   (with and without power pins) and the AND-XOR model follows its truth table.
 - **Characterization** (`olrow char`, crate `olrow-char`, decks `bench/char_pfal.sp`,
   `bench/char_cmos.sp`): each cell between taps, Magic RC extraction, ngspice at tt (25 C,
