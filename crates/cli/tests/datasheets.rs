@@ -45,7 +45,8 @@ fn sources() -> Sources {
 fn constraint_errors(md: &str, cell: &str, s: &Sources) -> Vec<String> {
     let mut err = vec![];
     let rows: Vec<Vec<&str>> = rows(md, "## Delay and energy").into_iter().filter(|r| r.len() == 4 && r[1].contains(" (VPC ") && r[0] != "corner").collect();
-    let rails = s.data[0].cells.iter().find(|d| d.cell == cell).map_or(0, |d| d.pin_cap_pf.len());
+    // One row per constrained rail: every dual-rail input rail, both values of a static input.
+    let rails = s.data[0].cells.iter().find(|d| d.cell == cell).map_or(0, |d| d.setup_ns.len());
     if rows.len() != rails * s.libs.len() {
         err.push(format!("{cell}: {} setup/hold rows for {rails} input rails at {} corners", rows.len(), s.libs.len()));
     }
@@ -126,9 +127,10 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every power-clocked cell: 9 PFAL and 7 reversible PFAL (each with its energy sweep).
+    // Every power-clocked cell: 9 PFAL, 7 reversible PFAL and the 2 interface cells (each with
+    // its energy sweep).
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (16, 16), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (18, 18), "PFAL, reversible PFAL and interface datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]

@@ -87,69 +87,69 @@ Overall: pass
 <!-- block olrow_adder16 -->
 ## olrow_adder16
 
-A four-phase PFAL 16-bit ripple-carry adder pipeline (carry-in 0 from tie cells, bit i on stage i, phase i mod 4, phase-balancing buffers, bit-0 flags, CMOS helpers), placed and routed by plain OpenROAD (flow/openroad/block.tcl) on `olrow_pfal_site`, 24 rows, row r on VPC(r mod 4), target utilisation 65 %.
+A four-phase PFAL 16-bit ripple-carry adder pipeline between static inputs and outputs (A, B through s2p_1 on stage 0, bit i on stage i + 1, phase (i + 1) mod 4, phase-balancing buffers, carry-in 0 from tie cells, sums, carry and bit-0 flags left static by p2s_1 on the stage after theirs, CMOS helpers on static outputs), placed and routed by plain OpenROAD (flow/openroad/block.tcl) on `olrow_pfal_site`, 24 rows, row r on VPC(r mod 4), target utilisation 65 %.
 
 | item | value |
 |---|---|
-| instances (netlist) / placed components (with taps, fill) | 404 / 1770 |
-| cells used | 14 |
-| die (um) | 135.54 x 141.44 |
-| core area (um^2) | 16333 |
-| utilisation | 64.0 % |
-| signal nets / routed wire length | 860 / 33965 um |
-| wire length per layer (um) | met1 6102, met2 13657, met3 11209, met4 2996 |
-| vias (signal nets) | 5675 |
+| instances (netlist) / placed components (with taps, fill) | 459 / 2023 |
+| cells used | 16 |
+| die (um) | 153.94 x 141.44 |
+| core area (um^2) | 18480 |
+| utilisation | 65.0 % |
+| signal nets / routed wire length | 917 / 24666 um |
+| wire length per layer (um) | met1 5396, met2 12647, met3 5264, met4 1359 |
+| vias (signal nets) | 5301 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
-| VPC phase check | 1770 instances, per phase [399, 445, 456, 470], 0 errors |
+| VPC phase check | 2023 instances, per phase [458, 445, 544, 576], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 7 |
-| extracted simulation (ngspice, C-extracted, tt) | not run (CI block only) |
+| extracted simulation (ngspice, C-extracted) | not run (CI block only) |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 3657 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 4693 fJ |
 
 Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
 | figure | PFAL block | hd static |
 |---|---|---|
-| cells (without taps, fill) | 404 | 121 |
-| core area (um^2) | 16333 | 2174 |
-| utilisation | 64.0 % | 68.0 % |
-| routed wire length (um) | 33965 | 3107 |
-| vias | 5675 | 831 |
-| energy per addition (fJ) | - (extracted sim.), 3657 (characterization) | 4220 (Liberty) |
+| cells (without taps, fill) | 459 | 121 |
+| core area (um^2) | 18480 | 2174 |
+| utilisation | 65.0 % | 68.0 % |
+| routed wire length (um) | 24666 | 3107 |
+| vias | 5301 | 831 |
+| energy per addition (fJ) | - (extracted sim.), 4693 (characterization) | 4220 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.768 | 0.138 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.425 | 0.352 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
-| ff_n40C_1v95 | 1.019 | 0.063 | p3_s7_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s7_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.722 | 1.569 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.376 | 1.589 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 0.987 | 1.550 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
 
-Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
-| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+| power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
-| VPC0 | 108 | 1980.7 | 1980.7 | 1965.1 |
-| VPC1 | 100 | 1830.5 | 1830.6 | 1816.1 |
-| VPC2 | 96 | 1763.3 | 1763.3 | 1749.4 |
-| VPC3 | 92 | 1703.7 | 1703.6 | 1690.2 |
+| VPC0 | 126 | 2267.1 | 2267.5 | 2250.2 |
+| VPC1 | 125 | 2057.6 | 2056.0 | 2043.2 |
+| VPC2 | 104 | 1848.5 | 1848.3 | 1834.5 |
+| VPC3 | 96 | 1763.3 | 1763.3 | 1749.4 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 1413.3 | 1770 components, 860 signal nets |
-| merged GDS (Magic) | pass | 22.1 | build/block16/olrow_adder16.gds |
-| VPC phase check | pass | 0.0 | 1770 instances, per phase [399, 445, 456, 470];  |
-| DRC (Magic, drc(full)) | pass | 12.8 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 13.5 | 0 errors |
-| LVS (netgen) | pass | 94.8 | build/block16/lvs/olrow_adder16.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.2 | setup 0.768 ns, hold 0.138 ns |
-| STA (OpenSTA, ss) | pass | 0.2 | setup 0.425 ns, hold 0.352 ns |
-| STA (OpenSTA, ff) | pass | 0.2 | setup 1.019 ns, hold 0.063 ns |
+| place and route (OpenROAD) | pass | 118.2 | 2023 components, 917 signal nets |
+| merged GDS (Magic) | pass | 11.7 | build/b16/block16/olrow_adder16.gds |
+| VPC phase check | pass | 0.0 | 2023 instances, per phase [458, 445, 544, 576];  |
+| DRC (Magic, drc(full)) | pass | 12.2 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 17.2 | 0 errors |
+| LVS (netgen) | pass | 84.1 | build/b16/block16/lvs/olrow_adder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.722 ns, hold 1.569 ns |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.376 ns, hold 1.589 ns |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 0.987 ns, hold 1.550 ns |
 | gate-level simulation (iverilog) | pass | 1.0 | 400 random pairs, seed 7;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 19.9 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 20.7 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
 
 Overall: pass
 
