@@ -748,7 +748,10 @@ five damaged copies caught; 336 s in all on a machine with a load near 25. One `
 bit first drove both the full adder and the four bit-0 flag cells; at ss the bit-0 sum
 (`pxor3_1`) then lost one vector to its previous cycle's residual (S0 of A=5, B=10 read 0): the
 flags now take A0/B0 through their own `s2p_1` and every vector passes at tt and ss. The 16-bit
-adder was not rerun with the interface cells.
+adder with them (`--bits 16 --util 0.65 --seed 7`: 459 instances, 2023 components, 65.0 %,
+24.7 mm routed): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold
+slack 0.722 / 1.569 ns (tt), 0.376 / 1.589 (ss), 0.987 / 1.550 (ff), 400 random pairs
+gate-level; 266 s in all.
 
 The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
 ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its
