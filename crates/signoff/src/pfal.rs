@@ -144,7 +144,7 @@ fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: &dyn Fn(usize)
 /// again (V). A PFAL rail keeps a residual after its ramp-down (0.44-0.64 V at tt, see the
 /// Liberty header); a real driver discharges it when its other rail rises, the bench keeps it
 /// (the worst case for the sampling stacks: the old rail still conducts while the new one is
-/// sampled, and between samples it gates a stack against the held value).
+/// sampled). p2s_1's schematic passes up to 0.7 V at every corner (0.75 V fails at ss).
 pub const RESIDUAL_V: f64 = 0.7;
 
 /// A phase-0 rail that falls to [`RESIDUAL_V`] instead of 0 V and keeps it (from its first

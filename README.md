@@ -128,10 +128,14 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
     fight the latch (the first version without them drew 74 fJ per cycle at tt, mostly crowbar
     current while VPC ramps); Y = !qn holds the sample at full swing until its VPC rises again
     (arc VPC rising -> Y: `rising_edge`, cell_rise on sampling 1, cell_fall on sampling 0; both
-    rails low keep Y). A rail's residual after its ramp-down (0.44-0.64 V at tt) leaves the cut
-    pfets on and the stacks far under their flipping level: the bench keeps 0.7 V on every rail
-    between its assertions, and on the schematic up to 0.9 V passes at tt, ss and ff (1.1 V flips
-    a sample at ss).
+    rails low keep Y). A rail's residual after its ramp-down (0.44-0.64 V at tt on the extracted
+    cells; pbuf_1's schematic 0.50 V just after the fall, 0.39-0.40 V before the next rise at tt,
+    ss and ff) lies on the rail of the held value: a PFAL driver discharges it as its other rail
+    rises, before the p2s_1 samples. The bench is harsher: every rail keeps 0.7 V between its
+    assertions, so the old rail still gates its stack (and weakens its cut pfet) while the new
+    value is sampled; p2s_1 passes that at tt, ss and ff. On the schematic the margin is 0.05 V:
+    0.75 V flips a sample at ss, 0.8 V at tt, 0.85 V at ff (the first version, without the cut
+    pfets, took 0.9 V everywhere, at twice the energy).
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
