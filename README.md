@@ -135,7 +135,7 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
     assertions, so the old rail still gates its stack (and weakens its cut pfet) while the new
     value is sampled; p2s_1 passes that at tt, ss and ff. On the schematic the margin is 0.05 V:
     0.75 V flips a sample at ss, 0.8 V at tt, 0.85 V at ff (the first version, without the cut
-    pfets, took 0.9 V everywhere, at twice the energy).
+    pfets, passed 0.9 V at every corner, at twice the energy).
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
