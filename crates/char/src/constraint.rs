@@ -79,9 +79,12 @@ impl Edges {
     /// The edges of measured rail `s`: a static input's value is held from one ramp before VPC
     /// rises until VPC has fallen ([`STATIC_AFTER_NS`]), a rail's as [`Edges::of`].
     pub fn of_rail(s: &Sensitized) -> Edges {
-        if !s.static_in {
-            return Edges::of(s.recovery);
-        }
+        if s.static_in { Edges::of_static() } else { Edges::of(s.recovery) }
+    }
+
+    /// A static input's value: it arrives one ramp before VPC rises and leaves
+    /// [`STATIC_AFTER_NS`] after VPC is back at 0.
+    pub fn of_static() -> Edges {
         let (d, r, h, e) = (PFAL_VPC_START_NS, POINT.0, PFAL_HOLD_NS, crate::deck::STATIC_EDGE_NS);
         let off = d + 2.0 * r + h + STATIC_AFTER_NS;
         Edges { rise: (d - r, d - r + e), fall: (off, off + e), vpc_50: d + r / 2.0 }
@@ -218,9 +221,8 @@ fn deck_with(c: &Clocked, netlist: &Path, top: &str, corner: (&str, f64, f64), w
     }
     let all: Vec<(String, bool)> = crate::clocked::rails(&c.inputs).into_iter().map(|r| (r, false)).chain(crate::clocked::rails(&c.recs).into_iter().map(|r| (r, true))).collect();
     if c.io == Io::StaticIn {
-        let e = Edges::of_rail(&Sensitized { rail: String::new(), recovery: false, fwd: vec![], rec: vec![], output: 0, static_in: true });
         for b in &c.inputs {
-            writeln!(d, "{}", static_source(b, e, vdd))?;
+            writeln!(d, "{}", static_source(b, Edges::of_static(), vdd))?;
         }
         for (r, _) in all.iter().filter(|x| x.1) {
             writeln!(d, "{}", rail_source(r, Edges::of(true), vdd, false))?;
@@ -417,6 +419,9 @@ mod unit {
         // Recovery: VPC 50 % falling at d + 1.5 r + h; the rail rises during the hold and
         // falls over one ramp after VPC reached 0.
         assert!((b.setup(0.0) - (r / 2.0 + h / 2.0)).abs() < 1e-12 && (b.hold(0.0) - r).abs() < 1e-12);
+        // A static input: arrives one ramp before VPC rises, leaves after VPC is back at 0.
+        let (st, e) = (Edges::of_static(), crate::deck::STATIC_EDGE_NS);
+        assert!((st.setup(0.0) - (1.5 * r - e / 2.0)).abs() < 1e-12 && (st.hold(0.0) - (1.5 * r + h + STATIC_AFTER_NS + e / 2.0)).abs() < 1e-12);
     }
 
     #[test]
