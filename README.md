@@ -606,7 +606,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     preset cycle sampling the opposite value and also require the sample held once VPC has
     fallen. Energy per cycle from VPC and the DUT's own VPWR source. The re-measurement check
     measures a static output the same way (`resim::static_tables`). Measured (tt, middle point):
-    s2p_1 VPC -> Y_H 0.094 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
+    s2p_1 VPC -> Y_H 0.106 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
     5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.275 ns (sampling 1) / 0.476 ns (sampling 0),
     37.3 fJ per cycle, VPC load 4.5 fF, A_H / A_L setup 0.66 / 0.35 ns, hold 0.80 / 0.46 ns.
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
