@@ -165,7 +165,7 @@ pub struct BlockReport {
     pub sta: Vec<Sta>,
     pub gate_vectors: usize,
     pub spice_vectors: usize,
-    /// Energy per addition from the extracted simulation (fJ; CI block only).
+    /// Energy per addition from the extracted simulation (fJ, tt; CI block only).
     pub spice_energy_fj: Option<f64>,
     /// Every input pair on the extracted block, per corner (`--every-pair`).
     pub every_pair: Vec<EveryPair>,
@@ -311,10 +311,11 @@ pub fn place_and_route(c: &Ctx) -> Result<def::Def> {
     Ok(d)
 }
 
-/// Energy per addition from the characterization data (lib/<lib>.char.json, tt): each PFAL
-/// instance's energy per power-clock cycle at the middle grid point, the mean over its output
-/// tables; every instance cycles once per addition. CMOS helpers carry no energy table and
-/// are left out (their share is the static outputs' toggles only).
+/// Energy per addition from the characterization data (lib/<lib>.char.json, tt): each
+/// power-clocked instance's (PFAL and interface cells) energy per power-clock cycle at the
+/// middle grid point, the mean over its output tables; every instance cycles once per addition.
+/// CMOS helpers carry no energy table and are left out (their share is the static outputs'
+/// toggles only).
 pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
     let p = c.root.join("lib").join(format!("{LIB}.char.json"));
     let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))?)?;
@@ -327,7 +328,7 @@ pub fn char_energy_fj(c: &Ctx) -> Result<f64> {
         }
     }
     let mut total = 0.0;
-    for i in c.design.insts.iter().filter(|i| i.cell.contains("__p")) {
+    for i in c.design.insts.iter().filter(|i| crate::netlist::power_clocked(&i.cell)) {
         total += per_cell.get(&i.cell).ok_or_else(|| anyhow!("{}: no energy table for {}", p.display(), i.cell))?;
     }
     Ok(total)
@@ -368,10 +369,13 @@ pub fn phase_check(c: &Ctx, defp: &Path) -> Result<phase::PhaseReport> {
     phase::check(&d, &olrow_views::read_lef(c.lef())?, PHASES)
 }
 
-fn sta(c: &Ctx, corner: &str, period_ns: f64) -> Result<Sta> {
+/// OpenSTA at `corner` with the power-clock period `period_ns`, the primary inputs changing
+/// `input_delay_ns` after VPC3 rises.
+fn sta(c: &Ctx, corner: &str, period_ns: f64, input_delay_ns: f64) -> Result<Sta> {
     let mut cmd = Command::new("sta");
     cmd.arg("-exit").arg(fl::script("openroad/sta.tcl")?);
     cmd.env("LIB", c.liberty(corner))
+        .env("INPUT_DELAY", input_delay_ns.to_string())
         .env("NETLIST", c.file("clk.v"))
         .env("TOP", c.top())
         .env("PERIOD", period_ns.to_string())
@@ -446,18 +450,18 @@ fn spice_run(c: &Ctx, netlist: &Path, ports: &[String], corner: (&str, f64, f64)
     Ok((sim::judge(vectors, &sim::parse_spice(&meas, vectors.len(), corner.2, &c.design), &c.design), e))
 }
 
-/// ngspice on the C-extracted block, tt.
+/// ngspice on the C-extracted block at `corner` (an entry of [`CORNERS`]).
 /// With `swap`, the block is instantiated with the nets of those two ports exchanged.
 /// Returns the mismatches and the energy per addition (fJ).
-fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>) -> Result<(Vec<String>, f64)> {
+fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>, corner: (&str, f64, f64, &str)) -> Result<(Vec<String>, f64)> {
     let (netlist, mut ports) = extracted(c, gds, work)?;
     if let Some([a, b]) = swap {
         let find = |p: &str| ports.iter().position(|x| x == p).ok_or_else(|| anyhow!("block netlist {}: no port {p}", netlist.display()));
         let (i, j) = (find(a)?, find(b)?);
         ports.swap(i, j);
     }
-    let (cname, temp, vdd, _) = CORNERS[0];
-    spice_run(c, &netlist, &ports, (cname, temp, vdd), &spice_vectors(&c.design), work, "block_tt")
+    let (cname, temp, vdd, _) = corner;
+    spice_run(c, &netlist, &ports, (cname, temp, vdd), &spice_vectors(&c.design), work, &format!("block_{cname}"))
 }
 
 /// Every input pair of a block on the extracted netlist at one corner.
@@ -580,7 +584,7 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     })?;
     for (corner, _, _, lib) in CORNERS {
         let s = stage(&mut rep, &format!("STA (OpenSTA, {corner})"), || {
-            let s = sta(&c, lib, sim::PERIOD_NS)?;
+            let s = sta(&c, lib, sim::PERIOD_NS, 0.0)?;
             // An infinite slack is a block without a timed path: nothing was checked.
             let timed = s.setup_slack_ns.is_finite() && s.hold_slack_ns.is_finite();
             Ok((timed && s.setup_slack_ns >= 0.0 && s.hold_slack_ns >= 0.0, format!("setup {:.3} ns, hold {:.3} ns{}", s.setup_slack_ns, s.hold_slack_ns, if timed { "" } else { " (no timed path)" }), s))
@@ -603,11 +607,15 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
         return Ok(rep);
     }
     rep.spice_vectors = spice_vectors(&c.design).len();
-    let rep_energy = stage(&mut rep, "extracted simulation (ngspice, tt)", || {
-        let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice"), None)?;
-        Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
-    })?;
-    rep.spice_energy_fj = Some(rep_energy);
+    // Every design at tt; the irreversible adder (static inputs and outputs) at ss too.
+    let corners = if params.kind == Kind::Adder { &CORNERS[..2] } else { &CORNERS[..1] };
+    for &corner in corners {
+        let e = stage(&mut rep, &format!("extracted simulation (ngspice, {})", corner.0), || {
+            let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice").join(corner.0), None, corner)?;
+            Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
+        })?;
+        rep.spice_energy_fj.get_or_insert(e);
+    }
     if params.every_pair {
         let (netlist, ports) = extracted(&c, &gds, &c.dir.join("pairs"))?;
         for corner in EVERY_PAIR_CORNERS {
@@ -640,8 +648,10 @@ pub struct Case {
     /// block.gate: the nets on these two pins of `instance` exchanged in the routed netlist;
     /// block.spice: the nets on these two ports of the extracted block exchanged in the deck
     pub swap: Option<[String; 2]>,
-    /// block.sta: the power-clock period used instead of the block's
+    /// block.sta: the power-clock period used instead of the block's, or the primary inputs'
+    /// delay after VPC3 rising instead of 0 (either or both)
     pub period_ns: Option<f64>,
+    pub input_delay_ns: Option<f64>,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -679,11 +689,14 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             (!bad.is_empty(), listed(&bad))
         }
         "block.spice" => {
-            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?))?;
+            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?), CORNERS[0])?;
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {
-            let s = sta(c, CORNERS[0].3, need(&k.period_ns, "period_ns", name)?)?;
+            if k.period_ns.is_none() && k.input_delay_ns.is_none() {
+                bail!("{name}: `period_ns` or `input_delay_ns` missing");
+            }
+            let s = sta(c, CORNERS[0].3, k.period_ns.unwrap_or(sim::PERIOD_NS), k.input_delay_ns.unwrap_or(0.0))?;
             (s.setup_slack_ns < 0.0 || s.hold_slack_ns < 0.0, format!("setup {:.3} ns, hold {:.3} ns", s.setup_slack_ns, s.hold_slack_ns))
         }
         o => bail!("{name}: unknown caught_by `{o}`"),

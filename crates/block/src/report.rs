@@ -90,7 +90,7 @@ pub fn markdown(r: &BlockReport) -> String {
             "gate-level simulation (iverilog, routed netlist)",
             if r.bits <= 4 { format!("{} vectors (every pair)", r.gate_vectors) } else { format!("{} random vectors, seed {}", r.gate_vectors, r.seed) },
         ),
-        ("extracted simulation (ngspice, C-extracted, tt)", if r.spice_vectors > 0 { format!("{} vectors", r.spice_vectors) } else { "not run (CI block only)".into() }),
+        ("extracted simulation (ngspice, C-extracted)", if r.spice_vectors > 0 { format!("{} vectors at {}", r.spice_vectors, spice_corners(r).join(" and ")) } else { "not run (CI block only)".into() }),
         ("energy per addition, extracted simulation (tt, T = 10 ns, all supplies)", r.spice_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "not run".into())),
         ("energy per addition, characterization (tt, ramp 2.5 ns, 5 fF)", r.char_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "no data".into())),
     ];
@@ -132,7 +132,7 @@ pub fn markdown(r: &BlockReport) -> String {
 fn vpc_load_table(loads: &[PhaseLoad]) -> String {
     let corners: Vec<&str> = loads.first().map(|l| l.load_pf.iter().map(|x| x.0.as_str()).collect()).unwrap_or_default();
     let mut s = format!(
-        "\nPower-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp {} ns, {} fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.\n\n| power-clock | PFAL cells | {} |\n|---|---|{}\n",
+        "\nPower-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp {} ns, {} fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.\n\n| power-clock | clocked cells | {} |\n|---|---|{}\n",
         olrow_char::PFAL_RAMPS_NS[1],
         olrow_char::LOADS_FF[1],
         corners.iter().map(|c| format!("{c} (fF)")).collect::<Vec<_>>().join(" | "),
@@ -142,4 +142,9 @@ fn vpc_load_table(loads: &[PhaseLoad]) -> String {
         s.push_str(&format!("| {} | {} | {} |\n", l.net, l.cells, l.load_pf.iter().map(|x| format!("{:.1}", x.1 * 1000.0)).collect::<Vec<_>>().join(" | ")));
     }
     s
+}
+
+/// The corners the extracted simulation ran at (its stages' names).
+fn spice_corners(r: &BlockReport) -> Vec<&str> {
+    r.stages.iter().filter_map(|s| s.name.strip_prefix("extracted simulation (ngspice, ")?.strip_suffix(')')).collect()
 }

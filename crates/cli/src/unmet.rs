@@ -241,14 +241,9 @@ fn spice_runs(section: &str) -> Vec<(String, usize, usize)> {
     if !every.is_empty() {
         return every;
     }
-    // The figures table says "<n> vectors"; the stage table's row of the same name says pass/FAIL.
-    let passed = rows.iter().any(|c| c[2] == "pass");
-    rows.iter()
-        .filter_map(|c| {
-            let n: usize = c[2].strip_suffix(" vectors")?.parse().ok()?;
-            Some((corner(c[1]), if passed { n } else { 0 }, n))
-        })
-        .collect()
+    // The figures table says "<n> vectors at tt and ss"; each corner's stage row says pass/FAIL.
+    let Some(n) = rows.iter().find_map(|c| c[2].split_once(" vectors").and_then(|(n, _)| n.parse::<usize>().ok())) else { return vec![] };
+    rows.iter().filter(|c| c[2] == "pass" || c[2] == "FAIL").map(|c| (corner(c[1]), if c[2] == "pass" { n } else { 0 }, n)).collect()
 }
 
 fn library_name(root: &Path) -> Result<String> {
@@ -291,9 +286,11 @@ mod tests {
                      | extracted simulation, every pair (ngspice, C-extracted, tt) | 256 of 256 pairs correct |\n\
                      | extracted simulation, every pair (ngspice, C-extracted, ss) | 250 of 256 pairs correct |\n";
         assert_eq!(spice_runs(every), vec![("tt".into(), 256, 256), ("ss".into(), 250, 256)]);
-        let ci = "| extracted simulation (ngspice, C-extracted, tt) | 5 vectors |\n| extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ |\n";
-        assert_eq!(spice_runs(ci), vec![("tt".into(), 5, 5)]);
+        let ci = "| extracted simulation (ngspice, C-extracted) | 5 vectors at tt and ss |\n\
+                  | extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ |\n\
+                  | extracted simulation (ngspice, ss) | pass | 1245.0 | 1016 fJ |\n";
+        assert_eq!(spice_runs(ci), vec![("tt".into(), 5, 5), ("ss".into(), 5, 5)]);
         // A failed run counts no pair as correct.
-        assert_eq!(spice_runs(&ci.replace("| pass |", "| FAIL |")), vec![("tt".into(), 0, 5)]);
+        assert_eq!(spice_runs(&ci.replacen("| pass |", "| FAIL |", 1)), vec![("tt".into(), 0, 5), ("ss".into(), 5, 5)]);
     }
 }

@@ -344,6 +344,8 @@ impl EnergyCurve {
 
 pub struct Sheet {
     pub cell: String,
+    /// Interface cells: how the cell is clocked (its symbolic source's `clocking`).
+    pub clocking: Option<String>,
     /// The layout picture's file name beside the datasheet.
     pub layout_png: Option<String>,
     /// PFAL: the power-clock load (VPC capacitance, pF) at the grid's middle point per corner,
@@ -370,6 +372,7 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
         "pfal" => "dual-rail PFAL, power-clocked by VPC",
         "rpfal" => "reversible dual-rail PFAL, power-clocked by VPC (forward trees from the previous stage, recovery trees from the next)",
         "cmos" => "static CMOS",
+        "iface" => "static <-> PFAL interface, clocked by VPC",
         k => k,
     };
     writeln!(o, "**Kind:** {kind}  ")?;
@@ -381,6 +384,9 @@ pub fn datasheet(s: &Sheet) -> Result<String> {
             writeln!(o, "**Function:** `{f}`{}\n", if s.kind.ends_with("pfal") { " (on each _H rail; the _L rails carry the complement)" } else { "" })?;
             if let Some(r) = &s.recovery {
                 writeln!(o, "**Recovery:** `{r}` (while VPC falls, from the next stage's rails; the asserted rail is discharged into VPC through these nfets)\n")?;
+            }
+            if let Some(c) = &s.clocking {
+                writeln!(o, "**Clocking:** {c}\n")?;
             }
             writeln!(o, "## Truth table\n\n{}", truth_table(f)?)?;
         }
@@ -453,7 +459,8 @@ fn energy_curve_section(o: &mut String, s: &Sheet) -> Result<()> {
     let Some(e) = &s.energy_curve else { return Ok(()) };
     let kn = s.kit_nearest.join(" + ");
     let trs: Vec<String> = e.static_tr_ns.iter().map(|t| format!("{t:.3}")).collect();
-    writeln!(o, "\n## Energy against VPC ramp time\n\n{}, {:.0} fF on each output rail: energy drawn from VPC per power-clock cycle (mean of the two vector classes, the characterization's deck and definition, hold {} ns), against the kit's {kn} energy per toggle at the same load (its Liberty: mean internal_power + 1/2 C V^2), driven by its own kind (input transition = its output transition: {} ns).\n", e.corner, e.load_pf * 1000.0, e.hold_ns, trs.join(", "))?;
+    let from = if s.kind == "iface" { "VPC and the cell's VPWR" } else { "VPC" };
+    writeln!(o, "\n## Energy against VPC ramp time\n\n{}, {:.0} fF on each output rail: energy drawn from {from} per power-clock cycle (mean of the two vector classes, the characterization's deck and definition, hold {} ns), against the kit's {kn} energy per toggle at the same load (its Liberty: mean internal_power + 1/2 C V^2), driven by its own kind (input transition = its output transition: {} ns).\n", e.corner, e.load_pf * 1000.0, e.hold_ns, trs.join(", "))?;
     writeln!(o, "![energy per cycle against VPC ramp time]({})\n", e.png)?;
     writeln!(o, "| VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |\n|---|---|---|")?;
     for (r, x) in &e.points {

@@ -111,6 +111,31 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
   rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
   the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+- Interface cells (`kind = "iface"`: power-clocked, one side static at VPWR/VGND levels; the
+  source's `clocking` states how each is clocked and goes into its datasheet), so a PFAL pipeline
+  can be fed from and read by static logic in one block:
+  - `s2p_1` (static -> PFAL, Y = A): a static inverter makes AN = !A, and A / AN gate the trees of
+    a PFAL buffer, so Y_H/Y_L are a dual-rail pair powered by the cell's own VPC (any phase; the
+    block puts it on phase 0). A is taken while VPC rises and must then stay until VPC is back at
+    0 (the tree the other value turns on would fight the latch): the Liberty's setup_rising /
+    hold_rising of A (tt: setup 1.13 / 1.10 ns, hold 5.90 / 5.93 ns for A = 1 / 0; change A while
+    VPC is low). With A held, the asserted rail follows VPC down to 0 V through its tree (no
+    residual).
+  - `p2s_1` (PFAL -> static, Y = A): clocked by its own VPC, placed on the phase after the cell
+    driving A_H/A_L (where a PFAL consumer of it sits). While its VPC rises (the driver's hold)
+    the stack A_H.VPC pulls qn low or A_L.VPC pulls q low, flipping a static latch; each latch
+    pull-up runs through a pfet gated by the rail that pulls its node down, so a sample does not
+    fight the latch (the first version without them drew 74 fJ per cycle at tt, mostly crowbar
+    current while VPC ramps); Y = !qn holds the sample at full swing until its VPC rises again
+    (arc VPC rising -> Y: `rising_edge`, cell_rise on sampling 1, cell_fall on sampling 0; both
+    rails low keep Y). A rail's residual after its ramp-down (0.44-0.64 V at tt on the extracted
+    cells; pbuf_1's schematic 0.50 V just after the fall, 0.39-0.40 V before the next rise at tt,
+    ss and ff) lies on the rail of the held value: a PFAL driver discharges it as its other rail
+    rises, before the p2s_1 samples. The bench is harsher: every rail keeps 0.7 V between its
+    assertions, so the old rail still gates its stack (and weakens its cut pfet) while the new
+    value is sampled; p2s_1 passes that at tt, ss and ff. On the schematic the margin is 0.05 V:
+    0.75 V flips a sample at ss, 0.8 V at tt, 0.85 V at ff (the first version, without the cut
+    pfets, passed 0.9 V at every corner, at twice the energy).
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
@@ -135,7 +160,7 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
 ### Symbolic source
 
 ```toml
-kind = "pfal"                      # or "cmos"
+kind = "pfal"                      # or "cmos", "rpfal", "iface" (with `clocking = "..."`)
 function = "Y = A & B"
 pins = ["A_H", "A_L", "B_H", "B_L", "Y_H", "Y_L"]
 kit_nearest = ["sky130_fd_sc_hd__and2_1"]
@@ -195,7 +220,14 @@ in parallel.
 2.5 ns each), DUT on phase 1, dual-rail inputs as ideal trapezoids on phase 0, every input
 vector in turn, the sequence twice; each output rail loads one input of the library's pbuf_1
 (phase 2) plus 5 fF. Pass: in every cycle the asserted rail reaches at least 90 % of the VPC peak
-and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from the DUT's VPC
+and the other stays under 10 %, sampled late in the DUT's hold. Interface cells (`pfal::Io`): a
+static input changes T/8 into the cycle (while the DUT's VPC is low); a static output (5 fF) is
+sampled in the hold and again just before VPC rises in the next cycle (the held value, the next
+vector's rails already up), both beyond 90 % / under 10 % of the supply, its input rails keeping
+a residual of 0.7 V (`pfal::RESIDUAL_V`) after each fall until they are asserted again (the worst
+case: a real driver discharges it as its other rail rises). Damaged copy
+`tests/cases/olrow_pfal__p2s_1_unclocked.cdl` (the stacks' VPC devices gated by VPWR): its held
+samples show the next vector at every corner (schematic-level PFAL test). Energy drawn from the DUT's VPC
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
@@ -224,8 +256,9 @@ Characterization):
   cells) and extracted from the placement between taps (check `lvs`: the taps tie the n-well
   to VPWR and the substrate to VGND; the placement drops the cell's body labels and is
   compared with a wrapper of the CDL whose VPB/VNB are tied to VPWR/VGND,
-  `olrow_signoff::tied_schematic`). Pass: "Circuits match uniquely". All 14 cells with devices
-  match alone and between taps.
+  `olrow_signoff::tied_schematic`). Pass: "Circuits match uniquely". All 23 cells with devices
+  (the interface cells `s2p_1` and `p2s_1` included) match alone and between taps; `olrow
+  signoff` with them: 155 checks passed, 0 failed (1125 s on 2 workers, load 25-30).
 - ngspice on the RC-extracted placements, tt (25 C, 1.8 V), ss (100 C, 1.6 V) and ff (-40 C,
   1.95 V, the kit's `ff_n40C_1v95`), benches in
   `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
@@ -507,8 +540,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   PFAL: when VPC rises the outputs take the function of the inputs (`Y_H = f`, `Y_L = !f`; an
   input pair with equal rails gives x); when VPC falls both rails return low. Specify paths
   VPC -> each rail, (rise, fall) = the tt Liberty's middle grid point (VPC rising / falling to
-  the rail's 50 %). CMOS: continuous assignments, input -> output paths. Tap, fill, decap: empty
-  modules; power pins under `USE_POWER_PINS`. Test: iverilog `-gspecify` compiles every model
+  the rail's 50 %). Interface cells (one module writer with PFAL, `ClockedModule`): `s2p_1`
+  takes its static input on VPC rising and returns both rails low on VPC falling; `p2s_1`
+  samples on VPC rising (a valid pair sets Y, both rails low keep it, both high give x) and
+  holds Y through VPC falling (starts at x: a latch at power-up); specify VPC -> Y (rise =
+  sampling 1, fall = sampling 0, both from VPC rising). CMOS: continuous assignments, input ->
+  output paths. Tap, fill, decap: empty modules; power pins under `USE_POWER_PINS`. Test: iverilog `-gspecify` compiles every model
   (with and without power pins) and the AND-XOR model follows its truth table.
 - **Characterization** (`olrow char`, crate `olrow-char`, decks `bench/char_pfal.sp`,
   `bench/char_cmos.sp`): each cell between taps, Magic RC extraction, ngspice at tt (25 C,
@@ -557,6 +594,21 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     setup 0.72 - 1.24 ns, hold 1.20 - 1.61 ns, recovery-pin capacitance 1.8 - 5.3 fF
     (prxor2_1_pre's P_H, which gates four devices). `olrow char --cells` of the seven took
     2785 s on 2 workers (machine load average near 10).
+  - Interface cells (`pfal::Io` on the cell, `Clocked::io`: one mechanism with the PFAL cells,
+    kind "iface" in the data): a static input is one pin, driven in the deck as a level per cycle
+    changing one ramp before VPC rises (0.1 ns edge); its values 1 / 0 are measured as the "rails"
+    `A_H` / `A_L` and written as pin A's `rise_constraint` / `fall_constraint` (setup: the edge into
+    the value; hold: the edge leaving it). Its hold search runs until VPC is back at 0 and passes
+    only while the other output rail stays under 10 % over the whole time VPC is up
+    (`constraint::Edges::of_rail`, `STATIC_AFTER_NS`). A static output is one arc VPC -> Y
+    (`rising_edge`): cell_rise in the cycle sampling 1, cell_fall in the one sampling 0, both from
+    VPC 50 % rising, transitions 20-80 % of the supply; its rails' constraint runs start with a
+    preset cycle sampling the opposite value and also require the sample held once VPC has
+    fallen. Energy per cycle from VPC and the DUT's own VPWR source. The re-measurement check
+    measures a static output the same way (`resim::static_tables`). Measured (tt, middle point):
+    s2p_1 VPC -> Y_H 0.106 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
+    5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.275 ns (sampling 1) / 0.476 ns (sampling 0),
+    37.3 fJ per cycle, VPC load 4.5 fF, A_H / A_L setup 0.66 / 0.35 ns, hold 0.80 / 0.46 ns.
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
@@ -618,8 +670,11 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   one input rail whose setup and hold, as the committed Liberty states them, are checked by
   simulation (`constraint::check_stated`): each must pass at the stated value plus a margin and
   fail at the stated value minus it (margin: 10 % of the value, at least 0.05 ns), so a value
-  off by more than the margin either way fails. Damaged copy: prbuf_1's P_H setup_falling set
-  to 0 (`char_prbuf_1_recovery_setup_zeroed.toml`, caught_by `char.constraint`).
+  off by more than the margin either way fails. Damaged copies: prbuf_1's P_H setup_falling set
+  to 0 (`char_prbuf_1_recovery_setup_zeroed.toml`, caught_by `char.constraint`); s2p_1's hold of
+  A = 1 cut to 4 ns (`char_s2p_1_static_hold_short.toml`: A would fall after the hold sample but
+  while VPC still ramps down; the static-input criterion fails at 4.4 ns). A static input's value
+  rail (`A_H` / `A_L`) names pin A's rise or fall constraint (`liberty::constraint_value`).
 - **Liberty sanity check** (crate `olrow-libcheck`, its own program, `make libcheck`; test
   `crates/libcheck/tests/libcheck.rs` in `make test`): every committed Liberty read with
   `liberty-io` (crates.io; AGPL-3.0-or-later, so this crate is AGPL too and the `olrow` binary
@@ -631,7 +686,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
   span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
   pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
-  cell in every corner file. Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
+  cell in every corner file. Ours: 3 files, 78 cells, 537 tables, 627 power-clocked arcs, 321
   input pins, no finding. Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
@@ -649,7 +704,9 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   Test `crates/cli/tests/char.rs`. Measured: `olrow char --check` 16 s wall (70 s CPU) on 8
   workers, load average near 10, before the ff corner and the constraint check; with them and
   the seven reversible cells (54 re-measured arcs, 48 constraint checks, 3 damaged copies)
-  739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10).
+  739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10); with the interface cells
+  (60 re-measured arcs, 54 constraint checks, 3 damaged copies; before the s2p_1 hold case)
+  831 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 25), every one passing.
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
   lie), checked by `olrow views --check` (byte for byte, pictures included). PFAL datasheets
@@ -671,12 +728,17 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
 
 ## Routed blocks (`olrow block [--design adder|radder] [--bits N] [--util U] [--seed S]`, `make block`, CI: the 4-bit block)
 
-A four-phase PFAL N-bit ripple-carry adder pipeline (`crates/block/src/netlist.rs`, N a multiple
-of 4): bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage i (phase i mod 4),
-A/B delayed by phase-balancing buffers, sums delayed to the last stage (phase 3), carry-in 0
-from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`, `por2_1`, `pxor2_1`, `pandxor_1`, CMOS
-`inv_1`/`buf_1` on the outputs, one `decap_4` per phase; taps and fill are added by the flow, so
-every cell of the library is in it. Instance names start with `p<phase>_`. `olrow block` builds
+A four-phase PFAL N-bit ripple-carry adder pipeline between static inputs and outputs
+(`crates/block/src/netlist.rs`, N a multiple of 4): the static inputs A, B enter through `s2p_1`
+on stage 0 (phase 0); bit i's full adder (`pmaj3_1` carry, `pxor3_1` sum) on pipeline stage
+i + 1 (phase (i + 1) mod 4), A/B delayed by phase-balancing buffers, sums delayed to the last
+PFAL stage N (phase 0), carry-in 0 from `tielo_1`/`tiehi_1`, bit-0 flags with `pand2_1`,
+`por2_1`, `pxor2_1`, `pandxor_1` on stage 1; `p2s_1` on the stage after each (N + 1 for the sums
+and carry, 2 for the flags) leaves every output static, and CMOS `inv_1`/`buf_1` make two more
+static outputs from them (COUTN = !COUT, S3B = S3); one `decap_4` per phase; taps and fill are
+added by the flow, so every cell of the library is in it. The gate-level and extracted
+simulations drive the static inputs (each changing at nT + T/8, while VPC0 is low) and read the
+static outputs in the hold of their `p2s_1`. Instance names start with `p<phase>_`. `olrow block` builds
 the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); `make` also runs
 `olrow block --bits 16 --util 0.65` (every check that scales; 400 random vectors, seed printed).
 Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1770 components with taps
@@ -684,6 +746,19 @@ and fill, 34.0 mm routed, 0 router / Magic / KLayout DRC, LVS unique match; 292 
 it OpenROAD, mostly detailed routing) on a machine with a load near 8, 1578 s (1413 s OpenROAD)
 with a load of 16-20 (four other flows running): the time is OpenROAD's detailed router, and it
 grows with the machine's load.
+The 4-bit block with the interface cells (57 instances, 522 components with taps and fill, 12
+rows, 48.0 %): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold slack
+0.823 / 1.569 ns (tt), 0.481 / 1.589 (ss), 1.056 / 1.550 (ff), all 256 pairs gate-level,
+extracted simulation at tt and ss (4 pairs each) correct, 920 fJ per addition at tt (881 at ss;
+534 fJ before, with dual-rail ports: the eight `s2p_1` and nine `p2s_1` cost the difference),
+five damaged copies caught; 336 s in all on a machine with a load near 25. One `s2p_1` per input
+bit first drove both the full adder and the four bit-0 flag cells; at ss the bit-0 sum
+(`pxor3_1`) then lost one vector to its previous cycle's residual (S0 of A=5, B=10 read 0): the
+flags now take A0/B0 through their own `s2p_1` and every vector passes at tt and ss. The 16-bit
+adder with them (`--bits 16 --util 0.65 --seed 7`: 459 instances, 2023 components, 65.0 %,
+24.7 mm routed): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold
+slack 0.722 / 1.569 ns (tt), 0.376 / 1.589 (ss), 0.987 / 1.550 (ff), 400 random pairs
+gate-level; 266 s in all.
 
 The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
 ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its
@@ -741,12 +816,18 @@ detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF +
 - netgen LVS: Magic extraction of the block against a schematic made from the routed netlist and
   every cell's hand-written CDL;
 - OpenSTA (`flow/openroad/sta.tcl`) at tt, ss and ff with VPC0..3 as clocks (period 10 ns, phase k
-  rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0);
+  rising at k*T/4, inputs launched by VPC3, outputs captured by VPC0). The inputs are every
+  non-clock input port (`all_inputs -no_clocks`; none is an error): the pattern `{[AB]*}` used
+  before matched no port in OpenSTA, so no input path was timed. Now the static inputs' path to
+  `s2p_1` checks its long hold (A may change only once VPC0 is back at 0: at tt 7.5 - 5.93 =
+  1.57 ns hold slack);
 - power-clock load per phase (`olrow_block::flow::vpc_loads`, in the report at tt, ss and
   ff): the sum of the phase's PFAL cells' VPC capacitance (the characterization's middle
   point); the test checks it against the committed Liberty's VPC capacitances;
 - gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
   pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
 - damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
-  a cell's input rails swapped in the routed netlist (gate-level simulation), an input's rails
-  swapped at the extracted block's ports (ngspice), a period too short (STA).
+  a cell's input rails swapped in the routed netlist (gate-level simulation), the static inputs
+  A1 and A2 exchanged at the extracted block's ports (ngspice), a period too short (STA), and the
+  static inputs changing 2 ns before VPC3 rises, while `s2p_1`'s VPC0 is still up (STA: its hold
+  of A, `block_sta_input_hold`).
