@@ -71,9 +71,11 @@ fn cdl_ports(cdl: &str, cell: &str) -> Option<Vec<String>> {
 }
 
 /// The LVS schematic (SPICE) of the routed netlist: every used cell's CDL from
-/// `cells/<stem>/<cell>.cdl`, then the top subcircuit of X instances. A cell pin the netlist
-/// leaves open gets a net of its own (`<inst>__<pin>`).
+/// `cells/<stem>/<cell>.cdl` as the template's pull-up variant reads it
+/// (`olrow_tech::cdl_for_pullup`), then the top subcircuit of X instances. A cell pin the
+/// netlist leaves open gets a net of its own (`<inst>__<pin>`).
 pub fn schematic(r: &Routed, cells_dir: &Path, lib: &str) -> Result<String> {
+    let (t, _) = olrow_tech::ours()?;
     let mut cdls: BTreeMap<String, (String, Vec<String>)> = BTreeMap::new();
     for i in &r.insts {
         if cdls.contains_key(&i.cell) {
@@ -81,7 +83,7 @@ pub fn schematic(r: &Routed, cells_dir: &Path, lib: &str) -> Result<String> {
         }
         let stem = i.cell.strip_prefix(&format!("{lib}__")).ok_or_else(|| anyhow!("instance {}: cell {} is not of {lib}", i.name, i.cell))?;
         let path = cells_dir.join(stem).join(format!("{}.cdl", i.cell));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("instance {}: reading {}", i.name, path.display()))?;
+        let text = olrow_tech::cdl_for_pullup(&t, &std::fs::read_to_string(&path).with_context(|| format!("instance {}: reading {}", i.name, path.display()))?);
         let ports = cdl_ports(&text, &i.cell).ok_or_else(|| anyhow!("{}: no .subckt {}", path.display(), i.cell))?;
         cdls.insert(i.cell.clone(), (text, ports));
     }

@@ -36,9 +36,15 @@ pub struct Source {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Device {
-    /// "nfet", "pfet", or "pullup" (the template's PFAL pull-up: pfet or pfet_lvt).
+    /// "nfet", "nfet_lvt" (sky130_fd_pr__nfet_01v8_lvt, lvtn drawn over its strip), "pfet",
+    /// or "pullup" (the template's PFAL pull-up: pfet or pfet_lvt).
     #[serde(rename = "type")]
     pub kind: String,
+    /// The pull-up variant (the template's `pfal_pullup`) this device belongs to; absent:
+    /// every variant. A circuit change that only one pull-up needs lives here, so the other
+    /// variant's cell stays as it is.
+    #[serde(default)]
+    pub variant: Option<String>,
     /// Width per finger, nm.
     pub w: i64,
     /// Gate length, nm (default: the template's for the device type).
@@ -51,6 +57,9 @@ pub struct Device {
     pub s: String,
     pub d: String,
 }
+
+/// The values of the template's `pfal_pullup`.
+pub const PULLUPS: [&str; 2] = ["pfet", "pfet_lvt"];
 
 fn one() -> i64 {
     1
@@ -100,7 +109,7 @@ impl Source {
             bail!("a block (`parts`) has no devices or rows of its own");
         }
         let mut placed: BTreeMap<&str, usize> = BTreeMap::new();
-        for (row, chains, types) in [("n", &self.rows.n, &["nfet"][..]), ("p", &self.rows.p, &["pfet", "pullup"][..])] {
+        for (row, chains, types) in [("n", &self.rows.n, &["nfet", "nfet_lvt"][..]), ("p", &self.rows.p, &["pfet", "pullup"][..])] {
             for chain in chains {
                 for name in chain {
                     let d = self.devices.get(name).ok_or_else(|| anyhow!("row {row}: no device {name}"))?;
@@ -118,7 +127,53 @@ impl Source {
             if d.nf < 1 || d.w <= 0 {
                 bail!("device {name}: nf and w must be positive");
             }
+            if let Some(v) = d.variant.as_deref().filter(|v| !PULLUPS.contains(v)) {
+                bail!("device {name}: variant `{v}`, expected one of {PULLUPS:?}");
+            }
         }
         Ok(())
+    }
+
+    /// The source as drawn under pull-up variant `pullup`: devices of another variant left
+    /// out of the devices and the rows (a strip left empty disappears).
+    pub fn for_pullup(&self, pullup: &str) -> Source {
+        let mut s = self.clone();
+        s.devices.retain(|_, d| d.variant.as_deref().map_or(true, |v| v == pullup));
+        for rows in [&mut s.rows.n, &mut s.rows.p] {
+            for chain in rows.iter_mut() {
+                chain.retain(|n| s.devices.contains_key(n));
+            }
+            rows.retain(|c| !c.is_empty());
+        }
+        s
+    }
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    #[test]
+    fn variant_devices_leave_the_other_variant() {
+        let text = r#"
+kind = "pfal"
+function = "Y = A"
+pins = ["A_H", "A_L", "Y_H", "Y_L"]
+[devices]
+PH = { type = "pullup", w = 840, g = "Y_L", s = "VPC", d = "Y_H" }
+NH = { type = "nfet", w = 840, g = "Y_L", s = "VGND", d = "Y_H" }
+DH = { type = "nfet_lvt", w = 840, g = "Y_H", s = "VPC", d = "Y_H", variant = "pfet" }
+[rows]
+p = [["PH"]]
+n = [["NH"], ["DH"]]
+"#;
+        let s: Source = toml::from_str(text).unwrap();
+        s.validate().unwrap();
+        let lvt = s.for_pullup("pfet_lvt");
+        assert_eq!((lvt.devices.len(), lvt.rows.n.len()), (2, 1));
+        let pfet = s.for_pullup("pfet");
+        assert_eq!((pfet.devices.len(), pfet.rows.n.len()), (3, 2));
+        let bad: Source = toml::from_str(&text.replace("variant = \"pfet\"", "variant = \"hvt\"")).unwrap();
+        assert!(bad.validate().is_err());
     }
 }

@@ -65,6 +65,11 @@ fn orient(src: &Source, chain: &[String], left: Option<&str>) -> Option<Vec<Vec<
     None
 }
 
+/// Is `d` a low-threshold device (lvtn drawn over its strip)?
+fn is_lvt(t: &Template, d: &Device) -> bool {
+    d.kind == "nfet_lvt" || d.kind == "pullup" && t.devices.pfal_pullup == "pfet_lvt"
+}
+
 fn gate_length(t: &Template, d: &Device) -> i64 {
     d.l.unwrap_or(if d.kind == "pullup" && t.devices.pfal_pullup == "pfet_lvt" { t.devices.l_lvt } else { t.devices.l_min })
 }
@@ -117,7 +122,12 @@ fn place_row(t: &Template, r: &Rules, src: &Source, row: Row, chains: &[Vec<Stri
             }
         }
         x += (BREAK - 1 + 2 * spread) * COL;
-        let lvt = chain.iter().any(|n| src.devices[n].kind == "pullup") && t.devices.pfal_pullup == "pfet_lvt";
+        // lvtn covers a whole strip: its devices share one threshold.
+        let lvts: Vec<bool> = chain.iter().map(|n| is_lvt(t, &src.devices[n])).collect();
+        if lvts.iter().any(|v| *v != lvts[0]) {
+            bail!("row {row:?} chain {k} {chain:?}: low- and standard-threshold devices in one strip");
+        }
+        let lvt = lvts[0];
         out.push(Chain { row, w: ws[0], cols, lvt });
     }
     Ok(out)
@@ -191,7 +201,7 @@ const MAX_SPREAD: i64 = 6;
 /// width: a cell that routes as written keeps its layout.
 pub fn synthesize(t: &Template, r: &Rules, name: &str, src: &Source) -> Result<Synth> {
     let mut first = None;
-    for order in strip_orders(src) {
+    for order in strip_orders(&src.for_pullup(&t.devices.pfal_pullup)) {
         for spread in 0..=MAX_SPREAD {
             match synthesize_spread(t, r, name, &order, spread) {
                 Ok(s) => return Ok(s),

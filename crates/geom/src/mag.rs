@@ -39,7 +39,8 @@ fn paint(cell: &Cell) -> Vec<(&'static str, Rect)> {
                 let gate = match (inside_any(&g, &psdm), inside_any(&g, &lvtn)) {
                     (true, true) => "pmoslvt",
                     (true, false) => "pmos",
-                    (false, _) => "nmos",
+                    (false, true) => "nmoslvt",
+                    (false, false) => "nmos",
                 };
                 out.push((gate, g));
             }

@@ -80,10 +80,13 @@ pub fn tied_schematic(cdl: &Path, cell: &str, top: &str, work: &Path) -> Result<
     Ok(p)
 }
 
-/// The hand-written schematic of a cell: cells/<stem>/<cell>.cdl.
+/// The hand-written schematic of a cell, cells/<stem>/<cell>.cdl, as the template's pull-up
+/// variant reads it (`olrow_tech::schematic`; the committed file itself when unchanged or
+/// unreadable, so a missing file is still reported where it is read).
 pub fn cdl_path(root: &Path, t: &olrow_tech::Template, cell: &str) -> PathBuf {
     let stem = cell.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(cell);
-    root.join("cells").join(stem).join(format!("{cell}.cdl"))
+    let p = root.join("cells").join(stem).join(format!("{cell}.cdl"));
+    olrow_tech::schematic(t, &p).unwrap_or(p)
 }
 
 /// Does the CDL of `cell` hold any device?

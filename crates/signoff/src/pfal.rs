@@ -102,6 +102,13 @@ pub fn sample_ns(n: usize) -> f64 {
     n as f64 * PERIOD_NS + 2.0 * q + SAMPLE_IN_HOLD * q
 }
 
+/// Start of cycle `n`'s evaluation: the DUT's VPC starts to rise at n*T + T/4. What the
+/// output rails still hold then (the residual of the previous cycle) is what the new
+/// evaluation has to overcome.
+pub fn eval_start_ns(n: usize) -> f64 {
+    n as f64 * PERIOD_NS + PERIOD_NS / 4.0
+}
+
 /// The PWL source of one input rail, asserted in the cycles where `on(n)`.
 fn rail_source(rail: &str, vdd: f64, ncyc: usize, tstop: f64, on: impl Fn(usize) -> bool) -> String {
     olrow_flow::pwl_source(rail, &olrow_flow::phase0_rail(PERIOD_NS, vdd, (0..ncyc).filter(|&n| on(n)), tstop))
@@ -130,6 +137,7 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     for n in 0..ncyc {
         for r in ["H", "L"] {
             meas.push(format!(".meas tran v{}_{n} FIND v({}_{r}) AT={}", r.to_lowercase(), cell.output, ns(sample_ns(n))));
+            meas.push(format!(".meas tran r{}_{n} FIND v({}_{r}) AT={}", r.to_lowercase(), cell.output, ns(eval_start_ns(n))));
         }
     }
     let mut pins: Vec<(String, String)> = vec![];
@@ -147,7 +155,8 @@ pub fn render_deck_with(cell: &Cell, netlist: &Path, subckt: &str, corner: (&str
     let dut = olrow_flow::instance_by_pins("Xdut", netlist, subckt, &pr)?;
     let first_measured = (ncyc - vecs.len()) as f64 * PERIOD_NS + q;
     // The load is the library's own x1 buffer schematic (included once if it is the DUT).
-    let load = schematic(&olrow_tech::root(), LIB, "pbuf_1");
+    let (t, _) = olrow_tech::ours()?;
+    let load = olrow_tech::schematic(&t, &schematic(&olrow_tech::root(), LIB, "pbuf_1"))?;
     let same = netlist.canonicalize().ok() == load.canonicalize().ok();
     let load_include = if same { "* (the load's schematic is the DUT's netlist)".to_string() } else { format!(".include \"{}\"", load.display()) };
     let xload = if pfal_load { "Xload Y_H Y_L LY_H LY_L VPC2 VPWR VGND VPWR VGND olrow_pfal__pbuf_1" } else { "* no PFAL load: capacitors only" };
@@ -251,6 +260,8 @@ pub struct CornerRun {
     /// Lowest asserted rail and highest non-asserted rail over all vectors (V).
     pub high_min: f64,
     pub low_max: f64,
+    /// Highest output rail at the start of an evaluation (V), over every cycle after the first.
+    pub residual_max: f64,
     pub fails: Vec<VectorFail>,
     /// Every measurement of the deck.
     pub meas: BTreeMap<String, f64>,
@@ -263,7 +274,7 @@ impl CornerRun {
     pub fn detail(&self, cell: &Cell) -> String {
         let n = cycles(cell);
         let mut s = format!(
-            "{}: {}/{n} vectors ok (asserted >= {:.0} %, other <= {:.0} % of VPC peak {:.3} V); asserted min {:.3} V, other max {:.3} V; {:.2} fJ/cycle from VPC",
+            "{}: {}/{n} vectors ok (asserted >= {:.0} %, other <= {:.0} % of VPC peak {:.3} V); asserted min {:.3} V, other max {:.3} V; residual at evaluation max {:.3} V; {:.2} fJ/cycle from VPC",
             self.corner,
             n - self.fails.len(),
             HIGH_FRAC * 100.0,
@@ -271,6 +282,7 @@ impl CornerRun {
             self.vpc_peak,
             self.high_min,
             self.low_max,
+            self.residual_max,
             self.energy_fj
         );
         for f in self.fails.iter().take(4) {
@@ -312,8 +324,12 @@ pub fn judge(cell: &Cell, corner: &str, m: &BTreeMap<String, f64>) -> Result<Cor
             fails.push(VectorFail { cycle: n, vector: v.clone(), expect, y_h, y_l, wrong });
         }
     }
+    let mut residual_max = 0.0f64;
+    for n in 1..cycles(cell) {
+        residual_max = residual_max.max(g(&format!("rh_{n}"))?).max(g(&format!("rl_{n}"))?);
+    }
     let energy_fj = g("e_vpc")? / vecs.len() as f64 * 1e15;
-    Ok(CornerRun { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, fails, meas: m.clone() })
+    Ok(CornerRun { corner: corner.into(), vpc_peak: peak, energy_fj, high_min, low_max, residual_max, fails, meas: m.clone() })
 }
 
 /// Renders, runs and judges one corner in `work/<label>_<corner>/`.
@@ -363,6 +379,7 @@ pub fn outcome(cell: &Cell, target: &str, runs: &[Result<CornerRun>]) -> Outcome
                 values.insert(format!("{}.vpc_peak", c.corner), c.vpc_peak);
                 values.insert(format!("{}.high_min", c.corner), c.high_min);
                 values.insert(format!("{}.low_max", c.corner), c.low_max);
+                values.insert(format!("{}.residual_max", c.corner), c.residual_max);
             }
             Err(e) => {
                 pass = false;
@@ -384,7 +401,8 @@ pub fn schematic_outcomes(t: &olrow_tech::Template, work: &Path) -> Vec<Outcome>
     for cell in CELLS {
         let name = format!("{lib}__{}", cell.stem);
         for &c in CORNERS.iter() {
-            jobs.push(corner_job(cell, schematic(&root, &lib, cell.stem), name.clone(), c, name.clone(), work.to_path_buf()));
+            let sch = olrow_tech::schematic(t, &schematic(&root, &lib, cell.stem)).unwrap_or_else(|_| schematic(&root, &lib, cell.stem));
+            jobs.push(corner_job(cell, sch, name.clone(), c, name.clone(), work.to_path_buf()));
         }
     }
     let mut res = crate::jobs::run_all("pfal schematic", jobs).into_iter().map(|(_, r)| r);
@@ -424,10 +442,13 @@ mod unit {
             let e = c.eval(&c.vectors()[n % 4]);
             m.insert(format!("vh_{n}"), if e { 1.79 } else { 0.01 });
             m.insert(format!("vl_{n}"), if e { 0.01 } else { 1.79 });
+            m.insert(format!("rh_{n}"), 0.3);
+            m.insert(format!("rl_{n}"), 0.2 + n as f64 * 0.01);
         }
         let r = judge(c, "tt", &m).unwrap();
         assert!(r.pass(), "{}", r.detail(c));
         assert!((r.energy_fj - 10.0).abs() < 1e-9);
+        assert!((r.residual_max - (0.2 + (cycles(c) - 1) as f64 * 0.01)).abs() < 1e-9);
         // A weak level fails without being a wrong output; swapped rails are a wrong output.
         m.insert("vh_3".into(), 1.5);
         m.insert("vl_1".into(), 1.5);

@@ -183,15 +183,96 @@ pub fn load_rules(path: &Path) -> Result<Rules> {
     Ok(r)
 }
 
-/// The committed template and rule table of our library.
+/// The template file: `$OLROW_TEMPLATE` (e.g. a copy with another `pfal_pullup`), else the
+/// committed `tech/olrow_pfal.toml`.
+pub fn template_path() -> PathBuf {
+    std::env::var_os("OLROW_TEMPLATE").map(PathBuf::from).unwrap_or_else(|| root().join("tech/olrow_pfal.toml"))
+}
+
+/// The template and the committed rule table of our library.
 pub fn ours() -> Result<(Template, Rules)> {
-    let r = root();
-    Ok((load_template(&r.join("tech/olrow_pfal.toml"))?, load_rules(&r.join("tech/rules.toml"))?))
+    Ok((load_template(&template_path())?, load_rules(&root().join("tech/rules.toml"))?))
+}
+
+/// The pull-up variant a hand-written CDL is written for: pfet_01v8_lvt at `l_lvt` is the
+/// PFAL pull-up (no other device of the library is lvt p-type).
+const CDL_PULLUP: &str = "pfet_lvt";
+/// Marks a CDL line that belongs to one pull-up variant only: `*@pfet XD ...` is a device
+/// of the "pfet" variant (a comment in the file as committed).
+const CDL_VARIANT_MARK: &str = "*@";
+
+/// The hand-written CDL `text` (written for the lvt pull-ups) as it reads under the
+/// template's `pfal_pullup`: the pull-up lines take the variant's device and length, and
+/// the lines marked `*@<variant> ` of this variant become devices. The symbolic source's
+/// `variant` field is the layout side of the same mechanism.
+pub fn cdl_for_pullup(t: &Template, text: &str) -> String {
+    let v = t.devices.pfal_pullup.as_str();
+    let (model, l) = if v == "pfet" { (&t.devices.pfet, t.devices.l_min) } else { (&t.devices.pfet_lvt, t.devices.l_lvt) };
+    let lvt_l = format!("l={}", um(t.devices.l_lvt));
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let own = line.strip_prefix(CDL_VARIANT_MARK).and_then(|r| r.strip_prefix(v)).and_then(|r| r.strip_prefix(' '));
+        let line = own.unwrap_or(line);
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let pullup = !line.starts_with('*') && words.contains(&t.devices.pfet_lvt.as_str()) && words.contains(&lvt_l.as_str());
+        if pullup && v != CDL_PULLUP {
+            let w: Vec<String> = words.iter().map(|&x| if x == t.devices.pfet_lvt { model.clone() } else if x == lvt_l { format!("l={}", um(l)) } else { x.to_string() }).collect();
+            out.push_str(&w.join(" "));
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    out
+}
+
+/// nm as um, shortest form (350 -> "0.35").
+fn um(nm: i64) -> String {
+    let s = format!("{:.3}", nm as f64 / 1000.0);
+    s.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// The CDL at `path` as the template's variant reads it: `path` itself when nothing changes,
+/// else a copy under `<root>/build/cdl/<pfal_pullup>/`.
+pub fn schematic(t: &Template, path: &Path) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let v = cdl_for_pullup(t, &text);
+    if v == text || v.trim_end() == text.trim_end() {
+        return Ok(path.to_path_buf());
+    }
+    let dir = root().join("build/cdl").join(&t.devices.pfal_pullup);
+    std::fs::create_dir_all(&dir).with_context(|| format!("creating {}", dir.display()))?;
+    let out = dir.join(path.file_name().ok_or_else(|| anyhow!("{}: no file name", path.display()))?);
+    // Through a temporary name of its own: parallel jobs (threads and processes) may write
+    // the same schematic.
+    static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let k = N.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let tmp = dir.join(format!(".{}.{}.{k}.tmp", out.file_name().unwrap().to_string_lossy(), std::process::id()));
+    std::fs::write(&tmp, v)?;
+    std::fs::rename(&tmp, &out)?;
+    Ok(out)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn cdl_follows_the_pullup_variant() {
+        let (mut t, _) = ours().unwrap();
+        let text = "* cell\nXPH Y_H Y_L VPC VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n*@pfet XDH Y_H Y_H VPC VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15\n";
+        t.devices.pfal_pullup = "pfet_lvt".into();
+        assert_eq!(cdl_for_pullup(&t, text), text);
+        t.devices.pfal_pullup = "pfet".into();
+        let p = cdl_for_pullup(&t, text);
+        assert!(p.contains("XPH Y_H Y_L VPC VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"), "{p}");
+        assert!(p.contains("\nXDH Y_H Y_H VPC VNB sky130_fd_pr__nfet_01v8_lvt"), "{p}");
+        // A CMOS pfet and comments stay as written.
+        assert!(p.contains("XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15") && p.starts_with("* cell\n"));
+        assert_eq!(um(350), "0.35");
+        assert_eq!(um(150), "0.15");
+        assert_eq!(um(1000), "1");
+    }
 
     #[test]
     fn committed_files_load() {

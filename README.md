@@ -104,10 +104,15 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   fingers.
 - The pull-ups are `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (`pfal_pullup = "pfet_lvt"` in the
   template; `"pfet"` draws `pfet_01v8` at L = 0.15). Why: with pfet_01v8 the evaluated rail keeps
-  ~0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the RC-extracted
-  layout the 3-deep trees (pandxor, pmaj3, pxor3) lost vectors to that residual and to charge
-  trapped on inner tree nodes (the schematics passed). With lvt pull-ups every cell passes at tt
-  and ss.
+  ~0.7-0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the
+  RC-extracted layout pandxor_1, pmaj3_1 and pxor3_1 lost vectors to it (the latch kept the
+  previous cycle's value; the schematics passed). Under `"pfet"` those three cells get output
+  discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 W 1.68),
+  which take each rail down to ~0.6 V: the devices carry `variant = "pfet"` in the source and
+  `*@pfet` lines in the CDL, so the lvt cells are unchanged. Every PFAL cell then passes the
+  bench at tt, ss and ff under either pull-up (test `crates/signoff/tests/pullup.rs`; every try
+  with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
+  the two-library split (LEF, Liberty, datasheets and sign-off per variant) is not built yet.
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
   rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
   the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
@@ -139,8 +144,9 @@ kind = "pfal"                      # or "cmos"
 function = "Y = A & B"
 pins = ["A_H", "A_L", "B_H", "B_L", "Y_H", "Y_L"]
 kit_nearest = ["sky130_fd_sc_hd__and2_1"]
-[devices]                          # type nfet | pfet | pullup, w (nm), optional l, nf
+[devices]                          # type nfet | nfet_lvt | pfet | pullup, w (nm), optional l, nf
 NH = { type = "nfet", w = 840, g = "Y_L", s = "VGND", d = "Y_H" }
+DH = { type = "nfet_lvt", w = 840, g = "Y_H", s = "VPC", d = "Y_H", variant = "pfet" }
 ...
 [rows]                             # diffusion order: each list is one unbroken strip
 p = [["PH", "PL"]]
@@ -155,6 +161,20 @@ crossing both rows and n gates under p diffusion; high band, above the VPC rail:
 places one pin stub per pin on the access grid (an li1 bar along one track covering two
 li1-x/met1-y track crossings at least a via pitch apart — cut + cut spacing, 0.36 um — so both
 vias can be placed: two x tracks 0.46 um apart, or y tracks 0.68 um apart), and routes every net on li1 and met1 with the maze router.
+
+Pull-up variants: a device with `variant = "pfet"` (or `"pfet_lvt"`) exists only when the
+template's `pfal_pullup` has that value (`Source::for_pullup` drops it and its place in the
+rows before drawing; a strip left empty disappears), so a circuit change one pull-up needs
+leaves the other variant's cells as they are. `nfet_lvt` draws `sky130_fd_pr__nfet_01v8_lvt`
+(lvtn over its strip; a strip holds devices of one threshold). The hand-written CDL is written
+for the lvt pull-ups; `olrow_tech::cdl_for_pullup` reads it for the template's variant: the
+pull-up lines (pfet_01v8_lvt at L 0.35) take the variant's device and length, and lines
+`*@<variant> X...` (comments as committed) become devices of that variant. Every reader of a
+cell's CDL (sign-off LVS and benches, the block's LVS schematic) goes through it
+(`olrow_tech::schematic` writes a changed copy under `build/cdl/<variant>/`).
+`OLROW_TEMPLATE=<file>` runs any command with another template (a copy with
+`pfal_pullup = "pfet"`; use `--out` or another worktree's build folder to keep its results
+apart).
 
 Reversible cells add `recovery = "Y = P"` (each output as a function of the recovery inputs, the
 next stage's outputs; several outputs separated by `;`, also in `function`). `[rows] align_p =
