@@ -79,6 +79,14 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
     Ok(Built { lib, single_contacts: single })
 }
 
+/// One cell from its symbolic source file (not necessarily one of the library's: a candidate
+/// or a damaged copy), through the cache of `root`.
+pub fn draw_file(root: &std::path::Path, t: &Template, r: &Rules, name: &str, path: &std::path::Path) -> anyhow::Result<(olrow_geom::Cell, Vec<SingleContact>)> {
+    let src = symbolic::Source::load(path)?;
+    let text = std::fs::read_to_string(path)?;
+    draw_cached(t, r, name, &src, cache::dir(root).as_deref(), &text)
+}
+
 /// One cell from its symbolic source, or from the cache when nothing it depends on changed.
 fn draw_cached(t: &Template, r: &Rules, name: &str, src: &symbolic::Source, cache: Option<&std::path::Path>, text: &str) -> anyhow::Result<(olrow_geom::Cell, Vec<SingleContact>)> {
     let entry = cache.map(|d| cache::path(d, t, r, name, text));

@@ -555,7 +555,8 @@ mod unit {
     #[test]
     fn strip_orders_start_as_written_and_mirror_multi_device_strips() {
         let root = olrow_tech::root();
-        let src = Source::load(&root.join("cells/pxor3_1/olrow_pfal__pxor3_1.toml")).unwrap();
+        // The lvt variant's source: without the pfet variant's diode strip.
+        let src = Source::load(&root.join("cells/pxor3_1/olrow_pfal__pxor3_1.toml")).unwrap().for_pullup("pfet_lvt");
         let orders = strip_orders(&src);
         // Strips of two or more devices: NH/NL, the tree, PH/PL.
         assert_eq!(orders.len(), 8);

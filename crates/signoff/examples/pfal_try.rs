@@ -14,8 +14,7 @@ fn main() -> Result<()> {
     let cell = olrow_signoff::pfal::find(stem).ok_or_else(|| anyhow!("no PFAL cell {stem}"))?;
     let name = olrow_gen::cell_name(&t, stem);
     let work = olrow_tech::root().join("build/pfal_try").join(label);
-    let src = olrow_gen::symbolic::Source::load(std::path::Path::new(src))?;
-    let (gds, top, width) = olrow_signoff::layout::write_source(&t, &r, &src, &name, &work)?;
+    let (gds, top, width) = olrow_signoff::layout::write_source(&t, &r, std::path::Path::new(src), &name, &work)?;
     println!("{label}: {name} drawn {:.2} um wide ({} pullup)", width as f64 / 1000.0, t.devices.pfal_pullup);
     if std::env::var_os("PFAL_TRY_DRAW_ONLY").is_some() {
         return Ok(());

@@ -94,14 +94,14 @@ pub fn write_damaged(t: &Template, lib: &Library, case: &Case, name: &str, work:
     Ok((gds, top))
 }
 
-/// A cell drawn from symbolic source `src` under `t` (not from the library's sources: a
-/// candidate or a damaged copy), placed between taps as the sign-off places it, written to
-/// `<work>/cell.gds`: (GDS, placement top cell, cell width in nm).
-pub fn write_source(t: &Template, r: &Rules, src: &olrow_gen::symbolic::Source, name: &str, work: &Path) -> Result<(PathBuf, String, i64)> {
-    let s = olrow_gen::synth::synthesize(t, r, name, src)?;
-    let width = s.cell.boundary.map(|b| b.x1 - b.x0).unwrap_or(0);
+/// A cell drawn from the symbolic source file `src` under `t` (not only the library's: a
+/// candidate or a damaged copy; through the generator's cache), placed between taps as the
+/// sign-off places it, written to `<work>/cell.gds`: (GDS, placement top cell, width in nm).
+pub fn write_source(t: &Template, r: &Rules, src: &Path, name: &str, work: &Path) -> Result<(PathBuf, String, i64)> {
+    let (cell, _) = olrow_gen::draw_file(&olrow_tech::root(), t, r, name, src)?;
+    let width = cell.boundary.map(|b| b.x1 - b.x0).unwrap_or(0);
     let mut lib = olrow_gen::build_structural(t, r).lib;
-    lib.add(s.cell);
+    lib.add(cell);
     let top = add_between_taps(t, &mut lib, name)?;
     std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
     let gds = work.join("cell.gds");

@@ -34,7 +34,7 @@ fn run(stem: &'static str, src: PathBuf, label: String, work: PathBuf) -> Run {
     let cell = pfal::find(stem).unwrap();
     let name = olrow_gen::cell_name(&t, stem);
     let wk = work.join(&label);
-    let drawn = olrow_gen::symbolic::Source::load(&src).and_then(|s| layout::write_source(&t, &r, &s, &name, &wk));
+    let drawn = layout::write_source(&t, &r, &src, &name, &wk);
     let (gds, top, _) = match drawn {
         Ok(x) => x,
         Err(e) => return Run { label, lvs: Err(format!("{e:#}")), corners: vec![] },

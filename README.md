@@ -215,7 +215,8 @@ in parallel.
 2.5 ns each), DUT on phase 1, dual-rail inputs as ideal trapezoids on phase 0, every input
 vector in turn, the sequence twice; each output rail loads one input of the library's pbuf_1
 (phase 2) plus 5 fF. Pass: in every cycle the asserted rail reaches at least 90 % of the VPC peak
-and the other stays under 10 %, sampled late in the DUT's hold. Energy drawn from the DUT's VPC
+and the other stays under 10 %, sampled late in the DUT's hold. Reported beside it: the highest output rail when VPC starts to
+rise (`residual_max`, what the previous cycle left for the new evaluation). Energy drawn from the DUT's VPC
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
