@@ -442,7 +442,8 @@ mod unit {
             let e = c.eval(&c.vectors()[n % 4]);
             m.insert(format!("vh_{n}"), if e { 1.79 } else { 0.01 });
             m.insert(format!("vl_{n}"), if e { 0.01 } else { 1.79 });
-            m.insert(format!("rh_{n}"), 0.3);
+            // The first cycle has no previous one: its level is not a residual.
+            m.insert(format!("rh_{n}"), if n == 0 { 0.9 } else { 0.1 });
             m.insert(format!("rl_{n}"), 0.2 + n as f64 * 0.01);
         }
         let r = judge(c, "tt", &m).unwrap();

@@ -1,8 +1,9 @@
 //! The PFAL cells under the pfet_01v8 pull-up variant (template `pfal_pullup = "pfet"`, the
 //! product's requirement; the library ships "pfet_lvt"): every PFAL cell drawn from its source
-//! under a copy of the committed template with that one parameter changed, between taps,
-//! matches its hand-written CDL as that variant reads it (LVS, the cell alone) and passes the
-//! PFAL bench on its RC-extracted layout at tt, ss and ff. The damaged copy
+//! under a copy of the committed template with that one parameter changed, between taps, is
+//! clean in Magic DRC (full) and the kit's KLayout deck, matches its hand-written CDL as that
+//! variant reads it (LVS, the cell alone) and passes the PFAL bench on its RC-extracted layout
+//! at tt, ss and ff. The damaged copy
 //! tests/cases/pullup_pxor3_1_no_diodes.sym (pxor3_1 without the variant's discharge diodes)
 //! must fail both: LVS against the variant's CDL, and the bench with a wrong output.
 //! Its own test binary: it sets OLROW_TEMPLATE for the whole process.
@@ -23,6 +24,8 @@ fn pfet_template(root: &Path) -> PathBuf {
 
 struct Run {
     label: String,
+    /// Both DRC tools on the placement between taps: clean, or the findings.
+    drc: Result<(), String>,
     lvs: Result<bool, String>,
     corners: Vec<anyhow::Result<pfal::CornerRun>>,
 }
@@ -37,15 +40,24 @@ fn run(stem: &'static str, src: PathBuf, label: String, work: PathBuf) -> Run {
     let drawn = layout::write_source(&t, &r, &src, &name, &wk);
     let (gds, top, _) = match drawn {
         Ok(x) => x,
-        Err(e) => return Run { label, lvs: Err(format!("{e:#}")), corners: vec![] },
+        Err(e) => return Run { label, drc: Err(format!("{e:#}")), lvs: Err(format!("{e:#}")), corners: vec![] },
     };
+    let drc = [olrow_signoff::magic_drc(&gds, &top, &wk.join("drc_magic")), olrow_signoff::klayout_drc(&gds, &top, &wk.join("drc_klayout"))]
+        .into_iter()
+        .map(|o| match o {
+            Ok(o) if o.pass => Ok(()),
+            Ok(o) => Err(format!("{}: {}", o.check, o.detail)),
+            Err(e) => Err(format!("{e:#}")),
+        })
+        .collect::<Result<Vec<()>, String>>()
+        .map(|_| ());
     let cdl = olrow_signoff::cdl_path(&olrow_tech::root(), &t, &name);
     let lvs = olrow_signoff::lvs(&gds, &name, &cdl, &name, &wk.join("lvs")).map(|o| o.pass).map_err(|e| format!("{e:#}"));
     let corners = match olrow_flow::extract(&gds, &top, &wk, olrow_flow::ExtractMode::Rc, false) {
         Ok(net) => CORNERS.iter().map(|&c| pfal::run_corner(cell, &net, &top, c, &label, &wk)).collect(),
         Err(e) => vec![Err(e)],
     };
-    Run { label, lvs, corners }
+    Run { label, drc, lvs, corners }
 }
 
 #[test]
@@ -71,8 +83,9 @@ fn pfal_cells_under_pfet_pullups() {
     let mut bad = vec![];
     for (cell, r) in pfal::CELLS.iter().zip(&res) {
         let o = pfal::outcome(cell, &r.label, &r.corners);
-        eprintln!("{} {} (pfet): lvs {:?}; {}", if o.pass && r.lvs == Ok(true) { "PASS" } else { "FAIL" }, r.label, r.lvs, o.detail);
-        if !o.pass || r.lvs != Ok(true) {
+        let ok = o.pass && r.lvs == Ok(true) && r.drc.is_ok();
+        eprintln!("{} {} (pfet): drc {:?}; lvs {:?}; {}", if ok { "PASS" } else { "FAIL" }, r.label, r.drc, r.lvs, o.detail);
+        if !ok {
             bad.push(r.label.clone());
         }
     }

@@ -107,7 +107,7 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   ~0.7-0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the
   RC-extracted layout pandxor_1, pmaj3_1 and pxor3_1 lost vectors to it (the latch kept the
   previous cycle's value; the schematics passed). Under `"pfet"` those three cells get output
-  discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 W 1.68),
+  discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 2 x 0.84),
   which take each rail down to ~0.6 V: the devices carry `variant = "pfet"` in the source and
   `*@pfet` lines in the CDL, so the lvt cells are unchanged. Every PFAL cell then passes the
   bench at tt, ss and ff under either pull-up (test `crates/signoff/tests/pullup.rs`; every try
@@ -220,19 +220,21 @@ rise (`residual_max`, what the previous cycle left for the new evaluation). Ener
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
-Characterization):
+Characterization). Measured again with the residual (lvt pull-ups, the shipped layout; the earlier
+table predated later layout changes such as the widened pand2_1, por2_1 and pxor3_1;
+`reports/pullup.md` has the pfet variant beside it):
 
-| cell | tt (fJ/cycle) | ss (fJ/cycle) |
-|---|---|---|
-| pbuf_1 | 7.09 | 8.31 |
-| pbuf_2 | 10.28 | 10.98 |
-| pbuf_4 | 18.72 | 18.80 |
-| pand2_1 | 9.16 | 9.74 |
-| por2_1 | 8.63 | 9.26 |
-| pxor2_1 | 10.58 | 11.70 |
-| pandxor_1 | 15.81 | 17.79 |
-| pmaj3_1 | 16.93 | 17.50 |
-| pxor3_1 | 16.76 | 19.22 |
+| cell | tt (fJ/cycle) | ss (fJ/cycle) | ff (fJ/cycle) |
+|---|---|---|---|
+| pbuf_1 | 7.09 | 8.31 | 6.33 |
+| pbuf_2 | 10.28 | 10.98 | 9.92 |
+| pbuf_4 | 18.72 | 18.80 | 18.97 |
+| pand2_1 | 8.49 | 9.09 | 8.06 |
+| por2_1 | 8.47 | 9.16 | 8.00 |
+| pxor2_1 | 10.86 | 11.94 | 10.27 |
+| pandxor_1 | 15.66 | 17.66 | 14.87 |
+| pmaj3_1 | 16.95 | 17.52 | 16.94 |
+| pxor3_1 | 16.85 | 19.35 | 15.82 |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -273,6 +275,14 @@ Characterization):
   `rsim_ptoffoli_1_pre_wrong_next_stage_rails` (the inverse-Toffoli recovery tree fed the next
   stage's P and R exchanged); both caught (rails left at 0.74 / 0.82 V after recovery, wrong
   outputs).
+- The pull-up variant "pfet" (test `crates/signoff/tests/pullup.rs`, its own binary since it
+  sets `OLROW_TEMPLATE` to a copy of the template with `pfal_pullup = "pfet"`): every PFAL cell
+  drawn from its committed source under that variant, Magic and KLayout DRC between taps, LVS
+  of the cell alone against its CDL as
+  the variant reads it, the PFAL bench on the RC-extracted placement at tt, ss and ff. Damaged
+  copy `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1's source without the variant's
+  discharge diodes): LVS must fail and the bench must give a wrong output (it loses 8 of 16
+  vectors at tt and ss). Measured: `reports/pullup.md`.
 - Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
   cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
   on phase 1, recovery inputs as ideal phase-2 trapezoids carrying, for every forward vector,

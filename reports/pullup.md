@@ -1,0 +1,177 @@
+# PFAL pull-ups on sky130_fd_pr__pfet_01v8 (issue 15)
+
+Requirement 1 names `sky130_fd_pr__pfet_01v8` for the cross-coupled pull-ups; the library ships
+`pfet_01v8_lvt` at L = 0.35 um (template `pfal_pullup = "pfet_lvt"`). This report is the study
+of the `"pfet"` variant (pfet_01v8, L = 0.15 um): every candidate drawn by the generator from
+its symbolic source, placed between taps, RC-extracted (Magic) and run through the sign-off's
+PFAL bench (`crates/signoff/src/pfal.rs`: four-phase trapezoidal power clock, T = 10 ns, 2.5 ns
+ramps, every input vector twice, each output rail loaded by the variant's own pbuf_1 schematic
+plus 5 fF; pass: asserted rail >= 90 % of the VPC peak and the other <= 10 %, every vector of
+both passes) at tt (25 C, 1.8 V), ss (100 C, 1.6 V) and ff (-40 C, 1.95 V).
+
+Columns: vectors passed / run; "residual" = the highest output rail when VPC starts to rise
+(what the previous cycle left for the new evaluation to overcome), over every cycle after the
+first; "asserted" / "other" = the lowest asserted and highest non-asserted rail at the sample
+(90 % into the hold); energy = mean energy per cycle drawn from the DUT's VPC over the second
+pass (the bench's figure, with the pbuf_1 load). Widths are the drawn cell's (5.44 um row).
+
+## Cause (measured)
+
+After VPC's ramp-down a pfet_01v8 pull-up (bulk on VPWR, so a large body effect) leaves the
+asserted rail at 0.60-0.90 V by the next evaluation (pfet_01v8_lvt L 0.35: 0.39-0.64 V). When the new
+vector asserts the other rail, the residual keeps the opposite latch nfet on and the tree,
+three devices deep, loses: the latch settles to the previous cycle's value, a full-rail wrong
+output (energy rises with the fight: pxor3_1 90.8 fJ per cycle at tt).
+
+## Tries
+
+Reproduce one: `OLROW_TEMPLATE=<copy of tech/olrow_pfal.toml with pfal_pullup = "pfet">
+cargo run --release -p olrow-signoff --example pfal_try -- SRC.toml STEM LABEL`.
+
+### No change (the lvt cells' sources drawn under "pfet")
+
+| cell | width | tt | ss | ff | residual tt/ss/ff (V) | energy tt/ss/ff (fJ) |
+|---|---|---|---|---|---|---|
+| pbuf_1 | 3.68 | 4/4 | 4/4 | 4/4 | 0.705 / 0.627 / 0.751 | 11.07 / 10.93 / 13.07 |
+| pbuf_2 | 5.52 | 4/4 | 4/4 | 4/4 | 0.700 / 0.616 / 0.751 | 19.09 / 16.09 / 25.90 |
+| pbuf_4 | 9.20 | 4/4 | 4/4 | 4/4 | 0.688 / 0.599 / 0.744 | 35.62 / 26.20 / 54.19 |
+| pand2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 0.716 / 0.638 / 0.761 | 12.28 / 11.82 / 13.80 |
+| por2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 0.739 / 0.653 / 0.791 | 12.38 / 11.82 / 14.26 |
+| pxor2_1 | 6.44 | 8/8 | 8/8 | 8/8 | 0.764 / 0.676 / 0.816 | 16.86 / 16.35 / 19.36 |
+| pandxor_1 | 10.12 | **14/16** (111) | **10/16** (001, 011, 101, 111) | 16/16 | 0.807 / 0.693 / 0.874 | 49.16 / 34.38 / 39.95 |
+| pmaj3_1 | 7.82 | 16/16 | **14/16** (011) | 16/16 | 0.810 / 0.717 / 0.862 | 23.42 / 23.33 / 26.89 |
+| pxor3_1 | 11.04 | **8/16** | **8/16** | **14/16** (011) | 0.817 / 0.703 / 0.896 | 90.76 / 40.75 / 81.48 |
+
+Every failure is a wrong output (the rails of the previous vector), never a weak level; the
+asserted rail reaches the peak and the other stays at 0 V in every passing vector. pxor2_1 and
+the one- and two-input cells pass as they are (pxor2_1 with the highest residual, 0.82 V at ff).
+
+### Output discharge diodes
+
+A diode-connected nfet per output rail (gate = drain = the rail, source = VPC, body on VNB):
+off while VPC rises (the rail follows VPC through the pull-up), on while VPC falls below the
+rail, so the rail follows VPC down to one nfet threshold instead of the pfet's. nfet_01v8
+diodes (W 0.84, in the latch strip or their own) were not enough in the earlier study (pass tt,
+fail ss on pandxor_1 and pxor3_1 by tens of mV); the low-threshold `nfet_01v8_lvt` is tried
+here, in a strip of their own (`["DH", "DL"]`, both sharing one VPC contact).
+
+| try | cell | width | tt | ss | ff | residual tt/ss/ff (V) | energy tt/ss/ff (fJ) |
+|---|---|---|---|---|---|---|---|
+| lvt diodes W 0.84, strip last | pandxor_1 | 14.26 | 16/16 | 16/16 | 16/16 | 0.637 / 0.613 / 0.621 | 22.98 / 26.52 / 21.48 |
+| lvt diodes W 0.84, strip last | pmaj3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 0.622 / 0.608 / 0.609 | 21.23 / 21.70 / 21.41 |
+| lvt diodes W 0.84, strip last | pxor2_1 | 8.28 | 8/8 | 8/8 | 8/8 | 0.589 / 0.579 / 0.581 | 16.22 / 17.52 / 15.74 |
+| lvt diodes W 0.84, strip last | pxor3_1 | 14.26 | 16/16 | **12/16** (011, 101) | 16/16 | 0.667 / 0.626 / 0.642 | 26.68 / 31.73 / 25.11 |
+| lvt diodes W 0.84 + latch nfets NH/NL W 0.42 | pxor3_1 | 14.26 | 16/16 | 16/16 | 16/16 | 0.669 / 0.630 / 0.642 | 24.67 / 26.53 / 23.29 |
+| lvt diodes W 0.84 + every tree device W 1.68 | pxor3_1 | 12.88 | 16/16 | 16/16 | 16/16 | 0.671 / 0.652 / 0.650 | 28.24 / 28.83 / 28.05 |
+| lvt diodes W 1.68, strip last | pxor3_1 | 14.26 | 16/16 | 16/16 | 16/16 | 0.614 / 0.589 / 0.593 | 25.00 / 26.52 / 23.82 |
+| lvt diodes W 1.68, strip after the latch | pxor3_1 | 10.12 | 16/16 | 16/16 | 16/16 | 0.592 / 0.572 / 0.579 | 20.07 / 21.55 / 19.04 |
+| **lvt diodes 2 x W 0.84 (nf = 2), strip after the latch (committed)** | pxor3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 0.605 / 0.588 / 0.590 | 21.21 / 23.57 / 19.94 |
+
+Chosen (the sources carry them as `variant = "pfet"` devices, the CDLs as `*@pfet` lines):
+nfet_01v8_lvt diodes W 0.84 on pandxor_1 and pmaj3_1, 2 x W 0.84 on pxor3_1 (W 0.84 lost two
+vectors at ss). The single W 1.68 diode passed the bench but failed the full sign-off's KLayout
+deck (3 x `licon.4_a`, and 12 in the abutment array): its 1.68 um diffusion reaches y = 2.12 um,
+and the generator's npc band over the low poly-contact levels (from y = 1.43 um) then covers
+its diffusion contacts; two 0.84 fingers keep every n diffusion below the band (Magic's
+drc(full) does not have the rule). The test below runs both DRC tools since.
+
+The NH/NL 0.42 and wider-tree candidates also pass pxor3_1, but they change
+devices the lvt cells share (the mechanism would have to remove devices per variant, not only
+add them) and the wider tree draws more energy; the diodes only add devices.
+pxor2_1 passes without diodes and is left as it is (with W 0.84 diodes: +1.84 um, residual
+0.58-0.59 V instead of 0.68-0.82 V, bench energy within 7 %).
+
+Strip order: the generator widens a cell until every net routes with its pins reachable. With
+the diode strip last pxor3_1 drew 14.26 um, with it first 11.50 um, after the latch strip
+10.12 um (with the two-finger diodes 9.66 um: the source's order now). pandxor_1 with the strip last draws 14.26 um; the other
+orders did not finish drawing within 13 and 25 minutes (the router's search over net orders and
+widths) and were stopped, so its source keeps the strip last.
+
+Not tried: diodes on the inner tree nodes (4 more devices and 2 more strips in each 3-input
+cell) and splitting a 3-input function over two PFAL stages (a different cell, one more phase
+of latency): the output diodes alone pass every corner. The reversible cells' complete recovery
+already takes every rail to 0 V: their sign-off under "pfet" is below.
+
+## Every PFAL cell under "pfet" (the committed sources)
+
+`cargo test --release -p olrow-signoff --test pullup` (in `make test`): every PFAL cell drawn
+from its committed source under a copy of the template with `pfal_pullup = "pfet"`; LVS of the
+cell between taps through Magic DRC (full) and the KLayout deck; LVS of the cell alone against
+its CDL as that variant reads it; the bench at tt, ss and ff on the RC-extracted placement. The damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1
+without its diodes) must fail LVS against the variant's CDL and give a wrong output.
+
+Measured (committed sources, final layouts; `drc` both tools 0 errors and `lvs` unique match for
+every cell; the damaged copy: LVS fails, 8/16 at tt, 8/16 at ss, 14/16 at ff, every failure a
+wrong output):
+
+| cell | width (um) | tt | ss | ff | asserted min tt/ss/ff (V) | other max tt/ss/ff (V) | residual tt/ss/ff (V) | energy tt/ss/ff (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| pbuf_1 | 3.68 | 4/4 | 4/4 | 4/4 | 1.801 / 1.601 / 1.951 | 0.000 / 0.000 / 0.000 | 0.705 / 0.627 / 0.751 | 11.07 / 10.93 / 13.07 |
+| pbuf_2 | 5.52 | 4/4 | 4/4 | 4/4 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.700 / 0.616 / 0.751 | 19.09 / 16.09 / 25.90 |
+| pbuf_4 | 9.20 | 4/4 | 4/4 | 4/4 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.688 / 0.599 / 0.744 | 35.62 / 26.20 / 54.19 |
+| pand2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.716 / 0.638 / 0.761 | 12.28 / 11.82 / 13.80 |
+| por2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.739 / 0.653 / 0.791 | 12.38 / 11.82 / 14.26 |
+| pxor2_1 | 6.44 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.764 / 0.676 / 0.816 | 16.86 / 16.35 / 19.36 |
+| pandxor_1 | 14.26 | 16/16 | 16/16 | 16/16 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.637 / 0.613 / 0.621 | 22.98 / 26.52 / 21.48 |
+| pmaj3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.798 / 1.598 / 1.948 | 0.000 / 0.000 / 0.000 | 0.622 / 0.608 / 0.609 | 21.23 / 21.70 / 21.41 |
+| pxor3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.605 / 0.588 / 0.590 | 21.21 / 23.57 / 19.94 |
+
+The test took 680-700 s with 2 workers on a machine at load 22 (pandxor_1's drawing alone about
+500 s; drawn cells are cached in build/cache/gen after the first run).
+
+## Both variants side by side
+
+Areas: the drawn cell (5.44 um row) under each variant. Energy at two ramps: energy per cycle
+from VPC at VPC ramps of 2.5 and 10 ns, 5 fF capacitive loads, tt, on the RC-extracted cell (the
+characterization's deck and definition: `cargo run --release -p olrow-char --example ramps`, with
+`OLROW_TEMPLATE` for the pfet variant; the lvt figures equal the committed characterization's,
+e.g. pbuf_1 8.13 / 5.2 fJ). Level margin: the worst over corners and vectors of (asserted rail -
+90 % of the VPC peak) and (10 % of the peak - the other rail); every rail is at a full level,
+so it is the 10 % band itself (0.16 V at ss, the lowest supply) in both variants. The margin
+that separates the variants is the residual, the highest output rail when VPC starts to rise
+(the cause of the failures above): with it, the bench energy (tt, T = 10 ns, pbuf_1 load).
+
+| cell | area lvt (um^2) | area pfet (um^2) | energy lvt 2.5 / 10 ns (fJ) | energy pfet 2.5 / 10 ns (fJ) | level margin lvt / pfet (V, worst corner) | highest residual lvt / pfet (V, corner) | bench energy tt lvt / pfet (fJ) |
+|---|---|---|---|---|---|---|---|
+| pbuf_1 | 20.02 | 20.02 | 8.13 / 5.18 | 11.43 / 10.33 | 0.160 (ss) / 0.160 (ss) | 0.447 (tt) / 0.751 (ff) | 7.09 / 11.07 |
+| pbuf_2 | 45.04 | 30.03 | 11.34 / 7.92 | 17.85 / 17.54 | 0.160 (ss) / 0.160 (ss) | 0.424 (tt) / 0.751 (ff) | 10.28 / 19.09 |
+| pbuf_4 | 65.06 | 50.05 | 19.59 / 14.30 | 29.94 / 30.82 | 0.159 (ss) / 0.159 (ss) | 0.414 (tt) / 0.744 (ff) | 18.72 / 35.62 |
+| pand2_1 | 40.04 | 25.02 | 10.25 / 7.04 | 15.11 / 13.62 | 0.160 (ss) / 0.160 (ss) | 0.454 (tt) / 0.761 (ff) | 8.49 / 12.28 |
+| por2_1 | 40.04 | 25.02 | 9.47 / 6.14 | 14.89 / 13.77 | 0.160 (ss) / 0.160 (ss) | 0.515 (ff) / 0.791 (ff) | 8.47 / 12.38 |
+| pxor2_1 | 35.03 | 35.03 | 12.44 / 8.46 | 21.96 / 20.37 | 0.160 (ss) / 0.160 (ss) | 0.559 (ff) / 0.816 (ff) | 10.86 / 16.86 |
+| pandxor_1 | 60.06 | 77.57 | 16.74 / 11.80 | 24.05 / 16.68 | 0.160 (ss) / 0.160 (ss) | 0.628 (ff) / 0.637 (tt) | 15.66 / 22.98 |
+| pmaj3_1 | 42.54 | 52.55 | 17.38 / 12.72 | 21.86 / 16.31 | 0.157 (ss) / 0.158 (ss) | 0.613 (ff) / 0.622 (tt) | 16.95 / 21.23 |
+| pxor3_1 | 50.05 | 52.55 | 18.51 / 12.44 | 23.02 / 15.52 | 0.160 (ss) / 0.160 (ss) | 0.636 (ff) / 0.605 (tt) | 16.85 / 21.21 |
+
+(lvt bench figures: each committed source drawn under the committed template and run through
+the same bench, `pfal_try`, at tt, ss and ff: every vector passes; ss / ff energies in the
+README's PFAL bench table.)
+
+What this shows beyond pass/fail: the pfet cells without diodes hardly gain from a slower ramp
+(pbuf_1 11.43 -> 10.33 fJ from 2.5 to 10 ns, pbuf_4 29.94 -> 30.82; lvt pbuf_1 8.13 -> 5.18):
+the ~0.7 V each rail keeps is dumped into VPC through the tree at the next evaluation whatever
+the ramp. The cells with diodes follow VPC down to ~0.6 V and scale (pxor3_1 23.02 -> 15.52,
+close to lvt's 18.51 -> 12.44). Diodes on every PFAL cell of the pfet variant (+1.84 um per
+cell for a W 0.84 pair in its own strip) would be the next try for energy; they are not needed
+for function and were left out here, to keep the shipped cells' sources minimal.
+
+## Full sign-off under "pfet"
+
+`OLROW_TEMPLATE=<the copy with pfal_pullup = "pfet"> OLROW_JOBS=2 olrow signoff --out build/pfet`:
+every cell of the library drawn under "pfet" (the reversible cells and CMOS helpers too), each
+between taps and the abutment array of all of them through Magic DRC (full) and the KLayout
+deck, LVS of every cell with devices (alone and between taps) against its CDL as the variant
+reads it, the PFAL bench on every PFAL cell, the reversible bench on every reversible cell
+(their complete recovery: every rail <= 0.042 V after recovery at tt), the helpers' benches, and
+every extracted run against the Verilog models at tt, ss and ff.
+
+First run (pxor3_1 with the single W 1.68 diodes): 141 of 143 passed, 1796 s on 2 workers at load
+~22; the 2 failures were KLayout `licon.4_a` on tb_pxor3_1 (3) and on the abutment array (12),
+the reason for the two-finger diodes. Every other check passed: 25/25 Magic DRC, 23/25 KLayout,
+21/21 LVS between taps, 21/21 LVS alone, 9/9 PFAL benches, 7/7 reversible benches, 8/8 helper
+benches, 20/20 model comparisons. The damaged copies of tests/cases/ were all reported caught, but
+the layout edits of `sim_andxor_swap_ca` are coordinates of the lvt layout: on the pfet layout
+Magic's extraction crashed (SIGSEGV) on the edited cell, which counts as caught but shows nothing;
+the damaged copies are meant for the shipped variant.
+
+SIGNOFF_PFET2
