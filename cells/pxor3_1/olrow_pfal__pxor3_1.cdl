@@ -5,8 +5,8 @@
 * Y_H = A_H to nx0 | A_L to nx1; Y_L = A_H to nx1 | A_L to nx0.
 * Plus cross-coupled pfet pull-ups (sources VPC, bulk VPB, the n-well pin, tied to VPWR by the row's taps) and nfet pair to VGND; nfet bodies on VNB (the substrate pin).
 * 14 devices (2 pfet, 12 nfet; 10 in the trees), all W 0.84; nfets L 0.15, pull-ups pfet_01v8_lvt L 0.35. Hand-written schematic.
-* Pull-up variant "pfet" (pfet_01v8 L 0.15 pull-ups, template pfal_pullup): two more devices, the lines
-* marked *@pfet: discharge diodes nfet_01v8_lvt W 1.68 (gate = drain = output, source = VPC) that take
+* Pull-up variant "pfet" (pfet_01v8 L 0.15 pull-ups, template pfal_pullup): four more devices, the lines
+* marked *@pfet: discharge diodes nfet_01v8_lvt 2 x W 0.84 (gate = drain = output, source = VPC) that take
 * each output rail down to about 0.6 V after VPC's fall, where the pfet pull-ups leave ~0.8 V that
 * made the latch keep the previous cycle's value; W 0.84 still lost two vectors at ss (reports/pullup.md).
 .subckt olrow_pfal__pxor3_1 A_H A_L B_H B_L C_H C_L Y_H Y_L VPC VPWR VGND VPB VNB
@@ -24,6 +24,8 @@ XTA_H1 Y_H A_H nx0 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XTA_L1 Y_H A_L nx1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XTA_H0 Y_L A_H nx1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XTA_L0 Y_L A_L nx0 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-*@pfet XDH Y_H Y_H VPC VNB sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
-*@pfet XDL Y_L Y_L VPC VNB sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15
+*@pfet XDH_0 Y_H Y_H VPC VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+*@pfet XDH_1 Y_H Y_H VPC VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+*@pfet XDL_0 Y_L Y_L VPC VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+*@pfet XDL_1 Y_L Y_L VPC VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 .ends

@@ -1,4 +1,4 @@
-# Damaged copy (tests/pullup.rs): olrow_pfal__pxor3_1's source with the pull-up variant
+# Damaged copy (crates/char/tests/pullup.rs): olrow_pfal__pxor3_1's source with the pull-up variant
 # "pfet"'s output discharge diodes DH/DL removed. Drawn under pfal_pullup = "pfet", it must fail
 # the PFAL bench on its RC-extracted layout (the latch keeps the previous cycle's value), and
 # its layout must not match the "pfet" variant of the hand-written CDL (which has the diodes) in LVS.

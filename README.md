@@ -110,7 +110,7 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 2 x 0.84),
   which take each rail down to ~0.6 V: the devices carry `variant = "pfet"` in the source and
   `*@pfet` lines in the CDL, so the lvt cells are unchanged. Every PFAL cell then passes the
-  bench at tt, ss and ff under either pull-up (test `crates/signoff/tests/pullup.rs`; every try
+  bench at tt, ss and ff under either pull-up (test `crates/char/tests/pullup.rs`; every try
   with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
   the two-library split (LEF, Liberty, datasheets and sign-off per variant) is not built yet.
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
@@ -275,14 +275,16 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
   `rsim_ptoffoli_1_pre_wrong_next_stage_rails` (the inverse-Toffoli recovery tree fed the next
   stage's P and R exchanged); both caught (rails left at 0.74 / 0.82 V after recovery, wrong
   outputs).
-- The pull-up variant "pfet" (test `crates/signoff/tests/pullup.rs`, its own binary since it
-  sets `OLROW_TEMPLATE` to a copy of the template with `pfal_pullup = "pfet"`): every PFAL cell
-  drawn from its committed source under that variant, Magic and KLayout DRC between taps, LVS
-  of the cell alone against its CDL as
-  the variant reads it, the PFAL bench on the RC-extracted placement at tt, ss and ff. Damaged
-  copy `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1's source without the variant's
-  discharge diodes): LVS must fail and the bench must give a wrong output (it loses 8 of 16
-  vectors at tt and ss). Measured: `reports/pullup.md`.
+- The pull-up variant "pfet" (test `crates/char/tests/pullup.rs`, its own binary since it
+  sets `OLROW_TEMPLATE` to a copy of the template with `pfal_pullup = "pfet"` after its lvt
+  runs): every PFAL cell drawn from its committed source under each variant; under "pfet"
+  Magic and KLayout DRC between taps, LVS of the cell alone against its CDL as the variant reads
+  it, the PFAL bench on the RC-extracted placement at tt, ss and ff and the energy at VPC ramps
+  of 2.5 and 10 ns (the characterization's deck); under lvt the bench at every corner. Every
+  number of the two tables of `reports/pullup.md` must equal the measurement (lvt energies: the
+  committed characterization). Damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym`
+  (pxor3_1's source without the variant's discharge diodes): LVS must fail and the bench must
+  give a wrong output (it loses 8 of 16 vectors at tt and ss).
 - Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
   cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
   on phase 1, recovery inputs as ideal phase-2 trapezoids carrying, for every forward vector,

@@ -94,7 +94,7 @@ already takes every rail to 0 V: their sign-off under "pfet" is below.
 
 ## Every PFAL cell under "pfet" (the committed sources)
 
-`cargo test --release -p olrow-signoff --test pullup` (in `make test`): every PFAL cell drawn
+`cargo test --release -p olrow-char --test pullup` (in `make test`; it also checks both tables of this report against its measurements): every PFAL cell drawn
 from its committed source under a copy of the template with `pfal_pullup = "pfet"`; LVS of the
 cell between taps through Magic DRC (full) and the KLayout deck; LVS of the cell alone against
 its CDL as that variant reads it; the bench at tt, ss and ff on the RC-extracted placement. The damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1
@@ -123,9 +123,10 @@ The test took 680-700 s with 2 workers on a machine at load 22 (pandxor_1's draw
 
 Areas: the drawn cell (5.44 um row) under each variant. Energy at two ramps: energy per cycle
 from VPC at VPC ramps of 2.5 and 10 ns, 5 fF capacitive loads, tt, on the RC-extracted cell (the
-characterization's deck and definition: `cargo run --release -p olrow-char --example ramps`, with
-`OLROW_TEMPLATE` for the pfet variant; the lvt figures equal the committed characterization's,
-e.g. pbuf_1 8.13 / 5.2 fJ). Level margin: the worst over corners and vectors of (asserted rail -
+characterization's deck and definition; lvt: the committed characterization's sweep,
+lib/olrow_pfal.char.json; pfet: measured by the test below, also `cargo run --release -p
+olrow-char --example ramps` with `OLROW_TEMPLATE`, which gives the lvt figures within 2.2 %
+of the committed ones on today's layouts, e.g. pxor2_1 12.44 / 8.46 fJ). Level margin: the worst over corners and vectors of (asserted rail -
 90 % of the VPC peak) and (10 % of the peak - the other rail); every rail is at a full level,
 so it is the 10 % band itself (0.16 V at ss, the lowest supply) in both variants. The margin
 that separates the variants is the residual, the highest output rail when VPC starts to rise
@@ -134,13 +135,13 @@ that separates the variants is the residual, the highest output rail when VPC st
 | cell | area lvt (um^2) | area pfet (um^2) | energy lvt 2.5 / 10 ns (fJ) | energy pfet 2.5 / 10 ns (fJ) | level margin lvt / pfet (V, worst corner) | highest residual lvt / pfet (V, corner) | bench energy tt lvt / pfet (fJ) |
 |---|---|---|---|---|---|---|---|
 | pbuf_1 | 20.02 | 20.02 | 8.13 / 5.18 | 11.43 / 10.33 | 0.160 (ss) / 0.160 (ss) | 0.447 (tt) / 0.751 (ff) | 7.09 / 11.07 |
-| pbuf_2 | 45.04 | 30.03 | 11.34 / 7.92 | 17.85 / 17.54 | 0.160 (ss) / 0.160 (ss) | 0.424 (tt) / 0.751 (ff) | 10.28 / 19.09 |
-| pbuf_4 | 65.06 | 50.05 | 19.59 / 14.30 | 29.94 / 30.82 | 0.159 (ss) / 0.159 (ss) | 0.414 (tt) / 0.744 (ff) | 18.72 / 35.62 |
-| pand2_1 | 40.04 | 25.02 | 10.25 / 7.04 | 15.11 / 13.62 | 0.160 (ss) / 0.160 (ss) | 0.454 (tt) / 0.761 (ff) | 8.49 / 12.28 |
-| por2_1 | 40.04 | 25.02 | 9.47 / 6.14 | 14.89 / 13.77 | 0.160 (ss) / 0.160 (ss) | 0.515 (ff) / 0.791 (ff) | 8.47 / 12.38 |
-| pxor2_1 | 35.03 | 35.03 | 12.44 / 8.46 | 21.96 / 20.37 | 0.160 (ss) / 0.160 (ss) | 0.559 (ff) / 0.816 (ff) | 10.86 / 16.86 |
-| pandxor_1 | 60.06 | 77.57 | 16.74 / 11.80 | 24.05 / 16.68 | 0.160 (ss) / 0.160 (ss) | 0.628 (ff) / 0.637 (tt) | 15.66 / 22.98 |
-| pmaj3_1 | 42.54 | 52.55 | 17.38 / 12.72 | 21.86 / 16.31 | 0.157 (ss) / 0.158 (ss) | 0.613 (ff) / 0.622 (tt) | 16.95 / 21.23 |
+| pbuf_2 | 45.04 | 30.03 | 11.34 / 7.93 | 17.85 / 17.54 | 0.160 (ss) / 0.160 (ss) | 0.424 (tt) / 0.751 (ff) | 10.28 / 19.09 |
+| pbuf_4 | 65.06 | 50.05 | 19.61 / 14.31 | 29.94 / 30.82 | 0.159 (ss) / 0.159 (ss) | 0.414 (tt) / 0.744 (ff) | 18.72 / 35.62 |
+| pand2_1 | 40.04 | 25.02 | 10.25 / 7.05 | 15.11 / 13.62 | 0.160 (ss) / 0.160 (ss) | 0.454 (tt) / 0.761 (ff) | 8.49 / 12.28 |
+| por2_1 | 40.04 | 25.02 | 9.47 / 6.15 | 14.89 / 13.77 | 0.160 (ss) / 0.160 (ss) | 0.515 (ff) / 0.791 (ff) | 8.47 / 12.38 |
+| pxor2_1 | 35.03 | 35.03 | 12.22 / 8.27 | 21.96 / 20.37 | 0.160 (ss) / 0.160 (ss) | 0.559 (ff) / 0.816 (ff) | 10.86 / 16.86 |
+| pandxor_1 | 60.06 | 77.57 | 16.91 / 11.92 | 24.05 / 16.68 | 0.160 (ss) / 0.160 (ss) | 0.628 (ff) / 0.637 (tt) | 15.66 / 22.98 |
+| pmaj3_1 | 42.54 | 52.55 | 17.36 / 12.70 | 21.86 / 16.31 | 0.157 (ss) / 0.158 (ss) | 0.613 (ff) / 0.622 (tt) | 16.95 / 21.23 |
 | pxor3_1 | 50.05 | 52.55 | 18.51 / 12.44 | 23.02 / 15.52 | 0.160 (ss) / 0.160 (ss) | 0.636 (ff) / 0.605 (tt) | 16.85 / 21.21 |
 
 (lvt bench figures: each committed source drawn under the committed template and run through
