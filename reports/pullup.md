@@ -75,16 +75,16 @@ and the generator's npc band over the low poly-contact levels (from y = 1.43 um)
 its diffusion contacts; two 0.84 fingers keep every n diffusion below the band (Magic's
 drc(full) does not have the rule). The test below runs both DRC tools since.
 
-The NH/NL 0.42 and wider-tree candidates also pass pxor3_1, but they change
-devices the lvt cells share (the mechanism would have to remove devices per variant, not only
+The NH/NL 0.42 and wider-tree candidates also pass pxor3_1, but they change devices the lvt
+cells share (the mechanism would have to remove devices per variant, not only
 add them) and the wider tree draws more energy; the diodes only add devices.
 pxor2_1 passes without diodes and is left as it is (with W 0.84 diodes: +1.84 um, residual
 0.58-0.59 V instead of 0.68-0.82 V, bench energy within 7 %).
 
 Strip order: the generator widens a cell until every net routes with its pins reachable. With
 the diode strip last pxor3_1 drew 14.26 um, with it first 11.50 um, after the latch strip
-10.12 um (with the two-finger diodes 9.66 um: the source's order now). pandxor_1 with the strip last draws 14.26 um; the other
-orders did not finish drawing within 13 and 25 minutes (the router's search over net orders and
+10.12 um (with the two-finger diodes 9.66 um: the source's order now). pandxor_1 with the
+strip last draws 14.26 um; the other orders did not finish drawing within 13 and 25 minutes (the router's search over net orders and
 widths) and were stopped, so its source keeps the strip last.
 
 Not tried: diodes on the inner tree nodes (4 more devices and 2 more strips in each 3-input
@@ -94,11 +94,14 @@ already takes every rail to 0 V: their sign-off under "pfet" is below.
 
 ## Every PFAL cell under "pfet" (the committed sources)
 
-`cargo test --release -p olrow-char --test pullup` (in `make test`; it also checks both tables of this report against its measurements): every PFAL cell drawn
-from its committed source under a copy of the template with `pfal_pullup = "pfet"`; LVS of the
-cell between taps through Magic DRC (full) and the KLayout deck; LVS of the cell alone against
-its CDL as that variant reads it; the bench at tt, ss and ff on the RC-extracted placement. The damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1
-without its diodes) must fail LVS against the variant's CDL and give a wrong output.
+`cargo test --release -p olrow-char --test pullup` (in `make test`): every PFAL cell drawn from
+its committed source under a copy of the template with `pfal_pullup = "pfet"`; the cell between
+taps through Magic DRC (full) and the KLayout deck; LVS of the cell alone against its CDL as
+that variant reads it; the bench at tt, ss and ff on the RC-extracted placement; the energy at
+two ramps (next section). The same cells under the committed (lvt) template through the bench.
+Every number of this table and the next must equal its measurement. The damaged copy
+`tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1 without its diodes) must fail LVS against
+the variant's CDL and give a wrong output.
 
 Measured (committed sources, final layouts; `drc` both tools 0 errors and `lvs` unique match for
 every cell; the damaged copy: LVS fails, 8/16 at tt, 8/16 at ss, 14/16 at ff, every failure a
@@ -116,8 +119,8 @@ wrong output):
 | pmaj3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.798 / 1.598 / 1.948 | 0.000 / 0.000 / 0.000 | 0.622 / 0.608 / 0.609 | 21.23 / 21.70 / 21.41 |
 | pxor3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.605 / 0.588 / 0.590 | 21.21 / 23.57 / 19.94 |
 
-The test took 680-700 s with 2 workers on a machine at load 22 (pandxor_1's drawing alone about
-500 s; drawn cells are cached in build/cache/gen after the first run).
+The test took 1376 s with 2 workers on a machine at load ~23 (both variants, the energy decks;
+pandxor_1's drawing alone takes about 500 s when build/cache/gen does not hold it).
 
 ## Both variants side by side
 
