@@ -184,6 +184,10 @@ cell between taps and the abutment array), LVS 21/21 between taps and 21/21 alon
 9/9, reversible bench 7/7 (highest rail after recovery 0.059 V, prmux2_1_pre at ss), helper
 benches 8/8, model comparisons 20/20, damaged copies 7/7 (with the caveat above).
 
+The shipped lvt library with the same code (`olrow signoff --out build/lvt`): 143 of 143, 1082 s;
+its PFAL bench energies equal the README's table (the variant devices leave the lvt cells as
+they were; `olrow views --check` finds every committed view equal).
+
 Not done for the pfet variant: views (LEF, Liberty at every corner, Verilog, datasheets), the QA
 kit (it needs the variant's LEF), the characterization and the routed block; the library ships
 the lvt pull-ups (UNMET.md, `olrow probe pullup pfet`).
