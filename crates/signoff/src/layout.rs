@@ -93,3 +93,18 @@ pub fn write_damaged(t: &Template, lib: &Library, case: &Case, name: &str, work:
     olrow_geom::gds::write(&lib, &gds)?;
     Ok((gds, top))
 }
+
+/// A cell drawn from the symbolic source file `src` under `t` (not only the library's: a
+/// candidate or a damaged copy; through the generator's cache), placed between taps as the
+/// sign-off places it, written to `<work>/cell.gds`: (GDS, placement top cell, width in nm).
+pub fn write_source(t: &Template, r: &Rules, src: &Path, name: &str, work: &Path) -> Result<(PathBuf, String, i64)> {
+    let (cell, _) = olrow_gen::draw_file(&olrow_tech::root(), t, r, name, src)?;
+    let width = cell.boundary.map(|b| b.x1 - b.x0).unwrap_or(0);
+    let mut lib = olrow_gen::build_structural(t, r).lib;
+    lib.add(cell);
+    let top = add_between_taps(t, &mut lib, name)?;
+    std::fs::create_dir_all(work).with_context(|| format!("creating {}", work.display()))?;
+    let gds = work.join("cell.gds");
+    olrow_geom::gds::write(&lib, &gds)?;
+    Ok((gds, top, width))
+}

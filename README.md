@@ -104,10 +104,15 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   fingers.
 - The pull-ups are `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (`pfal_pullup = "pfet_lvt"` in the
   template; `"pfet"` draws `pfet_01v8` at L = 0.15). Why: with pfet_01v8 the evaluated rail keeps
-  ~0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the RC-extracted
-  layout the 3-deep trees (pandxor, pmaj3, pxor3) lost vectors to that residual and to charge
-  trapped on inner tree nodes (the schematics passed). With lvt pull-ups every cell passes at tt
-  and ss.
+  ~0.7-0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the
+  RC-extracted layout pandxor_1, pmaj3_1 and pxor3_1 lost vectors to it (the latch kept the
+  previous cycle's value; the schematics passed). Under `"pfet"` those three cells get output
+  discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 2 x 0.84),
+  which take each rail down to ~0.6 V: the devices carry `variant = "pfet"` in the source and
+  `*@pfet` lines in the CDL, so the lvt cells are unchanged. Every PFAL cell then passes the
+  bench at tt, ss and ff under either pull-up (test `crates/char/tests/pullup.rs`; every try
+  with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
+  the two-library split (LEF, Liberty, datasheets and sign-off per variant) is not built yet.
 - CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
   rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
   the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
@@ -164,8 +169,9 @@ kind = "pfal"                      # or "cmos", "rpfal", "iface" (with `clocking
 function = "Y = A & B"
 pins = ["A_H", "A_L", "B_H", "B_L", "Y_H", "Y_L"]
 kit_nearest = ["sky130_fd_sc_hd__and2_1"]
-[devices]                          # type nfet | pfet | pullup, w (nm), optional l, nf
+[devices]                          # type nfet | nfet_lvt | pfet | pullup, w (nm), optional l, nf
 NH = { type = "nfet", w = 840, g = "Y_L", s = "VGND", d = "Y_H" }
+DH = { type = "nfet_lvt", w = 840, g = "Y_H", s = "VPC", d = "Y_H", variant = "pfet" }
 ...
 [rows]                             # diffusion order: each list is one unbroken strip
 p = [["PH", "PL"]]
@@ -180,6 +186,20 @@ crossing both rows and n gates under p diffusion; high band, above the VPC rail:
 places one pin stub per pin on the access grid (an li1 bar along one track covering two
 li1-x/met1-y track crossings at least a via pitch apart — cut + cut spacing, 0.36 um — so both
 vias can be placed: two x tracks 0.46 um apart, or y tracks 0.68 um apart), and routes every net on li1 and met1 with the maze router.
+
+Pull-up variants: a device with `variant = "pfet"` (or `"pfet_lvt"`) exists only when the
+template's `pfal_pullup` has that value (`Source::for_pullup` drops it and its place in the
+rows before drawing; a strip left empty disappears), so a circuit change one pull-up needs
+leaves the other variant's cells as they are. `nfet_lvt` draws `sky130_fd_pr__nfet_01v8_lvt`
+(lvtn over its strip; a strip holds devices of one threshold). The hand-written CDL is written
+for the lvt pull-ups; `olrow_tech::cdl_for_pullup` reads it for the template's variant: the
+pull-up lines (pfet_01v8_lvt at L 0.35) take the variant's device and length, and lines
+`*@<variant> X...` (comments as committed) become devices of that variant. Every reader of a
+cell's CDL (sign-off LVS and benches, the block's LVS schematic) goes through it
+(`olrow_tech::schematic` writes a changed copy under `build/cdl/<variant>/`).
+`OLROW_TEMPLATE=<file>` runs any command with another template (a copy with
+`pfal_pullup = "pfet"`; use `--out` or another worktree's build folder to keep its results
+apart).
 
 Reversible cells add `recovery = "Y = P"` (each output as a function of the recovery inputs, the
 next stage's outputs; several outputs separated by `;`, also in `function`). `[rows] align_p =
@@ -227,23 +247,26 @@ vector's rails already up), both beyond 90 % / under 10 % of the supply, its inp
 a residual of 0.7 V (`pfal::RESIDUAL_V`) after each fall until they are asserted again (the worst
 case: a real driver discharges it as its other rail rises). Damaged copy
 `tests/cases/olrow_pfal__p2s_1_unclocked.cdl` (the stacks' VPC devices gated by VPWR): its held
-samples show the next vector at every corner (schematic-level PFAL test). Energy drawn from the DUT's VPC
+samples show the next vector at every corner (schematic-level PFAL test). Reported beside it: the highest output rail when VPC
+starts to rise (`residual_max`, what the previous cycle left for the new evaluation; rail outputs). Energy drawn from the DUT's VPC
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
-Characterization):
+Characterization). Measured again with the residual (lvt pull-ups, the shipped layout; the earlier
+table predated later layout changes such as the widened pand2_1, por2_1 and pxor3_1;
+`reports/pullup.md` has the pfet variant beside it):
 
-| cell | tt (fJ/cycle) | ss (fJ/cycle) |
-|---|---|---|
-| pbuf_1 | 7.09 | 8.31 |
-| pbuf_2 | 10.28 | 10.98 |
-| pbuf_4 | 18.72 | 18.80 |
-| pand2_1 | 9.16 | 9.74 |
-| por2_1 | 8.63 | 9.26 |
-| pxor2_1 | 10.58 | 11.70 |
-| pandxor_1 | 15.81 | 17.79 |
-| pmaj3_1 | 16.93 | 17.50 |
-| pxor3_1 | 16.76 | 19.22 |
+| cell | tt (fJ/cycle) | ss (fJ/cycle) | ff (fJ/cycle) |
+|---|---|---|---|
+| pbuf_1 | 7.09 | 8.31 | 6.33 |
+| pbuf_2 | 10.28 | 10.98 | 9.92 |
+| pbuf_4 | 18.72 | 18.80 | 18.97 |
+| pand2_1 | 8.49 | 9.09 | 8.06 |
+| por2_1 | 8.47 | 9.16 | 8.00 |
+| pxor2_1 | 10.86 | 11.94 | 10.27 |
+| pandxor_1 | 15.66 | 17.66 | 14.87 |
+| pmaj3_1 | 16.95 | 17.52 | 16.94 |
+| pxor3_1 | 16.85 | 19.35 | 15.82 |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -285,6 +308,16 @@ Characterization):
   `rsim_ptoffoli_1_pre_wrong_next_stage_rails` (the inverse-Toffoli recovery tree fed the next
   stage's P and R exchanged); both caught (rails left at 0.74 / 0.82 V after recovery, wrong
   outputs).
+- The pull-up variant "pfet" (test `crates/char/tests/pullup.rs`, its own binary since it
+  sets `OLROW_TEMPLATE` to a copy of the template with `pfal_pullup = "pfet"` after its lvt
+  runs): every PFAL cell drawn from its committed source under each variant; under "pfet"
+  Magic and KLayout DRC between taps, LVS of the cell alone against its CDL as the variant reads
+  it, the PFAL bench on the RC-extracted placement at tt, ss and ff and the energy at VPC ramps
+  of 2.5 and 10 ns (the characterization's deck); under lvt the bench at every corner. Every
+  number of the two tables of `reports/pullup.md` must equal the measurement (lvt energies: the
+  committed characterization). Damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym`
+  (pxor3_1's source without the variant's discharge diodes): LVS must fail and the bench must
+  give a wrong output (it loses 8 of 16 vectors at tt and ss).
 - Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
   cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
   on phase 1, recovery inputs as ideal phase-2 trapezoids carrying, for every forward vector,
