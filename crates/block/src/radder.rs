@@ -57,7 +57,8 @@ impl Builder<'_> {
     /// Block `stem` on `stage`, its bits tied to the design's signals `bits` (bit, signal).
     fn block(&mut self, stem: &str, stage: usize, tag: &str, bits: &[(&str, String)]) -> Result<()> {
         let src = self.source(stem)?;
-        for (k, part) in src.parts.iter().enumerate() {
+        // A part without signal pins (the block's own taps) is left to the flow's tap placement.
+        for (k, part) in src.parts.iter().enumerate().filter(|(_, p)| !p.nets.is_empty()) {
             let mut conns = vec![];
             for (pin, spec) in &part.nets {
                 let (neg, bit) = spec.strip_prefix('!').map_or((false, spec.as_str()), |b| (true, b));

@@ -39,23 +39,43 @@ pub fn between_taps(t: &Template, lib: &Library, cell: &str) -> anyhow::Result<C
     Ok(top)
 }
 
+/// The stretches of a cell without a tap of its own: from its left edge to its first tap
+/// instance, the widest between two of its taps, and from its last tap to its right edge.
+/// A cell without taps is one stretch of its width (`None`).
+fn tap_free(t: &Template, lib: &Library, name: &str) -> anyhow::Result<(i64, Option<(i64, i64)>)> {
+    let w = width(lib, name)?;
+    let tap = tap_name(t);
+    let tw = width(lib, &tap)?;
+    let mut xs: Vec<i64> = lib.cell(name).into_iter().flat_map(|c| c.instances.iter()).filter(|i| i.cell == tap).map(|i| i.at.x).collect();
+    xs.sort();
+    let (Some(first), Some(last)) = (xs.first(), xs.last()) else { return Ok((w, None)) };
+    let inner = xs.windows(2).map(|p| p[1] - p[0] - tw).max().unwrap_or(0);
+    Ok((*first, Some((inner, w - last - tw))))
+}
+
 /// `names` with tap cells inserted so that no run of other cells between two taps is
-/// wider than the template's maximum tap spacing (and a tap at each end).
+/// wider than the template's maximum tap spacing (and a tap at each end). A cell holding
+/// tap cells of its own (a block with a tap at each end) ends the run at its first tap and
+/// starts the next at its last.
 pub fn with_taps(t: &Template, lib: &Library, names: &[String]) -> anyhow::Result<Vec<String>> {
     let tap = tap_name(t);
     let mut out = vec![tap.clone()];
     let mut run = 0;
     for n in names {
-        let w = width(lib, n)?;
-        if w > t.tap.max_spacing {
-            anyhow::bail!("cell {n} ({w} nm) is wider than the maximum tap spacing {} nm", t.tap.max_spacing);
+        let (left, inner) = tap_free(t, lib, n)?;
+        let widest = inner.map_or(left, |(i, r)| left.max(i).max(r));
+        if widest > t.tap.max_spacing {
+            anyhow::bail!("cell {n} has {widest} nm without a tap, more than the maximum tap spacing {} nm", t.tap.max_spacing);
         }
-        if run + w > t.tap.max_spacing {
+        if run + left > t.tap.max_spacing {
             out.push(tap.clone());
             run = 0;
         }
         out.push(n.clone());
-        run += w;
+        run = match inner {
+            Some((_, right)) => right,
+            None => run + left,
+        };
     }
     out.push(tap);
     Ok(out)

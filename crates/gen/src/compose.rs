@@ -14,10 +14,13 @@ use olrow_tech::{Rules, Template};
 use std::collections::BTreeMap;
 
 const RAILS: [&str; 3] = ["VGND", "VPC", "VPWR"];
+/// Body pins of the parts (n-well, substrate): kept in a block without taps of its own, left
+/// out of one with taps, which tie them to VPWR and VGND inside the block.
+const BODY: [&str; 2] = ["VPB", "VNB"];
 
 /// The block's rail for a part's rail `pin` (e.g. "A_H") under the part's bit map.
 fn block_pin(pin: &str, nets: &BTreeMap<String, String>) -> Result<String> {
-    if RAILS.contains(&pin) {
+    if RAILS.contains(&pin) || BODY.contains(&pin) {
         return Ok(pin.to_string());
     }
     let (bit, rail) = pin.rsplit_once('_').ok_or_else(|| anyhow!("pin {pin} is not a dual-rail pin"))?;
@@ -40,15 +43,17 @@ fn shifted(r: Rect, dx: i64) -> Rect {
 
 /// Copies `leaf` into `cell` at x offset `dx`, pins renamed; returns each block rail's li1 pin
 /// rectangles.
-fn copy_part(cell: &mut Cell, leaf: &Cell, dx: i64, nets: &BTreeMap<String, String>, stubs: &mut BTreeMap<String, Vec<Rect>>) -> Result<()> {
-    for s in &leaf.shapes {
+fn copy_part(cell: &mut Cell, leaf: &Cell, dx: i64, nets: &BTreeMap<String, String>, stubs: &mut BTreeMap<String, Vec<Rect>>, body: bool) -> Result<()> {
+    let dropped = |l: &Label| !body && BODY.contains(&l.text.as_str());
+    let marks: Vec<Rect> = leaf.labels.iter().filter(|l| dropped(l)).flat_map(|l| leaf.shapes.iter().filter(move |s| s.purpose == Purpose::Pin && s.layer == l.layer && s.geom.bbox().contains_point(l.at)).map(|s| s.geom.bbox())).collect();
+    for s in leaf.shapes.iter().filter(|s| !(s.purpose == Purpose::Pin && marks.contains(&s.geom.bbox()))) {
         let geom = match &s.geom {
             Geom::Rect(r) => Geom::Rect(shifted(*r, dx)),
             g => g.transformed(olrow_geom::Orient::N, Point::new(dx, 0)),
         };
         cell.shapes.push(Shape { layer: s.layer, purpose: s.purpose, geom });
     }
-    for lab in leaf.labels.iter().filter(|l| l.pin) {
+    for lab in leaf.labels.iter().filter(|l| l.pin && !dropped(l)) {
         let text = block_pin(&lab.text, nets).with_context(|| format!("part {}", leaf.name))?;
         let at = Point::new(lab.at.x + dx, lab.at.y);
         if lab.layer == Layer::li1 {
@@ -122,7 +127,7 @@ fn clear(r: &Rules, st: &[(Layer, Rect)], others: &[(Layer, Rect)]) -> bool {
 /// One stack per stub of every shared net, at the first crossing where it keeps the spacings
 /// (narrow along x first: neighbouring stubs sit one li1 x track apart)
 /// from the parts and from the stacks of other nets.
-fn stacks(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>) -> Result<BTreeMap<String, Vec<Vec<(Layer, Rect)>>>> {
+fn stacks(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>, pins: &BTreeMap<String, Vec<Rect>>) -> Result<BTreeMap<String, Vec<Vec<(Layer, Rect)>>>> {
     let hw = t.rails.width / 2;
     let w = cell.boundary.expect("block boundary").width();
     let rails: Vec<(Layer, Rect)> = [t.rails.VGND, t.rails.VPC, t.rails.VPWR].iter().map(|y| (Layer::met1, Rect::new(0, y - hw, w, y + hw))).collect();
@@ -135,14 +140,21 @@ fn stacks(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Re
             others.extend(rails.iter().copied());
             others.extend(placed.iter().filter(|(n, _)| n != net).flat_map(|(_, v)| v.iter().copied()));
             let mcon_ok = |st: &[(Layer, Rect)]| st.iter().filter(|x| x.0 == Layer::mcon).all(|(_, c)| cell.drawn(Layer::mcon).all(|o| o == *c || o.distance(c) >= r.space("mcon") as f64));
+            // Every other pin keeps two access crossings whose vias fit together.
+            let access_ok = |st: &[(Layer, Rect)]| {
+                pins.iter().filter(|(n, _)| *n != net).all(|(n, v)| {
+                    let foreign: Vec<(Layer, Rect)> = placed.iter().filter(|(m, _)| m != n).flat_map(|(_, x)| x.iter().copied()).chain(st.iter().copied()).collect();
+                    v.iter().all(|stub| two_free(t, r, stub, &foreign))
+                })
+            };
             let st = crossings(t, r, s)
                 .into_iter()
                 .flat_map(|p| OFFSETS.iter().flat_map(move |d| [false, true].map(|ax| (p, *d, ax))))
                 .map(|(p, d, ax)| stack(r, p, d, ax))
-                .find(|st| mcon_ok(st) && clear(r, &st.iter().copied().filter(|x| x.0 != Layer::mcon).collect::<Vec<_>>(), &others))
+                .find(|st| mcon_ok(st) && clear(r, &st.iter().copied().filter(|x| x.0 != Layer::mcon).collect::<Vec<_>>(), &others) && access_ok(st))
                 .ok_or_else(|| {
                     let near: Vec<String> = crossings(t, r, s).iter().flat_map(|p| stack(r, *p, (0, 0), true)).flat_map(|(l, x)| others.iter().filter(move |o| o.0 == l && o.1.distance(&x) < r.space(l.name()) as f64).map(move |o| format!("{} {}", l.name(), o.1))).collect();
-                    anyhow!("net {net}: no via stack fits on the pin stub {s} (at the mcon: {})", near.join(", "))
+                    anyhow!("net {net}: no via stack fits on the pin stub {s} leaving every other pin two access crossings (at the mcon: {})", near.join(", "))
                 })?;
             placed.push((net.clone(), st.clone()));
             out.entry(net.clone()).or_default().push(st);
@@ -151,13 +163,70 @@ fn stacks(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Re
     Ok(out)
 }
 
+/// The met1 no net may route over: on each pin stub two access crossings whose vias fit
+/// together (the ends, farthest apart), where a joined net's own stack stands on one of them
+/// already. The other crossings stay free for the routing's met1 steps.
+fn reserved(t: &Template, r: &Rules, pins: &BTreeMap<String, Vec<Rect>>, stacks: &BTreeMap<String, Vec<Vec<(Layer, Rect)>>>) -> Vec<(Layer, Rect)> {
+    let c = r.width("mcon");
+    let mut out = vec![];
+    for (net, stubs) in pins {
+        let cuts: Vec<Rect> = stacks.get(net).into_iter().flatten().flatten().filter(|x| x.0 == Layer::mcon).map(|x| x.1).collect();
+        for s in stubs {
+            let xs = crossings(t, r, s);
+            let far = |a: &Point| xs.iter().max_by_key(|b| (a.x - b.x).abs() + (a.y - b.y).abs()).copied();
+            let keep: Vec<Point> = match xs.iter().find(|p| cuts.contains(&Rect::centered(p.x, p.y, c, c))) {
+                Some(on) => far(on).into_iter().collect(),
+                None => xs.first().into_iter().flat_map(|a| [*a].into_iter().chain(far(a))).collect(),
+            };
+            out.extend(keep.iter().flat_map(|p| crate::synth::access_keepouts(t, r, &Rect::centered(p.x, p.y, c, c))).filter(|k| k.0 == Layer::met1));
+        }
+    }
+    out
+}
+
+/// Does `stub` keep two access crossings free of the `foreign` shapes (the mcon and its met1
+/// pad at each, at the spacings) whose mcons can both be placed (the pin-access check's
+/// distinct points)?
+fn two_free(t: &Template, r: &Rules, stub: &Rect, foreign: &[(Layer, Rect)]) -> bool {
+    let c = r.width("mcon");
+    let free: Vec<Point> = crossings(t, r, stub)
+        .into_iter()
+        .filter(|p| {
+            let keeps = crate::synth::access_keepouts(t, r, &Rect::centered(p.x, p.y, c, c));
+            keeps.iter().all(|(l, k)| foreign.iter().filter(|f| f.0 == *l).all(|f| f.1.distance(k) >= r.space(l.name()) as f64))
+        })
+        .collect();
+    let apart = |a: &Point, b: &Point| Rect::centered(a.x, a.y, c, c).distance(&Rect::centered(b.x, b.y, c, c)) >= r.space("mcon") as f64;
+    free.iter().any(|a| free.iter().any(|b| apart(a, b)))
+}
+
 /// Joins the stubs of every shared net: a via stack on each, then met2 (and met1 where two
-/// nets cross) between them.
-fn join(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect>>) -> Result<Vec<(Layer, Rect)>> {
+/// nets cross) between them. When one net order fails, the fixed sequence of shuffled orders
+/// the cell router tries ([`crate::synth::ATTEMPTS`]) before giving up with the first error.
+fn join(t: &Template, r: &Rules, cell: &Cell, stubs: &BTreeMap<String, Vec<Rect>>) -> Result<Vec<(Layer, Rect)>> {
+    let shared: BTreeMap<String, Vec<Rect>> = stubs.iter().filter(|(_, v)| v.len() > 1).map(|(k, v)| (k.clone(), v.clone())).collect();
+    let stacks = stacks(t, r, cell, &shared, stubs)?;
+    let mut first = None;
+    for attempt in 0..crate::synth::ATTEMPTS {
+        match join_once(t, r, cell, stubs, &shared, &stacks, attempt) {
+            Ok(routed) => return Ok(stacks.values().flatten().flatten().copied().chain(routed).collect()),
+            Err(e) => {
+                first.get_or_insert(e);
+            }
+        }
+    }
+    Err(first.expect("one attempt at least"))
+}
+
+/// One routing of the shared nets from their stacks, the nets in the `attempt`-th order.
+fn join_once(t: &Template, r: &Rules, cell: &Cell, pins: &BTreeMap<String, Vec<Rect>>, shared: &BTreeMap<String, Vec<Rect>>, stacks: &BTreeMap<String, Vec<Vec<(Layer, Rect)>>>, attempt: u64) -> Result<Vec<(Layer, Rect)>> {
     let w = cell.boundary.expect("block boundary").width();
     let mut rt = Router::new(grid(t, r, w)?).map_err(|e| anyhow!("{e}"))?;
     let half = r.space("met2") / 2;
     rt.set_bounds(Rect::new(half, half, w - half, t.site.height - half));
+    for (l, x) in reserved(t, r, pins, stacks) {
+        rt.add_obstacle(l, x, None);
+    }
     let mut own: Vec<Rect> = vec![];
     for (net, stubs) in shared {
         for s in stubs {
@@ -174,18 +243,17 @@ fn join(t: &Template, r: &Rules, cell: &Cell, shared: &BTreeMap<String, Vec<Rect
     for m in cell.drawn(Layer::met1).filter(|m| !own.contains(m)) {
         rt.add_obstacle(Layer::met1, m, None);
     }
-    let mut added = vec![];
-    for (net, sts) in stacks(t, r, cell, shared)? {
+    let mut order: Vec<(&String, &Vec<Vec<(Layer, Rect)>>)> = stacks.iter().collect();
+    crate::synth::shuffle(&mut order, attempt);
+    for (net, sts) in order {
         for (l, x) in sts.iter().flatten().filter(|x| x.0 == Layer::met1 || x.0 == Layer::via) {
-            rt.add_obstacle(*l, *x, Some(&net));
+            rt.add_obstacle(*l, *x, Some(net));
         }
         let ts = sts.iter().enumerate().map(|(k, st)| Terminal::new(format!("{net}#{k}"), st.iter().filter(|x| x.0 == Layer::met2).copied().collect())).collect();
-        added.extend(sts.into_iter().flatten());
-        rt.add_net(&net, ts);
+        rt.add_net(net, ts);
     }
     let routing = rt.route_all(&RouteOptions { max_reorders: 48 }).map_err(|e| anyhow!("{e}"))?;
-    added.extend(routing.nets.iter().flat_map(|n| n.shapes.iter().copied()));
-    Ok(added)
+    Ok(routing.nets.iter().flat_map(|n| n.shapes.iter().copied()).collect())
 }
 
 /// Draws the block `name` from its parts, already drawn in `lib`.
@@ -193,11 +261,18 @@ pub fn compose(t: &Template, r: &Rules, name: &str, src: &Source, lib: &Library)
     let mut cell = Cell::new(name);
     let mut stubs: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     let mut x = 0;
-    for p in &src.parts {
+    let tap = crate::arrays::tap_name(t);
+    let body = !src.parts.iter().any(|p| crate::cell_name(t, &p.cell) == tap);
+    for (k, p) in src.parts.iter().enumerate() {
         let leaf_name = crate::cell_name(t, &p.cell);
         let leaf = lib.cell(&leaf_name).ok_or_else(|| anyhow!("block {name}: no part {leaf_name} (a block's parts are cells without parts)"))?;
         let b = leaf.boundary.ok_or_else(|| anyhow!("{leaf_name} has no boundary"))?;
-        copy_part(&mut cell, leaf, x, &p.nets, &mut stubs)?;
+        if leaf_name == tap {
+            // The library's own tap cell, an instance: taps are never drawn inside logic.
+            cell.place(format!("tap{k}"), &tap, Point::new(x, 0), olrow_geom::Orient::N);
+        } else {
+            copy_part(&mut cell, leaf, x, &p.nets, &mut stubs, body)?;
+        }
         x += b.width();
     }
     cell.boundary = Some(Rect::new(0, 0, x, t.site.height));
@@ -209,8 +284,7 @@ pub fn compose(t: &Template, r: &Rules, name: &str, src: &Source, lib: &Library)
     if let Some(extra) = stubs.keys().find(|k| !src.pins.contains(k)) {
         bail!("block {name}: part pin {extra} is not a pin of the block");
     }
-    let shared: BTreeMap<String, Vec<Rect>> = stubs.into_iter().filter(|(_, v)| v.len() > 1).collect();
-    let shapes = join(t, r, &cell, &shared).with_context(|| format!("block {name}: joining the shared nets on met2"))?;
+    let shapes = join(t, r, &cell, &stubs).with_context(|| format!("block {name}: joining the shared nets on met2"))?;
     for (l, s) in shapes {
         cell.rect(l, s);
     }

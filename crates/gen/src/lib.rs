@@ -67,14 +67,15 @@ pub fn build_from(root: &std::path::Path, t: &Template, r: &Rules) -> anyhow::Re
     if !failed.is_empty() {
         anyhow::bail!("{} of {} cells do not draw:\n  {}", failed.len(), sources.len(), failed.join("\n  "));
     }
-    for ((name, src), _) in &blocks {
-        let cell = compose::compose(t, r, name, src, &lib).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
-        lib.add(cell);
-    }
+    // Structural cells first: a block may hold tap cells.
     let mut s = build_structural(t, r);
     single.append(&mut s.single_contacts);
     for c in s.lib.cells {
         lib.add(c);
+    }
+    for ((name, src), _) in &blocks {
+        let cell = compose::compose(t, r, name, src, &lib).map_err(|e| anyhow::anyhow!("cell {name}: {e:#}"))?;
+        lib.add(cell);
     }
     Ok(Built { lib, single_contacts: single })
 }

@@ -62,6 +62,8 @@ fn one() -> i64 {
 #[serde(deny_unknown_fields)]
 pub struct Part {
     pub cell: String,
+    /// None for a cell without signal pins (a tap).
+    #[serde(default)]
     pub nets: BTreeMap<String, String>,
 }
 

@@ -430,7 +430,7 @@ fn pin_stubs(d: &Drawer, src: &Source, terms: &BTreeMap<String, Vec<Rect>>, rout
 
 /// What the pin-access check needs free at each track crossing of a stub: the mcon and
 /// its met1 pad in either orientation.
-fn access_keepouts(t: &Template, r: &Rules, stub: &Rect) -> Vec<(Layer, Rect)> {
+pub(crate) fn access_keepouts(t: &Template, r: &Rules, stub: &Rect) -> Vec<(Layer, Rect)> {
     let (c, e) = (r.width("mcon"), r.enc("met1_mcon_end"));
     let mut out = vec![];
     for x in Template::tracks_in(t.tracks.li1_x, stub.x0 + c / 2, stub.x1 - c / 2) {
@@ -479,7 +479,7 @@ fn route(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String, Rect
 }
 
 /// Net orders tried by [`route`].
-const ATTEMPTS: u64 = 24;
+pub(crate) const ATTEMPTS: u64 = 24;
 
 fn route_once(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String, Rect)], attempt: u64) -> Result<olrow_route::Routing> {
     let (t, r) = (d.t, d.r);
@@ -525,7 +525,7 @@ fn route_once(d: &Drawer, terms: &BTreeMap<String, Vec<Rect>>, stubs: &[(String,
 }
 
 /// A deterministic shuffle (attempt 0 keeps the order).
-fn shuffle<T>(v: &mut [T], seed: u64) {
+pub(crate) fn shuffle<T>(v: &mut [T], seed: u64) {
     let mut x = seed.wrapping_mul(0x9E37_79B9_7F4A_7C15) | 1;
     for i in (1..v.len()).rev() {
         if seed == 0 {

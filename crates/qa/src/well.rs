@@ -149,6 +149,15 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
             placed.push((name.as_str(), x));
             x += w;
         }
+        // A cell wider than the spacing that holds taps of its own (a block with a tap
+        // cell at each end) is measured once between taps: its own taps count.
+        let own_taps = !drawn(lib.cell(name), Layer::tap).is_empty();
+        let end = if placed.len() == 1 && own_taps {
+            placed.push((name.as_str(), start));
+            start + w
+        } else {
+            end
+        };
         if placed.len() == 1 {
             s.add(&[name.as_str()], "well.tap_reach", Severity::Error, None, None, format!("cell is wider ({} um) than the maximum tap spacing {} um", um(w), um(d.tap.max_spacing)), vec![]);
             continue;

@@ -74,10 +74,26 @@ pub fn tied_schematic(cdl: &Path, cell: &str, top: &str, work: &Path) -> Result<
     let ports: Vec<String> = olrow_flow::subckt_ports(cdl, cell)?.into_iter().filter(|p| !olrow_flow::BODY_TIES.iter().any(|(b, _)| p == b)).collect();
     let conns: Vec<(&str, &str)> = ports.iter().map(|p| (p.as_str(), p.as_str())).collect();
     let x = olrow_flow::instance_by_pins("Xcell", cdl, cell, &conns)?;
-    let text = std::fs::read_to_string(cdl).with_context(|| format!("reading {}", cdl.display()))?;
+    let text = absolute_includes(&std::fs::read_to_string(cdl).with_context(|| format!("reading {}", cdl.display()))?, cdl.parent().unwrap_or(Path::new(".")));
     let p = olrow_flow::make_dir(work)?.join(format!("{top}.cdl"));
     std::fs::write(&p, format!("{text}\n* {top}: {cell} with its bodies tied to the rails (the taps' job).\n.subckt {top} {}\n{x}\n.ends\n", ports.join(" ")))?;
     Ok(p)
+}
+
+/// `.include "path"` lines of a schematic with relative paths made absolute from `dir` (the
+/// schematic's folder), so that a copy written elsewhere (a block's CDL including its parts'
+/// CDLs) reads the same files.
+fn absolute_includes(text: &str, dir: &Path) -> String {
+    text.lines()
+        .map(|l| match l.trim().strip_prefix(".include") {
+            Some(rest) => {
+                let rel = rest.trim().trim_matches('"');
+                format!(".include \"{}\"", dir.join(rel).display())
+            }
+            None => l.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
 }
 
 /// The hand-written schematic of a cell: cells/<stem>/<cell>.cdl.

@@ -23,6 +23,8 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prmux2_1_pre | 7.82 x 5.44 | 42.54 | 12 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
 | olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
+| olrow_pfal__ptoffoli_1 | 7.82 x 5.44 | 42.54 | 14 | and2_1 + xor2_1 | 15.01 | 2.83 |
+| olrow_pfal__ptoffoli_1_pre | 7.82 x 5.44 | 42.54 | 14 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
@@ -30,6 +32,9 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
+| olrow_pfal__pperes_1 | 23.00 x 5.44 | 125.12 | 34 | and2_1 + xor2_1 + xor2_1 | 23.77 | 5.26 |
+| olrow_pfal__pperes_1_pre | 23.00 x 5.44 | 125.12 | 34 | buf_1 + buf_1 + buf_1 | 11.26 | 11.11 |
+| olrow_pfal__prmaj_1 | 29.44 x 5.44 | 160.15 | 44 | xor2_1 + maj3_1 + maj3_1 | 28.78 | 5.57 |
 
 ## Reversible cells: energy per cycle (tt, `olrow rpfal`)
 
