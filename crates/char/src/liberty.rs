@@ -7,6 +7,10 @@ use std::fmt::Write;
 use std::path::Path;
 
 /// lib/<lib>__tt_025C_1v80.lib style name.
+/// The comment a reversible cell without measurements carries in the Liberty (area only, no
+/// arcs); `olrow probe cells` does not count such a cell as characterized.
+pub const UNCHARACTERIZED: &str = "reversible PFAL cell: not characterized yet (no arcs)";
+
 pub fn file_name(lib: &str, c: &CornerData) -> String {
     format!("{lib}__{}.lib", corner_tag(&c.corner, c.temp, c.vdd))
 }
@@ -165,7 +169,7 @@ pub fn write(root: &Path, lib: &str, c: &CornerData, cells: &[(String, String, O
                 writeln!(s, "      }}\n    }}")?;
             }
             // A reversible cell without measurements: area only, kept out of synthesis.
-            ("rpfal", None) => writeln!(s, "    /* reversible PFAL cell: not characterized yet (no arcs) */\n    dont_touch : true;\n    dont_use : true;")?,
+            ("rpfal", None) => writeln!(s, "    /* {UNCHARACTERIZED} */\n    dont_touch : true;\n    dont_use : true;")?,
             (_, None) => {
                 if let Some((out, rhs)) = function.as_deref().and_then(|f| f.split_once('=')) {
                     writeln!(s, "    pin ({}) {{ direction : output; function : \"{}\"; }}", out.trim(), rhs.trim())?;

@@ -119,8 +119,11 @@ fn probe_cells(root: &Path, stems: &[String]) -> Result<(String, bool)> {
             miss.push("library LEF".into());
         }
         for (corner, text) in &libs {
-            if cell_block(text, &name).is_none() {
-                miss.push(format!("Liberty {corner}"));
+            match cell_block(text, &name) {
+                None => miss.push(format!("Liberty {corner}")),
+                // A reversible cell the Liberty carries without measurements (no arcs).
+                Some(b) if b.contains(olrow_char::liberty::UNCHARACTERIZED) => miss.push(format!("Liberty {corner} (not characterized)")),
+                Some(_) => {}
             }
         }
         if !miss.is_empty() {
@@ -266,5 +269,31 @@ mod tests {
         assert!(parse("no table\n").is_err());
         assert!(parse(&format!("{t}| a | | c | d | e |\n")).is_err());
         assert_eq!(render(&[]), "UNMET: none\n");
+    }
+
+    /// A cell whose Liberty entry is the writer's placeholder for an uncharacterized
+    /// reversible cell lacks its Liberty (the damaged copy); with a measured entry it does not.
+    #[test]
+    fn uncharacterized_liberty_cell_lacks_its_view() {
+        let root = std::env::temp_dir().join(format!("olrow_probe_{}", std::process::id()));
+        let real = olrow_tech::root();
+        let lib = library_name(&real).unwrap();
+        let name = format!("{lib}__x_1");
+        for d in ["tech", "lef", "lib", "cells/x_1"] {
+            std::fs::create_dir_all(root.join(d)).unwrap();
+        }
+        std::fs::copy(real.join("tech/olrow_pfal.toml"), root.join("tech/olrow_pfal.toml")).unwrap();
+        std::fs::write(root.join("lef").join(format!("{lib}.lef")), format!("MACRO {name}\n")).unwrap();
+        for e in ["cdl", "lef", "v", "md"] {
+            std::fs::write(root.join("cells/x_1").join(format!("{name}.{e}")), "").unwrap();
+        }
+        let liberty = root.join("lib").join(format!("{lib}__tt_025C_1v80.lib"));
+        std::fs::write(&liberty, format!("library (l) {{\n  cell ({name}) {{\n    /* {} */\n  }}\n}}\n", olrow_char::liberty::UNCHARACTERIZED)).unwrap();
+        let (m, met) = probe_cells(&root, &["x_1".to_string()]).unwrap();
+        assert!(!met && m == "1 of 1 lack views: x_1", "{m}");
+        std::fs::write(&liberty, format!("library (l) {{\n  cell ({name}) {{\n    pin (Y_H) {{ timing () {{ }} }}\n  }}\n}}\n")).unwrap();
+        let (m, met) = probe_cells(&root, &["x_1".to_string()]).unwrap();
+        assert!(met, "{m}");
+        std::fs::remove_dir_all(&root).ok();
     }
 }

@@ -98,3 +98,37 @@ pub fn abutment_array(t: &Template, lib: &Library, cells: &[String], name: &str)
     top.boundary = Some(Rect::new(0, 0, wmax, 4 * h));
     Ok(top)
 }
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    /// A block wider than the tap spacing with a tap instance at each end takes no tap of the
+    /// row's around it; the same width without taps is refused; cells after a block start a
+    /// new run at its last tap.
+    #[test]
+    fn with_taps_reads_a_cells_own_taps() {
+        let (t, r) = olrow_tech::ours().unwrap();
+        let mut lib = crate::build_structural(&t, &r).lib;
+        let tap = tap_name(&t);
+        let tw = width(&lib, &tap).unwrap();
+        let w = t.tap.max_spacing + 2 * tw;
+        let mut block = Cell::new("block");
+        block.boundary = Some(Rect::new(0, 0, w, t.site.height));
+        block.place("t0", &tap, Point::new(0, 0), Orient::N);
+        block.place("t1", &tap, Point::new(w - tw, 0), Orient::N);
+        lib.add(block);
+        let mut bare = Cell::new("bare");
+        bare.boundary = Some(Rect::new(0, 0, w - 2 * tw + 460, t.site.height));
+        lib.add(bare);
+        let mut small = Cell::new("small");
+        small.boundary = Some(Rect::new(0, 0, t.tap.max_spacing / 2, t.site.height));
+        lib.add(small);
+        let names = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let row = with_taps(&t, &lib, &names(&["block", "small", "small", "block"])).unwrap();
+        assert_eq!(row, names(&[&tap, "block", "small", "small", "block", &tap]));
+        let row = with_taps(&t, &lib, &names(&["small", "small", "small"])).unwrap();
+        assert_eq!(row, names(&[&tap, "small", "small", &tap, "small", &tap]));
+        assert!(with_taps(&t, &lib, &names(&["bare"])).is_err());
+    }
+}

@@ -143,25 +143,22 @@ pub fn run(lib: &Lib, cells: &[String]) -> Result<Report> {
         }
         let mut placed: Vec<(&str, i64)> = vec![(tap.as_str(), 0)];
         let start = tb.width();
-        let end = start + d.tap.max_spacing;
-        let mut x = start;
-        while x + w <= end {
-            placed.push((name.as_str(), x));
-            x += w;
-        }
-        // A cell wider than the spacing that holds taps of its own (a block with a tap
-        // cell at each end) is measured once between taps: its own taps count.
+        // A cell holding taps of its own (a block with a tap cell at each end) is placed once
+        // with the row's taps a whole spacing away on both sides, as far as a row may put
+        // them: its diffusion must reach its own taps.
         let own_taps = !drawn(lib.cell(name), Layer::tap).is_empty();
-        let end = if placed.len() == 1 && own_taps {
-            placed.push((name.as_str(), start));
-            start + w
+        let end = if own_taps {
+            placed.push((name.as_str(), start + d.tap.max_spacing));
+            start + 2 * d.tap.max_spacing + w
         } else {
+            let end = start + d.tap.max_spacing;
+            let mut x = start;
+            while x + w <= end {
+                placed.push((name.as_str(), x));
+                x += w;
+            }
             end
         };
-        if placed.len() == 1 {
-            s.add(&[name.as_str()], "well.tap_reach", Severity::Error, None, None, format!("cell is wider ({} um) than the maximum tap spacing {} um", um(w), um(d.tap.max_spacing)), vec![]);
-            continue;
-        }
         placed.push((tap.as_str(), end));
         let mut layers: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
         for (c, x) in &placed {

@@ -30,7 +30,7 @@ fn cells() -> Vec<rpfal::RCell> {
 fn reversible_models_follow_the_bench() {
     let root = olrow_tech::root();
     let cells = cells();
-    assert!(cells.len() >= 7, "expected the shipped reversible cells, found {}", cells.len());
+    assert_eq!(cells.len(), 12, "the shipped reversible cells: prbuf_1, prxor2_1(_pre), prmaj3_1(_pre), prmux2_1(_pre), ptoffoli_1(_pre), pperes_1(_pre), prmaj_1");
     for cell in &cells {
         let s = rpfal::stimulus(cell).unwrap();
         let m = model::simulate(&model::model_path(&root, &cell.name), &cell.name, &s, &work(&cell.name)).unwrap();

@@ -30,7 +30,7 @@ fn damaged_copies_are_caught() {
     let out = olrow_signoff::damaged(&build_dir("damaged")).unwrap();
     print!("{}", olrow_signoff::summary(&out));
     assert!(out.len() >= 2, "expected the DRC and LVS damaged cases, found {}", out.len());
-    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut", "lvs_alone_body_pins_swapped", "rsim_prbuf_1_recovery_rails_swapped", "rsim_prmaj3_1_pre_wrong_next_stage_rails"] {
+    for case in ["sim_andxor_swap_ca", "sim_pandxor_1_inner_node_cut", "lvs_alone_body_pins_swapped", "rsim_prbuf_1_recovery_rails_swapped", "rsim_prmaj3_1_pre_wrong_next_stage_rails", "rsim_ptoffoli_1_pre_wrong_next_stage_rails"] {
         assert!(out.iter().any(|o| o.target == case), "damaged case {case} did not run");
     }
     let missed: Vec<_> = out.iter().filter(|o| !o.pass).collect();

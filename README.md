@@ -93,8 +93,9 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   VNB; the Verilog models list them under `USE_POWER_PINS`. In a row the taps tie them to
   VPWR/VGND; a deck that leaves them out gets them on the nets of VPWR/VGND
   (`olrow_flow::BODY_TIES`). The generator's frame draws them, so a new cell gets them; its
-  hand-written CDL must name them (LVS alone fails otherwise). `cells/ptoffoli_1` (schematics
-  only, used by the adiabatic bench) has none yet.
+  hand-written CDL must name them (LVS alone fails otherwise). A block with tap cells of its
+  own (below) has none: its taps tie every part's n-well and substrate to VPWR and VGND, and its
+  CDL ties the parts' body pins there too.
 - PFAL (dual-rail, power-clocked; pins `X_H`/`X_L` on li1, plus VPC, VPWR, VGND): `pbuf_1`,
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
@@ -122,7 +123,11 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   pipeline `... _pre, gate, _pre, gate ...` is then complete. Bits: `prbuf_1` (Y = A; Y = P,
   ref 000 Fig. 1), `prxor2_1` (Feynman target Y = A xor B; Y = P) / `prxor2_1_pre` (Y = B;
   Y = P xor Q), `ptoffoli_1` (Toffoli target Y = (A.B) xor C; Y = P) / `ptoffoli_1_pre` (Y = C;
-  inverse Toffoli Y = (P.Q) xor R), `prmaj3_1` / `prmaj3_1_pre` (majority), `prmux2_1` /
+  inverse Toffoli Y = (P.Q) xor R; both on an 8-device OBDD with the first input at the top,
+  na1 = VPC via A_H, m0 = VPC via A_L or na1 via B_L, nb1 = na1 via B_H, Y = m0 ? C : !C from
+  nb1 — pandxor_1's tree has 10 — laid as one diffusion strip along an Euler path of its graph:
+  7.82 um wide against 11.04, and it draws with the two-crossing pin stubs, which pandxor's tree
+  in these cells did not in any strip order or spread), `prmaj3_1` / `prmaj3_1_pre` (majority), `prmux2_1` /
   `prmux2_1_pre` (Y = A ? B : C). Blocks (several bits in one cell, pass-through bits are
   reversible buffers inside it): `pperes_1` (Peres, ref 002: P = A, Q = A xor B, R = (A.B) xor C)
   / `pperes_1_pre` (inverse Peres: A = P, B = P xor Q, C = (P.!Q) xor R); `prmaj_1` (ref 003
@@ -171,7 +176,19 @@ nets = { C = "C", P = "P", Q = "!Q", R = "R", Y = "YC" }   # its bits -> the blo
 renamed, and each net that several parts share joined above them: on each of its pin stubs a via
 stack (mcon, met1 pad, via with its met1/met2 enclosures, the via moved off the mcon by up to two
 grid steps where a neighbour's met1 is too close), then met2 (met1 costly, where two nets cross)
-with the maze router; met2/via widths, spacings and enclosures are rows of `tech/rules.toml`
+with the maze router (net orders shuffled as in the cell router when one fails). Every pin of the
+block keeps two access crossings whose vias fit together (what QA `access` counts): a stack is
+placed only where every other pin's stub keeps such a pair free of it, and on each stub two
+crossings (the farthest apart; for a joined net the one its stack stands on and the farthest
+from it) are met1 no net may route over. A part `cell = "tap_2"` (no `nets`) places the
+library's tap cell as an instance: the shipped blocks have one at each end, so any neighbour in
+a row meets a tap at the block's edge (a block of three bit cells is as wide as the tap spacing,
+27.6 um for prmaj_1, and could abut no cell in a legal row otherwise). `arrays::with_taps` ends a
+row's tap-free run at a cell's first own tap and restarts it at its last; QA `well` places a
+cell holding taps of its own once with the row's taps a whole spacing away on each side (its
+diffusion must reach its own taps; damaged copy `tests/cases/qa_well_block_tap_removed.toml`);
+the routed reversible adder expands blocks into their logic parts and leaves taps to the flow.
+The met2/via widths, spacings and enclosures are rows of `tech/rules.toml`
 (m2.1/m2.2, via.1a/via.2, via.4a/via.5a, m2.4/m2.5). The router's li1/met1 in-cell routing could
 not route a 32-device three-bit cell in one piece (every order and spread failed), which is why
 blocks are composed of bit cells.
