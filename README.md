@@ -277,12 +277,13 @@ Characterization):
   output's asserted rail >= 90 % of the VPC peak and the other <= 10 % at 90 % of the hold, and
   every output rail under 0.1 V when VPC is back at 0 after each recovery (check
   `rpfal_truth`; the highest rail over the following idle quarter, where charge left on inner
-  forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.21 V for
+  forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.15 V for
   ptoffoli_1); the same runs against the Verilog model at the hold and end-of-recovery samples
   (`sim_model`; the model gives x on an output whose recovery inputs do not give it back).
   Measured for every reversible cell and block, and the abutment array with them:
-  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.08 V at ss
-  after widening ptoffoli_1_pre's recovery tree; example `signoff_reversible` runs just these).
+  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.063 V at ss,
+  the highest on ptoffoli_1_pre, whose recovery tree is 1.26 um wide; example
+  `signoff_reversible` runs just these).
   `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
   `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
   (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 11.53 / 8.54 fJ, pperes_1 24.69 / 18.03 fJ).
@@ -514,7 +515,9 @@ stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 agai
 reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md): mean stage
 energy (b) 17.72 fJ per cycle against (a) 21.36 fJ (83.0 %), (d) 19.10 fJ, (c) 25.46 fJ; on the
 extracted netlists one PFAL variant took 1437 s (a) to 2197 s (d) of ngspice on a machine loaded
-to ~8-23 (schematics: 66-83 s). `cargo test -p olrow-bench` runs
+to ~8-23 (schematics: 66-83 s). Those figures are of the earlier ptoffoli_1/ptoffoli_1_pre
+layout (pandxor_1's 10-device tree); the cells now ship with the 8-device tree, so (b) and (d)
+want `olrow bench` again (not rerun yet on this branch). `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
