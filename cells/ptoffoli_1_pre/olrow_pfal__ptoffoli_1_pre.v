@@ -37,8 +37,8 @@ module olrow_pfal__ptoffoli_1_pre (
     end
   end
   specify
-    // VPC to each output rail: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.1280, t_fall = 0.1778;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -286,7 +286,7 @@ Characterization):
   `signoff_reversible` runs just these).
   `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
   `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
-  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 11.53 / 8.54 fJ, pperes_1 24.69 / 18.03 fJ).
+  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 8.95 / 6.83 fJ, pperes_1 21.05 / 15.35 fJ).
   `olrow char` characterizes the reversible cells as the PFAL cells (below: arcs from VPC,
   energy, VPC load, pin capacitance of the recovery rails, setup/hold of the recovery rails to
   VPC falling); a reversible cell without measurements stays in the Liberty as `dont_use`

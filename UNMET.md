@@ -9,7 +9,7 @@ regression), so a row leaves the list only when a test shows the figure met.
 
 | figure | target | measured | command | issue |
 |---|---|---|---|---|
-| phase-2 reversible cells with every view | 6 of 6 named cells shipped (CDL, LEF, Verilog, datasheet, library LEF, Liberty at every corner) | 3 of 6 lack views: pperes_1, prmaj_1, pruma_1 | `olrow probe cells prbuf_1,prxor2_1,ptoffoli_1,pperes_1,prmaj_1,pruma_1` | #11 (pperes_1, prmaj_1: drawn, signed off, every view but the Liberty measurements, `olrow char --cells pperes_1,pperes_1_pre,prmaj_1` about 35 min per block on 2 workers; pruma_1: cells_pending/README.md, its met2 join does not route with every pin's access crossings kept) |
+| phase-2 reversible cells with every view | 6 of 6 named cells shipped (CDL, LEF, Verilog, datasheet, library LEF, Liberty at every corner) | 3 of 6 lack views: pperes_1, prmaj_1, pruma_1 | `olrow probe cells prbuf_1,prxor2_1,ptoffoli_1,pperes_1,prmaj_1,pruma_1` | #11 (pperes_1, prmaj_1: drawn, signed off, every view but the Liberty measurements, `olrow char --cells pperes_1,pperes_1_pre,prmaj_1`: on a machine loaded to ~22, prmaj_1's ff setup/hold deck took 966 s and its ff grid deck had not finished after 36 min, so 14 decks did not fit this branch; pruma_1: cells_pending/README.md, its met2 join does not route with every pin's access crossings kept) |
 | reversible 4-bit adder on extracted layout, every input pair | 256 of 256 pairs correct at tt and ss | olrow_radder4: 5 pairs at tt | `olrow probe spice olrow_radder4 256` | #11 (one ngspice run of the C-extracted block took 1045 s for 5 pairs on one core: every pair at two corners is about 30 core-hours) |
 | PFAL pull-ups on sky130_fd_pr__pfet_01v8 in the shipped library | olrow_pfal ships pfal_pullup = "pfet" (lvt as the olrow_pfal_lvt option) | olrow_pfal ships pfal_pullup = "pfet_lvt" | `olrow probe pullup pfet` | #15 |
 | x2 PFAL drives, CMOS drives, static/PFAL interface cells | 14 of 14 cells with every view | 14 of 14 lack views: pand2_2, por2_2, pxor2_2, pandxor_2, pmaj3_2, pxor3_2, inv_2, inv_4, buf_2, buf_4, decap_8, fill_4, s2p_1, p2s_1 | `olrow probe cells pand2_2,por2_2,pxor2_2,pandxor_2,pmaj3_2,pxor3_2,inv_2,inv_4,buf_2,buf_4,decap_8,fill_4,s2p_1,p2s_1` | #16 |

@@ -40,10 +40,15 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 
 | cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
 |---|---|---|
+| olrow_pfal__pperes_1 | 21.05 | 15.35 |
+| olrow_pfal__pperes_1_pre | 15.27 | 9.65 |
 | olrow_pfal__prbuf_1 | 3.19 | 1.77 |
 | olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
 | olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
-| olrow_pfal__prmux2_1 | 7.43 | 5.49 |
+| olrow_pfal__prmaj_1 | 34.01 | 27.30 |
+| olrow_pfal__prmux2_1 | 7.44 | 5.50 |
 | olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
-| olrow_pfal__prxor2_1 | 7.35 | 5.43 |
-| olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
+| olrow_pfal__prxor2_1 | 6.55 | 4.69 |
+| olrow_pfal__prxor2_1_pre | 4.90 | 3.15 |
+| olrow_pfal__ptoffoli_1 | 8.95 | 6.83 |
+| olrow_pfal__ptoffoli_1_pre | 8.85 | 6.82 |

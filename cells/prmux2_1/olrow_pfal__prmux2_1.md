@@ -151,5 +151,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 7.43 | 0.0152 | 0.094 | pass |
-| tt | 5.00 | 5.49 | 0.0076 | 0.109 | pass |
+| tt | 2.50 | 7.44 | 0.0152 | 0.094 | pass |
+| tt | 5.00 | 5.50 | 0.0076 | 0.109 | pass |

@@ -139,5 +139,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 7.35 | 0.0150 | 0.153 | pass |
-| tt | 5.00 | 5.43 | 0.0075 | 0.168 | pass |
+| tt | 2.50 | 6.55 | 0.0149 | 0.085 | pass |
+| tt | 5.00 | 4.69 | 0.0074 | 0.099 | pass |

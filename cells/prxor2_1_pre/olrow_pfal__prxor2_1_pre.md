@@ -137,5 +137,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 5.01 | 0.0394 | 0.039 | pass |
-| tt | 5.00 | 3.19 | 0.0195 | 0.019 | pass |
+| tt | 2.50 | 4.90 | 0.0314 | 0.031 | pass |
+| tt | 5.00 | 3.15 | 0.0155 | 0.016 | pass |
