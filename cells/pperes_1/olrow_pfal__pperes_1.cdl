@@ -2,7 +2,7 @@
 * R = (A.B) xor C), one stage-aligned block, written by hand from the library's reversible bit
 * cells (their own hand-written CDLs, included): P = A (prbuf_1, recovery P = NP), Q = A xor B
 * (prxor2_1, recovery Q = NQ), R = (A.B) xor C (ptoffoli_1, recovery R = NR).
-* 36 devices (6 pfet, 30 nfet).
+* 34 devices (6 pfet, 28 nfet).
 * The block holds a tap cell at each end (no devices), which ties every part's n-well (VPB) to
 * VPWR and its substrate (VNB) to VGND: the block has no body pins of its own.
 .include "../prbuf_1/olrow_pfal__prbuf_1.cdl"

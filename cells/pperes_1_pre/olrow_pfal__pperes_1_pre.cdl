@@ -3,7 +3,7 @@
 * hand-written CDLs, included). Forward YA = A, YB = B, YC = C. Recovery, the inverse Peres on the
 * gate's outputs P, Q, R: YA = P (prbuf_1), YB = P xor Q (prxor2_1_pre), YC = (P.!Q) xor R
 * (ptoffoli_1_pre with its Q pair on Q_L/Q_H: the complement).
-* 36 devices (6 pfet, 30 nfet).
+* 34 devices (6 pfet, 28 nfet).
 * The block holds a tap cell at each end (no devices), which ties every part's n-well (VPB) to
 * VPWR and its substrate (VNB) to VGND: the block has no body pins of its own.
 .include "../prbuf_1/olrow_pfal__prbuf_1.cdl"

@@ -119,7 +119,8 @@ fn pictures(root: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     for n in &names {
         let stem = n.strip_prefix(&prefix).unwrap_or(n);
         let p = png_dir.join(format!("{n}.png"));
-        out.push((root.join("cells").join(stem).join(format!("{n}.png")), std::fs::read(&p).with_context(|| format!("reading {}", p.display()))?));
+        let bytes = std::fs::read(&p).with_context(|| format!("reading {}", p.display()))?;
+        out.push((root.join("cells").join(stem).join(format!("{n}.png")), olrow_views::plot::indexed_png(&bytes)?));
     }
     for (n, e) in curves(root)? {
         let stem = n.strip_prefix(&prefix).unwrap_or(&n).to_string();

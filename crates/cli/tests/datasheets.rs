@@ -126,9 +126,10 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every power-clocked cell: 9 PFAL and 7 reversible PFAL (each with its energy sweep).
+    // Every characterized power-clocked cell: 9 PFAL and 9 reversible PFAL (each with its energy
+    // sweep; the blocks pperes_1(_pre) and prmaj_1 are not characterized yet, UNMET.md).
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (16, 16), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (18, 18), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]

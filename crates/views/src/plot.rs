@@ -111,3 +111,78 @@ mod unit {
         std::fs::write(dir.join("energy_plot.png"), &a).unwrap();
     }
 }
+
+/// The same picture as an indexed PNG when it has at most 256 colours (KLayout writes true
+/// colour; a layout picture has a few dozen layer colours, and wide blocks stay small), else
+/// the bytes unchanged. Pixels are not altered.
+pub fn indexed_png(bytes: &[u8]) -> Result<Vec<u8>> {
+    let mut dec = png::Decoder::new(std::io::Cursor::new(bytes));
+    dec.set_transformations(png::Transformations::EXPAND | png::Transformations::STRIP_16);
+    let mut rd = dec.read_info().context("png header")?;
+    let mut buf = vec![0u8; rd.output_buffer_size().ok_or_else(|| anyhow!("png too large"))?];
+    let info = rd.next_frame(&mut buf).context("png data")?;
+    let n = info.color_type.samples();
+    if info.bit_depth != png::BitDepth::Eight || !(3..=4).contains(&n) {
+        return Ok(bytes.to_vec());
+    }
+    let mut palette: Vec<&[u8]> = vec![];
+    let mut index: std::collections::HashMap<&[u8], u8> = std::collections::HashMap::new();
+    let mut px = Vec::with_capacity(buf.len() / n);
+    for c in buf[..info.buffer_size()].chunks(n) {
+        let k = match index.get(c) {
+            Some(k) => *k,
+            None if palette.len() < 256 => {
+                palette.push(c);
+                index.insert(c, (palette.len() - 1) as u8);
+                (palette.len() - 1) as u8
+            }
+            None => return Ok(bytes.to_vec()),
+        };
+        px.push(k);
+    }
+    // The smallest of the row filters (none suits flat colour areas best, mostly).
+    let mut best: Option<Vec<u8>> = None;
+    for filter in [png::Filter::NoFilter, png::Filter::Up, png::Filter::Adaptive, png::Filter::MinEntropy] {
+        let mut out = vec![];
+        let mut enc = png::Encoder::new(&mut out, info.width, info.height);
+        enc.set_color(png::ColorType::Indexed);
+        enc.set_depth(png::BitDepth::Eight);
+        enc.set_compression(png::Compression::High);
+        enc.set_filter(filter);
+        enc.set_palette(palette.iter().flat_map(|c| c[..3].to_vec()).collect::<Vec<u8>>());
+        if n == 4 {
+            enc.set_trns(palette.iter().map(|c| c[3]).collect::<Vec<u8>>());
+        }
+        let mut wr = enc.write_header().context("png header")?;
+        wr.write_image_data(&px).context("png data")?;
+        wr.finish().context("png end")?;
+        if best.as_ref().is_none_or(|b| out.len() < b.len()) {
+            best = Some(out);
+        }
+    }
+    Ok(best.expect("one filter at least"))
+}
+
+#[cfg(test)]
+mod indexed {
+    /// Re-encoding keeps every pixel.
+    #[test]
+    fn indexed_png_keeps_the_pixels() {
+        let (w, h) = (5u32, 3u32);
+        let rgb: Vec<u8> = (0..w * h).flat_map(|i| [(i % 3 * 80) as u8, 20, (i % 2 * 200) as u8]).collect();
+        let mut src = vec![];
+        let mut enc = png::Encoder::new(&mut src, w, h);
+        enc.set_color(png::ColorType::Rgb);
+        enc.set_depth(png::BitDepth::Eight);
+        let mut wr = enc.write_header().unwrap();
+        wr.write_image_data(&rgb).unwrap();
+        wr.finish().unwrap();
+        let out = super::indexed_png(&src).unwrap();
+        let mut dec = png::Decoder::new(std::io::Cursor::new(&out[..]));
+        dec.set_transformations(png::Transformations::EXPAND);
+        let mut rd = dec.read_info().unwrap();
+        let mut buf = vec![0u8; rd.output_buffer_size().unwrap()];
+        let info = rd.next_frame(&mut buf).unwrap();
+        assert_eq!(&buf[..info.buffer_size()], &rgb[..]);
+    }
+}
