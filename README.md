@@ -512,12 +512,11 @@ damaged CDL). Measured on the second pass: mean current per stage (ref 000 eq. 4
 stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 against the Toffoli
 (Peres for (d)) truth table for all 128 vectors, and sum of stage energies vs all sources within
 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
-reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md): mean stage
-energy (b) 17.72 fJ per cycle against (a) 21.36 fJ (83.0 %), (d) 19.10 fJ, (c) 25.46 fJ; on the
-extracted netlists one PFAL variant took 1437 s (a) to 2197 s (d) of ngspice on a machine loaded
-to ~8-23 (schematics: 66-83 s). Those figures are of the earlier ptoffoli_1/ptoffoli_1_pre
-layout (pandxor_1's 10-device tree); the cells now ship with the 8-device tree, so (b) and (d)
-want `olrow bench` again (not rerun yet on this branch). `cargo test -p olrow-bench` runs
+reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md, cells as
+shipped: ptoffoli_1/ptoffoli_1_pre on the 8-device tree): mean stage energy (b) 17.16 fJ per cycle
+against (a) 21.42 fJ (80.1 %), (d) 18.36 fJ, (c) 25.46 fJ; stage 6 reversible draws 25.6 % of the
+irreversible current. On the extracted netlists, OLROW_JOBS=2 on a machine loaded to ~22: (b)
+1388 s, (d) 1604 s, (a) 649 s, (c) 210 s. `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
