@@ -127,10 +127,11 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every power-clocked cell: 9 PFAL, 7 reversible PFAL and the 2 interface cells (each with
-    // its energy sweep).
+    // Every characterized power-clocked cell: 9 PFAL, 9 reversible PFAL and the 2 interface
+    // cells (each with its energy sweep; the blocks pperes_1(_pre) and prmaj_1 are not
+    // characterized yet, UNMET.md).
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (18, 18), "PFAL, reversible PFAL and interface datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (20, 20), "PFAL, reversible PFAL and interface datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]

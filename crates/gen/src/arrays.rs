@@ -39,23 +39,43 @@ pub fn between_taps(t: &Template, lib: &Library, cell: &str) -> anyhow::Result<C
     Ok(top)
 }
 
+/// The stretches of a cell without a tap of its own: from its left edge to its first tap
+/// instance, the widest between two of its taps, and from its last tap to its right edge.
+/// A cell without taps is one stretch of its width (`None`).
+fn tap_free(t: &Template, lib: &Library, name: &str) -> anyhow::Result<(i64, Option<(i64, i64)>)> {
+    let w = width(lib, name)?;
+    let tap = tap_name(t);
+    let tw = width(lib, &tap)?;
+    let mut xs: Vec<i64> = lib.cell(name).into_iter().flat_map(|c| c.instances.iter()).filter(|i| i.cell == tap).map(|i| i.at.x).collect();
+    xs.sort();
+    let (Some(first), Some(last)) = (xs.first(), xs.last()) else { return Ok((w, None)) };
+    let inner = xs.windows(2).map(|p| p[1] - p[0] - tw).max().unwrap_or(0);
+    Ok((*first, Some((inner, w - last - tw))))
+}
+
 /// `names` with tap cells inserted so that no run of other cells between two taps is
-/// wider than the template's maximum tap spacing (and a tap at each end).
+/// wider than the template's maximum tap spacing (and a tap at each end). A cell holding
+/// tap cells of its own (a block with a tap at each end) ends the run at its first tap and
+/// starts the next at its last.
 pub fn with_taps(t: &Template, lib: &Library, names: &[String]) -> anyhow::Result<Vec<String>> {
     let tap = tap_name(t);
     let mut out = vec![tap.clone()];
     let mut run = 0;
     for n in names {
-        let w = width(lib, n)?;
-        if w > t.tap.max_spacing {
-            anyhow::bail!("cell {n} ({w} nm) is wider than the maximum tap spacing {} nm", t.tap.max_spacing);
+        let (left, inner) = tap_free(t, lib, n)?;
+        let widest = inner.map_or(left, |(i, r)| left.max(i).max(r));
+        if widest > t.tap.max_spacing {
+            anyhow::bail!("cell {n} has {widest} nm without a tap, more than the maximum tap spacing {} nm", t.tap.max_spacing);
         }
-        if run + w > t.tap.max_spacing {
+        if run + left > t.tap.max_spacing {
             out.push(tap.clone());
             run = 0;
         }
         out.push(n.clone());
-        run += w;
+        run = match inner {
+            Some((_, right)) => right,
+            None => run + left,
+        };
     }
     out.push(tap);
     Ok(out)
@@ -77,4 +97,38 @@ pub fn abutment_array(t: &Template, lib: &Library, cells: &[String], name: &str)
     }
     top.boundary = Some(Rect::new(0, 0, wmax, 4 * h));
     Ok(top)
+}
+
+#[cfg(test)]
+mod unit {
+    use super::*;
+
+    /// A block wider than the tap spacing with a tap instance at each end takes no tap of the
+    /// row's around it; the same width without taps is refused; cells after a block start a
+    /// new run at its last tap.
+    #[test]
+    fn with_taps_reads_a_cells_own_taps() {
+        let (t, r) = olrow_tech::ours().unwrap();
+        let mut lib = crate::build_structural(&t, &r).lib;
+        let tap = tap_name(&t);
+        let tw = width(&lib, &tap).unwrap();
+        let w = t.tap.max_spacing + 2 * tw;
+        let mut block = Cell::new("block");
+        block.boundary = Some(Rect::new(0, 0, w, t.site.height));
+        block.place("t0", &tap, Point::new(0, 0), Orient::N);
+        block.place("t1", &tap, Point::new(w - tw, 0), Orient::N);
+        lib.add(block);
+        let mut bare = Cell::new("bare");
+        bare.boundary = Some(Rect::new(0, 0, w - 2 * tw + 460, t.site.height));
+        lib.add(bare);
+        let mut small = Cell::new("small");
+        small.boundary = Some(Rect::new(0, 0, t.tap.max_spacing / 2, t.site.height));
+        lib.add(small);
+        let names = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let row = with_taps(&t, &lib, &names(&["block", "small", "small", "block"])).unwrap();
+        assert_eq!(row, names(&[&tap, "block", "small", "small", "block", &tap]));
+        let row = with_taps(&t, &lib, &names(&["small", "small", "small"])).unwrap();
+        assert_eq!(row, names(&[&tap, "small", "small", &tap, "small", &tap]));
+        assert!(with_taps(&t, &lib, &names(&["bare"])).is_err());
+    }
 }

@@ -93,8 +93,9 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   VNB; the Verilog models list them under `USE_POWER_PINS`. In a row the taps tie them to
   VPWR/VGND; a deck that leaves them out gets them on the nets of VPWR/VGND
   (`olrow_flow::BODY_TIES`). The generator's frame draws them, so a new cell gets them; its
-  hand-written CDL must name them (LVS alone fails otherwise). `cells/ptoffoli_1` (schematics
-  only, used by the adiabatic bench) has none yet.
+  hand-written CDL must name them (LVS alone fails otherwise). A block with tap cells of its
+  own (below) has none: its taps tie every part's n-well and substrate to VPWR and VGND, and its
+  CDL ties the parts' body pins there too.
 - PFAL (dual-rail, power-clocked; pins `X_H`/`X_L` on li1, plus VPC, VPWR, VGND): `pbuf_1`,
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
@@ -152,7 +153,11 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   pipeline `... _pre, gate, _pre, gate ...` is then complete. Bits: `prbuf_1` (Y = A; Y = P,
   ref 000 Fig. 1), `prxor2_1` (Feynman target Y = A xor B; Y = P) / `prxor2_1_pre` (Y = B;
   Y = P xor Q), `ptoffoli_1` (Toffoli target Y = (A.B) xor C; Y = P) / `ptoffoli_1_pre` (Y = C;
-  inverse Toffoli Y = (P.Q) xor R), `prmaj3_1` / `prmaj3_1_pre` (majority), `prmux2_1` /
+  inverse Toffoli Y = (P.Q) xor R; both on an 8-device OBDD with the first input at the top,
+  na1 = VPC via A_H, m0 = VPC via A_L or na1 via B_L, nb1 = na1 via B_H, Y = m0 ? C : !C from
+  nb1 — pandxor_1's tree has 10 — laid as one diffusion strip along an Euler path of its graph:
+  7.82 um wide against 11.04, and it draws with the two-crossing pin stubs, which pandxor's tree
+  in these cells did not in any strip order or spread), `prmaj3_1` / `prmaj3_1_pre` (majority), `prmux2_1` /
   `prmux2_1_pre` (Y = A ? B : C). Blocks (several bits in one cell, pass-through bits are
   reversible buffers inside it): `pperes_1` (Peres, ref 002: P = A, Q = A xor B, R = (A.B) xor C)
   / `pperes_1_pre` (inverse Peres: A = P, B = P xor Q, C = (P.!Q) xor R); `prmaj_1` (ref 003
@@ -216,7 +221,19 @@ nets = { C = "C", P = "P", Q = "!Q", R = "R", Y = "YC" }   # its bits -> the blo
 renamed, and each net that several parts share joined above them: on each of its pin stubs a via
 stack (mcon, met1 pad, via with its met1/met2 enclosures, the via moved off the mcon by up to two
 grid steps where a neighbour's met1 is too close), then met2 (met1 costly, where two nets cross)
-with the maze router; met2/via widths, spacings and enclosures are rows of `tech/rules.toml`
+with the maze router (net orders shuffled as in the cell router when one fails). Every pin of the
+block keeps two access crossings whose vias fit together (what QA `access` counts): a stack is
+placed only where every other pin's stub keeps such a pair free of it, and on each stub two
+crossings (the farthest apart; for a joined net the one its stack stands on and the farthest
+from it) are met1 no net may route over. A part `cell = "tap_2"` (no `nets`) places the
+library's tap cell as an instance: the shipped blocks have one at each end, so any neighbour in
+a row meets a tap at the block's edge (a block of three bit cells is as wide as the tap spacing,
+27.6 um for prmaj_1, and could abut no cell in a legal row otherwise). `arrays::with_taps` ends a
+row's tap-free run at a cell's first own tap and restarts it at its last; QA `well` places a
+cell holding taps of its own once with the row's taps a whole spacing away on each side (its
+diffusion must reach its own taps; damaged copy `tests/cases/qa_well_block_tap_removed.toml`);
+the routed reversible adder expands blocks into their logic parts and leaves taps to the flow.
+The met2/via widths, spacings and enclosures are rows of `tech/rules.toml`
 (m2.1/m2.2, via.1a/via.2, via.4a/via.5a, m2.4/m2.5). The router's li1/met1 in-cell routing could
 not route a 32-device three-bit cell in one piece (every order and spread failed), which is why
 blocks are composed of bit cells.
@@ -326,15 +343,16 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
   output's asserted rail >= 90 % of the VPC peak and the other <= 10 % at 90 % of the hold, and
   every output rail under 0.1 V when VPC is back at 0 after each recovery (check
   `rpfal_truth`; the highest rail over the following idle quarter, where charge left on inner
-  forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.21 V for
+  forward-tree nodes is shared onto a rail as the next inputs rise, is reported, e.g. 0.15 V for
   ptoffoli_1); the same runs against the Verilog model at the hold and end-of-recovery samples
   (`sim_model`; the model gives x on an output whose recovery inputs do not give it back).
   Measured for every reversible cell and block, and the abutment array with them:
-  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.08 V at ss
-  after widening ptoffoli_1_pre's recovery tree; example `signoff_reversible` runs just these).
+  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.063 V at ss,
+  the highest on ptoffoli_1_pre, whose recovery tree is 1.26 um wide; example
+  `signoff_reversible` runs just these).
   `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
   `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
-  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 11.53 / 8.54 fJ, pperes_1 24.69 / 18.03 fJ).
+  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 8.95 / 6.83 fJ, pperes_1 21.05 / 15.35 fJ).
   `olrow char` characterizes the reversible cells as the PFAL cells (below: arcs from VPC,
   energy, VPC load, pin capacitance of the recovery rails, setup/hold of the recovery rails to
   VPC falling); a reversible cell without measurements stays in the Liberty as `dont_use`
@@ -560,10 +578,11 @@ damaged CDL). Measured on the second pass: mean current per stage (ref 000 eq. 4
 stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 against the Toffoli
 (Peres for (d)) truth table for all 128 vectors, and sum of stage energies vs all sources within
 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
-reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md): mean stage
-energy (b) 17.72 fJ per cycle against (a) 21.36 fJ (83.0 %), (d) 19.10 fJ, (c) 25.46 fJ; on the
-extracted netlists one PFAL variant took 1437 s (a) to 2197 s (d) of ngspice on a machine loaded
-to ~8-23 (schematics: 66-83 s). `cargo test -p olrow-bench` runs
+reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md, cells as
+shipped: ptoffoli_1/ptoffoli_1_pre on the 8-device tree): mean stage energy (b) 17.16 fJ per cycle
+against (a) 21.42 fJ (80.1 %), (d) 18.36 fJ, (c) 25.46 fJ; stage 6 reversible draws 25.6 % of the
+irreversible current. On the extracted netlists, OLROW_JOBS=2 on a machine loaded to ~22: (b)
+1388 s, (d) 1604 s, (a) 649 s, (c) 210 s. `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
