@@ -47,7 +47,7 @@ block: olrow
 KIT_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 libcheck: setup
 	cargo build --release -q -p olrow-libcheck
-	target/release/olrow-libcheck --power-clock VPC --lef lef/olrow_pfal.lef lib/*.lib
+	target/release/olrow-libcheck --power-clock VPC --drive-load 0.015 --lef lef/olrow_pfal.lef lib/*.lib
 	-target/release/olrow-libcheck --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib $(KIT_HD)/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The QA kit on our library (build/gds from `signoff` or `build`).

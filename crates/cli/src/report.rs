@@ -6,7 +6,7 @@ use olrow_geom::{Cell, Layer};
 use std::fmt::Write as _;
 
 /// The kit's nearest cells of the structural cells (the symbolic sources name their own).
-const KIT_NEAREST: &[(&str, &str)] = &[("tap_2", "tapvpwrvgnd_1"), ("fill_1", "fill_1"), ("fill_2", "fill_2")];
+const KIT_NEAREST: &[(&str, &str)] = &[("tap_2", "tapvpwrvgnd_1"), ("fill_1", "fill_1"), ("fill_2", "fill_2"), ("fill_4", "fill_4")];
 
 pub const KIT: &str = "sky130_fd_sc_hd";
 
@@ -46,6 +46,73 @@ pub fn cells_md(lib: &olrow_geom::Library, prefix: &str) -> Result<String> {
             None => ("-".into(), "-".into(), "-".into()),
         };
         writeln!(s, "| {} | {w:.2} x {h:.2} | {:.2} | {} | {kn} | {ka} | {ratio} |", c.name, w * h, device_count(c))?;
+    }
+    Ok(s)
+}
+
+/// The load at which drives are compared (the characterization grid's largest, 15 fF).
+pub const DRIVE_LOAD_PF: f64 = 0.015;
+
+/// A characterized cell's worst delay (ns) at the middle of index_1 and load index `j`: the
+/// largest cell_rise / cell_fall over its arcs (the libcheck `drive` rule's figure).
+pub fn worst_delay(d: &olrow_char::CellData, j: usize) -> Option<f64> {
+    let i = d.index1_ns.len() / 2;
+    d.arcs.iter().flat_map(|a| [a.cell_rise[i][j], a.cell_fall[i][j]]).reduce(f64::max)
+}
+
+/// A power-clocked cell's energy per cycle (fJ) at the middle of index_1 and load index `j`:
+/// the mean over its output rails' vector classes; None without energy tables (CMOS).
+pub fn mean_energy(d: &olrow_char::CellData, j: usize) -> Option<f64> {
+    let i = d.index1_ns.len() / 2;
+    let e: Vec<f64> = d.arcs.iter().filter_map(|a| a.energy_fj.get(i).and_then(|r| r.get(j)).copied()).collect();
+    (!e.is_empty()).then(|| e.iter().sum::<f64>() / e.len() as f64)
+}
+
+/// The x1 cell of a higher drive `<base>_<n>` (n > 1): `<base>_1`.
+pub fn x1_of(name: &str) -> Option<String> {
+    let (base, n) = name.rsplit_once('_')?;
+    (n != "1" && !n.is_empty() && n.chars().all(|c| c.is_ascii_digit())).then(|| format!("{base}_1"))
+}
+
+/// reports/cells.md's drive section: every characterized higher drive beside its x1: area,
+/// worst delay and energy per cycle at [`DRIVE_LOAD_PF`], each corner.
+pub fn drives_md(lib: &olrow_geom::Library, data: &[olrow_char::CornerData]) -> Result<String> {
+    let area = |n: &str| lib.cell(n).and_then(|c| c.boundary).map(|b| b.width() as f64 * b.height() as f64 / 1e6);
+    let corners: Vec<&str> = data.iter().map(|c| c.corner.as_str()).collect();
+    let head: Vec<String> = corners.iter().map(|c| format!("delay {c} (ns)")).chain(corners.iter().map(|c| format!("energy {c} (fJ)"))).collect();
+    let mut s = format!(
+        "\n## Drives: each higher drive beside its x1 ({:.0} fF)\n\nEach entry is `x_n / x1`. Delay: the worst `cell_rise` / `cell_fall` over the cell's arcs at the middle \
+         of the characterization grid's index_1 (VPC transition 1.5 ns for PFAL, input transition 200 ps for CMOS) and a {:.0} fF load \
+         (`lib/olrow_pfal.char.json`); every higher drive is faster than its x1 at every corner (the Liberty check's `drive` rule, \
+         `make libcheck`). Energy: PFAL, drawn from VPC per power-clock cycle, mean of the vector classes; the CMOS cells have no \
+         energy tables (-).\n\n| cell | x1 | area (um^2) | {} |\n|---|---|---|{}\n",
+        DRIVE_LOAD_PF * 1e3,
+        DRIVE_LOAD_PF * 1e3,
+        head.join(" | "),
+        "---|".repeat(head.len())
+    );
+    for c in &lib.cells {
+        let Some(one) = x1_of(&c.name) else { continue };
+        let find = |k: &olrow_char::CornerData, n: &str| k.cells.iter().find(|d| d.cell == n).cloned();
+        if data.iter().any(|k| find(k, &c.name).is_none() || find(k, &one).is_none()) {
+            continue;
+        }
+        let pair = |f: &dyn Fn(&olrow_char::CellData) -> Option<f64>, digits: usize| -> Vec<String> {
+            data.iter()
+                .map(|k| {
+                    let (a, b) = (find(k, &c.name).unwrap(), find(k, &one).unwrap());
+                    match (f(&a), f(&b)) {
+                        (Some(x), Some(y)) => format!("{x:.digits$} / {y:.digits$}"),
+                        _ => "-".into(),
+                    }
+                })
+                .collect()
+        };
+        let j = |d: &olrow_char::CellData| d.index2_pf.iter().position(|x| (x - DRIVE_LOAD_PF).abs() < 1e-9);
+        let delays = pair(&|d| j(d).and_then(|j| worst_delay(d, j)), 3);
+        let energies = pair(&|d| j(d).and_then(|j| mean_energy(d, j)), 2);
+        let (a, a1) = (area(&c.name).unwrap_or(f64::NAN), area(&one).unwrap_or(f64::NAN));
+        writeln!(s, "| {} | {one} | {a:.2} / {a1:.2} | {} | {} |", c.name, delays.join(" | "), energies.join(" | "))?;
     }
     Ok(s)
 }

@@ -21,6 +21,7 @@ fn generate_text(root: &Path) -> Result<Vec<(PathBuf, String)>> {
     if !rev.is_empty() {
         cells_md.push_str(&crate::rpfal::cells_md(&rev));
     }
+    cells_md.push_str(&crate::report::drives_md(&lib, &olrow_char::load(root, &t.library.name)?)?);
     out.push((root.join("reports").join("cells.md"), cells_md));
     for n in &names {
         let stem = n.strip_prefix(&format!("{}__", t.library.name)).unwrap_or(n);

@@ -3,7 +3,9 @@
 //! characterization data, the stated 1/3 crossover against the table it interpolates, and
 //! the pictures (valid PNGs, the layout at 90 px/um of the cell's drawn extent, under 60 kB).
 //! Damaged copies tests/cases/datasheet_*.toml (a datasheet with one number changed) must be
-//! caught.
+//! caught. Likewise reports/cells.md's drive table (each higher drive beside its x1: area
+//! against the LEF, delays against each corner's Liberty text, energies against the data),
+//! damaged copies tests/cases/cellsmd_*.toml.
 
 use std::path::Path;
 
@@ -126,9 +128,9 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every power-clocked cell: 9 PFAL and 7 reversible PFAL (each with its energy sweep).
+    // Every power-clocked cell: 15 PFAL (9 x1 and 6 x2) and 7 reversible PFAL (each with its energy sweep).
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (16, 16), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (22, 22), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]
@@ -159,4 +161,92 @@ fn damaged_datasheets_are_caught() {
         n += 1;
     }
     assert!(n >= 2, "damaged datasheets: {n}");
+}
+
+/// The higher drives the library ships, each beside its x1 in reports/cells.md.
+const DRIVES: [&str; 12] = ["pbuf_2", "pbuf_4", "pand2_2", "por2_2", "pxor2_2", "pandxor_2", "pmaj3_2", "pxor3_2", "inv_2", "inv_4", "buf_2", "buf_4"];
+
+/// "x / y" as two numbers.
+fn pair(s: &str) -> Option<(f64, f64)> {
+    let (a, b) = s.split_once(" / ")?;
+    Some((a.trim().parse().ok()?, b.trim().parse().ok()?))
+}
+
+/// What is wrong with the drive table of cells.md `md` against the LEF, the Liberty and the data.
+fn drive_errors(md: &str, s: &Sources) -> Vec<String> {
+    let root = olrow_tech::root();
+    let lef = olrow_views::read_lef(root.join("lef/olrow_pfal.lef")).unwrap();
+    let n = s.libs.len();
+    let rows: Vec<Vec<&str>> = rows(md, "## Drives").into_iter().filter(|r| r.len() == 3 + 2 * n && r[0] != "cell").collect();
+    let mut err = vec![];
+    let names: Vec<&str> = rows.iter().map(|r| r[0].trim_start_matches("olrow_pfal__")).collect();
+    if names.iter().copied().collect::<std::collections::BTreeSet<_>>() != DRIVES.into_iter().collect() || names.len() != DRIVES.len() {
+        err.push(format!("drive rows {names:?}, expected {DRIVES:?}"));
+    }
+    // Table entry (middle VPC/input transition, 15 fF) of the Liberty text.
+    let (i, j) = (1, 2);
+    for r in rows {
+        let (cell, one) = (r[0], r[1]);
+        let area = |c: &str| lef.get(c).and_then(|m| m.size_um()).map(|(w, h)| format!("{:.2}", w * h)).unwrap_or_default();
+        if r[2] != format!("{} / {}", area(cell), area(one)) {
+            err.push(format!("{cell}: area {} against the LEF's {} / {}", r[2], area(cell), area(one)));
+        }
+        for (k, (corner, lib)) in s.libs.iter().enumerate() {
+            let data = &s.data.iter().find(|c| &c.corner == corner).unwrap().cells;
+            let worst = |c: &str| -> Option<f64> {
+                let d = data.iter().find(|d| d.cell == c)?;
+                d.arcs.iter().flat_map(|a| ["cell_rise", "cell_fall"].map(|t| olrow_char::liberty::table_value(lib, c, &a.output, t, i, j).ok())).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
+            };
+            let want = match (worst(cell), worst(one)) {
+                (Some(a), Some(b)) => format!("{a:.3} / {b:.3}"),
+                _ => "no Liberty delay".into(),
+            };
+            if r[3 + k] != want {
+                err.push(format!("{cell} {corner}: delay {} against the Liberty's {want}", r[3 + k]));
+            }
+            if pair(&r[3 + k]).is_none_or(|(a, b)| a >= b) {
+                err.push(format!("{cell} {corner}: delay {} not below its x1's", r[3 + k]));
+            }
+            let energy = |c: &str| -> Option<f64> {
+                let e: Vec<f64> = data.iter().find(|d| d.cell == c)?.arcs.iter().filter_map(|a| a.energy_fj.get(i).and_then(|r| r.get(j)).copied()).collect();
+                (!e.is_empty()).then(|| e.iter().sum::<f64>() / e.len() as f64)
+            };
+            let want = match (energy(cell), energy(one)) {
+                (Some(a), Some(b)) => format!("{a:.2} / {b:.2}"),
+                _ => "-".into(),
+            };
+            if r[3 + n + k] != want {
+                err.push(format!("{cell} {corner}: energy {} against the data's {want}", r[3 + n + k]));
+            }
+        }
+    }
+    err
+}
+
+#[test]
+fn drive_table_matches_its_sources() {
+    let md = std::fs::read_to_string(olrow_tech::root().join("reports/cells.md")).unwrap();
+    let e = drive_errors(&md, &sources());
+    assert!(e.is_empty(), "{e:#?}");
+}
+
+#[test]
+fn damaged_drive_tables_are_caught() {
+    let root = olrow_tech::root();
+    let s = sources();
+    let md = std::fs::read_to_string(root.join("reports/cells.md")).unwrap();
+    let mut n = 0;
+    for e in std::fs::read_dir(root.join("tests/cases")).unwrap() {
+        let p = e.unwrap().path();
+        if !p.file_name().unwrap().to_string_lossy().starts_with("cellsmd_") {
+            continue;
+        }
+        let c: Case = toml::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+        assert!(md.contains(&c.find), "{}: `{}` not in reports/cells.md", p.display(), c.find);
+        let e = drive_errors(&md.replacen(&c.find, &c.replace, 1), &s);
+        println!("{} ({}): {e:?}", p.display(), c.cell);
+        assert!(e.iter().any(|x| x.contains(&c.cell)), "{} not caught", p.display());
+        n += 1;
+    }
+    assert!(n >= 1, "damaged drive tables: {n}");
 }

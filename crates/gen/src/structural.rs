@@ -26,4 +26,5 @@ pub const CELLS: &[(&str, i64, Frame, Builder)] = &[
     ("tap_2", 2, Frame::Tap, tap),
     ("fill_1", 1, Frame::Logic, fill),
     ("fill_2", 2, Frame::Logic, fill),
+    ("fill_4", 4, Frame::Logic, fill),
 ];

@@ -13,7 +13,8 @@ pub struct Case {
     /// The corner whose file is damaged ("tt", "ss", "ff").
     pub corner: String,
     pub cell: String,
-    /// "area_one_site", "set_transition", "zero_capacitance" or "drop_cell".
+    /// "area_one_site", "set_transition", "zero_capacitance", "scale_delays" (every
+    /// cell_rise / cell_fall entry of the cell times `value`) or "drop_cell".
     pub edit: String,
     #[serde(default)]
     pub pin: Option<String>,
@@ -62,6 +63,14 @@ pub fn apply(c: &Case, libs: &mut [Lib], site_area: f64) -> Result<()> {
             let mut rows = crate::values(t)?;
             rows[0][0] = value()?;
             t.attributes.insert("values".into(), vec![rows.into_iter().map(Value::FloatArray).collect()]);
+        }
+        "scale_delays" => {
+            let k = value()?;
+            let timings = cell.groups.iter_mut().filter(|g| g.name == "pin").flat_map(|p| p.groups.iter_mut().filter(|g| g.name == "timing"));
+            for t in timings.flat_map(|tg| tg.groups.iter_mut().filter(|t| t.name == "cell_rise" || t.name == "cell_fall")) {
+                let rows: Vec<Vec<f64>> = crate::values(t)?.into_iter().map(|r| r.into_iter().map(|x| x * k).collect()).collect();
+                t.attributes.insert("values".into(), vec![rows.into_iter().map(Value::FloatArray).collect()]);
+            }
         }
         e => bail!("unknown edit {e}"),
     }

@@ -15,7 +15,11 @@
 //!   the (linear) power clock, index_1 (its transition between the library's slew thresholds)
 //!   divided by the thresholds' span;
 //! * `capacitance`: every input or inout pin has a capacitance above zero (a missing one is zero);
-//! * `corners`: every cell of any corner is present in every corner.
+//! * `corners`: every cell of any corner is present in every corner;
+//! * `drive` (when a load is given): every higher drive `<base>_<n>` (n > 1) of a cell
+//!   `<base>_1` in the same file is faster than it at that load: its worst delay (the largest
+//!   `cell_rise` / `cell_fall` entry over its arcs, at the middle of the other axis) is below
+//!   the x1's.
 
 pub mod damage;
 
@@ -62,6 +66,8 @@ pub struct Counts {
     pub tables: usize,
     pub power_clocked_arcs: usize,
     pub input_pins: usize,
+    /// Drive pairs (x_n against x1, per file) compared by the `drive` rule.
+    pub drive_pairs: usize,
 }
 
 #[derive(Clone, Debug, Default, serde::Serialize)]
@@ -243,9 +249,63 @@ fn slew_span(lib: &Group) -> Option<f64> {
     (hi > lo).then_some((hi - lo) / 100.0)
 }
 
+/// A table's entry at the load `load_pf` (an index of its load axis) and the middle of its
+/// other axis; None when the load axis does not hold that load.
+fn at_load(t: &Table, load_pf: f64) -> Option<f64> {
+    let k = t.vars.iter().position(|v| v == LOAD)?;
+    let j = t.index[k].iter().position(|x| (x - load_pf).abs() <= 1e-6 * load_pf.abs().max(1e-9))?;
+    match (t.vars.len(), k) {
+        (1, _) => t.values.first()?.get(j).copied(),
+        (_, 0) => t.values.get(j)?.get(t.index[1].len() / 2).copied(),
+        _ => t.values.get(t.index[0].len() / 2)?.get(j).copied(),
+    }
+}
+
+/// A cell's worst delay at `load_pf` (the largest `cell_rise` / `cell_fall` entry over its
+/// arcs), None for a cell without delay tables; an error names a table without that load.
+fn worst_delay(cell: &Group, tmpls: &BTreeMap<String, &Group>, load_pf: f64) -> Result<Option<f64>> {
+    let mut worst: Option<f64> = None;
+    let timings = cell.groups.iter().filter(|g| g.name == "pin").flat_map(|p| p.groups.iter().filter(|g| g.name == "timing"));
+    for t in timings.flat_map(|tg| tg.groups.iter().filter(|t| DELAY_TABLES.contains(&t.name.as_str()))) {
+        let Some(tab) = table(t, tmpls)? else { continue };
+        let v = at_load(&tab, load_pf).ok_or_else(|| anyhow!("{}: no load {load_pf} pF on its load axis", t.name))?;
+        worst = Some(worst.map_or(v, |w: f64| w.max(v)));
+    }
+    Ok(worst)
+}
+
+/// The `drive` rule on one file: each `<base>_<n>` (n > 1) against `<base>_1`.
+fn check_drives(file: &str, lib: &Group, load_pf: f64, out: &mut Report) -> Result<()> {
+    let tmpls = templates(lib);
+    let mut delays: BTreeMap<String, f64> = BTreeMap::new();
+    for cell in cells(lib) {
+        let name = arg(cell).unwrap_or("?").to_string();
+        match worst_delay(cell, &tmpls, load_pf) {
+            Ok(Some(d)) => {
+                delays.insert(name, d);
+            }
+            Ok(None) => {}
+            Err(e) => out.findings.push(Finding { file: file.into(), cell: name, rule: "drive", message: format!("{e:#}") }),
+        }
+    }
+    for (name, d) in &delays {
+        let Some((base, n)) = name.rsplit_once('_') else { continue };
+        if n == "1" || !n.chars().all(|c| c.is_ascii_digit()) {
+            continue;
+        }
+        let Some(d1) = delays.get(&format!("{base}_1")) else { continue };
+        out.counts.drive_pairs += 1;
+        if d >= d1 {
+            out.findings.push(Finding { file: file.into(), cell: name.clone(), rule: "drive", message: format!("worst delay {d} ns at {load_pf} pF, not below {base}_1's {d1} ns") });
+        }
+    }
+    Ok(())
+}
+
 /// Checks the corners `libs` of one library against the LEF areas (cell -> um^2).
-/// `power_clock`: the name of the power-clock pin, if the library has one.
-pub fn check(libs: &[Lib], lef_area: &BTreeMap<String, f64>, power_clock: Option<&str>) -> Result<Report> {
+/// `power_clock`: the name of the power-clock pin, if the library has one; `drive_load_pf`:
+/// the load at which the `drive` rule compares drives (the rule is off without it).
+pub fn check(libs: &[Lib], lef_area: &BTreeMap<String, f64>, power_clock: Option<&str>, drive_load_pf: Option<f64>) -> Result<Report> {
     let mut out = Report::default();
     let mut names: Vec<(String, BTreeSet<String>)> = vec![];
     for l in libs {
@@ -258,6 +318,9 @@ pub fn check(libs: &[Lib], lef_area: &BTreeMap<String, f64>, power_clock: Option
             check_cell(&mut c, cell, lef_area, &tmpls, power_clock).with_context(|| format!("{file}: cell {name}"))?;
             out.counts.cells += 1;
             set.insert(name);
+        }
+        if let Some(load) = drive_load_pf {
+            check_drives(&file, &l.group, load, &mut out)?;
         }
         names.push((file, set));
     }
@@ -288,7 +351,7 @@ pub fn lef_areas(lefs: &[PathBuf]) -> Result<BTreeMap<String, f64>> {
 /// A one-screen summary: counts, findings per rule, the first findings.
 pub fn summary(r: &Report) -> String {
     let c = &r.counts;
-    let mut s = format!("{} files, {} cells, {} tables, {} power-clocked arcs, {} input pins: {} findings\n", c.files, c.cells, c.tables, c.power_clocked_arcs, c.input_pins, r.findings.len());
+    let mut s = format!("{} files, {} cells, {} tables, {} power-clocked arcs, {} input pins, {} drive pairs: {} findings\n", c.files, c.cells, c.tables, c.power_clocked_arcs, c.input_pins, c.drive_pairs, r.findings.len());
     let mut per: BTreeMap<&str, usize> = BTreeMap::new();
     for f in &r.findings {
         *per.entry(f.rule).or_default() += 1;

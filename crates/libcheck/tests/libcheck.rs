@@ -5,6 +5,9 @@
 use olrow_libcheck::{check, damage, lef_areas, read, summary, Lib};
 use std::path::PathBuf;
 
+/// The load at which each higher drive must beat its x1 (the largest of our grid, 15 fF).
+const DRIVE_LOAD_PF: f64 = 0.015;
+
 fn ours() -> (Vec<Lib>, PathBuf) {
     let root = olrow_tech::root();
     let mut libs: Vec<PathBuf> = std::fs::read_dir(root.join("lib")).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().is_some_and(|x| x == "lib")).collect();
@@ -17,9 +20,12 @@ fn ours() -> (Vec<Lib>, PathBuf) {
 fn committed_liberty_passes() {
     let (libs, lef) = ours();
     let areas = lef_areas(&[lef]).unwrap();
-    let r = check(&libs, &areas, Some("VPC")).unwrap();
+    let r = check(&libs, &areas, Some("VPC"), Some(DRIVE_LOAD_PF)).unwrap();
     println!("{}", summary(&r));
     assert!(r.findings.is_empty(), "{}", summary(&r));
+    // Every x2/x4 drive against its x1 in each corner (pbuf, pand2, por2, pxor2, pandxor,
+    // pmaj3, pxor3, inv, buf: 12 pairs).
+    assert_eq!(r.counts.drive_pairs, 3 * 12, "{:?}", r.counts);
     // Every cell of the library LEF in each of the three corners.
     assert!(r.counts.power_clocked_arcs > 0 && r.counts.tables > 0 && r.counts.cells == 3 * areas.len(), "{:?} for {} LEF cells", r.counts, areas.len());
 }
@@ -38,7 +44,7 @@ fn damaged_copies_are_caught() {
         let c = damage::load(&p).unwrap();
         let (mut libs, _) = ours();
         damage::apply(&c, &mut libs, site_area).unwrap();
-        let r = check(&libs, &areas, Some("VPC")).unwrap();
+        let r = check(&libs, &areas, Some("VPC"), Some(DRIVE_LOAD_PF)).unwrap();
         let rule = damage::rule(&c).unwrap();
         println!("{}: {}", p.display(), summary(&r));
         assert!(r.findings.iter().any(|f| f.rule == rule && f.cell == c.cell), "{} not caught by {rule}:\n{}", p.display(), summary(&r));
@@ -57,7 +63,7 @@ fn kit_liberty_control() {
     let k = olrow_flow::pdk_dir().join("libs.ref/sky130_fd_sc_hd");
     let libs: Vec<Lib> = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"].iter().map(|c| read(&k.join(format!("lib/sky130_fd_sc_hd__{c}.lib"))).unwrap()).collect();
     let areas = lef_areas(&[k.join("lef/sky130_fd_sc_hd.lef")]).unwrap();
-    let r = check(&libs, &areas, None).unwrap();
+    let r = check(&libs, &areas, None, None).unwrap();
     println!("{}", summary(&r));
     assert!(r.counts.cells > 3 * 400 && r.counts.tables > 1000 && r.counts.input_pins > 1000, "{:?}", r.counts);
     let site = 0.46 * 2.72;

@@ -52,7 +52,7 @@ fn maj(a: bool, b: bool, c: bool) -> bool {
     (a && b) || (c && (a || b))
 }
 
-/// The phase-1 PFAL cells.
+/// The PFAL cells (phase 1 and their x2 drives).
 pub const CELLS: &[Cell] = &[
     Cell { stem: "pbuf_1", inputs: &["A"], output: "Y", f: |v| v[0] },
     Cell { stem: "pbuf_2", inputs: &["A"], output: "Y", f: |v| v[0] },
@@ -63,6 +63,12 @@ pub const CELLS: &[Cell] = &[
     Cell { stem: "pandxor_1", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2] },
     Cell { stem: "pmaj3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]) },
     Cell { stem: "pxor3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2] },
+    Cell { stem: "pand2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1] },
+    Cell { stem: "por2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1] },
+    Cell { stem: "pxor2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1] },
+    Cell { stem: "pandxor_2", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2] },
+    Cell { stem: "pmaj3_2", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]) },
+    Cell { stem: "pxor3_2", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2] },
 ];
 
 /// The cell of a stem.

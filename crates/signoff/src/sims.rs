@@ -26,12 +26,18 @@ pub enum Test {
 pub const TESTS: &[(&str, Test)] = &[
     ("inv_1", Test::Logic { input: "A", output: "Y", inverting: true }),
     ("buf_1", Test::Logic { input: "A", output: "X", inverting: false }),
+    ("inv_2", Test::Logic { input: "A", output: "Y", inverting: true }),
+    ("inv_4", Test::Logic { input: "A", output: "Y", inverting: true }),
+    ("buf_2", Test::Logic { input: "A", output: "X", inverting: false }),
+    ("buf_4", Test::Logic { input: "A", output: "X", inverting: false }),
     ("tiehi_1", Test::Tie { output: "HI", high: true }),
     ("tielo_1", Test::Tie { output: "LO", high: false }),
     ("decap_4", Test::Decap { min_ff: 1.0 }),
+    ("decap_8", Test::Decap { min_ff: 1.0 }),
     ("tap_2", Test::Leak { max_na: 1.0 }),
     ("fill_1", Test::Leak { max_na: 1.0 }),
     ("fill_2", Test::Leak { max_na: 1.0 }),
+    ("fill_4", Test::Leak { max_na: 1.0 }),
 ];
 
 /// Logic levels: asserted output beyond 90 % of the supply, the other under 10 %.
@@ -41,6 +47,8 @@ const SWING: f64 = 0.9;
 const TIE_UNLOADED: f64 = 0.99;
 const TIE_LOADED: f64 = 0.95;
 const VSTEP: f64 = 0.05;
+/// Decap: the supply current before the step, under which the cell is at rest (as the leak bound).
+const SETTLED_NA: f64 = 1.0;
 
 
 fn template(name: &str) -> Result<String> {
@@ -94,8 +102,11 @@ fn judge(t: Test, vdd: f64, m: &BTreeMap<String, f64>) -> Result<(bool, String)>
             (ok, format!("output {v0:.4} V unloaded (bound 1 % of the rail), {v1:.4} V at 10 uA (bound 5 %)"))
         }
         Test::Decap { min_ff } => {
-            let c = -g("q_step")? / VSTEP * 1e15;
-            (c > min_ff, format!("C = {c:.2} fF (bound > {min_ff} fF)"))
+            // The step's charge less the charge of an equal window before it (leakage).
+            let c = -(g("q_step")? - g("q_before")?) / VSTEP * 1e15;
+            let i = g("i_settled")?.abs() * 1e9;
+            let ok = c > min_ff && i < SETTLED_NA;
+            (ok, format!("C = {c:.2} fF (bound > {min_ff} fF); |I(VPWR)| before the step {i:.4} nA (bound < {SETTLED_NA} nA: at rest)"))
         }
         Test::Leak { max_na } => {
             let i = g("i_vpwr")?.abs() * 1e9;
@@ -287,5 +298,22 @@ mod unit {
         let (s, keys) = model_stimulus(Test::Logic { input: "A", output: "Y", inverting: true }).unwrap();
         assert_eq!((s.events.len(), s.samples.len(), keys.len()), (4, 4, 4));
         assert!(model_stimulus(Test::Leak { max_na: 1.0 }).is_none());
+    }
+
+    /// The decap's capacitance is the step's charge less the window before it, and a cell
+    /// still drawing current before the step (a tie pair resolving late) fails: the old
+    /// measurement read such a decap_4 at tt as 194 fF (these are its charges, fC).
+    #[test]
+    fn decap_needs_a_settled_supply() {
+        let deck = template("decap_c.sp").unwrap();
+        for k in ["q_step", "q_before", "i_settled"] {
+            assert!(deck.contains(&format!(".meas tran {k} ")), "{k} measured");
+        }
+        let m = |q: f64, qb: f64, i: f64| BTreeMap::from([("q_step".to_string(), q), ("q_before".to_string(), qb), ("i_settled".to_string(), i)]);
+        let t = Test::Decap { min_ff: 1.0 };
+        let (ok, d) = judge(t, 1.8, &m(-0.5404e-15, -0.0002e-15, -1.8e-14)).unwrap();
+        assert!(ok && d.starts_with("C = 10.80 fF"), "{d}");
+        let (late, d) = judge(t, 1.8, &m(-9.681e-15, -0.4e-15, -3.7e-8)).unwrap();
+        assert!(!late, "a pair resolving during the windows must fail: {d}");
     }
 }

@@ -17,12 +17,15 @@ fn library_signs_off() {
     let count = |c: &str| out.iter().filter(|o| o.check == c).count();
     assert_eq!(count("lvs_alone"), count("lvs"), "cells checked alone and between taps");
     // Every cell with logic is compared with its Verilog model: the PFAL cells, the reversible
-    // cells and blocks, inv, buf, ties.
+    // cells and blocks, the inverters, buffers and ties.
     let (t, _) = olrow_tech::ours().unwrap();
     let reversible = olrow_signoff::rpfal::cells(&t).unwrap().len();
     assert!(reversible >= 7, "expected the shipped reversible cells, found {reversible}");
     let models = out.iter().filter(|o| o.check == "sim_model").count();
-    assert_eq!(models, olrow_signoff::pfal::CELLS.len() + reversible + 4, "cells compared with their Verilog model");
+    use olrow_signoff::sims::{Test, TESTS};
+    let static_logic = TESTS.iter().filter(|(_, t)| matches!(t, Test::Logic { .. } | Test::Tie { .. })).count();
+    assert_eq!(static_logic, 8, "inv_1/2/4, buf_1/2/4, tiehi_1, tielo_1");
+    assert_eq!(models, olrow_signoff::pfal::CELLS.len() + reversible + static_logic, "cells compared with their Verilog model");
 }
 
 #[test]

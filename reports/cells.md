@@ -7,15 +7,24 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | cell | size (um) | area (um^2) | transistors | kit nearest | kit area (um^2) | ratio |
 |---|---|---|---|---|---|---|
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
+| olrow_pfal__buf_2 | 2.30 x 5.44 | 12.51 | 6 | buf_2 | 5.00 | 2.50 |
+| olrow_pfal__buf_4 | 3.68 x 5.44 | 20.02 | 12 | buf_4 | 7.51 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
+| olrow_pfal__decap_8 | 3.68 x 5.44 | 20.02 | 4 | decap_8 | 10.01 | 2.00 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
+| olrow_pfal__inv_2 | 2.30 x 5.44 | 12.51 | 4 | inv_2 | 3.75 | 3.33 |
+| olrow_pfal__inv_4 | 2.76 x 5.44 | 15.01 | 8 | inv_4 | 6.26 | 2.40 |
 | olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
+| olrow_pfal__pand2_2 | 9.20 x 5.44 | 50.05 | 16 | and2_2 | 7.51 | 6.67 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
+| olrow_pfal__pandxor_2 | 17.02 x 5.44 | 92.59 | 28 | and2_2 + xor2_2 | 23.77 | 3.89 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
 | olrow_pfal__pbuf_2 | 8.28 x 5.44 | 45.04 | 12 | buf_2 | 5.00 | 9.00 |
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
+| olrow_pfal__pmaj3_2 | 16.10 x 5.44 | 87.58 | 28 | maj3_2 | 11.26 | 7.78 |
 | olrow_pfal__por2_1 | 7.36 x 5.44 | 40.04 | 8 | or2_1 | 6.26 | 6.40 |
+| olrow_pfal__por2_2 | 9.20 x 5.44 | 50.05 | 16 | or2_2 | 6.26 | 8.00 |
 | olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
 | olrow_pfal__prmaj3_1 | 9.66 x 5.44 | 52.55 | 16 | maj3_1 | 10.01 | 5.25 |
 | olrow_pfal__prmaj3_1_pre | 9.66 x 5.44 | 52.55 | 16 | buf_1 | 3.75 | 14.00 |
@@ -24,12 +33,15 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
 | olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
+| olrow_pfal__pxor2_2 | 11.04 x 5.44 | 60.06 | 20 | xor2_2 | 16.27 | 3.69 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
+| olrow_pfal__pxor3_2 | 17.02 x 5.44 | 92.59 | 28 | xor3_2 | 25.02 | 3.70 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
+| olrow_pfal__fill_4 | 1.84 x 5.44 | 10.01 | 0 | fill_4 | 5.00 | 2.00 |
 
 ## Reversible cells: energy per cycle (tt, `olrow rpfal`)
 
@@ -42,3 +54,12 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
 | olrow_pfal__prxor2_1 | 7.35 | 5.43 |
 | olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
+
+## Drives: each higher drive beside its x1 (15 fF)
+
+Each entry is `x_n / x1`. Delay: the worst `cell_rise` / `cell_fall` over the cell's arcs at the middle of the characterization grid's index_1 (VPC transition 1.5 ns for PFAL, input transition 200 ps for CMOS) and a 15 fF load (`lib/olrow_pfal.char.json`); every higher drive is faster than its x1 at every corner (the Liberty check's `drive` rule, `make libcheck`). Energy: PFAL, drawn from VPC per power-clock cycle, mean of the vector classes; the CMOS cells have no energy tables (-).
+
+| cell | x1 | area (um^2) | delay tt (ns) | delay ss (ns) | delay ff (ns) | energy tt (fJ) | energy ss (fJ) | energy ff (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| olrow_pfal__pbuf_2 | olrow_pfal__pbuf_1 | 45.04 / 20.02 | 0.235 / 0.363 | 0.393 / 0.553 | 0.163 / 0.249 | 18.23 / 17.02 | 19.27 / 19.18 | 17.68 / 15.70 |
+| olrow_pfal__pbuf_4 | olrow_pfal__pbuf_1 | 65.06 / 20.02 | 0.177 / 0.363 | 0.311 / 0.553 | 0.125 / 0.249 | 25.71 / 17.02 | 25.67 / 19.18 | 26.00 / 15.70 |
