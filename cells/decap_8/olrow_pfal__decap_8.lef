@@ -60,28 +60,15 @@ MACRO olrow_pfal__decap_8
             RECT 0.375 0.420 0.545 1.110 ;
             RECT 0.375 4.155 0.545 4.845 ;
             RECT 0.375 4.675 0.545 5.440 ;
-            RECT 1.065 1.450 1.235 2.140 ;
-            RECT 1.065 1.955 1.925 2.125 ;
-            RECT 1.065 3.135 1.235 3.825 ;
-            RECT 1.755 0.420 1.925 1.110 ;
-            RECT 1.755 0.935 1.925 1.700 ;
-            RECT 1.755 1.530 3.075 1.700 ;
-            RECT 1.755 1.955 1.925 4.335 ;
-            RECT 1.755 2.125 2.615 2.295 ;
-            RECT 1.755 4.155 1.925 4.845 ;
-            RECT 2.445 2.040 2.615 2.730 ;
-            RECT 2.445 2.545 2.615 3.235 ;
-            RECT 2.445 2.975 3.075 3.145 ;
-            RECT 2.445 3.060 2.615 3.655 ;
-            RECT 2.905 1.530 3.075 3.145 ;
-            RECT 3.135 0.000 3.305 0.595 ;
+            RECT 1.295 0.935 1.465 3.315 ;
+            RECT 1.295 0.935 3.305 1.105 ;
+            RECT 1.295 3.145 1.925 3.315 ;
+            RECT 1.755 1.450 1.925 2.140 ;
+            RECT 1.755 1.955 3.305 2.125 ;
+            RECT 1.755 3.135 1.925 3.825 ;
             RECT 3.135 0.420 3.305 1.110 ;
+            RECT 3.135 1.955 3.305 4.335 ;
             RECT 3.135 4.155 3.305 4.845 ;
-            RECT 3.135 4.675 3.305 5.440 ;
-        LAYER met1 ;
-            RECT 1.005 3.455 1.295 3.685 ;
-            RECT 1.080 3.500 2.600 3.640 ;
-            RECT 2.385 3.455 2.675 3.685 ;
     END
 END olrow_pfal__decap_8
 END LIBRARY
