@@ -63,7 +63,14 @@ enum Cmd {
         cells: Option<String>,
     },
     /// Build, then DRC, LVS and extracted simulation of every cell and the damaged copies; OUT/signoff.json
-    Signoff(OutDir),
+    Signoff {
+        #[command(flatten)]
+        out: OutDir,
+        /// Only these cells (names or stems, comma-separated; the abutment array still holds
+        /// every cell), without the damaged copies
+        #[arg(long)]
+        cells: Option<String>,
+    },
     /// Build, then place and route the PFAL adder block with OpenROAD and check it (4 bits: every
     /// check, damaged copies, extracted simulation); OUT/block<bits>/, reports/block.md
     Block(block::BlockArgs),
@@ -106,7 +113,7 @@ fn main() {
         Cmd::Bench { tstep } => bench::run(&tstep.map(|t| vec!["--tstep".to_string(), t]).unwrap_or_default()),
         Cmd::Tool { args } => tool::run(&args, &olrow_tech::root().join("build/tool")),
         Cmd::Build(o) => build::run(&o.dir()).map(|_| true),
-        Cmd::Signoff(o) => signoff(&o.dir()),
+        Cmd::Signoff { out, cells } => signoff(&out.dir(), cells.map(|c| c.split(',').map(str::to_string).collect())),
         Cmd::Block(a) => block::run(&a),
         Cmd::Unmet => unmet::run(&olrow_tech::root()),
         Cmd::Probe { args } => unmet::probe(&olrow_tech::root(), &args),
@@ -125,10 +132,12 @@ fn finish(r: Result<bool>) {
     }
 }
 
-fn signoff(out: &std::path::Path) -> Result<bool> {
+fn signoff(out: &std::path::Path, cells: Option<Vec<String>>) -> Result<bool> {
     let t0 = std::time::Instant::now();
-    let mut all = olrow_signoff::run(out)?;
-    all.extend(olrow_signoff::damaged(out)?);
+    let mut all = olrow_signoff::run_only(out, cells.as_deref())?;
+    if cells.is_none() {
+        all.extend(olrow_signoff::damaged(out)?);
+    }
     olrow_signoff::write_json(&all, &out.join("signoff.json"))?;
     print!("{}", olrow_signoff::summary(&all));
     println!("signoff: {:.0} s, report {}", t0.elapsed().as_secs_f64(), out.join("signoff.json").display());

@@ -94,9 +94,20 @@ pub fn has_devices(cdl: &Path) -> Result<bool> {
 
 /// The whole sign-off of the library built into `build`.
 pub fn run(build: &Path) -> Result<Vec<Outcome>> {
+    run_only(build, None)
+}
+
+/// The sign-off of the cells `only` (names or stems; all when None): each between taps
+/// through both DRC tools, LVS alone and between taps, the extracted simulations; the
+/// abutment array always holds every cell of the library.
+pub fn run_only(build: &Path, only: Option<&[String]>) -> Result<Vec<Outcome>> {
     let (t, r) = olrow_tech::ours()?;
     let root = olrow_tech::root();
-    let w = layout::write_all(&t, &r, build)?;
+    let mut w = layout::write_all(&t, &r, build)?;
+    if let Some(o) = only {
+        w.cells.retain(|c| o.iter().any(|x| x == c || olrow_gen::cell_name(&t, x) == *c));
+        anyhow::ensure!(w.cells.len() == o.len(), "signoff --cells {}: not every name is a cell of the library", o.join(","));
+    }
     let work = build.join("signoff");
     let mut jobs: Vec<jobs::Job<Vec<Outcome>>> = vec![];
     let mut tops: Vec<String> = w.cells.iter().map(|c| format!("tb_{c}")).collect();
