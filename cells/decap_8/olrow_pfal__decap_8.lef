@@ -9,7 +9,7 @@ END olrow_pfal_site
 MACRO olrow_pfal__decap_8
     CLASS CORE SPACER ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.680 BY 5.440 ;
+    SIZE 3.220 BY 5.440 ;
     SYMMETRY X Y ;
     SITE olrow_pfal_site ;
     PIN VGND
@@ -17,7 +17,7 @@ MACRO olrow_pfal__decap_8
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 3.680 0.240 ;
+                RECT 0.000 -0.240 3.220 0.240 ;
         END
     END VGND
     PIN VNB
@@ -41,7 +41,7 @@ MACRO olrow_pfal__decap_8
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 3.680 2.960 ;
+                RECT 0.000 2.480 3.220 2.960 ;
         END
     END VPC
     PIN VPWR
@@ -49,26 +49,41 @@ MACRO olrow_pfal__decap_8
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 5.200 3.680 5.680 ;
+                RECT 0.000 5.200 3.220 5.680 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.170 3.680 0.170 ;
-            RECT 0.000 5.270 3.680 5.610 ;
-            RECT 0.375 0.000 0.545 0.595 ;
+            RECT 0.000 -0.170 3.220 0.170 ;
+            RECT 0.000 5.270 3.220 5.610 ;
             RECT 0.375 0.420 0.545 1.110 ;
+            RECT 0.375 0.935 0.545 1.700 ;
+            RECT 0.375 1.955 0.545 4.335 ;
+            RECT 0.375 1.955 1.005 2.125 ;
             RECT 0.375 4.155 0.545 4.845 ;
-            RECT 0.375 4.675 0.545 5.440 ;
-            RECT 1.295 0.935 1.465 3.315 ;
-            RECT 1.295 0.935 3.305 1.105 ;
-            RECT 1.295 3.145 1.925 3.315 ;
-            RECT 1.755 1.450 1.925 2.140 ;
-            RECT 1.755 1.955 3.305 2.125 ;
-            RECT 1.755 3.135 1.925 3.825 ;
-            RECT 3.135 0.420 3.305 1.110 ;
-            RECT 3.135 1.955 3.305 4.335 ;
-            RECT 3.135 4.155 3.305 4.845 ;
+            RECT 0.835 1.450 1.005 2.140 ;
+            RECT 0.835 3.135 1.005 3.825 ;
+            RECT 0.835 3.145 1.465 3.315 ;
+            RECT 1.295 0.000 1.465 0.595 ;
+            RECT 1.295 0.420 1.465 1.110 ;
+            RECT 1.295 1.530 1.465 3.315 ;
+            RECT 1.295 4.155 1.465 4.845 ;
+            RECT 1.295 4.675 1.465 5.440 ;
+            RECT 1.755 1.680 1.925 2.370 ;
+            RECT 1.755 2.125 2.385 2.295 ;
+            RECT 1.755 2.905 1.925 3.595 ;
+            RECT 2.215 0.420 2.385 1.110 ;
+            RECT 2.215 0.935 2.845 1.105 ;
+            RECT 2.215 2.125 2.385 4.335 ;
+            RECT 2.215 4.155 2.385 4.845 ;
+            RECT 2.675 0.935 2.845 3.400 ;
+        LAYER met1 ;
+            RECT 0.315 1.500 0.605 1.730 ;
+            RECT 0.390 1.545 1.450 1.685 ;
+            RECT 1.235 1.500 1.525 1.730 ;
+            RECT 1.695 3.200 1.985 3.430 ;
+            RECT 1.770 3.245 2.830 3.385 ;
+            RECT 2.615 3.200 2.905 3.430 ;
     END
 END olrow_pfal__decap_8
 END LIBRARY

@@ -280,22 +280,50 @@ fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: 
     let (mut k_low, mut k_high) = (0, 0);
     let (mut lows, mut highs) = (vec![], vec![]);
     let cap = r.ext("poly_endcap");
-    for g in gate_lines(&chains) {
-        let low = g.p.is_some() && g.n.is_some() || g.n.is_some() && reach(g.x, Row::P).is_some();
-        let level = if low {
-            k_low += 1;
-            let a = reach(g.x, Row::N).map_or(nl[0], |top| nl[0].max(top + clear_n));
-            if k_low % 2 == 1 { a } else { a + pitch }
+    // Each gate line's contact level; low ones have their diffusion below, high ones above.
+    let lines: Vec<(GateLine, bool, i64)> = gate_lines(&chains)
+        .into_iter()
+        .map(|g| {
+            let low = g.p.is_some() && g.n.is_some() || g.n.is_some() && reach(g.x, Row::P).is_some();
+            let level = if low {
+                k_low += 1;
+                let a = reach(g.x, Row::N).map_or(nl[0], |top| nl[0].max(top + clear_n));
+                if k_low % 2 == 1 { a } else { a + pitch }
+            } else {
+                k_high += 1;
+                let a = reach(g.x, Row::P).map_or(pl[0], |bottom| pl[0].min(bottom - clear_p));
+                if k_high % 2 == 1 { a } else { a - pitch }
+            };
+            (g, low, level)
+        })
+        .collect();
+    // A stacked second licon goes away from the contact's diffusion. Where two nets' gate
+    // lines share a column and those contacts would meet (an n and a p gate, both at their
+    // second level), each goes towards its own diffusion instead, where that keeps the
+    // poly-licon to diffusion clearance.
+    let away_of = |low: bool| if low { 1 } else { -1 };
+    let pad = |g: &GateLine, level: i64, a: i64| contact_geometry(r, g.x, level, g.l, a).1;
+    let crowded = |g: &GateLine, low: bool, level: i64| {
+        lines.iter().any(|(h, hl, hv)| h.x == g.x && h.net != g.net && pad(h, *hv, away_of(*hl)).distance(&pad(g, level, away_of(low))) < r.space("poly") as f64)
+    };
+    let room = |g: &GateLine, low: bool, level: i64, a: i64| {
+        let (ys, _) = contact_geometry(r, g.x, level, g.l, a);
+        if low {
+            reach(g.x, Row::N).is_none_or(|top| ys.iter().all(|y| *y >= top + clear_n))
         } else {
-            k_high += 1;
-            let a = reach(g.x, Row::P).map_or(pl[0], |bottom| pl[0].min(bottom - clear_p));
-            if k_high % 2 == 1 { a } else { a - pitch }
-        };
+            reach(g.x, Row::P).is_none_or(|bottom| ys.iter().all(|y| *y <= bottom - clear_p))
+        }
+    };
+    for (g, low, level) in &lines {
+        let (low, level) = (*low, *level);
         let lo = g.n.map(|w| d.span(Row::N, w).0 - cap).unwrap_or(level);
         let hi = g.p.map(|w| d.span(Row::P, w).1 + cap).unwrap_or(level);
         d.cell.rect(Layer::poly, Rect::new(g.x - g.l / 2, lo.min(level), g.x - g.l / 2 + g.l, hi.max(level)));
-        // Low contacts have their diffusion below, high ones above.
-        let (pad, ys) = gate_contact(&mut d, g.x, level, g.l, if low { 1 } else { -1 });
+        let mut away = away_of(low);
+        if crowded(g, low, level) && room(g, low, level, -away) {
+            away = -away;
+        }
+        let (pad, ys) = gate_contact(&mut d, g.x, level, g.l, away);
         if ys.len() == 1 {
             // A gate line narrower than a licon with its enclosure: single by necessity.
             d.single.push(crate::draw::SingleContact { cell: name.to_string(), layer: "licon1 (poly gate)".into(), at: Rect::centered(g.x, level, r.width("licon"), r.width("licon")) });
@@ -345,19 +373,28 @@ fn synthesize_spread(t: &Template, r: &Rules, name: &str, src: &Source, spread: 
 /// the side `away` (+1 up, -1 down) from its diffusion. Returns the li1 pad and the y of
 /// every licon.
 fn gate_contact(d: &mut Drawer, x: i64, y: i64, l: i64, away: i64) -> (Rect, Vec<i64>) {
+    let (ys, poly) = contact_geometry(d.r, x, y, l, away);
     let c = d.r.width("licon");
-    let two = l >= c + 2 * d.r.enc("poly_licon");
-    let ys: Vec<i64> = if two { vec![y, y + away * (c + d.r.space("licon"))] } else { vec![y] };
     let licons: Vec<Rect> = ys.iter().map(|&cy| Rect::centered(x, cy, c, c)).collect();
     for lc in &licons {
         d.cell.rect(Layer::licon1, *lc);
     }
+    d.cell.rect(Layer::poly, poly);
     let span = licons.iter().skip(1).fold(licons[0], |a, b| a.union(b));
-    let pad = span.grow_xy(d.r.enc("poly_licon"), d.r.enc("poly_licon_end"));
-    d.cell.rect(Layer::poly, pad.union(&Rect::new(x - l / 2, pad.y0, x - l / 2 + l, pad.y1)));
     let li = span.grow_xy(0, d.r.enc("li1_licon_end"));
     d.li(li);
     (li, ys)
+}
+
+/// The licon centres of a gate contact at (x, y) on a gate of length `l` (a second licon
+/// stacked towards `away` where the gate holds one with its enclosure) and its poly pad.
+fn contact_geometry(r: &Rules, x: i64, y: i64, l: i64, away: i64) -> (Vec<i64>, Rect) {
+    let c = r.width("licon");
+    let two = l >= c + 2 * r.enc("poly_licon");
+    let ys: Vec<i64> = if two { vec![y, y + away * (c + r.space("licon"))] } else { vec![y] };
+    let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+    let pad = Rect::new(x - c / 2, lo - c / 2, x + c / 2, hi + c / 2).grow_xy(r.enc("poly_licon"), r.enc("poly_licon_end"));
+    (ys, pad.union(&Rect::new(x - l / 2, pad.y0, x - l / 2 + l, pad.y1)))
 }
 
 /// Every li1 shape of the cell that belongs to another net than `net` (the pads and

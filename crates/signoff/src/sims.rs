@@ -32,8 +32,12 @@ pub const TESTS: &[(&str, Test)] = &[
     ("buf_4", Test::Logic { input: "A", output: "X", inverting: false }),
     ("tiehi_1", Test::Tie { output: "HI", high: true }),
     ("tielo_1", Test::Tie { output: "LO", high: false }),
-    ("decap_4", Test::Decap { min_ff: 1.0 }),
-    ("decap_8", Test::Decap { min_ff: 1.0 }),
+    // Decaps: at least half the oxide capacitance of their gates (gate area x 8.4 fF/um^2, tox
+    // 4.1 nm; decap_4 1.0 um^2, decap_8 2.0 um^2): a tie pair that powered up with both devices
+    // off keeps little more than its overlap capacitance (a one-pair decap_8 of 2.4 um gates:
+    // 4.9 fF of ~35).
+    ("decap_4", Test::Decap { min_ff: 4.0 }),
+    ("decap_8", Test::Decap { min_ff: 8.0 }),
     ("tap_2", Test::Leak { max_na: 1.0 }),
     ("fill_1", Test::Leak { max_na: 1.0 }),
     ("fill_2", Test::Leak { max_na: 1.0 }),
@@ -302,7 +306,8 @@ mod unit {
 
     /// The decap's capacitance is the step's charge less the window before it, and a cell
     /// still drawing current before the step (a tie pair resolving late) fails: the old
-    /// measurement read such a decap_4 at tt as 194 fF (these are its charges, fC).
+    /// measurement read such a decap_4 at tt as 194 fF (these are its charges, fC); so does a
+    /// decap whose pair rests in the wrong state (under its bound).
     #[test]
     fn decap_needs_a_settled_supply() {
         let deck = template("decap_c.sp").unwrap();
@@ -315,5 +320,9 @@ mod unit {
         assert!(ok && d.starts_with("C = 10.80 fF"), "{d}");
         let (late, d) = judge(t, 1.8, &m(-9.681e-15, -0.4e-15, -3.7e-8)).unwrap();
         assert!(!late, "a pair resolving during the windows must fail: {d}");
+        // A decap_8 of one pair of 2.4 um gates powered up with both devices off: 4.9 fF.
+        let d8 = TESTS.iter().find(|x| x.0 == "decap_8").unwrap().1;
+        let (off, d) = judge(d8, 1.8, &m(-2.458e-16, -1.8e-19, -1.75e-11)).unwrap();
+        assert!(!off, "a pair at rest in the wrong state must fail: {d}");
     }
 }

@@ -10,7 +10,7 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__buf_2 | 2.30 x 5.44 | 12.51 | 6 | buf_2 | 5.00 | 2.50 |
 | olrow_pfal__buf_4 | 3.68 x 5.44 | 20.02 | 12 | buf_4 | 7.51 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
-| olrow_pfal__decap_8 | 3.68 x 5.44 | 20.02 | 2 | decap_8 | 10.01 | 2.00 |
+| olrow_pfal__decap_8 | 3.22 x 5.44 | 17.52 | 4 | decap_8 | 10.01 | 1.75 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
 | olrow_pfal__inv_2 | 2.30 x 5.44 | 12.51 | 4 | inv_2 | 3.75 | 3.33 |
 | olrow_pfal__inv_4 | 2.76 x 5.44 | 15.01 | 8 | inv_4 | 6.26 | 2.40 |
