@@ -140,17 +140,25 @@ struct Case {
     replace: String,
 }
 
+/// The damaged copies tests/cases/<prefix>*.toml.
+fn cases(prefix: &str) -> Vec<(std::path::PathBuf, Case)> {
+    let mut out = vec![];
+    for e in std::fs::read_dir(olrow_tech::root().join("tests/cases")).unwrap() {
+        let p = e.unwrap().path();
+        if p.file_name().unwrap().to_string_lossy().starts_with(prefix) {
+            let c: Case = toml::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+            out.push((p, c));
+        }
+    }
+    out
+}
+
 #[test]
 fn damaged_datasheets_are_caught() {
     let root = olrow_tech::root();
     let s = sources();
     let mut n = 0;
-    for e in std::fs::read_dir(root.join("tests/cases")).unwrap() {
-        let p = e.unwrap().path();
-        if !p.file_name().unwrap().to_string_lossy().starts_with("datasheet_") {
-            continue;
-        }
-        let c: Case = toml::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+    for (p, c) in cases("datasheet_") {
         let md = std::fs::read_to_string(root.join("cells").join(c.cell.strip_prefix("olrow_pfal__").unwrap()).join(format!("{}.md", c.cell))).unwrap();
         assert!(md.contains(&c.find), "{}: `{}` not in the datasheet", p.display(), c.find);
         let bad = md.replacen(&c.find, &c.replace, 1);
@@ -236,12 +244,7 @@ fn damaged_drive_tables_are_caught() {
     let s = sources();
     let md = std::fs::read_to_string(root.join("reports/cells.md")).unwrap();
     let mut n = 0;
-    for e in std::fs::read_dir(root.join("tests/cases")).unwrap() {
-        let p = e.unwrap().path();
-        if !p.file_name().unwrap().to_string_lossy().starts_with("cellsmd_") {
-            continue;
-        }
-        let c: Case = toml::from_str(&std::fs::read_to_string(&p).unwrap()).unwrap();
+    for (p, c) in cases("cellsmd_") {
         assert!(md.contains(&c.find), "{}: `{}` not in reports/cells.md", p.display(), c.find);
         let e = drive_errors(&md.replacen(&c.find, &c.replace, 1), &s);
         println!("{} ({}): {e:?}", p.display(), c.cell);

@@ -99,18 +99,32 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
   Toffoli target), `pmaj3_1` (majority, also the full-adder carry), `pxor3_1` (the full-adder
-  sum). Cross-coupled pull-ups with sources on VPC and n-well on VPWR, cross-coupled nfet pair to
-  VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W 0.84 um everywhere, x2/x4 as
-  fingers.
+  sum), and the x2 drive of each function: `pand2_2`, `por2_2`, `pxor2_2`, `pandxor_2`,
+  `pmaj3_2`, `pxor3_2`. Cross-coupled pull-ups with sources on VPC and n-well on VPWR,
+  cross-coupled nfet pair to VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W
+  0.84 um everywhere, x2/x4 as fingers (every device of the x1 cell as 2 or 4). A device of an
+  even number of fingers has the same net at both ends, so an x2 source lays its strips out as
+  runs of devices around one hub net each (the latch around VGND, the tree around its inner
+  nodes, VPC or the outputs); laid out that way all six x2 cells route with the generator as it
+  is (an earlier attempt with the x1 strip orders did not route pxor2_2, pandxor_2, pmaj3_2,
+  pxor3_2). `reports/cells.md` sets each higher drive beside its x1 (area, delay and energy at
+  15 fF, every corner); every one is faster than its x1 at 15 fF at every corner (the Liberty
+  check's `drive` rule, below).
 - The pull-ups are `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (`pfal_pullup = "pfet_lvt"` in the
   template; `"pfet"` draws `pfet_01v8` at L = 0.15). Why: with pfet_01v8 the evaluated rail keeps
   ~0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the RC-extracted
   layout the 3-deep trees (pandxor, pmaj3, pxor3) lost vectors to that residual and to charge
   trapped on inner tree nodes (the schematics passed). With lvt pull-ups every cell passes at tt
   and ss.
-- CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
-  rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
-  the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+- CMOS helpers: `inv_1`, `inv_2`, `inv_4`, `buf_1`, `buf_2`, `buf_4` (x2/x4: the output stage as
+  2/4 fingers, buf_4's input stage as 2), `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate
+  sees a rail directly), `decap_4` (the same pair with 0.61 um gates), `decap_8` (two such pairs),
+  drawn from symbolic sources like the PFAL cells; `tap_2`, `fill_1`, `fill_2`, `fill_4` (no
+  devices) are drawn directly. Why two pairs: a pair's gate capacitances pull its nodes towards
+  the wrong state while the supply ramps up (hi towards VGND, lo towards VPWR), and a decap_8 of
+  one pair with 2.4 um gates powered up with both devices off (hi 0.23 V, lo 1.34 V at tt: 4.9 fF
+  where its gates hold ~35); decap_4's pair settles in the right state at every corner, and two
+  of them measure 20.5 fF at tt.
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
@@ -212,6 +226,12 @@ Characterization):
 | pandxor_1 | 15.81 | 17.79 |
 | pmaj3_1 | 16.93 | 17.50 |
 | pxor3_1 | 16.76 | 19.22 |
+| pand2_2 | 14.36 | 14.26 |
+| por2_2 | 14.52 | 14.52 |
+| pxor2_2 | 17.48 | 18.19 |
+| pandxor_2 | 28.19 | 29.85 |
+| pmaj3_2 | 28.11 | 27.21 |
+| pxor3_2 | 27.64 | 30.39 |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -230,8 +250,15 @@ Characterization):
   1.95 V, the kit's `ff_n40C_1v95`), benches in
   `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
   every half period, 5 fF load); tie cells after a power-up ramp (within 1 % of their rail
-  unloaded, within 5 % under a 10 uA load); the decap's capacitance (from the charge of a
-  50 mV supply step; must exceed 1 fF, reported); tap and fill (supply current under 1 nA).
+  unloaded, within 5 % under a 10 uA load); the decap's capacitance (`bench/decap_c.sp`: the
+  charge of a 50 mV VPWR step 98 ns after power-up, less the charge over an equal window before
+  it; the supply current before the step must be under 1 nA, i.e. the pair at rest, and C at
+  least half the oxide capacitance of the gates: decap_4 > 4 fF, decap_8 > 8 fF; measured
+  decap_4 10.81 / 10.68 / 10.90 fF and decap_8 20.50 / 20.24 / 20.68 fF at tt / ss / ff). The old
+  bench stepped at 10 ns, while decap_4's pair was still resolving from near its metastable point
+  (at ff -40 C until ~30 ns), and read that charge as 194 fF; a unit test keeps both the late
+  resolution and a pair resting in the wrong state failing; tap and fill (supply current under
+  1 nA).
 - The same ngspice runs against the Verilog models (check `sim_model`, `crates/signoff/src/model.rs`):
   for every cell with logic (PFAL cells, inv, buf, ties) a testbench instantiates the committed
   `cells/<stem>/<cell>.v` and applies the bench's input events at their 50 % crossings (PFAL:
@@ -275,7 +302,13 @@ Characterization):
   without arcs. `olrow char --liberty` rewrites the Liberty from the committed data when the
   cell list changes.
 
-`build/signoff.json` is a list of `{check, target, pass, detail, values}`.
+`build/signoff.json` is a list of `{check, target, pass, detail, values}`. `olrow signoff --cells
+a,b,...` signs off some cells only (each between taps through both DRC tools, LVS alone and
+between taps, the extracted simulations; the abutment array still holds every cell; no damaged
+copies): the twelve issue-16 cells and decap_4 took 1417 s on 2 workers under a machine load
+near 22: both DRC tools 0 on each between taps and on the abutment array of all 36 cells, LVS
+unique alone and between taps for the 11 with devices, every PFAL x2 truth table and Verilog
+model comparison at tt, ss and ff, inv/buf levels and models, fill_4's leakage 0.002 nA.
 
 ## Crates
 
