@@ -498,6 +498,12 @@ pub fn run_dir(work: &Path, cell: &str, corner: &str) -> PathBuf {
 /// also one input rail, whose setup/hold as the Liberty text of that corner (`libs`, by corner)
 /// states them are checked by simulation.
 pub fn resim_all(build: &Path, seed: u64, libs: &BTreeMap<String, String>) -> Result<Vec<resim::Resim>> {
+    resim_only(build, seed, libs, None)
+}
+
+/// `resim_all` of the named cells only (names or stems): the seeded choices are made for every
+/// cell as in `resim_all`, so each named cell gets the same point, arc and rail.
+pub fn resim_only(build: &Path, seed: u64, libs: &BTreeMap<String, String>, only: Option<&[String]>) -> Result<Vec<resim::Resim>> {
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char_resim");
@@ -511,6 +517,9 @@ pub fn resim_all(build: &Path, seed: u64, libs: &BTreeMap<String, String>) -> Re
         for corner in sims::CORNERS {
             let (ij, point, out, tab) = resim::choose(kind, &mut rng)?;
             let rail = kind.clocked()?.map(|c| rng.below(2 * (c.inputs.len() + c.recs.len())));
+            if only.is_some_and(|o| !o.iter().any(|x| *x == name || olrow_gen::cell_name(&t, x) == name)) {
+                continue;
+            }
             let text = libs.get(corner.0).cloned().ok_or_else(|| anyhow!("no {} Liberty", corner.0))?;
             let (g, wk, name) = (w.placements.clone(), work.clone(), name.clone());
             js.push((

@@ -65,7 +65,8 @@ pub fn run(args: &[String]) -> Result<bool> {
             ok &= same;
             println!("{} liberty {} {}", if same { "PASS" } else { "FAIL" }, p.display(), if same { "equals the text regenerated from the committed data" } else { "differs from the regenerated text" });
         }
-        ok &= resim_and_damaged(&root, &build)?;
+        let only: Option<Vec<String>> = args.iter().position(|a| a == "--cells").and_then(|i| args.get(i + 1)).map(|l| l.split(',').map(str::to_string).collect());
+        ok &= resim_and_damaged(&root, &build, only.as_deref())?;
         println!("char --check: {:.0} s", t0.elapsed().as_secs_f64());
         return Ok(ok);
     }
@@ -114,11 +115,14 @@ fn committed_by_corner(root: &Path) -> Result<std::collections::BTreeMap<String,
 /// The re-measurement (one arc per cell and corner, grid point and arc chosen by a printed
 /// seed) against the committed tables, then the damaged copies tests/cases/char_*.toml: each
 /// halves its table at the point its cell was re-measured at (tt) and must fail the comparison.
-fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
+fn resim_and_damaged(root: &Path, build: &Path, only: Option<&[String]>) -> Result<bool> {
     let seed = olrow_char::resim::seed();
     println!("resim seed {seed} (OLROW_RESIM_SEED={seed} replays the same choices)");
     let libs = committed_by_corner(root)?;
-    let res = olrow_char::resim_all(build, seed, &libs)?;
+    let res = olrow_char::resim_only(build, seed, &libs, only)?;
+    if only.is_some() {
+        println!("resim of {} cells only: no damaged copies", res.len() / olrow_signoff::sims::CORNERS.len());
+    }
     let mut ok = true;
     for r in &res {
         let (pin, table) = &r.chosen;
@@ -131,6 +135,9 @@ fn resim_and_damaged(root: &Path, build: &Path) -> Result<bool> {
             ok &= v.pass();
             println!("{} constraint {} {} {}", if v.pass() { "PASS" } else { "FAIL" }, r.corner, r.cell, verdict_text(v));
         }
+    }
+    if only.is_some() {
+        return Ok(ok);
     }
     let mut cases: Vec<_> = std::fs::read_dir(root.join("tests/cases"))?.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.file_name().is_some_and(|n| n.to_string_lossy().starts_with("char_")) && p.extension().is_some_and(|x| x == "toml")).collect();
     cases.sort();

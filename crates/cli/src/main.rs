@@ -58,8 +58,9 @@ enum Cmd {
         /// Rewrite lib/*.lib from the committed data
         #[arg(long)]
         liberty: bool,
-        /// Characterize only these cells (names or stems, comma-separated), merged into the committed data
-        #[arg(long, conflicts_with_all = ["check", "liberty"])]
+        /// Characterize only these cells (names or stems, comma-separated), merged into the committed
+        /// data; with --check, re-measure only these cells (no damaged copies)
+        #[arg(long, conflicts_with = "liberty")]
         cells: Option<String>,
     },
     /// Build, then DRC, LVS and extracted simulation of every cell and the damaged copies; OUT/signoff.json

@@ -661,10 +661,15 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
   span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
   pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
-  cell in every corner file. Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
+  cell in every corner file; `drive` (`--drive-load 0.015`, on for ours, off for the kit's):
+  every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
+  worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
+  that load than its x1 (12 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, pandxor_2,
+  pmaj3_2, pxor3_2, inv_2/4, buf_2/4). Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
   input pins, no finding. Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
-  nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
+  nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than
+  pand2_1, caught by `drive`), a 20 ns rise transition (pbuf_1 Y_L, ss),
   the AND-XOR's VPC capacitance 0, prxor2_1's recovery rail P_L with capacitance 0 (ss),
   pmaj3_1 missing from the ff file. The control, the kit's
   sky130_fd_sc_hd tt/ss/ff against its LEF (1284 cells, 8052 tables): one finding, a defect
