@@ -33,6 +33,9 @@ pub(crate) struct Run {
 /// program cannot be started; the caller judges the status (via [`Run::ok`]).
 pub(crate) fn run(mut cmd: Command, cwd: &Path, log: &Path, what: &str) -> Result<Run> {
     let prog = cmd.get_program().to_string_lossy().into_owned();
+    if let Some(r) = replay(&prog, log) {
+        return Ok(r);
+    }
     cmd.current_dir(cwd).stdin(Stdio::null());
     let out = cmd
         .output()
@@ -69,4 +72,18 @@ pub(crate) fn check(r: &Run, what: &str, log: &Path) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// With `OLROW_SPICE_REPLAY` set, an ngspice run whose log a finished earlier run left is not
+/// run again: its log is its output. A salvage aid for a long characterization stopped after
+/// its simulations ran (decks and netlists must be those of the earlier run: same code, same
+/// layout); off by default, never set by the flows or tests.
+fn replay(prog: &str, log: &Path) -> Option<Run> {
+    std::env::var_os("OLROW_SPICE_REPLAY")?;
+    if prog != "ngspice" {
+        return None;
+    }
+    let text = std::fs::read_to_string(log).ok()?;
+    eprintln!("olrow: replayed {}", log.display());
+    Some(Run { ok: true, status: "replayed".into(), text })
 }
