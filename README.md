@@ -590,6 +590,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     setup 0.72 - 1.24 ns, hold 1.20 - 1.61 ns, recovery-pin capacitance 1.8 - 5.3 fF
     (prxor2_1_pre's P_H, which gates four devices). `olrow char --cells` of the seven took
     2785 s on 2 workers (machine load average near 10).
+  - The x2 PFAL and CMOS drives (`olrow char --cells pand2_2,...`): on a machine loaded to 22
+    (each ngspice run got about a fifth of a core) the energy sweeps of the x2 cells ran 57 to
+    75 min each (pmaj3_2's sweep 4508 s). Two overlapping runs were stopped after their
+    simulations had finished and their data gathered again with `OLROW_SPICE_REPLAY=1` (a
+    salvage aid in `olrow_flow::run`: an ngspice run whose finished log an earlier run left is
+    not run again; decks and netlists are the earlier run's, from the same code and layout;
+    off by default, never set by a flow or test).
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
