@@ -128,9 +128,9 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every power-clocked cell: 15 PFAL (9 x1 and 6 x2) and 7 reversible PFAL (each with its energy sweep).
+    // Every power-clocked cell: 12 PFAL (9 x1 and 3 x2) and 7 reversible PFAL (each with its energy sweep).
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (22, 22), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (19, 19), "PFAL and reversible PFAL datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]
@@ -172,7 +172,7 @@ fn damaged_datasheets_are_caught() {
 }
 
 /// The higher drives the library ships, each beside its x1 in reports/cells.md.
-const DRIVES: [&str; 12] = ["pbuf_2", "pbuf_4", "pand2_2", "por2_2", "pxor2_2", "pandxor_2", "pmaj3_2", "pxor3_2", "inv_2", "inv_4", "buf_2", "buf_4"];
+const DRIVES: [&str; 9] = ["pbuf_2", "pbuf_4", "pand2_2", "por2_2", "pxor2_2", "inv_2", "inv_4", "buf_2", "buf_4"];
 
 /// "x / y" as two numbers.
 fn pair(s: &str) -> Option<(f64, f64)> {

@@ -23,9 +23,9 @@ fn committed_liberty_passes() {
     let r = check(&libs, &areas, Some("VPC"), Some(DRIVE_LOAD_PF)).unwrap();
     println!("{}", summary(&r));
     assert!(r.findings.is_empty(), "{}", summary(&r));
-    // Every x2/x4 drive against its x1 in each corner (pbuf, pand2, por2, pxor2, pandxor,
-    // pmaj3, pxor3, inv, buf: 12 pairs).
-    assert_eq!(r.counts.drive_pairs, 3 * 12, "{:?}", r.counts);
+    // Every x2/x4 drive against its x1 in each corner (pbuf_2/4, pand2_2, por2_2, pxor2_2,
+    // inv_2/4, buf_2/4: 9 pairs).
+    assert_eq!(r.counts.drive_pairs, 3 * 9, "{:?}", r.counts);
     // Every cell of the library LEF in each of the three corners.
     assert!(r.counts.power_clocked_arcs > 0 && r.counts.tables > 0 && r.counts.cells == 3 * areas.len(), "{:?} for {} LEF cells", r.counts, areas.len());
 }

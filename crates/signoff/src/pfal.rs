@@ -66,9 +66,6 @@ pub const CELLS: &[Cell] = &[
     Cell { stem: "pand2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1] },
     Cell { stem: "por2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1] },
     Cell { stem: "pxor2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1] },
-    Cell { stem: "pandxor_2", inputs: &["A", "B", "C"], output: "Y", f: |v| (v[0] && v[1]) ^ v[2] },
-    Cell { stem: "pmaj3_2", inputs: &["A", "B", "C"], output: "Y", f: |v| maj(v[0], v[1], v[2]) },
-    Cell { stem: "pxor3_2", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2] },
 ];
 
 /// The cell of a stem.

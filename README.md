@@ -99,8 +99,9 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
   Toffoli target), `pmaj3_1` (majority, also the full-adder carry), `pxor3_1` (the full-adder
-  sum), and the x2 drive of each function: `pand2_2`, `por2_2`, `pxor2_2`, `pandxor_2`,
-  `pmaj3_2`, `pxor3_2`. Cross-coupled pull-ups with sources on VPC and n-well on VPWR,
+  sum), and x2 drives `pand2_2`, `por2_2`, `pxor2_2` (those of the three-input functions,
+  `pandxor_2`, `pmaj3_2`, `pxor3_2`, wait in `cells_pending/`: at 16-17 um two of them side by
+  side pass the tap spacing; see its README). Cross-coupled pull-ups with sources on VPC and n-well on VPWR,
   cross-coupled nfet pair to VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W
   0.84 um everywhere, x2/x4 as fingers (every device of the x1 cell as 2 or 4). A device of an
   even number of fingers has the same net at both ends, so an x2 source lays its strips out as
@@ -229,9 +230,6 @@ Characterization):
 | pand2_2 | 14.36 | 14.26 |
 | por2_2 | 14.52 | 14.52 |
 | pxor2_2 | 17.48 | 18.19 |
-| pandxor_2 | 28.19 | 29.85 |
-| pmaj3_2 | 28.11 | 27.21 |
-| pxor3_2 | 27.64 | 30.39 |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -306,9 +304,10 @@ Characterization):
 a,b,...` signs off some cells only (each between taps through both DRC tools, LVS alone and
 between taps, the extracted simulations; the abutment array still holds every cell; no damaged
 copies): the twelve issue-16 cells and decap_4 took 1417 s on 2 workers under a machine load
-near 22: both DRC tools 0 on each between taps and on the abutment array of all 36 cells, LVS
-unique alone and between taps for the 11 with devices, every PFAL x2 truth table and Verilog
-model comparison at tt, ss and ff, inv/buf levels and models, fill_4's leakage 0.002 nA.
+near 22 (decap_8 again after its redesign, 261 s): both DRC tools 0 on each between taps and on
+the abutment array of all 36 cells, LVS unique alone and between taps for the 11 with devices,
+every PFAL x2 truth table and Verilog model comparison at tt, ss and ff, inv/buf levels and
+models, fill_4's leakage 0.002 nA.
 
 ## Crates
 
@@ -448,7 +447,11 @@ they are split into one array per worker for Magic (single-threaded) and one per
 workers for KLayout (whose deck is multi-threaded), each array one tool run, all runs on the
 job pool at once. Every error box is mapped back to its block by location and reported
 with the pair, the orientations, the row and where in the row (which cell, or which
-abutment). Our library: all 17 cells (289 pairs, 1173 placements). The kit: a stated subset of
+abutment). Our library: all 17 cells (289 pairs, 1173 placements). On the branch of issue 16
+(36 cells with the x2/CMOS drives and the three pending three-input x2 cells: 1296 pairs, 5220
+placements, 4351 s on 2 workers under a load near 22) every check passed but `abut`, whose 240
+findings (Magic LU.3) all lie on pairs of pandxor_2, pmaj3_2 and pxor3_2, which therefore wait in
+`cells_pending/`; the committed summaries were not rewritten from that run. The kit: a stated subset of
 48 cells (`abut_cells` in `tech/sky130_fd_sc_hd.toml`: inv, buf, clkbuf, nand2-4, nor2-4,
 and2-4, or2-4, xor2/3, xnor2/3, maj3, fa, ha, mux2, mux2i, AOI/OAI, dfxtp, dlxtp, einvp, the
 taps tapvpwrvgnd_1 and tap_1, fill_1/2, decap_3/4, conb_1): 2304 pairs, 9264 placements.
@@ -671,8 +674,8 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   cell in every corner file; `drive` (`--drive-load 0.015`, on for ours, off for the kit's):
   every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
   worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
-  that load than its x1 (12 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, pandxor_2,
-  pmaj3_2, pxor3_2, inv_2/4, buf_2/4). Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
+  that load than its x1 (9 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, inv_2/4,
+  buf_2/4). Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
   input pins, no finding. Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than

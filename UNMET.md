@@ -12,4 +12,4 @@ regression), so a row leaves the list only when a test shows the figure met.
 | phase-2 reversible cells with every view | 6 of 6 named cells shipped (CDL, LEF, Verilog, datasheet, library LEF, Liberty at every corner) | 4 of 6 lack views: ptoffoli_1, pperes_1, prmaj_1, pruma_1 | `olrow probe cells prbuf_1,prxor2_1,ptoffoli_1,pperes_1,prmaj_1,pruma_1` | #11 (cells_pending/README.md: ptoffoli_1 does not draw with the a-via-pitch-apart pin stubs; prmaj_1/pruma_1 fail QA access and are as wide as the tap spacing) |
 | reversible 4-bit adder on extracted layout, every input pair | 256 of 256 pairs correct at tt and ss | olrow_radder4: 5 pairs at tt | `olrow probe spice olrow_radder4 256` | #11 (one ngspice run of the C-extracted block took 1045 s for 5 pairs on one core: every pair at two corners is about 30 core-hours) |
 | PFAL pull-ups on sky130_fd_pr__pfet_01v8 in the shipped library | olrow_pfal ships pfal_pullup = "pfet" (lvt as the olrow_pfal_lvt option) | olrow_pfal ships pfal_pullup = "pfet_lvt" | `olrow probe pullup pfet` | #15 |
-| x2 PFAL drives, CMOS drives, static/PFAL interface cells | 14 of 14 cells with every view | 2 of 14 lack views: s2p_1, p2s_1 | `olrow probe cells pand2_2,por2_2,pxor2_2,pandxor_2,pmaj3_2,pxor3_2,inv_2,inv_4,buf_2,buf_4,decap_8,fill_4,s2p_1,p2s_1` | #16 |
+| x2 PFAL drives, CMOS drives, static/PFAL interface cells | 14 of 14 cells with every view | 5 of 14 lack views: pandxor_2, pmaj3_2, pxor3_2, s2p_1, p2s_1 | `olrow probe cells pand2_2,por2_2,pxor2_2,pandxor_2,pmaj3_2,pxor3_2,inv_2,inv_4,buf_2,buf_4,decap_8,fill_4,s2p_1,p2s_1` | #16 (cells_pending/README.md: pandxor_2, pmaj3_2, pxor3_2 draw and sign off, but at 16.1-17.0 um two of them side by side pass the 27.6 um tap spacing, QA abut LU.3 240 findings, and their characterization did not finish) |
