@@ -1,8 +1,10 @@
-* olrow_pfal__buf_2: static buffer x2, X = A: inv_1's input stage, an output stage of two
-* parallel fingers. Hand-written schematic.
+* olrow_pfal__buf_2: static buffer x2, X = A: both stages of buf_1 as two parallel fingers.
+* Hand-written schematic.
 .subckt olrow_pfal__buf_2 A X VPWR VGND VPC VPB VNB
-XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN1_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1_1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1_1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN2_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP2_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

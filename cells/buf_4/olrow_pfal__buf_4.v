@@ -15,8 +15,8 @@ module olrow_pfal__buf_4 (
 `endif
   assign X = A;
   specify
-    // input to output: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // input to output: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.1152, t_fall = 0.1428;
     (A => X) = (t_rise, t_fall);
   endspecify
 endmodule

@@ -15,8 +15,8 @@ module olrow_pfal__inv_4 (
 `endif
   assign Y = ~A;
   specify
-    // input to output: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // input to output: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.0754, t_fall = 0.0492;
     (A => Y) = (t_rise, t_fall);
   endspecify
 endmodule

@@ -30,8 +30,8 @@ module olrow_pfal__pand2_2 (
     Y_L <= 1'b0;
   end
   specify
-    // VPC to each output rail: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.2087, t_fall = 0.1537;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -7,7 +7,7 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | cell | size (um) | area (um^2) | transistors | kit nearest | kit area (um^2) | ratio |
 |---|---|---|---|---|---|---|
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
-| olrow_pfal__buf_2 | 2.30 x 5.44 | 12.51 | 6 | buf_2 | 5.00 | 2.50 |
+| olrow_pfal__buf_2 | 2.76 x 5.44 | 15.01 | 8 | buf_2 | 5.00 | 3.00 |
 | olrow_pfal__buf_4 | 3.68 x 5.44 | 20.02 | 12 | buf_4 | 7.51 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
 | olrow_pfal__decap_8 | 3.22 x 5.44 | 17.52 | 4 | decap_8 | 10.01 | 1.75 |
@@ -17,12 +17,10 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
 | olrow_pfal__pand2_2 | 9.20 x 5.44 | 50.05 | 16 | and2_2 | 7.51 | 6.67 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
-| olrow_pfal__pandxor_2 | 17.02 x 5.44 | 92.59 | 28 | and2_2 + xor2_2 | 23.77 | 3.89 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
 | olrow_pfal__pbuf_2 | 8.28 x 5.44 | 45.04 | 12 | buf_2 | 5.00 | 9.00 |
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
-| olrow_pfal__pmaj3_2 | 16.10 x 5.44 | 87.58 | 28 | maj3_2 | 11.26 | 7.78 |
 | olrow_pfal__por2_1 | 7.36 x 5.44 | 40.04 | 8 | or2_1 | 6.26 | 6.40 |
 | olrow_pfal__por2_2 | 9.20 x 5.44 | 50.05 | 16 | or2_2 | 6.26 | 8.00 |
 | olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
@@ -35,7 +33,6 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
 | olrow_pfal__pxor2_2 | 11.04 x 5.44 | 60.06 | 20 | xor2_2 | 16.27 | 3.69 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
-| olrow_pfal__pxor3_2 | 17.02 x 5.44 | 92.59 | 28 | xor3_2 | 25.02 | 3.70 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
@@ -61,5 +58,12 @@ Each entry is `x_n / x1`. Delay: the worst `cell_rise` / `cell_fall` over the ce
 
 | cell | x1 | area (um^2) | delay tt (ns) | delay ss (ns) | delay ff (ns) | energy tt (fJ) | energy ss (fJ) | energy ff (fJ) |
 |---|---|---|---|---|---|---|---|---|
+| olrow_pfal__buf_2 | olrow_pfal__buf_1 | 15.01 / 10.01 | 0.145 / 0.188 | 0.187 / 0.254 | 0.119 / 0.149 | - | - | - |
+| olrow_pfal__buf_4 | olrow_pfal__buf_1 | 20.02 / 10.01 | 0.158 / 0.188 | 0.198 / 0.254 | 0.133 / 0.149 | - | - | - |
+| olrow_pfal__inv_2 | olrow_pfal__inv_1 | 12.51 / 7.51 | 0.140 / 0.192 | 0.162 / 0.224 | 0.127 / 0.176 | - | - | - |
+| olrow_pfal__inv_4 | olrow_pfal__inv_1 | 15.01 / 7.51 | 0.107 / 0.192 | 0.126 / 0.224 | 0.096 / 0.176 | - | - | - |
+| olrow_pfal__pand2_2 | olrow_pfal__pand2_1 | 50.05 / 40.04 | 0.283 / 0.392 | 0.549 / 0.703 | 0.183 / 0.253 | 23.82 / 19.49 | 24.52 / 21.67 | 23.73 / 18.27 |
 | olrow_pfal__pbuf_2 | olrow_pfal__pbuf_1 | 45.04 / 20.02 | 0.235 / 0.363 | 0.393 / 0.553 | 0.163 / 0.249 | 18.23 / 17.02 | 19.27 / 19.18 | 17.68 / 15.70 |
 | olrow_pfal__pbuf_4 | olrow_pfal__pbuf_1 | 65.06 / 20.02 | 0.177 / 0.363 | 0.311 / 0.553 | 0.125 / 0.249 | 25.71 / 17.02 | 25.67 / 19.18 | 26.00 / 15.70 |
+| olrow_pfal__por2_2 | olrow_pfal__por2_1 | 50.05 / 40.04 | 0.291 / 0.392 | 0.552 / 0.702 | 0.177 / 0.249 | 23.17 / 18.95 | 24.97 / 21.79 | 22.38 / 17.32 |
+| olrow_pfal__pxor2_2 | olrow_pfal__pxor2_1 | 60.06 / 35.03 | 0.339 / 0.441 | 0.631 / 0.764 | 0.185 / 0.256 | 27.95 / 22.57 | 30.84 / 26.35 | 26.88 / 20.53 |
