@@ -117,8 +117,8 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   layout the 3-deep trees (pandxor, pmaj3, pxor3) lost vectors to that residual and to charge
   trapped on inner tree nodes (the schematics passed). With lvt pull-ups every cell passes at tt
   and ss.
-- CMOS helpers: `inv_1`, `inv_2`, `inv_4`, `buf_1`, `buf_2`, `buf_4` (x2/x4: the output stage as
-  2/4 fingers, buf_4's input stage as 2), `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate
+- CMOS helpers: `inv_1`, `inv_2`, `inv_4`, `buf_1`, `buf_2`, `buf_4` (buf_2: both stages as 2
+  fingers; buf_4: input stage 2, output stage 4), `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate
   sees a rail directly), `decap_4` (the same pair with 0.61 um gates), `decap_8` (two such pairs),
   drawn from symbolic sources like the PFAL cells; `tap_2`, `fill_1`, `fill_2`, `fill_4` (no
   devices) are drawn directly. Why two pairs: a pair's gate capacitances pull its nodes towards
@@ -675,8 +675,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
   worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
   that load than its x1 (9 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, inv_2/4,
-  buf_2/4). Ours: 3 files, 72 cells, 492 tables, 600 power-clocked arcs, 306
-  input pins, no finding. Damaged copies
+  buf_2/4). Ours: 3 files, 99 cells, 606 tables, 690 power-clocked arcs, 363 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than
   pand2_1, caught by `drive`), a 20 ns rise transition (pbuf_1 Y_L, ss),
