@@ -451,7 +451,9 @@ abutment). Our library: all 17 cells (289 pairs, 1173 placements). On the branch
 (36 cells with the x2/CMOS drives and the three pending three-input x2 cells: 1296 pairs, 5220
 placements, 4351 s on 2 workers under a load near 22) every check passed but `abut`, whose 240
 findings (Magic LU.3) all lie on pairs of pandxor_2, pmaj3_2 and pxor3_2, which therefore wait in
-`cells_pending/`; the committed summaries were not rewritten from that run. The kit: a stated subset of
+`cells_pending/`. The library as shipped (33 cells, 1089 pairs, 4356 placements) then passed all
+nine checks in 846 s on 3 workers (load near 11): the committed summaries `reports/qa/olrow_pfal.*`
+(their GDS a copy of `build/gds/olrow_pfal.gds` taken for the run, `build/try/lib_now.gds`). The kit: a stated subset of
 48 cells (`abut_cells` in `tech/sky130_fd_sc_hd.toml`: inv, buf, clkbuf, nand2-4, nor2-4,
 and2-4, or2-4, xor2/3, xnor2/3, maj3, fa, ha, mux2, mux2i, AOI/OAI, dfxtp, dlxtp, einvp, the
 taps tapvpwrvgnd_1 and tap_1, fill_1/2, decap_3/4, conb_1): 2304 pairs, 9264 placements.

@@ -1,18 +1,18 @@
 # QA findings: olrow_pfal
 
-Inputs: GDS `build/gds/olrow_pfal.gds`, LEF `lef/olrow_pfal.lef`, template `tech/olrow_pfal.toml`. Written by `olrow qa all --md`; the full JSON reports are under `build/qa/olrow_pfal/` (not committed).
+Inputs: GDS `build/try/lib_now.gds`, LEF `lef/olrow_pfal.lef`, template `tech/olrow_pfal.toml`. Written by `olrow qa all --md`; the full JSON reports are under `build/qa/olrow_pfal/` (not committed).
 
 | check | status | cells | findings |
 |---|---|---|---|
-| yield | pass | 17 | 0 |
-| drc | pass | 17 | 0 |
-| abut | pass | 17 | 0 |
-| grid | pass | 17 | 0 |
-| well | pass | 17 | 0 |
-| lefgds | pass | 17 | 0 |
-| pins | pass | 17 | 0 |
-| vpc | pass | 17 | 0 |
-| access | pass | 17 | 0 |
+| yield | pass | 33 | 0 |
+| drc | pass | 33 | 0 |
+| abut | pass | 33 | 0 |
+| grid | pass | 33 | 0 |
+| well | pass | 33 | 0 |
+| lefgds | pass | 33 | 0 |
+| pins | pass | 33 | 0 |
+| vpc | pass | 33 | 0 |
+| access | pass | 33 | 0 |
 
 ## yield — pass
 
@@ -27,14 +27,14 @@ No findings.
 
 ## drc — pass
 
-- 17 cells, each alone between olrow_pfal__tap_2 cells in a row (N) and its flipped row above (FS); 17 placements, gap 3 um, in 1 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
+- 33 cells, each alone between olrow_pfal__tap_2 cells in a row (N) and its flipped row above (FS); 33 placements, gap 3 um, in 1 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
 - box_um: in the cell's coordinates (the row's orientation undone); placement_box_um: in the placement's (origin at the lower left of its left tap cell); array_box_um: in the array's
 
 No findings.
 
 ## abut — pass
 
-- 17 cells, 289 ordered pairs x 4 blocks (bottom row N/FN x N/FN, top row flipped FS/S x FS/S) + 17 single-cell blocks = 1173 placements between olrow_pfal__tap_2 cells, gap 3 um, in 3 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
+- 33 cells, 1089 ordered pairs x 4 blocks (bottom row N/FN x N/FN, top row flipped FS/S x FS/S) + 33 single-cell blocks = 4389 placements between olrow_pfal__tap_2 cells, gap 3 um, in 3 Magic drc(full) array run(s) and 1 KLayout sky130A_mr.drc (feol, beol, offgrid) array run(s)
 - box_um: in the placement's coordinates (origin at the lower left of its left tap cell); array_box_um: in the array's
 
 No findings.
@@ -62,7 +62,7 @@ No findings.
 
 ## pins — pass
 
-- 111 labels of the cells themselves (a subcell's labels name its own nets) on layers with a pin purpose: each inside a LEF shape of the pin it names (same layer) and inside a GDS pin-purpose shape of that layer; every LEF pin (power, ground and body pins too) has a label of its name inside one of its shapes
+- 311 labels of the cells themselves (a subcell's labels name its own nets) on layers with a pin purpose: each inside a LEF shape of the pin it names (same layer) and inside a GDS pin-purpose shape of that layer; every LEF pin (power, ground and body pins too) has a label of its name inside one of its shapes
 
 No findings.
 
@@ -74,8 +74,8 @@ No findings.
 
 ## access — pass
 
-- track grid: li1 x [460, 230], met1 y [340, 170], met2 x [460, 230] (pitch, offset nm); routing layers li1, met1; rules: relaxed column of the rule table
-- a pin passes with >= 2 distinct access points: positions whose via stacks can both be placed (each cut >= the cut spacing from the other's: mcon 0.19 um)
+- track grid: li1 x [460, 230], met1 y [340, 170], met2 x [460, 230] (pitch, offset nm); routing layers li1, met1, met2; rules: relaxed column of the rule table
+- a pin passes with >= 2 distinct access points: positions whose via stacks can both be placed (each cut >= the cut spacing from the other's: mcon 0.19 um, via 0.17 um)
 - placement-independent grid: a track set is used when its pitch divides the site width (x) or row height (y) and twice its offset is a multiple of the pitch, so whole-site placement and row/cell flips keep it on the same cell coordinates
 
 No findings.
