@@ -696,7 +696,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   workers, load average near 10, before the ff corner and the constraint check; with them and
   the seven reversible cells (54 re-measured arcs, 48 constraint checks, 3 damaged copies)
   739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10); with the x2 and CMOS drives
-  (25 cells, 75 re-measured arcs, 45 constraint checks, 3 damaged copies) 1037 s on 3 workers,
+  (25 cells, 75 re-measured arcs, 57 constraint checks, 3 damaged copies) 1037 s on 3 workers,
   load near 11, every one passing (seed 1797450402792657235).
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
