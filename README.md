@@ -100,9 +100,18 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   `pbuf_2`, `pbuf_4`, `pand2_1` (NAND2 = the same cell read with Y_H/Y_L exchanged), `por2_1`
   (NOR2 likewise), `pxor2_1` (XNOR2 likewise), `pandxor_1` (Y = (A.B) xor C, the irreversible
   Toffoli target), `pmaj3_1` (majority, also the full-adder carry), `pxor3_1` (the full-adder
-  sum). Cross-coupled pull-ups with sources on VPC and n-well on VPWR, cross-coupled nfet pair to
-  VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W 0.84 um everywhere, x2/x4 as
-  fingers.
+  sum), and x2 drives `pand2_2`, `por2_2`, `pxor2_2` (those of the three-input functions,
+  `pandxor_2`, `pmaj3_2`, `pxor3_2`, wait in `cells_pending/`: at 16-17 um two of them side by
+  side pass the tap spacing; see its README). Cross-coupled pull-ups with sources on VPC and n-well on VPWR,
+  cross-coupled nfet pair to VGND, nfet trees (DCVSL / OBDD) between VPC and the outputs; W
+  0.84 um everywhere, x2/x4 as fingers (every device of the x1 cell as 2 or 4). A device of an
+  even number of fingers has the same net at both ends, so an x2 source lays its strips out as
+  runs of devices around one hub net each (the latch around VGND, the tree around its inner
+  nodes, VPC or the outputs); laid out that way all six x2 cells route with the generator as it
+  is (an earlier attempt with the x1 strip orders did not route pxor2_2, pandxor_2, pmaj3_2,
+  pxor3_2). `reports/cells.md` sets each higher drive beside its x1 (area, delay and energy at
+  15 fF, every corner); every one is faster than its x1 at 15 fF at every corner (the Liberty
+  check's `drive` rule, below).
 - The pull-ups are `sky130_fd_pr__pfet_01v8_lvt`, L = 0.35 um (`pfal_pullup = "pfet_lvt"` in the
   template; `"pfet"` draws `pfet_01v8` at L = 0.15). Why: with pfet_01v8 the evaluated rail keeps
   ~0.7-0.8 V after the ramp-down (threshold plus body effect, bulk on VPWR), and on the
@@ -114,9 +123,15 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   bench at tt, ss and ff under either pull-up (test `crates/char/tests/pullup.rs`; every try
   with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
   the two-library split (LEF, Liberty, datasheets and sign-off per variant) is not built yet.
-- CMOS helpers: `inv_1`, `buf_1`, `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate sees a
-  rail directly), `decap_4` (the same pair with 0.61 um gates), drawn from symbolic sources like
-  the PFAL cells; `tap_2`, `fill_1`, `fill_2` (no devices) are drawn directly.
+- CMOS helpers: `inv_1`, `inv_2`, `inv_4`, `buf_1`, `buf_2`, `buf_4` (buf_2: both stages as 2
+  fingers; buf_4: input stage 2, output stage 4), `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate
+  sees a rail directly), `decap_4` (the same pair with 0.61 um gates), `decap_8` (two such pairs),
+  drawn from symbolic sources like the PFAL cells; `tap_2`, `fill_1`, `fill_2`, `fill_4` (no
+  devices) are drawn directly. Why two pairs: a pair's gate capacitances pull its nodes towards
+  the wrong state while the supply ramps up (hi towards VGND, lo towards VPWR), and a decap_8 of
+  one pair with 2.4 um gates powered up with both devices off (hi 0.23 V, lo 1.34 V at tt: 4.9 fF
+  where its gates hold ~35); decap_4's pair settles in the right state at every corner, and two
+  of them measure 20.5 fF at tt.
 - Interface cells (`kind = "iface"`: power-clocked, one side static at VPWR/VGND levels; the
   source's `clocking` states how each is clocked and goes into its datasheet), so a PFAL pipeline
   can be fed from and read by static logic in one block:
@@ -284,6 +299,9 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
 | pandxor_1 | 15.66 | 17.66 | 14.87 |
 | pmaj3_1 | 16.95 | 17.52 | 16.94 |
 | pxor3_1 | 16.85 | 19.35 | 15.82 |
+| pand2_2 | 14.36 | 14.26 | not recorded |
+| por2_2 | 14.52 | 14.52 | not recorded |
+| pxor2_2 | 17.48 | 18.19 | not recorded |
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -303,8 +321,15 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
   1.95 V, the kit's `ff_n40C_1v95`), benches in
   `bench/`: the PFAL bench above for every PFAL cell; inverter and buffer transients (output beyond 90 % / under 10 % of the supply in
   every half period, 5 fF load); tie cells after a power-up ramp (within 1 % of their rail
-  unloaded, within 5 % under a 10 uA load); the decap's capacitance (from the charge of a
-  50 mV supply step; must exceed 1 fF, reported); tap and fill (supply current under 1 nA).
+  unloaded, within 5 % under a 10 uA load); the decap's capacitance (`bench/decap_c.sp`: the
+  charge of a 50 mV VPWR step 98 ns after power-up, less the charge over an equal window before
+  it; the supply current before the step must be under 1 nA, i.e. the pair at rest, and C at
+  least half the oxide capacitance of the gates: decap_4 > 4 fF, decap_8 > 8 fF; measured
+  decap_4 10.81 / 10.68 / 10.90 fF and decap_8 20.50 / 20.24 / 20.68 fF at tt / ss / ff). The old
+  bench stepped at 10 ns, while decap_4's pair was still resolving from near its metastable point
+  (at ff -40 C until ~30 ns), and read that charge as 194 fF; a unit test keeps both the late
+  resolution and a pair resting in the wrong state failing; tap and fill (supply current under
+  1 nA).
 - The same ngspice runs against the Verilog models (check `sim_model`, `crates/signoff/src/model.rs`):
   for every cell with logic (PFAL cells, inv, buf, ties) a testbench instantiates the committed
   `cells/<stem>/<cell>.v` and applies the bench's input events at their 50 % crossings (PFAL:
@@ -359,7 +384,14 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
   without arcs. `olrow char --liberty` rewrites the Liberty from the committed data when the
   cell list changes.
 
-`build/signoff.json` is a list of `{check, target, pass, detail, values}`.
+`build/signoff.json` is a list of `{check, target, pass, detail, values}`. `olrow signoff --cells
+a,b,...` signs off some cells only (each between taps through both DRC tools, LVS alone and
+between taps, the extracted simulations; the abutment array still holds every cell; no damaged
+copies): the twelve issue-16 cells and decap_4 took 1417 s on 2 workers under a machine load
+near 22 (decap_8 again after its redesign, 261 s): both DRC tools 0 on each between taps and on
+the abutment array of all 36 cells, LVS unique alone and between taps for the 11 with devices,
+every PFAL x2 truth table and Verilog model comparison at tt, ss and ff, inv/buf levels and
+models, fill_4's leakage 0.002 nA.
 
 ## Crates
 
@@ -499,7 +531,13 @@ they are split into one array per worker for Magic (single-threaded) and one per
 workers for KLayout (whose deck is multi-threaded), each array one tool run, all runs on the
 job pool at once. Every error box is mapped back to its block by location and reported
 with the pair, the orientations, the row and where in the row (which cell, or which
-abutment). Our library: all 17 cells (289 pairs, 1173 placements). The kit: a stated subset of
+abutment). Our library: all 17 cells (289 pairs, 1173 placements). On the branch of issue 16
+(36 cells with the x2/CMOS drives and the three pending three-input x2 cells: 1296 pairs, 5220
+placements, 4351 s on 2 workers under a load near 22) every check passed but `abut`, whose 240
+findings (Magic LU.3) all lie on pairs of pandxor_2, pmaj3_2 and pxor3_2, which therefore wait in
+`cells_pending/`. The library as shipped (33 cells, 1089 pairs, 4356 placements) then passed all
+nine checks in 846 s on 3 workers (load near 11): the committed summaries `reports/qa/olrow_pfal.*`
+(their GDS a copy of `build/gds/olrow_pfal.gds` taken for the run, `build/try/lib_now.gds`). The kit: a stated subset of
 48 cells (`abut_cells` in `tech/sky130_fd_sc_hd.toml`: inv, buf, clkbuf, nand2-4, nor2-4,
 and2-4, or2-4, xor2/3, xnor2/3, maj3, fa, ha, mux2, mux2i, AOI/OAI, dfxtp, dlxtp, einvp, the
 taps tapvpwrvgnd_1 and tap_1, fill_1/2, decap_3/4, conb_1): 2304 pairs, 9264 placements.
@@ -661,6 +699,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     s2p_1 VPC -> Y_H 0.106 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
     5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.275 ns (sampling 1) / 0.476 ns (sampling 0),
     37.3 fJ per cycle, VPC load 4.5 fF, A_H / A_L setup 0.66 / 0.35 ns, hold 0.80 / 0.46 ns.
+  - The x2 PFAL and CMOS drives (`olrow char --cells pand2_2,...`): on a machine loaded to 22
+    (each ngspice run got about a fifth of a core) the energy sweeps of the x2 cells ran 57 to
+    75 min each (pmaj3_2's sweep 4508 s). Two overlapping runs were stopped after their
+    simulations had finished and their data gathered again with `OLROW_SPICE_REPLAY=1` (a
+    salvage aid in `olrow_flow::run`: an ngspice run whose finished log an earlier run left is
+    not run again; decks and netlists are the earlier run's, from the same code and layout;
+    off by default, never set by a flow or test).
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
     `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
@@ -738,10 +783,14 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
   span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
   pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
-  cell in every corner file. Ours: 3 files, 78 cells, 537 tables, 627 power-clocked arcs, 321
-  input pins, no finding. Damaged copies
+  cell in every corner file; `drive` (`--drive-load 0.015`, on for ours, off for the kit's):
+  every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
+  worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
+  that load than its x1 (9 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, inv_2/4,
+  buf_2/4). Ours: 3 files, 99 cells, 606 tables, 690 power-clocked arcs, 363 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
-  nothing else: pbuf_4's area set to one site, a 20 ns rise transition (pbuf_1 Y_L, ss),
+  nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than
+  pand2_1, caught by `drive`), a 20 ns rise transition (pbuf_1 Y_L, ss),
   the AND-XOR's VPC capacitance 0, prxor2_1's recovery rail P_L with capacitance 0 (ss),
   pmaj3_1 missing from the ff file. The control, the kit's
   sky130_fd_sc_hd tt/ss/ff against its LEF (1284 cells, 8052 tables): one finding, a defect
@@ -758,7 +807,8 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   the seven reversible cells (54 re-measured arcs, 48 constraint checks, 3 damaged copies)
   739 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 10); with the interface cells
   (60 re-measured arcs, 54 constraint checks, 3 damaged copies; before the s2p_1 hold case)
-  831 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 25), every one passing.
+  831 s on 2 workers (`OLROW_RESIM_SEED=11`, load average near 25), every one passing; with the x2 and CMOS drives (25 cells, 75 re-measured arcs, 57 constraint checks, 3 damaged copies, on their branch) 1037 s on 3 workers,
+  load near 11, every one passing (seed 1797450402792657235).
 - **Datasheets** (`cells/<stem>/<cell>.md`) and `reports/pfal_vs_static.md`, written by
   `olrow views` from `lib/olrow_pfal.char.json` and the kit's LEF and Liberty (read where they
   lie), checked by `olrow views --check` (byte for byte, pictures included). PFAL datasheets

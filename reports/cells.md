@@ -7,16 +7,22 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | cell | size (um) | area (um^2) | transistors | kit nearest | kit area (um^2) | ratio |
 |---|---|---|---|---|---|---|
 | olrow_pfal__buf_1 | 1.84 x 5.44 | 10.01 | 4 | buf_1 | 3.75 | 2.67 |
+| olrow_pfal__buf_2 | 2.76 x 5.44 | 15.01 | 8 | buf_2 | 5.00 | 3.00 |
+| olrow_pfal__buf_4 | 3.68 x 5.44 | 20.02 | 12 | buf_4 | 7.51 | 2.67 |
 | olrow_pfal__decap_4 | 1.84 x 5.44 | 10.01 | 2 | decap_4 | 5.00 | 2.00 |
+| olrow_pfal__decap_8 | 3.22 x 5.44 | 17.52 | 4 | decap_8 | 10.01 | 1.75 |
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
-| olrow_pfal__p2s_1 | 5.06 x 5.44 | 27.53 | 12 | dlxtp_1 | 15.01 | 1.83 |
+| olrow_pfal__inv_2 | 2.30 x 5.44 | 12.51 | 4 | inv_2 | 3.75 | 3.33 |
+| olrow_pfal__inv_4 | 2.76 x 5.44 | 15.01 | 8 | inv_4 | 6.26 | 2.40 |
 | olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
+| olrow_pfal__pand2_2 | 9.20 x 5.44 | 50.05 | 16 | and2_2 | 7.51 | 6.67 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
 | olrow_pfal__pbuf_1 | 3.68 x 5.44 | 20.02 | 6 | buf_1 | 3.75 | 5.33 |
 | olrow_pfal__pbuf_2 | 8.28 x 5.44 | 45.04 | 12 | buf_2 | 5.00 | 9.00 |
 | olrow_pfal__pbuf_4 | 11.96 x 5.44 | 65.06 | 24 | buf_4 | 7.51 | 8.67 |
 | olrow_pfal__pmaj3_1 | 7.82 x 5.44 | 42.54 | 14 | maj3_1 | 10.01 | 4.25 |
 | olrow_pfal__por2_1 | 7.36 x 5.44 | 40.04 | 8 | or2_1 | 6.26 | 6.40 |
+| olrow_pfal__por2_2 | 9.20 x 5.44 | 50.05 | 16 | or2_2 | 6.26 | 8.00 |
 | olrow_pfal__prbuf_1 | 5.06 x 5.44 | 27.53 | 8 | buf_1 | 3.75 | 7.33 |
 | olrow_pfal__prmaj3_1 | 9.66 x 5.44 | 52.55 | 16 | maj3_1 | 10.01 | 5.25 |
 | olrow_pfal__prmaj3_1_pre | 9.66 x 5.44 | 52.55 | 16 | buf_1 | 3.75 | 14.00 |
@@ -24,33 +30,40 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prmux2_1_pre | 7.82 x 5.44 | 42.54 | 12 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
 | olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
-| olrow_pfal__ptoffoli_1 | 7.82 x 5.44 | 42.54 | 14 | and2_1 + xor2_1 | 15.01 | 2.83 |
-| olrow_pfal__ptoffoli_1_pre | 7.82 x 5.44 | 42.54 | 14 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
+| olrow_pfal__pxor2_2 | 11.04 x 5.44 | 60.06 | 20 | xor2_2 | 16.27 | 3.69 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
-| olrow_pfal__s2p_1 | 4.60 x 5.44 | 25.02 | 8 | buf_1 | 3.75 | 6.67 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
-| olrow_pfal__pperes_1 | 23.00 x 5.44 | 125.12 | 34 | and2_1 + xor2_1 + xor2_1 | 23.77 | 5.26 |
-| olrow_pfal__pperes_1_pre | 23.00 x 5.44 | 125.12 | 34 | buf_1 + buf_1 + buf_1 | 11.26 | 11.11 |
-| olrow_pfal__prmaj_1 | 29.44 x 5.44 | 160.15 | 44 | xor2_1 + maj3_1 + maj3_1 | 28.78 | 5.57 |
+| olrow_pfal__fill_4 | 1.84 x 5.44 | 10.01 | 0 | fill_4 | 5.00 | 2.00 |
 
 ## Reversible cells: energy per cycle (tt, `olrow rpfal`)
 
 | cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
 |---|---|---|
-| olrow_pfal__pperes_1 | 21.05 | 15.35 |
-| olrow_pfal__pperes_1_pre | 15.27 | 9.65 |
 | olrow_pfal__prbuf_1 | 3.19 | 1.77 |
 | olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
 | olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
-| olrow_pfal__prmaj_1 | 34.01 | 27.30 |
-| olrow_pfal__prmux2_1 | 7.44 | 5.50 |
+| olrow_pfal__prmux2_1 | 7.43 | 5.49 |
 | olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
-| olrow_pfal__prxor2_1 | 6.55 | 4.69 |
-| olrow_pfal__prxor2_1_pre | 4.90 | 3.15 |
-| olrow_pfal__ptoffoli_1 | 8.95 | 6.83 |
-| olrow_pfal__ptoffoli_1_pre | 8.85 | 6.82 |
+| olrow_pfal__prxor2_1 | 7.35 | 5.43 |
+| olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
+
+## Drives: each higher drive beside its x1 (15 fF)
+
+Each entry is `x_n / x1`. Delay: the worst `cell_rise` / `cell_fall` over the cell's arcs at the middle of the characterization grid's index_1 (VPC transition 1.5 ns for PFAL, input transition 200 ps for CMOS) and a 15 fF load (`lib/olrow_pfal.char.json`); every higher drive is faster than its x1 at every corner (the Liberty check's `drive` rule, `make libcheck`). Energy: PFAL, drawn from VPC per power-clock cycle, mean of the vector classes; the CMOS cells have no energy tables (-).
+
+| cell | x1 | area (um^2) | delay tt (ns) | delay ss (ns) | delay ff (ns) | energy tt (fJ) | energy ss (fJ) | energy ff (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| olrow_pfal__buf_2 | olrow_pfal__buf_1 | 15.01 / 10.01 | 0.145 / 0.188 | 0.187 / 0.254 | 0.119 / 0.149 | - | - | - |
+| olrow_pfal__buf_4 | olrow_pfal__buf_1 | 20.02 / 10.01 | 0.158 / 0.188 | 0.198 / 0.254 | 0.133 / 0.149 | - | - | - |
+| olrow_pfal__inv_2 | olrow_pfal__inv_1 | 12.51 / 7.51 | 0.140 / 0.192 | 0.162 / 0.224 | 0.127 / 0.176 | - | - | - |
+| olrow_pfal__inv_4 | olrow_pfal__inv_1 | 15.01 / 7.51 | 0.107 / 0.192 | 0.126 / 0.224 | 0.096 / 0.176 | - | - | - |
+| olrow_pfal__pand2_2 | olrow_pfal__pand2_1 | 50.05 / 40.04 | 0.283 / 0.392 | 0.549 / 0.703 | 0.183 / 0.253 | 23.82 / 19.49 | 24.52 / 21.67 | 23.73 / 18.27 |
+| olrow_pfal__pbuf_2 | olrow_pfal__pbuf_1 | 45.04 / 20.02 | 0.235 / 0.363 | 0.393 / 0.553 | 0.163 / 0.249 | 18.23 / 17.02 | 19.27 / 19.18 | 17.68 / 15.70 |
+| olrow_pfal__pbuf_4 | olrow_pfal__pbuf_1 | 65.06 / 20.02 | 0.177 / 0.363 | 0.311 / 0.553 | 0.125 / 0.249 | 25.71 / 17.02 | 25.67 / 19.18 | 26.00 / 15.70 |
+| olrow_pfal__por2_2 | olrow_pfal__por2_1 | 50.05 / 40.04 | 0.291 / 0.392 | 0.552 / 0.702 | 0.177 / 0.249 | 23.17 / 18.95 | 24.97 / 21.79 | 22.38 / 17.32 |
+| olrow_pfal__pxor2_2 | olrow_pfal__pxor2_1 | 60.06 / 35.03 | 0.339 / 0.441 | 0.631 / 0.764 | 0.185 / 0.256 | 27.95 / 22.57 | 30.84 / 26.35 | 26.88 / 20.53 |
