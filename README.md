@@ -787,7 +787,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
   worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
   that load than its x1 (9 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, inv_2/4,
-  buf_2/4). Ours: 3 files, 99 cells, 606 tables, 690 power-clocked arcs, 363 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
+  buf_2/4). Ours: 3 files, 120 cells, 711 tables, 825 power-clocked arcs, 432 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than
   pand2_1, caught by `drive`), a 20 ns rise transition (pbuf_1 Y_L, ss),

@@ -14,6 +14,7 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__inv_1 | 1.38 x 5.44 | 7.51 | 2 | inv_1 | 3.75 | 2.00 |
 | olrow_pfal__inv_2 | 2.30 x 5.44 | 12.51 | 4 | inv_2 | 3.75 | 3.33 |
 | olrow_pfal__inv_4 | 2.76 x 5.44 | 15.01 | 8 | inv_4 | 6.26 | 2.40 |
+| olrow_pfal__p2s_1 | 5.06 x 5.44 | 27.53 | 12 | dlxtp_1 | 15.01 | 1.83 |
 | olrow_pfal__pand2_1 | 7.36 x 5.44 | 40.04 | 8 | and2_1 | 6.26 | 6.40 |
 | olrow_pfal__pand2_2 | 9.20 x 5.44 | 50.05 | 16 | and2_2 | 7.51 | 6.67 |
 | olrow_pfal__pandxor_1 | 11.04 x 5.44 | 60.06 | 14 | and2_1 + xor2_1 | 15.01 | 4.00 |
@@ -30,27 +31,38 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 | olrow_pfal__prmux2_1_pre | 7.82 x 5.44 | 42.54 | 12 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__prxor2_1 | 8.28 x 5.44 | 45.04 | 12 | xor2_1 | 8.76 | 5.14 |
 | olrow_pfal__prxor2_1_pre | 8.28 x 5.44 | 45.04 | 12 | buf_1 | 3.75 | 12.00 |
+| olrow_pfal__ptoffoli_1 | 7.82 x 5.44 | 42.54 | 14 | and2_1 + xor2_1 | 15.01 | 2.83 |
+| olrow_pfal__ptoffoli_1_pre | 7.82 x 5.44 | 42.54 | 14 | buf_1 | 3.75 | 11.33 |
 | olrow_pfal__pxor2_1 | 6.44 x 5.44 | 35.03 | 10 | xor2_1 | 8.76 | 4.00 |
 | olrow_pfal__pxor2_2 | 11.04 x 5.44 | 60.06 | 20 | xor2_2 | 16.27 | 3.69 |
 | olrow_pfal__pxor3_1 | 9.20 x 5.44 | 50.05 | 14 | xor3_1 | 23.77 | 2.11 |
+| olrow_pfal__s2p_1 | 4.60 x 5.44 | 25.02 | 8 | buf_1 | 3.75 | 6.67 |
 | olrow_pfal__tiehi_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tielo_1 | 1.38 x 5.44 | 7.51 | 2 | conb_1 | 3.75 | 2.00 |
 | olrow_pfal__tap_2 | 0.92 x 5.44 | 5.00 | 0 | tapvpwrvgnd_1 | 1.25 | 4.00 |
 | olrow_pfal__fill_1 | 0.46 x 5.44 | 2.50 | 0 | fill_1 | 1.25 | 2.00 |
 | olrow_pfal__fill_2 | 0.92 x 5.44 | 5.00 | 0 | fill_2 | 2.50 | 2.00 |
 | olrow_pfal__fill_4 | 1.84 x 5.44 | 10.01 | 0 | fill_4 | 5.00 | 2.00 |
+| olrow_pfal__pperes_1 | 23.00 x 5.44 | 125.12 | 34 | and2_1 + xor2_1 + xor2_1 | 23.77 | 5.26 |
+| olrow_pfal__pperes_1_pre | 23.00 x 5.44 | 125.12 | 34 | buf_1 + buf_1 + buf_1 | 11.26 | 11.11 |
+| olrow_pfal__prmaj_1 | 29.44 x 5.44 | 160.15 | 44 | xor2_1 + maj3_1 + maj3_1 | 28.78 | 5.57 |
 
 ## Reversible cells: energy per cycle (tt, `olrow rpfal`)
 
 | cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
 |---|---|---|
+| olrow_pfal__pperes_1 | 21.05 | 15.35 |
+| olrow_pfal__pperes_1_pre | 15.27 | 9.65 |
 | olrow_pfal__prbuf_1 | 3.19 | 1.77 |
 | olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
 | olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
-| olrow_pfal__prmux2_1 | 7.43 | 5.49 |
+| olrow_pfal__prmaj_1 | 34.01 | 27.30 |
+| olrow_pfal__prmux2_1 | 7.44 | 5.50 |
 | olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
-| olrow_pfal__prxor2_1 | 7.35 | 5.43 |
-| olrow_pfal__prxor2_1_pre | 5.01 | 3.19 |
+| olrow_pfal__prxor2_1 | 6.55 | 4.69 |
+| olrow_pfal__prxor2_1_pre | 4.90 | 3.15 |
+| olrow_pfal__ptoffoli_1 | 8.95 | 6.83 |
+| olrow_pfal__ptoffoli_1_pre | 8.85 | 6.82 |
 
 ## Drives: each higher drive beside its x1 (15 fF)
 
