@@ -1,5 +1,6 @@
 //! `olrow-block`: the routed block (see [`netlist`] for the design, [`flow`] for the run).
 pub mod def;
+pub mod extracted;
 pub mod flow;
 pub mod kit;
 pub mod netlist;
