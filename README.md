@@ -878,11 +878,13 @@ core with ngspice's Sparse solver and 288 s with KLU (same result). Every input 
 simulates all 256 pairs on the same C-extracted netlist at tt and ss, split into `OLROW_JOBS`
 (default nproc) ngspice runs of consecutive pairs, each streaming one pair per period after its
 own pipeline fill; `olrow probe spice olrow_radder4 256` reads the result from reports/block.md.
-Measured (4 runs, 4927 s at tt under a load near 22): 202 of 256 pairs correct at tt. Every
-failure is S0, the bit-0 sum (its P = a0 xor b0 rides 14 `prbuf_1` stages from MAJ0 to UMA0),
-read as a clean 0 (rails -0.00 / 1.76 V) where a0 xor b0 = 1; the same pairs pass in short runs
-((0,9) after (0,0) x3 and (0,8); the six pairs (0,7) .. (0,12) in a row), so what fails depends
-on a history longer than the four-period pipeline. Not diagnosed yet: an `UNMET.md` row. Its damaged
+Measured (4 runs each, under a load near 22): 202 of 256 pairs correct at tt (4927 s), 125 of
+256 at ss (4389 s). Every wrong pair but three (COUT, ss) is S0, the bit-0 sum (its P = a0 xor b0
+rides 14 `prbuf_1` stages from MAJ0 to UMA0), read as a clean 0 (rails -0.00 / 1.76 V) where
+a0 xor b0 = 1: all 128 such pairs at ss, 54 at tt. At tt the same pairs pass in short runs
+((0,9) after (0,0) x3 and (0,8); the six pairs (0,7) .. (0,12) in a row), so what fails there
+depends on a history longer than the four-period pipeline; the CI block's five pairs pass. Not
+diagnosed yet: an `UNMET.md` row. Its damaged
 copies are `tests/cases/rblock_*.toml`. Measured: the 4-bit block passes every stage (DRC 0/0/0,
 LVS unique, STA at tt/ss/ff, 256 pairs gate-level, 5 pairs on the extracted block) and draws
 1116 fJ per addition at T = 10 ns, more than the irreversible 4-bit adder (534 fJ; 38 instances

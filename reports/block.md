@@ -177,6 +177,8 @@ The reversible 4-bit ripple-carry adder of ref 003 in four-phase reversible PFAL
 | extracted simulation (ngspice, C-extracted, tt) | 5 vectors |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 1116 fJ |
 | energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 636 fJ |
+| extracted simulation, every pair (ngspice, C-extracted, tt) | 202 of 256 pairs correct |
+| extracted simulation, every pair (ngspice, C-extracted, ss) | 125 of 256 pairs correct |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
@@ -211,26 +213,28 @@ Damaged copies (tests/cases/rblock_*.toml), each must be caught:
 | case | check | caught | detail |
 |---|---|---|---|
 | rblock_gate_operand_rails_swapped | block.gate | yes | 480 mismatches, first: vector 0 (A=0, B=0): S1 = Some(('1', '0')), want (H, L) = ('0', '1') |
-| rblock_sta_period_too_short | block.sta | yes | setup -1.359 ns, hold -0.955 ns |
+| rblock_sta_period_too_short | block.sta | yes | setup -1.359 ns, hold -1.048 ns |
 | rblock_wrong_phase | block.phase | yes | p3_maj1_0 (olrow_pfal__prxor2_1) at (23.460, 16.320) um: VPC pin connected to VPC3 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 42.6 | 1392 components, 302 signal nets |
-| merged GDS (Magic) | pass | 8.0 | build/rblock4/olrow_radder4.gds |
+| place and route (OpenROAD) | pass | 188.6 | 1392 components, 302 signal nets |
+| merged GDS (Magic) | pass | 31.8 | build/rblock4/olrow_radder4.gds |
 | VPC phase check | pass | 0.0 | 1392 instances, per phase [342, 342, 354, 354];  |
-| DRC (Magic, drc(full)) | pass | 7.5 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 12.7 | 0 errors |
-| LVS (netgen) | pass | 61.8 | build/rblock4/lvs/olrow_radder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.3 | setup 0.931 ns, hold 6.267 ns |
-| STA (OpenSTA, ss) | pass | 0.3 | setup 0.723 ns, hold 6.168 ns |
-| STA (OpenSTA, ff) | pass | 0.1 | setup 1.063 ns, hold 6.263 ns |
+| DRC (Magic, drc(full)) | pass | 28.4 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 36.9 | 0 errors |
+| LVS (netgen) | pass | 101.0 | build/rblock4/lvs/olrow_radder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.931 ns, hold 6.267 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.723 ns, hold 6.168 ns |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 1.063 ns, hold 6.263 ns |
 | gate-level simulation (iverilog) | pass | 0.5 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 8.3 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ per addition;  |
-| damaged copies (tests/cases/rblock_*.toml) | pass | 0.6 | 3 cases, missed: [] |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 6.4 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| extracted simulation (ngspice, tt) | pass | 288.3 | 1116 fJ per addition;  |
+| extracted simulation, every pair (ngspice, tt) | FAIL | 4927.3 | 202 of 256 pairs correct, 4 runs; 54 mismatches, first: run 0, vector 9 (A=0, B=9): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
+| extracted simulation, every pair (ngspice, ss) | FAIL | 4389.3 | 125 of 256 pairs correct, 4 runs; 131 mismatches, first: run 0, vector 1 (A=0, B=1): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
+| damaged copies (tests/cases/rblock_*.toml) | pass | 1.2 | 3 cases, missed: [] |
 
-Overall: pass
+Overall: FAIL
 
 <!-- block olrow_radder16 -->
 ## olrow_radder16
