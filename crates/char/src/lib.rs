@@ -518,17 +518,25 @@ pub fn resim_only(build: &Path, seed: u64, libs: &BTreeMap<String, String>, only
     let (t, r) = olrow_tech::ours()?;
     let w = olrow_signoff::layout::write_all(&t, &r, build)?;
     let work = build.join("char_resim");
+    // A cell without characterization data has no arcs in the Liberty (dont_use, an UNMET.md
+    // row): nothing it states can be re-measured.
+    let data = load(&olrow_tech::root(), &t.library.name)?;
+    let measured = |name: &str| data.iter().all(|c| c.cells.iter().any(|d| d.cell == name));
     let mut rng = resim::Rng::new(seed);
     let mut js: Vec<jobs::Job<Result<resim::Resim>>> = vec![];
+    let mut unmeasured = vec![];
     for (stem, kind) in cells()? {
         let name = olrow_gen::cell_name(&t, &stem);
         if !w.cells.contains(&name) {
             continue;
         }
+        if !measured(&name) {
+            unmeasured.push(name.clone());
+        }
         for corner in sims::CORNERS {
             let (ij, point, out, tab) = resim::choose(kind, &mut rng)?;
             let rail = kind.clocked()?.map(|c| rng.below(2 * (c.inputs.len() + c.recs.len())));
-            if only.is_some_and(|o| !o.iter().any(|x| *x == name || olrow_gen::cell_name(&t, x) == name)) {
+            if only.is_some_and(|o| !o.iter().any(|x| *x == name || olrow_gen::cell_name(&t, x) == name)) || !measured(&name) {
                 continue;
             }
             let text = libs.get(corner.0).cloned().ok_or_else(|| anyhow!("no {} Liberty", corner.0))?;
@@ -549,6 +557,9 @@ pub fn resim_only(build: &Path, seed: u64, libs: &BTreeMap<String, String>, only
                 }),
             ));
         }
+    }
+    if !unmeasured.is_empty() {
+        eprintln!("resim: not characterized, no arcs to re-measure (UNMET.md): {}", unmeasured.join(", "));
     }
     jobs::run_all("resim", js).into_iter().map(|(n, r)| r.with_context(|| n)).collect()
 }
