@@ -84,7 +84,6 @@ pub const CELLS: &[Cell] = &[
     Cell { stem: "pxor3_1", inputs: &["A", "B", "C"], output: "Y", f: |v| v[0] ^ v[1] ^ v[2], io: Io::DualRail },
     Cell { stem: "s2p_1", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::StaticIn },
     Cell { stem: "p2s_1", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::StaticOut },
-    Cell { stem: "pbuf_2", inputs: &["A"], output: "Y", f: |v| v[0], io: Io::DualRail },
     Cell { stem: "pand2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] && v[1], io: Io::DualRail },
     Cell { stem: "por2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] || v[1], io: Io::DualRail },
     Cell { stem: "pxor2_2", inputs: &["A", "B"], output: "Y", f: |v| v[0] ^ v[1], io: Io::DualRail },

@@ -36,3 +36,16 @@ qa 126 s, views 114 s, functional 104 s, pfal_schematic 51 s, energy 44 s, flow 
 9 s, xor 4 s, libcheck 2 s. The 2-core figure above predates the ff corner, the body pins and the
 new checks; it has not been measured again.
 The full `make test` at the final commit of the session: 115 passed, 0 failed.
+
+## Fourth session (8 cores, measured)
+
+- `.ci/run` on a clean clone of main at d2ca93d (the landing before this session), 8 test threads,
+  with four helper sessions' tool runs on the same machine (load average near 20): 124 passed,
+  0 failed, 2327 s wall. Over 1 s: block 758 s, signoff 584 s, qa 285 s, pfal_schematic 201 s,
+  char 149 s, functional 60 s, views 40 s, energy 29 s, geometry_io 27 s, flow 25 s.
+- The same on the merged work at 5bd6d98 (four branches merged, views and Liberty regenerated),
+  load near 8: three test binaries failed, each on a merge seam, and each was fixed and re-run
+  alone: `char` (the re-measurement tried the uncharacterized blocks: 415 s, pass), `block` (the
+  reversible damaged copy named an instance the tap_2 part renumbered: the reversible test 497 s,
+  pass), `pullup` (reports/pullup.md lacked the rows of the five cells the merge added). With
+  KLU the CI block test took 562 s (was 758 s) and the new pull-up test 524 s.
