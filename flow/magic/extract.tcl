@@ -6,6 +6,16 @@
 #   OLROW_TOP      top cell name
 #   OLROW_OUT      netlist to write (written as OLROW_OUT.tmp, then renamed)
 #   OLROW_MODE     lvs | c | rc
+# Mode rc writes three netlists, for olrow_flow to join into one that counts each
+# capacitance once (crates/flow/src/parasitics.rs):
+#   <stem>.c.spice       C netlist (cthresh 0) of a plain extraction: the reference totals;
+#   <stem>.rcc.spice     C netlist of the extraction with `extract do resistance`: the
+#                        capacitors the simulation netlist takes;
+#   <stem>.rc_raw.spice  extresist's netlist as Magic writes it: its resistors and device
+#                        terminals are kept, its capacitors are not (extresist adds every
+#                        coupling capacitor to both nets' substrate capacitance and ext2spice
+#                        still writes the coupling card: Magic issue 550).
+# where <stem> is OLROW_OUT without its .spice ending; OLROW_OUT itself is not written.
 # Also writes OLROW_OUT.warnings: Magic's extraction feedback (one `feedback add "..."` per
 # warning, e.g. 'Label "A" attached to more than one unconnected node').
 # Flattening is done BEFORE this script, with flow/klayout/flatten.rb: Magic's own `flatten`
@@ -16,6 +26,13 @@
 proc olrow_fail {msg} {
     puts stderr "OLROW-ERROR: $msg"
     exit 2
+}
+
+# ext2spice into `path` through a temporary name.
+proc olrow_netlist {path} {
+    ext2spice -o "$path.tmp"
+    if {![file exists "$path.tmp"]} { error "ext2spice wrote no netlist $path" }
+    file rename -force "$path.tmp" $path
 }
 
 if {[catch {
@@ -38,9 +55,6 @@ if {[catch {
     load $top
     select top cell
 
-    if {$mode eq "rc"} {
-        extract do resistance
-    }
     extract all
     file delete -force "$out.warnings.tmp"
     feedback save "$out.warnings.tmp"
@@ -51,15 +65,22 @@ if {[catch {
         ext2spice cthresh 0
     }
     if {$mode eq "rc"} {
+        set stem [file rootname $out]
+        olrow_netlist "$stem.c.spice"
+        extract do resistance
+        extract all
+        ext2spice lvs
+        ext2spice cthresh 0
+        olrow_netlist "$stem.rcc.spice"
         ext2sim labels on
         ext2sim
         extresist tolerance 10
         extresist all
         ext2spice extresist on
+        olrow_netlist "$stem.rc_raw.spice"
+    } else {
+        olrow_netlist $out
     }
-    ext2spice -o "$out.tmp"
-    if {![file exists "$out.tmp"]} { error "ext2spice wrote no netlist" }
-    file rename -force "$out.tmp" $out
 } msg]} {
     olrow_fail $msg
 }

@@ -27,7 +27,11 @@ pub fn run(args: &[String], work: &Path) -> Result<bool> {
                 "rc" => ExtractMode::Rc,
                 _ => bail!("extraction mode `{mode}`: expected lvs, c or rc"),
             };
-            serde_json::json!({ "netlist": olrow_flow::extract(&p(g), top, work, m, false)? })
+            // Every result is printed (warnings, the per-net capacitance check of mode rc);
+            // the exit code says whether `extract` would accept it.
+            let x = olrow_flow::extract_full(&p(g), top, work, m, false)?;
+            let ok = x.caps.as_ref().is_none_or(|c| c.pass()) && !x.warnings.iter().any(|w| w.contains(olrow_flow::OPEN_LABEL_WARNING));
+            return print(&x, ok);
         }
         ["lvs", lay, lc, sch, sc] => {
             let r = olrow_flow::lvs(&p(lay), lc, &p(sch), sc, work)?;

@@ -5,7 +5,8 @@
 //! * KLayout DRC with the kit deck `sky130A_mr.drc` (feol, beol, offgrid on) on a flattened copy
 //!   of the top cell: [`klayout_drc`] — flattening script `flow/klayout/flatten.rb`.
 //! * Magic extraction (LVS / C / RC netlists), optionally of a flattened copy: [`extract`],
-//!   [`extract_full`] — script `flow/magic/extract.tcl`.
+//!   [`extract_full`] — script `flow/magic/extract.tcl`. The RC netlist, the one every
+//!   simulation of layout uses, counts each capacitance once ([`parasitics`]).
 //! * netgen LVS with the kit setup or `flow/netgen/setup_c.tcl`: [`lvs`], [`lvs_with`].
 //! * ngspice batch runs collecting `.meas` results: [`ngspice`]; port order of extracted
 //!   subcircuits: [`subckt_ports`], [`instance_by_pins`].
@@ -30,6 +31,7 @@ pub mod klayout;
 pub mod netgen;
 pub mod ngspice;
 pub mod spice;
+pub mod parasitics;
 
 pub use pdk::*;
 pub use fsutil::*;

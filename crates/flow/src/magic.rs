@@ -117,8 +117,10 @@ pub enum ExtractMode {
     /// `ext2spice lvs` + `cthresh 0`: devices and every parasitic capacitor (netgen with
     /// [`LvsSetup::IgnoreC`], or simulation).
     C,
-    /// `extract do resistance` + `extresist`: R and C, for simulation only (resistors split
-    /// nets into `NET.tN`/`NET.nN` pieces; LVS cannot compare it).
+    /// The simulation netlist: extresist's resistors and devices with the C netlist's
+    /// capacitors, each once ([`crate::parasitics`]); every net's total is checked against a
+    /// plain C extraction (resistors split nets into `NET.tN`/`NET.nN` pieces; LVS cannot
+    /// compare it).
     Rc,
 }
 
@@ -140,6 +142,8 @@ pub struct Extraction {
     pub netlist: PathBuf,
     pub warnings: Vec<String>,
     pub dir: PathBuf,
+    /// Mode rc: each net's total capacitance in the netlist against the plain C netlist.
+    pub caps: Option<crate::parasitics::CapCheck>,
 }
 
 /// Marker of the Magic warning about same-named labels on unconnected nodes. ext2spice then
@@ -193,6 +197,13 @@ pub fn extract_full(
         .env("OLROW_MODE", mode.tag());
     let r = run(cmd, &dir, &log, &what)?;
     check(&r, &what, &log)?;
+    let caps = if mode == ExtractMode::Rc {
+        let (text, caps) = crate::parasitics::simulation_netlist(&out, top).with_context(|| what.clone())?;
+        write_atomic(&out, text.as_bytes())?;
+        Some(caps)
+    } else {
+        None
+    };
     if !out.is_file() {
         bail!(
             "{what}: no netlist {}; log {}:\n{}",
@@ -210,6 +221,7 @@ pub fn extract_full(
         netlist: out,
         warnings,
         dir,
+        caps,
     })
 }
 
@@ -228,6 +240,13 @@ pub fn extract(
         .iter()
         .filter(|w| w.contains(OPEN_LABEL_WARNING))
         .collect();
+    if let Some(c) = x.caps.as_ref().filter(|c| !c.pass()) {
+        bail!(
+            "Magic extraction of cell `{top}` in {}: the simulation netlist does not count each capacitance once: {}",
+            gds.display(),
+            c.describe(&x.netlist.display().to_string(), "the C netlist")
+        );
+    }
     if !opens.is_empty() {
         bail!(
             "Magic extraction of cell `{top}` in {}: same-named labels on unconnected nodes (an open \
