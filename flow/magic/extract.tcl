@@ -8,7 +8,8 @@
 #   OLROW_MODE     lvs | c | rc
 # Mode rc writes three netlists, for olrow_flow to join into one that counts each
 # capacitance once (crates/flow/src/parasitics.rs):
-#   <stem>.c.spice       C netlist (cthresh 0) of a plain extraction: the reference totals;
+#   <stem>.c.spice       C netlist (cthresh 0) of a plain extraction: the reference totals
+#                        (and <stem>.c.ext, its top cell's .ext);
 #   <stem>.rcc.spice     C netlist of the extraction with `extract do resistance`: the
 #                        capacitors the simulation netlist takes;
 #   <stem>.rc_raw.spice  extresist's netlist as Magic writes it: its resistors and device
@@ -67,6 +68,9 @@ if {[catch {
     if {$mode eq "rc"} {
         set stem [file rootname $out]
         olrow_netlist "$stem.c.spice"
+        # Its .ext too: the substrate node is named there (VSUBS here, but a region of the
+        # well plane such as w_0_0# once resistance is extracted, where no tap names it).
+        file copy -force "$top.ext" "$stem.c.ext"
         extract do resistance
         extract all
         ext2spice lvs

@@ -226,7 +226,8 @@ pub fn extract_full(
 }
 
 /// As [`extract_full`], but fails when Magic reports a label on more than one unconnected
-/// node (which ext2spice would silently short). Returns the netlist path.
+/// node (which ext2spice would silently short) or when the simulation netlist of mode rc does
+/// not count each capacitance once. Returns the netlist path.
 pub fn extract(
     gds: &Path,
     top: &str,
@@ -235,11 +236,13 @@ pub fn extract(
     flatten: bool,
 ) -> Result<PathBuf> {
     let x = extract_full(gds, top, work, mode, flatten)?;
-    let opens: Vec<&String> = x
-        .warnings
-        .iter()
-        .filter(|w| w.contains(OPEN_LABEL_WARNING))
-        .collect();
+    accept(&x, gds, top)?;
+    Ok(x.netlist)
+}
+
+/// The judgement of [`extract`] on an extraction of cell `top` from `gds`: an error naming the
+/// cell and each open label, or each net whose total capacitance left the C netlist's.
+pub fn accept(x: &Extraction, gds: &Path, top: &str) -> Result<()> {
     if let Some(c) = x.caps.as_ref().filter(|c| !c.pass()) {
         bail!(
             "Magic extraction of cell `{top}` in {}: the simulation netlist does not count each capacitance once: {}",
@@ -247,6 +250,11 @@ pub fn extract(
             c.describe(&x.netlist.display().to_string(), "the C netlist")
         );
     }
+    let opens: Vec<&String> = x
+        .warnings
+        .iter()
+        .filter(|w| w.contains(OPEN_LABEL_WARNING))
+        .collect();
     if !opens.is_empty() {
         bail!(
             "Magic extraction of cell `{top}` in {}: same-named labels on unconnected nodes (an open \
@@ -256,7 +264,7 @@ pub fn extract(
             opens.iter().map(|s| s.as_str()).collect::<Vec<_>>().join("\n")
         );
     }
-    Ok(x.netlist)
+    Ok(())
 }
 
 /// Texts of `feedback add "..."` lines written by Magic's `feedback save`.

@@ -117,6 +117,14 @@ fn nodes(lines: &[String]) -> Result<BTreeSet<String>> {
 /// The net of a node of an RC netlist: the node itself when it is a net of `nets`, else a
 /// piece `NET.tN` / `NET.nN` of net `NET` (or `NET#`, whose pieces drop the `#`).
 pub fn net_of(node: &str, nets: &BTreeSet<String>) -> Option<String> {
+    net_of_with(node, nets, &BTreeMap::new())
+}
+
+/// As [`net_of`], with `aliases` naming a net of `nets` for other names of it.
+fn net_of_with(node: &str, nets: &BTreeSet<String>, aliases: &BTreeMap<String, String>) -> Option<String> {
+    if let Some(a) = aliases.get(node) {
+        return Some(a.clone());
+    }
     if nets.contains(node) {
         return Some(node.to_string());
     }
@@ -184,11 +192,12 @@ pub fn join_rc(c: &str, raw: &str, top: &str) -> Result<String> {
 }
 
 /// Each net's total capacitance (fF) in subcircuit `top` of `text`, nodes mapped to the nets
-/// `nets` by [`net_of`]; a capacitor between two nodes of one net counts for none.
-pub fn net_totals(text: &str, top: &str, nets: &BTreeSet<String>) -> Result<BTreeMap<String, f64>> {
+/// `nets` by [`net_of`] (and `aliases`, other names of nets); a capacitor between two nodes of
+/// one net counts for none.
+pub fn net_totals(text: &str, top: &str, nets: &BTreeSet<String>, aliases: &BTreeMap<String, String>) -> Result<BTreeMap<String, f64>> {
     let mut out: BTreeMap<String, f64> = nets.iter().map(|n| (n.clone(), 0.0)).collect();
     for k in caps_of(&body(text, top))? {
-        let net = |n: &str| net_of(n, nets).ok_or_else(|| anyhow!("node `{n}` belongs to no net of the C netlist"));
+        let net = |n: &str| net_of_with(n, nets, aliases).ok_or_else(|| anyhow!("node `{n}` belongs to no net of the C netlist"));
         let (a, b) = (net(&k.a)?, net(&k.b)?);
         if a != b {
             *out.entry(a).or_default() += k.ff;
@@ -273,12 +282,18 @@ impl CapCheck {
     }
 }
 
-/// Per-net totals of the simulation netlist `sim` against the C netlist `c` (of `top`).
-pub fn check_against_c(sim: &str, c: &str, top: &str, limit: f64) -> Result<CapCheck> {
+/// Per-net totals of the simulation netlist `sim` against the C netlist `c` (of `top`);
+/// `aliases` map names of the simulation netlist to the C netlist's names of the same nets.
+pub fn check_against_c(sim: &str, c: &str, top: &str, limit: f64, aliases: &BTreeMap<String, String>) -> Result<CapCheck> {
     let nets = net_names(c, top)?;
-    let checked = net_totals(sim, top, &nets).context("simulation netlist")?;
-    let reference = net_totals(c, top, &nets).context("C netlist")?;
+    let checked = net_totals(sim, top, &nets, aliases).context("simulation netlist")?;
+    let reference = net_totals(c, top, &nets, &BTreeMap::new()).context("C netlist")?;
     Ok(CapCheck::new(&checked, &reference, limit))
+}
+
+/// The substrate node's name in a .ext file (`substrate "NAME" ...`).
+pub fn ext_substrate(ext: &str) -> Option<String> {
+    ext.lines().find_map(|l| l.strip_prefix("substrate \"")?.split('"').next().map(str::to_string))
 }
 
 /// The three netlists an rc extraction writes next to its simulation netlist `out`
@@ -296,7 +311,13 @@ pub fn simulation_netlist(out: &std::path::Path, top: &str) -> Result<(String, C
     let [c, rcc, raw] = rc_parts(out);
     let sim = join_rc(&read(&rcc)?, &read(&raw)?, top).with_context(|| format!("joining {} and {}", rcc.display(), raw.display()))?;
     let c_text = read(&c)?;
-    let check = check_against_c(&sim, &c_text, top, CAP_LIMIT).with_context(|| format!("checking {} against {}", out.display(), c.display()))?;
+    // The substrate: named by the plain extraction's .ext and by the top cell's .ext of the
+    // extraction with resistance (in the extraction folder).
+    let subs = |p: &std::path::Path| -> Result<String> { ext_substrate(&read(p)?).ok_or_else(|| anyhow!("{}: no substrate line", p.display())) };
+    let dir = out.parent().unwrap_or(std::path::Path::new("."));
+    let (sc, sr) = (subs(&c.with_extension("ext"))?, subs(&dir.join(format!("{top}.ext")))?);
+    let aliases: BTreeMap<String, String> = [(sr, sc)].into_iter().filter(|(a, b)| a != b).collect();
+    let check = check_against_c(&sim, &c_text, top, CAP_LIMIT, &aliases).with_context(|| format!("checking {} against {}", out.display(), c.display()))?;
     if check.nets.is_empty() {
         bail!("C netlist {}: no nets", c.display());
     }
@@ -337,13 +358,13 @@ C5 a_1_2.t0 VGND 0.05f\nC6 a_1_2.t1 VGND 0.2f\n.ends\n";
     /// C netlist once, on the port node or the most loaded piece.
     #[test]
     fn join_counts_once() {
-        let raw = check_against_c(RAW, C, "top", CAP_LIMIT).unwrap();
+        let raw = check_against_c(RAW, C, "top", CAP_LIMIT, &BTreeMap::new()).unwrap();
         assert!(!raw.pass(), "{}", raw.describe("raw", "C"));
         let sim = join_rc(C, RAW, "top").unwrap();
         assert!(sim.contains("R2 a_1_2.t0 a_1_2.t1 5") && sim.contains("X1 a_1_2.t0 A Y.t1"), "{sim}");
         assert!(sim.contains("C3 a_1_2.t1 Y 0.25f"), "the most loaded piece takes the net's capacitors:\n{sim}");
         assert!(!sim.contains("Y.t0 VGND"), "extresist's substrate capacitors dropped:\n{sim}");
-        let ck = check_against_c(&sim, C, "top", CAP_LIMIT).unwrap();
+        let ck = check_against_c(&sim, C, "top", CAP_LIMIT, &BTreeMap::new()).unwrap();
         assert!(ck.pass(), "{}", ck.describe("sim", "C"));
         assert_eq!(ck.worst().unwrap().deviation(), 0.0);
         let y = ck.nets.iter().find(|n| n.net == "Y").unwrap();
@@ -365,8 +386,19 @@ C5 a_1_2.t0 VGND 0.05f\nC6 a_1_2.t1 VGND 0.2f\n.ends\n";
     }
 
     #[test]
+    fn substrate_names() {
+        assert_eq!(ext_substrate("tech sky130A\nsubstrate \"w_0_0#\" 0 0 0 0 pw 5\n").as_deref(), Some("w_0_0#"));
+        assert_eq!(ext_substrate("tech sky130A\n"), None);
+        let c = ".subckt s A\nC0 A VSUBS 1f\n.ends\n";
+        let sim = ".subckt s A\nC0 A w_0_0# 1f\n.ends\n";
+        assert!(check_against_c(sim, c, "s", CAP_LIMIT, &BTreeMap::new()).is_err());
+        let al: BTreeMap<String, String> = [("w_0_0#".to_string(), "VSUBS".to_string())].into();
+        assert!(check_against_c(sim, c, "s", CAP_LIMIT, &al).unwrap().pass());
+    }
+
+    #[test]
     fn unknown_node_is_an_error() {
-        let e = check_against_c(&RAW.replace("Y.t1 VGND", "Q.t1 VGND"), C, "top", CAP_LIMIT).unwrap_err();
+        let e = check_against_c(&RAW.replace("Y.t1 VGND", "Q.t1 VGND"), C, "top", CAP_LIMIT, &BTreeMap::new()).unwrap_err();
         assert!(format!("{e:#}").contains("Q.t1"), "{e:#}");
     }
 }
