@@ -1,6 +1,7 @@
 //! Sign-off of the library: every cell placed between taps and an abutment array through
 //! Magic DRC (full) and the kit's KLayout deck; netgen LVS of every cell with devices
-//! against its hand-written CDL; ngspice on the RC-extracted placements at tt and ss;
+//! against its hand-written CDL; every cell's simulation netlist counting each capacitance
+//! once (per-net totals against the C netlist); ngspice on the RC-extracted placements at tt and ss;
 //! and the damaged copies of tests/cases/, each of which its check must catch.
 
 pub mod deck;
@@ -66,6 +67,16 @@ pub fn lvs(gds: &Path, top: &str, cdl: &Path, cell: &str, work: &Path) -> Result
     let r = olrow_flow::lvs(&net, top, &sch, top, work)?;
     let first = r.summary.lines().next().unwrap_or("").to_string();
     Ok(Outcome::new(check, cell, r.matched_uniquely, format!("{first} (report {})", r.report.display())))
+}
+
+/// The simulation netlist of placement `top` (the RC extraction every simulation of layout
+/// uses) counts each capacitance once: every net's total within 2 % of the plain C netlist's.
+pub fn caps_once(gds: &Path, top: &str, cell: &str, work: &Path) -> Result<Outcome> {
+    let x = olrow_flow::extract_full(gds, top, work, ExtractMode::Rc, false)?;
+    let c = x.caps.ok_or_else(|| anyhow::anyhow!("extraction of {top}: no capacitance check"))?;
+    let mut o = Outcome::new("caps_once", cell, c.pass(), c.describe("the simulation netlist", "the C netlist"));
+    o.values = c.nets.iter().flat_map(|n| [(format!("{}.sim_ff", n.net), n.checked_ff), (format!("{}.c_ff", n.net), n.reference_ff)]).collect();
+    Ok(o)
 }
 
 /// `<work>/<top>.cdl`: the cell's CDL plus subckt `top` holding one instance of it, its body
@@ -146,6 +157,10 @@ pub fn run_only(build: &Path, only: Option<&[String]>) -> Result<Vec<Outcome>> {
         jobs.push((format!("lvs {cell}"), Box::new(move || vec![Outcome::from_result("lvs", &c, lvs(&g, &format!("tb_{c}"), &sch, &c, &wk))])));
         let (g, wk, c) = (w.gds.clone(), work.join("lvs_alone"), cell.clone());
         jobs.push((format!("lvs alone {cell}"), Box::new(move || vec![Outcome::from_result("lvs_alone", &c, lvs(&g, &c, &cdl, &c, &wk))])));
+    }
+    for cell in &w.cells {
+        let (g, wk, c) = (w.placements.clone(), work.join("caps"), cell.clone());
+        jobs.push((format!("caps {cell}"), Box::new(move || vec![Outcome::from_result("caps_once", &c, caps_once(&g, &format!("tb_{c}"), &c, &wk))])));
     }
     jobs.extend(sims::jobs(&t, &w, &work.join("sim")));
     Ok(jobs::run_all("signoff", jobs).into_iter().flat_map(|(_, o)| o).collect())

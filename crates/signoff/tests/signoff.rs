@@ -10,11 +10,14 @@ fn library_signs_off() {
     print!("{}", olrow_signoff::summary(&out));
     let failed: Vec<_> = out.iter().filter(|o| !o.pass).collect();
     assert!(failed.is_empty(), "failing checks: {failed:#?}");
-    for check in ["drc_magic", "drc_klayout", "lvs", "lvs_alone", "sim", "pfal_truth", "rpfal_truth", "sim_model"] {
+    for check in ["drc_magic", "drc_klayout", "lvs", "lvs_alone", "sim", "pfal_truth", "rpfal_truth", "sim_model", "caps_once"] {
         assert!(out.iter().any(|o| o.check == check), "no {check} check ran");
     }
     // Every cell with devices passes LVS between taps and extracted alone (its body pins).
     let count = |c: &str| out.iter().filter(|o| o.check == c).count();
+    // Every cell's simulation netlist counts each capacitance once (one DRC run per cell and
+    // one for the abutment array).
+    assert_eq!(count("caps_once") + 1, count("drc_magic"), "every cell's capacitance checked");
     assert_eq!(count("lvs_alone"), count("lvs"), "cells checked alone and between taps");
     // Every cell with logic is compared with its Verilog model: the PFAL cells, the reversible
     // cells and blocks, the inverters, buffers and ties.
