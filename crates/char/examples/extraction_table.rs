@@ -1,0 +1,67 @@
+//! The tables of reports/extraction.md: for pbuf_1, pand2_2, ptoffoli_1, prbuf_1 and inv_2 at
+//! tt, the characterization before and after the extraction counted each capacitance once
+//! (the first arc's cell_rise and energy at the table's middle point, VPC capacitance there,
+//! the first input pin's capacitance), and the per-net totals of two nets in extresist's own
+//! netlist (the old simulation netlist), the simulation netlist and the C netlist.
+//! `cargo run --release -p olrow-char --example extraction_table -- OLD.char.json` (the old
+//! data, e.g. `git show 7bfce3d:lib/olrow_pfal.char.json`); extractions under build/extraction_table/.
+use olrow_char::CellData;
+use olrow_flow::parasitics::{net_names, net_totals, rc_parts};
+use std::collections::BTreeMap;
+
+const CELLS: [&str; 5] = ["pbuf_1", "pand2_2", "ptoffoli_1", "prbuf_1", "inv_2"];
+
+fn tt<'a>(data: &'a [olrow_char::CornerData], name: &str) -> anyhow::Result<&'a CellData> {
+    let c = data.iter().find(|c| c.corner == "tt").ok_or_else(|| anyhow::anyhow!("no tt corner"))?;
+    c.cells.iter().find(|x| x.cell == name).ok_or_else(|| anyhow::anyhow!("no tt data of {name}"))
+}
+
+/// (cell_rise ns, energy fJ, VPC cap fF, pin, pin cap fF) at the middle of the table (CMOS
+/// cells have neither energy tables nor VPC).
+fn figures(d: &CellData) -> (f64, Option<f64>, Option<f64>, String, f64) {
+    let a = &d.arcs[0];
+    let (pin, cap) = d.pin_cap_pf.iter().next().map(|(p, c)| (p.clone(), *c)).unwrap_or_default();
+    (a.cell_rise[1][1], a.energy_fj.get(1).and_then(|r| r.get(1)).copied(), d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).map(|v| 1000.0 * v), pin, 1000.0 * cap)
+}
+
+fn main() -> anyhow::Result<()> {
+    let old_path = std::env::args().nth(1).ok_or_else(|| anyhow::anyhow!("usage: extraction_table OLD.char.json"))?;
+    let old: Vec<olrow_char::CornerData> = serde_json::from_str(&std::fs::read_to_string(&old_path)?)?;
+    let (t, r) = olrow_tech::ours()?;
+    let new = olrow_char::load(&olrow_tech::root(), &t.library.name)?;
+    let build = olrow_tech::root().join("build/extraction_table");
+    let w = olrow_signoff::layout::write_all(&t, &r, &build)?;
+    println!("| cell | arc | cell_rise old / new (ns) | energy old / new (fJ) | VPC cap old / new (fF) | pin cap old / new (fF) |");
+    println!("|---|---|---|---|---|---|");
+    let mut nets_rows = vec![];
+    for stem in CELLS {
+        let name = olrow_gen::cell_name(&t, stem);
+        let (o, n) = (tt(&old, &name)?, tt(&new, &name)?);
+        let (fo, f_n) = (figures(o), figures(n));
+        let arc = &n.arcs[0];
+        let pair = |a: Option<f64>, b: Option<f64>| match (a, b) {
+            (Some(a), Some(b)) => format!("{a:.2} / {b:.2}"),
+            _ => "-".into(),
+        };
+        println!(
+            "| {stem} | {} -> {} | {:.4} / {:.4} | {} | {} | {} {:.2} / {:.2} |",
+            arc.related, arc.output, fo.0, f_n.0, pair(fo.1, f_n.1), pair(fo.2, f_n.2), f_n.3, fo.4, f_n.4
+        );
+        let top = format!("tb_{name}");
+        let sim = olrow_flow::extract(&w.placements, &top, &build.join("extract"), olrow_flow::ExtractMode::Rc, false)?;
+        let [c, _, raw] = rc_parts(&sim);
+        let read = |p: &std::path::Path| std::fs::read_to_string(p);
+        let c_text = read(&c)?;
+        let all = net_names(&c_text, &top)?;
+        let totals = |text: &str| net_totals(text, &top, &all, &BTreeMap::new());
+        let (tr, ts, tc) = (totals(&read(&raw)?)?, totals(&read(&sim)?)?, totals(&c_text)?);
+        let pick: [&str; 2] = if stem == "inv_2" { ["Y", "VPWR"] } else { ["Y_H", "VPC"] };
+        for net in pick {
+            nets_rows.push(format!("| {stem} | {net} | {:.3} | {:.3} | {:.3} |", tr[net], ts[net], tc[net]));
+        }
+    }
+    println!("\n| cell | net | extresist's netlist (fF) | simulation netlist (fF) | C netlist (fF) |");
+    println!("|---|---|---|---|---|");
+    println!("{}", nets_rows.join("\n"));
+    Ok(())
+}
