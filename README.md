@@ -303,6 +303,37 @@ table predated later layout changes such as the widened pand2_1, por2_1 and pxor
 | por2_2 | 14.52 | 14.52 | not recorded |
 | pxor2_2 | 17.48 | 18.19 | not recorded |
 
+## Extraction for simulation: each capacitance once
+
+Every simulation of layout (characterization, sign-off, the adiabatic and reversible benches,
+the pull-up study, the blocks) takes its netlist from one function,
+`olrow_flow::extract(.., ExtractMode::Rc, ..)` (`crates/flow/src/parasitics.rs`,
+`flow/magic/extract.tcl`). Magic's RC recipe (`extract do resistance`, `extresist`,
+`ext2spice extresist on`) counts coupling capacitance twice: extresist adds each coupling
+capacitor to both nets' substrate capacitance and ext2spice still writes the coupling card
+(Magic issue 550); where extresist replaces a net by its pieces it drops the net's own
+substrate capacitance and coupling instead. Measured on pbuf_1: Y_H 3.28 fF in that netlist,
+2.02 fF in the C netlist; the whole cell 1.8 times. Method: one Magic run writes a plain C
+netlist (`X.c.spice`, cthresh 0), the C netlist of the extraction with resistance
+(`X.rcc.spice`) and extresist's netlist (`X.rc_raw.spice`, kept for diagnosis); the simulation
+netlist `X.spice` keeps extresist's devices and resistors and takes the `rcc` capacitors, each
+once, between one node of each net (the net's own node where the resistor network keeps it,
+ports always, else the piece extresist loaded most). Why this one: it keeps every resistor and
+takes each capacitor exactly as the C extractor computed it; the lumping of a net's capacitance
+on one node of its network moves it by at most a few hundred ohms (li1 strips inside a cell),
+a picosecond against delays of tens of picoseconds and ramps of nanoseconds. Rescaling
+extresist's substrate capacitors instead would keep a distribution that is itself an artifact
+(it follows the coupling that was added twice), and `extract no coupling` drops sidewall
+coupling. Each extraction checks every net's total in `X.spice` against the plain C netlist
+(within 2 %, else an error naming the cell, the net and both totals; the sign-off's `caps_once`
+reports it for every cell: worst net 1.2 %, from `extract do resistance` moving node
+capacitance slightly). `crates/flow/tests/capacitance.rs` draws a met1 line, two li1 and two
+met1 lines at the relaxed spacings and a met1 line over an li1 line, computes their
+capacitances by hand from the coefficients of the kit's Magic tech file (read where it lies)
+and Magic's fringe model, and requires every net and pair within 2 % in the simulation and C
+netlists; extresist's netlist fails them (+59 % to +69 % per net on the pairs). Before and
+after on five cells: `reports/extraction.md`.
+
 ## Sign-off (`olrow signoff`, also a test)
 
 - Each cell between two taps (`tb_<cell>`, flattened so the cell's pins name the nets) and an
@@ -411,6 +442,7 @@ binary `olrow-libcheck`, AGPL-3.0-or-later because its Liberty reader `liberty-i
 | `run` | running a tool with its log; failures name the tool, status and log tail |
 | `drc` | the DRC result types both runners return |
 | `magic` | Magic DRC (full style) and extraction (LVS, C, RC netlists) |
+| `parasitics` | the RC netlist for simulation with each capacitance once, and its per-net check against the C netlist |
 | `klayout` | the kit's KLayout deck on a flattened copy; `.lyrdb` read with roxmltree |
 | `netgen` | netgen LVS with the kit's set-up or the C-netlist one |
 | `ngspice` | batch runs and their `.meas` results |
