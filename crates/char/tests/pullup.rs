@@ -150,6 +150,59 @@ fn committed_ramps(root: &Path) -> BTreeMap<String, Vec<f64>> {
         .collect()
 }
 
+/// An energy as the report writes it: 2 decimals from 1 fJ up, else 4.
+fn fj(x: f64) -> String {
+    if x.abs() >= 1.0 { format!("{x:.2}") } else { format!("{x:.4}") }
+}
+
+/// The corner of the worst value of `f` (smallest with `min`, else largest) and that value.
+fn worst(r: &Run, f: impl Fn(&pfal::CornerRun) -> f64, min: bool) -> (f64, &'static str) {
+    let mut v: Vec<(f64, &'static str)> = CORNERS.iter().map(|c| (f(r.corner(c.0)), c.0)).collect();
+    v.sort_by(|a, b| a.0.total_cmp(&b.0));
+    if min { v[0] } else { v[v.len() - 1] }
+}
+
+/// The report's two tables as measured now (written to build/test_pullup/tables.md), so a
+/// report that differs can be brought up to date from the run that found it.
+fn tables(lvt: &[Run], pfet: &[Run], committed: &BTreeMap<String, Vec<f64>>, h: f64) -> String {
+    let join = |v: Vec<String>| v.join(" / ");
+    let mut a = vec!["| cell | width (um) | tt | ss | ff | asserted min tt/ss/ff (V) | other max tt/ss/ff (V) | residual tt/ss/ff (V) | energy tt/ss/ff (fJ) |".to_string(), "|---|---|---|---|---|---|---|---|---|".to_string()];
+    for p in pfet {
+        let n = pfal::cycles(pfal::find(&p.label).unwrap());
+        let cs: Vec<&pfal::CornerRun> = CORNERS.iter().map(|c| p.corner(c.0)).collect();
+        let passes: Vec<String> = cs.iter().map(|c| format!("{}/{n}", n - c.fails.len())).collect();
+        a.push(format!(
+            "| {} | {:.2} | {} | {} | {} | {} | {} |",
+            p.label,
+            p.width_um,
+            passes.join(" | "),
+            join(cs.iter().map(|c| format!("{:.3}", c.high_min)).collect()),
+            join(cs.iter().map(|c| format!("{:.3}", c.low_max)).collect()),
+            join(cs.iter().map(|c| format!("{:.3}", c.residual_max)).collect()),
+            join(cs.iter().map(|c| fj(c.energy_fj)).collect())
+        ));
+    }
+    let mut b = vec!["| cell | area lvt (um^2) | area pfet (um^2) | energy lvt 2.5 / 10 ns (fJ) | energy pfet 2.5 / 10 ns (fJ) | level margin lvt / pfet (V, worst corner) | highest residual lvt / pfet (V, corner) | bench energy tt lvt / pfet (fJ) |".to_string(), "|---|---|---|---|---|---|---|---|".to_string()];
+    for (l, p) in lvt.iter().zip(pfet) {
+        let margin = |r: &Run| worst(r, |c| (c.high_min - pfal::HIGH_FRAC * c.vpc_peak).min(pfal::LOW_FRAC * c.vpc_peak - c.low_max), true);
+        let resid = |r: &Run| worst(r, |c| c.residual_max, false);
+        let (ml, mp, rl, rp) = (margin(l), margin(p), resid(l), resid(p));
+        let ramps = p.ramps.as_ref().and_then(|r| r.as_ref().ok()).cloned().unwrap_or_default();
+        b.push(format!(
+            "| {} | {:.2} | {:.2} | {} | {} | {:.3} ({}) / {:.3} ({}) | {:.3} ({}) / {:.3} ({}) | {} / {} |",
+            p.label,
+            l.width_um * h,
+            p.width_um * h,
+            join(committed.get(&p.label).map(|v| v.iter().map(|x| fj(*x)).collect()).unwrap_or_default()),
+            join(ramps.iter().map(|x| fj(*x)).collect()),
+            ml.0, ml.1, mp.0, mp.1, rl.0, rl.1, rp.0, rp.1,
+            fj(l.corner("tt").energy_fj),
+            fj(p.corner("tt").energy_fj)
+        ));
+    }
+    format!("{}\n\n{}\n", a.join("\n"), b.join("\n"))
+}
+
 #[test]
 fn pfal_cells_under_pfet_pullups_and_the_report() {
     let root = olrow_tech::root();
@@ -185,6 +238,11 @@ fn pfal_cells_under_pfet_pullups_and_the_report() {
     assert!(bad.is_empty(), "PFAL cells failing: {bad:?}");
 
     // The report against the measurements.
+    let committed = committed_ramps(&root);
+    let h = (olrow_tech::ours().unwrap().0.site.height) as f64 / 1000.0;
+    let measured = tables(&lvt, &pfet, &committed, h);
+    std::fs::write(work.join("tables.md"), &measured).unwrap();
+    eprintln!("measured tables (also {}):\n{measured}", work.join("tables.md").display());
     let md = std::fs::read_to_string(root.join("reports/pullup.md")).unwrap();
     let by = |runs: &[Run], s: &str| runs.iter().position(|r| r.label == s).unwrap_or_else(|| panic!("reports/pullup.md: no cell {s}"));
     let rows = table(&md, "| cell | width (um) | tt | ss | ff |");
@@ -204,8 +262,6 @@ fn pfal_cells_under_pfet_pullups_and_the_report() {
             same(&mut bad, &format!("{} {} energy", row[0], c.0), numbers(&row[8])[k], m.energy_fj, 0.01 * m.energy_fj);
         }
     }
-    let committed = committed_ramps(&root);
-    let h = (olrow_tech::ours().unwrap().0.site.height) as f64 / 1000.0;
     let rows = table(&md, "| cell | area lvt (um^2) | area pfet (um^2) |");
     assert_eq!(rows.len(), pfal::CELLS.len(), "one side-by-side row per PFAL cell");
     for row in &rows {
