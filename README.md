@@ -649,10 +649,11 @@ stage per cycle, the mean stage energy of (b) against (a); checked: stage 6 agai
 (Peres for (d)) truth table for all 128 vectors, and sum of stage energies vs all sources within
 1 %. Writes reports/bench.md (the paper's Tables I/II beside ours, for comparison only) and
 reports/bench_current.png; decks and logs in build/bench/. Measured (reports/bench.md, cells as
-shipped: ptoffoli_1/ptoffoli_1_pre on the 8-device tree): mean stage energy (b) 17.16 fJ per cycle
-against (a) 21.42 fJ (80.1 %), (d) 18.36 fJ, (c) 25.46 fJ; stage 6 reversible draws 25.6 % of the
-irreversible current. On the extracted netlists, OLROW_JOBS=2 on a machine loaded to ~22: (b)
-1388 s, (d) 1604 s, (a) 649 s, (c) 210 s. `cargo test -p olrow-bench` runs
+shipped: ptoffoli_1/ptoffoli_1_pre on the 8-device tree, extraction with each capacitance once):
+mean stage energy (b) 13.24 fJ per cycle against (a) 17.43 fJ (76.0 %), (d) 14.09 fJ, (c) 25.46 fJ;
+stage 6 reversible draws 28.9 % of the irreversible current (with the old extraction, which
+counted coupling twice: (b) 17.16, (a) 21.42, (d) 18.36 fJ). On the extracted netlists,
+OLROW_JOBS=2 beside a characterization run (load ~8): (b) 206 s, (d) 227 s, (a) 124 s, (c) 33 s. `cargo test -p olrow-bench` runs
 variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (must fail).
 
 ## Views and characterization
