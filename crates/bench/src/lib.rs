@@ -574,8 +574,8 @@ one source per stage; de Bruijn B(8,2) sequence (64 transitions) run twice, meas
         q_ns(),
         TSTEP_PS
     );
-    let _ = writeln!(s, "Cells (PFAL variants: each cell's RC-extracted layout, `tb_<cell>` placed between taps, Magic \
-`extract do resistance` + extresist; (a) has no recovery paths): (a) olrow_pfal__pbuf_1 + olrow_pfal__pandxor_1; (b) olrow_pfal__prbuf_1 for every \
+    let _ = writeln!(s, "Cells (PFAL variants: each cell's RC-extracted layout, `tb_<cell>` placed between taps, Magic RC \
+extraction with each capacitance of the C netlist once (olrow_flow, README \"Extraction for simulation\"); (a) has no recovery paths): (a) olrow_pfal__pbuf_1 + olrow_pfal__pandxor_1; (b) olrow_pfal__prbuf_1 for every \
 bit except C at stages 5 and 6: olrow_pfal__ptoffoli_1_pre (stage 5: forward buffer, inverse-Toffoli recovery tree on stage 6's \
 outputs) and olrow_pfal__ptoffoli_1 (stage 6: R = (A.B) xor C); last stage's recovery inputs tied to 0 V; (c) the kit's \
 sky130_fd_sc_hd__buf_1, and2_1 + xor2_1 at stage 6 (read from $PDK_ROOT), current from each stage's VPWR; (d) the Peres gate \
