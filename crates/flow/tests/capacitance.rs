@@ -199,16 +199,39 @@ fn write(dir: &Path, s: &Structure) -> std::path::PathBuf {
     gds
 }
 
+/// The rows of the Markdown table of reports/extraction.md whose header starts with `header`.
+fn report_rows(header: &str) -> Vec<Vec<String>> {
+    let p = olrow_flow::workspace_root().join("reports/extraction.md");
+    let md = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
+    let rows: Vec<Vec<String>> = md
+        .lines()
+        .skip_while(|l| !l.starts_with(header))
+        .skip(2)
+        .take_while(|l| l.starts_with('|'))
+        .map(|l| l.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect())
+        .collect();
+    assert!(!rows.is_empty(), "{}: no table `{header}`", p.display());
+    rows
+}
+
+const TABLE: &str = "| structure | net or pair | hand (fF) | simulation netlist (fF) | C netlist (fF) | extresist's netlist (fF) |";
+
 #[test]
 fn structures_match_the_hand_values() {
     let r = rules();
     eprintln!("coefficients of the default style: {r:?}");
     let w = work("capacitance_structures");
+    let mut table = vec![TABLE.to_string(), "|---|---|---|---|---|---|".to_string()];
     for s in structures(&r) {
         let gds = write(&w, &s);
         let sim = extract(&gds, s.name, &w, ExtractMode::Rc, false).unwrap_or_else(|e| panic!("{}: {e:#}", s.name));
         let c = extract(&gds, s.name, &w, ExtractMode::C, false).unwrap();
         let raw = olrow_flow::parasitics::rc_parts(&sim)[2].clone();
+        let (ms, mc, mr) = (measured(&sim), measured(&c), measured(&raw));
+        for (k, v) in &s.hand {
+            let g = |m: &BTreeMap<String, f64>| format!("{:.4}", m.get(k).copied().unwrap_or(f64::NAN));
+            table.push(format!("| {} | {k} | {v:.4} | {} | {} | {} |", s.name, g(&ms), g(&mc), g(&mr)));
+        }
         // extresist's netlist doubles coupling: only the lone line, which has none, survives it.
         let coupled = s.hand.contains_key("A-B");
         for (what, netlist, ok) in [("simulation netlist", &sim, true), ("C netlist", &c, true), ("extresist's netlist", &raw, !coupled)] {
@@ -220,6 +243,11 @@ fn structures_match_the_hand_values() {
             assert_eq!(check.pass(), ok, "{line}\n{}", std::fs::read_to_string(netlist).unwrap());
         }
     }
+    // The report's table is this measurement (to its 4 decimals).
+    let table = table.join("\n");
+    eprintln!("{table}");
+    let now: Vec<Vec<String>> = table.lines().skip(2).map(|l| l.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect()).collect();
+    assert_eq!(report_rows(TABLE), now, "reports/extraction.md: the structure table differs from this run:\n{table}");
 }
 
 /// Just past the gate on each side the check fails; just inside it passes: the met1 line's
