@@ -24,6 +24,41 @@ fn figures(d: &CellData) -> (f64, Option<f64>, Option<f64>, String, f64) {
     (a.cell_rise[1][1], a.energy_fj.get(1).and_then(|r| r.get(1)).copied(), d.vpc_cap_pf.get(1).and_then(|r| r.get(1)).map(|v| 1000.0 * v), pin, 1000.0 * cap)
 }
 
+/// new / old - 1 over every cell both data sets hold, per corner and figure: the middle point
+/// of each arc's cell_rise and energy, the VPC capacitance there, each input pin's capacitance;
+/// as a table of min / median / max (%).
+fn shifts(old: &[olrow_char::CornerData], new: &[olrow_char::CornerData]) -> String {
+    let mut out = vec!["| corner | figure | values | min (%) | median (%) | max (%) |".to_string(), "|---|---|---|---|---|---|".to_string()];
+    for n in new {
+        let Some(o) = old.iter().find(|o| o.corner == n.corner) else { continue };
+        let mut by: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+        for nc in &n.cells {
+            let Some(oc) = o.cells.iter().find(|c| c.cell == nc.cell) else { continue };
+            let mid = |t: &Vec<Vec<f64>>| t.get(1).and_then(|r| r.get(1)).copied();
+            let mut push = |k: &'static str, a: Option<f64>, b: Option<f64>| {
+                if let (Some(a), Some(b)) = (a, b) {
+                    if a > 0.0 {
+                        by.entry(k).or_default().push(100.0 * (b / a - 1.0));
+                    }
+                }
+            };
+            for (oa, na) in oc.arcs.iter().zip(&nc.arcs) {
+                push("cell_rise", mid(&oa.cell_rise), mid(&na.cell_rise));
+                push("energy", mid(&oa.energy_fj), mid(&na.energy_fj));
+            }
+            push("VPC capacitance", mid(&oc.vpc_cap_pf), mid(&nc.vpc_cap_pf));
+            for (p, c) in &nc.pin_cap_pf {
+                push("pin capacitance", oc.pin_cap_pf.get(p).copied(), Some(*c));
+            }
+        }
+        for (k, mut v) in by {
+            v.sort_by(f64::total_cmp);
+            out.push(format!("| {} | {k} | {} | {:+.1} | {:+.1} | {:+.1} |", n.corner, v.len(), v[0], v[v.len() / 2], v[v.len() - 1]));
+        }
+    }
+    out.join("\n")
+}
+
 fn main() -> anyhow::Result<()> {
     let old_path = std::env::args().nth(1).ok_or_else(|| anyhow::anyhow!("usage: extraction_table OLD.char.json"))?;
     let old: Vec<olrow_char::CornerData> = serde_json::from_str(&std::fs::read_to_string(&old_path)?)?;
@@ -60,6 +95,7 @@ fn main() -> anyhow::Result<()> {
             nets_rows.push(format!("| {stem} | {net} | {:.3} | {:.3} | {:.3} |", tr[net], ts[net], tc[net]));
         }
     }
+    println!("\n{}", shifts(&old, &new));
     println!("\n| cell | net | extresist's netlist (fF) | simulation netlist (fF) | C netlist (fF) |");
     println!("|---|---|---|---|---|");
     println!("{}", nets_rows.join("\n"));
