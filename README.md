@@ -154,9 +154,11 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
     ss and ff) lies on the rail of the held value: a PFAL driver discharges it as its other rail
     rises, before the p2s_1 samples. The bench is harsher: every rail keeps 0.7 V between its
     assertions, so the old rail still gates its stack (and weakens its cut pfet) while the new
-    value is sampled; p2s_1 passes that at tt, ss and ff. On the schematic the margin is 0.05 V:
-    0.75 V flips a sample at ss, 0.8 V at tt, 0.85 V at ff (the first version, without the cut
-    pfets, passed 0.9 V at every corner, at twice the energy).
+    value is sampled; p2s_1 passes that at tt, ss and ff. Its latch pfets are W 0.84: at W 0.42
+    (on the schematic 0.75 V flipped a sample at ss, 0.8 V at tt, 0.85 V at ff) the layout failed
+    at ss once its capacitance was counted once (issue 22: the node that the residual-gated stack
+    still pulls low rose too slowly, Y sampled at 1.18 V of 1.6 V); the first version, without
+    the cut pfets, passed 0.9 V at every corner, at twice the energy.
 - Reversible PFAL (phase 2, `kind = "rpfal"`, ref 000 sections III-V): each output bit has its
   forward tree (gated by the previous stage's rails) and a recovery tree (gated by the next
   stage's rails, nfets from VPC to the output rails), so the asserted rail follows VPC down to
