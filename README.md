@@ -286,24 +286,24 @@ starts to rise (`residual_max`, what the previous cycle left for the new evaluat
 source alone per cycle (mean over the second pass; inputs, VPWR, VGND and the load's VPC2 not
 counted), RC-extracted layout. The load buffer's gates couple back into the DUT's outputs while
 VPC2 ramps, so this is lower than the Liberty's figure with capacitors only (see
-Characterization). Measured again with the residual (lvt pull-ups, the shipped layout; the earlier
-table predated later layout changes such as the widened pand2_1, por2_1 and pxor3_1;
-`reports/pullup.md` has the pfet variant beside it):
+Characterization). Measured with the residual (lvt pull-ups, the shipped layout, the extraction
+that counts each capacitance once, `olrow signoff`'s `pfal_truth` values; with the old
+extraction pbuf_1 read 7.09 / 8.31 / 6.33 fJ; `reports/pullup.md` has the pfet variant beside it):
 
 | cell | tt (fJ/cycle) | ss (fJ/cycle) | ff (fJ/cycle) |
 |---|---|---|---|
-| pbuf_1 | 7.09 | 8.31 | 6.33 |
-| pbuf_2 | 10.28 | 10.98 | 9.92 |
-| pbuf_4 | 18.72 | 18.80 | 18.97 |
-| pand2_1 | 8.49 | 9.09 | 8.06 |
-| por2_1 | 8.47 | 9.16 | 8.00 |
-| pxor2_1 | 10.86 | 11.94 | 10.27 |
-| pandxor_1 | 15.66 | 17.66 | 14.87 |
-| pmaj3_1 | 16.95 | 17.52 | 16.94 |
-| pxor3_1 | 16.85 | 19.35 | 15.82 |
-| pand2_2 | 14.36 | 14.26 | not recorded |
-| por2_2 | 14.52 | 14.52 | not recorded |
-| pxor2_2 | 17.48 | 18.19 | not recorded |
+| pbuf_1 | 6.13 | 7.13 | 5.50 |
+| pbuf_2 | 9.08 | 9.56 | 8.85 |
+| pbuf_4 | 16.86 | 16.66 | 17.29 |
+| pand2_1 | 7.52 | 7.96 | 7.20 |
+| por2_1 | 7.49 | 8.02 | 7.14 |
+| pxor2_1 | 9.95 | 10.81 | 9.51 |
+| pandxor_1 | 14.78 | 16.39 | 14.15 |
+| pmaj3_1 | 15.26 | 15.49 | 15.48 |
+| pxor3_1 | 16.04 | 18.16 | 15.22 |
+| pand2_2 | 12.76 | 12.47 | 13.11 |
+| por2_2 | 13.06 | 12.82 | 13.40 |
+| pxor2_2 | 16.08 | 16.49 | 16.11 |
 
 ## Extraction for simulation: each capacitance once
 
@@ -358,7 +358,7 @@ after on five cells: `reports/extraction.md`.
   charge of a 50 mV VPWR step 98 ns after power-up, less the charge over an equal window before
   it; the supply current before the step must be under 1 nA, i.e. the pair at rest, and C at
   least half the oxide capacitance of the gates: decap_4 > 4 fF, decap_8 > 8 fF; measured
-  decap_4 10.81 / 10.68 / 10.90 fF and decap_8 20.50 / 20.24 / 20.68 fF at tt / ss / ff). The old
+  decap_4 10.91 / 10.79 / 11.01 fF and decap_8 20.61 / 20.35 / 20.79 fF at tt / ss / ff). The old
   bench stepped at 10 ns, while decap_4's pair was still resolving from near its metastable point
   (at ff -40 C until ~30 ns), and read that charge as 194 fF; a unit test keeps both the late
   resolution and a pair resting in the wrong state failing; tap and fill (supply current under
@@ -405,12 +405,12 @@ after on five cells: `reports/extraction.md`.
   ptoffoli_1); the same runs against the Verilog model at the hold and end-of-recovery samples
   (`sim_model`; the model gives x on an output whose recovery inputs do not give it back).
   Measured for every reversible cell and block, and the abutment array with them:
-  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.063 V at ss,
+  `reports/reversible_signoff.md` (all DRC 0, LVS unique, rails after recovery <= 0.055 V at ss,
   the highest on ptoffoli_1_pre, whose recovery tree is 1.26 um wide; example
   `signoff_reversible` runs just these).
   `olrow rpfal` runs the same bench at tt with 2.5 and 5 ns ramps into
   `lib/olrow_pfal.rpfal.json`, which `olrow views` puts into the datasheets and `reports/cells.md`
-  (e.g. prbuf_1 3.19 / 1.77 fJ per cycle, ptoffoli_1 8.95 / 6.83 fJ, pperes_1 21.05 / 15.35 fJ).
+  (e.g. prbuf_1 2.63 / 1.49 fJ per cycle, ptoffoli_1 7.81 / 6.08 fJ, pperes_1 18.46 / 13.84 fJ).
   `olrow char` characterizes the reversible cells as the PFAL cells (below: arcs from VPC,
   energy, VPC load, pin capacitance of the recovery rails, setup/hold of the recovery rails to
   VPC falling); a reversible cell without measurements stays in the Liberty as `dont_use`
