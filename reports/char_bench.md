@@ -1,26 +1,26 @@
 # Characterization benchmark
 
-Written by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL cells, one ngspice session of the setup/hold searches, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.
+Written by `olrow char` (the full run that writes lib/); a measurement, not a check. Jobs: Magic RC extraction of each cell, then per cell and corner one ngspice run of the grid and, for PFAL and reversible PFAL cells, one ngspice session of the setup/hold searches and (tt) one energy-vs-ramp sweep, all on one pool of `workers` threads (`OLROW_JOBS`, default nproc), costliest cells first.
 
 | item | value |
 |---|---|
-| machine | Intel(R) Xeon(R) Processor |
+| machine | AMD EPYC |
 | nproc | 8 |
-| workers | 3 |
-| load average (1 min) at start | 15.73 |
-| wall time of the full run | 1427 s |
-| sum of the jobs' wall times | 4133 s (2.9 x the run's wall time) |
-| jobs | 11 extractions, 33 grid runs, 27 setup/hold runs, 9 energy sweeps |
+| workers | 6 |
+| load average (1 min) at start | 4.03 |
+| wall time of the full run | 6998 s |
+| sum of the jobs' wall times | 32411 s (4.6 x the run's wall time) |
+| jobs | 32 extractions, 96 grid runs, 78 setup/hold runs, 26 energy sweeps |
 
 Slowest jobs (wall time inside the pool, so including contention with the other workers):
 
 | job | s |
 |---|---|
-| sweep olrow_pfal__pmaj3_1 | 428.1 |
-| sweep olrow_pfal__pxor3_1 | 363.5 |
-| sweep olrow_pfal__pandxor_1 | 348.6 |
-| sweep olrow_pfal__pbuf_4 | 294.7 |
-| grid olrow_pfal__pbuf_4 ff | 158.1 |
-| sweep olrow_pfal__pand2_1 | 146.0 |
-| grid olrow_pfal__pandxor_1 ss | 140.2 |
-| grid olrow_pfal__pandxor_1 tt | 133.2 |
+| setup/hold olrow_pfal__pperes_1_pre tt | 6546.3 |
+| setup/hold olrow_pfal__pperes_1_pre ff | 5872.8 |
+| setup/hold olrow_pfal__pperes_1_pre ss | 4052.9 |
+| sweep olrow_pfal__prmaj_1 | 1415.7 |
+| sweep olrow_pfal__pperes_1 | 1206.3 |
+| setup/hold olrow_pfal__pandxor_1 ff | 1073.6 |
+| sweep olrow_pfal__pperes_1_pre | 1070.4 |
+| setup/hold olrow_pfal__prxor2_1_pre ff | 776.1 |
