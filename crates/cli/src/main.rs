@@ -45,7 +45,7 @@ enum Cmd {
     },
     /// Draw every symbolic cell, report the router's time per cell and in all
     RouteBench,
-    /// One tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP | extract GDS TOP lvs|c|rc | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
+    /// One tool run on any GDS: magic-drc GDS TOP | klayout-drc GDS TOP | extract GDS TOP lvs|c|rc [flat|flat-top] | lvs LAYOUT CELL SCHEMATIC CELL | spice DECK
     Tool {
         #[arg(required = true, num_args = 1.., allow_hyphen_values = true)]
         args: Vec<String>,

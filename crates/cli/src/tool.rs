@@ -5,7 +5,7 @@ use anyhow::{bail, Result};
 use olrow_flow::ExtractMode;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "olrow tool magic-drc GDS TOP | klayout-drc GDS TOP | extract GDS TOP lvs|c|rc | \
+const USAGE: &str = "olrow tool magic-drc GDS TOP | klayout-drc GDS TOP | extract GDS TOP lvs|c|rc [flat|flat-top] | \
 lvs LAYOUT.spice CELL SCHEMATIC CELL | spice DECK";
 
 pub fn run(args: &[String], work: &Path) -> Result<bool> {
@@ -20,7 +20,13 @@ pub fn run(args: &[String], work: &Path) -> Result<bool> {
             let r = olrow_flow::klayout_drc(&p(g), top, work)?;
             return print(&r, r.is_clean());
         }
-        ["extract", g, top, mode] => {
+        ["extract", g, top, mode, flat @ ..] if flat.len() <= 1 => {
+            let f = match flat.first().copied() {
+                None => olrow_flow::Flatten::No,
+                Some("flat") => olrow_flow::Flatten::KeepLabels,
+                Some("flat-top") => olrow_flow::Flatten::TopLabels,
+                Some(o) => bail!("flattening `{o}`: expected flat or flat-top"),
+            };
             let m = match *mode {
                 "lvs" => ExtractMode::Lvs,
                 "c" => ExtractMode::C,
@@ -29,7 +35,7 @@ pub fn run(args: &[String], work: &Path) -> Result<bool> {
             };
             // Every result is printed (warnings, the per-net capacitance check of mode rc);
             // the exit code says whether `extract` would accept it.
-            let x = olrow_flow::extract_full(&p(g), top, work, m, false)?;
+            let x = olrow_flow::extract_full(&p(g), top, work, m, f)?;
             let ok = x.caps.as_ref().is_none_or(|c| c.pass()) && !x.warnings.iter().any(|w| w.contains(olrow_flow::OPEN_LABEL_WARNING));
             return print(&x, ok);
         }

@@ -7,8 +7,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 /// Flatten `top` of `gds` into a one-cell GDS `out` (KLayout, `flow/klayout/flatten.rb`).
-/// Labels keep their plain names and layers (unlike Magic's `flatten`).
-pub fn klayout_flatten(gds: &Path, top: &str, out: &Path) -> Result<()> {
+/// Labels keep their plain names and layers (unlike Magic's `flatten`); with
+/// `top_labels_only`, only the top cell's own labels are kept (the sub-cells' are dropped).
+pub fn klayout_flatten(gds: &Path, top: &str, out: &Path, top_labels_only: bool) -> Result<()> {
     let gds = need_file(gds, "GDS")?;
     let script = script("klayout/flatten.rb")?;
     let out = absolute(out);
@@ -24,6 +25,7 @@ pub fn klayout_flatten(gds: &Path, top: &str, out: &Path) -> Result<()> {
     cmd.arg("-rd").arg(format!("input={}", gds.display()));
     cmd.arg("-rd").arg(format!("top_cell={top}"));
     cmd.arg("-rd").arg(format!("output={}", out.display()));
+    cmd.arg("-rd").arg(format!("labels={}", if top_labels_only { "top" } else { "all" }));
     let r = run(cmd, &dir, &log, &what)?;
     check(&r, &what, &log)?;
     if !out.is_file() {

@@ -4,8 +4,9 @@
 //!   [`magic_drc_mag`] — script `flow/magic/drc.tcl`.
 //! * KLayout DRC with the kit deck `sky130A_mr.drc` (feol, beol, offgrid on) on a flattened copy
 //!   of the top cell: [`klayout_drc`] — flattening script `flow/klayout/flatten.rb`.
-//! * Magic extraction (LVS / C / RC netlists), optionally of a flattened copy: [`extract`],
-//!   [`extract_full`] — script `flow/magic/extract.tcl`. The RC netlist, the one every
+//! * Magic extraction (LVS / C / RC netlists), optionally of a flattened copy that keeps every
+//!   label or the top cell's only ([`Flatten`]): [`extract`], [`extract_full`] — script
+//!   `flow/magic/extract.tcl`. The RC netlist, the one every
 //!   simulation of layout uses, counts each capacitance once ([`parasitics`]).
 //! * netgen LVS with the kit setup or `flow/netgen/setup_c.tcl`: [`lvs`], [`lvs_with`].
 //! * ngspice batch runs collecting `.meas` results: [`ngspice`]; port order of extracted

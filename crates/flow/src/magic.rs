@@ -146,48 +146,85 @@ pub struct Extraction {
     pub caps: Option<crate::parasitics::CapCheck>,
 }
 
+/// Whether an extraction flattens its input first, with KLayout (`flow/klayout/flatten.rb`,
+/// so labels and pin layers survive, unlike Magic's `flatten`). `false` and `true` convert to
+/// [`Flatten::No`] and [`Flatten::KeepLabels`].
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Flatten {
+    /// The hierarchy as it is.
+    No,
+    /// A flat copy with every label under its plain name: a composite "tap + cell + tap",
+    /// whose ports are its cell's pins, so the wells and substrate take their ties from the taps.
+    KeepLabels,
+    /// A flat copy with the top cell's own labels only: a routed block. Its cells' pin labels
+    /// (`Y_H`, `VPC`, ... in every instance) would name nets of many instances alike, and
+    /// ext2spice would join them; the block's ports are the top cell's labels.
+    TopLabels,
+}
+
+impl From<bool> for Flatten {
+    fn from(flat: bool) -> Flatten {
+        if flat {
+            Flatten::KeepLabels
+        } else {
+            Flatten::No
+        }
+    }
+}
+
+impl Flatten {
+    /// The ending of the extraction folder's name.
+    fn tag(self) -> &'static str {
+        match self {
+            Flatten::No => "",
+            Flatten::KeepLabels => "_flat",
+            Flatten::TopLabels => "_flat_top",
+        }
+    }
+}
+
 /// Marker of the Magic warning about same-named labels on unconnected nodes. ext2spice then
 /// writes ONE net of that name, silently joining the pieces: an open becomes invisible to LVS.
 pub const OPEN_LABEL_WARNING: &str = "attached to more than one unconnected node";
 
 /// Extract `top` from `gds` into a SPICE netlist in the folder
-/// `work/extract_<top>_<mode>[_flat]` (emptied first; Magic writes its files to the cwd).
-/// With `flatten`, a flattened one-cell copy (`<top>.flat.gds`, made by KLayout so labels and
-/// pin layers survive) is extracted instead: use it for a composite "tap + cell + tap" top so
-/// the wells and substrate take their ties from the taps. Returns warnings without judging.
+/// `work/extract_<top>_<mode>[_flat|_flat_top]` (emptied first; Magic writes its files to the
+/// cwd). With `flatten` other than [`Flatten::No`], a flattened one-cell copy
+/// (`<top>.flat.gds`) is extracted instead, both sides of mode rc's capacitance check
+/// included. Returns warnings without judging.
 pub fn extract_full(
     gds: &Path,
     top: &str,
     work: &Path,
     mode: ExtractMode,
-    flatten: bool,
+    flatten: impl Into<Flatten>,
 ) -> Result<Extraction> {
+    let flatten = flatten.into();
     let gds = need_file(gds, "GDS")?;
     let work = make_dir(work)?;
     let script = script("magic/extract.tcl")?;
-    let dir = work.join(format!(
-        "extract_{}_{}{}",
-        stem(top),
-        mode.tag(),
-        if flatten { "_flat" } else { "" }
-    ));
+    let dir = work.join(format!("extract_{}_{}{}", stem(top), mode.tag(), flatten.tag()));
     if dir.exists() {
         fs::remove_dir_all(&dir).with_context(|| format!("cannot empty {}", dir.display()))?;
     }
     let dir = make_dir(&dir)?;
-    let input = if flatten {
-        let flat = dir.join(format!("{}.flat.gds", stem(top)));
-        klayout_flatten(&gds, top, &flat)?;
-        flat
-    } else {
+    let input = if flatten == Flatten::No {
         gds.clone()
+    } else {
+        let flat = dir.join(format!("{}.flat.gds", stem(top)));
+        klayout_flatten(&gds, top, &flat, flatten == Flatten::TopLabels)?;
+        flat
     };
     let out = dir.join(format!("{}.spice", stem(top)));
     let log = dir.join(format!("{}.extract.log", stem(top)));
     let what = format!(
         "Magic extraction ({}{}) of cell `{top}` in {}",
         mode.tag(),
-        if flatten { ", flattened" } else { "" },
+        match flatten {
+            Flatten::No => "",
+            Flatten::KeepLabels => ", flattened",
+            Flatten::TopLabels => ", flattened, top labels only",
+        },
         gds.display()
     );
     let mut cmd = magic_cmd(&script);
@@ -233,7 +270,7 @@ pub fn extract(
     top: &str,
     work: &Path,
     mode: ExtractMode,
-    flatten: bool,
+    flatten: impl Into<Flatten>,
 ) -> Result<PathBuf> {
     let x = extract_full(gds, top, work, mode, flatten)?;
     accept(&x, gds, top)?;

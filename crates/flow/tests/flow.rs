@@ -381,3 +381,21 @@ fn flattened_composite_extraction() {
     let r = magic_drc(&comp, "comp", &w.join("drc")).unwrap();
     assert!(r.is_clean(), "{r:?}");
 }
+
+/// A flattened block keeps its top cell's labels only: the same pin label in two unconnected
+/// instances of a sub-cell would name both nodes alike (Magic warns, ext2spice joins them),
+/// so the sub-cells' labels are dropped and the top cell's label alone names a port.
+#[test]
+fn flattened_block_keeps_top_labels_only() {
+    let w = work("flattened_block");
+    let gds = w.join("blk.gds");
+    let pin = cell("pin", vec![rect(67, 20, 0, 0, 500, 2000), rect(67, 16, 0, 0, 500, 2000), text(67, 5, "A", 250, 1000)]);
+    let top = cell("blk", vec![sref("pin", 0, 0), sref("pin", 2000, 0), text(67, 5, "IN", 250, 1000)]);
+    save(&gds, vec![pin, top]);
+    let all = extract_full(&gds, "blk", &w, ExtractMode::Lvs, Flatten::KeepLabels).unwrap();
+    assert!(all.warnings.iter().any(|s| s.contains(OPEN_LABEL_WARNING) && s.contains("\"A\"")), "{:?}", all.warnings);
+    let x = extract_full(&gds, "blk", &w, ExtractMode::Lvs, Flatten::TopLabels).unwrap();
+    assert!(x.warnings.is_empty(), "{:?}", x.warnings);
+    assert!(x.dir.ends_with("extract_blk_lvs_flat_top"), "{}", x.dir.display());
+    assert_eq!(subckt_ports(&x.netlist, "blk").unwrap(), ["IN"], "{}", fs::read_to_string(&x.netlist).unwrap());
+}
