@@ -1,19 +1,71 @@
-//! ngspice on the C-extracted block: one run of a list of input pairs, and every input pair of a
-//! 4-bit block split over the job pool's workers (`olrow block --every-pair`).
+//! ngspice on the RC-extracted block: the simulation netlist every flow that simulates layout
+//! uses (extresist's resistors and devices, the C netlist's capacitors each once, every net's
+//! total checked against a plain C extraction: `olrow_flow::parasitics`), of a flat copy of the
+//! merged block GDS (extresist is not reliable on a hierarchy); one run of a list of input
+//! pairs, and every input pair of a 4-bit block split over the job pool's workers
+//! (`olrow block --every-pair`).
 
 use crate::flow::{spice_vectors, Ctx, CORNERS};
 use crate::sim;
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, Context, Result};
 use olrow_flow as fl;
 use serde::Serialize;
 use std::path::{Path, PathBuf};
 
-/// The C-extracted netlist of the block in `work` and its subcircuit ports.
-pub fn extracted(c: &Ctx, gds: &Path, work: &Path) -> Result<(PathBuf, Vec<String>)> {
+/// The block's simulation netlist: its file, its subcircuit's ports, its size and the
+/// per-net capacitance check it passed.
+#[derive(Clone, Debug, Serialize)]
+pub struct Extracted {
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub size: NetlistSize,
+    pub caps: fl::parasitics::CapCheck,
+}
+
+/// Cards of a flat netlist.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize)]
+pub struct NetlistSize {
+    /// Transistors (`X`/`M` cards: a flat netlist has no sub-circuit instances).
+    pub devices: usize,
+    pub resistors: usize,
+    pub capacitors: usize,
+}
+
+impl NetlistSize {
+    /// Counts the cards of a flat netlist's text (continuations and comments skipped).
+    pub fn of(text: &str) -> NetlistSize {
+        let mut n = NetlistSize::default();
+        for l in text.lines() {
+            match l.trim_start().chars().next().map(|c| c.to_ascii_uppercase()) {
+                Some('X' | 'M') => n.devices += 1,
+                Some('R') => n.resistors += 1,
+                Some('C') => n.capacitors += 1,
+                _ => {}
+            }
+        }
+        n
+    }
+}
+
+impl std::fmt::Display for NetlistSize {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} devices, {} resistors, {} capacitors", self.devices, self.resistors, self.capacitors)
+    }
+}
+
+/// The RC-extracted simulation netlist of the block in `work`: Magic's rc extraction of a flat
+/// copy of `gds` that keeps the top cell's labels only (its cells' pin labels would join the nets
+/// of many instances), both sides of the capacitance check from that same flat copy. Fails,
+/// naming the net, when a net's total capacitance leaves the plain C netlist's (or on an open
+/// label).
+pub fn extracted(c: &Ctx, gds: &Path, work: &Path) -> Result<Extracted> {
     let work = fl::make_dir(work)?;
-    let netlist = fl::extract(gds, c.top(), &work, fl::ExtractMode::C, false)?;
-    let ports = fl::subckt_ports(&netlist, c.top())?;
-    Ok((netlist, ports))
+    let x = fl::extract_full(gds, c.top(), &work, fl::ExtractMode::Rc, fl::Flatten::TopLabels)?;
+    fl::accept(&x, gds, c.top())?;
+    let caps = x.caps.ok_or_else(|| anyhow!("rc extraction of {}: no capacitance check", gds.display()))?;
+    let text = std::fs::read_to_string(&x.netlist).with_context(|| format!("cannot read {}", x.netlist.display()))?;
+    let ports = fl::subckt_ports_in(&text, c.top()).with_context(|| format!("netlist {}", x.netlist.display()))?;
+    Ok(Extracted { size: NetlistSize::of(&text), netlist: x.netlist, ports, caps })
 }
 
 /// One ngspice run of `vectors` on the extracted block at `corner`: the mismatches and the
@@ -27,18 +79,19 @@ fn spice_run(c: &Ctx, netlist: &Path, ports: &[String], corner: (&str, f64, f64)
     Ok((sim::judge(vectors, &sim::parse_spice(&meas, vectors.len(), corner.2, &c.design), &c.design), e))
 }
 
-/// ngspice on the C-extracted block at `corner` (an entry of [`CORNERS`]).
-/// With `swap`, the block is instantiated with the nets of those two ports exchanged.
+/// ngspice on the extracted block `x` at `corner` (an entry of [`CORNERS`]), deck and log in
+/// `work`. With `swap`, the block is instantiated with the nets of those two ports exchanged.
 /// Returns the mismatches and the energy per addition (fJ).
-pub fn spice_sim(c: &Ctx, gds: &Path, work: &Path, swap: Option<&[String; 2]>, corner: (&str, f64, f64, &str)) -> Result<(Vec<String>, f64)> {
-    let (netlist, mut ports) = extracted(c, gds, work)?;
+pub fn spice_sim(c: &Ctx, x: &Extracted, work: &Path, swap: Option<&[String; 2]>, corner: (&str, f64, f64, &str)) -> Result<(Vec<String>, f64)> {
+    let mut ports = x.ports.clone();
     if let Some([a, b]) = swap {
-        let find = |p: &str| ports.iter().position(|x| x == p).ok_or_else(|| anyhow!("block netlist {}: no port {p}", netlist.display()));
+        let find = |p: &str| ports.iter().position(|q| q == p).ok_or_else(|| anyhow!("block netlist {}: no port {p}", x.netlist.display()));
         let (i, j) = (find(a)?, find(b)?);
         ports.swap(i, j);
     }
     let (cname, temp, vdd, _) = corner;
-    spice_run(c, &netlist, &ports, (cname, temp, vdd), &spice_vectors(&c.design), work, &format!("block_{cname}"))
+    let work = fl::make_dir(work)?;
+    spice_run(c, &x.netlist, &ports, (cname, temp, vdd), &spice_vectors(&c.design), &work, &format!("block_{cname}"))
 }
 
 /// Every input pair of a block on the extracted netlist at one corner.
@@ -125,6 +178,12 @@ mod tests {
             let (lo, hi) = (c.iter().map(Vec::len).min().unwrap(), c.iter().map(Vec::len).max().unwrap());
             assert!(hi - lo <= 1, "{runs} runs: pieces of {lo} to {hi}");
         }
+    }
+
+    #[test]
+    fn netlist_size_counts_cards() {
+        let t = "* c\n.subckt b A Y\nX0 Y.t0 A VGND VGND sky130_fd_pr__nfet_01v8\n+ w=1 l=0.15\nR0 Y Y.t0 10\nR1 A A.t0 5\nC0 A Y 0.5f\n.ends\n";
+        assert_eq!(NetlistSize::of(t), NetlistSize { devices: 1, resistors: 2, capacitors: 1 });
     }
 
     #[test]

@@ -2,7 +2,8 @@
 //! netlist -> OpenROAD (flow/openroad/block.tcl) -> merged GDS (flow/magic/def2gds.tcl) ->
 //! VPC phase check -> Magic and KLayout DRC -> extraction and netgen LVS against the routed
 //! netlist with the cells' CDL -> OpenSTA at tt, ss and ff -> gate-level simulation (iverilog) ->
-//! ngspice on the C-extracted block. Each stage is timed; the report says what each measured.
+//! RC extraction of the flattened block -> ngspice on it. Each stage is timed; the report says
+//! what each measured.
 
 use crate::netlist::{adder, Design, Kind, Power, LIB, PHASES};
 use crate::extracted::{every_pair_sim, extracted, spice_sim, EveryPair, EVERY_PAIR_CORNERS};
@@ -47,7 +48,7 @@ pub struct Params {
     pub bits: usize,
     pub utilisation: f64,
     pub seed: u64,
-    /// Also simulate every input pair on the C-extracted block at tt and ss (4-bit blocks;
+    /// Also simulate every input pair on the RC-extracted block at tt and ss (4-bit blocks;
     /// hours of CPU, run by `make`, not CI).
     pub every_pair: bool,
 }
@@ -168,6 +169,8 @@ pub struct BlockReport {
     pub spice_vectors: usize,
     /// Energy per addition from the extracted simulation (fJ, tt; CI block only).
     pub spice_energy_fj: Option<f64>,
+    /// The simulation netlist's size (RC extraction of the flattened block; CI block only).
+    pub extracted: Option<crate::extracted::NetlistSize>,
     /// Every input pair on the extracted block, per corner (`--every-pair`).
     pub every_pair: Vec<EveryPair>,
     /// Energy per addition from the characterization: every cell's energy per cycle (tt,
@@ -507,20 +510,26 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
         return Ok(rep);
     }
     rep.spice_vectors = spice_vectors(&c.design).len();
+    // One extraction for every simulation of the block; it fails (ending the run) when a net's
+    // capacitance is not counted once.
+    let x = stage(&mut rep, "RC extraction, flattened (Magic, extresist)", || {
+        let x = extracted(&c, &gds, &c.dir.join("spice"))?;
+        Ok((x.caps.pass(), format!("{}; {}", x.size, x.caps.describe("the simulation netlist", "the C netlist")), x))
+    })?;
+    rep.extracted = Some(x.size);
     // Every design at tt; the irreversible adder (static inputs and outputs) at ss too.
     let corners = if params.kind == Kind::Adder { &CORNERS[..2] } else { &CORNERS[..1] };
     for &corner in corners {
         let e = stage(&mut rep, &format!("extracted simulation (ngspice, {})", corner.0), || {
-            let (bad, e) = spice_sim(&c, &gds, &c.dir.join("spice").join(corner.0), None, corner)?;
+            let (bad, e) = spice_sim(&c, &x, &c.dir.join("spice").join(corner.0), None, corner)?;
             Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
         })?;
         rep.spice_energy_fj.get_or_insert(e);
     }
     if params.every_pair {
-        let (netlist, ports) = extracted(&c, &gds, &c.dir.join("pairs"))?;
         for corner in EVERY_PAIR_CORNERS {
             let e = stage(&mut rep, &format!("extracted simulation, every pair (ngspice, {corner})"), || {
-                let e = every_pair_sim(&c, &netlist, &ports, corner, &c.dir.join("pairs"))?;
+                let e = every_pair_sim(&c, &x.netlist, &x.ports, corner, &c.dir.join("pairs"))?;
                 Ok((e.correct == e.pairs, format!("{} of {} pairs correct, {} runs; {}", e.correct, e.pairs, e.runs, listed(&e.mismatches)), e))
             })?;
             rep.every_pair.push(e);
@@ -589,7 +598,8 @@ pub fn run_case(c: &Ctx, name: &str, k: &Case) -> Result<Damaged> {
             (!bad.is_empty(), listed(&bad))
         }
         "block.spice" => {
-            let (bad, _) = spice_sim(c, &c.file("gds"), &work, Some(&need(&k.swap, "swap", name)?), CORNERS[0])?;
+            let x = extracted(c, &c.file("gds"), &work)?;
+            let (bad, _) = spice_sim(c, &x, &work, Some(&need(&k.swap, "swap", name)?), CORNERS[0])?;
             (!bad.is_empty(), listed(&bad))
         }
         "block.sta" => {

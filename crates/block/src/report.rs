@@ -90,11 +90,15 @@ pub fn markdown(r: &BlockReport) -> String {
             "gate-level simulation (iverilog, routed netlist)",
             if r.bits <= 4 { format!("{} vectors (every pair)", r.gate_vectors) } else { format!("{} random vectors, seed {}", r.gate_vectors, r.seed) },
         ),
-        ("extracted simulation (ngspice, C-extracted)", if r.spice_vectors > 0 { format!("{} vectors at {}", r.spice_vectors, spice_corners(r).join(" and ")) } else { "not run (CI block only)".into() }),
+        (
+            "simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once)",
+            r.extracted.map(|n| n.to_string()).unwrap_or_else(|| "not extracted (CI block only)".into()),
+        ),
+        ("extracted simulation (ngspice, RC-extracted)", if r.spice_vectors > 0 { format!("{} vectors at {}", r.spice_vectors, spice_corners(r).join(" and ")) } else { "not run (CI block only)".into() }),
         ("energy per addition, extracted simulation (tt, T = 10 ns, all supplies)", r.spice_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "not run".into())),
         ("energy per addition, characterization (tt, ramp 2.5 ns, 5 fF)", r.char_energy_fj.map(|e| format!("{e:.0} fJ")).unwrap_or_else(|| "no data".into())),
     ];
-    let every = r.every_pair.iter().map(|e| (format!("extracted simulation, every pair (ngspice, C-extracted, {})", e.corner), format!("{} of {} pairs correct", e.correct, e.pairs)));
+    let every = r.every_pair.iter().map(|e| (format!("extracted simulation, every pair (ngspice, RC-extracted, {})", e.corner), format!("{} of {} pairs correct", e.correct, e.pairs)));
     let rows: Vec<(String, String)> = rows.into_iter().map(|(k, v)| (k.to_string(), v)).chain(every).collect();
     for (k, v) in rows {
         s.push_str(&format!("| {k} | {v} |\n"));

@@ -8,8 +8,8 @@
 //!
 //! * gate level: iverilog on the routed netlist with the cells' Verilog models
 //!   ([`testbench`]), the 50 % crossings of the same waveforms as events;
-//! * transistor level: ngspice on the Magic-extracted block with parasitic capacitance
-//!   ([`spice_deck`]).
+//! * transistor level: ngspice on the RC-extracted block, parasitic resistance and capacitance
+//!   (`crate::extracted`; [`spice_deck`]).
 //!
 //! Both report, per vector, every output's rails; [`judge`] compares with the adder's sums.
 

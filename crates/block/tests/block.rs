@@ -26,6 +26,11 @@ fn routed(sub: &str, params: &Params, kinds: &[&str]) -> BlockReport {
         assert!(d.caught, "damaged copy {} not caught by {}: {}", d.case, d.caught_by, d.detail);
     }
     assert_eq!(rep.sta.len(), 3, "STA at tt, ss and ff: {:?}", rep.sta);
+    // The extracted simulations run on the RC netlist of the flattened block (its capacitance
+    // check passed, or the run would have ended).
+    let n = rep.extracted.expect("the CI block is extracted");
+    assert!(n.devices > 0 && n.resistors > 0 && n.capacitors > 0, "simulation netlist: {n}");
+    assert!(rep.stages.iter().any(|s| s.name.starts_with("RC extraction, flattened")), "no RC extraction stage");
     check_vpc_load(&rep, &params.design().unwrap());
     assert!(rep.pass);
     rep

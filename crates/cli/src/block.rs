@@ -24,7 +24,7 @@ pub struct BlockArgs {
     /// Output folder (default build/)
     #[arg(long)]
     out: Option<PathBuf>,
-    /// Also simulate every input pair on the C-extracted 4-bit block at tt and ss, split over
+    /// Also simulate every input pair on the RC-extracted 4-bit block at tt and ss, split over
     /// $OLROW_JOBS (default nproc) ngspice runs (hours of CPU: `make block` runs it)
     #[arg(long)]
     every_pair: bool,

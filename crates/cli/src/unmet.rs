@@ -285,11 +285,11 @@ mod tests {
 
     #[test]
     fn spice_runs_count_only_correct_pairs() {
-        let every = "| extracted simulation (ngspice, C-extracted, tt) | 5 vectors |\n\
-                     | extracted simulation, every pair (ngspice, C-extracted, tt) | 256 of 256 pairs correct |\n\
-                     | extracted simulation, every pair (ngspice, C-extracted, ss) | 250 of 256 pairs correct |\n";
+        let every = "| extracted simulation (ngspice, RC-extracted, tt) | 5 vectors |\n\
+                     | extracted simulation, every pair (ngspice, RC-extracted, tt) | 256 of 256 pairs correct |\n\
+                     | extracted simulation, every pair (ngspice, RC-extracted, ss) | 250 of 256 pairs correct |\n";
         assert_eq!(spice_runs(every), vec![("tt".into(), 256, 256), ("ss".into(), 250, 256)]);
-        let ci = "| extracted simulation (ngspice, C-extracted) | 5 vectors at tt and ss |\n\
+        let ci = "| extracted simulation (ngspice, RC-extracted) | 5 vectors at tt and ss |\n\
                   | extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ |\n\
                   | extracted simulation (ngspice, ss) | pass | 1245.0 | 1016 fJ |\n";
         assert_eq!(spice_runs(ci), vec![("tt".into(), 5, 5), ("ss".into(), 5, 5)]);

@@ -843,6 +843,16 @@ simulations drive the static inputs (each changing at nT + T/8, while VPC0 is lo
 static outputs in the hold of their `p2s_1`. Instance names start with `p<phase>_`. `olrow block` builds
 the 4-bit CI block at 50 % (every check, damaged copies, extracted simulation); `make` also runs
 `olrow block --bits 16 --util 0.65` (every check that scales; 400 random vectors, seed printed).
+Every extracted simulation of a block (the CI runs, the damaged copy, `--every-pair`) runs on one
+netlist (`crates/block/src/extracted.rs`, issue 22), extracted once per run: Magic's RC netlist
+(extresist's resistors and devices, the C netlist's capacitors each once, every net's total within
+2 % of a plain C extraction; the run ends naming a net that is not) of a flat copy of the merged
+GDS, since extresist is not reliable on a hierarchy. KLayout flattens it keeping the top cell's
+labels only (`olrow_flow::Flatten::TopLabels`): the cells' pin labels (`Y_H`, `VPC`, ... in every
+instance) would name nets of many instances alike; kept, Magic warned of 744 same-named labels on
+unconnected nodes, joined VPC0..3 into one `VPC`, lost the block's ports and crashed (SIGSEGV) in
+the RC recipe. Both sides of the capacitance check are extractions of that flat copy. LVS keeps
+the hierarchical LVS netlist.
 Measured (8 cores, loaded): 16-bit at 64.0 % utilisation, 404 instances, 1770 components with taps
 and fill, 34.0 mm routed, 0 router / Magic / KLayout DRC, LVS unique match; 292 s in all (223 s of
 it OpenROAD, mostly detailed routing) on a machine with a load near 8, 1578 s (1413 s OpenROAD)
@@ -853,8 +863,15 @@ rows, 48.0 %): router, Magic and KLayout DRC 0, LVS unique, phase check, STA set
 0.823 / 1.569 ns (tt), 0.481 / 1.589 (ss), 1.056 / 1.550 (ff), all 256 pairs gate-level,
 extracted simulation at tt and ss (4 pairs each) correct, 920 fJ per addition at tt (881 at ss;
 534 fJ before, with dual-rail ports: the eight `s2p_1` and nine `p2s_1` cost the difference),
-five damaged copies caught; 336 s in all on a machine with a load near 25. One `s2p_1` per input
-bit first drove both the full adder and the four bit-0 flag cells; at ss the bit-0 sum
+five damaged copies caught; 336 s in all on a machine with a load near 25 (these on the C netlist
+of the hierarchical GDS, before issue 22). On the RC netlist of the flat copy (2026-12-17,
+`OLROW_JOBS=2`, load near 10): 520 devices, 9503 resistors, 3397 capacitors, extracted in 6 s
+(the hierarchical C netlist: 10 s), 222 nets, furthest a_7651_5184# at +1.10 %; the 4 pairs
+correct at tt and ss, 940 fJ per addition at tt and 897 at ss (the same run's C netlist: 920 and
+881; the flat copy's C netlist alone 916 at tt, so the resistors add about 24 fJ, drawn from the
+power-clocks), ngspice 127 s at tt and 113 s at ss (C netlist: 30 and 39 s); 421 s in all.
+One `s2p_1` per input bit first drove both the full adder and the four bit-0 flag cells; at ss
+the bit-0 sum
 (`pxor3_1`) then lost one vector to its previous cycle's residual (S0 of A=5, B=10 read 0): the
 flags now take A0/B0 through their own `s2p_1` and every vector passes at tt and ss. The 16-bit
 adder with them (`--bits 16 --util 0.65 --seed 7`: 459 instances, 2023 components, 65.0 %,
@@ -871,28 +888,43 @@ block, sums and carry ride on `prbuf_1`. Blocks are expanded into their parts (t
 gates each block's source lists) so the placer sees gates, not 27.6 um blocks. Each signal's
 driver recovers from the signal's copy on the next stage; the last stage and the unused restored
 bits (a, carry-in) recover from a tie-low net, as the bench's last stage. The 4-bit block: 146
-instances over 16 stages; gate-level simulation of all 256 pairs; ngspice on the C-extracted
-block with five pairs (four periods fill the pipeline, energy over the fifth) took 1045 s on one
-core with ngspice's Sparse solver and 288 s with KLU (same result). Every input pair:
+instances over 16 stages; gate-level simulation of all 256 pairs; ngspice on the extracted
+block with five pairs (four periods fill the pipeline, energy over the fifth) took, on the C
+netlist of the hierarchical GDS (before issue 22), 1045 s on one core with ngspice's Sparse solver
+and 288 s with KLU (same result). Every input pair:
 `olrow block --design radder --every-pair` (`crates/block/src/extracted.rs`, run by `make block`)
-simulates all 256 pairs on the same C-extracted netlist at tt and ss, split into `OLROW_JOBS`
+simulates all 256 pairs on the same RC netlist at tt and ss, split into `OLROW_JOBS`
 (default nproc) ngspice runs of consecutive pairs, each streaming one pair per period after its
 own pipeline fill; `olrow probe spice olrow_radder4 256` reads the result from reports/block.md.
-Measured (4 runs each, under a load near 22): 202 of 256 pairs correct at tt (4927 s), 125 of
-256 at ss (4389 s). Every wrong pair but three (COUT, ss) is S0, the bit-0 sum (its P = a0 xor b0
-rides 14 `prbuf_1` stages from MAJ0 to UMA0), read as a clean 0 (rails -0.00 / 1.76 V) where
-a0 xor b0 = 1: all 128 such pairs at ss, 54 at tt. At tt the same pairs pass in short runs
+Measured on the C netlist (4 runs each, under a load near 22): 202 of 256 pairs correct at tt (4927
+s), 125 of 256 at ss (4389 s). Every wrong pair but three (COUT, ss) is S0, the bit-0 sum (its P =
+a0 xor b0 rides 14 `prbuf_1` stages from MAJ0 to UMA0), read as a clean 0 (rails -0.00 / 1.76 V)
+where a0 xor b0 = 1: all 128 such pairs at ss, 54 at tt. At tt the same pairs pass in short runs
 ((0,9) after (0,0) x3 and (0,8); the six pairs (0,7) .. (0,12) in a row), so what fails there
 depends on a history longer than the four-period pipeline; the CI block's five pairs pass. Not
-diagnosed yet: an `UNMET.md` row. Its damaged
-copies are `tests/cases/rblock_*.toml`. Measured: the 4-bit block passes every stage (DRC 0/0/0,
-LVS unique, STA at tt/ss/ff, 256 pairs gate-level, 5 pairs on the extracted block) and draws
-1116 fJ per addition at T = 10 ns, more than the irreversible 4-bit adder (534 fJ; 38 instances
-against 146 over 16 stages) and about the hd static adder (1010 fJ): at this clock the
+diagnosed yet: an `UNMET.md` row. On the RC netlist of the flat copy (2026-12-17, load near 10: 1388
+devices, 26457 resistors, 81 % of them on VPWR, VGND and VPC0..3, 8484 capacitors; extracted in 22
+s, the hierarchical C netlist 30 s; 442 nets, furthest +0.95 %) the CI block's five pairs FAIL at
+tt: S0 of vector 1 (A=5, B=10) reads a clean 0 (rails 0.01 / 1.75 V), the every-pair runs' failure.
+The same deck passes on the flat copy's C netlist (so not the flattening) and fails with the power
+nets' resistors shorted (so the signal nets' resistance tips it); ngspice 858 s (C netlist 204 s;
+198 s with the power nets' resistors shorted, which make the run four times longer), 1224 fJ per
+addition (C netlist 1116, the flat copy's C netlist 1112, power nets' resistors shorted 1155).
+extresist's resistor network is not the same from run to run on one flat GDS (26383 to 26457
+resistors in five runs, 1224 and 1245 fJ per addition in two; the C netlists are the same up to card
+order). `--every-pair` on the RC netlist was not run in full: one run of the 16 pairs (0, 0) .. (0,
+15) took 1919 s at tt (6 wrong, all S0: four read 0 where a0 xor b0 = 1, two read 1 where it is 0)
+and 1635 s at ss (8 wrong: S0 of every pair with a0 xor b0 = 1, read 0), about 9.7 and 8.3 s per
+simulated ns against 2.3 on the C netlist, so two runs of 128 pairs (1317 ns each, `OLROW_JOBS=2`)
+would take about 3.5 h at tt and 3.0 h at ss, 6.5 h in all (13 CPU hours; ngspice held about 1 GB
+per run). Its damaged copies are `tests/cases/rblock_*.toml`. Measured: the 4-bit block passes every
+stage (DRC 0/0/0, LVS unique, STA at tt/ss/ff, 256 pairs gate-level, 5 pairs on the C-extracted
+block) and draws 1116 fJ per addition at T = 10 ns, more than the irreversible 4-bit adder (534 fJ;
+38 instances against 146 over 16 stages) and about the hd static adder (1010 fJ): at this clock the
 reversible pipeline's four times as many stages cost more than its recovery saves. `make` also
-routes the 16-bit reversible adder (`--design radder --bits 16 --util 0.6`: 1922 instances,
-11166 with taps and fill, 60.0 %, DRC 0/0/0, LVS unique): 4032 s in all under a load of 12-20,
-of it OpenROAD 2649 s (detailed routing), netgen LVS 691 s and the Magic DEF-to-GDS merge 375 s.
+routes the 16-bit reversible adder (`--design radder --bits 16 --util 0.6`: 1922 instances, 11166
+with taps and fill, 60.0 %, DRC 0/0/0, LVS unique): 4032 s in all under a load of 12-20, of it
+OpenROAD 2649 s (detailed routing), netgen LVS 691 s and the Magic DEF-to-GDS merge 375 s.
 
 Placement (`crates/block/src/place.rs`): a PFAL pipeline is a layered graph, so each stage gets
 its own row of its phase (stage s+1 in the row above stage s), a full row spills to the nearest
@@ -938,7 +970,8 @@ detailed routing (met1..met4 to the li1 pins), `fill_2`/`fill_1` fill, and DEF +
   ff): the sum of the phase's PFAL cells' VPC capacitance (the characterization's middle
   point); the test checks it against the committed Liberty's VPC capacitances;
 - gate-level simulation: iverilog on the routed netlist with the cells' models, all 256 input
-  pairs; ngspice on the C-extracted block (4 vectors with carry chains through all four phases);
+  pairs; ngspice on the RC netlist of the block's flat copy (4 vectors with carry chains through
+  all four phases);
 - damaged copies `tests/cases/block_*.toml`: an instance moved to a wrong-phase row (phase check),
   a cell's input rails swapped in the routed netlist (gate-level simulation), the static inputs
   A1 and A2 exchanged at the extracted block's ports (ngspice), a period too short (STA), and the
