@@ -16,7 +16,7 @@ module olrow_pfal__buf_1 (
   assign X = A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1261, t_fall = 0.1421;
+    specparam t_rise = 0.1331, t_fall = 0.1517;
     (A => X) = (t_rise, t_fall);
   endspecify
 endmodule

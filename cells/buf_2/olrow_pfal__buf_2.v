@@ -16,7 +16,7 @@ module olrow_pfal__buf_2 (
   assign X = A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1033, t_fall = 0.1224;
+    specparam t_rise = 0.1082, t_fall = 0.1292;
     (A => X) = (t_rise, t_fall);
   endspecify
 endmodule

@@ -16,7 +16,7 @@ module olrow_pfal__buf_4 (
   assign X = A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1152, t_fall = 0.1428;
+    specparam t_rise = 0.1207, t_fall = 0.1500;
     (A => X) = (t_rise, t_fall);
   endspecify
 endmodule

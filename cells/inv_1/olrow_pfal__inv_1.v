@@ -16,7 +16,7 @@ module olrow_pfal__inv_1 (
   assign Y = ~A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1219, t_fall = 0.0853;
+    specparam t_rise = 0.1190, t_fall = 0.0831;
     (A => Y) = (t_rise, t_fall);
   endspecify
 endmodule

@@ -16,7 +16,7 @@ module olrow_pfal__inv_2 (
   assign Y = ~A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.0915, t_fall = 0.0616;
+    specparam t_rise = 0.0886, t_fall = 0.0596;
     (A => Y) = (t_rise, t_fall);
   endspecify
 endmodule

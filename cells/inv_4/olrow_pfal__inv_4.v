@@ -16,7 +16,7 @@ module olrow_pfal__inv_4 (
   assign Y = ~A;
   specify
     // input to output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.0754, t_fall = 0.0492;
+    specparam t_rise = 0.0720, t_fall = 0.0466;
     (A => Y) = (t_rise, t_fall);
   endspecify
 endmodule

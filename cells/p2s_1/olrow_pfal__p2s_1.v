@@ -25,7 +25,7 @@ module olrow_pfal__p2s_1 (
   end
   specify
     // VPC rising to the output: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.2752, t_fall = 0.4764;
+    specparam t_rise = 0.3406, t_fall = 0.4248;
     (VPC => Y) = (t_rise, t_fall);
   endspecify
 endmodule

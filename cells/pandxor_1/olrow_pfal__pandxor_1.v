@@ -31,7 +31,7 @@ module olrow_pfal__pandxor_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.3634, t_fall = 0.2256;
+    specparam t_rise = 0.3499, t_fall = 0.1974;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__pbuf_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1617, t_fall = 0.2047;
+    specparam t_rise = 0.1511, t_fall = 0.1852;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

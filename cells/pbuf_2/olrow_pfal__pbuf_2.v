@@ -31,7 +31,7 @@ module olrow_pfal__pbuf_2 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1296, t_fall = 0.1535;
+    specparam t_rise = 0.1213, t_fall = 0.1369;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__pbuf_4 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1232, t_fall = 0.1309;
+    specparam t_rise = 0.1145, t_fall = 0.1158;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

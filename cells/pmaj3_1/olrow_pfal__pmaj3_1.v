@@ -31,7 +31,7 @@ module olrow_pfal__pmaj3_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.3362, t_fall = 0.2199;
+    specparam t_rise = 0.3221, t_fall = 0.2003;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__por2_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1771, t_fall = 0.2136;
+    specparam t_rise = 0.1646, t_fall = 0.1920;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

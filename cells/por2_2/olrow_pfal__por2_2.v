@@ -31,7 +31,7 @@ module olrow_pfal__por2_2 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1531, t_fall = 0.1661;
+    specparam t_rise = 0.1493, t_fall = 0.1464;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -77,8 +77,8 @@ module olrow_pfal__pperes_1_pre (
     end
   end
   specify
-    // VPC to each output rail: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.1124, t_fall = 0.1132;
     (VPC => YA_H) = (t_rise, t_fall);
     (VPC => YA_L) = (t_rise, t_fall);
     (VPC => YB_H) = (t_rise, t_fall);

@@ -38,7 +38,7 @@ module olrow_pfal__prbuf_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1202, t_fall = 0.1248;
+    specparam t_rise = 0.1125, t_fall = 0.1127;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

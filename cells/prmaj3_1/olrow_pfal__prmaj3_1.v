@@ -38,7 +38,7 @@ module olrow_pfal__prmaj3_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.2558, t_fall = 0.1365;
+    specparam t_rise = 0.2492, t_fall = 0.1237;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -38,7 +38,7 @@ module olrow_pfal__prmaj3_1_pre (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1221, t_fall = 0.1842;
+    specparam t_rise = 0.1129, t_fall = 0.1662;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -77,8 +77,8 @@ module olrow_pfal__prmaj_1 (
     end
   end
   specify
-    // VPC to each output rail: not characterized yet (0)
-    specparam t_rise = 0, t_fall = 0;
+    // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
+    specparam t_rise = 0.2260, t_fall = 0.1191;
     (VPC => P_H) = (t_rise, t_fall);
     (VPC => P_L) = (t_rise, t_fall);
     (VPC => Q_H) = (t_rise, t_fall);

@@ -38,7 +38,7 @@ module olrow_pfal__prmux2_1_pre (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1211, t_fall = 0.1751;
+    specparam t_rise = 0.1123, t_fall = 0.1593;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -38,7 +38,7 @@ module olrow_pfal__prxor2_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.2313, t_fall = 0.1313;
+    specparam t_rise = 0.2253, t_fall = 0.1186;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -38,7 +38,7 @@ module olrow_pfal__prxor2_1_pre (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1252, t_fall = 0.1762;
+    specparam t_rise = 0.1172, t_fall = 0.1590;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

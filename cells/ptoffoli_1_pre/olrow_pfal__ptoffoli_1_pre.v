@@ -38,7 +38,7 @@ module olrow_pfal__ptoffoli_1_pre (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1280, t_fall = 0.1778;
+    specparam t_rise = 0.1187, t_fall = 0.1577;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__pxor2_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.2979, t_fall = 0.2105;
+    specparam t_rise = 0.2832, t_fall = 0.1916;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__pxor2_2 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.2616, t_fall = 0.1698;
+    specparam t_rise = 0.2561, t_fall = 0.1522;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

@@ -31,7 +31,7 @@ module olrow_pfal__pxor3_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.4505, t_fall = 0.2169;
+    specparam t_rise = 0.4390, t_fall = 0.1963;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

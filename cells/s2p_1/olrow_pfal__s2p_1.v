@@ -28,7 +28,7 @@ module olrow_pfal__s2p_1 (
   end
   specify
     // VPC to each output rail: (rise, fall) in ns, from the tt Liberty
-    specparam t_rise = 0.1056, t_fall = 0.1181;
+    specparam t_rise = 0.0965, t_fall = 0.1070;
     (VPC => Y_H) = (t_rise, t_fall);
     (VPC => Y_L) = (t_rise, t_fall);
   endspecify

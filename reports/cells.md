@@ -51,18 +51,18 @@ each finger one transistor) and the kit's LEF (`sky130_fd_sc_hd.lef`, area = SIZ
 
 | cell | ramp 2.5 ns (fJ) | ramp 5 ns (fJ) |
 |---|---|---|
-| olrow_pfal__pperes_1 | 21.05 | 15.35 |
-| olrow_pfal__pperes_1_pre | 15.27 | 9.65 |
-| olrow_pfal__prbuf_1 | 3.19 | 1.77 |
-| olrow_pfal__prmaj3_1 | 10.89 | 8.82 |
-| olrow_pfal__prmaj3_1_pre | 4.79 | 2.75 |
-| olrow_pfal__prmaj_1 | 34.01 | 27.30 |
-| olrow_pfal__prmux2_1 | 7.44 | 5.50 |
-| olrow_pfal__prmux2_1_pre | 6.52 | 4.63 |
-| olrow_pfal__prxor2_1 | 6.55 | 4.69 |
-| olrow_pfal__prxor2_1_pre | 4.90 | 3.15 |
-| olrow_pfal__ptoffoli_1 | 8.95 | 6.83 |
-| olrow_pfal__ptoffoli_1_pre | 8.85 | 6.82 |
+| olrow_pfal__pperes_1 | 18.46 | 13.84 |
+| olrow_pfal__pperes_1_pre | 10.19 | 5.68 |
+| olrow_pfal__prbuf_1 | 2.63 | 1.49 |
+| olrow_pfal__prmaj3_1 | 10.01 | 8.32 |
+| olrow_pfal__prmaj3_1_pre | 2.96 | 1.33 |
+| olrow_pfal__prmaj_1 | 31.41 | 25.85 |
+| olrow_pfal__prmux2_1 | 6.57 | 5.00 |
+| olrow_pfal__prmux2_1_pre | 5.02 | 3.53 |
+| olrow_pfal__prxor2_1 | 5.86 | 4.34 |
+| olrow_pfal__prxor2_1_pre | 3.57 | 2.18 |
+| olrow_pfal__ptoffoli_1 | 7.81 | 6.08 |
+| olrow_pfal__ptoffoli_1_pre | 5.94 | 4.32 |
 
 ## Drives: each higher drive beside its x1 (15 fF)
 
@@ -70,12 +70,12 @@ Each entry is `x_n / x1`. Delay: the worst `cell_rise` / `cell_fall` over the ce
 
 | cell | x1 | area (um^2) | delay tt (ns) | delay ss (ns) | delay ff (ns) | energy tt (fJ) | energy ss (fJ) | energy ff (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| olrow_pfal__buf_2 | olrow_pfal__buf_1 | 15.01 / 10.01 | 0.145 / 0.188 | 0.187 / 0.254 | 0.119 / 0.149 | - | - | - |
-| olrow_pfal__buf_4 | olrow_pfal__buf_1 | 20.02 / 10.01 | 0.158 / 0.188 | 0.198 / 0.254 | 0.133 / 0.149 | - | - | - |
-| olrow_pfal__inv_2 | olrow_pfal__inv_1 | 12.51 / 7.51 | 0.140 / 0.192 | 0.162 / 0.224 | 0.127 / 0.176 | - | - | - |
-| olrow_pfal__inv_4 | olrow_pfal__inv_1 | 15.01 / 7.51 | 0.107 / 0.192 | 0.126 / 0.224 | 0.096 / 0.176 | - | - | - |
-| olrow_pfal__pand2_2 | olrow_pfal__pand2_1 | 50.05 / 40.04 | 0.283 / 0.392 | 0.549 / 0.703 | 0.183 / 0.253 | 23.82 / 19.49 | 24.52 / 21.67 | 23.73 / 18.27 |
-| olrow_pfal__pbuf_2 | olrow_pfal__pbuf_1 | 45.04 / 20.02 | 0.235 / 0.363 | 0.393 / 0.553 | 0.163 / 0.249 | 18.23 / 17.02 | 19.27 / 19.18 | 17.68 / 15.70 |
-| olrow_pfal__pbuf_4 | olrow_pfal__pbuf_1 | 65.06 / 20.02 | 0.177 / 0.363 | 0.311 / 0.553 | 0.125 / 0.249 | 25.71 / 17.02 | 25.67 / 19.18 | 26.00 / 15.70 |
-| olrow_pfal__por2_2 | olrow_pfal__por2_1 | 50.05 / 40.04 | 0.291 / 0.392 | 0.552 / 0.702 | 0.177 / 0.249 | 23.17 / 18.95 | 24.97 / 21.79 | 22.38 / 17.32 |
-| olrow_pfal__pxor2_2 | olrow_pfal__pxor2_1 | 60.06 / 35.03 | 0.339 / 0.441 | 0.631 / 0.764 | 0.185 / 0.256 | 27.95 / 22.57 | 30.84 / 26.35 | 26.88 / 20.53 |
+| olrow_pfal__buf_2 | olrow_pfal__buf_1 | 15.01 / 10.01 | 0.153 / 0.196 | 0.196 / 0.263 | 0.126 / 0.155 | - | - | - |
+| olrow_pfal__buf_4 | olrow_pfal__buf_1 | 20.02 / 10.01 | 0.166 / 0.196 | 0.208 / 0.263 | 0.140 / 0.155 | - | - | - |
+| olrow_pfal__inv_2 | olrow_pfal__inv_1 | 12.51 / 7.51 | 0.138 / 0.190 | 0.159 / 0.222 | 0.125 / 0.174 | - | - | - |
+| olrow_pfal__inv_4 | olrow_pfal__inv_1 | 15.01 / 7.51 | 0.105 / 0.190 | 0.123 / 0.222 | 0.094 / 0.174 | - | - | - |
+| olrow_pfal__pand2_2 | olrow_pfal__pand2_1 | 50.05 / 40.04 | 0.269 / 0.375 | 0.528 / 0.682 | 0.166 / 0.239 | 21.90 / 18.11 | 22.25 / 19.99 | 22.04 / 17.09 |
+| olrow_pfal__pbuf_2 | olrow_pfal__pbuf_1 | 45.04 / 20.02 | 0.219 / 0.343 | 0.372 / 0.528 | 0.152 / 0.235 | 16.70 / 15.70 | 17.48 / 17.59 | 16.31 / 14.55 |
+| olrow_pfal__pbuf_4 | olrow_pfal__pbuf_1 | 65.06 / 20.02 | 0.162 / 0.343 | 0.291 / 0.528 | 0.115 / 0.235 | 23.51 / 15.70 | 23.19 / 17.59 | 23.99 / 14.55 |
+| olrow_pfal__por2_2 | olrow_pfal__por2_1 | 50.05 / 40.04 | 0.272 / 0.376 | 0.523 / 0.682 | 0.160 / 0.235 | 21.19 / 17.58 | 22.53 / 20.10 | 20.71 / 16.16 |
+| olrow_pfal__pxor2_2 | olrow_pfal__pxor2_1 | 60.06 / 35.03 | 0.324 / 0.424 | 0.618 / 0.742 | 0.170 / 0.242 | 26.02 / 21.25 | 28.38 / 24.63 | 25.26 / 19.51 |

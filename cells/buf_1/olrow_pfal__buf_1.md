@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1341 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1787 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1047 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1424 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1891 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1114 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1341 | -0.000 | 0.1443 | 15.912 |
-| ss (100 C, 1.6 V) | 0.1787 | -0.000 | 0.2380 | 12.912 |
-| ff (-40 C, 1.95 V) | 0.1047 | -0.000 | 0.0946 | 19.083 |
+| tt (25 C, 1.8 V) | 0.1424 | -0.000 | 0.1443 | 15.912 |
+| ss (100 C, 1.6 V) | 0.1891 | -0.000 | 0.2380 | 12.912 |
+| ff (-40 C, 1.95 V) | 0.1114 | -0.000 | 0.0946 | 19.083 |

@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1128 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1503 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.0875 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1187 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1580 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.0923 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1128 | -0.000 | 0.1691 | 20.955 |
-| ss (100 C, 1.6 V) | 0.1503 | -0.000 | 0.2718 | 17.247 |
-| ff (-40 C, 1.95 V) | 0.0875 | -0.000 | 0.1160 | 24.483 |
+| tt (25 C, 1.8 V) | 0.1187 | -0.000 | 0.1691 | 20.955 |
+| ss (100 C, 1.6 V) | 0.1580 | -0.000 | 0.2718 | 17.247 |
+| ff (-40 C, 1.95 V) | 0.0923 | -0.000 | 0.1160 | 24.483 |

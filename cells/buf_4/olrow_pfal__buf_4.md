@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1290 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1681 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1016 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1354 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1759 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> X (mean of rise and fall) | 0.1068 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_4: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1290 | -0.000 | 0.1726 | 31.617 |
-| ss (100 C, 1.6 V) | 0.1681 | -0.000 | 0.2707 | 26.077 |
-| ff (-40 C, 1.95 V) | 0.1016 | -0.000 | 0.1200 | 36.914 |
+| tt (25 C, 1.8 V) | 0.1354 | -0.000 | 0.1726 | 31.617 |
+| ss (100 C, 1.6 V) | 0.1759 | -0.000 | 0.2707 | 26.077 |
+| ff (-40 C, 1.95 V) | 0.1068 | -0.000 | 0.1200 | 36.914 |

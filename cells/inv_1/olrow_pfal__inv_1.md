@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.1036 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.1319 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0824 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.1011 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.1291 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0801 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__inv_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1036 | -0.000 | 0.0974 | 10.734 |
-| ss (100 C, 1.6 V) | 0.1319 | -0.000 | 0.1477 | 8.726 |
-| ff (-40 C, 1.95 V) | 0.0824 | -0.000 | 0.0663 | 13.251 |
+| tt (25 C, 1.8 V) | 0.1011 | -0.000 | 0.0974 | 10.734 |
+| ss (100 C, 1.6 V) | 0.1291 | -0.000 | 0.1477 | 8.726 |
+| ff (-40 C, 1.95 V) | 0.0801 | -0.000 | 0.0663 | 13.251 |

@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0766 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.1007 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0587 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0741 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0978 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0565 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__inv_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.0766 | -0.000 | 0.0748 | 11.984 |
-| ss (100 C, 1.6 V) | 0.1007 | -0.000 | 0.1192 | 9.447 |
-| ff (-40 C, 1.95 V) | 0.0587 | -0.000 | 0.0481 | 16.124 |
+| tt (25 C, 1.8 V) | 0.0741 | -0.000 | 0.0748 | 11.984 |
+| ss (100 C, 1.6 V) | 0.0978 | -0.000 | 0.1192 | 9.447 |
+| ff (-40 C, 1.95 V) | 0.0565 | -0.000 | 0.0481 | 16.124 |

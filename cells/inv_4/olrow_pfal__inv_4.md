@@ -41,15 +41,15 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0623 |
-| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0840 |
-| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0465 |
+| tt (25 C, 1.8 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0593 |
+| ss (100 C, 1.6 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0805 |
+| ff (-40 C, 1.95 V) | 0.200 | 5.0 | A -> Y (mean of rise and fall) | 0.0440 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__inv_4: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.0623 | -0.000 | 0.0646 | 16.048 |
-| ss (100 C, 1.6 V) | 0.0840 | -0.000 | 0.1055 | 12.605 |
-| ff (-40 C, 1.95 V) | 0.0465 | -0.000 | 0.0399 | 22.079 |
+| tt (25 C, 1.8 V) | 0.0593 | -0.000 | 0.0646 | 16.048 |
+| ss (100 C, 1.6 V) | 0.0805 | -0.000 | 0.1055 | 12.605 |
+| ff (-40 C, 1.95 V) | 0.0440 | -0.000 | 0.0399 | 22.079 |

@@ -45,17 +45,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 4.52 |
-| ss | 4.43 |
-| ff | 4.59 |
+| tt | 4.04 |
+| ss | 3.95 |
+| ff | 4.11 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 4.50 | 4.49 | 4.46 |
-| 2.5 | 4.52 | 4.52 | 4.52 |
-| 5 | 4.52 | 4.52 | 4.52 |
+| 1 | 4.07 | 4.07 | 4.06 |
+| 2.5 | 4.04 | 4.04 | 4.04 |
+| 5 | 4.04 | 4.04 | 4.04 |
 
 ## Energy against VPC ramp time
 
@@ -65,17 +65,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC and the cell's
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 37.306 | 1.333 |
-| 1 | 37.163 | 1.328 |
-| 2.5 | 37.282 | 1.333 |
-| 5 | 37.790 | 1.351 |
-| 10 | 38.934 | 1.392 |
-| 20 | 41.427 | 1.481 |
-| 50 | 49.306 | 1.762 |
+| 0.5 | 46.548 | 1.664 |
+| 1 | 46.225 | 1.652 |
+| 2.5 | 46.364 | 1.657 |
+| 5 | 47.065 | 1.682 |
+| 10 | 48.825 | 1.745 |
+| 20 | 52.878 | 1.890 |
+| 50 | 65.838 | 2.353 |
 
 Static (sky130_fd_sc_hd__dlxtp_1): 27.978 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (9.326 fJ) up to 50 ns: its floor there is 37.163 fJ (1.33 of static).
-PFAL does not reach 1/10 of the static cell (2.798 fJ) up to 50 ns: its floor there is 37.163 fJ (1.33 of static).
+PFAL does not reach 1/3 of the static cell (9.326 fJ) up to 50 ns: its floor there is 46.225 fJ (1.65 of static).
+PFAL does not reach 1/10 of the static cell (2.798 fJ) up to 50 ns: its floor there is 46.225 fJ (1.65 of static).
 
 ## Delay and energy
 
@@ -83,30 +83,30 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.2752 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.4764 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.4786 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.8279 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.1248 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.2441 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.3406 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.4248 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.5594 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.7164 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y rise (sample 1) | 0.1792 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y fall (sample 0) | 0.2250 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 37.282 |
-| ss (100 C, 1.6 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 29.687 |
-| ff (-40 C, 1.95 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 43.888 |
+| tt (25 C, 1.8 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 46.364 |
+| ss (100 C, 1.6 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 37.118 |
+| ff (-40 C, 1.95 V) | per VPC cycle from VPC and VPWR, mean of Y rising and falling | 54.401 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 0.664 | 0.801 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 0.352 | 0.459 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.361 | 0.967 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 0.156 | 0.674 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.094 | 0.869 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 0.801 | 0.527 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 0.508 | 0.830 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 0.371 | 0.596 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.312 | 1.074 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 0.195 | 0.820 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 0.947 | 0.850 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 0.811 | 0.635 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__dlxtp_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.4764 | 37.282 | 0.4969 | 28.053 |
-| ss (100 C, 1.6 V) | 0.8279 | 29.687 | 1.0302 | 22.210 |
-| ff (-40 C, 1.95 V) | 0.2441 | 43.888 | 0.2908 | 32.552 |
+| tt (25 C, 1.8 V) | 0.4248 | 46.364 | 0.4969 | 28.053 |
+| ss (100 C, 1.6 V) | 0.7164 | 37.118 | 1.0302 | 22.210 |
+| ff (-40 C, 1.95 V) | 0.2250 | 54.401 | 0.2908 | 32.552 |

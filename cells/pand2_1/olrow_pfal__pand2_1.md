@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 19.39 |
-| ss | 19.48 |
-| ff | 19.20 |
+| tt | 16.80 |
+| ss | 16.94 |
+| ff | 16.59 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 16.00 | 18.34 | 24.16 |
-| 2.5 | 16.56 | 19.39 | 28.37 |
-| 5 | 16.75 | 19.68 | 29.24 |
+| 1 | 13.52 | 15.99 | 22.17 |
+| 2.5 | 13.95 | 16.80 | 25.88 |
+| 5 | 14.10 | 17.04 | 26.64 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 21.806 | 1.217 |
-| 1 | 15.401 | 0.859 |
-| 2.5 | 10.253 | 0.572 |
-| 5 | 8.264 | 0.461 |
-| 10 | 7.045 | 0.393 |
-| 20 | 6.319 | 0.353 |
-| 50 | 5.755 | 0.321 |
+| 0.5 | 19.287 | 1.076 |
+| 1 | 13.666 | 0.763 |
+| 2.5 | 9.321 | 0.520 |
+| 5 | 7.661 | 0.428 |
+| 10 | 6.636 | 0.370 |
+| 20 | 6.022 | 0.336 |
+| 50 | 5.543 | 0.309 |
 
 Static (sky130_fd_sc_hd__and2_1): 17.919 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.973 fJ) at a VPC ramp of 34.71 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.792 fJ) up to 50 ns: its floor there is 5.755 fJ (0.32 of static).
+PFAL reaches 1/3 of the static cell (5.973 fJ) at a VPC ramp of 21.90 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.792 fJ) up to 50 ns: its floor there is 5.543 fJ (0.31 of static).
 
 ## Delay and energy
 
@@ -86,39 +86,39 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2514 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1046 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5052 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2683 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1174 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0487 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2341 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0981 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4769 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2469 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1078 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0445 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 10.160 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.346 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.832 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.102 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.914 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 10.641 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 9.210 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 9.432 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 9.649 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.064 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.108 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 9.819 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
 | tt (25 C, 1.8 V) | A_H (VPC rising) | 1.162 | 1.289 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.328 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.289 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.279 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.230 | 1.348 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.143 | 1.221 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.143 | 1.230 |
 | ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
 | ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.260 |
 | ss (100 C, 1.6 V) | B_L (VPC rising) | 1.240 | 1.367 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.172 | 1.270 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.230 | 1.279 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.260 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.221 | 1.260 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.221 | 1.289 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2514 | 10.253 | 0.4544 | 18.472 |
-| ss (100 C, 1.6 V) | 0.5052 | 10.467 | 0.8031 | 14.231 |
-| ff (-40 C, 1.95 V) | 0.1174 | 10.278 | 0.2603 | 26.106 |
+| tt (25 C, 1.8 V) | 0.2341 | 9.321 | 0.4544 | 18.472 |
+| ss (100 C, 1.6 V) | 0.4769 | 9.356 | 0.8031 | 14.231 |
+| ff (-40 C, 1.95 V) | 0.1078 | 9.464 | 0.2603 | 26.106 |

@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 32.12 |
-| ss | 32.43 |
-| ff | 31.71 |
+| tt | 27.23 |
+| ss | 27.59 |
+| ff | 26.78 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 28.43 | 30.95 | 38.31 |
-| 2.5 | 29.26 | 32.12 | 41.42 |
-| 5 | 29.58 | 32.52 | 42.20 |
+| 1 | 23.72 | 26.34 | 34.06 |
+| 2.5 | 24.34 | 27.23 | 36.62 |
+| 5 | 24.62 | 27.57 | 37.29 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 32.197 | 1.446 |
-| 1 | 23.048 | 1.035 |
-| 2.5 | 16.349 | 0.734 |
-| 5 | 13.832 | 0.621 |
-| 10 | 12.266 | 0.551 |
-| 20 | 11.329 | 0.509 |
-| 50 | 10.606 | 0.476 |
+| 0.5 | 28.106 | 1.262 |
+| 1 | 20.384 | 0.915 |
+| 2.5 | 14.921 | 0.670 |
+| 5 | 12.910 | 0.580 |
+| 10 | 11.636 | 0.523 |
+| 20 | 10.870 | 0.488 |
+| 50 | 10.277 | 0.462 |
 
 Static (sky130_fd_sc_hd__and2_2): 22.268 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (7.423 fJ) up to 50 ns: its floor there is 10.606 fJ (0.48 of static).
-PFAL does not reach 1/10 of the static cell (2.227 fJ) up to 50 ns: its floor there is 10.606 fJ (0.48 of static).
+PFAL does not reach 1/3 of the static cell (7.423 fJ) up to 50 ns: its floor there is 10.277 fJ (0.46 of static).
+PFAL does not reach 1/10 of the static cell (2.227 fJ) up to 50 ns: its floor there is 10.277 fJ (0.46 of static).
 
 ## Delay and energy
 
@@ -86,39 +86,39 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2087 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0931 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4289 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2188 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0972 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0380 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1963 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0865 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4064 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1971 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0876 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0324 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 15.843 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 16.856 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 15.797 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 15.742 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.244 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 17.895 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 14.646 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 15.195 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 14.335 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 13.912 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 15.238 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 16.379 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
 | tt (25 C, 1.8 V) | A_H (VPC rising) | 1.143 | 1.299 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.240 | 1.318 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.211 | 1.279 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.230 | 1.338 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.123 | 1.250 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.250 | 1.338 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.221 | 1.270 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.250 | 1.377 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.279 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.338 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.123 | 1.270 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.221 | 1.279 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.240 | 1.377 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.162 | 1.270 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.240 | 1.270 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.260 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.221 | 1.260 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.230 | 1.279 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2087 | 16.349 | 0.5240 | 23.973 |
-| ss (100 C, 1.6 V) | 0.4289 | 15.770 | 0.8966 | 17.884 |
-| ff (-40 C, 1.95 V) | 0.0972 | 17.069 | 0.3061 | 34.122 |
+| tt (25 C, 1.8 V) | 0.1963 | 14.921 | 0.5240 | 23.973 |
+| ss (100 C, 1.6 V) | 0.4064 | 14.123 | 0.8966 | 17.884 |
+| ff (-40 C, 1.95 V) | 0.0876 | 15.809 | 0.3061 | 34.122 |

@@ -54,17 +54,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 24.59 |
-| ss | 24.09 |
-| ff | 24.42 |
+| tt | 20.84 |
+| ss | 20.55 |
+| ff | 20.64 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 20.41 | 21.82 | 25.68 |
-| 2.5 | 21.92 | 24.59 | 33.16 |
-| 5 | 22.14 | 24.98 | 34.36 |
+| 1 | 17.17 | 18.62 | 22.49 |
+| 2.5 | 18.29 | 20.84 | 29.44 |
+| 5 | 18.41 | 21.16 | 30.48 |
 
 ## Energy against VPC ramp time
 
@@ -74,17 +74,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 34.504 | 1.020 |
-| 1 | 25.633 | 0.758 |
-| 2.5 | 16.906 | 0.500 |
-| 5 | 13.742 | 0.406 |
-| 10 | 11.921 | 0.352 |
-| 20 | 10.940 | 0.323 |
-| 50 | 10.281 | 0.304 |
+| 0.5 | 31.303 | 0.925 |
+| 1 | 23.373 | 0.691 |
+| 2.5 | 15.836 | 0.468 |
+| 5 | 13.104 | 0.387 |
+| 10 | 11.448 | 0.338 |
+| 20 | 10.530 | 0.311 |
+| 50 | 9.891 | 0.292 |
 
 Static (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__xor2_1): 33.826 fJ per toggle.
-PFAL reaches 1/3 of the static cell (11.275 fJ) at a VPC ramp of 15.67 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (3.383 fJ) up to 50 ns: its floor there is 10.281 fJ (0.30 of static).
+PFAL reaches 1/3 of the static cell (11.275 fJ) at a VPC ramp of 11.34 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (3.383 fJ) up to 50 ns: its floor there is 9.891 fJ (0.29 of static).
 
 ## Delay and energy
 
@@ -92,45 +92,45 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3634 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3733 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.6818 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.6972 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1639 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1670 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3499 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3650 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.6604 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.6895 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1591 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1635 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 16.771 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 17.040 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 17.986 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 18.261 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.575 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 16.863 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 15.441 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 16.231 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 16.212 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 17.105 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 15.423 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 16.231 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.055 | 1.191 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.113 | 1.338 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.143 | 1.270 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.133 | 1.299 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.230 | 1.318 |
-| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.338 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.967 | 0.928 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.045 | 1.182 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.084 | 1.162 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.074 | 1.182 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.211 | 1.309 |
-| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.309 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.084 | 1.270 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.133 | 1.309 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.055 | 1.221 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.113 | 1.357 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.143 | 1.289 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.133 | 1.318 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.230 | 1.328 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.348 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.967 | 0.996 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.045 | 1.240 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.084 | 1.191 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.064 | 1.211 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.201 | 1.328 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.191 | 1.328 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.084 | 1.260 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.123 | 1.318 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.279 |
-| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.143 | 1.279 |
-| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.221 | 1.299 |
-| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.211 | 1.299 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.143 | 1.289 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.211 | 1.299 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.211 | 1.309 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.3733 | 16.905 | 0.8498 | 34.860 |
-| ss (100 C, 1.6 V) | 0.6972 | 18.123 | 1.4945 | 26.962 |
-| ff (-40 C, 1.95 V) | 0.1670 | 16.719 | 0.4941 | 50.627 |
+| tt (25 C, 1.8 V) | 0.3650 | 15.836 | 0.8498 | 34.860 |
+| ss (100 C, 1.6 V) | 0.6895 | 16.659 | 1.4945 | 26.962 |
+| ff (-40 C, 1.95 V) | 0.1635 | 15.827 | 0.4941 | 50.627 |

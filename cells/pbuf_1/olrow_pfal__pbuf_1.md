@@ -44,17 +44,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 16.80 |
-| ss | 16.83 |
-| ff | 16.68 |
+| tt | 14.49 |
+| ss | 14.57 |
+| ff | 14.35 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 13.47 | 15.88 | 22.06 |
-| 2.5 | 13.96 | 16.80 | 25.80 |
-| 5 | 14.13 | 17.06 | 26.62 |
+| 1 | 11.27 | 13.78 | 20.31 |
+| 2.5 | 11.63 | 14.49 | 23.59 |
+| 5 | 11.77 | 14.71 | 24.31 |
 
 ## Energy against VPC ramp time
 
@@ -64,17 +64,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 18.629 | 1.154 |
-| 1 | 12.778 | 0.792 |
-| 2.5 | 8.130 | 0.504 |
-| 5 | 6.307 | 0.391 |
-| 10 | 5.176 | 0.321 |
-| 20 | 4.489 | 0.278 |
-| 50 | 3.946 | 0.244 |
+| 0.5 | 16.229 | 1.005 |
+| 1 | 11.148 | 0.691 |
+| 2.5 | 7.244 | 0.449 |
+| 5 | 5.729 | 0.355 |
+| 10 | 4.780 | 0.296 |
+| 20 | 4.201 | 0.260 |
+| 50 | 3.740 | 0.232 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 8.73 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 3.946 fJ (0.24 of static).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 6.36 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 3.740 fJ (0.23 of static).
 
 ## Delay and energy
 
@@ -82,25 +82,25 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1617 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1594 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3695 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3637 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0729 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0724 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1511 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1479 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3449 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3366 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0664 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0658 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 8.143 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 8.117 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 8.617 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 8.510 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 7.894 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 7.923 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 7.274 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 7.212 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 7.592 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.447 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 7.130 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 7.125 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.240 | 1.318 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.318 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.328 |
 | ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
 | ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
@@ -109,6 +109,6 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1617 | 8.130 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.3695 | 8.564 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0729 | 7.909 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1511 | 7.243 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.3449 | 7.519 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0664 | 7.127 | 0.1606 | 32.312 |

@@ -44,17 +44,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 27.60 |
-| ss | 27.82 |
-| ff | 27.30 |
+| tt | 23.38 |
+| ss | 23.64 |
+| ff | 23.06 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 24.09 | 26.70 | 34.49 |
-| 2.5 | 24.71 | 27.60 | 36.98 |
-| 5 | 24.96 | 27.91 | 37.64 |
+| 1 | 19.99 | 22.67 | 30.75 |
+| 2.5 | 20.48 | 23.38 | 32.84 |
+| 5 | 20.68 | 23.65 | 33.41 |
 
 ## Energy against VPC ramp time
 
@@ -64,17 +64,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 24.394 | 1.137 |
-| 1 | 16.843 | 0.785 |
-| 2.5 | 11.344 | 0.529 |
-| 5 | 9.252 | 0.431 |
-| 10 | 7.927 | 0.369 |
-| 20 | 7.112 | 0.331 |
-| 50 | 6.463 | 0.301 |
+| 0.5 | 21.131 | 0.985 |
+| 1 | 14.761 | 0.688 |
+| 2.5 | 10.209 | 0.476 |
+| 5 | 8.502 | 0.396 |
+| 10 | 7.404 | 0.345 |
+| 20 | 6.723 | 0.313 |
+| 50 | 6.180 | 0.288 |
 
 Static (sky130_fd_sc_hd__buf_2): 21.456 fJ per toggle.
-PFAL reaches 1/3 of the static cell (7.152 fJ) at a VPC ramp of 19.30 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (2.146 fJ) up to 50 ns: its floor there is 6.463 fJ (0.30 of static).
+PFAL reaches 1/3 of the static cell (7.152 fJ) at a VPC ramp of 12.82 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (2.146 fJ) up to 50 ns: its floor there is 6.180 fJ (0.29 of static).
 
 ## Delay and energy
 
@@ -82,25 +82,25 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1296 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1256 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2868 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2800 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0538 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0506 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1213 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1177 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2650 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2585 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0468 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0440 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 11.528 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 11.154 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 11.488 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 11.109 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 11.692 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 11.315 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 10.376 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.036 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.175 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.834 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 10.658 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 10.315 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.318 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.309 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.309 |
 | ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
 | ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
@@ -109,6 +109,6 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1296 | 11.341 | 0.3972 | 23.048 |
-| ss (100 C, 1.6 V) | 0.2868 | 11.299 | 0.6964 | 17.137 |
-| ff (-40 C, 1.95 V) | 0.0538 | 11.503 | 0.2252 | 34.745 |
+| tt (25 C, 1.8 V) | 0.1213 | 10.206 | 0.3972 | 23.048 |
+| ss (100 C, 1.6 V) | 0.2650 | 10.004 | 0.6964 | 17.137 |
+| ff (-40 C, 1.95 V) | 0.0468 | 10.486 | 0.2252 | 34.745 |

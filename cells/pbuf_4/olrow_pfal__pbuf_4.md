@@ -44,17 +44,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 46.05 |
-| ss | 46.50 |
-| ff | 45.49 |
+| tt | 38.95 |
+| ss | 39.46 |
+| ff | 38.36 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 42.02 | 44.67 | 53.03 |
-| 2.5 | 43.15 | 46.05 | 55.55 |
-| 5 | 43.60 | 46.56 | 56.35 |
+| 1 | 35.14 | 37.85 | 46.44 |
+| 2.5 | 36.04 | 38.95 | 48.53 |
+| 5 | 36.43 | 39.40 | 49.22 |
 
 ## Energy against VPC ramp time
 
@@ -64,17 +64,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 40.623 | 1.265 |
-| 1 | 28.317 | 0.882 |
-| 2.5 | 19.608 | 0.611 |
-| 5 | 16.365 | 0.510 |
-| 10 | 14.310 | 0.446 |
-| 20 | 13.052 | 0.407 |
-| 50 | 12.064 | 0.376 |
+| 0.5 | 35.342 | 1.101 |
+| 1 | 25.016 | 0.779 |
+| 2.5 | 17.818 | 0.555 |
+| 5 | 15.184 | 0.473 |
+| 10 | 13.483 | 0.420 |
+| 20 | 12.437 | 0.387 |
+| 50 | 11.615 | 0.362 |
 
 Static (sky130_fd_sc_hd__buf_4): 32.106 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (10.702 fJ) up to 50 ns: its floor there is 12.064 fJ (0.38 of static).
-PFAL does not reach 1/10 of the static cell (3.211 fJ) up to 50 ns: its floor there is 12.064 fJ (0.38 of static).
+PFAL does not reach 1/3 of the static cell (10.702 fJ) up to 50 ns: its floor there is 11.615 fJ (0.36 of static).
+PFAL does not reach 1/10 of the static cell (3.211 fJ) up to 50 ns: its floor there is 11.615 fJ (0.36 of static).
 
 ## Delay and energy
 
@@ -82,33 +82,33 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1232 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1149 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2510 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2459 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0551 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0445 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1145 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1068 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2317 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2276 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0475 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0381 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 19.647 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.561 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 18.879 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 18.839 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 20.459 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 20.336 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 17.833 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 17.795 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 16.871 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 16.870 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 18.801 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 18.733 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.221 | 1.309 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.221 | 1.299 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.230 | 1.328 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.221 | 1.338 |
 | ss (100 C, 1.6 V) | A_L (VPC rising) | 1.230 | 1.338 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.211 | 1.260 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.230 | 1.270 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.221 | 1.260 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_4: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1232 | 19.604 | 0.4097 | 36.236 |
-| ss (100 C, 1.6 V) | 0.2510 | 18.859 | 0.7000 | 26.365 |
-| ff (-40 C, 1.95 V) | 0.0551 | 20.398 | 0.2371 | 56.219 |
+| tt (25 C, 1.8 V) | 0.1145 | 17.814 | 0.4097 | 36.236 |
+| ss (100 C, 1.6 V) | 0.2317 | 16.870 | 0.7000 | 26.365 |
+| ff (-40 C, 1.95 V) | 0.0475 | 18.767 | 0.2371 | 56.219 |

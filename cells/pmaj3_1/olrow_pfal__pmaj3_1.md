@@ -54,17 +54,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 25.17 |
-| ss | 25.06 |
-| ff | 24.90 |
+| tt | 21.54 |
+| ss | 21.61 |
+| ff | 21.22 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 21.20 | 23.02 | 27.57 |
-| 2.5 | 22.43 | 25.17 | 33.82 |
-| 5 | 22.73 | 25.61 | 35.03 |
+| 1 | 17.94 | 19.93 | 24.76 |
+| 2.5 | 18.79 | 21.54 | 30.33 |
+| 5 | 19.01 | 21.88 | 31.34 |
 
 ## Energy against VPC ramp time
 
@@ -74,17 +74,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 33.540 | 1.594 |
-| 1 | 25.075 | 1.191 |
-| 2.5 | 17.357 | 0.825 |
-| 5 | 14.416 | 0.685 |
-| 10 | 12.697 | 0.603 |
-| 20 | 11.723 | 0.557 |
-| 50 | 11.016 | 0.523 |
+| 0.5 | 29.668 | 1.410 |
+| 1 | 22.285 | 1.059 |
+| 2.5 | 15.893 | 0.755 |
+| 5 | 13.514 | 0.642 |
+| 10 | 12.108 | 0.575 |
+| 20 | 11.306 | 0.537 |
+| 50 | 10.721 | 0.509 |
 
 Static (sky130_fd_sc_hd__maj3_1): 21.046 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (7.015 fJ) up to 50 ns: its floor there is 11.016 fJ (0.52 of static).
-PFAL does not reach 1/10 of the static cell (2.105 fJ) up to 50 ns: its floor there is 11.016 fJ (0.52 of static).
+PFAL does not reach 1/3 of the static cell (7.015 fJ) up to 50 ns: its floor there is 10.721 fJ (0.51 of static).
+PFAL does not reach 1/10 of the static cell (2.105 fJ) up to 50 ns: its floor there is 10.721 fJ (0.51 of static).
 
 ## Delay and energy
 
@@ -92,45 +92,45 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3362 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2067 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.6448 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4586 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1516 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0928 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3221 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1836 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.6311 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4119 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1452 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0823 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 15.520 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.194 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 16.631 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 18.527 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 15.360 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 20.061 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 14.646 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 17.140 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 15.466 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 16.056 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 14.679 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 18.298 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.123 | 1.357 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.143 | 1.367 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.123 | 1.367 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.367 |
 | tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.348 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.201 | 1.357 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.221 | 1.328 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.201 | 1.348 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.221 | 1.338 |
 | tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.338 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.074 | 1.250 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.103 | 1.289 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.103 | 1.270 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.182 | 1.318 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.191 | 1.309 |
-| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.289 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.074 | 1.289 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.309 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.103 | 1.309 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.191 | 1.328 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.191 | 1.318 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.299 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.123 | 1.328 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.318 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.309 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.309 |
-| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.201 | 1.318 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.201 | 1.309 |
 | ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.211 | 1.299 |
-| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.221 | 1.299 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.211 | 1.299 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__maj3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.3362 | 17.357 | 0.6382 | 21.432 |
-| ss (100 C, 1.6 V) | 0.6448 | 17.579 | 1.1000 | 16.288 |
-| ff (-40 C, 1.95 V) | 0.1516 | 17.710 | 0.3502 | 27.298 |
+| tt (25 C, 1.8 V) | 0.3221 | 15.893 | 0.6382 | 21.432 |
+| ss (100 C, 1.6 V) | 0.6311 | 15.761 | 1.1000 | 16.288 |
+| ff (-40 C, 1.95 V) | 0.1452 | 16.488 | 0.3502 | 27.298 |

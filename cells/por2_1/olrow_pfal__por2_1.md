@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 19.06 |
-| ss | 19.16 |
-| ff | 18.86 |
+| tt | 16.54 |
+| ss | 16.70 |
+| ff | 16.32 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 15.67 | 17.96 | 23.46 |
-| 2.5 | 16.24 | 19.06 | 28.01 |
-| 5 | 16.43 | 19.34 | 28.88 |
+| 1 | 13.28 | 15.69 | 21.56 |
+| 2.5 | 13.71 | 16.54 | 25.59 |
+| 5 | 13.87 | 16.78 | 26.35 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 21.586 | 1.247 |
-| 1 | 14.882 | 0.860 |
-| 2.5 | 9.469 | 0.547 |
-| 5 | 7.397 | 0.427 |
-| 10 | 6.145 | 0.355 |
-| 20 | 5.403 | 0.312 |
-| 50 | 4.830 | 0.279 |
+| 0.5 | 19.088 | 1.103 |
+| 1 | 13.154 | 0.760 |
+| 2.5 | 8.558 | 0.494 |
+| 5 | 6.816 | 0.394 |
+| 10 | 5.755 | 0.332 |
+| 20 | 5.123 | 0.296 |
+| 50 | 4.631 | 0.268 |
 
 Static (sky130_fd_sc_hd__or2_1): 17.312 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.771 fJ) at a VPC ramp of 14.03 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.731 fJ) up to 50 ns: its floor there is 4.830 fJ (0.28 of static).
+PFAL reaches 1/3 of the static cell (5.771 fJ) at a VPC ramp of 9.89 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.731 fJ) up to 50 ns: its floor there is 4.631 fJ (0.27 of static).
 
 ## Delay and energy
 
@@ -86,39 +86,39 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1771 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2495 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4078 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.5013 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0815 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1174 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1646 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2334 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3818 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4754 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0761 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1085 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 8.923 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.013 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 9.567 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.607 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 8.613 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 9.816 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 7.945 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 9.170 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 8.394 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.560 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 7.759 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 9.100 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.240 | 1.328 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.240 | 1.318 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.162 | 1.309 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.240 | 1.348 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.230 | 1.338 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.299 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.143 | 1.221 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.328 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.143 | 1.230 |
 | ss (100 C, 1.6 V) | B_H (VPC rising) | 1.240 | 1.367 |
 | ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.260 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.240 | 1.279 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.240 | 1.270 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.172 | 1.279 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.211 | 1.270 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.221 | 1.270 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__or2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2495 | 9.468 | 0.4443 | 18.074 |
-| ss (100 C, 1.6 V) | 0.5013 | 10.087 | 0.8208 | 13.678 |
-| ff (-40 C, 1.95 V) | 0.1174 | 9.214 | 0.2532 | 25.179 |
+| tt (25 C, 1.8 V) | 0.2334 | 8.558 | 0.4443 | 18.074 |
+| ss (100 C, 1.6 V) | 0.4754 | 8.977 | 0.8208 | 13.678 |
+| ff (-40 C, 1.95 V) | 0.1085 | 8.430 | 0.2532 | 25.179 |

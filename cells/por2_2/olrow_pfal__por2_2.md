@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 32.70 |
-| ss | 33.02 |
-| ff | 32.27 |
+| tt | 27.38 |
+| ss | 27.74 |
+| ff | 26.93 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 28.97 | 31.39 | 38.39 |
-| 2.5 | 29.88 | 32.70 | 41.92 |
-| 5 | 30.21 | 33.11 | 42.73 |
+| 1 | 23.90 | 26.39 | 33.79 |
+| 2.5 | 24.60 | 27.38 | 36.66 |
+| 5 | 24.89 | 27.74 | 37.35 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 33.523 | 1.581 |
-| 1 | 23.068 | 1.088 |
-| 2.5 | 15.440 | 0.728 |
-| 5 | 12.613 | 0.595 |
-| 10 | 10.866 | 0.513 |
-| 20 | 9.826 | 0.463 |
-| 50 | 9.022 | 0.426 |
+| 0.5 | 29.072 | 1.371 |
+| 1 | 20.264 | 0.956 |
+| 2.5 | 14.090 | 0.665 |
+| 5 | 11.843 | 0.559 |
+| 10 | 10.404 | 0.491 |
+| 20 | 9.531 | 0.450 |
+| 50 | 8.846 | 0.417 |
 
 Static (sky130_fd_sc_hd__or2_2): 21.201 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (7.067 fJ) up to 50 ns: its floor there is 9.022 fJ (0.43 of static).
-PFAL does not reach 1/10 of the static cell (2.120 fJ) up to 50 ns: its floor there is 9.022 fJ (0.43 of static).
+PFAL does not reach 1/3 of the static cell (7.067 fJ) up to 50 ns: its floor there is 8.846 fJ (0.42 of static).
+PFAL does not reach 1/10 of the static cell (2.120 fJ) up to 50 ns: its floor there is 8.846 fJ (0.42 of static).
 
 ## Delay and energy
 
@@ -86,39 +86,39 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1531 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2166 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3620 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4328 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0737 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1019 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1493 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1996 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3489 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4007 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0705 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0902 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 13.761 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 17.118 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 14.267 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 17.067 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 13.694 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 17.506 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 12.863 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 15.316 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 13.094 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 14.881 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 13.018 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 15.970 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.328 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.162 | 1.299 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.318 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.289 |
 | tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.338 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.289 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.348 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.133 | 1.221 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.240 | 1.377 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.221 | 1.270 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.357 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.133 | 1.240 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.230 | 1.387 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.230 | 1.270 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.230 | 1.270 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.162 | 1.270 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.162 | 1.260 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.221 | 1.279 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.221 | 1.260 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__or2_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2166 | 15.439 | 0.5337 | 23.102 |
-| ss (100 C, 1.6 V) | 0.4328 | 15.667 | 0.9442 | 16.863 |
-| ff (-40 C, 1.95 V) | 0.1019 | 15.600 | 0.3121 | 33.654 |
+| tt (25 C, 1.8 V) | 0.1996 | 14.090 | 0.5337 | 23.102 |
+| ss (100 C, 1.6 V) | 0.4007 | 13.988 | 0.9442 | 16.863 |
+| ff (-40 C, 1.95 V) | 0.0902 | 14.494 | 0.3121 | 33.654 |

@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 19.27 |
-| ss | 19.40 |
-| ff | 19.04 |
+| tt | 16.33 |
+| ss | 16.52 |
+| ff | 16.07 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 15.88 | 18.27 | 25.21 |
-| 2.5 | 16.47 | 19.27 | 28.17 |
-| 5 | 16.64 | 19.54 | 29.04 |
+| 1 | 13.09 | 15.57 | 22.72 |
+| 2.5 | 13.51 | 16.33 | 25.34 |
+| 5 | 13.64 | 16.55 | 26.09 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 12.293 | 0.761 |
-| 1 | 7.086 | 0.439 |
-| 2.5 | 3.226 | 0.200 |
-| 5 | 1.785 | 0.111 |
-| 10 | 1.024 | 0.063 |
-| 20 | 0.636 | 0.039 |
-| 50 | 0.415 | 0.026 |
+| 0.5 | 10.169 | 0.630 |
+| 1 | 5.832 | 0.361 |
+| 2.5 | 2.674 | 0.166 |
+| 5 | 1.509 | 0.093 |
+| 10 | 0.889 | 0.055 |
+| 20 | 0.573 | 0.036 |
+| 50 | 0.396 | 0.025 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 1.38 ns (log-log interpolation).
-PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 5.67 ns (log-log interpolation).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 1.10 ns (log-log interpolation).
+PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 4.61 ns (log-log interpolation).
 
 ## Delay and energy
 
@@ -86,42 +86,42 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1202 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1215 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2399 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2406 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0557 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0567 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1125 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1107 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2258 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2209 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0509 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0506 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 3.157 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 3.294 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 4.047 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 4.172 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 2.507 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 2.648 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 2.673 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 2.675 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 3.421 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 3.375 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 2.141 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 2.173 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.240 | 1.328 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.240 | 1.338 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.152 | 1.299 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.152 | 1.299 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.230 | 1.318 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.230 | 1.328 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.172 | 1.289 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.172 | 1.289 |
 | ss (100 C, 1.6 V) | A_H (VPC rising) | 1.240 | 1.338 |
 | ss (100 C, 1.6 V) | A_L (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.025 | 1.397 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.025 | 1.397 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.230 | 1.279 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.230 | 1.289 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.045 | 1.367 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.045 | 1.367 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.230 | 1.270 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.230 | 1.279 |
 | ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.240 | 1.250 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.230 | 1.250 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.250 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1215 | 3.226 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2406 | 4.109 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0567 | 2.578 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1125 | 2.674 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.2258 | 3.398 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0509 | 2.157 | 0.1606 | 32.312 |
 
 ## Reversible bench (forward and recovery)
 
@@ -129,5 +129,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 3.19 | 0.0142 | 0.014 | pass |
-| tt | 5.00 | 1.77 | 0.0071 | 0.007 | pass |
+| tt | 2.50 | 2.63 | 0.0123 | 0.012 | pass |
+| tt | 5.00 | 1.49 | 0.0061 | 0.006 | pass |

@@ -58,17 +58,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 26.70 |
-| ss | 26.86 |
-| ff | 26.32 |
+| tt | 22.95 |
+| ss | 23.20 |
+| ff | 22.52 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 22.93 | 25.11 | 31.41 |
-| 2.5 | 23.96 | 26.70 | 35.42 |
-| 5 | 24.25 | 27.11 | 36.52 |
+| 1 | 19.42 | 21.69 | 28.20 |
+| 2.5 | 20.19 | 22.95 | 31.78 |
+| 5 | 20.41 | 23.28 | 32.72 |
 
 ## Energy against VPC ramp time
 
@@ -78,17 +78,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 23.754 | 1.129 |
-| 1 | 16.069 | 0.764 |
-| 2.5 | 10.276 | 0.488 |
-| 5 | 8.167 | 0.388 |
-| 10 | 7.080 | 0.336 |
-| 20 | 6.479 | 0.308 |
-| 50 | 6.230 | 0.296 |
+| 0.5 | 20.929 | 0.994 |
+| 1 | 14.394 | 0.684 |
+| 2.5 | 9.553 | 0.454 |
+| 5 | 7.813 | 0.371 |
+| 10 | 6.910 | 0.328 |
+| 20 | 6.383 | 0.303 |
+| 50 | 6.182 | 0.294 |
 
 Static (sky130_fd_sc_hd__maj3_1): 21.046 fJ per toggle.
-PFAL reaches 1/3 of the static cell (7.015 fJ) at a VPC ramp of 10.75 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (2.105 fJ) up to 50 ns: its floor there is 6.230 fJ (0.30 of static).
+PFAL reaches 1/3 of the static cell (7.015 fJ) at a VPC ramp of 9.18 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (2.105 fJ) up to 50 ns: its floor there is 6.182 fJ (0.29 of static).
 
 ## Delay and energy
 
@@ -96,54 +96,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2558 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1452 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4528 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2847 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1333 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0682 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2492 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1332 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4471 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2633 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1289 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0617 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 9.943 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.608 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.656 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.373 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.618 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 10.953 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 9.295 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 9.810 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 9.808 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.313 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.139 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 10.390 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.123 | 1.357 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.143 | 1.357 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.338 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.201 | 1.357 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.221 | 1.328 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.123 | 1.367 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.357 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.348 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.201 | 1.348 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.221 | 1.338 |
 | tt (25 C, 1.8 V) | C_L (VPC rising) | 1.221 | 1.328 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.143 | 1.309 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.143 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.074 | 1.240 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.279 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.094 | 1.250 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.182 | 1.309 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.191 | 1.309 |
-| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.201 | 1.279 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.006 | 1.416 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.006 | 1.426 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.123 | 1.318 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.162 | 1.318 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.299 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.152 | 1.299 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.152 | 1.299 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.074 | 1.279 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.123 | 1.289 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.103 | 1.289 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.191 | 1.309 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.191 | 1.318 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.211 | 1.289 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.025 | 1.397 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.025 | 1.397 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.123 | 1.328 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.309 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.309 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.201 | 1.309 |
-| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.211 | 1.289 |
-| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.221 | 1.299 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.230 | 1.260 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.230 | 1.260 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.211 | 1.299 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.211 | 1.289 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.240 | 1.250 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.250 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__maj3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2558 | 10.276 | 0.6382 | 21.432 |
-| ss (100 C, 1.6 V) | 0.4528 | 10.514 | 1.1000 | 16.288 |
-| ff (-40 C, 1.95 V) | 0.1333 | 10.286 | 0.3502 | 27.298 |
+| tt (25 C, 1.8 V) | 0.2492 | 9.553 | 0.6382 | 21.432 |
+| ss (100 C, 1.6 V) | 0.4471 | 9.561 | 1.1000 | 16.288 |
+| ff (-40 C, 1.95 V) | 0.1289 | 9.765 | 0.3502 | 27.298 |
 
 ## Reversible bench (forward and recovery)
 
@@ -151,5 +151,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 10.89 | 0.0159 | 0.116 | pass |
-| tt | 5.00 | 8.82 | 0.0079 | 0.129 | pass |
+| tt | 2.50 | 10.01 | 0.0140 | 0.109 | pass |
+| tt | 5.00 | 8.32 | 0.0070 | 0.112 | pass |

@@ -52,17 +52,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 22.98 |
-| ss | 23.21 |
-| ff | 22.61 |
+| tt | 19.42 |
+| ss | 19.73 |
+| ff | 19.01 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 19.41 | 21.73 | 28.50 |
-| 2.5 | 20.21 | 22.98 | 31.79 |
-| 5 | 20.42 | 23.32 | 32.78 |
+| 1 | 16.04 | 18.45 | 25.45 |
+| 2.5 | 16.62 | 19.42 | 28.35 |
+| 5 | 16.78 | 19.69 | 29.20 |
 
 ## Energy against VPC ramp time
 
@@ -72,17 +72,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 15.674 | 0.971 |
-| 1 | 8.846 | 0.548 |
-| 2.5 | 3.675 | 0.228 |
-| 5 | 1.595 | 0.099 |
-| 10 | 0.053 | 0.003 |
-| 20 | -0.542 | -0.034 |
-| 50 | -0.822 | -0.051 |
+| 0.5 | 12.087 | 0.749 |
+| 1 | 6.409 | 0.397 |
+| 2.5 | 2.212 | 0.137 |
+| 5 | 0.451 | 0.028 |
+| 10 | -0.899 | -0.056 |
+| 20 | -1.384 | -0.086 |
+| 50 | -1.595 | -0.099 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 1.68 ns (log-log interpolation).
-PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 4.95 ns (log-log interpolation).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 1.16 ns (log-log interpolation).
+PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 2.87 ns (log-log interpolation).
 
 ## Delay and energy
 
@@ -90,54 +90,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1221 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1323 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2401 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2592 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0582 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0625 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1129 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1203 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2238 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2374 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0530 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0559 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 4.523 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 2.827 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 6.028 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 4.894 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 3.161 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 0.720 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 2.967 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 1.457 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 4.387 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 3.403 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 1.662 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | -0.585 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | D_H (VPC rising) | 1.240 | 1.328 |
-| tt (25 C, 1.8 V) | D_L (VPC rising) | 1.240 | 1.348 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 0.918 | 1.328 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.035 | 1.338 |
-| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.006 | 1.309 |
-| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.084 | 1.328 |
-| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.103 | 1.318 |
-| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.074 | 1.338 |
-| ss (100 C, 1.6 V) | D_H (VPC rising) | 1.240 | 1.338 |
+| tt (25 C, 1.8 V) | D_H (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | D_L (VPC rising) | 1.240 | 1.338 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 0.918 | 1.299 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.064 | 1.309 |
+| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.035 | 1.279 |
+| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.113 | 1.299 |
+| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.113 | 1.289 |
+| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.094 | 1.309 |
+| ss (100 C, 1.6 V) | D_H (VPC rising) | 1.240 | 1.348 |
 | ss (100 C, 1.6 V) | D_L (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.723 | 1.562 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.869 | 1.592 |
-| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.820 | 1.533 |
-| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.947 | 1.572 |
-| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.938 | 1.533 |
-| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.928 | 1.582 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.693 | 1.514 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.918 | 1.523 |
+| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.859 | 1.484 |
+| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.986 | 1.514 |
+| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.957 | 1.494 |
+| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.947 | 1.523 |
 | ff (-40 C, 1.95 V) | D_H (VPC rising) | 1.230 | 1.279 |
 | ff (-40 C, 1.95 V) | D_L (VPC rising) | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.084 | 1.201 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.182 | 1.240 |
-| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.133 | 1.230 |
-| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.211 | 1.230 |
-| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.201 | 1.240 |
-| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.172 | 1.250 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.103 | 1.191 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.191 | 1.221 |
+| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.152 | 1.221 |
+| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.221 | 1.221 |
+| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.211 | 1.230 |
+| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.182 | 1.240 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1323 | 3.675 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2592 | 5.461 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0625 | 1.940 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1203 | 2.212 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.2374 | 3.895 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0559 | 0.538 | 0.1606 | 32.312 |
 
 ## Reversible bench (forward and recovery)
 
@@ -145,5 +145,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 4.79 | 0.0407 | 0.041 | pass |
-| tt | 5.00 | 2.75 | 0.0202 | 0.020 | pass |
+| tt | 2.50 | 2.96 | 0.0366 | 0.037 | pass |
+| tt | 5.00 | 1.33 | 0.0181 | 0.018 | pass |

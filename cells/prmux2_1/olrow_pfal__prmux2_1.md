@@ -58,17 +58,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 23.37 |
-| ss | 23.46 |
-| ff | 23.08 |
+| tt | 19.98 |
+| ss | 20.16 |
+| ff | 19.65 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 19.68 | 21.88 | 28.16 |
-| 2.5 | 20.62 | 23.37 | 32.12 |
-| 5 | 20.89 | 23.75 | 33.18 |
+| 1 | 16.53 | 18.83 | 25.37 |
+| 2.5 | 17.22 | 19.98 | 28.85 |
+| 5 | 17.43 | 20.30 | 29.75 |
 
 ## Energy against VPC ramp time
 
@@ -78,17 +78,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 21.197 | 1.153 |
-| 1 | 13.456 | 0.732 |
-| 2.5 | 7.760 | 0.422 |
-| 5 | 5.696 | 0.310 |
-| 10 | 4.630 | 0.252 |
-| 20 | 4.021 | 0.219 |
-| 50 | 3.780 | 0.206 |
+| 0.5 | 18.077 | 0.983 |
+| 1 | 11.570 | 0.629 |
+| 2.5 | 6.881 | 0.374 |
+| 5 | 5.202 | 0.283 |
+| 10 | 4.332 | 0.236 |
+| 20 | 3.817 | 0.208 |
+| 50 | 3.629 | 0.197 |
 
 Static (sky130_fd_sc_hd__mux2_1): 18.390 fJ per toggle.
-PFAL reaches 1/3 of the static cell (6.130 fJ) at a VPC ramp of 4.24 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.839 fJ) up to 50 ns: its floor there is 3.780 fJ (0.21 of static).
+PFAL reaches 1/3 of the static cell (6.130 fJ) at a VPC ramp of 3.33 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.839 fJ) up to 50 ns: its floor there is 3.629 fJ (0.20 of static).
 
 ## Delay and energy
 
@@ -96,54 +96,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2340 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2136 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4175 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3690 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1204 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1130 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2259 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1973 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4058 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3442 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1156 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1024 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 6.550 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 8.970 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 7.644 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.436 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 5.846 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 8.688 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 6.019 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 7.742 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 6.883 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.999 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 5.508 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 7.643 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.221 | 1.328 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.221 | 1.309 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.318 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.162 | 1.309 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.152 | 1.318 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.221 | 1.318 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.221 | 1.328 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.152 | 1.328 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.162 | 1.299 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.152 | 1.338 |
 | tt (25 C, 1.8 V) | C_L (VPC rising) | 1.162 | 1.309 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.152 | 1.299 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.143 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.211 | 1.279 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.201 | 1.279 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.113 | 1.230 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.123 | 1.182 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.123 | 1.230 |
-| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.133 | 1.191 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.016 | 1.406 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.016 | 1.416 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.211 | 1.279 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.162 | 1.289 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.162 | 1.299 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.211 | 1.289 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.201 | 1.289 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.113 | 1.250 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.133 | 1.201 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.123 | 1.250 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.133 | 1.201 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.045 | 1.387 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.035 | 1.387 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.211 | 1.289 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.211 | 1.289 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.162 | 1.299 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.172 | 1.279 |
 | ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.162 | 1.299 |
 | ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.172 | 1.279 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.230 | 1.260 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.230 | 1.260 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.240 | 1.250 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.250 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__mux2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2340 | 7.760 | 0.5634 | 19.275 |
-| ss (100 C, 1.6 V) | 0.4175 | 8.540 | 0.9972 | 14.769 |
-| ff (-40 C, 1.95 V) | 0.1204 | 7.267 | 0.3180 | 24.971 |
+| tt (25 C, 1.8 V) | 0.2259 | 6.881 | 0.5634 | 19.275 |
+| ss (100 C, 1.6 V) | 0.4058 | 7.441 | 0.9972 | 14.769 |
+| ff (-40 C, 1.95 V) | 0.1156 | 6.575 | 0.3180 | 24.971 |
 
 ## Reversible bench (forward and recovery)
 
@@ -151,5 +151,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 7.44 | 0.0152 | 0.094 | pass |
-| tt | 5.00 | 5.50 | 0.0076 | 0.109 | pass |
+| tt | 2.50 | 6.57 | 0.0133 | 0.092 | pass |
+| tt | 5.00 | 5.00 | 0.0066 | 0.107 | pass |

@@ -52,17 +52,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 20.60 |
-| ss | 20.73 |
-| ff | 20.35 |
+| tt | 17.43 |
+| ss | 17.63 |
+| ff | 17.14 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 17.11 | 19.45 | 26.29 |
-| 2.5 | 17.82 | 20.60 | 29.45 |
-| 5 | 18.02 | 20.92 | 30.40 |
+| 1 | 14.10 | 16.54 | 23.61 |
+| 2.5 | 14.62 | 17.43 | 26.39 |
+| 5 | 14.77 | 17.68 | 27.20 |
 
 ## Energy against VPC ramp time
 
@@ -72,17 +72,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 19.015 | 1.178 |
-| 1 | 12.157 | 0.753 |
-| 2.5 | 6.913 | 0.428 |
-| 5 | 4.889 | 0.303 |
-| 10 | 3.520 | 0.218 |
-| 20 | 2.927 | 0.181 |
-| 50 | 2.608 | 0.162 |
+| 0.5 | 15.288 | 0.947 |
+| 1 | 9.634 | 0.597 |
+| 2.5 | 5.417 | 0.336 |
+| 5 | 3.768 | 0.233 |
+| 10 | 2.621 | 0.162 |
+| 20 | 2.149 | 0.133 |
+| 50 | 1.902 | 0.118 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 4.13 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 2.608 fJ (0.16 of static).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 2.53 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 1.902 fJ (0.12 of static).
 
 ## Delay and energy
 
@@ -90,54 +90,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1211 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1291 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2384 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2534 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0573 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0606 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1123 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1178 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2223 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2329 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0522 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0542 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 5.349 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 8.477 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 6.388 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.487 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 4.395 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 7.341 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 4.469 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 6.366 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 5.361 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.341 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 3.638 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 5.253 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | D_H (VPC rising) | 1.230 | 1.328 |
-| tt (25 C, 1.8 V) | D_L (VPC rising) | 1.240 | 1.348 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.094 | 1.309 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.113 | 1.289 |
-| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.025 | 1.289 |
-| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.006 | 1.348 |
-| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.025 | 1.289 |
-| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.006 | 1.348 |
-| ss (100 C, 1.6 V) | D_H (VPC rising) | 1.240 | 1.338 |
+| tt (25 C, 1.8 V) | D_H (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | D_L (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.113 | 1.279 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.123 | 1.270 |
+| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.045 | 1.270 |
+| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.035 | 1.318 |
+| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.045 | 1.260 |
+| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.035 | 1.309 |
+| ss (100 C, 1.6 V) | D_H (VPC rising) | 1.240 | 1.348 |
 | ss (100 C, 1.6 V) | D_L (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.938 | 1.514 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.957 | 1.494 |
-| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.850 | 1.494 |
-| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.840 | 1.611 |
-| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.850 | 1.484 |
-| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.840 | 1.592 |
-| ff (-40 C, 1.95 V) | D_H (VPC rising) | 1.230 | 1.289 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.967 | 1.465 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.977 | 1.455 |
+| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.869 | 1.455 |
+| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.869 | 1.543 |
+| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.869 | 1.445 |
+| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.879 | 1.533 |
+| ff (-40 C, 1.95 V) | D_H (VPC rising) | 1.230 | 1.279 |
 | ff (-40 C, 1.95 V) | D_L (VPC rising) | 1.230 | 1.279 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.201 | 1.240 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.211 | 1.240 |
-| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.143 | 1.230 |
-| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.113 | 1.260 |
-| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.143 | 1.230 |
-| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.113 | 1.260 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.211 | 1.230 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.221 | 1.230 |
+| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.152 | 1.221 |
+| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.133 | 1.240 |
+| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.152 | 1.221 |
+| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.143 | 1.240 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1291 | 6.913 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2534 | 7.938 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0606 | 5.868 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1178 | 5.417 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.2329 | 6.351 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0542 | 4.445 | 0.1606 | 32.312 |
 
 ## Reversible bench (forward and recovery)
 
@@ -145,5 +145,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 6.52 | 0.0407 | 0.041 | pass |
-| tt | 5.00 | 4.63 | 0.0201 | 0.020 | pass |
+| tt | 2.50 | 5.02 | 0.0358 | 0.036 | pass |
+| tt | 5.00 | 3.53 | 0.0177 | 0.018 | pass |

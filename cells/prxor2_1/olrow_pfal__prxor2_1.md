@@ -52,17 +52,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 23.13 |
-| ss | 23.22 |
-| ff | 22.88 |
+| tt | 19.52 |
+| ss | 19.68 |
+| ff | 19.23 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 19.53 | 21.72 | 27.98 |
-| 2.5 | 20.40 | 23.13 | 31.88 |
-| 5 | 20.63 | 23.48 | 32.89 |
+| 1 | 16.13 | 18.41 | 24.89 |
+| 2.5 | 16.78 | 19.52 | 28.37 |
+| 5 | 16.96 | 19.81 | 29.23 |
 
 ## Energy against VPC ramp time
 
@@ -72,17 +72,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 20.160 | 1.267 |
-| 1 | 12.702 | 0.799 |
-| 2.5 | 7.129 | 0.448 |
-| 5 | 5.111 | 0.321 |
-| 10 | 4.059 | 0.255 |
-| 20 | 3.380 | 0.213 |
-| 50 | 3.126 | 0.196 |
+| 0.5 | 17.492 | 1.100 |
+| 1 | 11.145 | 0.701 |
+| 2.5 | 6.482 | 0.407 |
+| 5 | 4.809 | 0.302 |
+| 10 | 3.923 | 0.247 |
+| 20 | 3.303 | 0.208 |
+| 50 | 3.088 | 0.194 |
 
 Static (sky130_fd_sc_hd__xor2_1): 15.907 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.302 fJ) at a VPC ramp of 4.63 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.591 fJ) up to 50 ns: its floor there is 3.126 fJ (0.20 of static).
+PFAL reaches 1/3 of the static cell (5.302 fJ) at a VPC ramp of 3.99 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.591 fJ) up to 50 ns: its floor there is 3.088 fJ (0.19 of static).
 
 ## Delay and energy
 
@@ -90,48 +90,48 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2313 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2302 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4133 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4083 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1194 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1196 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2253 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2182 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4071 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3894 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1155 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1129 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 7.351 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 6.907 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 8.252 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.861 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 6.807 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 6.303 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 6.841 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 6.122 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 7.553 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 6.817 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 6.468 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 5.730 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.152 | 1.318 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.152 | 1.338 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.328 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.309 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.328 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.318 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.152 | 1.299 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.143 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.191 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.123 | 1.182 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.201 | 1.289 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.162 | 1.289 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.162 | 1.289 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.221 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.123 | 1.221 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.201 | 1.299 |
 | ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.279 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.016 | 1.406 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.016 | 1.406 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.035 | 1.387 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.045 | 1.377 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.162 | 1.299 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.162 | 1.299 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.299 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.289 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.211 | 1.289 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.230 | 1.260 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.230 | 1.260 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.240 | 1.250 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.250 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2313 | 7.129 | 0.3953 | 16.388 |
-| ss (100 C, 1.6 V) | 0.4133 | 8.056 | 0.6914 | 12.732 |
-| ff (-40 C, 1.95 V) | 0.1196 | 6.555 | 0.2338 | 24.521 |
+| tt (25 C, 1.8 V) | 0.2253 | 6.482 | 0.3953 | 16.388 |
+| ss (100 C, 1.6 V) | 0.4071 | 7.185 | 0.6914 | 12.732 |
+| ff (-40 C, 1.95 V) | 0.1155 | 6.099 | 0.2338 | 24.521 |
 
 ## Reversible bench (forward and recovery)
 
@@ -139,5 +139,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 6.55 | 0.0149 | 0.085 | pass |
-| tt | 5.00 | 4.69 | 0.0074 | 0.099 | pass |
+| tt | 2.50 | 5.86 | 0.0132 | 0.086 | pass |
+| tt | 5.00 | 4.34 | 0.0066 | 0.101 | pass |

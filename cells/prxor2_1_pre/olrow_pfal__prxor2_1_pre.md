@@ -50,17 +50,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 21.34 |
-| ss | 21.45 |
-| ff | 21.11 |
+| tt | 17.77 |
+| ss | 17.95 |
+| ff | 17.50 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 17.87 | 20.22 | 27.08 |
-| 2.5 | 18.55 | 21.34 | 30.20 |
-| 5 | 18.75 | 21.64 | 31.12 |
+| 1 | 14.46 | 16.91 | 23.99 |
+| 2.5 | 14.96 | 17.77 | 26.74 |
+| 5 | 15.11 | 18.01 | 27.53 |
 
 ## Energy against VPC ramp time
 
@@ -70,17 +70,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 17.155 | 1.063 |
-| 1 | 10.621 | 0.658 |
-| 2.5 | 5.716 | 0.354 |
-| 5 | 3.802 | 0.236 |
-| 10 | 2.233 | 0.138 |
-| 20 | 1.634 | 0.101 |
-| 50 | 1.362 | 0.084 |
+| 0.5 | 13.819 | 0.856 |
+| 1 | 8.436 | 0.523 |
+| 2.5 | 4.485 | 0.278 |
+| 5 | 2.875 | 0.178 |
+| 10 | 1.448 | 0.090 |
+| 20 | 0.952 | 0.059 |
+| 50 | 0.742 | 0.046 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 2.77 ns (log-log interpolation).
-PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 21.28 ns (log-log interpolation).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 1.92 ns (log-log interpolation).
+PFAL reaches 1/10 of the static cell (1.614 fJ) at a VPC ramp of 8.96 ns (log-log interpolation).
 
 ## Delay and energy
 
@@ -88,48 +88,48 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1252 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1251 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2474 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2453 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0586 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0591 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1172 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1141 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2328 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2252 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0536 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0529 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 5.614 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 5.818 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 6.646 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 6.798 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 4.643 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 4.875 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 4.497 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 4.474 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 5.432 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 5.330 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 3.595 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 3.622 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.240 | 1.328 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.240 | 1.338 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.035 | 1.279 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.025 | 1.289 |
-| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.113 | 1.299 |
-| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.103 | 1.299 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.240 | 1.338 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.230 | 1.328 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.055 | 1.260 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.055 | 1.260 |
+| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.123 | 1.270 |
+| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.123 | 1.270 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.240 | 1.348 |
 | ss (100 C, 1.6 V) | B_L (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.869 | 1.475 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.859 | 1.494 |
-| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.957 | 1.494 |
-| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.947 | 1.494 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.152 | 1.230 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.143 | 1.230 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.898 | 1.436 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.908 | 1.445 |
+| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.977 | 1.465 |
+| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.967 | 1.455 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.230 | 1.279 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.230 | 1.279 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.162 | 1.221 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.162 | 1.221 |
 | ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.211 | 1.230 |
-| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.201 | 1.240 |
+| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.211 | 1.230 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1252 | 5.716 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2474 | 6.722 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0591 | 4.759 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1172 | 4.485 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.2328 | 5.381 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0536 | 3.609 | 0.1606 | 32.312 |
 
 ## Reversible bench (forward and recovery)
 
@@ -137,5 +137,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 4.90 | 0.0314 | 0.031 | pass |
-| tt | 5.00 | 3.15 | 0.0155 | 0.016 | pass |
+| tt | 2.50 | 3.57 | 0.0279 | 0.028 | pass |
+| tt | 5.00 | 2.18 | 0.0138 | 0.014 | pass |

@@ -58,17 +58,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 25.51 |
-| ss | 25.51 |
-| ff | 25.28 |
+| tt | 21.21 |
+| ss | 21.32 |
+| ff | 20.92 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 21.75 | 23.96 | 30.27 |
-| 2.5 | 22.76 | 25.51 | 34.26 |
-| 5 | 23.08 | 25.95 | 35.37 |
+| 1 | 17.69 | 20.01 | 26.59 |
+| 2.5 | 18.43 | 21.21 | 30.08 |
+| 5 | 18.68 | 21.56 | 31.03 |
 
 ## Energy against VPC ramp time
 
@@ -78,17 +78,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 22.834 | 0.675 |
-| 1 | 15.006 | 0.444 |
-| 2.5 | 9.311 | 0.275 |
-| 5 | 7.265 | 0.215 |
-| 10 | 6.234 | 0.184 |
-| 20 | 5.755 | 0.170 |
-| 50 | 5.563 | 0.164 |
+| 0.5 | 18.856 | 0.557 |
+| 1 | 12.471 | 0.369 |
+| 2.5 | 7.906 | 0.234 |
+| 5 | 6.275 | 0.186 |
+| 10 | 5.469 | 0.162 |
+| 20 | 5.102 | 0.151 |
+| 50 | 4.937 | 0.146 |
 
 Static (sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__xor2_1): 33.826 fJ per toggle.
-PFAL reaches 1/3 of the static cell (11.275 fJ) at a VPC ramp of 1.73 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (3.383 fJ) up to 50 ns: its floor there is 5.563 fJ (0.16 of static).
+PFAL reaches 1/3 of the static cell (11.275 fJ) at a VPC ramp of 1.22 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (3.383 fJ) up to 50 ns: its floor there is 4.937 fJ (0.15 of static).
 
 ## Delay and energy
 
@@ -96,54 +96,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2191 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2230 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3773 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3786 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1151 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1200 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2066 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2052 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.3563 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3494 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1077 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1095 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 9.629 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 8.993 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 9.855 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 9.351 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 9.556 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 8.802 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 8.382 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 7.431 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 8.466 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.629 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 8.426 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 7.380 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.201 | 1.270 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.201 | 1.289 |
 | tt (25 C, 1.8 V) | A_L (VPC rising) | 1.221 | 1.338 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.133 | 1.270 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.133 | 1.289 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.123 | 1.289 |
-| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.123 | 1.299 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.143 | 1.309 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.143 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.172 | 1.221 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.201 | 1.299 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.084 | 1.191 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.084 | 1.191 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.064 | 1.103 |
-| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.064 | 1.094 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.016 | 1.406 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.016 | 1.416 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.133 | 1.299 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.143 | 1.289 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.123 | 1.318 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.123 | 1.309 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.162 | 1.289 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.162 | 1.289 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.172 | 1.230 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.201 | 1.309 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.084 | 1.230 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.094 | 1.211 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.064 | 1.162 |
+| ss (100 C, 1.6 V) | C_L (VPC rising) | 1.074 | 1.143 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 1.035 | 1.387 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.045 | 1.387 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.201 | 1.279 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.211 | 1.289 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.143 | 1.279 |
-| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.152 | 1.260 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.201 | 1.299 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.270 |
+| ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.152 | 1.270 |
 | ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.143 | 1.299 |
-| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.133 | 1.279 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.230 | 1.260 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.230 | 1.260 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.133 | 1.289 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.240 | 1.250 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.250 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__and2_1 + sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2230 | 9.311 | 0.8498 | 34.860 |
-| ss (100 C, 1.6 V) | 0.3786 | 9.603 | 1.4945 | 26.962 |
-| ff (-40 C, 1.95 V) | 0.1200 | 9.179 | 0.4941 | 50.627 |
+| tt (25 C, 1.8 V) | 0.2066 | 7.906 | 0.8498 | 34.860 |
+| ss (100 C, 1.6 V) | 0.3563 | 8.047 | 1.4945 | 26.962 |
+| ff (-40 C, 1.95 V) | 0.1095 | 7.903 | 0.4941 | 50.627 |
 
 ## Reversible bench (forward and recovery)
 
@@ -151,5 +151,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 8.95 | 0.0151 | 0.146 | pass |
-| tt | 5.00 | 6.83 | 0.0075 | 0.118 | pass |
+| tt | 2.50 | 7.81 | 0.0133 | 0.122 | pass |
+| tt | 5.00 | 6.08 | 0.0066 | 0.092 | pass |

@@ -52,17 +52,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 22.03 |
-| ss | 22.19 |
-| ff | 21.73 |
+| tt | 18.62 |
+| ss | 18.87 |
+| ff | 18.29 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 18.48 | 20.80 | 27.58 |
-| 2.5 | 19.26 | 22.03 | 30.84 |
-| 5 | 19.47 | 22.36 | 31.83 |
+| 1 | 15.25 | 17.67 | 24.68 |
+| 2.5 | 15.82 | 18.62 | 27.55 |
+| 5 | 15.98 | 18.89 | 28.39 |
 
 ## Energy against VPC ramp time
 
@@ -72,17 +72,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 22.794 | 1.412 |
-| 1 | 15.333 | 0.950 |
-| 2.5 | 9.697 | 0.601 |
-| 5 | 7.551 | 0.468 |
-| 10 | 6.348 | 0.393 |
-| 20 | 5.774 | 0.358 |
-| 50 | 5.413 | 0.335 |
+| 0.5 | 16.858 | 1.044 |
+| 1 | 10.689 | 0.662 |
+| 2.5 | 6.093 | 0.377 |
+| 5 | 4.337 | 0.269 |
+| 10 | 3.494 | 0.216 |
+| 20 | 3.077 | 0.191 |
+| 50 | 2.784 | 0.172 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (5.381 fJ) up to 50 ns: its floor there is 5.413 fJ (0.34 of static).
-PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 5.413 fJ (0.34 of static).
+PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 3.22 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 2.784 fJ (0.17 of static).
 
 ## Delay and energy
 
@@ -90,54 +90,54 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1280 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1287 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2514 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2512 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0604 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0610 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1187 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1170 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2345 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2300 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0549 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0545 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 9.259 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 10.135 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 10.248 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 10.943 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 7.964 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 8.982 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 5.726 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 6.460 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 7.102 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 7.627 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 4.096 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 4.991 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.240 | 1.328 |
-| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.240 | 1.348 |
-| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.074 | 1.309 |
-| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.143 | 1.289 |
-| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.064 | 1.299 |
-| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.055 | 1.299 |
-| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.045 | 1.279 |
-| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.035 | 1.289 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | C_L (VPC rising) | 1.230 | 1.338 |
+| tt (25 C, 1.8 V) | P_H (VPC falling) | 1.094 | 1.279 |
+| tt (25 C, 1.8 V) | P_L (VPC falling) | 1.152 | 1.270 |
+| tt (25 C, 1.8 V) | Q_H (VPC falling) | 1.103 | 1.270 |
+| tt (25 C, 1.8 V) | Q_L (VPC falling) | 1.084 | 1.270 |
+| tt (25 C, 1.8 V) | R_H (VPC falling) | 1.084 | 1.260 |
+| tt (25 C, 1.8 V) | R_L (VPC falling) | 1.074 | 1.250 |
 | ss (100 C, 1.6 V) | C_H (VPC rising) | 1.240 | 1.348 |
 | ss (100 C, 1.6 V) | C_L (VPC rising) | 1.240 | 1.338 |
-| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.869 | 1.543 |
-| ss (100 C, 1.6 V) | P_L (VPC falling) | 0.986 | 1.416 |
-| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.869 | 1.523 |
-| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.850 | 1.533 |
-| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.908 | 1.397 |
-| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.898 | 1.416 |
+| ss (100 C, 1.6 V) | P_H (VPC falling) | 0.850 | 1.494 |
+| ss (100 C, 1.6 V) | P_L (VPC falling) | 1.006 | 1.387 |
+| ss (100 C, 1.6 V) | Q_H (VPC falling) | 0.908 | 1.475 |
+| ss (100 C, 1.6 V) | Q_L (VPC falling) | 0.879 | 1.465 |
+| ss (100 C, 1.6 V) | R_H (VPC falling) | 0.957 | 1.367 |
+| ss (100 C, 1.6 V) | R_L (VPC falling) | 0.957 | 1.367 |
 | ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.230 | 1.289 |
-| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.230 | 1.279 |
-| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.191 | 1.221 |
-| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.240 |
-| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.172 | 1.221 |
-| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.172 | 1.230 |
-| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.143 | 1.230 |
-| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.133 | 1.230 |
+| ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.230 | 1.289 |
+| ff (-40 C, 1.95 V) | P_H (VPC falling) | 1.201 | 1.221 |
+| ff (-40 C, 1.95 V) | P_L (VPC falling) | 1.240 | 1.230 |
+| ff (-40 C, 1.95 V) | Q_H (VPC falling) | 1.201 | 1.211 |
+| ff (-40 C, 1.95 V) | Q_L (VPC falling) | 1.182 | 1.211 |
+| ff (-40 C, 1.95 V) | R_H (VPC falling) | 1.172 | 1.211 |
+| ff (-40 C, 1.95 V) | R_L (VPC falling) | 1.162 | 1.211 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1287 | 9.697 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2514 | 10.595 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0610 | 8.473 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.1187 | 6.093 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.2345 | 7.365 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0549 | 4.544 | 0.1606 | 32.312 |
 
 ## Reversible bench (forward and recovery)
 
@@ -145,5 +145,5 @@ Measured by `olrow rpfal` (lib/olrow_pfal.rpfal.json) on the RC-extracted layout
 
 | corner | ramp (ns) | energy (fJ/cycle) | rails after recovery (max, V) | rails over the idle (max, V) | checks |
 |---|---|---|---|---|---|
-| tt | 2.50 | 8.85 | 0.0484 | 0.048 | pass |
-| tt | 5.00 | 6.82 | 0.0239 | 0.024 | pass |
+| tt | 2.50 | 5.94 | 0.0432 | 0.043 | pass |
+| tt | 5.00 | 4.32 | 0.0214 | 0.021 | pass |

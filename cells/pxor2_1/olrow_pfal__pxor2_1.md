@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 20.05 |
-| ss | 20.04 |
-| ff | 19.88 |
+| tt | 17.44 |
+| ss | 17.52 |
+| ff | 17.25 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 16.48 | 18.47 | 22.85 |
-| 2.5 | 17.28 | 20.05 | 28.88 |
-| 5 | 17.49 | 20.36 | 29.85 |
+| 1 | 14.09 | 16.22 | 20.89 |
+| 2.5 | 14.68 | 17.44 | 26.36 |
+| 5 | 14.86 | 17.71 | 27.21 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 26.818 | 1.686 |
-| 1 | 19.017 | 1.196 |
-| 2.5 | 12.217 | 0.768 |
-| 5 | 9.720 | 0.611 |
-| 10 | 8.274 | 0.520 |
-| 20 | 7.455 | 0.469 |
-| 50 | 6.855 | 0.431 |
+| 0.5 | 24.268 | 1.526 |
+| 1 | 17.260 | 1.085 |
+| 2.5 | 11.430 | 0.719 |
+| 5 | 9.312 | 0.585 |
+| 10 | 8.059 | 0.507 |
+| 20 | 7.340 | 0.461 |
+| 50 | 6.805 | 0.428 |
 
 Static (sky130_fd_sc_hd__xor2_1): 15.907 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (5.302 fJ) up to 50 ns: its floor there is 6.855 fJ (0.43 of static).
-PFAL does not reach 1/10 of the static cell (1.591 fJ) up to 50 ns: its floor there is 6.855 fJ (0.43 of static).
+PFAL does not reach 1/3 of the static cell (5.302 fJ) up to 50 ns: its floor there is 6.805 fJ (0.43 of static).
+PFAL does not reach 1/10 of the static cell (1.591 fJ) up to 50 ns: its floor there is 6.805 fJ (0.43 of static).
 
 ## Delay and energy
 
@@ -86,32 +86,32 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2979 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.3034 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5881 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.5906 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1368 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1424 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2832 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2866 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5670 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.5647 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1306 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1352 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 12.143 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 12.289 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 13.102 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 13.238 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 11.879 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 12.014 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 11.330 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 11.529 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 11.999 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 12.137 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 11.248 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 11.471 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.152 | 1.309 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.328 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.299 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.152 | 1.318 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.338 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.309 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.318 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.191 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.201 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.279 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.279 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.221 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.103 | 1.240 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.299 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.289 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.162 | 1.289 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.289 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.279 |
@@ -119,6 +119,6 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor2_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.3034 | 12.216 | 0.3953 | 16.388 |
-| ss (100 C, 1.6 V) | 0.5906 | 13.170 | 0.6914 | 12.732 |
-| ff (-40 C, 1.95 V) | 0.1424 | 11.947 | 0.2338 | 24.521 |
+| tt (25 C, 1.8 V) | 0.2866 | 11.430 | 0.3953 | 16.388 |
+| ss (100 C, 1.6 V) | 0.5670 | 12.068 | 0.6914 | 12.732 |
+| ff (-40 C, 1.95 V) | 0.1352 | 11.360 | 0.2338 | 24.521 |

@@ -48,17 +48,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 33.99 |
-| ss | 34.24 |
-| ff | 33.61 |
+| tt | 29.14 |
+| ss | 29.42 |
+| ff | 28.73 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 30.05 | 32.24 | 38.22 |
-| 2.5 | 31.24 | 33.99 | 43.08 |
-| 5 | 31.57 | 34.43 | 43.97 |
+| 1 | 25.56 | 27.78 | 34.14 |
+| 2.5 | 26.48 | 29.14 | 38.22 |
+| 5 | 26.76 | 29.53 | 39.00 |
 
 ## Energy against VPC ramp time
 
@@ -68,17 +68,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 41.879 | 1.904 |
-| 1 | 29.275 | 1.331 |
-| 2.5 | 19.603 | 0.891 |
-| 5 | 16.114 | 0.733 |
-| 10 | 14.071 | 0.640 |
-| 20 | 12.911 | 0.587 |
-| 50 | 12.068 | 0.549 |
+| 0.5 | 37.684 | 1.713 |
+| 1 | 26.547 | 1.207 |
+| 2.5 | 18.380 | 0.836 |
+| 5 | 15.455 | 0.703 |
+| 10 | 13.657 | 0.621 |
+| 20 | 12.613 | 0.573 |
+| 50 | 11.833 | 0.538 |
 
 Static (sky130_fd_sc_hd__xor2_2): 21.998 fJ per toggle.
-PFAL does not reach 1/3 of the static cell (7.333 fJ) up to 50 ns: its floor there is 12.068 fJ (0.55 of static).
-PFAL does not reach 1/10 of the static cell (2.200 fJ) up to 50 ns: its floor there is 12.068 fJ (0.55 of static).
+PFAL does not reach 1/3 of the static cell (7.333 fJ) up to 50 ns: its floor there is 11.833 fJ (0.54 of static).
+PFAL does not reach 1/10 of the static cell (2.200 fJ) up to 50 ns: its floor there is 11.833 fJ (0.54 of static).
 
 ## Delay and energy
 
@@ -86,32 +86,32 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2616 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2653 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5338 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.5319 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1229 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1271 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2561 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2543 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.5262 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.5082 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1195 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1217 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 19.322 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.878 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 20.000 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 20.531 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 19.477 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 20.026 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 18.331 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 18.419 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 18.720 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 18.554 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 18.700 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 18.874 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.143 | 1.328 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.152 | 1.328 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.221 | 1.309 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.143 | 1.338 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.143 | 1.328 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.211 | 1.318 |
 | tt (25 C, 1.8 V) | B_L (VPC rising) | 1.221 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.221 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.230 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.299 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.211 | 1.289 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.113 | 1.260 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.113 | 1.260 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.211 | 1.318 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.221 | 1.309 |
 | ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.152 | 1.279 |
 | ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.152 | 1.279 |
 | ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.211 | 1.279 |
@@ -119,6 +119,6 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor2_2: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.2653 | 19.600 | 0.3605 | 22.635 |
-| ss (100 C, 1.6 V) | 0.5338 | 20.265 | 0.6514 | 17.376 |
-| ff (-40 C, 1.95 V) | 0.1271 | 19.752 | 0.2084 | 35.740 |
+| tt (25 C, 1.8 V) | 0.2561 | 18.375 | 0.3605 | 22.635 |
+| ss (100 C, 1.6 V) | 0.5262 | 18.637 | 0.6514 | 17.376 |
+| ff (-40 C, 1.95 V) | 0.1217 | 18.787 | 0.2084 | 35.740 |

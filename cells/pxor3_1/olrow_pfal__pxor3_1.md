@@ -54,17 +54,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 24.48 |
-| ss | 23.45 |
-| ff | 24.31 |
+| tt | 20.85 |
+| ss | 20.30 |
+| ff | 20.65 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 19.47 | 20.54 | 24.23 |
-| 2.5 | 21.82 | 24.48 | 32.81 |
-| 5 | 22.06 | 24.90 | 34.26 |
+| 1 | 16.58 | 17.70 | 21.27 |
+| 2.5 | 18.27 | 20.85 | 29.32 |
+| 5 | 18.43 | 21.20 | 30.52 |
 
 ## Energy against VPC ramp time
 
@@ -74,17 +74,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC per power-cloc
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 39.906 | 0.969 |
-| 1 | 29.310 | 0.712 |
-| 2.5 | 18.507 | 0.449 |
-| 5 | 14.605 | 0.355 |
-| 10 | 12.438 | 0.302 |
-| 20 | 11.304 | 0.275 |
-| 50 | 10.563 | 0.257 |
+| 0.5 | 35.515 | 0.863 |
+| 1 | 26.233 | 0.637 |
+| 2.5 | 17.071 | 0.415 |
+| 5 | 13.814 | 0.335 |
+| 10 | 11.925 | 0.290 |
+| 20 | 10.905 | 0.265 |
+| 50 | 10.211 | 0.248 |
 
 Static (sky130_fd_sc_hd__xor3_1): 41.174 fJ per toggle.
-PFAL reaches 1/3 of the static cell (13.725 fJ) at a VPC ramp of 6.54 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (4.117 fJ) up to 50 ns: its floor there is 10.563 fJ (0.26 of static).
+PFAL reaches 1/3 of the static cell (13.725 fJ) at a VPC ramp of 5.15 ns (log-log interpolation).
+PFAL does not reach 1/10 of the static cell (4.117 fJ) up to 50 ns: its floor there is 10.211 fJ (0.25 of static).
 
 ## Delay and energy
 
@@ -92,45 +92,45 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4505 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4712 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.7732 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.8033 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2152 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2287 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.4390 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.4415 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.7649 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.7607 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2096 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2128 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 17.017 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 19.994 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 19.049 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 22.237 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.390 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 19.362 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 16.554 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 17.582 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 18.208 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 18.965 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | 16.225 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 17.363 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.045 | 1.201 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.045 | 1.240 |
-| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.133 | 1.279 |
-| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.123 | 1.309 |
-| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.201 | 1.279 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.045 | 1.230 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.055 | 1.270 |
+| tt (25 C, 1.8 V) | B_H (VPC rising) | 1.133 | 1.309 |
+| tt (25 C, 1.8 V) | B_L (VPC rising) | 1.133 | 1.318 |
+| tt (25 C, 1.8 V) | C_H (VPC rising) | 1.201 | 1.309 |
 | tt (25 C, 1.8 V) | C_L (VPC rising) | 1.201 | 1.309 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.957 | 0.938 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 0.947 | 0.967 |
-| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.074 | 1.172 |
-| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.055 | 1.182 |
-| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.162 | 1.240 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 0.938 | 1.006 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 0.957 | 1.025 |
+| ss (100 C, 1.6 V) | B_H (VPC rising) | 1.064 | 1.221 |
+| ss (100 C, 1.6 V) | B_L (VPC rising) | 1.064 | 1.221 |
+| ss (100 C, 1.6 V) | C_H (VPC rising) | 1.152 | 1.270 |
 | ss (100 C, 1.6 V) | C_L (VPC rising) | 1.152 | 1.250 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.084 | 1.279 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.084 | 1.270 |
-| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.152 | 1.289 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.074 | 1.279 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.074 | 1.270 |
+| ff (-40 C, 1.95 V) | B_H (VPC rising) | 1.143 | 1.299 |
 | ff (-40 C, 1.95 V) | B_L (VPC rising) | 1.143 | 1.279 |
-| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.201 | 1.279 |
+| ff (-40 C, 1.95 V) | C_H (VPC rising) | 1.201 | 1.299 |
 | ff (-40 C, 1.95 V) | C_L (VPC rising) | 1.201 | 1.279 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__xor3_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.4712 | 18.505 | 0.7462 | 46.519 |
-| ss (100 C, 1.6 V) | 0.8033 | 20.643 | 1.2796 | 34.544 |
-| ff (-40 C, 1.95 V) | 0.2287 | 17.876 | 0.4487 | 63.596 |
+| tt (25 C, 1.8 V) | 0.4415 | 17.068 | 0.7462 | 46.519 |
+| ss (100 C, 1.6 V) | 0.7649 | 18.587 | 1.2796 | 34.544 |
+| ff (-40 C, 1.95 V) | 0.2128 | 16.794 | 0.4487 | 63.596 |

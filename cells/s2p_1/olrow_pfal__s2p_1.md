@@ -45,17 +45,17 @@ VPC's charge over its rising ramp / the swing (mean of the cycles asserting Y_H 
 
 | corner | VPC capacitance at the middle point (fF) |
 |---|---|
-| tt | 16.57 |
-| ss | 16.59 |
-| ff | 16.47 |
+| tt | 14.38 |
+| ss | 14.44 |
+| ff | 14.26 |
 
 tt, VPC capacitance (fF) per VPC ramp and output load:
 
 | VPC ramp (ns) | load 2 fF | load 5 fF | load 15 fF |
 |---|---|---|---|
-| 1 | 13.29 | 15.77 | 22.93 |
-| 2.5 | 13.74 | 16.57 | 25.58 |
-| 5 | 13.87 | 16.79 | 26.34 |
+| 1 | 11.19 | 13.74 | 21.08 |
+| 2.5 | 11.53 | 14.38 | 23.47 |
+| 5 | 11.63 | 14.56 | 24.15 |
 
 ## Energy against VPC ramp time
 
@@ -65,17 +65,17 @@ tt (25 C, 1.8 V), 5 fF on each output rail: energy drawn from VPC and the cell's
 
 | VPC ramp (ns) | PFAL energy (fJ/cycle) | / static |
 |---|---|---|
-| 0.5 | 14.995 | 0.929 |
-| 1 | 10.626 | 0.658 |
-| 2.5 | 7.433 | 0.460 |
-| 5 | 6.252 | 0.387 |
-| 10 | 5.644 | 0.350 |
-| 20 | 5.343 | 0.331 |
-| 50 | 5.192 | 0.322 |
+| 0.5 | 14.275 | 0.884 |
+| 1 | 10.540 | 0.653 |
+| 2.5 | 7.847 | 0.486 |
+| 5 | 6.860 | 0.425 |
+| 10 | 6.353 | 0.394 |
+| 20 | 6.103 | 0.378 |
+| 50 | 5.983 | 0.371 |
 
 Static (sky130_fd_sc_hd__buf_1): 16.143 fJ per toggle.
-PFAL reaches 1/3 of the static cell (5.381 fJ) at a VPC ramp of 18.27 ns (log-log interpolation).
-PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 5.192 fJ (0.32 of static).
+PFAL does not reach 1/3 of the static cell (5.381 fJ) up to 50 ns: its floor there is 5.983 fJ (0.37 of static).
+PFAL does not reach 1/10 of the static cell (1.614 fJ) up to 50 ns: its floor there is 5.983 fJ (0.37 of static).
 
 ## Delay and energy
 
@@ -83,33 +83,33 @@ Measured on the RC-extracted layout (`lib/olrow_pfal.char.json`), at the middle 
 
 | corner | transition (ns) | load (fF) | arc | delay (ns) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1056 |
-| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1035 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.2114 |
-| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.2082 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0496 |
-| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0480 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0965 |
+| tt (25 C, 1.8 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0973 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.1946 |
+| ss (100 C, 1.6 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.1968 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_H rise (evaluate) | 0.0449 |
+| ff (-40 C, 1.95 V) | 1.500 | 5.0 | VPC rise -> Y_L rise (evaluate) | 0.0442 |
 
 | corner | energy class | energy (fJ) |
 |---|---|---|
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 0.197 |
-| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 14.669 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 1.583 |
-| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 12.871 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | -0.847 |
-| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 16.355 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_H asserted | 0.186 |
+| tt (25 C, 1.8 V) | per VPC cycle, vectors with Y_L asserted | 15.509 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_H asserted | 1.417 |
+| ss (100 C, 1.6 V) | per VPC cycle, vectors with Y_L asserted | 13.437 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_H asserted | -0.536 |
+| ff (-40 C, 1.95 V) | per VPC cycle, vectors with Y_L asserted | 17.417 |
 
 | corner | input rail (VPC edge) | setup to the VPC edge (ns) | hold after the VPC edge (ns) |
 |---|---|---|---|
-| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.132 | 5.902 |
-| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.102 | 5.931 |
-| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.141 | 5.862 |
-| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.093 | 5.911 |
-| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.044 | 5.921 |
-| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.044 | 5.950 |
+| tt (25 C, 1.8 V) | A_H (VPC rising) | 1.122 | 5.902 |
+| tt (25 C, 1.8 V) | A_L (VPC rising) | 1.112 | 5.931 |
+| ss (100 C, 1.6 V) | A_H (VPC rising) | 1.151 | 5.862 |
+| ss (100 C, 1.6 V) | A_L (VPC rising) | 1.102 | 5.911 |
+| ff (-40 C, 1.95 V) | A_H (VPC rising) | 1.054 | 5.921 |
+| ff (-40 C, 1.95 V) | A_L (VPC rising) | 1.054 | 5.950 |
 
 | corner | ours: delay (ns) | ours: energy (fJ) | kit sky130_fd_sc_hd__buf_1: delay (ns) | kit: energy / op (fJ) |
 |---|---|---|---|---|
-| tt (25 C, 1.8 V) | 0.1056 | 7.433 | 0.2890 | 18.314 |
-| ss (100 C, 1.6 V) | 0.2114 | 7.227 | 0.5401 | 12.825 |
-| ff (-40 C, 1.95 V) | 0.0496 | 7.754 | 0.1606 | 32.312 |
+| tt (25 C, 1.8 V) | 0.0973 | 7.848 | 0.2890 | 18.314 |
+| ss (100 C, 1.6 V) | 0.1968 | 7.427 | 0.5401 | 12.825 |
+| ff (-40 C, 1.95 V) | 0.0449 | 8.441 | 0.1606 | 32.312 |
