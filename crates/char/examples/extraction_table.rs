@@ -3,8 +3,9 @@
 //! (the first arc's cell_rise and energy at the table's middle point, VPC capacitance there,
 //! the first input pin's capacitance), and the per-net totals of two nets in extresist's own
 //! netlist (the old simulation netlist), the simulation netlist and the C netlist.
-//! `cargo run --release -p olrow-char --example extraction_table -- OLD.char.json` (the old
-//! data, e.g. `git show 7bfce3d:lib/olrow_pfal.char.json`); extractions under build/extraction_table/.
+//! `cargo run --release -p olrow-char --example extraction_table -- OLD.char.json [STEM..]` (the
+//! old data, e.g. `git show 7bfce3d:lib/olrow_pfal.char.json`; STEMs: cells left out of the
+//! shift table, e.g. one redrawn meanwhile); extractions under build/extraction_table/.
 use olrow_char::CellData;
 use olrow_flow::parasitics::{net_names, net_totals, rc_parts};
 use std::collections::BTreeMap;
@@ -27,12 +28,12 @@ fn figures(d: &CellData) -> (f64, Option<f64>, Option<f64>, String, f64) {
 /// new / old - 1 over every cell both data sets hold, per corner and figure: the middle point
 /// of each arc's cell_rise and energy, the VPC capacitance there, each input pin's capacitance;
 /// as a table of min / median / max (%).
-fn shifts(old: &[olrow_char::CornerData], new: &[olrow_char::CornerData]) -> String {
+fn shifts(old: &[olrow_char::CornerData], new: &[olrow_char::CornerData], except: &[String]) -> String {
     let mut out = vec!["| corner | figure | values | min (%) | median (%) | max (%) |".to_string(), "|---|---|---|---|---|---|".to_string()];
     for n in new {
         let Some(o) = old.iter().find(|o| o.corner == n.corner) else { continue };
         let mut by: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
-        for nc in &n.cells {
+        for nc in n.cells.iter().filter(|c| !except.iter().any(|e| c.cell.ends_with(&format!("__{e}")))) {
             let Some(oc) = o.cells.iter().find(|c| c.cell == nc.cell) else { continue };
             let mid = |t: &Vec<Vec<f64>>| t.get(1).and_then(|r| r.get(1)).copied();
             let mut push = |k: &'static str, a: Option<f64>, b: Option<f64>| {
@@ -95,7 +96,8 @@ fn main() -> anyhow::Result<()> {
             nets_rows.push(format!("| {stem} | {net} | {:.3} | {:.3} | {:.3} |", tr[net], ts[net], tc[net]));
         }
     }
-    println!("\n{}", shifts(&old, &new));
+    let except: Vec<String> = std::env::args().skip(2).collect();
+    println!("\n{}", shifts(&old, &new, &except));
     println!("\n| cell | net | extresist's netlist (fF) | simulation netlist (fF) | C netlist (fF) |");
     println!("|---|---|---|---|---|");
     println!("{}", nets_rows.join("\n"));

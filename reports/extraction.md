@@ -40,3 +40,83 @@ table with its run.
 | cap_met1_li1_cross | A-sub | 1.9073 | 1.9073 | 1.9073 | 1.9700 |
 | cap_met1_li1_cross | B | 1.8303 | 1.8303 | 1.8303 | 1.8930 |
 | cap_met1_li1_cross | B-sub | 1.7676 | 1.7676 | 1.7676 | 1.8303 |
+
+## Every cell's simulation netlist
+
+The sign-off's `caps_once` (every cell, each run of `olrow signoff`): all 40 cells within 2 % of
+their plain C netlist, net by net; the furthest is pxor2_2's inner node a_849_88# at +1.17 %
+(1.0874 against 1.0748 fF), the furthest port VGND or VPC at +0.4 to +0.5 %. The difference is
+`extract do resistance` moving node capacitance slightly, not the join (which takes the C
+netlist of that same extraction card by card). extresist's own netlists held 1.1 to 2.1 times
+each cell's total (pbuf_1 1.80, prmaj_1 2.11, the tap and fill cells 1.14).
+
+## Five cells before and after (tt)
+
+`cargo run --release -p olrow-char --example extraction_table -- OLD.char.json p2s_1` with the
+data of 7bfce3d (`git show 7bfce3d:lib/olrow_pfal.char.json`). Characterization at the table's
+middle point (VPC transition 1.5 ns or input slew 0.2 ns, 5 fF), the first arc; VPC capacitance
+there; the first input pin's capacitance:
+
+| cell | arc | cell_rise old / new (ns) | energy old / new (fJ) | VPC cap old / new (fF) | pin cap old / new (fF) |
+|---|---|---|---|---|---|
+| pbuf_1 | VPC -> Y_H | 0.1617 / 0.1511 | 8.14 / 7.27 | 16.80 / 14.49 | A_H 1.89 / 1.56 |
+| pand2_2 | VPC -> Y_H | 0.2087 / 0.1963 | 15.84 / 14.65 | 32.12 / 27.23 | A_H 3.65 / 2.98 |
+| ptoffoli_1 | VPC -> Y_H | 0.2191 / 0.2066 | 9.63 / 8.38 | 25.51 / 21.21 | A_H 1.88 / 1.46 |
+| prbuf_1 | VPC -> Y_H | 0.1202 / 0.1125 | 3.16 / 2.67 | 19.27 / 16.33 | A_H 1.96 / 1.50 |
+| inv_2 | A -> Y | 0.0915 / 0.0886 | - | - | A 5.87 / 5.43 |
+
+Per-net totals of two nets of each cell (between taps): extresist's netlist (the old simulation
+netlist), the new simulation netlist, the plain C netlist:
+
+| cell | net | extresist's netlist (fF) | simulation netlist (fF) | C netlist (fF) |
+|---|---|---|---|---|
+| pbuf_1 | Y_H | 3.281 | 2.026 | 2.019 |
+| pbuf_1 | VPC | 2.547 | 1.454 | 1.449 |
+| pand2_2 | Y_H | 4.781 | 2.827 | 2.818 |
+| pand2_2 | VPC | 5.877 | 3.373 | 3.359 |
+| ptoffoli_1 | Y_H | 4.215 | 2.610 | 2.601 |
+| ptoffoli_1 | VPC | 4.457 | 2.697 | 2.687 |
+| prbuf_1 | Y_H | 3.610 | 2.197 | 2.189 |
+| prbuf_1 | VPC | 3.424 | 1.957 | 1.948 |
+| inv_2 | Y | 1.364 | 0.916 | 0.912 |
+| inv_2 | VPWR | 3.027 | 2.385 | 2.385 |
+
+## Every characterized figure (old / new - 1)
+
+Over every cell characterized both times (p2s_1 left out: its latch pfets were widened in this
+change, below), the middle point of every arc's cell_rise and energy, every VPC capacitance and
+input pin capacitance:
+
+| corner | figure | values | min (%) | median (%) | max (%) |
+|---|---|---|---|---|---|
+| tt | VPC capacitance | 22 | -16.9 | -15.2 | -13.0 |
+| tt | cell_rise | 50 | -11.2 | -6.3 | +5.6 |
+| tt | energy | 44 | -48.5 | -9.9 | +5.7 |
+| tt | pin capacitance | 119 | -37.8 | -22.7 | +4.1 |
+| ss | VPC capacitance | 22 | -16.4 | -14.7 | -12.6 |
+| ss | cell_rise | 50 | -10.2 | -5.6 | +5.1 |
+| ss | energy | 44 | -30.7 | -11.4 | +4.4 |
+| ss | pin capacitance | 119 | -38.5 | -23.4 | +4.3 |
+| ff | VPC capacitance | 22 | -17.2 | -15.5 | -13.3 |
+| ff | cell_rise | 50 | -14.7 | -8.1 | +5.7 |
+| ff | energy | 43 | -181.3 | -8.8 | +6.5 |
+| ff | pin capacitance | 119 | -37.1 | -22.3 | +4.3 |
+
+The rises are the buffers' delays (buf_1/2/4, +4 to +6 %), buf_1's input capacitance (+4 %)
+and s2p_1's Y_L energy (+4 to +7 %). Their inner nets' coupling capacitors now couple (the
+input to the inner node, the inner node to the output: Miller), behind the same li1 and poly
+resistance, where extresist had turned them into grounded capacitance (buf_1 A -> X at tt:
+0.1331 ns, against 0.1238 ns with the C netlist alone, no resistance, and 0.1261 ns on
+extresist's netlist; spreading each capacitor over the net's pieces instead of one node gives
+0.1333 ns, so the resistance, not the lumping, makes the difference). The energy extremes are near-zero figures of the
+reversible companions (prmaj3_1_pre Y_L at ff: 0.72 to -0.59 fJ, charge returned).
+
+## Figures that moved past a limit
+
+- p2s_1 failed the PFAL bench at ss (cycle 2, A = 0: Y sampled at 1.18 V of 1.6 V, the
+  residual-gated stack still pulling its node low). Fixed: latch pfets W 0.42 -> 0.84 (same
+  width, 5.06 um); signed off and characterized again (tt VPC -> Y 0.341 ns, 46.4 fJ per cycle,
+  against 0.275 ns and 37.3 fJ before).
+- Under the pfet_01v8 pull-up variant (not shipped; issue 15) pandxor_1 and pxor3_1 fail at ss
+  (14/16 each, a wrong full-rail output): UNMET.md's pull-up row names them; reports/pullup.md
+  has the measured table.
