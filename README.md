@@ -697,7 +697,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     (0 %): rising, the level it holds when VPC starts to rise (near 0 V when it was
     discharged); falling, the level it keeps 0.75 ns after VPC has fallen (its residual,
     0.44-0.64 V at tt); the Liberty header says so (`olrow_char::PFAL_TR_REF`), measured in the
-    deck's `.control` block. pbuf_1 Y_L at ramp 1 ns, 2 fF: 0.676 ns (was 20.8 ns);
+    deck's `.control` block. pbuf_1 Y_L at ramp 1 ns, 2 fF: 0.665 ns (was 20.8 ns);
     VPC is the clock pin of an `ff` group (next_state = the function on the _H rails); energy
     per power-clock cycle drawn from VPC alone per vector class (f = 1 on Y_H's, f = 0 on Y_L's
     `internal_power`); input rail capacitance from the charge of a step with VPC at 0.
@@ -712,12 +712,11 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     return into VPC through the recovery tree. One `ff` per output (IQ/IQN, or IQ_<out>/IQN_<out>
     for several). Recovery rails' capacitance from the same VPC-low step. Setup/hold of the
     recovery rails: `setup_falling` rise_constraint / `hold_falling` fall_constraint (below).
-    Measured (middle point, 2.5 ns, 5 fF): prbuf_1 at tt VPC -> Y_H 0.120 ns rising, 0.125 ns
-    falling (the return through the recovery tree), 3.16 / 3.29 fJ per cycle (Y_H / Y_L; the
-    reversible bench says 3.19), VPC load 19.3 fF, P_H 1.90 fF, P_H setup / hold to VPC falling
-    1.15 / 1.30 ns (ss 1.03 / 1.40, ff 1.24 / 1.25); over the seven cells and corners, recovery
-    setup 0.72 - 1.24 ns, hold 1.20 - 1.61 ns, recovery-pin capacitance 1.8 - 5.3 fF
-    (prxor2_1_pre's P_H, which gates four devices). `olrow char --cells` of the seven took
+    Measured (middle point, 2.5 ns, 5 fF): prbuf_1 at tt VPC -> Y_H 0.112 ns rising, 0.113 ns
+    falling (the return through the recovery tree), 2.67 / 2.68 fJ per cycle (Y_H / Y_L; the
+    reversible bench says 2.63), VPC load 16.3 fF, P_H 1.48 fF, P_H setup / hold to VPC falling
+    1.17 / 1.29 ns (ss 1.04 / 1.37, ff 1.24 / 1.25); over the reversible cells and corners,
+    input-pin capacitance 1.3 - 4.4 fF (ptoffoli_1_pre's R_H the largest). `olrow char --cells` of the seven took
     2785 s on 2 workers (machine load average near 10).
   - Interface cells (`pfal::Io` on the cell, `Clocked::io`: one mechanism with the PFAL cells,
     kind "iface" in the data): a static input is one pin, driven in the deck as a level per cycle
@@ -731,9 +730,9 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     preset cycle sampling the opposite value and also require the sample held once VPC has
     fallen. Energy per cycle from VPC and the DUT's own VPWR source. The re-measurement check
     measures a static output the same way (`resim::static_tables`). Measured (tt, middle point):
-    s2p_1 VPC -> Y_H 0.106 ns rising, VPC load 16.6 fF, A setup 1.13 / 1.10 ns and hold
-    5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.275 ns (sampling 1) / 0.476 ns (sampling 0),
-    37.3 fJ per cycle, VPC load 4.5 fF, A_H / A_L setup 0.66 / 0.35 ns, hold 0.80 / 0.46 ns.
+    s2p_1 VPC -> Y_H 0.096 ns rising, VPC load 14.4 fF, A setup 1.12 / 1.11 ns and hold
+    5.90 / 5.93 ns (values 1 / 0); p2s_1 VPC -> Y 0.341 ns (sampling 1) / 0.425 ns (sampling 0),
+    46.4 fJ per cycle, VPC load 4.0 fF, A_H / A_L setup 0.51 / 0.37 ns, hold 0.83 / 0.60 ns.
   - The x2 PFAL and CMOS drives (`olrow char --cells pand2_2,...`): on a machine loaded to 22
     (each ngspice run got about a fifth of a core) the energy sweeps of the x2 cells ran 57 to
     75 min each (pmaj3_2's sweep 4508 s). Two overlapping runs were stopped after their
@@ -743,12 +742,12 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     off by default, never set by a flow or test).
   - PFAL power-clock load (`vpc_cap_pf` in the data, [ramp][load] per cell and corner): VPC's
     charge over its rising ramp / the swing, mean of the Y_H and Y_L cycles. The Liberty's VPC
-    `capacitance` and the datasheet give the middle point's (tt: pbuf_1 16.8 fF, pbuf_2 27.6,
-    pbuf_4 46.1, pand2_1 19.5, por2_1 18.8, pxor2_1 20.1, pandxor_1 24.6, pmaj3_1 25.2,
-    pxor3_1 24.3 fF); `olrow block` sums it per phase.
+    `capacitance` and the datasheet give the middle point's (tt: pbuf_1 14.5 fF, pbuf_2 23.4,
+    pbuf_4 39.0, pand2_1 16.8, por2_1 16.5, pxor2_1 17.4, pandxor_1 20.8, pmaj3_1 21.5,
+    pxor3_1 20.8 fF); `olrow block` sums it per phase.
   - PFAL energy vs ramp (`energy_vs_ramp`, tt, 5 fF): the same deck and definition over VPC
     ramps 0.5, 1, 2.5, 5, 10, 20, 50 ns (period stretched where ramp up, hold, ramp down and a
-    1.5 ns idle would not fit in 20 ns). pbuf_1: 18.6, 12.8, 8.1, 6.3, 5.2, 4.5, 3.9 fJ.
+    1.5 ns idle would not fit in 20 ns). pbuf_1: 16.2, 11.1, 7.2, 5.7, 4.8, 4.2, 3.7 fJ.
   - PFAL setup/hold (`crates/char/src/constraint.rs`): per input rail, at one grid point only
     (ramp 2.5 ns, 5 fF), at tt, ss and ff, on a vector that asserts the rail and makes the output
     depend on it. Bisection (9 steps, < 10 ps) inside one ngspice session per cell and corner
@@ -757,7 +756,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     output >= 90 %, the other <= 10 % and a VPC -> output delay at most 10 % longer than
     nominal; hold = the rail's 50 % falling - VPC 50 % rising at the earliest such fall.
     Written as scalar `setup_rising` rise_constraint and `hold_rising` fall_constraint (about
-    1.0 - 1.25 ns setup and 0.9 - 1.4 ns hold). A search whose far bound still passes is an error.
+    0.94 - 1.24 ns setup and 1.0 - 1.39 ns hold). A search whose far bound still passes is an error.
     Recovery rails of reversible cells, the same searches against VPC falling: setup = VPC 50 %
     falling - the rail's 50 % rising at the latest rail that, when VPC has fallen to 0, still
     leaves both rails of the output depending on it at most 0.1 V (`rpfal::RECOVERED_V`, the
