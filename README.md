@@ -815,13 +815,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
   the kit has 11 transition tables that fall with load, and a PFAL rail's falling swing ends
   at a residual that rises with load); `transition`: on arcs from the power clock (VPC) no
   transition above 2 x the power clock's ramp time (index_1 / the library's slew-threshold
-  span; our worst: 1.26, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
+  span; our worst: 1.23, pxor3_1 at ss, ramp 1 ns, 15 fF); `capacitance`: every input/inout
   pin above zero (VPC and the reversible cells' recovery rails included); `corners`: every
   cell in every corner file; `drive` (`--drive-load 0.015`, on for ours, off for the kit's):
   every higher drive `<base>_<n>` (n > 1) of a cell `<base>_1` in the same file has a smaller
   worst delay (the largest cell_rise / cell_fall over its arcs at the middle of index_1) at
   that load than its x1 (9 pairs per corner: pbuf_2/4, pand2_2, por2_2, pxor2_2, inv_2/4,
-  buf_2/4). Ours: 3 files, 120 cells, 711 tables, 825 power-clocked arcs, 432 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
+  buf_2/4). Ours: 3 files, 120 cells, 981 tables, 1095 power-clocked arcs, 549 input pins, 27 drive pairs, no finding (the drive rule caught buf_2 with buf_1's input stage: 0.151 ns against buf_1's 0.149 ns at ff). Damaged copies
   `tests/cases/libcheck_*.toml`, applied to the parsed groups, each caught by its rule and
   nothing else: pbuf_4's area set to one site, every delay of pand2_2 tripled (ss: slower than
   pand2_1, caught by `drive`), a 20 ns rise transition (pbuf_1 Y_L, ss),
