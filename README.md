@@ -782,12 +782,13 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
     run is not in CI (`--check` is).
 - **Energy, reconciled**: the characterization's PFAL energy used to hold the inputs until VPC
   had fallen, so the tree returned the charge and pbuf_1 read 2.7 fJ/cycle at tt against the
-  sign-off bench's 7.1. With the four-phase inputs (the bench's) the characterization gives
-  8.13 fJ for pbuf_1 at tt (middle point), the bench with capacitors only 8.37 fJ (period
-  10 ns vs 20 ns, all vectors), and the bench with its pbuf_1 load 7.09 fJ (the load's VPC2
-  supplies part of the charge through the gate coupling). Test
+  sign-off bench's 7.1 (old extraction). With the four-phase inputs (the bench's) the
+  characterization gives 7.24 fJ for pbuf_1 at tt (mean of the two arcs at ramp 2.5 ns, 2 fF),
+  the bench with capacitors only 7.47 fJ (period 10 ns vs 20 ns, all vectors), and the bench
+  with its pbuf_1 load 6.13 fJ (the load's VPC2 supplies part of the charge through the gate
+  coupling); the held-input definition reads 2.2 fJ. Test
   `crates/char/tests/energy.rs` (`char_and_bench_energy_agree`) checks characterization vs
-  capacitive-load bench within 10 % and that the old held-input definition (2.6 fJ) is told
+  capacitive-load bench within 10 % and that the old held-input definition is told
   apart.
 - **CI check** (`olrow char --check`): the Liberty text regenerated from the committed data equals
   the committed files; an independent re-measurement (`crates/char/src/resim.rs`): per cell
