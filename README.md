@@ -783,7 +783,7 @@ variant (a) and the damaged copy tests/cases/bench_pandxor_1_swapped_ca.cdl (mus
 - **Energy, reconciled**: the characterization's PFAL energy used to hold the inputs until VPC
   had fallen, so the tree returned the charge and pbuf_1 read 2.7 fJ/cycle at tt against the
   sign-off bench's 7.1 (old extraction). With the four-phase inputs (the bench's) the
-  characterization gives 7.24 fJ for pbuf_1 at tt (mean of the two arcs at ramp 2.5 ns, 2 fF),
+  characterization gives 7.24 fJ for pbuf_1 at tt (middle point, ramp 2.5 ns and 5 fF, both arcs),
   the bench with capacitors only 7.47 fJ (period 10 ns vs 20 ns, all vectors), and the bench
   with its pbuf_1 load 6.13 fJ (the load's VPC2 supplies part of the charge through the gate
   coupling); the held-input definition reads 2.2 fJ. Test
