@@ -181,6 +181,13 @@ mod tests {
     }
 
     #[test]
+    fn wrong_pairs_counts_each_pair_once() {
+        let bad = ["vector 1 (A=5, B=10): S0 = x".to_string(), "vector 1 (A=5, B=10): S1 = x".into(), "vector 3 (A=0, B=1): COUT = x".into()];
+        assert_eq!(crate::flow::wrong_pairs(&bad), 2);
+        assert_eq!(crate::flow::wrong_pairs(&[]), 0);
+    }
+
+    #[test]
     fn netlist_size_counts_cards() {
         let t = "* c\n.subckt b A Y\nX0 Y.t0 A VGND VGND sky130_fd_pr__nfet_01v8\n+ w=1 l=0.15\nR0 Y Y.t0 10\nR1 A A.t0 5\nC0 A Y 0.5f\n.ends\n";
         assert_eq!(NetlistSize::of(t), NetlistSize { devices: 1, resistors: 2, capacitors: 1 });

@@ -435,6 +435,16 @@ fn gate_sim(c: &Ctx, routed_v: &Path, work: &Path) -> Result<Vec<String>> {
     Ok(sim::judge(&vectors, &sim::parse_gate(&text), &c.design))
 }
 
+/// The number of input pairs of the CI run.
+fn rep_vectors(c: &Ctx) -> usize {
+    spice_vectors(&c.design).len()
+}
+
+/// The input pairs with at least one wrong output among `bad` ("vector N (A=.., B=..): ...").
+pub fn wrong_pairs(bad: &[String]) -> usize {
+    bad.iter().filter_map(|b| b.strip_prefix("vector ")?.split_whitespace().next()).collect::<std::collections::BTreeSet<_>>().len()
+}
+
 fn listed(bad: &[String]) -> String {
     match bad.len() {
         0 => String::new(),
@@ -522,7 +532,8 @@ pub fn run(lib_gds: &Path, out: &Path, params: &Params) -> Result<BlockReport> {
     for &corner in corners {
         let e = stage(&mut rep, &format!("extracted simulation (ngspice, {})", corner.0), || {
             let (bad, e) = spice_sim(&c, &x, &c.dir.join("spice").join(corner.0), None, corner)?;
-            Ok((bad.is_empty(), format!("{:.0} fJ per addition; {}", e, listed(&bad)), e))
+            let n = rep_vectors(&c);
+            Ok((bad.is_empty(), format!("{} of {n} pairs correct; {:.0} fJ per addition; {}", n - wrong_pairs(&bad), e, listed(&bad)), e))
         })?;
         rep.spice_energy_fj.get_or_insert(e);
     }

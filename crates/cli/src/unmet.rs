@@ -244,9 +244,17 @@ fn spice_runs(section: &str) -> Vec<(String, usize, usize)> {
     if !every.is_empty() {
         return every;
     }
-    // The figures table says "<n> vectors at tt and ss"; each corner's stage row says pass/FAIL.
+    // The figures table says "<n> vectors at tt and ss"; each corner's stage row says pass/FAIL
+    // and, in its detail, "<k> of <n> pairs correct" (a row without it counts n or 0).
     let Some(n) = rows.iter().find_map(|c| c[2].split_once(" vectors").and_then(|(n, _)| n.parse::<usize>().ok())) else { return vec![] };
-    rows.iter().filter(|c| c[2] == "pass" || c[2] == "FAIL").map(|c| (corner(c[1]), if c[2] == "pass" { n } else { 0 }, n)).collect()
+    let stated = |d: &str| d.split_once(" pairs correct").and_then(|(k, _)| k.split_once(" of ")).and_then(|(k, m)| Some((k.trim().parse().ok()?, m.trim().parse().ok()?)));
+    rows.iter()
+        .filter(|c| c[2] == "pass" || c[2] == "FAIL")
+        .map(|c| match c.get(4).and_then(|d| stated(d)) {
+            Some((k, m)) => (corner(c[1]), k, m),
+            None => (corner(c[1]), if c[2] == "pass" { n } else { 0 }, n),
+        })
+        .collect()
 }
 
 fn library_name(root: &Path) -> Result<String> {
@@ -293,6 +301,9 @@ mod tests {
                   | extracted simulation (ngspice, tt) | pass | 1045.0 | 1116 fJ |\n\
                   | extracted simulation (ngspice, ss) | pass | 1245.0 | 1016 fJ |\n";
         assert_eq!(spice_runs(ci), vec![("tt".into(), 5, 5), ("ss".into(), 5, 5)]);
+        let counted = "| extracted simulation (ngspice, RC-extracted) | 5 vectors at tt |\n\
+                       | extracted simulation (ngspice, tt) | FAIL | 858.0 | 4 of 5 pairs correct; 1224 fJ per addition; 1 mismatches, first: vector 1 (A=5, B=10): S0 |\n";
+        assert_eq!(spice_runs(counted), vec![("tt".into(), 4, 5)]);
         // A failed run counts no pair as correct.
         assert_eq!(spice_runs(&ci.replacen("| pass |", "| FAIL |", 1)), vec![("tt".into(), 0, 5), ("ss".into(), 5, 5)]);
     }
