@@ -15,17 +15,18 @@ A four-phase PFAL 4-bit ripple-carry adder pipeline between static inputs and ou
 | core area (um^2) | 3942 |
 | utilisation | 48.0 % |
 | signal nets / routed wire length | 101 / 3162 um |
-| wire length per layer (um) | met1 736, met2 1250, met3 1177 |
-| vias (signal nets) | 662 |
+| wire length per layer (um) | met1 721, met2 1267, met3 1174 |
+| vias (signal nets) | 688 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 522 instances, per phase [124, 100, 138, 160], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
-| extracted simulation (ngspice, C-extracted) | 4 vectors at tt and ss |
-| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 920 fJ |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 779 fJ |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 520 devices, 9498 resistors, 3415 capacitors |
+| extracted simulation (ngspice, RC-extracted) | 4 vectors at tt and ss |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 974 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 831 fJ |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
@@ -35,25 +36,25 @@ Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs 
 | core area (um^2) | 3942 | 646 |
 | utilisation | 48.0 % | 56.0 % |
 | routed wire length (um) | 3162 | 598 |
-| vias | 662 | 166 |
-| energy per addition (fJ) | 920 (extracted sim.), 779 (characterization) | 1010 (Liberty) |
+| vias | 688 | 166 |
+| energy per addition (fJ) | 974 (extracted sim.), 831 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.823 | 1.569 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.481 | 1.589 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ff_n40C_1v95 | 1.056 | 1.550 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.857 | 1.569 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.522 | 1.589 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 1.075 | 1.550 | p3_s2_d3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s2 (rising edge-triggered flip-flop clocked by VPC0) |
 
 Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
 | power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
-| VPC0 | 15 | 295.0 | 294.5 | 292.8 |
-| VPC1 | 17 | 277.7 | 276.4 | 275.8 |
-| VPC2 | 11 | 173.3 | 172.4 | 172.2 |
-| VPC3 | 6 | 138.4 | 137.8 | 137.2 |
+| VPC0 | 15 | 254.1 | 254.9 | 251.5 |
+| VPC1 | 17 | 238.9 | 238.9 | 236.7 |
+| VPC2 | 11 | 148.8 | 148.7 | 147.5 |
+| VPC3 | 6 | 118.1 | 118.3 | 116.7 |
 
 Damaged copies (tests/cases/block_*.toml), each must be caught:
 
@@ -61,26 +62,27 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 |---|---|---|---|
 | block_gate_rails_swapped | block.gate | yes | 384 mismatches, first: vector 19 (A=3, B=1): S3 = Some(('1', '0')), want (H, L) = ('0', '1') |
 | block_spice_inputs_swapped | block.spice | yes | 1 mismatches, first: vector 1 (A=5, B=10): S1 = Some(('0', '1')), want (H, L) = ('1', '0') |
-| block_sta_input_hold | block.sta | yes | setup 0.823 ns, hold -0.431 ns |
-| block_sta_period_too_short | block.sta | yes | setup -1.399 ns, hold -5.631 ns |
+| block_sta_input_hold | block.sta | yes | setup 0.857 ns, hold -0.431 ns |
+| block_sta_period_too_short | block.sta | yes | setup -1.384 ns, hold -5.631 ns |
 | block_wrong_phase | block.phase | yes | p2_c2 (olrow_pfal__pmaj3_1) at (11.500, 21.760) um: VPC pin connected to VPC2 but sits on the rail of VPC3 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 19.7 | 522 components, 101 signal nets |
-| merged GDS (Magic) | pass | 1.6 | build/blk/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 13.7 | 522 components, 101 signal nets |
+| merged GDS (Magic) | pass | 1.5 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 522 instances, per phase [124, 100, 138, 160];  |
-| DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 9.0 | 0 errors |
-| LVS (netgen) | pass | 20.8 | build/blk/block/lvs/olrow_adder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.823 ns, hold 1.569 ns |
-| STA (OpenSTA, ss) | pass | 0.2 | setup 0.481 ns, hold 1.589 ns |
-| STA (OpenSTA, ff) | pass | 0.2 | setup 1.056 ns, hold 1.550 ns |
-| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 9.1 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 104.2 | 920 fJ per addition;  |
-| extracted simulation (ngspice, ss) | pass | 122.3 | 881 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 138.0 | 5 cases, missed: [] |
+| DRC (Magic, drc(full)) | pass | 2.7 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 5.9 | 0 errors |
+| LVS (netgen) | pass | 11.7 | build/block/lvs/olrow_adder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.857 ns, hold 1.569 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.522 ns, hold 1.589 ns |
+| STA (OpenSTA, ff) | pass | 0.1 | setup 1.075 ns, hold 1.550 ns |
+| gate-level simulation (iverilog) | pass | 0.2 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 5.3 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| RC extraction, flattened (Magic, extresist) | pass | 6.4 | 520 devices, 9498 resistors, 3415 capacitors; 222 nets within 2 %; furthest net a_7651_5184#: 0.6800 fF in the simulation netlist, 0.6726 fF in the C netlist (+1.11 %) |
+| extracted simulation (ngspice, tt) | pass | 100.8 | 974 fJ per addition;  |
+| extracted simulation (ngspice, ss) | pass | 94.3 | 927 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 87.1 | 5 cases, missed: [] |
 
 Overall: pass
 
