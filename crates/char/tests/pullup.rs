@@ -165,9 +165,9 @@ fn fj(x: f64) -> String {
 
 /// The corner of the worst value of `f` (smallest with `min`, else largest) and that value.
 fn worst(r: &Run, f: impl Fn(&pfal::CornerRun) -> f64, min: bool) -> (f64, &'static str) {
-    let mut v: Vec<(f64, &'static str)> = CORNERS.iter().map(|c| (f(r.corner(c.0)), c.0)).collect();
-    v.sort_by(|a, b| a.0.total_cmp(&b.0));
-    if min { v[0] } else { v[v.len() - 1] }
+    let v = CORNERS.iter().map(|c| (f(r.corner(c.0)), c.0));
+    // The first corner of the extreme value (tt before ss before ff on a tie).
+    v.reduce(|a, b| if (min && b.0 < a.0) || (!min && b.0 > a.0) { b } else { a }).unwrap()
 }
 
 /// The report's two tables as measured now (written to build/test_pullup/tables.md), so a

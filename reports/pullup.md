@@ -18,14 +18,17 @@ pass (the bench's figure, with the pbuf_1 load). Widths are the drawn cell's (5.
 ## Cause (measured)
 
 After VPC's ramp-down a pfet_01v8 pull-up (bulk on VPWR, so a large body effect) leaves the
-asserted rail at 0.60-0.90 V by the next evaluation (pfet_01v8_lvt L 0.35: 0.39-0.64 V). When the new
+asserted rail at 0.59-0.82 V by the next evaluation (pfet_01v8_lvt L 0.35: 0.40-0.63 V). When the new
 vector asserts the other rail, the residual keeps the opposite latch nfet on and the tree,
 three devices deep, loses: the latch settles to the previous cycle's value, a full-rail wrong
-output (energy rises with the fight: pxor3_1 90.8 fJ per cycle at tt).
+output (energy rises with the fight: pxor3_1 without its diodes, the damaged copy below, 113 fJ
+per cycle at tt).
 
 ## Tries
 
-Reproduce one: `OLROW_TEMPLATE=<copy of tech/olrow_pfal.toml with pfal_pullup = "pfet">
+The tables of this section were measured with the old extraction (extresist's netlist, coupling
+counted twice; README "Extraction for simulation"), before issue 22; the last two sections are
+measured again. Reproduce one: `OLROW_TEMPLATE=<copy of tech/olrow_pfal.toml with pfal_pullup = "pfet">
 cargo run --release -p olrow-signoff --example pfal_try -- SRC.toml STEM LABEL`.
 
 ### No change (the lvt cells' sources drawn under "pfet")
@@ -89,7 +92,9 @@ widths) and were stopped, so its source keeps the strip last.
 
 Not tried: diodes on the inner tree nodes (4 more devices and 2 more strips in each 3-input
 cell) and splitting a 3-input function over two PFAL stages (a different cell, one more phase
-of latency): the output diodes alone pass every corner. The reversible cells' complete recovery
+of latency): with the old extraction the output diodes alone passed every corner; on the new
+extraction pandxor_1 and pxor3_1 fail at ss with them (wider diodes do not help; latch nfets
+W 0.42 make pxor3_1 pass at every corner, and pandxor_1 with them does not route: UNMET.md). The reversible cells' complete recovery
 already takes every rail to 0 V: their sign-off under "pfet" is below.
 
 ## Every PFAL cell under "pfet" (the committed sources)
@@ -103,26 +108,28 @@ Every number of this table and the next must equal its measurement. The damaged 
 `tests/cases/pullup_pxor3_1_no_diodes.sym` (pxor3_1 without its diodes) must fail LVS against
 the variant's CDL and give a wrong output.
 
-Measured (committed sources, final layouts; `drc` both tools 0 errors and `lvs` unique match for
-every cell; the damaged copy: LVS fails, 8/16 at tt, 8/16 at ss, 14/16 at ff, every failure a
-wrong output):
+Measured on the extraction that counts each capacitance once (issue 22; committed sources,
+final layouts; `drc` both tools 0 errors and `lvs` unique match for every cell; the damaged copy:
+LVS fails, 8/16 at tt, ss and ff, every failure a wrong output). With the old extraction, which
+counted coupling twice, every cell passed; now pandxor_1 (vector 111) and pxor3_1 (011) fail at
+ss with a wrong full-rail output, a row of UNMET.md that the test requires while they fail:
 
 | cell | width (um) | tt | ss | ff | asserted min tt/ss/ff (V) | other max tt/ss/ff (V) | residual tt/ss/ff (V) | energy tt/ss/ff (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| pbuf_1 | 3.68 | 4/4 | 4/4 | 4/4 | 1.801 / 1.601 / 1.951 | 0.000 / 0.000 / 0.000 | 0.705 / 0.627 / 0.751 | 11.07 / 10.93 / 13.07 |
-| pbuf_2 | 5.52 | 4/4 | 4/4 | 4/4 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.700 / 0.616 / 0.751 | 19.09 / 16.09 / 25.90 |
-| pbuf_4 | 9.20 | 4/4 | 4/4 | 4/4 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.688 / 0.599 / 0.744 | 35.62 / 26.20 / 54.19 |
-| pand2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.716 / 0.638 / 0.761 | 12.28 / 11.82 / 13.80 |
-| por2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.739 / 0.653 / 0.791 | 12.38 / 11.82 / 14.26 |
-| pxor2_1 | 6.44 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.764 / 0.676 / 0.816 | 16.86 / 16.35 / 19.36 |
-| pandxor_1 | 14.26 | 16/16 | 16/16 | 16/16 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.637 / 0.613 / 0.621 | 22.98 / 26.52 / 21.48 |
-| pmaj3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.798 / 1.598 / 1.948 | 0.000 / 0.000 / 0.000 | 0.622 / 0.608 / 0.609 | 21.23 / 21.70 / 21.41 |
-| pxor3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.605 / 0.588 / 0.590 | 21.21 / 23.57 / 19.94 |
-| s2p_1 | 5.98 | 4/4 | 4/4 | 4/4 | 1.802 / 1.602 / 1.952 | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 | 1.0820 / 2.15 / 0.1579 |
-| p2s_1 | 5.06 | 4/4 | 4/4 | 4/4 | 1.800 / 1.600 / 1.950 | 0.000 / 0.145 / 0.000 | 0.000 / 0.000 / 0.000 | 0.5227 / 0.4000 / 0.5786 |
-| pand2_2 | 7.82 | 8/8 | 8/8 | 8/8 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.699 / 0.616 / 0.750 | 19.06 / 16.58 / 23.41 |
-| por2_2 | 7.82 | 8/8 | 8/8 | 8/8 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.761 / 0.667 / 0.819 | 26.07 / 22.58 / 33.99 |
-| pxor2_2 | 11.04 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.771 / 0.677 / 0.827 | 30.16 / 26.58 / 38.48 |
+| pbuf_1 | 3.68 | 4/4 | 4/4 | 4/4 | 1.801 / 1.601 / 1.951 | 0.000 / 0.000 / 0.000 | 0.695 / 0.617 / 0.743 | 9.90 / 9.59 / 11.88 |
+| pbuf_2 | 5.52 | 4/4 | 4/4 | 4/4 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.687 / 0.602 / 0.741 | 17.41 / 14.11 / 24.47 |
+| pbuf_4 | 9.20 | 4/4 | 4/4 | 4/4 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.677 / 0.587 / 0.735 | 34.29 / 24.03 / 54.35 |
+| pand2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.706 / 0.627 / 0.753 | 10.85 / 10.26 / 12.42 |
+| por2_1 | 4.60 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.733 / 0.646 / 0.787 | 11.06 / 10.37 / 13.03 |
+| pxor2_1 | 6.44 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | -0.000 / -0.000 / -0.000 | 0.755 / 0.665 / 0.809 | 16.58 / 15.80 / 19.73 |
+| pandxor_1 | 14.26 | 16/16 | 14/16 | 16/16 | 1.800 / -0.000 / 1.950 | -0.000 / 1.600 / -0.000 | 0.631 / 0.604 / 0.617 | 21.05 / 28.17 / 19.59 |
+| pmaj3_1 | 9.66 | 16/16 | 16/16 | 16/16 | 1.798 / 1.598 / 1.948 | 0.000 / 0.000 / 0.000 | 0.613 / 0.598 / 0.604 | 18.70 / 19.24 / 19.00 |
+| pxor3_1 | 9.66 | 16/16 | 14/16 | 16/16 | 1.800 / -0.000 / 1.950 | -0.000 / 1.601 / -0.000 | 0.593 / 0.571 / 0.585 | 19.42 / 23.42 / 18.26 |
+| s2p_1 | 5.98 | 4/4 | 4/4 | 4/4 | 1.802 / 1.602 / 1.952 | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 | 0.5768 / 1.55 / -0.2542 |
+| p2s_1 | 5.06 | 4/4 | 4/4 | 4/4 | 1.800 / 1.600 / 1.950 | 0.000 / 0.000 / 0.000 | 0.000 / 0.000 / 0.000 | 0.2772 / 0.1702 / 0.3919 |
+| pand2_2 | 7.82 | 8/8 | 8/8 | 8/8 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.690 / 0.605 / 0.742 | 17.56 / 14.85 / 22.16 |
+| por2_2 | 7.82 | 8/8 | 8/8 | 8/8 | 1.799 / 1.599 / 1.949 | 0.000 / 0.000 / 0.000 | 0.743 / 0.647 / 0.804 | 23.85 / 19.86 / 33.03 |
+| pxor2_2 | 11.04 | 8/8 | 8/8 | 8/8 | 1.800 / 1.600 / 1.950 | -0.000 / -0.000 / -0.000 | 0.759 / 0.663 / 0.818 | 31.13 / 27.03 / 41.42 |
 
 The test took 1376 s with 2 workers on a machine at load ~23 (both variants, the energy decks;
 pandxor_1's drawing alone takes about 500 s when build/cache/gen does not hold it).
@@ -142,30 +149,30 @@ that separates the variants is the residual, the highest output rail when VPC st
 
 | cell | area lvt (um^2) | area pfet (um^2) | energy lvt 2.5 / 10 ns (fJ) | energy pfet 2.5 / 10 ns (fJ) | level margin lvt / pfet (V, worst corner) | highest residual lvt / pfet (V, corner) | bench energy tt lvt / pfet (fJ) |
 |---|---|---|---|---|---|---|---|
-| pbuf_1 | 20.02 | 20.02 | 8.13 / 5.18 | 11.43 / 10.33 | 0.160 (ss) / 0.160 (ss) | 0.447 (tt) / 0.751 (ff) | 7.09 / 11.07 |
-| pbuf_2 | 45.04 | 30.03 | 11.34 / 7.93 | 17.85 / 17.54 | 0.160 (ss) / 0.160 (ss) | 0.424 (tt) / 0.751 (ff) | 10.28 / 19.09 |
-| pbuf_4 | 65.06 | 50.05 | 19.61 / 14.31 | 29.94 / 30.82 | 0.159 (ss) / 0.159 (ss) | 0.414 (tt) / 0.744 (ff) | 18.72 / 35.62 |
-| pand2_1 | 40.04 | 25.02 | 10.25 / 7.05 | 15.11 / 13.62 | 0.160 (ss) / 0.160 (ss) | 0.454 (tt) / 0.761 (ff) | 8.49 / 12.28 |
-| por2_1 | 40.04 | 25.02 | 9.47 / 6.15 | 14.89 / 13.77 | 0.160 (ss) / 0.160 (ss) | 0.515 (ff) / 0.791 (ff) | 8.47 / 12.38 |
-| pxor2_1 | 35.03 | 35.03 | 12.22 / 8.27 | 21.96 / 20.37 | 0.160 (ss) / 0.160 (ss) | 0.559 (ff) / 0.816 (ff) | 10.86 / 16.86 |
-| pandxor_1 | 60.06 | 77.57 | 16.91 / 11.92 | 24.05 / 16.68 | 0.160 (ss) / 0.160 (ss) | 0.628 (ff) / 0.637 (tt) | 15.66 / 22.98 |
-| pmaj3_1 | 42.54 | 52.55 | 17.36 / 12.70 | 21.86 / 16.31 | 0.157 (ss) / 0.158 (ss) | 0.613 (ff) / 0.622 (tt) | 16.95 / 21.23 |
-| pxor3_1 | 50.05 | 52.55 | 18.51 / 12.44 | 23.02 / 15.52 | 0.160 (ss) / 0.160 (ss) | 0.636 (ff) / 0.605 (tt) | 16.85 / 21.21 |
-| s2p_1 | 25.02 | 32.53 | 7.43 / 5.64 | 8.02 / 6.19 | 0.160 (ss) / 0.160 (ss) | 0.000 (tt) / 0.000 (tt) | 0.9990 / 1.0820 |
-| p2s_1 | 27.53 | 27.53 | 37.28 / 38.93 | 37.28 / 38.93 | 0.015 (ss) / 0.015 (ss) | 0.000 (tt) / 0.000 (tt) | 0.5227 / 0.5227 |
-| pand2_2 | 50.05 | 42.54 | 16.35 / 12.27 | 22.32 / 21.38 | 0.159 (ss) / 0.159 (ss) | 0.449 (tt) / 0.750 (ff) | 14.36 / 19.06 |
-| por2_2 | 50.05 | 42.54 | 15.44 / 10.87 | 29.68 / 29.77 | 0.159 (ss) / 0.159 (ss) | 0.545 (ff) / 0.819 (ff) | 14.52 / 26.07 |
-| pxor2_2 | 60.06 | 60.06 | 19.60 / 14.07 | 39.32 / 38.70 | 0.159 (ss) / 0.160 (ss) | 0.566 (ff) / 0.827 (ff) | 17.48 / 30.16 |
+| pbuf_1 | 20.02 | 20.02 | 7.24 / 4.78 | 10.56 / 9.88 | 0.160 (ss) / 0.160 (ss) | 0.434 (tt) / 0.743 (ff) | 6.13 / 9.90 |
+| pbuf_2 | 45.04 | 30.03 | 10.21 / 7.40 | 16.72 / 17.21 | 0.160 (ss) / 0.160 (ss) | 0.409 (tt) / 0.741 (ff) | 9.08 / 17.41 |
+| pbuf_4 | 65.06 | 50.05 | 17.82 / 13.48 | 29.02 / 31.17 | 0.159 (ss) / 0.159 (ss) | 0.399 (tt) / 0.735 (ff) | 16.86 / 34.29 |
+| pand2_1 | 40.04 | 25.02 | 9.32 / 6.64 | 13.96 / 13.11 | 0.160 (ss) / 0.160 (ss) | 0.440 (tt) / 0.753 (ff) | 7.52 / 10.85 |
+| por2_1 | 40.04 | 25.02 | 8.56 / 5.75 | 13.96 / 13.47 | 0.160 (ss) / 0.160 (ss) | 0.511 (ff) / 0.787 (ff) | 7.49 / 11.06 |
+| pxor2_1 | 35.03 | 35.03 | 11.43 / 8.06 | 22.40 / 21.69 | 0.160 (ss) / 0.160 (ss) | 0.548 (ff) / 0.809 (ff) | 9.95 / 16.58 |
+| pandxor_1 | 60.06 | 77.57 | 15.84 / 11.45 | 22.46 / 15.99 | 0.160 (ss) / -1.440 (ss) | 0.627 (ff) / 0.631 (tt) | 14.78 / 21.05 |
+| pmaj3_1 | 42.54 | 52.55 | 15.89 / 12.11 | 19.64 / 15.20 | 0.156 (ss) / 0.158 (ss) | 0.609 (ff) / 0.613 (tt) | 15.26 / 18.70 |
+| pxor3_1 | 50.05 | 52.55 | 17.07 / 11.93 | 21.72 / 14.91 | 0.159 (ss) / -1.441 (ss) | 0.615 (ff) / 0.593 (tt) | 16.04 / 19.42 |
+| s2p_1 | 25.02 | 32.53 | 7.85 / 6.35 | 8.33 / 6.86 | 0.160 (ss) / 0.160 (ss) | 0.000 (tt) / 0.000 (tt) | 0.5755 / 0.5768 |
+| p2s_1 | 27.53 | 27.53 | 46.36 / 48.83 | 46.36 / 48.82 | 0.160 (ss) / 0.160 (ss) | 0.000 (tt) / 0.000 (tt) | 0.2772 / 0.2772 |
+| pand2_2 | 50.05 | 42.54 | 14.92 / 11.64 | 21.19 / 21.13 | 0.159 (ss) / 0.159 (ss) | 0.434 (tt) / 0.742 (ff) | 12.76 / 17.56 |
+| por2_2 | 50.05 | 42.54 | 14.09 / 10.40 | 30.22 / 31.54 | 0.159 (ss) / 0.159 (ss) | 0.540 (ff) / 0.804 (ff) | 13.06 / 23.85 |
+| pxor2_2 | 60.06 | 60.06 | 18.38 / 13.66 | 45.04 / 44.98 | 0.159 (ss) / 0.160 (ss) | 0.560 (ff) / 0.818 (ff) | 16.08 / 31.13 |
 
 (lvt bench figures: each committed source drawn under the committed template and run through
 the same bench, `pfal_try`, at tt, ss and ff: every vector passes; ss / ff energies in the
 README's PFAL bench table.)
 
 What this shows beyond pass/fail: the pfet cells without diodes hardly gain from a slower ramp
-(pbuf_1 11.43 -> 10.33 fJ from 2.5 to 10 ns, pbuf_4 29.94 -> 30.82; lvt pbuf_1 8.13 -> 5.18):
+(pbuf_1 10.56 -> 9.88 fJ from 2.5 to 10 ns, pbuf_4 29.02 -> 31.17; lvt pbuf_1 7.24 -> 4.78):
 the ~0.7 V each rail keeps is dumped into VPC through the tree at the next evaluation whatever
-the ramp. The cells with diodes follow VPC down to ~0.6 V and scale (pxor3_1 23.02 -> 15.52,
-close to lvt's 18.51 -> 12.44). Diodes on every PFAL cell of the pfet variant (+1.84 um per
+the ramp. The cells with diodes follow VPC down to ~0.6 V and scale (pxor3_1 21.72 -> 14.91,
+close to lvt's 17.07 -> 11.93). Diodes on every PFAL cell of the pfet variant (+1.84 um per
 cell for a W 0.84 pair in its own strip) would be the next try for energy; they are not needed
 for function and were left out here, to keep the shipped cells' sources minimal.
 
