@@ -119,9 +119,10 @@ the whole library. Sizes, areas and transistor counts beside the kit's nearest c
   previous cycle's value; the schematics passed). Under `"pfet"` those three cells get output
   discharge diodes (nfet_01v8_lvt, gate = drain = output, source = VPC; W 0.84, pxor3_1 2 x 0.84),
   which take each rail down to ~0.6 V: the devices carry `variant = "pfet"` in the source and
-  `*@pfet` lines in the CDL, so the lvt cells are unchanged. Every PFAL cell then passes the
-  bench at tt, ss and ff under either pull-up (test `crates/char/tests/pullup.rs`; every try
-  with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
+  `*@pfet` lines in the CDL, so the lvt cells are unchanged. With the old extraction every PFAL
+  cell then passed the bench at tt, ss and ff under either pull-up; on the extraction that counts
+  each capacitance once pandxor_1 and pxor3_1 fail at ss under "pfet" (UNMET.md; test
+  `crates/char/tests/pullup.rs`, every try with its margins in `reports/pullup.md`). The library still ships the lvt pull-ups (UNMET.md):
   the two-library split (LEF, Liberty, datasheets and sign-off per variant) is not built yet.
 - CMOS helpers: `inv_1`, `inv_2`, `inv_4`, `buf_1`, `buf_2`, `buf_4` (buf_2: both stages as 2
   fingers; buf_4: input stage 2, output stage 4), `tiehi_1`, `tielo_1` (a cross-coupled pair, so no gate
@@ -387,12 +388,13 @@ after on five cells: `reports/extraction.md`.
   sets `OLROW_TEMPLATE` to a copy of the template with `pfal_pullup = "pfet"` after its lvt
   runs): every PFAL cell drawn from its committed source under each variant; under "pfet"
   Magic and KLayout DRC between taps, LVS of the cell alone against its CDL as the variant reads
-  it, the PFAL bench on the RC-extracted placement at tt, ss and ff and the energy at VPC ramps
-  of 2.5 and 10 ns (the characterization's deck); under lvt the bench at every corner. Every
+  it, the PFAL bench on the RC-extracted placement at tt, ss and ff (a cell may fail it only
+  while UNMET.md's pull-up row names it) and the energy at VPC ramps of 2.5 and 10 ns (the
+  characterization's deck); under lvt the bench at every corner, every cell passing. Every
   number of the two tables of `reports/pullup.md` must equal the measurement (lvt energies: the
   committed characterization). Damaged copy `tests/cases/pullup_pxor3_1_no_diodes.sym`
   (pxor3_1's source without the variant's discharge diodes): LVS must fail and the bench must
-  give a wrong output (it loses 8 of 16 vectors at tt and ss).
+  give a wrong output (it loses 8 of 16 vectors at tt, ss and ff).
 - Reversible cells and blocks (`crates/signoff/src/rpfal.rs`, bench `bench/rpfal_tran.sp`): the
   cell between taps, RC-extracted, at tt and ss; forward inputs as ideal phase-0 trapezoids, DUT
   on phase 1, recovery inputs as ideal phase-2 trapezoids carrying, for every forward vector,
