@@ -98,18 +98,19 @@ A four-phase PFAL 16-bit ripple-carry adder pipeline between static inputs and o
 | die (um) | 153.94 x 141.44 |
 | core area (um^2) | 18480 |
 | utilisation | 65.0 % |
-| signal nets / routed wire length | 917 / 24666 um |
-| wire length per layer (um) | met1 5396, met2 12647, met3 5264, met4 1359 |
-| vias (signal nets) | 5301 |
+| signal nets / routed wire length | 917 / 24737 um |
+| wire length per layer (um) | met1 5382, met2 12712, met3 5274, met4 1368 |
+| vias (signal nets) | 5323 |
 | detailed-router DRC | 0 |
 | Magic DRC (full) on the merged GDS | 0 |
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 2023 instances, per phase [458, 445, 544, 576], 0 errors |
-| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 7 |
-| extracted simulation (ngspice, C-extracted) | not run (CI block only) |
+| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 1797474276 |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | not extracted (CI block only) |
+| extracted simulation (ngspice, RC-extracted) | not run (CI block only) |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 4693 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 4520 fJ |
 
 Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
@@ -118,40 +119,40 @@ Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (input
 | cells (without taps, fill) | 459 | 121 |
 | core area (um^2) | 18480 | 2174 |
 | utilisation | 65.0 % | 68.0 % |
-| routed wire length (um) | 24666 | 3107 |
-| vias | 5301 | 831 |
-| energy per addition (fJ) | - (extracted sim.), 4693 (characterization) | 4220 (Liberty) |
+| routed wire length (um) | 24737 | 3107 |
+| vias | 5323 | 831 |
+| energy per addition (fJ) | - (extracted sim.), 4520 (characterization) | 4220 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.722 | 1.569 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.376 | 1.589 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
-| ff_n40C_1v95 | 0.987 | 1.550 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.759 | 1.569 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.425 | 1.589 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 1.009 | 1.550 | p3_s6_d7 (rising edge-triggered flip-flop clocked by VPC3) -> p0_s6_d8 (rising edge-triggered flip-flop clocked by VPC0) |
 
 Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
 | power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
-| VPC0 | 126 | 2267.1 | 2267.5 | 2250.2 |
-| VPC1 | 125 | 2057.6 | 2056.0 | 2043.2 |
-| VPC2 | 104 | 1848.5 | 1848.3 | 1834.5 |
-| VPC3 | 96 | 1763.3 | 1763.3 | 1749.4 |
+| VPC0 | 126 | 1953.6 | 1961.9 | 1933.9 |
+| VPC1 | 125 | 1772.1 | 1778.0 | 1755.3 |
+| VPC2 | 104 | 1590.0 | 1596.7 | 1573.7 |
+| VPC3 | 96 | 1515.9 | 1522.6 | 1499.8 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 118.2 | 2023 components, 917 signal nets |
-| merged GDS (Magic) | pass | 11.7 | build/b16/block16/olrow_adder16.gds |
+| place and route (OpenROAD) | pass | 46.5 | 2023 components, 917 signal nets |
+| merged GDS (Magic) | pass | 9.6 | build/block16/olrow_adder16.gds |
 | VPC phase check | pass | 0.0 | 2023 instances, per phase [458, 445, 544, 576];  |
-| DRC (Magic, drc(full)) | pass | 12.2 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 17.2 | 0 errors |
-| LVS (netgen) | pass | 84.1 | build/b16/block16/lvs/olrow_adder16.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.2 | setup 0.722 ns, hold 1.569 ns |
-| STA (OpenSTA, ss) | pass | 0.2 | setup 0.376 ns, hold 1.589 ns |
-| STA (OpenSTA, ff) | pass | 0.2 | setup 0.987 ns, hold 1.550 ns |
-| gate-level simulation (iverilog) | pass | 1.0 | 400 random pairs, seed 7;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 20.7 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
+| DRC (Magic, drc(full)) | pass | 7.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 9.0 | 0 errors |
+| LVS (netgen) | pass | 49.7 | build/block16/lvs/olrow_adder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.2 | setup 0.759 ns, hold 1.569 ns |
+| STA (OpenSTA, ss) | pass | 0.2 | setup 0.425 ns, hold 1.589 ns |
+| STA (OpenSTA, ff) | pass | 0.1 | setup 1.009 ns, hold 1.550 ns |
+| gate-level simulation (iverilog) | pass | 1.0 | 400 random pairs, seed 1797474276;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 12.8 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
 
 Overall: pass
 
@@ -176,11 +177,10 @@ The reversible 4-bit ripple-carry adder of ref 003 in four-phase reversible PFAL
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 1392 instances, per phase [342, 342, 354, 354], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
-| extracted simulation (ngspice, C-extracted, tt) | 5 vectors |
-| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 1116 fJ |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 636 fJ |
-| extracted simulation, every pair (ngspice, C-extracted, tt) | 202 of 256 pairs correct |
-| extracted simulation, every pair (ngspice, C-extracted, ss) | 125 of 256 pairs correct |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 1388 devices, 26435 resistors, 8484 capacitors |
+| extracted simulation (ngspice, RC-extracted) | 5 vectors at tt |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 1224 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 532 fJ |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
@@ -191,50 +191,49 @@ Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs 
 | utilisation | 50.0 % | 56.0 % |
 | routed wire length (um) | 11438 | 598 |
 | vias | 2867 | 166 |
-| energy per addition (fJ) | 1116 (extracted sim.), 636 (characterization) | 1010 (Liberty) |
+| energy per addition (fJ) | 1224 (extracted sim.), 532 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.931 | 6.267 | p3_uma2_0 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre1_2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.723 | 6.168 | p3_uma2_0 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre1_2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ff_n40C_1v95 | 1.063 | 6.263 | p3_uma2_0 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre1_2 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.976 | 6.162 | p3_maj3_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre3_3 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.761 | 6.152 | p3_maj3_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre3_3 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 1.078 | 6.221 | p3_maj3_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre3_3 (rising edge-triggered flip-flop clocked by VPC0) |
 
-Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
-| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+| power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
-| VPC0 | 36 | 720.6 | 725.6 | 711.6 |
-| VPC1 | 36 | 755.7 | 760.1 | 746.3 |
-| VPC2 | 34 | 682.1 | 686.8 | 673.6 |
-| VPC3 | 34 | 717.1 | 721.4 | 708.2 |
+| VPC0 | 36 | 609.9 | 617.2 | 599.7 |
+| VPC1 | 36 | 642.8 | 649.7 | 632.2 |
+| VPC2 | 34 | 577.2 | 584.1 | 567.5 |
+| VPC3 | 34 | 610.1 | 616.7 | 600.1 |
 
 Damaged copies (tests/cases/rblock_*.toml), each must be caught:
 
 | case | check | caught | detail |
 |---|---|---|---|
 | rblock_gate_operand_rails_swapped | block.gate | yes | 480 mismatches, first: vector 0 (A=0, B=0): S1 = Some(('1', '0')), want (H, L) = ('0', '1') |
-| rblock_sta_period_too_short | block.sta | yes | setup -1.359 ns, hold -1.048 ns |
-| rblock_wrong_phase | block.phase | yes | p3_maj1_0 (olrow_pfal__prxor2_1) at (23.460, 16.320) um: VPC pin connected to VPC3 but sits on the rail of VPC2 |
+| rblock_sta_period_too_short | block.sta | yes | setup -1.334 ns, hold -1.038 ns |
+| rblock_wrong_phase | block.phase | yes | p3_maj1_1 (olrow_pfal__prxor2_1) at (23.460, 16.320) um: VPC pin connected to VPC3 but sits on the rail of VPC2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 188.6 | 1392 components, 302 signal nets |
-| merged GDS (Magic) | pass | 31.8 | build/rblock4/olrow_radder4.gds |
+| place and route (OpenROAD) | pass | 22.1 | 1392 components, 302 signal nets |
+| merged GDS (Magic) | pass | 2.7 | build/rblock4/olrow_radder4.gds |
 | VPC phase check | pass | 0.0 | 1392 instances, per phase [342, 342, 354, 354];  |
-| DRC (Magic, drc(full)) | pass | 28.4 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 36.9 | 0 errors |
-| LVS (netgen) | pass | 101.0 | build/rblock4/lvs/olrow_radder4.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.1 | setup 0.931 ns, hold 6.267 ns |
-| STA (OpenSTA, ss) | pass | 0.1 | setup 0.723 ns, hold 6.168 ns |
-| STA (OpenSTA, ff) | pass | 0.2 | setup 1.063 ns, hold 6.263 ns |
-| gate-level simulation (iverilog) | pass | 0.5 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 6.4 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| extracted simulation (ngspice, tt) | pass | 288.3 | 1116 fJ per addition;  |
-| extracted simulation, every pair (ngspice, tt) | FAIL | 4927.3 | 202 of 256 pairs correct, 4 runs; 54 mismatches, first: run 0, vector 9 (A=0, B=9): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
-| extracted simulation, every pair (ngspice, ss) | FAIL | 4389.3 | 125 of 256 pairs correct, 4 runs; 131 mismatches, first: run 0, vector 1 (A=0, B=1): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
-| damaged copies (tests/cases/rblock_*.toml) | pass | 1.2 | 3 cases, missed: [] |
+| DRC (Magic, drc(full)) | pass | 3.6 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 6.6 | 0 errors |
+| LVS (netgen) | pass | 27.7 | build/rblock4/lvs/olrow_radder4.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.976 ns, hold 6.162 ns |
+| STA (OpenSTA, ss) | pass | 0.1 | setup 0.761 ns, hold 6.152 ns |
+| STA (OpenSTA, ff) | pass | 0.1 | setup 1.078 ns, hold 6.221 ns |
+| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 3.6 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| RC extraction, flattened (Magic, extresist) | pass | 15.5 | 1388 devices, 26435 resistors, 8484 capacitors; 442 nets within 2 %; furthest net a_18927_16408#: 0.6401 fF in the simulation netlist, 0.6341 fF in the C netlist (+0.95 %) |
+| extracted simulation (ngspice, tt) | FAIL | 672.5 | 4 of 5 pairs correct; 1224 fJ per addition; 1 mismatches, first: vector 1 (A=5, B=10): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
+| damaged copies (tests/cases/rblock_*.toml) | pass | 0.6 | 3 cases, missed: [] |
 
 Overall: FAIL
 
