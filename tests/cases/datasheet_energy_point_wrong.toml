@@ -2,5 +2,5 @@
 # must find it differs from the characterization data.
 caught_by = "datasheet"
 cell = "olrow_pfal__pbuf_1"
-find = "| 10 | 5.176 |"
-replace = "| 10 | 2.588 |"
+find = "| 10 | 4.780 |"
+replace = "| 10 | 2.390 |"

@@ -2,5 +2,5 @@
 # the datasheet test must find it differs from the Liberty.
 caught_by = "datasheet"
 cell = "olrow_pfal__pbuf_1"
-find = "| tt | 16.80 |"
-replace = "| tt | 27.60 |"
+find = "| tt | 14.49 |"
+replace = "| tt | 23.38 |"

@@ -273,15 +273,24 @@ pub fn constraint_value(text: &str, cell: &str, pin: &str, timing_type: &str) ->
     Ok(text[v..e].trim().parse()?)
 }
 
+/// The group of `cell` in `text`: (start, end), up to the next cell's group or the end (so
+/// a search for one of its pins never finds another cell's).
+fn cell_span(text: &str, cell: &str) -> Result<(usize, usize)> {
+    let c = text.find(&format!("cell ({cell})")).ok_or_else(|| anyhow!("no cell {cell}"))?;
+    let after = c + "cell (".len();
+    Ok((c, text[after..].find("\n  cell (").map_or(text.len(), |e| after + e)))
+}
+
 /// Where the value of [`constraint_value`] lies: (start, end) in `text`.
 fn constraint_span(text: &str, cell: &str, pin: &str, timing_type: &str) -> Result<(usize, usize)> {
-    let c = text.find(&format!("cell ({cell})")).ok_or_else(|| anyhow!("no cell {cell}"))?;
-    let value_rail = pin.rsplit_once('_').filter(|(b, _)| !text[c..].contains(&format!("pin ({pin})")) && text[c..].contains(&format!("pin ({b})")));
+    let (c, ce) = cell_span(text, cell)?;
+    let body = &text[c..ce];
+    let value_rail = pin.rsplit_once('_').filter(|(b, _)| !body.contains(&format!("pin ({pin})")) && body.contains(&format!("pin ({b})")));
     let (pin, group) = match value_rail {
         Some((base, r)) => (base, if (r == "H") == timing_type.starts_with("setup") { "rise_constraint" } else { "fall_constraint" }),
         None => (pin, ""),
     };
-    let p = c + text[c..].find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
+    let p = c + body.find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
     let end = p + text[p..].find("\n    }").ok_or_else(|| anyhow!("{cell}/{pin}: unterminated pin"))?;
     let t = p + text[p..end].find(&format!("timing_type : {timing_type};")).ok_or_else(|| anyhow!("{cell}/{pin}: no {timing_type}"))?;
     let t = t + text[t..end].find(group).ok_or_else(|| anyhow!("{cell}/{pin} {timing_type}: no {group}"))?;
@@ -299,8 +308,8 @@ pub fn set_constraint(text: &str, cell: &str, pin: &str, timing_type: &str, valu
 
 /// Byte span of table `table` of pin `pin` of cell `cell` (from its keyword to `);`).
 pub fn table_span(text: &str, cell: &str, pin: &str, table: &str) -> Result<(usize, usize)> {
-    let c = text.find(&format!("cell ({cell})")).ok_or_else(|| anyhow!("no cell {cell}"))?;
-    let p = c + text[c..].find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
+    let (c, ce) = cell_span(text, cell)?;
+    let p = c + text[c..ce].find(&format!("pin ({pin})")).ok_or_else(|| anyhow!("{cell}: no pin {pin}"))?;
     let t = p + text[p..].find(&format!("{table} (")).ok_or_else(|| anyhow!("{cell}/{pin}: no {table}"))?;
     let e = t + text[t..].find(");").ok_or_else(|| anyhow!("{cell}/{pin}: unterminated {table}"))? + 2;
     Ok((t, e))
@@ -341,6 +350,17 @@ mod unit {
         assert!(super::constraint_value(&text, "x", "NP_H", "setup_rising").is_err());
         let bad = super::set_constraint(&text, "x", "NP_H", "setup_falling", 0.0).unwrap();
         assert_eq!(super::constraint_value(&bad, "x", "NP_H", "setup_falling").unwrap(), 0.0);
+    }
+
+    /// A static input's value rails (A_H / A_L of pin A) are found in their own cell even when
+    /// a later cell has a pin named A_H.
+    #[test]
+    fn constraints_stay_in_their_cell() {
+        let pin = |name: &str, v: f64| format!("    pin ({name}) {{\n      timing () {{\n        timing_type : setup_rising;\n        rise_constraint (scalar) {{ values (\"{v}\"); }}\n      }}\n    }}\n");
+        let text = format!("  cell (s) {{\n{}  }}\n  cell (t) {{\n{}  }}\n", pin("A", 1.12), pin("A_H", 1.23));
+        assert_eq!(super::constraint_value(&text, "s", "A_H", "setup_rising").unwrap(), 1.12);
+        assert_eq!(super::constraint_value(&text, "t", "A_H", "setup_rising").unwrap(), 1.23);
+        assert!(super::table_span(&text, "s", "A_H", "rise_constraint").is_err());
     }
 
     #[test]

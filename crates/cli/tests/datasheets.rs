@@ -82,7 +82,10 @@ fn pfal_sheet_errors(md: &str, cell: &str, s: &Sources) -> Vec<String> {
         }
     }
     let table: Vec<(f64, f64)> = rows(md, "## Energy against").iter().filter(|r| r.len() == 3 && r[0] != "VPC ramp (ns)").filter_map(|r| Some((r[0].parse().ok()?, r[1].parse().ok()?))).collect();
-    if table.len() != tt.energy_vs_ramp.len() || table.iter().zip(&tt.energy_vs_ramp).any(|((r, e), (dr, de))| r != dr || (e - de).abs() > 0.0005) {
+    // Each energy as the data's value to the sheet's 3 decimals (a difference of a rounding
+    // half-unit in floating point would not tell a wrong digit from a right one).
+    let texts: Vec<String> = rows(md, "## Energy against").iter().filter(|r| r.len() == 3 && r[0] != "VPC ramp (ns)").map(|r| r[1].to_string()).collect();
+    if table.len() != tt.energy_vs_ramp.len() || table.iter().zip(&tt.energy_vs_ramp).zip(&texts).any(|(((r, _), (dr, de)), t)| r != dr || *t != format!("{de:.3}")) {
         err.push(format!("{cell}: energy table {table:?} vs data {:?}", tt.energy_vs_ramp));
     }
     let stat: Option<f64> = md.split("Static (").nth(1).and_then(|x| x.split("): ").nth(1)).and_then(|x| x.split(' ').next()).and_then(|x| x.parse().ok());
@@ -129,11 +132,11 @@ fn datasheet_numbers_and_pictures_match_their_sources() {
         let (pw, ph, _) = png_size(&dir.join(format!("{}_energy.png", m.name)));
         assert_eq!((pw, ph), olrow_views::plot::SIZE, "{}: plot size", m.name);
     }
-    // Every characterized power-clocked cell: 12 PFAL (9 x1 and 3 x2), 9 reversible PFAL and the
-    // 2 interface cells (each with its energy sweep; the blocks pperes_1(_pre) and prmaj_1 are
-    // not characterized yet, UNMET.md).
+    // Every characterized power-clocked cell: 12 PFAL (9 x1 and 3 x2), 9 reversible PFAL, the 3
+    // reversible blocks pperes_1, pperes_1_pre and prmaj_1, and the 2 interface cells, each with
+    // its energy sweep.
     let swept = s.data[0].cells.iter().filter(|d| !d.energy_vs_ramp.is_empty()).count();
-    assert_eq!((pfal, swept), (23, 23), "PFAL, reversible PFAL and interface datasheets with an energy curve, cells swept");
+    assert_eq!((pfal, swept), (26, 26), "PFAL, reversible PFAL and interface datasheets with an energy curve, cells swept");
 }
 
 #[derive(serde::Deserialize)]
