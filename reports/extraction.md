@@ -120,3 +120,31 @@ reversible companions (prmaj3_1_pre Y_L at ff: 0.72 to -0.59 fJ, charge returned
 - Under the pfet_01v8 pull-up variant (not shipped; issue 15) pandxor_1 and pxor3_1 fail at ss
   (14/16 each, a wrong full-rail output): UNMET.md's pull-up row names them; reports/pullup.md
   has the measured table.
+
+## Routed blocks
+
+The blocks' extracted simulations take the same extraction, of a flat copy of the merged GDS
+that keeps only the top cell's labels (the cells' own pin labels would join the four VPC nets
+and drop the block's ports): `olrow_block::extracted`, `olrow_flow::Flatten::TopLabels`. Before,
+they ran on the C netlist of the hierarchical GDS (no resistance; its supply nets held 15 % less
+capacitance than the flat copy's, its signal nets about the same).
+
+| figure (olrow_adder4, tt unless stated) | before | after |
+|---|---|---|
+| simulation netlist | 520 devices, 7804 capacitor cards (hierarchical) | 520 devices, 9498 resistors, 3415 capacitors; 222 nets, furthest +1.11 % of the C netlist |
+| extracted simulation, 4 pairs, tt / ss | pass / pass | pass / pass |
+| energy per addition, extracted simulation, tt / ss | 920 / 881 fJ | 974 / 927 fJ |
+| energy per addition, characterization | 779 fJ | 831 fJ |
+| power-clock load VPC0 / VPC1 / VPC2 / VPC3 | 295.0 / 277.7 / 173.3 / 138.4 fF | 254.1 / 238.9 / 148.8 / 118.1 fF |
+| STA setup slack tt / ss / ff | 0.823 / 0.481 / 1.056 ns | 0.857 / 0.522 / 1.075 ns |
+
+The energies rose although every cell's capacitance fell: p2s_1's wider latch pfets (nine
+instances, 37.3 -> 46.4 fJ each in the characterization) and the resistance, which the C netlist
+lacked (the flat copy's C netlist alone gives about 24 fJ less at tt). The power-clock load
+(the Liberty's VPC capacitance summed per phase) fell by 14 %.
+
+The reversible adder (olrow_radder4: 1388 devices, 26435 resistors, 8484 capacitors; 442 nets,
+furthest +0.95 %) gives 4 of its 5 CI pairs at tt (S0 of A=5, B=10 reads a clean 0, the failure
+its every-pair run showed on the C netlist, issue 11; an UNMET.md row), 1224 fJ per addition
+(1116 before). Its C netlist alone passes the same pairs, and it still fails with the power
+nets' resistors shorted: the signal nets' resistance tips the marginal bit-0 sum.
