@@ -126,8 +126,9 @@ reversible companions (prmaj3_1_pre Y_L at ff: 0.72 to -0.59 fJ, charge returned
 The blocks' extracted simulations take the same extraction, of a flat copy of the merged GDS
 that keeps only the top cell's labels (the cells' own pin labels would join the four VPC nets
 and drop the block's ports): `olrow_block::extracted`, `olrow_flow::Flatten::TopLabels`. Before,
-they ran on the C netlist of the hierarchical GDS (no resistance; its supply nets held 15 % less
-capacitance than the flat copy's, its signal nets about the same).
+they ran on the C netlist of the hierarchical GDS (no resistance; its total capacitance was 15 %
+lower than the flat copy's, 1019 against 1200 fF, mostly on VPWR and VGND, VPC 8-18 % low, the
+signal nets within about 5 %).
 
 | figure (olrow_adder4, tt unless stated) | before | after |
 |---|---|---|
