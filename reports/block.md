@@ -106,7 +106,7 @@ A four-phase PFAL 16-bit ripple-carry adder pipeline between static inputs and o
 | KLayout DRC (feol, beol, offgrid) | 0 |
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 2023 instances, per phase [458, 445, 544, 576], 0 errors |
-| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 1797474276 |
+| gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 7 |
 | simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | not extracted (CI block only) |
 | extracted simulation (ngspice, RC-extracted) | not run (CI block only) |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
@@ -142,17 +142,17 @@ Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interf
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 46.5 | 2023 components, 917 signal nets |
-| merged GDS (Magic) | pass | 9.6 | build/block16/olrow_adder16.gds |
+| place and route (OpenROAD) | pass | 52.9 | 2023 components, 917 signal nets |
+| merged GDS (Magic) | pass | 13.1 | build/block16/olrow_adder16.gds |
 | VPC phase check | pass | 0.0 | 2023 instances, per phase [458, 445, 544, 576];  |
-| DRC (Magic, drc(full)) | pass | 7.8 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 9.0 | 0 errors |
-| LVS (netgen) | pass | 49.7 | build/block16/lvs/olrow_adder16.lvs.txt |
-| STA (OpenSTA, tt) | pass | 0.2 | setup 0.759 ns, hold 1.569 ns |
+| DRC (Magic, drc(full)) | pass | 10.5 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 12.8 | 0 errors |
+| LVS (netgen) | pass | 51.0 | build/block16/lvs/olrow_adder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.1 | setup 0.759 ns, hold 1.569 ns |
 | STA (OpenSTA, ss) | pass | 0.2 | setup 0.425 ns, hold 1.589 ns |
-| STA (OpenSTA, ff) | pass | 0.1 | setup 1.009 ns, hold 1.550 ns |
-| gate-level simulation (iverilog) | pass | 1.0 | 400 random pairs, seed 1797474276;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 12.8 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
+| STA (OpenSTA, ff) | pass | 0.2 | setup 1.009 ns, hold 1.550 ns |
+| gate-level simulation (iverilog) | pass | 0.8 | 400 random pairs, seed 7;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 12.4 | 121 cells, 2174 um^2 core, 4220 fJ per addition |
 
 Overall: pass
 
