@@ -41,8 +41,8 @@ signoff: olrow
 block: olrow
 	$(OLROW) block
 	$(OLROW) block --design radder --every-pair
-	$(OLROW) block --bits 16 --util 0.65
-	$(OLROW) block --design radder --bits 16 --util 0.6
+	$(OLROW) block --bits 16 --util 0.65 --seed 7
+	$(OLROW) block --design radder --bits 16 --util 0.6 --seed 3
 
 KIT_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 libcheck: setup

@@ -912,8 +912,8 @@ the bit-0 sum
 flags now take A0/B0 through their own `s2p_1` and every vector passes at tt and ss. The 16-bit
 adder with them (`--bits 16 --util 0.65 --seed 7`: 459 instances, 2023 components, 65.0 %,
 24.7 mm routed): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold
-slack 0.722 / 1.569 ns (tt), 0.376 / 1.589 (ss), 0.987 / 1.550 (ff), 400 random pairs
-gate-level; 266 s in all.
+slack 0.759 / 1.569 ns (tt), 0.425 / 1.589 (ss), 1.009 / 1.550 (ff) on the Liberty of issue 22
+(0.722, 0.376, 0.987 before), 400 random pairs gate-level; 156 s in all.
 
 The reversible adder (`--design radder`, `crates/block/src/radder.rs`, ref 003's MAJ/UMA
 ripple-carry adder, 1 to 16 bits): bit i's MAJ block on stage 2i + 1 down the carry chain, its
