@@ -125,7 +125,8 @@ fn numbers(cell: &str) -> Vec<f64> {
     cell.split('/').map(|p| p.trim().split_whitespace().next().unwrap_or("").parse().unwrap_or_else(|_| panic!("not a number in `{cell}`"))).collect()
 }
 
-/// Checks that `stated` equals `measured` within `tol` (absolute), collecting mismatches.
+/// Checks that `stated` equals `measured` within `tol` (absolute, so a relative bound is taken
+/// of the measurement's magnitude: an energy can be negative), collecting mismatches.
 fn same(bad: &mut Vec<String>, what: &str, stated: f64, measured: f64, tol: f64) {
     if (stated - measured).abs() > tol {
         bad.push(format!("{what}: report {stated}, measured {measured:.4}"));
@@ -271,7 +272,7 @@ fn pfal_cells_under_pfet_pullups_and_the_report() {
             same(&mut bad, &format!("{} {} asserted", row[0], c.0), numbers(&row[5])[k], m.high_min, 0.002);
             same(&mut bad, &format!("{} {} other", row[0], c.0), numbers(&row[6])[k], m.low_max, 0.002);
             same(&mut bad, &format!("{} {} residual", row[0], c.0), numbers(&row[7])[k], m.residual_max, 0.002);
-            same(&mut bad, &format!("{} {} energy", row[0], c.0), numbers(&row[8])[k], m.energy_fj, 0.01 * m.energy_fj);
+            same(&mut bad, &format!("{} {} energy", row[0], c.0), numbers(&row[8])[k], m.energy_fj, 0.01 * m.energy_fj.abs());
         }
     }
     let rows = table(&md, "| cell | area lvt (um^2) | area pfet (um^2) |");
@@ -283,8 +284,8 @@ fn pfal_cells_under_pfet_pullups_and_the_report() {
         same(&mut bad, &format!("{s} area pfet"), numbers(&row[2])[0], p.width_um * h, 0.006);
         let ramps = p.ramps.as_ref().and_then(|r| r.as_ref().ok()).cloned().unwrap_or_default();
         for k in 0..RAMPS_NS.len() {
-            same(&mut bad, &format!("{s} energy lvt at {} ns (committed characterization)", RAMPS_NS[k]), numbers(&row[3])[k], committed[s.as_str()][k], 0.01 * committed[s.as_str()][k]);
-            same(&mut bad, &format!("{s} energy pfet at {} ns", RAMPS_NS[k]), numbers(&row[4])[k], ramps.get(k).copied().unwrap_or(f64::NAN), 0.01 * ramps.get(k).copied().unwrap_or(0.0));
+            same(&mut bad, &format!("{s} energy lvt at {} ns (committed characterization)", RAMPS_NS[k]), numbers(&row[3])[k], committed[s.as_str()][k], 0.01 * committed[s.as_str()][k].abs());
+            same(&mut bad, &format!("{s} energy pfet at {} ns", RAMPS_NS[k]), numbers(&row[4])[k], ramps.get(k).copied().unwrap_or(f64::NAN), 0.01 * ramps.get(k).copied().unwrap_or(0.0).abs());
         }
         let (ml, mp) = (numbers(&row[5]), numbers(&row[6]));
         same(&mut bad, &format!("{s} level margin lvt"), ml[0], level_margin(l), 0.002);
@@ -292,8 +293,8 @@ fn pfal_cells_under_pfet_pullups_and_the_report() {
         same(&mut bad, &format!("{s} residual lvt"), mp[0], residual(l), 0.002);
         same(&mut bad, &format!("{s} residual pfet"), mp[1], residual(p), 0.002);
         let e = numbers(&row[7]);
-        same(&mut bad, &format!("{s} bench energy tt lvt"), e[0], l.corner("tt").energy_fj, 0.01 * l.corner("tt").energy_fj);
-        same(&mut bad, &format!("{s} bench energy tt pfet"), e[1], p.corner("tt").energy_fj, 0.01 * p.corner("tt").energy_fj);
+        same(&mut bad, &format!("{s} bench energy tt lvt"), e[0], l.corner("tt").energy_fj, 0.01 * l.corner("tt").energy_fj.abs());
+        same(&mut bad, &format!("{s} bench energy tt pfet"), e[1], p.corner("tt").energy_fj, 0.01 * p.corner("tt").energy_fj.abs());
     }
     eprintln!("pull-up test: {:.1} s", t0.elapsed().as_secs_f64());
     assert!(bad.is_empty(), "reports/pullup.md differs from the measurement:\n{}", bad.join("\n"));

@@ -258,9 +258,10 @@ The reversible 16-bit ripple-carry adder of ref 003 in four-phase reversible PFA
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 11166 instances, per phase [2769, 2774, 2809, 2814], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 400 random vectors, seed 3 |
-| extracted simulation (ngspice, C-extracted, tt) | not run (CI block only) |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | not extracted (CI block only) |
+| extracted simulation (ngspice, RC-extracted) | not run (CI block only) |
 | energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | not run |
-| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 6879 fJ |
+| energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 5720 fJ |
 
 Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
 
@@ -271,37 +272,37 @@ Beside `hd_adder16`: the kit's sky130_fd_sc_hd, a registered 16-bit adder (input
 | utilisation | 60.0 % | 62.0 % |
 | routed wire length (um) | 193451 | 2938 |
 | vias | 39465 | 766 |
-| energy per addition (fJ) | - (extracted sim.), 6879 (characterization) | 4210 (Liberty) |
+| energy per addition (fJ) | - (extracted sim.), 5720 (characterization) | 4210 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | worst setup path |
 |---|---|---|---|
-| tt_025C_1v80 | 0.764 | 6.269 | p3_maj15_2 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre15_2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ss_100C_1v60 | 0.595 | 6.159 | p3_maj15_2 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre15_2 (rising edge-triggered flip-flop clocked by VPC0) |
-| ff_n40C_1v95 | 0.894 | 6.264 | p3_maj15_2 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre15_2 (rising edge-triggered flip-flop clocked by VPC0) |
+| tt_025C_1v80 | 0.783 | 6.162 | p3_maj15_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre15_3 (rising edge-triggered flip-flop clocked by VPC0) |
+| ss_100C_1v60 | 0.603 | 6.153 | p3_maj1_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_mpre2_3 (rising edge-triggered flip-flop clocked by VPC0) |
+| ff_n40C_1v95 | 0.909 | 6.221 | p3_maj15_3 (rising edge-triggered flip-flop clocked by VPC3) -> p0_upre15_3 (rising edge-triggered flip-flop clocked by VPC0) |
 
-Power-clock load per phase: the sum of its PFAL cells' VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
+Power-clock load per phase: the sum of its power-clocked cells' (PFAL and interface) VPC capacitance (charge over the rising ramp / swing, the characterization's middle point: ramp 2.5 ns, 5 fF per output rail; `vpc_cap_pf` in lib/olrow_pfal.char.json); the rails of taps and fillers and the routed VPC wiring are not included.
 
-| power-clock | PFAL cells | tt (fF) | ss (fF) | ff (fF) |
+| power-clock | clocked cells | tt (fF) | ss (fF) | ff (fF) |
 |---|---|---|---|---|
-| VPC0 | 480 | 9356.2 | 9419.5 | 9242.3 |
-| VPC1 | 480 | 9496.4 | 9557.7 | 9381.0 |
-| VPC2 | 472 | 9202.0 | 9264.3 | 9090.0 |
-| VPC3 | 472 | 9342.3 | 9402.5 | 9228.7 |
+| VPC0 | 480 | 7928.0 | 8020.4 | 7799.6 |
+| VPC1 | 480 | 8059.6 | 8150.5 | 7929.8 |
+| VPC2 | 472 | 7797.3 | 7888.2 | 7671.0 |
+| VPC3 | 472 | 7929.0 | 8018.4 | 7801.2 |
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 2649.2 | 11166 components, 3890 signal nets |
-| merged GDS (Magic) | pass | 375.4 | build/rblock16/olrow_radder16.gds |
+| place and route (OpenROAD) | pass | 1476.4 | 11166 components, 3890 signal nets |
+| merged GDS (Magic) | pass | 130.1 | build/rblock16/olrow_radder16.gds |
 | VPC phase check | pass | 0.1 | 11166 instances, per phase [2769, 2774, 2809, 2814];  |
-| DRC (Magic, drc(full)) | pass | 152.5 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 66.3 | 0 errors |
-| LVS (netgen) | pass | 691.2 | build/rblock16/lvs/olrow_radder16.lvs.txt |
-| STA (OpenSTA, tt) | pass | 1.0 | setup 0.764 ns, hold 6.269 ns |
-| STA (OpenSTA, ss) | pass | 0.9 | setup 0.595 ns, hold 6.159 ns |
-| STA (OpenSTA, ff) | pass | 0.9 | setup 0.894 ns, hold 6.264 ns |
-| gate-level simulation (iverilog) | pass | 71.9 | 400 random pairs, seed 3;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 23.0 | 121 cells, 2387 um^2 core, 4210 fJ per addition |
+| DRC (Magic, drc(full)) | pass | 69.7 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 39.3 | 0 errors |
+| LVS (netgen) | pass | 351.9 | build/rblock16/lvs/olrow_radder16.lvs.txt |
+| STA (OpenSTA, tt) | pass | 0.6 | setup 0.783 ns, hold 6.162 ns |
+| STA (OpenSTA, ss) | pass | 0.6 | setup 0.603 ns, hold 6.153 ns |
+| STA (OpenSTA, ff) | pass | 0.6 | setup 0.909 ns, hold 6.221 ns |
+| gate-level simulation (iverilog) | pass | 15.0 | 400 random pairs, seed 3;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 12.7 | 121 cells, 2387 um^2 core, 4210 fJ per addition |
 
 Overall: pass
