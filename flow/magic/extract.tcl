@@ -6,6 +6,7 @@
 #   OLROW_TOP      top cell name
 #   OLROW_OUT      netlist to write (written as OLROW_OUT.tmp, then renamed)
 #   OLROW_MODE     lvs | c | rc
+#   OLROW_RC_IDEAL (optional, mode rc) nets extresist leaves as single nodes, e.g. "VPWR VGND"
 # Mode rc writes three netlists, for olrow_flow to join into one that counts each
 # capacitance once (crates/flow/src/parasitics.rs):
 #   <stem>.c.spice       C netlist (cthresh 0) of a plain extraction: the reference totals
@@ -79,6 +80,10 @@ if {[catch {
         ext2sim labels on
         ext2sim
         extresist tolerance 10
+        # Nets left without a resistor network (ideal nodes): OLROW_RC_IDEAL, space-separated.
+        if {[info exists ::env(OLROW_RC_IDEAL)]} {
+            foreach n $::env(OLROW_RC_IDEAL) { extresist ignore $n }
+        }
         extresist all
         ext2spice extresist on
         olrow_netlist "$stem.rc_raw.spice"

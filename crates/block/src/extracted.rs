@@ -53,14 +53,21 @@ impl std::fmt::Display for NetlistSize {
     }
 }
 
+/// The block's static supplies, simulated as ideal nodes (no resistor network; capacitance
+/// kept): their rails and straps held two thirds of the blocks' resistors; with them the
+/// energy per addition at tt was 974 against 971 fJ (4-bit adder) and 1224 against 1189 fJ
+/// (reversible adder), the outputs the same, and the reversible adder's run took 673 against
+/// 296 s. The power-clocks and every signal keep their resistance.
+pub const STATIC_SUPPLIES: [&str; 2] = ["VPWR", "VGND"];
+
 /// The RC-extracted simulation netlist of the block in `work`: Magic's rc extraction of a flat
 /// copy of `gds` that keeps the top cell's labels only (its cells' pin labels would join the nets
 /// of many instances), both sides of the capacitance check from that same flat copy. Fails,
 /// naming the net, when a net's total capacitance leaves the plain C netlist's (or on an open
-/// label).
+/// label). The static supplies are ideal nodes ([`STATIC_SUPPLIES`]).
 pub fn extracted(c: &Ctx, gds: &Path, work: &Path) -> Result<Extracted> {
     let work = fl::make_dir(work)?;
-    let x = fl::extract_full(gds, c.top(), &work, fl::ExtractMode::Rc, fl::Flatten::TopLabels)?;
+    let x = fl::extract_with(gds, c.top(), &work, fl::ExtractMode::Rc, fl::Flatten::TopLabels, &STATIC_SUPPLIES)?;
     fl::accept(&x, gds, c.top())?;
     let caps = x.caps.ok_or_else(|| anyhow!("rc extraction of {}: no capacitance check", gds.display()))?;
     let text = std::fs::read_to_string(&x.netlist).with_context(|| format!("cannot read {}", x.netlist.display()))?;

@@ -199,7 +199,20 @@ pub fn extract_full(
     mode: ExtractMode,
     flatten: impl Into<Flatten>,
 ) -> Result<Extraction> {
-    let flatten = flatten.into();
+    extract_with(gds, top, work, mode, flatten.into(), &[])
+}
+
+/// As [`extract_full`]; in mode rc the nets `ideal` get no resistor network (each stays one
+/// node holding its capacitors): a routed block's static supplies, whose rails and straps make
+/// two thirds of its resistors (`olrow_block::extracted::STATIC_SUPPLIES`).
+pub fn extract_with(
+    gds: &Path,
+    top: &str,
+    work: &Path,
+    mode: ExtractMode,
+    flatten: Flatten,
+    ideal: &[&str],
+) -> Result<Extraction> {
     let gds = need_file(gds, "GDS")?;
     let work = make_dir(work)?;
     let script = script("magic/extract.tcl")?;
@@ -231,7 +244,8 @@ pub fn extract_full(
     cmd.env("OLROW_GDS", &input)
         .env("OLROW_TOP", top)
         .env("OLROW_OUT", &out)
-        .env("OLROW_MODE", mode.tag());
+        .env("OLROW_MODE", mode.tag())
+        .env("OLROW_RC_IDEAL", ideal.join(" "));
     let r = run(cmd, &dir, &log, &what)?;
     check(&r, &what, &log)?;
     let caps = if mode == ExtractMode::Rc {

@@ -207,6 +207,13 @@ fn extract_rc_and_simulate_kit_inv() {
     let net = extract(&kit_gds(), cellname, &w, ExtractMode::Rc, false).unwrap();
     let text = fs::read_to_string(&net).unwrap();
     assert!(text.lines().any(|l| l.starts_with('R')), "{text}");
+    // Ideal supplies: no resistor on VPWR or VGND, the others kept, each capacitance once.
+    let r_on = |t: &str, n: &str| t.lines().filter(|l| l.starts_with('R') && l.split_whitespace().skip(1).take(2).any(|x| x.starts_with(&format!("{n}.")))).count();
+    assert!(r_on(&text, "VPWR") + r_on(&text, "VGND") > 0, "{text}");
+    let x = extract_with(&kit_gds(), cellname, &w.join("ideal"), ExtractMode::Rc, Flatten::No, &["VPWR", "VGND"]).unwrap();
+    let ideal = fs::read_to_string(&x.netlist).unwrap();
+    assert_eq!(r_on(&ideal, "VPWR") + r_on(&ideal, "VGND"), 0, "{ideal}");
+    assert!(r_on(&ideal, "A") + r_on(&ideal, "Y") > 0 && x.caps.as_ref().unwrap().pass(), "{ideal}");
     let inst = instance_by_pins(
         "Xdut",
         &net,

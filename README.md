@@ -334,8 +334,10 @@ capacitance slightly). `crates/flow/tests/capacitance.rs` draws a met1 line, two
 met1 lines at the relaxed spacings and a met1 line over an li1 line, computes their
 capacitances by hand from the coefficients of the kit's Magic tech file (read where it lies)
 and Magic's fringe model, and requires every net and pair within 2 % in the simulation and C
-netlists; extresist's netlist fails them (+59 % to +69 % per net on the pairs). Before and
-after on five cells: `reports/extraction.md`.
+netlists; extresist's netlist fails them (+59 % to +69 % per net on the pairs). A routed block
+is extracted from a flat copy that keeps the top cell's labels only, with VPWR and VGND as ideal
+nodes (`extract_with`; their networks were two thirds of a block's resistors for 0.3-3 % of its
+energy). Before and after: `reports/extraction.md`.
 
 ## Sign-off (`olrow signoff`, also a test)
 
@@ -899,13 +901,14 @@ The 4-bit block with the interface cells (57 instances, 522 components with taps
 rows, 48.0 %): router, Magic and KLayout DRC 0, LVS unique, phase check, STA setup / hold slack
 0.857 / 1.569 ns (tt), 0.522 / 1.589 (ss), 1.075 / 1.550 (ff), all 256 pairs gate-level,
 extracted simulation at tt and ss (4 pairs each) correct on the RC netlist of the flat copy (520
-devices, 9498 resistors, 3415 capacitors, extracted in 6 s; 222 nets, the furthest a_7651_5184#
-at +1.11 % of the C netlist), 974 fJ per addition at tt and 927 at ss (920 and 881 on the old
-hierarchical C netlist with p2s_1's W 0.42 latch pfets; 534 fJ before that, with dual-rail ports:
-the eight `s2p_1` and nine `p2s_1` cost the difference; the flat copy's C netlist alone gave about
-24 fJ less than its RC netlist: the resistors' share, drawn from the power-clocks), ngspice 101 s
-at tt and 94 s at ss (30 and 39 s on the C netlist); five damaged copies caught; 332 s in all
-(`OLROW_JOBS=6`, load near 8).
+devices, 3097 resistors, 3415 capacitors, extracted in 5 s; VPWR and VGND ideal nodes
+(`olrow_block::extracted::STATIC_SUPPLIES`): their networks held two thirds of the resistors and
+changed the energy by 0.3 %; 222 nets, the furthest a_7651_5184# at +1.11 % of the C netlist),
+971 fJ per addition at tt and 923 at ss (920 and 881 on the old hierarchical C netlist with
+p2s_1's W 0.42 latch pfets; 534 fJ before that, with dual-rail ports: the eight `s2p_1` and nine
+`p2s_1` cost the difference; the flat copy's C netlist alone gave about 24 fJ less than its RC
+netlist: the resistors' share, drawn from the power-clocks), ngspice 42 s at tt and 43 s at ss
+(30 and 39 s on the C netlist); five damaged copies caught; 167 s in all (`OLROW_JOBS=4`).
 One `s2p_1` per input bit first drove both the full adder and the four bit-0 flag cells; at ss
 the bit-0 sum
 (`pxor3_1`) then lost one vector to its previous cycle's residual (S0 of A=5, B=10 read 0): the
@@ -939,10 +942,11 @@ where a0 xor b0 = 1: all 128 such pairs at ss, 54 at tt. At tt the same pairs pa
 ((0,9) after (0,0) x3 and (0,8); the six pairs (0,7) .. (0,12) in a row), so what fails there
 depends on a history longer than the four-period pipeline; the CI block's five pairs pass. Not
 diagnosed yet: an `UNMET.md` row. On the RC netlist of the flat copy (issue 22: 1388 devices,
-26435 resistors, 81 % of them on VPWR, VGND and VPC0..3, 8484 capacitors; extracted in 16 s, the
-hierarchical C netlist 30 s; 442 nets, furthest +0.95 %) the CI block's five pairs give 4 of 5 at
-tt (673 s): S0 of vector 1 (A=5, B=10) reads a clean 0 (rails 0.01 / 1.75 V), the every-pair
-runs' failure; 1224 fJ per addition. The block test lets that stage fail only while UNMET.md holds
+9248 resistors with VPWR and VGND ideal nodes, 26435 with their networks, 81 % of those on VPWR,
+VGND and VPC0..3; 8484 capacitors; extracted in 16 s, the hierarchical C netlist 30 s; 442 nets,
+furthest +0.95 %) the CI block's five pairs give 4 of 5 at tt (296 s; 673 s with the supplies'
+networks): S0 of vector 1 (A=5, B=10) reads a clean 0 (rails 0.01 / 1.75 V), the every-pair
+runs' failure; 1189 fJ per addition (1224 with the supplies' networks). The block test lets that stage fail only while UNMET.md holds
 the design's row; the every-pair run on the RC netlist (about 13 CPU-hours) was not repeated.
 The same deck passes on the flat copy's C netlist (so not the flattening) and fails with the power
 nets' resistors shorted (so the signal nets' resistance tips it); ngspice 858 s (C netlist 204 s;
@@ -956,7 +960,7 @@ and 1635 s at ss (8 wrong: S0 of every pair with a0 xor b0 = 1, read 0), about 9
 simulated ns against 2.3 on the C netlist, so two runs of 128 pairs (1317 ns each, `OLROW_JOBS=2`)
 would take about 3.5 h at tt and 3.0 h at ss, 6.5 h in all (13 CPU hours; ngspice held about 1 GB
 per run). Its damaged copies are `tests/cases/rblock_*.toml`. Measured: the 4-bit block passes every
-other stage (DRC 0/0/0, LVS unique, STA at tt/ss/ff, 256 pairs gate-level) and draws 1224 fJ per
+other stage (DRC 0/0/0, LVS unique, STA at tt/ss/ff, 256 pairs gate-level) and draws 1189 fJ per
 addition at T = 10 ns on the RC netlist (1116 on the old C netlist), more than the irreversible
 4-bit adder (534 fJ with dual-rail ports; 38 instances against 146 over 16 stages) and about the
 hd static adder (1010 fJ): at this clock the reversible pipeline's four times as many stages cost

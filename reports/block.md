@@ -23,9 +23,9 @@ A four-phase PFAL 4-bit ripple-carry adder pipeline between static inputs and ou
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 522 instances, per phase [124, 100, 138, 160], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
-| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 520 devices, 9498 resistors, 3415 capacitors |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 520 devices, 3097 resistors, 3415 capacitors |
 | extracted simulation (ngspice, RC-extracted) | 4 vectors at tt and ss |
-| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 974 fJ |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 971 fJ |
 | energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 831 fJ |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
@@ -37,7 +37,7 @@ Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs 
 | utilisation | 48.0 % | 56.0 % |
 | routed wire length (um) | 3162 | 598 |
 | vias | 688 | 166 |
-| energy per addition (fJ) | 974 (extracted sim.), 831 (characterization) | 1010 (Liberty) |
+| energy per addition (fJ) | 971 (extracted sim.), 831 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
@@ -68,21 +68,21 @@ Damaged copies (tests/cases/block_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 13.7 | 522 components, 101 signal nets |
-| merged GDS (Magic) | pass | 1.5 | build/block/olrow_adder4.gds |
+| place and route (OpenROAD) | pass | 9.7 | 522 components, 101 signal nets |
+| merged GDS (Magic) | pass | 0.9 | build/block/olrow_adder4.gds |
 | VPC phase check | pass | 0.0 | 522 instances, per phase [124, 100, 138, 160];  |
-| DRC (Magic, drc(full)) | pass | 2.7 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 5.9 | 0 errors |
-| LVS (netgen) | pass | 11.7 | build/block/lvs/olrow_adder4.lvs.txt |
+| DRC (Magic, drc(full)) | pass | 1.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 4.3 | 0 errors |
+| LVS (netgen) | pass | 8.1 | build/block/lvs/olrow_adder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.857 ns, hold 1.569 ns |
 | STA (OpenSTA, ss) | pass | 0.1 | setup 0.522 ns, hold 1.589 ns |
 | STA (OpenSTA, ff) | pass | 0.1 | setup 1.075 ns, hold 1.550 ns |
 | gate-level simulation (iverilog) | pass | 0.2 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 5.3 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| RC extraction, flattened (Magic, extresist) | pass | 6.4 | 520 devices, 9498 resistors, 3415 capacitors; 222 nets within 2 %; furthest net a_7651_5184#: 0.6800 fF in the simulation netlist, 0.6726 fF in the C netlist (+1.11 %) |
-| extracted simulation (ngspice, tt) | pass | 100.8 | 974 fJ per addition;  |
-| extracted simulation (ngspice, ss) | pass | 94.3 | 927 fJ per addition;  |
-| damaged copies (tests/cases/block_*.toml) | pass | 87.1 | 5 cases, missed: [] |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 3.5 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| RC extraction, flattened (Magic, extresist) | pass | 4.6 | 520 devices, 3097 resistors, 3415 capacitors; 222 nets within 2 %; furthest net a_7651_5184#: 0.6800 fF in the simulation netlist, 0.6726 fF in the C netlist (+1.11 %) |
+| extracted simulation (ngspice, tt) | pass | 42.4 | 4 of 4 pairs correct; 971 fJ per addition;  |
+| extracted simulation (ngspice, ss) | pass | 42.9 | 4 of 4 pairs correct; 923 fJ per addition;  |
+| damaged copies (tests/cases/block_*.toml) | pass | 47.2 | 5 cases, missed: [] |
 
 Overall: pass
 
@@ -177,9 +177,9 @@ The reversible 4-bit ripple-carry adder of ref 003 in four-phase reversible PFAL
 | netgen LVS (extracted vs routed netlist + CDL) | Final result: Circuits match uniquely. |
 | VPC phase check | 1392 instances, per phase [342, 342, 354, 354], 0 errors |
 | gate-level simulation (iverilog, routed netlist) | 256 vectors (every pair) |
-| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 1388 devices, 26435 resistors, 8484 capacitors |
+| simulation netlist (Magic RC extraction of the flattened block: extresist's resistors, each capacitance once) | 1388 devices, 9248 resistors, 8484 capacitors |
 | extracted simulation (ngspice, RC-extracted) | 5 vectors at tt |
-| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 1224 fJ |
+| energy per addition, extracted simulation (tt, T = 10 ns, all supplies) | 1189 fJ |
 | energy per addition, characterization (tt, ramp 2.5 ns, 5 fF) | 532 fJ |
 
 Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs and sums in flip-flops, one addition per clock), Yosys then the same OpenROAD steps at the same target utilisation; energy from the kit's tt Liberty (OpenROAD report_power, clock 10 ns, input activity 0.5), times the period:
@@ -191,7 +191,7 @@ Beside `hd_adder4`: the kit's sky130_fd_sc_hd, a registered 4-bit adder (inputs 
 | utilisation | 50.0 % | 56.0 % |
 | routed wire length (um) | 11438 | 598 |
 | vias | 2867 | 166 |
-| energy per addition (fJ) | 1224 (extracted sim.), 532 (characterization) | 1010 (Liberty) |
+| energy per addition (fJ) | 1189 (extracted sim.), 532 (characterization) | 1010 (Liberty) |
 
 OpenSTA, power-clocks VPC0..3 as clocks, period 10 ns, 0.005 pF on outputs, wire RC from the global routes (SPEF by OpenROAD):
 
@@ -220,20 +220,20 @@ Damaged copies (tests/cases/rblock_*.toml), each must be caught:
 
 | stage | result | time (s) | detail |
 |---|---|---|---|
-| place and route (OpenROAD) | pass | 22.1 | 1392 components, 302 signal nets |
-| merged GDS (Magic) | pass | 2.7 | build/rblock4/olrow_radder4.gds |
+| place and route (OpenROAD) | pass | 21.0 | 1392 components, 302 signal nets |
+| merged GDS (Magic) | pass | 2.9 | build/rblock4/olrow_radder4.gds |
 | VPC phase check | pass | 0.0 | 1392 instances, per phase [342, 342, 354, 354];  |
-| DRC (Magic, drc(full)) | pass | 3.6 | 0 errors |
-| DRC (KLayout, feol beol offgrid) | pass | 6.6 | 0 errors |
-| LVS (netgen) | pass | 27.7 | build/rblock4/lvs/olrow_radder4.lvs.txt |
+| DRC (Magic, drc(full)) | pass | 3.8 | 0 errors |
+| DRC (KLayout, feol beol offgrid) | pass | 6.4 | 0 errors |
+| LVS (netgen) | pass | 27.5 | build/rblock4/lvs/olrow_radder4.lvs.txt |
 | STA (OpenSTA, tt) | pass | 0.1 | setup 0.976 ns, hold 6.162 ns |
 | STA (OpenSTA, ss) | pass | 0.1 | setup 0.761 ns, hold 6.152 ns |
 | STA (OpenSTA, ff) | pass | 0.1 | setup 1.078 ns, hold 6.221 ns |
-| gate-level simulation (iverilog) | pass | 0.3 | every input pair;  |
-| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 3.6 | 26 cells, 646 um^2 core, 1010 fJ per addition |
-| RC extraction, flattened (Magic, extresist) | pass | 15.5 | 1388 devices, 26435 resistors, 8484 capacitors; 442 nets within 2 %; furthest net a_18927_16408#: 0.6401 fF in the simulation netlist, 0.6341 fF in the C netlist (+0.95 %) |
-| extracted simulation (ngspice, tt) | FAIL | 672.5 | 4 of 5 pairs correct; 1224 fJ per addition; 1 mismatches, first: vector 1 (A=5, B=10): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
-| damaged copies (tests/cases/rblock_*.toml) | pass | 0.6 | 3 cases, missed: [] |
+| gate-level simulation (iverilog) | pass | 0.5 | every input pair;  |
+| reference: sky130_fd_sc_hd static adder (Yosys, OpenROAD) | pass | 4.4 | 26 cells, 646 um^2 core, 1010 fJ per addition |
+| RC extraction, flattened (Magic, extresist) | pass | 16.2 | 1388 devices, 9248 resistors, 8484 capacitors; 442 nets within 2 %; furthest net a_18927_16408#: 0.6401 fF in the simulation netlist, 0.6341 fF in the C netlist (+0.95 %) |
+| extracted simulation (ngspice, tt) | FAIL | 296.3 | 4 of 5 pairs correct; 1189 fJ per addition; 1 mismatches, first: vector 1 (A=5, B=10): S0 = Some(('0', '1')), want (H, L) = ('1', '0') |
+| damaged copies (tests/cases/rblock_*.toml) | pass | 0.4 | 3 cases, missed: [] |
 
 Overall: FAIL
 

@@ -125,16 +125,20 @@ reversible companions (prmaj3_1_pre Y_L at ff: 0.72 to -0.59 fJ, charge returned
 
 The blocks' extracted simulations take the same extraction, of a flat copy of the merged GDS
 that keeps only the top cell's labels (the cells' own pin labels would join the four VPC nets
-and drop the block's ports): `olrow_block::extracted`, `olrow_flow::Flatten::TopLabels`. Before,
+and drop the block's ports): `olrow_block::extracted`, `olrow_flow::Flatten::TopLabels`. The
+static supplies VPWR and VGND are ideal nodes there (`extresist ignore`; their capacitance
+kept): their rails and straps held two thirds of the resistors, and keeping them changed the
+energy per addition by 0.3 % (adder) and 3 % (reversible adder), the outputs the same, for
+runs 2.3 times longer; the power-clocks and every signal keep their resistance. Before,
 they ran on the C netlist of the hierarchical GDS (no resistance; its total capacitance was 15 %
 lower than the flat copy's, 1019 against 1200 fF, mostly on VPWR and VGND, VPC 8-18 % low, the
 signal nets within about 5 %).
 
 | figure (olrow_adder4, tt unless stated) | before | after |
 |---|---|---|
-| simulation netlist | 520 devices, 7804 capacitor cards (hierarchical) | 520 devices, 9498 resistors, 3415 capacitors; 222 nets, furthest +1.11 % of the C netlist |
+| simulation netlist | 520 devices, 7804 capacitor cards (hierarchical) | 520 devices, 3097 resistors (9498 with the supplies' networks), 3415 capacitors; 222 nets, furthest +1.11 % of the C netlist |
 | extracted simulation, 4 pairs, tt / ss | pass / pass | pass / pass |
-| energy per addition, extracted simulation, tt / ss | 920 / 881 fJ | 974 / 927 fJ |
+| energy per addition, extracted simulation, tt / ss | 920 / 881 fJ | 971 / 923 fJ |
 | energy per addition, characterization | 779 fJ | 831 fJ |
 | power-clock load VPC0 / VPC1 / VPC2 / VPC3 | 295.0 / 277.7 / 173.3 / 138.4 fF | 254.1 / 238.9 / 148.8 / 118.1 fF |
 | STA setup slack tt / ss / ff | 0.823 / 0.481 / 1.056 ns | 0.857 / 0.522 / 1.075 ns |
@@ -144,8 +148,8 @@ instances, 37.3 -> 46.4 fJ each in the characterization) and the resistance, whi
 lacked (the flat copy's C netlist alone gives about 24 fJ less at tt). The power-clock load
 (the Liberty's VPC capacitance summed per phase) fell by 14 %.
 
-The reversible adder (olrow_radder4: 1388 devices, 26435 resistors, 8484 capacitors; 442 nets,
-furthest +0.95 %) gives 4 of its 5 CI pairs at tt (S0 of A=5, B=10 reads a clean 0, the failure
-its every-pair run showed on the C netlist, issue 11; an UNMET.md row), 1224 fJ per addition
-(1116 before). Its C netlist alone passes the same pairs, and it still fails with the power
+The reversible adder (olrow_radder4: 1388 devices, 9248 resistors, 26435 with the supplies'
+networks, 8484 capacitors; 442 nets, furthest +0.95 %) gives 4 of its 5 CI pairs at tt (S0 of
+A=5, B=10 reads a clean 0, the failure its every-pair run showed on the C netlist, issue 11; an
+UNMET.md row), 1189 fJ per addition (1116 before; 1224 with the supplies' resistance). Its C netlist alone passes the same pairs, and it still fails with the power
 nets' resistors shorted: the signal nets' resistance tips the marginal bit-0 sum.
